@@ -1,0 +1,140 @@
+#include "support.hpp"
+
+#include <filesystem>
+
+using namespace measure;
+using namespace support;
+namespace fs = std::filesystem;
+
+namespace {
+
+constexpr double step_time = 300e-9;
+constexpr double release_time = 340e-9;
+constexpr double first_locked = 140.3e-9;
+constexpr double first_after_step = first_locked + 128 * 1.25e-9;
+
+// Periods of 1 ns up to 140 ns, then 1.25 ns up to the step, then the given periods from the
+// first edge after the step (300.3 ns), then 1.25 ns again. The supply falls 90 mV in 1 ns from
+// the step and rises back from the release.
+void write_droop(const std::string& directory, const std::vector<double>& after_step,
+                 double start = 0) {
+    fs::create_directories(directory);
+    std::vector<double> rising;
+    for (double t = start + 0.5e-9; t < 140e-9; t += 1e-9) rising.push_back(t);
+    double t = std::max(first_locked, start + 0.5e-9);
+    while (t < step_time) {
+        rising.push_back(t);
+        t += 1.25e-9;
+    }
+    for (double period : after_step) {
+        rising.push_back(t);
+        t += period;
+    }
+    const double end = std::max(t, release_time) + 20e-9;
+    while (t < end - 1.25e-9) {
+        rising.push_back(t);
+        t += 1.25e-9;
+    }
+    std::vector<double> falling;
+    for (std::size_t k = 0; k + 1 < rising.size(); ++k)
+        falling.push_back(0.5 * (rising[k] + rising[k + 1]));
+
+    Pwl supply;
+    supply.add(start, 1.8);
+    supply.add(step_time, 1.8);
+    supply.add(step_time + 1e-9, 1.71);
+    supply.add(release_time, 1.71);
+    supply.add(release_time + 1e-9, 1.8);
+    supply.add(end, 1.8);
+
+    write_waveform(directory + "/droop.txt", {"v(clk_out)", "v(vdd)"},
+                   {clock_wave(rising, falling, 40e-12, 0, 1.8, start, end), supply}, 20e-12);
+}
+
+// Periods after the step: the droop stretches them, and at the release two come out short.
+std::vector<double> droop_periods(double first_short, double second_short) {
+    std::vector<double> periods{1.26e-9, 1.30e-9};
+    while (periods.size() < 30) periods.push_back(1.31e-9);
+    periods.push_back(first_short);
+    periods.push_back(second_short);
+    return periods;
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 4) {
+        std::cerr << "usage: droop_tool BIN CASES WORK\n";
+        return 2;
+    }
+    const std::string tool = std::string(argv[1]) + "/droop_figures";
+    const std::string cases = argv[2];
+    const std::string work = argv[3];
+    Checker checker("droop_tool");
+
+    // SHORTER PERIOD LAST
+    const auto late = droop_periods(1.24e-9, 1.235e-9);
+    std::string folder = work + "/shorter_last";
+    write_droop(folder, late);
+    Result result = run(tool + " " + folder + " --step 300n --release 340n");
+    checker.succeeds(result, "shorter period last");
+    checker.figure(result, "t_lock_ps", 1250, 1e-3, "shorter period last");
+    checker.figure(result, "t2_ps", 1300, 1e-3, "shorter period last");
+    checker.figure(result, "drop_pct", 100 * (1 - 1.25 / 1.30), 1e-4, "shorter period last");
+    checker.figure(result, "short_pct", 100 * (1 - 1.235 / 1.25), 1e-4, "shorter period last");
+    double shortest_start = first_after_step;
+    for (std::size_t k = 0; k + 1 < late.size(); ++k) shortest_start += late[k];
+    checker.figure(result, "short_at_ns", shortest_start * 1e9, 1e-4, "shorter period last");
+    checker.figure(result, "vdd_step_mv", 90, 1e-6, "shorter period last");
+    checker.figure(result, "release_short_pct", 100 * (1 - 1.235 / 1.25), 1e-4,
+                   "shorter period last");
+
+    // SHORTER PERIOD FIRST
+    const auto early = droop_periods(1.235e-9, 1.24e-9);
+    folder = work + "/shorter_first";
+    write_droop(folder, early);
+    result = run(tool + " " + folder + " --step 300n");
+    checker.figure(result, "short_pct", 100 * (1 - 1.235 / 1.25), 1e-4, "shorter period first");
+    shortest_start = first_after_step;
+    for (std::size_t k = 0; k + 2 < early.size(); ++k) shortest_start += early[k];
+    checker.figure(result, "short_at_ns", shortest_start * 1e9, 1e-4, "shorter period first");
+    checker.absent(result, "release_short_pct", "shorter period first, no release given");
+
+    // NO SHORT PERIOD
+    folder = work + "/no_short";
+    write_droop(folder, droop_periods(1.25e-9, 1.26e-9));
+    result = run(tool + " " + folder + " --step 300n --release 340n");
+    checker.figure(result, "short_pct", 0, 1e-9, "no period shorter than locked");
+    checker.figure(result, "release_short_pct", 0, 1e-9, "no period shorter than locked");
+
+    // FASTER AFTER THE STEP
+    folder = work + "/faster";
+    write_droop(folder, {1.24e-9, 1.2e-9, 1.25e-9});
+    result = run(tool + " " + folder + " --step 300n");
+    checker.figure(result, "drop_pct", 100 * (1 - 1.25 / 1.2), 1e-4,
+                   "a rise gives a negative drop");
+    checker.figure(result, "short_pct", 4, 1e-4, "faster after the step");
+
+    // INPUTS THAT CANNOT BE MEASURED
+    checker.fails(run(tool + " " + work + "/shorter_last"), "missing step time");
+    checker.fails(run(tool + " " + work + "/absent --step 300n"), "missing folder");
+    checker.fails(run(tool + " " + work + "/shorter_last --step 1000n"), "step after the file");
+    checker.fails(run(tool + " " + work + "/shorter_last --step 300n --release 200n"),
+                  "release before the step");
+    folder = work + "/late_start";
+    write_droop(folder, late, 150e-9);
+    checker.fails(run(tool + " " + folder + " --step 300n"),
+                  "file starting less than 160 ns before the step");
+    folder = work + "/truncated";
+    write_droop(folder, late);
+    std::string text = read_text(folder + "/droop.txt");
+    text.resize(text.size() - 30);
+    write_text(folder + "/droop.txt", text);
+    checker.fails(run(tool + " " + folder + " --step 300n"), "truncated file");
+    folder = work + "/garbled";
+    fs::create_directories(folder);
+    fs::copy_file(cases + "/wave_garbled.txt", folder + "/droop.txt");
+    checker.fails(run(tool + " " + folder + " --step 1n"), "garbled file");
+
+    return checker.finish();
+}

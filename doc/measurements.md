@@ -1,0 +1,170 @@
+# Measurements
+
+The benches write their waveforms as text and a small set of C++ tools turns them into figures.
+The tools share one library (`model/measure.hpp` and `model/measure.cpp`), are built by
+`make model` into `build/bin/`, and print one `name = number` line per figure. Lines without an
+equals sign explain a point that failed or a figure that was left out. A tool that cannot read or
+measure its input prints no figure at all and exits with status 1.
+
+The tools measure whatever netlist the bench simulated, so the source of each figure (schematic
+or extracted layout) is set by the bench run and is named where the figure is quoted.
+
+## Waveform files
+
+Every bench writes its waveforms with `set wr_singlescale`, `set wr_vecnames` and `wrdata`. The
+first line names the columns with `time` first, and every following line holds one number per
+column. The reader refuses a file when any of these holds:
+
+- The file is missing or empty, or its last line has no newline (a file cut off mid-row).
+- The header does not start with `time`, names no signal or names a column twice.
+- A row has the wrong number of fields, a line is blank, or a field is not a finite number.
+- Time does not strictly increase, or there are fewer than 2 rows.
+- A column that a tool asks for is not in the header.
+
+## Edges, periods and phase
+
+A clock is read at the middle of its swing (the mean of its lowest and highest sample in the
+window). A swing under 0.1 V has no edges, so a stopped node is never read as a fast clock. A
+sample at or above the level counts as high, which makes rising and falling crossings alternate.
+Each crossing time is interpolated linearly between the two samples around it.
+
+| Quantity | Definition |
+|---|---|
+| Period | Time between successive rising edges |
+| Mean period | (last edge - first edge) / (edges - 1) |
+| Frequency | 1 / mean period |
+| Duty cycle | High time / elapsed time, over whole cycles from the first to the last rising edge in the window |
+| Pulse | Time from one crossing to the next, high if it starts on a rising edge |
+| Phase phi(t) | k + (t - t_k) / (t_k+1 - t_k), with t_k the k-th rising edge counted from 0 |
+| Mean frequency from t_a to t_b | (phi(t_b) - phi(t_a)) / (t_b - t_a) |
+| Time average | Trapezoidal integral over the window / window length, ends interpolated |
+
+A measurement that has too few edges throws and the tool fails. Phase is defined only between the
+first and the last edge, and is never extrapolated.
+
+## freq
+
+`freq FILE COLUMN [--from T] [--to T]` measures one clock. The window defaults to the second half
+of the file, and times accept SPICE suffixes (`50n`, `50e-9`).
+
+| Figure | Definition |
+|---|---|
+| freq_mhz | Frequency from the rising edges in the window |
+| period_ps, period_min_ps, period_max_ps | Mean, shortest and longest period |
+| duty_pct | Duty cycle in percent |
+| edges | Rising edges in the window (at least 2) |
+
+## ring_figures
+
+`ring_figures DIR` reads the sweep files `ring_b{S}_c{C}.txt` (S = 7, 5 or 3 stages, column
+`v(clk_out)`) and the band-change files `ring_change_{F}_{T}_c{C}.txt` (F and T in stages). Each
+band must have code 0 and at least one other code. A sweep point oscillates when the second half
+of its file holds at least 10 rising edges. Otherwise it is reported, and every figure that needs
+it is left out.
+
+| Figure | Definition |
+|---|---|
+| f_lo_S_mhz | Frequency of band S at its highest code |
+| f_hi_S_mhz | Frequency of band S at code 0 |
+| span_S | f_hi(S) / f_lo(S) |
+| f_min_mhz | Lowest f_lo over the three bands |
+| f_max_mhz | Highest f_hi over the three bands |
+| overlap_75_pct | 100 (f_hi(7) / f_lo(5) - 1) |
+| overlap_53_pct | 100 (f_hi(5) / f_lo(3) - 1) |
+| monotonic_errors | Steps between adjacent codes of a band whose frequency does not fall as the code rises |
+| k_bS_cMID | DCO gain 20 ns (f(c1) - f(c2)) / (c2 - c1) in counts per reference cycle per LSB, for adjacent codes c1 < c2, MID = (c1 + c2) / 2 rounded down |
+| k_min, k_max | Smallest and largest gain over every band |
+| change_runs | Band-change files found |
+| change_restarts | Band changes that restarted |
+| change_min_pulse_pct | Narrowest pulse over every band change, in percent of its period |
+
+A band-change file holds time, clk_int and the stage-1 input in its first three columns, read by
+position. The old and new periods are those of `ring_b{F}_c{C}` and `ring_b{T}_c{C}`, so both
+sweep points must oscillate for the file to be judged. The stop is the first interval between
+crossings of clk_int that is longer than three old periods. The change has restarted when clk_int
+has at least 10 rising edges after the stop, never stops again, and its last period is within 15%
+of the new period.
+
+Pulses are taken at clk_int and at stage 1, each at the middle of its own swing. The swing of
+stage 1 is taken only while the ring runs, because the keeper holds it during the stop. The pulse
+that overlaps the stop the most is the stop itself and is not judged. Pulses before it are
+divided by the old period and pulses after it by the new one. change_min_pulse_pct is printed only
+when every band change was judged and restarted.
+
+## counter_figures
+
+`counter_figures DIR` reads `counter_f{MHZ}.txt` with the columns `v(clk)`, `v(g4)` to `v(g0)` by
+name. The Gray bits are sampled 90% of the way from each clock rising edge to the next, against
+half the clock's high level, and decoded to binary. A file passes when its last 64 steps are all
++1 modulo 32. Because the state after the last edge has no following edge to sample it, 64 steps
+need at least 66 rising edges.
+
+| Figure | Definition |
+|---|---|
+| pass_fMHZ | 1 when the file passes, else 0 |
+| f_max_mhz | Highest measured clock frequency at which that file and every lower-frequency file pass |
+
+Files are ordered by the frequency measured from their clock edges, not by their names. When the
+lowest frequency fails, f_max_mhz is not printed.
+
+## loop_figures
+
+`loop_figures DIR --ratio N [--cycles-from 25 --cycles-to 40 --power-from 35 --power-to 50]` reads
+`loop.txt` (columns `v(ref_clk)`, `v(clk_out)`, `v(vdd)` and `i(vdd)` by name) and
+`logic_trace.txt`. The trace has a header naming at least `edge`, `cycle` and `lock`, then one
+line per reference rising edge. Edge and cycle must each rise by 1 a line, and lock must be 0 or
+1. Trace edge k is the k-th rising edge of `v(ref_clk)`, and t(c) below is the time of the edge
+at cycle c.
+
+| Figure | Definition |
+|---|---|
+| lock_cycles | Smallest cycle c of 0 or more with lock set at c and at every later cycle |
+| ferr16_pct | 100 abs((phi(t(b)) - phi(t(a))) / (N (b - a)) - 1), a = 25, b = 41, phi the phase of clk_out |
+| power_mw | Time average of -v(vdd) i(vdd) from t(35) to t(51) |
+| freq_final_mhz | Mean clk_out frequency from t(last - 8) to t(last) |
+| cycles | Last cycle in the trace |
+
+When lock is 0 at the last cycle, lock_cycles is not printed. A window that reaches past the trace
+or past the reference edges in `loop.txt` makes the tool fail.
+
+## droop_figures
+
+`droop_figures DIR --step T0 [--release T1]` reads `droop.txt` (columns `v(clk_out)` and `v(vdd)`
+by name). T0 is the time the supply step begins. Period k after the step runs from the k-th to
+the (k+1)-th rising edge at or after T0.
+
+| Figure | Definition |
+|---|---|
+| t_lock_ps | Mean clk_out period over the 160 ns before T0 |
+| t2_ps | Second period after the step |
+| drop_pct | 100 (1 - T_lock / T_2) |
+| short_pct | Largest of 0 and 100 (1 - T_k / T_lock) over every period after T0 |
+| short_at_ns | Start of the shortest period after T0 |
+| vdd_step_mv | Mean v(vdd) over the 160 ns before T0 less its lowest value from T0 to T1 (or to the end) |
+| release_short_pct | As short_pct, over the periods that start at or after T1 (only with --release) |
+
+## Tests
+
+`make model-test` builds and runs every test under `model/tests/`, and fails if any check fails.
+Most waveforms are generated as exact trapezoid waves with known edge times. Three hand-written
+files in `tests/cases/` hold a short ngspice-style waveform, a garbled copy and a copy cut off
+mid-row. The tests cover these cases:
+
+- Edge times, periods, duty cycle and frequency against known values, tight enough that a
+  factor of 2 or a falling edge taken for a rising one fails.
+- The worst or best value picked in both orders (f_min and f_max over the bands, the narrowest
+  pulse of a band change, the shortest period after a droop, the shortest and longest period in
+  freq).
+- Signs, with a negative gain, a negative drop and a supply current of the wrong sign.
+- The boundaries of 10 edges in ring_figures and 66 edges in counter_figures.
+- A missing, a garbled and a truncated input for every tool, each of which must fail with no
+  figure printed. The empty file and the other malformed headers and rows are tested on the
+  reader alone.
+
+## Not measured yet
+
+- agree_pct, the gap between the continuous phase of the transistor run and of the model, is not
+  in loop_figures yet, because the model does not exist yet. The phase function it will use is in
+  the library and tested.
+- Random jitter is not measured by these tools. It is an estimate from the ring's impulse
+  sensitivity and device noise, and is not part of the waveform measurements.
