@@ -1,0 +1,197 @@
+// Logic of the adaptive clock with a small register host, for d_cosim in ngspice.
+module aclk_cosim
+  import aclk_pkg::*;
+#(
+  parameter int RATIO      = 16,
+  parameter int BAND       = 2,
+  parameter int CODE       = 128,
+  parameter int GAIN       = 50,
+  parameter int FREEZE_MAX = 64
+) (
+  input  logic [6:0]  in_vec,     // ref_clk rst_n g4 g3 g2 g1 g0
+  output logic [13:0] out_vec     // code7..code0 sel2 sel1 sel0 start cnt_rst lock
+);
+
+  logic       ref_clk, rst_n;
+  logic [4:0] g;
+  logic [7:0] code;
+  logic [2:0] sel_req;
+  logic       start, cnt_rst, lock;
+
+  assign {ref_clk, rst_n, g} = in_vec;
+  assign out_vec = {code, sel_req, start, cnt_rst, lock};
+
+  logic       reg_we;
+  logic [3:0] reg_addr;
+  logic [7:0] reg_wdata;
+  /* verilator lint_off UNUSEDSIGNAL */
+  logic [7:0] reg_rdata;                 // the host reads the state field only
+  /* verilator lint_on UNUSEDSIGNAL */
+
+  aclk_logic u_logic (
+    .ref_clk   (ref_clk),
+    .rst_n     (rst_n),
+    .g         (g),
+    .reg_we    (reg_we),
+    .reg_addr  (reg_addr),
+    .reg_wdata (reg_wdata),
+    .reg_rdata (reg_rdata),
+    .code      (code),
+    .sel_req   (sel_req),
+    .start     (start),
+    .cnt_rst   (cnt_rst),
+    .lock      (lock)
+  );
+
+  // HOST
+  // Writes the presets one a cycle, then polls STATE until the sequencer waits in
+  // BAND (bias done) and writes the warm start, as system software would.
+  logic [2:0] host_step;
+
+  always_ff @(posedge ref_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      host_step <= '0;
+      reg_we    <= 1'b0;
+      reg_addr  <= ADDR_ID;
+      reg_wdata <= '0;
+    end else begin
+      reg_we <= 1'b0;
+      case (host_step)
+        3'd0: begin reg_we <= 1'b1; reg_addr <= ADDR_RATIO;      reg_wdata <= 8'(RATIO);      host_step <= 3'd1; end
+        3'd1: begin reg_we <= 1'b1; reg_addr <= ADDR_BAND;       reg_wdata <= 8'(BAND);       host_step <= 3'd2; end
+        3'd2: begin reg_we <= 1'b1; reg_addr <= ADDR_CODE;       reg_wdata <= 8'(CODE);       host_step <= 3'd3; end
+        3'd3: begin reg_we <= 1'b1; reg_addr <= ADDR_GAIN;       reg_wdata <= 8'(GAIN);       host_step <= 3'd4; end
+        3'd4: begin reg_we <= 1'b1; reg_addr <= ADDR_FREEZE_MAX; reg_wdata <= 8'(FREEZE_MAX); host_step <= 3'd5; end
+        3'd5: begin reg_addr <= ADDR_STATE; host_step <= 3'd6; end
+        3'd6: begin
+          // Read data lags the address by one edge, and this edge's read is of STATE.
+          if (reg_addr == ADDR_STATE && reg_rdata[3:0] == S_BAND) begin
+            reg_we    <= 1'b1;
+            reg_addr  <= ADDR_CTRL;
+            reg_wdata <= 8'h04;
+            host_step <= 3'd7;
+          end
+        end
+        default: reg_addr <= ADDR_STATUS;
+      endcase
+    end
+  end
+
+  // TRACE
+  // One line per rising edge of ref_clk. Lines before the warm start are held until
+  // its edge is known, because their cycle numbers count back from it. The file is
+  // written from C++, because the library that vlnggen links frees the Verilated
+  // context after setup, and $fopen keeps its handles there.
+`systemc_implementation
+#include <cstdio>
+static void aclk_cosim_trace_put(const std::string& text) {
+    static std::FILE* file = std::fopen("logic_trace.txt", "w");
+    if (file) {
+        std::fputs(text.c_str(), file);
+        std::fflush(file);
+    }
+}
+`verilog
+
+  localparam int HELD_MAX = 16384;
+
+  int          edge_count;
+  int          warm_edge;
+  logic        warm_seen;
+  logic        held_written;
+  int          held_count;
+  logic [4:0]  count_used;
+  logic [3:0]  held_state [HELD_MAX];
+  logic        held_lock [HELD_MAX];
+  logic        held_gear [HELD_MAX];
+  logic        held_freeze [HELD_MAX];
+  logic [7:0]  held_e [HELD_MAX];
+  logic [4:0]  held_count_used [HELD_MAX];
+  logic [7:0]  held_code [HELD_MAX];
+  logic [23:0] held_integrator [HELD_MAX];
+
+  function automatic string state_name(input logic [3:0] value);
+    case (value)
+      S_RESET:      return "RESET";
+      S_BIAS:       return "BIAS";
+      S_BAND:       return "BAND";
+      S_DAC:        return "DAC";
+      S_GAIN:       return "GAIN";
+      S_ACQUIRE:    return "ACQUIRE";
+      S_LOCKED:     return "LOCKED";
+      S_HOLD:       return "HOLD";
+      S_STOPPED:    return "STOPPED";
+      S_RING_STOP:  return "RING_STOP";
+      S_RING_START: return "RING_START";
+      S_DISCARD:    return "DISCARD";
+      default:      return "UNKNOWN";
+    endcase
+  endfunction
+
+  function automatic string trace_line(input int edge_number, input int cycle, input logic [3:0] state_value,
+                                       input logic lock_value, input logic gear_value, input logic freeze_value,
+                                       input logic [7:0] e_value, input logic [4:0] count_value,
+                                       input logic [7:0] code_value, input logic [23:0] integrator_value);
+    return $sformatf("%0d %0d %s %0d %0d %0d %0d %0d %0d %0.5f\n", edge_number, cycle, state_name(state_value),
+                     lock_value, gear_value, freeze_value, $signed(e_value), count_value, code_value,
+                     real'(integrator_value) / 65536.0);
+  endfunction
+
+  initial begin : trace_header
+    string text;
+    edge_count   = 0;
+    warm_edge    = 0;
+    warm_seen    = 1'b0;
+    held_written = 1'b0;
+    held_count   = 0;
+    count_used   = '0;
+    text = "edge cycle state lock gear freeze e count code integrator\n";
+    $c("aclk_cosim_trace_put(", text, ");");
+  end
+
+  always @(posedge ref_clk) begin
+    edge_count <= edge_count + 1;
+    count_used <= u_logic.count;
+    if (!warm_seen && reg_we && reg_addr == ADDR_CTRL && reg_wdata[2]) begin
+      warm_seen <= 1'b1;
+      warm_edge <= edge_count + 1;
+    end
+  end
+
+  // Sampled at the falling edge, so each line shows what its rising edge stored.
+  always @(negedge ref_clk) begin : trace_writer
+    string text;
+    if (edge_count > 0) begin
+      if (!warm_seen) begin
+        if (held_count < HELD_MAX) begin
+          held_state[held_count]      <= u_logic.state;
+          held_lock[held_count]       <= lock;
+          held_gear[held_count]       <= u_logic.narrow;
+          held_freeze[held_count]     <= u_logic.freeze;
+          held_e[held_count]          <= u_logic.u_pi.e;
+          held_count_used[held_count] <= count_used;
+          held_code[held_count]       <= code;
+          held_integrator[held_count] <= u_logic.u_pi.integrator;
+        end
+        held_count <= held_count + 1;
+      end else begin
+        text = "";
+        if (!held_written) begin
+          if (held_count > HELD_MAX)
+            text = $sformatf("trace_error: %0d edges before the warm start, more than %0d can be held\n",
+                             held_count, HELD_MAX);
+          else
+            for (int i = 0; i < held_count; i++)
+              text = {text, trace_line(i + 1, i + 1 - warm_edge, held_state[i], held_lock[i], held_gear[i],
+                                       held_freeze[i], held_e[i], held_count_used[i], held_code[i],
+                                       held_integrator[i])};
+          held_written <= 1'b1;
+        end
+        text = {text, trace_line(edge_count, edge_count - warm_edge, u_logic.state, lock, u_logic.narrow,
+                                 u_logic.freeze, u_logic.u_pi.e, count_used, code, u_logic.u_pi.integrator)};
+        $c("aclk_cosim_trace_put(", text, ");");
+      end
+    end
+  end
+
+endmodule

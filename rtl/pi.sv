@@ -1,0 +1,200 @@
+// Two-gear PI filter on the accumulated count error, with its gains divided by the measured K.
+module pi (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic [7:0]        gain,          // K times 1024
+  input  logic [4:0]        ratio,
+  input  logic [4:0]        count,
+  input  logic              update,
+  input  logic              narrow,
+  input  logic              load,
+  input  logic [7:0]        preset,
+  input  logic              clear,
+  input  logic              freeze_start,
+  input  logic              freeze_hold,
+  input  logic [4:0]        window,        // droop window in reference cycles, 8 to 16
+  output logic signed [7:0] e_next,
+  output logic [7:0]        code,
+  output logic              gains_ready
+);
+
+  logic signed [7:0] e;
+  logic [23:0]       integrator;               // code in 8.16 fixed point
+
+  // LOOP GAINS
+  // K Kp and K Ki for each gear in units of 2^-20. The wide gear gives about 2.1 MHz with
+  // 65 degrees of margin and the narrow gear 0.50 MHz with 60 degrees, both with three
+  // cycles of latency.
+  localparam logic [17:0] KP_WIDE   = 18'd146801;   // 0.140
+  localparam logic [17:0] KI_WIDE   = 18'd1101;     // 0.00105
+  localparam logic [17:0] KP_NARROW = 18'd40685;    // 0.0388
+  localparam logic [17:0] KI_NARROW = 18'd776;      // 0.00074
+
+  localparam logic [7:0] GAIN_MIN = 8'd16;
+
+  // RECIPROCAL OF K
+  // 2^24 / GAIN by restoring division, five quotient bits a cycle. It restarts
+  // whenever GAIN changes, so it is done well before a warm start that follows the write.
+  logic        divide_busy;
+  logic        divide_valid;
+  logic [7:0]  gain_used;
+  logic [7:0]  divisor;
+  logic [4:0]  position;
+  logic [8:0]  remainder;
+  logic [24:0] quotient;
+  logic        products_due;
+  logic [20:0] kp_wide, ki_wide, kp_narrow, ki_narrow;
+
+  logic [8:0]  step_remainder;
+  logic [24:0] step_quotient;
+
+  function automatic logic [33:0] divide_step(input logic [8:0] remainder_in, input logic [24:0] quotient_in,
+                                              input logic [4:0] first, input logic [7:0] divisor_in);
+    logic [8:0]  remainder_out;
+    logic [24:0] quotient_out;
+    remainder_out = remainder_in;
+    quotient_out  = quotient_in;
+    for (int b = 0; b < 5; b++) begin
+      remainder_out = {remainder_out[7:0], (5'(first + 5'(b)) == 5'd0)};
+      if (remainder_out >= {1'b0, divisor_in}) begin
+        remainder_out = remainder_out - {1'b0, divisor_in};
+        quotient_out  = {quotient_out[23:0], 1'b1};
+      end else begin
+        quotient_out  = {quotient_out[23:0], 1'b0};
+      end
+    end
+    return {remainder_out, quotient_out};
+  endfunction
+
+  assign {step_remainder, step_quotient} = divide_step(remainder, quotient, position, divisor);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      divide_busy  <= 1'b0;
+      divide_valid <= 1'b0;
+      gain_used    <= '0;
+      divisor      <= GAIN_MIN;
+      position     <= '0;
+      remainder    <= '0;
+      quotient     <= '0;
+      products_due <= 1'b0;
+      kp_wide      <= '0;
+      ki_wide      <= '0;
+      kp_narrow    <= '0;
+      ki_narrow    <= '0;
+      gains_ready  <= 1'b0;
+    end else if (!divide_busy && (!divide_valid || gain != gain_used)) begin
+      divide_busy  <= 1'b1;
+      divide_valid <= 1'b1;
+      gain_used    <= gain;
+      divisor      <= (gain < GAIN_MIN) ? GAIN_MIN : gain;
+      position     <= 5'd0;
+      remainder    <= '0;
+      quotient     <= '0;
+      products_due <= 1'b0;
+      gains_ready  <= 1'b0;
+    end else if (divide_busy) begin
+      remainder <= step_remainder;
+      quotient  <= step_quotient;
+      position  <= position + 5'd5;
+      if (position == 5'd20) begin
+        divide_busy  <= 1'b0;
+        products_due <= 1'b1;
+      end
+    end else if (products_due) begin
+      kp_wide      <= 21'((39'(KP_WIDE)   * 39'(quotient[20:0])) >> 18);
+      ki_wide      <= 21'((39'(KI_WIDE)   * 39'(quotient[20:0])) >> 18);
+      kp_narrow    <= 21'((39'(KP_NARROW) * 39'(quotient[20:0])) >> 18);
+      ki_narrow    <= 21'((39'(KI_NARROW) * 39'(quotient[20:0])) >> 18);
+      products_due <= 1'b0;
+      gains_ready  <= 1'b1;
+    end
+  end
+
+  // ERROR
+  logic signed [9:0] e_sum;
+
+  assign e_sum  = 10'(e) + $signed({5'b0, ratio}) - $signed({5'b0, count});
+  assign e_next = (e_sum > 10'sd127) ? 8'sd127 : (e_sum < -10'sd127) ? -8'sd127 : e_sum[7:0];
+
+  // FILTER
+  // When the proportional gain changes (gear or GAIN), the integrator takes the
+  // step in Kp e on that update instead of its Ki e term, so the code stays put.
+  logic [20:0]        kp_active, ki_active, kp_last;
+  logic signed [21:0] integral_gain;
+  logic signed [29:0] product_p, product_i;
+  logic signed [31:0] integrator_sum, code_sum;
+  logic [23:0]        integrator_next;
+  logic [7:0]         code_next;
+
+  assign kp_active     = narrow ? kp_narrow : kp_wide;
+  assign ki_active     = narrow ? ki_narrow : ki_wide;
+  assign integral_gain = (kp_active != kp_last) ? $signed({1'b0, kp_last}) - $signed({1'b0, kp_active})
+                                                : $signed({1'b0, ki_active});
+  assign product_p     = $signed({1'b0, kp_active}) * e_next;
+  assign product_i     = integral_gain * e_next;
+
+  function automatic logic [23:0] integrator_limit(input logic signed [31:0] value);
+    if (value < 0)                  return 24'h00_0000;
+    else if (value > 32'sh00ff_ffff) return 24'hff_ffff;
+    else                            return value[23:0];
+  endfunction
+
+  function automatic logic [7:0] code_limit(input logic signed [31:0] value);
+    logic signed [31:0] rounded;
+    rounded = (value + 32'sd32768) >>> 16;
+    if (rounded < 0)               return 8'd0;
+    else if (rounded > 32'sd255)   return 8'd255;
+    else                           return rounded[7:0];
+  endfunction
+
+  assign integrator_sum  = $signed({8'b0, integrator}) - 32'(product_i);
+  assign integrator_next = integrator_limit(integrator_sum);
+  assign code_sum        = $signed({8'b0, integrator_next}) - 32'(product_p);
+  assign code_next       = code_limit(code_sum);
+
+  // DROOP WINDOW HISTORY
+  logic [15:0] history [16];
+  logic [15:0] restored;
+  logic [8:0]  restored_rounded;
+
+  assign restored         = history[4'(window - 5'd1)];
+  assign restored_rounded = {1'b0, restored[15:8]} + {8'b0, restored[7]};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      e          <= '0;
+      integrator <= 24'hff_0000;
+      code       <= 8'd255;
+      kp_last    <= '0;
+      for (int j = 0; j < 16; j++) history[j] <= 16'hff00;
+    end else if (load) begin
+      e          <= '0;
+      integrator <= {preset, 16'h0000};
+      code       <= preset;
+      kp_last    <= kp_active;
+      for (int j = 0; j < 16; j++) history[j] <= {preset, 8'h00};
+    end else if (clear) begin
+      e       <= '0;
+      kp_last <= kp_active;
+    end else if (update) begin
+      for (int j = 15; j > 0; j--) history[j] <= history[j-1];
+      if (freeze_start) begin
+        e          <= '0;
+        integrator <= {restored, 8'h00};
+        code       <= restored_rounded[8] ? 8'd255 : restored_rounded[7:0];
+        history[0] <= restored;
+      end else if (freeze_hold) begin
+        e          <= '0;
+        history[0] <= integrator[23:8];
+      end else begin
+        e          <= e_next;
+        integrator <= integrator_next;
+        code       <= code_next;
+        kp_last    <= kp_active;
+        history[0] <= integrator_next[23:8];
+      end
+    end
+  end
+
+endmodule

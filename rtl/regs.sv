@@ -1,0 +1,106 @@
+// Register port in the reference clock domain.
+module regs
+  import aclk_pkg::*;
+(
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       reg_we,
+  input  logic [3:0] reg_addr,
+  input  logic [7:0] reg_wdata,
+  output logic [7:0] reg_rdata,
+  output logic [4:0] ratio,
+  output logic       ratio_write,
+  output logic [1:0] mode,
+  output logic       warm_request,
+  input  logic       warm_taken,
+  output logic [1:0] band_preset,
+  output logic [7:0] code_preset,
+  output logic [7:0] gain,
+  output logic [7:0] freeze_max,
+  input  logic       lock,
+  input  logic       lol_event,
+  input  logic       lor,
+  input  logic       cal_fail,
+  input  logic       droop_event,
+  input  state_t     state,
+  input  logic       narrow,
+  input  logic       freeze,
+  input  logic       disarmed,
+  input  logic [1:0] band,
+  input  logic [7:0] code
+);
+
+  logic lol_flag;
+  logic droop_flag;
+  logic bad_ratio;
+  logic clear_flags;
+  logic ratio_valid;
+
+  assign ratio_valid = (reg_wdata >= 8'd8) && (reg_wdata <= 8'd16);
+  assign ratio_write = reg_we && (reg_addr == ADDR_RATIO) && ratio_valid && (reg_wdata[4:0] != ratio);
+  assign clear_flags = reg_we && (reg_addr == ADDR_CTRL) && reg_wdata[3];
+
+  // WRITES
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      ratio        <= 5'd16;
+      mode         <= MODE_RUN;
+      warm_request <= 1'b0;
+      band_preset  <= 2'd0;
+      code_preset  <= 8'd128;
+      gain         <= 8'd64;
+      freeze_max   <= 8'd64;
+    end else begin
+      if (warm_taken) warm_request <= 1'b0;
+      if (reg_we) begin
+        case (reg_addr)
+          ADDR_CTRL: begin
+            if (reg_wdata[1:0] != 2'd3) mode <= reg_wdata[1:0];
+            if (reg_wdata[2]) warm_request <= 1'b1;
+          end
+          ADDR_RATIO:      if (ratio_valid) ratio <= reg_wdata[4:0];
+          ADDR_BAND:       if (reg_wdata <= 8'd2) band_preset <= reg_wdata[1:0];
+          ADDR_CODE:       code_preset <= reg_wdata;
+          ADDR_GAIN:       gain <= reg_wdata;
+          ADDR_FREEZE_MAX: freeze_max <= reg_wdata;
+          default: ;
+        endcase
+      end
+    end
+  end
+
+  // STICKY FLAGS
+  // An event on the same edge as a clear wins, so no event is lost.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lol_flag   <= 1'b0;
+      droop_flag <= 1'b0;
+      bad_ratio  <= 1'b0;
+    end else begin
+      lol_flag   <= lol_event   || (lol_flag   && !clear_flags);
+      droop_flag <= droop_event || (droop_flag && !clear_flags);
+      bad_ratio  <= (reg_we && (reg_addr == ADDR_RATIO) && !ratio_valid) || (bad_ratio && !clear_flags);
+    end
+  end
+
+  // READS
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      reg_rdata <= '0;
+    end else begin
+      case (reg_addr)
+        ADDR_ID:         reg_rdata <= VERSION;
+        ADDR_CTRL:       reg_rdata <= {5'b0, warm_request, mode};
+        ADDR_RATIO:      reg_rdata <= {3'b0, ratio};
+        ADDR_BAND:       reg_rdata <= {6'b0, band};
+        ADDR_CODE:       reg_rdata <= code;
+        ADDR_GAIN:       reg_rdata <= gain;
+        ADDR_STATUS:     reg_rdata <= {2'b0, bad_ratio, droop_flag, cal_fail, lor, lol_flag, lock};
+        ADDR_STATE:      reg_rdata <= {1'b0, disarmed, freeze, narrow, state};
+        ADDR_FREEZE_MAX: reg_rdata <= freeze_max;
+        default:         reg_rdata <= 8'h00;
+      endcase
+    end
+  end
+
+endmodule
