@@ -1,0 +1,163 @@
+.subckt dco vg sel2 sel1 sel0 start clk_int tap vdd vss
+
+* HEADER
+XMH vring vg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMH2 vring vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Cvring vring vss 10f     $ header drain strap and the ring's supply rail
+
+* RING
+Xs1 n1 s1 vring vss dco_stage
+Xs2 s1 s2 vring vss dco_stage
+Xs3 s2 s3 vring vss dco_stage
+Xs4 s3 s4 vring vss dco_stage
+Xs5 s4 s5 vring vss dco_stage
+Xs6 s5 s6 vring vss dco_stage
+Xs7 s6 s7 vring vss dco_stage
+Cn1 n1 vss 3f     $ return wire from the far taps
+Cs1 s1 vss 2f
+Cs2 s2 vss 2f
+Cs3 s3 vss 3f
+Cs4 s4 vss 2f
+Cs5 s5 vss 3f
+Cs6 s6 vss 2f
+Cs7 s7 vss 3f
+
+* KEEPER
+* The keeper is switched on only while every band gate is off, so it never fights the
+* gates when the ring runs at low vring.
+XMKN1 n1 s1 kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKN2 kn stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKP1 n1 s1 kp vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKP2 kp run vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS1 sa en0 vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMS2 sb en1 sa vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMS3 stop en2 sb vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMS4 stop en0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS5 stop en1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMS6 stop en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xrun stop run vring vss dco_small
+Cstop stop vss 1f
+Crun run vss 1f
+
+* BAND GATES
+Xg3 s3 n1 en2 enb2 vring vss dco_tgate
+Xg5 s5 n1 en1 enb1 vring vss dco_tgate
+Xg7 s7 n1 en0 enb0 vring vss dco_tgate
+
+* TAP
+Xtap s1 tap vring vss dco_tapdrv
+Ctap tap vss 3f     $ run to the outbuf
+
+* SELECT FLOPS
+Xf2 sel2 start clk_int q2 vdd vss dco_selflop
+Xf1 sel1 start clk_int q1 vdd vss dco_selflop
+Xf0 sel0 start clk_int q0 vdd vss dco_selflop
+
+* GATE ENABLES
+* A new flop state is taken in only while stage 1 is high (or while the ring is stopped), and
+* a gate that is switched off stays on until the next falling edge of stage 1. The gate then
+* opens at the start of the low half of stage 1, whatever the phase of clk_int against the ring.
+XMC1 cb n1 ca vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMC2 ca stop vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMC3 cb n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMC4 cb stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xck cb ck vring vss dco_small
+Cck ck vss 2f
+Ccb cb vss 2f
+Xe2 q2 ck cb n1 en2 enb2 vring vss dco_enable
+Xe1 q1 ck cb n1 en1 enb1 vring vss dco_enable
+Xe0 q0 ck cb n1 en0 enb0 vring vss dco_enable
+
+* STOP LOAD
+* While the ring is stopped this diode draws about the ring's running current, so vring does
+* not charge up to vdd and the first cycles after a start are not short.
+XML vring stop vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends dco
+
+.subckt dco_stage in out vr vss
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP out in vr vr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends dco_stage
+
+.subckt dco_small in out vr vss
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP out in vr vr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends dco_small
+
+.subckt dco_tapdrv in out vr vss
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.41 as=0.41 pd=3.38 ps=3.38
+XMP out in vr vr sky130_fd_pr__pfet_01v8 w=2.8 l=0.15 ad=0.81 as=0.81 pd=6.18 ps=6.18
+.ends dco_tapdrv
+
+.subckt dco_tgate a b en enb vr vss
+XMN a en b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMP a enb b vr sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58
+.ends dco_tgate
+
+.subckt dco_selflop d start clk q vdd vss
+* SET DECODE
+XMA1 setb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMA2 setb d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMA3 setb start na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMA4 na d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xset setb set vdd vss dco_small
+* CLOCKS
+Xck clk ckb vdd vss dco_small
+Xckk ckb ck vdd vss dco_small
+* MASTER
+XT1N d ckb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT1P d ck m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMB1 mb m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMB2 m2 set mb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMB3 m2 m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMB4 m2 set vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xmfb m2 m3 vdd vss dco_fbinv
+XT2N m3 ck m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT2P m3 ckb m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* SLAVE
+XT3N m2 ck sl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT3P m2 ckb sl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMC1 q sl1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMC2 q setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMC3 q sl1 nc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMC4 nc setb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xsfb q sl3 vdd vss dco_fbinv
+XT4N sl3 ckb sl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XT4P sl3 ck sl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* WIRES
+Cset set vss 1f
+Cck ck vss 1f
+Cckb ckb vss 1f
+Cm1 m1 vss 1f
+Cm2 m2 vss 1f
+Cs1 sl1 vss 1f
+Cq q vss 2f
+.ends dco_selflop
+
+.subckt dco_fbinv in out vr vss
+XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMP out in vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends dco_fbinv
+
+.subckt dco_enable q ck ckb ring en enb vr vss
+Xdn q qb vr vss dco_small
+XTN qb ck l vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTP qb ckb l vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xla l a vr vss dco_small
+Xlf a lf vr vss dco_fbinv
+XFN lf ckb l vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XFP lf ck l vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* HOLD
+XHP1 h a vr vr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHP2 enb en h vr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHP3 enb ring h vr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XHN1 enb a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XHN2 enb en hn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XHN3 hn ring vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XEN en enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XEP en enb vr vr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Cl l vss 1f
+Ca a vss 1f
+Cen en vss 2f
+Cenb enb vss 2f
+.ends dco_enable
