@@ -156,6 +156,9 @@ module freeze_tb;
              trigger < 0 ? -1 : trigger - begin_edge, held, lol_count, back_edge < 0 ? -1 : back_edge - timeout_edge);
     $display("      last 64 cycles: frequency error %0.3f %%, lock %0d, freeze disarmed %0d",
              final_error * 100.0, lock, dut.disarmed);
+    // Figures for the bench that keeps this case as a row
+    $display("%s_error_pct = %0.4f", name, (final_error < 0.0 ? -final_error : final_error) * 100.0);
+    if (back_edge > 0) $display("%s_recovery_cycles = %0d", name, back_edge - timeout_edge);
     met = ok && trigger > 0 && held == freeze_max && disarmed_at[timeout_edge] && late_freezes == 0 && back_edge > 0
           && back_edge - timeout_edge <= RECOVERY_BOUND && lock && !dut.disarmed
           && final_error < 0.001 && final_error > -0.001;

@@ -1,0 +1,253 @@
+#!/usr/bin/env bash
+# Closed-loop benches on transistors: loop and droop (the model entry comes with the model).
+# signoff starts this in the project root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
+# SIGNOFF_VDD and SIGNOFF_CORNER set. Every run measures its own ring first, then closes the loop.
+set -euo pipefail
+
+entry=${1:?usage: closed_loop.sh loop|droop}
+root=$(pwd)
+dir=${SIGNOFF_DIR:?}
+vdd=${SIGNOFF_VDD:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+bin=$root/build/bin
+
+for tool in "$bin/freq" "$bin/loop_figures" "$bin/droop_figures"; do
+    [ -x "$tool" ] || { echo "closed_loop: $tool is missing; run make all first" >&2; exit 1; }
+done
+
+# Select flops cleared and stage 1 held low, as after a stop, so that the start pulse begins
+# every run from the same state.
+ring_held="v(xaclk.xdco.q0)=0 v(xaclk.xdco.q1)=0 v(xaclk.xdco.q2)=0 v(xaclk.xdco.en0)=0 v(xaclk.xdco.en1)=0 v(xaclk.xdco.en2)=0 v(xaclk.xdco.n1)=0"
+
+ratio=16
+fref=50e6
+target_hz=$(awk -v n=$ratio -v f=$fref 'BEGIN { printf "%.6e", n * f }')
+
+# RING AT THIS CORNER
+# One short transient per point, on the same cells as the loop: dco, outbuf, dac and bias.
+ring_point() {
+    local band=$1 code=$2 name=$3
+    local sel2=0 sel1=0 sel0=0
+    case $band in 0) sel0=$vdd ;; 1) sel1=$vdd ;; 2) sel2=$vdd ;; esac
+    local bits=() value=$code
+    for weight in 128 64 32 16 8 4 2 1; do
+        if [ "$value" -ge "$weight" ]; then bits+=("$vdd"); value=$((value - weight)); else bits+=(0); fi
+    done
+    cat > "$dir/$name.sp" <<DECK
+* ring point band $band code $code
+.include "$header"
+.include "$netlist"
+.include "$root/cells/aclk.spice"
+vdd vdd 0 {vdd}
+vdig vdd_dig 0 {vdd}
+vref ref_in 0 0
+xaclk vdd vdd_dig 0 ref_in clk_out ref_clk_l g4_l g3_l g2_l g1_l g0_l
++ code7_l code6_l code5_l code4_l code3_l code2_l code1_l code0_l sel2_l sel1_l sel0_l start_l cnt_rst_l aclk
+cload clk_out 0 50f
+vc7 code7_l 0 ${bits[0]}
+vc6 code6_l 0 ${bits[1]}
+vc5 code5_l 0 ${bits[2]}
+vc4 code4_l 0 ${bits[3]}
+vc3 code3_l 0 ${bits[4]}
+vc2 code2_l 0 ${bits[5]}
+vc1 code1_l 0 ${bits[6]}
+vc0 code0_l 0 ${bits[7]}
+vs2 sel2_l 0 $sel2
+vs1 sel1_l 0 $sel1
+vs0 sel0_l 0 $sel0
+vstart start_l 0 pwl(0 0 1n 0 1.1n {vdd} 3.5n {vdd} 3.6n 0)
+vrst cnt_rst_l 0 0
+.ic $ring_held
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 40n 0 20p
+wrdata $name.txt v(clk_out)
+.endc
+.end
+DECK
+    (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1) || { echo "closed_loop: ngspice failed on $name" >&2; exit 1; }
+    "$bin/freq" "$dir/$name.txt" "v(clk_out)" --from 12e-9 | awk -F' = ' '$1 == "freq_mhz" { print $2 * 1e6 }'
+}
+
+
+fail() { echo "closed_loop: $*" >&2; exit 1; }
+calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
+is_true() { awk "BEGIN { exit !($1) }"; }
+
+# BAND
+# The fastest band whose slowest code runs at 0.9 of the target or below, as the band search does.
+band=""
+for candidate in 2 1 0; do
+    slowest=$(ring_point "$candidate" 255 "band${candidate}_c255")
+    echo "ring band $candidate code 255: $slowest Hz"
+    if is_true "$slowest <= 0.9 * $target_hz"; then band=$candidate; break; fi
+done
+[ -n "$band" ] || fail "no band runs at 0.9 of $target_hz Hz at its slowest code"
+
+# CODE
+# Secant steps on the measured tuning curve, from the band's two ends.
+case $entry in
+    loop) wanted=$(calc "0.99 * $target_hz") ;;
+    droop) wanted=$target_hz ;;
+    *) fail "unknown entry $entry" ;;
+esac
+low_code=0; low_hz=$(ring_point "$band" 0 "band${band}_c0")
+high_code=255; high_hz=$slowest
+echo "ring band $band code 0: $low_hz Hz"
+is_true "$low_hz >= $wanted && $high_hz <= $wanted" || fail "band $band does not span $wanted Hz"
+# False position on the measured points, with the kept end's weight halved when the same end
+# moves twice (the Illinois rule), so a bent curve still converges in a few runs.
+code=""
+low_weight=1; high_weight=1; last_side=""
+for step in 1 2 3 4 5 6 7 8; do
+    guess=$(awk -v a="$low_code" -v fa="$low_hz" -v b="$high_code" -v fb="$high_hz" -v w="$wanted" \
+        -v wa="$low_weight" -v wb="$high_weight" \
+        'BEGIN { ea = (fa - w) * wa; eb = (w - fb) * wb; c = a + ea * (b - a) / (ea + eb); c = int(c + 0.5)
+                 if (c <= a) c = a + 1; if (c >= b) c = b - 1; print c }')
+    hz=$(ring_point "$band" "$guess" "band${band}_c${guess}")
+    echo "ring band $band code $guess: $hz Hz"
+    if is_true "$hz >= $wanted"; then
+        low_code=$guess; low_hz=$hz
+        if [ "$last_side" = low ]; then high_weight=$(calc "$high_weight / 2"); fi
+        low_weight=1; last_side=low
+    else
+        high_code=$guess; high_hz=$hz
+        if [ "$last_side" = high ]; then low_weight=$(calc "$low_weight / 2"); fi
+        high_weight=1; last_side=high
+    fi
+    if [ $((high_code - low_code)) -le 1 ]; then break; fi
+done
+[ $((high_code - low_code)) -le 1 ] || fail "the code search did not close on $wanted Hz in 8 runs"
+# The nearer of the two codes that bracket the wanted frequency.
+if is_true "($low_hz - $wanted) <= ($wanted - $high_hz)"; then code=$low_code; code_hz=$low_hz; else code=$high_code; code_hz=$high_hz; fi
+
+# GAIN
+# K from two points 16 codes apart around the preset, in counts per reference cycle per LSB.
+below=$(( code >= 8 ? code - 8 : 0 )); above=$(( code <= 247 ? code + 8 : 255 ))
+fast_hz=$(ring_point "$band" "$below" "band${band}_c${below}")
+slow_hz=$(ring_point "$band" "$above" "band${band}_c${above}")
+k=$(calc "($fast_hz - $slow_hz) / ($above - $below) / $fref")
+gain=$(awk -v k="$k" 'BEGIN { g = int(k * 1024 + 0.5); if (g < 1 || g > 255) exit 1; print g }') \
+    || fail "K = $k is outside the GAIN register"
+offset_pct=$(calc "100 * ($code_hz / $target_hz - 1)")
+echo "preset: band $band code $code at $code_hz Hz ($offset_pct % from the target), K $k, GAIN $gain"
+
+# LOGIC
+"$root/bench/build_cosim.sh" "$dir/cosim" -GRATIO=$ratio -GBAND="$band" -GCODE="$code" -GGAIN="$gain" \
+    > "$dir/build_cosim.log" 2>&1 || { cat "$dir/build_cosim.log" >&2; fail "the logic did not build"; }
+cp "$dir/cosim/aclk_cosim.so" "$dir/aclk_cosim.so"
+
+# REFERENCE TIMING
+# The warm start's reference edge follows from the logic alone, so a short run of the logic on
+# an ideal clock finds it before the stimulus is written.
+first_edge=10e-9
+period=$(calc "1 / $fref")
+bridges() {
+    cat <<DECK
+aadc [ref_clk rst_l g4_l g3_l g2_l g1_l g0_l] [d_ref d_rst d_g4 d_g3 d_g2 d_g1 d_g0] bridge_in
+.model bridge_in adc_bridge in_low=$(calc "$vdd / 2") in_high=$(calc "$vdd / 2") rise_delay=10p fall_delay=10p
+alogic [d_ref d_rst d_g4 d_g3 d_g2 d_g1 d_g0] [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_s2 d_s1 d_s0 d_st d_cr d_lock] logic
+.model logic d_cosim simulation="./aclk_cosim.so" delay=100p
+adac [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_s2 d_s1 d_s0 d_st d_cr d_lock] [code7_l code6_l code5_l code4_l code3_l code2_l code1_l code0_l sel2_l sel1_l sel0_l start_l cnt_rst_l lock] bridge_out
+.model bridge_out dac_bridge out_low=0 out_high=$vdd t_rise=100p t_fall=100p
+rlock lock 0 1meg
+vrst rst_l 0 pwl(0 0 25n 0 25.1n $vdd)
+DECK
+}
+mkdir -p "$dir/timing"
+cp "$dir/aclk_cosim.so" "$dir/timing/"
+cat > "$dir/timing/timing.sp" <<DECK
+* warm start edge of the logic
+vref ref_clk 0 pulse(0 $vdd $first_edge 100p 100p $(calc "$period / 2 - 100e-12") $period)
+vg4 g4_l 0 0
+vg3 g3_l 0 0
+vg2 g2_l 0 0
+vg1 g1_l 0 0
+vg0 g0_l 0 0
+$(bridges)
+.control
+set num_threads=1
+tran 1n 2u
+.endc
+.end
+DECK
+(cd "$dir/timing" && ngspice -b timing.sp > timing.log 2>&1) || fail "the timing run of the logic failed"
+warm_edge=$(awk '$2 == "0" { print $1; exit }' "$dir/timing/logic_trace.txt")
+[ -n "$warm_edge" ] || fail "the logic took no warm start within 2 us"
+echo "warm start at reference edge $warm_edge"
+
+# STIMULUS
+# Reference edges: edge k rises at first_edge + (k - 1) period. The loop run moves every edge after
+# its phase step earlier by three ring periods, so the ring falls three counts behind.
+case $entry in
+    loop)
+        step_edge=$((warm_edge + 6)); step_s=$(calc "3 / $target_hz")
+        last_cycle=52; droop_edge=0 ;;
+    droop)
+        step_edge=0; step_s=0
+        droop_edge=$((warm_edge + 44)); last_cycle=$((44 + 24 + 16)) ;;
+esac
+edges=$((warm_edge + last_cycle + 1))
+stop_s=$(calc "$first_edge + ($edges - 0.5) * $period")
+awk -v n="$edges" -v t0="$first_edge" -v p="$period" -v v="$vdd" -v k="$step_edge" -v s="$step_s" 'BEGIN {
+    printf "vrefsrc ref_src 0 pwl(0 0"
+    for (i = 1; i <= n; i++) {
+        t = t0 + (i - 1) * p - (k > 0 && i > k ? s : 0)
+        printf "\n+ %.6e 0 %.6e %s %.6e %s %.6e 0", t - 0.5e-9, t + 0.5e-9, v, t + p / 2 - 0.5e-9, v, t + p / 2 + 0.5e-9
+    }
+    print ")"
+}' > "$dir/reference.inc"
+if [ "$droop_edge" -gt 0 ]; then
+    droop_s=$(calc "$first_edge + ($droop_edge - 1) * $period + $period / 4")
+    release_s=$(calc "$droop_s + 24 * $period")
+    low=$(calc "$vdd - 0.09")
+    supply="pwl(0 $vdd $droop_s $vdd $(calc "$droop_s + 1e-9") $low $release_s $low $(calc "$release_s + 1e-9") $vdd)"
+else
+    supply="$vdd"
+fi
+
+# CLOSED LOOP
+cat > "$dir/$entry.sp" <<DECK
+* closed loop on transistors, $entry entry
+.include "$header"
+.include "$netlist"
+.include "$root/cells/aclk.spice"
+vdd vdd 0 $supply
+vdig vdd_dig 0 $vdd
+.include "$dir/reference.inc"
+rref ref_src ref_in 1k
+xaclk vdd vdd_dig 0 ref_in clk_out ref_clk g4_l g3_l g2_l g1_l g0_l
++ code7_l code6_l code5_l code4_l code3_l code2_l code1_l code0_l sel2_l sel1_l sel0_l start_l cnt_rst_l aclk
+cload clk_out 0 50f
+$(bridges)
+.ic $ring_held
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p $stop_s 0 20p
+wrdata $entry.txt v(ref_clk) v(clk_out) v(vdd) i(vdd)
+.endc
+.end
+DECK
+start_cpu=$(date +%s)
+(cd "$dir" && ngspice -b "$entry.sp" > "$entry.log" 2>&1) || fail "ngspice failed on the $entry deck; see $dir/$entry.log"
+grep -qiE "^(error|fatal)|timestep too small|simulation\(s\) aborted" "$dir/$entry.log" && fail "ngspice reported an error; see $dir/$entry.log"
+echo "closed-loop run: $(( $(date +%s) - start_cpu )) s"
+
+# FIGURES
+case $entry in
+    loop)
+        "$bin/loop_figures" "$dir" --ratio "$ratio" ;;
+    droop)
+        # The droop is judged only if the loop was locked in the narrow gear when it came.
+        before=$(awk -v c=$((droop_edge - warm_edge - 1)) '$2 == c { print $4 $5 }' "$dir/logic_trace.txt")
+        [ "$before" = "11" ] || fail "the loop was not locked in the narrow gear before the droop (lock, gear = $before)"
+        "$bin/droop_figures" "$dir" --step "$droop_s" --release "$release_s" ;;
+esac
+echo "preset_code = $code"
+echo "preset_offset_pct = $offset_pct"
+echo "k_counts_per_lsb = $k"
