@@ -130,8 +130,12 @@ below=$(( code >= 8 ? code - 8 : 0 )); above=$(( code <= 247 ? code + 8 : 255 ))
 fast_hz=$(ring_point "$band" "$below" "band${band}_c${below}")
 slow_hz=$(ring_point "$band" "$above" "band${band}_c${above}")
 k=$(calc "($fast_hz - $slow_hz) / ($above - $below) / $fref")
-gain=$(awk -v k="$k" 'BEGIN { g = int(k * 1024 + 0.5); if (g < 1 || g > 255) exit 1; print g }') \
-    || fail "K = $k is outside the GAIN register"
+# GAIN holds K in units of 1/1024 up to 255. A larger K is written as 255, as host software
+# would, and said below; the loop is built to lock with K off by 0.58 to 1.73 times.
+gain=$(awk -v k="$k" 'BEGIN { g = int(k * 1024 + 0.5); if (g < 1) exit 1; if (g > 255) g = 255; print g }') \
+    || fail "K = $k is below the GAIN register's least step"
+gain_clamped=$(awk -v k="$k" 'BEGIN { print (k * 1024 + 0.5 >= 256) ? 1 : 0 }')
+[ "$gain_clamped" = 0 ] || echo "GAIN written as 255 (0.249 counts per LSB), the most it holds, for a measured K of $k"
 offset_pct=$(calc "100 * ($code_hz / $target_hz - 1)")
 echo "preset: band $band code $code at $code_hz Hz ($offset_pct % from the target), K $k, GAIN $gain"
 
@@ -251,3 +255,4 @@ esac
 echo "preset_code = $code"
 echo "preset_offset_pct = $offset_pct"
 echo "k_counts_per_lsb = $k"
+echo "gain_written = $gain"

@@ -23,8 +23,13 @@ the later work that will.
      - serious
      - Freeze when e rises by 3 or more within 8 cycles (scaled by 16 / N), restore the
        integrator and code saved before that window, drop the proportional term, clear e.
-     - Logic freeze test (droop fires the freeze and restores the code, dither does not);
-       droop bench on transistors. The model sweep of drops and lengths comes with the model.
+     - Logic freeze test (droops of 2.5 to 8 % fire the freeze and restore the code, 2,000
+       cycles of dither do not); droop bench on transistors. A 100-cycle droop outlasts the
+       default FREEZE_MAX of 64 and is then taken as a new supply level (S1), so it stays a
+       listed miss of the logic test and passes with FREEZE_MAX at 128. On transistors the
+       freeze fires on the first short count and holds the code through a 24-cycle droop at
+       every corner, but cycles after the release are up to 2.6 % short from a dip of vg
+       (droop bench, pending). The model sweep comes with the model (pending).
    * - R2
      - After a ratio change from 9 to 8, two counts from windows that closed before the write
        read 9 against N = 8, the wide gear slows the ring 3 % and relock takes 2.5 us.
@@ -42,7 +47,7 @@ the later work that will.
        the lock flag and only with the 16-cycle count at 16 N +/- 1 and abs(e) of 1 or less, K
        loaded by the warm start.
      - Logic loop-run test with K off by 0.58 to 1.73 times; loop bench on transistors at
-       every corner.
+       every corner (lock in 22 to 27 cycles, 0.025 to 0.036 % over cycles 25 to 40).
    * - R4
      - g[4] rises every 32 ring edges, exactly 2 reference periods at N = 16, so a reference
        toggle sampled on g[4] never changes and lor is set in a healthy lock.
@@ -73,8 +78,10 @@ the later work that will.
      - major
      - Every band change passes through stopped, the keeper holds stage 1, the start pulse sets
        the new band's flop asynchronously, two counts are discarded.
-     - Ring bench band changes at codes 0 and 255 at every corner (restart, narrowest pulse);
-       warm-start logic test (stop before the one-hot and the start pulse).
+     - Ring bench band changes at codes 0 and 255 at every corner, as the rows
+       band_change_restart (all 12 restart at every corner) and band_change_pulse (28.9 % at
+       tt and 35.1 % at ff_cold against 40 %, pending); warm-start logic test (stop before the
+       one-hot and the start pulse).
    * - R8
      - The loop run's e peaks near 4 counts, so one count of quantisation is 25 % of the peak
        against the 20 % row.
@@ -97,5 +104,7 @@ the later work that will.
      - serious
      - After a timeout the freeze is disarmed, and the loop keeps its corrections until the
        count is back at N and lock has requalified.
-     - Logic freeze test with a lasting 5 % step. A lasting 90 mV step in the model's cases
-       comes with the model (pending).
+     - Logic freeze test with a lasting 5 % step, kept as the rows lasting_step_error and
+       lasting_step_recovery of the project's configuration. Without the disarm the same case
+       ends 5.1 % slow with the lock flag set. A lasting 90 mV step in the model's cases comes
+       with the model (pending).

@@ -44,29 +44,38 @@ Every device has junction areas, and every internal net has an estimated wire lo
 
 ## Measured bands
 
-Ring bench at tt on the schematic (run build/signoff/ring, signoff sim, real dac and bias).
-These figures come from the revision before the present gate enables and stop load, which add
-load to n1, so the present cells run somewhat slower. ss_hot and ff_cold have not been run on
-the ring bench.
+Ring bench on the schematic with the cells as they are in the tree, the real dac and bias, at
+each corner (`signoff sim signoff/aclk.toml ring --corner C`, runs build/signoff/lead_ring,
+lead_ring_ss_hot and lead_ring_ff_cold). Frequencies in MHz.
 
-| Band | Code 0 (MHz) | Code 255 (MHz) | Span |
+| Band | tt code 0 / 255 | ss_hot code 0 / 255 | ff_cold code 0 / 255 |
 |---|---|---|---|
-| 7 stages | 1181.9 | 274.9 | 4.30 |
-| 5 stages | 1412.5 | 292.0 | 4.84 |
-| 3 stages | 1901.1 | 320.1 | 5.94 |
+| 7 stages | 1085.8 / 231.0 | 817.4 / 239.8 | 1407.8 / 321.9 |
+| 5 stages | 1287.1 / 244.7 | 969.5 / 255.3 | 1674.5 / 343.3 |
+| 3 stages | 1705.4 / 276.9 | 1286.0 / 282.8 | 2238.5 / 400.9 |
 
-f_min is 274.9 MHz, f_max 1901.1 MHz, overlap_75_pct 304.7 and overlap_53_pct 341.3 in that
-run. Hand runs of the dco and outbuf alone (vg from a source through 20 kOhm and 300 fF, the DAC's
-vg(255) of 1.181 V at ff_cold and 1.104 V at ss_hot from its own op point) gave 274 MHz for the
-7-stage band at code 255 at ff_cold and 1491 MHz for the 3-stage band at code 0 at ss_hot, on an
-earlier revision of the enables.
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| f_min_mhz | 231.0 | 239.8 | 321.9 | at most 400 |
+| f_max_mhz | 1705.4 | 1286.0 | 2238.5 | at least 800 |
+| overlap_75_pct | 343.8 | 220.1 | 310.1 | at least 10 |
+| overlap_53_pct | 364.9 | 242.8 | 317.7 | at least 10 |
+| Band changes restarted, of 12 | 12 | 12 | 12 | 12 |
+| Narrowest pulse in a change (%) | 28.9 | 44.7 | 35.1 | at least 40 |
+
+Each bench run took 8.4 to 10.4 minutes of CPU. The range rows are met at every corner with a
+wide margin, because every band spans 3.4 to 6.2 : 1. The bands are much closer together than
+7 : 5 : 3, for the reason given under Header with a fixed path.
 
 ## Gain
 
-From the same tt run, K in counts per 20 ns reference cycle per LSB is 0.13 to 0.26 near
-800 MHz (3-stage band between codes 176 and 208, 7-stage band between 176 and 208), and ranges
-from 0.006 to 0.26 over all bands and codes. K is steep at the slow end because the header
-leaves strong inversion there. The other corners have not been measured.
+K in counts per 20 ns reference cycle per LSB runs from 0.004 to 0.29 over bands, codes and
+corners in the same runs. The loop bench measures it again at the 800 MHz code of the 3-stage
+band: 0.243 at tt (code 201), 0.184 at ss_hot (code 195) and 0.276 at ff_cold (code 221), where
+the GAIN register, which holds at most 255 / 1024 = 0.249, is written as 255. So one LSB is 1.1
+to 1.7 % of the frequency near 800 MHz, against the 0.3 % the frequency plan intends. The flat
+top (codes 0 to about 128, header in triode) and the steep bottom come from a header that is
+far wider than the current it has to pass at 800 MHz.
 
 ## Stop and start
 
@@ -127,19 +136,16 @@ master never takes the cleared state. See the failure note on the enable clock p
 
 ## Not yet done
 
-- The cells in the tree are unchanged from the previous revision. Neither the header nor the
-  enable circuit above has replaced them.
-- The stop still leaves a runt of about 146 ps on n1 in the 3-stage band at code 0 (tt, hand
-  run), because the hold's output is too slow for the 270 ps low half of n1.
-- The ring bench has not been run with the present cells, nor at ss_hot and ff_cold.
-- The ring bench takes about 14 minutes of CPU at one corner, against the 8 minutes aimed at.
-  About 80 % of it is the DAC and bias, measured by removing them from a 20 ns run.
-- The droop check (90 mV step with a 1 ns edge at the 800 MHz code, dco and outbuf alone) has
-  not been run.
+- The tuning curve: K near 800 MHz is 3 to 4 times the plan's, and the bands are too close. A
+  header that limits the current down to code 0, with a fixed path for the slow end, and less
+  load on stage 1 are the next steps. The candidates above are measured but not in the cell.
+- The first stage-1 pulse after a restart at code 255 is 28.9 % of the new period at tt and
+  35.1 % at ff_cold (ring bench), because vring charges while stopped. Hand runs also show a
+  146 ps runt at n1 on the stop from the 3-stage band at code 0 at tt, which does not cross the
+  mid-swing level that the bench measures at.
+- The droop response of the DCO alone was not run. The closed-loop droop bench shows a supply
+  step coupling into vg through the header (see the failure note on short cycles after the
+  droop's release).
 - Jitter from the ring's short devices has not been estimated.
 - The outbuf duty cycle at tt was 55.8 % at code 0, 48.5 % near 900 MHz and 43.2 % at code 255
-  in the 3-stage band (hand runs), so the 45 to 55 % budget holds only near 800 MHz. The
-  outbuf has not been changed. In the hand runs above with the old outbuf, clk_out duty at tt
-  ran from 52 % at vg = 0 to 45 % at vg = 1.13 V.
-- The candidate header has about 0.73 um2 of gate area against 1.9 um2 in the cell, so the
-  DAC filter time constant, which rests mostly on the header gate, will fall when it goes in.
+  in the 3-stage band (hand runs), so the 45 to 55 % budget holds only near 800 MHz.
