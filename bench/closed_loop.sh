@@ -1,7 +1,4 @@
 #!/usr/bin/env bash
-# Closed-loop benches on transistors: loop and droop (the model entry comes with the model).
-# signoff starts this in the project root with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST,
-# SIGNOFF_VDD and SIGNOFF_CORNER set. Every run measures its own ring first, then closes the loop.
 set -euo pipefail
 
 entry=${1:?usage: closed_loop.sh loop|droop}
@@ -12,8 +9,12 @@ header=${SIGNOFF_HEADER:?}
 netlist=${SIGNOFF_NETLIST:?}
 bin=$root/build/bin
 
+fail() { echo "closed_loop: $*" >&2; exit 1; }
+calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
+is_true() { awk "BEGIN { exit !($1) }"; }
+
 for tool in "$bin/freq" "$bin/loop_figures" "$bin/droop_figures"; do
-    [ -x "$tool" ] || { echo "closed_loop: $tool is missing; run make all first" >&2; exit 1; }
+    [ -x "$tool" ] || fail "$tool is missing; run make all first"
 done
 
 # Select flops cleared and stage 1 held low, as after a stop, so that the start pulse begins
@@ -68,14 +69,12 @@ wrdata $name.txt v(clk_out)
 .endc
 .end
 DECK
-    (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1) || { echo "closed_loop: ngspice failed on $name" >&2; exit 1; }
+    (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1) || fail "ngspice failed on $name"
+    ! grep -qiE "^(error|fatal)|timestep too small|simulation\(s\) aborted" "$dir/$name.log" \
+        || fail "ngspice reported an error; see $dir/$name.log"
     "$bin/freq" "$dir/$name.txt" "v(clk_out)" --from 12e-9 | awk -F' = ' '$1 == "freq_mhz" { print $2 * 1e6 }'
 }
 
-
-fail() { echo "closed_loop: $*" >&2; exit 1; }
-calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
-is_true() { awk "BEGIN { exit !($1) }"; }
 
 # BAND
 # The fastest band whose slowest code runs at 0.9 of the target or below, as the band search does.
@@ -239,7 +238,8 @@ wrdata $entry.txt v(ref_clk) v(clk_out) v(vdd) i(vdd)
 DECK
 start_cpu=$(date +%s)
 (cd "$dir" && ngspice -b "$entry.sp" > "$entry.log" 2>&1) || fail "ngspice failed on the $entry deck; see $dir/$entry.log"
-grep -qiE "^(error|fatal)|timestep too small|simulation\(s\) aborted" "$dir/$entry.log" && fail "ngspice reported an error; see $dir/$entry.log"
+! grep -qiE "^(error|fatal)|timestep too small|simulation\(s\) aborted" "$dir/$entry.log" \
+    || fail "ngspice reported an error; see $dir/$entry.log"
 echo "closed-loop run: $(( $(date +%s) - start_cpu )) s"
 
 # FIGURES

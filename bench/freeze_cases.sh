@@ -1,7 +1,5 @@
 #!/usr/bin/env bash
-# Freeze cases of the logic on a behavioural ring, as figures for signoff.
 set -euo pipefail
-
 test=build/rtl/freeze.vvp
 [ -f "$test" ] || { echo "freeze_cases: $test is missing; run make all first" >&2; exit 1; }
 log=${SIGNOFF_DIR:-build/rtl}/freeze.log

@@ -1,13 +1,11 @@
-* aclk: the leaves of cascade-droop wired as on silicon, with kit buffers at the logic interface
-
-* The reference-domain logic stays outside this netlist. The benches join it through d_cosim, so
-* every port with the suffix _l faces the logic: outputs of the logic enter through a kit buffer
-* (buf_2) and every analog output read by the logic is loaded by one (buf_1). The interface
-* buffers sit on vdd_dig, which the benches feed apart from vdd, so the supply current of vdd is
-* the power of the IP's own blocks.
 .subckt aclk vdd vdd_dig vss ref_in clk_out ref_clk_l g4_l g3_l g2_l g1_l g0_l
 + code7_l code6_l code5_l code4_l code3_l code2_l code1_l code0_l
 + sel2_l sel1_l sel0_l start_l cnt_rst_l
+
+* The logic stays outside this netlist and is joined through d_cosim in the benches. Ports with
+* the suffix _l face it: its outputs enter through a kit buf_2 and every output it reads is
+* loaded by a kit buf_1. These buffers sit on vdd_dig, fed apart from vdd, so that the current of
+* vdd is the power of the IP's own blocks.
 
 * REFERENCE
 xrefbuf ref_in ref_clk vdd vss refbuf
