@@ -47,7 +47,7 @@ the later work that will.
        the lock flag and only with the 16-cycle count at 16 N +/- 1 and abs(e) of 1 or less, K
        loaded by the warm start.
      - Logic loop-run test with K off by 0.58 to 1.73 times; loop bench on transistors at
-       every corner (lock in 22 to 27 cycles, 0.025 to 0.036 % over cycles 25 to 40).
+       every corner (lock in 22 to 27 cycles, 0.033 to 0.070 % over cycles 25 to 40).
    * - R4
      - g[4] rises every 32 ring edges, exactly 2 reference periods at N = 16, so a reference
        toggle sampled on g[4] never changes and lor is set in a healthy lock.

@@ -42,10 +42,10 @@ vdd ------------------------------------------> DCO: header --vring--> ring 3/5/
 
 ## Results
 
-Figures from the schematic (junction areas and estimated wire loads, no extraction yet), one
-`signoff sim signoff/aclk.toml BENCH --corner CORNER` run a bench and corner on the cells in
-this tree. Limits are the specification's, but for the last four rows, which are the
-project's own. The last two come from the RTL on a behavioural ring, not from transistors.
+Figures from the schematic (junction areas and estimated wire loads, no extraction yet), taken
+from the `signoff run signoff/aclk.toml` that `.ci/run` made in a clean clone of commit f9c1032.
+Limits are the specification's, but for the last four rows, which are the project's own. The
+last two come from the RTL on a behavioural ring, not from transistors.
 
 | Row | Limit | tt | ss_hot | ff_cold | Bench |
 |---|---|---|---|---|---|
@@ -58,8 +58,8 @@ project's own. The last two come from the RTL on a behavioural ring, not from tr
 | Counter rate | at least 1000 MHz | 2000 (top of sweep) | 1400 | 2000 (top of sweep) | counter |
 | Bias start after a supply ramp | at most 500 ns | 255 | 290 | 204 | bias |
 | Lock from preset codes, N = 16 | at most 40 cycles | 27 | 22 | 25 | loop |
-| Mean frequency error, cycles 25 to 40 | at most 0.5 % | 0.025 | 0.033 | 0.036 | loop |
-| Power at 800 MHz, 50 fF load | at most 2 mW at tt | 0.90 | 0.84 | 0.98 | loop |
+| Mean frequency error, cycles 25 to 40 | at most 0.5 % | 0.070 | 0.033 | 0.036 | loop |
+| Power at 800 MHz, 50 fF load | at most 2 mW at tt | 0.90 | 0.84 (printed) | 0.98 (printed) | loop |
 | Frequency drop, second cycle after a 90 mV step | at least 2.5 % | 24.8 | 19.9 | 27.7 | droop |
 | Shortest cycle against the locked period | at most 1 % | 2.34 (missed) | 2.63 (missed) | 1.36 (missed) | droop |
 | Band changes that restart, of 12 | 12 | 12 | 12 | 12 | ring |
@@ -73,9 +73,9 @@ model's agreement with the transistors), the self-checking logic bench and the l
 are not built yet.
 
 No figure comes from the model or from an extracted layout. The open items, with their
-figures and reasons, are in `signoff/pending`. Each transistor run of the closed loop took 15 to
-22 minutes of CPU for its transient, and each droop run 25 to 35 minutes in all, on one thread
-each.
+figures and reasons, are in `signoff/pending`. In that run the closed-loop transients took 18
+to 21 minutes of CPU for the loop bench and 24 to 30 minutes for the droop bench, on one thread
+each, and the whole of `.ci/run` took 40 minutes on 8 cores.
 
 ## Running it
 
