@@ -3,10 +3,10 @@ CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra -Werror
 BUILD := build
 
 .PHONY: all test clean
-all: model rtl
-test: model-test rtl-test
+all: meas rtl
+test: meas-test rtl-test
 
-include model/rules.mk
+include meas/rules.mk
 include rtl/rules.mk
 
 clean:

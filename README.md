@@ -38,7 +38,7 @@ vdd ------------------------------------------> DCO: header --vring--> ring 3/5/
 | graycnt | cells/graycnt.spice | doc/counter_refbuf.md |
 | aclk (top of the leaves) | cells/aclk.spice | kit buffers at the logic interface |
 | logic | rtl/ | doc/logic.md |
-| measurements | model/ | doc/measurements.md |
+| measurements | meas/ | doc/measurements.md |
 
 ## Results
 

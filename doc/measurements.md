@@ -1,7 +1,7 @@
 # Measurements
 
 The benches write their waveforms as text and a small set of C++ tools turns them into figures.
-The tools share one library (`model/measure.hpp` and `model/measure.cpp`), are built by
+The tools share one library (`meas/measure.hpp` and `meas/measure.cpp`), are built by
 `make model` into `build/bin/`, and print one `name = number` line per figure. Lines without an
 equals sign explain a point that failed or a figure that was left out. A tool that cannot read or
 measure its input prints no figure at all and exits with status 1.
@@ -145,7 +145,7 @@ the (k+1)-th rising edge at or after T0.
 
 ## Tests
 
-`make model-test` builds and runs every test under `model/tests/`, and fails if any check fails.
+`make meas-test` builds and runs every test under `meas/tests/`, and fails if any check fails.
 Most waveforms are generated as exact trapezoid waves with known edge times. Three hand-written
 files in `tests/cases/` hold a short ngspice-style waveform, a garbled copy and a copy cut off
 mid-row. The tests cover these cases:
