@@ -69,12 +69,12 @@ double interpolate(const std::vector<double>& x, const std::vector<double>& y, d
 }
 
 template <typename Curve, typename Value>
-double across_supply(const std::vector<const Curve*>& curves, double vdd, Value value) {
-    if (curves.size() == 1) return value(*curves.front());
+double across_supply(const std::vector<Curve>& all, const std::vector<std::size_t>& curves, double vdd, Value value) {
+    if (curves.size() == 1) return value(all[curves.front()]);
     std::size_t i = 1;
-    while (i + 1 < curves.size() && curves[i]->vdd < vdd) ++i;
-    const Curve& low = *curves[i - 1];
-    const Curve& high = *curves[i];
+    while (i + 1 < curves.size() && all[curves[i]].vdd < vdd) ++i;
+    const Curve& low = all[curves[i - 1]];
+    const Curve& high = all[curves[i]];
     double a = value(low), b = value(high);
     return a + (b - a) * (vdd - low.vdd) / (high.vdd - low.vdd);
 }
@@ -109,10 +109,18 @@ Tables Tables::load(const std::string& folder) {
         std::vector<std::size_t> order(curve.vg.size());
         for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
         std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return curve.vg[a] < curve.vg[b]; });
+        // A vg measured twice (a coarse and a fine run) keeps the mean of its frequencies.
         TuningCurve sorted{curve.band, curve.vdd, {}, {}};
+        std::vector<int> repeats;
         for (auto i : order) {
+            if (!sorted.vg.empty() && std::fabs(curve.vg[i] - sorted.vg.back()) < 1e-9) {
+                int n = ++repeats.back();
+                sorted.frequency.back() += (curve.frequency[i] - sorted.frequency.back()) / n;
+                continue;
+            }
             sorted.vg.push_back(curve.vg[i]);
             sorted.frequency.push_back(curve.frequency[i]);
+            repeats.push_back(1);
         }
         tables.tuning.push_back(sorted);
     }
@@ -157,25 +165,37 @@ void Tables::check() const {
 
 int Tables::bands() const { return 3; }
 
+void Tables::index() const {
+    if (indexed_tuning_ == tuning.size() && indexed_dac_ == dac.size() && !band_curves_.empty()) return;
+    band_curves_.assign(3, {});
+    for (std::size_t i = 0; i < tuning.size(); ++i)
+        if (tuning[i].band >= 0 && tuning[i].band < 3) band_curves_[static_cast<std::size_t>(tuning[i].band)].push_back(i);
+    for (auto& curves : band_curves_)
+        std::sort(curves.begin(), curves.end(), [&](auto a, auto b) { return tuning[a].vdd < tuning[b].vdd; });
+    dac_curves_.clear();
+    for (std::size_t i = 0; i < dac.size(); ++i) dac_curves_.push_back(i);
+    std::sort(dac_curves_.begin(), dac_curves_.end(), [&](auto a, auto b) { return dac[a].vdd < dac[b].vdd; });
+    indexed_tuning_ = tuning.size();
+    indexed_dac_ = dac.size();
+}
+
 double Tables::frequency(int band, double vg, double supply) const {
-    std::vector<const TuningCurve*> curves;
-    for (const auto& curve : tuning)
-        if (curve.band == band) curves.push_back(&curve);
-    if (curves.empty()) throw Error("tables: band " + std::to_string(band) + " is not measured");
-    std::sort(curves.begin(), curves.end(), [](auto a, auto b) { return a->vdd < b->vdd; });
-    double f = across_supply(curves, supply, [&](const TuningCurve& c) { return interpolate(c.vg, c.frequency, vg); });
+    index();
+    if (band < 0 || band > 2 || band_curves_[static_cast<std::size_t>(band)].empty())
+        throw Error("tables: band " + std::to_string(band) + " is not measured");
+    double f = across_supply(tuning, band_curves_[static_cast<std::size_t>(band)], supply,
+                             [&](const TuningCurve& c) { return interpolate(c.vg, c.frequency, vg); });
     return std::max(f, 1e6);
 }
 
 double Tables::dac_vg(double code, double supply) const {
-    std::vector<const DacCurve*> curves;
-    for (const auto& curve : dac) curves.push_back(&curve);
-    std::sort(curves.begin(), curves.end(), [](auto a, auto b) { return a->vdd < b->vdd; });
+    index();
+    if (dac_curves_.empty()) throw Error("tables: no DAC curves");
     code = std::clamp(code, 0.0, 255.0);
     int low = std::min(static_cast<int>(code), 254);
     double fraction = code - low;
-    return across_supply(curves, supply, [&](const DacCurve& c) {
-        return c.vg[low] + fraction * (c.vg[low + 1] - c.vg[low]);
+    return across_supply(dac, dac_curves_, supply, [&](const DacCurve& c) {
+        return c.vg[static_cast<std::size_t>(low)] + fraction * (c.vg[static_cast<std::size_t>(low) + 1] - c.vg[static_cast<std::size_t>(low)]);
     });
 }
 
@@ -288,7 +308,7 @@ double Model::ring_phase() const { return static_cast<double>(ring_count_) + pha
 
 double Model::frequency() const {
     int active = band();
-    return active < 0 ? 0.0 : tables_.frequency(active, vg_, rail_);
+    return active < 0 ? 0.0 : tables_.frequency(active, vg_, rail_) * factor_;
 }
 
 void Model::write(unsigned address, unsigned data) { writes_.emplace_back(address & 15u, data & 255u); }
@@ -347,12 +367,15 @@ void Model::advance(double until) {
         double vdd = supply_.at(middle);
         double target = tables_.dac_vg(out_code_, vdd);
         vg_ = target + (vg_ - target) * std::exp(-step / tables_.filter_tau);
-        rail_ = tables_.rail_tau > 0 ? vdd + (rail_ - vdd) * std::exp(-step / tables_.rail_tau) : vdd;
+        double factor = slowdown_.at(middle);
+        double lag = tables_.rail_tau > 0 ? std::exp(-step / tables_.rail_tau) : 0.0;
+        rail_ = vdd + (rail_ - vdd) * lag;
+        factor_ = factor + (factor_ - factor) * lag;
         if (!running_) {
             time_ += step;
             continue;
         }
-        double f = tables_.frequency(band(), vg_, rail_);
+        double f = tables_.frequency(band(), vg_, rail_) * factor_;
         double left = (1.0 - phase_) / f;
         if (left <= step) {
             time_ += left;

@@ -44,6 +44,12 @@ struct Tables {
     double dac_vg(double code, double vdd) const;
     double code_frequency(int band, int code, double vdd) const;  // settled
     int bands() const;
+
+private:
+    void index() const;
+    mutable std::vector<std::vector<std::size_t>> band_curves_;  // by supply, built on first use
+    mutable std::vector<std::size_t> dac_curves_;
+    mutable std::size_t indexed_tuning_ = 0, indexed_dac_ = 0;
 };
 
 // SUPPLY AND REFERENCE
@@ -120,6 +126,7 @@ public:
     ~Model();
 
     Supply& supply() { return supply_; }
+    Supply& slowdown() { return slowdown_; }  // factor on the ring frequency, lagged as the rail
     Reference& reference() { return reference_; }
 
     // Register port. A write goes out on the next reference edge, one an edge in order.
@@ -162,6 +169,7 @@ private:
     const Tables& tables_;
     Options options_;
     Supply supply_;
+    Supply slowdown_{1.0};
     Reference reference_;
     std::unique_ptr<Logic> logic_;
 
@@ -177,6 +185,7 @@ private:
     std::deque<double> pending_counts_;  // ring edges not yet settled at the counter output
     double vg_ = 0;
     double rail_ = 0;
+    double factor_ = 1;
     int edges_this_cycle_ = 0;
 
     // logic outputs as seen at the blocks, after the logic delay

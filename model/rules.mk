@@ -5,8 +5,8 @@ VERILATOR_ROOT_DIR := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
 # Verilator's headers are included as system headers, because they do not build under -Werror.
 MODEL_CXXFLAGS := $(CXXFLAGS) -Imodel -isystem $(MODEL_LOGIC) -isystem $(VERILATOR_ROOT_DIR)/include -isystem $(VERILATOR_ROOT_DIR)/include/vltstd
 MODEL_LIBS := $(MODEL_LOGIC)/Vaclk_logic__ALL.a $(MODEL_LOGIC)/libverilated.a -pthread
-MODEL_OBJECT := $(MODEL_BUILD)/aclk_model.o
-MODEL_HEADERS := model/aclk_model.hpp
+MODEL_OBJECT := $(MODEL_BUILD)/aclk_model.o $(MODEL_BUILD)/loop_cases.o
+MODEL_HEADERS := model/aclk_model.hpp model/loop_cases.hpp
 MODEL_TOOLS := $(patsubst model/tools/%.cpp,$(BUILD)/bin/%,$(wildcard model/tools/*.cpp))
 MODEL_TESTS := $(patsubst model/tests/%.cpp,$(BUILD)/model-tests/%,$(wildcard model/tests/*.cpp))
 MODEL_TEST_HEADERS := $(wildcard model/tests/*.hpp)
@@ -26,20 +26,21 @@ $(MODEL_LOGIC)/Vaclk_logic__ALL.a: $(RTL_SOURCES)
 
 $(MODEL_LOGIC)/libverilated.a: $(MODEL_LOGIC)/Vaclk_logic__ALL.a
 
-$(MODEL_OBJECT): model/aclk_model.cpp $(MODEL_HEADERS) $(MODEL_LOGIC)/Vaclk_logic__ALL.a
+$(MODEL_OBJECT): $(MODEL_BUILD)/%.o: model/%.cpp $(MODEL_HEADERS) $(MODEL_LOGIC)/Vaclk_logic__ALL.a
 	@mkdir -p $(dir $@)
 	$(CXX) $(MODEL_CXXFLAGS) -c $< -o $@
 
-$(MODEL_TOOLS): $(BUILD)/bin/%: model/tools/%.cpp $(MODEL_OBJECT) $(MODEL_HEADERS) $(wildcard model/tools/*.hpp)
+$(MODEL_TOOLS): $(BUILD)/bin/%: model/tools/%.cpp $(MODEL_OBJECT) $(MEAS_LIBRARY) $(MODEL_HEADERS) $(MEAS_HEADERS) $(wildcard model/tools/*.hpp)
 	@mkdir -p $(dir $@)
-	$(CXX) $(MODEL_CXXFLAGS) $< $(MODEL_OBJECT) $(MODEL_LIBS) -o $@
+	$(CXX) $(MODEL_CXXFLAGS) -Imeas $< $(MODEL_OBJECT) $(MEAS_LIBRARY) $(MODEL_LIBS) -o $@
 
-$(MODEL_TESTS): $(BUILD)/model-tests/%: model/tests/%.cpp $(MODEL_OBJECT) $(MODEL_HEADERS) $(MODEL_TEST_HEADERS)
+# The tool tests share the measurement tests' helpers.
+$(MODEL_TESTS): $(BUILD)/model-tests/%: model/tests/%.cpp $(MODEL_OBJECT) $(MEAS_LIBRARY) $(MODEL_HEADERS) $(MODEL_TEST_HEADERS) $(MEAS_TEST_HEADERS)
 	@mkdir -p $(dir $@)
-	$(CXX) $(MODEL_CXXFLAGS) $< $(MODEL_OBJECT) $(MODEL_LIBS) -o $@
+	$(CXX) $(MODEL_CXXFLAGS) -Imeas -Imeas/tests $< $(MODEL_OBJECT) $(MEAS_LIBRARY) $(MODEL_LIBS) -o $@
 
 # LOOP MODEL TESTS
-# Each test gets the hand-written cases and its own scratch folder.
+# Each test gets the tools, the hand-written cases and its own scratch folder.
 model-test: model $(MODEL_TESTS)
 	@test -n "$(MODEL_TESTS)" || { echo "model-test: no tests under model/tests" >&2; exit 1; }
 	@status=0; \
@@ -47,6 +48,6 @@ model-test: model $(MODEL_TESTS)
 		name=$$(basename $$test); work=$(BUILD)/model-tests/work/$$name; \
 		rm -rf $$work && mkdir -p $$work; \
 		echo "== $$name"; \
-		$$test tests/cases $$work || { echo "== $$name FAILED"; status=1; }; \
+		$$test $(BUILD)/bin tests/cases $$work || { echo "== $$name FAILED"; status=1; }; \
 	done; \
 	exit $$status

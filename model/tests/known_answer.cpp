@@ -4,7 +4,7 @@
 #include <string>
 #include <vector>
 
-#include "support.hpp"
+#include "model_support.hpp"
 
 namespace {
 
@@ -35,11 +35,11 @@ void held_code(const aclk::Tables& tables, int code, double expected_edges, cons
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 3) {
-        std::fprintf(stderr, "usage: known_answer CASES WORK\n");
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: known_answer BIN CASES WORK\n");
         return 2;
     }
-    std::string work = argv[2];
+    std::string work = argv[3];
     test::write_tables(work);
     auto tables = aclk::Tables::load(work);
 

@@ -4,7 +4,7 @@
 #include <sstream>
 #include <string>
 
-#include "support.hpp"
+#include "model_support.hpp"
 
 namespace {
 
@@ -35,11 +35,11 @@ std::string variant(const std::string& good, const std::string& work, const std:
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 3) {
-        std::fprintf(stderr, "usage: tables CASES WORK\n");
+    if (argc != 4) {
+        std::fprintf(stderr, "usage: tables BIN CASES WORK\n");
         return 2;
     }
-    std::string work = argv[2];
+    std::string work = argv[3];
     std::string good = work + "/good";
     std::filesystem::create_directories(good);
     test::write_tables(good);

@@ -1,0 +1,477 @@
+# Shell functions that measure the blocks the loop model is fitted from, at the corner of
+# $SIGNOFF_HEADER and $SIGNOFF_NETLIST, into a folder. Source this file, then call
+# block_tables OUT, or the single runs below. Every run is one ngspice process on one thread.
+
+block_root=${block_root:-$(pwd)}
+block_bin=${block_bin:-$block_root/build/bin}
+
+block_fail() { echo "block_runs: $*" >&2; return 1; }
+block_calc() { awk "BEGIN { printf \"%.9g\", $1 }"; }
+
+# Runs one deck in its folder and fails on any ngspice error.
+block_ngspice() {
+    local folder=$1 deck=$2
+    (cd "$folder" && ngspice -b "$deck" > "${deck%.sp}.log" 2>&1) || block_fail "ngspice failed on $folder/$deck"
+    ! grep -qiE "^(error|fatal)|timestep too small|simulation\(s\) aborted|no such vector" "$folder/${deck%.sp}.log" \
+        || block_fail "ngspice reported an error; see $folder/${deck%.sp}.log"
+}
+
+block_header() {
+    echo ".include \"${SIGNOFF_HEADER:?}\""
+    echo ".include \"${SIGNOFF_NETLIST:?}\""
+}
+
+# Select lines for a band (0 is 7 stages, 1 is 5, 2 is 3), as sel2 sel1 sel0 levels.
+block_select() {
+    local band=$1 vdd=$2
+    case $band in
+        0) echo "0 0 $vdd" ;;
+        1) echo "0 $vdd 0" ;;
+        2) echo "$vdd 0 0" ;;
+        *) block_fail "band $band" ;;
+    esac
+}
+
+# DAC TRANSFER
+# block_dac OUT NOMINAL OTHER...: vg from operating points of the bias and DAC, at every code at
+# the nominal supply and at every 16th code at the others. Writes OUT/dac.txt ("vdd code vg").
+# An operating point costs about 0.16 s, so the other supplies take the nominal curve plus
+# their difference from it, interpolated between the codes measured.
+block_dac() {
+    local out=$1 nominal=$2; shift 2
+    local others="$*"
+    local folder=$out/runs/dac
+    mkdir -p "$folder"
+    {
+        echo "* dac transfer for the loop model"
+        block_header
+        cat <<DECK
+vsupply vdd 0 $nominal
+vlevel7 l7 0 0
+vlevel6 l6 0 0
+vlevel5 l5 0 0
+vlevel4 l4 0 0
+vlevel3 l3 0 0
+vlevel2 l2 0 0
+vlevel1 l1 0 0
+vlevel0 l0 0 0
+rc7 l7 code7 1k
+rc6 l6 code6 1k
+rc5 l5 code5 1k
+rc4 l4 code4 1k
+rc3 l3 code3 1k
+rc2 l2 code2 1k
+rc1 l1 code1 1k
+rc0 l0 code0 1k
+xbias ibias vdd 0 bias
+xdac code7 code6 code5 code4 code3 code2 code1 code0 ibias vg vdd 0 dac
+* The header gate draws no dc current, so its load is left out of the operating points.
+* Newton from the previous code's solution can land on a false root when many bits switch
+* at once, so every op goes straight to gmin stepping.
+.option noopiter
+.control
+set num_threads=1
+DECK
+        local supply step
+        for supply in $nominal $others; do
+            step=16
+            [ "$supply" = "$nominal" ] && step=1
+            local points=$(( 255 / step + 1 + (step > 1 ? 1 : 0) ))
+            cat <<DECK
+alter vsupply dc = $supply
+op
+setplot const
+let points = $points
+let index = 0
+while index lt points
+  setplot const
+  let code = index * $step
+  if code gt 255
+    let code = 255
+  end
+  let rest = code
+  let weight = 128
+  let bit = 7
+  while bit ge 0
+    let level = 0
+    if rest ge weight
+      let level = $supply
+      let rest = rest - weight
+    end
+    alter vlevel\$&bit dc = \$&level
+    let weight = weight / 2
+    let bit = bit - 1
+  end
+  destroy all
+  op
+  let value = v(vg)
+  echo "\$&const.code \$&value" >> dac_$supply.txt
+  let const.index = const.index + 1
+end
+setplot const
+destroy all
+DECK
+        done
+        echo ".endc"
+        echo ".end"
+    } > "$folder/dac.sp"
+    block_ngspice "$folder" dac.sp || return 1
+    local supply
+    for supply in $nominal $others; do
+        [ -s "$folder/dac_$supply.txt" ] || { block_fail "no DAC transfer at $supply V"; return 1; }
+    done
+    echo "vdd code vg" > "$out/dac.txt"
+    awk -v vdd="$nominal" 'NF == 2 { printf "%s %d %s\n", vdd, $1, $2 }' "$folder/dac_$nominal.txt" > "$folder/nominal.rows"
+    [ "$(wc -l < "$folder/nominal.rows")" = 256 ] || { block_fail "the DAC transfer at $nominal V lacks codes"; return 1; }
+    cat "$folder/nominal.rows" >> "$out/dac.txt"
+    for supply in $others; do
+        awk -v vdd="$supply" '
+            FNR == NR { base[$2] = $3; next }
+            NF == 2 { n++; code[n] = $1; diff[n] = $2 - base[$1] }
+            END {
+                if (n != 17) exit 1
+                for (c = 0; c < 256; c++) {
+                    for (i = 1; i < n && code[i + 1] < c; i++) ;
+                    j = (i < n) ? i + 1 : i
+                    d = (j == i) ? diff[i] : diff[i] + (diff[j] - diff[i]) * (c - code[i]) / (code[j] - code[i])
+                    printf "%s %d %.9g\n", vdd, c, base[c] + d
+                }
+            }' "$folder/nominal.rows" "$folder/dac_$supply.txt" >> "$out/dac.txt" \
+            || { block_fail "the DAC transfer at $supply V lacks codes"; return 1; }
+    done
+}
+
+# DCO TUNING
+# block_tuning OUT BAND SUPPLY VG...: the dco with its outbuf and the counter input as load, vg from a
+# stepped source through 20 kOhm, one flat a value in one transient. VG*3 holds that value three
+# flats long, for the slow end of a band. Appends "band vdd vg freq_hz" rows to OUT/tuning.txt.
+# Flats by band (7, 5 and 3 stages): each measures about three cycles of the band's slowest setting.
+block_flat_ns=(12 9 7)
+block_measure_ns=(9 6.5 5)
+block_tuning() {
+    local out=$1 band=$2 supply=$3; shift 3
+    local values=("$@")
+    local name=tuning_b${band}_${supply}_${block_tag:-run}
+    local folder=$out/runs/$name
+    mkdir -p "$folder"
+    local start_ns=4
+    local flat_ns=${block_flat_ns[$band]} measure_ns=${block_measure_ns[$band]}
+    local pwl="" windows="" previous="" at_ns=$start_ns
+    local entry value scale begin end
+    for entry in "${values[@]}"; do
+        value=${entry%\**}
+        scale=1
+        [ "$value" = "$entry" ] || scale=${entry#*\*}
+        begin=$(block_calc "$at_ns * 1e-9")
+        at_ns=$(block_calc "$at_ns + $flat_ns * $scale")
+        end=$(block_calc "$at_ns * 1e-9")
+        if [ -z "$previous" ]; then
+            pwl="0 $value"
+        else
+            pwl="$pwl $begin $previous $(block_calc "$begin + 0.2e-9") $value"
+        fi
+        previous=$value
+        windows="$windows$value $(block_calc "$end - $measure_ns * $scale * 1e-9") $end
+"
+    done
+    local stop_ns=$at_ns
+    printf "%s" "$windows" > "$folder/windows.txt"
+    local select
+    select=$(block_select "$band" "$supply") || return 1
+    set -- $select
+    {
+        echo "* dco tuning, band $band at $supply V"
+        block_header
+        cat <<DECK
+vdd vdd 0 $supply
+vgsrc vgs 0 pwl($pwl)
+rgsrc vgs vg 20k
+cgate vg 0 5f
+vs2 s2 0 $1
+vs1 s1 0 $2
+vs0 s0 0 $3
+rs2 s2 sel2 1k
+rs1 s1 sel1 1k
+rs0 s0 sel0 1k
+vst st 0 pwl(0 0 1n 0 1.1n $supply 3.5n $supply 3.6n 0)
+rst st start 1k
+xdco vg sel2 sel1 sel0 start clk_int tap vdd 0 dco
+xoutbuf tap clk_int clk_out vdd 0 outbuf
+ccnt clk_int 0 10f
+cload clk_out 0 50f
+.ic v(xdco.q0)=0 v(xdco.q1)=0 v(xdco.q2)=0 v(xdco.en0)=0 v(xdco.en1)=0 v(xdco.en2)=0 v(xdco.n1)=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p ${stop_ns}n 0 15p
+wrdata $name.txt v(clk_int)
+.endc
+.end
+DECK
+    } > "$folder/$name.sp"
+    block_ngspice "$folder" "$name.sp" || return 1
+    "$block_bin/model_tables" flats "$folder/$name.txt" "v(clk_int)" "$folder/windows.txt" > "$folder/flats.txt" \
+        || block_fail "no frequency on a flat of $folder" || return 1
+    [ -s "$out/tuning.txt" ] || echo "band vdd vg freq_hz" > "$out/tuning.txt"
+    awk -v band="$band" -v vdd="$supply" '{ print band, vdd, $1, $2 }' "$folder/flats.txt" > "$folder/rows.txt"
+    cat "$folder/rows.txt" >> "$out/tuning.txt"
+}
+
+# CODE CHORDS ON TRANSISTORS
+# block_chord OUT BAND SUPPLY CODE...: bias, DAC, dco and outbuf from the operating point at each
+# code, one short transient a code in one ngspice run. Appends "band code freq_hz" rows to
+# OUT/chords.txt. Starting each code from its operating point leaves out the DAC filter's
+# settling, which would otherwise cost a flat of 30 ns a code.
+block_chord() {
+    local out=$1 band=$2 supply=$3; shift 3
+    local codes=("$@")
+    local name=chord_b${band}_${supply}
+    local folder=$out/runs/$name
+    mkdir -p "$folder"
+    local select
+    select=$(block_select "$band" "$supply") || return 1
+    set -- $select
+    {
+        echo "* code chords on transistors, band $band at $supply V"
+        block_header
+        echo "vdd vdd 0 $supply"
+        local bit
+        for bit in 7 6 5 4 3 2 1 0; do
+            echo "vlevel$bit l$bit 0 0"
+            echo "rc$bit l$bit code$bit 1k"
+        done
+        cat <<DECK
+vs2 s2 0 $1
+vs1 s1 0 $2
+vs0 s0 0 $3
+rs2 s2 sel2 1k
+rs1 s1 sel1 1k
+rs0 s0 sel0 1k
+vst st 0 pwl(0 0 1n 0 1.1n $supply 3.5n $supply 3.6n 0)
+rst st start 1k
+xbias ibias vdd 0 bias
+xdac code7 code6 code5 code4 code3 code2 code1 code0 ibias vg vdd 0 dac
+cw_vg vg 0 4f
+xdco vg sel2 sel1 sel0 start clk_int tap vdd 0 dco
+xoutbuf tap clk_int clk_out vdd 0 outbuf
+ccnt clk_int 0 10f
+cload clk_out 0 50f
+.ic v(xdco.q0)=0 v(xdco.q1)=0 v(xdco.q2)=0 v(xdco.en0)=0 v(xdco.en1)=0 v(xdco.en2)=0 v(xdco.n1)=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+DECK
+        local code
+        for code in "${codes[@]}"; do
+            for bit in 7 6 5 4 3 2 1 0; do
+                if (( (code >> bit) & 1 )); then echo "alter vlevel$bit dc = $supply"; else echo "alter vlevel$bit dc = 0"; fi
+            done
+            echo "tran 10p 18n 0 15p"
+            echo "wrdata code_$code.txt v(clk_int)"
+            echo "destroy all"
+        done
+        echo ".endc"
+        echo ".end"
+    } > "$folder/$name.sp"
+    block_ngspice "$folder" "$name.sp" || return 1
+    : > "$folder/rows.txt"
+    for code in "${codes[@]}"; do
+        echo "$code 8e-9 18e-9" > "$folder/window_$code.txt"
+        "$block_bin/model_tables" flats "$folder/code_$code.txt" "v(clk_int)" "$folder/window_$code.txt" > "$folder/flat_$code.txt" \
+            || { block_fail "no frequency at code $code in $folder"; return 1; }
+        awk -v band="$band" '{ print band, $1, $2 }' "$folder/flat_$code.txt" >> "$folder/rows.txt"
+    done
+    [ -s "$out/chords.txt" ] || echo "band code freq_hz" > "$out/chords.txt"
+    cat "$folder/rows.txt" >> "$out/chords.txt"
+}
+
+# DAC FILTER
+# block_filter OUT SUPPLY: a step of 32 codes around mid-scale into the bias, DAC and the dco's
+# header. Writes the filter's time constant to OUT/filter_tau.txt.
+block_filter() {
+    local out=$1 supply=$2
+    local folder=$out/runs/filter
+    mkdir -p "$folder"
+    {
+        echo "* dac filter step at $supply V"
+        block_header
+        echo "vdd vdd 0 $supply"
+        # code 112 to 144: bit 7 rises and bits 6 and 5 fall at 2 ns
+        echo "vb7 b7 0 pwl(0 0 2n 0 2.1n $supply)"
+        echo "vb6 b6 0 pwl(0 $supply 2n $supply 2.1n 0)"
+        echo "vb5 b5 0 pwl(0 $supply 2n $supply 2.1n 0)"
+        echo "vb4 b4 0 $supply"
+        local bit
+        for bit in 7 6 5 4; do echo "rc$bit b$bit code$bit 1k"; done
+        for bit in 3 2 1 0; do echo "vb$bit code$bit 0 0"; done
+        cat <<DECK
+xbias ibias vdd 0 bias
+xdac code7 code6 code5 code4 code3 code2 code1 code0 ibias vg vdd 0 dac
+cw_vg vg 0 4f
+xdco vg 0 0 0 0 clk_int tap vdd 0 dco
+xoutbuf tap clk_int clk_out vdd 0 outbuf
+cload clk_out 0 50f
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 20p 40n 0 50p
+wrdata filter.txt v(vg)
+.endc
+.end
+DECK
+    } > "$folder/filter.sp"
+    block_ngspice "$folder" filter.sp || return 1
+    "$block_bin/model_tables" tau "$folder/filter.txt" "v(vg)" 2.05e-9 40e-9 > "$out/filter_tau.txt" \
+        || { block_fail "no filter time constant from $folder"; return 1; }
+}
+
+# RAIL RESPONSE
+# block_rail OUT BAND SUPPLY VG: the dco at a fixed vg through a 90 mV supply step down with a
+# 1 ns edge. Writes the lag of the ring frequency behind the step to OUT/rail_tau.txt.
+block_rail() {
+    local out=$1 band=$2 supply=$3 vg=$4
+    local folder=$out/runs/rail
+    mkdir -p "$folder"
+    local low
+    low=$(block_calc "$supply - 0.09")
+    local select
+    select=$(block_select "$band" "$supply") || return 1
+    set -- $select
+    {
+        echo "* dco response to a supply step, band $band at $supply V"
+        block_header
+        cat <<DECK
+vdd vdd 0 pwl(0 $supply 20n $supply 21n $low)
+vgsrc vgs 0 $vg
+rgsrc vgs vg 20k
+cgate vg 0 5f
+vs2 s2 0 $1
+vs1 s1 0 $2
+vs0 s0 0 $3
+rs2 s2 sel2 1k
+rs1 s1 sel1 1k
+rs0 s0 sel0 1k
+vst st 0 pwl(0 0 1n 0 1.1n $supply 3.5n $supply 3.6n 0)
+rst st start 1k
+xdco vg sel2 sel1 sel0 start clk_int tap vdd 0 dco
+xoutbuf tap clk_int clk_out vdd 0 outbuf
+ccnt clk_int 0 10f
+cload clk_out 0 50f
+.ic v(xdco.q0)=0 v(xdco.q1)=0 v(xdco.q2)=0 v(xdco.en0)=0 v(xdco.en1)=0 v(xdco.en2)=0 v(xdco.n1)=0
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p 45n 0 15p
+wrdata rail.txt v(clk_int)
+.endc
+.end
+DECK
+    } > "$folder/rail.sp"
+    block_ngspice "$folder" rail.sp || return 1
+    "$block_bin/model_tables" rail "$folder/rail.txt" "v(clk_int)" 20.5e-9 > "$out/rail_tau.txt" \
+        || block_fail "no rail response from $folder" || return 1
+}
+
+# ALL TABLES
+# block_tables OUT VDD: the DAC transfer and filter, a coarse tuning of each band, the lock points,
+# fine tuning around them at VDD, tuning at the other supplies (VDD +/- 90 mV and 1.71, 1.80 and
+# 1.89 V), the transistor chords and the rail response. Runs block_parallel ngspice processes at
+# a time and fails if any run fails.
+block_parallel=${block_parallel:-2}
+
+block_spawn() {
+    local name=$1; shift
+    while [ "$(jobs -rp | wc -l)" -ge "$block_parallel" ]; do wait -n || true; done
+    ( "$@" > "$block_jobs/$name.log" 2>&1 && touch "$block_jobs/$name.ok" ) &
+}
+
+block_join() {
+    wait
+    local log failed=0
+    for log in "$block_jobs"/*.log; do
+        [ -e "$log" ] || continue
+        if [ ! -e "${log%.log}.ok" ]; then
+            cat "$log" >&2
+            failed=1
+        fi
+    done
+    return $failed
+}
+
+# vg of a code at a supply, from OUT/dac.txt
+block_vg() {
+    awk -v vdd="$2" -v code="$3" 'NR > 1 && $1 + 0 == vdd + 0 && $2 == code { print $3; found = 1 } END { exit !found }' "$1/dac.txt"
+}
+
+block_tables() {
+    local out=$1 vdd=$2
+    mkdir -p "$out/runs"
+    block_jobs=$out/runs/jobs
+    rm -rf "$block_jobs" && mkdir -p "$block_jobs"
+    local others
+    others=$(awk -v v="$vdd" 'BEGIN {
+        n = split(sprintf("%.2f %.2f 1.71 1.80 1.89", v - 0.09, v + 0.09), list, " ")
+        for (i = 1; i <= n; i++) if (list[i] + 0 != v + 0 && !(list[i] in seen)) { seen[list[i]] = 1; printf "%s ", list[i] }
+    }')
+    echo "band vdd vg freq_hz" > "$out/tuning.txt"
+    echo "band code freq_hz" > "$out/chords.txt"
+
+    # DAC
+    block_spawn dac block_dac "$out" "$vdd" $others
+    block_spawn filter block_filter "$out" "$vdd"
+    block_join || { block_fail "a DAC run failed"; return 1; }
+
+    # COARSE TUNING
+    local band code values
+    for band in 0 1 2; do
+        values=""
+        for code in 0 32 64 96 128 160 192; do values="$values $(block_vg "$out" "$vdd" $code)"; done
+        for code in 224 255; do values="$values $(block_vg "$out" "$vdd" $code)*3"; done
+        block_tag=coarse block_spawn "coarse_$band" block_tuning "$out" $band "$vdd" $values
+    done
+    block_join || { block_fail "a coarse tuning run failed"; return 1; }
+
+    # LOCK POINTS
+    # The rail's time constant is not known yet and the lock points do not depend on it.
+    echo "vdd filter_tau_s rail_tau_s" > "$out/params.txt"
+    echo "$vdd $(cat "$out/filter_tau.txt") 0" >> "$out/params.txt"
+    "$block_bin/aclk_model" lockpoints "$out" > "$out/lockpoints.txt" || { block_fail "no lock points"; return 1; }
+    awk 'NR > 1 && $3 < 0 { bad = 1 } END { exit bad }' "$out/lockpoints.txt" \
+        || { block_fail "a ratio has no lock code; see $out/lockpoints.txt"; return 1; }
+
+    # FINE TUNING, OTHER SUPPLIES, CHORDS
+    local supply fine far chord centre
+    for band in 0 1 2; do
+        fine="" far="" chord=""
+        for centre in $(awk -v b=$band 'NR > 1 && $2 == b { printf "%d ", $3 + 0.5 }' "$out/lockpoints.txt"); do
+            for code in $((centre - 2)) $centre $((centre + 2)); do fine="$fine $code"; done
+            for code in $((centre - 16)) $((centre + 16)); do far="$far $code"; done
+            chord="$chord $((centre - 1)) $((centre + 1))"
+        done
+        [ -n "$fine" ] || continue
+        fine=$(echo $fine | tr ' ' '\n' | awk '$1 >= 0 && $1 <= 255' | sort -n -u)
+        far=$(echo $far | tr ' ' '\n' | awk '{ c = $1 < 0 ? 0 : $1 > 255 ? 255 : $1; print c }' | sort -n -u)
+        values=""
+        for code in $fine; do values="$values $(block_vg "$out" "$vdd" $code)"; done
+        block_tag=fine block_spawn "fine_$band" block_tuning "$out" $band "$vdd" $values
+        for supply in $others; do
+            values=""
+            for code in $far; do values="$values $(block_vg "$out" "$supply" $code)"; done
+            block_tag=far block_spawn "far_${band}_$supply" block_tuning "$out" $band "$supply" $values
+        done
+        block_spawn "chord_$band" block_chord "$out" $band "$vdd" $chord
+    done
+
+    # RAIL
+    local rail_band rail_code
+    read -r rail_band rail_code < <(awk 'NR > 1 && $1 == 16 { printf "%d %d\n", $2, $3 + 0.5 }' "$out/lockpoints.txt")
+    block_spawn rail block_rail "$out" "$rail_band" "$vdd" "$(block_vg "$out" "$vdd" "$rail_code")"
+    block_join || { block_fail "a tuning, chord or rail run failed"; return 1; }
+
+    echo "vdd filter_tau_s rail_tau_s" > "$out/params.txt"
+    echo "$vdd $(cat "$out/filter_tau.txt") $(cat "$out/rail_tau.txt")" >> "$out/params.txt"
+}

@@ -1,0 +1,771 @@
+#include <algorithm>
+#include <cmath>
+#include <complex>
+#include <cstdio>
+#include <fstream>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+#include "aclk_model.hpp"
+#include "loop_cases.hpp"
+
+using namespace aclk;
+
+namespace {
+
+const double period_s = 1 / reference_hz;
+
+void figure(const std::string& name, double value) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    std::cout << name << " = " << text << std::endl;
+}
+
+void note(const std::string& text) { std::cout << "  " << text << std::endl; }
+
+std::string fixed(double value, int digits = 3) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+// LOCKED START
+// Warm start at the lock point of a ratio, K from the tables' 32-code chord as the GAIN search
+// would measure it, then run until the narrow gear.
+struct Locked {
+    std::unique_ptr<Model> model;
+    bool narrow = false;
+    LockPoint point{};
+    int gain = 0;
+};
+
+Locked locked(const Tables& tables, int ratio, double gain_scale = 1.0, int freeze_max = 64, long limit = 600) {
+    Locked result;
+    double vdd = tables.vdd;
+    double target = ratio * reference_hz;
+    int band = pick_band(tables, target, vdd);
+    double code = band < 0 ? -1 : lock_code(tables, band, target, vdd);
+    if (code < 0) throw Error("ratio " + std::to_string(ratio) + " has no lock code in the tables");
+    result.point = {ratio, band, code};
+    result.gain = gain_register(gain_counts(tables, band, code, vdd) * gain_scale);
+    WarmStart start;
+    start.ratio = ratio;
+    start.band = band;
+    start.code = static_cast<int>(std::lround(code)) + 2;
+    start.gain = result.gain;
+    start.freeze_max = freeze_max;
+    result.model = warm_model(tables, start);
+    result.narrow = run_until_state(*result.model, state::locked, limit);
+    return result;
+}
+
+double now(const Model& model) { return model.time(); }
+
+// Mean ring period over the last cycles reference cycles.
+double recent_period(const Model& model, long cycles) {
+    double to = model.time();
+    return period_spread(model.ring_edges(), to - cycles * period_s, to).mean;
+}
+
+// COLD START
+
+void cold_start(const Tables& tables) {
+    double worst = -1;
+    bool all = true;
+    for (int ratio : {8, 12, 16}) {
+        Model model(tables);
+        model.run(4);
+        model.write(reg::ratio, static_cast<unsigned>(ratio));
+        bool locked_flag = run_until_lock(model, 750);
+        unsigned last_state = model.state() & 15u;
+        if (!locked_flag) {
+            note("cold start at N = " + std::to_string(ratio) + ": no lock within 15 us, the sequencer ends in state "
+                 + std::to_string(last_state));
+            all = false;
+            continue;
+        }
+        double us = (model.reference_edges().back() - Options{}.reset_release) * 1e6;
+        note("cold start at N = " + std::to_string(ratio) + ": lock flag " + fixed(us) + " us after reset release");
+        worst = std::max(worst, us);
+    }
+    if (all) figure("cold_lock_us", worst);
+    else note("cold_lock_us is not printed, because a cold start did not lock");
+}
+
+// LOCKED ERROR AND SHORTEST CYCLE
+
+void locked_error(const Tables& tables) {
+    double worst_error = 0, worst_short = 0;
+    for (int ratio = 8; ratio <= 16; ++ratio) {
+        auto run = locked(tables, ratio);
+        if (!run.narrow) {
+            note("N = " + std::to_string(ratio) + ": no narrow gear within 600 cycles after the warm start");
+            worst_error = std::max(worst_error, 100.0);
+            continue;
+        }
+        run.model->run(24);
+        double from = now(*run.model);
+        run.model->run(1000);
+        double to = now(*run.model);
+        auto periods = period_spread(run.model->ring_edges(), from, to);
+        double phase = phase_at(run.model->ring_edges(), to) - phase_at(run.model->ring_edges(), from);
+        double error = 100 * (phase / (ratio * 1000.0) - 1);
+        double shortest = short_pct(periods.min, periods.mean);
+        note("N = " + std::to_string(ratio) + " band " + std::to_string(run.point.band) + " code "
+             + fixed(run.point.code, 1) + ": mean error " + fixed(error, 4) + " %, shortest cycle "
+             + fixed(shortest) + " % under the mean");
+        worst_error = std::max(worst_error, std::fabs(error));
+        worst_short = std::max(worst_short, shortest);
+    }
+    figure("ferr_mean_pct", worst_error);
+    figure("lock_short_pct", worst_short);
+}
+
+// DROOPS
+// A disturbance applied to a loop locked in the narrow gear, then released; the figure is the
+// shortest cycle from its start to 400 cycles after its release, against the locked mean.
+double droop_short(Locked& run, const std::function<void(Model&, double)>& apply, long hold_cycles, long settle = 400) {
+    Model& model = *run.model;
+    model.run(40);
+    double mean = recent_period(model, 32);
+    double start = now(model);
+    apply(model, start);
+    model.run(hold_cycles + settle);
+    auto periods = period_spread(model.ring_edges(), start, now(model));
+    return short_pct(periods.min, mean);
+}
+
+void frequency_droops(const Tables& tables) {
+    double worst = 0;
+    int misses = 0, cases = 0;
+    for (int ratio : {8, 12, 16}) {
+        for (double drop : {2.5, 3.0, 4.0, 6.0, 8.0}) {
+            for (long length : {5L, 10L, 40L, 100L}) {
+                auto run = locked(tables, ratio);
+                ++cases;
+                if (!run.narrow) {
+                    note("R1 N = " + std::to_string(ratio) + ": no narrow gear, case not run");
+                    ++misses;
+                    continue;
+                }
+                double shortest = droop_short(run, [&](Model& model, double start) {
+                    double edge = 1e-9;
+                    auto& factor = model.slowdown();
+                    factor.add(start, 1.0);
+                    factor.add(start + edge, 1 - drop / 100);
+                    factor.add(start + length * period_s, 1 - drop / 100);
+                    factor.add(start + length * period_s + edge, 1.0);
+                }, length);
+                worst = std::max(worst, shortest);
+                if (shortest > 1.0) {
+                    ++misses;
+                    note("R1 miss: N = " + std::to_string(ratio) + ", " + fixed(drop, 1) + " % for "
+                         + std::to_string(length) + " cycles: a cycle " + fixed(shortest) + " % short");
+                }
+            }
+        }
+    }
+    note("R1 droop sweep: " + std::to_string(cases - misses) + " of " + std::to_string(cases) + " cases keep every cycle within 1 %");
+    figure("r1_short_pct", worst);
+    figure("r1_misses", misses);
+}
+
+void supply_droops(const Tables& tables) {
+    double worst = 0;
+    for (int ratio : {8, 12, 16}) {
+        for (long length : {24L, 64L, 100L, 200L}) {
+            auto run = locked(tables, ratio);
+            if (!run.narrow) {
+                note("D2 N = " + std::to_string(ratio) + ": no narrow gear, case not run");
+                worst = std::max(worst, 100.0);
+                continue;
+            }
+            double shortest = droop_short(run, [&](Model& model, double start) {
+                auto& supply = model.supply();
+                double vdd = model.tables().vdd;
+                supply.add(start, vdd);
+                supply.add(start + 1e-9, vdd - 0.09);
+                supply.add(start + length * period_s, vdd - 0.09);
+                supply.add(start + length * period_s + 1e-9, vdd);
+            }, length);
+            note("D2 N = " + std::to_string(ratio) + ", 90 mV held " + std::to_string(length) + " cycles: shortest cycle "
+                 + fixed(shortest) + " % under the mean");
+            worst = std::max(worst, shortest);
+        }
+        // Slow sags, 400 cycles down and held 100, are tracked without a freeze and released in 1 ns.
+        for (double depth : {0.03, 0.06, 0.09}) {
+            auto run = locked(tables, ratio);
+            if (!run.narrow) continue;
+            double shortest = droop_short(run, [&](Model& model, double start) {
+                auto& supply = model.supply();
+                double vdd = model.tables().vdd;
+                supply.add(start, vdd);
+                supply.add(start + 400 * period_s, vdd - depth);
+                supply.add(start + 500 * period_s, vdd - depth);
+                supply.add(start + 500 * period_s + 1e-9, vdd);
+            }, 500);
+            unsigned flags = run.model->read(reg::status);
+            note("D2 N = " + std::to_string(ratio) + ", slow sag of " + fixed(depth * 1000, 0) + " mV: shortest cycle "
+                 + fixed(shortest) + " % under the mean" + ((flags & status::droop) ? ", the freeze fired" : ""));
+            worst = std::max(worst, shortest);
+        }
+    }
+    figure("droop_release_short_pct", worst);
+}
+
+// RELOCK
+// Time from the RATIO write until every 16-cycle mean frequency stays within 0.5 % of the new
+// target, over 500 cycles.
+double settle_time(Model& model, int ratio, double written) {
+    const auto& references = model.reference_edges();
+    const auto& edges = model.ring_edges();
+    double last_out = written;
+    for (std::size_t k = 16; k < references.size(); ++k) {
+        if (references[k - 16] < written) continue;
+        double cycles = phase_at(edges, references[k]) - phase_at(edges, references[k - 16]);
+        if (std::fabs(cycles / (16.0 * ratio) - 1) > 0.005) last_out = references[k];
+    }
+    return last_out - written;
+}
+
+void relock(const Tables& tables) {
+    double worst = 0;
+    int cases = 0, within = 0;
+    for (int ratio = 8; ratio <= 16; ++ratio) {
+        for (int step : {-1, 1}) {
+            int next = ratio + step;
+            if (next < 8 || next > 16) continue;
+            int band = pick_band(tables, ratio * reference_hz, tables.vdd);
+            if (band != pick_band(tables, next * reference_hz, tables.vdd)) continue;
+            for (double scale : {0.9, 1.1}) {
+                auto run = locked(tables, ratio, scale);
+                ++cases;
+                if (!run.narrow) {
+                    note("R2 N = " + std::to_string(ratio) + ": no narrow gear, case not run");
+                    worst = std::max(worst, 99.0);
+                    continue;
+                }
+                run.model->run(40);
+                double written = now(*run.model);
+                run.model->write(reg::ratio, static_cast<unsigned>(next));
+                run.model->run(500);
+                double us = settle_time(*run.model, next, written) * 1e6;
+                if (us > 8) us = 99;  // never settled
+                worst = std::max(worst, us);
+                if (us <= 1.5) ++within;
+                note("R2 N = " + std::to_string(ratio) + " to " + std::to_string(next) + ", K x" + fixed(scale, 1)
+                     + ": within 0.5 % after " + fixed(us) + " us");
+            }
+        }
+    }
+    note("R2 relock sweep (K off by 10 %; the ratio feed-forward is the logic's): " + std::to_string(within) + " of "
+         + std::to_string(cases) + " within 1.5 us");
+    figure("relock_us", worst);
+}
+
+void band_change(const Tables& tables) {
+    // The nearest pair of ratios whose lock points lie in different bands.
+    int from = -1, to = -1;
+    for (int ratio = 8; ratio < 16 && from < 0; ++ratio)
+        if (pick_band(tables, ratio * reference_hz, tables.vdd) != pick_band(tables, (ratio + 1) * reference_hz, tables.vdd)) {
+            from = ratio;
+            to = ratio + 1;
+        }
+    if (from < 0) {
+        from = 8;
+        to = 16;
+    }
+    double worst = 0;
+    for (auto [a, b] : {std::pair{from, to}, std::pair{to, from}}) {
+        auto run = locked(tables, a);
+        if (!run.narrow) {
+            worst = 99;
+            continue;
+        }
+        run.model->run(40);
+        double written = now(*run.model);
+        run.model->write(reg::ratio, static_cast<unsigned>(b));
+        run.model->run(500);
+        double us = settle_time(*run.model, b, written) * 1e6;
+        if (us > 8) us = 99;
+        note("case 4, N = " + std::to_string(a) + " to " + std::to_string(b) + " (band "
+             + std::to_string(pick_band(tables, a * reference_hz, tables.vdd)) + " to "
+             + std::to_string(pick_band(tables, b * reference_hz, tables.vdd)) + "): within 0.5 % after " + fixed(us)
+             + " us, band " + std::to_string(run.model->band()));
+        worst = std::max(worst, us);
+    }
+    figure("band_change_relock_us", worst);
+}
+
+// REFERENCE GAPS
+
+void reference_gaps(const Tables& tables) {
+    double worst = 0;
+    int misses = 0, cases = 0;
+    for (int ratio : {8, 12, 16}) {
+        for (double gap : {1.0, 1.5, 2.0, 3.0, 5.0, 10.5, 20.0, 40.25, 60.0}) {
+            auto run = locked(tables, ratio);
+            ++cases;
+            if (!run.narrow) {
+                ++misses;
+                continue;
+            }
+            Model& model = *run.model;
+            model.run(40);
+            double mean = recent_period(model, 32);
+            double start = now(model);
+            long first = model.reference_edge();
+            long whole = static_cast<long>(std::floor(gap));
+            model.reference().remove(first, whole);
+            if (gap > whole) model.reference().shift_from(first + whole, (gap - whole) * period_s);
+            model.run(whole + 500);
+            auto periods = period_spread(model.ring_edges(), start, now(model));
+            double shortest = short_pct(periods.min, mean);
+            worst = std::max(worst, shortest);
+            if (shortest > 1.0) {
+                ++misses;
+                note("R5 miss: N = " + std::to_string(ratio) + ", gap of " + fixed(gap, 2) + " periods: a cycle "
+                     + fixed(shortest) + " % short, lock " + std::to_string(model.lock()));
+            }
+        }
+    }
+    note("R5 reference gaps: " + std::to_string(cases - misses) + " of " + std::to_string(cases)
+         + " keep every cycle within 1 %");
+    figure("gap_short_pct", worst);
+    figure("gap_misses", misses);
+}
+
+// LASTING STEP
+
+void lasting_step(const Tables& tables) {
+    double worst_error = 0, worst_short = 0;
+    for (int ratio : {8, 12, 16}) {
+        auto run = locked(tables, ratio);
+        if (!run.narrow) {
+            worst_error = 99;
+            continue;
+        }
+        Model& model = *run.model;
+        model.run(40);
+        double mean = recent_period(model, 32);
+        double start = now(model);
+        double vdd = tables.vdd;
+        model.supply().add(start, vdd);
+        model.supply().add(start + 1e-9, vdd - 0.09);
+        model.run(800);
+        auto periods = period_spread(model.ring_edges(), start, now(model));
+        double error = 100 * std::fabs(recent_period(model, 64) / (1 / (ratio * reference_hz)) - 1);
+        double shortest = short_pct(periods.min, mean);
+        note("S1 N = " + std::to_string(ratio) + ", lasting 90 mV step: error over the last 64 of 800 cycles "
+             + fixed(error, 3) + " %, shortest cycle " + fixed(shortest) + " %, lock " + std::to_string(model.lock()));
+        worst_error = std::max(worst_error, error);
+        worst_short = std::max(worst_short, shortest);
+    }
+    figure("step_error_pct", worst_error);
+    figure("step_short_pct", worst_short);
+}
+
+// SUPPLY RAMP
+// Calibrated at 1.71, 1.80 or 1.89 V, then the supply ramps to both ends of the range and back
+// at 0.1 mV a reference cycle.
+
+void supply_ramp(const Tables& tables) {
+    int losses = 0;
+    double worst_error = 0;
+    for (double calibration : {1.71, 1.80, 1.89}) {
+        for (int ratio : {8, 16}) {
+            double target = ratio * reference_hz;
+            int band = pick_band(tables, target, calibration);
+            double code = band < 0 ? -1 : lock_code(tables, band, target, calibration);
+            if (code < 0) {
+                note("case 2: N = " + std::to_string(ratio) + " has no lock code at " + fixed(calibration, 2) + " V");
+                ++losses;
+                continue;
+            }
+            WarmStart start;
+            start.ratio = ratio;
+            start.band = band;
+            start.code = static_cast<int>(std::lround(code));
+            start.gain = gain_register(gain_counts(tables, band, code, calibration));
+            auto model = warm_model(tables, start);
+            model->supply().set(calibration);
+            if (!run_until_state(*model, state::locked, 600)) {
+                note("case 2: no narrow gear at " + fixed(calibration, 2) + " V, N = " + std::to_string(ratio));
+                ++losses;
+                continue;
+            }
+            model->run(20);
+            double t = now(*model);
+            auto& supply = model->supply();
+            supply.add(t, calibration);
+            double low = 1.71, high = 1.89;
+            t += (calibration - low) / 0.0001 * period_s;
+            supply.add(t, low);
+            t += (high - low) / 0.0001 * period_s;
+            supply.add(t, high);
+            t += (high - calibration) / 0.0001 * period_s;
+            supply.add(t, calibration);
+            bool held = true;
+            double error = 0;
+            while (now(*model) < t + 10 * period_s) {
+                model->run(1);
+                held = held && model->lock();
+            }
+            const auto& references = model->reference_edges();
+            for (std::size_t k = references.size() - 1; k >= 16 && references[k - 16] > t - 360 * period_s * 2; --k) {
+                double cycles = phase_at(model->ring_edges(), references[k]) - phase_at(model->ring_edges(), references[k - 16]);
+                error = std::max(error, std::fabs(cycles / (16.0 * ratio) - 1) * 100);
+            }
+            if (!held) ++losses;
+            worst_error = std::max(worst_error, error);
+            note("case 2: calibrated at " + fixed(calibration, 2) + " V, N = " + std::to_string(ratio) + ": lock "
+                 + (held ? "held" : "lost") + " over the ramp, code " + std::to_string(model->code()));
+        }
+    }
+    figure("ramp_lock_losses", losses);
+}
+
+// DROOPS AFTER LOCK
+// 90 mV held 24 cycles, starting 0 to 40 cycles after the lock flag, after a warm start and after
+// a ratio change.
+
+void early_droops(const Tables& tables) {
+    double worst = 0;
+    for (int ratio : {8, 16}) {
+        for (bool after_change : {false, true}) {
+            for (long delay : {0L, 5L, 10L, 20L, 30L, 40L}) {
+                double target = ratio * reference_hz;
+                int band = pick_band(tables, target, tables.vdd);
+                double code = lock_code(tables, band, target, tables.vdd);
+                WarmStart start;
+                start.ratio = after_change ? (ratio == 16 ? 15 : 9) : ratio;
+                start.band = band;
+                start.code = static_cast<int>(std::lround(code)) + 2;
+                start.gain = gain_register(gain_counts(tables, band, code, tables.vdd));
+                auto model = warm_model(tables, start);
+                if (after_change) {
+                    if (!run_until_state(*model, state::locked, 600)) continue;
+                    model->run(20);
+                    model->write(reg::ratio, static_cast<unsigned>(ratio));
+                    model->run(3);
+                }
+                if (!run_until_lock(*model, 600)) {
+                    note("case 3: no lock, N = " + std::to_string(ratio));
+                    worst = 99;
+                    continue;
+                }
+                model->run(delay);
+                double mean = 1 / target;
+                double begin = now(*model);
+                double vdd = tables.vdd;
+                model->supply().add(begin, vdd);
+                model->supply().add(begin + 1e-9, vdd - 0.09);
+                model->supply().add(begin + 24 * period_s, vdd - 0.09);
+                model->supply().add(begin + 24 * period_s + 1e-9, vdd);
+                model->run(24 + 400);
+                auto periods = period_spread(model->ring_edges(), begin, now(*model));
+                double shortest = short_pct(periods.min, mean);
+                if (shortest > 1.0)
+                    note("case 3 miss: N = " + std::to_string(ratio) + (after_change ? " after a ratio change" : " after a warm start")
+                         + ", droop " + std::to_string(delay) + " cycles after the lock flag: a cycle " + fixed(shortest) + " % short");
+                worst = std::max(worst, shortest);
+            }
+        }
+    }
+    figure("early_droop_short_pct", worst);
+}
+
+// BANDWIDTH
+// Narrow gear: the reference's phase is modulated and the ring's phase at the nominal edge times
+// fitted at the modulation frequency. Wide gear: the response to a phase step of the reference
+// in ACQUIRE, up to the gear change, transformed.
+
+double crossing(const std::vector<double>& frequency, const std::vector<double>& magnitude) {
+    for (std::size_t i = 1; i < frequency.size(); ++i)
+        if (magnitude[i] < std::sqrt(0.5) && magnitude[i - 1] >= std::sqrt(0.5)) {
+            double a = std::log(frequency[i - 1]), b = std::log(frequency[i]);
+            double fraction = (magnitude[i - 1] - std::sqrt(0.5)) / (magnitude[i - 1] - magnitude[i]);
+            return std::exp(a + fraction * (b - a));
+        }
+    return -1;
+}
+
+double narrow_bandwidth(const Tables& tables, int ratio) {
+    std::vector<double> frequencies, magnitudes;
+    for (double fm : {0.1e6, 0.2e6, 0.3e6, 0.4e6, 0.5e6, 0.6e6, 0.7e6, 0.85e6, 1.0e6, 1.3e6, 1.7e6}) {
+        auto run = locked(tables, ratio);
+        if (!run.narrow) return -1;
+        Model& model = *run.model;
+        model.run(40);
+        double counts = std::min(4.0, 0.25 / (2 * M_PI * fm * period_s));
+        double amplitude = counts / (ratio * reference_hz);
+        long first = model.reference_edge();
+        model.reference().modulate(amplitude, fm, first);
+        long per = static_cast<long>(std::lround(reference_hz / fm));
+        long settle = std::max(2 * per, 100L), measure = std::max(4 * per, 200L);
+        measure = (measure / per) * per;
+        model.run(settle);
+        long begin = model.reference_edge();
+        model.run(measure);
+        std::complex<double> sum = 0;
+        double mean_slope = 0;
+        const auto& edges = model.ring_edges();
+        double base = model.reference().nominal(begin);
+        double phase0 = phase_at(edges, base);
+        double phase1 = phase_at(edges, model.reference().nominal(begin + measure));
+        mean_slope = (phase1 - phase0) / measure;
+        for (long k = 0; k < measure; ++k) {
+            double t = model.reference().nominal(begin + k);
+            double theta = phase_at(edges, t) - phase0 - mean_slope * k;
+            double angle = 2 * M_PI * fm * (t - model.reference().nominal(first));
+            sum += theta * std::exp(std::complex<double>(0, -angle));
+        }
+        double magnitude = 2 * std::abs(sum) / measure / counts;
+        if ((model.state() & 15u) != state::locked)
+            note("bw N = " + std::to_string(ratio) + " at " + fixed(fm / 1e6, 2) + " MHz: the loop left the narrow gear");
+        frequencies.push_back(fm);
+        magnitudes.push_back(magnitude);
+    }
+    std::string text = "narrow gear N = " + std::to_string(ratio) + ", |H|:";
+    for (std::size_t i = 0; i < frequencies.size(); ++i) text += " " + fixed(frequencies[i] / 1e6, 2) + ":" + fixed(magnitudes[i], 2);
+    note(text);
+    return crossing(frequencies, magnitudes);
+}
+
+double wide_bandwidth(const Tables& tables, int ratio) {
+    double target = ratio * reference_hz;
+    int band = pick_band(tables, target, tables.vdd);
+    double code = lock_code(tables, band, target, tables.vdd);
+    const double step_counts = 6;
+    std::vector<double> average;
+    int runs = 0;
+    for (double offset : {0.0, 0.25, 0.5, 0.75}) {
+        WarmStart start;
+        start.ratio = ratio;
+        start.band = band;
+        start.code = static_cast<int>(std::lround(code));
+        start.gain = gain_register(gain_counts(tables, band, code, tables.vdd));
+        Options options;
+        options.start_phase = offset;
+        auto model = warm_model(tables, start, options);
+        if (!run_until_state(*model, state::acquire, 200)) return -1;
+        model->run(4);
+        long step_edge = model->reference_edge();
+        double phase0 = phase_at(model->ring_edges(), model->reference().nominal(step_edge - 1));
+        double slope = phase0 - phase_at(model->ring_edges(), model->reference().nominal(step_edge - 2));
+        model->reference().shift_from(step_edge, step_counts / target);
+        std::vector<double> response;
+        for (long k = 0; k < 120; ++k) {
+            model->run(1);
+            if ((model->state() & 15u) == state::locked) break;
+            double t = model->reference().nominal(step_edge + k);
+            response.push_back((phase_at(model->ring_edges(), t) - phase0 - slope * (k + 1)) / step_counts);
+        }
+        if (average.empty()) average.assign(response.size(), 0.0);
+        average.resize(std::min(average.size(), response.size()));
+        for (std::size_t k = 0; k < average.size(); ++k) average[k] += response[k];
+        ++runs;
+    }
+    for (auto& value : average) value /= runs;
+    if (average.size() < 16) return -1;
+    // The step response is held at its last value past the record.
+    std::vector<double> frequencies, magnitudes;
+    for (double fm = 0.1e6; fm <= 8e6; fm *= 1.1) {
+        std::complex<double> sum = 0;
+        double previous = 0;
+        for (std::size_t k = 0; k < average.size(); ++k) {
+            sum += (average[k] - previous) * std::exp(std::complex<double>(0, -2 * M_PI * fm * period_s * (k + 1)));
+            previous = average[k];
+        }
+        frequencies.push_back(fm);
+        magnitudes.push_back(std::abs(sum));
+    }
+    note("wide gear N = " + std::to_string(ratio) + ": step response over " + std::to_string(average.size())
+         + " cycles before the gear change, final value " + fixed(average.back(), 2));
+    return crossing(frequencies, magnitudes);
+}
+
+void bandwidths(const Tables& tables) {
+    double narrow_worst = -1, narrow_distance = -1, wide_worst = -1;
+    bool narrow_ok = true, wide_ok = true;
+    for (int ratio : {8, 12, 16}) {
+        double narrow = narrow_bandwidth(tables, ratio);
+        double wide = wide_bandwidth(tables, ratio);
+        note("N = " + std::to_string(ratio) + ": narrow " + fixed(narrow / 1e6) + " MHz, wide " + fixed(wide / 1e6) + " MHz");
+        if (narrow < 0) narrow_ok = false;
+        if (wide < 0) wide_ok = false;
+        if (narrow > 0 && std::fabs(narrow - 0.5e6) > narrow_distance) {
+            narrow_distance = std::fabs(narrow - 0.5e6);
+            narrow_worst = narrow;
+        }
+        wide_worst = std::max(wide_worst, wide);
+    }
+    if (narrow_ok) figure("bw_narrow_mhz", narrow_worst / 1e6);
+    else note("bw_narrow_mhz is not printed: no -3 dB point was found at some ratio");
+    if (wide_ok) figure("bw_wide_mhz", wide_worst / 1e6);
+    else note("bw_wide_mhz is not printed: no -3 dB point was found at some ratio");
+}
+
+// GAIN AGAINST CHORDS
+// Rows "band code freq_hz" measured on transistors in pairs, code - 1 and code + 1.
+
+void chords(const Tables& tables, const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw Error("cannot read " + path);
+    std::string line;
+    std::getline(in, line);
+    if (line != "band code freq_hz") throw Error(path + ": header is not 'band code freq_hz'");
+    std::map<std::pair<int, int>, double> measured;
+    while (std::getline(in, line)) {
+        std::istringstream fields(line);
+        int band = 0, code = 0;
+        double f = 0;
+        if (!(fields >> band >> code >> f) || !(f > 0)) throw Error(path + ": '" + line + "' is not 'band code freq_hz'");
+        measured[{band, code}] = f;
+    }
+    double worst = 0;
+    int count = 0;
+    for (const auto& point : lock_points(tables, tables.vdd)) {
+        if (point.code < 0) continue;
+        int centre = static_cast<int>(std::lround(point.code));
+        auto fast = measured.find({point.band, centre - 1});
+        auto slow = measured.find({point.band, centre + 1});
+        if (fast == measured.end() || slow == measured.end())
+            throw Error("no transistor chord at band " + std::to_string(point.band) + " code " + std::to_string(centre));
+        double chord = (fast->second - slow->second) / 2;
+        double gain = model_gain(tables, point.band, centre, tables.vdd);
+        double error = 100 * std::fabs(gain / chord - 1);
+        note("N = " + std::to_string(point.ratio) + " band " + std::to_string(point.band) + " code " + std::to_string(centre)
+             + ": model " + fixed(gain / 1e6, 3) + " MHz a code, transistors " + fixed(chord / 1e6, 3) + " MHz a code ("
+             + fixed(100 * chord / tables.code_frequency(point.band, centre, tables.vdd), 2) + " % of f), "
+             + fixed(error, 1) + " % apart");
+        worst = std::max(worst, error);
+        ++count;
+    }
+    if (count == 0) throw Error("no lock point to compare");
+    figure("gain_error_pct", worst);
+}
+
+// COMMANDS
+
+std::map<std::string, std::string> options(int argc, char** argv, int first) {
+    std::map<std::string, std::string> values;
+    for (int i = first; i < argc; ++i) {
+        std::string key = argv[i];
+        if (key.rfind("--", 0) != 0 || i + 1 >= argc) throw Error("expected --name value, got '" + key + "'");
+        values[key.substr(2)] = argv[++i];
+    }
+    return values;
+}
+
+std::string need(const std::map<std::string, std::string>& values, const std::string& key) {
+    auto found = values.find(key);
+    if (found == values.end()) throw Error("--" + key + " is missing");
+    return found->second;
+}
+
+int number(const std::map<std::string, std::string>& values, const std::string& key) {
+    std::string text = need(values, key);
+    std::size_t used = 0;
+    int value = std::stoi(text, &used);
+    if (used != text.size()) throw Error("--" + key + " " + text + " is not a whole number");
+    return value;
+}
+
+std::vector<double> read_times(const std::string& path) {
+    std::ifstream in(path);
+    if (!in) throw Error("cannot read " + path);
+    std::vector<double> times;
+    std::string line;
+    while (std::getline(in, line)) {
+        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
+        std::size_t used = 0;
+        double t = std::stod(line, &used);
+        if (line.find_first_not_of(" \t\r", used) != std::string::npos) throw Error(path + ": '" + line + "' is not a time");
+        times.push_back(t);
+    }
+    if (times.size() < 2) throw Error(path + " holds fewer than two edges");
+    return times;
+}
+
+void write_times(const std::string& path, const std::vector<double>& times) {
+    std::ofstream out(path);
+    out.precision(15);
+    for (double t : times) out << t << "\n";
+    if (!out) throw Error("cannot write " + path);
+}
+
+// The loop bench's case: the host of the cosimulation writes RATIO, BAND, CODE, GAIN and
+// FREEZE_MAX on successive edges once the logic is out of reset, then the warm start.
+void agree(const std::map<std::string, std::string>& values) {
+    Tables tables = Tables::load(need(values, "tables"));
+    Options options;
+    if (values.count("reset-release")) options.reset_release = std::stod(need(values, "reset-release"));
+    if (values.count("start-phase")) options.start_phase = std::stod(need(values, "start-phase"));
+    Model model(tables, options);
+    model.reference().set_edges(read_times(need(values, "reference")));
+    long edges = model.reference().edges();
+    while (model.reference_edges().empty() || model.reference_edges().back() < options.reset_release) model.run(1);
+    model.run(2);
+    model.write(reg::ratio, static_cast<unsigned>(number(values, "ratio")));
+    model.write(reg::band, static_cast<unsigned>(number(values, "band")));
+    model.write(reg::code, static_cast<unsigned>(number(values, "code")));
+    model.write(reg::gain, static_cast<unsigned>(number(values, "gain")));
+    model.write(reg::freeze_max, static_cast<unsigned>(number(values, "freeze-max")));
+    model.write(reg::ctrl, 0x04);
+    model.run(edges - model.reference_edge());
+    write_times(need(values, "ring-out"), model.ring_edges());
+    write_times(need(values, "reference-out"), model.reference_edges());
+}
+
+void lock_point_table(const Tables& tables) {
+    std::cout << "ratio band code\n";
+    for (const auto& point : lock_points(tables, tables.vdd))
+        std::cout << point.ratio << " " << point.band << " " << fixed(point.code, 2) << "\n";
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    try {
+        if (argc < 3) throw Error("usage: aclk_model cases|chords|lockpoints|agree TABLES ...");
+        std::string command = argv[1];
+        if (command == "agree") {
+            agree(options(argc, argv, 2));
+            return 0;
+        }
+        Tables tables = Tables::load(argv[2]);
+        if (command == "lockpoints") {
+            lock_point_table(tables);
+        } else if (command == "chords") {
+            if (argc != 4) throw Error("usage: aclk_model chords TABLES CHORDS");
+            chords(tables, argv[3]);
+        } else if (command == "cases") {
+            std::vector<std::string> wanted(argv + 3, argv + argc);
+            auto on = [&](const std::string& name) {
+                return wanted.empty() || std::find(wanted.begin(), wanted.end(), name) != wanted.end();
+            };
+            if (on("cold")) cold_start(tables);
+            if (on("locked")) locked_error(tables);
+            if (on("bandwidth")) bandwidths(tables);
+            if (on("relock")) relock(tables);
+            if (on("bandchange")) band_change(tables);
+            if (on("r1")) frequency_droops(tables);
+            if (on("d2")) supply_droops(tables);
+            if (on("early")) early_droops(tables);
+            if (on("gaps")) reference_gaps(tables);
+            if (on("step")) lasting_step(tables);
+            if (on("ramp")) supply_ramp(tables);
+        } else {
+            throw Error("unknown command " + command);
+        }
+    } catch (const std::exception& error) {
+        std::cerr << "aclk_model: " << error.what() << "\n";
+        return 1;
+    }
+    return 0;
+}
