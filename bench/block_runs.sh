@@ -145,9 +145,9 @@ DECK
 # block_tuning OUT BAND SUPPLY VG...: the dco with its outbuf and the counter input as load, vg from a
 # stepped source through 20 kOhm, one flat a value in one transient. VG*3 holds that value three
 # flats long, for the slow end of a band. Appends "band vdd vg freq_hz" rows to OUT/tuning.txt.
-# Flats by band (7, 5 and 3 stages): each measures about three cycles of the band's slowest setting.
-block_flat_ns=(12 9 7)
-block_measure_ns=(9 6.5 5)
+# Flats by band (7, 5 and 3 stages): each measures at least one cycle at 170 MHz or above.
+block_flat_ns=(12 10 8)
+block_measure_ns=(9 7 6)
 block_tuning() {
     local out=$1 band=$2 supply=$3; shift 3
     local values=("$@")
@@ -219,16 +219,38 @@ DECK
 }
 
 # CODE CHORDS ON TRANSISTORS
-# block_chord OUT BAND SUPPLY CODE...: bias, DAC, dco and outbuf from the operating point at each
-# code, one short transient a code in one ngspice run. Appends "band code freq_hz" rows to
-# OUT/chords.txt. Starting each code from its operating point leaves out the DAC filter's
-# settling, which would otherwise cost a flat of 30 ns a code.
+# block_chord OUT BAND SUPPLY SETTLE_NS CODE...: bias, DAC, dco and outbuf in one transient from
+# the operating point at the first code, each code then held for SETTLE_NS plus 5 ns of
+# measurement. Appends "band code freq_hz" rows to OUT/chords.txt. The codes should rise in
+# small steps of similar size: the filter's residue after a step then shifts both codes of a
+# chord alike.
 block_chord() {
-    local out=$1 band=$2 supply=$3; shift 3
+    local out=$1 band=$2 supply=$3 settle_ns=$4; shift 4
     local codes=("$@")
     local name=chord_b${band}_${supply}
     local folder=$out/runs/$name
     mkdir -p "$folder"
+    local measure_ns=5 start_ns=10
+    local flat_ns
+    flat_ns=$(block_calc "$settle_ns + $measure_ns")
+    local level bit code i=0 begin end windows=""
+    declare -A pwl
+    level() { if (( ($1 >> $2) & 1 )); then echo "$supply"; else echo 0; fi; }
+    for bit in 7 6 5 4 3 2 1 0; do pwl[$bit]="0 $(level "${codes[0]}" $bit)"; done
+    for code in "${codes[@]}"; do
+        begin=$(block_calc "$start_ns + $i * $flat_ns")
+        end=$(block_calc "$begin + $flat_ns")
+        if [ $i -gt 0 ]; then
+            for bit in 7 6 5 4 3 2 1 0; do
+                pwl[$bit]="${pwl[$bit]} ${begin}n $(level "${codes[$((i - 1))]}" $bit) $(block_calc "$begin + 0.1")n $(level "$code" $bit)"
+            done
+        fi
+        windows="$windows$code $(block_calc "($end - $measure_ns) * 1e-9") $(block_calc "$end * 1e-9")
+"
+        i=$((i + 1))
+    done
+    local stop_ns=$end
+    printf "%s" "$windows" > "$folder/windows.txt"
     local select
     select=$(block_select "$band" "$supply") || return 1
     set -- $select
@@ -236,10 +258,9 @@ block_chord() {
         echo "* code chords on transistors, band $band at $supply V"
         block_header
         echo "vdd vdd 0 $supply"
-        local bit
         for bit in 7 6 5 4 3 2 1 0; do
-            echo "vlevel$bit l$bit 0 0"
-            echo "rc$bit l$bit code$bit 1k"
+            echo "vb$bit b$bit 0 pwl(${pwl[$bit]})"
+            echo "rc$bit b$bit code$bit 1k"
         done
         cat <<DECK
 vs2 s2 0 $1
@@ -262,27 +283,16 @@ cload clk_out 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+tran 10p ${stop_ns}n 0 20p
+wrdata $name.txt v(clk_int)
+.endc
+.end
 DECK
-        local code
-        for code in "${codes[@]}"; do
-            for bit in 7 6 5 4 3 2 1 0; do
-                if (( (code >> bit) & 1 )); then echo "alter vlevel$bit dc = $supply"; else echo "alter vlevel$bit dc = 0"; fi
-            done
-            echo "tran 10p 18n 0 15p"
-            echo "wrdata code_$code.txt v(clk_int)"
-            echo "destroy all"
-        done
-        echo ".endc"
-        echo ".end"
     } > "$folder/$name.sp"
     block_ngspice "$folder" "$name.sp" || return 1
-    : > "$folder/rows.txt"
-    for code in "${codes[@]}"; do
-        echo "$code 8e-9 18e-9" > "$folder/window_$code.txt"
-        "$block_bin/model_tables" flats "$folder/code_$code.txt" "v(clk_int)" "$folder/window_$code.txt" > "$folder/flat_$code.txt" \
-            || { block_fail "no frequency at code $code in $folder"; return 1; }
-        awk -v band="$band" '{ print band, $1, $2 }' "$folder/flat_$code.txt" >> "$folder/rows.txt"
-    done
+    "$block_bin/model_tables" flats "$folder/$name.txt" "v(clk_int)" "$folder/windows.txt" > "$folder/flats.txt" \
+        || { block_fail "no frequency on a flat of $folder"; return 1; }
+    awk -v band="$band" '{ print band, $1, $2 }' "$folder/flats.txt" > "$folder/rows.txt"
     [ -s "$out/chords.txt" ] || echo "band code freq_hz" > "$out/chords.txt"
     cat "$folder/rows.txt" >> "$out/chords.txt"
 }
@@ -402,6 +412,20 @@ block_join() {
     return $failed
 }
 
+# Flat length for a code before any tuning is known: the slow end of a band gets longer flats.
+block_scale() {
+    if [ "$1" -ge 224 ]; then echo "*3"; elif [ "$1" -ge 192 ]; then echo "*2"; fi
+}
+
+# Flat length from the coarse tuning: long enough for two rising edges at 0.6 of the frequency
+# that the tables give at VDD, a margin for the other supplies.
+block_flat_scale() {
+    local out=$1 band=$2 supply=$3 code=$4
+    local f
+    f=$("$block_bin/aclk_model" frequency "$out" "$band" "$code") || return 1
+    awk -v f="$f" -v m="${block_measure_ns[$band]}" 'BEGIN {
+        s = int(2.2e9 / (0.6 * f * m)) + 1; if (s > 1) printf "*%d", s }'
+}
 # vg of a code at a supply, from OUT/dac.txt
 block_vg() {
     awk -v vdd="$2" -v code="$3" 'NR > 1 && $1 + 0 == vdd + 0 && $2 == code { print $3; found = 1 } END { exit !found }' "$1/dac.txt"
@@ -426,11 +450,13 @@ block_tables() {
     block_join || { block_fail "a DAC run failed"; return 1; }
 
     # COARSE TUNING
-    local band code values
+    # Every 32nd code in the fastest band, where the lock points usually lie, and fewer in the others.
+    local band code codes values
     for band in 0 1 2; do
         values=""
-        for code in 0 32 64 96 128 160 192; do values="$values $(block_vg "$out" "$vdd" $code)"; done
-        for code in 224 255; do values="$values $(block_vg "$out" "$vdd" $code)*3"; done
+        codes="0 64 128 192 224 255"
+        [ $band = 2 ] && codes="0 32 64 96 128 160 192 224 255"
+        for code in $codes; do values="$values $(block_vg "$out" "$vdd" $code)$(block_scale $code)"; done
         block_tag=coarse block_spawn "coarse_$band" block_tuning "$out" $band "$vdd" $values
     done
     block_join || { block_fail "a coarse tuning run failed"; return 1; }
@@ -444,26 +470,34 @@ block_tables() {
         || { block_fail "a ratio has no lock code; see $out/lockpoints.txt"; return 1; }
 
     # FINE TUNING, OTHER SUPPLIES, CHORDS
-    local supply fine far chord centre
+    # Fine flats at the lock codes and 2 codes either side; at the other supplies every 8th code
+    # from 16 below the band's lowest lock code to 16 above its highest. Chord flats settle for
+    # three filter time constants.
+    local supply fine far chord centre settle_ns low high
+    settle_ns=$(awk '{ printf "%.1f", 3 * $1 * 1e9 }' "$out/filter_tau.txt")
     for band in 0 1 2; do
-        fine="" far="" chord=""
+        fine="" chord=""
         for centre in $(awk -v b=$band 'NR > 1 && $2 == b { printf "%d ", $3 + 0.5 }' "$out/lockpoints.txt"); do
-            for code in $((centre - 2)) $centre $((centre + 2)); do fine="$fine $code"; done
-            for code in $((centre - 16)) $((centre + 16)); do far="$far $code"; done
+            fine="$fine $((centre - 2)) $centre $((centre + 2))"
             chord="$chord $((centre - 1)) $((centre + 1))"
         done
         [ -n "$fine" ] || continue
         fine=$(echo $fine | tr ' ' '\n' | awk '$1 >= 0 && $1 <= 255' | sort -n -u)
-        far=$(echo $far | tr ' ' '\n' | awk '{ c = $1 < 0 ? 0 : $1 > 255 ? 255 : $1; print c }' | sort -n -u)
+        chord=$(echo $chord | tr ' ' '\n' | awk '$1 >= 0 && $1 <= 255' | sort -n -u)
+        low=$(echo $fine | tr ' ' '\n' | head -1)
+        high=$(echo $fine | tr ' ' '\n' | tail -1)
+        far=$(awk -v a=$((low - 14)) -v b=$((high + 14)) 'BEGIN {
+            if (a < 0) a = 0; if (b > 255) b = 255
+            for (c = a; c < b; c += 8) print c; print b }')
         values=""
-        for code in $fine; do values="$values $(block_vg "$out" "$vdd" $code)"; done
+        for code in $fine; do values="$values $(block_vg "$out" "$vdd" $code)$(block_flat_scale "$out" $band "$vdd" $code)"; done
         block_tag=fine block_spawn "fine_$band" block_tuning "$out" $band "$vdd" $values
         for supply in $others; do
             values=""
-            for code in $far; do values="$values $(block_vg "$out" "$supply" $code)"; done
+            for code in $far; do values="$values $(block_vg "$out" "$supply" $code)$(block_flat_scale "$out" $band "$supply" $code)"; done
             block_tag=far block_spawn "far_${band}_$supply" block_tuning "$out" $band "$supply" $values
         done
-        block_spawn "chord_$band" block_chord "$out" $band "$vdd" $chord
+        block_spawn "chord_$band" block_chord "$out" $band "$vdd" "$settle_ns" $chord
     done
 
     # RAIL

@@ -28,7 +28,7 @@ echo "lock points (ratio band code):"
 sed 's/^/  /' "$dir/tables/lockpoints.txt"
 
 # MODEL
-"$bin/aclk_model" chords "$dir/tables" "$dir/tables/chords.txt"
+"$bin/aclk_model" chords "$dir/tables"
 "$bin/aclk_model" cases "$dir/tables"
 
 # CPU TIME

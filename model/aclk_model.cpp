@@ -260,41 +260,83 @@ long Reference::edges() const { return explicit_.empty() ? -1 : static_cast<long
 
 // LOGIC
 
-struct Model::Logic {
-    VerilatedContext context;
-    Vaclk_logic top{&context};
-    unsigned poll = reg::state;
-    unsigned rdata = 0;
+namespace {
 
-    Logic() {
-        top.ref_clk = 0;
-        top.rst_n = 0;
-        top.g = 0;
-        top.reg_we = 0;
-        top.reg_addr = reg::state;
-        top.reg_wdata = 0;
-        top.eval();
+class RtlLogic : public LogicPort {
+public:
+    RtlLogic() {
+        top_.ref_clk = 0;
+        top_.rst_n = 0;
+        top_.g = 0;
+        top_.reg_we = 0;
+        top_.reg_addr = reg::state;
+        top_.reg_wdata = 0;
+        top_.eval();
     }
+
+    void release_reset() override {
+        top_.rst_n = 1;
+        top_.eval();
+    }
+
+    LogicOutputs rising(unsigned gray, bool write, unsigned address, unsigned data) override {
+        top_.g = gray & 31u;
+        top_.reg_we = write;
+        top_.reg_addr = address & 15u;
+        top_.reg_wdata = data & 255u;
+        top_.ref_clk = 1;
+        top_.eval();
+        return outputs();
+    }
+
+    void falling() override {
+        top_.ref_clk = 0;
+        top_.reg_we = 0;
+        top_.eval();
+    }
+
+    LogicOutputs outputs() const override {
+        LogicOutputs out;
+        out.code = top_.code;
+        out.sel = top_.sel_req;
+        out.start = top_.start;
+        out.counter_reset = top_.cnt_rst;
+        out.lock = top_.lock;
+        out.read_data = top_.reg_rdata;
+        return out;
+    }
+
+private:
+    VerilatedContext context_;
+    Vaclk_logic top_{&context_};
 };
+
+}  // namespace
+
+std::unique_ptr<LogicPort> make_rtl_logic() { return std::make_unique<RtlLogic>(); }
 
 // MODEL
 
-Model::Model(const Tables& tables, const Options& options)
-    : tables_(tables), options_(options), supply_(tables.vdd), logic_(std::make_unique<Logic>()) {
+Model::Model(const Tables& tables, const Options& options) : Model(tables, options, make_rtl_logic()) {}
+
+Model::Model(const Tables& tables, const Options& options, std::unique_ptr<LogicPort> logic)
+    : tables_(tables), options_(options), supply_(tables.vdd), logic_(std::move(logic)) {
+    if (!logic_) throw Error("model: no logic");
     tables_.check();
     rail_ = tables_.vdd;
-    next_code_ = out_code_ = logic_->top.code;
-    next_sel_ = out_sel_ = logic_->top.sel_req;
-    next_start_ = out_start_ = logic_->top.start;
-    next_reset_ = out_reset_ = logic_->top.cnt_rst;
+    outputs_ = logic_->outputs();
+    next_code_ = out_code_ = outputs_.code;
+    next_sel_ = out_sel_ = outputs_.sel;
+    next_start_ = out_start_ = outputs_.start;
+    next_reset_ = out_reset_ = outputs_.counter_reset;
     vg_ = tables_.dac_vg(out_code_, tables_.vdd);
 }
 
 Model::~Model() = default;
 
-unsigned Model::code() const { return logic_->top.code; }
-unsigned Model::sel() const { return logic_->top.sel_req; }
-bool Model::lock() const { return logic_->top.lock; }
+unsigned Model::code() const { return outputs_.code; }
+unsigned Model::sel() const { return outputs_.sel; }
+bool Model::lock() const { return outputs_.lock; }
 unsigned Model::gray() const { return to_gray(counter_); }
 
 int Model::band() const {
@@ -315,10 +357,10 @@ void Model::write(unsigned address, unsigned data) { writes_.emplace_back(addres
 
 unsigned Model::read(unsigned address) {
     while (!writes_.empty()) run(1);
-    logic_->poll = address & 15u;
+    poll_ = address & 15u;
     run(1);
-    logic_->poll = reg::state;
-    return logic_->rdata;
+    poll_ = reg::state;
+    return read_data_;
 }
 
 void Model::clear_history() {
@@ -352,8 +394,7 @@ void Model::run_until(double until) {
         advance(next);
         if (!reset_released_ && time_ >= options_.reset_release) {
             reset_released_ = true;
-            logic_->top.rst_n = 1;
-            logic_->top.eval();
+            logic_->release_reset();
         }
         if (outputs_due_ >= 0 && time_ >= outputs_due_) apply_outputs();
     }
@@ -431,30 +472,19 @@ void Model::reference_edge(double when) {
     }
     if (out_reset_) counter_ = 0;
 
-    auto& top = logic_->top;
-    top.g = to_gray(counter_);
-    if (!writes_.empty()) {
-        top.reg_we = 1;
-        top.reg_addr = writes_.front().first;
-        top.reg_wdata = writes_.front().second;
-        writes_.pop_front();
-    } else {
-        top.reg_we = 0;
-        top.reg_addr = logic_->poll;
-    }
-    unsigned polled = top.reg_addr;
-    top.ref_clk = 1;
-    top.eval();
-    logic_->rdata = top.reg_rdata;
-    if (polled == reg::state && !top.reg_we) state_ = top.reg_rdata;
-    top.ref_clk = 0;
-    top.reg_we = 0;
-    top.eval();
+    bool write = !writes_.empty();
+    unsigned address = write ? writes_.front().first : poll_;
+    unsigned data = write ? writes_.front().second : 0u;
+    if (write) writes_.pop_front();
+    outputs_ = logic_->rising(to_gray(counter_), write, address, data);
+    read_data_ = outputs_.read_data;
+    if (!write && address == reg::state) state_ = outputs_.read_data;
+    logic_->falling();
 
-    next_code_ = top.code;
-    next_sel_ = top.sel_req;
-    next_start_ = top.start;
-    next_reset_ = top.cnt_rst;
+    next_code_ = outputs_.code;
+    next_sel_ = outputs_.sel;
+    next_start_ = outputs_.start;
+    next_reset_ = outputs_.counter_reset;
     outputs_due_ = when + options_.logic_delay;
 
     reference_edges_.push_back(when);
@@ -462,11 +492,11 @@ void Model::reference_edge(double when) {
     cycle.edge = next_edge_;
     cycle.time = when;
     cycle.ring_edges = edges_this_cycle_;
-    cycle.code = top.code;
-    cycle.sel = top.sel_req;
-    cycle.start = top.start;
-    cycle.counter_reset = top.cnt_rst;
-    cycle.lock = top.lock;
+    cycle.code = outputs_.code;
+    cycle.sel = outputs_.sel;
+    cycle.start = outputs_.start;
+    cycle.counter_reset = outputs_.counter_reset;
+    cycle.lock = outputs_.lock;
     cycle.state = state_;
     cycle.vg = vg_;
     cycle.vdd = supply_.at(when);

@@ -15,6 +15,20 @@ public:
     using std::runtime_error::runtime_error;
 };
 
+// REGISTER ADDRESSES
+namespace reg {
+constexpr unsigned id = 0x0, ctrl = 0x1, ratio = 0x2, band = 0x3, code = 0x4, gain = 0x5,
+                   status = 0x6, state = 0x7, freeze_max = 0x8;
+}
+namespace status {
+constexpr unsigned lock = 1u << 0, lol = 1u << 1, lor = 1u << 2, cal_fail = 1u << 3,
+                   droop = 1u << 4, bad_ratio = 1u << 5;
+}
+namespace state {
+constexpr unsigned reset = 0, bias = 1, band = 2, dac = 3, gain = 4, acquire = 5, locked = 6,
+                   hold = 7, stopped = 8, ring_stop = 9, ring_start = 10, discard = 11;
+}
+
 // TABLES
 // Measured at one corner by the block runs. Frequencies in Hz, voltages in V, times in s.
 
@@ -93,6 +107,31 @@ private:
     std::vector<double> explicit_;
 };
 
+// LOGIC
+// The reference-domain logic as the model drives it. The default is rtl/aclk_logic through its
+// register port; the loop bench's case runs the cosimulation's host and logic instead.
+
+struct LogicOutputs {
+    unsigned code = 255;
+    unsigned sel = 0;
+    bool start = false;
+    bool counter_reset = true;
+    bool lock = false;
+    unsigned read_data = 0;
+};
+
+class LogicPort {
+public:
+    virtual ~LogicPort() = default;
+    virtual void release_reset() = 0;
+    // One rising reference edge with the Gray count and, when write is set, a register write.
+    virtual LogicOutputs rising(unsigned gray, bool write, unsigned address, unsigned data) = 0;
+    virtual void falling() = 0;
+    virtual LogicOutputs outputs() const = 0;
+};
+
+std::unique_ptr<LogicPort> make_rtl_logic();
+
 // MODEL
 
 struct Options {
@@ -121,6 +160,7 @@ struct Cycle {
 class Model {
 public:
     Model(const Tables& tables, const Options& options = {});
+    Model(const Tables& tables, const Options& options, std::unique_ptr<LogicPort> logic);
     Model(const Model&) = delete;
     Model& operator=(const Model&) = delete;
     ~Model();
@@ -159,8 +199,6 @@ public:
     const Tables& tables() const { return tables_; }
 
 private:
-    struct Logic;
-
     void advance(double until);
     void ring_edge(double when);
     void reference_edge(double when);
@@ -171,7 +209,10 @@ private:
     Supply supply_;
     Supply slowdown_{1.0};
     Reference reference_;
-    std::unique_ptr<Logic> logic_;
+    std::unique_ptr<LogicPort> logic_;
+    LogicOutputs outputs_;
+    unsigned poll_ = reg::state;
+    unsigned read_data_ = 0;
 
     double time_ = 0;
     long next_edge_ = 0;
@@ -203,20 +244,6 @@ private:
     std::vector<double> reference_edges_;
     std::vector<Cycle> cycles_;
 };
-
-// REGISTER ADDRESSES
-namespace reg {
-constexpr unsigned id = 0x0, ctrl = 0x1, ratio = 0x2, band = 0x3, code = 0x4, gain = 0x5,
-                   status = 0x6, state = 0x7, freeze_max = 0x8;
-}
-namespace status {
-constexpr unsigned lock = 1u << 0, lol = 1u << 1, lor = 1u << 2, cal_fail = 1u << 3,
-                   droop = 1u << 4, bad_ratio = 1u << 5;
-}
-namespace state {
-constexpr unsigned reset = 0, bias = 1, band = 2, dac = 3, gain = 4, acquire = 5, locked = 6,
-                   hold = 7, stopped = 8, ring_stop = 9, ring_start = 10, discard = 11;
-}
 
 // Phase of the ring in cycles at a time, from its rising edges (linear between edges).
 double phase_at(const std::vector<double>& ring_edges, double time);

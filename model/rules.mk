@@ -13,7 +13,7 @@ MODEL_TEST_HEADERS := $(wildcard model/tests/*.hpp)
 
 .PHONY: model model-test
 
-model: $(MODEL_TOOLS)
+model: $(MODEL_TOOLS) $(BUILD)/bin/aclk_agree
 
 # Verilator's own build makes the logic's archive and its runtime library. The flags leave out
 # -march=native on purpose.
@@ -38,6 +38,13 @@ $(MODEL_TOOLS): $(BUILD)/bin/%: model/tools/%.cpp $(MODEL_OBJECT) $(MEAS_LIBRARY
 $(MODEL_TESTS): $(BUILD)/model-tests/%: model/tests/%.cpp $(MODEL_OBJECT) $(MEAS_LIBRARY) $(MODEL_HEADERS) $(MODEL_TEST_HEADERS) $(MEAS_TEST_HEADERS)
 	@mkdir -p $(dir $@)
 	$(CXX) $(MODEL_CXXFLAGS) -Imeas -Imeas/tests $< $(MODEL_OBJECT) $(MEAS_LIBRARY) $(MODEL_LIBS) -o $@
+
+# AGREEMENT TOOL
+# Built here with the host's default parameters; the loop bench builds its own with the deck's.
+$(BUILD)/bin/aclk_agree: model/agree/aclk_agree.cpp model/agree/cosim_logic.cpp model/agree/build_agree.sh $(MODEL_OBJECT) $(COSIM_SOURCES)
+	@mkdir -p $(dir $@)
+	MODEL_BUILD_DIR=$(abspath $(MODEL_BUILD)) model/agree/build_agree.sh $(MODEL_BUILD)/agree
+	cp $(MODEL_BUILD)/agree/aclk_agree $@
 
 # LOOP MODEL TESTS
 # Each test gets the tools, the hand-written cases and its own scratch folder.

@@ -43,7 +43,7 @@ int main(int argc, char** argv) {
     checker.near(first / 1e6, 500, 1e-3, "first flat in MHz");
     checker.near(second / 1e6, 800, 1e-3, "second flat in MHz");
 
-    write_text(work + "/short.txt", "0.4 10e-9 12e-9\n");
+    write_text(work + "/short.txt", "0.4 10e-9 11.5e-9\n");
     checker.fails(run(tool + " flats " + clock + " 'v(clk_int)' " + work + "/short.txt"), "a window with too few edges");
     write_text(work + "/outside.txt", "0.4 30e-9 50e-9\n");
     checker.fails(run(tool + " flats " + clock + " 'v(clk_int)' " + work + "/outside.txt"), "a window past the run");

@@ -627,11 +627,24 @@ void chords(const Tables& tables, const std::string& path) {
         if (!(fields >> band >> code >> f) || !(f > 0)) throw Error(path + ": '" + line + "' is not 'band code freq_hz'");
         measured[{band, code}] = f;
     }
+    // The lock points that the block runs measured chords at, as the runs rounded them.
+    std::string folder = path.substr(0, path.find_last_of('/'));
+    std::ifstream points_in(folder + "/lockpoints.txt");
+    if (!points_in) throw Error("cannot read " + folder + "/lockpoints.txt");
+    std::getline(points_in, line);
+    if (line != "ratio band code") throw Error(folder + "/lockpoints.txt: header is not 'ratio band code'");
+    std::vector<LockPoint> points;
+    while (std::getline(points_in, line)) {
+        std::istringstream fields(line);
+        LockPoint point{};
+        if (!(fields >> point.ratio >> point.band >> point.code)) throw Error("lockpoints.txt: '" + line + "' is garbled");
+        points.push_back(point);
+    }
     double worst = 0;
     int count = 0;
-    for (const auto& point : lock_points(tables, tables.vdd)) {
+    for (const auto& point : points) {
         if (point.code < 0) continue;
-        int centre = static_cast<int>(std::lround(point.code));
+        int centre = static_cast<int>(point.code + 0.5);
         auto fast = measured.find({point.band, centre - 1});
         auto slow = measured.find({point.band, centre + 1});
         if (fast == measured.end() || slow == measured.end())
@@ -652,76 +665,6 @@ void chords(const Tables& tables, const std::string& path) {
 
 // COMMANDS
 
-std::map<std::string, std::string> options(int argc, char** argv, int first) {
-    std::map<std::string, std::string> values;
-    for (int i = first; i < argc; ++i) {
-        std::string key = argv[i];
-        if (key.rfind("--", 0) != 0 || i + 1 >= argc) throw Error("expected --name value, got '" + key + "'");
-        values[key.substr(2)] = argv[++i];
-    }
-    return values;
-}
-
-std::string need(const std::map<std::string, std::string>& values, const std::string& key) {
-    auto found = values.find(key);
-    if (found == values.end()) throw Error("--" + key + " is missing");
-    return found->second;
-}
-
-int number(const std::map<std::string, std::string>& values, const std::string& key) {
-    std::string text = need(values, key);
-    std::size_t used = 0;
-    int value = std::stoi(text, &used);
-    if (used != text.size()) throw Error("--" + key + " " + text + " is not a whole number");
-    return value;
-}
-
-std::vector<double> read_times(const std::string& path) {
-    std::ifstream in(path);
-    if (!in) throw Error("cannot read " + path);
-    std::vector<double> times;
-    std::string line;
-    while (std::getline(in, line)) {
-        if (line.find_first_not_of(" \t\r") == std::string::npos) continue;
-        std::size_t used = 0;
-        double t = std::stod(line, &used);
-        if (line.find_first_not_of(" \t\r", used) != std::string::npos) throw Error(path + ": '" + line + "' is not a time");
-        times.push_back(t);
-    }
-    if (times.size() < 2) throw Error(path + " holds fewer than two edges");
-    return times;
-}
-
-void write_times(const std::string& path, const std::vector<double>& times) {
-    std::ofstream out(path);
-    out.precision(15);
-    for (double t : times) out << t << "\n";
-    if (!out) throw Error("cannot write " + path);
-}
-
-// The loop bench's case: the host of the cosimulation writes RATIO, BAND, CODE, GAIN and
-// FREEZE_MAX on successive edges once the logic is out of reset, then the warm start.
-void agree(const std::map<std::string, std::string>& values) {
-    Tables tables = Tables::load(need(values, "tables"));
-    Options options;
-    if (values.count("reset-release")) options.reset_release = std::stod(need(values, "reset-release"));
-    if (values.count("start-phase")) options.start_phase = std::stod(need(values, "start-phase"));
-    Model model(tables, options);
-    model.reference().set_edges(read_times(need(values, "reference")));
-    long edges = model.reference().edges();
-    while (model.reference_edges().empty() || model.reference_edges().back() < options.reset_release) model.run(1);
-    model.run(2);
-    model.write(reg::ratio, static_cast<unsigned>(number(values, "ratio")));
-    model.write(reg::band, static_cast<unsigned>(number(values, "band")));
-    model.write(reg::code, static_cast<unsigned>(number(values, "code")));
-    model.write(reg::gain, static_cast<unsigned>(number(values, "gain")));
-    model.write(reg::freeze_max, static_cast<unsigned>(number(values, "freeze-max")));
-    model.write(reg::ctrl, 0x04);
-    model.run(edges - model.reference_edge());
-    write_times(need(values, "ring-out"), model.ring_edges());
-    write_times(need(values, "reference-out"), model.reference_edges());
-}
-
 void lock_point_table(const Tables& tables) {
     std::cout << "ratio band code\n";
     for (const auto& point : lock_points(tables, tables.vdd))
@@ -732,18 +675,17 @@ void lock_point_table(const Tables& tables) {
 
 int main(int argc, char** argv) {
     try {
-        if (argc < 3) throw Error("usage: aclk_model cases|chords|lockpoints|agree TABLES ...");
+        if (argc < 3) throw Error("usage: aclk_model cases|chords|lockpoints|frequency TABLES ...");
         std::string command = argv[1];
-        if (command == "agree") {
-            agree(options(argc, argv, 2));
-            return 0;
-        }
         Tables tables = Tables::load(argv[2]);
         if (command == "lockpoints") {
             lock_point_table(tables);
         } else if (command == "chords") {
-            if (argc != 4) throw Error("usage: aclk_model chords TABLES CHORDS");
-            chords(tables, argv[3]);
+            if (argc != 3) throw Error("usage: aclk_model chords TABLES");
+            chords(tables, std::string(argv[2]) + "/chords.txt");
+        } else if (command == "frequency") {
+            if (argc != 5) throw Error("usage: aclk_model frequency TABLES BAND CODE");
+            std::cout << fixed(tables.code_frequency(std::stoi(argv[3]), std::stoi(argv[4]), tables.vdd), 0) << "\n";
         } else if (command == "cases") {
             std::vector<std::string> wanted(argv + 3, argv + argc);
             auto on = [&](const std::string& name) {

@@ -31,8 +31,8 @@ void flats(const std::vector<std::string>& args, std::ostream& out) {
         if (!(window.to > window.from) || window.to > clock.time.back() + 1e-15)
             throw Error(args[3] + ": window '" + line + "' is outside the run");
         const auto rising = rising_edges(clock, window);
-        if (rising.size() < 3)
-            throw Error("window '" + line + "' has " + std::to_string(rising.size()) + " rising edges, 3 are needed");
+        if (rising.size() < 2)
+            throw Error("window '" + line + "' has " + std::to_string(rising.size()) + " rising edges, 2 are needed");
         out << label << " " << format_number(frequency(rising)) << "\n";
         ++count;
     }

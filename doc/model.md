@@ -1,0 +1,126 @@
+# Loop model
+
+The loop model is an event-driven C++ simulator of the clock loop around the Verilated
+reference-domain logic (`rtl/aclk_logic.sv` and the modules it instantiates). It runs the cases
+that no transistor run can afford: thousands of reference cycles, sweeps of droops, ratio
+changes and reference gaps. It is fitted at each corner to block runs that its bench makes in
+the same run, so no table is kept between runs.
+
+## Equations
+
+The ring's phase advances at the frequency of its band, read from measured tables:
+
+- f(band, vg, vdd) is interpolated linearly in vg on each measured supply, then linearly in
+  vdd between the two nearest supplies (extended along the end segment outside them);
+- the supply seen by the ring lags the supply input by a first-order rail time constant;
+- vg follows the DAC's measured DC transfer, vg(code, vdd), through a first-order filter with
+  the measured time constant;
+- a frequency factor (default 1) lets a case slow the ring by a given share, lagged as the rail.
+
+The phase is stepped every 20 ps. A ring rising edge is placed where the phase reaches a whole
+cycle. On every ring edge the select flops load sel_req, and a ring whose flops clear stops
+there. A start pulse sets the requested flop asynchronously and a stopped ring restarts half a
+cycle from its next rising edge. Two flops set at once are counted as a band conflict.
+
+The Gray counter counts ring edges while cnt_rst is low. The logic samples its value on each
+reference rising edge and retimes it through its own sync2. The logic's outputs reach the
+blocks 200 ps after the reference edge (the bridge and buffer delay of the transistor decks).
+The counter's own output delay is not measured and is taken as zero.
+
+The reference is a list of rising edges, 20 ns apart from 10 ns by default. Edges can be
+shifted from a given edge on, phase-modulated by a sine, removed in a gap, or replaced by an
+explicit list. Random jitter is not modelled, and the model prints no jitter figure.
+
+## Tables
+
+The tables sit in one folder, as whitespace-separated text with a header line. A missing file,
+a wrong header, a field that is not a number or a DAC curve without all 256 codes stops the
+model with an error.
+
+| File | Columns | Contents |
+|---|---|---|
+| `params.txt` | `vdd filter_tau_s rail_tau_s` | The corner's supply, the DAC filter and rail time constants |
+| `dac.txt` | `vdd code vg` | vg at every code 0 to 255, for each supply |
+| `tuning.txt` | `band vdd vg freq_hz` | Ring frequency on each flat of vg, by band and supply |
+| `chords.txt` | `band code freq_hz` | Transistor frequencies either side of each lock code |
+| `lockpoints.txt` | `ratio band code` | The band search's band and the fractional lock code, N = 8 to 16 |
+
+## Block runs
+
+`bench/block_runs.sh` holds shell functions that make the tables at the corner of
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. `block_tables OUT VDD` runs them all, two ngspice
+processes at a time, each on one thread.
+
+| Function | Circuit | Measures |
+|---|---|---|
+| `block_dac` | bias and DAC, operating points | vg at all 256 codes at VDD, every 16th code at the other supplies |
+| `block_filter` | bias, DAC and dco header, 32-code step | DAC filter time constant (63 % point) |
+| `block_tuning` | dco with outbuf, 10 fF counter input and 50 fF output load, vg through 20 kOhm | Frequency on each flat of a stepped vg, in one transient |
+| `block_chord` | bias, DAC, dco and outbuf from the operating point at each code | Frequency at code - 1 and code + 1 of each lock code |
+| `block_rail` | dco at the N = 16 lock code, 90 mV supply step with a 1 ns edge | Rail time constant, from the phase the ring gains over an instant change |
+
+The other supplies are VDD +/- 90 mV and 1.71, 1.80 and 1.89 V. Each band is tuned coarsely
+at VDD (codes 0 to 255 in steps of 32), then finely around the lock points (lock code and
++/- 2 codes), and at the other supplies at the lock code +/- 16. The DAC at the other supplies
+takes the curve at VDD plus its measured difference, interpolated between every 16th code,
+because an operating point costs about 0.16 s.
+
+## Model bench
+
+`bench/model_bench.sh` is the `model` command bench. It makes the tables in
+`$SIGNOFF_DIR/tables`, compares the model's gain with the transistor chords, runs the cases
+and prints the CPU time of the whole run. Every case starts with a warm start at the lock
+point (K from a 32-code chord of the tables, as the GAIN search measures it) and runs until the
+narrow gear, except where said.
+
+| Figure | Case |
+|---|---|
+| `cold_lock_us` | Reset release to the lock flag at N = 8, 12 and 16, worst; printed only when every cold start locks |
+| `ferr_mean_pct` | Mean frequency error over 1,000 locked cycles, worst of N = 8 to 16 |
+| `lock_short_pct` | Shortest of those 1,000 cycles against their mean, worst ratio (D1) |
+| `bw_narrow_mhz` | -3 dB point of the ring's phase under sinusoidal phase modulation of the reference, ratio farthest from 0.5 MHz |
+| `bw_wide_mhz` | -3 dB point from the response to a 6-count phase step in ACQUIRE up to the gear change, worst ratio |
+| `relock_us` | Ratio change by one within a band, N = 8 to 16, K written 10 % low and high: RATIO write to the last 16-cycle mean outside 0.5 %, worst (R2) |
+| `band_change_relock_us` | The same for the nearest ratio change that needs another band (case 4) |
+| `r1_short_pct`, `r1_misses` | Frequency drops of 2.5 to 8 % for 5 to 100 cycles at N = 8, 12 and 16 (R1) |
+| `droop_release_short_pct` | 90 mV droops held 24, 64, 100 and 200 cycles and slow sags of 30 to 90 mV, released in 1 ns (D2) |
+| `early_droop_short_pct` | 90 mV held 24 cycles, starting 0 to 40 cycles after the lock flag, after a warm start and after a ratio change (case 3) |
+| `gap_short_pct`, `gap_misses` | Reference gaps of 1 to 60 periods, some with a fraction (R5) |
+| `step_error_pct`, `step_short_pct` | Lasting 90 mV step (S1): error over the last 64 of 800 cycles, shortest cycle |
+| `ramp_lock_losses` | Calibrated at 1.71, 1.80 or 1.89 V, then the supply ramps over 1.71 to 1.89 V at 0.1 mV a cycle (case 2): runs that lose lock |
+| `gain_error_pct` | Model gain at each lock code against the two-code transistor chord (D4) |
+
+A short figure is the largest shortening of any ring cycle against the locked mean period, in
+percent, over the disturbance and the 400 cycles after it. A case that misses is listed by
+name with its figure, and stays in the sweep.
+
+## Agreement with the transistors
+
+The loop bench compares its transistor run with the model by continuous phase. It can fit the
+model in its own run and run the same case:
+
+```
+source bench/block_runs.sh
+block_tables OUT VDD                      # the tables, at the corner of $SIGNOFF_HEADER
+model/agree/build_agree.sh OUT/agree RATIO BAND CODE GAIN FREEZE_MAX [BIAS_CYCLES]
+OUT/agree/aclk_agree --tables OUT --reference REF.txt \
+    --ring-out RING.txt --reference-out REFOUT.txt [--reset-release 25e-9] [--start-phase 0.5]
+```
+
+`build_agree.sh` Verilates `bench/cosim/aclk_cosim.sv` with the same parameters as the deck's
+d_cosim library, so the model runs the same host and logic as the deck. `REF.txt` holds the
+deck's reference rising edges, one time in seconds a line. The tool writes the model's ring
+rising edges and reference rising edges, one time a line, and leaves the host's
+`logic_trace.txt` in its working folder. Because the host takes its presets from its
+parameters, the model's own register writes are refused in this mode.
+
+## Tests
+
+`make model-test` runs:
+
+- `known_answer`: a linear ring (800 MHz at code 128, 2 MHz a code) held at codes 128, 124 and
+  138 counts 16, 16.16 and 15.6 edges a cycle; every cycle at code 128 counts exactly 16; a
+  lasting 90 mV step slows it by the table's 9 %; a warm start 1 % slow locks at code 128;
+- `tables`: missing files, a garbled number, a short row, a wrong header, a truncated DAC
+  curve, a missing band, empty parameters and a negative frequency each fail to load;
+- `table_tools`: the flat, filter and rail measurements on known waveforms, and their failures.
