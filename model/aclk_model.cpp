@@ -295,6 +295,11 @@ public:
         top_.eval();
     }
 
+    void count(unsigned gray) override {
+        top_.g = gray & 31u;
+        top_.eval();
+    }
+
     LogicOutputs outputs() const override {
         LogicOutputs out;
         out.code = top_.code;
@@ -433,7 +438,11 @@ void Model::ring_edge(double when) {
     ++ring_count_;
     ++edges_this_cycle_;
     if (options_.keep_edges) ring_edges_.push_back(when);
-    if (!out_reset_) pending_counts_.push_back(when);
+    if (!out_reset_) {
+        ++counter_;
+        logic_->count(to_gray(counter_));
+        outputs_ = logic_->outputs();
+    }
 
     // select flops load sel_req on every edge, and start sets them asynchronously
     flops_ = out_sel_ | (out_start_ ? out_sel_ : 0u);
@@ -453,7 +462,7 @@ void Model::apply_outputs() {
     out_start_ = next_start_;
     if (out_reset_) {
         counter_ = 0;
-        pending_counts_.clear();
+        logic_->count(0);
     }
     if (out_start_) {
         flops_ |= out_sel_;
@@ -466,10 +475,6 @@ void Model::apply_outputs() {
 }
 
 void Model::reference_edge(double when) {
-    while (!pending_counts_.empty() && pending_counts_.front() + options_.counter_delay <= when) {
-        ++counter_;
-        pending_counts_.pop_front();
-    }
     if (out_reset_) counter_ = 0;
 
     bool write = !writes_.empty();

@@ -127,6 +127,7 @@ public:
     // One rising reference edge with the Gray count and, when write is set, a register write.
     virtual LogicOutputs rising(unsigned gray, bool write, unsigned address, unsigned data) = 0;
     virtual void falling() = 0;
+    virtual void count(unsigned gray) = 0;  // the Gray count moves between reference edges
     virtual LogicOutputs outputs() const = 0;
 };
 
@@ -137,7 +138,6 @@ std::unique_ptr<LogicPort> make_rtl_logic();
 struct Options {
     double time_step = 20e-12;       // phase integration step
     double logic_delay = 200e-12;    // reference edge to code and ring controls at the blocks
-    double counter_delay = 0;        // ring edge to a settled Gray count, not measured
     double start_phase = 0.5;        // ring phase, in cycles, right after a start pulse
     double reset_release = 25e-9;    // rst_n rises
     bool keep_edges = true;
@@ -223,7 +223,6 @@ private:
     double phase_ = 0;             // fraction of the current ring cycle
     long ring_count_ = 0;          // rising edges since the start
     long counter_ = 0;             // Gray counter's binary value
-    std::deque<double> pending_counts_;  // ring edges not yet settled at the counter output
     double vg_ = 0;
     double rail_ = 0;
     double factor_ = 1;

@@ -56,7 +56,7 @@ std::unique_ptr<Model> warm_model(const Tables& tables, const WarmStart& start, 
     model->write(reg::band, static_cast<unsigned>(start.band));
     model->write(reg::code, static_cast<unsigned>(std::clamp(start.code, 0, 255)));
     model->write(reg::gain, static_cast<unsigned>(start.gain));
-    model->write(reg::freeze_max, static_cast<unsigned>(start.freeze_max));
+    if (start.freeze_max >= 0) model->write(reg::freeze_max, static_cast<unsigned>(start.freeze_max));
     model->write(reg::ctrl, 0x04u | start.mode);
     return model;
 }

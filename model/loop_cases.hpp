@@ -33,7 +33,7 @@ struct WarmStart {
     int band = 2;
     int code = 128;
     int gain = 64;
-    int freeze_max = 64;
+    int freeze_max = -1;   // left at its reset value when negative
     unsigned mode = 0;
 };
 

@@ -31,6 +31,11 @@ public:
         apply();
     }
 
+    void count(unsigned gray) override {
+        gray_ = gray & 31u;
+        apply();
+    }
+
     LogicOutputs outputs() const override {
         unsigned out = top_.out_vec;
         LogicOutputs result;

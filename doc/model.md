@@ -22,10 +22,11 @@ cycle. On every ring edge the select flops load sel_req, and a ring whose flops 
 there. A start pulse sets the requested flop asynchronously and a stopped ring restarts half a
 cycle from its next rising edge. Two flops set at once are counted as a band conflict.
 
-The Gray counter counts ring edges while cnt_rst is low. The logic samples its value on each
-reference rising edge and retimes it through its own sync2. The logic's outputs reach the
-blocks 200 ps after the reference edge (the bridge and buffer delay of the transistor decks).
-The counter's own output delay is not measured and is taken as zero.
+The Gray counter counts ring edges while cnt_rst is low, and its value reaches the logic at
+each ring edge, so refmon sees every change of g. The logic samples it on each reference rising
+edge through its own sync2. The logic's outputs reach the blocks 200 ps after the reference
+edge (the bridge and buffer delay of the transistor decks). The counter's own output delay is
+not measured and is taken as zero.
 
 The reference is a list of rising edges, 20 ns apart from 10 ns by default. Edges can be
 shifted from a given edge on, phase-modulated by a sine, removed in a gap, or replaced by an
@@ -56,14 +57,24 @@ processes at a time, each on one thread.
 | `block_dac` | bias and DAC, operating points | vg at all 256 codes at VDD, every 16th code at the other supplies |
 | `block_filter` | bias, DAC and dco header, 32-code step | DAC filter time constant (63 % point) |
 | `block_tuning` | dco with outbuf, 10 fF counter input and 50 fF output load, vg through 20 kOhm | Frequency on each flat of a stepped vg, in one transient |
-| `block_chord` | bias, DAC, dco and outbuf from the operating point at each code | Frequency at code - 1 and code + 1 of each lock code |
+| `block_chord` | bias, DAC, dco and outbuf, codes stepped in one transient | Frequency at code - 1 and code + 1 of each lock code |
 | `block_rail` | dco at the N = 16 lock code, 90 mV supply step with a 1 ns edge | Rail time constant, from the phase the ring gains over an instant change |
 
-The other supplies are VDD +/- 90 mV and 1.71, 1.80 and 1.89 V. Each band is tuned coarsely
-at VDD (codes 0 to 255 in steps of 32), then finely around the lock points (lock code and
-+/- 2 codes), and at the other supplies at the lock code +/- 16. The DAC at the other supplies
-takes the curve at VDD plus its measured difference, interpolated between every 16th code,
-because an operating point costs about 0.16 s.
+The other supplies are VDD +/- 90 mV and 1.71, 1.80 and 1.89 V. The fastest band is tuned
+coarsely at VDD at every 32nd code and the others at codes 0, 64, 128, 192, 224 and 255. The
+lock points follow from the coarse tables. Each band that holds one is then tuned finely at
+VDD (lock code and 2 codes either side) and at the other supplies at every 8th code from 14
+below its lowest lock code to 14 above its highest. A flat holds at least two rising edges at
+0.6 of the coarse frequency, so slow settings get longer flats.
+
+The DAC at the other supplies takes the curve at VDD plus its measured difference,
+interpolated between every 16th code, because an operating point costs about 0.16 s.
+
+The chords run the DAC's codes up in one transient, each code held for three filter time
+constants and measured over the next 5 ns. Starting every code from its own operating point
+cost about 7 s of operating point a code. With codes rising in steps of 2 to 4, the filter's
+residue after each step shifts both codes of a chord alike, and the chord error it leaves is
+about 1 %.
 
 ## Model bench
 
