@@ -33,6 +33,9 @@ awk -v ratio=$ratio -v trace="$out/logic_trace.txt" '
         if (!("edge" in column) || !("cycle" in column) || !("lock" in column)) { print "loop_behavioural: bad trace header" > "/dev/stderr"; failed = 1; exit 1 }
         rows = 0
         while ((getline line < trace) > 0) {
+            # The host writes its read-back result into the trace between the cycle lines.
+            if (line ~ /^host: mismatch/) { print "loop_behavioural: " line > "/dev/stderr"; mismatch = 1; continue }
+            if (line == "host: ok") { host_ok = 1; continue }
             split(line, field, " ")
             rows++
             edge_of[field[column["cycle"]]] = field[column["edge"]]
@@ -58,6 +61,7 @@ awk -v ratio=$ratio -v trace="$out/logic_trace.txt" '
     }
     END {
         if (failed) exit 1
+        if (mismatch || !host_ok) { print "loop_behavioural: the host did not read back every register it wrote" > "/dev/stderr"; exit 1 }
         if (rows == 0 || !(0 in edge_of) || !(41 in edge_of)) { print "loop_behavioural: the trace does not reach cycle 41" > "/dev/stderr"; exit 1 }
         if (edges < edge_of[41]) { print "loop_behavioural: the waveform ends before cycle 41" > "/dev/stderr"; exit 1 }
         if (lock_at[rows] != 1) { print "loop_behavioural: no lock, the lock flag is 0 at the last cycle" > "/dev/stderr"; no_lock = 1 }

@@ -1,7 +1,9 @@
 // Reference-domain logic of the adaptive clock.
 module aclk_logic
   import aclk_pkg::*;
-(
+#(
+  parameter int BIAS_CYCLES = 32        // reference cycles for the bias to start
+) (
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic [4:0] g,
@@ -79,7 +81,7 @@ module aclk_logic
     .code         (code)
   );
 
-  seq u_seq (
+  seq #(.BIAS_CYCLES(BIAS_CYCLES)) u_seq (
     .clk          (ref_clk),
     .rst_n        (reset_n),
     .warm_request (warm_request),

@@ -1,7 +1,9 @@
 // Start-up sequencer, warm start and modes.
 module seq
   import aclk_pkg::*;
-(
+#(
+  parameter int BIAS_CYCLES = 32
+) (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       warm_request,
@@ -25,12 +27,18 @@ module seq
 );
 
   state_t     state_next;
-  logic [4:0] bias_count;
+  localparam int BIAS_WIDTH = $clog2(BIAS_CYCLES + 1);
+
+  logic [BIAS_WIDTH-1:0] bias_count;
   logic       discard_count;
   logic       warm_allowed;
   logic [1:0] band_next;
 
-  assign warm_allowed = (state == S_BAND) || (state == S_DAC) || (state == S_GAIN)
+  logic bias_done;
+
+  assign bias_done    = (state == S_BIAS) && (bias_count >= BIAS_WIDTH'(BIAS_CYCLES - 1));
+  // A warm start written during BIAS waits for the bias and is taken as BIAS ends.
+  assign warm_allowed = bias_done || (state == S_BAND) || (state == S_DAC) || (state == S_GAIN)
                      || (state == S_ACQUIRE) || (state == S_LOCKED)
                      || (state == S_HOLD) || (state == S_STOPPED);
   assign warm_taken   = warm_request && warm_allowed;
@@ -46,7 +54,7 @@ module seq
       case (state)
         S_RESET: state_next = S_BIAS;
 
-        S_BIAS: if (bias_count == 5'd31) state_next = S_BAND;
+        S_BIAS: if (bias_done) state_next = S_BAND;
 
         // The band, DAC and gain searches of a cold start are not built yet, so a
         // cold start waits in BAND until a warm start is written.
@@ -112,7 +120,7 @@ module seq
     end else begin
       state         <= state_next;
       band          <= band_next;
-      bias_count    <= (state == S_BIAS) ? bias_count + 5'd1 : 5'd0;
+      bias_count    <= (state == S_BIAS) ? bias_count + 1'b1 : '0;
       discard_count <= (state == S_DISCARD) && (state_next == S_DISCARD);
       sel_req       <= ring_selected ? (3'b001 << band_next) : 3'b000;
       start         <= (state_next == S_RING_START);

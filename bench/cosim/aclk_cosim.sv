@@ -2,11 +2,12 @@
 module aclk_cosim
   import aclk_pkg::*;
 #(
-  parameter int RATIO      = 16,
-  parameter int BAND       = 2,
-  parameter int CODE       = 128,
-  parameter int GAIN       = 50,
-  parameter int FREEZE_MAX = 64
+  parameter int RATIO       = 16,
+  parameter int BAND        = 2,
+  parameter int CODE        = 128,
+  parameter int GAIN        = 50,
+  parameter int FREEZE_MAX  = 64,
+  parameter int BIAS_CYCLES = 32
 ) (
   input  logic [6:0]  in_vec,     // ref_clk rst_n g4 g3 g2 g1 g0
   output logic [13:0] out_vec     // code7..code0 sel2 sel1 sel0 start cnt_rst lock
@@ -24,11 +25,9 @@ module aclk_cosim
   logic       reg_we;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
-  /* verilator lint_off UNUSEDSIGNAL */
-  logic [7:0] reg_rdata;                 // the host reads the state field only
-  /* verilator lint_on UNUSEDSIGNAL */
+  logic [7:0] reg_rdata;
 
-  aclk_logic u_logic (
+  aclk_logic #(.BIAS_CYCLES(BIAS_CYCLES)) u_logic (
     .ref_clk   (ref_clk),
     .rst_n     (rst_n),
     .g         (g),
@@ -44,34 +43,123 @@ module aclk_cosim
   );
 
   // HOST
-  // Writes the presets one a cycle, then polls STATE until the sequencer waits in
-  // BAND (bias done) and writes the warm start, as system software would.
-  logic [2:0] host_step;
+  // Waits until ID reads the version, because the logic holds its registers in reset for
+  // two edges after rst_n rises and drops any write made then. It then writes the presets,
+  // reads each one back and writes the warm start. BAND and CODE read the band and code in
+  // use, so they are read back once the warm start has loaded them and before the loop
+  // moves the code.
+  typedef enum logic [3:0] {
+    H_WAIT_ID, H_WRITE, H_READ_ADDRESS, H_READ_WAIT, H_READ_CHECK, H_WARM, H_POLL_WAIT, H_POLL,
+    H_BAND_WAIT, H_BAND_CHECK, H_CODE_CHECK, H_CTRL_WAIT, H_CTRL_CHECK, H_DONE
+  } host_t;
 
+  localparam int WRITES = 5;
+  localparam int READS  = 3;               // RATIO, GAIN and FREEZE_MAX read back as written
+
+  host_t      host;
+  logic [2:0] host_index;
+  logic       host_failed;
+  logic       check_due;                   // a read-back is compared on this edge
+  logic [7:0] check_expected;
+  logic [7:0] check_mask;
+  string      check_name;
+
+  function automatic logic [3:0] write_address(input logic [2:0] index);
+    case (index)
+      3'd0:    return ADDR_RATIO;
+      3'd1:    return ADDR_GAIN;
+      3'd2:    return ADDR_FREEZE_MAX;
+      3'd3:    return ADDR_BAND;
+      default: return ADDR_CODE;
+    endcase
+  endfunction
+
+  function automatic logic [7:0] write_value(input logic [2:0] index);
+    case (index)
+      3'd0:    return 8'(RATIO);
+      3'd1:    return 8'(GAIN);
+      3'd2:    return 8'(FREEZE_MAX);
+      3'd3:    return 8'(BAND);
+      default: return 8'(CODE);
+    endcase
+  endfunction
+
+  assign check_due = (host == H_READ_CHECK) || (host == H_BAND_CHECK) || (host == H_CODE_CHECK)
+                  || (host == H_CTRL_CHECK);
+
+  always_comb begin
+    check_mask = 8'hff;
+    case (host)
+      H_BAND_CHECK: begin check_expected = 8'(BAND); check_name = "BAND"; end
+      H_CODE_CHECK: begin check_expected = 8'(CODE); check_name = "CODE"; end
+      H_CTRL_CHECK: begin check_expected = 8'h00; check_mask = 8'h03; check_name = "CTRL"; end   // mode field
+      default: begin
+        check_expected = write_value(host_index);
+        case (host_index)
+          3'd0:    check_name = "RATIO";
+          3'd1:    check_name = "GAIN";
+          default: check_name = "FREEZE_MAX";
+        endcase
+      end
+    endcase
+  end
+
+  // Read data lags the address by one edge, so a check comes two edges after its address.
   always_ff @(posedge ref_clk or negedge rst_n) begin
     if (!rst_n) begin
-      host_step <= '0;
-      reg_we    <= 1'b0;
-      reg_addr  <= ADDR_ID;
-      reg_wdata <= '0;
+      host        <= H_WAIT_ID;
+      host_index  <= '0;
+      host_failed <= 1'b0;
+      reg_we      <= 1'b0;
+      reg_addr    <= ADDR_ID;
+      reg_wdata   <= '0;
     end else begin
       reg_we <= 1'b0;
-      case (host_step)
-        3'd0: begin reg_we <= 1'b1; reg_addr <= ADDR_RATIO;      reg_wdata <= 8'(RATIO);      host_step <= 3'd1; end
-        3'd1: begin reg_we <= 1'b1; reg_addr <= ADDR_BAND;       reg_wdata <= 8'(BAND);       host_step <= 3'd2; end
-        3'd2: begin reg_we <= 1'b1; reg_addr <= ADDR_CODE;       reg_wdata <= 8'(CODE);       host_step <= 3'd3; end
-        3'd3: begin reg_we <= 1'b1; reg_addr <= ADDR_GAIN;       reg_wdata <= 8'(GAIN);       host_step <= 3'd4; end
-        3'd4: begin reg_we <= 1'b1; reg_addr <= ADDR_FREEZE_MAX; reg_wdata <= 8'(FREEZE_MAX); host_step <= 3'd5; end
-        3'd5: begin reg_addr <= ADDR_STATE; host_step <= 3'd6; end
-        3'd6: begin
-          // Read data lags the address by one edge, and this edge's read is of STATE.
-          if (reg_addr == ADDR_STATE && reg_rdata[3:0] == S_BAND) begin
-            reg_we    <= 1'b1;
-            reg_addr  <= ADDR_CTRL;
-            reg_wdata <= 8'h04;
-            host_step <= 3'd7;
+      if (check_due && ((reg_rdata ^ check_expected) & check_mask) != 8'h00) host_failed <= 1'b1;
+      case (host)
+        H_WAIT_ID: if (reg_rdata == VERSION) host <= H_WRITE;
+
+        // PRESETS
+        H_WRITE: begin
+          reg_we    <= 1'b1;
+          reg_addr  <= write_address(host_index);
+          reg_wdata <= write_value(host_index);
+          if (host_index == 3'(WRITES - 1)) begin host_index <= '0; host <= H_READ_ADDRESS; end
+          else host_index <= host_index + 3'd1;
+        end
+
+        H_READ_ADDRESS: begin reg_addr <= write_address(host_index); host <= H_READ_WAIT; end
+        H_READ_WAIT:    host <= H_READ_CHECK;
+        H_READ_CHECK: begin
+          if (host_index == 3'(READS - 1)) host <= H_WARM;
+          else begin host_index <= host_index + 3'd1; host <= H_READ_ADDRESS; end
+        end
+
+        // WARM START
+        // RING_START lasts one cycle and comes two edges after the warm start is taken at
+        // the earliest, so STATE is polled from the edge after the write.
+        H_WARM: begin
+          reg_we    <= 1'b1;
+          reg_addr  <= ADDR_CTRL;
+          reg_wdata <= 8'h04;
+          host      <= H_POLL_WAIT;
+        end
+
+        H_POLL_WAIT: begin reg_addr <= ADDR_STATE; host <= H_POLL; end
+
+        H_POLL: begin
+          if (reg_rdata[3:0] == S_RING_START) begin
+            reg_addr <= ADDR_BAND;
+            host     <= H_BAND_WAIT;
           end
         end
+
+        H_BAND_WAIT:  begin reg_addr <= ADDR_CODE; host <= H_BAND_CHECK; end
+        H_BAND_CHECK: begin reg_addr <= ADDR_CTRL; host <= H_CODE_CHECK; end
+        H_CODE_CHECK: host <= H_CTRL_WAIT;
+        H_CTRL_WAIT:  host <= H_CTRL_CHECK;
+        H_CTRL_CHECK: begin reg_addr <= ADDR_STATUS; host <= H_DONE; end
+
         default: reg_addr <= ADDR_STATUS;
       endcase
     end
@@ -152,9 +240,25 @@ static void aclk_cosim_trace_put(const std::string& text) {
   always @(posedge ref_clk) begin
     edge_count <= edge_count + 1;
     count_used <= u_logic.count;
-    if (!warm_seen && reg_we && reg_addr == ADDR_CTRL && reg_wdata[2]) begin
+    // Cycle 0 is the edge before the sequencer takes the warm start, which is the edge
+    // that wrote CTRL unless the write came during BIAS.
+    if (!warm_seen && u_logic.warm_taken) begin
       warm_seen <= 1'b1;
-      warm_edge <= edge_count + 1;
+      warm_edge <= edge_count;
+    end
+  end
+
+  // HOST LINES
+  always @(posedge ref_clk) begin : host_lines
+    string text;
+    if (check_due && ((reg_rdata ^ check_expected) & check_mask) != 8'h00) begin
+      text = $sformatf("host: mismatch %s wrote 0x%02x read 0x%02x\n", check_name, check_expected & check_mask,
+                       reg_rdata & check_mask);
+      $c("aclk_cosim_trace_put(", text, ");");
+    end
+    if (host == H_CTRL_CHECK && !host_failed && ((reg_rdata ^ check_expected) & check_mask) == 8'h00) begin
+      text = "host: ok\n";
+      $c("aclk_cosim_trace_put(", text, ");");
     end
   end
 

@@ -14,6 +14,17 @@ code and runs the start-up sequence and the modes. It is synthesisable SystemVer
 | seq | Sequencer, warm start, modes and the ring controls (sel_req, start, cnt_rst) |
 | aclk_logic | Top level with a reset synchronizer (asynchronous assert, release after two ref_clk edges) |
 
+aclk_logic has one parameter, BIAS_CYCLES, the length of the BIAS state in reference cycles.
+The product value is 32. Transistor benches that start the bias at its DC operating point may
+build the logic with a few cycles and must say so.
+
+## Wait after reset
+
+The registers are held in reset until the second rising edge of ref_clk after rst_n rises, and
+a write made before then is lost. Software must leave at least three ref_clk cycles (60 ns)
+after rst_n rises before its first write, or poll ID until it reads the version (ID reads 0x00
+while the registers are held).
+
 ## Ports of aclk_logic
 
 | Port | Direction | Function |
@@ -188,16 +199,24 @@ sign-off figure.
 
 `bench/cosim/aclk_cosim.sv` wraps aclk_logic for d_cosim with one input vector
 {ref_clk, rst_n, g[4:0]} and one output vector {code[7:0], sel_req[2:0], start, cnt_rst, lock}.
-Its host writes RATIO, BAND, CODE, GAIN and FREEZE_MAX one a cycle after reset, polls STATE until
-the sequencer waits in BAND and then writes CTRL with the warm start. The presets are parameters,
-set per run with -G options of `bench/build_cosim.sh OUTDIR`.
+Its host polls ID until it reads the version, writes RATIO, GAIN, FREEZE_MAX, BAND and CODE one a
+cycle, reads back RATIO, GAIN and FREEZE_MAX and writes CTRL with the warm start. A warm start
+written during BIAS is taken as BIAS ends. Because BAND and CODE read the band and code in use,
+the host reads them back on the two cycles after RING_START, before the loop moves the code,
+and then reads the mode field of CTRL. The presets and BIAS_CYCLES are parameters, set per run
+with -G options of `bench/build_cosim.sh OUTDIR`.
+
+Every read-back that differs adds a line `host: mismatch NAME wrote 0xWW read 0xRR` to the
+trace, and a line `host: ok` follows the last read-back when all of them matched. These lines
+fall between the cycle lines, so a reader of the trace must skip them, and a bench must fail on
+a mismatch or on a missing `host: ok`. `bench/loop_behavioural.sh` does both.
 
 The wrapper writes `logic_trace.txt` in the working folder, one line per rising edge of ref_clk:
 
 | Column | Contents |
 |---|---|
 | edge | Rising edge of ref_clk, counted from 1 |
-| cycle | edge minus the edge that wrote the warm start |
+| cycle | edge minus the edge before the sequencer took the warm start (the edge that wrote CTRL, unless that was during BIAS) |
 | state | Sequencer state name |
 | lock, gear, freeze | Lock flag, narrow gear, freeze active |
 | e | Error after the edge |
