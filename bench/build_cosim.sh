@@ -8,6 +8,8 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 sources=(
     "$root/rtl/aclk_pkg.sv"
     "$root/rtl/sync2.sv"
+    "$root/rtl/refmon.sv"
+    "$root/rtl/feed.sv"
     "$root/rtl/pi.sv"
     "$root/rtl/lockdet.sv"
     "$root/rtl/regs.sv"

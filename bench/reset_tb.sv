@@ -6,7 +6,10 @@ module reset_tb;
   import aclk_pkg::*;
 
   logic       ref_clk = 1'b0;
-  logic       rst_n = 1'b0;
+  // rst_n starts unknown and falls at 1 ns. The ring-clocked flops of refmon see no clock in
+  // reset, so only this edge clears them, as the level does in silicon.
+  logic       rst_n;
+  initial #1 rst_n = 1'b0;
   logic [4:0] g = 5'b00000;
   logic       reg_we = 1'b0;
   logic [3:0] reg_addr = ADDR_ID;

@@ -39,17 +39,41 @@ module aclk_logic
   logic [7:0]        code_preset, gain, freeze_max;
   state_t            state;
   logic              update, load, clear, restart, narrow;
+  logic [7:0]        load_code, preset;
+  logic              set_code;
+  logic [7:0]        set_value, floor;
   logic              gains_ready;
   logic signed [7:0] e_next;
+  logic [15:0]       integrator_high;
+  logic [20:0]       reciprocal;
   logic              lol_event, go_narrow;
-  logic              freeze_start, freeze_hold, freeze, disarmed;
+  logic              freeze_start, freeze_hold, freeze, disarmed, surge_restore, saved_kept;
   logic [4:0]        window;
+  logic              lor, cal_fail, range_event;
+  logic              gain_write;
+  logic [7:0]        gain_value;
+  logic              point_write, points_clear;
+  logic [2:0]        point_index;
+  logic [7:0]        point_sum;
+  logic [7:0]        feed_code;
+  logic              feed_outside;
+
+  // A warm start loads the software's code, a finished search its own.
+  assign preset = warm_taken ? code_preset : load_code;
 
   sync2 u_sync2 (
     .clk   (ref_clk),
     .rst_n (reset_n),
     .g     (g),
     .count (count)
+  );
+
+  refmon u_refmon (
+    .ref_clk (ref_clk),
+    .reset_n (reset_n),
+    .rst_n   (rst_n),
+    .g4      (g[4]),
+    .lor     (lor)
   );
 
   regs u_regs (
@@ -67,16 +91,20 @@ module aclk_logic
     .band_preset  (band_preset),
     .code_preset  (code_preset),
     .gain         (gain),
+    .gain_write   (gain_write),
+    .gain_value   (gain_value),
     .freeze_max   (freeze_max),
     .lock         (lock),
     .lol_event    (lol_event),
-    .lor          (1'b0),           // refmon is not built yet
-    .cal_fail     (1'b0),           // set by the band and DAC searches, not built yet
+    .lor          (lor),
+    .cal_fail     (cal_fail),
     .droop_event  (freeze_start),
+    .range_event  (range_event),
     .state        (state),
     .narrow       (narrow),
     .freeze       (freeze),
     .disarmed     (disarmed),
+    .saved_kept   (saved_kept),
     .band         (band),
     .code         (code)
   );
@@ -86,11 +114,17 @@ module aclk_logic
     .rst_n        (reset_n),
     .warm_request (warm_request),
     .mode         (mode),
+    .ratio        (ratio),
     .ratio_write  (ratio_write),
     .band_preset  (band_preset),
     .gains_ready  (gains_ready),
     .lol_event    (lol_event),
     .go_narrow    (go_narrow),
+    .lor          (lor),
+    .count        (count),
+    .code         (code),
+    .feed_code    (feed_code),
+    .feed_outside (feed_outside),
     .state        (state),
     .band         (band),
     .sel_req      (sel_req),
@@ -99,48 +133,84 @@ module aclk_logic
     .warm_taken   (warm_taken),
     .update       (update),
     .load         (load),
+    .load_code    (load_code),
+    .set_code     (set_code),
+    .set_value    (set_value),
     .clear        (clear),
     .restart      (restart),
-    .narrow       (narrow)
+    .narrow       (narrow),
+    .floor        (floor),
+    .cal_fail     (cal_fail),
+    .gain_write   (gain_write),
+    .gain_value   (gain_value),
+    .point_write  (point_write),
+    .point_index  (point_index),
+    .point_sum    (point_sum),
+    .points_clear (points_clear),
+    .range_event  (range_event)
+  );
+
+  feed u_feed (
+    .clk             (ref_clk),
+    .rst_n           (reset_n),
+    .point_write     (point_write),
+    .point_index     (point_index),
+    .point_sum       (point_sum),
+    .points_clear    (points_clear),
+    .ratio           (ratio),
+    .ratio_write     (ratio_write),
+    .integrator_high (integrator_high),
+    .reciprocal      (reciprocal),
+    .floor           (floor),
+    .feed_code       (feed_code),
+    .feed_outside    (feed_outside)
   );
 
   pi u_pi (
-    .clk          (ref_clk),
-    .rst_n        (reset_n),
-    .gain         (gain),
-    .ratio        (ratio),
-    .count        (count),
-    .update       (update),
-    .narrow       (narrow),
-    .load         (load),
-    .preset       (code_preset),
-    .clear        (clear),
-    .freeze_start (freeze_start),
-    .freeze_hold  (freeze_hold),
-    .window       (window),
-    .e_next       (e_next),
-    .code         (code),
-    .gains_ready  (gains_ready)
+    .clk           (ref_clk),
+    .rst_n         (reset_n),
+    .gain          (gain),
+    .ratio         (ratio),
+    .count         (count),
+    .update        (update),
+    .narrow        (narrow),
+    .load          (load),
+    .preset        (preset),
+    .set_code      (set_code),
+    .set_value     (set_value),
+    .floor         (floor),
+    .clear         (clear),
+    .freeze_start  (freeze_start),
+    .freeze_hold   (freeze_hold),
+    .surge_restore (surge_restore),
+    .window        (window),
+    .e_next        (e_next),
+    .code          (code),
+    .integrator_high (integrator_high),
+    .reciprocal    (reciprocal),
+    .gains_ready   (gains_ready)
   );
 
   lockdet u_lockdet (
-    .clk          (ref_clk),
-    .rst_n        (reset_n),
-    .update       (update),
-    .restart      (restart),
-    .narrow       (narrow),
-    .ratio        (ratio),
-    .count        (count),
-    .e_next       (e_next),
-    .freeze_max   (freeze_max),
-    .lock         (lock),
-    .lol_event    (lol_event),
-    .go_narrow    (go_narrow),
-    .freeze_start (freeze_start),
-    .freeze_hold  (freeze_hold),
-    .freeze       (freeze),
-    .disarmed     (disarmed),
-    .window       (window)
+    .clk           (ref_clk),
+    .rst_n         (reset_n),
+    .update        (update),
+    .restart       (restart),
+    .narrow        (narrow),
+    .ratio         (ratio),
+    .count         (count),
+    .e_next        (e_next),
+    .freeze_max    (freeze_max),
+    .lock          (lock),
+    .lol_event     (lol_event),
+    .go_narrow     (go_narrow),
+    .freeze_start  (freeze_start),
+    .freeze_hold   (freeze_hold),
+    .surge_restore (surge_restore),
+    .freeze        (freeze),
+    .disarmed      (disarmed),
+    .saved_kept    (saved_kept),
+    .window        (window)
   );
 
 endmodule

@@ -14,7 +14,10 @@ package aclk_pkg;
     S_STOPPED    = 4'd8,
     S_RING_STOP  = 4'd9,
     S_RING_START = 4'd10,
-    S_DISCARD    = 4'd11
+    S_DISCARD    = 4'd11,
+    S_FAIL       = 4'd12,
+    S_FEED       = 4'd13,
+    S_LOST       = 4'd14
   } state_t;
 
   // MODES
@@ -33,6 +36,11 @@ package aclk_pkg;
   localparam logic [3:0] ADDR_STATE      = 4'h7;
   localparam logic [3:0] ADDR_FREEZE_MAX = 4'h8;
 
-  localparam logic [7:0] VERSION = 8'h01;
+  localparam logic [7:0] VERSION = 8'h02;
+
+  // SEARCH WINDOWS
+  localparam int BAND_CYCLES = 8;       // count window of a band or DAC trial
+  localparam int GAIN_CYCLES = 64;      // each of the two counts of the gain measurement
+  localparam int SETTLE      = 3;       // edges from a code or start change to the first clean count
 
 endpackage

@@ -14,8 +14,10 @@ module lockdet (
   output logic              go_narrow,
   output logic              freeze_start,
   output logic              freeze_hold,
+  output logic              surge_restore,
   output logic              freeze,
   output logic              disarmed,     // set by a freeze timeout until lock requalifies
+  output logic              saved_kept,   // pre-droop state kept since a freeze timeout
   output logic [4:0]        window
 );
 
@@ -35,35 +37,44 @@ module lockdet (
     endcase
   end
 
-  // HISTORIES
+  // ERROR HISTORY
+  // A ring buffer of e after each update. The 16-cycle count comes from it as well, because
+  // the counts of updates k - 15 to k sum to 16 N - (e_k - e_k-16).
   logic signed [7:0] e_history [16];
-  logic [4:0]        count_history [16];
-  logic [8:0]        sum16;
+  logic [3:0]        position_write;
   logic [4:0]        filled;
-  logic [8:0]        sum16_next;
+  logic signed [7:0] e_oldest;
+  logic [4:0]        count_last;
 
-  assign sum16_next = sum16 + {4'b0, count} - ((filled == 5'd16) ? {4'b0, count_history[15]} : 9'd0);
+  assign e_oldest = e_history[position_write];
 
   // QUALIFIERS
   logic signed [5:0] count_error;
   logic              qualifies;
   logic              narrow_ready;
-  logic              rise;
+  logic              rise, fall;
   logic              armed;
   logic [5:0]        two_cycle_count;
   logic              short_count;
+  logic signed [8:0] e_drift;
 
   assign count_error     = $signed({1'b0, count}) - $signed({1'b0, ratio});
   assign qualifies       = (e_next >= -8'sd2) && (e_next <= 8'sd2)
                         && (count_error >= -6'sd1) && (count_error <= 6'sd1);
-  assign two_cycle_count = {1'b0, count} + {1'b0, count_history[0]};
+  assign two_cycle_count = {1'b0, count} + {1'b0, count_last};
   assign short_count     = two_cycle_count < {ratio, 1'b0};
+  assign e_drift         = 9'(e_next) - 9'(e_oldest);
 
+  // Droop when e rose by 3 or more within the window, surge when it fell by as much.
   always_comb begin
     rise = 1'b0;
-    for (int j = 0; j < 16; j++)
-      if (5'(j) < window && (9'(e_next) - 9'(e_history[j])) >= 9'sd3)
-        rise = 1'b1;
+    fall = 1'b0;
+    for (int j = 0; j < 16; j++) begin
+      if (5'(j) < window && 5'(j) < filled) begin
+        if ((9'(e_next) - 9'(e_history[position_write - 4'(j + 1)])) >= 9'sd3) rise = 1'b1;
+        if ((9'(e_history[position_write - 4'(j + 1)]) - 9'(e_next)) >= 9'sd3) fall = 1'b1;
+      end
+    end
   end
 
   logic [3:0] qualified;
@@ -71,16 +82,39 @@ module lockdet (
   logic [7:0] freeze_count;
   logic       lock_due;
 
-  assign narrow_ready = (since_lock >= 5'd23) && (filled == 5'd16)
-                     && ($signed({1'b0, sum16_next}) - $signed({1'b0, ratio, 4'b0}) >= -10'sd1)
-                     && ($signed({1'b0, sum16_next}) - $signed({1'b0, ratio, 4'b0}) <= 10'sd1)
-                     && (e_next >= -8'sd1) && (e_next <= 8'sd1);
-  assign armed        = lock && narrow && !disarmed && !freeze && (freeze_max != 8'd0);
-  assign freeze_start = update && armed && rise;
-  assign freeze_hold  = update && freeze;
-  assign lol_event    = update && lock && !freeze && !freeze_start && ((e_next > 8'sd8) || (e_next < -8'sd8));
-  assign go_narrow    = update && lock && !narrow && !lol_event && narrow_ready;
-  assign lock_due     = qualifies && (qualified == 4'd7);
+  assign narrow_ready  = (since_lock >= 5'd23) && (filled == 5'd16)
+                      && (e_drift >= -9'sd1) && (e_drift <= 9'sd1)
+                      && (e_next >= -8'sd1) && (e_next <= 8'sd1);
+  assign armed         = lock && !disarmed && !freeze && (freeze_max != 8'd0);
+  assign freeze_start  = update && armed && rise;
+  assign freeze_hold   = update && freeze;
+  assign surge_restore = update && saved_kept && !freeze && !freeze_start && fall;
+  assign lol_event     = update && lock && !freeze && !freeze_start && !surge_restore
+                      && ((e_next > 8'sd8) || (e_next < -8'sd8));
+  assign go_narrow     = update && lock && !narrow && !lol_event && !surge_restore && narrow_ready;
+  assign lock_due      = qualifies && (qualified == 4'd7);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      position_write <= '0;
+      filled         <= '0;
+      count_last     <= '0;
+      for (int j = 0; j < 16; j++) e_history[j] <= '0;
+    end else if (restart) begin
+      filled <= '0;
+    end else if (update) begin
+      count_last     <= count;
+      position_write <= position_write + 4'd1;
+      // A freeze or a restore clears e, so the history starts again from 0.
+      if (freeze_start || freeze || surge_restore) begin
+        e_history[position_write] <= '0;
+        filled                    <= 5'd1;
+      end else begin
+        e_history[position_write] <= e_next;
+        if (filled != 5'd16) filled <= filled + 5'd1;
+      end
+    end
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -90,12 +124,7 @@ module lockdet (
       freeze       <= 1'b0;
       freeze_count <= '0;
       disarmed     <= 1'b0;
-      sum16        <= '0;
-      filled       <= '0;
-      for (int j = 0; j < 16; j++) begin
-        e_history[j]     <= '0;
-        count_history[j] <= '0;
-      end
+      saved_kept   <= 1'b0;
     end else if (restart) begin
       lock         <= 1'b0;
       qualified    <= '0;
@@ -103,28 +132,8 @@ module lockdet (
       freeze       <= 1'b0;
       freeze_count <= '0;
       disarmed     <= 1'b0;
-      sum16        <= '0;
-      filled       <= '0;
-      for (int j = 0; j < 16; j++) begin
-        e_history[j]     <= '0;
-        count_history[j] <= '0;
-      end
+      saved_kept   <= 1'b0;
     end else if (update) begin
-      // COUNT WINDOW
-      for (int j = 15; j > 0; j--) count_history[j] <= count_history[j-1];
-      count_history[0] <= count;
-      sum16            <= sum16_next;
-      if (filled != 5'd16) filled <= filled + 5'd1;
-
-      // ERROR HISTORY
-      if (freeze_start || freeze) begin
-        for (int j = 0; j < 16; j++) e_history[j] <= '0;
-      end else begin
-        for (int j = 15; j > 0; j--) e_history[j] <= e_history[j-1];
-        e_history[0] <= e_next;
-      end
-
-      // FREEZE
       if (freeze_start) begin
         freeze       <= 1'b1;
         freeze_count <= '0;
@@ -132,15 +141,22 @@ module lockdet (
       end else if (freeze) begin
         qualified <= '0;
         if (!short_count) begin
-          freeze <= 1'b0;
+          freeze     <= 1'b0;
+          saved_kept <= 1'b0;
         end else if (freeze_count + 8'd1 >= freeze_max) begin
           // A droop this long is taken as a new supply level. The loop keeps its
-          // corrections and the freeze stays off until lock requalifies.
-          freeze   <= 1'b0;
-          disarmed <= 1'b1;
+          // corrections and the freeze stays off until lock requalifies. The pre-droop
+          // state is kept and comes back when the supply does.
+          freeze     <= 1'b0;
+          disarmed   <= 1'b1;
+          saved_kept <= 1'b1;
         end else begin
           freeze_count <= freeze_count + 8'd1;
         end
+      end else if (surge_restore) begin
+        qualified  <= '0;
+        disarmed   <= 1'b0;
+        saved_kept <= 1'b0;
       end else begin
         qualified <= !qualifies ? 4'd0 : (qualified == 4'd8) ? 4'd8 : qualified + 4'd1;
         if (lock_due) disarmed <= 1'b0;

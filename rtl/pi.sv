@@ -9,12 +9,18 @@ module pi (
   input  logic              narrow,
   input  logic              load,
   input  logic [7:0]        preset,
+  input  logic              set_code,      // search trial code, loop state left alone
+  input  logic [7:0]        set_value,
+  input  logic [7:0]        floor,         // lowest code the filter may reach
   input  logic              clear,
   input  logic              freeze_start,
   input  logic              freeze_hold,
+  input  logic              surge_restore,
   input  logic [4:0]        window,        // droop window in reference cycles, 8 to 16
   output logic signed [7:0] e_next,
   output logic [7:0]        code,
+  output logic [15:0]       integrator_high, // code in 8.8
+  output logic [20:0]       reciprocal,    // 2^24 / GAIN
   output logic              gains_ready
 );
 
@@ -134,67 +140,89 @@ module pi (
   assign product_p     = $signed({1'b0, kp_active}) * e_next;
   assign product_i     = integral_gain * e_next;
 
-  function automatic logic [23:0] integrator_limit(input logic signed [31:0] value);
-    if (value < 0)                  return 24'h00_0000;
-    else if (value > 32'sh00ff_ffff) return 24'hff_ffff;
-    else                            return value[23:0];
+  function automatic logic [23:0] integrator_limit(input logic signed [31:0] value, input logic [7:0] lowest);
+    if (value < $signed({8'b0, lowest, 16'h0000})) return {lowest, 16'h0000};
+    else if (value > 32'sh00ff_ffff)              return 24'hff_ffff;
+    else                                          return value[23:0];
   endfunction
 
-  function automatic logic [7:0] code_limit(input logic signed [31:0] value);
+  function automatic logic [7:0] code_limit(input logic signed [31:0] value, input logic [7:0] lowest);
     logic signed [31:0] rounded;
     rounded = (value + 32'sd32768) >>> 16;
-    if (rounded < 0)               return 8'd0;
-    else if (rounded > 32'sd255)   return 8'd255;
-    else                           return rounded[7:0];
+    if (rounded < $signed({24'b0, lowest})) return lowest;
+    else if (rounded > 32'sd255)            return 8'd255;
+    else                                    return rounded[7:0];
   endfunction
 
   assign integrator_sum  = $signed({8'b0, integrator}) - 32'(product_i);
-  assign integrator_next = integrator_limit(integrator_sum);
+  assign integrator_next = integrator_limit(integrator_sum, floor);
   assign code_sum        = $signed({8'b0, integrator_next}) - 32'(product_p);
-  assign code_next       = code_limit(code_sum);
+  assign code_next       = code_limit(code_sum, floor);
 
   // DROOP WINDOW HISTORY
+  // A ring buffer, so one entry is written an update and the rest keep their clocks off.
   logic [15:0] history [16];
+  logic [3:0]  position_write;
   logic [15:0] restored;
-  logic [8:0]  restored_rounded;
+  logic [15:0] saved;
+  logic [15:0] restore_value;
+  logic [8:0]  restore_rounded;
 
-  assign restored         = history[4'(window - 5'd1)];
-  assign restored_rounded = {1'b0, restored[15:8]} + {8'b0, restored[7]};
+  assign restored        = history[4'({1'b0, position_write} - window)];
+  assign restore_value   = surge_restore ? saved : restored;
+  assign restore_rounded = {1'b0, restore_value[15:8]} + {8'b0, restore_value[7]};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      e          <= '0;
-      integrator <= 24'hff_0000;
-      code       <= 8'd255;
-      kp_last    <= '0;
+      position_write <= '0;
       for (int j = 0; j < 16; j++) history[j] <= 16'hff00;
     end else if (load) begin
-      e          <= '0;
-      integrator <= {preset, 16'h0000};
-      code       <= preset;
-      kp_last    <= kp_active;
       for (int j = 0; j < 16; j++) history[j] <= {preset, 8'h00};
+    end else if (update) begin
+      position_write <= position_write + 4'd1;
+      if (freeze_start || surge_restore) history[position_write] <= restore_value;
+      else if (freeze_hold)              history[position_write] <= integrator[23:8];
+      else                               history[position_write] <= integrator_next[23:8];
+    end
+  end
+
+  // FILTER STATE
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      e           <= '0;
+      integrator  <= 24'hff_0000;
+      code        <= 8'd255;
+      kp_last     <= '0;
+      saved       <= '0;
+    end else if (load) begin
+      e           <= '0;
+      integrator  <= {preset, 16'h0000};
+      code        <= preset;
+      kp_last     <= kp_active;
+    end else if (set_code) begin
+      integrator  <= {set_value, 16'h0000};
+      code        <= set_value;
     end else if (clear) begin
       e       <= '0;
       kp_last <= kp_active;
     end else if (update) begin
-      for (int j = 15; j > 0; j--) history[j] <= history[j-1];
-      if (freeze_start) begin
+      if (freeze_start || surge_restore) begin
         e          <= '0;
-        integrator <= {restored, 8'h00};
-        code       <= restored_rounded[8] ? 8'd255 : restored_rounded[7:0];
-        history[0] <= restored;
+        integrator <= {restore_value, 8'h00};
+        code       <= restore_rounded[8] ? 8'd255 : restore_rounded[7:0];
       end else if (freeze_hold) begin
-        e          <= '0;
-        history[0] <= integrator[23:8];
+        e <= '0;
       end else begin
         e          <= e_next;
         integrator <= integrator_next;
         code       <= code_next;
         kp_last    <= kp_active;
-        history[0] <= integrator_next[23:8];
       end
+      if (freeze_start) saved <= restored;
     end
   end
+
+  assign reciprocal      = quotient[20:0];
+  assign integrator_high = integrator[23:8];
 
 endmodule

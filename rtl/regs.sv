@@ -16,22 +16,28 @@ module regs
   output logic [1:0] band_preset,
   output logic [7:0] code_preset,
   output logic [7:0] gain,
+  input  logic       gain_write,       // K measured by the search
+  input  logic [7:0] gain_value,
   output logic [7:0] freeze_max,
   input  logic       lock,
   input  logic       lol_event,
   input  logic       lor,
   input  logic       cal_fail,
   input  logic       droop_event,
+  input  logic       range_event,
   input  state_t     state,
   input  logic       narrow,
   input  logic       freeze,
   input  logic       disarmed,
+  input  logic       saved_kept,
   input  logic [1:0] band,
   input  logic [7:0] code
 );
 
   logic lol_flag;
   logic droop_flag;
+  logic lor_flag;
+  logic range_flag;
   logic bad_ratio;
   logic clear_flags;
   logic ratio_valid;
@@ -52,6 +58,7 @@ module regs
       freeze_max   <= 8'd64;
     end else begin
       if (warm_taken) warm_request <= 1'b0;
+      if (gain_write) gain <= gain_value;
       if (reg_we) begin
         case (reg_addr)
           ADDR_CTRL: begin
@@ -61,7 +68,7 @@ module regs
           ADDR_RATIO:      if (ratio_valid) ratio <= reg_wdata[4:0];
           ADDR_BAND:       if (reg_wdata <= 8'd2) band_preset <= reg_wdata[1:0];
           ADDR_CODE:       code_preset <= reg_wdata;
-          ADDR_GAIN:       gain <= reg_wdata;
+          ADDR_GAIN:       if (!gain_write) gain <= reg_wdata;
           ADDR_FREEZE_MAX: freeze_max <= reg_wdata;
           default: ;
         endcase
@@ -76,7 +83,11 @@ module regs
       lol_flag   <= 1'b0;
       droop_flag <= 1'b0;
       bad_ratio  <= 1'b0;
+      lor_flag   <= 1'b0;
+      range_flag <= 1'b0;
     end else begin
+      lor_flag   <= lor         || (lor_flag   && !clear_flags);
+      range_flag <= range_event || (range_flag && !clear_flags);
       lol_flag   <= lol_event   || (lol_flag   && !clear_flags);
       droop_flag <= droop_event || (droop_flag && !clear_flags);
       bad_ratio  <= (reg_we && (reg_addr == ADDR_RATIO) && !ratio_valid) || (bad_ratio && !clear_flags);
@@ -95,8 +106,8 @@ module regs
         ADDR_BAND:       reg_rdata <= {6'b0, band};
         ADDR_CODE:       reg_rdata <= code;
         ADDR_GAIN:       reg_rdata <= gain;
-        ADDR_STATUS:     reg_rdata <= {2'b0, bad_ratio, droop_flag, cal_fail, lor, lol_flag, lock};
-        ADDR_STATE:      reg_rdata <= {1'b0, disarmed, freeze, narrow, state};
+        ADDR_STATUS:     reg_rdata <= {1'b0, range_flag, bad_ratio, droop_flag, cal_fail, lor_flag, lol_flag, lock};
+        ADDR_STATE:      reg_rdata <= {saved_kept, disarmed, freeze, narrow, state};
         ADDR_FREEZE_MAX: reg_rdata <= freeze_max;
         default:         reg_rdata <= 8'h00;
       endcase

@@ -1,4 +1,4 @@
-// Start-up sequencer, warm start and modes.
+// Start-up sequencer with the band, DAC and gain searches, warm start, modes and relock.
 module seq
   import aclk_pkg::*;
 #(
@@ -8,11 +8,17 @@ module seq
   input  logic       rst_n,
   input  logic       warm_request,
   input  logic [1:0] mode,
+  input  logic [4:0] ratio,
   input  logic       ratio_write,     // accepted RATIO write on this edge
   input  logic [1:0] band_preset,
   input  logic       gains_ready,
   input  logic       lol_event,
   input  logic       go_narrow,
+  input  logic       lor,             // loss of reference, retimed
+  input  logic [4:0] count,
+  input  logic [7:0] code,
+  input  logic [7:0] feed_code,
+  input  logic       feed_outside,    // the new ratio lies outside the band's usable codes
   output state_t     state,
   output logic [1:0] band,
   output logic [2:0] sel_req,
@@ -21,70 +27,224 @@ module seq
   output logic       warm_taken,
   output logic       update,
   output logic       load,
+  output logic [7:0] load_code,
+  output logic       set_code,
+  output logic [7:0] set_value,
   output logic       clear,
   output logic       restart,
-  output logic       narrow
+  output logic       narrow,
+  output logic [7:0] floor,
+  output logic       cal_fail,
+  output logic       gain_write,
+  output logic [7:0] gain_value,
+  output logic       point_write,
+  output logic [2:0] point_index,
+  output logic [7:0] point_sum,
+  output logic       points_clear,
+  output logic       range_event
 );
 
-  state_t     state_next;
   localparam int BIAS_WIDTH = $clog2(BIAS_CYCLES + 1);
 
-  logic [BIAS_WIDTH-1:0] bias_count;
-  logic       discard_count;
-  logic       warm_allowed;
-  logic [1:0] band_next;
+  // BAND STEPS
+  localparam logic [1:0] STEP_STOP    = 2'd0;
+  localparam logic [1:0] STEP_START   = 2'd1;
+  localparam logic [1:0] STEP_MEASURE = 2'd2;
 
-  logic bias_done;
+  state_t                state_next;
+  logic [BIAS_WIDTH-1:0] bias_count;
+  logic                  bias_done;
+  logic                  discard_count;
+  logic                  warm_allowed;
+  logic [1:0]            band_next;
+  logic [1:0]            step, step_next;
+
+  // SEARCH REGISTERS
+  logic [6:0]         timer;                // edges left in the trial, settling included
+  logic signed [11:0] total;                // count total of the trial
+  logic [7:0]         trial_code;
+  logic [5:0]         trial_step;           // codes moved to reach the trial, 32 in the coarse walk
+  logic [3:0]         points;               // coarse points recorded
+  logic [7:0]         slow_sum;             // total at the fastest code known to be slow
+  logic [7:0]         lowest_plausible;
+  logic               alias_seen;
+  logic [7:0]         best_code;
+  logic               gain_second;
+  logic               lost_in_search;
+  logic               suspect;              // one implausible count since the last good one
+
+  logic               measuring, accumulate, trial_done;
+  logic [6:0]         trial_length;
+  logic signed [11:0] total_next;
+  logic [7:0]         sum8;
+  logic [8:0]         target8;              // 8 N
+  logic               band_slow_enough, reached, aliased;
+  logic               trial_load;           // a new trial starts on this edge
+  logic [7:0]         next_trial_code;
+  logic [5:0]         next_trial_step;
+  logic               search_start;         // a band search starts on this edge
+  logic               implausible;
 
   assign bias_done    = (state == S_BIAS) && (bias_count >= BIAS_WIDTH'(BIAS_CYCLES - 1));
   // A warm start written during BIAS waits for the bias and is taken as BIAS ends.
   assign warm_allowed = bias_done || (state == S_BAND) || (state == S_DAC) || (state == S_GAIN)
-                     || (state == S_ACQUIRE) || (state == S_LOCKED)
-                     || (state == S_HOLD) || (state == S_STOPPED);
+                     || (state == S_ACQUIRE) || (state == S_LOCKED) || (state == S_HOLD)
+                     || (state == S_STOPPED) || (state == S_FAIL) || (state == S_LOST)
+                     || (state == S_FEED);
   assign warm_taken   = warm_request && warm_allowed;
-  assign load         = warm_taken;
-  assign band_next    = warm_taken ? band_preset : band;
+
+  // TRIAL COUNT
+  assign measuring    = ((state == S_BAND) && (step == STEP_MEASURE)) || (state == S_DAC) || (state == S_GAIN);
+  assign trial_length = (state == S_GAIN) ? 7'(GAIN_CYCLES) : 7'(BAND_CYCLES);
+  assign accumulate   = measuring && (timer <= trial_length) && !lor;
+  assign trial_done   = accumulate && (timer == 7'd1);
+  assign total_next   = total + $signed({7'b0, count});
+  assign sum8         = total_next[7:0];
+  assign target8      = {1'b0, ratio, 3'b000};
+
+  // A band qualifies when its slowest code counts at most 0.9 N, 5 sum8 <= 36 N.
+  assign band_slow_enough = ({3'b0, sum8} * 11'd5) <= ({6'b0, ratio} * 11'd36);
+
+  // A faster code never counts less, so a total below the slow side's has aliased.
+  assign aliased = (state == S_DAC) && (sum8 < slow_sum);
+  assign reached = aliased || ({1'b0, sum8} >= target8);
+
+  // LOOP PLAUSIBILITY
+  // A count below N / 2 or above 3 N / 2 is a lost reference edge or an aliased counter.
+  assign implausible = ({count, 1'b0} < {1'b0, ratio}) || ({1'b0, count, 1'b0} > ({2'b0, ratio} * 7'd3));
+
+  // DAC STEPS
+  always_comb begin
+    next_trial_code = trial_code;
+    next_trial_step = trial_step;
+    if (trial_step == 6'd32) begin
+      if (!reached) begin
+        next_trial_code = (trial_code < 8'd32) ? 8'd0 : trial_code - 8'd32;
+      end else begin
+        next_trial_step = 6'd16;
+        next_trial_code = trial_code + 8'd16;
+      end
+    end else begin
+      next_trial_step = trial_step >> 1;
+      next_trial_code = reached ? trial_code + 8'(next_trial_step) : trial_code - 8'(next_trial_step);
+    end
+  end
+
+  // GAIN CODES
+  // Two codes 32 apart around the DAC result, kept inside the floor and 255.
+  logic [7:0] dac_result, dac_floor;
+
+  // The fast code is always 32 below the slow one.
+  function automatic logic [7:0] gain_slow_code(input logic [7:0] center, input logic [7:0] lowest);
+    if (center > 8'd239)             return 8'd255;
+    else if (center < lowest + 8'd16) return lowest + 8'd32;
+    else                             return center + 8'd16;
+  endfunction
+
+  logic [7:0] first_gain_code, second_gain_code;
+
+  assign first_gain_code  = gain_slow_code(dac_result, dac_floor);
+  assign second_gain_code = gain_slow_code(best_code, floor) - 8'd32;
+
+  assign dac_floor = (alias_seen || aliased) ? ((!aliased && trial_code < lowest_plausible) ? trial_code
+                                                                                            : lowest_plausible)
+                                             : 8'd0;
+  always_comb begin
+    dac_result = (reached && aliased) ? trial_code + 8'd1 : trial_code;
+    if (dac_result < dac_floor) dac_result = dac_floor;
+  end
 
   // NEXT STATE
   always_comb begin
-    state_next = state;
+    state_next   = state;
+    step_next    = step;
+    band_next    = band;
+    search_start = 1'b0;
     if (warm_taken) begin
       state_next = S_RING_STOP;
+      band_next  = band_preset;
     end else begin
       case (state)
         S_RESET: state_next = S_BIAS;
 
-        S_BIAS: if (bias_done) state_next = S_BAND;
+        S_BIAS: if (bias_done) search_start = 1'b1;
 
-        // The band, DAC and gain searches of a cold start are not built yet, so a
-        // cold start waits in BAND until a warm start is written.
-        S_BAND, S_DAC, S_GAIN: state_next = state;
+        S_BAND: begin
+          if (lor) state_next = S_LOST;
+          else if (ratio_write) search_start = 1'b1;
+          else begin
+            case (step)
+              STEP_STOP:  step_next = STEP_START;
+              STEP_START: step_next = STEP_MEASURE;
+              default: begin
+                if (trial_done) begin
+                  if (band_slow_enough || band == 2'd0) begin
+                    if ({1'b0, sum8} >= target8) state_next = S_FAIL;
+                    else                         state_next = S_DAC;
+                  end else begin
+                    band_next = band - 2'd1;
+                    step_next = STEP_STOP;
+                  end
+                end
+              end
+            endcase
+          end
+        end
+
+        S_DAC: begin
+          if (lor) state_next = S_LOST;
+          else if (ratio_write) search_start = 1'b1;
+          else if (trial_done) begin
+            if (trial_step == 6'd32 && !reached && trial_code == 8'd0) state_next = S_FAIL;
+            else if (trial_step == 6'd1) state_next = S_GAIN;
+          end
+        end
+
+        S_GAIN: begin
+          if (lor) state_next = S_LOST;
+          else if (ratio_write) search_start = 1'b1;
+          else if (trial_done && gain_second) state_next = S_DISCARD;
+        end
 
         S_RING_STOP: state_next = S_RING_START;
 
         S_RING_START: state_next = S_DISCARD;
 
         S_DISCARD: begin
-          if (mode == MODE_STOP)
-            state_next = S_STOPPED;
-          else if (mode == MODE_HOLD)
-            state_next = S_HOLD;
-          else if (discard_count && gains_ready)
-            state_next = S_ACQUIRE;
+          if (lor)                    state_next = S_LOST;
+          else if (mode == MODE_STOP) state_next = S_STOPPED;
+          else if (mode == MODE_HOLD) state_next = S_HOLD;
+          else if (discard_count && gains_ready) state_next = S_ACQUIRE;
         end
 
-        S_ACQUIRE: begin
+        S_ACQUIRE, S_LOCKED: begin
           if (mode == MODE_STOP)      state_next = S_STOPPED;
           else if (mode == MODE_HOLD) state_next = S_HOLD;
-          else if (ratio_write)       state_next = S_DISCARD;
-          else if (go_narrow)         state_next = S_LOCKED;
+          else if (lor)               state_next = S_LOST;
+          else if (ratio_write)       state_next = S_FEED;
+          else if (implausible)       begin
+            if (suspect) search_start = 1'b1;
+            else         state_next = S_DISCARD;
+          end
+          else if (state == S_ACQUIRE && go_narrow) state_next = S_LOCKED;
+          else if (state == S_LOCKED && lol_event)  state_next = S_ACQUIRE;
         end
 
-        S_LOCKED: begin
-          if (mode == MODE_STOP)      state_next = S_STOPPED;
-          else if (mode == MODE_HOLD) state_next = S_HOLD;
-          else if (ratio_write)       state_next = S_DISCARD;
-          else if (lol_event)         state_next = S_ACQUIRE;
+        S_FEED: begin
+          if (feed_outside) search_start = 1'b1;
+          else              state_next = S_DISCARD;
+        end
+
+        S_LOST: begin
+          if (!lor) begin
+            if (lost_in_search) search_start = 1'b1;
+            else                state_next = S_DISCARD;
+          end
+        end
+
+        S_FAIL: begin
+          if (mode == MODE_STOP) state_next = S_STOPPED;
+          else if (ratio_write)  search_start = 1'b1;
         end
 
         S_HOLD: begin
@@ -96,22 +256,85 @@ module seq
 
         default: state_next = S_RESET;
       endcase
+      if (search_start) begin
+        state_next = S_BAND;
+        step_next  = STEP_STOP;
+        band_next  = 2'd2;
+      end
     end
   end
+
+  // TRIAL LOADS
+  // A trial's code or start takes effect on the edge that loads it, and its count window
+  // opens on the next edge.
+  assign trial_load = ((state == S_BAND) && (state_next == S_BAND) && (step == STEP_STOP) && (step_next == STEP_START))
+                   || ((state_next == S_DAC) && (state == S_BAND))
+                   || ((state == S_DAC) && (state_next == S_DAC) && trial_done)
+                   || ((state_next == S_GAIN) && (state == S_DAC))
+                   || ((state == S_GAIN) && (state_next == S_GAIN) && trial_done);
+
+  // CODE CONTROLS
+  always_comb begin
+    set_code  = 1'b0;
+    set_value = trial_code;
+    if (search_start) begin
+      set_code  = 1'b1;
+      set_value = 8'd255;
+    end else if (state == S_BAND && state_next == S_DAC) begin
+      set_code  = 1'b1;
+      set_value = 8'd223;
+    end else if (state == S_DAC && state_next == S_DAC && trial_done) begin
+      set_code  = 1'b1;
+      set_value = next_trial_code;
+    end else if (state == S_DAC && state_next == S_GAIN) begin
+      set_code  = 1'b1;
+      set_value = first_gain_code;
+    end else if (state == S_GAIN && state_next == S_GAIN && trial_done) begin
+      set_code  = 1'b1;
+      set_value = second_gain_code;
+    end else if (state == S_DAC && state_next == S_FAIL) begin
+      set_code  = 1'b1;
+      set_value = 8'd0;
+    end
+  end
+
+  assign load      = warm_taken || (state == S_GAIN && state_next == S_DISCARD)
+                  || (state == S_FEED && state_next == S_DISCARD);
+  assign load_code = (state == S_GAIN) ? best_code : (state == S_FEED) ? feed_code : 8'd0;
+
+  // SEARCH RESULTS
+  logic signed [11:0] gain_total;
+  logic [10:0]        gain_half;
+
+  assign gain_total  = total_next;
+  assign gain_half   = gain_total[11] ? 11'd0 : 11'((gain_total + 12'sd1) >>> 1);
+  assign gain_write  = (state == S_GAIN) && (state_next == S_DISCARD);
+  assign gain_value  = (gain_half > 11'd255) ? 8'd255 : (gain_half == 11'd0) ? 8'd1 : gain_half[7:0];
+
+  assign point_write  = ((state == S_BAND) && (state_next == S_DAC))
+                     || ((state == S_DAC) && trial_done && (trial_step == 6'd32) && !reached && (points < 4'd8));
+  assign point_index  = (state == S_BAND) ? 3'd0 : points[2:0];
+  assign point_sum    = sum8;
+  assign points_clear = search_start || warm_taken;
 
   // STATE AND RING CONTROLS
   // sel_req and start come straight from flops because they reach the select
   // flops of a running ring, where a decoding glitch could load a wrong band.
-  logic ring_selected;
+  logic ring_on;
 
-  assign ring_selected = (state_next == S_RING_START) || (state_next == S_DISCARD)
-                      || (state_next == S_ACQUIRE) || (state_next == S_LOCKED)
-                      || (state_next == S_HOLD);
+  always_comb begin
+    case (state_next)
+      S_RESET, S_BIAS, S_RING_STOP, S_STOPPED: ring_on = 1'b0;
+      S_BAND:                                  ring_on = (step_next != STEP_STOP);
+      default:                                 ring_on = 1'b1;
+    endcase
+  end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       state         <= S_RESET;
       band          <= 2'd0;
+      step          <= STEP_STOP;
       bias_count    <= '0;
       discard_count <= 1'b0;
       sel_req       <= 3'b000;
@@ -120,18 +343,108 @@ module seq
     end else begin
       state         <= state_next;
       band          <= band_next;
+      step          <= step_next;
       bias_count    <= (state == S_BIAS) ? bias_count + 1'b1 : '0;
       discard_count <= (state == S_DISCARD) && (state_next == S_DISCARD);
-      sel_req       <= ring_selected ? (3'b001 << band_next) : 3'b000;
-      start         <= (state_next == S_RING_START);
+      sel_req       <= ring_on ? (3'b001 << band_next) : 3'b000;
+      start         <= ((state_next == S_RING_START) || (state_next == S_BAND && step_next == STEP_START));
       cnt_rst       <= (state_next == S_RESET);
     end
   end
 
+  // SEARCH
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      timer            <= '0;
+      total            <= '0;
+      trial_code       <= 8'd255;
+      trial_step       <= 6'd32;
+      points           <= '0;
+      slow_sum         <= '0;
+      lowest_plausible <= 8'd255;
+      alias_seen       <= 1'b0;
+      best_code        <= 8'd255;
+      gain_second      <= 1'b0;
+      floor            <= 8'd0;
+      cal_fail         <= 1'b0;
+      lost_in_search   <= 1'b0;
+    end else begin
+      if (trial_load) begin
+        timer <= 7'(SETTLE) + ((state_next == S_GAIN) ? 7'(GAIN_CYCLES) : 7'(BAND_CYCLES));
+        total <= ((state == S_GAIN) && trial_done) ? -total_next : 12'sd0;
+      end else if (measuring && !lor && timer != 7'd0) begin
+        timer <= timer - 7'd1;
+        if (accumulate) total <= total_next;
+      end
+
+      if (search_start) begin
+        trial_code       <= 8'd255;
+        trial_step       <= 6'd32;
+        points           <= '0;
+        alias_seen       <= 1'b0;
+        lowest_plausible <= 8'd255;
+        floor            <= 8'd0;
+        cal_fail         <= 1'b0;
+        gain_second      <= 1'b0;
+      end else if (warm_taken) begin
+        points   <= '0;
+        floor    <= 8'd0;
+        cal_fail <= 1'b0;
+      end else begin
+        case (state)
+          S_BAND: begin
+            if (trial_done && state_next == S_DAC) begin
+              trial_code <= 8'd223;
+              trial_step <= 6'd32;
+              slow_sum   <= sum8;
+              points     <= 4'd1;
+            end
+            if (state_next == S_FAIL) cal_fail <= 1'b1;
+          end
+
+          S_DAC: begin
+            if (trial_done) begin
+              trial_code <= next_trial_code;
+              trial_step <= next_trial_step;
+              if (!reached) slow_sum <= sum8;
+              if (aliased) alias_seen <= 1'b1;
+              else if (trial_code < lowest_plausible) lowest_plausible <= trial_code;
+              if (point_write) points <= points + 4'd1;
+              if (state_next == S_FAIL) cal_fail <= 1'b1;
+              if (state_next == S_GAIN) begin
+                best_code   <= dac_result;
+                floor       <= dac_floor;
+                gain_second <= 1'b0;
+              end
+            end
+          end
+
+          S_GAIN: if (trial_done) gain_second <= 1'b1;
+
+          default: ;
+        endcase
+      end
+
+      if (lor && (state == S_BAND || state == S_DAC || state == S_GAIN)) lost_in_search <= 1'b1;
+      else if (state == S_LOST && !lor) lost_in_search <= 1'b0;
+    end
+  end
+
+  // PLAUSIBILITY
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                         suspect <= 1'b0;
+    else if (search_start || warm_taken)                suspect <= 1'b0;
+    else if (state == S_ACQUIRE || state == S_LOCKED) begin
+      if (implausible && !lor)                          suspect <= 1'b1;
+      else if (update)                                  suspect <= 1'b0;
+    end
+  end
+
   // LOOP CONTROLS
-  assign update  = (state == S_ACQUIRE) || (state == S_LOCKED);
-  assign narrow  = (state == S_LOCKED);
-  assign clear   = (state == S_DISCARD);
-  assign restart = !update;
+  assign update      = ((state == S_ACQUIRE) || (state == S_LOCKED)) && !lor && !implausible;
+  assign narrow      = (state == S_LOCKED);
+  assign clear       = (state == S_DISCARD) || (state == S_LOST);
+  assign restart     = !update;
+  assign range_event = update && ((code == 8'd255) || (code == floor));
 
 endmodule

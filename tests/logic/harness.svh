@@ -1,6 +1,9 @@
 // CLOCK, LOGIC AND RING
 logic       ref_clk = 1'b0;
-logic       rst_n = 1'b0;
+// rst_n starts unknown and falls at 1 ns. The ring-clocked flops of refmon see no clock in
+// reset, so only this edge clears them, as the level does in silicon.
+logic       rst_n;
+initial #1 rst_n = 1'b0;
 logic [4:0] g;
 logic       reg_we = 1'b0;
 logic [3:0] reg_addr = 4'h0;
@@ -51,7 +54,9 @@ always @(negedge ref_clk) begin
   update_pending = dut.update;
 end
 
+// Cycle 0 is the edge before the sequencer takes the warm start.
 always @(posedge ref_clk) begin
+  if (dut.warm_taken) warm_edge = edge_count;
   edge_count = edge_count + 1;
   if (edge_count < EDGES) phase_at[edge_count] = ring.phase;
   ring.new_noise();
@@ -80,7 +85,6 @@ task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
   reg_addr = address;
   reg_wdata = data;
   @(posedge ref_clk);
-  if (address == aclk_pkg::ADDR_CTRL && data[2]) warm_edge = edge_count + 1;
   #2;
   reg_we = 1'b0;
 endtask
@@ -107,18 +111,15 @@ task automatic reset_logic();
   wait_edges(4);
 endtask
 
-// Presets, then the warm start once the sequencer waits in BAND.
+// Presets and the warm start during BIAS, so it is taken as BIAS ends.
 task automatic warm_start(input integer ratio, input integer band, input integer preset, input integer gain);
-  logic [7:0] value;
   write_reg(aclk_pkg::ADDR_RATIO, 8'(ratio));
   write_reg(aclk_pkg::ADDR_BAND, 8'(band));
   write_reg(aclk_pkg::ADDR_CODE, 8'(preset));
   write_reg(aclk_pkg::ADDR_GAIN, 8'(gain));
-  value = 8'h00;
-  repeat (100) begin
-    if (value[3:0] != aclk_pkg::S_BAND) read_reg(aclk_pkg::ADDR_STATE, value);
-  end
   write_reg(aclk_pkg::ADDR_CTRL, 8'h04);
+  while (dut.state == aclk_pkg::S_BIAS || dut.state == aclk_pkg::S_RESET) wait_edges(1);
+  wait_edges(1);
 endtask
 
 // CHECKS

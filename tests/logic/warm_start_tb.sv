@@ -133,9 +133,10 @@ module warm_start_tb;
     check(!value[5], "clear flags clears bad_ratio");
     mark = edge_count + 1;
     write_reg(aclk_pkg::ADDR_RATIO, 8'd15);
-    wait_edges(3);
-    check(state_at[mark] == aclk_pkg::S_DISCARD && state_at[mark + 1] == aclk_pkg::S_DISCARD && !lock_at[mark + 1],
-          "an accepted ratio drops the lock flag and discards two counts");
+    wait_edges(4);
+    check(state_at[mark] == aclk_pkg::S_FEED && state_at[mark + 1] == aclk_pkg::S_DISCARD
+          && state_at[mark + 2] == aclk_pkg::S_DISCARD && !lock_at[mark + 1],
+          "an accepted ratio feeds the code forward, drops the lock flag and discards two counts");
     read_reg(aclk_pkg::ADDR_RATIO, value);
     check(value == 8'd15, "RATIO reads the new ratio");
 
