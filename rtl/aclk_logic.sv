@@ -123,6 +123,7 @@ module aclk_logic
     .lor          (lor),
     .count        (count),
     .code         (code),
+    .e_next       (e_next),
     .feed_code    (feed_code),
     .feed_outside (feed_outside),
     .state        (state),

@@ -39,14 +39,18 @@ module lockdet (
 
   // ERROR HISTORY
   // A ring buffer of e after each update. The 16-cycle count comes from it as well, because
-  // the counts of updates k - 15 to k sum to 16 N - (e_k - e_k-16).
-  logic signed [7:0] e_history [16];
+  // the counts of updates k - 15 to k sum to 16 N - (e_k - e_k-16). Entries are clamped to
+  // -16 to 15, which changes no decision: an |e| above 8 drops lock, and the freeze, the
+  // surge restore and the gear rule act only near e = 0.
+  logic signed [4:0] e_history [16];
+  logic signed [4:0] e_stored;
   logic [3:0]        position_write;
   logic [4:0]        filled;
-  logic signed [7:0] e_oldest;
+  logic signed [4:0] e_oldest;
   logic [4:0]        count_last;
 
   assign e_oldest = e_history[position_write];
+  assign e_stored = (e_next > 8'sd15) ? 5'sd15 : (e_next < -8'sd16) ? -5'sd16 : e_next[4:0];
 
   // QUALIFIERS
   logic signed [5:0] count_error;
@@ -110,7 +114,7 @@ module lockdet (
         e_history[position_write] <= '0;
         filled                    <= 5'd1;
       end else begin
-        e_history[position_write] <= e_next;
+        e_history[position_write] <= e_stored;
         if (filled != 5'd16) filled <= filled + 5'd1;
       end
     end

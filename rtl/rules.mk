@@ -1,7 +1,7 @@
 # LOGIC SOURCES
 RTL_SOURCES := rtl/aclk_pkg.sv rtl/sync2.sv rtl/refmon.sv rtl/feed.sv rtl/pi.sv rtl/lockdet.sv rtl/regs.sv rtl/seq.sv rtl/aclk_logic.sv
 RTL_BUILD := $(BUILD)/rtl
-RTL_TESTS := warm_start freeze loop_run
+RTL_TESTS := warm_start freeze loop_run sequence
 RTL_TEST_BINARIES := $(patsubst %,$(RTL_BUILD)/%.vvp,$(RTL_TESTS))
 # The timescale file goes first so that every later file takes 1 ns units in Icarus.
 RTL_TEST_SOURCES := tests/logic/timescale.sv $(RTL_SOURCES) tests/logic/ring_model.sv

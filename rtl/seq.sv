@@ -17,6 +17,7 @@ module seq
   input  logic       lor,             // loss of reference, retimed
   input  logic [4:0] count,
   input  logic [7:0] code,
+  input  logic signed [7:0] e_next,
   input  logic [7:0] feed_code,
   input  logic       feed_outside,    // the new ratio lies outside the band's usable codes
   output state_t     state,
@@ -84,6 +85,7 @@ module seq
   logic [5:0]         next_trial_step;
   logic               search_start;         // a band search starts on this edge
   logic               implausible;
+  logic               pinned;               // code held at an end with a large error
 
   assign bias_done    = (state == S_BIAS) && (bias_count >= BIAS_WIDTH'(BIAS_CYCLES - 1));
   // A warm start written during BIAS waits for the bias and is taken as BIAS ends.
@@ -112,6 +114,10 @@ module seq
   // LOOP PLAUSIBILITY
   // A count below N / 2 or above 3 N / 2 is a lost reference edge or an aliased counter.
   assign implausible = ({count, 1'b0} < {1'b0, ratio}) || ({1'b0, count, 1'b0} > ({2'b0, ratio} * 7'd3));
+
+  // A code pinned at the floor or at 255 with |e| above 8 means a wrong band, a target out of
+  // reach or an aliased count, and each of them needs a new search.
+  assign pinned = ((code == floor) && (e_next > 8'sd8)) || ((code == 8'd255) && (e_next < -8'sd8));
 
   // DAC STEPS
   always_comb begin
@@ -226,6 +232,7 @@ module seq
             if (suspect) search_start = 1'b1;
             else         state_next = S_DISCARD;
           end
+          else if (pinned)            search_start = 1'b1;
           else if (state == S_ACQUIRE && go_narrow) state_next = S_LOCKED;
           else if (state == S_LOCKED && lol_event)  state_next = S_ACQUIRE;
         end

@@ -212,6 +212,9 @@ static void aclk_cosim_trace_put(const std::string& text) {
       S_RING_STOP:  return "RING_STOP";
       S_RING_START: return "RING_START";
       S_DISCARD:    return "DISCARD";
+      S_FAIL:       return "FAIL";
+      S_FEED:       return "FEED";
+      S_LOST:       return "LOST";
       default:      return "UNKNOWN";
     endcase
   endfunction

@@ -109,6 +109,55 @@ module freeze_tb;
     end
   endtask
 
+  // A droop that outlasts FREEZE_MAX, released. The pre-droop state kept at the timeout must
+  // come back when the count turns into a surplus.
+  task automatic run_surge(output logic met);
+    logic        ok;
+    integer      begin_edge, end_edge, trigger, held, restore_edge, restores;
+    logic [15:0] saved;
+    real         fast_pct;
+    lock_in_narrow_gear(ok);
+    begin_edge = edge_count;
+    #8 ring.droop = -drop_pct / 100.0;
+    wait_edges(length);
+    end_edge = edge_count;
+    #8 ring.droop = 0.0;
+    peak_frequency = 0.0;
+    watching = 1'b1;
+    wait_edges(150);
+    watching = 1'b0;
+    // The freeze that timed out; a short one may come and go before it.
+    trigger = -1;
+    held = 0;
+    for (integer k = begin_edge; k <= end_edge; k++) begin
+      if (freeze_start_at[k]) begin
+        integer length_here;
+        length_here = 0;
+        while (freeze_at[k + length_here]) length_here = length_here + 1;
+        if (length_here >= held) begin
+          trigger = k;
+          held = length_here;
+        end
+      end
+    end
+    saved = trigger > 0 ? integrator_at[trigger][23:8] : 16'h0;
+    restore_edge = -1;
+    restores = 0;
+    for (integer k = end_edge; k <= edge_count; k++) begin
+      if (surge_at[k]) begin
+        restores = restores + 1;
+        if (restore_edge < 0) restore_edge = k;
+      end
+    end
+    fast_pct = (peak_frequency / real'(RATIO) - 1.0) * 100.0;
+    $display("      freeze held %0d cycles, restore %0d cycles after the release to integrator %h (saved %h), %0d restores",
+             held, restore_edge < 0 ? -1 : restore_edge - end_edge,
+             restore_edge < 0 ? 16'h0 : integrator_at[restore_edge][23:8], saved, restores);
+    $display("      fastest after release %0.2f %%, lock at the end %0d", fast_pct, lock);
+    met = ok && trigger > 0 && held == freeze_max && restore_edge > 0 && restore_edge - end_edge <= WINDOW + 4
+          && integrator_at[restore_edge][23:8] == saved && restores == 1 && lock;
+  endtask
+
   task automatic run_dither(output logic met);
     logic   ok;
     integer begin_edge, off_count;
@@ -192,6 +241,7 @@ module freeze_tb;
       if (kind == "droop")       run_droop(met);
       else if (kind == "dither") run_dither(met);
       else if (kind == "step")   run_step(met);
+      else if (kind == "surge")  run_surge(met);
       else begin
         $display("freeze: unknown kind %s", kind);
         $fatal(1);

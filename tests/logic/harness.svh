@@ -13,7 +13,10 @@ logic [7:0] code;
 logic [2:0] sel_req;
 logic       start, cnt_rst, lock;
 
-always #10 ref_clk = ~ref_clk;
+// The reference can be stopped, low, to test loss of reference.
+logic ref_running = 1'b1;
+
+always #10 ref_clk = ref_running ? ~ref_clk : 1'b0;
 
 aclk_logic dut (
   .ref_clk(ref_clk), .rst_n(rst_n), .g(g),
@@ -25,7 +28,7 @@ ring_model ring (.code(code), .sel_req(sel_req), .start(start), .cnt_rst(cnt_rst
 
 // RECORD
 // Index is the rising edge of ref_clk, counted from 1. Values are those the edge stored.
-localparam int EDGES = 20000;
+localparam int EDGES = 40000;
 
 integer      edge_count = 0;
 integer      warm_edge = 0;
@@ -37,6 +40,7 @@ logic        narrow_at [EDGES];
 logic        freeze_at [EDGES];
 logic        disarmed_at [EDGES];
 logic        freeze_start_at [EDGES];
+logic        surge_at [EDGES];
 logic        update_at [EDGES];
 integer      e_at [EDGES];
 logic [4:0]  count_at [EDGES];
@@ -46,11 +50,13 @@ logic [2:0]  sel_at [EDGES];
 logic        start_at [EDGES];
 logic [4:0]  count_pending;
 logic        freeze_start_pending;
+logic        surge_pending;
 logic        update_pending;
 
 always @(negedge ref_clk) begin
   count_pending = dut.count;
   freeze_start_pending = dut.freeze_start;
+  surge_pending = dut.surge_restore;
   update_pending = dut.update;
 end
 
@@ -68,6 +74,7 @@ always @(posedge ref_clk) begin
     freeze_at[edge_count]       = dut.freeze;
     disarmed_at[edge_count]     = dut.disarmed;
     freeze_start_at[edge_count] = freeze_start_pending;
+    surge_at[edge_count]        = surge_pending;
     update_at[edge_count]       = update_pending;
     e_at[edge_count]            = dut.u_pi.e;
     count_at[edge_count]        = count_pending;

@@ -17,6 +17,13 @@ module ring_model (
   real start_delay_ns = 1.0;
   real filter_ns      = 3.0;    // DAC RC
 
+  // BANDS
+  // With banded set, band b counts top[b] - slope[b] code a reference cycle, and the other
+  // settings above except the offset, droop and noise are unused.
+  logic banded = 1'b0;
+  real  top [3];
+  real  slope [3];
+
   // STATE
   real         phase;
   real         gate;            // filtered code
@@ -39,6 +46,10 @@ module ring_model (
     return b ^ (b >> 1);
   endfunction
 
+  function automatic integer band_index(input logic [2:0] selected);
+    return selected[2] ? 2 : selected[1] ? 1 : 0;
+  endfunction
+
   initial begin
     phase = 0.0;
     gate = 255.0;
@@ -59,7 +70,10 @@ module ring_model (
     #0.25;
     forever begin
       gate = gate + (real'(code) - gate) * STEP_NS / filter_ns;
-      frequency = ratio * (1.0 + offset + droop + noise_now) - gain * (gate - code_zero);
+      if (banded)
+        frequency = (top[band_index(band_sel)] - slope[band_index(band_sel)] * gate) * (1.0 + offset + droop + noise_now);
+      else
+        frequency = ratio * (1.0 + offset + droop + noise_now) - gain * (gate - code_zero);
 
       if (sel_req == 3'b000) begin
         running = 1'b0;
@@ -93,6 +107,7 @@ module ring_model (
     band_sel = 3'b000;
     base = 0;
     band_changes_running = 0;
+    banded = 1'b0;
     offset = 0.0;
     droop = 0.0;
     noise = 0.0;
