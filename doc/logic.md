@@ -8,10 +8,12 @@ code and runs the start-up sequence and the modes. It is synthesisable SystemVer
 | Module | Function |
 |---|---|
 | sync2 | Two-flop retimer of g[4:0], Gray to binary, count per reference cycle modulo 32 |
-| pi | Reciprocal of K, two-gear PI filter, integrator history for the droop freeze |
-| lockdet | Lock qualifier, loss of lock, gear rule and droop freeze |
+| refmon | Loss-of-reference monitor on g[4] |
+| pi | Reciprocal of K, two-gear PI filter with the code floor, integrator history for the droop freeze and the surge restore |
+| lockdet | Lock qualifier, loss of lock, gear rule, droop freeze and surge detection |
+| feed | Points of the DAC search and the code feed-forward of a ratio change |
 | regs | Register port, sticky flags |
-| seq | Sequencer, warm start, modes and the ring controls (sel_req, start, cnt_rst) |
+| seq | Sequencer with the band, DAC and gain searches, warm start, modes, relock and the ring controls (sel_req, start, cnt_rst) |
 | aclk_logic | Top level with a reset synchronizer (asynchronous assert, release after two ref_clk edges) |
 
 aclk_logic has one parameter, BIAS_CYCLES, the length of the BIAS state in reference cycles.
@@ -55,24 +57,26 @@ were designed for.
 
 | Addr | Name | Bits | Access | Reset | Contents |
 |---|---|---|---|---|---|
-| 0x0 | ID | [7:0] | R | 0x01 | Version |
+| 0x0 | ID | [7:0] | R | 0x02 | Version |
 | 0x1 | CTRL | [1:0] | RW | 0 | Mode: 0 locked, 1 hold, 2 stopped. A write of 3 is refused and the mode kept |
 | | | [2] | W1 | 0 | Warm start. Reads 1 until the sequencer takes it |
 | | | [3] | W1 | 0 | Clear the sticky flags. Reads 0 |
 | 0x2 | RATIO | [4:0] | RW | 16 | N, 8 to 16. Other values are refused, set bad_ratio and keep the old ratio |
 | 0x3 | BAND | [1:0] | RW | 0 | Warm-start band, 0 is 7 stages, 1 is 5, 2 is 3. Reads the band in use. A write above 2 is refused |
 | 0x4 | CODE | [7:0] | RW | 128 | Warm-start code. Reads the code at the DAC |
-| 0x5 | GAIN | [7:0] | RW | 64 | round(K x 1024), K in counts per reference cycle per LSB. Values below 16 are used as 16 |
+| 0x5 | GAIN | [7:0] | RW | 64 | round(K x 1024), K in counts per reference cycle per LSB. Written by the gain search, and by software for a warm start. Values below 16 are used as 16 |
 | 0x6 | STATUS | [0] | R | 0 | lock |
 | | | [1] | R | 0 | lol, sticky |
-| | | [2] | R | 0 | lor (0 until refmon is built) |
-| | | [3] | R | 0 | cal_fail (0 until the searches are built) |
+| | | [2] | R | 0 | lor, sticky |
+| | | [3] | R | 0 | cal_fail, set while the sequencer holds a failed calibration |
 | | | [4] | R | 0 | droop, sticky, set by every freeze |
 | | | [5] | R | 0 | bad_ratio, sticky |
+| | | [6] | R | 0 | range, sticky, set when the loop runs with the code at the floor or at 255 |
 | 0x7 | STATE | [3:0] | R | 0 | Sequencer state |
 | | | [4] | R | 0 | Narrow gear |
 | | | [5] | R | 0 | Freeze active |
 | | | [6] | R | 0 | Freeze disarmed after a timeout |
+| | | [7] | R | 0 | Pre-droop state kept after a timeout |
 | 0x8 | FREEZE_MAX | [7:0] | RW | 64 | Longest freeze in reference cycles. 0 turns the freeze off |
 
 The state has its own register because STATUS has no room left for it. A sticky flag that is
@@ -83,26 +87,107 @@ set on the same edge as a clear stays set.
 | Code | State | What happens |
 |---|---|---|
 | 0 | RESET | cnt_rst high, ring stopped |
-| 1 | BIAS | 32 cycles for the bias to start |
-| 2 | BAND | Waits for a warm start |
-| 3, 4 | DAC, GAIN | Encoded but never entered yet |
-| 9 | RING_STOP | Presets loaded, sel_req 000, one cycle |
-| 10 | RING_START | sel_req = 1 << BAND and start high, one cycle |
+| 1 | BIAS | BIAS_CYCLES cycles (32) for the bias to start, ring stopped |
+| 2 | BAND | Band search at code 255 |
+| 3 | DAC | Code search in the chosen band |
+| 4 | GAIN | K from two 64-cycle counts 32 codes apart |
 | 11 | DISCARD | e held at 0 for two retimed counts, and until the gains are ready |
 | 5 | ACQUIRE | Wide gear |
-| 6 | LOCKED | Narrow gear, freeze armed |
+| 6 | LOCKED | Narrow gear |
 | 7 | HOLD | Code held, lock low |
 | 8 | STOPPED | sel_req 000, code held, lock low |
+| 9 | RING_STOP | Warm start: presets loaded, sel_req 000, one cycle |
+| 10 | RING_START | sel_req = 1 << BAND and start high, one cycle |
+| 12 | FAIL | Calibration failed, the nearest end code held, lock low |
+| 13 | FEED | One cycle after an accepted RATIO write, code fed forward |
+| 14 | LOST | Reference back but refmon still shows its loss, code held |
 
-The band, DAC and gain searches of the cold start are not built, so a cold start goes RESET,
-BIAS and waits in BAND. A warm start is taken in BAND and in every running or stopped state.
-It loads the band, the code and the integrator (CODE in 8.16) and takes the ring through
-stopped even when it is already stopped. Counted from the edge that writes CTRL (cycle 0), the
-ring is stopped at cycle 1, the start pulse is high over cycle 2, cycles 3 and 4 are DISCARD and
-the first count used, at edge 6, is of the window from edge 3 to 4, the first that opened after
-the pulse. An accepted RATIO write, and leaving hold, also pass through DISCARD with e cleared.
-Leaving stopped goes through RING_START first. The mode is checked in DISCARD, so a warm start
-written in hold or stopped mode ends in that mode.
+A cold start runs RESET, BIAS, BAND, DAC, GAIN, DISCARD, ACQUIRE and LOCKED. Every trial of the
+searches changes the code or starts the ring on one edge, ignores the counts sampled on the next
+three edges and adds up the counts of the following windows, 8 for a band or DAC trial and 64
+for each gain count. The first window counted is the first that opened after the change.
+
+- BAND tries band 2 (3 stages) first. Each try clears sel_req for one cycle, which stops the ring
+  on its next edge, then raises start with the band's bit for one cycle, so a band change never
+  happens on a running ring. A band is taken when its 8-cycle count at code 255 is at most
+  0.9 x 8 N. Otherwise the next slower band is tried. Band 0 is used when no band qualifies.
+- DAC continues in that band from code 223, the count at 255 being the band's own. It steps
+  down by 32 until the count reaches 8 N and then halves the step on each trial, moving up
+  after a count at or above 8 N and down after one below, to a step of 1. The coarse points
+  (codes 255 - 32 i, up to eight) are kept for the feed-forward.
+- GAIN counts 64 cycles at the DAC result + 16 and 64 at the result - 16 (moved inside 255 and
+  the floor where needed). GAIN = (difference + 1) / 2 is written to the register, which is
+  where the filter takes it from. The filter then starts from the DAC result.
+- cal_fail is set when band 0 at code 255 already counts 8 N or more (code 255 held) or when
+  the coarse walk reaches code 0 without reaching 8 N (code 0 held). The sequencer then waits
+  in FAIL until a warm start, a RATIO write or the stopped mode.
+
+On the behavioural ring of the tests a cold start takes 5.2 to 6.6 us from reset release to the
+lock flag, with the count at most 18 a cycle (900 MHz) during the searches.
+
+A warm start loads the band, the code, the integrator (CODE in 8.16) and the GAIN written by
+software, clears the search's points and floor and takes the ring through stopped even when it
+is already stopped. It is taken in every state from the end of BIAS on. One written during BIAS
+waits for the end of BIAS, so the bias time is never cut short. Counted from the edge before the
+sequencer takes it (cycle 0), the ring is stopped at cycle 1, the start pulse is high over
+cycle 2, cycles 3 and 4 are DISCARD and the first count used, at edge 6, is of the window from
+edge 3 to 4, the first that opened after the pulse. Leaving hold goes through DISCARD with e
+cleared, and leaving stopped goes through RING_START first. The mode is checked in DISCARD, so a
+warm start written in hold or stopped mode ends in that mode. A search runs to its end before
+hold or stopped is taken.
+
+## Ratio change
+
+An accepted RATIO write in ACQUIRE or LOCKED moves to FEED on its edge and the new N is used
+from there. The update on the write's own edge is the last at the old N. In FEED the code is
+fed forward and loaded, and DISCARD then drops two counts, so the first count used is of the
+window that opened on the code step. The lock qualifier restarts and the loop relocks in the
+wide gear.
+
+The feed-forward code is interpolated between the two search points whose 8-cycle counts
+bracket 8 N, 32 (8 N - s_i) / (s_i+1 - s_i) codes below point i. Past the last point, or after a
+warm start, which has no points, the code moves by (8 N - base) / (8 K) from the last point or
+from the present integrator. When 8 N lies below the count at code 255, or the code would fall
+under the floor or above 255, the ratio is outside the band's usable codes. FEED then starts a
+new band search, which takes the ring through stopped, and DAC and GAIN follow before ACQUIRE.
+A RATIO write during a search restarts it, and one in FAIL starts a new search.
+
+## Loss of reference
+
+refmon keeps a 3-bit Gray count of reference edges. Two flops clocked by g[4] (every 32 ring
+edges, 2 to 4 reference cycles) sample it, and lor is set after 4 rising edges of g[4] with no
+change of the sampled count. These flops are reset asynchronously by rst_n, because g[4] stops
+with the ring. lor reaches the reference domain through two flops.
+
+While the reference is missing the reference-domain logic has no clock, so it stops with its
+code held. When the reference returns, the two retimer flops pass lor on by the second edge,
+before the count of the window that spans the gap is used, and the sequencer waits in LOST
+with e at 0 until refmon sees the count move again. It then goes through DISCARD to ACQUIRE, or
+restarts the search when the loss came during one. lor in STATUS is sticky.
+
+A gap too short to set lor gives one count of N (k + 1) modulo 32 for k missing cycles. The
+plausibility rule below catches those that land outside N / 2 to 3 N / 2. The others move e by a
+multiple of 32 - N at most once, and the loop corrects it like a phase step.
+
+## Code floor and plausibility
+
+The counter aliases at 31 counts a cycle, so a ring running above 1.55 GHz reads slow and would
+pull the code further down. Three rules guard against it.
+
+- In the DAC search a faster code never counts less than a slower one. A trial whose count is
+  below that of the fastest code known to be short of the target has aliased, and it is taken
+  as too fast. When this happens the floor of the band is the lowest code with a plausible
+  count, and the filter, the freeze and the surge restore never go below it. With no alias seen
+  the floor is 0.
+- A count below N / 2 or above 3 N / 2 is implausible. It is not used. The first one sends the
+  loop through DISCARD with e cleared, and a second before a plausible count starts a new
+  search.
+- A code held at the floor with e above 8, or at 255 with e below -8, starts a new search. This
+  catches a warm start preset past the alias, whose counts may read plausible (44 counts a cycle
+  read as 12 at N = 16), and a band that cannot reach the target.
+
+The floor is only found when the search sees the alias. A band whose lowest codes alias but
+whose search never reaches them relies on the last two rules.
 
 ## Loop filter and gains
 
@@ -137,7 +222,8 @@ A change of Kp, from the gear or from GAIN, is bumpless. On that update the inte
 
 ## Lock, gear and loss of lock
 
-- Lock is set after 8 updates in a row with |e'| <= 2 and |count - N| <= 1.
+- Lock is set after 8 updates in a row with |e'| <= 2 and |count - N| <= 1. An update is every
+  cycle of ACQUIRE and LOCKED with a plausible count while lor is low.
 - The narrow gear is taken no sooner than 24 updates after the lock flag, with the last 16
   counts summing to 16 N +/- 1 and |e'| <= 1.
 - Loss of lock is |e'| > 8 outside a freeze. It clears the lock flag, sets lol and returns to
@@ -145,7 +231,7 @@ A change of Kp, from the gear or from GAIN, is bumpless. On that update the inte
 
 ## Droop freeze
 
-The freeze is armed when locked in the narrow gear, unless a timeout has disarmed it. It fires
+The freeze is armed whenever the lock flag is set, in either gear, unless a timeout has disarmed it. It fires
 when e' is 3 or more above any of the last W values of e, where W is 8 cycles at N = 16 scaled by
 16 / N (16, 14, 13, 12, 11, 10, 9, 9, 8 for N = 8 to 16). The integrator is restored to its value
 W updates back, the code to that value rounded, the proportional term is dropped and e is
@@ -157,42 +243,79 @@ the freeze stays disarmed until the lock qualifier has again seen 8 good updates
 once the count is back at N. Without this a lasting supply step re-triggers the freeze every
 few cycles and is never corrected.
 
+The pre-droop state restored by the freeze is kept after a timeout. When e then falls by 3 or
+more below any of its last W values, the mirror of the freeze trigger, the supply is taken to be
+back. The integrator and code return to the kept state, e is cleared and the freeze is armed
+again. The kept state is dropped by the restore, by a freeze that ends on its own and by any
+restart of the loop. The restore comes 7 to 9 cycles after the supply returns in the tests, and
+until then the ring runs fast by what the loop corrected (2.46 % after a 3 % droop of 100
+cycles), which is why the droop_3pct_100 case still misses.
+
+The error history and the integrator history are ring buffers, so an update writes one entry of
+each and the other entries keep their clocks disabled. The 16-cycle count of the gear rule is
+taken from the error history (16 N - (e_k - e_k-16)), so no count history is kept.
+
 ## Verification
 
 `make rtl-test` lints the RTL and the cosimulation wrapper with `verilator --lint-only -Wall`,
-runs three Icarus testbenches on a behavioural ring in the testbench (`tests/logic/ring_model.sv`:
-phase accumulation of N (1 + offset + droop) - K (code - 128) counts a cycle, the 3 ns RC and a
-Gray counter), runs the reset test and builds `build/cosim/aclk_cosim.so`. Its figures come from
-that behavioural ring, not from the model, the schematic or a layout.
+runs four Icarus testbenches on a behavioural ring in the testbench (`tests/logic/ring_model.sv`),
+runs the reset test and builds `build/cosim/aclk_cosim.so`. The ring accumulates phase at
+N (1 + offset + droop) - K (code - 128) counts a cycle, or with `banded` set at
+top_b - slope_b code for band b, through the 3 ns RC, and counts it in a 5-bit Gray counter that
+aliases like the real one. Every figure below comes from that behavioural ring in the runs of
+`make test` on this tree, not from the model, the schematic or a layout. The cases are in
+`tests/cases/`, and a case that fails stays there as a listed miss.
 
 | Test | Case | Result |
 |---|---|---|
-| warm_start | Bands 0, 1 and 2 | Stopped from reset, one start pulse with sel_req 000 before it, two counts discarded, lock at cycle 13, narrow gear at cycle 37 |
+| warm_start | Bands 0, 1 and 2 | One start pulse with sel_req 000 before it, two counts discarded, lock at cycle 13, narrow gear at cycle 37 |
 | warm_start | Modes and registers | Hold, stopped, ratio refusal and change, flags, read-back: all checks pass |
 | loop_run | main (GAIN 61, true K) | Lock at cycle 22, ferr16 0.117% |
-| loop_run | 13 cases, true K 0.58 to 1.73 of GAIN | All within 0.5%, lock by cycle 34, worst 0.401% |
+| loop_run | 13 cases, true K 0.58 to 1.73 of GAIN | All within 0.5%, lock by cycle 34, worst 0.392% |
 | freeze | 2.5 to 8% droops of 10 to 40 cycles | Freeze 5 to 8 cycles after onset, right restore, ring at most 0.22% fast after release |
-| freeze | 3% for 100 cycles, FREEZE_MAX 64 | Listed miss: 2.46% fast after release |
+| freeze | 3% for 100 cycles, FREEZE_MAX 64 | Listed miss: 2.46% fast after release, until the surge restore |
 | freeze | 3% for 100 cycles, FREEZE_MAX 128 | 0.22% fast after release |
-| freeze | 2000 locked cycles, 0.3% random error a cycle | 137 counts off N, no freeze, lock held |
+| freeze | 2000 locked cycles, 0.3% random error a cycle | 145 counts off N, no freeze, lock held |
 | freeze | Lasting 5% step | Freeze held 64 cycles, one loss of lock, back at N and locked 239 cycles after the timeout, -0.070% over the last 64 cycles |
+| freeze | 3% for 100 and 5% for 200 cycles, FREEZE_MAX 64 | Pre-droop integrator restored exactly, once, 9 and 7 cycles after the release |
+| sequence | Cold start at N = 16, 12, 8 (typical ring) | Bands 2, 1, 0, GAIN exact, lock 5.68, 6.60 and 6.64 us after reset release |
+| sequence | Cold start at N = 16, 8 (fast ring, 44 counts at code 0) | Bands 2, 0, GAIN exact, lock 5.24 and 5.98 us after reset release |
+| sequence | Target above every band, below every band | cal_fail, FAIL with code 0 in band 2, code 255 in band 0 |
+| sequence | Write on the first edge after rst_n rises | Lost, ID reads the version on the first poll, the next write taken |
+| sequence | RATIO 12 to 13, 13 to 12 in band 1 | Through FEED, within 0.5% after 0.34 us |
+| sequence | RATIO 12 to 16 (outside band 1) | Band search to band 2 through stopped, one start pulse, within 0.5% after 4.98 us |
+| sequence | RATIO 7, 17, 0 and 31 | Refused, bad_ratio set, lock kept |
+| sequence | Reference gone 40 cycles at N = 16 | lor set, code held, 5 cycles LOST, 2 DISCARD, no cycle more than 1% fast |
+| sequence | Reference gone 3 cycles at N = 16, 2 at N = 12 | No lor. At N = 12 the gap count is implausible and goes through DISCARD |
+| sequence | 5% droop 2 cycles after the lock flag | Freeze in the wide gear 6 cycles later |
+| sequence | Warm start at code 0 of band 2 on the fast ring (44 counts read as 12) | One search restart, locked in band 2 at code 238, error 0.232% |
 | reset | Icarus, all outputs and 16 register reads | unknown_outputs = 0 |
 
 ferr16 is the ring's phase advance from the edge of cycle 25 to that of cycle 41 against 16 N.
-The aim of 0.3% with K off by 0.58 to 1.73 is not met in the four loop-run cases at 0.58, at
-0.320%, 0.357%, 0.392% and 0.401%. There the loop runs at 0.93 MHz and has not finished paying
-back the 3-count step by cycle 25. A wider gear would reach it but leaves the architecture's
-2 MHz.
+The aim of 0.3% with K off by 0.58 to 1.73 is not met in the three loop-run cases at 0.58 with
+GAIN 31, 102 and 143, at 0.320%, 0.357% and 0.392%. There the loop runs at 0.93 MHz and has not
+finished paying back the 3-count step by cycle 25. A wider gear would reach it but leaves the
+architecture's 2 MHz.
 
 The 100-cycle droop misses because a droop longer than FREEZE_MAX is taken as a new supply level.
-The loop corrects it after the timeout, and the release then runs the ring fast. A FREEZE_MAX
-above the longest droop to be ridden through avoids it.
+The loop corrects it after the timeout, and the release then runs the ring fast until e has
+fallen by 3 and the kept state is restored. A FREEZE_MAX above the longest droop to be ridden
+through avoids it.
+
+In Icarus, rst_n starts unknown and falls at 1 ns in the testbenches, because refmon's flops
+clocked by g[4] see no clock during reset and an asynchronous reset acts only on an edge there.
+
+A generic Yosys synthesis (`synth -top aclk_logic` after `read_slang`) gave 13779 cells with 820
+flops, of which 740 have an enable. From the RTL, about 200 of them are clocked on a reference
+cycle in lock: the ring buffers write one entry of 5 and one of 16 bits an update, and the
+search, feed-forward and divider registers hold. The first cut had 756 flops with 470 shifting
+every cycle.
 
 `make loop-behavioural` closes the same loop in ngspice through d_cosim (`bench/loop_behavioural.sp`).
 The ring is a B-source phase integrator with a sine output into an adc_bridge, the DAC is a
 sum of the bridged code bits into a 3 ns RC, and the select flop and Gray counter are XSPICE
 gates. The host presets code 128, 1% slow on this ring, with GAIN 61 and BAND 0. In the run made
-on this tree it printed lock_cycles = 22 and ferr16_pct = 0.1169, in 1.4 s of ngspice CPU. It is a design aid and no
+on this tree it printed lock_cycles = 22 and ferr16_pct = 0.1169, in 3.3 s of ngspice CPU. It is a design aid and no
 sign-off figure.
 
 ## Cosimulation
@@ -233,9 +356,7 @@ Note the following about the tools:
 
 ## Not built yet
 
-- The band, DAC and gain searches of the cold start, and cal_fail.
-- refmon and lor, and the relock when the reference returns.
-- The ratio feed-forward from the DAC search's points. A ratio change now relocks in the wide gear from the old code.
 - The noise shaper on the code fraction.
-- The self-checking logic bench around the C++ model, with its unreachable-target case.
-- The OpenROAD flow. A generic Yosys synthesis of aclk_logic gave 8857 cells with 756 flops.
+- The self-checking logic bench around the C++ model, with its unreachable-target case. The
+  sequence cases above run on the behavioural ring only.
+- The OpenROAD flow.
