@@ -134,7 +134,11 @@ module sequence_tb;
       met = 1'b0;
     end
     if (error > 0.005 || error < -0.005) met = 1'b0;
-    if (dut.cal_fail) met = 1'b0;
+    read_reg(aclk_pkg::ADDR_STATUS, value);
+    if (value[3] || value[6]) begin
+      $display("      STATUS %b: cal_fail or range set", value);
+      met = 1'b0;
+    end
   endtask
 
   task automatic run_unreachable(output logic met);
@@ -301,8 +305,9 @@ module sequence_tb;
   endtask
 
   task automatic run_alias(output logic met);
-    integer settled, mark, searches;
-    real    error;
+    integer     settled, mark, searches;
+    real        error;
+    logic [7:0] status;
     set_ring();
     reset_logic();
     // Band 2 at code 0 counts 44 a cycle, which the counter reads as 12.
@@ -313,9 +318,11 @@ module sequence_tb;
     for (integer k = mark; k < edge_count; k++)
       if (state_at[k] == aclk_pkg::S_BAND && state_at[k - 1] != aclk_pkg::S_BAND) searches = searches + 1;
     error = settled > 0 ? frequency_error_at(settled, ratio) : 1.0;
-    $display("      %0d searches, band %0d, code %0d, floor %0d, error %0.3f %%, narrow gear held at cycle %0d",
-             searches, dut.band, code, dut.floor, error * 100.0, settled < 0 ? -1 : settled - mark);
-    met = settled > 0 && error <= 0.005 && error >= -0.005;
+    read_reg(aclk_pkg::ADDR_STATUS, status);
+    $display("      %0d searches, band %0d, code %0d, floor %0d, error %0.3f %%, narrow gear held at cycle %0d, range flag %0d",
+             searches, dut.band, code, dut.floor, error * 100.0, settled < 0 ? -1 : settled - mark, status[6]);
+    // The loop ran at code 0 before the restart, which the range flag must show.
+    met = settled > 0 && error <= 0.005 && error >= -0.005 && searches >= 1 && status[6];
   endtask
 
   initial begin

@@ -278,7 +278,7 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | freeze | 2000 locked cycles, 0.3% random error a cycle | 145 counts off N, no freeze, lock held |
 | freeze | Lasting 5% step | Freeze held 64 cycles, one loss of lock, back at N and locked 239 cycles after the timeout, -0.070% over the last 64 cycles |
 | freeze | 3% for 100 and 5% for 200 cycles, FREEZE_MAX 64 | Pre-droop integrator restored exactly, once, 9 and 7 cycles after the release |
-| sequence | Cold start at N = 16, 12, 8 (typical ring) | Bands 2, 1, 0, GAIN exact, lock 5.68, 6.60 and 6.64 us after reset release |
+| sequence | Cold start at N = 16, 12, 8 (typical ring) | Bands 2, 1, 0, GAIN exact, cal_fail and range clear, lock 5.68, 6.60 and 6.64 us after reset release |
 | sequence | Cold start at N = 16, 8 (fast ring, 44 counts at code 0) | Bands 2, 0, GAIN exact, lock 5.24 and 5.98 us after reset release |
 | sequence | Target above every band, below every band | cal_fail, FAIL with code 0 in band 2, code 255 in band 0 |
 | sequence | Write on the first edge after rst_n rises | Lost, ID reads the version on the first poll, the next write taken |
@@ -288,7 +288,7 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | sequence | Reference gone 40 cycles at N = 16 | lor set, code held, 5 cycles LOST, 2 DISCARD, no cycle more than 1% fast |
 | sequence | Reference gone 3 cycles at N = 16, 2 at N = 12 | No lor. At N = 12 the gap count is implausible and goes through DISCARD |
 | sequence | 5% droop 2 cycles after the lock flag | Freeze in the wide gear 6 cycles later |
-| sequence | Warm start at code 0 of band 2 on the fast ring (44 counts read as 12) | One search restart, locked in band 2 at code 238, error 0.232% |
+| sequence | Warm start at code 0 of band 2 on the fast ring (44 counts read as 12) | One search restart, range flag set, locked in band 2 at code 238, error 0.232% |
 | reset | Icarus, all outputs and 16 register reads | unknown_outputs = 0 |
 
 ferr16 is the ring's phase advance from the edge of cycle 25 to that of cycle 41 against 16 N.
@@ -327,7 +327,10 @@ cycle, reads back RATIO, GAIN and FREEZE_MAX and writes CTRL with the warm start
 written during BIAS is taken as BIAS ends. Because BAND and CODE read the band and code in use,
 the host reads them back on the two cycles after RING_START, before the loop moves the code,
 and then reads the mode field of CTRL. The presets and BIAS_CYCLES are parameters, set per run
-with -G options of `bench/build_cosim.sh OUTDIR`.
+with -G options of `bench/build_cosim.sh OUTDIR`. The host writes CTRL about 17 edges after
+rst_n rises, so with BIAS_CYCLES below 17 the band search starts the ring in band 2 before the
+warm start stops it again. In the behavioural deck with BIAS_CYCLES = 2 the warm start came
+during DAC, the host printed `host: ok` and the loop locked.
 
 Every read-back that differs adds a line `host: mismatch NAME wrote 0xWW read 0xRR` to the
 trace, and a line `host: ok` follows the last read-back when all of them matched. These lines
