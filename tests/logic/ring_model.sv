@@ -23,6 +23,9 @@ module ring_model (
   logic banded = 1'b0;
   real  top [3];
   real  slope [3];
+  // Below code kink, band 2 gains kink_slope more counts an LSB, a fast corner's steep end.
+  real  kink = 0.0;
+  real  kink_slope = 0.0;
 
   // STATE
   real         phase;
@@ -71,7 +74,9 @@ module ring_model (
     forever begin
       gate = gate + (real'(code) - gate) * STEP_NS / filter_ns;
       if (banded)
-        frequency = (top[band_index(band_sel)] - slope[band_index(band_sel)] * gate) * (1.0 + offset + droop + noise_now);
+        frequency = (top[band_index(band_sel)] - slope[band_index(band_sel)] * gate
+                     + ((band_index(band_sel) == 2 && gate < kink) ? kink_slope * (kink - gate) : 0.0))
+                    * (1.0 + offset + droop + noise_now);
       else
         frequency = ratio * (1.0 + offset + droop + noise_now) - gain * (gate - code_zero);
 
@@ -108,6 +113,8 @@ module ring_model (
     base = 0;
     band_changes_running = 0;
     banded = 1'b0;
+    kink = 0.0;
+    kink_slope = 0.0;
     offset = 0.0;
     droop = 0.0;
     noise = 0.0;

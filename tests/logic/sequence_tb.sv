@@ -304,6 +304,32 @@ module sequence_tb;
     met = fired > 0 && state_then == aclk_pkg::S_ACQUIRE && lock;
   endtask
 
+  // Band 2 counts 14.0 at code 255 and 14.5 at 223, then climbs by second / 1000 counts an LSB
+  // more below code 218. At 0.925 the coarse trial at 191 counts 40 and reads 8, less than at
+  // 223, so the walk must take it as too fast and keep a floor above it. At 1.2 it counts 47 and
+  // reads 15, which the search cannot tell from a slow count.
+  task automatic run_alias_search(output logic met);
+    integer settled, lowest, release_edge;
+    real    error;
+    set_ring();
+    ring.kink = 218.0;
+    ring.kink_slope = real'(second) / 1000.0;
+    reset_logic();
+    release_edge = edge_count;
+    write_reg(aclk_pkg::ADDR_RATIO, 8'(ratio));
+    run_to_lock(1500, settled);
+    lowest = 255;
+    for (integer k = release_edge; k < edge_count; k++)
+      if (state_at[k] == aclk_pkg::S_ACQUIRE || state_at[k] == aclk_pkg::S_LOCKED)
+        if (code_at[k] < lowest) lowest = code_at[k];
+    wait_edges(64);
+    error = (phase_at[edge_count] - phase_at[edge_count - 64]) / (64.0 * real'(ratio)) - 1.0;
+    $display("      band %0d, code %0d, floor %0d, lowest code in the loop %0d, error over 64 cycles %0.3f %%",
+             dut.band, code, dut.floor, lowest, error * 100.0);
+    met = settled > 0 && dut.band == 2'd2 && dut.floor > 8'd191 && dut.floor <= code && lowest >= dut.floor
+          && error <= 0.005 && error >= -0.005;
+  endtask
+
   task automatic run_alias(output logic met);
     integer     settled, mark, searches;
     real        error;
@@ -352,6 +378,7 @@ module sequence_tb;
       else if (kind == "refloss")     run_refloss(met);
       else if (kind == "freeze_wide") run_freeze_wide(met);
       else if (kind == "alias")       run_alias(met);
+      else if (kind == "alias_search") run_alias_search(met);
       else begin
         $display("sequence: unknown kind %s", kind);
         $fatal(1);

@@ -187,7 +187,11 @@ pull the code further down. Three rules guard against it.
   read as 12 at N = 16), and a band that cannot reach the target.
 
 The floor is only found when the search sees the alias. A band whose lowest codes alias but
-whose search never reaches them relies on the last two rules.
+whose search never reaches them relies on the last two rules. An aliased count that reads
+between the slower point's count and N cannot be told from a slow one. It needs a rise of more
+than 32 - N counts within one coarse step of 32 codes, a K above 0.5 counts an LSB at N = 16
+against 0.08 for the specification's 0.5 % step at 800 MHz. A test case that forces it is kept
+as a listed miss.
 
 ## Loop filter and gains
 
@@ -288,6 +292,8 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | sequence | Reference gone 40 cycles at N = 16 | lor set, code held, 5 cycles LOST, 2 DISCARD, no cycle more than 1% fast |
 | sequence | Reference gone 3 cycles at N = 16, 2 at N = 12 | No lor. At N = 12 the gap count is implausible and goes through DISCARD |
 | sequence | 5% droop 2 cycles after the lock flag | Freeze in the wide gear 6 cycles later |
+| sequence | Band 2 steepening below code 218, the coarse trial at 191 aliased to 8 counts | Taken as too fast, floor 207, locked at code 216, error 0.331% over 64 cycles |
+| sequence | The same with the trial at 191 aliased to 15 counts | Listed miss: the search ends on an aliased code, the loop's rules restart it, and it ends there again |
 | sequence | Warm start at code 0 of band 2 on the fast ring (44 counts read as 12) | One search restart, range flag set, locked in band 2 at code 238, error 0.232% |
 | reset | Icarus, all outputs and 16 register reads | unknown_outputs = 0 |
 
