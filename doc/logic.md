@@ -190,7 +190,7 @@ The floor is only found when the search sees the alias. A band whose lowest code
 whose search never reaches them relies on the last two rules. An aliased count that reads
 between the slower point's count and N cannot be told from a slow one. It needs a rise of more
 than 32 - N counts within one coarse step of 32 codes, a K above 0.5 counts an LSB at N = 16
-against 0.08 for the specification's 0.5 % step at 800 MHz. A test case that forces it is kept
+against 0.08 for a fine step of 0.5 % at 800 MHz. A test case that forces it is kept
 as a listed miss.
 
 ## Loop filter and gains
