@@ -161,28 +161,29 @@ module pi (
 
   // DROOP WINDOW HISTORY
   // A ring buffer, so one entry is written an update and the rest keep their clocks off.
-  logic [15:0] history [16];
+  // Entries hold the integrator in 8.4, finer than the code needs for a restore.
+  logic [11:0] history [16];
   logic [3:0]  position_write;
-  logic [15:0] restored;
-  logic [15:0] saved;
-  logic [15:0] restore_value;
+  logic [11:0] restored;
+  logic [11:0] saved;
+  logic [11:0] restore_value;
   logic [8:0]  restore_rounded;
 
   assign restored        = history[4'({1'b0, position_write} - window)];
   assign restore_value   = surge_restore ? saved : restored;
-  assign restore_rounded = {1'b0, restore_value[15:8]} + {8'b0, restore_value[7]};
+  assign restore_rounded = {1'b0, restore_value[11:4]} + {8'b0, restore_value[3]};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       position_write <= '0;
-      for (int j = 0; j < 16; j++) history[j] <= 16'hff00;
+      for (int j = 0; j < 16; j++) history[j] <= 12'hff0;
     end else if (load) begin
-      for (int j = 0; j < 16; j++) history[j] <= {preset, 8'h00};
+      for (int j = 0; j < 16; j++) history[j] <= {preset, 4'h0};
     end else if (update) begin
       position_write <= position_write + 4'd1;
       if (freeze_start || surge_restore) history[position_write] <= restore_value;
-      else if (freeze_hold)              history[position_write] <= integrator[23:8];
-      else                               history[position_write] <= integrator_next[23:8];
+      else if (freeze_hold)              history[position_write] <= integrator[23:12];
+      else                               history[position_write] <= integrator_next[23:12];
     end
   end
 
@@ -208,7 +209,7 @@ module pi (
     end else if (update) begin
       if (freeze_start || surge_restore) begin
         e          <= '0;
-        integrator <= {restore_value, 8'h00};
+        integrator <= {restore_value, 12'h000};
         code       <= restore_rounded[8] ? 8'd255 : restore_rounded[7:0];
       end else if (freeze_hold) begin
         e <= '0;

@@ -42,17 +42,18 @@ module freeze_tb;
   endtask
 
   function automatic logic restores_right(input integer from, input integer to);
-    logic [15:0] saved;
+    logic [11:0] saved;
     logic [8:0]  rounded;
     restores_right = 1'b1;
     for (integer k = from; k <= to; k++) begin
       if (freeze_start_at[k]) begin
-        saved = integrator_at[k - WINDOW][23:8];
-        rounded = {1'b0, saved[15:8]} + {8'b0, saved[7]};
-        if (integrator_at[k] != {saved, 8'h00} || code_at[k] != (rounded[8] ? 8'd255 : rounded[7:0])
+        // The history keeps the integrator in 8.4.
+        saved = integrator_at[k - WINDOW][23:12];
+        rounded = {1'b0, saved[11:4]} + {8'b0, saved[3]};
+        if (integrator_at[k] != {saved, 12'h000} || code_at[k] != (rounded[8] ? 8'd255 : rounded[7:0])
             || e_at[k] != 0) begin
           $display("        restore at edge %0d: integrator %h code %0d, expected %h code %0d", k,
-                   integrator_at[k], code_at[k], {saved, 8'h00}, rounded);
+                   integrator_at[k], code_at[k], {saved, 12'h000}, rounded);
           restores_right = 1'b0;
         end
       end
@@ -114,7 +115,7 @@ module freeze_tb;
   task automatic run_surge(output logic met);
     logic        ok;
     integer      begin_edge, end_edge, trigger, held, restore_edge, restores;
-    logic [15:0] saved;
+    logic [11:0] saved;
     real         fast_pct;
     lock_in_narrow_gear(ok);
     begin_edge = edge_count;
@@ -140,7 +141,7 @@ module freeze_tb;
         end
       end
     end
-    saved = trigger > 0 ? integrator_at[trigger][23:8] : 16'h0;
+    saved = trigger > 0 ? integrator_at[trigger][23:12] : 12'h0;
     restore_edge = -1;
     restores = 0;
     for (integer k = end_edge; k <= edge_count; k++) begin
@@ -152,10 +153,10 @@ module freeze_tb;
     fast_pct = (peak_frequency / real'(RATIO) - 1.0) * 100.0;
     $display("      freeze held %0d cycles, restore %0d cycles after the release to integrator %h (saved %h), %0d restores",
              held, restore_edge < 0 ? -1 : restore_edge - end_edge,
-             restore_edge < 0 ? 16'h0 : integrator_at[restore_edge][23:8], saved, restores);
+             restore_edge < 0 ? 12'h0 : integrator_at[restore_edge][23:12], saved, restores);
     $display("      fastest after release %0.2f %%, lock at the end %0d", fast_pct, lock);
     met = ok && trigger > 0 && held == freeze_max && restore_edge > 0 && restore_edge - end_edge <= WINDOW + 4
-          && integrator_at[restore_edge][23:8] == saved && restores == 1 && lock;
+          && integrator_at[restore_edge][23:12] == saved && restores == 1 && lock;
   endtask
 
   task automatic run_dither(output logic met);

@@ -251,13 +251,14 @@ The pre-droop state restored by the freeze is kept after a timeout. When e then 
 more below any of its last W values, the mirror of the freeze trigger, the supply is taken to be
 back. The integrator and code return to the kept state, e is cleared and the freeze is armed
 again. The kept state is dropped by the restore, by a freeze that ends on its own and by any
-restart of the loop. The restore comes 7 to 9 cycles after the supply returns in the tests, and
+restart of the loop. The restore comes 7 to 12 cycles after the supply returns in the tests, and
 until then the ring runs fast by what the loop corrected (2.46 % after a 3 % droop of 100
 cycles), which is why the droop_3pct_100 case still misses.
 
 The error history and the integrator history are ring buffers, so an update writes one entry of
 each and the other entries keep their clocks disabled. The 16-cycle count of the gear rule is
-taken from the error history (16 N - (e_k - e_k-16)), so no count history is kept.
+taken from the error history (16 N - (e_k - e_k-16)), so no count history is kept. The
+integrator history holds 8.4 values, so a restore lands within 1/16 LSB of the old integrator.
 
 ## Verification
 
@@ -281,7 +282,7 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | freeze | 3% for 100 cycles, FREEZE_MAX 128 | 0.22% fast after release |
 | freeze | 2000 locked cycles, 0.3% random error a cycle | 145 counts off N, no freeze, lock held |
 | freeze | Lasting 5% step | Freeze held 64 cycles, one loss of lock, back at N and locked 239 cycles after the timeout, -0.070% over the last 64 cycles |
-| freeze | 3% for 100 and 5% for 200 cycles, FREEZE_MAX 64 | Pre-droop integrator restored exactly, once, 9 and 7 cycles after the release |
+| freeze | 3% for 100 and 5% for 200 cycles, FREEZE_MAX 64 | Pre-droop integrator restored exactly, once, 12 and 7 cycles after the release |
 | sequence | Cold start at N = 16, 12, 8 (typical ring) | Bands 2, 1, 0, GAIN exact, cal_fail and range clear, lock 5.68, 6.60 and 6.64 us after reset release |
 | sequence | Cold start at N = 16, 8 (fast ring, 44 counts at code 0) | Bands 2, 0, GAIN exact, lock 5.24 and 5.98 us after reset release |
 | sequence | Target above every band, below every band | cal_fail, FAIL with code 0 in band 2, code 255 in band 0 |
@@ -292,7 +293,7 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | sequence | Reference gone 40 cycles at N = 16 | lor set, code held, 5 cycles LOST, 2 DISCARD, no cycle more than 1% fast |
 | sequence | Reference gone 3 cycles at N = 16, 2 at N = 12 | No lor. At N = 12 the gap count is implausible and goes through DISCARD |
 | sequence | 5% droop 2 cycles after the lock flag | Freeze in the wide gear 6 cycles later |
-| sequence | Band 2 steepening below code 218, the coarse trial at 191 aliased to 8 counts | Taken as too fast, floor 207, locked at code 216, error 0.331% over 64 cycles |
+| sequence | Band 2 steepening below code 218, the coarse trial at 191 aliased to 8 counts | Taken as too fast, floor 207, locked at code 217, error 0.250% over 64 cycles |
 | sequence | The same with the trial at 191 aliased to 15 counts | Listed miss: the search ends on an aliased code, the loop's rules restart it, and it ends there again |
 | sequence | Warm start at code 0 of band 2 on the fast ring (44 counts read as 12) | One search restart, range flag set, locked in band 2 at code 238, error 0.232% |
 | reset | Icarus, all outputs and 16 register reads | unknown_outputs = 0 |
@@ -311,11 +312,11 @@ through avoids it.
 In Icarus, rst_n starts unknown and falls at 1 ns in the testbenches, because refmon's flops
 clocked by g[4] see no clock during reset and an asynchronous reset acts only on an edge there.
 
-A generic Yosys synthesis (`synth -top aclk_logic` after `read_slang`) gave 13779 cells with 820
-flops, of which 740 have an enable. From the RTL, about 200 of them are clocked on a reference
-cycle in lock: the ring buffers write one entry of 5 and one of 16 bits an update, and the
-search, feed-forward and divider registers hold. The first cut had 756 flops with 470 shifting
-every cycle.
+A generic Yosys synthesis (`synth -top aclk_logic` after `read_slang`) gave 13531 cells with 752
+flops, of which 672 have an enable. By our count from the RTL, not from a simulation of the
+netlist, about 200 of them are clocked on a reference cycle in lock: the ring buffers write one
+entry of 5 bits and one of 12 bits an update, and the search, feed-forward and divider registers
+hold. The first cut had 756 flops with 470 shifting every cycle.
 
 `make loop-behavioural` closes the same loop in ngspice through d_cosim (`bench/loop_behavioural.sp`).
 The ring is a B-source phase integrator with a sine output into an adc_bridge, the DAC is a

@@ -16,7 +16,7 @@ for D2 asks that no cycle be more than 1 % short after such a release.
 ## Cause
 
 The kept pre-droop state is restored when e falls by 3 within the droop window, the mirror of
-the freeze trigger. At a surplus of 3 to 5 % that takes 7 to 9 cycles, and the cycles before the
+the freeze trigger. At a surplus of 3 to 5 % that takes 7 to 12 cycles, and the cycles before the
 restore run at the corrected code. The restore itself is exact in both cases.
 
 ## Status
