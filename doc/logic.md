@@ -166,8 +166,8 @@ with e at 0 until refmon sees the count move again. It then goes through DISCARD
 restarts the search when the loss came during one. lor in STATUS is sticky.
 
 A gap too short to set lor gives one count of N (k + 1) modulo 32 for k missing cycles. The
-plausibility rule below catches those that land outside N / 2 to 3 N / 2. The others move e by a
-multiple of 32 - N at most once, and the loop corrects it like a phase step.
+plausibility rule below catches those that land outside N / 2 to 3 N / 2. Each of the others
+moves e once, by N minus that count, and the loop corrects it like a phase step.
 
 ## Code floor and plausibility
 
@@ -196,7 +196,7 @@ as a listed miss.
 ## Loop filter and gains
 
 Each update computes e' = e + N - count (saturated at +/-127), the integrator
-I' = I - Ki e' and the code round(I' - Kp e'), both clamped to 0 to 255. A count short of N
+I' = I - Ki e' and the code round(I' - Kp e'), both clamped to the floor and 255. A count short of N
 makes e positive and lowers the code, which speeds the ring. The integrator has 16 fraction
 bits because the narrow integral gain is only 0.003 to 0.05 LSB per count.
 
