@@ -28,7 +28,7 @@ ring_model ring (.code(code), .sel_req(sel_req), .start(start), .cnt_rst(cnt_rst
 
 // RECORD
 // Index is the rising edge of ref_clk, counted from 1. Values are those the edge stored.
-localparam int EDGES = 40000;
+localparam int EDGES = 60000;
 
 integer      edge_count = 0;
 integer      warm_edge = 0;

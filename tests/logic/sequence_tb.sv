@@ -282,6 +282,24 @@ module sequence_tb;
     write_reg(aclk_pkg::ADDR_CTRL, 8'h08);
   endtask
 
+  // Locked for second cycles with the reference running: lor must never be set.
+  task automatic run_quiet(output logic met);
+    integer     settled, mark, lost_cycles;
+    logic [7:0] status;
+    start_cold(ratio);
+    run_to_lock(1500, settled);
+    write_reg(aclk_pkg::ADDR_CTRL, 8'h08);
+    mark = edge_count;
+    lost_cycles = 0;
+    while (edge_count - mark < second) begin
+      wait_edges(1);
+      if (dut.lor) lost_cycles = lost_cycles + 1;
+    end
+    read_reg(aclk_pkg::ADDR_STATUS, status);
+    $display("      %0d locked cycles: lor high on %0d, STATUS %b", second, lost_cycles, status);
+    met = settled > 0 && lost_cycles == 0 && !status[2] && status[0];
+  endtask
+
   task automatic run_freeze_wide(output logic met);
     integer mark, fired, state_then;
     start_cold(ratio);
@@ -377,6 +395,7 @@ module sequence_tb;
       else if (kind == "bad")         run_bad(met);
       else if (kind == "refloss")     run_refloss(met);
       else if (kind == "freeze_wide") run_freeze_wide(met);
+      else if (kind == "quiet")       run_quiet(met);
       else if (kind == "alias")       run_alias(met);
       else if (kind == "alias_search") run_alias_search(met);
       else begin
