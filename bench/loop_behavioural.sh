@@ -7,7 +7,7 @@ ratio=16
 
 # LIBRARIES
 # The logic's host presets a code 1 % slow (code 128 on this ring) and the ring's own K.
-"$root/bench/build_cosim.sh" "$out" -GRATIO=$ratio -GBAND=0 -GCODE=128 -GGAIN=61 -GFREEZE_MAX=64 > /dev/null
+"$root/bench/build_cosim.sh" "$out" -GRATIO=$ratio -GBAND=0 -GCODE=128 -GGAIN=61 -GFREEZE_MAX=255 > /dev/null
 out=$(cd "$out" && pwd)
 
 # RUN

@@ -47,8 +47,8 @@ module aclk_logic
   logic [15:0]       integrator_high;
   logic [20:0]       reciprocal;
   logic              lol_event, go_narrow;
-  logic              freeze_start, freeze_hold, freeze, disarmed, surge_restore, saved_kept;
-  logic [4:0]        window;
+  logic              freeze_start, refire, freeze_hold, freeze, disarmed, surge_restore, saved_kept;
+  logic [5:0]        window;
   logic              lor, cal_fail, range_event;
   logic              gain_write;
   logic [7:0]        gain_value;
@@ -182,6 +182,7 @@ module aclk_logic
     .floor         (floor),
     .clear         (clear),
     .freeze_start  (freeze_start),
+    .refire        (refire),
     .freeze_hold   (freeze_hold),
     .surge_restore (surge_restore),
     .window        (window),
@@ -199,6 +200,7 @@ module aclk_logic
     .restart       (restart),
     .narrow        (narrow),
     .ratio         (ratio),
+    .coarse        (gain[7]),
     .count         (count),
     .e_next        (e_next),
     .freeze_max    (freeze_max),
@@ -206,6 +208,7 @@ module aclk_logic
     .lol_event     (lol_event),
     .go_narrow     (go_narrow),
     .freeze_start  (freeze_start),
+    .refire        (refire),
     .freeze_hold   (freeze_hold),
     .surge_restore (surge_restore),
     .freeze        (freeze),

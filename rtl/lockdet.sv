@@ -6,6 +6,7 @@ module lockdet (
   input  logic              restart,
   input  logic              narrow,
   input  logic [4:0]        ratio,
+  input  logic              coarse,       // GAIN of 128 or more
   input  logic [4:0]        count,
   input  logic signed [7:0] e_next,
   input  logic [7:0]        freeze_max,
@@ -13,43 +14,52 @@ module lockdet (
   output logic              lol_event,
   output logic              go_narrow,
   output logic              freeze_start,
+  output logic              refire,       // a freeze within the droop of the last one
   output logic              freeze_hold,
   output logic              surge_restore,
   output logic              freeze,
   output logic              disarmed,     // set by a freeze timeout until lock requalifies
   output logic              saved_kept,   // pre-droop state kept since a freeze timeout
-  output logic [4:0]        window
+  output logic [5:0]        window
 );
 
   // DROOP WINDOW
-  // Eight cycles at N = 16, scaled by 16 / N, so 3 counts is about 2.3 % at every ratio.
+  // Sixteen cycles at N = 16, scaled by 16 / N, so a rise of 3 counts is about 1.2 % at every
+  // ratio. With K of 1/8 count an LSB or more (GAIN 128 and up) the code's own dither swings e
+  // by 3 within that window, so the window is halved there.
+  localparam logic signed [8:0] RISE = 9'sd3;
+
+  logic [5:0] window_fine;
+
   always_comb begin
     case (ratio)
-      5'd8:    window = 5'd16;
-      5'd9:    window = 5'd14;
-      5'd10:   window = 5'd13;
-      5'd11:   window = 5'd12;
-      5'd12:   window = 5'd11;
-      5'd13:   window = 5'd10;
-      5'd14:   window = 5'd9;
-      5'd15:   window = 5'd9;
-      default: window = 5'd8;
+      5'd8:    window_fine = 6'd32;
+      5'd9:    window_fine = 6'd28;
+      5'd10:   window_fine = 6'd26;
+      5'd11:   window_fine = 6'd23;
+      5'd12:   window_fine = 6'd21;
+      5'd13:   window_fine = 6'd20;
+      5'd14:   window_fine = 6'd18;
+      5'd15:   window_fine = 6'd17;
+      default: window_fine = 6'd16;
     endcase
   end
+
+  assign window = coarse ? (window_fine + 6'd1) >> 1 : window_fine;
 
   // ERROR HISTORY
   // A ring buffer of e after each update. The 16-cycle count comes from it as well, because
   // the counts of updates k - 15 to k sum to 16 N - (e_k - e_k-16). Entries are clamped to
   // -16 to 15, which changes no decision: an |e| above 8 drops lock, and the freeze, the
   // surge restore and the gear rule act only near e = 0.
-  logic signed [4:0] e_history [16];
+  logic signed [4:0] e_history [32];
   logic signed [4:0] e_stored;
-  logic [3:0]        position_write;
-  logic [4:0]        filled;
+  logic [4:0]        position_write;
+  logic [5:0]        filled;
   logic signed [4:0] e_oldest;
   logic [4:0]        count_last;
 
-  assign e_oldest = e_history[position_write];
+  assign e_oldest = e_history[position_write - 5'd16];
   assign e_stored = (e_next > 8'sd15) ? 5'sd15 : (e_next < -8'sd16) ? -5'sd16 : e_next[4:0];
 
   // QUALIFIERS
@@ -73,10 +83,10 @@ module lockdet (
   always_comb begin
     rise = 1'b0;
     fall = 1'b0;
-    for (int j = 0; j < 16; j++) begin
-      if (5'(j) < window && 5'(j) < filled) begin
-        if ((9'(e_next) - 9'(e_history[position_write - 4'(j + 1)])) >= 9'sd3) rise = 1'b1;
-        if ((9'(e_history[position_write - 4'(j + 1)]) - 9'(e_next)) >= 9'sd3) fall = 1'b1;
+    for (int j = 0; j < 32; j++) begin
+      if (6'(j) < window && 6'(j) < filled) begin
+        if ((9'(e_next) - 9'(e_history[position_write - 5'(j + 1)])) >= RISE) rise = 1'b1;
+        if ((9'(e_history[position_write - 5'(j + 1)]) - 9'(e_next)) >= RISE) fall = 1'b1;
       end
     end
   end
@@ -85,14 +95,27 @@ module lockdet (
   logic [4:0] since_lock;
   logic [7:0] freeze_count;
   logic       lock_due;
+  logic       episode;                   // a droop under way, frozen or between freezes
+  logic [6:0] gap;                       // updates since the last freeze ended
+  logic       timeout;
+  logic       disarm;                    // a timeout, frozen or between freezes
+  logic       settled;
 
-  assign narrow_ready  = (since_lock >= 5'd23) && (filled == 5'd16)
-                      && (e_drift >= -9'sd1) && (e_drift <= 9'sd1)
-                      && (e_next >= -8'sd1) && (e_next <= 8'sd1);
+  assign narrow_ready  = (since_lock >= 5'd23) && settled;
   assign armed         = lock && !disarmed && !freeze && (freeze_max != 8'd0);
   assign freeze_start  = update && armed && rise;
+  assign refire        = freeze_start && episode;
+  assign timeout       = freeze_count + 8'd1 >= freeze_max;
+  assign disarm        = update && !freeze_start && timeout
+                      && (freeze ? short_count : (episode && !surge_restore && gap + 7'd1 < {window, 1'b0}));
+  // The freeze is armed again only once a full 16-cycle count after the timeout is back at
+  // 16 N +/- 1. The lock qualifier alone passes a 1 to 3 % deficit, whose counts stay within
+  // one of N, and the next freeze would undo the correction.
+  assign settled       = (filled >= 6'd16) && (e_drift >= -9'sd1) && (e_drift <= 9'sd1)
+                      && (e_next >= -8'sd1) && (e_next <= 8'sd1);
   assign freeze_hold   = update && freeze;
-  assign surge_restore = update && saved_kept && !freeze && !freeze_start && fall;
+  assign surge_restore = update && saved_kept && !freeze && !freeze_start
+                      && (fall || two_cycle_count >= {ratio, 1'b0} + 6'd2);
   assign lol_event     = update && lock && !freeze && !freeze_start && !surge_restore
                       && ((e_next > 8'sd8) || (e_next < -8'sd8));
   assign go_narrow     = update && lock && !narrow && !lol_event && !surge_restore && narrow_ready;
@@ -103,23 +126,30 @@ module lockdet (
       position_write <= '0;
       filled         <= '0;
       count_last     <= '0;
-      for (int j = 0; j < 16; j++) e_history[j] <= '0;
+      for (int j = 0; j < 32; j++) e_history[j] <= '0;
     end else if (restart) begin
       filled <= '0;
     end else if (update) begin
       count_last     <= count;
-      position_write <= position_write + 4'd1;
+      position_write <= position_write + 5'd1;
       // A freeze or a restore clears e, so the history starts again from 0.
       if (freeze_start || freeze || surge_restore) begin
         e_history[position_write] <= '0;
-        filled                    <= 5'd1;
+        filled                    <= 6'd1;
       end else begin
         e_history[position_write] <= e_stored;
-        if (filled != 5'd16) filled <= filled + 5'd1;
+        if (filled != 6'd32) filled <= filled + 6'd1;
       end
+      if (disarm) filled <= '0;
     end
   end
 
+  // DROOP EPISODES
+  // A small deficit lets a two-cycle count reach 2 N now and then, which ends the freeze while
+  // the droop goes on, and e soon rises again. A freeze that comes within two windows of the
+  // last one is taken as the same droop: it restores the state saved by the first freeze, and
+  // FREEZE_MAX counts every cycle from that first freeze. Without this a lasting step of 1 to
+  // 3 % is frozen and restored over and over and never corrected.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       lock         <= 1'b0;
@@ -129,6 +159,8 @@ module lockdet (
       freeze_count <= '0;
       disarmed     <= 1'b0;
       saved_kept   <= 1'b0;
+      episode      <= 1'b0;
+      gap          <= '0;
     end else if (restart) begin
       lock         <= 1'b0;
       qualified    <= '0;
@@ -137,23 +169,29 @@ module lockdet (
       freeze_count <= '0;
       disarmed     <= 1'b0;
       saved_kept   <= 1'b0;
+      episode      <= 1'b0;
+      gap          <= '0;
     end else if (update) begin
       if (freeze_start) begin
         freeze       <= 1'b1;
-        freeze_count <= '0;
+        freeze_count <= episode ? freeze_count + 8'd1 : 8'd0;
         qualified    <= '0;
+        episode      <= 1'b1;
       end else if (freeze) begin
         qualified <= '0;
         if (!short_count) begin
-          freeze     <= 1'b0;
-          saved_kept <= 1'b0;
-        end else if (freeze_count + 8'd1 >= freeze_max) begin
+          freeze       <= 1'b0;
+          saved_kept   <= 1'b0;
+          gap          <= '0;
+          freeze_count <= freeze_count + 8'd1;
+        end else if (timeout) begin
           // A droop this long is taken as a new supply level. The loop keeps its
           // corrections and the freeze stays off until lock requalifies. The pre-droop
           // state is kept and comes back when the supply does.
           freeze     <= 1'b0;
           disarmed   <= 1'b1;
           saved_kept <= 1'b1;
+          episode    <= 1'b0;
         end else begin
           freeze_count <= freeze_count + 8'd1;
         end
@@ -163,7 +201,7 @@ module lockdet (
         saved_kept <= 1'b0;
       end else begin
         qualified <= !qualifies ? 4'd0 : (qualified == 4'd8) ? 4'd8 : qualified + 4'd1;
-        if (lock_due) disarmed <= 1'b0;
+        if (settled) disarmed <= 1'b0;
         if (lol_event) begin
           lock <= 1'b0;
         end else if (!lock && lock_due) begin
@@ -171,6 +209,18 @@ module lockdet (
           since_lock <= '0;
         end else if (lock && since_lock != 5'd31) begin
           since_lock <= since_lock + 5'd1;
+        end
+        if (episode) begin
+          if (gap + 7'd1 >= {window, 1'b0}) begin
+            episode <= 1'b0;
+          end else if (timeout) begin
+            disarmed   <= 1'b1;
+            saved_kept <= 1'b1;
+            episode    <= 1'b0;
+          end else begin
+            gap          <= gap + 7'd1;
+            freeze_count <= freeze_count + 8'd1;
+          end
         end
       end
     end

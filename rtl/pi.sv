@@ -14,9 +14,10 @@ module pi (
   input  logic [7:0]        floor,         // lowest code the filter may reach
   input  logic              clear,
   input  logic              freeze_start,
+  input  logic              refire,        // restore the state saved by the droop's first freeze
   input  logic              freeze_hold,
   input  logic              surge_restore,
-  input  logic [4:0]        window,        // droop window in reference cycles, 8 to 16
+  input  logic [5:0]        window,        // droop window in reference cycles, 16 to 32
   output logic signed [7:0] e_next,
   output logic [7:0]        code,
   output logic [15:0]       integrator_high, // code in 8.8
@@ -162,25 +163,25 @@ module pi (
   // DROOP WINDOW HISTORY
   // A ring buffer, so one entry is written an update and the rest keep their clocks off.
   // Entries hold the integrator in 8.4, finer than the code needs for a restore.
-  logic [11:0] history [16];
-  logic [3:0]  position_write;
+  logic [11:0] history [32];
+  logic [4:0]  position_write;
   logic [11:0] restored;
   logic [11:0] saved;
   logic [11:0] restore_value;
   logic [8:0]  restore_rounded;
 
-  assign restored        = history[4'({1'b0, position_write} - window)];
-  assign restore_value   = surge_restore ? saved : restored;
+  assign restored        = history[5'({1'b0, position_write} - window)];
+  assign restore_value   = (surge_restore || refire) ? saved : restored;
   assign restore_rounded = {1'b0, restore_value[11:4]} + {8'b0, restore_value[3]};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       position_write <= '0;
-      for (int j = 0; j < 16; j++) history[j] <= 12'hff0;
+      for (int j = 0; j < 32; j++) history[j] <= 12'hff0;
     end else if (load) begin
-      for (int j = 0; j < 16; j++) history[j] <= {preset, 4'h0};
+      for (int j = 0; j < 32; j++) history[j] <= {preset, 4'h0};
     end else if (update) begin
-      position_write <= position_write + 4'd1;
+      position_write <= position_write + 5'd1;
       if (freeze_start || surge_restore) history[position_write] <= restore_value;
       else if (freeze_hold)              history[position_write] <= integrator[23:12];
       else                               history[position_write] <= integrator_next[23:12];
@@ -219,7 +220,7 @@ module pi (
         code       <= code_next;
         kp_last    <= kp_active;
       end
-      if (freeze_start) saved <= restored;
+      if (freeze_start && !refire) saved <= restored;
     end
   end
 

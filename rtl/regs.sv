@@ -55,7 +55,7 @@ module regs
       band_preset  <= 2'd0;
       code_preset  <= 8'd128;
       gain         <= 8'd64;
-      freeze_max   <= 8'd64;
+      freeze_max   <= 8'd255;
     end else begin
       if (warm_taken) warm_request <= 1'b0;
       if (gain_write) gain <= gain_value;

@@ -6,7 +6,7 @@ module aclk_cosim
   parameter int BAND        = 2,
   parameter int CODE        = 128,
   parameter int GAIN        = 50,
-  parameter int FREEZE_MAX  = 64,
+  parameter int FREEZE_MAX  = 255,
   parameter int BIAS_CYCLES = 32
 ) (
   input  logic [6:0]  in_vec,     // ref_clk rst_n g4 g3 g2 g1 g0

@@ -5,7 +5,6 @@ module freeze_tb;
 
   localparam integer RATIO = 16;
   localparam integer GAIN = 61;
-  localparam integer WINDOW = 8;
   localparam integer RECOVERY_BOUND = 400;
 
   string  case_path, line, name, kind, expect_text, note;
@@ -31,7 +30,8 @@ module freeze_tb;
     // A fractional target code, so the lock dithers between two codes.
     ring.offset = -ring.gain * 0.4 / real'(RATIO);
     reset_logic();
-    write_reg(aclk_pkg::ADDR_FREEZE_MAX, 8'(freeze_max));
+    // A FREEZE_MAX of -1 in the case file keeps the reset value.
+    if (freeze_max >= 0) write_reg(aclk_pkg::ADDR_FREEZE_MAX, 8'(freeze_max));
     warm_start(RATIO, 0, 128, GAIN);
     ok = 1'b0;
     repeat (300) begin
@@ -41,14 +41,18 @@ module freeze_tb;
     wait_edges(40);
   endtask
 
+  // A first freeze restores the integrator of a window back, a later freeze of the same droop
+  // the state that the first one restored.
   function automatic logic restores_right(input integer from, input integer to);
-    logic [11:0] saved;
+    logic [11:0] saved, episode_saved;
     logic [8:0]  rounded;
     restores_right = 1'b1;
+    episode_saved = 12'h000;
     for (integer k = from; k <= to; k++) begin
       if (freeze_start_at[k]) begin
         // The history keeps the integrator in 8.4.
-        saved = integrator_at[k - WINDOW][23:12];
+        saved = refire_at[k] ? episode_saved : integrator_at[k - integer'(dut.window)][23:12];
+        if (!refire_at[k]) episode_saved = saved;
         rounded = {1'b0, saved[11:4]} + {8'b0, saved[3]};
         if (integrator_at[k] != {saved, 12'h000} || code_at[k] != (rounded[8] ? 8'd255 : rounded[7:0])
             || e_at[k] != 0) begin
@@ -68,6 +72,22 @@ module freeze_tb;
   function automatic integer freeze_starts(input integer from, input integer to);
     freeze_starts = 0;
     for (integer k = from; k <= to; k++) if (freeze_start_at[k]) freeze_starts = freeze_starts + 1;
+  endfunction
+
+  // Updates from a freeze to the first timeout after it, which sets disarmed, or 0. Freezes
+  // that follow within the droop belong to it.
+  function automatic integer droop_length(input integer trigger, input integer to);
+    droop_length = 0;
+    for (integer k = to; k > trigger; k--) if (disarmed_at[k] && !disarmed_at[k - 1]) droop_length = k - trigger;
+  endfunction
+
+  function automatic integer surge_count(input integer from, input integer to);
+    surge_count = 0;
+    for (integer k = from; k <= to; k++) if (surge_at[k]) surge_count = surge_count + 1;
+  endfunction
+
+  function automatic integer freeze_limit();
+    freeze_limit = integer'(dut.freeze_max);
   endfunction
 
   function automatic logic lock_held(input integer from, input integer to);
@@ -93,10 +113,11 @@ module freeze_tb;
     fast_pct = (peak_frequency / real'(RATIO) - 1.0) * 100.0;
     $display("      freeze %0d cycles after the droop began, %0d freezes, fastest after release %0.2f %%",
              trigger < 0 ? -1 : trigger - begin_edge, freeze_starts(begin_edge, edge_count), fast_pct);
+    $display("%s_fast_pct = %0.4f", name, fast_pct);
     met = ok;
     if (!ok) $display("      never reached the narrow gear");
-    if (trigger < 0 || trigger - begin_edge > WINDOW + 2) begin
-      $display("      the freeze did not fire within %0d cycles", WINDOW + 2);
+    if (trigger < 0 || trigger - begin_edge > integer'(dut.window) + 2) begin
+      $display("      the freeze did not fire within %0d cycles", dut.window + 2);
       met = 1'b0;
     end
     if (!restores_right(begin_edge, edge_count)) met = 1'b0;
@@ -114,7 +135,7 @@ module freeze_tb;
   // come back when the count turns into a surplus.
   task automatic run_surge(output logic met);
     logic        ok;
-    integer      begin_edge, end_edge, trigger, held, restore_edge, restores;
+    integer      begin_edge, end_edge, trigger, held, restore_edge, restores, fast_cycles;
     logic [11:0] saved;
     real         fast_pct;
     lock_in_narrow_gear(ok);
@@ -127,18 +148,13 @@ module freeze_tb;
     watching = 1'b1;
     wait_edges(150);
     watching = 1'b0;
-    // The freeze that timed out; a short one may come and go before it.
+    // A short freeze may come and go before the one that starts the droop that times out.
     trigger = -1;
     held = 0;
     for (integer k = begin_edge; k <= end_edge; k++) begin
-      if (freeze_start_at[k]) begin
-        integer length_here;
-        length_here = 0;
-        while (freeze_at[k + length_here]) length_here = length_here + 1;
-        if (length_here >= held) begin
-          trigger = k;
-          held = length_here;
-        end
+      if (freeze_start_at[k] && trigger < 0) begin
+        trigger = k;
+        held = droop_length(k, edge_count);
       end
     end
     saved = trigger > 0 ? integrator_at[trigger][23:12] : 12'h0;
@@ -151,12 +167,42 @@ module freeze_tb;
       end
     end
     fast_pct = (peak_frequency / real'(RATIO) - 1.0) * 100.0;
-    $display("      freeze held %0d cycles, restore %0d cycles after the release to integrator %h (saved %h), %0d restores",
+    fast_cycles = 0;
+    for (integer k = end_edge; k < edge_count; k++)
+      if (phase_at[k + 1] - phase_at[k] > 1.01 * real'(RATIO)) fast_cycles = fast_cycles + 1;
+    $display("      %0d reference cycles more than 1 %% fast after the release", fast_cycles);
+    $display("      droop held %0d cycles, restore %0d cycles after the release to integrator %h (saved %h), %0d restores",
              held, restore_edge < 0 ? -1 : restore_edge - end_edge,
              restore_edge < 0 ? 12'h0 : integrator_at[restore_edge][23:12], saved, restores);
     $display("      fastest after release %0.2f %%, lock at the end %0d", fast_pct, lock);
-    met = ok && trigger > 0 && held == freeze_max && restore_edge > 0 && restore_edge - end_edge <= WINDOW + 4
+    met = ok && trigger > 0 && held == freeze_limit() && restore_edge > 0 && restore_edge - end_edge <= integer'(dut.window) + 4
           && integrator_at[restore_edge][23:12] == saved && restores == 1 && lock;
+  endtask
+
+  // A sag steps (or ramps over ramp_cycles) to a deficit of drop_pct, holds until length
+  // cycles have passed and is released at once. Whether or not it froze, no cycle may then be
+  // more than 1 % fast.
+  task automatic run_sag(input integer ramp_cycles, output logic met);
+    logic   ok;
+    integer begin_edge;
+    real    fast_pct;
+    lock_in_narrow_gear(ok);
+    begin_edge = edge_count;
+    for (integer k = 1; k <= length; k++) begin
+      ring.droop = -drop_pct / 100.0 * (k < ramp_cycles ? real'(k) / real'(ramp_cycles) : 1.0);
+      wait_edges(1);
+    end
+    #8 ring.droop = 0.0;
+    peak_frequency = 0.0;
+    watching = 1'b1;
+    wait_edges(150);
+    watching = 1'b0;
+    fast_pct = (peak_frequency / real'(RATIO) - 1.0) * 100.0;
+    $display("      %0d freezes, %0d surge restores, fastest after release %0.2f %%, lock at the end %0d",
+             freeze_starts(begin_edge, edge_count), surge_count(begin_edge, edge_count), fast_pct, lock);
+    $display("%s_fast_pct = %0.4f", name, fast_pct);
+    met = ok && fast_pct <= 1.0 && lock;
+    if (!ok) $display("      never reached the narrow gear");
   endtask
 
   task automatic run_dither(output logic met);
@@ -184,8 +230,7 @@ module freeze_tb;
     #8 ring.droop = -drop_pct / 100.0;
     wait_edges(length);
     trigger = first_freeze(begin_edge, edge_count);
-    held = 0;
-    if (trigger > 0) while (freeze_at[trigger + held]) held = held + 1;
+    held = trigger > 0 ? droop_length(trigger, edge_count) : 0;
     timeout_edge = trigger + held;
     late_freezes = 0;
     for (integer k = timeout_edge + 1; k <= edge_count; k++)
@@ -202,17 +247,17 @@ module freeze_tb;
         back_edge = k;
     end
     final_error = (phase_at[edge_count - 1] - phase_at[edge_count - 65]) / (64.0 * real'(RATIO)) - 1.0;
-    $display("      freeze after %0d cycles, held %0d, %0d losses of lock, back at N and locked %0d cycles after the timeout",
+    $display("      freeze after %0d cycles, droop held %0d, %0d losses of lock, back at N and locked %0d cycles after the timeout",
              trigger < 0 ? -1 : trigger - begin_edge, held, lol_count, back_edge < 0 ? -1 : back_edge - timeout_edge);
-    $display("      last 64 cycles: frequency error %0.3f %%, lock %0d, freeze disarmed %0d",
-             final_error * 100.0, lock, dut.disarmed);
+    $display("      last 64 cycles: frequency error %0.3f %%, lock %0d, freeze disarmed %0d, %0d surge restores",
+             final_error * 100.0, lock, dut.disarmed, surge_count(begin_edge, edge_count));
     // Figures for the bench that keeps this case as a row
     $display("%s_error_pct = %0.4f", name, (final_error < 0.0 ? -final_error : final_error) * 100.0);
     if (back_edge > 0) $display("%s_recovery_cycles = %0d", name, back_edge - timeout_edge);
-    met = ok && trigger > 0 && held == freeze_max && disarmed_at[timeout_edge] && late_freezes == 0 && back_edge > 0
+    met = ok && trigger > 0 && held == freeze_limit() && disarmed_at[timeout_edge] && late_freezes == 0 && back_edge > 0
           && back_edge - timeout_edge <= RECOVERY_BOUND && lock && !dut.disarmed
           && final_error < 0.001 && final_error > -0.001;
-    if (held != freeze_max) $display("      the freeze did not last FREEZE_MAX cycles");
+    if (held != freeze_limit()) $display("      the droop was not held FREEZE_MAX cycles");
     if (late_freezes != 0) $display("      the freeze fired again while disarmed");
     if (trigger > 0 && !disarmed_at[timeout_edge]) $display("      the timeout did not disarm the freeze");
     if (back_edge < 0 || back_edge - timeout_edge > RECOVERY_BOUND)
@@ -227,22 +272,25 @@ module freeze_tb;
       $display("freeze: cannot open %s", case_path);
       $fatal(1);
     end
-    $display("freeze: N = %0d, GAIN = %0d, window %0d cycles", RATIO, GAIN, WINDOW);
+    $display("freeze: N = %0d, GAIN = %0d", RATIO, GAIN);
     while (!$feof(case_file)) begin
       line = "";
       fields = $fgets(line, case_file);
       if (fields <= 0 || line.len() < 2 || line.substr(0, 0) == "#") continue;
       fields = $sscanf(line, "%s %s %f %d %f %d %s", name, kind, drop_pct, length, noise_pct, freeze_max,
                        expect_text);
-      if (fields != 7 || freeze_max < 1 || freeze_max > 255 || (expect_text != "pass" && expect_text != "miss")) begin
+      if (fields != 7 || freeze_max < -1 || freeze_max == 0 || freeze_max > 255 || (expect_text != "pass" && expect_text != "miss")) begin
         $display("freeze: unreadable case line: %s", line);
         $fatal(1);
       end
-      $display("  %s (%s, FREEZE_MAX %0d)", name, kind, freeze_max);
+      if (freeze_max < 0) $display("  %s (%s, FREEZE_MAX at reset)", name, kind);
+      else                $display("  %s (%s, FREEZE_MAX %0d)", name, kind, freeze_max);
       if (kind == "droop")       run_droop(met);
       else if (kind == "dither") run_dither(met);
       else if (kind == "step")   run_step(met);
       else if (kind == "surge")  run_surge(met);
+      else if (kind == "sag")    run_sag(1, met);
+      else if (kind == "ramp")   run_sag(64, met);
       else begin
         $display("freeze: unknown kind %s", kind);
         $fatal(1);

@@ -40,6 +40,7 @@ logic        narrow_at [EDGES];
 logic        freeze_at [EDGES];
 logic        disarmed_at [EDGES];
 logic        freeze_start_at [EDGES];
+logic        refire_at [EDGES];
 logic        surge_at [EDGES];
 logic        update_at [EDGES];
 integer      e_at [EDGES];
@@ -50,12 +51,14 @@ logic [2:0]  sel_at [EDGES];
 logic        start_at [EDGES];
 logic [4:0]  count_pending;
 logic        freeze_start_pending;
+logic        refire_pending;
 logic        surge_pending;
 logic        update_pending;
 
 always @(negedge ref_clk) begin
   count_pending = dut.count;
   freeze_start_pending = dut.freeze_start;
+  refire_pending = dut.refire;
   surge_pending = dut.surge_restore;
   update_pending = dut.update;
 end
@@ -74,6 +77,7 @@ always @(posedge ref_clk) begin
     freeze_at[edge_count]       = dut.freeze;
     disarmed_at[edge_count]     = dut.disarmed;
     freeze_start_at[edge_count] = freeze_start_pending;
+    refire_at[edge_count]       = refire_pending;
     surge_at[edge_count]        = surge_pending;
     update_at[edge_count]       = update_pending;
     e_at[edge_count]            = dut.u_pi.e;

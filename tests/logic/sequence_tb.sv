@@ -283,21 +283,31 @@ module sequence_tb;
   endtask
 
   // Locked for second cycles with the reference running: lor must never be set.
+  // Locked with 0.3 % of random frequency error a cycle on top of the code's own dither. Neither
+  // lor nor a freeze may come.
   task automatic run_quiet(output logic met);
-    integer     settled, mark, lost_cycles;
+    integer     settled, mark, lost_cycles, freezes, unlocked;
     logic [7:0] status;
     start_cold(ratio);
     run_to_lock(1500, settled);
     write_reg(aclk_pkg::ADDR_CTRL, 8'h08);
+    ring.noise = 0.003;
     mark = edge_count;
     lost_cycles = 0;
+    freezes = 0;
+    unlocked = 0;
     while (edge_count - mark < second) begin
       wait_edges(1);
       if (dut.lor) lost_cycles = lost_cycles + 1;
+      if (freeze_start_at[edge_count]) freezes = freezes + 1;
+      if (!lock) unlocked = unlocked + 1;
     end
+    ring.noise = 0.0;
     read_reg(aclk_pkg::ADDR_STATUS, status);
-    $display("      %0d locked cycles: lor high on %0d, STATUS %b", second, lost_cycles, status);
-    met = settled > 0 && lost_cycles == 0 && !status[2] && status[0];
+    $display("      %0d locked cycles: lor high on %0d, %0d freezes, lock low on %0d, STATUS %b", second,
+             lost_cycles, freezes, unlocked, status);
+    met = settled > 0 && lost_cycles == 0 && freezes == 0 && unlocked == 0 && !status[2] && !status[4]
+          && !status[1] && status[0];
   endtask
 
   task automatic run_freeze_wide(output logic met);

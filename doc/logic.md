@@ -77,7 +77,7 @@ were designed for.
 | | | [5] | R | 0 | Freeze active |
 | | | [6] | R | 0 | Freeze disarmed after a timeout |
 | | | [7] | R | 0 | Pre-droop state kept after a timeout |
-| 0x8 | FREEZE_MAX | [7:0] | RW | 64 | Longest freeze in reference cycles. 0 turns the freeze off |
+| 0x8 | FREEZE_MAX | [7:0] | RW | 255 | Longest droop held frozen, in reference cycles from its first freeze. 0 turns the freeze off |
 
 The state has its own register because STATUS has no room left for it. A sticky flag that is
 set on the same edge as a clear stays set.
@@ -235,30 +235,81 @@ A change of Kp, from the gear or from GAIN, is bumpless. On that update the inte
 
 ## Droop freeze
 
-The freeze is armed whenever the lock flag is set, in either gear, unless a timeout has disarmed it. It fires
-when e' is 3 or more above any of the last W values of e, where W is 8 cycles at N = 16 scaled by
-16 / N (16, 14, 13, 12, 11, 10, 9, 9, 8 for N = 8 to 16). The integrator is restored to its value
-W updates back, the code to that value rounded, the proportional term is dropped and e is
-cleared. While frozen e stays at 0 and the filter holds. The freeze ends on the first two-cycle
-count of 2 N or more.
+The freeze is armed whenever the lock flag is set, in either gear, unless a timeout has
+disarmed it. It fires when e' is 3 or more above any of the last W values of e. W is 16 cycles
+at N = 16 scaled by 16 / N:
 
-After FREEZE_MAX frozen cycles the freeze times out. The loop then keeps its corrections and
-the freeze stays disarmed until the lock qualifier has again seen 8 good updates, which happens
-once the count is back at N. Without this a lasting supply step re-triggers the freeze every
-few cycles and is never corrected.
+| N | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|
+| W | 32 | 28 | 26 | 23 | 21 | 20 | 18 | 17 | 16 |
 
-The pre-droop state restored by the freeze is kept after a timeout. When e then falls by 3 or
-more below any of its last W values, the mirror of the freeze trigger, the supply is taken to be
-back. The integrator and code return to the kept state, e is cleared and the freeze is armed
-again. The kept state is dropped by the restore, by a freeze that ends on its own and by any
-restart of the loop. The restore comes 7 to 12 cycles after the supply returns in the tests, and
-until then the ring runs fast by what the loop corrected (2.46 % after a 3 % droop of 100
-cycles), which is why the droop_3pct_100 case still misses.
+A rise of 3 counts in W cycles is 3 / (16 x 16), about 1.2 %, at every ratio. When GAIN is 128
+or more (K of 1/8 count an LSB, 0.8 % a code at N = 16) the window is halved, rounded up, to the
+8 cycles at N = 16 of the first design. With so coarse a code the loop's own dither swings e by
+3 within 16 cycles and froze the loop over and over in the steep-band alias case.
 
-The error history and the integrator history are ring buffers, so an update writes one entry of
-each and the other entries keep their clocks disabled. The 16-cycle count of the gear rule is
-taken from the error history (16 N - (e_k - e_k-16)), so no count history is kept. The
-integrator history holds 8.4 values, so a restore lands within 1/16 LSB of the old integrator.
+When it fires, the integrator is restored to its value W updates back, the code to that value
+rounded, the proportional term is dropped and e is cleared. While frozen e stays at 0 and the
+filter holds. The freeze ends on the first two-cycle count of 2 N or more.
+
+A small deficit (1 to 3 %) lets a two-cycle count reach 2 N now and then, which ends the freeze
+while the droop goes on. e then rises again within a few cycles. A freeze that comes within 2 W
+updates of the end of the last one belongs to the same droop. It restores the state saved by the
+droop's first freeze, not the one W back, because that may already hold some of the loop's
+tracking.
+
+FREEZE_MAX counts every update from the droop's first freeze, frozen or not. Its reset value is
+255, the most the register holds. After FREEZE_MAX updates the freeze times out. The loop then
+keeps its corrections and the freeze stays disarmed until a full 16-cycle count after the
+timeout sums to 16 N +/- 1 with |e'| <= 1, the test of the gear rule. The lock qualifier is not
+enough, because a 1 to 3 % deficit gives counts within one of N and e within 2, and the next
+freeze would undo the correction. Without the timeout a lasting supply step would re-trigger the
+freeze every few cycles and never be corrected.
+
+The pre-droop state restored by the freeze is kept after a timeout. The supply is taken to be
+back when e falls by 3 or more below any of its last W values, the mirror of the freeze trigger,
+or when a two-cycle count reaches 2 N + 2. The integrator and code then return to the kept state,
+e is cleared and the freeze is armed again. The kept state is dropped by the restore, by a freeze
+that ends on its own and by any restart of the loop.
+
+The error history and the integrator history are ring buffers of 32 entries, so an update
+writes one entry of each and the other entries keep their clocks disabled. The 16-cycle count of
+the gear rule is taken from the error history (16 N - (e_k - e_k-16)), so no count history is
+kept. The integrator history holds 8.4 values, so a restore lands within 1/16 LSB of the old
+integrator.
+
+### Release after long droops and sags
+
+The release is clean when the code at the release is the pre-droop code. Any cycle run at a code
+the loop has moved to follow the droop comes out short by what was moved. Two cases move it:
+
+- A droop longer than FREEZE_MAX. The loop retrims by the full droop after the timeout, so the
+  release is short by the droop (2.5 to 12 % for 90 mV) until the surge restore.
+- A sag too small or too slow to fire the freeze. The loop tracks it and the release is short by
+  the sag.
+
+The surge restore cannot bring the first case under 1 %. From a supply step inside window k,
+the count of window k is taken by the filter at edge k + 3 at the earliest (two retimer flops
+and the filter register) and the new code reaches the ring 3 ns later through the DAC's RC, so
+windows k, k + 1 and k + 2 run at the retrimmed code even when the first count triggers. A
+surplus of r shows as r N counts a cycle against +/- 1 of quantization, so the fall of 3 needs
+about 3 / (r N) windows and the two-cycle count of 2 N + 2 needs r N of 1 or more. At N = 16 that
+is 2 + 3 / (16 r) cycles short by r, 6 cycles at r = 5 % and 4 at 12 %. The behavioural ring gave
+9, 7, 4 and 6 cycles more than 1 % fast at 3, 5, 8 and 12 % with FREEZE_MAX 64, and the two-cycle
+trigger took the 5 % case from 7 to 5 and the 12 % case from 6 to 5. The only remedy is to not
+retrim, so FREEZE_MAX is reset to 255, longer than the 200-cycle droop of the tests. The lasting
+5 % step then runs slow for 255 cycles before the loop corrects it.
+
+The second case is bounded by the trigger. A step deficit d raises e by about 16 d N over W cycles
+at N = 16, less the loop's correction, so a sag below about 3 / (16 N) is tracked. On the
+behavioural ring a step of 1.1 % was tracked and one of 1.15 % froze, against 1.8 % and 2.0 % with
+the 8-cycle window. The release is short by the sag plus the code's dither of up to one LSB, so
+a tracked sag must stay under about 1 % less one code. A trigger of 2 counts in 16 cycles would
+reach that, but it froze the loop during acquisition (worst loop-run ferr16 0.743 %) and in the
+steep-band alias case. A 24-cycle window at N = 16 tracked steps up to 0.9 % and froze at 1.0 %,
+but broke the same alias case, and a 24-cycle window has no room in the 32-entry histories at
+N = 8. A sag that ramps in over 64 cycles raises e so slowly that no rate trigger sees it, and
+the loop tracks it to any depth, which is what the loop is for when the cause is a drift.
 
 ## Verification
 
@@ -277,12 +328,17 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | warm_start | Modes and registers | Hold, stopped, ratio refusal and change, flags, read-back: all checks pass |
 | loop_run | main (GAIN 61, true K) | Lock at cycle 22, ferr16 0.117% |
 | loop_run | 13 cases, true K 0.58 to 1.73 of GAIN | All within 0.5%, lock by cycle 34, worst 0.392% |
-| freeze | 2.5 to 8% droops of 10 to 40 cycles | Freeze 5 to 8 cycles after onset, right restore, ring at most 0.22% fast after release |
-| freeze | 3% for 100 cycles, FREEZE_MAX 64 | Listed miss: 2.46% fast after release, until the surge restore |
+| freeze | 2.5 to 8% droops of 10 to 40 cycles, FREEZE_MAX 64 | Freeze 5 to 8 cycles after onset, right restore, ring at most 0.22% fast after release |
+| freeze | 2.5, 5 and 12% droops of 24, 64, 100 and 200 cycles, FREEZE_MAX at reset | Freeze 4 to 8 cycles after onset, right restores, lock held, ring at most 0.60% fast after release |
+| freeze | 3% for 100 cycles, FREEZE_MAX 64 | Listed miss: 2.83% fast after release, until the surge restore |
 | freeze | 3% for 100 cycles, FREEZE_MAX 128 | 0.22% fast after release |
-| freeze | 2000 locked cycles, 0.3% random error a cycle | 145 counts off N, no freeze, lock held |
-| freeze | Lasting 5% step | Freeze held 64 cycles, one loss of lock, back at N and locked 239 cycles after the timeout, -0.070% over the last 64 cycles |
-| freeze | 3% for 100 and 5% for 200 cycles, FREEZE_MAX 64 | Pre-droop integrator restored exactly, once, 12 and 7 cycles after the release |
+| freeze | Sags of 0.6 and 1.0% for 200 cycles, tracked | 0.60 and 0.97% fast after release |
+| freeze | Sag of 1.1% for 200 cycles, tracked | Listed miss: 1.34% fast after release |
+| freeze | Sags of 1.5 and 2.0% for 200 cycles | Frozen 13 and 19 times within one droop, at most 0.60% fast after release |
+| freeze | 1 and 2% ramped in over 64 cycles | No freeze. 0.97% fast after release, and 2.08% for 2%, a listed miss |
+| freeze | 10000 locked cycles, 0.3% random error a cycle | 699 counts off N, no freeze, lock held |
+| freeze | Lasting 2, 3 and 5% steps, FREEZE_MAX 64 | Timeout after 64 cycles, back at N and locked 111, 214 and 239 cycles after it, at most 0.070% off over the last 64 cycles |
+| freeze | 3% for 100, 5% for 200 and 12% for 100 cycles, FREEZE_MAX 64 | Pre-droop integrator restored exactly, once, 10, 5 and 4 cycles after the release |
 | sequence | Cold start at N = 16, 12, 8 (typical ring) | Bands 2, 1, 0, GAIN exact, cal_fail and range clear, lock 5.68, 6.60 and 6.64 us after reset release |
 | sequence | Cold start at N = 16, 8 (fast ring, 44 counts at code 0) | Bands 2, 0, GAIN exact, lock 5.24 and 5.98 us after reset release |
 | sequence | Target above every band, below every band | cal_fail, FAIL with code 0 in band 2, code 255 in band 0 |
@@ -292,7 +348,7 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | sequence | RATIO 7, 17, 0 and 31 | Refused, bad_ratio set, lock kept |
 | sequence | Reference gone 40 cycles at N = 16 | lor set, code held, 5 cycles LOST, 2 DISCARD, no cycle more than 1% fast |
 | sequence | Reference gone 3 cycles at N = 16, 2 at N = 12 | No lor. At N = 12 the gap count is implausible and goes through DISCARD |
-| sequence | Locked 3000 cycles at N = 8, 12 and 16 | lor never set |
+| sequence | Locked 3000 cycles at N = 8, 12 and 16 with 0.3% random error a cycle | lor never set, no freeze, lock held |
 | sequence | 5% droop 2 cycles after the lock flag | Freeze in the wide gear 6 cycles later |
 | sequence | Band 2 steepening below code 218, the coarse trial at 191 aliased to 8 counts | Taken as too fast, floor 207, locked at code 217, error 0.250% over 64 cycles |
 | sequence | The same with the trial at 191 aliased to 15 counts | Listed miss: the search ends on an aliased code, the loop's rules restart it, and it ends there again |
@@ -305,19 +361,19 @@ GAIN 31, 102 and 143, at 0.320%, 0.357% and 0.392%. There the loop runs at 0.93 
 finished paying back the 3-count step by cycle 25. A wider gear would reach it but leaves the
 architecture's 2 MHz.
 
-The 100-cycle droop misses because a droop longer than FREEZE_MAX is taken as a new supply level.
-The loop corrects it after the timeout, and the release then runs the ring fast until e has
-fallen by 3 and the kept state is restored. A FREEZE_MAX above the longest droop to be ridden
-through avoids it.
+The 100-cycle droop with FREEZE_MAX 64 misses because a droop longer than FREEZE_MAX is taken as
+a new supply level, as explained under the droop freeze. With the reset value of 255 every droop
+of the tests is held.
 
 In Icarus, rst_n starts unknown and falls at 1 ns in the testbenches, because refmon's flops
 clocked by g[4] see no clock during reset and an asynchronous reset acts only on an edge there.
 
-A generic Yosys synthesis (`synth -top aclk_logic` after `read_slang`) gave 13531 cells with 752
-flops, of which 672 have an enable. By our count from the RTL, not from a simulation of the
-netlist, about 200 of them are clocked on a reference cycle in lock: the ring buffers write one
-entry of 5 bits and one of 12 bits an update, and the search, feed-forward and divider registers
-hold. The first cut had 756 flops with 470 shifting every cycle.
+A generic Yosys synthesis (`synth -top aclk_logic` after `read_slang`, Yosys 0.69) gave 18318
+cells with 1035 flops, of which 955 have an enable. The first round's logic gave 13531 cells and
+752 flops. The difference is the 32-entry histories and the 32 comparisons of the droop trigger.
+By our count from the RTL, not from a simulation of the netlist, about 200 flops are clocked on a
+reference cycle in lock, because the histories still write one entry of 5 bits and one of 12 bits
+an update and the search, feed-forward and divider registers hold.
 
 `make loop-behavioural` closes the same loop in ngspice through d_cosim (`bench/loop_behavioural.sp`).
 The ring is a B-source phase integrator with a sine output into an adc_bridge, the DAC is a
