@@ -11,6 +11,8 @@ module freeze_tb;
   integer case_file, fields, length, freeze_max;
   real    drop_pct, noise_pct;
   integer misses = 0, unexpected = 0;
+  // Worst over the droops held at the reset FREEZE_MAX, and over the step sags
+  real    release_worst = -1.0, sag_worst = -1.0;
 
   // PEAK FREQUENCY WATCH
   logic watching = 1'b0;
@@ -114,6 +116,7 @@ module freeze_tb;
     $display("      freeze %0d cycles after the droop began, %0d freezes, fastest after release %0.2f %%",
              trigger < 0 ? -1 : trigger - begin_edge, freeze_starts(begin_edge, edge_count), fast_pct);
     $display("%s_fast_pct = %0.4f", name, fast_pct);
+    if (freeze_max < 0 && fast_pct > release_worst) release_worst = fast_pct;
     met = ok;
     if (!ok) $display("      never reached the narrow gear");
     if (trigger < 0 || trigger - begin_edge > integer'(dut.window) + 2) begin
@@ -201,6 +204,7 @@ module freeze_tb;
     $display("      %0d freezes, %0d surge restores, fastest after release %0.2f %%, lock at the end %0d",
              freeze_starts(begin_edge, edge_count), surge_count(begin_edge, edge_count), fast_pct, lock);
     $display("%s_fast_pct = %0.4f", name, fast_pct);
+    if (ramp_cycles == 1 && fast_pct > sag_worst) sag_worst = fast_pct;
     met = ok && fast_pct <= 1.0 && lock;
     if (!ok) $display("      never reached the narrow gear");
   endtask
@@ -303,6 +307,8 @@ module freeze_tb;
       $display("    %s%s", met ? "pass" : "miss", note);
     end
     $fclose(case_file);
+    if (release_worst >= 0.0) $display("release_fast_pct = %0.4f", release_worst);
+    if (sag_worst >= 0.0) $display("sag_fast_pct = %0.4f", sag_worst);
     $display("freeze: %0d misses, %0d not as listed", misses, unexpected);
     if (unexpected != 0) $fatal(1);
     $finish;

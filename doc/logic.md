@@ -355,6 +355,10 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | sequence | Warm start at code 0 of band 2 on the fast ring (44 counts read as 12) | One search restart, range flag set, locked in band 2 at code 238, error 0.232% |
 | reset | Icarus, all outputs and 16 register reads | unknown_outputs = 0 |
 
+`bench/freeze_cases.sh` prints each case's figure and two worst figures: release_fast_pct over
+the droops held at the reset FREEZE_MAX (0.5957 %) and sag_fast_pct over the step sags
+(1.3403 %, from sag_1p1pct).
+
 ferr16 is the ring's phase advance from the edge of cycle 25 to that of cycle 41 against 16 N.
 The aim of 0.3% with K off by 0.58 to 1.73 is not met in the three loop-run cases at 0.58 with
 GAIN 31, 102 and 143, at 0.320%, 0.357% and 0.392%. There the loop runs at 0.93 MHz and has not
