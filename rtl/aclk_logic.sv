@@ -72,7 +72,7 @@ module aclk_logic
     .ref_clk (ref_clk),
     .reset_n (reset_n),
     .rst_n   (rst_n),
-    .g4      (g[4]),
+    .g0      (g[0]),
     .lor     (lor)
   );
 

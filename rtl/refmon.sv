@@ -1,9 +1,9 @@
-// Loss-of-reference monitor clocked by the ring's g[4].
+// Loss-of-reference monitor clocked by the ring's g[0].
 module refmon (
   input  logic ref_clk,
   input  logic reset_n,        // reference-domain reset, released by the synchronizer
   input  logic rst_n,          // chip reset, asynchronous
-  input  logic g4,
+  input  logic g0,
   output logic lor             // retimed to ref_clk
 );
 
@@ -23,13 +23,19 @@ module refmon (
   endfunction
 
   // RING-SIDE SAMPLING
-  // g[4] rises every 32 ring edges, 2 to 4 reference cycles, so the count moves between
-  // samples and never wraps. The reset is asynchronous because g[4] stops with the ring.
+  // g[0] rises every 4 ring edges, a quarter to half a reference period in lock, so the count
+  // moves by 0 or 1 between samples. The flag is set after UNCHANGED samples in a row without a
+  // move. Thirteen equal samples span 48 ring edges, which only a ring above 48 counts a cycle
+  // fits into one reference period (the fastest band reaches 44). With the two sampling flops
+  // the flag comes within 60 ring edges of the last reference edge, 7.5 periods at N = 8. The
+  // reset is asynchronous because g[0] stops with the ring.
+  localparam logic [3:0] UNCHANGED = 4'd12;
+
   logic [2:0] sample1, sample2, previous;
-  logic [2:0] unchanged;
+  logic [3:0] unchanged;
   logic       lost;
 
-  always_ff @(posedge g4 or negedge rst_n) begin
+  always_ff @(posedge g0 or negedge rst_n) begin
     if (!rst_n) begin
       sample1   <= '0;
       sample2   <= '0;
@@ -43,9 +49,9 @@ module refmon (
       if (sample2 != previous) begin
         unchanged <= '0;
         lost      <= 1'b0;
-      end else if (unchanged != 3'd4) begin
-        unchanged <= unchanged + 3'd1;
-        lost      <= (unchanged == 3'd3);
+      end else if (unchanged != UNCHANGED) begin
+        unchanged <= unchanged + 4'd1;
+        lost      <= (unchanged == UNCHANGED - 4'd1);
       end
     end
   end

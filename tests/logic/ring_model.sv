@@ -16,6 +16,9 @@ module ring_model (
   real noise          = 0.0;    // peak relative noise, new each reference cycle
   real start_delay_ns = 1.0;
   real filter_ns      = 3.0;    // DAC RC
+  // Added to the Gray count from the counter reset on, so the loop never sees it but every
+  // g bit moves by that many ring edges against the reference.
+  integer count_offset = 0;
 
   // BANDS
   // With banded set, band b counts top[b] - slope[b] code a reference cycle, and the other
@@ -99,7 +102,7 @@ module ring_model (
 
       if (running) phase = phase + frequency * STEP_NS / REF_NS;
       if (cnt_rst) base = $rtoi($floor(phase));
-      g = to_gray($rtoi($floor(phase)) - base);
+      g = to_gray($rtoi($floor(phase)) - base + count_offset);
       #(STEP_NS);
     end
   end
@@ -119,6 +122,7 @@ module ring_model (
     droop = 0.0;
     noise = 0.0;
     noise_now = 0.0;
+    count_offset = 0;
   endtask
 
   // NOISE

@@ -277,8 +277,8 @@ module sequence_tb;
     $display("      fastest after return %0.2f %%, narrow gear held again %0d cycles after return", fast_pct,
              settled_again < 0 ? -1 : settled_again - back_edge);
     met = settled_again > 0 && fast_pct <= 1.0 && code_at[back_edge] == held_code;
-    // A gap of four g[4] edges or more sets lor.
-    if (second * ratio >= 6 * 32) met = met && status[2] && lost_seen > 0;
+    // A gap of 64 ring edges or more sets lor.
+    if (second * ratio >= 64) met = met && status[2] && lost_seen > 0;
     write_reg(aclk_pkg::ADDR_CTRL, 8'h08);
   endtask
 
@@ -308,6 +308,63 @@ module sequence_tb;
              lost_cycles, freezes, unlocked, status);
     met = settled > 0 && lost_cycles == 0 && freezes == 0 && unlocked == 0 && !status[2] && !status[4]
           && !status[1] && status[0];
+  endtask
+
+  // The reference stops right after a rising edge, with every g bit moved by second ring edges.
+  // refmon must set its ring-side flag within 8 reference periods of that edge, and lor must
+  // reach STATUS when the reference returns 40 periods later.
+  task automatic run_refstop(output logic met);
+    integer     settled, settled_again;
+    real        last_edge, lost_time, delay;
+    logic [7:0] status;
+    set_ring();
+    ring.count_offset = second;
+    reset_logic();
+    write_reg(aclk_pkg::ADDR_RATIO, 8'(ratio));
+    run_to_lock(1500, settled);
+    @(posedge ref_clk);
+    last_edge = $realtime;
+    #1 ref_running = 1'b0;
+    lost_time = -1.0;
+    while (lost_time < 0.0 && $realtime - last_edge < 800.0) begin
+      #0.5;
+      if (dut.u_refmon.lost) lost_time = $realtime;
+    end
+    delay = lost_time < 0.0 ? -1.0 : (lost_time - last_edge) / 20.0;
+    #(800.0 - ($realtime - last_edge));
+    ref_running = 1'b1;
+    run_to_lock(1500, settled_again);
+    read_reg(aclk_pkg::ADDR_STATUS, status);
+    $display("      g moved by %0d edges: ring-side loss flag %0.2f reference periods after the last edge, lor %0d, relocked %0d",
+             second, delay, status[2], settled_again > 0);
+    $display("%s_lor_periods = %0.2f", name, delay);
+    met = settled > 0 && delay > 0.0 && delay <= 8.0 && status[2] && settled_again > 0;
+    write_reg(aclk_pkg::ADDR_CTRL, 8'h08);
+  endtask
+
+  // Locked 1000 cycles with every g bit moved by second ring edges against the reference, and
+  // 0.3 % of random frequency error a cycle. lor must never be set.
+  task automatic run_phase(output logic met);
+    integer     settled, mark, lost_cycles;
+    logic [7:0] status;
+    set_ring();
+    ring.count_offset = second;
+    reset_logic();
+    write_reg(aclk_pkg::ADDR_RATIO, 8'(ratio));
+    run_to_lock(1500, settled);
+    write_reg(aclk_pkg::ADDR_CTRL, 8'h08);
+    ring.noise = 0.003;
+    mark = edge_count;
+    lost_cycles = 0;
+    while (edge_count - mark < 1000) begin
+      wait_edges(1);
+      if (dut.lor || dut.u_refmon.lost) lost_cycles = lost_cycles + 1;
+    end
+    ring.noise = 0.0;
+    read_reg(aclk_pkg::ADDR_STATUS, status);
+    $display("      g moved by %0d edges, 1000 locked cycles: loss flag high on %0d, STATUS %b", second,
+             lost_cycles, status);
+    met = settled > 0 && lost_cycles == 0 && !status[2] && status[0];
   endtask
 
   task automatic run_freeze_wide(output logic met);
@@ -359,7 +416,7 @@ module sequence_tb;
   endtask
 
   task automatic run_alias(output logic met);
-    integer     settled, mark, searches;
+    integer     settled, mark, searches, lost_high;
     real        error;
     logic [7:0] status;
     set_ring();
@@ -367,7 +424,15 @@ module sequence_tb;
     // Band 2 at code 0 counts 44 a cycle, which the counter reads as 12.
     warm_start(ratio, 2, 0, $rtoi(ring.slope[2] * 1024.0 + 0.5));
     mark = edge_count;
-    run_to_lock(2000, settled);
+    lost_high = 0;
+    settled = -1;
+    fork
+      run_to_lock(2000, settled);
+      while (settled < 0 && edge_count - mark < 2000) begin
+        #1;
+        if (dut.u_refmon.lost) lost_high = lost_high + 1;
+      end
+    join
     searches = 0;
     for (integer k = mark; k < edge_count; k++)
       if (state_at[k] == aclk_pkg::S_BAND && state_at[k - 1] != aclk_pkg::S_BAND) searches = searches + 1;
@@ -375,8 +440,9 @@ module sequence_tb;
     read_reg(aclk_pkg::ADDR_STATUS, status);
     $display("      %0d searches, band %0d, code %0d, floor %0d, error %0.3f %%, narrow gear held at cycle %0d, range flag %0d",
              searches, dut.band, code, dut.floor, error * 100.0, settled < 0 ? -1 : settled - mark, status[6]);
+    $display("      loss-of-reference flag high for %0d ns at up to 44 counts a cycle", lost_high);
     // The loop ran at code 0 before the restart, which the range flag must show.
-    met = settled > 0 && error <= 0.005 && error >= -0.005 && searches >= 1 && status[6];
+    met = settled > 0 && error <= 0.005 && error >= -0.005 && searches >= 1 && status[6] && lost_high == 0;
   endtask
 
   initial begin
@@ -406,6 +472,8 @@ module sequence_tb;
       else if (kind == "refloss")     run_refloss(met);
       else if (kind == "freeze_wide") run_freeze_wide(met);
       else if (kind == "quiet")       run_quiet(met);
+      else if (kind == "refstop")     run_refstop(met);
+      else if (kind == "phase")       run_phase(met);
       else if (kind == "alias")       run_alias(met);
       else if (kind == "alias_search") run_alias_search(met);
       else begin

@@ -8,7 +8,7 @@ code and runs the start-up sequence and the modes. It is synthesisable SystemVer
 | Module | Function |
 |---|---|
 | sync2 | Two-flop retimer of g[4:0], Gray to binary, count per reference cycle modulo 32 |
-| refmon | Loss-of-reference monitor on g[4] |
+| refmon | Loss-of-reference monitor on g[0] |
 | pi | Reciprocal of K, two-gear PI filter with the code floor, integrator history for the droop freeze and the surge restore |
 | lockdet | Lock qualifier, loss of lock, gear rule, droop freeze and surge detection |
 | feed | Points of the DAC search and the code feed-forward of a ratio change |
@@ -154,10 +154,25 @@ A RATIO write during a search restarts it, and one in FAIL starts a new search.
 
 ## Loss of reference
 
-refmon keeps a 3-bit Gray count of reference edges. Two flops clocked by g[4] (every 32 ring
-edges, 2 to 4 reference cycles) sample it, and lor is set after 4 rising edges of g[4] with no
-change of the sampled count. These flops are reset asynchronously by rst_n, because g[4] stops
-with the ring. lor reaches the reference domain through two flops.
+refmon keeps a 3-bit Gray count of reference edges. Two flops clocked by g[0] sample it. g[0]
+rises every 4 ring edges, a quarter of a reference period at N = 16 and half of one at N = 8, so
+the sampled count moves by 0 or 1 a sample. The ring-side loss flag is set after 12 comparisons
+in a row with no change and cleared by the first change. These flops are reset asynchronously
+by rst_n, because g[0] stops with the ring. lor reaches the reference domain through two flops.
+
+The number of comparisons is a trade between two limits:
+
+- Detection. The last reference edge is followed by a sample within 4 ring edges, two more
+  samples pass the sampling flops, and 12 comparisons follow, 60 ring edges in all. That is 7.5
+  reference periods at N = 8 and 3.75 at N = 16.
+- False alarms. Thirteen equal samples span 48 ring edges, so only a ring above 48 counts a
+  reference cycle can fit them between two reference edges. The fastest band of the fast ring
+  in the tests reaches 44.
+
+The first design sampled on g[4] (every 32 ring edges) and needed 4 unchanged samples, which gave
+12.1 to 14.0 reference periods at N = 16 and 24.0 to 26.2 at N = 8 in the refstop cases. Note
+that g[3] of a 5-bit Gray count also rises only once every 32 edges, so only g[2] to g[0] sample
+faster.
 
 While the reference is missing the reference-domain logic has no clock, so it stops with its
 code held. When the reference returns, the two retimer flops pass lor on by the second edge,
@@ -346,13 +361,15 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | sequence | RATIO 12 to 13, 13 to 12 in band 1 | Through FEED, within 0.5% after 0.34 us |
 | sequence | RATIO 12 to 16 (outside band 1) | Band search to band 2 through stopped, one start pulse, within 0.5% after 4.98 us |
 | sequence | RATIO 7, 17, 0 and 31 | Refused, bad_ratio set, lock kept |
-| sequence | Reference gone 40 cycles at N = 16 | lor set, code held, 5 cycles LOST, 2 DISCARD, no cycle more than 1% fast |
+| sequence | Reference gone 40 cycles at N = 16 | lor set, code held, 1 cycle LOST, 2 DISCARD, no cycle more than 1% fast |
 | sequence | Reference gone 3 cycles at N = 16, 2 at N = 12 | No lor. At N = 12 the gap count is implausible and goes through DISCARD |
 | sequence | Locked 3000 cycles at N = 8, 12 and 16 with 0.3% random error a cycle | lor never set, no freeze, lock held |
+| sequence | Locked 1000 cycles at N = 8, 12 and 16 with g moved by 1, 2 and 3 ring edges | Loss flag never set |
+| sequence | Reference stopped at N = 16, 12 and 8, g moved by 0 to 27 ring edges | Ring-side flag 3.55 to 3.75, 4.90 to 4.97 and 7.28 to 7.40 periods after the last edge, lor read on the return, relocked |
 | sequence | 5% droop 2 cycles after the lock flag | Freeze in the wide gear 6 cycles later |
 | sequence | Band 2 steepening below code 218, the coarse trial at 191 aliased to 8 counts | Taken as too fast, floor 207, locked at code 217, error 0.250% over 64 cycles |
 | sequence | The same with the trial at 191 aliased to 15 counts | Listed miss: the search ends on an aliased code, the loop's rules restart it, and it ends there again |
-| sequence | Warm start at code 0 of band 2 on the fast ring (44 counts read as 12) | One search restart, range flag set, locked in band 2 at code 238, error 0.232% |
+| sequence | Warm start at code 0 of band 2 on the fast ring (44 counts read as 12) | One search restart, range flag set, locked in band 2 at code 238, error 0.232%, loss flag never set |
 | reset | Icarus, all outputs and 16 register reads | unknown_outputs = 0 |
 
 `bench/freeze_cases.sh` prints each case's figure and two worst figures: release_fast_pct over
@@ -370,7 +387,7 @@ a new supply level, as explained under the droop freeze. With the reset value of
 of the tests is held.
 
 In Icarus, rst_n starts unknown and falls at 1 ns in the testbenches, because refmon's flops
-clocked by g[4] see no clock during reset and an asynchronous reset acts only on an edge there.
+clocked by g[0] see no clock during reset and an asynchronous reset acts only on an edge there.
 
 A generic Yosys synthesis (`synth -top aclk_logic` after `read_slang`, Yosys 0.69) gave 18318
 cells with 1035 flops, of which 955 have an enable. The first round's logic gave 13531 cells and
