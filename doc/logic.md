@@ -341,8 +341,8 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 |---|---|---|
 | warm_start | Bands 0, 1 and 2 | One start pulse with sel_req 000 before it, two counts discarded, lock at cycle 13, narrow gear at cycle 37 |
 | warm_start | Modes and registers | Hold, stopped, ratio refusal and change, flags, read-back: all checks pass |
-| loop_run | main (GAIN 61, true K) | Lock at cycle 22, ferr16 0.117% |
-| loop_run | 13 cases, true K 0.58 to 1.73 of GAIN | All within 0.5%, lock by cycle 34, worst 0.392% |
+| loop_run | main (GAIN 61, true K) | Lock at cycle 22, narrow gear from cycle 46, 16 narrow cycles done at cycle 62, ferr16 0.117% |
+| loop_run | 13 cases, true K 0.58 to 1.73 of GAIN | All within 0.5%, lock by cycle 34, narrow gear by cycle 58, worst 0.392% |
 | freeze | 2.5 to 8% droops of 10 to 40 cycles, FREEZE_MAX 64 | Freeze 5 to 8 cycles after onset, right restore, ring at most 0.22% fast after release |
 | freeze | 2.5, 5 and 12% droops of 24, 64, 100 and 200 cycles, FREEZE_MAX at reset | Freeze 4 to 8 cycles after onset, right restores, lock held, ring at most 0.60% fast after release |
 | freeze | 3% for 100 cycles, FREEZE_MAX 64 | Listed miss: 2.83% fast after release, until the surge restore |
@@ -375,6 +375,14 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 `bench/freeze_cases.sh` prints each case's figure and two worst figures: release_fast_pct over
 the droops held at the reset FREEZE_MAX (0.5957 %) and sag_fast_pct over the step sags
 (1.3403 %, from sag_1p1pct).
+
+The loop run is the case that the transistor loop bench repeats, and every cycle of it costs
+transistor time. Counted from the warm start, it needs the lock flag, 24 more updates before the
+gear rule allows the narrow gear, and 16 narrow cycles: 62 cycles in the main case and up to 74
+with K at 0.58 of GAIN. In 11 of the 13 cases the narrow gear came exactly 24 updates after the
+lock flag, the earliest the rule allows, and the lock flag came 8 updates after the first
+qualifying one, also the earliest. What is left is the time the wide gear needs to pay back the
+preset and the phase step, which the architecture's 2 MHz sets.
 
 ferr16 is the ring's phase advance from the edge of cycle 25 to that of cycle 41 against 16 N.
 The aim of 0.3% with K off by 0.58 to 1.73 is not met in the three loop-run cases at 0.58 with
