@@ -202,11 +202,26 @@ pull the code further down. Three rules guard against it.
   read as 12 at N = 16), and a band that cannot reach the target.
 
 The floor is only found when the search sees the alias. A band whose lowest codes alias but
-whose search never reaches them relies on the last two rules. An aliased count that reads
-between the slower point's count and N cannot be told from a slow one. It needs a rise of more
-than 32 - N counts within one coarse step of 32 codes, a K above 0.5 counts an LSB at N = 16
-against 0.08 for a fine step of 0.5 % at 800 MHz. A test case that forces it is kept
-as a listed miss.
+whose search never reaches them relies on the last two rules.
+
+An aliased count that reads between the slower point's count and N cannot be told from a slow
+one. We do not expect it with the DCO of the specification, for this reason:
+
+- The coarse walk stops at the first count of N or more, so an alias must come within a single
+  coarse step, from a count below N to one above 31. That is a rise of more than 32 - N counts
+  (16 at N = 16, 24 at N = 8) over 32 codes.
+- To read between the slower count c and N, the true count must also lie between c + 32 and
+  N + 32, a rise of 32 counts or more.
+- A DCO of at most 0.5 % a code raises the frequency by at most 1.005^32 = 1.173 over 32 codes,
+  from below 16 counts to below 18.8 at N = 16 (about 0.08 counts an LSB, 2.6 to 2.8 counts a
+  coarse step). Reaching 32 counts in one step needs 2.2 % a code, a K above 0.5 counts an LSB.
+
+The test case that forces it (alias_search_hidden) uses a band 2 that gains 1.2 counts an LSB
+more below code 218, 15 times the specified slope. It is kept as a listed miss. The same
+arithmetic shows that the caught case (alias_search, 0.925 counts an LSB more) cannot happen
+with the specified DCO either. Both guard against a DCO outside its specification. The
+argument does not cover the band search, which reads each band at code 255 and would take a band
+whose count there aliases.
 
 ## Loop filter and gains
 
