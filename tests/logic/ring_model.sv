@@ -16,6 +16,19 @@ module ring_model (
   real noise          = 0.0;    // peak relative noise, new each reference cycle
   real start_delay_ns = 1.0;
   real filter_ns      = 3.0;    // DAC RC
+  // Added to the Gray count from the counter reset on, so the loop never sees it but every
+  // g bit moves by that many ring edges against the reference.
+  integer count_offset = 0;
+
+  // BANDS
+  // With banded set, band b counts top[b] - slope[b] code a reference cycle, and the other
+  // settings above except the offset, droop and noise are unused.
+  logic banded = 1'b0;
+  real  top [3];
+  real  slope [3];
+  // Below code kink, band 2 gains kink_slope more counts an LSB, a fast corner's steep end.
+  real  kink = 0.0;
+  real  kink_slope = 0.0;
 
   // STATE
   real         phase;
@@ -39,6 +52,10 @@ module ring_model (
     return b ^ (b >> 1);
   endfunction
 
+  function automatic integer band_index(input logic [2:0] selected);
+    return selected[2] ? 2 : selected[1] ? 1 : 0;
+  endfunction
+
   initial begin
     phase = 0.0;
     gate = 255.0;
@@ -59,7 +76,12 @@ module ring_model (
     #0.25;
     forever begin
       gate = gate + (real'(code) - gate) * STEP_NS / filter_ns;
-      frequency = ratio * (1.0 + offset + droop + noise_now) - gain * (gate - code_zero);
+      if (banded)
+        frequency = (top[band_index(band_sel)] - slope[band_index(band_sel)] * gate
+                     + ((band_index(band_sel) == 2 && gate < kink) ? kink_slope * (kink - gate) : 0.0))
+                    * (1.0 + offset + droop + noise_now);
+      else
+        frequency = ratio * (1.0 + offset + droop + noise_now) - gain * (gate - code_zero);
 
       if (sel_req == 3'b000) begin
         running = 1'b0;
@@ -80,7 +102,7 @@ module ring_model (
 
       if (running) phase = phase + frequency * STEP_NS / REF_NS;
       if (cnt_rst) base = $rtoi($floor(phase));
-      g = to_gray($rtoi($floor(phase)) - base);
+      g = to_gray($rtoi($floor(phase)) - base + count_offset);
       #(STEP_NS);
     end
   end
@@ -93,10 +115,14 @@ module ring_model (
     band_sel = 3'b000;
     base = 0;
     band_changes_running = 0;
+    banded = 1'b0;
+    kink = 0.0;
+    kink_slope = 0.0;
     offset = 0.0;
     droop = 0.0;
     noise = 0.0;
     noise_now = 0.0;
+    count_offset = 0;
   endtask
 
   // NOISE
