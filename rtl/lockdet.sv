@@ -79,15 +79,20 @@ module lockdet (
   assign short_count     = two_cycle_count < {ratio, 1'b0};
   assign e_drift         = 9'(e_next) - 9'(e_oldest);
 
-  // Droop when e rose by 3 or more within the window, surge when it fell by as much.
+  // Droop when e rose by 3 or more within the window. Surge when it fell by as much within 8
+  // cycles at every ratio, 0.375 counts a cycle: after a timeout the narrow gear pays back e at
+  // up to 0.0388 counts a cycle for each count of e, 0.31 at e = 8, and over a longer window that
+  // pay-back alone restored the pre-droop state while the supply was still low.
+  localparam int FALL_WINDOW = 8;
+
   always_comb begin
     rise = 1'b0;
     fall = 1'b0;
     for (int j = 0; j < 32; j++) begin
-      if (6'(j) < window && 6'(j) < filled) begin
+      if (6'(j) < window && 6'(j) < filled)
         if ((9'(e_next) - 9'(e_history[position_write - 5'(j + 1)])) >= RISE) rise = 1'b1;
+      if (j < FALL_WINDOW && 6'(j) < filled)
         if ((9'(e_history[position_write - 5'(j + 1)]) - 9'(e_next)) >= RISE) fall = 1'b1;
-      end
     end
   end
 
@@ -103,7 +108,8 @@ module lockdet (
 
   assign narrow_ready  = (since_lock >= 5'd23) && settled;
   assign armed         = lock && !disarmed && !freeze && (freeze_max != 8'd0);
-  assign freeze_start  = update && armed && rise;
+  // A droop that reaches FREEZE_MAX as it fires again times out instead.
+  assign freeze_start  = update && armed && rise && !(episode && timeout);
   assign refire        = freeze_start && episode;
   assign timeout       = freeze_count + 8'd1 >= freeze_max;
   assign disarm        = update && !freeze_start && timeout

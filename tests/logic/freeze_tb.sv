@@ -3,8 +3,9 @@ module freeze_tb;
 
   `include "harness.svh"
 
-  localparam integer RATIO = 16;
-  localparam integer GAIN = 61;
+  // Set by each case, GAIN keeping 0.37 % a code at every N.
+  integer RATIO = 16;
+  integer GAIN = 61;
   localparam integer RECOVERY_BOUND = 400;
 
   string  case_path, line, name, kind, expect_text, note;
@@ -30,6 +31,7 @@ module freeze_tb;
     ring.gain = real'(GAIN) / 1024.0;
     ring.code_zero = 128.0;
     // A fractional target code, so the lock dithers between two codes.
+    ring.ratio = real'(RATIO);
     ring.offset = -ring.gain * 0.4 / real'(RATIO);
     reset_logic();
     // A FREEZE_MAX of -1 in the case file keeps the reset value.
@@ -276,19 +278,19 @@ module freeze_tb;
       $display("freeze: cannot open %s", case_path);
       $fatal(1);
     end
-    $display("freeze: N = %0d, GAIN = %0d", RATIO, GAIN);
     while (!$feof(case_file)) begin
       line = "";
       fields = $fgets(line, case_file);
       if (fields <= 0 || line.len() < 2 || line.substr(0, 0) == "#") continue;
-      fields = $sscanf(line, "%s %s %f %d %f %d %s", name, kind, drop_pct, length, noise_pct, freeze_max,
-                       expect_text);
-      if (fields != 7 || freeze_max < -1 || freeze_max == 0 || freeze_max > 255 || (expect_text != "pass" && expect_text != "miss")) begin
+      fields = $sscanf(line, "%s %s %d %f %d %f %d %s", name, kind, RATIO, drop_pct, length, noise_pct,
+                       freeze_max, expect_text);
+      GAIN = (61 * RATIO + 8) / 16;
+      if (fields != 8 || RATIO < 8 || RATIO > 16 || freeze_max < -1 || freeze_max == 0 || freeze_max > 255 || (expect_text != "pass" && expect_text != "miss")) begin
         $display("freeze: unreadable case line: %s", line);
         $fatal(1);
       end
-      if (freeze_max < 0) $display("  %s (%s, FREEZE_MAX at reset)", name, kind);
-      else                $display("  %s (%s, FREEZE_MAX %0d)", name, kind, freeze_max);
+      if (freeze_max < 0) $display("  %s (%s, N = %0d, GAIN %0d, FREEZE_MAX at reset)", name, kind, RATIO, GAIN);
+      else                $display("  %s (%s, N = %0d, GAIN %0d, FREEZE_MAX %0d)", name, kind, RATIO, GAIN, freeze_max);
       if (kind == "droop")       run_droop(met);
       else if (kind == "dither") run_dither(met);
       else if (kind == "step")   run_step(met);

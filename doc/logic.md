@@ -297,10 +297,17 @@ freeze would undo the correction. Without the timeout a lasting supply step woul
 freeze every few cycles and never be corrected.
 
 The pre-droop state restored by the freeze is kept after a timeout. The supply is taken to be
-back when e falls by 3 or more below any of its last W values, the mirror of the freeze trigger,
-or when a two-cycle count reaches 2 N + 2. The integrator and code then return to the kept state,
-e is cleared and the freeze is armed again. The kept state is dropped by the restore, by a freeze
-that ends on its own and by any restart of the loop.
+back when e falls by 3 or more below any of its last 8 values, or when a two-cycle count reaches
+2 N + 2. The integrator and code then return to the kept state, e is cleared and the freeze is
+armed again. The kept state is dropped by the restore, by a freeze that ends on its own and by
+any restart of the loop.
+
+The fall is taken over 8 cycles at every ratio, 0.375 counts a cycle, and not over W. After a
+timeout the narrow gear pays back e by running fast by 0.0388 counts a cycle for each count of e,
+up to 0.31 at e = 8. Over the 32-cycle window of N = 8 that pay-back fell by 3 on its own and
+restored the pre-droop state while the supply was still 5 % low. The cost is that a surplus
+under 0.375 counts a cycle (2.3 % at N = 16, 4.7 % at N = 8) is restored only by the two-cycle
+count, or not at all, and the loop pays it back itself.
 
 The error history and the integrator history are ring buffers of 32 entries, so an update
 writes one entry of each and the other entries keep their clocks disabled. The 16-cycle count of
@@ -338,7 +345,9 @@ a tracked sag must stay under about 1 % less one code. A trigger of 2 counts in 
 reach that, but it froze the loop during acquisition (worst loop-run ferr16 0.743 %) and in the
 steep-band alias case. A 24-cycle window at N = 16 tracked steps up to 0.9 % and froze at 1.0 %,
 but broke the same alias case, and a 24-cycle window has no room in the 32-entry histories at
-N = 8. A sag that ramps in over 64 cycles raises e so slowly that no rate trigger sees it, and
+N = 8. At N = 8 the 32-cycle window is longer than the narrow gear's time constant of about 26
+cycles, so the loop absorbs more of a sag before e has risen by 3. A 1.5 % sag was tracked there
+and gave 1.36 % (listed miss sag_1p5pct_n8), against 0.97 % for 1.1 % at N = 12. A sag that ramps in over 64 cycles raises e so slowly that no rate trigger sees it, and
 the loop tracks it to any depth, which is what the loop is for when the cause is a drift.
 
 ## Verification
@@ -360,15 +369,18 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | loop_run | 13 cases, true K 0.58 to 1.73 of GAIN | All within 0.5%, lock by cycle 34, narrow gear by cycle 58, worst 0.392% |
 | freeze | 2.5 to 8% droops of 10 to 40 cycles, FREEZE_MAX 64 | Freeze 5 to 8 cycles after onset, right restore, ring at most 0.22% fast after release |
 | freeze | 2.5, 5 and 12% droops of 24, 64, 100 and 200 cycles, FREEZE_MAX at reset | Freeze 4 to 8 cycles after onset, right restores, lock held, ring at most 0.60% fast after release |
+| freeze | The same droops of 200 cycles at N = 12 and 8 | Right restores, lock held, at most 0.98% fast after release (0.61% of it is the code dither at N = 8) |
 | freeze | 3% for 100 cycles, FREEZE_MAX 64 | Listed miss: 2.83% fast after release, until the surge restore |
 | freeze | 3% for 100 cycles, FREEZE_MAX 128 | 0.22% fast after release |
 | freeze | Sags of 0.6 and 1.0% for 200 cycles, tracked | 0.60 and 0.97% fast after release |
-| freeze | Sag of 1.1% for 200 cycles, tracked | Listed miss: 1.34% fast after release |
+| freeze | Sag of 1.1% for 200 cycles, tracked | Listed miss: 1.34% fast after release. At N = 12 it is tracked as well and gives 0.97% |
 | freeze | Sags of 1.5 and 2.0% for 200 cycles | Frozen 13 and 19 times within one droop, at most 0.60% fast after release |
+| freeze | Sags at N = 8 | 1.0% gives 0.98%. 1.5% is tracked and gives 1.36%, a listed miss |
 | freeze | 1 and 2% ramped in over 64 cycles | No freeze. 0.97% fast after release, and 2.08% for 2%, a listed miss |
-| freeze | 10000 locked cycles, 0.3% random error a cycle | 699 counts off N, no freeze, lock held |
+| freeze | Locked with random error a cycle: 10000 cycles at 0.3% (N = 16), 5000 at 0.4% (N = 12) and 1.0% (N = 8) | No freeze, lock held |
 | freeze | Lasting 2, 3 and 5% steps, FREEZE_MAX 64 | Timeout after 64 cycles, back at N and locked 111, 214 and 239 cycles after it, at most 0.070% off over the last 64 cycles |
-| freeze | 3% for 100, 5% for 200 and 12% for 100 cycles, FREEZE_MAX 64 | Pre-droop integrator restored exactly, once, 10, 5 and 4 cycles after the release |
+| freeze | Lasting 5% step at N = 12 and 8 | Back at N and locked 215 and 112 cycles after the timeout. At N = 8 a 2% step ends 0.12% off over 64 cycles, a listed miss of the test's resolution |
+| freeze | 3% for 100, 5% for 200 and 12% for 100 cycles, FREEZE_MAX 64 | Pre-droop integrator restored exactly, once, 10, 5 and 4 cycles after the release. At N = 12 the same for 3 and 5%. At N = 8, 5 and 12% are restored, and 3% (0.24 counts a cycle) is not, a listed miss |
 | sequence | Cold start at N = 16, 12, 8 (typical ring) | Bands 2, 1, 0, GAIN exact, cal_fail and range clear, lock 5.68, 6.60 and 6.64 us after reset release |
 | sequence | Cold start at N = 16, 8 (fast ring, 44 counts at code 0) | Bands 2, 0, GAIN exact, lock 5.24 and 5.98 us after reset release |
 | sequence | Target above every band, below every band | cal_fail, FAIL with code 0 in band 2, code 255 in band 0 |
@@ -388,8 +400,8 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | reset | Icarus, all outputs and 16 register reads | unknown_outputs = 0 |
 
 `bench/freeze_cases.sh` prints each case's figure and two worst figures: release_fast_pct over
-the droops held at the reset FREEZE_MAX (0.5957 %) and sag_fast_pct over the step sags
-(1.3403 %, from sag_1p1pct).
+the droops held at the reset FREEZE_MAX (0.9839 %, from N = 8) and sag_fast_pct over the step
+sags (1.3623 %, from sag_1p5pct_n8).
 
 The loop run is the case that the transistor loop bench repeats, and every cycle of it costs
 transistor time. Counted from the warm start, it needs the lock flag, 24 more updates before the
