@@ -424,8 +424,8 @@ of the tests is held.
 In Icarus, rst_n starts unknown and falls at 1 ns in the testbenches, because refmon's flops
 clocked by g[0] see no clock during reset and an asynchronous reset acts only on an edge there.
 
-A generic Yosys synthesis (`synth -top aclk_logic` after `read_slang`, Yosys 0.69) gave 18318
-cells with 1035 flops, of which 955 have an enable. The first round's logic gave 13531 cells and
+A generic Yosys synthesis (`synth -top aclk_logic` after `read_slang`, Yosys 0.69) gave 17207
+cells with 1036 flops, of which 956 have an enable. The first round's logic gave 13531 cells and
 752 flops. The difference is the 32-entry histories and the 32 comparisons of the droop trigger.
 By our count from the RTL, not from a simulation of the netlist, about 200 flops are clocked on a
 reference cycle in lock, because the histories still write one entry of 5 bits and one of 12 bits
