@@ -100,11 +100,13 @@ void cold_start(const Tables& tables) {
 
 void locked_error(const Tables& tables) {
     double worst_error = 0, worst_short = 0;
+    bool all = true;
     for (int ratio = 8; ratio <= 16; ++ratio) {
         auto run = locked(tables, ratio);
         if (!run.narrow) {
-            note("N=" + std::to_string(ratio) + ": no narrow gear within 600 cycles after the warm start");
-            worst_error = std::max(worst_error, 100.0);
+            note("N=" + std::to_string(ratio) + ": no narrow gear within 600 cycles after the warm start, state "
+                 + std::to_string(run.model->state() & 15u) + ", lock " + std::to_string(run.model->lock()));
+            all = false;
             continue;
         }
         run.model->run(24);
@@ -120,6 +122,10 @@ void locked_error(const Tables& tables) {
              + fixed(shortest) + " % under the mean");
         worst_error = std::max(worst_error, std::fabs(error));
         worst_short = std::max(worst_short, shortest);
+    }
+    if (!all) {
+        note("ferr_mean_pct and lock_short_pct are not printed, because a ratio did not reach the narrow gear");
+        return;
     }
     figure("ferr_mean_pct", worst_error);
     figure("lock_short_pct", worst_short);
@@ -196,23 +202,39 @@ void supply_droops(const Tables& tables) {
                  + fixed(shortest) + " % under the mean");
             worst = std::max(worst, shortest);
         }
-        // Slow sags, 400 cycles down and held 100, are tracked without a freeze and released in 1 ns.
-        for (double depth : {0.03, 0.06, 0.09}) {
+        // Sags just under the freeze threshold: the deepest supply step that leaves the droop flag
+        // low, found by halving, is applied at 0.9 of its depth, held 200 cycles and released in 1 ns.
+        auto sag = [&](double depth, long hold) {
             auto run = locked(tables, ratio);
-            if (!run.narrow) continue;
+            if (!run.narrow) return std::pair<bool, double>{false, 0.0};
+            run.model->read(reg::status);
+            run.model->write(reg::ctrl, 0x08);
             double shortest = droop_short(run, [&](Model& model, double start) {
                 auto& supply = model.supply();
                 double vdd = model.tables().vdd;
                 supply.add(start, vdd);
-                supply.add(start + 400 * period_s, vdd - depth);
-                supply.add(start + 500 * period_s, vdd - depth);
-                supply.add(start + 500 * period_s + 1e-9, vdd);
-            }, 500);
-            unsigned flags = run.model->read(reg::status);
-            note("D2 N=" + std::to_string(ratio) + ", slow sag of " + fixed(depth * 1000, 0) + " mV: shortest cycle "
-                 + fixed(shortest) + " % under the mean" + ((flags & status::droop) ? ", the freeze fired" : ""));
-            worst = std::max(worst, shortest);
+                supply.add(start + 1e-9, vdd - depth);
+                supply.add(start + hold * period_s, vdd - depth);
+                supply.add(start + hold * period_s + 1e-9, vdd);
+            }, hold);
+            bool fired = run.model->read(reg::status) & status::droop;
+            return std::pair<bool, double>{fired, shortest};
+        };
+        double low = 0, high = 0.09;
+        if (!sag(high, 40).first) {
+            note("D2 N=" + std::to_string(ratio) + ": a 90 mV step does not fire the freeze, no sag case");
+            continue;
         }
+        for (int step = 0; step < 6; ++step) {
+            double middle = 0.5 * (low + high);
+            if (sag(middle, 40).first) high = middle;
+            else low = middle;
+        }
+        auto [fired, shortest] = sag(0.9 * low, 200);
+        note("D2 N=" + std::to_string(ratio) + ", sag of " + fixed(0.9 * low * 1000, 1) + " mV (freeze from about "
+             + fixed(high * 1000, 1) + " mV): shortest cycle " + fixed(shortest) + " % under the mean"
+             + (fired ? ", the freeze fired" : ""));
+        worst = std::max(worst, shortest);
     }
     figure("droop_release_short_pct", worst);
 }

@@ -87,14 +87,14 @@ narrow gear, except where said.
 | Figure | Case |
 |---|---|
 | `cold_lock_us` | Reset release to the lock flag at N = 8, 12 and 16, worst; printed only when every cold start locks |
-| `ferr_mean_pct` | Mean frequency error over 1,000 locked cycles, worst of N = 8 to 16 |
+| `ferr_mean_pct` | Mean frequency error over 1,000 locked cycles, worst of N = 8 to 16; not printed if a ratio never reaches the narrow gear |
 | `lock_short_pct` | Shortest of those 1,000 cycles against their mean, worst ratio (D1) |
 | `bw_narrow_mhz` | -3 dB point of the ring's phase under sinusoidal phase modulation of the reference, ratio farthest from 0.5 MHz |
 | `bw_wide_mhz` | -3 dB point from the response to a 6-count phase step in ACQUIRE up to the gear change, worst ratio |
 | `relock_us` | Ratio change by one within a band, N = 8 to 16, K written 10 % low and high: RATIO write to the last 16-cycle mean outside 0.5 %, worst (R2) |
 | `band_change_relock_us` | The same for the nearest ratio change that needs another band (case 4) |
 | `r1_short_pct`, `r1_misses` | Frequency drops of 2.5 to 8 % for 5 to 100 cycles at N = 8, 12 and 16 (R1) |
-| `droop_release_short_pct` | 90 mV droops held 24, 64, 100 and 200 cycles and slow sags of 30 to 90 mV, released in 1 ns (D2) |
+| `droop_release_short_pct` | 90 mV droops held 24, 64, 100 and 200 cycles, and a supply sag at 0.9 of the deepest step that leaves the droop flag low, held 200 cycles; each released in 1 ns (D2) |
 | `early_droop_short_pct` | 90 mV held 24 cycles, starting 0 to 40 cycles after the lock flag, after a warm start and after a ratio change (case 3) |
 | `gap_short_pct`, `gap_misses` | Reference gaps of 1 to 60 periods, some with a fraction (R5) |
 | `step_error_pct`, `step_short_pct` | Lasting 90 mV step (S1): error over the last 64 of 800 cycles, shortest cycle |
