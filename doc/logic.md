@@ -379,6 +379,7 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | freeze | 1 and 2% ramped in over 64 cycles | No freeze. 0.97% fast after release, and 2.08% for 2%, a listed miss |
 | freeze | Locked with random error a cycle: 10000 cycles at 0.3% (N = 16), 5000 at 0.4% (N = 12) and 1.0% (N = 8) | No freeze, lock held |
 | freeze | Lasting 2, 3 and 5% steps, FREEZE_MAX 64 | Timeout after 64 cycles, back at N and locked 111, 214 and 239 cycles after it, at most 0.070% off over the last 64 cycles |
+| freeze | Lasting 5% step, FREEZE_MAX at reset | Held 255 cycles, back at N and locked 238 cycles after the timeout, -0.006% over the last 64 cycles |
 | freeze | Lasting 5% step at N = 12 and 8 | Back at N and locked 215 and 112 cycles after the timeout. At N = 8 a 2% step ends 0.12% off over 64 cycles, a listed miss of the test's resolution |
 | freeze | 3% for 100, 5% for 200 and 12% for 100 cycles, FREEZE_MAX 64 | Pre-droop integrator restored exactly, once, 10, 5 and 4 cycles after the release. At N = 12 the same for 3 and 5%. At N = 8, 5 and 12% are restored, and 3% (0.24 counts a cycle) is not, a listed miss |
 | sequence | Cold start at N = 16, 12, 8 (typical ring) | Bands 2, 1, 0, GAIN exact, cal_fail and range clear, lock 5.68, 6.60 and 6.64 us after reset release |
