@@ -218,10 +218,18 @@ DECK
     cat "$folder/rows.txt" >> "$out/tuning.txt"
 }
 
+# Chord measurement window in ns: two and a half cycles at 0.95 of the coarse frequency, at
+# least 3 ns.
+block_chord_window() {
+    local f
+    f=$("$block_bin/aclk_model" frequency "$1" "$2" "$3") || return 1
+    awk -v f="$f" 'BEGIN { w = 2.5e9 / (0.95 * f); if (w < 3) w = 3; printf "%.2f", w }'
+}
+
 # CODE CHORDS ON TRANSISTORS
 # block_chord OUT BAND SUPPLY SETTLE_NS CODE...: bias, DAC, dco and outbuf in one transient from
-# the operating point at the first code, each code then held for SETTLE_NS plus 5 ns of
-# measurement. Appends "band code freq_hz" rows to OUT/chords.txt. The codes should rise in
+# the operating point at the first code, each code then held for SETTLE_NS plus a measurement
+# window of two and a half cycles. Appends "band code freq_hz" rows to OUT/chords.txt. The codes should rise in
 # small steps of similar size: the filter's residue after a step then shifts both codes of a
 # chord alike.
 block_chord() {
@@ -230,15 +238,16 @@ block_chord() {
     local name=chord_b${band}_${supply}
     local folder=$out/runs/$name
     mkdir -p "$folder"
-    local measure_ns=5 start_ns=10
-    local flat_ns
-    flat_ns=$(block_calc "$settle_ns + $measure_ns")
+    local start_ns=10 measure_ns flat_ns
     local level bit code i=0 begin end windows=""
     declare -A pwl
     level() { if (( ($1 >> $2) & 1 )); then echo "$supply"; else echo 0; fi; }
     for bit in 7 6 5 4 3 2 1 0; do pwl[$bit]="0 $(level "${codes[0]}" $bit)"; done
+    end=$start_ns
     for code in "${codes[@]}"; do
-        begin=$(block_calc "$start_ns + $i * $flat_ns")
+        measure_ns=$(block_chord_window "$out" "$band" "$code") || return 1
+        flat_ns=$(block_calc "$settle_ns + $measure_ns")
+        begin=$end
         end=$(block_calc "$begin + $flat_ns")
         if [ $i -gt 0 ]; then
             for bit in 7 6 5 4 3 2 1 0; do
@@ -327,14 +336,14 @@ cload clk_out 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 20p 40n 0 50p
+tran 20p 25n 0 50p
 wrdata filter.txt v(vg)
 .endc
 .end
 DECK
     } > "$folder/filter.sp"
     block_ngspice "$folder" filter.sp || return 1
-    "$block_bin/model_tables" tau "$folder/filter.txt" "v(vg)" 2.05e-9 40e-9 > "$out/filter_tau.txt" \
+    "$block_bin/model_tables" tau "$folder/filter.txt" "v(vg)" 2.05e-9 25e-9 > "$out/filter_tau.txt" \
         || { block_fail "no filter time constant from $folder"; return 1; }
 }
 
@@ -450,11 +459,11 @@ block_tables() {
     block_join || { block_fail "a DAC run failed"; return 1; }
 
     # COARSE TUNING
-    # Every 32nd code in the fastest band, where the lock points usually lie, and fewer in the others.
+    # Every 32nd code in the fastest band, where the lock points usually lie, and four in the others.
     local band code codes values
     for band in 0 1 2; do
         values=""
-        codes="0 64 128 192 224 255"
+        codes="0 128 192 255"
         [ $band = 2 ] && codes="0 32 64 96 128 160 192 224 255"
         for code in $codes; do values="$values $(block_vg "$out" "$vdd" $code)$(block_scale $code)"; done
         block_tag=coarse block_spawn "coarse_$band" block_tuning "$out" $band "$vdd" $values
@@ -470,15 +479,15 @@ block_tables() {
         || { block_fail "a ratio has no lock code; see $out/lockpoints.txt"; return 1; }
 
     # FINE TUNING, OTHER SUPPLIES, CHORDS
-    # Fine flats at the lock codes and 2 codes either side; at the other supplies every 8th code
-    # from 16 below the band's lowest lock code to 16 above its highest. Chord flats settle for
-    # three filter time constants.
+    # Fine flats one code either side of each lock code, the codes of its chord; at the other
+    # supplies every 12th code from 14 below the band's lowest lock code to 14 above its highest.
+    # Chord flats settle for three filter time constants.
     local supply fine far chord centre settle_ns low high
     settle_ns=$(awk '{ printf "%.1f", 3 * $1 * 1e9 }' "$out/filter_tau.txt")
     for band in 0 1 2; do
         fine="" chord=""
         for centre in $(awk -v b=$band 'NR > 1 && $2 == b { printf "%d ", $3 + 0.5 }' "$out/lockpoints.txt"); do
-            fine="$fine $((centre - 2)) $centre $((centre + 2))"
+            fine="$fine $((centre - 1)) $((centre + 1))"
             chord="$chord $((centre - 1)) $((centre + 1))"
         done
         [ -n "$fine" ] || continue
@@ -488,7 +497,7 @@ block_tables() {
         high=$(echo $fine | tr ' ' '\n' | tail -1)
         far=$(awk -v a=$((low - 14)) -v b=$((high + 14)) 'BEGIN {
             if (a < 0) a = 0; if (b > 255) b = 255
-            for (c = a; c < b; c += 8) print c; print b }')
+            for (c = a; c < b; c += 12) print c; print b }')
         values=""
         for code in $fine; do values="$values $(block_vg "$out" "$vdd" $code)$(block_flat_scale "$out" $band "$vdd" $code)"; done
         block_tag=fine block_spawn "fine_$band" block_tuning "$out" $band "$vdd" $values

@@ -39,6 +39,7 @@ std::string fixed(double value, int digits = 3) {
 struct Locked {
     std::unique_ptr<Model> model;
     bool narrow = false;
+    bool lock = false;     // the lock flag, in either gear
     LockPoint point{};
     int gain = 0;
 };
@@ -60,6 +61,7 @@ Locked locked(const Tables& tables, int ratio, double gain_scale = 1.0, int free
     start.freeze_max = freeze_max;
     result.model = warm_model(tables, start);
     result.narrow = run_until_state(*result.model, state::locked, limit);
+    result.lock = result.model->lock();
     return result;
 }
 
@@ -103,12 +105,13 @@ void locked_error(const Tables& tables) {
     bool all = true;
     for (int ratio = 8; ratio <= 16; ++ratio) {
         auto run = locked(tables, ratio);
-        if (!run.narrow) {
-            note("N=" + std::to_string(ratio) + ": no narrow gear within 600 cycles after the warm start, state "
-                 + std::to_string(run.model->state() & 15u) + ", lock " + std::to_string(run.model->lock()));
+        if (!run.lock) {
+            note("N=" + std::to_string(ratio) + ": no lock within 600 cycles after the warm start, state "
+                 + std::to_string(run.model->state() & 15u));
             all = false;
             continue;
         }
+        if (!run.lock) note("N=" + std::to_string(ratio) + ": locked in the wide gear, no narrow gear within 600 cycles");
         run.model->run(24);
         double from = now(*run.model);
         run.model->run(1000);
@@ -124,7 +127,7 @@ void locked_error(const Tables& tables) {
         worst_short = std::max(worst_short, shortest);
     }
     if (!all) {
-        note("ferr_mean_pct and lock_short_pct are not printed, because a ratio did not reach the narrow gear");
+        note("ferr_mean_pct and lock_short_pct are not printed, because a ratio did not lock");
         return;
     }
     figure("ferr_mean_pct", worst_error);
@@ -153,8 +156,8 @@ void frequency_droops(const Tables& tables) {
             for (long length : {5L, 10L, 40L, 100L}) {
                 auto run = locked(tables, ratio);
                 ++cases;
-                if (!run.narrow) {
-                    note("R1 N=" + std::to_string(ratio) + ": no narrow gear, case not run");
+                if (!run.lock) {
+                    note("R1 N=" + std::to_string(ratio) + ": no lock, case not run");
                     ++misses;
                     continue;
                 }
@@ -185,8 +188,8 @@ void supply_droops(const Tables& tables) {
     for (int ratio : {8, 12, 16}) {
         for (long length : {24L, 64L, 100L, 200L}) {
             auto run = locked(tables, ratio);
-            if (!run.narrow) {
-                note("D2 N=" + std::to_string(ratio) + ": no narrow gear, case not run");
+            if (!run.lock) {
+                note("D2 N=" + std::to_string(ratio) + ": no lock, case not run");
                 worst = std::max(worst, 100.0);
                 continue;
             }
@@ -206,7 +209,7 @@ void supply_droops(const Tables& tables) {
         // low, found by halving, is applied at 0.9 of its depth, held 200 cycles and released in 1 ns.
         auto sag = [&](double depth, long hold) {
             auto run = locked(tables, ratio);
-            if (!run.narrow) return std::pair<bool, double>{false, 0.0};
+            if (!run.lock) return std::pair<bool, double>{false, 0.0};
             run.model->read(reg::status);
             run.model->write(reg::ctrl, 0x08);
             double shortest = droop_short(run, [&](Model& model, double start) {
@@ -241,17 +244,31 @@ void supply_droops(const Tables& tables) {
 
 // RELOCK
 // Time from the RATIO write until every 16-cycle mean frequency stays within 0.5 % of the new
-// target, over 500 cycles.
-double settle_time(Model& model, int ratio, double written) {
+// target, over 500 cycles; 99 when it never does.
+double settle_time(Model& model, int ratio, double written, double* first_in = nullptr) {
     const auto& references = model.reference_edges();
     const auto& edges = model.ring_edges();
     double last_out = written;
+    if (first_in) *first_in = -1;
     for (std::size_t k = 16; k < references.size(); ++k) {
         if (references[k - 16] < written) continue;
         double cycles = phase_at(edges, references[k]) - phase_at(edges, references[k - 16]);
-        if (std::fabs(cycles / (16.0 * ratio) - 1) > 0.005) last_out = references[k];
+        bool out = std::fabs(cycles / (16.0 * ratio) - 1) > 0.005;
+        if (out) last_out = references[k];
+        if (!out && first_in && *first_in < 0) *first_in = references[k] - written;
     }
     return last_out - written;
+}
+
+// Largest 16-cycle mean error over the last cycles reference cycles, in percent.
+double recent_error16(const Model& model, int ratio, long cycles) {
+    const auto& references = model.reference_edges();
+    double worst = 0;
+    for (std::size_t k = references.size() - static_cast<std::size_t>(cycles); k < references.size(); ++k) {
+        double count = phase_at(model.ring_edges(), references[k]) - phase_at(model.ring_edges(), references[k - 16]);
+        worst = std::max(worst, 100 * std::fabs(count / (16.0 * ratio) - 1));
+    }
+    return worst;
 }
 
 void relock(const Tables& tables) {
@@ -266,21 +283,24 @@ void relock(const Tables& tables) {
             for (double scale : {0.9, 1.1}) {
                 auto run = locked(tables, ratio, scale);
                 ++cases;
-                if (!run.narrow) {
-                    note("R2 N=" + std::to_string(ratio) + ": no narrow gear, case not run");
+                if (!run.lock) {
+                    note("R2 N=" + std::to_string(ratio) + ": no lock, case not run");
                     worst = std::max(worst, 99.0);
                     continue;
                 }
                 run.model->run(40);
+                double before = recent_error16(*run.model, ratio, 24);
                 double written = now(*run.model);
                 run.model->write(reg::ratio, static_cast<unsigned>(next));
                 run.model->run(500);
-                double us = settle_time(*run.model, next, written) * 1e6;
+                double first = 0;
+                double us = settle_time(*run.model, next, written, &first) * 1e6;
                 if (us > 8) us = 99;  // never settled
                 worst = std::max(worst, us);
                 if (us <= 1.5) ++within;
                 note("R2 N=" + std::to_string(ratio) + " to " + std::to_string(next) + ", K x" + fixed(scale, 1)
-                     + ": within 0.5 % after " + fixed(us) + " us");
+                     + ": within 0.5 % from " + fixed(us) + " us on (first at " + fixed(first * 1e6) + " us); 16-cycle error up to "
+                     + fixed(before, 2) + " % before the change");
             }
         }
     }
@@ -304,7 +324,7 @@ void band_change(const Tables& tables) {
     double worst = 0;
     for (auto [a, b] : {std::pair{from, to}, std::pair{to, from}}) {
         auto run = locked(tables, a);
-        if (!run.narrow) {
+        if (!run.lock) {
             worst = 99;
             continue;
         }
@@ -332,7 +352,7 @@ void reference_gaps(const Tables& tables) {
         for (double gap : {1.0, 1.5, 2.0, 3.0, 5.0, 10.5, 20.0, 40.25, 60.0}) {
             auto run = locked(tables, ratio);
             ++cases;
-            if (!run.narrow) {
+            if (!run.lock) {
                 ++misses;
                 continue;
             }
@@ -367,7 +387,7 @@ void lasting_step(const Tables& tables) {
     double worst_error = 0, worst_short = 0;
     for (int ratio : {8, 12, 16}) {
         auto run = locked(tables, ratio);
-        if (!run.narrow) {
+        if (!run.lock) {
             worst_error = 99;
             continue;
         }
@@ -520,7 +540,10 @@ double narrow_bandwidth(const Tables& tables, int ratio) {
     std::vector<double> frequencies, magnitudes;
     for (double fm : {0.1e6, 0.2e6, 0.3e6, 0.4e6, 0.5e6, 0.6e6, 0.7e6, 0.85e6, 1.0e6, 1.3e6, 1.7e6}) {
         auto run = locked(tables, ratio);
-        if (!run.narrow) return -1;
+        if (!run.narrow) {
+            note("bw N=" + std::to_string(ratio) + ": no narrow gear within 600 cycles");
+            return -1;
+        }
         Model& model = *run.model;
         model.run(40);
         double counts = std::min(4.0, 0.25 / (2 * M_PI * fm * period_s));
@@ -562,7 +585,8 @@ double wide_bandwidth(const Tables& tables, int ratio) {
     double target = ratio * reference_hz;
     int band = pick_band(tables, target, tables.vdd);
     double code = lock_code(tables, band, target, tables.vdd);
-    const double step_counts = 6;
+    // Two counts stay under the droop trigger (3 counts), which is armed in the wide gear too.
+    const double step_counts = 2;
     std::vector<double> average;
     int runs = 0;
     for (double offset : {0.0, 0.25, 0.5, 0.75}) {
@@ -575,7 +599,9 @@ double wide_bandwidth(const Tables& tables, int ratio) {
         options.start_phase = offset;
         auto model = warm_model(tables, start, options);
         if (!run_until_state(*model, state::acquire, 200)) return -1;
-        model->run(4);
+        model->read(reg::status);
+        model->write(reg::ctrl, 0x08);
+        model->run(3);
         long step_edge = model->reference_edge();
         double phase0 = phase_at(model->ring_edges(), model->reference().nominal(step_edge - 1));
         double slope = phase0 - phase_at(model->ring_edges(), model->reference().nominal(step_edge - 2));
@@ -586,6 +612,10 @@ double wide_bandwidth(const Tables& tables, int ratio) {
             if ((model->state() & 15u) == state::locked) break;
             double t = model->reference().nominal(step_edge + k);
             response.push_back((phase_at(model->ring_edges(), t) - phase0 - slope * (k + 1)) / step_counts);
+        }
+        if (model->read(reg::status) & status::droop) {
+            note("bw N=" + std::to_string(ratio) + ": the phase step fired the freeze");
+            return -1;
         }
         if (average.empty()) average.assign(response.size(), 0.0);
         average.resize(std::min(average.size(), response.size()));

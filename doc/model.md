@@ -57,21 +57,21 @@ processes at a time, each on one thread.
 | `block_dac` | bias and DAC, operating points | vg at all 256 codes at VDD, every 16th code at the other supplies |
 | `block_filter` | bias, DAC and dco header, 32-code step | DAC filter time constant (63 % point) |
 | `block_tuning` | dco with outbuf, 10 fF counter input and 50 fF output load, vg through 20 kOhm | Frequency on each flat of a stepped vg, in one transient |
-| `block_chord` | bias, DAC, dco and outbuf, codes stepped in one transient | Frequency at code - 1 and code + 1 of each lock code |
+| `block_chord` | bias, DAC, dco and outbuf, codes stepped in one transient | Frequency at code - 1 and code + 1 of each lock code, over two and a half cycles |
 | `block_rail` | dco at the N = 16 lock code, 90 mV supply step with a 1 ns edge | Rail time constant, from the phase the ring gains over an instant change |
 
 The other supplies are VDD +/- 90 mV and 1.71, 1.80 and 1.89 V. The fastest band is tuned
-coarsely at VDD at every 32nd code and the others at codes 0, 64, 128, 192, 224 and 255. The
-lock points follow from the coarse tables. Each band that holds one is then tuned finely at
-VDD (lock code and 2 codes either side) and at the other supplies at every 8th code from 14
-below its lowest lock code to 14 above its highest. A flat holds at least two rising edges at
+coarsely at VDD at every 32nd code and the others at codes 0, 128, 192 and 255. The lock points
+follow from the coarse tables. Each band that holds one is then tuned finely at VDD one code
+either side of each lock code (the codes of its chord) and at the other supplies at every 12th
+code from 14 below its lowest lock code to 14 above its highest. A flat holds at least two rising edges at
 0.6 of the coarse frequency, so slow settings get longer flats.
 
 The DAC at the other supplies takes the curve at VDD plus its measured difference,
 interpolated between every 16th code, because an operating point costs about 0.16 s.
 
 The chords run the DAC's codes up in one transient, each code held for three filter time
-constants and measured over the next 5 ns. Starting every code from its own operating point
+constants and then measured. Starting every code from its own operating point
 cost about 7 s of operating point a code. With codes rising in steps of 2 to 4, the filter's
 residue after each step shifts both codes of a chord alike, and the chord error it leaves is
 about 1 %.
@@ -90,8 +90,8 @@ narrow gear, except where said.
 | `ferr_mean_pct` | Mean frequency error over 1,000 locked cycles, worst of N = 8 to 16; not printed if a ratio never reaches the narrow gear |
 | `lock_short_pct` | Shortest of those 1,000 cycles against their mean, worst ratio (D1) |
 | `bw_narrow_mhz` | -3 dB point of the ring's phase under sinusoidal phase modulation of the reference, ratio farthest from 0.5 MHz |
-| `bw_wide_mhz` | -3 dB point from the response to a 6-count phase step in ACQUIRE up to the gear change, worst ratio |
-| `relock_us` | Ratio change by one within a band, N = 8 to 16, K written 10 % low and high: RATIO write to the last 16-cycle mean outside 0.5 %, worst (R2) |
+| `bw_wide_mhz` | -3 dB point from the response to a 2-count phase step in ACQUIRE up to the gear change (held at its last value beyond), averaged over four start phases, worst ratio |
+| `relock_us` | Ratio change by one within a band, N = 8 to 16, K written 10 % low and high: RATIO write to the last 16-cycle mean outside 0.5 % within 500 cycles, worst; 99 when the error never stays inside (R2) |
 | `band_change_relock_us` | The same for the nearest ratio change that needs another band (case 4) |
 | `r1_short_pct`, `r1_misses` | Frequency drops of 2.5 to 8 % for 5 to 100 cycles at N = 8, 12 and 16 (R1) |
 | `droop_release_short_pct` | 90 mV droops held 24, 64, 100 and 200 cycles, and a supply sag at 0.9 of the deepest step that leaves the droop flag low, held 200 cycles; each released in 1 ns (D2) |
