@@ -371,6 +371,18 @@ void Model::ring_edge(double when) {
     if (options_.keep_edges) ring_edges_.push_back(when);
     if (!out_reset_) pending_counts_.push_back(when);
 
+    // g[4] clocks refmon, which must see it move while the reference is missing, so the logic
+    // is evaluated between reference edges whenever that bit changes.
+    unsigned high = to_gray(counter_) & 16u;
+    while (!pending_counts_.empty() && pending_counts_.front() + options_.counter_delay <= when) {
+        ++counter_;
+        pending_counts_.pop_front();
+    }
+    if ((to_gray(counter_) & 16u) != high) {
+        logic_->top.g = to_gray(counter_);
+        logic_->top.eval();
+    }
+
     // select flops load sel_req on every edge, and start sets them asynchronously
     flops_ = out_sel_ | (out_start_ ? out_sel_ : 0u);
     if ((flops_ & (flops_ - 1)) != 0) ++band_conflicts_;

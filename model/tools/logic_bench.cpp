@@ -1,0 +1,603 @@
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <filesystem>
+#include <memory>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include "aclk_model.hpp"
+#include "logic_bench_rings.hpp"
+
+namespace {
+
+using aclk::Model;
+using bench::Ring;
+
+constexpr double reference_hz = 50e6;
+constexpr double alias_hz = 31 * reference_hz;
+constexpr long cold_cycles = 750;          // 15 us for a cold start
+constexpr long relock_cycles = 75;         // 1.5 us, the relock row
+constexpr long search_cycles = 500;        // 10 us, the cold-lock row, when a band search is needed
+constexpr long window = 16;                // cycles of lock and count at N that end a relock
+constexpr long count_cycles = 64;
+constexpr long healthy_cycles = 10000;
+constexpr unsigned narrow_bit = 1u << 4, freeze_bit = 1u << 5;
+
+// REPORT
+
+class Report {
+public:
+    void check(const std::string& name, bool pass, const std::string& figure) {
+        std::printf("%-34s %s  %s\n", name.c_str(), pass ? "pass" : "miss", figure.c_str());
+        std::fflush(stdout);
+        ++checks_;
+        if (!pass) ++failures_;
+    }
+    int failures() const { return failures_; }
+    int checks() const { return checks_; }
+
+private:
+    int failures_ = 0;
+    int checks_ = 0;
+};
+
+std::string fixed(double value, int digits) {
+    char text[64];
+    std::snprintf(text, sizeof text, "%.*f", digits, value);
+    return text;
+}
+
+std::string hex(unsigned value) {
+    char text[16];
+    std::snprintf(text, sizeof text, "0x%02x", value);
+    return text;
+}
+
+std::string us(double seconds) { return fixed(seconds * 1e6, 2) + " us"; }
+
+// RING LOOKUPS
+
+double target_hz(int n) { return n * reference_hz; }
+
+// The sequencer's rule: the fastest band whose slowest code runs at 0.9 of the target or below.
+int chosen_band(const Ring& ring, int n) {
+    for (int band = 2; band >= 0; --band)
+        if (ring.tables.code_frequency(band, 255, ring.vdd) <= 0.9 * target_hz(n)) return band;
+    return 0;
+}
+
+int code_for(const Ring& ring, int band, double hz) {
+    int best = 0;
+    for (int code = 1; code < 256; ++code)
+        if (std::fabs(ring.tables.code_frequency(band, code, ring.vdd) - hz)
+            < std::fabs(ring.tables.code_frequency(band, best, ring.vdd) - hz))
+            best = code;
+    return best;
+}
+
+// GAIN is round(1024 K), K in counts per reference cycle per LSB, from a chord of 8 codes.
+int gain_at(const Ring& ring, int band, int code) {
+    int low = std::clamp(code - 4, 0, 247);
+    double k = (ring.tables.code_frequency(band, low, ring.vdd) - ring.tables.code_frequency(band, low + 8, ring.vdd))
+               / 8 / reference_hz;
+    return std::clamp(static_cast<int>(std::lround(k * 1024)), 1, 255);
+}
+
+// HOST
+
+int wait_for_id(Model& model) {
+    for (int reads = 1; reads <= 20; ++reads)
+        if (model.read(aclk::reg::id) != 0) return reads;
+    throw aclk::Error("ID never read back a version");
+}
+
+void cold_start(Model& model, int n) {
+    wait_for_id(model);
+    model.write(aclk::reg::ratio, n);
+}
+
+void warm_presets(Model& model, const Ring& ring, int n, int band, int code) {
+    model.write(aclk::reg::ratio, n);
+    model.write(aclk::reg::band, band);
+    model.write(aclk::reg::code, code);
+    model.write(aclk::reg::gain, gain_at(ring, chosen_band(ring, n), code_for(ring, chosen_band(ring, n), target_hz(n))));
+    model.write(aclk::reg::ctrl, 0x04);
+}
+
+void warm_start(Model& model, const Ring& ring, int n) {
+    wait_for_id(model);
+    int band = chosen_band(ring, n);
+    warm_presets(model, ring, n, band, code_for(ring, band, target_hz(n)));
+}
+
+// RECORDS
+
+const aclk::Cycle& last(const Model& model) { return model.cycles().back(); }
+
+bool counts_at(const Model& model, std::size_t from, std::size_t to, int n, long tolerance) {
+    long sum = 0;
+    for (std::size_t i = from; i < to; ++i) sum += model.cycles()[i].ring_edges;
+    return std::labs(sum - static_cast<long>(to - from) * n) <= tolerance;
+}
+
+long edges_in(const Model& model, std::size_t from, std::size_t to) {
+    long sum = 0;
+    for (std::size_t i = from; i < to; ++i) sum += model.cycles()[i].ring_edges;
+    return sum;
+}
+
+// Runs until the last 16 records, all after from, hold lock with 16 N +/- 2 ring edges (and the
+// narrow gear when asked). Returns the index of the first record of that window, or -1.
+long settle(Model& model, int n, long limit, std::size_t from, bool narrow = false) {
+    for (long cycle = 0; cycle < limit; ++cycle) {
+        model.run(1);
+        const auto& cycles = model.cycles();
+        if (cycles.size() < from + window) continue;
+        std::size_t start = cycles.size() - window;
+        bool good = true;
+        for (std::size_t i = start; i < cycles.size() && good; ++i)
+            good = cycles[i].lock && (!narrow || (cycles[i].state & narrow_bit));
+        if (good && counts_at(model, start, cycles.size(), n, 2)) return static_cast<long>(start);
+    }
+    return -1;
+}
+
+double mean_period(const Model& model, double from, double to) {
+    const auto& edges = model.ring_edges();
+    auto first = std::lower_bound(edges.begin(), edges.end(), from);
+    auto end = std::upper_bound(edges.begin(), edges.end(), to);
+    if (end - first < 3) throw aclk::Error("fewer than three ring edges to take a mean period from");
+    return (*(end - 1) - *first) / static_cast<double>(end - first - 1);
+}
+
+double shortest_period(const Model& model, double from, double to) {
+    const auto& edges = model.ring_edges();
+    auto first = std::lower_bound(edges.begin(), edges.end(), from);
+    double shortest = 1;
+    for (auto edge = first; edge != edges.end() && *edge <= to; ++edge)
+        if (edge != edges.begin()) shortest = std::min(shortest, *edge - *(edge - 1));
+    return shortest;
+}
+
+std::string where(const Model& model) {
+    return "state " + std::to_string(model.state() & 15u) + ", band " + std::to_string(model.band()) + ", code "
+           + std::to_string(model.code());
+}
+
+// COLD START
+
+void cold_starts(Report& report, const Ring& ring) {
+    for (int n : {8, 12, 16}) {
+        std::string name = "cold_n" + std::to_string(n) + "." + ring.name;
+        Model model(ring.tables);
+        cold_start(model, n);
+        while (!model.lock() && model.cycles().size() < static_cast<std::size_t>(cold_cycles)) model.run(1);
+        if (!model.lock()) {
+            report.check(name + ".lock", false, "no lock flag by " + us(cold_cycles * 20e-9) + ", " + where(model));
+            report.check(name + ".count", false, "not measured, no lock");
+            continue;
+        }
+        double lock_time = last(model).time - aclk::Options{}.reset_release;
+        report.check(name + ".lock", true,
+                     "lock flag " + us(lock_time) + " after reset release, band " + std::to_string(model.band())
+                         + ", code " + std::to_string(model.code()));
+        model.run(32 + count_cycles);
+        std::size_t end = model.cycles().size(), from = end - count_cycles;
+        bool held = std::all_of(model.cycles().begin() + static_cast<long>(from), model.cycles().end(),
+                                [](const aclk::Cycle& c) { return c.lock; });
+        long edges = edges_in(model, from, end);
+        report.check(name + ".count", held && counts_at(model, from, end, n, 4),
+                     std::to_string(edges) + " ring edges in 64 cycles against " + std::to_string(64 * n)
+                         + (held ? ", lock held" : ", lock lost"));
+    }
+}
+
+// UNREACHABLE TARGET
+
+void unreachable(Report& report, const Ring& ring, int n, int end_code, int end_band) {
+    std::string name = "cal_fail_n" + std::to_string(n) + "." + ring.name;
+    Model model(ring.tables);
+    cold_start(model, n);
+    model.run(1000);
+    unsigned status = model.read(aclk::reg::status);
+    report.check(name + ".flag", (status & aclk::status::cal_fail) != 0,
+                 "STATUS " + hex(status) + " after 20 us, " + where(model));
+    std::size_t end = model.cycles().size();
+    bool held = true, unlocked = true;
+    for (std::size_t i = end - 100; i < end; ++i) {
+        held = held && model.cycles()[i].code == static_cast<unsigned>(end_code);
+        unlocked = unlocked && !model.cycles()[i].lock;
+    }
+    held = held && model.band() == end_band;
+    report.check(name + ".end_code", held,
+                 "code " + std::to_string(model.code()) + " in band " + std::to_string(model.band()) + " against "
+                     + std::to_string(end_code) + " in band " + std::to_string(end_band) + " over the last 100 cycles");
+    report.check(name + ".no_lock", unlocked && !(status & aclk::status::lock), unlocked ? "lock low" : "lock set");
+}
+
+// RATIO CHANGES
+
+// Every ordered pair of ratios once, as one walk (a circuit of the complete digraph).
+std::vector<std::pair<int, int>> every_pair(int low, int high) {
+    std::vector<std::vector<int>> left(high + 1);
+    for (int a = low; a <= high; ++a)
+        for (int b = high; b >= low; --b)
+            if (a != b) left[a].push_back(b);
+    std::vector<int> stack{low}, walk;
+    while (!stack.empty()) {
+        int at = stack.back();
+        if (!left[at].empty()) {
+            int next = left[at].back();
+            left[at].pop_back();
+            stack.push_back(next);
+        } else {
+            walk.push_back(at);
+            stack.pop_back();
+        }
+    }
+    std::reverse(walk.begin(), walk.end());
+    std::vector<std::pair<int, int>> pairs;
+    for (std::size_t i = 1; i < walk.size(); ++i) pairs.emplace_back(walk[i - 1], walk[i]);
+    return pairs;
+}
+
+// Locks at n from a cold start, or from a warm start when the cold start does not lock.
+std::string lock_first(Model& model, const Ring& ring, int n) {
+    cold_start(model, n);
+    if (settle(model, n, cold_cycles, 0) >= 0) return "cold start";
+    warm_start(model, ring, n);
+    if (settle(model, n, search_cycles, model.cycles().size()) >= 0) return "warm start, the cold start did not lock";
+    return "";
+}
+
+void ratio_changes(Report& report, const Ring& ring, const std::vector<std::pair<int, int>>& pairs, bool bad_writes) {
+    Model model(ring.tables);
+    std::string how = lock_first(model, ring, pairs.front().first);
+    if (how.empty()) {
+        for (const auto& [a, b] : pairs)
+            report.check("ratio_" + std::to_string(a) + "_" + std::to_string(b) + "." + ring.name, false,
+                         "not run: no lock at N = " + std::to_string(pairs.front().first));
+        return;
+    }
+    std::printf("# ratio changes on %s start from a %s at N = %d\n", ring.name.c_str(), how.c_str(), pairs.front().first);
+
+    bool locked = true;
+    for (const auto& [a, b] : pairs) {
+        std::string name = "ratio_" + std::to_string(a) + "_" + std::to_string(b) + "." + ring.name;
+        if (!locked) {
+            warm_start(model, ring, a);
+            if (settle(model, a, search_cycles, model.cycles().size()) < 0) {
+                report.check(name, false, "not run: no lock at N = " + std::to_string(a) + " after a warm start");
+                continue;
+            }
+        }
+        bool across = chosen_band(ring, a) != chosen_band(ring, b);
+        long bound = across ? search_cycles : relock_cycles;
+        std::size_t mark = model.cycles().size();
+        model.write(aclk::reg::ratio, b);
+        long start = settle(model, b, bound + window, mark + 1);
+        bool met = start >= 0 && start - static_cast<long>(mark) <= bound;
+        std::string figure = std::string(across ? "band " : "in band ") + std::to_string(chosen_band(ring, a))
+                             + (across ? " to " + std::to_string(chosen_band(ring, b)) : "") + ", ";
+        if (start >= 0)
+            figure += "relock " + us(model.cycles()[start].time - model.cycles()[mark].time) + " against " + us(bound * 20e-9);
+        else
+            figure += "no relock within " + us(bound * 20e-9) + ", " + where(model);
+        report.check(name, met, figure);
+        locked = start >= 0 || settle(model, b, search_cycles, model.cycles().size()) >= 0;
+    }
+
+    if (!bad_writes) return;
+
+    // BAD RATIO WRITES
+    int kept = pairs.back().second;
+    for (int value : {0, 7, 17, 31}) {
+        std::string name = "bad_ratio_" + std::to_string(value) + "." + ring.name;
+        model.write(aclk::reg::ctrl, 0x08);
+        model.write(aclk::reg::ratio, value);
+        model.run(2);
+        unsigned status = model.read(aclk::reg::status);
+        unsigned ratio = model.read(aclk::reg::ratio);
+        bool flagged = (status & aclk::status::bad_ratio) != 0;
+        bool lock = model.lock();
+        report.check(name, flagged && ratio == static_cast<unsigned>(kept) && lock,
+                     std::string(flagged ? "bad_ratio set" : "bad_ratio clear") + ", RATIO reads " + std::to_string(ratio)
+                         + " against " + std::to_string(kept) + (lock ? ", lock held" : ", lock lost"));
+    }
+}
+
+// REFERENCE LOSS
+
+void reference_loss(Report& report, const Ring& ring, int n) {
+    std::string name = "refloss_n" + std::to_string(n) + "." + ring.name;
+    Model model(ring.tables);
+    warm_start(model, ring, n);
+    if (settle(model, n, search_cycles, 0, true) < 0) {
+        for (const char* check : {".healthy", ".lor_8", ".lor_50", ".relock_50", ".shortest_50"})
+            report.check(name + check, false, "not run: no lock in the narrow gear, " + where(model));
+        return;
+    }
+
+    // HEALTHY LOCK
+    model.write(aclk::reg::ctrl, 0x08);
+    std::size_t mark = model.cycles().size();
+    model.run(healthy_cycles);
+    unsigned status = model.read(aclk::reg::status);
+    long unlocked = std::count_if(model.cycles().begin() + static_cast<long>(mark), model.cycles().end(),
+                                  [](const aclk::Cycle& c) { return !c.lock; });
+    report.check(name + ".healthy", !(status & aclk::status::lor),
+                 std::string(status & aclk::status::lor ? "lor set" : "lor clear") + " over 10,000 locked cycles, lock low in "
+                     + std::to_string(unlocked) + " of them");
+    model.clear_history();
+    if (settle(model, n, search_cycles, 0, true) < 0) {
+        for (const char* check : {".lor_8", ".lor_50", ".relock_50", ".shortest_50"})
+            report.check(name + check, false, "not run: no lock after the long run, " + where(model));
+        return;
+    }
+
+    // GAP OF 8 PERIODS
+    model.write(aclk::reg::ctrl, 0x08);
+    model.run(2);
+    model.reference().remove(model.reference_edge(), 8);
+    model.run(8 + 8);
+    status = model.read(aclk::reg::status);
+    report.check(name + ".lor_8", (status & aclk::status::lor) != 0,
+                 std::string(status & aclk::status::lor ? "lor set" : "lor clear") + " after a gap of 8 reference periods");
+
+    // GAP OF 1 US
+    mark = model.cycles().size();
+    if (settle(model, n, search_cycles, mark, true) < 0) {
+        for (const char* check : {".lor_50", ".relock_50", ".shortest_50"})
+            report.check(name + check, false, "not run: no lock after the short gap, " + where(model));
+        return;
+    }
+    model.write(aclk::reg::ctrl, 0x08);
+    model.run(64);
+    double locked = mean_period(model, model.cycles()[model.cycles().size() - 64].time, model.time());
+    unsigned code = model.code();
+    double gap_start = model.time();
+    model.reference().remove(model.reference_edge(), 50);
+    model.run(50 + 1);
+    std::size_t back = model.cycles().size() - 1;
+    long start = settle(model, n, relock_cycles + window, back);
+    model.run(32);
+    status = model.read(aclk::reg::status);
+    report.check(name + ".lor_50", (status & aclk::status::lor) != 0,
+                 std::string(status & aclk::status::lor ? "lor set" : "lor clear") + " after a gap of 50 reference periods");
+    bool relocked = start >= 0 && start - static_cast<long>(back) <= relock_cycles;
+    report.check(name + ".relock_50", relocked,
+                 "code " + std::to_string(code) + " before, " + std::to_string(model.cycles()[back].code) + " at the return, "
+                     + (start >= 0 ? "relock " + us(model.cycles()[start].time - model.cycles()[back].time)
+                                   : "no relock, " + where(model))
+                     + " against " + us(relock_cycles * 20e-9));
+    double shortest = shortest_period(model, gap_start, model.time());
+    report.check(name + ".shortest_50", shortest >= 0.99 * locked,
+                 "shortest cycle " + fixed(shortest / locked, 4) + " of the locked mean, from the gap to 32 cycles after relock");
+}
+
+// HOLD AND STOPPED
+
+void modes(Report& report, const Ring& ring, int n) {
+    std::string name = "modes_n" + std::to_string(n) + "." + ring.name;
+    Model model(ring.tables);
+    warm_start(model, ring, n);
+    if (settle(model, n, search_cycles, 0, true) < 0) {
+        for (const char* check : {".hold", ".hold_exit", ".stopped", ".stopped_exit"})
+            report.check(name + check, false, "not run: no lock in the narrow gear, " + where(model));
+        return;
+    }
+
+    // HOLD
+    model.write(aclk::reg::ctrl, 0x01);
+    model.run(3);
+    unsigned code = model.code();
+    std::size_t mark = model.cycles().size();
+    model.run(40);
+    unsigned status = model.read(aclk::reg::status);
+    bool held = true, low = !(status & aclk::status::lock);
+    for (std::size_t i = mark; i < model.cycles().size(); ++i) {
+        held = held && model.cycles()[i].code == code;
+        low = low && !model.cycles()[i].lock;
+    }
+    report.check(name + ".hold", held && low,
+                 std::string(held ? "code held at " : "code moved from ") + std::to_string(code) + " over 40 cycles, lock "
+                     + (low ? "low" : "set"));
+
+    auto exit_to_run = [&](const std::string& check) {
+        std::size_t from = model.cycles().size();
+        model.write(aclk::reg::ctrl, 0x00);
+        long start = settle(model, n, relock_cycles + window, from + 1);
+        bool met = start >= 0 && start - static_cast<long>(from) <= relock_cycles;
+        report.check(name + check, met,
+                     start >= 0 ? "relock " + us(model.cycles()[start].time - model.cycles()[from].time) + " against "
+                                      + us(relock_cycles * 20e-9)
+                                : "no relock within " + us(relock_cycles * 20e-9) + ", " + where(model));
+        if (!met) settle(model, n, search_cycles, model.cycles().size(), true);
+    };
+    exit_to_run(".hold_exit");
+    settle(model, n, search_cycles, model.cycles().size(), true);
+
+    // STOPPED
+    model.write(aclk::reg::ctrl, 0x02);
+    model.run(4);
+    code = model.code();
+    std::size_t edges = model.ring_edges().size();
+    mark = model.cycles().size();
+    model.run(40);
+    bool stopped = model.ring_edges().size() == edges && !model.running() && model.sel() == 0;
+    held = true;
+    low = true;
+    for (std::size_t i = mark; i < model.cycles().size(); ++i) {
+        held = held && model.cycles()[i].code == code;
+        low = low && !model.cycles()[i].lock;
+    }
+    report.check(name + ".stopped", stopped && held && low,
+                 std::to_string(model.ring_edges().size() - edges) + " ring edges over 40 cycles, sel_req "
+                     + std::to_string(model.sel()) + ", code " + (held ? "held" : "moved") + ", lock " + (low ? "low" : "set"));
+    exit_to_run(".stopped_exit");
+}
+
+// ALIAS START
+
+void alias_start(Report& report, const Ring& ring, int n, double start_hz, const std::string& label) {
+    std::string name = "alias_" + label + "_n" + std::to_string(n) + "." + ring.name;
+    double top = ring.tables.code_frequency(2, 0, ring.vdd);
+    if (top <= alias_hz) {
+        report.check(name + ".no_latch", false, "not run: band 2 reaches only " + fixed(top * 1e-6, 1) + " MHz");
+        report.check(name + ".lock", false, "not run: the ring stays under the alias");
+        return;
+    }
+    int code = start_hz > 0 ? code_for(ring, 2, start_hz) : 0;
+    Model model(ring.tables);
+    wait_for_id(model);
+    warm_presets(model, ring, n, 2, code);
+    long start = settle(model, n, 1500, 0);
+
+    // A latch is 100 cycles in a row at code 0 with the ring off N.
+    long run = 0, longest = 0;
+    for (const auto& cycle : model.cycles()) {
+        run = (cycle.code == 0 && std::abs(cycle.ring_edges - n) > 1) ? run + 1 : 0;
+        longest = std::max(longest, run);
+    }
+    std::string figure = "start at code " + std::to_string(code) + ", "
+                         + fixed(ring.tables.code_frequency(2, code, ring.vdd) * 1e-6, 0) + " MHz, ";
+    report.check(name + ".no_latch", longest < 100, figure + std::to_string(longest) + " cycles at code 0 off N");
+    report.check(name + ".lock", start >= 0,
+                 start >= 0 ? "locked at N " + us(model.cycles()[start].time - model.cycles()[0].time)
+                                  + " after the warm start, band " + std::to_string(model.band()) + ", code "
+                                  + std::to_string(model.code())
+                            : "no lock at N within 30 us, " + where(model));
+}
+
+// WRITE RIGHT AFTER RESET
+
+void early_write(Report& report, const Ring& ring, int n) {
+    std::string name = "early_write_n" + std::to_string(n) + "." + ring.name;
+    Model model(ring.tables);
+    model.run(1);  // the edge before rst_n rises
+    model.write(aclk::reg::ratio, n);
+    model.run(1);
+    int reads = wait_for_id(model);
+    unsigned first = model.read(aclk::reg::ratio);
+    report.check(name + ".id", reads <= 3,
+                 "ID read the version after " + std::to_string(reads) + " reads, RATIO written on the first edge after reset reads "
+                     + std::to_string(first));
+    model.write(aclk::reg::ratio, n);
+    unsigned value = model.read(aclk::reg::ratio);
+    report.check(name + ".readback", value == static_cast<unsigned>(n),
+                 "RATIO written after ID reads back " + std::to_string(value));
+    int band = chosen_band(ring, n);
+    int code = code_for(ring, band, target_hz(n));
+    model.write(aclk::reg::band, band);
+    model.write(aclk::reg::code, code);
+    model.write(aclk::reg::gain, gain_at(ring, band, code));
+    model.write(aclk::reg::ctrl, 0x04);
+    std::size_t mark = model.cycles().size();
+    long start = settle(model, n, search_cycles, mark);
+    report.check(name + ".lock", start >= 0,
+                 start >= 0 ? "locked at N = " + std::to_string(n) + " after the warm start"
+                            : "no lock at N = " + std::to_string(n) + ", " + std::to_string(edges_in(model, model.cycles().size() - 16, model.cycles().size())) + " edges in 16 cycles");
+}
+
+// DROOP FREEZE
+
+void droop(Report& report, const Ring& ring, int n, double drop, const std::string& label) {
+    std::string name = "freeze_" + label + "_n" + std::to_string(n) + "." + ring.name;
+    Model model(ring.tables);
+    warm_start(model, ring, n);
+    if (settle(model, n, search_cycles, 0, true) < 0) {
+        for (const char* check : {".fired", ".lock_held", ".code_restored"})
+            report.check(name + check, false, "not run: no lock in the narrow gear, " + where(model));
+        return;
+    }
+    model.run(8);
+    double step = 0.09 * drop / ring.droop_90mv;
+    unsigned code = model.code();
+    std::size_t onset = model.cycles().size();
+    double t = model.time();
+    model.supply().add(t, ring.vdd);
+    model.supply().add(t + 1e-9, ring.vdd - step);
+    model.run(24);
+    t = model.time();
+    model.supply().add(t, ring.vdd - step);
+    model.supply().add(t + 1e-9, ring.vdd);
+    model.run(60);
+
+    long fired = -1;
+    bool held = true;
+    for (std::size_t i = onset; i < model.cycles().size(); ++i) {
+        if (fired < 0 && (model.cycles()[i].state & freeze_bit)) fired = static_cast<long>(i);
+        held = held && model.cycles()[i].lock;
+    }
+    std::string figure = fixed(step * 1e3, 1) + " mV for 24 cycles, ";
+    report.check(name + ".fired", fired >= 0,
+                 figure + (fired >= 0 ? "freeze seen " + std::to_string(fired - static_cast<long>(onset)) + " cycles after onset"
+                                      : "no freeze"));
+    report.check(name + ".lock_held", held, held ? "lock held to 60 cycles after the release" : "lock dropped");
+    unsigned frozen = fired >= 0 ? model.cycles()[fired].code : model.code();
+    report.check(name + ".code_restored", fired >= 0 && std::abs(static_cast<int>(frozen) - static_cast<int>(code)) <= 1,
+                 "code " + std::to_string(frozen) + " in the freeze against " + std::to_string(code) + " before the droop");
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+    if (argc != 2) {
+        std::fprintf(stderr, "usage: logic_bench RING_FOLDER\n");
+        return 2;
+    }
+    try {
+        std::string folder = argv[1];
+        auto typical = std::make_unique<Ring>(bench::read_ring(folder + "/typical.ring", "typical"));
+        auto slow = std::make_unique<Ring>(bench::read_ring(folder + "/slow.ring", "slow"));
+        auto fast = std::make_unique<Ring>(bench::read_ring(folder + "/fast.ring", "fast"));
+        for (const Ring* ring : {typical.get(), slow.get(), fast.get()}) {
+            std::printf("# %s ring, %s:", ring->name.c_str(), ring->corner.c_str());
+            for (const auto& run : ring->runs) std::printf(" %s;", run.c_str());
+            std::printf("\n");
+        }
+
+        Report report;
+        for (const Ring* ring : {typical.get(), slow.get(), fast.get()}) cold_starts(report, *ring);
+
+        // No band of the slow copy reaches 800 MHz, and every band of the fast copy runs above 400 MHz.
+        auto too_slow = std::make_unique<Ring>(bench::scaled(*typical, 0.4, "typical_x0.4"));
+        auto too_fast = std::make_unique<Ring>(bench::scaled(*typical, 2.0, "typical_x2"));
+        unreachable(report, *too_slow, 16, 0, 2);
+        unreachable(report, *too_fast, 8, 255, 0);
+
+        ratio_changes(report, *typical, every_pair(8, 16), true);
+
+        // Across the band boundary of the fast ring, both ways, to its nearest and farthest ratio.
+        std::vector<int> other;
+        for (int n = 9; n <= 16; ++n)
+            if (chosen_band(*fast, n) != chosen_band(*fast, 8)) other.push_back(n);
+        if (other.empty()) {
+            report.check("ratio_across.fast", false, "not run: every N from 8 to 16 takes one band on the fast ring");
+        } else {
+            std::vector<std::pair<int, int>> across{{8, other.back()}, {other.back(), 8}};
+            if (other.front() != other.back()) {
+                across.emplace_back(8, other.front());
+                across.emplace_back(other.front(), 8);
+            }
+            ratio_changes(report, *fast, across, false);
+        }
+
+        for (int n : {8, 12, 16}) reference_loss(report, *typical, n);
+        modes(report, *typical, 12);
+        alias_start(report, *fast, 16, 0, "code0");
+        alias_start(report, *fast, 12, 1.65e9, "above");
+        early_write(report, *typical, 8);
+        droop(report, *typical, 16, 0.03, "3pct");
+        droop(report, *typical, 16, typical->droop_90mv, "90mv");
+
+        std::printf("checks = %d\n", report.checks());
+        std::printf("failures = %d\n", report.failures());
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 1;
+    }
+    return 0;
+}
