@@ -42,17 +42,18 @@ module freeze_tb;
   endtask
 
   function automatic logic restores_right(input integer from, input integer to);
-    logic [15:0] saved;
+    logic [11:0] saved;
     logic [8:0]  rounded;
     restores_right = 1'b1;
     for (integer k = from; k <= to; k++) begin
       if (freeze_start_at[k]) begin
-        saved = integrator_at[k - WINDOW][23:8];
-        rounded = {1'b0, saved[15:8]} + {8'b0, saved[7]};
-        if (integrator_at[k] != {saved, 8'h00} || code_at[k] != (rounded[8] ? 8'd255 : rounded[7:0])
+        // The history keeps the integrator in 8.4.
+        saved = integrator_at[k - WINDOW][23:12];
+        rounded = {1'b0, saved[11:4]} + {8'b0, saved[3]};
+        if (integrator_at[k] != {saved, 12'h000} || code_at[k] != (rounded[8] ? 8'd255 : rounded[7:0])
             || e_at[k] != 0) begin
           $display("        restore at edge %0d: integrator %h code %0d, expected %h code %0d", k,
-                   integrator_at[k], code_at[k], {saved, 8'h00}, rounded);
+                   integrator_at[k], code_at[k], {saved, 12'h000}, rounded);
           restores_right = 1'b0;
         end
       end
@@ -107,6 +108,55 @@ module freeze_tb;
       $display("      the ring ran more than 1 %% fast after the release");
       met = 1'b0;
     end
+  endtask
+
+  // A droop that outlasts FREEZE_MAX, released. The pre-droop state kept at the timeout must
+  // come back when the count turns into a surplus.
+  task automatic run_surge(output logic met);
+    logic        ok;
+    integer      begin_edge, end_edge, trigger, held, restore_edge, restores;
+    logic [11:0] saved;
+    real         fast_pct;
+    lock_in_narrow_gear(ok);
+    begin_edge = edge_count;
+    #8 ring.droop = -drop_pct / 100.0;
+    wait_edges(length);
+    end_edge = edge_count;
+    #8 ring.droop = 0.0;
+    peak_frequency = 0.0;
+    watching = 1'b1;
+    wait_edges(150);
+    watching = 1'b0;
+    // The freeze that timed out; a short one may come and go before it.
+    trigger = -1;
+    held = 0;
+    for (integer k = begin_edge; k <= end_edge; k++) begin
+      if (freeze_start_at[k]) begin
+        integer length_here;
+        length_here = 0;
+        while (freeze_at[k + length_here]) length_here = length_here + 1;
+        if (length_here >= held) begin
+          trigger = k;
+          held = length_here;
+        end
+      end
+    end
+    saved = trigger > 0 ? integrator_at[trigger][23:12] : 12'h0;
+    restore_edge = -1;
+    restores = 0;
+    for (integer k = end_edge; k <= edge_count; k++) begin
+      if (surge_at[k]) begin
+        restores = restores + 1;
+        if (restore_edge < 0) restore_edge = k;
+      end
+    end
+    fast_pct = (peak_frequency / real'(RATIO) - 1.0) * 100.0;
+    $display("      freeze held %0d cycles, restore %0d cycles after the release to integrator %h (saved %h), %0d restores",
+             held, restore_edge < 0 ? -1 : restore_edge - end_edge,
+             restore_edge < 0 ? 12'h0 : integrator_at[restore_edge][23:12], saved, restores);
+    $display("      fastest after release %0.2f %%, lock at the end %0d", fast_pct, lock);
+    met = ok && trigger > 0 && held == freeze_max && restore_edge > 0 && restore_edge - end_edge <= WINDOW + 4
+          && integrator_at[restore_edge][23:12] == saved && restores == 1 && lock;
   endtask
 
   task automatic run_dither(output logic met);
@@ -192,6 +242,7 @@ module freeze_tb;
       if (kind == "droop")       run_droop(met);
       else if (kind == "dither") run_dither(met);
       else if (kind == "step")   run_step(met);
+      else if (kind == "surge")  run_surge(met);
       else begin
         $display("freeze: unknown kind %s", kind);
         $fatal(1);
