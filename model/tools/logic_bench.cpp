@@ -343,19 +343,25 @@ void reference_loss(Report& report, const Ring& ring, int n) {
     model.reference().remove(model.reference_edge(), 8);
     model.run(8 + 8);
     status = model.read(aclk::reg::status);
-    report.check(name + ".lor_8", (status & aclk::status::lor) != 0,
-                 std::string(status & aclk::status::lor ? "lor set" : "lor clear") + " after a gap of 8 reference periods");
+    bool flagged = (status & aclk::status::lor) != 0;
+    auto report_lor_8 = [&](const std::string& scan) {
+        report.check(name + ".lor_8", flagged,
+                     std::string(flagged ? "lor set" : "lor clear") + " after a gap of 8 reference periods, " + scan);
+    };
 
     // GAP OF 1 US
     mark = model.cycles().size();
     if (settle(model, n, search_cycles, mark, true) < 0) {
+        report_lor_8("no gap scan");
         for (const char* check : {".lor_50", ".relock_50", ".shortest_50"})
             report.check(name + check, false, "not run: no lock after the short gap, " + where(model));
         return;
     }
     model.write(aclk::reg::ctrl, 0x08);
     model.run(64);
-    double locked = mean_period(model, model.cycles()[model.cycles().size() - 64].time, model.time());
+    double locked_from = model.cycles()[model.cycles().size() - 64].time;
+    double locked = mean_period(model, locked_from, model.time());
+    double locked_shortest = shortest_period(model, locked_from, model.time());
     unsigned code = model.code();
     double gap_start = model.time();
     model.reference().remove(model.reference_edge(), 50);
@@ -374,7 +380,26 @@ void reference_loss(Report& report, const Ring& ring, int n) {
                      + " against " + us(relock_cycles * 20e-9));
     double shortest = shortest_period(model, gap_start, model.time());
     report.check(name + ".shortest_50", shortest >= 0.99 * locked,
-                 "shortest cycle " + fixed(shortest / locked, 4) + " of the locked mean, from the gap to 32 cycles after relock");
+                 "shortest cycle " + fixed(shortest / locked, 4) + " of the locked mean from the gap to 32 cycles after relock, "
+                     + fixed(locked_shortest / locked, 4) + " in the 64 locked cycles before");
+
+    // SHORTEST GAP THAT SETS LOR
+    std::string scan = "shortest gap that sets it above 24";
+    for (int gap = 1; gap <= 24; ++gap) {
+        if (settle(model, n, search_cycles, model.cycles().size()) < 0) {
+            scan = "gap scan stopped at " + std::to_string(gap) + " with no lock";
+            break;
+        }
+        model.write(aclk::reg::ctrl, 0x08);
+        model.run(2);
+        model.reference().remove(model.reference_edge(), gap);
+        model.run(gap + 8);
+        if (model.read(aclk::reg::status) & aclk::status::lor) {
+            scan = "shortest gap that sets it " + std::to_string(gap);
+            break;
+        }
+    }
+    report_lor_8(scan);
 }
 
 // HOLD AND STOPPED
