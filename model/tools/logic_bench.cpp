@@ -281,12 +281,13 @@ void ratio_changes(Report& report, const Ring& ring, const std::vector<std::pair
         bool met = start >= 0 && start - static_cast<long>(mark) <= bound;
         std::string figure = std::string(across ? "band " : "in band ") + std::to_string(chosen_band(ring, a))
                              + (across ? " to " + std::to_string(chosen_band(ring, b)) : "") + ", ";
+        if (start < 0) start = settle(model, b, search_cycles, mark + 1);
         if (start >= 0)
             figure += "relock " + us(model.cycles()[start].time - model.cycles()[mark].time) + " against " + us(bound * 20e-9);
         else
-            figure += "no relock within " + us(bound * 20e-9) + ", " + where(model);
+            figure += "no relock within " + us((bound + search_cycles) * 20e-9) + ", " + where(model);
         report.check(name, met, figure);
-        locked = start >= 0 || settle(model, b, search_cycles, model.cycles().size()) >= 0;
+        locked = start >= 0;
     }
 
     if (!bad_writes) return;
