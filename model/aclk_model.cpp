@@ -371,14 +371,14 @@ void Model::ring_edge(double when) {
     if (options_.keep_edges) ring_edges_.push_back(when);
     if (!out_reset_) pending_counts_.push_back(when);
 
-    // g[4] clocks refmon, which must see it move while the reference is missing, so the logic
-    // is evaluated between reference edges whenever that bit changes.
-    unsigned high = to_gray(counter_) & 16u;
+    // refmon is clocked by a bit of g and must see it move while the reference is missing, so
+    // the logic is evaluated between reference edges whenever the count changes.
+    long before = counter_;
     while (!pending_counts_.empty() && pending_counts_.front() + options_.counter_delay <= when) {
         ++counter_;
         pending_counts_.pop_front();
     }
-    if ((to_gray(counter_) & 16u) != high) {
+    if (counter_ != before) {
         logic_->top.g = to_gray(counter_);
         logic_->top.eval();
     }
