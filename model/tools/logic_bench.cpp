@@ -23,6 +23,7 @@ constexpr long search_cycles = 500;        // 10 us, the cold-lock row, when a b
 constexpr long window = 16;                // cycles of lock and count at N that end a relock
 constexpr long count_cycles = 64;
 constexpr long healthy_cycles = 10000;
+constexpr long ratio_hold = 400;           // cycles a relock must last after a ratio change
 constexpr unsigned narrow_bit = 1u << 4, freeze_bit = 1u << 5;
 
 // REPORT
@@ -66,6 +67,13 @@ int chosen_band(const Ring& ring, int n) {
     for (int band = 2; band >= 0; --band)
         if (ring.tables.code_frequency(band, 255, ring.vdd) <= 0.9 * target_hz(n)) return band;
     return 0;
+}
+
+// A band that cannot run at the target anywhere from code 255 to code 0 needs a new search.
+bool reaches(const Ring& ring, int band, int n) {
+    if (band < 0) return false;
+    return ring.tables.code_frequency(band, 255, ring.vdd) < target_hz(n)
+           && ring.tables.code_frequency(band, 0, ring.vdd) > target_hz(n);
 }
 
 int code_for(const Ring& ring, int band, double hz) {
@@ -128,18 +136,22 @@ long edges_in(const Model& model, std::size_t from, std::size_t to) {
     return sum;
 }
 
-// Runs until the last 16 records, all after from, hold lock with 16 N +/- 2 ring edges (and the
-// narrow gear when asked). Returns the index of the first record of that window, or -1.
-long settle(Model& model, int n, long limit, std::size_t from, bool narrow = false) {
-    for (long cycle = 0; cycle < limit; ++cycle) {
+// Runs until 16 records, all after from, hold lock with 16 N +/- 2 ring edges (and the narrow
+// gear when asked). With a hold, the lock and the count must also last that many cycles more,
+// within 4 ring edges in all. Returns the index of the first of the 16 records, or -1 when none
+// starts within limit cycles.
+long settle(Model& model, int n, long limit, std::size_t from, bool narrow = false, long hold = 0) {
+    for (long cycle = 0; cycle <= limit + window + hold; ++cycle) {
         model.run(1);
         const auto& cycles = model.cycles();
-        if (cycles.size() < from + window) continue;
-        std::size_t start = cycles.size() - window;
+        if (cycles.size() < from + window + hold) continue;
+        std::size_t start = cycles.size() - window - hold;
+        if (static_cast<long>(start - from) > limit) return -1;
         bool good = true;
         for (std::size_t i = start; i < cycles.size() && good; ++i)
             good = cycles[i].lock && (!narrow || (cycles[i].state & narrow_bit));
-        if (good && counts_at(model, start, cycles.size(), n, 2)) return static_cast<long>(start);
+        if (good && counts_at(model, start, start + window, n, 2) && counts_at(model, start, cycles.size(), n, 4))
+            return static_cast<long>(start);
     }
     return -1;
 }
@@ -273,17 +285,18 @@ void ratio_changes(Report& report, const Ring& ring, const std::vector<std::pair
                 continue;
             }
         }
-        bool across = chosen_band(ring, a) != chosen_band(ring, b);
+        int band = model.band();
+        bool across = !reaches(ring, band, b);
         long bound = across ? search_cycles : relock_cycles;
         std::size_t mark = model.cycles().size();
         model.write(aclk::reg::ratio, b);
-        long start = settle(model, b, bound + window, mark + 1);
-        bool met = start >= 0 && start - static_cast<long>(mark) <= bound;
-        std::string figure = std::string(across ? "band " : "in band ") + std::to_string(chosen_band(ring, a))
-                             + (across ? " to " + std::to_string(chosen_band(ring, b)) : "") + ", ";
-        if (start < 0) start = settle(model, b, search_cycles, mark + 1);
+        long start = settle(model, b, bound, mark + 1, false, ratio_hold);
+        bool met = start >= 0;
+        std::string figure = "band " + std::to_string(band) + (across ? " cannot reach N, " : " reaches N, ");
+        if (start < 0) start = settle(model, b, bound + search_cycles, mark + 1, false, ratio_hold);
         if (start >= 0)
-            figure += "relock " + us(model.cycles()[start].time - model.cycles()[mark].time) + " against " + us(bound * 20e-9);
+            figure += "relock " + us(model.cycles()[start].time - model.cycles()[mark].time) + " against " + us(bound * 20e-9)
+                      + ", ring in band " + std::to_string(model.band());
         else
             figure += "no relock within " + us((bound + search_cycles) * 20e-9) + ", " + where(model);
         report.check(name, met, figure);
@@ -368,7 +381,7 @@ void reference_loss(Report& report, const Ring& ring, int n) {
     model.reference().remove(model.reference_edge(), 50);
     model.run(50 + 1);
     std::size_t back = model.cycles().size() - 1;
-    long start = settle(model, n, relock_cycles + window, back);
+    long start = settle(model, n, relock_cycles, back);
     model.run(32);
     status = model.read(aclk::reg::status);
     report.check(name + ".lor_50", (status & aclk::status::lor) != 0,
@@ -434,7 +447,7 @@ void modes(Report& report, const Ring& ring, int n) {
     auto exit_to_run = [&](const std::string& check) {
         std::size_t from = model.cycles().size();
         model.write(aclk::reg::ctrl, 0x00);
-        long start = settle(model, n, relock_cycles + window, from + 1);
+        long start = settle(model, n, relock_cycles, from + 1);
         bool met = start >= 0 && start - static_cast<long>(from) <= relock_cycles;
         report.check(name + check, met,
                      start >= 0 ? "relock " + us(model.cycles()[start].time - model.cycles()[from].time) + " against "
@@ -479,7 +492,7 @@ void alias_start(Report& report, const Ring& ring, int n, double start_hz, const
     Model model(ring.tables);
     wait_for_id(model);
     warm_presets(model, ring, n, 2, code);
-    long start = settle(model, n, 1500, 0);
+    long start = settle(model, n, 1500, 0, false, ratio_hold);
 
     // A latch is 100 cycles in a row at code 0 with the ring off N.
     long run = 0, longest = 0;
@@ -596,20 +609,11 @@ int main(int argc, char** argv) {
 
         ratio_changes(report, *typical, every_pair(8, 16), true);
 
-        // Across the band boundary of the fast ring, both ways, to its nearest and farthest ratio.
-        std::vector<int> other;
-        for (int n = 9; n <= 16; ++n)
-            if (chosen_band(*fast, n) != chosen_band(*fast, 8)) other.push_back(n);
-        if (other.empty()) {
-            report.check("ratio_across.fast", false, "not run: every N from 8 to 16 takes one band on the fast ring");
-        } else {
-            std::vector<std::pair<int, int>> across{{8, other.back()}, {other.back(), 8}};
-            if (other.front() != other.back()) {
-                across.emplace_back(8, other.front());
-                across.emplace_back(other.front(), 8);
-            }
-            ratio_changes(report, *fast, across, false);
-        }
+        // The fast ring's 3-stage band cannot run at 400 MHz, so a change to N = 8 from a lock in
+        // that band needs a new band.
+        if (reaches(*fast, chosen_band(*fast, 16), 8))
+            report.check("ratio_across.fast", false, "not run: the band taken at N = 16 also reaches N = 8");
+        for (int n : {16, 9}) ratio_changes(report, *fast, {{n, 8}, {8, n}}, false);
 
         for (int n : {8, 12, 16}) reference_loss(report, *typical, n);
         modes(report, *typical, 12);
