@@ -107,10 +107,13 @@ and 3 periods at N = 8, 12 and 16.
 The misses are all ratio changes.
 
 - 24 changes on the typical ring to N = 14, 15 and 16 relock in 2.5 to 4.5 us against 1.5 us.
-  The cold start at N = 8 records search points only near code 240, so the feed-forward
-  extrapolates with K. In a trace of 8 to 14 the fed code was 205 and the loop settled at 210
-  within 10 cycles, with the count at 14, but the lock flag came about 120 cycles later, while
-  the wide gear paid back the phase collected in the first cycles.
+  The cold start at N = 8 keeps no coarse search point below code 255, because its first DAC
+  trial at code 223 already counts above 8 N, so the feed-forward extrapolates with the K of
+  the gain search. That K was measured near code 240 (GAIN 173, 0.169 counts an LSB), while the
+  ring's K near code 210 is about 0.236. In a trace of 8 to 14 the fed code was 205 (15.15 counts
+  a cycle on this ring) and the loop settled at 210 within 10 cycles with the count at 14, but
+  the lock flag came about 120 cycles later, while the wide gear paid back the phase collected
+  in the first cycles.
 - 16 to 8 and 9 to 8 on the fast ring relock in 12.4 and 14.6 us against 10 us. The 3-stage band
   runs only 0.2 % fast at code 255 (400.9 MHz), which an 8-cycle search count cannot show, so
   the feed-forward keeps the band. The loop sits at code 255 with the lock flag until e reaches
