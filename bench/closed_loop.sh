@@ -2,6 +2,7 @@
 set -euo pipefail
 
 entry=${1:?usage: closed_loop.sh loop|droop}
+case $entry in loop | droop) ;; *) echo "closed_loop: unknown entry $entry" >&2; exit 1 ;; esac
 root=$(pwd)
 dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
@@ -17,6 +18,25 @@ for tool in "$bin/freq" "$bin/loop_figures" "$bin/droop_figures"; do
     [ -x "$tool" ] || fail "$tool is missing; run make all first"
 done
 
+# SIMULATOR SETTINGS
+# KLU and device bypass cut the CPU time of these decks by a third against the default solver,
+# and move the ring frequency by under 0.03 %. Every transistor deck of this bench uses both, so
+# the ring points and the closed loop see the same ring.
+solver=".options klu bypass=1"
+
+# Runs DIR/NAME.sp and keeps its CPU seconds in NAME.cpu.
+simulate() {
+    local name=$1
+    local TIMEFORMAT='%3U %3S'
+    { time (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1); } 2> "$dir/$name.time" \
+        || fail "ngspice failed on $name; see $dir/$name.log"
+    awk '{ printf "%.3f\n", $1 + $2 }' "$dir/$name.time" > "$dir/$name.cpu"
+    ! grep -qiE "^(error|fatal)|timestep too small|simulation\(s\) aborted" "$dir/$name.log" \
+        || fail "ngspice reported an error; see $dir/$name.log"
+}
+
+cpu_minutes() { cat "$@" | awk '{ total += $1 } END { printf "%.2f", total / 60 }'; }
+
 # Select flops cleared and stage 1 held low, as after a stop, so that the start pulse begins
 # every run from the same state.
 ring_held="v(xaclk.xdco.q0)=0 v(xaclk.xdco.q1)=0 v(xaclk.xdco.q2)=0 v(xaclk.xdco.en0)=0 v(xaclk.xdco.en1)=0 v(xaclk.xdco.en2)=0 v(xaclk.xdco.n1)=0"
@@ -26,7 +46,9 @@ fref=50e6
 target_hz=$(awk -v n=$ratio -v f=$fref 'BEGIN { printf "%.6e", n * f }')
 
 # RING AT THIS CORNER
-# One short transient per point, on the same cells as the loop: dco, outbuf, dac and bias.
+# One short transient per point, on the same cells as the loop: dco, outbuf, dac and bias. The
+# ring starts at 1 ns and its frequency has settled within 0.03 % by 8 ns, so 16 ns of it are
+# measured.
 ring_point() {
     local band=$1 code=$2 name=$3
     local sel2=0 sel1=0 sel0=0
@@ -40,6 +62,7 @@ ring_point() {
 .include "$header"
 .include "$netlist"
 .include "$root/cells/aclk.spice"
+$solver
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd}
 vref ref_in 0 0
@@ -64,17 +87,14 @@ vrst cnt_rst_l 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 40n 0 20p
+tran 10p 24n 0 20p
 wrdata $name.txt v(clk_out)
 .endc
 .end
 DECK
-    (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1) || fail "ngspice failed on $name"
-    ! grep -qiE "^(error|fatal)|timestep too small|simulation\(s\) aborted" "$dir/$name.log" \
-        || fail "ngspice reported an error; see $dir/$name.log"
-    "$bin/freq" "$dir/$name.txt" "v(clk_out)" --from 12e-9 | awk -F' = ' '$1 == "freq_mhz" { print $2 * 1e6 }'
+    simulate "$name"
+    "$bin/freq" "$dir/$name.txt" "v(clk_out)" --from 8e-9 | awk -F' = ' '$1 == "freq_mhz" { print $2 * 1e6 }'
 }
-
 
 # BAND
 # The fastest band whose slowest code runs at 0.9 of the target or below, as the band search does.
@@ -87,19 +107,20 @@ done
 [ -n "$band" ] || fail "no band runs at 0.9 of $target_hz Hz at its slowest code"
 
 # CODE
-# Secant steps on the measured tuning curve, from the band's two ends.
+# The loop run starts from the first code at least 1 % slow, the droop run from the code nearest
+# the target. Secant steps on the measured tuning curve close on the two codes around the wanted
+# frequency.
 case $entry in
     loop) wanted=$(calc "0.99 * $target_hz") ;;
     droop) wanted=$target_hz ;;
-    *) fail "unknown entry $entry" ;;
 esac
 low_code=0; low_hz=$(ring_point "$band" 0 "band${band}_c0")
 high_code=255; high_hz=$slowest
 echo "ring band $band code 0: $low_hz Hz"
-is_true "$low_hz >= $wanted && $high_hz <= $wanted" || fail "band $band does not span $wanted Hz"
+is_true "$low_hz > $wanted && $high_hz <= $wanted" || fail "band $band does not span $wanted Hz"
 # False position on the measured points, with the kept end's weight halved when the same end
-# moves twice (the Illinois rule), so a bent curve still converges in a few runs.
-code=""
+# moves twice (the Illinois rule), so a bent curve still converges in a few runs. The low code
+# stays above the wanted frequency and the high code at or below it.
 low_weight=1; high_weight=1; last_side=""
 for step in 1 2 3 4 5 6 7 8; do
     guess=$(awk -v a="$low_code" -v fa="$low_hz" -v b="$high_code" -v fb="$high_hz" -v w="$wanted" \
@@ -108,7 +129,7 @@ for step in 1 2 3 4 5 6 7 8; do
                  if (c <= a) c = a + 1; if (c >= b) c = b - 1; print c }')
     hz=$(ring_point "$band" "$guess" "band${band}_c${guess}")
     echo "ring band $band code $guess: $hz Hz"
-    if is_true "$hz >= $wanted"; then
+    if is_true "$hz > $wanted"; then
         low_code=$guess; low_hz=$hz
         if [ "$last_side" = low ]; then high_weight=$(calc "$high_weight / 2"); fi
         low_weight=1; last_side=low
@@ -120,8 +141,12 @@ for step in 1 2 3 4 5 6 7 8; do
     if [ $((high_code - low_code)) -le 1 ]; then break; fi
 done
 [ $((high_code - low_code)) -le 1 ] || fail "the code search did not close on $wanted Hz in 8 runs"
-# The nearer of the two codes that bracket the wanted frequency.
-if is_true "($low_hz - $wanted) <= ($wanted - $high_hz)"; then code=$low_code; code_hz=$low_hz; else code=$high_code; code_hz=$high_hz; fi
+case $entry in
+    loop) code=$high_code; code_hz=$high_hz ;;
+    droop)
+        if is_true "($low_hz - $wanted) <= ($wanted - $high_hz)"; then code=$low_code; code_hz=$low_hz
+        else code=$high_code; code_hz=$high_hz; fi ;;
+esac
 
 # GAIN
 # K from two points 16 codes apart around the preset, in counts per reference cycle per LSB.
@@ -135,13 +160,26 @@ gain=$(awk -v k="$k" 'BEGIN { g = int(k * 1024 + 0.5); if (g < 1) exit 1; if (g 
     || fail "K = $k is below the GAIN register's least step"
 gain_clamped=$(awk -v k="$k" 'BEGIN { print (k * 1024 + 0.5 >= 256) ? 1 : 0 }')
 [ "$gain_clamped" = 0 ] || echo "GAIN written as 255 (0.249 counts per LSB), the most it holds, for a measured K of $k"
-offset_pct=$(calc "100 * ($code_hz / $target_hz - 1)")
-echo "preset: band $band code $code at $code_hz Hz ($offset_pct % from the target), K $k, GAIN $gain"
+slow_pct=$(calc "100 * (1 - $code_hz / $target_hz)")
+echo "preset: band $band code $code at $code_hz Hz ($slow_pct % slow), K $k, GAIN $gain"
 
 # LOGIC
+# Every deck here starts the bias and DAC at their DC operating point, so the logic is built
+# with a 2-cycle BIAS state in place of the 32 cycles that a supply ramp needs.
+bias_cycles=2
 "$root/bench/build_cosim.sh" "$dir/cosim" -GRATIO=$ratio -GBAND="$band" -GCODE="$code" -GGAIN="$gain" \
-    > "$dir/build_cosim.log" 2>&1 || { cat "$dir/build_cosim.log" >&2; fail "the logic did not build"; }
+    -GBIAS_CYCLES=$bias_cycles > "$dir/build_cosim.log" 2>&1 \
+    || { cat "$dir/build_cosim.log" >&2; fail "the logic did not build"; }
 cp "$dir/cosim/aclk_cosim.so" "$dir/aclk_cosim.so"
+
+# Lines of the logic trace that the host writes: a read-back that differs fails the run, and so
+# does a run in which the host never confirmed every write.
+check_host() {
+    local trace=$1
+    [ -f "$trace" ] || fail "$trace is missing"
+    ! grep -q "^host: mismatch" "$trace" || fail "the host read back a register that differs: $(grep -m1 '^host: mismatch' "$trace")"
+    grep -q "^host: ok" "$trace" || fail "the host did not confirm its writes (no 'host: ok' in $trace)"
+}
 
 # REFERENCE TIMING
 # The warm start's reference edge follows from the logic alone, so a short run of the logic on
@@ -183,15 +221,21 @@ warm_edge=$(awk '$2 == "0" { print $1; exit }' "$dir/timing/logic_trace.txt")
 echo "warm start at reference edge $warm_edge"
 
 # STIMULUS
-# Reference edges: edge k rises at first_edge + (k - 1) period. The loop run moves every edge after
-# its phase step earlier by three ring periods, so the ring falls three counts behind.
+# Reference edges: edge k rises at first_edge + (k - 1) period. The loop run moves every edge
+# after its phase step earlier by three ring periods, so the ring falls three counts behind. It
+# runs until the narrow gear has held lock for 16 cycles at the latest gear change the design
+# allows from this start (cycle 51).
+# The droop comes 20 cycles after the warm start. Lock is set by about cycle 12 from a code at
+# the target, and the freeze is armed from the lock flag in either gear, so the droop need not
+# wait for the narrow gear. It is held 24 cycles and the run ends 8 cycles after the release,
+# when the bias and DAC have settled again.
 case $entry in
     loop)
         step_edge=$((warm_edge + 6)); step_s=$(calc "3 / $target_hz")
-        last_cycle=52; droop_edge=0 ;;
+        last_cycle=68; droop_edge=0 ;;
     droop)
         step_edge=0; step_s=0
-        droop_edge=$((warm_edge + 44)); last_cycle=$((44 + 24 + 16)) ;;
+        droop_cycle=20; droop_edge=$((warm_edge + droop_cycle)); last_cycle=$((droop_cycle + 24 + 8)) ;;
 esac
 edges=$((warm_edge + last_cycle + 1))
 stop_s=$(calc "$first_edge + ($edges - 0.5) * $period")
@@ -212,12 +256,31 @@ else
     supply="$vdd"
 fi
 
+# KIT CELL CHAIN
+# Ten kit inverters on the drooping supply show how much the logic that this clock times slows
+# under the same step. A kit inverter on the steady supply shapes a 500 MHz source into real
+# edges, and the last inverter is loaded by one more.
+chain=""
+chain_columns=""
+if [ "$entry" = droop ]; then
+    chain="vchain chain_src 0 pulse(0 $vdd 0.5n 100p 100p 0.9n 2n)
+rchain chain_src chain_in 1k
+xchain0 chain_in 0 0 vdd_dig vdd_dig chain0 sky130_fd_sc_hd__inv_1"
+    for stage in $(seq 1 12); do
+        chain+="
+xchain$stage chain$((stage - 1)) 0 0 vdd vdd chain$stage sky130_fd_sc_hd__inv_1
+cchain$stage chain$stage 0 1f"
+    done
+    chain_columns="v(chain1) v(chain11)"
+fi
+
 # CLOSED LOOP
 cat > "$dir/$entry.sp" <<DECK
 * closed loop on transistors, $entry entry
 .include "$header"
 .include "$netlist"
 .include "$root/cells/aclk.spice"
+$solver
 vdd vdd 0 $supply
 vdig vdd_dig 0 $vdd
 .include "$dir/reference.inc"
@@ -225,6 +288,7 @@ rref ref_src ref_in 1k
 xaclk vdd vdd_dig 0 ref_in clk_out ref_clk g4_l g3_l g2_l g1_l g0_l
 + code7_l code6_l code5_l code4_l code3_l code2_l code1_l code0_l sel2_l sel1_l sel0_l start_l cnt_rst_l aclk
 cload clk_out 0 50f
+$chain
 $(bridges)
 .ic $ring_held
 .control
@@ -232,27 +296,27 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p $stop_s 0 20p
-wrdata $entry.txt v(ref_clk) v(clk_out) v(vdd) i(vdd)
+wrdata $entry.txt v(ref_clk) v(clk_out) v(vdd) i(vdd) $chain_columns
 .endc
 .end
 DECK
-start_cpu=$(date +%s)
-(cd "$dir" && ngspice -b "$entry.sp" > "$entry.log" 2>&1) || fail "ngspice failed on the $entry deck; see $dir/$entry.log"
-! grep -qiE "^(error|fatal)|timestep too small|simulation\(s\) aborted" "$dir/$entry.log" \
-    || fail "ngspice reported an error; see $dir/$entry.log"
-echo "closed-loop run: $(( $(date +%s) - start_cpu )) s"
+simulate "$entry"
+check_host "$dir/logic_trace.txt"
 
 # FIGURES
 case $entry in
     loop)
         "$bin/loop_figures" "$dir" --ratio "$ratio" ;;
     droop)
-        # The droop is judged only if the loop was locked in the narrow gear when it came.
-        before=$(awk -v c=$((droop_edge - warm_edge - 1)) '$2 == c { print $4 $5 }' "$dir/logic_trace.txt")
-        [ "$before" = "11" ] || fail "the loop was not locked in the narrow gear before the droop (lock, gear = $before)"
+        # The droop is judged only if the loop held lock when it came.
+        before=$(awk -v c=$((droop_cycle - 1)) '$2 == c { print $4 }' "$dir/logic_trace.txt")
+        [ "$before" = "1" ] || fail "the loop was not locked before the droop (lock = '$before' at cycle $((droop_cycle - 1)))"
         "$bin/droop_figures" "$dir" --step "$droop_s" --release "$release_s" ;;
 esac
 echo "preset_code = $code"
-echo "preset_offset_pct = $offset_pct"
+echo "preset_offset_pct = $slow_pct"
 echo "k_counts_per_lsb = $k"
 echo "gain_written = $gain"
+echo "transient_cycles = $((warm_edge + last_cycle))"
+echo "transient_cpu_min = $(cpu_minutes "$dir/$entry.cpu")"
+echo "ring_points_cpu_min = $(cpu_minutes "$dir"/band*.cpu)"

@@ -27,6 +27,8 @@ struct LoopRun {
     double slow_share = 0.99;      // output frequency against 800 MHz before cycle 25
     double settled_share = 1.002;  // and from cycle 25 on
     std::vector<long> locked;      // cycles with the lock flag set
+    std::vector<long> narrow;      // cycles in the narrow gear
+    std::string host = "host: ok";
     long last_edge = trace_edges;
 };
 
@@ -74,12 +76,16 @@ void write_loop(const std::string& directory, const LoopRun& run) {
 
     std::ostringstream text;
     text << "edge cycle state lock gear freeze e count code integrator\n";
+    const auto has = [](const std::vector<long>& cycles, long cycle) {
+        return std::find(cycles.begin(), cycles.end(), cycle) != cycles.end();
+    };
     for (long edge = 1; edge <= run.last_edge; ++edge) {
         const long cycle = edge - warm_edge;
-        const bool lock =
-            std::find(run.locked.begin(), run.locked.end(), cycle) != run.locked.end();
-        text << edge << " " << cycle << " ACQUIRE " << (lock ? 1 : 0) << " wide 0 -1 16 131 "
+        const bool narrow = has(run.narrow, cycle);
+        text << edge << " " << cycle << (narrow ? " LOCKED " : " ACQUIRE ")
+             << (has(run.locked, cycle) ? 1 : 0) << " " << (narrow ? 1 : 0) << " 0 -1 16 131 "
              << 33536 + cycle << "\n";
+        if (edge == 8 && !run.host.empty()) text << run.host << "\n";
     }
     write_text(directory + "/logic_trace.txt", text.str());
 }
@@ -108,6 +114,7 @@ int main(int argc, char** argv) {
     LoopRun fast;
     fast.locked = cycles_between(12, 15);
     for (long c : cycles_between(17, last_cycle)) fast.locked.push_back(c);
+    fast.narrow = cycles_between(36, last_cycle);
     std::string folder = work + "/fast";
     write_loop(folder, fast);
     Result result = run(tool + " " + folder + " --ratio 16");
@@ -117,6 +124,8 @@ int main(int argc, char** argv) {
     checker.figure(result, "power_mw", 1.8 + 3.6 * 40.0 / 320, 1e-4, "0.2 % fast, power");
     checker.figure(result, "freq_final_mhz", 801.6, 1e-3, "0.2 % fast");
     checker.figure(result, "cycles", static_cast<double>(last_cycle), 0, "0.2 % fast");
+    checker.figure(result, "narrow_held_cycles", static_cast<double>(last_cycle - 36 + 1), 0,
+                   "0.2 % fast, narrow gear from cycle 36");
 
     result = run(tool + " " + folder + " --ratio 16 --cycles-from 24 --cycles-to 39");
     checker.figure(result, "ferr16_pct", 100 * ((0.99 + 15 * 1.002) / 16 - 1), 1e-3,
@@ -130,15 +139,20 @@ int main(int argc, char** argv) {
     LoopRun slow;
     slow.settled_share = 0.997;
     slow.locked = cycles_between(-2, last_cycle);
+    slow.narrow = cycles_between(30, 40);
+    for (long c : cycles_between(45, last_cycle)) slow.narrow.push_back(c);
     folder = work + "/slow";
     write_loop(folder, slow);
     result = run(tool + " " + folder + " --ratio 16");
     checker.figure(result, "ferr16_pct", 0.3, 1e-3, "0.3 % slow");
     checker.figure(result, "lock_cycles", 0, 0, "locked from before the warm start");
+    checker.figure(result, "narrow_held_cycles", static_cast<double>(last_cycle - 45 + 1), 0,
+                   "narrow gear left at cycle 41 and entered again at 45");
 
     // LOCK LOST AT THE END
     LoopRun lost;
     lost.locked = cycles_between(10, last_cycle - 1);
+    lost.narrow = cycles_between(36, last_cycle);
     folder = work + "/lost";
     write_loop(folder, lost);
     result = run(tool + " " + folder + " --ratio 16");
@@ -147,6 +161,20 @@ int main(int argc, char** argv) {
     checker.check(result.output.find("lock flag was not held") != std::string::npos,
                   "lock lost at the last cycle: the missing lock_cycles is explained");
     checker.figure(result, "ferr16_pct", 0.2, 1e-3, "lock lost at the last cycle");
+    checker.figure(result, "narrow_held_cycles", 0, 0, "lock lost at the last cycle");
+
+    // REGISTER HOST
+    LoopRun mismatch = fast;
+    mismatch.host = "host: mismatch RATIO wrote 16 read 8";
+    folder = work + "/host_mismatch";
+    write_loop(folder, mismatch);
+    checker.fails(run(tool + " " + folder + " --ratio 16"), "host read-back mismatch");
+
+    LoopRun silent = fast;
+    silent.host = "";
+    folder = work + "/host_silent";
+    write_loop(folder, silent);
+    checker.fails(run(tool + " " + folder + " --ratio 16"), "no host: ok line");
 
     // INPUTS THAT CANNOT BE MEASURED
     LoopRun short_trace;

@@ -16,6 +16,7 @@ struct TraceRow {
     long edge;
     long cycle;
     long lock;
+    long gear;  // 1 in the narrow gear
 };
 
 long to_integer(const std::string& text, const std::string& where) {
@@ -28,7 +29,15 @@ long to_integer(const std::string& text, const std::string& where) {
     return value;
 }
 
+long to_flag(const std::string& text, const std::string& name, const std::string& where) {
+    const long value = to_integer(text, where);
+    if (value != 0 && value != 1) throw Error(where + name + " is neither 0 nor 1");
+    return value;
+}
+
 // LOGIC TRACE
+// Lines that start with "host:" come from the register host. A mismatch fails, and so does a
+// trace with no "host: ok", because then the presets were never confirmed.
 
 std::vector<TraceRow> read_logic_trace(const std::string& path) {
     std::ifstream file(path, std::ios::binary);
@@ -51,12 +60,19 @@ std::vector<TraceRow> read_logic_trace(const std::string& path) {
     const std::size_t edge_column = column("edge");
     const std::size_t cycle_column = column("cycle");
     const std::size_t lock_column = column("lock");
+    const std::size_t gear_column = column("gear");
 
     std::vector<TraceRow> rows;
     std::size_t number = 1;
+    bool host_ok = false;
     while (std::getline(lines, line)) {
         ++number;
         const std::string where = path + ":" + std::to_string(number) + ": ";
+        if (line.rfind("host:", 0) == 0) {
+            if (line.rfind("host: mismatch", 0) == 0) throw Error(where + line);
+            if (line.rfind("host: ok", 0) == 0) host_ok = true;
+            continue;
+        }
         std::istringstream fields_stream(line);
         const std::vector<std::string> fields{std::istream_iterator<std::string>(fields_stream),
                                               std::istream_iterator<std::string>()};
@@ -65,8 +81,8 @@ std::vector<TraceRow> read_logic_trace(const std::string& path) {
                         std::to_string(header.size()));
         const TraceRow row{to_integer(fields[edge_column], where),
                            to_integer(fields[cycle_column], where),
-                           to_integer(fields[lock_column], where)};
-        if (row.lock != 0 && row.lock != 1) throw Error(where + "lock is neither 0 nor 1");
+                           to_flag(fields[lock_column], "lock", where),
+                           to_flag(fields[gear_column], "gear", where)};
         if (row.edge < 1) throw Error(where + "edges are counted from 1");
         if (!rows.empty() &&
             (row.edge != rows.back().edge + 1 || row.cycle != rows.back().cycle + 1))
@@ -74,6 +90,7 @@ std::vector<TraceRow> read_logic_trace(const std::string& path) {
         rows.push_back(row);
     }
     if (rows.empty()) throw Error(path + ": no reference cycles");
+    if (!host_ok) throw Error(path + ": no 'host: ok' line, so the presets were not confirmed");
     return rows;
 }
 
@@ -161,6 +178,12 @@ void loop_figures(const std::vector<std::string>& args, std::ostream& out) {
         while (held > 0 && rows[held - 1].lock == 1 && rows[held - 1].cycle >= 0) --held;
         print_figure(out, "lock_cycles", static_cast<double>(rows[held].cycle));
     }
+
+    // NARROW GEAR HELD AT THE END
+    long narrow_held = 0;
+    for (auto row = rows.rbegin(); row != rows.rend() && row->lock == 1 && row->gear == 1; ++row)
+        ++narrow_held;
+    print_figure(out, "narrow_held_cycles", static_cast<double>(narrow_held));
 
     // FREQUENCY ERROR
     const long a = options.cycles_from;
