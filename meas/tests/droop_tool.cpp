@@ -13,11 +13,31 @@ constexpr double release_time = 340e-9;
 constexpr double first_locked = 140.3e-9;
 constexpr double first_after_step = first_locked + 128 * 1.25e-9;
 
+// Delays of the kit cell chain for rising and falling launches, before the supply settles low
+// and after.
+struct Chain {
+    double rise_before = 300e-12;
+    double fall_before = 310e-12;
+    double rise_after = 330e-12;
+    double fall_after = 341e-12;
+};
+
+// Product of a wave from 0 to 1 with the supply, so the chain swings rail to rail.
+Pwl on_supply(const Pwl& unit, const Pwl& supply) {
+    std::vector<double> times = unit.time;
+    times.insert(times.end(), supply.time.begin(), supply.time.end());
+    std::sort(times.begin(), times.end());
+    Pwl wave;
+    for (double t : times)
+        if (wave.time.empty() || t - wave.time.back() > 1e-18) wave.add(t, unit.at(t) * supply.at(t));
+    return wave;
+}
+
 // Periods of 1 ns up to 140 ns, then 1.25 ns up to the step, then the given periods from the
 // first edge after the step (300.3 ns), then 1.25 ns again. The supply falls 90 mV in 1 ns from
 // the step and rises back from the release.
 void write_droop(const std::string& directory, const std::vector<double>& after_step,
-                 double start = 0) {
+                 double start = 0, const Chain& chain = Chain{}, bool swap_chain = false) {
     fs::create_directories(directory);
     std::vector<double> rising;
     for (double t = start + 0.5e-9; t < 140e-9; t += 1e-9) rising.push_back(t);
@@ -47,8 +67,24 @@ void write_droop(const std::string& directory, const std::vector<double>& after_
     supply.add(release_time + 1e-9, 1.8);
     supply.add(end, 1.8);
 
-    write_waveform(directory + "/droop.txt", {"v(clk_out)", "v(vdd)"},
-                   {clock_wave(rising, falling, 40e-12, 0, 1.8, start, end), supply}, 20e-12);
+    // Launches every 1 ns from 0.25 ns after the start, rising and falling in turn. Those from
+    // 300.5 ns on see the low supply, which is within a tenth of the step from 300.9 ns.
+    std::vector<double> launch_rise, launch_fall, arrive_rise, arrive_fall;
+    bool rises = true;
+    for (double launch = start + 0.25e-9; launch < end - 2e-9; launch += 1e-9, rises = !rises) {
+        const bool after = launch > step_time + 0.5e-9 && launch < release_time;
+        const double delay = rises ? (after ? chain.rise_after : chain.rise_before)
+                                   : (after ? chain.fall_after : chain.fall_before);
+        (rises ? launch_rise : launch_fall).push_back(launch);
+        (rises ? arrive_rise : arrive_fall).push_back(launch + delay);
+    }
+    const Pwl first = on_supply(clock_wave(launch_rise, launch_fall, 40e-12, 0, 1, start, end), supply);
+    const Pwl last = on_supply(clock_wave(arrive_rise, arrive_fall, 40e-12, 0, 1, start, end), supply);
+
+    write_waveform(directory + "/droop.txt", {"v(clk_out)", "v(vdd)", "v(chain1)", "v(chain11)"},
+                   {clock_wave(rising, falling, 40e-12, 0, 1.8, start, end), supply,
+                    swap_chain ? last : first, swap_chain ? first : last},
+                   20e-12);
 }
 
 // Periods after the step: the droop stretches them, and at the release two come out short.
@@ -58,6 +94,20 @@ std::vector<double> droop_periods(double first_short, double second_short) {
     periods.push_back(first_short);
     periods.push_back(second_short);
     return periods;
+}
+
+// Keeps the first three columns of a waveform file.
+void text_without_chain(const std::string& path) {
+    std::istringstream lines(read_text(path));
+    std::ostringstream kept;
+    std::string line;
+    while (std::getline(lines, line)) {
+        std::istringstream fields(line);
+        std::string field;
+        for (int i = 0; i < 3 && fields >> field; ++i) kept << " " << field;
+        kept << "\n";
+    }
+    write_text(path, kept.str());
 }
 
 }  // namespace
@@ -88,6 +138,10 @@ int main(int argc, char** argv) {
     checker.figure(result, "vdd_step_mv", 90, 1e-6, "shorter period last");
     checker.figure(result, "release_short_pct", 100 * (1 - 1.235 / 1.25), 1e-4,
                    "shorter period last");
+    checker.figure(result, "chain_delay_ps", 305, 1e-3, "shorter period last, chain");
+    checker.figure(result, "chain_droop_delay_ps", 335.5, 1e-3, "shorter period last, chain");
+    checker.figure(result, "cell_stretch_pct", 100 * (335.5 / 305 - 1), 1e-4,
+                   "shorter period last, chain");
 
     // SHORTER PERIOD FIRST
     const auto early = droop_periods(1.235e-9, 1.24e-9);
@@ -115,7 +169,24 @@ int main(int argc, char** argv) {
                    "a rise gives a negative drop");
     checker.figure(result, "short_pct", 4, 1e-4, "faster after the step");
 
+    // CHAIN FASTER IN THE DROOP
+    Chain faster;
+    faster.rise_after = 270e-12;
+    faster.fall_after = 279e-12;
+    folder = work + "/chain_faster";
+    write_droop(folder, late, 0, faster);
+    result = run(tool + " " + folder + " --step 300n --release 340n");
+    checker.figure(result, "cell_stretch_pct", 100 * (274.5 / 305 - 1), 1e-4,
+                   "a faster chain gives a negative stretch");
+
     // INPUTS THAT CANNOT BE MEASURED
+    folder = work + "/chain_swapped";
+    write_droop(folder, late, 0, Chain{}, true);
+    checker.fails(run(tool + " " + folder + " --step 300n"), "chain columns swapped");
+    folder = work + "/no_chain";
+    write_droop(folder, late);
+    text_without_chain(folder + "/droop.txt");
+    checker.fails(run(tool + " " + folder + " --step 300n"), "no chain columns");
     checker.fails(run(tool + " " + work + "/shorter_last"), "missing step time");
     checker.fails(run(tool + " " + work + "/absent --step 300n"), "missing folder");
     checker.fails(run(tool + " " + work + "/shorter_last --step 1000n"), "step after the file");

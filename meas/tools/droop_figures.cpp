@@ -7,6 +7,44 @@ using namespace measure;
 namespace {
 
 constexpr double lock_window = 160e-9;  // s before the step
+constexpr double chain_margin = 2e-9;    // s, last launch before the step
+constexpr double chain_window = 2e-9;    // s of launches once the supply is down
+
+// Crossings of half the supply at each instant, so that the smaller swing in the droop does not
+// shift the measured delay.
+std::vector<Crossing> half_supply_crossings(const Trace& signal, const Trace& supply, Window window) {
+    Trace relative = signal;
+    for (std::size_t i = 0; i < relative.value.size(); ++i)
+        relative.value[i] -= 0.5 * supply.value[i];
+    return crossings(relative, 0.0, window);
+}
+
+// Mean delay through the chain of the launches in the window, the mean of rising and falling
+// edges taken apart so that an odd count of either does not bias it.
+double chain_delay(const std::vector<Crossing>& first, const std::vector<Crossing>& last, Window window,
+                   const std::string& what) {
+    double sum[2] = {0, 0};
+    int count[2] = {0, 0};
+    for (const Crossing& launch : first) {
+        if (launch.time < window.from || launch.time > window.to) continue;
+        const auto arrival = std::find_if(last.begin(), last.end(), [&](const Crossing& c) {
+            return c.time > launch.time && c.edge == launch.edge;
+        });
+        if (arrival == last.end())
+            throw Error("v(chain11) has no edge after the launch at " + format_number(launch.time * 1e9) +
+                        " ns");
+        const double delay = arrival->time - launch.time;
+        if (delay > 1e-9)
+            throw Error("the chain delay after the launch at " + format_number(launch.time * 1e9) +
+                        " ns is over 1 ns, so the edges do not pair");
+        const int k = launch.edge == Edge::rising ? 0 : 1;
+        sum[k] += delay;
+        ++count[k];
+    }
+    if (count[0] == 0 || count[1] == 0)
+        throw Error("the chain has no rising or no falling launch " + what);
+    return 0.5 * (sum[0] / count[0] + sum[1] / count[1]);
+}
 
 void droop_figures(const std::vector<std::string>& args, std::ostream& out) {
     std::string directory;
@@ -71,6 +109,29 @@ void droop_figures(const std::vector<std::string>& args, std::ostream& out) {
     const double locked_supply = time_average(supply, locked);
     const double lowest_supply = swing(supply, {step, have_release ? release : waveform.end()}).low;
     print_figure(out, "vdd_step_mv", 1e3 * (locked_supply - lowest_supply));
+
+    // KIT CELL CHAIN
+    // The droop's launches start once the supply is within a tenth of the step of its low.
+    const Trace chain_first = trace(waveform, "v(chain1)");
+    const Trace chain_last = trace(waveform, "v(chain11)");
+    const Window whole_file{waveform.start(), waveform.end()};
+    const auto launches = half_supply_crossings(chain_first, supply, whole_file);
+    const auto arrivals = half_supply_crossings(chain_last, supply, whole_file);
+    const double step_size = locked_supply - lowest_supply;
+    if (!(step_size > 0.01)) throw Error("the supply does not step down after " + format_number(step * 1e9) + " ns");
+    double settled = -1;
+    for (std::size_t i = 0; i < supply.time.size(); ++i)
+        if (supply.time[i] >= step && supply.value[i] <= lowest_supply + 0.1 * step_size) {
+            settled = supply.time[i];
+            break;
+        }
+    const double delay_locked =
+        chain_delay(launches, arrivals, {step - lock_window, step - chain_margin}, "before the step");
+    const double delay_droop =
+        chain_delay(launches, arrivals, {settled, settled + chain_window}, "in the droop");
+    print_figure(out, "chain_delay_ps", delay_locked * 1e12);
+    print_figure(out, "chain_droop_delay_ps", delay_droop * 1e12);
+    print_figure(out, "cell_stretch_pct", 100 * (delay_droop / delay_locked - 1));
 
     // RELEASE
     if (have_release) {
