@@ -19,10 +19,12 @@ for tool in "$bin/freq" "$bin/loop_figures" "$bin/droop_figures"; do
 done
 
 # SIMULATOR SETTINGS
-# KLU and device bypass cut the CPU time of these decks by a third against the default solver,
-# and move the ring frequency by under 0.03 %. Every transistor deck of this bench uses both, so
-# the ring points and the closed loop see the same ring.
+# KLU and device bypass cut the CPU time of these decks by a third against the default solver.
+# Steps of at most 40 ps take the closed loop about 1 CPU-second a nanosecond at tt, against 1.5
+# at 20 ps, and move the ring frequency by 0.15 % at 800 MHz. The ring points use the same
+# settings, so the preset and K that they give are those of the ring in the loop.
 solver=".options klu bypass=1"
+max_step=40p
 
 # Runs DIR/NAME.sp and keeps its CPU seconds in NAME.cpu.
 simulate() {
@@ -87,7 +89,7 @@ vrst cnt_rst_l 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 24n 0 20p
+tran 10p 24n 0 $max_step
 wrdata $name.txt v(clk_out)
 .endc
 .end
@@ -182,10 +184,14 @@ check_host() {
 }
 
 # REFERENCE TIMING
-# The warm start's reference edge follows from the logic alone, so a short run of the logic on
-# an ideal clock finds it before the stimulus is written.
+# Until the warm start the ring is stopped, the bias and DAC sit at their DC operating point, and
+# only the reset synchroniser and the register host work. The logic counts edges, not time, so
+# the reference runs at 200 MHz up to the edge before the warm start. A stopped cycle at 50 MHz
+# costs about as much CPU time as a running one, because the time step stays short.
 first_edge=10e-9
+fast_period=5e-9
 period=$(calc "1 / $fref")
+reset_s=$(calc "$first_edge + $fast_period / 2")
 bridges() {
     cat <<DECK
 aadc [ref_clk rst_l g4_l g3_l g2_l g1_l g0_l] [d_ref d_rst d_g4 d_g3 d_g2 d_g1 d_g0] bridge_in
@@ -195,14 +201,16 @@ alogic [d_ref d_rst d_g4 d_g3 d_g2 d_g1 d_g0] [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c
 adac [d_c7 d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0 d_s2 d_s1 d_s0 d_st d_cr d_lock] [code7_l code6_l code5_l code4_l code3_l code2_l code1_l code0_l sel2_l sel1_l sel0_l start_l cnt_rst_l lock] bridge_out
 .model bridge_out dac_bridge out_low=0 out_high=$vdd t_rise=100p t_fall=100p
 rlock lock 0 1meg
-vrst rst_l 0 pwl(0 0 25n 0 25.1n $vdd)
+vrst rst_l 0 pwl(0 0 $reset_s 0 $(calc "$reset_s + 100e-12") $vdd)
 DECK
 }
+# The warm start's reference edge follows from the logic alone, so a short run of the logic on
+# an ideal clock finds it before the stimulus is written.
 mkdir -p "$dir/timing"
 cp "$dir/aclk_cosim.so" "$dir/timing/"
 cat > "$dir/timing/timing.sp" <<DECK
 * warm start edge of the logic
-vref ref_clk 0 pulse(0 $vdd $first_edge 100p 100p $(calc "$period / 2 - 100e-12") $period)
+vref ref_clk 0 pulse(0 $vdd $first_edge 100p 100p $(calc "$fast_period / 2 - 100e-12") $fast_period)
 vg4 g4_l 0 0
 vg3 g3_l 0 0
 vg2 g2_l 0 0
@@ -211,20 +219,27 @@ vg0 g0_l 0 0
 $(bridges)
 .control
 set num_threads=1
-tran 1n 2u
+tran 100p 1u
 .endc
 .end
 DECK
 (cd "$dir/timing" && ngspice -b timing.sp > timing.log 2>&1) || fail "the timing run of the logic failed"
 warm_edge=$(awk '$2 == "0" { print $1; exit }' "$dir/timing/logic_trace.txt")
-[ -n "$warm_edge" ] || fail "the logic took no warm start within 2 us"
+[ -n "$warm_edge" ] || fail "the logic took no warm start within 1 us"
+[ "$warm_edge" -ge 2 ] || fail "the warm start came at reference edge $warm_edge, before any fast edge"
 echo "warm start at reference edge $warm_edge"
 
+# Rising edge I of the reference, from 1: fast edges up to the one before the warm start, then
+# one reference period apart.
+edge_time() {
+    awk -v i="$1" -v w="$warm_edge" -v t0="$first_edge" -v f="$fast_period" -v p="$period" \
+        'BEGIN { t = (i < w) ? t0 + (i - 1) * f : t0 + (w - 2) * f + (i - w + 1) * p; printf "%.9g", t }'
+}
+
 # STIMULUS
-# Reference edges: edge k rises at first_edge + (k - 1) period. The loop run moves every edge
-# after its phase step earlier by three ring periods, so the ring falls three counts behind. It
-# runs until the narrow gear has held lock for 16 cycles at the latest gear change the design
-# allows from this start (cycle 51).
+# The loop run moves every reference edge after its phase step earlier by three ring periods,
+# so the ring falls three counts behind. It runs until the narrow gear has held lock for 16
+# cycles at the latest gear change the design allows from this start (cycle 51).
 # The droop comes 20 cycles after the warm start. Lock is set by about cycle 12 from a code at
 # the target, and the freeze is armed from the lock flag in either gear, so the droop need not
 # wait for the narrow gear. It is held 24 cycles and the run ends 8 cycles after the release,
@@ -238,17 +253,21 @@ case $entry in
         droop_cycle=20; droop_edge=$((warm_edge + droop_cycle)); last_cycle=$((droop_cycle + 24 + 8)) ;;
 esac
 edges=$((warm_edge + last_cycle + 1))
-stop_s=$(calc "$first_edge + ($edges - 0.5) * $period")
-awk -v n="$edges" -v t0="$first_edge" -v p="$period" -v v="$vdd" -v k="$step_edge" -v s="$step_s" 'BEGIN {
-    printf "vrefsrc ref_src 0 pwl(0 0"
-    for (i = 1; i <= n; i++) {
-        t = t0 + (i - 1) * p - (k > 0 && i > k ? s : 0)
-        printf "\n+ %.6e 0 %.6e %s %.6e %s %.6e 0", t - 0.5e-9, t + 0.5e-9, v, t + p / 2 - 0.5e-9, v, t + p / 2 + 0.5e-9
+stop_s=$(calc "$(edge_time "$edges") + $period / 2")
+for i in $(seq 1 "$edges"); do
+    edge_time "$i"
+    echo
+done | awk -v p="$period" -v f="$fast_period" -v w="$warm_edge" -v v="$vdd" -v k="$step_edge" -v s="$step_s" '
+    BEGIN { printf "vrefsrc ref_src 0 pwl(0 0" }
+    {
+        i = NR
+        t = $1 - (k > 0 && i > k ? s : 0)
+        half = (i < w ? f : p) / 2
+        printf "\n+ %.6e 0 %.6e %s %.6e %s %.6e 0", t - 0.5e-9, t + 0.5e-9, v, t + half - 0.5e-9, v, t + half + 0.5e-9
     }
-    print ")"
-}' > "$dir/reference.inc"
+    END { print ")" }' > "$dir/reference.inc"
 if [ "$droop_edge" -gt 0 ]; then
-    droop_s=$(calc "$first_edge + ($droop_edge - 1) * $period + $period / 4")
+    droop_s=$(calc "$(edge_time "$droop_edge") + $period / 4")
     release_s=$(calc "$droop_s + 24 * $period")
     low=$(calc "$vdd - 0.09")
     supply="pwl(0 $vdd $droop_s $vdd $(calc "$droop_s + 1e-9") $low $release_s $low $(calc "$release_s + 1e-9") $vdd)"
@@ -295,7 +314,7 @@ $(bridges)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p $stop_s 0 20p
+tran 10p $stop_s 0 $max_step
 wrdata $entry.txt v(ref_clk) v(clk_out) v(vdd) i(vdd) $chain_columns
 .endc
 .end
