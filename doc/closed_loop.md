@@ -1,0 +1,67 @@
+# Closed-loop benches
+
+The loop and droop benches run the whole IP on transistors (refbuf, bias, dac, dco, outbuf,
+graycnt and the kit buffers of the `aclk` top) with the logic joined through d_cosim. Both are
+entries of one script, `bench/closed_loop.sh loop|droop`, which signoff runs once per corner.
+Each run measures again what it needs at its corner and shares nothing with other runs.
+
+## How a run is built
+
+1. Ring points. Short transients of the `aclk` top with the code and band held by sources find
+   the band (the fastest band whose code 255 runs at 0.9 of 800 MHz or below), the preset code by
+   false position on the measured tuning curve, and K from two points 16 codes apart.
+2. Preset. The loop entry takes the first code at least 1 % slow, the smallest code whose
+   frequency is 0.99 of the target or below. The droop entry takes the code nearest the target.
+3. Logic. `bench/build_cosim.sh` builds the logic with the preset band, code and GAIN, and with
+   a BIAS state of 2 cycles (see below).
+4. Timing run. The logic alone, on an ideal clock, gives the reference edge at which the warm
+   start is taken (cycle 0 of the trace).
+5. Closed loop. The deck is written with the reference, the supply and, for the droop, a chain
+   of kit cells, and run once.
+6. Figures. `loop_figures`, `droop_figures` and (once the model replays the loop run)
+   `agree_figures` measure the waveform and the logic trace. A read-back mismatch of the
+   register host, or a trace with no `host: ok`, fails the run.
+
+The loop run moves every reference edge from cycle 6 on earlier by three ring periods, so the
+ring starts three counts behind from a code at least 1 % slow. The droop run steps the supply
+down 90 mV with a 1 ns edge a quarter period after the reference edge of cycle 20, holds it 24
+cycles and steps it back up.
+
+## Figures
+
+| Bench | Figure | Meaning |
+|---|---|---|
+| loop | lock_cycles | First cycle from which the lock flag stays set to the end |
+| loop | ferr16_pct | Mean frequency error over cycles 25 to 40, from the continuous ring phase |
+| loop | power_mw | Mean of vdd times its current over cycles 35 to 50 |
+| loop | narrow_held_cycles | Cycles at the end of the run with lock set in the narrow gear |
+| loop | preset_offset_pct | Frequency of the preset code below the target, positive when slow |
+| droop | drop_pct | 1 - T_lock / T2, with T2 the second period after the step |
+| droop | short_pct | Largest shortening of a period after the step against T_lock |
+| droop | cell_stretch_pct | Delay of ten kit inverters on the drooping supply in the droop against before it, minus one |
+| both | transient_cpu_min, ring_points_cpu_min | CPU time of the closed-loop transient and of the ring points |
+| both | transient_cycles | Reference cycles simulated in the closed-loop transient |
+
+The kit cell chain is a `sky130_fd_sc_hd__inv_1` on the steady supply, driven by a 500 MHz
+source through 1 kOhm, then twelve `inv_1` on the drooping supply. The delay from the first to
+the eleventh of these is read at half the supply of that instant, for rising and falling
+launches apart, and averaged over the 160 ns before the step and over the launches of the 2 ns
+after the supply has come within a tenth of the step of its low. The chain shows how much the
+logic that this clock times slows under the same step, so drop_pct can be read against it.
+
+## Model agreement
+
+`agree_figures LOOP_WAVEFORM MODEL_EDGES --ratio N [--from T]` compares the phase error of the
+transistor run with the model's, as the agreement row asks. The model's file has the header
+`signal time` and one rising edge a line, `ref T` or `ring T`, in seconds.
+
+- At each reference edge k, phi(k) = P(t_k) - N k, with P the ring phase interpolated between
+  ring rising edges. The model's reference edges pair one for one with the deck's from the first
+  deck edge at or after `--from`, each within a quarter period.
+- Edge numbering can differ between the runs by whole cycles, so the model's phi moves by the
+  whole number that brings its first point nearest the deck's. The model must start at the
+  deck's fractional phase.
+- The settled phase is the mean of the deck's last 8 points, and the peak is the deck's largest
+  distance from it. agree_pct is the largest |phi_model - phi_deck| as a share of the peak.
+
+At least 16 paired edges and a peak of at least 0.5 cycles are needed, or the tool fails.
