@@ -166,9 +166,11 @@ slow_pct=$(calc "100 * (1 - $code_hz / $target_hz)")
 echo "preset: band $band code $code at $code_hz Hz ($slow_pct % slow), K $k, GAIN $gain"
 
 # LOGIC
-# Every deck here starts the bias and DAC at their DC operating point, so the logic is built
-# with a 2-cycle BIAS state in place of the 32 cycles that a supply ramp needs.
-bias_cycles=2
+# Every deck here starts the bias and DAC at their DC operating point, so BIAS need not last the
+# 32 cycles that a supply ramp needs. It is kept long enough (20 cycles) for the host's warm
+# start, written about 17 edges after reset, to come during BIAS, so the ring stays stopped until
+# the warm start and the cold-start searches never run.
+bias_cycles=20
 "$root/bench/build_cosim.sh" "$dir/cosim" -GRATIO=$ratio -GBAND="$band" -GCODE="$code" -GGAIN="$gain" \
     -GBIAS_CYCLES=$bias_cycles > "$dir/build_cosim.log" 2>&1 \
     || { cat "$dir/build_cosim.log" >&2; fail "the logic did not build"; }
