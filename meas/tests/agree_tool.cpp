@@ -79,22 +79,26 @@ void write_deck(const std::string& directory, const Trajectory& error) {
                    1e-9);
 }
 
-void write_model(const std::string& path, const Trajectory& error, double offset_cycles = 0,
-                 double reference_shift = 0, long extra_ring_edges = 0) {
+void write_times(const std::string& path, const std::vector<double>& times) {
     std::ostringstream text;
-    text << "signal time\n";
-    char line[64];
-    for (double t : reference_edges()) {
-        std::snprintf(line, sizeof line, "ref %.15e\n", t + reference_shift);
-        text << line;
-    }
-    auto ring = ring_edges(error, offset_cycles);
-    for (long i = 0; i < extra_ring_edges; ++i) ring.insert(ring.begin(), ring.front() - 1.25e-9);
-    for (double t : ring) {
-        std::snprintf(line, sizeof line, "ring %.15e\n", t);
+    char line[32];
+    for (double t : times) {
+        std::snprintf(line, sizeof line, "%.15e\n", t);
         text << line;
     }
     write_text(path, text.str());
+}
+
+// The model's ring and reference edges, as NAME_ring.txt and NAME_reference.txt.
+std::string write_model(const std::string& name, const Trajectory& error, double offset_cycles = 0,
+                        double reference_shift = 0, long extra_ring_edges = 0) {
+    std::vector<double> reference;
+    for (double t : reference_edges()) reference.push_back(t + reference_shift);
+    auto ring = ring_edges(error, offset_cycles);
+    for (long i = 0; i < extra_ring_edges; ++i) ring.insert(ring.begin(), ring.front() - 1.25e-9);
+    write_times(name + "_ring.txt", ring);
+    write_times(name + "_reference.txt", reference);
+    return name + "_ring.txt " + name + "_reference.txt";
 }
 
 }  // namespace
@@ -119,8 +123,7 @@ int main(int argc, char** argv) {
     };
 
     // SAME RUN
-    std::string model = work + "/same.txt";
-    write_model(model, deck);
+    std::string model = write_model(work + "/same", deck);
     Result result = agree(model);
     checker.succeeds(result, "same run");
     checker.figure(result, "agree_pct", 0, 1e-6, "same run");
@@ -128,31 +131,25 @@ int main(int argc, char** argv) {
     checker.figure(result, "compared_edges", cycles, 0, "same run");
 
     // OFFSET BY 0.1 CYCLE
-    model = work + "/offset.txt";
-    write_model(model, deck, 0.1);
+    model = write_model(work + "/offset", deck, 0.1);
     result = agree(model);
     checker.figure(result, "agree_pct", 100 * 0.1 / peak, 0.05, "ring edges 0.1 cycle late");
     checker.figure(result, "gap_cycles", 0.1, 2e-3, "ring edges 0.1 cycle late");
-    model = work + "/early.txt";
-    write_model(model, deck, -0.1);
+    model = write_model(work + "/early", deck, -0.1);
     checker.figure(agree(model), "agree_pct", 100 * 0.1 / peak, 0.05, "ring edges 0.1 cycle early");
 
     // WHOLE CYCLES OF NUMBERING
-    model = work + "/numbered.txt";
-    write_model(model, deck, 0, 0, 3);
+    model = write_model(work + "/numbered", deck, 0, 0, 3);
     checker.figure(agree(model), "gap_cycles", 0, 1e-9, "model ring with three more early edges");
 
     // SCALED AND SWAPPED RESPONSES
     // Both runs start at zero, so a scaled model differs by the scale's excess on the deck's
     // largest excursion.
-    model = work + "/ninety.txt";
-    write_model(model, [&](long k) { return 0.9 * deck(k); });
+    model = write_model(work + "/ninety", [&](long k) { return 0.9 * deck(k); });
     checker.figure(agree(model), "agree_pct", 100 * 0.1 * largest(deck) / peak, 0.05, "model at 0.9 of the deck");
-    model = work + "/double.txt";
-    write_model(model, [&](long k) { return 2 * deck(k); });
+    model = write_model(work + "/double", [&](long k) { return 2 * deck(k); });
     checker.figure(agree(model), "agree_pct", 100 * largest(deck) / peak, 0.05, "model at twice the deck");
-    model = work + "/swapped.txt";
-    write_model(model, [&](long k) { return -deck(k); });
+    model = write_model(work + "/swapped", [&](long k) { return -deck(k); });
     checker.figure(agree(model), "agree_pct", 100 * 2 * largest(deck) / peak, 0.05, "model of the opposite sign");
 
     // LARGEST GAP, EITHER ORDER
@@ -163,73 +160,67 @@ int main(int argc, char** argv) {
             return deck(k) + early * bump(5) + late * bump(30);
         };
     };
-    model = work + "/late_bump.txt";
-    write_model(model, bumps(0.2, 0.3));
+    model = write_model(work + "/late_bump", bumps(0.2, 0.3));
     result = agree(model);
     checker.figure(result, "agree_pct", 100 * 0.3 / peak, 0.05, "bumps 0.2 then 0.3");
     checker.figure(result, "gap_at_ns", (first_reference + 30 * reference_period) * 1e9, 1e-6,
                    "bumps 0.2 then 0.3");
-    model = work + "/early_bump.txt";
-    write_model(model, bumps(0.3, 0.2));
+    model = write_model(work + "/early_bump", bumps(0.3, 0.2));
     result = agree(model);
     checker.figure(result, "agree_pct", 100 * 0.3 / peak, 0.05, "bumps 0.3 then 0.2");
     checker.figure(result, "gap_at_ns", (first_reference + 5 * reference_period) * 1e9, 1e-6,
                    "bumps 0.3 then 0.2");
 
     // COMPARISON FROM A LATER EDGE
-    model = work + "/same.txt";
+    model = work + "/same_ring.txt " + work + "/same_reference.txt";
     result = agree(model, " --from 200n");
     checker.figure(result, "compared_edges", cycles - 10, 0, "from the edge at 210 ns");
 
     // INPUTS THAT CANNOT BE MEASURED
-    checker.fails(agree(work + "/absent.txt"), "missing model file");
-    checker.fails(run(tool + " " + wave + " " + work + "/same.txt"), "missing ratio");
-    checker.fails(run(tool + " " + work + "/absent/loop.txt " + work + "/same.txt --ratio 16"),
+    const std::string same_ring = work + "/same_ring.txt";
+    const std::string same_reference = work + "/same_reference.txt";
+    checker.fails(agree(work + "/absent.txt " + same_reference), "missing model ring file");
+    checker.fails(agree(same_ring), "model reference file not given");
+    checker.fails(run(tool + " " + wave + " " + model), "missing ratio");
+    checker.fails(run(tool + " " + work + "/absent/loop.txt " + model + " --ratio 16"),
                   "missing deck waveform");
-    model = work + "/shifted.txt";
-    write_model(model, deck, 0, reference_period / 2);
-    checker.fails(agree(model), "model reference half a period off");
+    checker.fails(agree(same_reference + " " + same_ring), "model files swapped");
+    checker.fails(agree(write_model(work + "/shifted", deck, 0, reference_period / 2)),
+                  "model reference half a period off");
 
-    std::string text = read_text(work + "/same.txt");
-    model = work + "/garbled.txt";
-    std::string garbled = text;
-    garbled.replace(garbled.find("ring "), 5, "rung ");
-    write_text(model, garbled);
-    checker.fails(agree(model), "unknown signal name");
-    model = work + "/bad_number.txt";
-    garbled = text;
-    garbled.replace(garbled.find("ref ") + 4, 1, "x");
-    write_text(model, garbled);
-    checker.fails(agree(model), "time that is not a number");
-    model = work + "/truncated.txt";
-    write_text(model, text.substr(0, text.size() - 5));
-    checker.fails(agree(model), "model file cut off");
-    model = work + "/no_header.txt";
-    write_text(model, text.substr(text.find('\n') + 1));
-    checker.fails(agree(model), "model file without its header");
-    model = work + "/short.txt";
-    {
-        std::istringstream lines(text);
-        std::ostringstream kept;
-        std::string line;
-        int references = 0;
-        while (std::getline(lines, line))
-            if (line.rfind("ref ", 0) != 0 || ++references <= 10) kept << line << "\n";
-        write_text(model, kept.str());
-    }
-    checker.fails(agree(model), "model with 10 reference edges");
+    const std::string text = read_text(same_ring);
+    const auto garbled = [&](const std::string& name, const std::string& changed) {
+        write_text(work + "/" + name, changed);
+        return agree(work + "/" + name + " " + same_reference);
+    };
+    std::string changed = text;
+    changed.replace(changed.find('\n') + 1, 1, "x");
+    checker.fails(garbled("bad_number.txt", changed), "time that is not a number");
+    changed = text;
+    changed.insert(changed.find('\n'), " 1.8");
+    checker.fails(garbled("two_fields.txt", changed), "line with two fields");
+    checker.fails(garbled("truncated.txt", text.substr(0, text.size() - 5)), "model file cut off");
+    checker.fails(garbled("empty.txt", ""), "empty model file");
+    const std::string first_line = text.substr(0, text.find('\n') + 1);
+    checker.fails(garbled("repeated.txt", first_line + text), "edge times that do not increase");
+
+    const std::string reference_text = read_text(same_reference);
+    std::size_t cut_at = 0;
+    for (int line = 0; line < 10; ++line) cut_at = reference_text.find('\n', cut_at) + 1;
+    write_text(work + "/ten_reference.txt", reference_text.substr(0, cut_at));
+    checker.fails(agree(same_ring + " " + work + "/ten_reference.txt"),
+                  "model with 10 reference edges");
 
     const std::string cut = work + "/cut";
     fs::create_directories(cut);
     const std::string deck_text = read_text(wave);
     write_text(cut + "/loop.txt", deck_text.substr(0, deck_text.size() / 2));
-    checker.fails(run(tool + " " + cut + "/loop.txt " + work + "/same.txt --ratio 16"),
+    checker.fails(run(tool + " " + cut + "/loop.txt " + model + " --ratio 16"),
                   "deck waveform cut off");
 
-    model = work + "/flat.txt";
-    write_model(model, [](long) { return 0.0; });
+    const std::string flat = write_model(work + "/flat", [](long) { return 0.0; });
     write_deck(work + "/flat", [](long) { return 0.0; });
-    checker.fails(run(tool + " " + work + "/flat/loop.txt " + model + " --ratio 16"),
+    checker.fails(run(tool + " " + work + "/flat/loop.txt " + flat + " --ratio 16"),
                   "deck with no phase response");
 
     return checker.finish();

@@ -19,8 +19,8 @@ struct Edges {
 };
 
 // MODEL EDGES
-// A header line "signal time", then one rising edge a line, "ref T" or "ring T" with T in seconds.
-Edges read_model_edges(const std::string& path) {
+// One rising-edge time a line, in seconds, as the model writes its ring and reference edges.
+std::vector<double> read_edge_times(const std::string& path) {
     std::ifstream file(path, std::ios::binary);
     if (!file) throw Error(path + ": cannot open");
     const std::string text{std::istreambuf_iterator<char>(file), std::istreambuf_iterator<char>()};
@@ -29,36 +29,18 @@ Edges read_model_edges(const std::string& path) {
 
     std::istringstream lines(text);
     std::string line;
-    std::getline(lines, line);
-    {
-        std::istringstream header(line);
-        std::string first, second, extra;
-        if (!(header >> first >> second) || first != "signal" || second != "time" || (header >> extra))
-            throw Error(path + ":1: the header is not 'signal time'");
-    }
-    Edges edges;
-    std::size_t number = 1;
-    while (std::getline(lines, line)) {
-        ++number;
-        const std::string where = path + ":" + std::to_string(number) + ": ";
+    std::vector<double> times;
+    for (std::size_t number = 1; std::getline(lines, line); ++number) {
         std::istringstream fields(line);
-        std::string signal, time, extra;
-        if (!(fields >> signal >> time) || (fields >> extra))
-            throw Error(where + "expected two fields");
-        const double t = parse_number(time);
-        if (signal == "ref")
-            edges.reference.push_back(t);
-        else if (signal == "ring")
-            edges.ring.push_back(t);
-        else
-            throw Error(where + "signal '" + signal + "' is neither ref nor ring");
+        std::string time, extra;
+        if (!(fields >> time) || (fields >> extra))
+            throw Error(path + ":" + std::to_string(number) + ": expected one time");
+        times.push_back(parse_number(time));
+        if (times.size() > 1 && !(times.back() > times[times.size() - 2]))
+            throw Error(path + ":" + std::to_string(number) + ": edge times do not increase");
     }
-    for (const auto* list : {&edges.reference, &edges.ring})
-        for (std::size_t i = 1; i < list->size(); ++i)
-            if (!((*list)[i] > (*list)[i - 1])) throw Error(path + ": edge times do not increase");
-    if (edges.reference.size() < 2 || edges.ring.size() < 2)
-        throw Error(path + ": fewer than 2 reference or ring edges");
-    return edges;
+    if (times.size() < 2) throw Error(path + ": fewer than 2 edges");
+    return times;
 }
 
 Edges waveform_edges(const std::string& path) {
@@ -95,12 +77,13 @@ void agree_figures(const std::vector<std::string>& args, std::ostream& out) {
             files.push_back(args[i]);
         }
     }
-    if (files.size() != 2 || !have_ratio)
-        throw Error("usage: agree_figures LOOP_WAVEFORM MODEL_EDGES --ratio N [--from T]");
+    if (files.size() != 3 || !have_ratio)
+        throw Error(
+            "usage: agree_figures LOOP_WAVEFORM MODEL_RING MODEL_REFERENCE --ratio N [--from T]");
     if (!(ratio > 0)) throw Error("the ratio must be positive");
 
     const Edges transistor = waveform_edges(files[0]);
-    const Edges model = read_model_edges(files[1]);
+    const Edges model{read_edge_times(files[2]), read_edge_times(files[1])};
     if (transistor.reference.size() < 2 || transistor.ring.size() < 2)
         throw Error(files[0] + ": fewer than 2 reference or ring edges");
     const Phase transistor_ring(transistor.ring);

@@ -51,9 +51,9 @@ logic that this clock times slows under the same step, so drop_pct can be read a
 
 ## Model agreement
 
-`agree_figures LOOP_WAVEFORM MODEL_EDGES --ratio N [--from T]` compares the phase error of the
-transistor run with the model's, as the agreement row asks. The model's file has the header
-`signal time` and one rising edge a line, `ref T` or `ring T`, in seconds.
+`agree_figures LOOP_WAVEFORM MODEL_RING MODEL_REFERENCE --ratio N [--from T]` compares the
+phase error of the transistor run with the model's, as the agreement row asks. The model's files
+hold its ring and reference rising edges, one time in seconds a line.
 
 - At each reference edge k, phi(k) = P(t_k) - N k, with P the ring phase interpolated between
   ring rising edges. The model's reference edges pair one for one with the deck's from the first
