@@ -242,7 +242,7 @@ edge_time() {
 # The loop run moves every reference edge after its phase step earlier by three ring periods,
 # so the ring falls three counts behind. It runs until the narrow gear has held lock for 16
 # cycles at the latest gear change the design allows from this start (cycle 51).
-# The droop comes 20 cycles after the warm start. Lock is set by about cycle 12 from a code at
+# The droop comes 24 cycles after the warm start. Lock is set by about cycle 12 from a code at
 # the target, and the freeze is armed from the lock flag in either gear, so the droop need not
 # wait for the narrow gear. It is held 24 cycles and the run ends 8 cycles after the release,
 # when the bias and DAC have settled again.
@@ -252,7 +252,7 @@ case $entry in
         last_cycle=68; droop_edge=0 ;;
     droop)
         step_edge=0; step_s=0
-        droop_cycle=20; droop_edge=$((warm_edge + droop_cycle)); last_cycle=$((droop_cycle + 24 + 8)) ;;
+        droop_cycle=24; droop_edge=$((warm_edge + droop_cycle)); last_cycle=$((droop_cycle + 24 + 8)) ;;
 esac
 edges=$((warm_edge + last_cycle + 1))
 stop_s=$(calc "$(edge_time "$edges") + $period / 2")
