@@ -20,9 +20,9 @@ done
 
 # SIMULATOR SETTINGS
 # KLU and device bypass cut the CPU time of these decks by a third against the default solver.
-# Steps of at most 40 ps take the closed loop about 1 CPU-second a nanosecond at tt, against 1.5
-# at 20 ps, and move the ring frequency by 0.15 % at 800 MHz. The ring points use the same
-# settings, so the preset and K that they give are those of the ring in the loop.
+# Steps of at most 40 ps save about a quarter more against 20 ps, and move the ring frequency by
+# 0.15 % at 800 MHz. The ring points use the same settings, so the preset and K that they give
+# are those of the ring in the loop.
 solver=".options klu bypass=1"
 max_step=40p
 
