@@ -69,12 +69,12 @@ double interpolate(const std::vector<double>& x, const std::vector<double>& y, d
 }
 
 template <typename Curve, typename Value>
-double across_supply(const std::vector<const Curve*>& curves, double vdd, Value value) {
-    if (curves.size() == 1) return value(*curves.front());
+double across_supply(const std::vector<Curve>& all, const std::vector<std::size_t>& curves, double vdd, Value value) {
+    if (curves.size() == 1) return value(all[curves.front()]);
     std::size_t i = 1;
-    while (i + 1 < curves.size() && curves[i]->vdd < vdd) ++i;
-    const Curve& low = *curves[i - 1];
-    const Curve& high = *curves[i];
+    while (i + 1 < curves.size() && all[curves[i]].vdd < vdd) ++i;
+    const Curve& low = all[curves[i - 1]];
+    const Curve& high = all[curves[i]];
     double a = value(low), b = value(high);
     return a + (b - a) * (vdd - low.vdd) / (high.vdd - low.vdd);
 }
@@ -109,10 +109,18 @@ Tables Tables::load(const std::string& folder) {
         std::vector<std::size_t> order(curve.vg.size());
         for (std::size_t i = 0; i < order.size(); ++i) order[i] = i;
         std::sort(order.begin(), order.end(), [&](std::size_t a, std::size_t b) { return curve.vg[a] < curve.vg[b]; });
+        // A vg measured twice (a coarse and a fine run) keeps the mean of its frequencies.
         TuningCurve sorted{curve.band, curve.vdd, {}, {}};
+        std::vector<int> repeats;
         for (auto i : order) {
+            if (!sorted.vg.empty() && std::fabs(curve.vg[i] - sorted.vg.back()) < 1e-9) {
+                int n = ++repeats.back();
+                sorted.frequency.back() += (curve.frequency[i] - sorted.frequency.back()) / n;
+                continue;
+            }
             sorted.vg.push_back(curve.vg[i]);
             sorted.frequency.push_back(curve.frequency[i]);
+            repeats.push_back(1);
         }
         tables.tuning.push_back(sorted);
     }
@@ -157,25 +165,37 @@ void Tables::check() const {
 
 int Tables::bands() const { return 3; }
 
+void Tables::index() const {
+    if (indexed_tuning_ == tuning.size() && indexed_dac_ == dac.size() && !band_curves_.empty()) return;
+    band_curves_.assign(3, {});
+    for (std::size_t i = 0; i < tuning.size(); ++i)
+        if (tuning[i].band >= 0 && tuning[i].band < 3) band_curves_[static_cast<std::size_t>(tuning[i].band)].push_back(i);
+    for (auto& curves : band_curves_)
+        std::sort(curves.begin(), curves.end(), [&](auto a, auto b) { return tuning[a].vdd < tuning[b].vdd; });
+    dac_curves_.clear();
+    for (std::size_t i = 0; i < dac.size(); ++i) dac_curves_.push_back(i);
+    std::sort(dac_curves_.begin(), dac_curves_.end(), [&](auto a, auto b) { return dac[a].vdd < dac[b].vdd; });
+    indexed_tuning_ = tuning.size();
+    indexed_dac_ = dac.size();
+}
+
 double Tables::frequency(int band, double vg, double supply) const {
-    std::vector<const TuningCurve*> curves;
-    for (const auto& curve : tuning)
-        if (curve.band == band) curves.push_back(&curve);
-    if (curves.empty()) throw Error("tables: band " + std::to_string(band) + " is not measured");
-    std::sort(curves.begin(), curves.end(), [](auto a, auto b) { return a->vdd < b->vdd; });
-    double f = across_supply(curves, supply, [&](const TuningCurve& c) { return interpolate(c.vg, c.frequency, vg); });
+    index();
+    if (band < 0 || band > 2 || band_curves_[static_cast<std::size_t>(band)].empty())
+        throw Error("tables: band " + std::to_string(band) + " is not measured");
+    double f = across_supply(tuning, band_curves_[static_cast<std::size_t>(band)], supply,
+                             [&](const TuningCurve& c) { return interpolate(c.vg, c.frequency, vg); });
     return std::max(f, 1e6);
 }
 
 double Tables::dac_vg(double code, double supply) const {
-    std::vector<const DacCurve*> curves;
-    for (const auto& curve : dac) curves.push_back(&curve);
-    std::sort(curves.begin(), curves.end(), [](auto a, auto b) { return a->vdd < b->vdd; });
+    index();
+    if (dac_curves_.empty()) throw Error("tables: no DAC curves");
     code = std::clamp(code, 0.0, 255.0);
     int low = std::min(static_cast<int>(code), 254);
     double fraction = code - low;
-    return across_supply(curves, supply, [&](const DacCurve& c) {
-        return c.vg[low] + fraction * (c.vg[low + 1] - c.vg[low]);
+    return across_supply(dac, dac_curves_, supply, [&](const DacCurve& c) {
+        return c.vg[static_cast<std::size_t>(low)] + fraction * (c.vg[static_cast<std::size_t>(low) + 1] - c.vg[static_cast<std::size_t>(low)]);
     });
 }
 
@@ -240,41 +260,88 @@ long Reference::edges() const { return explicit_.empty() ? -1 : static_cast<long
 
 // LOGIC
 
-struct Model::Logic {
-    VerilatedContext context;
-    Vaclk_logic top{&context};
-    unsigned poll = reg::state;
-    unsigned rdata = 0;
+namespace {
 
-    Logic() {
-        top.ref_clk = 0;
-        top.rst_n = 0;
-        top.g = 0;
-        top.reg_we = 0;
-        top.reg_addr = reg::state;
-        top.reg_wdata = 0;
-        top.eval();
+class RtlLogic : public LogicPort {
+public:
+    RtlLogic() {
+        top_.ref_clk = 0;
+        top_.rst_n = 0;
+        top_.g = 0;
+        top_.reg_we = 0;
+        top_.reg_addr = reg::state;
+        top_.reg_wdata = 0;
+        top_.eval();
     }
+
+    void release_reset() override {
+        top_.rst_n = 1;
+        top_.eval();
+    }
+
+    LogicOutputs rising(unsigned gray, bool write, unsigned address, unsigned data) override {
+        top_.g = gray & 31u;
+        top_.reg_we = write;
+        top_.reg_addr = address & 15u;
+        top_.reg_wdata = data & 255u;
+        top_.ref_clk = 1;
+        top_.eval();
+        return outputs();
+    }
+
+    void falling() override {
+        top_.ref_clk = 0;
+        top_.reg_we = 0;
+        top_.eval();
+    }
+
+    void count(unsigned gray) override {
+        top_.g = gray & 31u;
+        top_.eval();
+    }
+
+    LogicOutputs outputs() const override {
+        LogicOutputs out;
+        out.code = top_.code;
+        out.sel = top_.sel_req;
+        out.start = top_.start;
+        out.counter_reset = top_.cnt_rst;
+        out.lock = top_.lock;
+        out.read_data = top_.reg_rdata;
+        return out;
+    }
+
+private:
+    VerilatedContext context_;
+    Vaclk_logic top_{&context_};
 };
+
+}  // namespace
+
+std::unique_ptr<LogicPort> make_rtl_logic() { return std::make_unique<RtlLogic>(); }
 
 // MODEL
 
-Model::Model(const Tables& tables, const Options& options)
-    : tables_(tables), options_(options), supply_(tables.vdd), logic_(std::make_unique<Logic>()) {
+Model::Model(const Tables& tables, const Options& options) : Model(tables, options, make_rtl_logic()) {}
+
+Model::Model(const Tables& tables, const Options& options, std::unique_ptr<LogicPort> logic)
+    : tables_(tables), options_(options), supply_(tables.vdd), logic_(std::move(logic)) {
+    if (!logic_) throw Error("model: no logic");
     tables_.check();
     rail_ = tables_.vdd;
-    next_code_ = out_code_ = logic_->top.code;
-    next_sel_ = out_sel_ = logic_->top.sel_req;
-    next_start_ = out_start_ = logic_->top.start;
-    next_reset_ = out_reset_ = logic_->top.cnt_rst;
+    outputs_ = logic_->outputs();
+    next_code_ = out_code_ = outputs_.code;
+    next_sel_ = out_sel_ = outputs_.sel;
+    next_start_ = out_start_ = outputs_.start;
+    next_reset_ = out_reset_ = outputs_.counter_reset;
     vg_ = tables_.dac_vg(out_code_, tables_.vdd);
 }
 
 Model::~Model() = default;
 
-unsigned Model::code() const { return logic_->top.code; }
-unsigned Model::sel() const { return logic_->top.sel_req; }
-bool Model::lock() const { return logic_->top.lock; }
+unsigned Model::code() const { return outputs_.code; }
+unsigned Model::sel() const { return outputs_.sel; }
+bool Model::lock() const { return outputs_.lock; }
 unsigned Model::gray() const { return to_gray(counter_); }
 
 int Model::band() const {
@@ -288,17 +355,17 @@ double Model::ring_phase() const { return static_cast<double>(ring_count_) + pha
 
 double Model::frequency() const {
     int active = band();
-    return active < 0 ? 0.0 : tables_.frequency(active, vg_, rail_);
+    return active < 0 ? 0.0 : tables_.frequency(active, vg_, rail_) * factor_;
 }
 
 void Model::write(unsigned address, unsigned data) { writes_.emplace_back(address & 15u, data & 255u); }
 
 unsigned Model::read(unsigned address) {
     while (!writes_.empty()) run(1);
-    logic_->poll = address & 15u;
+    poll_ = address & 15u;
     run(1);
-    logic_->poll = reg::state;
-    return logic_->rdata;
+    poll_ = reg::state;
+    return read_data_;
 }
 
 void Model::clear_history() {
@@ -332,8 +399,7 @@ void Model::run_until(double until) {
         advance(next);
         if (!reset_released_ && time_ >= options_.reset_release) {
             reset_released_ = true;
-            logic_->top.rst_n = 1;
-            logic_->top.eval();
+            logic_->release_reset();
         }
         if (outputs_due_ >= 0 && time_ >= outputs_due_) apply_outputs();
     }
@@ -347,12 +413,15 @@ void Model::advance(double until) {
         double vdd = supply_.at(middle);
         double target = tables_.dac_vg(out_code_, vdd);
         vg_ = target + (vg_ - target) * std::exp(-step / tables_.filter_tau);
-        rail_ = tables_.rail_tau > 0 ? vdd + (rail_ - vdd) * std::exp(-step / tables_.rail_tau) : vdd;
+        double factor = slowdown_.at(middle);
+        double lag = tables_.rail_tau > 0 ? std::exp(-step / tables_.rail_tau) : 0.0;
+        rail_ = vdd + (rail_ - vdd) * lag;
+        factor_ = factor + (factor_ - factor) * lag;
         if (!running_) {
             time_ += step;
             continue;
         }
-        double f = tables_.frequency(band(), vg_, rail_);
+        double f = tables_.frequency(band(), vg_, rail_) * factor_;
         double left = (1.0 - phase_) / f;
         if (left <= step) {
             time_ += left;
@@ -369,7 +438,11 @@ void Model::ring_edge(double when) {
     ++ring_count_;
     ++edges_this_cycle_;
     if (options_.keep_edges) ring_edges_.push_back(when);
-    if (!out_reset_) pending_counts_.push_back(when);
+    if (!out_reset_) {
+        ++counter_;
+        logic_->count(to_gray(counter_));
+        outputs_ = logic_->outputs();
+    }
 
     // refmon is clocked by a bit of g and must see it move while the reference is missing, so
     // the logic is evaluated between reference edges whenever the count changes.
@@ -401,7 +474,7 @@ void Model::apply_outputs() {
     out_start_ = next_start_;
     if (out_reset_) {
         counter_ = 0;
-        pending_counts_.clear();
+        logic_->count(0);
     }
     if (out_start_) {
         flops_ |= out_sel_;
@@ -414,36 +487,21 @@ void Model::apply_outputs() {
 }
 
 void Model::reference_edge(double when) {
-    while (!pending_counts_.empty() && pending_counts_.front() + options_.counter_delay <= when) {
-        ++counter_;
-        pending_counts_.pop_front();
-    }
     if (out_reset_) counter_ = 0;
 
-    auto& top = logic_->top;
-    top.g = to_gray(counter_);
-    if (!writes_.empty()) {
-        top.reg_we = 1;
-        top.reg_addr = writes_.front().first;
-        top.reg_wdata = writes_.front().second;
-        writes_.pop_front();
-    } else {
-        top.reg_we = 0;
-        top.reg_addr = logic_->poll;
-    }
-    unsigned polled = top.reg_addr;
-    top.ref_clk = 1;
-    top.eval();
-    logic_->rdata = top.reg_rdata;
-    if (polled == reg::state && !top.reg_we) state_ = top.reg_rdata;
-    top.ref_clk = 0;
-    top.reg_we = 0;
-    top.eval();
+    bool write = !writes_.empty();
+    unsigned address = write ? writes_.front().first : poll_;
+    unsigned data = write ? writes_.front().second : 0u;
+    if (write) writes_.pop_front();
+    outputs_ = logic_->rising(to_gray(counter_), write, address, data);
+    read_data_ = outputs_.read_data;
+    if (!write && address == reg::state) state_ = outputs_.read_data;
+    logic_->falling();
 
-    next_code_ = top.code;
-    next_sel_ = top.sel_req;
-    next_start_ = top.start;
-    next_reset_ = top.cnt_rst;
+    next_code_ = outputs_.code;
+    next_sel_ = outputs_.sel;
+    next_start_ = outputs_.start;
+    next_reset_ = outputs_.counter_reset;
     outputs_due_ = when + options_.logic_delay;
 
     reference_edges_.push_back(when);
@@ -451,11 +509,11 @@ void Model::reference_edge(double when) {
     cycle.edge = next_edge_;
     cycle.time = when;
     cycle.ring_edges = edges_this_cycle_;
-    cycle.code = top.code;
-    cycle.sel = top.sel_req;
-    cycle.start = top.start;
-    cycle.counter_reset = top.cnt_rst;
-    cycle.lock = top.lock;
+    cycle.code = outputs_.code;
+    cycle.sel = outputs_.sel;
+    cycle.start = outputs_.start;
+    cycle.counter_reset = outputs_.counter_reset;
+    cycle.lock = outputs_.lock;
     cycle.state = state_;
     cycle.vg = vg_;
     cycle.vdd = supply_.at(when);
