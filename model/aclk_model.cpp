@@ -444,18 +444,6 @@ void Model::ring_edge(double when) {
         outputs_ = logic_->outputs();
     }
 
-    // refmon is clocked by a bit of g and must see it move while the reference is missing, so
-    // the logic is evaluated between reference edges whenever the count changes.
-    long before = counter_;
-    while (!pending_counts_.empty() && pending_counts_.front() + options_.counter_delay <= when) {
-        ++counter_;
-        pending_counts_.pop_front();
-    }
-    if (counter_ != before) {
-        logic_->top.g = to_gray(counter_);
-        logic_->top.eval();
-    }
-
     // select flops load sel_req on every edge, and start sets them asynchronously
     flops_ = out_sel_ | (out_start_ ? out_sel_ : 0u);
     if ((flops_ & (flops_ - 1)) != 0) ++band_conflicts_;

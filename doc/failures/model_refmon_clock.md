@@ -8,9 +8,8 @@ The model evaluated the Verilated logic only on reference edges, and its Gray co
 the logic's g input only there. refmon is clocked by a bit of g (g[4] at first, g[0] now), so
 during a gap it saw no edge at all and could never find the reference count standing still.
 
-We changed `Model::ring_edge` so that the counter settles on every ring edge and the logic is
-evaluated with ref_clk low whenever the count changes. The reference-domain flops see the same g
-at their edges as before. A first version evaluated only when g[4] changed, and it stopped
-working when refmon moved to g[0], which is why every change of the count is passed on now.
-With the change, lor is set after both gaps at every N in the logic bench (model, typed-in
-rings of the logic bench), and it stays clear over 10,000 locked cycles.
+We first changed `Model::ring_edge` to evaluate the logic whenever g[4] changed, which stopped
+working when refmon moved to g[0], and then on every change of the count. The model track's
+rework of the model passes the count to the logic on every ring edge, so our change was dropped
+when we merged it. On that model, lor is set after both gaps at every N in the logic bench, and it
+stays clear over 10,000 locked cycles (model, typed-in rings of the logic bench).
