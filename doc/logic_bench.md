@@ -94,9 +94,9 @@ shortest gap that sets lor by trying gaps of 1 to 24 periods.
 
 ## Results
 
-Run `signoff sim signoff/aclk.toml logic --out build/signoff/lbench_logic_1` on the RTL of main
-at commit a11130d with the three rings above (model, typed-in rings): 136 checks, 27 misses,
-`failures = 27`. The bench took 31 s of CPU.
+Run `signoff sim signoff/aclk.toml logic --out build/signoff/lbench_logic_2` on the RTL and the
+model of main at commit 7ee973e with the three rings above (model, typed-in rings): 136 checks,
+27 misses, `failures = 27`. The bench took 9 s of CPU.
 
 Every cold start locks, 5.27 to 5.71 us after reset release, and holds its count. Both
 unreachable targets set cal_fail and hold the nearest end code. The bad ratio writes, the
