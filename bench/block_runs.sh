@@ -251,7 +251,7 @@ block_chord() {
         end=$(block_calc "$begin + $flat_ns")
         if [ $i -gt 0 ]; then
             for bit in 7 6 5 4 3 2 1 0; do
-                pwl[$bit]="${pwl[$bit]} ${begin}n $(level "${codes[$((i - 1))]}" $bit) $(block_calc "$begin + 0.1")n $(level "$code" $bit)"
+                pwl[$bit]="${pwl[$bit]} ${begin}n $(level "${codes[$((i - 1))]}" $bit) $(block_calc "$begin + 0.3")n $(level "$code" $bit)"
             done
         fi
         windows="$windows$code $(block_calc "($end - $measure_ns) * 1e-9") $(block_calc "$end * 1e-9")
