@@ -33,19 +33,18 @@ block_select() {
 }
 
 # DAC TRANSFER
-# block_dac OUT NOMINAL OTHER...: vg from operating points of the bias and DAC, at every code at
-# the nominal supply and at every 16th code at the others. Writes OUT/dac.txt ("vdd code vg").
-# An operating point costs about 0.16 s, so the other supplies take the nominal curve plus
-# their difference from it, interpolated between the codes measured.
-block_dac() {
-    local out=$1 nominal=$2; shift 2
-    local others="$*"
-    local folder=$out/runs/dac
-    mkdir -p "$folder"
-    {
-        echo "* dac transfer for the loop model"
-        block_header
-        cat <<DECK
+# block_dac OUT NOMINAL STEP OTHER...: vg from operating points of the bias and DAC, at every
+# STEP-th code at the nominal supply and every 16th code at the others.
+# block_dac_codes OUT NOMINAL CODE...: adds single codes at the nominal supply.
+# block_dac_table OUT NOMINAL OTHER...: writes OUT/dac.txt ("vdd code vg") for all 256 codes,
+# linear between the codes measured at the nominal supply, and at the other supplies the
+# nominal curve plus their difference from it, interpolated between every 16th code. An
+# operating point costs 0.16 to 0.3 s, so the sweep is sparse away from the lock codes.
+block_dac_deck() {
+    local nominal=$1
+    echo "* dac transfer for the loop model"
+    block_header
+    cat <<DECK
 vsupply vdd 0 $nominal
 vlevel7 l7 0 0
 vlevel6 l6 0 0
@@ -72,59 +71,79 @@ xdac code7 code6 code5 code4 code3 code2 code1 code0 ibias vg vdd 0 dac
 .control
 set num_threads=1
 DECK
-        local supply step
+}
+
+# One operating point: the code's bits on the level sources, then vg appended to FILE.
+block_dac_point() {
+    local supply=$1 code=$2 file=$3 bit
+    for bit in 7 6 5 4 3 2 1 0; do
+        if (( (code >> bit) & 1 )); then echo "alter vlevel$bit dc = $supply"; else echo "alter vlevel$bit dc = 0"; fi
+    done
+    echo "op"
+    echo "let value = v(vg)"
+    echo "echo \"$code \$&value\" >> $file"
+    echo "destroy all"
+}
+
+block_dac() {
+    local out=$1 nominal=$2 step=$3; shift 3
+    local others="$*"
+    local folder=$out/runs/dac
+    mkdir -p "$folder"
+    rm -f "$folder"/dac_*.txt
+    local supply code
+    {
+        block_dac_deck "$nominal"
         for supply in $nominal $others; do
-            step=16
-            [ "$supply" = "$nominal" ] && step=1
-            local points=$(( 255 / step + 1 + (step > 1 ? 1 : 0) ))
-            cat <<DECK
-alter vsupply dc = $supply
-op
-setplot const
-let points = $points
-let index = 0
-while index lt points
-  setplot const
-  let code = index * $step
-  if code gt 255
-    let code = 255
-  end
-  let rest = code
-  let weight = 128
-  let bit = 7
-  while bit ge 0
-    let level = 0
-    if rest ge weight
-      let level = $supply
-      let rest = rest - weight
-    end
-    alter vlevel\$&bit dc = \$&level
-    let weight = weight / 2
-    let bit = bit - 1
-  end
-  destroy all
-  op
-  let value = v(vg)
-  echo "\$&const.code \$&value" >> dac_$supply.txt
-  let const.index = const.index + 1
-end
-setplot const
-destroy all
-DECK
+            echo "alter vsupply dc = $supply"
+            local every=16
+            [ "$supply" = "$nominal" ] && every=$step
+            for code in $(awk -v s=$every 'BEGIN { for (c = 0; c < 255; c += s) print c; print 255 }'); do
+                block_dac_point "$supply" "$code" "dac_$supply.txt"
+            done
         done
         echo ".endc"
         echo ".end"
     } > "$folder/dac.sp"
     block_ngspice "$folder" dac.sp || return 1
-    local supply
     for supply in $nominal $others; do
         [ -s "$folder/dac_$supply.txt" ] || { block_fail "no DAC transfer at $supply V"; return 1; }
     done
+}
+
+block_dac_codes() {
+    local out=$1 nominal=$2; shift 2
+    local folder=$out/runs/dac_fine
+    mkdir -p "$folder"
+    local code
+    {
+        block_dac_deck "$nominal"
+        for code in "$@"; do block_dac_point "$nominal" "$code" "dac_fine.txt"; done
+        echo ".endc"
+        echo ".end"
+    } > "$folder/dac_fine.sp"
+    block_ngspice "$folder" dac_fine.sp || return 1
+    [ "$(wc -l < "$folder/dac_fine.txt")" = "$#" ] || { block_fail "the DAC run at single codes lacks codes"; return 1; }
+    cat "$folder/dac_fine.txt" >> "$out/runs/dac/dac_$nominal.txt"
+}
+
+block_dac_table() {
+    local out=$1 nominal=$2; shift 2
+    local folder=$out/runs/dac supply
     echo "vdd code vg" > "$out/dac.txt"
-    awk -v vdd="$nominal" 'NF == 2 { printf "%s %d %s\n", vdd, $1, $2 }' "$folder/dac_$nominal.txt" > "$folder/nominal.rows"
-    [ "$(wc -l < "$folder/nominal.rows")" = 256 ] || { block_fail "the DAC transfer at $nominal V lacks codes"; return 1; }
+    awk -v vdd="$nominal" '
+        NF == 2 { vg[$1 + 0] = $2; seen[$1 + 0] = 1 }
+        END {
+            if (!seen[0] || !seen[255]) exit 1
+            for (c = 0; c < 256; c++) {
+                if (seen[c]) { printf "%s %d %.9g\n", vdd, c, vg[c]; continue }
+                for (a = c; !seen[a]; a--) ;
+                for (b = c; !seen[b]; b++) ;
+                printf "%s %d %.9g\n", vdd, c, vg[a] + (vg[b] - vg[a]) * (c - a) / (b - a)
+            }
+        }' "$folder/dac_$nominal.txt" > "$folder/nominal.rows" || { block_fail "the DAC transfer at $nominal V lacks its ends"; return 1; }
     cat "$folder/nominal.rows" >> "$out/dac.txt"
-    for supply in $others; do
+    for supply in "$@"; do
         awk -v vdd="$supply" '
             FNR == NR { base[$2] = $3; next }
             NF == 2 { n++; code[n] = $1; diff[n] = $2 - base[$1] }
@@ -218,18 +237,19 @@ DECK
     cat "$folder/rows.txt" >> "$out/tuning.txt"
 }
 
-# Chord measurement window in ns: two and a half cycles at 0.95 of the coarse frequency, at
-# least 3 ns.
+# Chord measurement window in ns: one and a half cycles at 0.9 of the coarse frequency, so it
+# holds two rising edges, and at least 2 ns.
 block_chord_window() {
     local f
     f=$("$block_bin/aclk_model" frequency "$1" "$2" "$3") || return 1
-    awk -v f="$f" 'BEGIN { w = 2.5e9 / (0.95 * f); if (w < 3) w = 3; printf "%.2f", w }'
+    awk -v f="$f" 'BEGIN { w = 1.5e9 / (0.9 * f); if (w < 2) w = 2; printf "%.2f", w }'
 }
 
 # CODE CHORDS ON TRANSISTORS
 # block_chord OUT BAND SUPPLY SETTLE_NS CODE...: bias, DAC, dco and outbuf in one transient from
 # the operating point at the first code, each code then held for SETTLE_NS plus a measurement
-# window of two and a half cycles. Appends "band code freq_hz" rows to OUT/chords.txt. The codes should rise in
+# window of one and a half cycles. The step is held to 15 ps, because a 20 ps step failed with
+# "timestep too small" at a code step at ss_hot. Appends "band code freq_hz" rows to OUT/chords.txt. The codes should rise in
 # small steps of similar size: the filter's residue after a step then shifts both codes of a
 # chord alike.
 block_chord() {
@@ -292,7 +312,7 @@ cload clk_out 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p ${stop_ns}n 0 20p
+tran 10p ${stop_ns}n 0 15p
 wrdata $name.txt v(clk_int)
 .endc
 .end
@@ -426,14 +446,16 @@ block_scale() {
     if [ "$1" -ge 224 ]; then echo "*3"; elif [ "$1" -ge 192 ]; then echo "*2"; fi
 }
 
-# Flat length from the coarse tuning: long enough for two rising edges at 0.6 of the frequency
-# that the tables give at VDD, a margin for the other supplies.
+# Flat length from the coarse tuning: long enough for two rising edges at 0.8 of the frequency
+# that the tables give at VDD, or at 0.4 of it at another supply (ff_cold's 1.71 V lies 180 mV
+# below its own).
 block_flat_scale() {
     local out=$1 band=$2 supply=$3 code=$4
-    local f
+    local f margin=0.4
     f=$("$block_bin/aclk_model" frequency "$out" "$band" "$code") || return 1
-    awk -v f="$f" -v m="${block_measure_ns[$band]}" 'BEGIN {
-        s = int(2.2e9 / (0.6 * f * m)) + 1; if (s > 1) printf "*%d", s }'
+    awk -v a="$supply" -v b="$(awk 'NR == 2 { print $1 }' "$out/params.txt")" 'BEGIN { exit !(a + 0 == b + 0) }' && margin=0.8
+    awk -v f="$f" -v m="${block_measure_ns[$band]}" -v k="$margin" 'BEGIN {
+        s = int(2.2e9 / (k * f * m)) + 1; if (s > 1) printf "*%d", s }'
 }
 # vg of a code at a supply, from OUT/dac.txt
 block_vg() {
@@ -454,16 +476,17 @@ block_tables() {
     echo "band code freq_hz" > "$out/chords.txt"
 
     # DAC
-    block_spawn dac block_dac "$out" "$vdd" $others
+    block_spawn dac block_dac "$out" "$vdd" 4 $others
     block_spawn filter block_filter "$out" "$vdd"
     block_join || { block_fail "a DAC run failed"; return 1; }
+    block_dac_table "$out" "$vdd" $others || return 1
 
     # COARSE TUNING
-    # Every 32nd code in the fastest band, where the lock points usually lie, and four in the others.
+    # Every 32nd code in the fastest band, where the lock points usually lie, and three in the others.
     local band code codes values
     for band in 0 1 2; do
         values=""
-        codes="0 128 192 255"
+        codes="0 128 255"
         [ $band = 2 ] && codes="0 32 64 96 128 160 192 224 255"
         for code in $codes; do values="$values $(block_vg "$out" "$vdd" $code)$(block_scale $code)"; done
         block_tag=coarse block_spawn "coarse_$band" block_tuning "$out" $band "$vdd" $values
@@ -478,9 +501,19 @@ block_tables() {
     awk 'NR > 1 && $3 < 0 { bad = 1 } END { exit bad }' "$out/lockpoints.txt" \
         || { block_fail "a ratio has no lock code; see $out/lockpoints.txt"; return 1; }
 
+    # DAC AT THE LOCK CODES
+    # Every code within 3 of a lock code, then the table again.
+    local extra
+    extra=$(awk 'NR > 1 && $3 >= 0 { c = int($3 + 0.5); for (d = -3; d <= 3; d++) if (c + d >= 0 && c + d <= 255 && (c + d) % 4 != 0 && c + d != 255) print c + d }' \
+        "$out/lockpoints.txt" | sort -n -u)
+    if [ -n "$extra" ]; then
+        block_dac_codes "$out" "$vdd" $extra || return 1
+        block_dac_table "$out" "$vdd" $others || return 1
+    fi
+
     # FINE TUNING, OTHER SUPPLIES, CHORDS
     # Fine flats one code either side of each lock code, the codes of its chord; at the other
-    # supplies every 12th code from 14 below the band's lowest lock code to 14 above its highest.
+    # supplies every 16th code from 14 below the band's lowest lock code to 14 above its highest.
     # Chord flats settle for three filter time constants.
     local supply fine far chord centre settle_ns low high
     settle_ns=$(awk '{ printf "%.1f", 3 * $1 * 1e9 }' "$out/filter_tau.txt")
@@ -497,7 +530,7 @@ block_tables() {
         high=$(echo $fine | tr ' ' '\n' | tail -1)
         far=$(awk -v a=$((low - 14)) -v b=$((high + 14)) 'BEGIN {
             if (a < 0) a = 0; if (b > 255) b = 255
-            for (c = a; c < b; c += 12) print c; print b }')
+            for (c = a; c < b; c += 16) print c; print b }')
         values=""
         for code in $fine; do values="$values $(block_vg "$out" "$vdd" $code)$(block_flat_scale "$out" $band "$vdd" $code)"; done
         block_tag=fine block_spawn "fine_$band" block_tuning "$out" $band "$vdd" $values

@@ -65,7 +65,8 @@ coarsely at VDD at every 32nd code and the others at codes 0, 128, 192 and 255. 
 follow from the coarse tables. Each band that holds one is then tuned finely at VDD one code
 either side of each lock code (the codes of its chord) and at the other supplies at every 12th
 code from 14 below its lowest lock code to 14 above its highest. A flat holds at least two rising edges at
-0.6 of the coarse frequency, so slow settings get longer flats.
+0.8 of the coarse frequency at VDD and at 0.4 of it at the other supplies, so slow settings get
+longer flats.
 
 The DAC at the other supplies takes the curve at VDD plus its measured difference,
 interpolated between every 16th code, because an operating point costs about 0.16 s.
