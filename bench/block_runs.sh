@@ -237,18 +237,18 @@ DECK
     cat "$folder/rows.txt" >> "$out/tuning.txt"
 }
 
-# Chord measurement window in ns: one and a half cycles at 0.9 of the coarse frequency, so it
-# holds two rising edges, and at least 2 ns.
+# Chord measurement window in ns: two cycles and a tenth at 0.9 of the coarse frequency, so it
+# holds two rising edges whatever its phase.
 block_chord_window() {
     local f
     f=$("$block_bin/aclk_model" frequency "$1" "$2" "$3") || return 1
-    awk -v f="$f" 'BEGIN { w = 1.5e9 / (0.9 * f); if (w < 2) w = 2; printf "%.2f", w }'
+    awk -v f="$f" 'BEGIN { printf "%.2f", 2.1e9 / (0.9 * f) }'
 }
 
 # CODE CHORDS ON TRANSISTORS
 # block_chord OUT BAND SUPPLY SETTLE_NS CODE...: bias, DAC, dco and outbuf in one transient from
 # the operating point at the first code, each code then held for SETTLE_NS plus a measurement
-# window of one and a half cycles. The step is held to 15 ps, because a 20 ps step failed with
+# window of two cycles. The step is held to 15 ps, because a 20 ps step failed with
 # "timestep too small" at a code step at ss_hot. Appends "band code freq_hz" rows to OUT/chords.txt. The codes should rise in
 # small steps of similar size: the filter's residue after a step then shifts both codes of a
 # chord alike.

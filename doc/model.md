@@ -54,10 +54,10 @@ processes at a time, each on one thread.
 
 | Function | Circuit | Measures |
 |---|---|---|
-| `block_dac` | bias and DAC, operating points | vg at all 256 codes at VDD, every 16th code at the other supplies |
+| `block_dac`, `block_dac_codes`, `block_dac_table` | bias and DAC, operating points | vg at every 4th code and every code within 3 of a lock code at VDD, every 16th code at the other supplies |
 | `block_filter` | bias, DAC and dco header, 32-code step | DAC filter time constant (63 % point) |
 | `block_tuning` | dco with outbuf, 10 fF counter input and 50 fF output load, vg through 20 kOhm | Frequency on each flat of a stepped vg, in one transient |
-| `block_chord` | bias, DAC, dco and outbuf, codes stepped in one transient | Frequency at code - 1 and code + 1 of each lock code, over two and a half cycles |
+| `block_chord` | bias, DAC, dco and outbuf, codes stepped in one transient | Frequency at code - 1 and code + 1 of each lock code, over two cycles |
 | `block_rail` | dco at the N = 16 lock code, 90 mV supply step with a 1 ns edge | Rail time constant, from the phase the ring gains over an instant change |
 
 The other supplies are VDD +/- 90 mV and 1.71, 1.80 and 1.89 V. The fastest band is tuned
@@ -68,8 +68,10 @@ code from 14 below its lowest lock code to 14 above its highest. A flat holds at
 0.8 of the coarse frequency at VDD and at 0.4 of it at the other supplies, so slow settings get
 longer flats.
 
-The DAC at the other supplies takes the curve at VDD plus its measured difference,
-interpolated between every 16th code, because an operating point costs about 0.16 s.
+The DAC curve at VDD is linear between the codes measured, and the curve at another supply is
+the one at VDD plus its measured difference, interpolated between every 16th code. An
+operating point costs 0.16 s at tt and about 0.3 s at ss_hot, and all 256 codes at four
+supplies took 82 s at ss_hot.
 
 The chords run the DAC's codes up in one transient, each code held for three filter time
 constants and then measured. Starting every code from its own operating point
