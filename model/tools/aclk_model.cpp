@@ -85,13 +85,13 @@ void cold_start(const Tables& tables) {
         bool locked_flag = run_until_lock(model, 750);
         unsigned last_state = model.state() & 15u;
         if (!locked_flag) {
-            note("cold start at N=" + std::to_string(ratio) + ": no lock within 15 us, the sequencer ends in state "
+            note("cold start at ratio " + std::to_string(ratio) + ": no lock within 15 us, the sequencer ends in state "
                  + std::to_string(last_state));
             all = false;
             continue;
         }
         double us = (model.reference_edges().back() - Options{}.reset_release) * 1e6;
-        note("cold start at N=" + std::to_string(ratio) + ": lock flag " + fixed(us) + " us after reset release");
+        note("cold start at ratio " + std::to_string(ratio) + ": lock flag " + fixed(us) + " us after reset release");
         worst = std::max(worst, us);
     }
     if (all) figure("cold_lock_us", worst);
@@ -106,12 +106,12 @@ void locked_error(const Tables& tables) {
     for (int ratio = 8; ratio <= 16; ++ratio) {
         auto run = locked(tables, ratio);
         if (!run.lock) {
-            note("N=" + std::to_string(ratio) + ": no lock within 600 cycles after the warm start, state "
+            note("ratio " + std::to_string(ratio) + ": no lock within 600 cycles after the warm start, state "
                  + std::to_string(run.model->state() & 15u));
             all = false;
             continue;
         }
-        if (!run.lock) note("N=" + std::to_string(ratio) + ": locked in the wide gear, no narrow gear within 600 cycles");
+        if (!run.lock) note("ratio " + std::to_string(ratio) + ": locked in the wide gear, no narrow gear within 600 cycles");
         run.model->run(24);
         double from = now(*run.model);
         run.model->run(1000);
@@ -120,7 +120,7 @@ void locked_error(const Tables& tables) {
         double phase = phase_at(run.model->ring_edges(), to) - phase_at(run.model->ring_edges(), from);
         double error = 100 * (phase / (ratio * 1000.0) - 1);
         double shortest = short_pct(periods.min, periods.mean);
-        note("N=" + std::to_string(ratio) + " band " + std::to_string(run.point.band) + " code "
+        note("ratio " + std::to_string(ratio) + " band " + std::to_string(run.point.band) + " code "
              + fixed(run.point.code, 1) + ": mean error " + fixed(error, 4) + " %, shortest cycle "
              + fixed(shortest) + " % under the mean");
         worst_error = std::max(worst_error, std::fabs(error));
@@ -157,7 +157,7 @@ void frequency_droops(const Tables& tables) {
                 auto run = locked(tables, ratio);
                 ++cases;
                 if (!run.lock) {
-                    note("R1 N=" + std::to_string(ratio) + ": no lock, case not run");
+                    note("R1 ratio " + std::to_string(ratio) + ": no lock, case not run");
                     ++misses;
                     continue;
                 }
@@ -172,7 +172,7 @@ void frequency_droops(const Tables& tables) {
                 worst = std::max(worst, shortest);
                 if (shortest > 1.0) {
                     ++misses;
-                    note("R1 miss: N=" + std::to_string(ratio) + ", " + fixed(drop, 1) + " % for "
+                    note("R1 miss: ratio " + std::to_string(ratio) + ", " + fixed(drop, 1) + " % for "
                          + std::to_string(length) + " cycles: a cycle " + fixed(shortest) + " % short");
                 }
             }
@@ -189,7 +189,7 @@ void supply_droops(const Tables& tables) {
         for (long length : {24L, 64L, 100L, 200L}) {
             auto run = locked(tables, ratio);
             if (!run.lock) {
-                note("D2 N=" + std::to_string(ratio) + ": no lock, case not run");
+                note("D2 ratio " + std::to_string(ratio) + ": no lock, case not run");
                 worst = std::max(worst, 100.0);
                 continue;
             }
@@ -201,7 +201,7 @@ void supply_droops(const Tables& tables) {
                 supply.add(start + length * period_s, vdd - 0.09);
                 supply.add(start + length * period_s + 1e-9, vdd);
             }, length);
-            note("D2 N=" + std::to_string(ratio) + ", 90 mV held " + std::to_string(length) + " cycles: shortest cycle "
+            note("D2 ratio " + std::to_string(ratio) + ", 90 mV held " + std::to_string(length) + " cycles: shortest cycle "
                  + fixed(shortest) + " % under the mean");
             worst = std::max(worst, shortest);
         }
@@ -225,7 +225,7 @@ void supply_droops(const Tables& tables) {
         };
         double low = 0, high = 0.09;
         if (!sag(high, 40).first) {
-            note("D2 N=" + std::to_string(ratio) + ": a 90 mV step does not fire the freeze, no sag case");
+            note("D2 ratio " + std::to_string(ratio) + ": a 90 mV step does not fire the freeze, no sag case");
             continue;
         }
         for (int step = 0; step < 6; ++step) {
@@ -234,7 +234,7 @@ void supply_droops(const Tables& tables) {
             else low = middle;
         }
         auto [fired, shortest] = sag(0.9 * low, 200);
-        note("D2 N=" + std::to_string(ratio) + ", sag of " + fixed(0.9 * low * 1000, 1) + " mV (freeze from about "
+        note("D2 ratio " + std::to_string(ratio) + ", sag of " + fixed(0.9 * low * 1000, 1) + " mV (freeze from about "
              + fixed(high * 1000, 1) + " mV): shortest cycle " + fixed(shortest) + " % under the mean"
              + (fired ? ", the freeze fired" : ""));
         worst = std::max(worst, shortest);
@@ -284,7 +284,7 @@ void relock(const Tables& tables) {
                 auto run = locked(tables, ratio, scale);
                 ++cases;
                 if (!run.lock) {
-                    note("R2 N=" + std::to_string(ratio) + ": no lock, case not run");
+                    note("R2 ratio " + std::to_string(ratio) + ": no lock, case not run");
                     worst = std::max(worst, 99.0);
                     continue;
                 }
@@ -298,7 +298,7 @@ void relock(const Tables& tables) {
                 if (us > 8) us = 99;  // never settled
                 worst = std::max(worst, us);
                 if (us <= 1.5) ++within;
-                note("R2 N=" + std::to_string(ratio) + " to " + std::to_string(next) + ", K x" + fixed(scale, 1)
+                note("R2 ratio " + std::to_string(ratio) + " to " + std::to_string(next) + ", K x" + fixed(scale, 1)
                      + ": within 0.5 % from " + fixed(us) + " us on (first at " + fixed(first * 1e6) + " us); 16-cycle error up to "
                      + fixed(before, 2) + " % before the change");
             }
@@ -334,7 +334,7 @@ void band_change(const Tables& tables) {
         run.model->run(500);
         double us = settle_time(*run.model, b, written) * 1e6;
         if (us > 8) us = 99;
-        note("case 4, N=" + std::to_string(a) + " to " + std::to_string(b) + " (band "
+        note("case 4, ratio " + std::to_string(a) + " to " + std::to_string(b) + " (band "
              + std::to_string(pick_band(tables, a * reference_hz, tables.vdd)) + " to "
              + std::to_string(pick_band(tables, b * reference_hz, tables.vdd)) + "): within 0.5 % after " + fixed(us)
              + " us, band " + std::to_string(run.model->band()));
@@ -370,7 +370,7 @@ void reference_gaps(const Tables& tables) {
             worst = std::max(worst, shortest);
             if (shortest > 1.0) {
                 ++misses;
-                note("R5 miss: N=" + std::to_string(ratio) + ", gap of " + fixed(gap, 2) + " periods: a cycle "
+                note("R5 miss: ratio " + std::to_string(ratio) + ", gap of " + fixed(gap, 2) + " periods: a cycle "
                      + fixed(shortest) + " % short, lock " + std::to_string(model.lock()));
             }
         }
@@ -402,7 +402,7 @@ void lasting_step(const Tables& tables) {
         auto periods = period_spread(model.ring_edges(), start, now(model));
         double error = 100 * std::fabs(recent_period(model, 64) / (1 / (ratio * reference_hz)) - 1);
         double shortest = short_pct(periods.min, mean);
-        note("S1 N=" + std::to_string(ratio) + ", lasting 90 mV step: error over the last 64 of 800 cycles "
+        note("S1 ratio " + std::to_string(ratio) + ", lasting 90 mV step: error over the last 64 of 800 cycles "
              + fixed(error, 3) + " %, shortest cycle " + fixed(shortest) + " %, lock " + std::to_string(model.lock()));
         worst_error = std::max(worst_error, error);
         worst_short = std::max(worst_short, shortest);
@@ -424,7 +424,7 @@ void supply_ramp(const Tables& tables) {
             int band = pick_band(tables, target, calibration);
             double code = band < 0 ? -1 : lock_code(tables, band, target, calibration);
             if (code < 0) {
-                note("case 2: N=" + std::to_string(ratio) + " has no lock code at " + fixed(calibration, 2) + " V");
+                note("case 2: ratio " + std::to_string(ratio) + " has no lock code at " + fixed(calibration, 2) + " V");
                 ++losses;
                 continue;
             }
@@ -436,7 +436,7 @@ void supply_ramp(const Tables& tables) {
             auto model = warm_model(tables, start);
             model->supply().set(calibration);
             if (!run_until_state(*model, state::locked, 600)) {
-                note("case 2: no narrow gear at " + fixed(calibration, 2) + " V, N=" + std::to_string(ratio));
+                note("case 2: no narrow gear at " + fixed(calibration, 2) + " V, ratio " + std::to_string(ratio));
                 ++losses;
                 continue;
             }
@@ -464,7 +464,7 @@ void supply_ramp(const Tables& tables) {
             }
             if (!held) ++losses;
             worst_error = std::max(worst_error, error);
-            note("case 2: calibrated at " + fixed(calibration, 2) + " V, N=" + std::to_string(ratio) + ": lock "
+            note("case 2: calibrated at " + fixed(calibration, 2) + " V, ratio " + std::to_string(ratio) + ": lock "
                  + (held ? "held" : "lost") + " over the ramp, code " + std::to_string(model->code()));
         }
     }
@@ -496,7 +496,7 @@ void early_droops(const Tables& tables) {
                     model->run(3);
                 }
                 if (!run_until_lock(*model, 600)) {
-                    note("case 3: no lock, N=" + std::to_string(ratio));
+                    note("case 3: no lock, ratio " + std::to_string(ratio));
                     worst = 99;
                     continue;
                 }
@@ -512,7 +512,7 @@ void early_droops(const Tables& tables) {
                 auto periods = period_spread(model->ring_edges(), begin, now(*model));
                 double shortest = short_pct(periods.min, mean);
                 if (shortest > 1.0)
-                    note("case 3 miss: N=" + std::to_string(ratio) + (after_change ? " after a ratio change" : " after a warm start")
+                    note("case 3 miss: ratio " + std::to_string(ratio) + (after_change ? " after a ratio change" : " after a warm start")
                          + ", droop " + std::to_string(delay) + " cycles after the lock flag: a cycle " + fixed(shortest) + " % short");
                 worst = std::max(worst, shortest);
             }
@@ -541,7 +541,7 @@ double narrow_bandwidth(const Tables& tables, int ratio) {
     for (double fm : {0.1e6, 0.2e6, 0.3e6, 0.4e6, 0.5e6, 0.6e6, 0.7e6, 0.85e6, 1.0e6, 1.3e6, 1.7e6}) {
         auto run = locked(tables, ratio);
         if (!run.narrow) {
-            note("bw N=" + std::to_string(ratio) + ": no narrow gear within 600 cycles");
+            note("bw ratio " + std::to_string(ratio) + ": no narrow gear within 600 cycles");
             return -1;
         }
         Model& model = *run.model;
@@ -571,11 +571,11 @@ double narrow_bandwidth(const Tables& tables, int ratio) {
         }
         double magnitude = 2 * std::abs(sum) / measure / counts;
         if ((model.state() & 15u) != state::locked)
-            note("bw N=" + std::to_string(ratio) + " at " + fixed(fm / 1e6, 2) + " MHz: the loop left the narrow gear");
+            note("bw ratio " + std::to_string(ratio) + " at " + fixed(fm / 1e6, 2) + " MHz: the loop left the narrow gear");
         frequencies.push_back(fm);
         magnitudes.push_back(magnitude);
     }
-    std::string text = "narrow gear N=" + std::to_string(ratio) + ", |H|:";
+    std::string text = "narrow gear ratio " + std::to_string(ratio) + ", |H|:";
     for (std::size_t i = 0; i < frequencies.size(); ++i) text += " " + fixed(frequencies[i] / 1e6, 2) + ":" + fixed(magnitudes[i], 2);
     note(text);
     return crossing(frequencies, magnitudes);
@@ -614,7 +614,7 @@ double wide_bandwidth(const Tables& tables, int ratio) {
             response.push_back((phase_at(model->ring_edges(), t) - phase0 - slope * (k + 1)) / step_counts);
         }
         if (model->read(reg::status) & status::droop) {
-            note("bw N=" + std::to_string(ratio) + ": the phase step fired the freeze");
+            note("bw ratio " + std::to_string(ratio) + ": the phase step fired the freeze");
             return -1;
         }
         if (average.empty()) average.assign(response.size(), 0.0);
@@ -636,7 +636,7 @@ double wide_bandwidth(const Tables& tables, int ratio) {
         frequencies.push_back(fm);
         magnitudes.push_back(std::abs(sum));
     }
-    note("wide gear N=" + std::to_string(ratio) + ": step response over " + std::to_string(average.size())
+    note("wide gear ratio " + std::to_string(ratio) + ": step response over " + std::to_string(average.size())
          + " cycles before the gear change, final value " + fixed(average.back(), 2));
     return crossing(frequencies, magnitudes);
 }
@@ -647,7 +647,7 @@ void bandwidths(const Tables& tables) {
     for (int ratio : {8, 12, 16}) {
         double narrow = narrow_bandwidth(tables, ratio);
         double wide = wide_bandwidth(tables, ratio);
-        note("N=" + std::to_string(ratio) + ": narrow " + fixed(narrow / 1e6) + " MHz, wide " + fixed(wide / 1e6) + " MHz");
+        note("ratio " + std::to_string(ratio) + ": narrow " + fixed(narrow / 1e6) + " MHz, wide " + fixed(wide / 1e6) + " MHz");
         if (narrow < 0) narrow_ok = false;
         if (wide < 0) wide_ok = false;
         if (narrow > 0 && std::fabs(narrow - 0.5e6) > narrow_distance) {
@@ -704,7 +704,7 @@ void chords(const Tables& tables, const std::string& path) {
         double chord = (fast->second - slow->second) / 2;
         double gain = model_gain(tables, point.band, centre, tables.vdd);
         double error = 100 * std::fabs(gain / chord - 1);
-        note("N=" + std::to_string(point.ratio) + " band " + std::to_string(point.band) + " code " + std::to_string(centre)
+        note("ratio " + std::to_string(point.ratio) + " band " + std::to_string(point.band) + " code " + std::to_string(centre)
              + ": model " + fixed(gain / 1e6, 3) + " MHz a code, transistors " + fixed(chord / 1e6, 3) + " MHz a code ("
              + fixed(100 * chord / tables.code_frequency(point.band, centre, tables.vdd), 2) + " % of f), "
              + fixed(error, 1) + " % apart");
