@@ -46,6 +46,10 @@ Cload clk_out 0 50f
 * Every run starts with the flops cleared and the keeper holding stage 1 low.
 .ic v(xdco.q0)=0 v(xdco.q1)=0 v(xdco.q2)=0 v(xdco.en0)=0 v(xdco.en1)=0 v(xdco.en2)=0 v(xdco.n1)=0
 
+* Newton from the default start can settle on a false root with vring near -1 V (the header's
+* poly resistors), so every operating point goes straight to gmin stepping.
+.option noopiter
+
 .control
 set num_threads=1
 set wr_singlescale
@@ -61,7 +65,8 @@ destroy all
 
 * BAND RANGES
 * A run lasts 21 periods of the slowest frequency that any corner gives at its band and code,
-* plus 4 ns for the start. The step is held to 1/60 of the fastest period.
+* plus 4 ns for the start. The step is held to 1/60 of the fastest period. The codes are
+* denser in the slow half of each band, where the lock points lie.
 foreach stages 7 5 3
   let sel2 = ($stages = 3)*$high
   let sel1 = ($stages = 5)*$high
@@ -70,7 +75,7 @@ foreach stages 7 5 3
   alter @vs1[pwl] = [ 0 $&sel1 1 $&sel1 ]
   alter @vs0[pwl] = [ 0 $&sel0 1 $&sel0 ]
   alter @vst[pwl] = [ 0 0 0.5e-9 0 0.6e-9 $high 3.1e-9 $high 3.2e-9 0 ]
-  foreach c 0 32 64 96 128 160 192 224 255
+  foreach c 0 64 96 128 160 192 224 240 255
     let bit7 = floor($c/128)
     let bit6 = floor($c/64) - 2*floor($c/128)
     let bit5 = floor($c/32) - 2*floor($c/64)
@@ -95,9 +100,9 @@ foreach stages 7 5 3
     alter vc1 dc = $&drive
     let drive = bit0*$high
     alter vc0 dc = $&drive
-    let slow = ($stages = 3)*1.4e9 + ($stages = 5)*1.05e9 + ($stages = 7)*0.88e9
-    let slowest = ($stages = 3)*2.3e8 + ($stages = 5)*2.0e8 + ($stages = 7)*1.8e8
-    let fast = ($stages = 3)*2.8e9 + ($stages = 5)*2.0e9 + ($stages = 7)*1.7e9
+    let slow = ($stages = 3)*0.85e9 + ($stages = 5)*0.55e9 + ($stages = 7)*0.38e9
+    let slowest = ($stages = 3)*4.0e8 + ($stages = 5)*2.2e8 + ($stages = 7)*1.6e8
+    let fast = ($stages = 3)*1.8e9 + ($stages = 5)*1.2e9 + ($stages = 7)*0.9e9
     let x = $c/255
     let f_slow = slowest + (slow - slowest)*(1 - x*x)
     let f_fast = 3.5e8 + (fast - 3.5e8)*(1 - x*x)
@@ -125,13 +130,13 @@ foreach c 0 255
   foreach from 7 5 3
     foreach to 7 5 3
       if $from <> $to
-        let f_old = ($from = 3)*2.3e8 + ($from = 5)*2.0e8 + ($from = 7)*1.8e8
-        let f_new = ($to = 3)*2.3e8 + ($to = 5)*2.0e8 + ($to = 7)*1.8e8
-        let fast = 0.6e9
+        let f_old = ($from = 3)*4.0e8 + ($from = 5)*2.2e8 + ($from = 7)*1.6e8
+        let f_new = ($to = 3)*4.0e8 + ($to = 5)*2.2e8 + ($to = 7)*1.6e8
+        let fast = 0.9e9
         if $c = 0
-          let f_old = ($from = 3)*1.4e9 + ($from = 5)*1.05e9 + ($from = 7)*0.88e9
-          let f_new = ($to = 3)*1.4e9 + ($to = 5)*1.05e9 + ($to = 7)*0.88e9
-          let fast = 2.8e9
+          let f_old = ($from = 3)*0.85e9 + ($from = 5)*0.55e9 + ($from = 7)*0.38e9
+          let f_new = ($to = 3)*0.85e9 + ($to = 5)*0.55e9 + ($to = 7)*0.38e9
+          let fast = 1.8e9
         end
         let t_off = 3.5e-9 + 4/f_old
         let t_on = t_off + 6e-9 + 5/f_old

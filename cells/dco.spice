@@ -1,8 +1,24 @@
 .subckt dco vg sel2 sel1 sel0 start clk_int tap vdd vss
 
 * HEADER
-XMH vring vg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XMH2 vring vg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Four slices, each a degenerated pfet_01v8 on vg in parallel with a poly floor resistor.
+* Slice A always runs, B joins in the 5- and 3-stage bands, C and D in the 3-stage band. The
+* header current then steps 1 : 2 : 4 with the band, which puts the bands further apart than
+* the ring lengths alone would.
+Xha vring vg vdd vdd vss dco_slice
+Xhb vring vg vdd hb vss dco_slice
+Xhc vring vg vdd hc vss dco_slice
+Xhd vring vg vdd hd vss dco_slice
+Xn12 q1 q2 onb vdd vss dco_nor2
+Xi2 q2 oncd vdd vss dco_small
+XMSB hb onb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSC hc oncd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMSD hd oncd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Chb hb vss 3f
+Chc hc vss 3f
+Chd hd vss 3f
+Conb onb vss 2f
+Concd oncd vss 3f
 Cvring vring vss 10f     $ header drain strap and the ring's supply rail
 
 * RING
@@ -73,6 +89,20 @@ Xe0 q0 ck cb n1 en0 enb0 vring vss dco_enable
 * not charge up to vdd and the first cycles after a start are not short.
 XML vring stop vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends dco
+
+.subckt dco_slice vring vg nwell top vss
+XRS top hs vss sky130_fd_pr__res_xhigh_po w=1 l=2.8
+XMV vring vg hs nwell sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRF top vring vss sky130_fd_pr__res_xhigh_po w=1 l=15
+Chs hs vss 1f
+.ends dco_slice
+
+.subckt dco_nor2 a b y vdd vss
+XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMPA mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XMPB y b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+.ends dco_nor2
 
 .subckt dco_stage in out vr vss
 XMN out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -209,6 +209,57 @@ int main(int argc, char** argv) {
                   "9 rising edges are too few");
     checker.figure(result, "f_lo_7_mhz", 300, tolerance, "10 rising edges are enough");
 
+    // LOCK POINTS
+    // Each band falls by the same ratio every code, so the step at a lock point is known exactly.
+    // In the first set the 5-stage band has the largest step, in the second the 3-stage band.
+    const auto per_code = [](double fast, double slow) {
+        return 100 * (std::pow(fast / slow, 1.0 / 255) - 1);
+    };
+    const auto log_linear = [](double fast, double slow) {
+        std::map<int, double> points;
+        for (int code : {0, 96, 192, 255})
+            points[code] = fast * std::pow(slow / fast, code / 255.0);
+        return points;
+    };
+    const std::string steps_five = work + "/steps_five";
+    write_sweep(steps_five, {{7, log_linear(500, 250)},
+                             {5, log_linear(800, 350)},
+                             {3, log_linear(1200, 600)}});
+    result = run(tool + " " + steps_five);
+    checker.succeeds(result, "lock points, steepest in 5 stages");
+    checker.figure(result, "band_400", 5, 0, "400 MHz in 5 stages, whose code 255 is 350 MHz");
+    checker.figure(result, "band_650", 5, 0, "650 MHz in 5 stages, 600 MHz is above 0.9 of it");
+    checker.figure(result, "band_700", 3, 0, "700 MHz in 3 stages");
+    checker.figure(result, "code_400", 255 * std::log(2.0) / std::log(800.0 / 350), 0.05,
+                   "lock code of 400 MHz");
+    checker.figure(result, "step_400_pct", per_code(800, 350), 1e-4, "step in 5 stages");
+    checker.figure(result, "step_800_pct", per_code(1200, 600), 1e-4, "step in 3 stages");
+    checker.figure(result, "step_max_pct", per_code(800, 350), 1e-4, "largest step, 5 stages");
+
+    const std::string steps_three = work + "/steps_three";
+    write_sweep(steps_three, {{7, log_linear(500, 250)},
+                              {5, log_linear(760, 400)},
+                              {3, log_linear(1300, 600)}});
+    result = run(tool + " " + steps_three);
+    checker.succeeds(result, "lock points, steepest in 3 stages");
+    checker.figure(result, "band_400", 7, 0, "400 MHz in 7 stages, 5 stages end at 400 MHz");
+    checker.figure(result, "step_400_pct", per_code(500, 250), 1e-4, "step in 7 stages");
+    checker.figure(result, "step_450_pct", per_code(760, 400), 1e-4, "step in 5 stages");
+    checker.figure(result, "step_max_pct", per_code(1300, 600), 1e-4, "largest step, 3 stages");
+
+    // No band reaches down to 0.9 of 400 MHz.
+    const std::string steps_high = work + "/steps_high";
+    write_sweep(steps_high, {{7, log_linear(560, 420)},
+                             {5, log_linear(780, 500)},
+                             {3, log_linear(1300, 700)}});
+    result = run(tool + " " + steps_high);
+    checker.succeeds(result, "lock points out of reach");
+    checker.check(result.output.find("lock point 400 MHz: no band") != std::string::npos,
+                  "lock points out of reach: 400 MHz is reported");
+    checker.absent(result, "band_400", "lock points out of reach");
+    checker.absent(result, "step_max_pct", "lock points out of reach");
+    checker.figure(result, "band_800", 3, 0, "lock points out of reach, 800 MHz still found");
+
     // INPUTS THAT CANNOT BE READ
     checker.fails(run(tool + " " + work + "/absent"), "missing folder");
     const std::string missing_band = work + "/missing_band";

@@ -18,6 +18,8 @@ constexpr std::size_t least_edges = 10;
 constexpr double reference_period = 20e-9;  // s
 constexpr double gap_periods = 3;           // a stop is a gap longer than this many old periods
 constexpr double restart_tolerance = 0.15;
+constexpr int full_scale_code = 255;
+constexpr double search_fraction = 0.9;  // the band search takes a band whose code 255 runs at or below this share of the target
 
 struct Point {
     std::string name;
@@ -314,6 +316,63 @@ void ring_figures(const std::string& directory, std::ostream& out) {
     } else {
         out << "monotonic_errors, k_min and k_max not given: a sweep point did not oscillate\n";
     }
+
+    // LOCK POINTS
+    // For every target the band is the fastest whose slowest code runs at 0.9 of the target or
+    // below, and the step is the mean ratio a code between the two sweep codes around the lock.
+    bool every_target = true;
+    bool have_step = false;
+    double step_max = 0;
+    for (int target = 400; target <= 800; target += 50) {
+        const std::string name = std::to_string(target);
+        const double wanted = target * 1e6;
+        int chosen = 0;
+        for (int stages : {3, 5, 7}) {
+            const auto& points = sweep[stages];
+            const auto slowest = points.find(full_scale_code);
+            if (slowest == points.end() || !slowest->second.oscillates) continue;
+            if (slowest->second.frequency <= search_fraction * wanted) {
+                chosen = stages;
+                break;
+            }
+        }
+        if (chosen == 0) {
+            out << "lock point " << name << " MHz: no band has code " << full_scale_code
+                << " at 0.9 of the target or below\n";
+            every_target = false;
+            continue;
+        }
+        const auto& points = sweep[chosen];
+        bool found = false;
+        for (auto next = std::next(points.begin()); next != points.end(); ++next) {
+            const auto previous = std::prev(next);
+            const Point& fast = previous->second;
+            const Point& slow = next->second;
+            if (!fast.oscillates || !slow.oscillates) continue;
+            if (fast.frequency < wanted || slow.frequency > wanted) continue;
+            const double codes = next->first - previous->first;
+            const double step = 100 * (std::pow(fast.frequency / slow.frequency, 1 / codes) - 1);
+            const double code = previous->first +
+                                codes * std::log(fast.frequency / wanted) /
+                                    std::log(fast.frequency / slow.frequency);
+            print_figure(out, "band_" + name, chosen);
+            print_figure(out, "code_" + name, code);
+            print_figure(out, "step_" + name + "_pct", step);
+            if (!have_step || step > step_max) step_max = step;
+            have_step = true;
+            found = true;
+            break;
+        }
+        if (!found) {
+            out << "lock point " << name << " MHz: the " << chosen
+                << "-stage band does not reach it between two running sweep codes\n";
+            every_target = false;
+        }
+    }
+    if (every_target && have_step)
+        print_figure(out, "step_max_pct", step_max);
+    else
+        out << "step_max_pct not given: a lock point was not found\n";
 
     // BAND CHANGES
     print_figure(out, "change_runs", static_cast<double>(change_files.size()));
