@@ -1,0 +1,196 @@
+#!/usr/bin/env bash
+set -euo pipefail
+
+root=$(pwd)
+dir=${SIGNOFF_DIR:?}
+vdd=${SIGNOFF_VDD:?}
+header=${SIGNOFF_HEADER:?}
+netlist=${SIGNOFF_NETLIST:?}
+bin=$root/build/bin
+
+fail() { echo "ring: $*" >&2; exit 1; }
+
+[ -x "$bin/ring_figures" ] || fail "$bin/ring_figures is missing; run make all first"
+
+check_log() {
+    ! grep -qiE "^(error|fatal)|timestep too small|simulation\(s\) aborted|no such vector" "$1" \
+        || fail "ngspice reported an error; see $1"
+}
+
+# The codes of the sweep are denser in the slow half of each band, where the lock points lie.
+codes="0 64 96 128 160 192 224 240 255"
+
+# DAC TRANSFER
+# Operating points of the bias and DAC at the sweep codes, code pins driven by kit buffers.
+# Newton from the previous code's solution can land on a false root when many sources switch
+# at once, so every op goes straight to gmin stepping, as in the DAC bench.
+cat > "$dir/dac_points.sp" <<DECK
+* dac transfer at the ring sweep codes
+.include "$header"
+.include "$netlist"
+vdd vdd 0 {vdd}
+xbias ibias vdd 0 bias
+xdac code7 code6 code5 code4 code3 code2 code1 code0 ibias vg vdd 0 dac
+cheader vg 0 20f
+$(for bit in 7 6 5 4 3 2 1 0; do
+    echo "vc$bit c${bit}in 0 0"
+    echo "xbc$bit c${bit}in 0 0 vdd vdd code$bit sky130_fd_sc_hd__buf_1"
+done)
+.option noopiter
+.control
+set num_threads=1
+$(for code in $codes; do
+    value=$code
+    for bit in 7 6 5 4 3 2 1 0; do
+        weight=$((1 << bit))
+        if [ "$value" -ge "$weight" ]; then level=$vdd; value=$((value - weight)); else level=0; fi
+        echo "alter vc$bit dc = $level"
+    done
+    echo "op"
+    echo "print v(vg)"
+    echo "echo \"dac_code $code\""
+    echo "destroy all"
+done)
+.endc
+.end
+DECK
+(cd "$dir" && ngspice -b dac_points.sp > dac_points.log 2>&1) || fail "ngspice failed on the DAC points"
+check_log "$dir/dac_points.log"
+
+declare -A vg
+last=""
+while read -r first second third; do
+    if [ "$first" = "v(vg)" ] && [ "$second" = "=" ]; then last=$third; fi
+    if [ "$first" = "dac_code" ]; then
+        [ -n "$last" ] || fail "no v(vg) before code $second in dac_points.log"
+        vg[$second]=$last
+        echo "dac code $second: vg = $last V"
+        last=""
+    fi
+done < "$dir/dac_points.log"
+for code in $codes; do
+    [ -n "${vg[$code]:-}" ] || fail "no vg for code $code in dac_points.log"
+done
+
+# RING
+# The dco and outbuf alone, with vg from a source at the DAC's level through the DAC's output
+# resistance (R_g and R_f) and filter capacitor. Every run starts with the flops cleared and the
+# keeper holding stage 1 low.
+ring_band() {
+    local stages=$1 code=$2
+    local sel2=0 sel1=0 sel0=0
+    case $stages in 3) sel2=$vdd ;; 5) sel1=$vdd ;; 7) sel0=$vdd ;; esac
+    cat <<CONTROL
+alter vvg dc = ${vg[$code]}
+alter @vs2[pwl] = [ 0 $sel2 1 $sel2 ]
+alter @vs1[pwl] = [ 0 $sel1 1 $sel1 ]
+alter @vs0[pwl] = [ 0 $sel0 1 $sel0 ]
+alter @vst[pwl] = [ 0 0 0.5e-9 0 0.6e-9 $vdd 3.1e-9 $vdd 3.2e-9 0 ]
+let x = $code/255
+let slow = ($stages = 3)*0.85e9 + ($stages = 5)*0.55e9 + ($stages = 7)*0.38e9
+let slowest = ($stages = 3)*4.0e8 + ($stages = 5)*2.2e8 + ($stages = 7)*1.6e8
+let fast = ($stages = 3)*1.8e9 + ($stages = 5)*1.2e9 + ($stages = 7)*0.9e9
+let f_slow = slowest + (slow - slowest)*(1 - x*x)
+let f_fast = 3.5e8 + (fast - 3.5e8)*(1 - x*x)
+let t_end = 4e-9 + 21/f_slow
+let t_max = 1/(60*f_fast)
+tran 10p \$&t_end 0 \$&t_max
+wrdata ring_b${stages}_c${code}.txt v(clk_out)
+destroy all
+CONTROL
+}
+
+# Four cycles in the old band, sel = 000, a wait of at least five old periods for the stop,
+# the new band's sel bit, a start pulse 1 ns later and 12 cycles in the new band.
+ring_change() {
+    local from=$1 to=$2 code=$3
+    local f_old f_new fast
+    if [ "$code" = 0 ]; then
+        f_old=$(case $from in 3) echo 0.85e9 ;; 5) echo 0.55e9 ;; 7) echo 0.38e9 ;; esac)
+        f_new=$(case $to in 3) echo 0.85e9 ;; 5) echo 0.55e9 ;; 7) echo 0.38e9 ;; esac)
+        fast=1.8e9
+    else
+        f_old=$(case $from in 3) echo 4.0e8 ;; 5) echo 2.2e8 ;; 7) echo 1.6e8 ;; esac)
+        f_new=$(case $to in 3) echo 4.0e8 ;; 5) echo 2.2e8 ;; 7) echo 1.6e8 ;; esac)
+        fast=0.9e9
+    fi
+    local from2=0 from1=0 from0=0 to2=0 to1=0 to0=0
+    case $from in 3) from2=$vdd ;; 5) from1=$vdd ;; 7) from0=$vdd ;; esac
+    case $to in 3) to2=$vdd ;; 5) to1=$vdd ;; 7) to0=$vdd ;; esac
+    cat <<CONTROL
+alter vvg dc = ${vg[$code]}
+let t_off = 3.5e-9 + 4/$f_old
+let t_on = t_off + 6e-9 + 5/$f_old
+let t_go = t_on + 1e-9
+let t_end = t_go + 3e-9 + 12/$f_new
+let t_max = 1/(60*$fast)
+let off_end = t_off + 1e-10
+let on_end = t_on + 1e-10
+alter @vs2[pwl] = [ 0 $from2 \$&t_off $from2 \$&off_end 0 \$&t_on 0 \$&on_end $to2 ]
+alter @vs1[pwl] = [ 0 $from1 \$&t_off $from1 \$&off_end 0 \$&t_on 0 \$&on_end $to1 ]
+alter @vs0[pwl] = [ 0 $from0 \$&t_off $from0 \$&off_end 0 \$&t_on 0 \$&on_end $to0 ]
+let go_rise = t_go + 1e-10
+let go_fall = t_go + 2.6e-9
+let go_end = t_go + 2.7e-9
+alter @vst[pwl] = [ 0 0 0.5e-9 0 0.6e-9 $vdd 3.1e-9 $vdd 3.2e-9 0 \$&t_go 0 \$&go_rise $vdd \$&go_fall $vdd \$&go_end 0 ]
+tran 10p \$&t_end 0 \$&t_max
+wrdata ring_change_${from}_${to}_c${code}.txt v(clk_int) v(xdco.n1)
+destroy all
+CONTROL
+}
+
+cat > "$dir/ring_runs.sp" <<DECK
+* ring band ranges and band changes
+.include "$header"
+.include "$netlist"
+vdd vdd 0 {vdd}
+
+* HEADER GATE
+vvg vgsrc 0 0
+rdac vgsrc vgmid 19k
+rfilter vgmid vg 4.7k
+cfilter vg 0 34f
+cwire vg 0 4f
+
+* BAND SELECT AND START
+* The control section rewrites these waveforms for every run, with 100 ps edges.
+vs2 s2in 0 pwl(0 0 1n 0)
+vs1 s1in 0 pwl(0 0 1n 0)
+vs0 s0in 0 pwl(0 0 1n 0)
+vst stin 0 pwl(0 0 1n 0)
+xbs2 s2in 0 0 vdd vdd sel2 sky130_fd_sc_hd__buf_1
+xbs1 s1in 0 0 vdd vdd sel1 sky130_fd_sc_hd__buf_1
+xbs0 s0in 0 0 vdd vdd sel0 sky130_fd_sc_hd__buf_1
+xbst stin 0 0 vdd vdd start sky130_fd_sc_hd__buf_1
+
+* OSCILLATOR AND OUTPUT
+xdco vg sel2 sel1 sel0 start clk_int tap vdd 0 dco
+xoutbuf tap clk_int clk_out vdd 0 outbuf
+ccnt clk_int 0 10f
+cload clk_out 0 50f
+
+.ic v(xdco.q0)=0 v(xdco.q1)=0 v(xdco.q2)=0 v(xdco.en0)=0 v(xdco.en1)=0 v(xdco.en2)=0 v(xdco.n1)=0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option method=trap
+option klu
+
+* BAND RANGES
+* A run lasts 21 periods of the slowest frequency that any corner gives at its band and code,
+* plus 4 ns for the start. The step is held to 1/60 of the fastest period.
+$(for stages in 7 5 3; do for code in $codes; do ring_band "$stages" "$code"; done; done)
+
+* BAND CHANGES
+$(for code in 0 255; do for from in 7 5 3; do for to in 7 5 3; do
+    if [ "$from" != "$to" ]; then ring_change "$from" "$to" "$code"; fi
+done; done; done)
+.endc
+.end
+DECK
+(cd "$dir" && ngspice -b ring_runs.sp > ring_runs.log 2>&1) || fail "ngspice failed on the ring runs"
+check_log "$dir/ring_runs.log"
+
+"$bin/ring_figures" "$dir"
