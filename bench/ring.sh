@@ -93,7 +93,7 @@ let fast = ($stages = 3)*1.8e9 + ($stages = 5)*1.2e9 + ($stages = 7)*0.9e9
 let f_slow = slowest + (slow - slowest)*(1 - x*x)
 let f_fast = 3.5e8 + (fast - 3.5e8)*(1 - x*x)
 let t_end = 4e-9 + 21/f_slow
-let t_max = 1/(60*f_fast)
+let t_max = 1/(50*f_fast)
 tran 10p \$&t_end 0 \$&t_max
 wrdata ring_b${stages}_c${code}.txt v(clk_out)
 destroy all
@@ -123,7 +123,7 @@ let t_off = 3.5e-9 + 4/$f_old
 let t_on = t_off + 6e-9 + 5/$f_old
 let t_go = t_on + 1e-9
 let t_end = t_go + 3e-9 + 12/$f_new
-let t_max = 1/(60*$fast)
+let t_max = 1/(50*$fast)
 let off_end = t_off + 1e-10
 let on_end = t_on + 1e-10
 alter @vs2[pwl] = [ 0 $from2 \$&t_off $from2 \$&off_end 0 \$&t_on 0 \$&on_end $to2 ]
@@ -180,7 +180,7 @@ option klu
 
 * BAND RANGES
 * A run lasts 21 periods of the slowest frequency that any corner gives at its band and code,
-* plus 4 ns for the start. The step is held to 1/60 of the fastest period.
+* plus 4 ns for the start. The step is held to 1/50 of the fastest period.
 $(for stages in 7 5 3; do for code in $codes; do ring_band "$stages" "$code"; done; done)
 
 * BAND CHANGES

@@ -3,13 +3,19 @@
 * HEADER
 * Four slices, each a degenerated pfet_01v8 on vg in parallel with a poly floor resistor.
 * Slice A always runs, B joins in the 5- and 3-stage bands, C and D in the 3-stage band. The
-* header current then steps 1 : 2 : 4 with the band, which puts the bands further apart than
-* the ring lengths alone would.
+* header current then steps 1 : 2 : 4 with the band, which puts the bands further apart than the
+* ring lengths alone would. C and D follow the 3-stage flop. B follows the 5- and 3-stage flops
+* and also stays on while either of their gates is still enabled. With B on the flops alone, the
+* 3-stage ring at code 255 lost three quarters of its current before its gate opened and never
+* stopped at ff_cold. With C and D held as well, it stopped at full speed and left a runt at
+* stage 1 (13 % of a period at tt).
 Xha vring vg vdd vdd vss dco_slice
 Xhb vring vg vdd hb vss dco_slice
 Xhc vring vg vdd hc vss dco_slice
 Xhd vring vg vdd hd vss dco_slice
-Xn12 q1 q2 onb vdd vss dco_nor2
+Xls2 en2 enb2 up2 upb2 vdd vss dco_shift
+Xls1 en1 enb1 up1 upb1 vdd vss dco_shift
+Xn12 q1 q2 up1 up2 onb vdd vss dco_nor4
 Xi2 q2 oncd vdd vss dco_small
 XMSB hb onb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch drops under 30 mV at a slice's full current
 XMSC hc oncd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMSB
@@ -18,6 +24,10 @@ Chb hb vss 3f
 Chc hc vss 3f
 Chd hd vss 3f
 Conb onb vss 2f
+Cup1 up1 vss 1f
+Cup2 up2 vss 1f
+Cupb1 upb1 vss 1f
+Cupb2 upb2 vss 1f
 Concd oncd vss 3f
 Cvring vring vss 10f     $ header drain strap and the ring's supply rail
 
@@ -97,12 +107,23 @@ XRF top vring vss sky130_fd_pr__res_high_po w=0.5 l=46.5 $ 32 kOhm floor, keeps 
 Chs hs vss 1f
 .ends dco_slice
 
-.subckt dco_nor2 a b y vdd vss
+.subckt dco_shift in inb out outb vdd vss
+XMNA outb in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the pfets, flips them with its gate only at vring
+XMNB out inb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMNA
+XMPA outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, cross-coupled, loses to the nfets
+XMPB out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMPA
+.ends dco_shift
+
+.subckt dco_nor4 a b c d y vdd vss
 XMNA y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, drives one switch gate
 XMNB y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMNA
-XMPA mid a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, twice the nfets
-XMPB y b mid vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMPA
-.ends dco_nor2
+XMNC y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMNA
+XMND y d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMNA
+XMPA m1 a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ four in series, only a slow control edge
+XMPB m2 b m1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMPA
+XMPC m3 c m2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMPA
+XMPD y d m3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMPA
+.ends dco_nor4
 
 .subckt dco_stage in out vr vss
 XMN out in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum length for speed, f_max of the 3-stage band

@@ -74,9 +74,17 @@ it is left out.
 | monotonic_errors | Steps between adjacent codes of a band whose frequency does not fall as the code rises |
 | k_bS_cMID | DCO gain 20 ns (f(c1) - f(c2)) / (c2 - c1) in counts per reference cycle per LSB, for adjacent codes c1 < c2, MID = (c1 + c2) / 2 rounded down |
 | k_min, k_max | Smallest and largest gain over every band |
+| band_T, code_T | Band and lock code (interpolated in log frequency) for each target T = 400 to 800 MHz in 50 MHz steps |
+| step_T_pct | Mean change of frequency per code, in percent, between the two sweep codes around the lock code of T |
+| step_max_pct | Largest step_T_pct over the targets |
 | change_runs | Band-change files found |
 | change_restarts | Band changes that restarted |
 | change_min_pulse_pct | Narrowest pulse over every band change, in percent of its period |
+
+The band of a target is the fastest band whose highest code runs at 0.9 of the target or below,
+as the band search picks it. A target that no band reaches down to, or that its band does not
+span between two running sweep codes, is reported and step_max_pct is left out. The step is a
+mean over the codes between two sweep points, so it does not show the DAC's DNL.
 
 A band-change file holds time, clk_int and the stage-1 input in its first three columns, read by
 position. The old and new periods are those of `ring_b{F}_c{C}` and `ring_b{T}_c{C}`, so both

@@ -29,4 +29,27 @@ at 800 MHz, so it sits near weak inversion at the lock codes and both slopes are
 
 ## Fix
 
-See the header section of the DCO note.
+The header is now four slices, each a pfet_01v8 with a poly resistor in its source and a poly
+floor resistor beside it, switched 1 : 2 : 4 with the band (see the DCO note). Hand sweeps of
+the dco and outbuf alone at tt, with vg stepped from a source, compared these candidates for
+the 3-stage band (largest step per 4.35 mV LSB over vg = 0 to 1.15 V, and the band's span):
+
+| Header (per whole header) | Largest step | Span |
+|---|---|---|
+| first cut, pfet_01v8 8 / 0.15 and pfet_01v8_lvt 2 / 0.35 | 1.86 % (vg near 1 V) | over 3.5 |
+| pfet_01v8_lvt 8 / 0.35 with 2 kOhm in its source | 1.32 % | 2.9 |
+| pfet_01v8 8 / 0.15 with 1 kOhm, floor 12 kOhm | 0.71 % | 2.6 |
+| pfet_01v8 8 / 0.15 with 1.5 kOhm, floor 8 kOhm | 0.47 % | 2.0 |
+| pfet_01v8 8 / 0.15 with 2 kOhm, floor 4.7 kOhm | 0.28 % | 1.5 |
+| as the row above, floor from a pfet current source (gate at vss, or mirrored from a local bias) | 0.53 to 1.06 % | 2.1 to 3.1 |
+
+A resistor floor flattens the slow end better than a current-source floor of the same span,
+because its current rises as vring falls. The 1.5 kOhm and 8 kOhm header was kept, split into
+four slices. Its spans near 2 : 1 only cover the range because the switched slices move the
+bands apart.
+
+The droop gain did not come down as far as the fine step. Measured at tt with the dco alone and
+vg held at 0.815 V (803 MHz), a 90 mV step slows the ring by 15.3 %. With the floor resistors
+returned to a fixed 1.8 V it is 9.7 %, so the floor's own dependence on vdd adds about a third.
+With the real DAC, whose vg falls by about 13 mV in the droop, the figure is 11.6 % within two
+cycles and 14.0 % settled (see the DCO note).
