@@ -1,7 +1,6 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <filesystem>
 #include <memory>
 #include <string>
 #include <utility>
@@ -124,16 +123,14 @@ void warm_start(Model& model, const Ring& ring, int n) {
 
 const aclk::Cycle& last(const Model& model) { return model.cycles().back(); }
 
-bool counts_at(const Model& model, std::size_t from, std::size_t to, int n, long tolerance) {
-    long sum = 0;
-    for (std::size_t i = from; i < to; ++i) sum += model.cycles()[i].ring_edges;
-    return std::labs(sum - static_cast<long>(to - from) * n) <= tolerance;
-}
-
 long edges_in(const Model& model, std::size_t from, std::size_t to) {
     long sum = 0;
     for (std::size_t i = from; i < to; ++i) sum += model.cycles()[i].ring_edges;
     return sum;
+}
+
+bool counts_at(const Model& model, std::size_t from, std::size_t to, int n, long tolerance) {
+    return std::labs(edges_in(model, from, to) - static_cast<long>(to - from) * n) <= tolerance;
 }
 
 // Runs until 16 records, all after from, hold lock with 16 N +/- 2 ring edges (and the narrow
@@ -528,11 +525,7 @@ void early_write(Report& report, const Ring& ring, int n) {
     report.check(name + ".readback", value == static_cast<unsigned>(n),
                  "RATIO written after ID reads back " + std::to_string(value));
     int band = chosen_band(ring, n);
-    int code = code_for(ring, band, target_hz(n));
-    model.write(aclk::reg::band, band);
-    model.write(aclk::reg::code, code);
-    model.write(aclk::reg::gain, gain_at(ring, band, code));
-    model.write(aclk::reg::ctrl, 0x04);
+    warm_presets(model, ring, n, band, code_for(ring, band, target_hz(n)));
     std::size_t mark = model.cycles().size();
     long start = settle(model, n, search_cycles, mark);
     report.check(name + ".lock", start >= 0,
