@@ -116,6 +116,7 @@ The misses are all ratio changes.
   in the first cycles.
 - 16 to 8 and 9 to 8 on the fast ring relock in 12.4 and 14.6 us against 10 us. The 3-stage band
   runs only 0.2 % fast at code 255 (400.9 MHz), which an 8-cycle search count cannot show, so
-  the feed-forward keeps the band. The loop sits at code 255 with the lock flag until e reaches
-  -8 some 9 us later, and only then starts a new search.
+  the feed-forward keeps the band. In a trace of 16 to 8 the loop sat at code 255 with the
+  lock flag, in the narrow gear, for about 420 cycles (8.5 us) until the pinned-code rule started
+  a new search, which then locked in band 1.
 - 8 to 16 on the fast ring relocks in 3.06 us against 1.5 us, for the reason of the first item.
