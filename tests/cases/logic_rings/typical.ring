@@ -1,6 +1,6 @@
 # First-cut DCO and DAC at tt, schematic with junction areas and estimated wire loads.
 corner tt
-run ring bench sweep, build/signoff/lbench_ring_tt (signoff sim signoff/aclk.toml ring --corner tt on commit b4fcdc0; the run timed out in its band changes, after the sweep)
+run ring bench sweep, build/signoff/lbench_ring_tt (signoff sim signoff/aclk.toml ring --corner tt, cells as on commit b4fcdc0; the run timed out in its band changes, after the sweep)
 run dac bench, build/signoff/lbench_dac_tt (signoff sim signoff/aclk.toml dac --corner tt --samples 0)
 run droop bench drop_pct at tt, sign-off run of commit f9c1032 quoted in the README
 
