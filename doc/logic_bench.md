@@ -95,8 +95,8 @@ shortest gap that sets lor by trying gaps of 1 to 24 periods.
 
 ## Results
 
-Run `signoff sim signoff/aclk.toml logic --out build/signoff/lbench_logic_2` on the RTL and the
-model of main at commit 7ee973e with the three rings above (model, typed-in rings): 136 checks,
+Run `signoff sim signoff/aclk.toml logic --out build/signoff/lbench_logic_3` on the RTL and the
+model of main at commit ecbeb63 with the three rings above (model, typed-in rings): 136 checks,
 27 misses, `failures = 27`. The bench took 9 s of CPU.
 
 Every cold start locks, 5.27 to 5.71 us after reset release, and holds its count. Both
@@ -115,9 +115,10 @@ The misses are all ratio changes.
   a cycle on this ring) and the loop settled at 210 within 10 cycles with the count at 14, but
   the lock flag came about 120 cycles later, while the wide gear paid back the phase collected
   in the first cycles.
-- 16 to 8 and 9 to 8 on the fast ring relock in 12.4 and 14.6 us against 10 us. The 3-stage band
+- 16 to 8 and 9 to 8 on the fast ring relock in 13.0 and 14.3 us against 10 us. The 3-stage band
   runs only 0.2 % fast at code 255 (400.9 MHz), which an 8-cycle search count cannot show, so
   the feed-forward keeps the band. In a trace of 16 to 8 the loop sat at code 255 with the
   lock flag, in the narrow gear, for about 420 cycles (8.5 us) until the pinned-code rule started
   a new search, which then locked in band 1.
-- 8 to 16 on the fast ring relocks in 3.06 us against 1.5 us, for the reason of the first item.
+- 8 to 16 on the fast ring relocks in 1.58 us against 1.5 us, after the new search in band 1. We
+  have not traced it.
