@@ -1,6 +1,9 @@
 // CLOCK, LOGIC AND RING
 logic       ref_clk = 1'b0;
-logic       rst_n = 1'b0;
+// rst_n starts unknown and falls at 1 ns. The ring-clocked flops of refmon see no clock in
+// reset, so only this edge clears them, as the level does in silicon.
+logic       rst_n;
+initial #1 rst_n = 1'b0;
 logic [4:0] g;
 logic       reg_we = 1'b0;
 logic [3:0] reg_addr = 4'h0;
@@ -10,7 +13,10 @@ logic [7:0] code;
 logic [2:0] sel_req;
 logic       start, cnt_rst, lock;
 
-always #10 ref_clk = ~ref_clk;
+// The reference can be stopped, low, to test loss of reference.
+logic ref_running = 1'b1;
+
+always #10 ref_clk = ref_running ? ~ref_clk : 1'b0;
 
 aclk_logic dut (
   .ref_clk(ref_clk), .rst_n(rst_n), .g(g),
@@ -22,7 +28,7 @@ ring_model ring (.code(code), .sel_req(sel_req), .start(start), .cnt_rst(cnt_rst
 
 // RECORD
 // Index is the rising edge of ref_clk, counted from 1. Values are those the edge stored.
-localparam int EDGES = 20000;
+localparam int EDGES = 60000;
 
 integer      edge_count = 0;
 integer      warm_edge = 0;
@@ -34,6 +40,8 @@ logic        narrow_at [EDGES];
 logic        freeze_at [EDGES];
 logic        disarmed_at [EDGES];
 logic        freeze_start_at [EDGES];
+logic        refire_at [EDGES];
+logic        surge_at [EDGES];
 logic        update_at [EDGES];
 integer      e_at [EDGES];
 logic [4:0]  count_at [EDGES];
@@ -43,15 +51,21 @@ logic [2:0]  sel_at [EDGES];
 logic        start_at [EDGES];
 logic [4:0]  count_pending;
 logic        freeze_start_pending;
+logic        refire_pending;
+logic        surge_pending;
 logic        update_pending;
 
 always @(negedge ref_clk) begin
   count_pending = dut.count;
   freeze_start_pending = dut.freeze_start;
+  refire_pending = dut.refire;
+  surge_pending = dut.surge_restore;
   update_pending = dut.update;
 end
 
+// Cycle 0 is the edge before the sequencer takes the warm start.
 always @(posedge ref_clk) begin
+  if (dut.warm_taken) warm_edge = edge_count;
   edge_count = edge_count + 1;
   if (edge_count < EDGES) phase_at[edge_count] = ring.phase;
   ring.new_noise();
@@ -63,6 +77,8 @@ always @(posedge ref_clk) begin
     freeze_at[edge_count]       = dut.freeze;
     disarmed_at[edge_count]     = dut.disarmed;
     freeze_start_at[edge_count] = freeze_start_pending;
+    refire_at[edge_count]       = refire_pending;
+    surge_at[edge_count]        = surge_pending;
     update_at[edge_count]       = update_pending;
     e_at[edge_count]            = dut.u_pi.e;
     count_at[edge_count]        = count_pending;
@@ -80,7 +96,6 @@ task automatic write_reg(input logic [3:0] address, input logic [7:0] data);
   reg_addr = address;
   reg_wdata = data;
   @(posedge ref_clk);
-  if (address == aclk_pkg::ADDR_CTRL && data[2]) warm_edge = edge_count + 1;
   #2;
   reg_we = 1'b0;
 endtask
@@ -107,18 +122,15 @@ task automatic reset_logic();
   wait_edges(4);
 endtask
 
-// Presets, then the warm start once the sequencer waits in BAND.
+// Presets and the warm start during BIAS, so it is taken as BIAS ends.
 task automatic warm_start(input integer ratio, input integer band, input integer preset, input integer gain);
-  logic [7:0] value;
   write_reg(aclk_pkg::ADDR_RATIO, 8'(ratio));
   write_reg(aclk_pkg::ADDR_BAND, 8'(band));
   write_reg(aclk_pkg::ADDR_CODE, 8'(preset));
   write_reg(aclk_pkg::ADDR_GAIN, 8'(gain));
-  value = 8'h00;
-  repeat (100) begin
-    if (value[3:0] != aclk_pkg::S_BAND) read_reg(aclk_pkg::ADDR_STATE, value);
-  end
   write_reg(aclk_pkg::ADDR_CTRL, 8'h04);
+  while (dut.state == aclk_pkg::S_BIAS || dut.state == aclk_pkg::S_RESET) wait_edges(1);
+  wait_edges(1);
 endtask
 
 // CHECKS
