@@ -59,7 +59,33 @@ takes the DAC's vg at the nine sweep codes from operating points of the bias and
 the dco and outbuf alone with vg from a source through the DAC's output resistance (19 kOhm and
 4.7 kOhm with 34 fF). Frequencies in MHz.
 
-RING_TABLE
+Runs build/signoff/dco_ring3_tt, dco_ring3_ss_hot and dco_ring3_ff_cold took 9.3, 9.2 and
+11.0 minutes of CPU.
+
+| Band | tt code 0 / 255 | ss_hot code 0 / 255 | ff_cold code 0 / 255 |
+|---|---|---|---|
+| 7 stages | 508.3 / 217.1 | 405.6 / 191.9 | 645.7 / 264.0 |
+| 5 stages | 761.6 / 361.0 | 596.7 / 311.8 | 980.2 / 447.7 |
+| 3 stages | 1206.2 / 632.0 | 931.8 / 528.3 | 1575.1 / 808.3 |
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| f_min_mhz | 217 | 192 | 264 | at most 400 |
+| f_max_mhz | 1206 | 932 | 1575 | at least 800 |
+| overlap_75_pct | 40.8 | 30.1 | 44.2 | at least 10 |
+| overlap_53_pct | 20.5 | 13 | 21.3 | at least 10 |
+| span_7 | 2.34 | 2.11 | 2.45 |  |
+| span_5 | 2.11 | 1.91 | 2.19 |  |
+| span_3 | 1.91 | 1.76 | 1.95 |  |
+| change_restarts | 12 | 12 | 12 | 12 |
+| change_min_pulse_pct | 43.5 | 19 | 41.7 | at least 40 |
+| step_max_pct | 0.457 | 0.413 | 0.484 | at most 0.5 |
+
+At tt the bands sit at 2.4 : 1.5 : 1 at code 0 and each spans about 2 : 1, so the spans no longer
+carry the range alone. The narrowest pulse at ss_hot (19.0 %) is a runt high pulse at stage 1 in
+the stop out of the 3-stage band at code 0 (change to 7 stages), as the band gate turns off with
+the ring at speed. The same stop into 5 stages gave 43.3 % in the same run, so the margin there is
+a matter of the ring's phase when sel clears.
 
 ## Lock points
 
@@ -68,7 +94,23 @@ code 255 runs at 0.9 of the target or below), the lock code, and the mean step a
 the two sweep codes around it. The step is a mean over 16 to 64 codes, so the DAC's DNL is not in
 it.
 
-LOCK_TABLE
+Same runs as above.
+
+| Target (MHz) | tt band, code, step (%) | ss_hot band, code, step (%) | ff_cold band, code, step (%) |
+|---|---|---|---|
+| 400 | 7, 110, 0.377 | 5, 190, 0.409 | 7, 161, 0.484 |
+| 450 | 5, 195, 0.438 | 5, 161, 0.409 | 7, 135, 0.436 |
+| 500 | 5, 171, 0.457 | 5, 131, 0.352 | 5, 221, 0.455 |
+| 550 | 5, 150, 0.417 | 5, 89, 0.140 | 5, 200, 0.455 |
+| 600 | 5, 129, 0.417 | 3, 219, 0.413 | 5, 181, 0.461 |
+| 650 | 5, 105, 0.336 | 3, 200, 0.413 | 5, 163, 0.461 |
+| 700 | 5, 75, 0.209 | 3, 181, 0.398 | 5, 146, 0.416 |
+| 750 | 3, 203, 0.420 | 3, 164, 0.398 | 5, 129, 0.416 |
+| 800 | 3, 188, 0.442 | 3, 143, 0.284 | 5, 111, 0.352 |
+
+The largest step is 0.484 % at ff_cold (400 MHz in the 7-stage band), against the 0.5 % of
+the fine_step row and the 0.3 % we aimed for. The steps are largest in the slow half of a
+band, where the floor and the switching device carry similar currents.
 
 ## Droop
 
@@ -96,4 +138,22 @@ After the release vg rises by 4 mV within 2 ns and then dips 6 mV below its old 
 
 ## Open items
 
-OPEN_ITEMS
+- f_max is 932 MHz at ss_hot (ring bench), which meets the specification's 800 MHz but not
+  our own 1.0 GHz, nor the 1.33 GHz that would keep 1.0 GHz after extraction slows the ring to
+  0.75 of its schematic. The source resistors that flatten the tuning curve cost the top of each
+  band. Less fixed delay at stage 1, or an undegenerated path in the 3-stage band that turns on
+  only near code 0, are the ways to get it back. Neither was tried.
+- The droop gain settles at 14.0 % at tt, above our 12 % ceiling (second cycle 11.6 %), and the
+  shortest cycle after the release is 0.745 % short, above our 0.5 %. Droop at ss_hot and
+  ff_cold was not run by hand.
+- The 5-to-3 overlap is 12.9 % at ss_hot, above the specification's 10 % but below our 20 %.
+- The stage devices stay at the minimum length of 0.15 um, because the 3-stage band has no
+  speed to spare for the longer devices that flicker noise favours. Jitter has not been
+  estimated.
+- Power was not measured by a bench. In the hand sweep at tt (3-stage band, vg = 0.8 V,
+  816 MHz) the dco and outbuf together drew 308 uA from vdd, 0.55 mW, against the 0.8 mW of
+  their two budgets. The split between them was not measured.
+- The outbuf duty cycle was measured on the first cut only (hand runs at tt: 55.8 % at code 0,
+  48.5 % near 900 MHz and 43.2 % at code 255 of the 3-stage band).
+- The crossings (slow and cold, fast and hot at low supply, passives against transistors) were
+  not run for the dco and outbuf.
