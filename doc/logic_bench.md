@@ -118,7 +118,7 @@ The misses are all ratio changes.
 - 16 to 8 and 9 to 8 on the fast ring relock in 13.0 and 14.3 us against 10 us. The 3-stage band
   runs only 0.2 % fast at code 255 (400.9 MHz), which an 8-cycle search count cannot show, so
   the feed-forward keeps the band. In a trace of 16 to 8 the loop sat at code 255 with the
-  lock flag, in the narrow gear, for about 420 cycles (8.5 us) until the pinned-code rule started
+  lock flag, in the narrow gear, for about 430 cycles (8.6 us) until the pinned-code rule started
   a new search, which then locked in band 1.
 - 8 to 16 on the fast ring relocks in 1.58 us against 1.5 us, after the new search in band 1. We
   have not traced it.
