@@ -44,7 +44,7 @@ been measured, so the rings take 0 and follow the supply at once.
 | Ring | Corner | Band 3 at code 0 (MHz) | Band 7 at code 255 (MHz) | Sources |
 |---|---|---|---|---|
 | typical | tt | 1705.3 | 231.0 | ring sweep of build/signoff/lbench_ring_tt, DAC build/signoff/lbench_dac_tt, droop bench at tt |
-| slow | ss_hot | 1286.0 | 239.8 | band ends of lead_ring_ss_hot with the typical sweep's shape between them, lead_dac_ss_hot, droop bench at ss_hot |
+| slow | ss_hot | 1286.0 | 239.8 | ring sweep of build/signoff/lbench_ring_ss_hot, lead_dac_ss_hot, droop bench at ss_hot |
 | fast | ff_cold | 2238.5 | 321.9 | ring sweep of build/signoff/lbench_ring_ff_cold, lead_dac_ff_cold, droop bench at ff_cold |
 
 All of them are the first-cut DCO's schematic. The fast ring reaches above the counter's alias
@@ -89,9 +89,8 @@ shortest gap that sets lor by trying gaps of 1 to 24 periods.
   that no ring edge comes while stopped and that the select flops are clear.
 - The ring's period follows the code through the tables and the DAC's RC only. The bench has
   no jitter and no mismatch.
-- The rings are the first-cut DCO's. The +/- 90 mV curves and the slow ring's codes between the
-  band ends are derived as described above, not measured. The same shape rule put the fast
-  ring's codes between its ends within 1.8 % of its measured sweep.
+- The rings are the first-cut DCO's. The +/- 90 mV curves are derived as described above, not
+  measured.
 
 ## Results
 
