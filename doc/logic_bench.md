@@ -44,7 +44,7 @@ been measured, so the rings take 0 and follow the supply at once.
 | Ring | Corner | Band 3 at code 0 (MHz) | Band 7 at code 255 (MHz) | Sources |
 |---|---|---|---|---|
 | typical | tt | 1705.3 | 231.0 | ring sweep of build/signoff/lbench_ring_tt, DAC build/signoff/lbench_dac_tt, droop bench at tt |
-| slow | ss_hot | 1286.0 | 239.8 | band ends of lead_ring_ss_hot with the typical sweep's shape between them, lead_dac_ss_hot, droop bench at ss_hot |
+| slow | ss_hot | 1286.0 | 239.8 | ring sweep of build/signoff/lbench_ring_ss_hot, lead_dac_ss_hot, droop bench at ss_hot |
 | fast | ff_cold | 2238.5 | 321.9 | ring sweep of build/signoff/lbench_ring_ff_cold, lead_dac_ff_cold, droop bench at ff_cold |
 
 All of them are the first-cut DCO's schematic. The fast ring reaches above the counter's alias
@@ -89,9 +89,8 @@ shortest gap that sets lor by trying gaps of 1 to 24 periods.
   that no ring edge comes while stopped and that the select flops are clear.
 - The ring's period follows the code through the tables and the DAC's RC only. The bench has
   no jitter and no mismatch.
-- The rings are the first-cut DCO's. The +/- 90 mV curves and the slow ring's codes between the
-  band ends are derived as described above, not measured. The same shape rule put the fast
-  ring's codes between its ends within 1.8 % of its measured sweep.
+- The rings are the first-cut DCO's. The +/- 90 mV curves are derived as described above, not
+  measured.
 
 ## Results
 
@@ -118,7 +117,7 @@ The misses are all ratio changes.
 - 16 to 8 and 9 to 8 on the fast ring relock in 13.0 and 14.3 us against 10 us. The 3-stage band
   runs only 0.2 % fast at code 255 (400.9 MHz), which an 8-cycle search count cannot show, so
   the feed-forward keeps the band. In a trace of 16 to 8 the loop sat at code 255 with the
-  lock flag, in the narrow gear, for about 420 cycles (8.5 us) until the pinned-code rule started
+  lock flag, in the narrow gear, for about 430 cycles (8.6 us) until the pinned-code rule started
   a new search, which then locked in band 1.
 - 8 to 16 on the fast ring relocks in 1.58 us against 1.5 us, after the new search in band 1. We
   have not traced it.
