@@ -477,7 +477,15 @@ void modes(Report& report, const Ring& ring, int n) {
 
 // ALIAS START
 
-void alias_start(Report& report, const Ring& ring, int n, double start_hz, const std::string& label) {
+// Slowest code of band 2 that still runs above the alias, or -1.
+int last_aliased_code(const Ring& ring) {
+    int code = -1;
+    for (int c = 0; c < 256; ++c)
+        if (ring.tables.code_frequency(2, c, ring.vdd) > alias_hz) code = c;
+    return code;
+}
+
+void alias_start(Report& report, const Ring& ring, int n, bool slowest, const std::string& label) {
     std::string name = "alias_" + label + "_n" + std::to_string(n) + "." + ring.name;
     double top = ring.tables.code_frequency(2, 0, ring.vdd);
     if (top <= alias_hz) {
@@ -485,7 +493,7 @@ void alias_start(Report& report, const Ring& ring, int n, double start_hz, const
         report.check(name + ".lock", false, "not run: the ring stays under the alias");
         return;
     }
-    int code = start_hz > 0 ? code_for(ring, 2, start_hz) : 0;
+    int code = slowest ? last_aliased_code(ring) : 0;
     Model model(ring.tables);
     wait_for_id(model);
     warm_presets(model, ring, n, 2, code);
@@ -602,16 +610,16 @@ int main(int argc, char** argv) {
 
         ratio_changes(report, *typical, every_pair(8, 16), true);
 
-        // The fast ring's 3-stage band cannot run at 400 MHz, so a change to N = 8 from a lock in
-        // that band needs a new band.
+        // On the fast ring the band taken at N = 16 cannot run at 400 MHz, so a change to N = 8
+        // needs a new band.
         if (reaches(*fast, chosen_band(*fast, 16), 8))
             report.check("ratio_across.fast", false, "not run: the band taken at N = 16 also reaches N = 8");
         for (int n : {16, 9}) ratio_changes(report, *fast, {{n, 8}, {8, n}}, false);
 
         for (int n : {8, 12, 16}) reference_loss(report, *typical, n);
         modes(report, *typical, 12);
-        alias_start(report, *fast, 16, 0, "code0");
-        alias_start(report, *fast, 12, 1.65e9, "above");
+        alias_start(report, *fast, 16, false, "code0");
+        alias_start(report, *fast, 12, true, "edge");
         early_write(report, *typical, 8);
         droop(report, *typical, 16, 0.03, "3pct");
         droop(report, *typical, 16, typical->droop_90mv, "90mv");
