@@ -41,14 +41,26 @@ runs at one supply only. The DAC is ratiometric, so one transfer serves all thre
 INL is within 0.5 LSB of the straight line at every corner (DAC bench). No ring time constant has
 been measured, so the rings take 0 and follow the supply at once.
 
-| Ring | Corner | Band 3 at code 0 (MHz) | Band 7 at code 255 (MHz) | Sources |
-|---|---|---|---|---|
-| typical | tt | 1705.3 | 231.0 | ring sweep of build/signoff/lbench_ring_tt, DAC build/signoff/lbench_dac_tt, droop bench at tt |
-| slow | ss_hot | 1286.0 | 239.8 | ring sweep of build/signoff/lbench_ring_ss_hot, lead_dac_ss_hot, droop bench at ss_hot |
-| fast | ff_cold | 2238.5 | 321.9 | ring sweep of build/signoff/lbench_ring_ff_cold, lead_dac_ff_cold, droop bench at ff_cold |
+The rings are the reworked DCO's, from the DCO track's ring bench runs on the schematic
+(build/signoff/dco_ring3_tt, dco_ring3_ss_hot and dco_ring3_ff_cold, quoted in the DCO note).
+The netlists of those runs hold the same dco, outbuf, dac and bias as main at commit f339f2f.
+Each run also gives vg at codes 0 and 255. The filter time constant is the DAC bench's at the
+corner (lead_dac_*, quoted in the DAC and bias note). The droop gain is the 14.0 % averaged over
+a 90 mV droop in the DCO track's hand run at tt (build/hand/rel_tt_187.sp). No droop was run at
+ss_hot or ff_cold, so those rings take the same figure.
 
-All of them are the first-cut DCO's schematic. The fast ring reaches above the counter's alias
-(31 counts a reference cycle, 1.55 GHz) at its fastest codes, which the alias cases need.
+| Ring | Corner | Band 3 at code 0 (MHz) | Band 7 at code 255 (MHz) |
+|---|---|---|---|
+| typical | tt | 1206.2 | 217.1 |
+| slow | ss_hot | 931.8 | 191.9 |
+| fast | ff_cold | 1575.1 | 264.0 |
+
+The fast ring reaches above the counter's alias (31 counts a reference cycle, 1.55 GHz) from
+code 0 to code 23 of the 3-stage band, which the alias cases need.
+
+Earlier runs of the bench used the first-cut DCO's sweeps (build/signoff/lbench_ring_tt,
+lbench_ring_ss_hot and lbench_ring_ff_cold, each stopped in its band changes after the sweep).
+Those descriptions are in the history of `tests/cases/logic_rings/`.
 
 ## Host
 
@@ -70,12 +82,12 @@ are counted from the model's ring, not from the logic's counter.
 | cal_fail_n16 | typical scaled by 0.4 (no band reaches 800 MHz) | cal_fail set, code 0 held in band 2 over the last 100 of 1000 cycles, lock low |
 | cal_fail_n8 | typical scaled by 2 (every band above 400 MHz) | cal_fail set, code 255 held in band 0, lock low |
 | ratio_A_B | typical, all 72 ordered pairs of 8 to 16 in one walk from a cold start at 8 | Relock at B within 1.5 us of the write (the relock row) when the band in use runs at B N x 50 MHz somewhere between codes 255 and 0, within 10 us (the cold-lock row) when it does not and a new band is needed. The relock must then last 400 cycles more, with 416 B +/- 4 ring edges over them, so that a loop pinned at an end code a little off N is not taken for a lock |
-| ratio_16_8, ratio_9_8 and back (fast) | fast, from cold starts at 16 and 9 | As above. The fast ring's 3-stage band runs at 400.9 MHz at code 255, so N = 8 needs a new band |
+| ratio_16_8, ratio_9_8 and back (fast) | fast, from cold starts at 16 and 9 | As above. The band taken at N = 16 runs at 447.7 MHz at code 255, so N = 8 needs a new band |
 | bad_ratio_V | typical, V = 0, 7, 17, 31 | bad_ratio set, RATIO reads the old ratio, lock held |
 | refloss_nN | typical, N = 8, 12, 16 | lor clear over 10,000 locked cycles. lor set after a gap of 8 reference periods and after one of 50. Relock within 1.5 us of the return from the 50-period gap. No ring period from the gap to 32 cycles after the relock shorter than 0.99 of the locked mean |
 | modes_n12 | typical | Hold: code unchanged and lock low over 40 cycles. Stopped: no ring edge over 40 cycles, sel_req 000, code held, lock low. Relock within 1.5 us after each exit |
 | alias_code0_n16 | fast | Warm start in band 2 at code 0. No 100 cycles in a row at code 0 with the ring off N, and a relock at N within 30 us |
-| alias_above_n12 | fast | The same from the code nearest 1.65 GHz |
+| alias_edge_n12 | fast | The same from the slowest code that runs above the alias |
 | early_write_n8 | typical | ID reads a version within 3 reads of the first edge after reset, a RATIO written right after it reads back, and a warm start then locks at N = 8 |
 | freeze_3pct_n16, freeze_90mv_n16 | typical | A droop of 3 % of frequency, and one of 90 mV, held 24 cycles in the narrow gear: the freeze is seen, lock is held to 60 cycles after the release and the code in the freeze is within 1 LSB of the code before the droop |
 
@@ -89,35 +101,38 @@ shortest gap that sets lor by trying gaps of 1 to 24 periods.
   that no ring edge comes while stopped and that the select flops are clear.
 - The ring's period follows the code through the tables and the DAC's RC only. The bench has
   no jitter and no mismatch.
-- The rings are the first-cut DCO's. The +/- 90 mV curves are derived as described above, not
-  measured.
+- The +/- 90 mV curves are derived as described above, not measured, and the droop gain of the
+  slow and fast rings is the one measured at tt.
 
 ## Results
 
-Run `signoff sim signoff/aclk.toml logic --out build/signoff/lbench_logic_3` on the RTL and the
-model of main at commit ecbeb63 with the three rings above (model, typed-in rings): 136 checks,
-27 misses, `failures = 27`. The bench took 9 s of CPU.
+Run `signoff sim signoff/aclk.toml logic --out build/signoff/lbench_logic_4` on the RTL and the
+model of main at commit f339f2f with the three rings above (model, typed-in rings): 136 checks,
+6 misses, `failures = 6`. The bench took 10 s of CPU.
 
-Every cold start locks, 5.27 to 5.71 us after reset release, and holds its count. Both
-unreachable targets set cal_fail and hold the nearest end code. The bad ratio writes, the
-reference loss and return, hold and stopped, both alias starts, the early write and both
-droops pass. lor is set after gaps of 8 periods, and the shortest gap that sets it is 6, 4
-and 3 periods at N = 8, 12 and 16.
+Every cold start locks, 5.49 to 6.67 us after reset release, and holds its count. Both
+unreachable targets set cal_fail and hold the nearest end code. The changes that need a new
+band relock within 6 us. The bad ratio writes, the reference loss and return, hold and stopped,
+both alias starts, the early write and both droops pass. lor is set after gaps of 8 periods, and
+the shortest gap that sets it is 6, 4 and 3 periods at N = 8, 12 and 16.
 
-The misses are all ratio changes.
+The misses are six ratio changes on the typical ring, each to a target that the band in use
+reaches only near code 0.
 
-- 24 changes on the typical ring to N = 14, 15 and 16 relock in 2.5 to 4.5 us against 1.5 us.
-  The cold start at N = 8 keeps no coarse search point below code 255, because its first DAC
-  trial at code 223 already counts above 8 N, so the feed-forward extrapolates with the K of
-  the gain search. That K was measured near code 240 (GAIN 173, 0.169 counts an LSB), while the
-  ring's K near code 210 is about 0.236. In a trace of 8 to 14 the fed code was 205 (15.15 counts
-  a cycle on this ring) and the loop settled at 210 within 10 cycles with the count at 14, but
-  the lock flag came about 120 cycles later, while the wide gear paid back the phase collected
-  in the first cycles.
-- 16 to 8 and 9 to 8 on the fast ring relock in 13.0 and 14.3 us against 10 us. The 3-stage band
-  runs only 0.2 % fast at code 255 (400.9 MHz), which an 8-cycle search count cannot show, so
-  the feed-forward keeps the band. In a trace of 16 to 8 the loop sat at code 255 with the
-  lock flag, in the narrow gear, for about 430 cycles (8.6 us) until the pinned-code rule started
-  a new search, which then locked in band 1.
-- 8 to 16 on the fast ring relocks in 1.58 us against 1.5 us, after the new search in band 1. We
-  have not traced it.
+- 8 to 10 relocks in 2.96 us in band 0, whose code 0 runs at 508.3 MHz against the 500 MHz target.
+- 8, 9, 10, 11 and 12 to 15 relock in 3.9 to 5.1 us in band 1, whose code 0 runs at 761.6 MHz
+  against the 750 MHz target. A cold start at N = 15 would take band 2.
+
+In a trace of 12 to 15 the feed-forward set code 61, and the loop then walked the code down by
+about one code every two cycles and hunted between codes 10 and 13 for a few microseconds
+before the lock flag. The tuning curve is flat there. From the ring's table, K between codes 0
+and 64 of band 1 is 0.014 counts an LSB, while near code 130, where the cold start at N = 12
+measured GAIN, it is 0.043. We take the loop's slow gain at the top of the band to be the cause,
+but did not check it further. The feed-forward keeps a band whenever the target lies anywhere in
+it, while the search places the target in the slow half of a band.
+
+The first-cut DCO's rings gave 27 misses in run build/signoff/lbench_logic_3 (main at commit
+ecbeb63), all of them ratio changes. With its steep tuning near 800 MHz the changes to N = 14 to 16
+from a cold start at 8 relocked in 2.5 to 4.5 us, because the K of the search was measured near
+code 240, and the changes that needed a new band waited about 430 cycles at code 255 until the
+pinned-code rule started a search.
