@@ -1,20 +1,18 @@
-# First-cut DCO and DAC at ff_cold, schematic. Only the ends of each band were measured at this
-# corner, so the codes between follow the shape of the typical ring's sweep:
-# f(c) = f(255) + (f(0) - f(255)) (f_tt(c) - f_tt(255)) / (f_tt(0) - f_tt(255)).
+# Reworked DCO with the DAC at ff_cold, schematic with junction areas and estimated wire loads.
 corner ff_cold
-run ring bench lead_ring_ff_cold, codes 0 and 255 of each band as quoted in the DCO note
-run ring bench sweep, build/signoff/lbench_ring_tt, for the shape between the ends
-run dac bench lead_dac_ff_cold as quoted in the DAC and bias note
-run droop bench drop_pct at ff_cold, sign-off run of commit f9c1032 quoted in the README
+run ring bench build/signoff/dco_ring3_ff_cold of the DCO track, as quoted in the DCO note (signoff sim signoff/aclk.toml ring --corner ff_cold, cells as on main at commit f339f2f)
+run dac bench lead_dac_ff_cold as quoted in the DAC and bias note, for the filter time constant
+run droop not run at ff_cold, the drop of the hand run build/hand/rel_tt_187.sp at tt is used
 
 vdd            1.89
 vg_code0       0.000
-vg_code255     1.129
+vg_code255     1.1286       # DAC operating point at code 255 in the same ring run
 filter_tau_ns  3.14
 rail_tau_ns    0          # not measured, the ring follows the supply at once
-droop_90mv_pct 27.7
+droop_90mv_pct 14.0
 
-codes     0       32      64      96      128     160     192     224     255
-band7   1407.8  1396.1  1377.9  1348.6  1296.5  1183.3   911.2   571.8   321.9
-band5   1674.5  1657.8  1631.8  1590.2  1516.5  1356.6  1012.5   621.2   343.3
-band3   2238.5  2208.5  2162.6  2089.1  1959.7  1686.6  1215.0   732.4   400.9
+# Frequencies in MHz from f_hi and the chords k_b*_c* that ring_figures prints in that run.
+codes       0      64      96     128     160     192     224     240     255
+band7   645.7   577.3   522.6   463.0   402.8   345.2   295.3   276.4   264.0
+band5   980.2   912.3   842.7   753.1   659.4   569.2   492.3   464.1   447.7
+band3  1575.1  1507.5  1430.9  1303.8  1151.3  1001.7   875.4   831.9   808.3
