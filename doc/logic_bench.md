@@ -111,8 +111,9 @@ model of main at commit f339f2f with the three rings above (model, typed-in ring
 6 misses, `failures = 6`. The bench took 10 s of CPU.
 
 Every cold start locks, 5.49 to 6.67 us after reset release, and holds its count. Both
-unreachable targets set cal_fail and hold the nearest end code. The changes that need a new
-band relock within 6 us. The bad ratio writes, the reference loss and return, hold and stopped,
+unreachable targets set cal_fail and hold the nearest end code. The ratio changes that keep
+their band and pass relock in 0.22 to 0.24 us, and the 13 that need a new band relock in 6.0 us
+or less. The bad ratio writes, the reference loss and return, hold and stopped,
 both alias starts, the early write and both droops pass. lor is set after gaps of 8 periods, and
 the shortest gap that sets it is 6, 4 and 3 periods at N = 8, 12 and 16.
 
