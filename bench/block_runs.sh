@@ -262,20 +262,23 @@ block_chord() {
     local level bit code i=0 begin end windows=""
     declare -A pwl
     level() { if (( ($1 >> $2) & 1 )); then echo "$supply"; else echo 0; fi; }
-    for bit in 7 6 5 4 3 2 1 0; do pwl[$bit]="0 $(level "${codes[0]}" $bit)"; done
+    for bit in 7 6 5 4 3 2 1 0; do pwl[$bit]="0 $(level "${codes[0]%L}" $bit)"; done
     end=$start_ns
-    for code in "${codes[@]}"; do
+    local entry previous=""
+    for entry in "${codes[@]}"; do
+        code=${entry%L}
         measure_ns=$(block_chord_window "$out" "$band" "$code") || return 1
         flat_ns=$(block_calc "$settle_ns + $measure_ns")
         begin=$end
         end=$(block_calc "$begin + $flat_ns")
-        if [ $i -gt 0 ]; then
+        if [ -n "$previous" ]; then
             for bit in 7 6 5 4 3 2 1 0; do
-                pwl[$bit]="${pwl[$bit]} ${begin}n $(level "${codes[$((i - 1))]}" $bit) $(block_calc "$begin + 0.3")n $(level "$code" $bit)"
+                pwl[$bit]="${pwl[$bit]} ${begin}n $(level "$previous" $bit) $(block_calc "$begin + 0.3")n $(level "$code" $bit)"
             done
         fi
-        windows="$windows$code $(block_calc "($end - $measure_ns) * 1e-9") $(block_calc "$end * 1e-9")
+        [ "$entry" = "$code" ] && windows="$windows$code $(block_calc "($end - $measure_ns) * 1e-9") $(block_calc "$end * 1e-9")
 "
+        previous=$code
         i=$((i + 1))
     done
     local stop_ns=$end
@@ -482,12 +485,11 @@ block_tables() {
     block_dac_table "$out" "$vdd" $others || return 1
 
     # COARSE TUNING
-    # Every 32nd code in the fastest band, where the lock points usually lie, and three in the others.
+    # Every 32nd code in each band, because the lock points may lie in any of them.
     local band code codes values
     for band in 0 1 2; do
         values=""
-        codes="0 128 255"
-        [ $band = 2 ] && codes="0 32 64 96 128 160 192 224 255"
+        codes="0 32 64 96 128 160 192 224 255"
         for code in $codes; do values="$values $(block_vg "$out" "$vdd" $code)$(block_scale $code)"; done
         block_tag=coarse block_spawn "coarse_$band" block_tuning "$out" $band "$vdd" $values
     done
@@ -513,7 +515,7 @@ block_tables() {
 
     # FINE TUNING, OTHER SUPPLIES, CHORDS
     # Fine flats one code either side of each lock code, the codes of its chord; at the other
-    # supplies every 16th code from 14 below the band's lowest lock code to 14 above its highest.
+    # supplies every 32nd code from 14 below the band's lowest lock code to 14 above its highest.
     # Chord flats settle for three filter time constants.
     local supply fine far chord centre settle_ns low high
     settle_ns=$(awk '{ printf "%.1f", 3 * $1 * 1e9 }' "$out/filter_tau.txt")
@@ -521,16 +523,16 @@ block_tables() {
         fine="" chord=""
         for centre in $(awk -v b=$band 'NR > 1 && $2 == b { printf "%d ", $3 + 0.5 }' "$out/lockpoints.txt"); do
             fine="$fine $((centre - 1)) $((centre + 1))"
-            chord="$chord $((centre - 1)) $((centre + 1))"
+            chord="$chord $((centre - 3))L $((centre - 1)) $((centre + 1))"
         done
         [ -n "$fine" ] || continue
         fine=$(echo $fine | tr ' ' '\n' | awk '$1 >= 0 && $1 <= 255' | sort -n -u)
-        chord=$(echo $chord | tr ' ' '\n' | awk '$1 >= 0 && $1 <= 255' | sort -n -u)
+        chord=$(echo $chord | tr ' ' '\n' | awk '$1 + 0 >= 0 && $1 + 0 <= 255' | sort -n -k1,1 | awk '{ c = $1 + 0; if (c in seen) next; seen[c] = 1; print }')
         low=$(echo $fine | tr ' ' '\n' | head -1)
         high=$(echo $fine | tr ' ' '\n' | tail -1)
         far=$(awk -v a=$((low - 14)) -v b=$((high + 14)) 'BEGIN {
             if (a < 0) a = 0; if (b > 255) b = 255
-            for (c = a; c < b; c += 16) print c; print b }')
+            for (c = a; c < b; c += 32) print c; print b }')
         values=""
         for code in $fine; do values="$values $(block_vg "$out" "$vdd" $code)$(block_flat_scale "$out" $band "$vdd" $code)"; done
         block_tag=fine block_spawn "fine_$band" block_tuning "$out" $band "$vdd" $values
