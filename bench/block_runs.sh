@@ -311,19 +311,28 @@ xoutbuf tap clk_int clk_out vdd 0 outbuf
 ccnt clk_int 0 10f
 cload clk_out 0 50f
 .ic v(xdco.q0)=0 v(xdco.q1)=0 v(xdco.q2)=0 v(xdco.en0)=0 v(xdco.en1)=0 v(xdco.en2)=0 v(xdco.n1)=0
+* The bias and DAC's operating point goes straight to gmin stepping, as in their own sweep,
+* because Newton can land on a false root of the bias.
+.option noopiter
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p ${stop_ns}n 0 15p
-wrdata $name.txt v(clk_int)
+wrdata $name.txt v(clk_int) v(vg)
 .endc
 .end
 DECK
     } > "$folder/$name.sp"
     block_ngspice "$folder" "$name.sp" || return 1
-    "$block_bin/model_tables" flats "$folder/$name.txt" "v(clk_int)" "$folder/windows.txt" > "$folder/flats.txt" \
-        || { block_fail "no frequency on a flat of $folder"; return 1; }
+    # A flat without two edges is left out and listed, so the comparison names the chord it lacks.
+    : > "$folder/flats.txt"
+    local window
+    while read -r window; do
+        echo "$window" > "$folder/window.txt"
+        "$block_bin/model_tables" flats "$folder/$name.txt" "v(clk_int)" "$folder/window.txt" >> "$folder/flats.txt" \
+            2>> "$folder/missing.txt" || echo "chord run: no frequency at code ${window%% *} in band $band" >&2
+    done < "$folder/windows.txt"
     awk -v band="$band" '{ print band, $1, $2 }' "$folder/flats.txt" > "$folder/rows.txt"
     [ -s "$out/chords.txt" ] || echo "band code freq_hz" > "$out/chords.txt"
     cat "$folder/rows.txt" >> "$out/chords.txt"
@@ -355,6 +364,7 @@ cw_vg vg 0 4f
 xdco vg 0 0 0 0 clk_int tap vdd 0 dco
 xoutbuf tap clk_int clk_out vdd 0 outbuf
 cload clk_out 0 50f
+.option noopiter
 .control
 set num_threads=1
 set wr_singlescale

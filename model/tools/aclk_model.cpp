@@ -546,8 +546,12 @@ double narrow_bandwidth(const Tables& tables, int ratio) {
         }
         Model& model = *run.model;
         model.run(40);
-        double counts = std::min(4.0, 0.25 / (2 * M_PI * fm * period_s));
+        // The peak rise of the phase over 16 cycles stays near 1.2 counts, under the droop trigger.
+        double counts = std::min(3.0, 1.2 / (2 * M_PI * fm * period_s * 16));
         double amplitude = counts / (ratio * reference_hz);
+        model.read(reg::status);
+        model.write(reg::ctrl, 0x08);
+        model.run(2);
         long first = model.reference_edge();
         model.reference().modulate(amplitude, fm, first);
         long per = static_cast<long>(std::lround(reference_hz / fm));
@@ -572,6 +576,8 @@ double narrow_bandwidth(const Tables& tables, int ratio) {
         double magnitude = 2 * std::abs(sum) / measure / counts;
         if ((model.state() & 15u) != state::locked)
             note("bw ratio " + std::to_string(ratio) + " at " + fixed(fm / 1e6, 2) + " MHz: the loop left the narrow gear");
+        if (model.read(reg::status) & status::droop)
+            note("bw ratio " + std::to_string(ratio) + " at " + fixed(fm / 1e6, 2) + " MHz: the freeze fired");
         frequencies.push_back(fm);
         magnitudes.push_back(magnitude);
     }
@@ -693,14 +699,22 @@ void chords(const Tables& tables, const std::string& path) {
         points.push_back(point);
     }
     double worst = 0;
-    int count = 0;
+    int count = 0, missing = 0;
     for (const auto& point : points) {
         if (point.code < 0) continue;
         int centre = static_cast<int>(point.code + 0.5);
         auto fast = measured.find({point.band, centre - 1});
         auto slow = measured.find({point.band, centre + 1});
-        if (fast == measured.end() || slow == measured.end())
-            throw Error("no transistor chord at band " + std::to_string(point.band) + " code " + std::to_string(centre));
+        if (fast == measured.end() || slow == measured.end()) {
+            note("ratio " + std::to_string(point.ratio) + " band " + std::to_string(point.band) + " code "
+                 + std::to_string(centre) + ": the transistor run gave no frequency at code "
+                 + std::to_string(fast == measured.end() ? centre - 1 : centre + 1));
+            ++missing;
+            continue;
+        }
+        note("ratio " + std::to_string(point.ratio) + " band " + std::to_string(point.band) + " code "
+             + std::to_string(centre - 1) + ": model " + fixed(tables.code_frequency(point.band, centre - 1, tables.vdd) / 1e6, 1)
+             + " MHz, transistors " + fixed(fast->second / 1e6, 1) + " MHz");
         double chord = (fast->second - slow->second) / 2;
         double gain = model_gain(tables, point.band, centre, tables.vdd);
         double error = 100 * std::fabs(gain / chord - 1);
@@ -711,7 +725,10 @@ void chords(const Tables& tables, const std::string& path) {
         worst = std::max(worst, error);
         ++count;
     }
-    if (count == 0) throw Error("no lock point to compare");
+    if (missing > 0 || count == 0) {
+        note("gain_error_pct is not printed: " + std::to_string(missing) + " chords have no transistor frequency");
+        return;
+    }
     figure("gain_error_pct", worst);
 }
 

@@ -60,24 +60,23 @@ processes at a time, each on one thread.
 | `block_chord` | bias, DAC, dco and outbuf, codes stepped in one transient | Frequency at code - 1 and code + 1 of each lock code, over two cycles |
 | `block_rail` | dco at the N = 16 lock code, 90 mV supply step with a 1 ns edge | Rail time constant, from the phase the ring gains over an instant change |
 
-The other supplies are VDD +/- 90 mV and 1.71, 1.80 and 1.89 V. The fastest band is tuned
-coarsely at VDD at every 32nd code and the others at codes 0, 128, 192 and 255. The lock points
-follow from the coarse tables. Each band that holds one is then tuned finely at VDD one code
-either side of each lock code (the codes of its chord) and at the other supplies at every 12th
-code from 14 below its lowest lock code to 14 above its highest. A flat holds at least two rising edges at
-0.8 of the coarse frequency at VDD and at 0.4 of it at the other supplies, so slow settings get
-longer flats.
+The other supplies are VDD +/- 90 mV and 1.71, 1.80 and 1.89 V. Every band is tuned coarsely
+at VDD at every 32nd code. The lock points follow from the coarse tables. Each band that holds
+one is then tuned finely at VDD one code either side of each lock code (the codes of its chord)
+and at the other supplies at every 32nd code from 14 below its lowest lock code to 14 above its
+highest. A flat holds at least two rising edges at 0.8 of the coarse frequency at VDD and at
+0.4 of it at the other supplies, so slow settings get longer flats.
 
 The DAC curve at VDD is linear between the codes measured, and the curve at another supply is
 the one at VDD plus its measured difference, interpolated between every 16th code. An
 operating point costs 0.16 s at tt and about 0.3 s at ss_hot, and all 256 codes at four
 supplies took 82 s at ss_hot.
 
-The chords run the DAC's codes up in one transient, each code held for three filter time
-constants and then measured. Starting every code from its own operating point
-cost about 7 s of operating point a code. With codes rising in steps of 2 to 4, the filter's
-residue after each step shifts both codes of a chord alike, and the chord error it leaves is
-about 1 %.
+The chords run the DAC's codes up in one transient. Each chord (code - 1, code + 1) follows a
+lead-in flat at code - 3, and every flat is held for three filter time constants before it is
+measured, so both codes of a chord come after a step of 2 codes and the filter's residue
+shifts them alike. Starting every code from its own operating point instead cost about 7 s of
+operating point a code.
 
 ## Model bench
 
@@ -92,7 +91,7 @@ narrow gear, except where said.
 | `cold_lock_us` | Reset release to the lock flag at N = 8, 12 and 16, worst; printed only when every cold start locks |
 | `ferr_mean_pct` | Mean frequency error over 1,000 locked cycles, worst of N = 8 to 16; not printed if a ratio never reaches the narrow gear |
 | `lock_short_pct` | Shortest of those 1,000 cycles against their mean, worst ratio (D1) |
-| `bw_narrow_mhz` | -3 dB point of the ring's phase under sinusoidal phase modulation of the reference, ratio farthest from 0.5 MHz |
+| `bw_narrow_mhz` | -3 dB point of the ring's phase under sinusoidal phase modulation of the reference (0.1 to 1.7 MHz, amplitude held near 1.2 counts of rise over 16 cycles, under the droop trigger), ratio farthest from 0.5 MHz |
 | `bw_wide_mhz` | -3 dB point from the response to a 2-count phase step in ACQUIRE up to the gear change (held at its last value beyond), averaged over four start phases, worst ratio |
 | `relock_us` | Ratio change by one within a band, N = 8 to 16, K written 10 % low and high: RATIO write to the last 16-cycle mean outside 0.5 % within 500 cycles, worst; 99 when the error never stays inside (R2) |
 | `band_change_relock_us` | The same for the nearest ratio change that needs another band (case 4) |
