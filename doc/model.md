@@ -107,6 +107,35 @@ A short figure is the largest shortening of any ring cycle against the locked me
 percent, over the disturbance and the 400 cycles after it. A case that misses is listed by
 name with its figure, and stays in the sweep.
 
+## Results
+
+Model figures from `signoff sim signoff/aclk.toml model --corner tt --out build/signoff/model_tt`
+on the schematic of the reworked dco (main at the merge of the dco rework), fitted to the block
+runs of that same run. The model's frequency at the chord codes agrees with the transistor runs
+within 0.1 % (401.7 against 402.0 MHz at code 109 of band 0, 803.0 against 803.7 MHz at code 187
+of band 2).
+
+| Figure | tt | Limit |
+|---|---|---|
+| `cold_lock_us` | 6.67 | at most 10 |
+| `relock_us` | 1.36 | at most 1.5 |
+| `bw_narrow_mhz` | 0.389 | 0.3 to 0.7 |
+| `bw_wide_mhz` | 2.48 | at most 5 |
+| `ferr_mean_pct` | 0.0145 | at most 0.05 |
+| `lock_short_pct` | 0.731 | at most 0.5 |
+| `droop_release_short_pct` | 1.30 | at most 1 |
+| `gain_error_pct` | 7.62 | at most 10 |
+| `r1_short_pct`, `r1_misses` | 1.63, 5 of 60 | every cycle within 1 % |
+| `early_droop_short_pct` | 1.15 | 1 |
+| `gap_short_pct`, `gap_misses` | 0.80, 0 of 27 | every cycle within 1 % |
+| `step_error_pct`, `step_short_pct` | 0.058, 1.66 | none set |
+| `band_change_relock_us` | 1.14 | none set |
+| `ramp_lock_losses` | 0 of 6 | 0 |
+
+The run took 772 CPU-seconds, 754 of them in ngspice, against the 600 s budget of the bench
+(see the note on the bench's CPU time). At N = 8 the freeze fired under the phase modulation at
+0.4 to 0.7 MHz, so the narrow-gear figure at that ratio includes frozen cycles.
+
 ## Agreement with the transistors
 
 The loop bench compares its transistor run with the model by continuous phase. It can fit the

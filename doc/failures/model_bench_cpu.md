@@ -43,3 +43,9 @@ about 660 s in its block runs (four supplies, a slower DAC sweep, 192 s of chord
 chord at code 241 had a single edge in its 5 ns window. The fine flats were then cut to the two
 codes of each chord, the other supplies to every 12th code, the unused bands to four codes, the
 filter step to 25 ns, and each chord window set to two and a half cycles.
+
+With the reworked dco the lock points spread over all three bands, so each band has its own
+fine, other-supply and chord runs, and the coarse tuning must cover every band at every 32nd
+code to place the lock points within a code. The run at tt (build/signoff/model_tt) then took
+754 s in ngspice and 772 s in all, against 600 s. The chords (three runs, about 240 s) and the
+tuning at the other supplies (about 130 s) cost most. This is still open.
