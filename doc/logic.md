@@ -289,7 +289,8 @@ droop's first freeze, not the one W back, because that may already hold some of 
 tracking.
 
 FREEZE_MAX counts every update from the droop's first freeze, frozen or not. Its reset value is
-255, the most the register holds. After FREEZE_MAX updates the freeze times out. The loop then
+255, the most the register holds. After FREEZE_MAX updates the freeze times out, also when a
+freeze of the same droop was due on that update. The loop then
 keeps its corrections and the freeze stays disarmed until a full 16-cycle count after the
 timeout sums to 16 N +/- 1 with |e'| <= 1, the test of the gear rule. The lock qualifier is not
 enough, because a 1 to 3 % deficit gives counts within one of N and e within 2, and the next
