@@ -38,7 +38,7 @@ module aclk_logic
   logic [1:0]        band_preset, band;
   logic [7:0]        code_preset, gain, freeze_max;
   state_t            state;
-  logic              update, load, clear, restart, narrow;
+  logic              update, load, clear, restart, narrow, phase_drop;
   logic [7:0]        load_code, preset;
   logic              set_code;
   logic [7:0]        set_value, floor;
@@ -120,6 +120,7 @@ module aclk_logic
     .gains_ready  (gains_ready),
     .lol_event    (lol_event),
     .go_narrow    (go_narrow),
+    .lock         (lock),
     .lor          (lor),
     .count        (count),
     .code         (code),
@@ -138,6 +139,7 @@ module aclk_logic
     .set_code     (set_code),
     .set_value    (set_value),
     .clear        (clear),
+    .phase_drop   (phase_drop),
     .restart      (restart),
     .narrow       (narrow),
     .floor        (floor),
@@ -181,6 +183,7 @@ module aclk_logic
     .set_value     (set_value),
     .floor         (floor),
     .clear         (clear),
+    .phase_drop    (phase_drop),
     .freeze_start  (freeze_start),
     .refire        (refire),
     .freeze_hold   (freeze_hold),

@@ -13,6 +13,7 @@ module pi (
   input  logic [7:0]        set_value,
   input  logic [7:0]        floor,         // lowest code the filter may reach
   input  logic              clear,
+  input  logic              phase_drop,    // move e into the integrator and clear it
   input  logic              freeze_start,
   input  logic              refire,        // restore the state saved by the droop's first freeze
   input  logic              freeze_hold,
@@ -131,7 +132,7 @@ module pi (
   logic signed [21:0] integral_gain;
   logic signed [29:0] product_p, product_i;
   logic signed [31:0] integrator_sum, code_sum;
-  logic [23:0]        integrator_next;
+  logic [23:0]        integrator_next, code_integrator;
   logic [7:0]         code_next;
 
   assign kp_active     = narrow ? kp_narrow : kp_wide;
@@ -159,6 +160,7 @@ module pi (
   assign integrator_next = integrator_limit(integrator_sum, floor);
   assign code_sum        = $signed({8'b0, integrator_next}) - 32'(product_p);
   assign code_next       = code_limit(code_sum, floor);
+  assign code_integrator = integrator_limit(code_sum, floor);
 
   // DROOP WINDOW HISTORY
   // A ring buffer, so one entry is written an update and the rest keep their clocks off.
@@ -180,6 +182,9 @@ module pi (
       for (int j = 0; j < 32; j++) history[j] <= 12'hff0;
     end else if (load) begin
       for (int j = 0; j < 32; j++) history[j] <= {preset, 4'h0};
+    end else if (update && phase_drop) begin
+      position_write <= position_write + 5'd1;
+      for (int j = 0; j < 32; j++) history[j] <= code_integrator[23:12];
     end else if (update) begin
       position_write <= position_write + 5'd1;
       if (freeze_start || surge_restore) history[position_write] <= restore_value;
@@ -214,6 +219,11 @@ module pi (
         code       <= restore_rounded[8] ? 8'd255 : restore_rounded[7:0];
       end else if (freeze_hold) begin
         e <= '0;
+      end else if (phase_drop) begin
+        e          <= '0;
+        integrator <= code_integrator;
+        code       <= code_next;
+        kp_last    <= kp_active;
       end else begin
         e          <= e_next;
         integrator <= integrator_next;

@@ -14,6 +14,7 @@ module seq
   input  logic       gains_ready,
   input  logic       lol_event,
   input  logic       go_narrow,
+  input  logic       lock,
   input  logic       lor,             // loss of reference, retimed
   input  logic [4:0] count,
   input  logic [7:0] code,
@@ -32,6 +33,7 @@ module seq
   output logic       set_code,
   output logic [7:0] set_value,
   output logic       clear,
+  output logic       phase_drop,      // e into the code, the count having settled at N
   output logic       restart,
   output logic       narrow,
   output logic [7:0] floor,
@@ -453,5 +455,35 @@ module seq
   assign clear       = (state == S_DISCARD) || (state == S_LOST);
   assign restart     = !update;
   assign range_event = update && ((code == 8'd255) || (code == floor));
+
+  // STALE PHASE AFTER A FEED
+  // When the fed-forward code misses, the loop collects e while it walks the code, and where
+  // the band is flat it pays that phase back slowly and hunts for microseconds. Once the count
+  // has held at N for eight updates after a feed, e is moved into the code and cleared, so the
+  // wide gear starts again from the code that runs at N. It is done once a feed and never in
+  // lock, where e is the phase that the droop freeze and the lock rule watch.
+  localparam logic [3:0] SETTLED_UPDATES = 4'd8;
+
+  logic       feed_walk;            // fed-forward code not yet settled at N
+  logic [3:0] at_ratio;             // updates in a row with a count of N
+  logic       at_ratio_done;
+
+  assign at_ratio_done = update && (count == ratio) && (at_ratio == SETTLED_UPDATES - 4'd1);
+  assign phase_drop    = feed_walk && !lock && at_ratio_done && ((e_next > 8'sd2) || (e_next < -8'sd2));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      feed_walk <= 1'b0;
+      at_ratio  <= '0;
+    end else if (state == S_FEED && state_next == S_DISCARD) begin
+      feed_walk <= 1'b1;
+      at_ratio  <= '0;
+    end else if (lock || search_start || warm_taken || !(state == S_DISCARD || state == S_ACQUIRE)) begin
+      feed_walk <= 1'b0;
+    end else if (update) begin
+      at_ratio <= (count != ratio) ? 4'd0 : at_ratio + 4'd1;
+      if (at_ratio_done) feed_walk <= 1'b0;
+    end
+  end
 
 endmodule
