@@ -178,11 +178,17 @@ module sequence_tb;
     met = lost && taken && edges <= 3;
   endtask
 
-  task automatic run_ratio(output logic met);
-    integer settled, write_edge, relocked, settled_again, stop_pulses, start_pulses;
+  task automatic run_ratio(input logic flat, output logic met);
+    integer settled, write_edge, relocked, settled_again, stop_pulses, start_pulses, lock_start, bound;
     real    error;
     integer band_before;
     start_cold(ratio);
+    // Band 2 flattens below code 190 to a third of its slope, so a feed-forward past the
+    // search's points lands about 40 codes short and the loop collects phase as it walks.
+    if (flat) begin
+      ring.kink       = 190.0;
+      ring.kink_slope = -0.031;
+    end
     run_to_lock(1500, settled);
     if (settled < 0) begin
       $display("      no lock before the ratio change");
@@ -207,14 +213,18 @@ module sequence_tb;
       if (start_at[k]) start_pulses = start_pulses + 1;
       if (sel_at[k] == 3'b000) stop_pulses = stop_pulses + 1;
     end
-    $display("      N %0d to %0d: band %0d to %0d, %0s, within 0.5 %% after %0.2f us, narrow gear held from cycle %0d",
+    lock_start = settled_again < 0 ? -1 : lock_edge_before(settled_again);
+    $display("      N %0d to %0d: band %0d to %0d, %0s, within 0.5 %% after %0.2f us, lock flag after %0.2f us, narrow gear held from cycle %0d",
              ratio, second, band_before, dut.band, state_at[write_edge] == aclk_pkg::S_FEED ? "through FEED"
              : "not through FEED", relocked < 0 ? -1.0 : real'(relocked - write_edge) * 0.02,
-             settled_again < 0 ? -1 : settled_again - write_edge);
+             lock_start < 0 ? -1.0 : real'(lock_start - write_edge) * 0.02, settled_again < 0 ? -1 : settled_again - write_edge);
     // The update on the write's own edge still runs at the old N. No count is used on the
     // next three edges, so every count used after the write is of a window that opened after it.
     met = settled_again > 0 && relocked > 0 && state_at[write_edge] == aclk_pkg::S_FEED
           && !update_at[write_edge + 1] && !update_at[write_edge + 2] && !update_at[write_edge + 3];
+    // The relock row's 1.5 us in a band, and the cold-lock row's 10 us across bands.
+    bound = (band_before == dut.band) ? 75 : 500;
+    met = met && relocked - write_edge <= bound && lock_start - write_edge <= bound;
     if (band_before != dut.band) begin
       // A band change passes through stopped with one start pulse a band trial.
       met = met && stop_pulses >= 1 && start_pulses >= 1 && ring.band_changes_running == 0;
@@ -467,7 +477,8 @@ module sequence_tb;
       if (kind == "cold")             run_cold(met);
       else if (kind == "unreachable") run_unreachable(met);
       else if (kind == "early")       run_early(met);
-      else if (kind == "ratio")       run_ratio(met);
+      else if (kind == "ratio")       run_ratio(1'b0, met);
+      else if (kind == "ratio_flat")  run_ratio(1'b1, met);
       else if (kind == "bad")         run_bad(met);
       else if (kind == "refloss")     run_refloss(met);
       else if (kind == "freeze_wide") run_freeze_wide(met);
