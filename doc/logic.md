@@ -152,6 +152,22 @@ under the floor or above 255, the ratio is outside the band's usable codes. FEED
 new band search, which takes the ring through stopped, and DAC and GAIN follow before ACQUIRE.
 A RATIO write during a search restarts it, and one in FAIL starts a new search.
 
+Past the last point the extrapolation uses the K measured near the old ratio's code. Where the
+band flattens toward code 0 it lands short, and the loop collects phase in e while it walks the
+code the rest of the way. Paying that phase back needs the integrator to take over the
+proportional path's share of the code, which at a third of the design K took up to 5.14 us on
+the typical ring of the logic bench (model, run build/signoff/logic3_1). After a feed we therefore drop the stale phase once, before the lock
+flag:
+
+- The sequencer counts updates in a row whose count is exactly N.
+- On the eighth, with |e| above 2, it asserts phase_drop for that update.
+- pi loads the integrator with the unrounded code of the update (I - Kp e), clears e and fills
+  the droop history with the new integrator. The code does not move.
+
+The lock flag ends the watch, as do a search, a warm start and leaving ACQUIRE. The frequency is
+the loop's aim, and the phase against the old ratio carries no meaning for the new one. Note
+that a drop moves the integrator by Kp e, up to about 50 codes on that ring.
+
 ## Loss of reference
 
 refmon keeps a 3-bit Gray count of reference edges. Two flops clocked by g[0] sample it. g[0]
@@ -387,8 +403,9 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | sequence | Cold start at N = 16, 8 (fast ring, 44 counts at code 0) | Bands 2, 0, GAIN exact, lock 5.24 and 5.98 us after reset release |
 | sequence | Target above every band, below every band | cal_fail, FAIL with code 0 in band 2, code 255 in band 0 |
 | sequence | Write on the first edge after rst_n rises | Lost, ID reads the version on the first poll, the next write taken |
-| sequence | RATIO 12 to 13, 13 to 12 in band 1 | Through FEED, within 0.5% after 0.34 us |
-| sequence | RATIO 12 to 16 (outside band 1) | Band search to band 2 through stopped, one start pulse, within 0.5% after 4.98 us |
+| sequence | RATIO 12 to 13, 13 to 12 in band 1 | Through FEED, within 0.5% after 0.34 us, lock flag after 0.22 us |
+| sequence | RATIO 12 to 16 (outside band 1) | Band search to band 2 through stopped, one start pulse, within 0.5% after 4.98 us, lock flag after 5.04 us |
+| sequence | RATIO 14 to 16 with band 2 flattening to a third of its slope below code 190 | Within 0.5% after 0.82 us, lock flag after 1.00 us. The RTL without the phase drop gave the lock flag after 4.80 us |
 | sequence | RATIO 7, 17, 0 and 31 | Refused, bad_ratio set, lock kept |
 | sequence | Reference gone 40 cycles at N = 16 | lor set, code held, 1 cycle LOST, 2 DISCARD, no cycle more than 1% fast |
 | sequence | Reference gone 3 cycles at N = 16, 2 at N = 12 | No lor. At N = 12 the gap count is implausible and goes through DISCARD |
@@ -400,6 +417,14 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | sequence | The same with the trial at 191 aliased to 15 counts | Listed miss: the search ends on an aliased code, the loop's rules restart it, and it ends there again |
 | sequence | Warm start at code 0 of band 2 on the fast ring (44 counts read as 12) | One search restart, range flag set, locked in band 2 at code 238, error 0.232%, loss flag never set |
 | reset | Icarus, all outputs and 16 register reads | unknown_outputs = 0 |
+
+A ratio case passes when the 16-cycle error stays within 0.5 % and the lock flag holds, both
+from at most 1.5 us after the write when the band is kept and 10 us when it changes.
+
+The logic bench (`signoff sim signoff/aclk.toml logic`) runs the same RTL around the loop model
+with rings typed in from schematic runs. In run build/signoff/logic3_2 (model) it printed 136
+checks and `failures = 0`, with the 72 ratio changes of the typical ring relocking in 0.22 to
+0.98 us within a band and 5.08 to 6.00 us across bands.
 
 `bench/freeze_cases.sh` prints each case's figure and two worst figures: release_fast_pct over
 the droops held at the reset FREEZE_MAX (0.9839 %, from N = 8) and sag_fast_pct over the step
@@ -482,6 +507,4 @@ Note the following about the tools:
 ## Not built yet
 
 - The noise shaper on the code fraction.
-- The self-checking logic bench around the C++ model, with its unreachable-target case. The
-  sequence cases above run on the behavioural ring only.
 - The OpenROAD flow.
