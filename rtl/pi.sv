@@ -182,7 +182,7 @@ module pi (
       for (int j = 0; j < 32; j++) history[j] <= 12'hff0;
     end else if (load) begin
       for (int j = 0; j < 32; j++) history[j] <= {preset, 4'h0};
-    end else if (update && phase_drop) begin
+    end else if (phase_drop) begin
       position_write <= position_write + 5'd1;
       for (int j = 0; j < 32; j++) history[j] <= code_integrator[23:12];
     end else if (update) begin

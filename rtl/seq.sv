@@ -457,11 +457,9 @@ module seq
   assign range_event = update && ((code == 8'd255) || (code == floor));
 
   // STALE PHASE AFTER A FEED
-  // When the fed-forward code misses, the loop collects e while it walks the code, and where
-  // the band is flat it pays that phase back slowly and hunts for microseconds. Once the count
-  // has held at N for eight updates after a feed, e is moved into the code and cleared, so the
-  // wide gear starts again from the code that runs at N. It is done once a feed and never in
-  // lock, where e is the phase that the droop freeze and the lock rule watch.
+  // A feed that misses on a flat band leaves e full of phase against the old ratio, which the
+  // wide gear would pay back for microseconds. Once the count has held at N for eight updates,
+  // e is moved into the integrator, once a feed and never in lock, where the freeze watches e.
   localparam logic [3:0] SETTLED_UPDATES = 4'd8;
 
   logic       feed_walk;            // fed-forward code not yet settled at N

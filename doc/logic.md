@@ -422,7 +422,7 @@ A ratio case passes when the 16-cycle error stays within 0.5 % and the lock flag
 from at most 1.5 us after the write when the band is kept and 10 us when it changes.
 
 The logic bench (`signoff sim signoff/aclk.toml logic`) runs the same RTL around the loop model
-with rings typed in from schematic runs. In run build/signoff/logic3_2 (model) it printed 136
+with rings typed in from schematic runs. In run build/signoff/logic3_3 (model) it printed 136
 checks and `failures = 0`, with the 72 ratio changes of the typical ring relocking in 0.22 to
 0.98 us within a band and 5.08 to 6.00 us across bands.
 

@@ -44,7 +44,7 @@ integrator, so the code does not move and the wide gear goes on from there. It h
 once a feed and never with the lock flag set, so the freeze and the lock rule are left alone.
 
 After the fix the six changes relock in 0.68 to 0.98 us and the bench prints `failures = 0`, 136
-checks (model, run build/signoff/logic3_2). In the trace of 12 to 15 after the fix the code
+checks (model, run build/signoff/logic3_3). In the trace of 12 to 15 after the fix the code
 settled at 18 on cycle 40 and the lock flag came on cycle 46. The other relock figures moved by at most 0.02 us.
 
 The sequence testbench has a case for it, ratio_flat: band 2 of the behavioural ring flattens
