@@ -279,12 +279,24 @@ fi
 
 # KIT CELL CHAIN
 # Ten kit inverters on the drooping supply show how much the logic that this clock times slows
-# under the same step. A kit inverter on the steady supply shapes a 500 MHz source into real
-# edges, and the last inverter is loaded by one more.
+# under the same step. A kit inverter on the steady supply shapes the source into real edges, and
+# the last inverter is loaded by one more. The source launches an edge every 1 ns only from 20 ns
+# before the step to 4 ns after it, because a chain that switches through the whole run doubles
+# its CPU time.
 chain=""
 chain_columns=""
 if [ "$entry" = droop ]; then
-    chain="vchain chain_src 0 pulse(0 $vdd 0.5n 100p 100p 0.9n 2n)
+    chain_source=$(awk -v t0="$droop_s" -v v="$vdd" 'BEGIN {
+        printf "pwl(0 0"
+        level = 0
+        for (k = 0; k < 24; k++) {
+            t = t0 - 19.75e-9 + k * 1e-9
+            printf " %.6e %s %.6e %s", t - 50e-12, level * v, t + 50e-12, (1 - level) * v
+            level = 1 - level
+        }
+        print ")"
+    }')
+    chain="vchain chain_src 0 $chain_source
 rchain chain_src chain_in 1k
 xchain0 chain_in 0 0 vdd_dig vdd_dig chain0 sky130_fd_sc_hd__inv_1"
     for stage in $(seq 1 12); do

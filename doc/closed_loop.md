@@ -42,11 +42,12 @@ cycles and steps it back up.
 | both | transient_cpu_min, ring_points_cpu_min | CPU time of the closed-loop transient and of the ring points |
 | both | transient_cycles | Reference cycles simulated in the closed-loop transient |
 
-The kit cell chain is a `sky130_fd_sc_hd__inv_1` on the steady supply, driven by a 500 MHz
-source through 1 kOhm, then twelve `inv_1` on the drooping supply. The delay from the first to
-the eleventh of these is read at half the supply of that instant, for rising and falling
-launches apart, and averaged over the 160 ns before the step and over the launches of the 2 ns
-after the supply has come within a tenth of the step of its low. The chain shows how much the
+The kit cell chain is a `sky130_fd_sc_hd__inv_1` on the steady supply, driven through 1 kOhm by
+a source that launches an edge every 1 ns from 20 ns before the step to 4 ns after it, then
+twelve `inv_1` on the drooping supply. The delay from the first to the eleventh of these is
+read at half the supply of that instant, for rising and falling launches apart, and averaged
+over the launches before the step and over those of the 2 ns after the supply has come within a
+tenth of the step of its low. The chain shows how much the
 logic that this clock times slows under the same step, so drop_pct can be read against it.
 
 ## Model agreement
