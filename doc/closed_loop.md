@@ -66,3 +66,53 @@ hold its ring and reference rising edges, one time in seconds a line.
   distance from it. agree_pct is the largest |phi_model - phi_deck| as a share of the peak.
 
 At least 16 paired edges and a peak of at least 0.5 cycles are needed, or the tool fails.
+
+## Run length and CPU time
+
+Transistor runs are budgeted in reference cycles. The simulator's step is set by the
+truncation error and the breakpoints, about 27 ps on average at a 40 ps limit, and it stays
+short whether the ring runs or not, so the CPU time of a run follows its simulated time.
+
+| Run | Before the warm start | After it | Reference cycles in the deck |
+|---|---|---|---|
+| loop | 23 edges at 200 MHz (115 ns) | 69 cycles, to cycle 68 | 92 |
+| droop | 23 edges at 200 MHz (115 ns) | 57 cycles, to cycle 56 | 80 |
+
+The loop run ends at cycle 68 because the narrow gear comes no sooner than 24 cycles after the
+lock flag, which the design review's models put at cycle 16 to 27, and the run must then hold
+lock 16 cycles in that gear. The droop run starts its droop at cycle 24, holds it 24 cycles and
+ends 8 cycles after the release.
+
+We measured the CPU time of these runs on a machine that four sessions shared, where the bench
+as first landed ran 2.8 times slower than in the CI run of its landing (run loop_tt_base, see
+the failure note on the closed-loop CPU time). The estimates for a CI machine divide by that
+factor and are no more than estimates.
+
+| Run (schematic, `signoff sim ... --out build/signoff/RUN`) | Ring points | Transient | Estimate on a CI machine |
+|---|---|---|---|
+| loop_tt_base, bench as first landed, tt | 11.2 min | 56 min, extrapolated from cycle 11 | 20 min (18 to 21 measured in CI) |
+| loop_tt_e, this bench, first-cut DCO, tt | 2.8 min | 36.5 min | 13 min |
+| loop_ss_hot_e, the same at ss_hot | 3.0 min | 28.9 min | 10 min |
+
+The droop run simulates 80 reference cycles against the loop's 92, so its transient should
+take about seven eighths of the loop's.
+
+## CI time
+
+signoff runs every bench and corner side by side, one core each, with as many cores as the
+machine has (`-j` defaults to all of them, and `.ci/run` passes it explicitly). The runs start
+in the order of the rows, so the locked rows' benches (ring, DAC, counter, bias, droop, loop,
+model) start first. On 8 cores the wall time is set by the longest run, a loop transient, plus
+the short runs ahead of it. On 2 cores it is the CPU total divided by two.
+
+| Part | Per corner (CPU-min on a CI machine) | Three corners | Source |
+|---|---|---|---|
+| loop | 14 | 42 | estimate above |
+| droop | 12 | 36 | estimate above |
+| ring | 10 | 30 | budget |
+| model | 3 | 9 | 8.2 min measured here at tt (model bench's own CPU figure), divided by 2.8 |
+| dac, counter, bias, logic, reset, flow | | about 40 | a guess: the CI run of the first loop spent 54 of its 218 CPU-minutes outside the loop and droop benches, its ring bench included |
+| Total | | about 157 | against 180 |
+
+`.ci/run` prints the wall and CPU time of each `signoff run`, so the next CI run will replace
+these estimates with its own figures.
