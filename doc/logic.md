@@ -156,8 +156,8 @@ Past the last point the extrapolation uses the K measured near the old ratio's c
 band flattens toward code 0 it lands short, and the loop collects phase in e while it walks the
 code the rest of the way. Paying that phase back needs the integrator to take over the
 proportional path's share of the code, which at a third of the design K took up to 5.14 us on
-the typical ring of the logic bench (model, run build/signoff/logic3_1). After a feed we therefore drop the stale phase once, before the lock
-flag:
+the typical ring of the logic bench (model, run build/signoff/logic3_1). After a feed we
+therefore drop the stale phase once, before the lock flag:
 
 - The sequencer counts updates in a row whose count is exactly N.
 - On the eighth, with |e| above 2, it asserts phase_drop for that update.
@@ -166,7 +166,8 @@ flag:
 
 The lock flag ends the watch, as do a search, a warm start and leaving ACQUIRE. The frequency is
 the loop's aim, and the phase against the old ratio carries no meaning for the new one. Note
-that a drop moves the integrator by Kp e, up to about 50 codes on that ring.
+that a drop moves the integrator by Kp e, which is 3.3 codes for each count of e with the GAIN
+that band 1 of that ring measures at N = 12.
 
 ## Loss of reference
 
