@@ -166,8 +166,8 @@ therefore drop the stale phase once, before the lock flag:
 
 The lock flag ends the watch, as do a search, a warm start and leaving ACQUIRE. The frequency is
 the loop's aim, and the phase against the old ratio carries no meaning for the new one. Note
-that a drop moves the integrator by Kp e, which is 3.3 codes for each count of e with the GAIN
-that band 1 of that ring measures at N = 12.
+that a drop moves the integrator by Kp e, which is 3.3 codes for each count of e when GAIN
+holds a K of 0.043 counts an LSB.
 
 ## Loss of reference
 
