@@ -19,12 +19,12 @@ measured there (K of 0.043 counts an LSB) and set code 61. The ring runs at N = 
 where K is 0.014.
 
 - From code 61 the ring ran short by about half a count a cycle, so e rose while the wide gear
-  walked the code down. The count held at 15 from about cycle 40 on, at code 18 to 21. By then
-  the ring had collected 18 counts of phase.
-- With e near 15 the proportional path (Kp of the wide gear, 3.3 codes a count at K = 0.043) held the code about 50
-  codes below the integrator. Lock needs |e| of 2 or less, so that phase had to be paid back,
-  and the integrator had to take over those 50 codes at Ki / GAIN, 0.024 codes a cycle for each
-  count of e.
+  walked the code down. The count held at 15 from about cycle 40 on, when the code had come
+  down to 18. By then the ring had collected 18 counts of phase.
+- With e near 15 the proportional path of the wide gear (3.3 codes a count at K = 0.043) held
+  the code about 50 codes below the integrator. Lock needs |e| of 2 or less, so that phase had
+  to be paid back, and the integrator had to take over those 50 codes at the wide gear's
+  integral rate, 0.024 codes a cycle for each count of e.
 - The code then hunted between 10 and 15 with the count at N and e falling by about 0.05
   counts a cycle. 8 counts of phase were still left at cycle 259.
 
