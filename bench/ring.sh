@@ -101,7 +101,8 @@ CONTROL
 }
 
 # Four cycles in the old band, sel = 000, a wait of at least five old periods for the stop,
-# the new band's sel bit, a start pulse 1 ns later and 12 cycles in the new band.
+# the new band's sel bit, a start pulse 1 ns later and 12 cycles in the new band. The periods
+# are those of the slowest corner (ss_hot), less about 10 %.
 ring_change() {
     local from=$1 to=$2 code=$3
     local f_old f_new fast
@@ -110,8 +111,8 @@ ring_change() {
         f_new=$(case $to in 3) echo 0.85e9 ;; 5) echo 0.55e9 ;; 7) echo 0.38e9 ;; esac)
         fast=1.8e9
     else
-        f_old=$(case $from in 3) echo 4.0e8 ;; 5) echo 2.2e8 ;; 7) echo 1.6e8 ;; esac)
-        f_new=$(case $to in 3) echo 4.0e8 ;; 5) echo 2.2e8 ;; 7) echo 1.6e8 ;; esac)
+        f_old=$(case $from in 3) echo 4.7e8 ;; 5) echo 2.8e8 ;; 7) echo 1.8e8 ;; esac)
+        f_new=$(case $to in 3) echo 4.7e8 ;; 5) echo 2.8e8 ;; 7) echo 1.8e8 ;; esac)
         fast=0.9e9
     fi
     local from2=0 from1=0 from0=0 to2=0 to1=0 to0=0

@@ -84,7 +84,10 @@ final value.
 
 Runs are `signoff sim signoff/aclk.toml dac --corner CORNER --samples 0 -j 1` and likewise
 for the bias bench. The DAC figures were measured again on the netlist with grouped units
-(build/signoff/lead_dac, lead_dac_ss_hot, lead_dac_ff_cold) and came out the same.
+(build/signoff/lead_dac, lead_dac_ss_hot, lead_dac_ff_cold) and came out the same. After the
+DCO rework, with only comments changed in these cells, the runs build/signoff/dco_dac_ss_hot,
+dco_dac_ff_cold, dco_bias_tt, dco_bias_ss_hot and dco_bias_ff_cold gave the same figures again
+(1.2, 1.1, 0.8, 0.8 and 0.9 minutes of CPU).
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -107,7 +110,8 @@ tt) are met.
 
 The run is `signoff sim signoff/aclk.toml dac --corner tt --samples 10 -j 2` (build/signoff/lead_dac_mc),
 with the kit's mismatch models and the seeds that signoff draws, on the netlist with grouped
-units. It took 6.8 minutes of CPU time.
+units. It took 6.8 minutes of CPU time. The same command with the nominal run included
+(build/signoff/dco_dac_tt) gave the same figures in 12.6 minutes of CPU.
 
 | Figure | Lowest | Highest | Sigma |
 |---|---|---|---|
@@ -141,6 +145,16 @@ vdd - 0.09 V - Vdsat - vg(255), from a separate operating point at code 255.
 The first crossing found the bias core out of headroom (vg(255) was 0.864 V) before XMN2
 and the lvt mirror were widened. The table is from the final netlist. INL reaches
 0.77 LSB at the third crossing, where the margin is smallest.
+
+## Supply steps
+
+A hand run at tt of bias, dac, dco and outbuf with the code at 187 (see the DCO note) shows how
+vg follows a 90 mV supply droop held 480 ns. vg falls from 0.8143 V to 0.8010 V in the droop,
+because the unit sources lose about 1.6 % of their current with their headroom. After the
+supply steps back up, vg rises 4 mV above its old level within 2 ns, dips 6 mV below it for
+about 20 ns and settles within 80 ns. The dip makes the ring's shortest cycle 0.745 % short.
+A 1 pF MIM capacitor from ibias to vdd did not change it (0.804 %). Cascoded unit sources, as
+suggested in the open item below, were not tried.
 
 ## Open items
 

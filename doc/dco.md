@@ -18,14 +18,17 @@ top to vring.
   frequency by about the same share over the slow half of a band.
 - The floor keeps the ring running at code 255, where the standard-Vt device is nearly off, and
   flattens the slow end, because its current rises as vring falls.
-- Slice A always runs. Slice B joins in the 5- and 3-stage bands and slices C and D in the
-  3-stage band, switched at their tops by 4 um PMOS from the select flop outputs (B on q1 or q2,
-  C and D on q2). The header current thus steps 1 : 2 : 4 with the band. With the ring alone
-  the 3-stage band is only 1.6 times as fast as the 7-stage band at equal vring, because the
-  band gates, keeper and enables add a fixed delay at stage 1, and the switched slices move the
-  bands apart to 2.4 : 1 at code 0.
-
-The flops change only while the ring is stopped, so the slices switch with no ring running.
+- Slice A always runs. Slices C and D join in the 3-stage band, switched at their tops by 4 um
+  PMOS from q2. Slice B joins in the 5- and 3-stage bands, and it also stays on while either of
+  those band gates is still enabled, through a level shifter from each gate enable to vdd. The
+  header current thus steps 1 : 2 : 4 with the band. With vring from a source the 3-stage band
+  runs only 1.6 times as fast as the 7-stage band, because the band gates, keeper and enables
+  add a fixed delay at stage 1, and the switched slices move the bands apart to 2.4 : 1 at
+  code 0.
+- On a stop out of the 3-stage band the header falls from four slices to two before the gate
+  opens, which slows the last cycles enough for the gate to turn off cleanly. Falling to one
+  slice starved the enable logic at ff_cold, and holding all four left a runt at stage 1 (see
+  the failure note on slice switching).
 
 ### Ring, band gates and select flops
 
@@ -73,7 +76,7 @@ Runs build/signoff/dco_ring3_tt, dco_ring3_ss_hot and dco_ring3_ff_cold took 9.3
 | f_min_mhz | 217 | 192 | 264 | at most 400 |
 | f_max_mhz | 1206 | 932 | 1575 | at least 800 |
 | overlap_75_pct | 40.8 | 30.1 | 44.2 | at least 10 |
-| overlap_53_pct | 20.5 | 13 | 21.3 | at least 10 |
+| overlap_53_pct | 20.5 | 13.0 | 21.3 | at least 10 |
 | span_7 | 2.34 | 2.11 | 2.45 |  |
 | span_5 | 2.11 | 1.91 | 2.19 |  |
 | span_3 | 1.91 | 1.76 | 1.95 |  |
@@ -116,7 +119,9 @@ band, where the floor and the switching device carry similar currents.
 
 Hand run at tt of the bias, dac, dco and outbuf with the code held at 187 (803.7 MHz) and a
 90 mV supply step with 1 ns edges, held 480 ns (24 reference cycles) and then released
-(deck build/hand/rel_tt_187.sp, 640 ns, 535 s of CPU). Periods are taken at clk_out.
+(deck build/hand/rel_tt_187.sp, 640 ns, 535 s of CPU). The run used the header before the
+level shifters were added, which is the same circuit while the ring runs in one band. Periods
+are taken at clk_out.
 
 | Figure | Value |
 |---|---|
@@ -126,6 +131,12 @@ Hand run at tt of the bias, dac, dco and outbuf with the code held at 187 (803.7
 | Shortest cycle after the release, against the period before the droop | 0.745 % short, 9.4 ns after the release |
 | Mean period 10 to 30 ns after the release | 0.37 % short |
 
+A shorter hand run at ff_cold (build/hand/dn_ff_111.sp, 5-stage band, code 111, 802.2 MHz,
+100 ns, 94 s of CPU) gave 11.2 % in the second cycle and 11.5 % over 50 to 100 ns. The same deck
+at ss_hot stopped in ngspice's model parameter check (Pclm of the bias's 20 um pfet not
+positive), although the signoff runs of the same cells at ss_hot pass that check. It was not
+pursued, so there is no hand droop figure at ss_hot.
+
 The droop gain meets the specification's 2.5 % with a wide margin, and the second cycle is
 inside our own 12 % ceiling, but the settled drop is above it. The header's source-gate
 voltage follows the supply one for one, and the floor resistors add about a third again,
@@ -134,7 +145,11 @@ helps: its vg falls by 13 mV in the droop, because the unit sources lose some cu
 their headroom.
 
 After the release vg rises by 4 mV within 2 ns and then dips 6 mV below its old level for about
-20 ns, which gives the short cycles. The first cut had +21 mV and -7 mV.
+20 ns, which gives the short cycles. The first cut had +21 mV and -7 mV. A 1 pF MIM capacitor
+from the DAC's mirror gate (ibias) to vdd, which should hold the units' source-gate voltage
+through the step, changed nothing: the shortest cycle was 0.804 % short (same deck with that
+capacitor added, build/hand/rel_cap_tt_187.sp, 417 s of CPU). It is not in the cell. The path of
+the dip has not been found.
 
 ## Open items
 
@@ -144,9 +159,9 @@ After the release vg rises by 4 mV within 2 ns and then dips 6 mV below its old 
   band. Less fixed delay at stage 1, or an undegenerated path in the 3-stage band that turns on
   only near code 0, are the ways to get it back. Neither was tried.
 - The droop gain settles at 14.0 % at tt, above our 12 % ceiling (second cycle 11.6 %), and the
-  shortest cycle after the release is 0.745 % short, above our 0.5 %. Droop at ss_hot and
-  ff_cold was not run by hand.
-- The 5-to-3 overlap is 12.9 % at ss_hot, above the specification's 10 % but below our 20 %.
+  shortest cycle after the release is 0.745 % short, above our 0.5 %. The release was run at
+  tt only, and the droop was not run by hand at ss_hot.
+- The 5-to-3 overlap is 13.0 % at ss_hot, above the specification's 10 % but below our 20 %.
 - The stage devices stay at the minimum length of 0.15 um, because the 3-stage band has no
   speed to spare for the longer devices that flicker noise favours. Jitter has not been
   estimated.
