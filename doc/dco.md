@@ -63,7 +63,10 @@ the dco and outbuf alone with vg from a source through the DAC's output resistan
 4.7 kOhm with 34 fF). Frequencies in MHz.
 
 Runs build/signoff/dco_ring3_tt, dco_ring3_ss_hot and dco_ring3_ff_cold took 9.3, 9.2 and
-11.0 minutes of CPU.
+11.0 minutes of CPU. With the band-change runs then timed from the slowest corner's periods
+instead of lower guesses, dco_ring4_ss_hot and dco_ring4_ff_cold gave the same figures in 8.1
+and 10.4 minutes, so ff_cold is still 0.4 minutes over our 10-minute budget. tt was not run
+again after that change.
 
 | Band | tt code 0 / 255 | ss_hot code 0 / 255 | ff_cold code 0 / 255 |
 |---|---|---|---|
@@ -172,3 +175,5 @@ the dip has not been found.
   48.5 % near 900 MHz and 43.2 % at code 255 of the 3-stage band).
 - The crossings (slow and cold, fast and hot at low supply, passives against transistors) were
   not run for the dco and outbuf.
+- The ring bench takes 10.4 minutes of CPU at ff_cold, over our 10 minutes. Its runs are sized
+  for the slowest corner, so the fast corner simulates more cycles than it needs.
