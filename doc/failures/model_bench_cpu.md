@@ -48,4 +48,7 @@ With the reworked dco the lock points spread over all three bands, so each band 
 fine, other-supply and chord runs, and the coarse tuning must cover every band at every 32nd
 code to place the lock points within a code. The run at tt (build/signoff/model_tt) then took
 754 s in ngspice and 772 s in all, against 600 s. The chords (three runs, about 240 s) and the
-tuning at the other supplies (about 130 s) cost most. This is still open.
+tuning at the other supplies (about 130 s) cost most. The run at ss_hot
+(build/signoff/model_ss_hot) took 1003 s in ngspice and 1031 s in all, with four supplies and
+slower transients. This is still open: the chords and the other-supply tuning would have to
+shrink by about half at ss_hot.
