@@ -111,29 +111,30 @@ name with its figure, and stays in the sweep.
 
 Model figures, each fitted to the block runs of its own run on the schematic with the reworked
 dco: `signoff sim signoff/aclk.toml model --corner CORNER --out build/signoff/model_CORNER`.
-The tt and ss_hot runs used the logic as merged at 79364ff. The model's frequency at the chord
+The tt and ss_hot runs used the logic as merged at 79364ff, the ff_cold run the logic as merged
+at 8d182c6. The model's frequency at the chord
 codes agrees with the transistor runs within 0.1 % at tt (401.7 against 402.0 MHz at code 109
 of band 0, 803.0 against 803.7 MHz at code 187 of band 2).
 
-| Figure | tt | ss_hot | Limit |
-|---|---|---|---|
-| `cold_lock_us` | 6.67 | 5.93 | at most 10 |
-| `relock_us` | 1.36 | 2.34 | at most 1.5 |
-| `bw_narrow_mhz` | 0.389 | 0.445 | 0.3 to 0.7 |
-| `bw_wide_mhz` | 2.48 | not printed | at most 5 |
-| `ferr_mean_pct` | 0.0145 | 0.0169 | at most 0.05 |
-| `lock_short_pct` | 0.731 | 0.517 | at most 0.5 |
-| `droop_release_short_pct` | 1.30 | 2.19 | at most 1 |
-| `gain_error_pct` | 7.62 | 13.98 | at most 10 |
-| `r1_short_pct`, `r1_misses` | 1.63, 5 of 60 | 1.69, 6 of 60 | every cycle within 1 % |
-| `early_droop_short_pct` | 1.15 | 1.54 | 1 |
-| `gap_short_pct`, `gap_misses` | 0.80, 0 of 27 | 1.69, 12 of 27 | every cycle within 1 % |
-| `step_error_pct`, `step_short_pct` | 0.058, 1.66 | 0.080, 2.14 | none set |
-| `band_change_relock_us` | 1.14 | 99 (11 to 12 never settles) | none set |
-| `ramp_lock_losses` | 0 of 6 | 0 of 6 | 0 |
-| CPU, s (ngspice) | 772 (754) | 1031 (1003) | 600 |
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| `cold_lock_us` | 6.67 | 5.93 | 6.41 | at most 10 |
+| `relock_us` | 1.36 | 2.34 | 1.12 | at most 1.5 |
+| `bw_narrow_mhz` | 0.389 | 0.445 | 0.377 | 0.3 to 0.7 |
+| `bw_wide_mhz` | 2.48 | not printed | 2.29 | at most 5 |
+| `ferr_mean_pct` | 0.0145 | 0.0169 | 0.0145 | at most 0.05 |
+| `lock_short_pct` | 0.731 | 0.517 | 0.740 | at most 0.5 |
+| `droop_release_short_pct` | 1.30 | 2.19 | 1.86 | at most 1 |
+| `gain_error_pct` | 7.62 | 13.98 | 4.55 | at most 10 |
+| `r1_short_pct`, `r1_misses` | 1.63, 5 of 60 | 1.69, 6 of 60 | 1.39, 5 of 60 | every cycle within 1 % |
+| `early_droop_short_pct` | 1.15 | 1.54 | 0.73 | 1 |
+| `gap_short_pct`, `gap_misses` | 0.80, 0 of 27 | 1.69, 12 of 27 | 1.39, 9 of 27 | every cycle within 1 % |
+| `step_error_pct`, `step_short_pct` | 0.058, 1.66 | 0.080, 2.14 | 0.030, 2.58 | none set |
+| `band_change_relock_us` | 1.14 | 99 (11 to 12 never settles) | 0.38 | none set |
+| `ramp_lock_losses` | 0 of 6 | 0 of 6 | 0 of 6 | 0 |
+| CPU, s (ngspice) | 772 (754) | 1031 (1003) | 595 (566) | 600 |
 
-Both runs are over the bench's CPU budget (see the note on the bench's CPU time). At N = 8 the
+The tt and ss_hot runs are over the bench's CPU budget (see the note on the bench's CPU time). At N = 8 the
 freeze fired under the phase modulation at 0.4 to 0.7 MHz (tt) and 0.3 to 0.4 MHz (ss_hot), so
 the narrow-gear figure at that ratio includes frozen cycles, and at ss_hot the 2-count phase
 step fired the freeze at N = 8, so no wide-gear figure was printed. At ss_hot the gain misses
