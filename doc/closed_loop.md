@@ -50,6 +50,31 @@ over the launches before the step and over those of the 2 ns after the supply ha
 tenth of the step of its low. The chain shows how much the
 logic that this clock times slows under the same step, so drop_pct can be read against it.
 
+## Results
+
+Runs of this bench on the reworked DCO, schematic, 40 ps steps, made with `signoff sim` on the
+bench's command in `build/signoff/RUN`.
+
+| Figure | droop_tt_g, tt |
+|---|---|
+| Preset | code 187, 800.76 MHz (0.09 % fast), K 0.0717 counts per LSB |
+| Lock flag | set at cycle 13, droop at cycle 24 with the freeze armed in the wide gear |
+| drop_pct | 12.92 % (at least 2.5, and at most 12 by our own row) |
+| short_pct | 1.92 %, 15.8 ns after the release (at most 1) |
+| cell_stretch_pct | 9.67 % (359.4 ps to 394.2 ps through ten inverters) |
+
+| Figure | loop_tt_g, tt | loop_ss_hot_g, ss_hot |
+|---|---|---|
+| preset_offset_pct | 1.21 (code 190, 790.33 MHz) | 1.31 (code 148, 789.54 MHz) |
+| K (counts per LSB) | 0.0705 | 0.0481 |
+| lock_cycles | 22 | 24 |
+| ferr16_pct | 0.402 | 0.189 |
+| narrow_held_cycles | 24 | 22 |
+| power_mw | 0.902 | 0.842 |
+| Transient, ring points (CPU-min) | 37.1, 3.2 | 30.5, 3.1 |
+
+No run was made at ff_cold, and the model comparison is not part of the loop entry yet.
+
 ## Model agreement
 
 `agree_figures LOOP_WAVEFORM MODEL_RING MODEL_REFERENCE --ratio N [--from T]` compares the
@@ -73,10 +98,10 @@ Transistor runs are budgeted in reference cycles. The simulator's step is set by
 truncation error and the breakpoints, about 27 ps on average at a 40 ps limit, and it stays
 short whether the ring runs or not, so the CPU time of a run follows its simulated time.
 
-| Run | Before the warm start | After it | Reference cycles in the deck |
+| Run | Before the warm start | After it | Reference cycles (transient_cycles) |
 |---|---|---|---|
-| loop | 23 edges at 200 MHz (115 ns) | 69 cycles, to cycle 68 | 92 |
-| droop | 23 edges at 200 MHz (115 ns) | 57 cycles, to cycle 56 | 80 |
+| loop | 23 edges at 200 MHz (115 ns) | to cycle 68 | 91 |
+| droop | 23 edges at 200 MHz (115 ns) | to cycle 56 | 79 |
 
 The loop run ends at cycle 68 because the narrow gear comes no sooner than 24 cycles after the
 lock flag, which the design review's models put at cycle 16 to 27, and the run must then hold
@@ -94,8 +119,9 @@ factor and are no more than estimates.
 | loop_tt_e, this bench, first-cut DCO, tt | 2.8 min | 36.5 min | 13 min |
 | loop_ss_hot_e, the same at ss_hot | 3.0 min | 28.9 min | 10 min |
 
-The droop run simulates 80 reference cycles against the loop's 92, so its transient should
-take about seven eighths of the loop's.
+The droop run simulates 79 reference cycles against the loop's 91. Its transient took 30.7
+CPU-minutes at tt on the reworked DCO (run droop_tt_g), about 11 on a CI machine by the same
+factor.
 
 ## CI time
 
@@ -108,7 +134,7 @@ the short runs ahead of it. On 2 cores it is the CPU total divided by two.
 | Part | Per corner (CPU-min on a CI machine) | Three corners | Source |
 |---|---|---|---|
 | loop | 14 | 42 | estimate above |
-| droop | 12 | 36 | estimate above |
+| droop | 12 | 36 | droop_tt_g above |
 | ring | 10 | 30 | budget |
 | model | 3 | 9 | 8.2 min measured here at tt (model bench's own CPU figure), divided by 2.8 |
 | dac, counter, bias, logic, reset, flow | | about 40 | a guess: the CI run of the first loop spent 54 of its 218 CPU-minutes outside the loop and droop benches, its ring bench included |
