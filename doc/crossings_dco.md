@@ -1,0 +1,47 @@
+# DCO crossings
+
+The ring bench was run once at two crossings of the specification's ranges, outside CI, on the
+schematic with the cells as landed (commit fd2ab04 on main):
+
+- slow and cold: `signoff sim signoff/aclk.toml ring --corner ss_hot --at temp=-40`, ss devices,
+  high R and C, 1.71 V, -40 C (run build/signoff/dco_ring_x_ss_cold, 9.4 minutes of CPU);
+- fast and hot at low supply: `signoff sim signoff/aclk.toml ring --corner ff_cold --at temp=125
+  --at vdd=1.71`, ff devices, low R and C (run build/signoff/dco_ring_x_ff_hot, 9.2 minutes).
+
+The third crossing, tt devices with high and with low passives, was not run, because `--at`
+sets vdd, temperature and parameters but not the passives' corner, and there was no time left
+for a hand deck. The outbuf has no bench of its own and was covered only as the ring bench's load.
+
+## Results
+
+Frequencies in MHz, from the runs above.
+
+| Figure | ss, 1.71 V, -40 C | ff, 1.71 V, 125 C | Limit |
+|---|---|---|---|
+| f_hi_7 / f_lo_7 | 359.0 / not measured | 571.8 / 301.1 | |
+| f_hi_5 / f_lo_5 | 552.7 / 243.1 | 834.6 / 480.7 | |
+| f_hi_3 / f_lo_3 | 903.2 / 448.4 | 1308.9 / 807.3 | |
+| f_min_mhz | not given | 301.1 | at most 400 |
+| f_max_mhz | 903.2 | 1308.9 | at least 800 |
+| overlap_75_pct | 47.7 | 18.9 | at least 10 |
+| overlap_53_pct | 23.3 | 3.4 | at least 10 |
+| change_restarts | 7 of 12 | 12 of 12 | 12 |
+| change_min_pulse_pct | not given | 39.0 | at least 40 |
+| step_max_pct | not given | 0.359 | at most 0.5 |
+
+## Misses
+
+- Fast and hot at low supply: the 5-stage and 3-stage bands overlap by only 3.4 %, below the
+  specification's 10 %. The switched slices step the header 1 : 2 : 4, and at ff and 125 C the
+  3-stage band's slow end (807 MHz) sits just below the 5-stage band's top (835 MHz). The
+  800 MHz target is still reached, in the 5-stage band.
+- Fast and hot at low supply: the narrowest pulse in a band change is 39.0 %, below 40 %.
+- Slow and cold: most sweep points of the 7-stage band, and the slow halves of the other two,
+  gave 6 to 9 rising edges in the second half of their runs against the 10 the ring figures
+  need. The ring there runs up to about 45 % slower than the run lengths assume (they are sized
+  for ss_hot), so f_min, the lock points and five of the band changes were not judged. This is a
+  miss of the bench, and the ring's slow end at ss and -40 C is not known.
+- Slow and cold: the change from 3 to 5 stages at code 255 did not stop ("no stop longer than
+  3 old periods at clk_int"), the failure that the slice switching was changed to mend at
+  ff_cold (see the note on slice switching). The enable logic on vring is short of headroom when
+  both the ring's current and the temperature are low.
