@@ -262,20 +262,23 @@ block_chord() {
     local level bit code i=0 begin end windows=""
     declare -A pwl
     level() { if (( ($1 >> $2) & 1 )); then echo "$supply"; else echo 0; fi; }
-    for bit in 7 6 5 4 3 2 1 0; do pwl[$bit]="0 $(level "${codes[0]}" $bit)"; done
+    for bit in 7 6 5 4 3 2 1 0; do pwl[$bit]="0 $(level "${codes[0]%L}" $bit)"; done
     end=$start_ns
-    for code in "${codes[@]}"; do
+    local entry previous=""
+    for entry in "${codes[@]}"; do
+        code=${entry%L}
         measure_ns=$(block_chord_window "$out" "$band" "$code") || return 1
         flat_ns=$(block_calc "$settle_ns + $measure_ns")
         begin=$end
         end=$(block_calc "$begin + $flat_ns")
-        if [ $i -gt 0 ]; then
+        if [ -n "$previous" ]; then
             for bit in 7 6 5 4 3 2 1 0; do
-                pwl[$bit]="${pwl[$bit]} ${begin}n $(level "${codes[$((i - 1))]}" $bit) $(block_calc "$begin + 0.3")n $(level "$code" $bit)"
+                pwl[$bit]="${pwl[$bit]} ${begin}n $(level "$previous" $bit) $(block_calc "$begin + 0.3")n $(level "$code" $bit)"
             done
         fi
-        windows="$windows$code $(block_calc "($end - $measure_ns) * 1e-9") $(block_calc "$end * 1e-9")
+        [ "$entry" = "$code" ] && windows="$windows$code $(block_calc "($end - $measure_ns) * 1e-9") $(block_calc "$end * 1e-9")
 "
+        previous=$code
         i=$((i + 1))
     done
     local stop_ns=$end
@@ -308,19 +311,28 @@ xoutbuf tap clk_int clk_out vdd 0 outbuf
 ccnt clk_int 0 10f
 cload clk_out 0 50f
 .ic v(xdco.q0)=0 v(xdco.q1)=0 v(xdco.q2)=0 v(xdco.en0)=0 v(xdco.en1)=0 v(xdco.en2)=0 v(xdco.n1)=0
+* The bias and DAC's operating point goes straight to gmin stepping, as in their own sweep,
+* because Newton can land on a false root of the bias.
+.option noopiter
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 10p ${stop_ns}n 0 15p
-wrdata $name.txt v(clk_int)
+wrdata $name.txt v(clk_int) v(vg)
 .endc
 .end
 DECK
     } > "$folder/$name.sp"
     block_ngspice "$folder" "$name.sp" || return 1
-    "$block_bin/model_tables" flats "$folder/$name.txt" "v(clk_int)" "$folder/windows.txt" > "$folder/flats.txt" \
-        || { block_fail "no frequency on a flat of $folder"; return 1; }
+    # A flat without two edges is left out and listed, so the comparison names the chord it lacks.
+    : > "$folder/flats.txt"
+    local window
+    while read -r window; do
+        echo "$window" > "$folder/window.txt"
+        "$block_bin/model_tables" flats "$folder/$name.txt" "v(clk_int)" "$folder/window.txt" >> "$folder/flats.txt" \
+            2>> "$folder/missing.txt" || echo "chord run: no frequency at code ${window%% *} in band $band" >&2
+    done < "$folder/windows.txt"
     awk -v band="$band" '{ print band, $1, $2 }' "$folder/flats.txt" > "$folder/rows.txt"
     [ -s "$out/chords.txt" ] || echo "band code freq_hz" > "$out/chords.txt"
     cat "$folder/rows.txt" >> "$out/chords.txt"
@@ -352,6 +364,7 @@ cw_vg vg 0 4f
 xdco vg 0 0 0 0 clk_int tap vdd 0 dco
 xoutbuf tap clk_int clk_out vdd 0 outbuf
 cload clk_out 0 50f
+.option noopiter
 .control
 set num_threads=1
 set wr_singlescale
@@ -482,12 +495,11 @@ block_tables() {
     block_dac_table "$out" "$vdd" $others || return 1
 
     # COARSE TUNING
-    # Every 32nd code in the fastest band, where the lock points usually lie, and three in the others.
+    # Every 32nd code in each band, because the lock points may lie in any of them.
     local band code codes values
     for band in 0 1 2; do
         values=""
-        codes="0 128 255"
-        [ $band = 2 ] && codes="0 32 64 96 128 160 192 224 255"
+        codes="0 32 64 96 128 160 192 224 255"
         for code in $codes; do values="$values $(block_vg "$out" "$vdd" $code)$(block_scale $code)"; done
         block_tag=coarse block_spawn "coarse_$band" block_tuning "$out" $band "$vdd" $values
     done
@@ -513,7 +525,7 @@ block_tables() {
 
     # FINE TUNING, OTHER SUPPLIES, CHORDS
     # Fine flats one code either side of each lock code, the codes of its chord; at the other
-    # supplies every 16th code from 14 below the band's lowest lock code to 14 above its highest.
+    # supplies every 32nd code from 14 below the band's lowest lock code to 14 above its highest.
     # Chord flats settle for three filter time constants.
     local supply fine far chord centre settle_ns low high
     settle_ns=$(awk '{ printf "%.1f", 3 * $1 * 1e9 }' "$out/filter_tau.txt")
@@ -521,16 +533,16 @@ block_tables() {
         fine="" chord=""
         for centre in $(awk -v b=$band 'NR > 1 && $2 == b { printf "%d ", $3 + 0.5 }' "$out/lockpoints.txt"); do
             fine="$fine $((centre - 1)) $((centre + 1))"
-            chord="$chord $((centre - 1)) $((centre + 1))"
+            chord="$chord $((centre - 3))L $((centre - 1)) $((centre + 1))"
         done
         [ -n "$fine" ] || continue
         fine=$(echo $fine | tr ' ' '\n' | awk '$1 >= 0 && $1 <= 255' | sort -n -u)
-        chord=$(echo $chord | tr ' ' '\n' | awk '$1 >= 0 && $1 <= 255' | sort -n -u)
+        chord=$(echo $chord | tr ' ' '\n' | awk '$1 + 0 >= 0 && $1 + 0 <= 255' | sort -n -k1,1 | awk '{ c = $1 + 0; if (c in seen) next; seen[c] = 1; print }')
         low=$(echo $fine | tr ' ' '\n' | head -1)
         high=$(echo $fine | tr ' ' '\n' | tail -1)
         far=$(awk -v a=$((low - 14)) -v b=$((high + 14)) 'BEGIN {
             if (a < 0) a = 0; if (b > 255) b = 255
-            for (c = a; c < b; c += 16) print c; print b }')
+            for (c = a; c < b; c += 32) print c; print b }')
         values=""
         for code in $fine; do values="$values $(block_vg "$out" "$vdd" $code)$(block_flat_scale "$out" $band "$vdd" $code)"; done
         block_tag=fine block_spawn "fine_$band" block_tuning "$out" $band "$vdd" $values
