@@ -19,11 +19,17 @@ for tool in "$bin/freq" "$bin/loop_figures" "$bin/droop_figures"; do
 done
 
 # SIMULATOR SETTINGS
-# KLU and device bypass cut the CPU time of these decks by a third against the default solver.
+# KLU cuts the CPU time of these decks against the default solver. Device bypass is left off,
+# because with it the operating point at ff_cold lands on the bias's false state (ibias at
+# 1.71 V, vg at 1.88 V) and the ring runs at its code-0 speed whatever the code. At the fast
+# process KLU's operating point fails at some codes (gmin and source stepping both fail, and
+# the transient operating point ran 15 minutes for a 24 ns ring point), so the fast process
+# keeps the default solver, whose true gmin stepping converges.
 # Steps of at most 40 ps save about a quarter more against 20 ps, and move the ring frequency by
 # 0.15 % at 800 MHz. The ring points use the same settings, so the preset and K that they give
 # are those of the ring in the loop.
-solver=".options klu bypass=1"
+solver=".options klu"
+[ "${SIGNOFF_PROCESS:-}" != ff ] || solver=""
 max_step=40p
 
 # Runs DIR/NAME.sp and keeps its CPU seconds in NAME.cpu.

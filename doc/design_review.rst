@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before any design work by reviewers who had only the requirements and
 the plan. They worked concrete cases through it by hand and with small cycle-level loop models,
 and reported only faults they could show. The fixes below are part of the architecture we build
-to. A second reading of the plan added case S1. Each row names the test or run that covers it, or
-the later work that will.
+to. A second reading of the plan added cases S1 to S4, and a review of the first closed loop on
+transistors (the landed design, read cell by cell with the logs of its sign-off run) added D1 to
+D7. Each row names the test or run that covers it, or the later work that will. Figures are from
+the schematic unless a row says model or behavioural ring.
 
 .. list-table::
    :header-rows: 1
@@ -108,3 +110,119 @@ the later work that will.
        lasting_step_recovery of the project's configuration. Without the disarm the same case
        ends 5.1 % slow with the lock flag set. A lasting 90 mV step in the model's cases comes
        with the model (pending).
+   * - S2
+     - After calibration at one supply, a slow drift across 1.71 to 1.89 V can run the code into
+       either end of its range and leave the clock fast or slow with no flag. The supply's whole
+       range moves the frequency by about twice the gain for 90 mV.
+     - major
+     - A code held at the band's floor or at 255 sets a sticky range flag in STATUS, and with
+       abs(e) above 8 starts a new search. The reworked DCO's lower droop gain leaves more of
+       each band usable.
+     - Model case 2 at every corner: calibration at 1.71, 1.80 and 1.89 V and a slow ramp
+       across the range, no loss of lock in 6 of 6 ramps at tt, ss_hot and ff_cold (model
+       bench). Logic sequence test of a warm start pinned at the floor (range flag set, one
+       restart, lock).
+   * - S3
+     - The freeze was armed only in the narrow gear, so a droop in the 24 or more cycles between
+       the lock flag and the gear change, after a cold start or a ratio change, was tracked by the
+       wide gear and its release came out short.
+     - major
+     - The freeze is armed as soon as the lock flag sets, in either gear.
+     - Logic sequence test (5 % droop 2 cycles after the lock flag freezes 6 cycles later);
+       droop bench, whose droop now comes 24 cycles after the warm start in the wide gear; model
+       case 3 (droops 0 to 40 cycles after the lock flag, after a cold start and after a ratio
+       change): worst 1.15 % at tt, 1.54 % at ss_hot and 0.73 % at ff_cold against 1 %, so the
+       case is met at ff_cold only and stays open with the release rows of D2.
+   * - S4
+     - A ratio change whose target lies outside the present band's usable codes cannot be
+       reached by the code alone.
+     - major
+     - When the feed-forward falls below the count at code 255, under the floor or above 255,
+       the logic stops the ring, searches the bands again, then runs DAC and GAIN (K changes
+       with the band) before ACQUIRE. After any feed, a stale phase held in e is dropped once
+       the count has held N for eight updates, so a feed that lands on a flat band top does
+       not hunt.
+     - Logic bench on the model: every ordered pair of ratios from 8 to 16 on the typical
+       ring, within a band 0.22 to 0.98 us and across bands 5.08 to 6.00 us to within 0.5 %,
+       0 failures of 136 checks (run logic3_3). Logic sequence tests of 12 to 16 and of a
+       flattening band. Model case 4 at every corner (1.14 us at tt, 0.38 us at ff_cold, and
+       at ss_hot 11 to 12 never settled on the logic before the phase drop).
+   * - D1
+     - One LSB moved the first-cut DCO by 1.2 to 1.7 % near 800 MHz (1.52 % between codes 201
+       and 202 at tt), so the locked code's dither alone made cycles 1.35 to 1.7 % short, and K
+       overflowed GAIN at ff_cold.
+     - serious
+     - The header is four degenerated slices (source resistor and a poly floor each), switched
+       1 : 2 : 4 with the band, so each band spans about 2 : 1 and the bands sit 2.4 : 1.5 : 1
+       at code 0. The tuning is near linear over the slow half of each band.
+     - Ring bench row fine_step (our own, at most 0.5 %): largest step at the lock points of 400
+       to 800 MHz 0.457, 0.413 and 0.484 % at tt, ss_hot and ff_cold. Model row
+       locked_short_cycle (our own, at most 0.5 % over 1,000 locked cycles): 0.73, 0.52 and
+       0.74 %, open. The loop dithers over more than one code, so the narrow gear's limit
+       cycle, not the step, is what is left.
+   * - D2
+     - 90 mV slowed the first-cut DCO 20 to 28 %. A droop that outlasts FREEZE_MAX was retrimmed
+       and its release made cycles short by up to the droop gain, and a sag under the freeze
+       threshold was tracked and its release made cycles 1 to 2.3 % short.
+     - serious
+     - The degenerated header gives about 11 to 14 % for 90 mV. FREEZE_MAX resets to 255, so
+       droops up to 255 cycles are never retrimmed; after a timeout the pre-droop state is kept
+       and restored on a surplus (e falling by 3 in 8 cycles, or a two-cycle count of 2 N + 2).
+       The freeze window is 16 cycles at N = 16 (about 1.1 %), so a tracked sag is small. The
+       restore latency of at least three cycles is why the timeout is made long rather than
+       the restore fast.
+     - Droop bench rows droop_drop and droop_drop_high (our own, at most 12 %), with the kit
+       cell chain's stretch printed beside drop_pct (9.7 % at tt against a drop of 12.9 %).
+       Model row droop_release_short (our own, at most 1 %, droops held 24 to 200 cycles and
+       sags under the threshold): 1.30, 2.19 and 1.86 %, open. Freeze bench row
+       droop_release_fast (behavioural ring, 0.98 %, met).
+   * - D3
+     - The loop bench's "1 % slow" preset was the code nearest 0.99 of the target, 1.68 % slow
+       at tt and 0.75 % at ss_hot.
+     - serious
+     - The bench takes the first code at least 1 % slow and prints its offset.
+     - Loop bench row loop_preset_offset (our own, 1.0 to 1.5 % slow): 1.21 % at tt and 1.31 %
+       at ss_hot.
+   * - D4
+     - The ring bench ran nine codes a band at one supply, so a chord over 32 codes missed the
+       local gain by 10 to 25 %, and the DCO's supply sensitivity was never measured.
+     - serious
+     - The model bench measures in its own run the DAC transfer, the DCO's tuning on flats
+       around every lock point at the nominal supply and 90 mV above and below it, the filter
+       and the rail's response to a supply step, and two-code chords on transistors at each
+       lock code.
+     - Model row model_gain_chord (our own, at most 10 %): 7.6 % at tt, 14.0 % at ss_hot (code 90
+       of band 1, where one LSB is 0.16 %) and 4.6 % at ff_cold, open at ss_hot.
+   * - D5
+     - The counter wraps at 31 edges a reference cycle (1.55 GHz) and the first-cut DCO reached
+       1.7 GHz at tt and 2.2 GHz at ff_cold. A code past the alias read slow, and the loop sped
+       the ring up further and latched at code 0 with no flag.
+     - major
+     - The reworked DCO reaches 1.58 GHz at ff_cold (codes 0 to 23 of the 3-stage band). The
+       DAC search takes a count below that of a slower code as aliased and sets the band's
+       floor; a count outside N / 2 to 3 N / 2 is dropped and a second one restarts the search;
+       a code pinned at the floor with e above 8 restarts the search.
+     - Logic bench on the fast ring retyped from the ff_cold ring run: alias starts from code 0
+       and from the slowest code above the alias, both end locked at N. Logic sequence tests
+       (caught alias with floor 207; warm start at 44 counts read as 12). The case of an aliased
+       count that reads between the slower point and N needs a DCO of 2.2 % a code, and stays
+       a listed miss of the logic test.
+   * - D6
+     - Few devices of the dco, dac, outbuf and bias carried the reason for their size, and the
+       DCO note quoted a preset code that its run did not use.
+     - major
+     - A reason stands beside every device of the four cells, and the notes quote figures from
+       the runs they name.
+     - A count over the four cells: every transistor, resistor and MIM capacitor has a reason
+       on its line, and the estimated wire loads stand under a labelled group with theirs.
+   * - D7
+     - The cosim host wrote RATIO on the first reference edge after reset release, while the
+       logic's reset synchronizer still held the registers, so every transistor run ran at
+       N = 16 whatever it asked for.
+     - serious
+     - The host polls ID until it reads the version, then writes, reads back every register
+       it wrote and writes the result into the trace. Software must wait at least three
+       reference cycles after reset, or poll ID.
+     - Every closed-loop bench fails on a host mismatch or a missing "host: ok". Logic sequence
+       test and logic bench case of a write on the first edge after reset (lost, as specified,
+       and the write after the ID poll taken).

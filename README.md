@@ -3,14 +3,18 @@
 cascade-droop is an adaptive 400 to 800 MHz core clock for SKY130 at 1.8 V. A ring of 3, 5 or 7
 inverters runs from the core rail through a PMOS header, and a slow frequency-locked loop trims
 the header gate against a 50 MHz reference at ratios of 8 to 16. The header gate is referenced to
-vss through the DAC's resistor, so a supply droop lowers the header's drive one for one and the
-clock period stretches at once with the logic it times. The loop sees the droop as a count
-deficit and freezes, taking back what it moved during the detection window, so no cycle comes
-out short when the supply recovers.
+vss through the DAC's resistor, so a supply droop lowers the header's drive at once and the clock
+period stretches with the logic it times. The header is degenerated, so 90 mV slows the ring by
+about 11 to 14 % and one code moves it by at most 0.5 %. The loop sees the droop as a count
+deficit and freezes, taking back what it moved during the detection window, so the code at the
+release is the code from before the droop.
 
-The analog blocks are hand-written SPICE on the kit's devices, the reference-domain logic is
-SystemVerilog, and the measurements are C++. The benches join the logic to the transistors
-through ngspice's d_cosim with Verilator.
+The logic calibrates the clock from reset: it picks the band, walks the DAC, measures the gain and
+locks, and it relocks on a ratio change, on the reference's return and on leaving hold or
+stopped. The analog blocks are hand-written SPICE on the kit's devices, the reference-domain
+logic is SystemVerilog, and the measurements and the loop model are C++. The benches join the
+logic to the transistors through ngspice's d_cosim with Verilator, and the model runs the same
+logic, Verilated, around the blocks' measured tables.
 
 ## Block diagram
 
@@ -33,49 +37,57 @@ vdd ------------------------------------------> DCO: header --vring--> ring 3/5/
 | refbuf | cells/refbuf.spice | doc/counter_refbuf.md |
 | bias | cells/bias.spice | doc/dac_bias.md |
 | dac | cells/dac.spice | doc/dac_bias.md |
-| dco | cells/dco.spice | doc/dco.md |
+| dco | cells/dco.spice | doc/dco.md, doc/crossings_dco.md |
 | outbuf | cells/outbuf.spice | doc/dco.md |
 | graycnt | cells/graycnt.spice | doc/counter_refbuf.md |
 | aclk (top of the leaves) | cells/aclk.spice | kit buffers at the logic interface |
 | logic | rtl/ | doc/logic.md |
+| loop model | model/ | doc/model.md, doc/logic_bench.md |
 | measurements | meas/ | doc/measurements.md |
+| closed-loop benches | bench/closed_loop.sh | doc/closed_loop.md |
+
+Design faults found on the way, with their cause and fix, are in `doc/failures/`, and the design
+review's cases with the tests that cover them in `doc/design_review.rst`.
 
 ## Results
 
-Figures from the schematic (junction areas and estimated wire loads, no extraction yet), taken
-from the `signoff run signoff/aclk.toml` that `.ci/run` made in a clean clone of commit f9c1032.
-Limits are the specification's, but for the last four rows, which are the project's own. The
-last two come from the RTL on a behavioural ring, not from transistors.
+Figures from the schematic (junction areas and estimated wire loads, no extraction yet) and
+from the loop model fitted at each corner to block runs on that schematic. Each names its bench;
+the runs are named in the block notes. Limits are the specification's except where the row says
+"own". Random jitter has not been estimated.
 
-| Row | Limit | tt | ss_hot | ff_cold | Bench |
+| Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, 7 stages at code 255 | at most 400 MHz | 231.0 | 239.8 | 321.9 | ring |
-| Highest frequency, 3 stages at code 0 | at least 800 MHz | 1705 | 1286 | 2239 | ring |
-| Overlap of the 7- and 5-stage bands | at least 10 % | 344 | 220 | 310 | ring |
-| Overlap of the 5- and 3-stage bands | at least 10 % | 365 | 243 | 318 | ring |
-| DAC DNL, most negative | at least -0.5 LSB | -0.016 | -0.020 | -0.015 | dac |
-| DAC DNL over 10 mismatch samples | at least -0.5 LSB | -0.238 | | | dac |
-| Counter rate | at least 1000 MHz | 2000 (top of sweep) | 1400 | 2000 (top of sweep) | counter |
-| Bias start after a supply ramp | at most 500 ns | 255 | 290 | 204 | bias |
-| Lock from preset codes, N = 16 | at most 40 cycles | 27 | 22 | 25 | loop |
-| Mean frequency error, cycles 25 to 40 | at most 0.5 % | 0.070 | 0.033 | 0.036 | loop |
-| Power at 800 MHz, 50 fF load | at most 2 mW at tt | 0.90 | 0.84 (printed) | 0.98 (printed) | loop |
-| Frequency drop, second cycle after a 90 mV step | at least 2.5 % | 24.8 | 19.9 | 27.7 | droop |
-| Shortest cycle against the locked period | at most 1 % | 2.34 (missed) | 2.63 (missed) | 1.36 (missed) | droop |
-| Band changes that restart, of 12 | 12 | 12 | 12 | 12 | ring |
-| Narrowest pulse in a band change | at least 40 % | 28.9 (missed) | 44.7 | 35.1 (missed) | ring |
-| Error after a lasting 5 % step, logic on a behavioural ring | at most 0.1 % | 0.070 | | | freeze |
-| Cycles from the freeze timeout back to lock, same case | at most 400 | 239 | | | freeze |
+| Lowest frequency, 7 stages at code 255 (MHz) | at most 400 | 217 | 192 | 264 | ring, schematic |
+| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 1206 | 932 | 1575 | ring, schematic |
+| Overlap of the 7- and 5-stage bands (%) | at least 10 | 40.8 | 30.1 | 44.2 | ring, schematic |
+| Overlap of the 5- and 3-stage bands (%) | at least 10 | 20.5 | 13.0 | 21.3 | ring, schematic |
+| Largest fine step at the lock points, 400 to 800 MHz (%) | own, at most 0.5 | 0.457 | 0.413 | 0.484 | ring, schematic |
+| Band changes that restart, of 12 | own, 12 | 12 | 12 | 12 | ring, schematic |
+| Narrowest pulse in a band change (%) | own, at least 40 | 43.5 | 19.0 (missed) | 41.7 | ring, schematic |
+| DAC DNL, most negative (LSB) | at least -0.5 | -0.016 | -0.020 | -0.015 | dac, schematic |
+| Counter rate (MHz) | at least 1000 | 2000 (top of sweep) | 1400 | 2000 (top of sweep) | counter, schematic |
+| Bias start after a supply ramp (ns) | at most 500 | 255 | 290 | 204 | bias, schematic |
+| Lock from a preset 1 % slow, N = 16 (cycles) | at most 40 | 22 | 24 | CI_FF | loop, schematic |
+| Mean frequency error, cycles 25 to 40 (%) | at most 0.5 | 0.402 | 0.189 | CI_FF | loop, schematic |
+| Preset offset (% slow) | own, 1.0 to 1.5 | 1.21 | 1.31 | CI_FF | loop, schematic |
+| Power at 800 MHz, 50 fF load (mW) | at most 2 at tt | 0.90 | 0.84 (printed) | | loop, schematic |
+| Drop in the second cycle after a 90 mV step (%) | at least 2.5, own at most 12 | 12.92 (over 12) | CI_SS | CI_FF | droop, schematic |
+| Shortest cycle against the locked period (%) | at most 1 | 1.92 (missed) | CI_SS | CI_FF | droop, schematic |
+| Cold lock, band search included (us) | at most 10 | 6.67 | 5.93 | 6.41 | model |
+| Relock after a ratio change of one (us) | at most 1.5 | 1.36 | 2.34 (missed) | 1.12 | model |
+| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.389 | 0.445 | 0.377 | model |
+| Wide-gear bandwidth (MHz) | at most 5 | 2.48 | not measured | 2.29 | model |
+| Mean frequency error over 1,000 cycles (%) | at most 0.05 | 0.0145 | 0.0169 | 0.0145 | model |
+| Shortest locked cycle over 1,000 cycles (%) | own, at most 0.5 | 0.731 | 0.517 | 0.740 | model |
+| Shortest cycle after released droops and sags (%) | own, at most 1 | 1.30 | 2.19 | 1.86 | model |
+| Model gain against a two-code chord (%) | own, at most 10 | 7.6 | 14.0 | 4.6 | model against schematic |
+| Logic bench failures | 0 | 0 of 136 checks | | | RTL on the model |
+| Unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 
-The logic's reset test in Icarus leaves no output unknown (reset bench). Rows from the model
-(cold lock, relock, bandwidths, mean error over 1,000 cycles, the jitter estimate and the
-model's agreement with the transistors), the self-checking logic bench and the logic's flow
-are not built yet.
-
-No figure comes from the model or from an extracted layout. The open items, with their
-figures and reasons, are in `signoff/pending`. In that run the closed-loop transients took 18
-to 21 minutes of CPU for the loop bench and 24 to 30 minutes for the droop bench, on one thread
-each, and the whole of `.ci/run` took 40 minutes on 8 cores.
+The figures at ss_hot and ff_cold marked CI_SS and CI_FF come from the sign-off run of CI, which
+is the first run of those benches at those corners with the present bench; the open items are in
+`signoff/pending`.
 
 ## Running it
 
@@ -83,7 +95,7 @@ The main job is the sign-off of the whole configuration, after a build:
 
     make all && signoff run signoff/aclk.toml
 
-The tests (C++ measurements, logic testbenches, the Icarus reset test):
+The tests (C++ measurements and loop model, logic testbenches, the Icarus reset test):
 
     make test
 
