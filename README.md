@@ -68,12 +68,12 @@ the runs are named in the block notes. Limits are the specification's except whe
 | DAC DNL, most negative (LSB) | at least -0.5 | -0.016 | -0.020 | -0.015 | dac, schematic |
 | Counter rate (MHz) | at least 1000 | 2000 (top of sweep) | 1400 | 2000 (top of sweep) | counter, schematic |
 | Bias start after a supply ramp (ns) | at most 500 | 255 | 290 | 204 | bias, schematic |
-| Lock from a preset 1 % slow, N = 16 (cycles) | at most 40 | 22 | 24 | CI_FF | loop, schematic |
-| Mean frequency error, cycles 25 to 40 (%) | at most 0.5 | 0.402 | 0.189 | CI_FF | loop, schematic |
-| Preset offset (% slow) | own, 1.0 to 1.5 | 1.21 | 1.31 | CI_FF | loop, schematic |
+| Lock from a preset 1 % slow, N = 16 (cycles) | at most 40 | 22 | 24 | no figure | loop, schematic |
+| Mean frequency error, cycles 25 to 40 (%) | at most 0.5 | 0.137 | 0.070 | no figure | loop, schematic |
+| Preset offset (% slow) | own, 1.0 to 1.5 | 1.13 | 1.26 | no figure | loop, schematic |
 | Power at 800 MHz, 50 fF load (mW) | at most 2 at tt | 0.90 | 0.84 (printed) | | loop, schematic |
-| Drop in the second cycle after a 90 mV step (%) | at least 2.5, own at most 12 | 12.92 (over 12) | CI_SS | CI_FF | droop, schematic |
-| Shortest cycle against the locked period (%) | at most 1 | 1.92 (missed) | CI_SS | CI_FF | droop, schematic |
+| Drop in the second cycle after a 90 mV step (%) | at least 2.5, own at most 12 | 11.55 | 10.23 | no figure | droop, schematic |
+| Shortest cycle against the locked period (%) | at most 1 | 1.23 (missed) | 0.60 | no figure | droop, schematic |
 | Cold lock, band search included (us) | at most 10 | 6.67 | 5.93 | 6.41 | model |
 | Relock after a ratio change of one (us) | at most 1.5 | 1.36 | 2.34 (missed) | 1.12 | model |
 | Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.389 | 0.445 | 0.377 | model |
@@ -85,9 +85,13 @@ the runs are named in the block notes. Limits are the specification's except whe
 | Logic bench failures | 0 | 0 of 136 checks | | | RTL on the model |
 | Unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 
-The figures at ss_hot and ff_cold marked CI_SS and CI_FF come from the sign-off run of CI, which
-is the first run of those benches at those corners with the present bench; the open items are in
-`signoff/pending`.
+The loop and droop figures come from the sign-off run that `.ci/run` made in a clean clone of
+commit dcd2fa7 with an empty HOME, the others from the block notes' runs of the same cells, which
+that sign-off run repeated with the same figures. At ff_cold the closed-loop benches gave no
+figure: their ring point of band 2 at code 255 did not oscillate with the solver used at the fast
+process (doc/failures/closed_loop_bypass_false_state.md). Beside the droop's drop the same run
+measured a chain of kit inverters on the drooping supply slowing by 10.1 % at tt and ss_hot.
+The open items are in `signoff/pending`.
 
 ## Running it
 
