@@ -21,15 +21,18 @@ done
 # SIMULATOR SETTINGS
 # KLU cuts the CPU time of these decks against the default solver. Device bypass is left off,
 # because with it the operating point at ff_cold lands on the bias's false state (ibias at
-# 1.71 V, vg at 1.88 V) and the ring runs at its code-0 speed whatever the code. At the fast
-# process KLU's operating point fails at some codes (gmin and source stepping both fail, and
-# the transient operating point ran 15 minutes for a 24 ns ring point), so the fast process
-# keeps the default solver, whose true gmin stepping converges.
+# 1.71 V, vg at 1.88 V) and the ring runs at its code-0 speed whatever the code.
+# Without help the operating point at ff_cold fails at some codes with either solver (gmin and
+# source stepping fail on a singular matrix in the bias's resistor string), and the transient
+# operating point that ngspice falls back on can return a false state (vg at -870 kV, vring at
+# -0.85 V) in which the ring never starts. A .nodeset of the bias, the DAC output and vring near
+# their running values, with 1 TOhm from every node to ground to keep the matrix regular, lets
+# gmin stepping converge at every code tried.
 # Steps of at most 40 ps save about a quarter more against 20 ps, and move the ring frequency by
 # 0.15 % at 800 MHz. The ring points use the same settings, so the preset and K that they give
 # are those of the ring in the loop.
-solver=".options klu"
-[ "${SIGNOFF_PROCESS:-}" != ff ] || solver=""
+solver=".options klu rshunt=1e12"
+operating_guess=".nodeset v(xaclk.ibias)=0.62 v(xaclk.xdac.out)=1.0 v(xaclk.vg)=1.0 v(xaclk.xdco.vring)=1.0"
 max_step=40p
 
 # Runs DIR/NAME.sp and keeps its CPU seconds in NAME.cpu.
@@ -71,6 +74,7 @@ ring_point() {
 .include "$netlist"
 .include "$root/cells/aclk.spice"
 $solver
+$operating_guess
 vdd vdd 0 {vdd}
 vdig vdd_dig 0 {vdd}
 vref ref_in 0 0
@@ -320,6 +324,7 @@ cat > "$dir/$entry.sp" <<DECK
 .include "$netlist"
 .include "$root/cells/aclk.spice"
 $solver
+$operating_guess
 vdd vdd 0 $supply
 vdig vdd_dig 0 $vdd
 .include "$dir/reference.inc"

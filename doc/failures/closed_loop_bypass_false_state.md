@@ -28,3 +28,29 @@ and source stepping both failed on a singular matrix at the bias's reference res
 transient operating point ran 15 minutes of CPU for a 24 ns point (run
 build/signoff/lead2_loop_ff_cold). The same deck with the default solver converged by true gmin
 stepping in 80 s of CPU. The decks at the fast process keep the default solver.
+
+## The fast process without a starting guess
+
+With the default solver at ff the ring point of band 2 at code 255 gave a flat clk_out (swing
+5 pV) in the sign-off run of dcd2fa7, so the loop and droop benches gave no figure at ff_cold.
+Dynamic gmin, true gmin and source stepping all failed there (singular matrix at the bias's
+resistor string), and the transient operating point that ngspice falls back on returned a false
+state: vg at -870 kV, the DAC output at 3.08 V, vring at -0.85 V and the ring's nodes below
+ground, although ibias sat at its true 0.619 V (run build/signoff/ffc1, `band2_c255.log`).
+
+The same deck with `.nodeset` of ibias (0.62 V), the DAC output, vg and vring (1.0 V each)
+converged by dynamic gmin stepping and ran 806.9 MHz with the default solver and with KLU
+(hand runs in build/hand-ff, 21.5 s and 16.4 s of CPU), against 808.3 MHz for the same band and
+code in the ring bench. Adding the bias's inner nodes to the guess gave 807.4 MHz.
+
+The ring points and the closed-loop decks now carry that guess, and KLU serves every corner.
+
+A sweep of 28 ring points at ff_cold in band 1 (codes 0 to 255, every second code from 100 to
+120), with the guess and KLU, needed ngspice's transient operating point at one code with the
+default solver, and none with KLU and 1 TOhm from every node to ground (`.options rshunt=1e12`),
+which keeps the matrix regular through gmin stepping (hand runs in build/hand-ff, `sweep.out`).
+The two solvers' frequencies agreed within 0.07 %. With that setting the loop and droop benches
+gave their first figures at ff_cold (runs build/signoff/ffc_loop3 and ffc_droop3, schematic):
+lock in 22 cycles, ferr16 0.065 %, preset 1.04 % slow, narrow gear held 24 cycles, droop drop
+10.25 %, shortest cycle 0.20 %. Their transients took 17.6 and 14.5 minutes of CPU, with every
+core of the machine busy, so the loop transient at ff_cold is over its 15-minute budget.
