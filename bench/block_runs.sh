@@ -165,6 +165,9 @@ block_dac_table() {
 # stepped source through 20 kOhm, one flat a value in one transient. VG*3 holds that value three
 # flats long, for the slow end of a band. Appends "band vdd vg freq_hz" rows to OUT/tuning.txt.
 # Flats by band (7, 5 and 3 stages): each measures at least one cycle at 170 MHz or above.
+# The first value is held one flat longer before its window, because the ring is still settling
+# from its start there. Without it the first flat of band 1 at ss_hot read 0.04 % slow, a quarter
+# of the step of its code.
 block_flat_ns=(12 10 8)
 block_measure_ns=(9 7 6)
 block_tuning() {
@@ -173,8 +176,9 @@ block_tuning() {
     local name=tuning_b${band}_${supply}_${block_tag:-run}
     local folder=$out/runs/$name
     mkdir -p "$folder"
-    local start_ns=4
     local flat_ns=${block_flat_ns[$band]} measure_ns=${block_measure_ns[$band]}
+    local first=${values[0]} start_ns
+    start_ns=$(block_calc "4 + $flat_ns * $( [ "${first%\**}" = "$first" ] && echo 1 || echo "${first#*\*}")")
     local pwl="" windows="" previous="" at_ns=$start_ns
     local entry value scale begin end
     for entry in "${values[@]}"; do

@@ -524,7 +524,7 @@ void early_droops(const Tables& tables) {
 // BANDWIDTH
 // Narrow gear: the reference's phase is modulated and the ring's phase at the nominal edge times
 // fitted at the modulation frequency. Wide gear: the response to a phase step of the reference
-// in ACQUIRE, up to the gear change, transformed.
+// in ACQUIRE, up to the gear change, against a run without the step, transformed.
 
 double crossing(const std::vector<double>& frequency, const std::vector<double>& magnitude) {
     for (std::size_t i = 1; i < frequency.size(); ++i)
@@ -591,11 +591,15 @@ double wide_bandwidth(const Tables& tables, int ratio) {
     double target = ratio * reference_hz;
     int band = pick_band(tables, target, tables.vdd);
     double code = lock_code(tables, band, target, tables.vdd);
-    // Two counts stay under the droop trigger (3 counts), which is armed in the wide gear too.
-    const double step_counts = 2;
-    std::vector<double> average;
-    int runs = 0;
-    for (double offset : {0.0, 0.25, 0.5, 0.75}) {
+    // Steps of one count either way, the counter's resolution, averaged over 16 start phases.
+    // The lock flag comes during the response and arms the freeze. A late step of 2 counts
+    // leaves e at -2, the loop pays it back by running slow, and with the count's quantization
+    // and the overshoot the pay-back reads as a rise of 3 within the window, the freeze's own
+    // rule. It froze the step at N = 8 at ss_hot.
+    const double step_counts = 1;
+    // Each step run is paired with a run from the same start without the step, and the response
+    // is their difference, so the warm start's own settling drops out.
+    auto prepared = [&](double offset) {
         WarmStart start;
         start.ratio = ratio;
         start.band = band;
@@ -604,29 +608,43 @@ double wide_bandwidth(const Tables& tables, int ratio) {
         Options options;
         options.start_phase = offset;
         auto model = warm_model(tables, start, options);
-        if (!run_until_state(*model, state::acquire, 200)) return -1;
+        if (!run_until_state(*model, state::acquire, 200)) return std::unique_ptr<Model>();
         model->read(reg::status);
         model->write(reg::ctrl, 0x08);
         model->run(3);
-        long step_edge = model->reference_edge();
-        double phase0 = phase_at(model->ring_edges(), model->reference().nominal(step_edge - 1));
-        double slope = phase0 - phase_at(model->ring_edges(), model->reference().nominal(step_edge - 2));
-        model->reference().shift_from(step_edge, step_counts / target);
-        std::vector<double> response;
-        for (long k = 0; k < 120; ++k) {
-            model->run(1);
-            if ((model->state() & 15u) == state::locked) break;
-            double t = model->reference().nominal(step_edge + k);
-            response.push_back((phase_at(model->ring_edges(), t) - phase0 - slope * (k + 1)) / step_counts);
+        return model;
+    };
+    std::vector<double> average;
+    int runs = 0;
+    for (double sign : {1.0, -1.0}) {
+        for (int phase = 0; phase < 16; ++phase) {
+            double offset = phase / 16.0;
+            auto model = prepared(offset);
+            auto control = prepared(offset);
+            if (!model || !control) return -1;
+            long step_edge = model->reference_edge();
+            model->reference().shift_from(step_edge, sign * step_counts / target);
+            std::vector<double> response;
+            bool recording = true;
+            for (long k = 0; k < 120; ++k) {
+                model->run(1);
+                control->run(1);
+                if ((model->state() & 15u) == state::locked) break;
+                if ((control->state() & 15u) == state::locked) recording = false;
+                double t = model->reference().nominal(step_edge + k);
+                if (recording)
+                    response.push_back((phase_at(model->ring_edges(), t) - phase_at(control->ring_edges(), t)) / (sign * step_counts));
+            }
+            if (model->read(reg::status) & status::droop) {
+                note("bw ratio " + std::to_string(ratio) + ": the phase step of " + fixed(sign * step_counts, 1)
+                     + " counts fired the freeze at start phase " + fixed(offset, 3));
+                return -1;
+            }
+            if (average.empty()) average.assign(response.size(), 0.0);
+            average.resize(std::min(average.size(), response.size()));
+            for (std::size_t k = 0; k < average.size(); ++k) average[k] += response[k];
+            ++runs;
         }
-        if (model->read(reg::status) & status::droop) {
-            note("bw ratio " + std::to_string(ratio) + ": the phase step fired the freeze");
-            return -1;
-        }
-        if (average.empty()) average.assign(response.size(), 0.0);
-        average.resize(std::min(average.size(), response.size()));
-        for (std::size_t k = 0; k < average.size(); ++k) average[k] += response[k];
-        ++runs;
     }
     for (auto& value : average) value /= runs;
     if (average.size() < 16) return -1;
