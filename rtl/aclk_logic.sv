@@ -48,7 +48,7 @@ module aclk_logic
   logic [20:0]       reciprocal;
   logic              lol_event, go_narrow;
   logic              freeze_start, refire, freeze_hold, freeze, disarmed, surge_restore, saved_kept;
-  logic [5:0]        window;
+  logic [5:0]        depth;
   logic              lor, cal_fail, range_event;
   logic              gain_write;
   logic [7:0]        gain_value;
@@ -188,7 +188,7 @@ module aclk_logic
     .refire        (refire),
     .freeze_hold   (freeze_hold),
     .surge_restore (surge_restore),
-    .window        (window),
+    .depth         (depth),
     .e_next        (e_next),
     .code          (code),
     .integrator_high (integrator_high),
@@ -217,7 +217,7 @@ module aclk_logic
     .freeze        (freeze),
     .disarmed      (disarmed),
     .saved_kept    (saved_kept),
-    .window        (window)
+    .depth         (depth)
   );
 
 endmodule

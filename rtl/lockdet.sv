@@ -20,7 +20,7 @@ module lockdet (
   output logic              freeze,
   output logic              disarmed,     // set by a freeze timeout until lock requalifies
   output logic              saved_kept,   // pre-droop state kept since a freeze timeout
-  output logic [5:0]        window
+  output logic [5:0]        depth         // updates back to the state a freeze restores
 );
 
   // DROOP WINDOW
@@ -30,6 +30,7 @@ module lockdet (
   localparam logic signed [8:0] RISE = 9'sd3;
 
   logic [5:0] window_fine;
+  logic [5:0] window;
 
   always_comb begin
     case (ratio)
@@ -97,7 +98,7 @@ module lockdet (
   end
 
   logic [3:0] qualified;
-  logic [4:0] since_lock;
+  logic [5:0] since_lock;
   logic [7:0] freeze_count;
   logic       lock_due;
   logic       episode;                   // a droop under way, frozen or between freezes
@@ -106,7 +107,14 @@ module lockdet (
   logic       disarm;                    // a timeout, frozen or between freezes
   logic       settled;
 
-  assign narrow_ready  = (since_lock >= 5'd23) && settled;
+  // A freeze restores the state of W updates back, but never one from before the lock flag.
+  // Soon after the lock flag that state belongs to the acquisition, and a freeze fired by the
+  // tail of a relock on a flat band restored it every few cycles until FREEZE_MAX ran out.
+  // since_lock reads j - 1 on the j-th update after the one that set the flag, so the state
+  // that update left is j entries back.
+  assign depth = (since_lock < window) ? since_lock + 6'd1 : window;
+
+  assign narrow_ready  = (since_lock >= 6'd23) && settled;
   assign armed         = lock && !disarmed && !freeze && (freeze_max != 8'd0);
   // A droop that reaches FREEZE_MAX as it fires again times out instead.
   assign freeze_start  = update && armed && rise && !(episode && timeout);
@@ -213,8 +221,8 @@ module lockdet (
         end else if (!lock && lock_due) begin
           lock       <= 1'b1;
           since_lock <= '0;
-        end else if (lock && since_lock != 5'd31) begin
-          since_lock <= since_lock + 5'd1;
+        end else if (lock && since_lock != 6'd63) begin
+          since_lock <= since_lock + 6'd1;
         end
         if (episode) begin
           if (gap + 7'd1 >= {window, 1'b0}) begin

@@ -18,7 +18,7 @@ module pi (
   input  logic              refire,        // restore the state saved by the droop's first freeze
   input  logic              freeze_hold,
   input  logic              surge_restore,
-  input  logic [5:0]        window,        // droop window in reference cycles, 16 to 32
+  input  logic [5:0]        depth,         // updates back to the state a freeze restores, 32 at most
   output logic signed [7:0] e_next,
   output logic [7:0]        code,
   output logic [15:0]       integrator_high, // code in 8.8
@@ -172,7 +172,7 @@ module pi (
   logic [11:0] restore_value;
   logic [8:0]  restore_rounded;
 
-  assign restored        = history[5'({1'b0, position_write} - window)];
+  assign restored        = history[5'({1'b0, position_write} - depth)];
   assign restore_value   = (surge_restore || refire) ? saved : restored;
   assign restore_rounded = {1'b0, restore_value[11:4]} + {8'b0, restore_value[3]};
 

@@ -55,7 +55,7 @@ module freeze_tb;
     for (integer k = from; k <= to; k++) begin
       if (freeze_start_at[k]) begin
         // The history keeps the integrator in 8.4.
-        saved = refire_at[k] ? episode_saved : integrator_at[k - integer'(dut.window)][23:12];
+        saved = refire_at[k] ? episode_saved : integrator_at[k - integer'(dut.u_lockdet.window)][23:12];
         if (!refire_at[k]) episode_saved = saved;
         rounded = {1'b0, saved[11:4]} + {8'b0, saved[3]};
         if (integrator_at[k] != {saved, 12'h000} || code_at[k] != (rounded[8] ? 8'd255 : rounded[7:0])
@@ -121,8 +121,8 @@ module freeze_tb;
     if (freeze_max < 0 && fast_pct > release_worst) release_worst = fast_pct;
     met = ok;
     if (!ok) $display("      never reached the narrow gear");
-    if (trigger < 0 || trigger - begin_edge > integer'(dut.window) + 2) begin
-      $display("      the freeze did not fire within %0d cycles", dut.window + 2);
+    if (trigger < 0 || trigger - begin_edge > integer'(dut.u_lockdet.window) + 2) begin
+      $display("      the freeze did not fire within %0d cycles", dut.u_lockdet.window + 2);
       met = 1'b0;
     end
     if (!restores_right(begin_edge, edge_count)) met = 1'b0;
@@ -180,7 +180,7 @@ module freeze_tb;
              held, restore_edge < 0 ? -1 : restore_edge - end_edge,
              restore_edge < 0 ? 12'h0 : integrator_at[restore_edge][23:12], saved, restores);
     $display("      fastest after release %0.2f %%, lock at the end %0d", fast_pct, lock);
-    met = ok && trigger > 0 && held == freeze_limit() && restore_edge > 0 && restore_edge - end_edge <= integer'(dut.window) + 4
+    met = ok && trigger > 0 && held == freeze_limit() && restore_edge > 0 && restore_edge - end_edge <= integer'(dut.u_lockdet.window) + 4
           && integrator_at[restore_edge][23:12] == saved && restores == 1 && lock;
   endtask
 
