@@ -191,8 +191,9 @@ the schematic unless a row says model or behavioural ring.
        around every lock point at the nominal supply and 90 mV above and below it, the filter
        and the rail's response to a supply step, and two-code chords on transistors at each
        lock code.
-     - Model row model_gain_chord (our own, at most 10 %): 7.6 % at tt, 14.0 % at ss_hot (code 90
-       of band 1, where one LSB is 0.16 %) and 4.6 % at ff_cold, open at ss_hot.
+     - Model row model_gain_chord (our own, at most 10 %): 3.5 % at tt, 2.0 % at ss_hot and 2.3 %
+       at ff_cold (runs model_final_*), after the first flat of each tuning run got a lead-in. It
+       read 14.0 % at ss_hot before, at code 90 of band 1, where one LSB is 0.16 %.
    * - D5
      - The counter wraps at 31 edges a reference cycle (1.55 GHz) and the first-cut DCO reached
        1.7 GHz at tt and 2.2 GHz at ff_cold. A code past the alias read slow, and the loop sped

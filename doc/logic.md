@@ -296,7 +296,12 @@ or more (K of 1/8 count an LSB, 0.8 % a code at N = 16) the window is halved, ro
 3 within 16 cycles and froze the loop over and over in the steep-band alias case.
 
 When it fires, the integrator is restored to its value W updates back, the code to that value
-rounded, the proportional term is dropped and e is cleared. While frozen e stays at 0 and the
+rounded, the proportional term is dropped and e is cleared. Within W updates of the lock flag
+the restore goes back only to the state left by the update that set the flag. An earlier state
+belongs to the acquisition: after a relock on a flat part of band 1 at tt the tail of the
+acquisition fired the freeze, and the restore put back a code 13 steps slow every 20 cycles until
+FREEZE_MAX ran out (model, run model_fix1_tt, 6.38 us against 1.44 us with the fix in
+model_final_tt). While frozen e stays at 0 and the
 filter holds. The freeze ends on the first two-cycle count of 2 N or more.
 
 A small deficit (1 to 3 %) lets a two-cycle count reach 2 N now and then, which ends the freeze
@@ -425,7 +430,10 @@ from at most 1.5 us after the write when the band is kept and 10 us when it chan
 The logic bench (`signoff sim signoff/aclk.toml logic`) runs the same RTL around the loop model
 with rings typed in from schematic runs. In run build/signoff/logic3_3 (model) it printed 136
 checks and `failures = 0`, with the 72 ratio changes of the typical ring relocking in 0.22 to
-0.98 us within a band and 5.08 to 6.00 us across bands.
+0.98 us within a band and 5.08 to 6.00 us across bands. With the freeze's restore depth of the droop freeze section it printed 136
+checks and `failures = 0` again (run build/signoff/model_final_logic), with the same relock
+ranges, and the freeze cases
+printed the same 49 figures as before the change (run build/signoff/model_final_freeze).
 
 `bench/freeze_cases.sh` prints each case's figure and two worst figures: release_fast_pct over
 the droops held at the reset FREEZE_MAX (0.9839 %, from N = 8) and sag_fast_pct over the step

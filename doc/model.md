@@ -65,7 +65,10 @@ at VDD at every 32nd code. The lock points follow from the coarse tables. Each b
 one is then tuned finely at VDD one code either side of each lock code (the codes of its chord)
 and at the other supplies at every 32nd code from 14 below its lowest lock code to 14 above its
 highest. A flat holds at least two rising edges at 0.8 of the coarse frequency at VDD and at
-0.4 of it at the other supplies, so slow settings get longer flats.
+0.4 of it at the other supplies, so slow settings get longer flats. The first value of every
+tuning run is held one flat longer before its window, because the ring is still settling from
+its start pulse there. Without that lead-in the first flat of band 1 at ss_hot read 0.04 % slow,
+which put the model's gain 14 % off the chord at code 90 (see the note on the first flat).
 
 The DAC curve at VDD is linear between the codes measured, and the curve at another supply is
 the one at VDD plus its measured difference, interpolated between every 16th code. An
@@ -92,7 +95,7 @@ narrow gear, except where said.
 | `ferr_mean_pct` | Mean frequency error over 1,000 locked cycles, worst of N = 8 to 16; not printed if a ratio never reaches the narrow gear |
 | `lock_short_pct` | Shortest of those 1,000 cycles against their mean, worst ratio (D1) |
 | `bw_narrow_mhz` | -3 dB point of the ring's phase under sinusoidal phase modulation of the reference (0.1 to 1.7 MHz, amplitude held near 1.2 counts of rise over 16 cycles, under the droop trigger), ratio farthest from 0.5 MHz |
-| `bw_wide_mhz` | -3 dB point from the response to a 2-count phase step in ACQUIRE up to the gear change (held at its last value beyond), averaged over four start phases, worst ratio |
+| `bw_wide_mhz` | -3 dB point from the response to one-count phase steps, late and early, in ACQUIRE up to the gear change (held at its last value beyond), each taken against a run from the same start without the step and averaged over 16 start phases, worst ratio |
 | `relock_us` | Ratio change by one within a band, N = 8 to 16, K written 10 % low and high: RATIO write to the last 16-cycle mean outside 0.5 % within 500 cycles, worst; 99 when the error never stays inside (R2) |
 | `band_change_relock_us` | The same for the nearest ratio change that needs another band (case 4) |
 | `r1_short_pct`, `r1_misses` | Frequency drops of 2.5 to 8 % for 5 to 100 cycles at N = 8, 12 and 16 (R1) |
@@ -109,37 +112,47 @@ name with its figure, and stays in the sweep.
 
 ## Results
 
-Model figures, each fitted to the block runs of its own run on the schematic with the reworked
-dco: `signoff sim signoff/aclk.toml model --corner CORNER --out build/signoff/model_CORNER`.
-The tt and ss_hot runs used the logic as merged at 79364ff, the ff_cold run the logic as merged
-at 8d182c6. The model's frequency at the chord
-codes agrees with the transistor runs within 0.1 % at tt (401.7 against 402.0 MHz at code 109
-of band 0, 803.0 against 803.7 MHz at code 187 of band 2).
+Model figures, each fitted to the block runs of its own run on the schematic:
+`signoff sim signoff/aclk.toml model --corner CORNER --out build/signoff/model_final_CORNER`, on
+branch track/model at d72fc61 (the freeze's restore depth, the tuning lead-in and the one-count
+wide-gear steps). The model's frequency at the chord codes agrees with the transistor runs within
+0.1 % at tt (401.9 against 401.9 MHz at code 109 of band 0, 803.3 against 803.7 MHz at code 187
+of band 2).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | `cold_lock_us` | 6.67 | 5.93 | 6.41 | at most 10 |
-| `relock_us` | 1.36 | 2.34 | 1.12 | at most 1.5 |
-| `bw_narrow_mhz` | 0.389 | 0.445 | 0.377 | 0.3 to 0.7 |
-| `bw_wide_mhz` | 2.48 | not printed | 2.29 | at most 5 |
-| `ferr_mean_pct` | 0.0145 | 0.0169 | 0.0145 | at most 0.05 |
-| `lock_short_pct` | 0.731 | 0.517 | 0.740 | at most 0.5 |
-| `droop_release_short_pct` | 1.30 | 2.19 | 1.86 | at most 1 |
-| `gain_error_pct` | 7.62 | 13.98 | 4.55 | at most 10 |
-| `r1_short_pct`, `r1_misses` | 1.63, 5 of 60 | 1.69, 6 of 60 | 1.39, 5 of 60 | every cycle within 1 % |
-| `early_droop_short_pct` | 1.15 | 1.54 | 0.73 | 1 |
-| `gap_short_pct`, `gap_misses` | 0.80, 0 of 27 | 1.69, 12 of 27 | 1.39, 9 of 27 | every cycle within 1 % |
-| `step_error_pct`, `step_short_pct` | 0.058, 1.66 | 0.080, 2.14 | 0.030, 2.58 | none set |
-| `band_change_relock_us` | 1.14 | 99 (11 to 12 never settles) | 0.38 | none set |
+| `relock_us` | 1.44 | 2.20 | 1.08 | at most 1.5 |
+| `bw_narrow_mhz` | 0.721 | 0.438 | 0.435 | 0.3 to 0.7 |
+| `bw_wide_mhz` | 2.49 | 2.44 | 3.04 | at most 5 |
+| `ferr_mean_pct` | 0.0120 | 0.0147 | 0.0120 | at most 0.05 |
+| `lock_short_pct` | 0.735 | 0.519 | 0.775 | at most 0.5 |
+| `droop_release_short_pct` | 1.31 | 2.19 | 1.86 | at most 1 |
+| `gain_error_pct` | 3.52 | 2.00 | 2.33 | at most 10 |
+| `r1_short_pct`, `r1_misses` | 1.63, 5 of 60 | 1.69, 5 of 60 | 1.40, 5 of 60 | every cycle within 1 % |
+| `early_droop_short_pct` | 1.20 | 1.56 | 0.73 | 1 |
+| `gap_short_pct`, `gap_misses` | 0.77, 0 of 27 | 1.69, 9 of 27 | 1.40, 9 of 27 | every cycle within 1 % |
+| `step_error_pct`, `step_short_pct` | 0.086, 1.68 | 0.065, 2.15 | 0.146, 2.60 | none set |
+| `band_change_relock_us` | 2.96 | 99 (11 to 12 never settles) | 0.38 | none set |
 | `ramp_lock_losses` | 0 of 6 | 0 of 6 | 0 of 6 | 0 |
-| CPU, s (ngspice) | 772 (754) | 1031 (1003) | 595 (566) | 600 |
+| CPU, s (block runs) | 333 (322) | 371 (354) | 333 (322) | 600 |
 
-The tt and ss_hot runs are over the bench's CPU budget (see the note on the bench's CPU time). At N = 8 the
-freeze fired under the phase modulation at 0.4 to 0.7 MHz (tt) and 0.3 to 0.4 MHz (ss_hot), so
-the narrow-gear figure at that ratio includes frozen cycles, and at ss_hot the 2-count phase
-step fired the freeze at N = 8, so no wide-gear figure was printed. At ss_hot the gain misses
-by 14.0 % at code 90 of band 1 (0.757 against 0.880 MHz a code), where the step is 0.16 % of
-the frequency.
+The misses are open:
+
+- `relock_us` at ss_hot comes from one case, 11 to 10 with K written 10 % low, where band 1's K
+  is 1.6 times higher at the new code (note on the relock with K from a flat part of band 1).
+- `bw_narrow_mhz` at tt comes from N = 16, whose magnitude lies on a shelf just above -3 dB from
+  0.5 to 0.7 MHz. It read 0.489 MHz there before the tuning lead-in moved the tables (note on the
+  narrow-gear bandwidth shelf).
+- `lock_short_pct` and `droop_release_short_pct` are set by the narrow gear's one-count kick and
+  by sags that the freeze cannot see (notes on the locked short cycle and on the sag release).
+
+At N = 8 the freeze fired under the phase modulation at 0.5 and 0.6 MHz (tt), 0.3 and 0.4 MHz
+(ss_hot) and 0.4 and 0.5 MHz (ff_cold), so the narrow-gear figure at that ratio includes frozen
+cycles. The wide-gear steps fired no freeze. In
+the lead's runs before this branch (lead_model_*, logic as merged at 79364ff and 8d182c6) the
+relock read 1.36, 2.34 and 1.12 us, the wide gear 2.48 MHz, not printed and 2.29 MHz, and the gain
+14.0 % at ss_hot.
 
 ## Agreement with the transistors
 

@@ -1,0 +1,60 @@
+# Relock with K from a flat part of band 1
+
+## What failed
+
+The relock row (at most 1.5 us) read 2.34 us at ss_hot (model, run model_base_ss_hot, as in the
+lead's run lead_model_ss_hot). One case of 28 failed: N = 11 to 10 in band 1 with K written 10 %
+low. The 16-cycle error came within 0.5 % at 0.32 us and left it again until 2.34 us. With the
+tuning tables corrected (model_tuning_first_flat.md) the same case gave 2.20 us (model_fix1_ss_hot).
+
+The same correction moved the tt tables by a few hundredths of a code, and the case 14 to 13 with
+K 10 % low at tt then took 6.38 us (model_fix1_tt), against 1.36 us before.
+
+## Cause at ss_hot
+
+At ss_hot band 1 flattens toward code 0. K is 0.0188 counts an LSB at code 90 (N = 11) and
+0.0300 at code 131 (N = 10), so with GAIN written 10 % low the loop runs at 1.8 times its design
+gain after the change. The warm start has no search points, so the feed-forward extrapolates with
+that K and sets code 152 against the 131.7 needed. The wide gear locks by cycle 20. In the narrow
+gear one count of e then moves the code by 2.3 codes, 0.7 % of frequency at N = 10, and the
+16-cycle error swings between -0.9 and +0.6 % as e steps between 0 and 1 (scratch trace of the
+model on the tables of model_fix1_ss_hot, not kept).
+
+## Cause at tt, fixed
+
+The trace of 14 to 13 showed the lock flag set while the ring still ran about 2 % slow, with a
+count of 12 in every fourth cycle. The freeze is armed from the lock flag, the tail of the
+acquisition raised e by 3 within the window, and the freeze restored the integrator of 18 updates
+back, which was a code from before the lock flag (119 against the 106 needed). The same happened
+every 20 cycles until FREEZE_MAX ran out after 255 cycles.
+
+A freeze now restores the state of W updates back or the state left by the update that set the
+lock flag, whichever is later (`depth` in `rtl/lockdet.sv`). A droop that starts W or more
+updates after the lock flag is restored exactly as before. After the change the case took
+1.44 us at tt (model_final_tt). The logic bench kept 0 failures of 136 and the freeze bench gave
+the same 49 figures as before (runs model_final_logic and model_final_freeze, RTL on the model
+and on the behavioural ring). The droop and loop benches on transistors were not rerun. In the
+droop bench the droop comes 11 cycles after the lock flag, so its freeze may now restore a later
+state than before, still one from before the droop.
+
+## Attempts at ss_hot
+
+The target is 1.5 us. Today's figure is 2.20 us (model_final_ss_hot).
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | Narrow gear: the code held to the two codes around the integrator while abs(e) is 1 or less | 1.26 us at ss_hot, but lock_short_pct 0.825 % and bw_narrow_mhz 0.313 with the freeze fired at N = 8 (tables of model_base_ss_hot); not kept, see the note on the locked short cycle |
+| 2 | GAIN trimmed after each ratio change made in lock: 1024 abs(dN) / abs(dcode) from the integrator at the write to a code average (about 8 updates) at the gear change, serial divider in `rtl/feed.sv`, taken within a factor of 2 of GAIN | 1.30, 1.36 and 1.12 us at ss_hot, tt and ff_cold (GAIN went from 17 to 27 in the failing case), but the logic bench failed ratio_10_14 on the typical ring at 5.20 us; not kept |
+| 3 | Attempt 2 taken only when it raises GAIN; attempt 2 as it was on top of the depth fix | ratio_11_14 failed the logic bench at 5.20 us; ratio_10_14 failed it at 4.90 us; not kept |
+
+In attempt 2 the trim first used the integrator at the lock flag and gave GAIN 18. In the wide
+gear the integrator sits up to 14 codes from the code, because the proportional path carries the
+unpaid phase, so the code average is needed. Scaling GAIN by hand in the failing case showed that
+the outcome is not monotonic in GAIN (last 16-cycle mean outside 0.5 % at cycles 18, 60, 51 and
+20 for GAIN 19, 23, 26 and 29), so the narrow gear's limit cycle, not K alone, sets the figure.
+
+## Status
+
+Open at ss_hot with 2.20 us (model_final_ss_hot). The row stays pending. A K that follows the
+band's slope needs the relock's own slope measured more cleanly than attempt 2 did, or a narrow
+gear whose one-count kick stays under 0.5 % at N = 10 with K 1.8 times low.
