@@ -34,7 +34,9 @@ same header read 551.45 MHz at code 89, against 551.44 MHz in the chord run.
 | ff_cold | 4.55 % (model_base_ff_cold) | 2.33 % (model_fix1_ff_cold) |
 
 All figures are the model against schematic runs of the same bench. The lead-in adds one flat to
-each tuning run, about 20 s of ngspice CPU at ss_hot.
+each tuning run. The block runs at ss_hot took 333 s of CPU before it and 330 and 354 s in two
+runs after it (model_base_ss_hot, model_fix1_ss_hot, model_final_ss_hot), so its cost is within
+the spread between runs.
 
 The tables moved by a few hundredths of a code at the lock points, and the loop cases then took
 other paths. At tt the relock case 14 to 13 with K 10 % low rose from 1.36 to 6.38 us, which
