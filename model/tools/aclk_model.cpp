@@ -539,15 +539,17 @@ double crossing(const std::vector<double>& frequency, const std::vector<double>&
 double narrow_bandwidth(const Tables& tables, int ratio) {
     std::vector<double> frequencies, magnitudes;
     for (double fm : {0.1e6, 0.2e6, 0.3e6, 0.4e6, 0.5e6, 0.6e6, 0.7e6, 0.85e6, 1.0e6, 1.3e6, 1.7e6}) {
-        auto run = locked(tables, ratio);
+        // FREEZE_MAX = 0 keeps the freeze out, so the modulation can be large enough that the count's
+        // quantization does not set the gain, and the filter is what is measured.
+        auto run = locked(tables, ratio, 1.0, 0);
         if (!run.narrow) {
             note("bw ratio " + std::to_string(ratio) + ": no narrow gear within 600 cycles");
             return -1;
         }
         Model& model = *run.model;
         model.run(40);
-        // The peak rise of the phase over 16 cycles stays near 1.2 counts, under the droop trigger.
-        double counts = std::min(3.0, 1.2 / (2 * M_PI * fm * period_s * 16));
+        // Three counts of phase, well above the count's one-count quantization.
+        const double counts = 3.0;
         double amplitude = counts / (ratio * reference_hz);
         model.read(reg::status);
         model.write(reg::ctrl, 0x08);

@@ -28,8 +28,15 @@ We checked that this is not the noise of one run: averaging the phasors of four 
 (a scratch change to the case, not kept) gave 0.715 MHz at tt, 0.441 at ss_hot and 0.402 at
 ff_cold, on the tables of the model_fix1 runs.
 
-## Status
+## Fix
 
-Open, not yet reworked. A larger modulation would measure the filter rather than the quantizer,
-but above 0.5 MHz it fires the freeze at N = 8, so the case would need the freeze kept out of the
-measurement in another way first.
+The case now writes FREEZE_MAX = 0, which keeps the freeze out of the measurement, and modulates
+the reference by three counts of phase at every frequency, well above the count's quantization.
+The freeze is a trigger on the phase error and takes no part in the loop's small-signal
+response, so the bandwidth measured without it is the narrow gear's own. With the same logic
+and the tables of the model_final runs, the -3 dB point came out at 0.522, 0.530 and 0.481 MHz
+(tt, ss_hot, ff_cold), against the 0.500 MHz of the linear estimate, and the loop stayed in the
+narrow gear at every point (scratch builds of the case, not kept). With the freeze off but the
+old 1.2-count amplitude the same tables gave 0.721, 0.454 and 0.677 MHz, so the shelf came from
+the quantizer. Four counts gave 0.487, 0.518 and 0.491 MHz. The figures of the model bench
+with this case are in the model note (runs lead_bw_tt, lead_bw_ss_hot and lead_bw_ff_cold).
