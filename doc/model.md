@@ -148,10 +148,10 @@ The misses are open:
 - `lock_short_pct` and `droop_release_short_pct` are set by the narrow gear's one-count kick and
   by sags that the freeze cannot see (notes on the locked short cycle and on the sag release).
 
-At N = 8 the freeze fired under the phase modulation at 0.5 and 0.6 MHz (tt), 0.3 and 0.4 MHz
-(ss_hot) and 0.4 and 0.5 MHz (ff_cold), so the narrow-gear figure at that ratio includes frozen
-cycles. The wide-gear steps fired no freeze. In
-the lead's runs before this branch (lead_model_*, logic as merged at 79364ff and 8d182c6) the
+In the model_final runs, whose modulation was held under the droop trigger, the freeze still
+fired at N = 8 at some frequencies, and the narrow-gear figure read 0.721, 0.438 and 0.435 MHz.
+The wide-gear steps fired no freeze. In
+the runs before the model track (lead_model_*, logic as merged at 79364ff and 8d182c6) the
 relock read 1.36, 2.34 and 1.12 us, the wide gear 2.48 MHz, not printed and 2.29 MHz, and the gain
 14.0 % at ss_hot.
 
