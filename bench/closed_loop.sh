@@ -104,6 +104,32 @@ DECK
     "$bin/freq" "$dir/$name.txt" "v(clk_out)" --from 8e-9 | awk -F' = ' '$1 == "freq_mhz" { print $2 * 1e6 }'
 }
 
+# BLOCK TABLES
+# The loop entry fits the model to block runs of its own, made in the background while the ring
+# points and the transient run. They run one ngspice process at a time, so the bench never holds
+# more than two cores.
+tables_pid=""
+stop_tables() {
+    local pid=${1:-$tables_pid} child
+    [ -n "$pid" ] || return 0
+    for child in $(ps -o pid= --ppid "$pid" 2> /dev/null); do stop_tables "$child"; done
+    kill "$pid" 2> /dev/null || true
+}
+if [ "$entry" = loop ]; then
+    for tool in "$bin/aclk_model" "$bin/model_tables" "$bin/agree_figures"; do
+        [ -x "$tool" ] || fail "$tool is missing; run make all first"
+    done
+    (
+        block_root=$root block_bin=$bin block_parallel=1
+        # shellcheck source=bench/block_runs.sh
+        source "$root/bench/block_runs.sh"
+        block_tables "$dir/tables" "$vdd"
+        awk -v t="$(getconf CLK_TCK)" '{ printf "%.3f\n", ($16 + $17) / t }' "/proc/$BASHPID/stat" > "$dir/tables.cpu"
+    ) > "$dir/tables.log" 2>&1 &
+    tables_pid=$!
+    trap stop_tables EXIT
+fi
+
 # BAND
 # The fastest band whose slowest code runs at 0.9 of the target or below, as the band search does.
 band=""
@@ -177,8 +203,9 @@ echo "preset: band $band code $code at $code_hz Hz ($slow_pct % slow), K $k, GAI
 # start, written about 17 edges after reset, to come during BIAS, so the ring stays stopped until
 # the warm start and the cold-start searches never run.
 bias_cycles=20
+freeze_max=255
 "$root/bench/build_cosim.sh" "$dir/cosim" -GRATIO=$ratio -GBAND="$band" -GCODE="$code" -GGAIN="$gain" \
-    -GBIAS_CYCLES=$bias_cycles > "$dir/build_cosim.log" 2>&1 \
+    -GFREEZE_MAX=$freeze_max -GBIAS_CYCLES=$bias_cycles > "$dir/build_cosim.log" 2>&1 \
     || { cat "$dir/build_cosim.log" >&2; fail "the logic did not build"; }
 cp "$dir/cosim/aclk_cosim.so" "$dir/aclk_cosim.so"
 
@@ -342,10 +369,46 @@ DECK
 simulate "$entry"
 check_host "$dir/logic_trace.txt"
 
+# MODEL AGREEMENT
+# The model, fitted to this run's block tables, replays the deck's reference edges through the
+# same host and logic. Its ring starts at the phase of the deck's at the third ring edge, because
+# agree_figures aligns the two runs by whole cycles only. The start phase is found by replaying
+# three times, each time moving it by the third edge's error in cycles.
+agreement() {
+    wait "$tables_pid" || { cat "$dir/tables.log" >&2; fail "the block runs for the model failed"; }
+    tables_pid=""
+    local work=$dir/agree
+    mkdir -p "$work"
+    "$root/model/agree/build_agree.sh" "$work" "$ratio" "$band" "$code" "$gain" "$freeze_max" "$bias_cycles" \
+        > "$work/build.log" 2>&1 || { cat "$work/build.log" >&2; fail "the model's replay did not build"; }
+    "$bin/model_tables" edges "$dir/$entry.txt" "v(ref_clk)" > "$work/reference.txt" \
+        || fail "no reference edges in $dir/$entry.txt"
+    "$bin/model_tables" edges "$dir/$entry.txt" "v(clk_out)" > "$work/deck_ring.txt" \
+        || fail "no ring edges in $dir/$entry.txt"
+    local third start_phase=0.5 attempt model_third model_second
+    third=$(sed -n 3p "$work/deck_ring.txt")
+    [ -n "$third" ] || fail "the deck's ring has fewer than three edges"
+    for attempt in 1 2 3; do
+        (cd "$work" && "$work/aclk_agree" --tables "$dir/tables" --reference reference.txt \
+            --ring-out ring.txt --reference-out ref_out.txt --reset-release "$reset_s" --start-phase "$start_phase") \
+            > "$work/replay$attempt.log" 2>&1 || { cat "$work/replay$attempt.log" >&2; fail "the model's replay failed"; }
+        model_second=$(sed -n 2p "$work/ring.txt")
+        model_third=$(sed -n 3p "$work/ring.txt")
+        [ -n "$model_third" ] || fail "the model's ring has fewer than three edges"
+        start_phase=$(calc "$start_phase + ($model_third - $third) / ($model_third - $model_second)")
+    done
+    is_true "($model_third - $third)^2 < (0.01 * ($model_third - $model_second))^2" \
+        || fail "the model's third ring edge is $(calc "($model_third - $third) * 1e12") ps from the deck's after three replays"
+    echo "model start phase: $start_phase cycles"
+    "$bin/agree_figures" "$dir/$entry.txt" "$work/ring.txt" "$work/ref_out.txt" --ratio "$ratio"
+    echo "tables_cpu_min = $(cpu_minutes "$dir/tables.cpu")"
+}
+
 # FIGURES
 case $entry in
     loop)
-        "$bin/loop_figures" "$dir" --ratio "$ratio" ;;
+        "$bin/loop_figures" "$dir" --ratio "$ratio"
+        agreement ;;
     droop)
         # The droop is judged only if the loop held lock when it came.
         before=$(awk -v c=$((droop_cycle - 1)) '$2 == c { print $4 }' "$dir/logic_trace.txt")

@@ -91,6 +91,20 @@ int main(int argc, char** argv) {
     checker.near(value(result), 0.8e-9, 0.05e-9, "rail lag");
     checker.fails(run(tool + " rail " + clock + " 'v(clk_int)' 20.5e-9"), "a ring that speeds up after the step");
 
+    // EDGE TIMES
+    result = run(tool + " edges " + clock + " 'v(clk_int)'");
+    checker.succeeds(result, "edge times");
+    std::istringstream times(result.output);
+    std::vector<double> listed;
+    for (double time; times >> time;) listed.push_back(time);
+    checker.check(listed.size() == rising.size(), "one line a rising edge");
+    if (listed.size() == rising.size()) {
+        checker.near(listed.front(), rising.front(), 1e-12, "first edge time");
+        checker.near(listed.back(), rising.back(), 1e-12, "last edge time");
+    }
+    checker.fails(run(tool + " edges " + steps + " 'v(up)'"), "a column with one rising crossing");
+    checker.fails(run(tool + " edges " + clock + " 'v(nothing)'"), "a missing column");
+
     checker.fails(run(tool + " nothing"), "an unknown command");
     return checker.finish();
 }

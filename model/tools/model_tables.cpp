@@ -1,5 +1,6 @@
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <fstream>
 #include <iostream>
 #include <sstream>
@@ -87,14 +88,29 @@ void rail(const std::vector<std::string>& args, std::ostream& out) {
     out << format_number(std::max(0.0, (actual - ideal) / (f_before - f_after))) << "\n";
 }
 
+// Every rising edge of a column at its midpoint, one time in seconds a line. Twelve digits keep
+// a tenth of a picosecond over microseconds, which the model's replay of a deck needs.
+void edge_times(const std::vector<std::string>& args, std::ostream& out) {
+    if (args.size() != 3) throw Error("usage: model_tables edges WAVE COLUMN");
+    const Trace clock = trace(read_waveform(args[1]), args[2]);
+    const auto rising = rising_edges(clock, whole(clock));
+    if (rising.size() < 2) throw Error(args[2] + " has " + std::to_string(rising.size()) + " rising edges, 2 are needed");
+    char text[32];
+    for (double t : rising) {
+        std::snprintf(text, sizeof text, "%.12g", t);
+        out << text << "\n";
+    }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
     return run_tool("model_tables", argc, argv, [](const std::vector<std::string>& args, std::ostream& out) {
-        if (args.empty()) throw Error("usage: model_tables flats|tau|rail ...");
+        if (args.empty()) throw Error("usage: model_tables flats|tau|rail|edges ...");
         if (args[0] == "flats") return flats(args, out);
         if (args[0] == "tau") return tau(args, out);
         if (args[0] == "rail") return rail(args, out);
+        if (args[0] == "edges") return edge_times(args, out);
         throw Error("unknown command " + args[0]);
     });
 }
