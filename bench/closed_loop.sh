@@ -341,12 +341,6 @@ cchain$stage chain$stage 0 1f"
 fi
 
 # CLOSED LOOP
-# ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices, which the ring points do not
-# have. The loop entry sets it back to 3 with xtrtol: a 300 ns piece of this deck took about a
-# quarter less CPU time and the ring ran 0.12 % slower at a fixed code. At 7 the deck stopped
-# with "timestep too small" on trapezoidal ringing at the reference input.
-truncation=""
-[ "$entry" != loop ] || truncation="set xtrtol=3"
 cat > "$dir/$entry.sp" <<DECK
 * closed loop on transistors, $entry entry
 .include "$header"
@@ -365,7 +359,6 @@ $(bridges)
 .ic $ring_held
 .control
 set num_threads=1
-$truncation
 set wr_singlescale
 set wr_vecnames
 tran 10p $stop_s 0 $max_step
