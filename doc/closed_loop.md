@@ -7,20 +7,24 @@ Each run measures again what it needs at its corner and shares nothing with othe
 
 ## How a run is built
 
-1. Ring points. Short transients of the `aclk` top with the code and band held by sources find
+1. Block tables. The loop entry starts `block_tables` (see the model note) in the background
+   at its corner, one ngspice process at a time, while the ring points and the transient run.
+2. Ring points. Short transients of the `aclk` top with the code and band held by sources find
    the band (the fastest band whose code 255 runs at 0.9 of 800 MHz or below), the preset code by
    false position on the measured tuning curve, and K from two points 16 codes apart.
-2. Preset. The loop entry takes the first code at least 1 % slow, the smallest code whose
+3. Preset. The loop entry takes the first code at least 1 % slow, the smallest code whose
    frequency is 0.99 of the target or below. The droop entry takes the code nearest the target.
-3. Logic. `bench/build_cosim.sh` builds the logic with the preset band, code and GAIN, and with
-   a BIAS state of 2 cycles (see below).
-4. Timing run. The logic alone, on an ideal clock, gives the reference edge at which the warm
+4. Logic. `bench/build_cosim.sh` builds the logic with the preset band, code, GAIN and
+   FREEZE_MAX (255), and with a BIAS state of 20 cycles (see below).
+5. Timing run. The logic alone, on an ideal clock, gives the reference edge at which the warm
    start is taken (cycle 0 of the trace).
-5. Closed loop. The deck is written with the reference, the supply and, for the droop, a chain
+6. Closed loop. The deck is written with the reference, the supply and, for the droop, a chain
    of kit cells, and run once.
-6. Figures. `loop_figures`, `droop_figures` and (once the model replays the loop run)
-   `agree_figures` measure the waveform and the logic trace. A read-back mismatch of the
-   register host, or a trace with no `host: ok`, fails the run.
+7. Figures. `loop_figures` and `droop_figures` measure the waveform and the logic trace. A
+   read-back mismatch of the register host, or a trace with no `host: ok`, fails the run.
+8. Agreement. The loop entry waits for its tables, replays its own run on the model and
+   compares the two with `agree_figures` (see Model agreement). A failed block run fails the
+   bench.
 
 The loop run moves every reference edge from cycle 6 on earlier by three ring periods, so the
 ring starts three counts behind from a code at least 1 % slow. The droop run steps the supply
@@ -36,6 +40,9 @@ cycles and steps it back up.
 | loop | power_mw | Mean of vdd times its current over cycles 35 to 50 |
 | loop | narrow_held_cycles | Cycles at the end of the run with lock set in the narrow gear |
 | loop | preset_offset_pct | Frequency of the preset code below the target, positive when slow |
+| loop | agree_pct | Largest gap between the model's phase error and the deck's, as a share of the deck's peak |
+| loop | peak_cycles, gap_cycles, gap_at_ns, compared_edges | The peak and the gap behind agree_pct, where the gap lies, and how many reference edges were compared |
+| loop | tables_cpu_min | CPU time of the block runs for the model, ngspice included |
 | droop | drop_pct | 1 - T_lock / T2, with T2 the second period after the step |
 | droop | short_pct | Largest shortening of a period after the step against T_lock |
 | droop | cell_stretch_pct | Delay of ten kit inverters on the drooping supply in the droop against before it, minus one |
@@ -92,11 +99,30 @@ hold its ring and reference rising edges, one time in seconds a line.
 
 At least 16 paired edges and a peak of at least 0.5 cycles are needed, or the tool fails.
 
+The loop entry runs the comparison at every corner from tables made in its own run:
+
+- `block_tables` writes `tables/` in the run folder while the ring points and the transient run.
+  Its CPU time is printed as tables_cpu_min and is not part of transient_cpu_min.
+- `model/agree/build_agree.sh` builds the replay with the deck's RATIO, BAND, CODE, GAIN,
+  FREEZE_MAX and BIAS_CYCLES, so the model runs the same host and logic as the deck.
+- `model_tables edges` lists the deck's rising edges of ref_clk, which the model replays with
+  the reset released at the deck's time, and of clk_out.
+- The model's ring starts at a fixed phase after its start pulse, while the deck's ring takes
+  its own time to start and reach clk_out. The bench replays three times and moves the start
+  phase each time by the error of the model's third ring edge against the deck's, in cycles.
+  After the third replay the two edges must lie within 1 % of a period, or the bench fails.
+- `agree_figures` then compares from the first reference edge after the deck's ring starts.
+  The replay runs in `agree/`, so its logic trace does not overwrite the deck's.
+
 ## Run length and CPU time
 
 Transistor runs are budgeted in reference cycles. The simulator's step is set by the
-truncation error and the breakpoints, about 27 ps on average at a 40 ps limit, and it stays
-short whether the ring runs or not, so the CPU time of a run follows its simulated time.
+truncation error and the breakpoints, about 27 ps on average at a 40 ps limit. ngspice runs
+these decks at a truncation tolerance (trtol) of 1 instead of 7, because they hold XSPICE
+devices. The step stays short whether the ring runs or not, but a running nanosecond costs
+about three times a stopped one. The 66 cycles from the ring's start at cycle 2 to cycle 68
+therefore take about 96 % of the loop transient (see the failure note on the closed-loop CPU
+time).
 
 | Run | Before the warm start | After it | Reference cycles (transient_cycles) |
 |---|---|---|---|
@@ -118,6 +144,7 @@ factor and are no more than estimates.
 | loop_tt_base, bench as first landed, tt | 11.2 min | 56 min, extrapolated from cycle 11 | 20 min (18 to 21 measured in CI) |
 | loop_tt_e, this bench, first-cut DCO, tt | 2.8 min | 36.5 min | 13 min |
 | loop_ss_hot_e, the same at ss_hot | 3.0 min | 28.9 min | 10 min |
+| agree_loop_tt_base, this bench, reworked DCO, tt | 1.4 min | 15.41 min | |
 
 The droop run simulates 79 reference cycles against the loop's 91. Its transient took 30.7
 CPU-minutes at tt on the reworked DCO (run droop_tt_g), about 11 on a CI machine by the same
@@ -134,11 +161,12 @@ the short runs ahead of it. On 2 cores it is the CPU total divided by two.
 | Part | Per corner (CPU-min on a CI machine) | Three corners | Source |
 |---|---|---|---|
 | loop | 14 | 42 | estimate above |
+| loop, block tables for the model | 4.4 | 13 | measured here at tt (run agree_loop_tt_x3) and taken as is |
 | droop | 12 | 36 | droop_tt_g above |
 | ring | 10 | 30 | budget |
 | model | 3 | 9 | 8.2 min measured here at tt (model bench's own CPU figure), divided by 2.8 |
 | dac, counter, bias, logic, reset, flow | | about 40 | a guess: the CI run of the first loop spent 54 of its 218 CPU-minutes outside the loop and droop benches, its ring bench included |
-| Total | | about 157 | against 180 |
+| Total | | about 170 | against 180 |
 
 `.ci/run` prints the wall and CPU time of each `signoff run`, so the next CI run will replace
 these estimates with its own figures.

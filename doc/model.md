@@ -143,8 +143,8 @@ the frequency.
 
 ## Agreement with the transistors
 
-The loop bench compares its transistor run with the model by continuous phase. It can fit the
-model in its own run and run the same case:
+The loop bench compares its transistor run with the model by continuous phase. It fits the
+model in its own run and replays the same case (see the closed-loop note, Model agreement):
 
 ```
 source bench/block_runs.sh
@@ -156,7 +156,8 @@ OUT/agree/aclk_agree --tables OUT --reference REF.txt \
 
 `build_agree.sh` Verilates `bench/cosim/aclk_cosim.sv` with the same parameters as the deck's
 d_cosim library, so the model runs the same host and logic as the deck. `REF.txt` holds the
-deck's reference rising edges, one time in seconds a line. The tool writes the model's ring
+deck's reference rising edges, one time in seconds a line, as `model_tables edges WAVE
+"v(ref_clk)"` prints them from the deck's waveform. The tool writes the model's ring
 rising edges and reference rising edges, one time a line, and leaves the host's
 `logic_trace.txt` in its working folder. Because the host takes its presets from its
 parameters, the model's own register writes are refused in this mode.
@@ -170,4 +171,5 @@ parameters, the model's own register writes are refused in this mode.
   lasting 90 mV step slows it by the table's 9 %; a warm start 1 % slow locks at code 128;
 - `tables`: missing files, a garbled number, a short row, a wrong header, a truncated DAC
   curve, a missing band, empty parameters and a negative frequency each fail to load;
-- `table_tools`: the flat, filter and rail measurements on known waveforms, and their failures.
+- `table_tools`: the flat, filter, rail and edge-time measurements on known waveforms, and their
+  failures.

@@ -42,3 +42,79 @@ minutes. Two things were not expected:
   point, and a 200 MHz reference up to the warm start while the ring is stopped.
 - The droop comes 20 cycles after the warm start instead of 44, because the freeze is armed
   from the lock flag in either gear.
+
+## The loop transient at tt, second round
+
+The sign-off run of dcd2fa7 took 15.11 CPU-minutes for the loop transient at tt and 11.94 at
+ss_hot, against the 15 a corner. We aimed at 11 or less at tt on this machine, so that a slower
+CI machine keeps some margin, without changing the run's 91 reference cycles.
+
+Today's figure, measured before any change, is 15.41 CPU-minutes (schematic, run
+agree_loop_tt_base, 924 s). The bench script was edited while that run was still reading it,
+so the run stopped after its transient. We ran `loop_figures` on its folder by hand and got lock
+at cycle 22, 24 narrow cycles, ferr16 0.137 % and 0.902 mW.
+
+### Where the time went
+
+A 300 ns piece of the same deck with `rusage all` (folder build/exp/a_base, not a signoff run)
+spent 73 % of its analysis time loading devices and 12 % factoring. It took 3.8 Newton
+iterations a time point, and 19 % of its time points were rejected. Its average step was 28 ps
+against the 40 ps limit.
+
+From that piece and the whole run, the ring-stopped part up to cycle 2 (150 ns) costs about
+0.23 CPU-s a nanosecond and the running part about 0.65, so the stopped part is about 4 % of
+the run. This split is an estimate from two run lengths on a shared machine. The running part,
+66 reference cycles, is where the time goes, and the narrow gear rule sets the run length, so
+the cost of a cycle has to come down.
+
+The log of every closed-loop deck holds the line "Reducing trtol to 1 for xspice 'A' devices".
+ngspice lowers the truncation error tolerance from 7 to 1 in any deck with XSPICE devices, and
+the control variable `xtrtol` sets another value. The ring points have no XSPICE devices and
+run at 7.
+
+### Attempts
+
+Each change ran on a 300 ns piece beside an unchanged copy, because the load of the machine
+moved the CPU time of the same deck between 93 and 118 s. The ring frequency is that of
+clk_out from 180 to 250 ns, where both runs hold the preset code. The tt pieces were run
+without the start-up file that signoff writes (no `ngbehavior=hsa`), and the ss_hot pieces with
+it.
+
+| Change | Corner | CPU s, changed against unchanged | Accepted and rejected steps | Ring at the preset code |
+|---|---|---|---|---|
+| None | tt | | 10762, 2596 | 791.35 MHz |
+| `save` of the four written columns only | tt | 96.3 against 92.7 | the same | the same, output equal to the last digit |
+| `.options klu bypass=1` | tt | 73.8 against 102.7 | 10764, 2617 | 789.63 MHz (-0.22 %) |
+| `option bypass=1` after 2 ns, by `stop` and `resume` | tt | failed with "Too many iterations without convergence" | | |
+| `set xtrtol=7` | tt | stopped at 144.5 ns with "timestep too small" | | |
+| `set xtrtol=2` | tt | 87.0 against 91.6 | 9144, 1448 | 790.65 MHz (-0.09 %) |
+| `set xtrtol=3` | tt | 88.9 against 118.4 | 8623, 948 | 790.44 MHz (-0.12 %) |
+| `set xtrtol=3` | ss_hot | stopped at 144.5 ns with "timestep too small" | | |
+| `set xtrtol=3` and `method=gear` | ss_hot | 87.4 against 91.9 | 9392, 1653 | |
+
+Three attempts, in order:
+
+1. Device bypass. Not taken further, because it moved the ring most and because it put the bias
+   on its false state at ff_cold (see the note on that).
+2. `set xtrtol=3` in the loop deck. The whole loop run at tt took 9.05 CPU-minutes for its
+   transient with the same figures as at trtol 1 (run agree_loop_tt_x3, table below). At ss_hot
+   the transient stopped at 144.5 ns with "timestep too small" (run agree_loop_ss_hot_x3). That
+   is where the reference's first 50 MHz high phase ends, 9.5 ns after the warm start edge. A
+   20 fF capacitor at ref_in moved the failure to the DAC bridge's first output and did not
+   remove it. We reverted the change.
+3. `set xtrtol=3` with `method=gear`. It ran through 144.5 ns at ss_hot but saved only 5 %.
+
+| Run (schematic, tt) | trtol | Transient CPU | lock_cycles | narrow_held_cycles | ferr16_pct | power_mw |
+|---|---|---|---|---|---|---|
+| agree_loop_tt_base | 1 | 15.41 min | 22 | 24 | 0.137 | 0.902 |
+| agree_loop_tt_x3 | 3 | 9.05 min | 22 | 24 | 0.140 | 0.904 |
+
+### Status
+
+The loop transient stays at ngspice's trtol of 1 and is not cut. The best figure at every
+corner is still 15.41 CPU-minutes at tt (agree_loop_tt_base). What is left to try:
+
+- find why the step collapses at 144.5 ns at trtol 3 (ss_hot), for example with the fast
+  reference ending on a falling edge or with a longer first 50 MHz cycle, and take trtol 3 if
+  it then runs at every corner;
+- device bypass, once the operating point at the fast process no longer depends on it.
