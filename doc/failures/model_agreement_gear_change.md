@@ -2,11 +2,11 @@
 
 ## What failed
 
-The loop bench's agreement figure was 49.8 % at tt against the limit of 20 % (schematic against
-model, transient of run agree_loop_tt_base, block tables from a separate run of `block_tables`
-in build/exp/tables_tt, compared by hand with the bench's own steps). The largest gap, 1.02
-cycles, lies at 1431.6 ns, near the end of the run. The deck's phase error peaked 2.04 cycles
-from its settled value.
+The loop bench's agreement figure is 49.9 % at tt against the limit of 20 % (schematic against
+model, run agree_loop_tt). The largest gap, 1.02 cycles, lies at 1431.6 ns, near the end of the
+run. The deck's phase error peaked 2.04 cycles from its settled value. The first comparison, on
+the transient of run agree_loop_tt_base with block tables from a separate run and the bench's
+own steps run by hand, gave 49.8 %. At ss_hot the figure is 12.4 % (run agree_loop_ss_hot).
 
 ## Cause
 
@@ -27,7 +27,6 @@ runs had e = 1 at the gear change. The figure therefore turns on one count at th
 
 ## Status
 
-Not fixed. The target is 20 %, and today's figure on the bench as committed comes from the
-next run of the loop bench at each corner (see the closed-loop note, Results). Tables for the
-model taken from the aclk top, so that its ring carries the same load as the deck's, would
-narrow the wide-gear drift that sets up the miss. That has not been tried.
+Not fixed. The target is 20 % and today's figure is 49.9 % at tt. Tables for the model taken
+from the aclk top, so that its ring carries the same load as the deck's, would narrow the
+wide-gear drift that sets up the miss. That has not been tried.
