@@ -92,7 +92,7 @@ the schematic unless a row says model or behavioural ring.
        the model at the deck's fractional phase.
      - The continuous phase is in the measurement library with its tests. The loop bench
        replays its run on the model, started at the deck's phase, and prints agree_pct: 49.9 %
-       at tt and 12.4 % at ss_hot (runs agree_loop_tt and agree_loop_ss_hot, pending). At tt
+       at tt, 12.4 % at ss_hot and 28.4 % at ff_cold (runs agree_loop_CORNER, pending). At tt
        one count of e at the gear change moves the model 1.46 codes from the deck.
    * - R9
      - Two 16-cycle counts 8 codes apart measure K to 0.65 of its value at N = 8, so the narrow

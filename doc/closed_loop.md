@@ -81,27 +81,25 @@ bench's command in `build/signoff/RUN`.
 | Transient, ring points (CPU-min) | 37.1, 3.2 | 30.5, 3.1 |
 
 Runs of the bench with the model comparison, on the same DCO, schematic against the model
-fitted in the same run:
+fitted in the same run. The tt and ss_hot runs used the decks' settings before the
+operating-point guess and node shunt of 24ee8c8, and the ff_cold run used them with it.
 
-| Figure | agree_loop_tt, tt | agree_loop_ss_hot, ss_hot |
-|---|---|---|
-| preset_offset_pct | 1.13 (code 190, 790.995 MHz) | 1.26 (code 148, 789.89 MHz) |
-| K (counts per LSB), GAIN | 0.0695, 71 | 0.0479, 49 |
-| lock_cycles | 22 | 24 |
-| ferr16_pct | 0.137 | 0.070 |
-| narrow_held_cycles | 24 | 22 |
-| power_mw | 0.902 | 0.842 |
-| agree_pct (at most 20) | 49.9 | 12.4 |
-| Gap, where, and peak (cycles) | 1.02 at 1431.6 ns, peak 2.04 | 0.44 at 511.7 ns, peak 3.55 |
-| Transient, ring points, block tables (CPU-min) | 16.89, 2.01, 4.90 | 16.50, 1.90, 5.65 |
+| Figure | agree_loop_tt, tt | agree_loop_ss_hot, ss_hot | agree_loop_ff_cold, ff_cold |
+|---|---|---|---|
+| preset_offset_pct | 1.13 (band 2, code 190, 790.995 MHz) | 1.26 (band 2, code 148, 789.89 MHz) | 1.04 (band 1, code 114, 791.68 MHz) |
+| K (counts per LSB), GAIN | 0.0695, 71 | 0.0479, 49 | 0.0561, 57 |
+| lock_cycles | 22 | 24 | 22 |
+| ferr16_pct | 0.137 | 0.070 | 0.065 |
+| narrow_held_cycles | 24 | 22 | 24 |
+| power_mw | 0.902 | 0.842 | 1.021 |
+| agree_pct (at most 20) | 49.9 | 12.4 | 28.4 |
+| Gap, where, and peak (cycles) | 1.02 at 1431.6 ns, peak 2.04 | 0.44 at 511.7 ns, peak 3.55 | 1.01 at 991.6 ns, peak 3.57 |
+| Transient, ring points, block tables (CPU-min) | 16.89, 2.01, 4.90 | 16.50, 1.90, 5.65 | 18.25, 1.97, 4.52 |
 
-No run was made at ff_cold, where the bench's ring point of band 2 at code 255 does not
-oscillate.
-
-Both transients ran beside their own block tables while other sessions loaded the machine. The
+Every transient ran beside its own block tables while other sessions loaded the machine. The
 same tt deck took 15.41 CPU-minutes in run agree_loop_tt_base, and the sign-off run of dcd2fa7
-took 15.11 at tt and 11.94 at ss_hot, so the CPU figures above are high by the load. Both are
-over the 15 CPU-minutes a corner.
+took 15.11 at tt and 11.94 at ss_hot, so the CPU figures above are high by the load. All three
+are over the 15 CPU-minutes a corner.
 
 The model's ring runs 0.18 to 0.19 % fast at the preset code at both corners (792.83 against
 791.35 MHz at code 190 at tt, 791.60 against 790.17 MHz at code 148 at ss_hot, the deck's
@@ -111,6 +109,11 @@ moves the model's integrator 1.46 codes away from the deck's, and the gap grows 
 the run (see the failure note on the agreement lost at the gear change). In a run of the same
 deck at trtol 3 both runs had the same e there and the figure was 9.9 % (run
 agree_loop_tt_x3), so the figure turns on that one count.
+
+At ff_cold the model runs 0.08 % fast at the preset code (793.54 against 792.92 MHz at code 114
+of band 1). In the wide gear both runs dither between codes 111 and 113, but from cycle 33 the
+model's dither runs a few cycles out of step with the deck's, and the runs spend cycles 33 to
+45 on different codes for 9 of the 13 cycles. The gap peaks at cycle 43.
 
 ## Model agreement
 

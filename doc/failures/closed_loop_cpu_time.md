@@ -113,8 +113,8 @@ Three attempts, in order:
 
 The loop transient stays at ngspice's trtol of 1 and is not cut. The best figure at every
 corner is still 15.41 CPU-minutes at tt (agree_loop_tt_base). With the block tables for the
-model beside them, the bench as committed took 16.89 at tt and 16.50 at ss_hot (runs
-agree_loop_tt and agree_loop_ss_hot) on the loaded machine. What is left to try:
+model beside them, the bench as committed took 16.89 at tt, 16.50 at ss_hot and 18.25 at
+ff_cold (runs agree_loop_CORNER) on the loaded machine. What is left to try:
 
 - find why the step collapses at 144.5 ns at trtol 3 (ss_hot), for example with the fast
   reference ending on a falling edge or with a longer first 50 MHz cycle, and take trtol 3 if

@@ -7,6 +7,8 @@ model, run agree_loop_tt). The largest gap, 1.02 cycles, lies at 1431.6 ns, near
 run. The deck's phase error peaked 2.04 cycles from its settled value. The first comparison, on
 the transient of run agree_loop_tt_base with block tables from a separate run and the bench's
 own steps run by hand, gave 49.8 %. At ss_hot the figure is 12.4 % (run agree_loop_ss_hot).
+At ff_cold it is 28.4 % (run agree_loop_ff_cold), from the wide gear's code dither running out
+of step between the two runs before the gear change (see the closed-loop note, Results).
 
 ## Cause
 
@@ -27,6 +29,6 @@ runs had e = 1 at the gear change. The figure therefore turns on one count at th
 
 ## Status
 
-Not fixed. The target is 20 % and today's figure is 49.9 % at tt. Tables for the model taken
+Not fixed. The target is 20 % and today's figures are 49.9 % at tt and 28.4 % at ff_cold. Tables for the model taken
 from the aclk top, so that its ring carries the same load as the deck's, would narrow the
 wide-gear drift that sets up the miss. That has not been tried.
