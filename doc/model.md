@@ -157,8 +157,8 @@ relock read 1.36, 2.34 and 1.12 us, the wide gear 2.48 MHz, not printed and 2.29
 
 ## Agreement with the transistors
 
-The loop bench compares its transistor run with the model by continuous phase. It can fit the
-model in its own run and run the same case:
+The loop bench compares its transistor run with the model by continuous phase. It fits the
+model in its own run and replays the same case (see the closed-loop note, Model agreement):
 
 ```
 source bench/block_runs.sh
@@ -170,7 +170,8 @@ OUT/agree/aclk_agree --tables OUT --reference REF.txt \
 
 `build_agree.sh` Verilates `bench/cosim/aclk_cosim.sv` with the same parameters as the deck's
 d_cosim library, so the model runs the same host and logic as the deck. `REF.txt` holds the
-deck's reference rising edges, one time in seconds a line. The tool writes the model's ring
+deck's reference rising edges, one time in seconds a line, as `model_tables edges WAVE
+"v(ref_clk)"` prints them from the deck's waveform. The tool writes the model's ring
 rising edges and reference rising edges, one time a line, and leaves the host's
 `logic_trace.txt` in its working folder. Because the host takes its presets from its
 parameters, the model's own register writes are refused in this mode.
@@ -184,4 +185,5 @@ parameters, the model's own register writes are refused in this mode.
   lasting 90 mV step slows it by the table's 9 %; a warm start 1 % slow locks at code 128;
 - `tables`: missing files, a garbled number, a short row, a wrong header, a truncated DAC
   curve, a missing band, empty parameters and a negative frequency each fail to load;
-- `table_tools`: the flat, filter and rail measurements on known waveforms, and their failures.
+- `table_tools`: the flat, filter, rail and edge-time measurements on known waveforms, and their
+  failures.
