@@ -55,6 +55,8 @@ with the same figures (build/signoff/lead_dac, schematic).
 | R_g | res_xhigh_po | 1 by 9 um, about 19 kOhm |
 | R_f | res_xhigh_po | 1 by 2.25 um, about 4.7 kOhm |
 | C_f | cap_mim_m3_1 | 4 by 4 um, about 34 fF |
+| XCG, ibias to vss | cap_mim_m3_1 | 8.5 by 8.5 um, about 150 fF |
+| XCC, vdd to vg | cap_mim_m3_1 | 6.2 by 6.2 um, about 81 fF |
 
 The unit size comes from matching. With the kit's pfet threshold mismatch coefficient
 (5.86 mV um) a unit of 3.6 um2 has a sigma of 3.1 mV, and at the unit's gm/Id of about
@@ -68,8 +70,8 @@ In a hand operating point at ss_hot and code 255, a unit source has a saturation
 drop 80 mV at that point.
 
 The current sources drive the filter through R_g, so the time constant at vg is
-(R_g + R_f)(C_f + C_load). Note that the 80 fF header gate is most of that capacitance, so
-the time constant moves with the header size.
+(R_g + R_f)(C_f + C_CC + C_load), where XCC counts in full because vdd is a small-signal
+ground. The 80 fF header gate and XCC are most of that capacitance.
 
 ## Results
 
@@ -95,12 +97,16 @@ dco_dac_ff_cold, dco_bias_tt, dco_bias_ss_hot and dco_bias_ff_cold gave the same
 | dac.inl_max_lsb | 0.38 | 0.49 | 0.35 |
 | dac.vg_zero_v | 0.000 | 0.000 | 0.000 |
 | dac.vg_full_v | 1.108 | 1.084 | 1.129 |
-| dac.tau_ns | 3.85 | 4.68 | 3.14 |
-| dac.settle_ns | 33.8 | 50.4 | 26.3 |
+| dac.tau_ns | 5.75 | 4.68 | 3.14 |
+| dac.settle_ns | 44.7 | 50.4 | 26.3 |
 | dac.power_uw | 131 | 106 | 165 |
 | bias.start_ns | 255 | 290 | 204 |
 | bias.iref_ua | 14.6 | 12.4 | 17.5 |
 | bias.power_uw | 22.3 | 17.7 | 28.8 |
+
+The tt column of tau_ns and settle_ns is from run droop_dac_tt_capE, with XCG and XCC (see
+Supply steps). Before them tt gave 3.85 and 33.8 ns. The ss_hot and ff_cold figures are from
+the cells before XCG and XCC.
 
 The DAC power is taken at its own supply pin at code 255 and includes I_ref, which flows
 through the mirror diode. The bias power excludes it. Both budgets (0.2 mW and 0.05 mW at
@@ -148,13 +154,24 @@ and the lvt mirror were widened. The table is from the final netlist. INL reache
 
 ## Supply steps
 
-A hand run at tt of bias, dac, dco and outbuf with the code at 187 (see the DCO note) shows how
-vg follows a 90 mV supply droop held 480 ns. vg falls from 0.8143 V to 0.8010 V in the droop,
-because the unit sources lose about 1.6 % of their current with their headroom. After the
-supply steps back up, vg rises 4 mV above its old level within 2 ns, dips 6 mV below it for
-about 20 ns and settles within 80 ns. The dip makes the ring's shortest cycle 0.745 % short.
-A 1 pF MIM capacitor from ibias to vdd did not change it (0.804 %). Cascoded unit sources, as
-suggested in the open item below, were not tried.
+I_ref falls 1.6 % when the supply drops 90 mV at tt (dc operating points at 1.80 and 1.71 V).
+Of that, 1.2 % is XMP4, whose source-drain voltage (vdd - nb) is only 0.41 V and loses the
+whole step, and 0.4 % is the output conductance of the XMN8 sinks. The DAC's mirror then
+needs a source-gate voltage 2.2 mV lower, and vg falls from 0.8143 to 0.8010 V. The same shift
+is 3.1 mV at ss_hot and 1.6 mV at ff_cold.
+
+The mirror gate carries about 1300 um2 of gate area against the gm of the 64-unit diode, so it
+reaches a new source-gate voltage only over tens of ns. Before the change below, vg sat up to
+7 mV under its old level for about 30 ns after a droop's release, and that made the ring's
+shortest cycle. XCG (150 fF from ibias to vss, sized in hand runs at tt) holds the
+static fraction of the step off the gate, so the gate settles at the step. A capacitor to vss
+also takes away most of the fast fall of vg at a droop, which comes from the unit sources'
+channel charge and holds the ring's second-cycle drop down, so XCC (81 fF from vdd to vg) gives
+it back. The runs and the attempts are in the note on the dip of vg after the release.
+
+With both capacitors the DAC bench at tt (run droop_dac_tt_capE, schematic) gives tau_ns 5.75
+and settle_ns 44.7. DNL, INL, full scale and power at tt did not change. The DAC bench was not
+run again at ss_hot and ff_cold.
 
 ## Open items
 
