@@ -165,8 +165,8 @@ reaches a new source-gate voltage only over tens of ns. Before the change below,
 7 mV under its old level for about 30 ns after a droop's release, and that made the ring's
 shortest cycle. XCG (150 fF from ibias to vss, sized in hand runs at tt) holds the
 static fraction of the step off the gate, so the gate settles at the step. A capacitor to vss
-also takes away most of the fast fall of vg at a droop, which comes from the unit sources'
-channel charge and holds the ring's second-cycle drop down, so XCC (81 fF from vdd to vg) gives
+also takes away most of the fast fall of vg at a droop (40 mV within 1.5 ns at tt), which
+holds the ring's second-cycle drop down, so XCC (81 fF from vdd to vg) gives
 it back. The runs and the attempts are in the note on the dip of vg after the release.
 
 With both capacitors the DAC bench at tt (run droop_dac_tt_capE, schematic) gives tau_ns 5.75

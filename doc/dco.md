@@ -145,8 +145,8 @@ inside our own 12 % ceiling, but the settled drop is above it. The header's sour
 voltage follows the supply one for one, and the floor resistors add about a third again,
 because their current is (vdd - vring) / R (see the note on fine step and droop gain). The DAC
 helps: its vg falls by 13 mV in the droop, because I_ref falls 1.6 % with the supply (mostly in
-XMP4 of the bias), and it falls fast at the step, because the unit sources' channel charge
-kicks the output node.
+XMP4 of the bias). It also falls by about 40 mV within 1.5 ns of the step and recovers within
+5 ns, which holds the second cycle's drop down.
 
 After the release the DAC's mirror gate takes tens of ns to reach its old source-gate voltage,
 and until then vg sat up to 7 mV low, which made the shortest cycles. Two MIM capacitors in the
