@@ -124,8 +124,10 @@ known.
 The DAC bench at tt (run droop_dac_tt_capE) gives tau_ns 5.75 and settle_ns 44.7, against 3.85
 and 33.8 before, because XCC adds to the filter's load. DNL, INL, full scale and power are
 unchanged. The bias bench does not include the DAC and gives the same figures (run
-droop_bias_tt). The loop bench and the model bench were not run again with these cells, and
-the model's fit of the filter will move with tau_ns.
+droop_bias_tt). The loop bench at tt (run droop_loop_tt_capE, schematic) locked in 22 cycles
+with ferr16_pct 0.135 %, preset_offset_pct 1.15 % and narrow_held_cycles 24, all met. The loop
+bench at ss_hot and the model bench were not run again with these cells, and the model's fit
+of the filter will move with tau_ns.
 
 The compensation matches the static shift at tt. At ss_hot the shift is 3.5 % of the step and
 XCG covers an estimated 2.4 %, so part of the slow dip remains there. At ff_cold (1.7 %) the
