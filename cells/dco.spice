@@ -31,6 +31,18 @@ Cupb2 upb2 vss 1f
 Concd oncd vss 3f
 Cvring vring vss 10f     $ header drain strap and the ring's supply rail
 
+* BOOST
+* In the 3-stage band a wide undegenerated header from vdd lifts the top of the band. Its gate
+* follows vg up by one pfet threshold, so it only conducts below about code 100 at ss_hot and
+* the lock codes keep the slices' fine step. It is off with slices C and D outside the band.
+XMBY vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=144 l=0.15 ad=20.88 as=23.2 pd=5.22 ps=21.8 $ high-Vt, so it is off at the lock codes, and wide enough for 1.36 GHz at ss_hot at code 0; eighteen 8 um fingers
+XMFS bgate vg fs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, shifts vg up by one standard-Vt threshold
+XMFN fs q2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ enables the follower in the 3-stage band only
+XMFL bgate oncd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, a few uA of follower current
+XMFU bgate q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the boost off within about 0.5 ns of q2 clearing
+Cbgate bgate vss 5f     $ gate run along the boost fingers
+Cfs fs vss 1f
+
 * RING
 Xs1 n1 s1 vring vss dco_stage
 Xs2 s1 s2 vring vss dco_stage
@@ -83,13 +95,16 @@ Xf0 sel0 start clk_int q0 vdd vss dco_selflop
 * A new flop state is taken in only while stage 1 is high (or while the ring is stopped), and
 * a gate that is switched off stays on until the next falling edge of stage 1. The gate then
 * opens at the start of the low half of stage 1, whatever the phase of clk_int against the ring.
-XMC1 cb n1 ca vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, twice the nfets
-XMC2 ca stop vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMC1
-XMC3 cb n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, keeps the load on n1 small
-XMC4 cb stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-Xck cb ck vring vss dco_small
+* The window is taken from s1 through a NAND, because a NOR on n1 with two pfets in series
+* lagged n1 by 0.4 ns at ss_hot, and near 1 GHz the latch then changed state in the low half.
+XMC1 ck s1 vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND of s1 and run, opens the latch within two gate delays of n1 rising
+XMC2 ck run vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds the latch open while stopped
+XMC3 ck s1 cn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, equal to the pfets
+XMC4 cn run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMC3
+Xck ck cb vring vss dco_small
 Cck ck vss 2f
 Ccb cb vss 2f
+Ccn cn vss 1f
 Xe2 q2 ck cb n1 en2 enb2 vring vss dco_enable
 Xe1 q1 ck cb n1 en1 enb1 vring vss dco_enable
 Xe0 q0 ck cb n1 en0 enb0 vring vss dco_enable
