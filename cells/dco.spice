@@ -35,7 +35,7 @@ Cvring vring vss 10f     $ header drain strap and the ring's supply rail
 * In the 3-stage band a wide undegenerated header from vdd lifts the top of the band. Its gate
 * follows vg up by one pfet threshold, so it only conducts below about code 100 at ss_hot and
 * the lock codes keep the slices' fine step. It is off with slices C and D outside the band.
-XMBY vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=144 l=0.15 ad=20.88 as=23.2 pd=5.22 ps=21.8 $ high-Vt, so it is off at the lock codes, and wide enough for 1.36 GHz at ss_hot at code 0; eighteen 8 um fingers
+XMBY vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=144 l=0.15 ad=20.88 as=23.2 pd=5.22 ps=21.8 $ high-Vt, so it is off at the lock codes, and wide enough for 1.39 GHz at ss_hot at code 0, eighteen 8 um fingers
 XMFS bgate vg fs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, shifts vg up by one standard-Vt threshold
 XMFN fs q2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ enables the follower in the 3-stage band only
 XMFL bgate oncd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, a few uA of follower current
@@ -62,11 +62,12 @@ Cs7 s7 vss 3f
 
 * KEEPER
 * The keeper is switched on only while every band gate is off, so it never fights the
-* gates when the ring runs at low vring.
-XMKN1 n1 s1 kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, holds n1 only
-XMKN2 kn stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper enable, matches XMKN1
-XMKP1 n1 s1 kp vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, holds n1 only
-XMKP2 kp run vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper enable, matches XMKP1
+* gates when the ring runs at low vring. Its inputs on s1 are short, because s1 also drives the
+* latch window, and the long enable devices keep it weak.
+XMKN1 n1 s1 kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, a light load on s1, while XMKN2 keeps the stack weak
+XMKN2 kn stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper enable, long so the keeper holds n1 only
+XMKP1 n1 s1 kp vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMKN1
+XMKP2 kp run vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMKN2
 XMS1 sa en0 vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ three in series, twice the nfets for a mid-swing NOR threshold
 XMS2 sb en1 sa vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMS1
 XMS3 stop en2 sb vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMS1
