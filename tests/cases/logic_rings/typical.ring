@@ -1,6 +1,6 @@
 # Reworked DCO with the DAC at tt, schematic with junction areas and estimated wire loads.
 corner tt
-run ring bench build/signoff/dco_ring3_tt of the DCO track, as quoted in the DCO note (signoff sim signoff/aclk.toml ring --corner tt, cells as on main at commit f339f2f)
+run ring bench build/signoff/dco_top3_tt of the DCO track, as quoted in the DCO note (signoff sim signoff/aclk.toml ring --corner tt, dco as on branch track/dco at commit 04fbab8)
 run dac bench lead_dac_tt as quoted in the DAC and bias note, for the filter time constant
 run droop hand run build/hand/rel_tt_187.sp at tt, drop averaged over a 90 mV droop, as quoted in the DCO note
 
@@ -13,6 +13,6 @@ droop_90mv_pct 14.0
 
 # Frequencies in MHz from f_hi and the chords k_b*_c* that ring_figures prints in that run.
 codes       0      64      96     128     160     192     224     240     255
-band7   508.3   461.7   420.9   373.2   324.8   279.2   240.8   226.4   217.1
-band5   761.6   716.0   669.8   601.6   526.6   455.2   395.8   374.5   361.0
-band3  1206.2  1159.7  1110.5  1024.3   904.8   785.6   687.1   652.7   632.0
+band7   509.7   462.6   421.5   373.6   325.2   279.6   241.1   226.7   217.4
+band5   761.3   715.3   668.6   600.1   525.3   454.2   395.0   373.7   360.3
+band3  1616.2  1167.8  1099.7  1007.8   887.0   768.5   670.9   636.7   615.9

@@ -30,12 +30,31 @@ top to vring.
   slice starved the enable logic at ff_cold, and holding all four left a runt at stage 1 (see
   the failure note on slice switching).
 
+### Boost
+
+The slices' source resistors cost the top of each band, and the 3-stage band needs about
+1.33 GHz at ss_hot on the schematic to keep 800 MHz after extraction. A boost pfet is therefore
+placed from vdd to vring beside the slices. It is a pfet_01v8_hvt of 144 um with no source
+resistor, enabled with slices C and D.
+
+- Its gate (bgate) is driven by a standard-Vt pfet follower on vg, so bgate sits about one
+  threshold above vg. The boost then conducts mainly while vg is low. At ss_hot the top of the
+  band rises by about half, and the boost adds 2.2 % at code 128 and 1.1 % at code 144, the lowest lock code of the 3-stage band
+  (180 and above at tt).
+- Outside the 3-stage band q2 disables the follower and a 2 um pfet pulls bgate to vdd, which
+  turns the boost off within about 0.5 ns. The follower's load is a long pfet of a few uA.
+- The boost is strongest at ss_hot, where the thresholds are lowest. The tuning curve of the
+  3-stage band is steep between code 0 and code 64, but it stays monotonic and holds no lock
+  point.
+
 ### Ring, band gates and select flops
 
 The select flops are master-slave flops on vdd, clocked by clk_int on its rising edge, with an
 asynchronous set from start AND sel. Their outputs reach the band gates through a latch in the
 vring domain that takes a new state only while stage 1 is high (or while the ring is stopped),
-followed by a hold that keeps a switched-off gate on until the next falling edge of n1. The ring
+followed by a hold that keeps a switched-off gate on until the next falling edge of n1. The
+latch window is a NAND of s1 and run, so it follows n1 within two gate delays even at the top of
+the 3-stage band (see the failure note on the enable window). The ring
 therefore stops with n1 low and clk_int and clk_out low. A keeper, enabled only while every gate
 is off, holds n1 low while stopped, and a diode load enabled at the same time keeps vring near
 its running level, so the first cycles after a start are not short.
@@ -49,7 +68,8 @@ areas, and every internal net has an estimated wire load of 1 to 10 fF.
 
 ## Stop and start
 
-1. sel goes to 000. The flop whose bit was set clears on the next rising edge of clk_int.
+1. sel goes to 000. The flop whose bit was set clears on the next rising edge of clk_int. If it
+   was q2, slices C and D and the boost turn off at once.
 2. The enable latch takes the cleared state while n1 is high, and the gate turns off after the
    next falling edge of n1. The keeper and the stop load turn on.
 3. The new sel bit is set and start (at least 2 ns) sets that band's flop asynchronously. The
@@ -62,36 +82,46 @@ takes the DAC's vg at the nine sweep codes from operating points of the bias and
 the dco and outbuf alone with vg from a source through the DAC's output resistance (19 kOhm and
 4.7 kOhm with 34 fF). Frequencies in MHz.
 
-Runs build/signoff/dco_ring3_tt, dco_ring3_ss_hot and dco_ring3_ff_cold took 9.3, 9.2 and
-11.0 minutes of CPU. With the band-change runs then timed from the slowest corner's periods
-instead of lower guesses, dco_ring4_ss_hot and dco_ring4_ff_cold gave the same figures in 8.1
-and 10.4 minutes, so ff_cold is still 0.4 minutes over our 10-minute budget. tt was not run
-again after that change.
+Runs build/signoff/dco_top3_tt, dco_top3_ss_hot and dco_top3_ff_cold (cell at commit 04fbab8 of
+branch track/dco) finished in 3.4, 3.1 and 4.2 minutes of elapsed time each, with one ngspice
+thread, so each took less CPU than our 10-minute budget.
 
 | Band | tt code 0 / 255 | ss_hot code 0 / 255 | ff_cold code 0 / 255 |
 |---|---|---|---|
-| 7 stages | 508.3 / 217.1 | 405.6 / 191.9 | 645.7 / 264.0 |
-| 5 stages | 761.6 / 361.0 | 596.7 / 311.8 | 980.2 / 447.7 |
-| 3 stages | 1206.2 / 632.0 | 931.8 / 528.3 | 1575.1 / 808.3 |
+| 7 stages | 509.7 / 217.4 | 407.2 / 192.4 | 646.5 / 263.6 |
+| 5 stages | 761.3 / 360.3 | 597.1 / 311.6 | 978.4 / 445.6 |
+| 3 stages | 1616.2 / 615.9 | 1388.9 / 524.1 | 1835.0 / 776.9 |
+
+The 3-stage band at the other sweep codes, with the boost (MHz):
+
+| Code | 0 | 64 | 96 | 128 | 160 |
+|---|---|---|---|---|---|
+| tt | 1616.2 | 1167.8 | 1099.7 | 1007.8 | 887.0 |
+| ss_hot | 1388.9 | 1103.4 | 935.9 | 844.9 | 758.5 |
+| ff_cold | 1835.0 | 1488.0 | 1403.6 | 1271.7 | 1118.5 |
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| f_min_mhz | 217 | 192 | 264 | at most 400 |
-| f_max_mhz | 1206 | 932 | 1575 | at least 800 |
-| overlap_75_pct | 40.8 | 30.1 | 44.2 | at least 10 |
-| overlap_53_pct | 20.5 | 13.0 | 21.3 | at least 10 |
-| span_7 | 2.34 | 2.11 | 2.45 |  |
-| span_5 | 2.11 | 1.91 | 2.19 |  |
-| span_3 | 1.91 | 1.76 | 1.95 |  |
+| f_min_mhz | 217.4 | 192.4 | 263.6 | at most 400 |
+| f_max_mhz | 1616.2 | 1388.9 | 1835.0 | at least 800 |
+| overlap_75_pct | 41.5 | 30.7 | 45.1 | at least 10 |
+| overlap_53_pct | 23.6 | 13.9 | 25.9 | at least 10 |
+| span_7 | 2.34 | 2.12 | 2.45 |  |
+| span_5 | 2.11 | 1.92 | 2.20 |  |
+| span_3 | 2.62 | 2.65 | 2.36 |  |
 | change_restarts | 12 | 12 | 12 | 12 |
-| change_min_pulse_pct | 43.5 | 19 | 41.7 | at least 40 |
-| step_max_pct | 0.457 | 0.413 | 0.484 | at most 0.5 |
+| change_min_pulse_pct | 43.0 | 41.5 | 40.1 | at least 40 |
+| step_max_pct | 0.456 | 0.414 | 0.484 | at most 0.5 |
 
-At tt the bands sit at 2.4 : 1.5 : 1 at code 0 and each spans about 2 : 1, so the spans no longer
-carry the range alone. The narrowest pulse at ss_hot (19.0 %) is a runt high pulse at stage 1 in
-the stop out of the 3-stage band at code 0 (change to 7 stages), as the band gate turns off with
-the ring at speed. The same stop into 5 stages gave 43.3 % in the same run, so the margin there is
-a matter of the ring's phase when sel clears.
+The boost lifts the top of the 3-stage band by 34 % at tt, 49 % at ss_hot and 17 % at ff_cold
+against the previous cell (runs dco_ring3_*: 1206.2, 931.8 and 1575.1 MHz). The other sweep
+points moved by less than 2 %. No pulse at stage 1 or clk_int comes from a stop any more.
+
+- At ss_hot the narrowest pulse (41.5 %) is the low half of stage 1 while the 3-stage band runs
+  at code 0.
+- At tt (43.0 %) and ff_cold (40.1 %) it is the high half of clk_int in the 3-stage band at
+  code 255, which is the outbuf's duty. At ff_cold that leaves 0.1 % of margin against the
+  band_change_pulse row.
 
 ## Lock points
 
@@ -104,18 +134,21 @@ Same runs as above.
 
 | Target (MHz) | tt band, code, step (%) | ss_hot band, code, step (%) | ff_cold band, code, step (%) |
 |---|---|---|---|
-| 400 | 7, 110, 0.377 | 5, 190, 0.409 | 7, 161, 0.484 |
-| 450 | 5, 195, 0.438 | 5, 161, 0.409 | 7, 135, 0.436 |
-| 500 | 5, 171, 0.457 | 5, 131, 0.352 | 5, 221, 0.455 |
-| 550 | 5, 150, 0.417 | 5, 89, 0.140 | 5, 200, 0.455 |
-| 600 | 5, 129, 0.417 | 3, 219, 0.413 | 5, 181, 0.461 |
-| 650 | 5, 105, 0.336 | 3, 200, 0.413 | 5, 163, 0.461 |
-| 700 | 5, 75, 0.209 | 3, 181, 0.398 | 5, 146, 0.416 |
-| 750 | 3, 203, 0.420 | 3, 164, 0.398 | 5, 129, 0.416 |
-| 800 | 3, 188, 0.442 | 3, 143, 0.284 | 5, 111, 0.352 |
+| 400 | 7, 110, 0.378 | 5, 190, 0.408 | 7, 161, 0.484 |
+| 450 | 5, 194, 0.438 | 5, 161, 0.408 | 7, 134, 0.437 |
+| 500 | 5, 171, 0.456 | 5, 131, 0.353 | 5, 219, 0.456 |
+| 550 | 5, 149, 0.417 | 5, 89, 0.141 | 5, 199, 0.456 |
+| 600 | 5, 128, 0.417 | 3, 217, 0.414 | 5, 180, 0.461 |
+| 650 | 5, 104, 0.338 | 3, 198, 0.414 | 5, 162, 0.461 |
+| 700 | 3, 214, 0.425 | 3, 180, 0.412 | 5, 144, 0.416 |
+| 750 | 3, 198, 0.425 | 3, 163, 0.412 | 5, 128, 0.354 |
+| 800 | 3, 183, 0.449 | 3, 144, 0.338 | 5, 110, 0.354 |
 
 The largest step is 0.484 % at ff_cold (400 MHz in the 7-stage band), against the 0.5 % of
-the fine_step row and the 0.3 % we aimed for. The steps are largest in the slow half of a
+the fine_step row and the 0.3 % we aimed for. At ss_hot the boost still adds 1.1 % at code 144
+(the 800 MHz lock) and 2.2 % at code 128 (hand runs build/hand/top/t4_* and t4nob_*, the cell
+with and without the boost), so the step at 800 MHz grew from 0.284 % to 0.338 %. The boost's
+share at the lock codes was not measured at tt or ff_cold. The steps are largest in the slow half of a
 band, where the floor and the switching device carry similar currents.
 
 ## Droop
@@ -156,15 +189,19 @@ the dip has not been found.
 
 ## Open items
 
-- f_max is 932 MHz at ss_hot (ring bench), which meets the specification's 800 MHz but not
-  our own 1.0 GHz, nor the 1.33 GHz that would keep 1.0 GHz after extraction slows the ring to
-  0.75 of its schematic. The source resistors that flatten the tuning curve cost the top of each
-  band. Less fixed delay at stage 1, or an undegenerated path in the 3-stage band that turns on
-  only near code 0, are the ways to get it back. Neither was tried.
+- f_max of the 3-stage band is 1388.9 MHz at ss_hot on the schematic (run dco_top3_ss_hot),
+  which keeps 833 MHz if extraction slows the ring to 0.6 of its schematic and 1.04 GHz at 0.75.
+  Below 0.58 the top falls under 800 MHz. The layout has not been drawn.
+- Between codes 0 and 64 the 3-stage band now falls by 28 to 19 % (tt to ff_cold), with the
+  steepest part next to code 0. No lock point lies there, but the model's tables and the logic
+  bench's rings take this band only at the nine sweep codes.
+- The narrowest pulse at ff_cold is 40.1 %, the high half of clk_int in the 3-stage band at
+  code 255, which is 0.1 % above the band_change_pulse row. It is the outbuf's duty at low vring.
 - The droop gain settles at 14.0 % at tt, above our 12 % ceiling (second cycle 11.6 %), and the
   shortest cycle after the release is 0.745 % short, above our 0.5 %. The release was run at
   tt only, and the droop was not run by hand at ss_hot.
-- The 5-to-3 overlap is 13.0 % at ss_hot, above the specification's 10 % but below our 20 %.
+- The 5-to-3 overlap is 13.9 % at ss_hot (run dco_top3_ss_hot), above the specification's 10 %
+  but below our 20 %.
 - The stage devices stay at the minimum length of 0.15 um, because the 3-stage band has no
   speed to spare for the longer devices that flicker noise favours. Jitter has not been
   estimated.
@@ -175,5 +212,3 @@ the dip has not been found.
   48.5 % near 900 MHz and 43.2 % at code 255 of the 3-stage band).
 - The crossings (slow and cold, fast and hot at low supply, passives against transistors) were
   not run for the dco and outbuf.
-- The ring bench takes 10.4 minutes of CPU at ff_cold, over our 10 minutes. Its runs are sized
-  for the slowest corner, so the fast corner simulates more cycles than it needs.

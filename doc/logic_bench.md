@@ -41,22 +41,32 @@ runs at one supply only. The DAC is ratiometric, so one transfer serves all thre
 INL is within 0.5 LSB of the straight line at every corner (DAC bench). No ring time constant has
 been measured, so the rings take 0 and follow the supply at once.
 
-The rings are the reworked DCO's, from the DCO track's ring bench runs on the schematic
-(build/signoff/dco_ring3_tt, dco_ring3_ss_hot and dco_ring3_ff_cold, quoted in the DCO note).
-The netlists of those runs hold the same dco, outbuf, dac and bias as main at commit f339f2f.
-Each run also gives vg at codes 0 and 255. The filter time constant is the DAC bench's at the
-corner (lead_dac_*, quoted in the DAC and bias note). The droop gain is the 14.0 % averaged over
-a 90 mV droop in the DCO track's hand run at tt (build/hand/rel_tt_187.sp). No droop was run at
-ss_hot or ff_cold, so those rings take the same figure.
+The rings are the DCO's with the boost in the 3-stage band, from the DCO track's ring bench runs
+on the schematic (build/signoff/dco_top3_tt, dco_top3_ss_hot and dco_top3_ff_cold, quoted in the
+DCO note). The dco of those runs is that of commit 04fbab8 on branch track/dco, with the outbuf,
+dac and bias of main at commit 5c80c17. Each run also gives vg at codes 0 and 255. The filter
+time constant is the DAC bench's at the corner (lead_dac_*, quoted in the DAC and bias note). The
+droop gain is the 14.0 % averaged over a 90 mV droop in the DCO track's hand run at tt
+(build/hand/rel_tt_187.sp). No droop was run by hand at ss_hot or ff_cold, so those rings take
+the same figure.
 
 | Ring | Corner | Band 3 at code 0 (MHz) | Band 7 at code 255 (MHz) |
 |---|---|---|---|
-| typical | tt | 1206.2 | 217.1 |
-| slow | ss_hot | 931.8 | 191.9 |
-| fast | ff_cold | 1575.1 | 264.0 |
+| typical | tt | 1616.2 | 217.4 |
+| slow | ss_hot | 1388.9 | 192.4 |
+| fast | ff_cold | 1835.0 | 263.6 |
 
 The fast ring reaches above the counter's alias (31 counts a reference cycle, 1.55 GHz) from
-code 0 to code 23 of the 3-stage band, which the alias cases need.
+code 0 to code 52 of the 3-stage band, which the alias cases need.
+
+With these rings, `signoff sim signoff/aclk.toml logic --out build/signoff/dco_top3_logic` on
+the RTL and model of main at commit 5c80c17 gave 136 checks and no miss. The alias start at
+code 0 began at 1835 MHz and locked in band 1 after 6.46 us, and the one at code 52 began at
+1553 MHz and locked after 6.02 us. An intermediate set of rings from the same cell before its
+keeper was shortened (runs dco_top2_*) gave two misses, relock from N = 12 to 14 on the typical
+ring (5.38 us) and the shortest cycle after a reference loss at N = 8 (0.9841 of the locked
+mean). Those rings had bands 5 and 7 about 1.5 % slower, which moved the band or the lock code of
+both targets.
 
 Earlier runs of the bench used the first-cut DCO's sweeps (build/signoff/lbench_ring_tt,
 lbench_ring_ss_hot and lbench_ring_ff_cold, each stopped in its band changes after the sweep).
