@@ -187,6 +187,27 @@ through the step, changed nothing: the shortest cycle was 0.804 % short (same de
 capacitor added, build/hand/rel_cap_tt_187.sp, 417 s of CPU). It is not in the cell. The path of
 the dip has not been found.
 
+### Closed-loop droop bench with the boost
+
+The droop bench (`signoff sim signoff/aclk.toml droop --corner C`, schematic, closed loop at
+800 MHz) was run with the committed cell at tt and ss_hot. It was not run at ff_cold, where the
+bench gives no figure for reasons outside the dco (see the pending list).
+
+| Figure | tt (dco_top3_droop_tt) | ss_hot (dco_top3_droop_ss_hot) | ss_hot, boost 144 um and long keeper (dco_top2_droop_ss_hot) |
+|---|---|---|---|
+| Lock band, code | 3, 183 | 3, 144 | 3, 140 |
+| drop_pct | 11.84 | 9.42 | 10.23 |
+| short_pct | 0.82 | 1.14 | 0.67 |
+| Transient CPU (min) | 14.99 | 12.92 | 9.21 |
+
+The 1.14 % at ss_hot is not a faster release. In that run the loop counted 17 edges in one
+reference cycle during acquisition and held code 147 for four cycles, which fell inside the
+160 ns before the step over which the bench takes the locked period. That period (1251.8 ps) is
+0.5 % longer than the period at code 144 (1245.6 ps between 560 and 600 ns), and against the
+latter the shortest cycle after the release is 0.65 % short, as in run dco_top2_droop_ss_hot.
+The bench's choice of window was not changed. The drop at tt (11.84 %) is 0.16 % under the
+droop_drop_high row, against 11.55 % in the last sign-off run of main.
+
 ## Open items
 
 - f_max of the 3-stage band is 1388.9 MHz at ss_hot on the schematic (run dco_top3_ss_hot),

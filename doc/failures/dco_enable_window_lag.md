@@ -16,8 +16,9 @@ select and start waveforms) shows the order of events:
 
 - q2 cleared about 0.4 ns after a rising edge of clk_int, in the low half of stage 1.
 - The enable latch did not take the cleared state in the next high half of stage 1. Its window
-  (ck) lagged stage 1 by about 0.4 ns, because ck came from a NOR on n1 whose two pfets in
-  series pulled up slowly at vring = 1.25 V. At 930 MHz that is almost half a period.
+  (ck) lagged stage 1 by about 0.4 ns. ck came through a NOR on n1 and an inverter. n1's own
+  edges take about 0.45 ns at this speed, and the NOR's two pfets in series pulled up slowly at
+  vring = 1.25 V. At 930 MHz that lag is almost half a period.
 - The latch output fell 0.25 ns into the following low half. The hold then lifted enb2 while
   stage 3 was already rising, so the gate turned off half way through the edge. n1 rose to
   0.63 V, close to the middle of its swing, and fell back slowly through the keeper.

@@ -60,3 +60,8 @@ ring bench gave the figures below (runs dco_top3_*, schematic), with the committ
 
 The target is met at ss_hot with 4 % to spare. A wider boost gains little, because vring at
 code 0 is already within 40 mV of vdd, and the rest is the fixed delay of stage 1.
+
+The droop gain at 800 MHz still meets its rows with the committed cell (droop bench, schematic):
+11.84 % at tt (run dco_top3_droop_tt) and 9.42 % at ss_hot (run dco_top3_droop_ss_hot), where
+the lock code 144 is in the 3-stage band and the boost adds 1.1 %. ff_cold locks at 800 MHz in
+the 5-stage band, where the boost is off, and was not run.
