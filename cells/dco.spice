@@ -33,9 +33,10 @@ Cvring vring vss 10f     $ header drain strap and the ring's supply rail
 
 * BOOST
 * In the 3-stage band a wide undegenerated header from vdd lifts the top of the band. Its gate
-* follows vg up by one pfet threshold, so it only conducts below about code 100 at ss_hot and
-* the lock codes keep the slices' fine step. It is off with slices C and D outside the band.
-XMBY vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=144 l=0.15 ad=20.88 as=23.2 pd=5.22 ps=21.8 $ high-Vt, so it is off at the lock codes, and wide enough for 1.39 GHz at ss_hot at code 0, eighteen 8 um fingers
+* follows vg up by one pfet threshold, so it conducts mainly in the fast third of the band. At
+* ss_hot it still adds 2 % at code 128 and 1 % at code 144, the lowest lock code. It is off with
+* slices C and D outside the band.
+XMBY vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=144 l=0.15 ad=20.88 as=23.2 pd=5.22 ps=21.8 $ high-Vt, which keeps it weak at the lock codes, and wide enough for 1.39 GHz at ss_hot at code 0, eighteen 8 um fingers
 XMFS bgate vg fs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, shifts vg up by one standard-Vt threshold
 XMFN fs q2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ enables the follower in the 3-stage band only
 XMFL bgate oncd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, a few uA of follower current
@@ -96,8 +97,8 @@ Xf0 sel0 start clk_int q0 vdd vss dco_selflop
 * A new flop state is taken in only while stage 1 is high (or while the ring is stopped), and
 * a gate that is switched off stays on until the next falling edge of stage 1. The gate then
 * opens at the start of the low half of stage 1, whatever the phase of clk_int against the ring.
-* The window is taken from s1 through a NAND, because a NOR on n1 with two pfets in series
-* lagged n1 by 0.4 ns at ss_hot, and near 1 GHz the latch then changed state in the low half.
+* The window is taken from s1 through a NAND, because a NOR on n1 lagged n1 by 0.4 ns at
+* ss_hot, and near 1 GHz the latch then changed state in the low half.
 XMC1 ck s1 vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND of s1 and run, opens the latch within two gate delays of n1 rising
 XMC2 ck run vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds the latch open while stopped
 XMC3 ck s1 cn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, equal to the pfets
