@@ -35,11 +35,13 @@ Cvring vring vss 10f     $ header drain strap and the ring's supply rail
 * In the 3-stage band a wide undegenerated header from vdd lifts the top of the band. Its gate
 * follows vg up by one pfet threshold, so it conducts mainly in the fast third of the band. At
 * ss_hot it still adds 2 % at code 128 and 1 % at code 144, the lowest lock code. It is off with
-* slices C and D outside the band.
-XMBY vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=144 l=0.15 ad=20.88 as=23.2 pd=5.22 ps=21.8 $ high-Vt, which keeps it weak at the lock codes, and wide enough for 1.39 GHz at ss_hot at code 0, eighteen 8 um fingers
-XMFS bgate vg fs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ follower, shifts vg up by one standard-Vt threshold
+* slices C and D outside the band. The follower's load must lift the boost's 144 um gate as
+* fast as vg rises: with 0.42 / 4 um it lagged by more than 8 ns and a rising code left the ring
+* fast for several reference cycles.
+XMBY vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=144 l=0.15 ad=20.88 as=23.2 pd=5.22 ps=21.8 $ high-Vt, which keeps it weak at the lock codes, and wide enough for 1.36 GHz at ss_hot at code 0, eighteen 8 um fingers
+XMFS bgate vg fs vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, wide so that it shifts vg up by about one standard-Vt threshold at the load's current
 XMFN fs q2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ enables the follower in the 3-stage band only
-XMFL bgate oncd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, a few uA of follower current
+XMFL bgate oncd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower load, strong enough that bgate follows a rising vg within about 1 ns
 XMFU bgate q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the boost off within about 0.5 ns of q2 clearing
 Cbgate bgate vss 5f     $ gate run along the boost fingers
 Cfs fs vss 1f
