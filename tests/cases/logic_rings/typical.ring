@@ -1,6 +1,6 @@
 # Reworked DCO with the DAC at tt, schematic with junction areas and estimated wire loads.
 corner tt
-run ring bench build/signoff/dco_top3_tt of the DCO track, as quoted in the DCO note (signoff sim signoff/aclk.toml ring --corner tt, dco as on branch track/dco at commit 04fbab8)
+run ring bench build/signoff/dco_top4_tt of the DCO track, as quoted in the DCO note (signoff sim signoff/aclk.toml ring --corner tt, dco as on branch track/dco at commit 79d3904)
 run dac bench lead_dac_tt as quoted in the DAC and bias note, for the filter time constant
 run droop hand run build/hand/rel_tt_187.sp at tt, drop averaged over a 90 mV droop, as quoted in the DCO note
 
@@ -15,4 +15,4 @@ droop_90mv_pct 14.0
 codes       0      64      96     128     160     192     224     240     255
 band7   509.7   462.6   421.5   373.6   325.2   279.6   241.1   226.7   217.4
 band5   761.3   715.3   668.6   600.1   525.3   454.2   395.0   373.7   360.3
-band3  1616.2  1167.8  1099.7  1007.8   887.0   768.5   670.9   636.7   615.9
+band3  1430.8  1155.8  1097.5  1007.5   887.0   768.5   670.9   636.7   616.3

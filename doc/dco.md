@@ -39,10 +39,16 @@ resistor, enabled with slices C and D.
 
 - Its gate (bgate) is driven by a standard-Vt pfet follower on vg, so bgate sits about one
   threshold above vg. The boost then conducts mainly while vg is low. At ss_hot the top of the
-  band rises by about half, and the boost adds 2.2 % at code 128 and 1.1 % at code 144, the lowest lock code of the 3-stage band
-  (180 and above at tt).
+  band rises by about 45 %, and the boost adds 0.8 % at code 128 and 0.5 % at code 144, next
+  to the lowest lock code of the 3-stage band (141). These are hand runs, build/hand/top/f2_*
+  against t4nob_*, of the cell with and without the boost. At tt the lock codes are 180 and above.
+- The follower's load (0.42 / 0.5 um) must lift bgate as fast as vg rises. With a 0.42 / 4 um
+  load bgate lagged a rising vg by more than 8 ns, so after a step up in code the ring stayed
+  fast for several reference cycles (see the note on the top speed). With the present load a
+  hand run of 8 ns flats of vg at ss_hot gave the same frequency within 0.1 % whether a code
+  was reached from below or from above (deck build/hand/top/st_f1.sp).
 - Outside the 3-stage band q2 disables the follower and a 2 um pfet pulls bgate to vdd, which
-  turns the boost off within about 0.5 ns. The follower's load is a long pfet of a few uA.
+  turns the boost off within about 0.5 ns.
 - The boost is strongest at ss_hot, where the thresholds are lowest. The tuning curve of the
   3-stage band is steep between code 0 and code 64, but it stays monotonic and holds no lock
   point.
@@ -82,45 +88,47 @@ takes the DAC's vg at the nine sweep codes from operating points of the bias and
 the dco and outbuf alone with vg from a source through the DAC's output resistance (19 kOhm and
 4.7 kOhm with 34 fF). Frequencies in MHz.
 
-Runs build/signoff/dco_top3_tt, dco_top3_ss_hot and dco_top3_ff_cold (cell at commit 04fbab8 of
-branch track/dco) finished in 3.4, 3.1 and 4.2 minutes of elapsed time each, with one ngspice
+Runs build/signoff/dco_top4_tt, dco_top4_ss_hot and dco_top4_ff_cold (cell at commit 79d3904 of
+branch track/dco) finished in 3.3, 3.0 and 3.9 minutes of elapsed time each, with one ngspice
 thread, so each took less CPU than our 10-minute budget.
 
 | Band | tt code 0 / 255 | ss_hot code 0 / 255 | ff_cold code 0 / 255 |
 |---|---|---|---|
 | 7 stages | 509.7 / 217.4 | 407.2 / 192.4 | 646.5 / 263.6 |
 | 5 stages | 761.3 / 360.3 | 597.1 / 311.6 | 978.4 / 445.6 |
-| 3 stages | 1616.2 / 615.9 | 1388.9 / 524.1 | 1835.0 / 776.9 |
+| 3 stages | 1430.8 / 616.3 | 1357.3 / 524.0 | 1724.2 / 776.8 |
 
 The 3-stage band at the other sweep codes, with the boost (MHz):
 
 | Code | 0 | 64 | 96 | 128 | 160 |
 |---|---|---|---|---|---|
-| tt | 1616.2 | 1167.8 | 1099.7 | 1007.8 | 887.0 |
-| ss_hot | 1388.9 | 1103.4 | 935.9 | 844.9 | 758.5 |
-| ff_cold | 1835.0 | 1488.0 | 1403.6 | 1271.7 | 1118.5 |
+| tt | 1430.8 | 1155.8 | 1097.5 | 1007.5 | 887.0 |
+| ss_hot | 1357.3 | 988.4 | 896.0 | 833.1 | 755.6 |
+| ff_cold | 1724.2 | 1485.7 | 1403.3 | 1271.7 | 1118.5 |
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
 | f_min_mhz | 217.4 | 192.4 | 263.6 | at most 400 |
-| f_max_mhz | 1616.2 | 1388.9 | 1835.0 | at least 800 |
+| f_max_mhz | 1430.8 | 1357.3 | 1724.2 | at least 800 |
 | overlap_75_pct | 41.5 | 30.7 | 45.1 | at least 10 |
-| overlap_53_pct | 23.6 | 13.9 | 25.9 | at least 10 |
+| overlap_53_pct | 23.5 | 13.9 | 26.0 | at least 10 |
 | span_7 | 2.34 | 2.12 | 2.45 |  |
 | span_5 | 2.11 | 1.92 | 2.20 |  |
-| span_3 | 2.62 | 2.65 | 2.36 |  |
+| span_3 | 2.32 | 2.59 | 2.22 |  |
 | change_restarts | 12 | 12 | 12 | 12 |
-| change_min_pulse_pct | 43.0 | 41.5 | 40.1 | at least 40 |
-| step_max_pct | 0.456 | 0.414 | 0.484 | at most 0.5 |
+| change_min_pulse_pct | 42.9 | 41.5 | 40.2 | at least 40 |
+| step_max_pct | 0.456 | 0.412 | 0.483 | at most 0.5 |
 
-The boost lifts the top of the 3-stage band by 34 % at tt, 49 % at ss_hot and 17 % at ff_cold
-against the previous cell (runs dco_ring3_*: 1206.2, 931.8 and 1575.1 MHz). The other sweep
-points moved by less than 2 %. No pulse at stage 1 or clk_int comes from a stop any more.
+The boost lifts the top of the 3-stage band by 19 % at tt, 46 % at ss_hot and 9 % at ff_cold
+against the previous cell (runs dco_ring3_*: 1206.2, 931.8 and 1575.1 MHz). The rest of the
+3-stage band moved by up to 4 % (776.8 against 808.3 MHz at code 255 at ff_cold), and the
+other bands by less than 1 %. No pulse at stage 1 or clk_int comes
+from a stop any more.
 
 - At ss_hot the narrowest pulse (41.5 %) is the low half of stage 1 while the 3-stage band runs
   at code 0.
-- At tt (43.0 %) and ff_cold (40.1 %) it is the high half of clk_int in the 3-stage band at
-  code 255, which is the outbuf's duty. At ff_cold that leaves 0.1 % of margin against the
+- At tt (42.9 %) and ff_cold (40.2 %) it is the high half of clk_int in the 3-stage band at
+  code 255, which is the outbuf's duty. At ff_cold that leaves 0.2 % of margin against the
   band_change_pulse row.
 
 ## Lock points
@@ -134,22 +142,22 @@ Same runs as above.
 
 | Target (MHz) | tt band, code, step (%) | ss_hot band, code, step (%) | ff_cold band, code, step (%) |
 |---|---|---|---|
-| 400 | 7, 110, 0.378 | 5, 190, 0.408 | 7, 161, 0.484 |
-| 450 | 5, 194, 0.438 | 5, 161, 0.408 | 7, 134, 0.437 |
+| 400 | 7, 110, 0.378 | 5, 190, 0.408 | 7, 161, 0.483 |
+| 450 | 5, 194, 0.437 | 5, 161, 0.408 | 7, 134, 0.437 |
 | 500 | 5, 171, 0.456 | 5, 131, 0.353 | 5, 219, 0.456 |
 | 550 | 5, 149, 0.417 | 5, 89, 0.141 | 5, 199, 0.456 |
-| 600 | 5, 128, 0.417 | 3, 217, 0.414 | 5, 180, 0.461 |
-| 650 | 5, 104, 0.338 | 3, 198, 0.414 | 5, 162, 0.461 |
-| 700 | 3, 214, 0.425 | 3, 180, 0.412 | 5, 144, 0.416 |
-| 750 | 3, 198, 0.425 | 3, 163, 0.412 | 5, 128, 0.354 |
-| 800 | 3, 183, 0.449 | 3, 144, 0.338 | 5, 110, 0.354 |
+| 600 | 5, 128, 0.417 | 3, 217, 0.412 | 5, 180, 0.461 |
+| 650 | 5, 104, 0.338 | 3, 197, 0.412 | 5, 162, 0.461 |
+| 700 | 3, 214, 0.426 | 3, 179, 0.402 | 5, 144, 0.416 |
+| 750 | 3, 198, 0.426 | 3, 162, 0.402 | 5, 128, 0.354 |
+| 800 | 3, 183, 0.449 | 3, 141, 0.305 | 5, 110, 0.354 |
 
-The largest step is 0.484 % at ff_cold (400 MHz in the 7-stage band), against the 0.5 % of
-the fine_step row and the 0.3 % we aimed for. At ss_hot the boost still adds 1.1 % at code 144
-(the 800 MHz lock) and 2.2 % at code 128 (hand runs build/hand/top/t4_* and t4nob_*, the cell
-with and without the boost), so the step at 800 MHz grew from 0.284 % to 0.338 %. The boost's
-share at the lock codes was not measured at tt or ff_cold. The steps are largest in the slow half of a
-band, where the floor and the switching device carry similar currents.
+The largest step is 0.483 % at ff_cold (400 MHz in the 7-stage band), against the 0.5 % of
+the fine_step row and the 0.3 % we aimed for. At ss_hot the boost still adds 0.5 % at code 144,
+next to the 800 MHz lock (code 141), and 0.8 % at code 128, so the step at 800 MHz grew from
+0.284 % to 0.305 %. The boost's share at the lock codes was not measured at tt or ff_cold. The
+steps are largest in the slow half of a band, where the floor and the switching device carry
+similar currents.
 
 ## Droop
 
@@ -190,38 +198,39 @@ the dip has not been found.
 ### Closed-loop droop bench with the boost
 
 The droop bench (`signoff sim signoff/aclk.toml droop --corner C`, schematic, closed loop at
-800 MHz) was run with the committed cell at tt and ss_hot. It was not run at ff_cold, where the
-bench gives no figure for reasons outside the dco (see the pending list).
+800 MHz) was run at ss_hot with the committed cell, and at tt and ss_hot with the cell before the
+follower's load was strengthened. It was not run at ff_cold, where the bench gives no figure for
+reasons outside the dco (see the pending list), and not at tt with the committed cell, for lack
+of time.
 
-| Figure | tt (dco_top3_droop_tt) | ss_hot (dco_top3_droop_ss_hot) | ss_hot, boost 144 um and long keeper (dco_top2_droop_ss_hot) |
-|---|---|---|---|
-| Lock band, code | 3, 183 | 3, 144 | 3, 140 |
-| drop_pct | 11.84 | 9.42 | 10.23 |
-| short_pct | 0.82 | 1.14 | 0.67 |
-| Transient CPU (min) | 14.99 | 12.92 | 9.21 |
+| Run | Cell | Lock band, code | drop_pct | short_pct | Transient CPU (min) |
+|---|---|---|---|---|---|
+| dco_top4_droop_ss_hot | committed | 3, 142 | 10.52 | 0.87 | 9.95 |
+| dco_top3_droop_ss_hot | weak follower load | 3, 144 | 9.42 | 1.14 | 12.92 |
+| dco_top3_droop_tt | weak follower load | 3, 183 | 11.84 | 0.82 | 14.99 |
 
-The 1.14 % at ss_hot is not a faster release. In that run the loop counted 17 edges in one
-reference cycle during acquisition and held code 147 for four cycles, which fell inside the
-160 ns before the step over which the bench takes the locked period. That period (1251.8 ps) is
-0.5 % longer than the period at code 144 (1245.6 ps between 560 and 600 ns), and against the
-latter the shortest cycle after the release is 0.65 % short, as in run dco_top2_droop_ss_hot.
-The bench's choice of window was not changed. The drop at tt (11.84 %) is 0.16 % under the
-droop_drop_high row, against 11.55 % in the last sign-off run of main.
+The 1.14 % of run dco_top3_droop_ss_hot is not a faster release. In that run the loop held code
+147 for four reference cycles during acquisition, inside the 160 ns before the step over which
+the bench takes the locked period. That period (1251.8 ps) is 0.5 % longer than the period at
+code 144 (1245.6 ps between 560 and 600 ns), against which the shortest cycle after the release
+is 0.65 % short. At tt the boost is off at code 183, so the follower's load does not change that
+run's ring, but the tt droop has not been repeated with the committed cell. The drop at tt
+(11.84 %) is 0.16 % under the droop_drop_high row.
 
 ## Open items
 
-- f_max of the 3-stage band is 1388.9 MHz at ss_hot on the schematic (run dco_top3_ss_hot),
-  which keeps 833 MHz if extraction slows the ring to 0.6 of its schematic and 1.04 GHz at 0.75.
-  Below 0.58 the top falls under 800 MHz. The layout has not been drawn.
-- Between codes 0 and 64 the 3-stage band now falls by 28 to 19 % (tt to ff_cold), with the
-  steepest part next to code 0. No lock point lies there, but the model's tables and the logic
-  bench's rings take this band only at the nine sweep codes.
-- The narrowest pulse at ff_cold is 40.1 %, the high half of clk_int in the 3-stage band at
-  code 255, which is 0.1 % above the band_change_pulse row. It is the outbuf's duty at low vring.
+- f_max of the 3-stage band is 1357.3 MHz at ss_hot on the schematic (run dco_top4_ss_hot),
+  which keeps 814 MHz if extraction slows the ring to 0.6 of its schematic and 1.02 GHz at 0.75.
+  Below 0.59 the top falls under 800 MHz. The layout has not been drawn.
+- Between codes 0 and 64 the 3-stage band now falls by 27 % at ss_hot and by 19 and 14 % at tt
+  and ff_cold, with the steepest part next to code 0. No lock point lies there, but the model's
+  tables and the logic bench's rings take this band only at their sweep codes.
+- The narrowest pulse at ff_cold is 40.2 %, the high half of clk_int in the 3-stage band at
+  code 255, which is 0.2 % above the band_change_pulse row. It is the outbuf's duty at low vring.
 - The droop gain settles at 14.0 % at tt, above our 12 % ceiling (second cycle 11.6 %), and the
   shortest cycle after the release is 0.745 % short, above our 0.5 %. The release was run at
   tt only, and the droop was not run by hand at ss_hot.
-- The 5-to-3 overlap is 13.9 % at ss_hot (run dco_top3_ss_hot), above the specification's 10 %
+- The 5-to-3 overlap is 13.9 % at ss_hot (run dco_top4_ss_hot), above the specification's 10 %
   but below our 20 %.
 - The stage devices stay at the minimum length of 0.15 um, because the 3-stage band has no
   speed to spare for the longer devices that flicker noise favours. Jitter has not been

@@ -42,8 +42,8 @@ INL is within 0.5 LSB of the straight line at every corner (DAC bench). No ring 
 been measured, so the rings take 0 and follow the supply at once.
 
 The rings are the DCO's with the boost in the 3-stage band, from the DCO track's ring bench runs
-on the schematic (build/signoff/dco_top3_tt, dco_top3_ss_hot and dco_top3_ff_cold, quoted in the
-DCO note). The dco of those runs is that of commit 04fbab8 on branch track/dco, with the outbuf,
+on the schematic (build/signoff/dco_top4_tt, dco_top4_ss_hot and dco_top4_ff_cold, quoted in the
+DCO note). The dco of those runs is that of commit 79d3904 on branch track/dco, with the outbuf,
 dac and bias of main at commit 5c80c17. Each run also gives vg at codes 0 and 255. The filter
 time constant is the DAC bench's at the corner (lead_dac_*, quoted in the DAC and bias note). The
 droop gain is the 14.0 % averaged over a 90 mV droop in the DCO track's hand run at tt
@@ -52,16 +52,16 @@ the same figure.
 
 | Ring | Corner | Band 3 at code 0 (MHz) | Band 7 at code 255 (MHz) |
 |---|---|---|---|
-| typical | tt | 1616.2 | 217.4 |
-| slow | ss_hot | 1388.9 | 192.4 |
-| fast | ff_cold | 1835.0 | 263.6 |
+| typical | tt | 1430.8 | 217.4 |
+| slow | ss_hot | 1357.3 | 192.4 |
+| fast | ff_cold | 1724.2 | 263.6 |
 
 The fast ring reaches above the counter's alias (31 counts a reference cycle, 1.55 GHz) from
-code 0 to code 52 of the 3-stage band, which the alias cases need.
+code 0 to code 46 of the 3-stage band, which the alias cases need.
 
-With these rings, `signoff sim signoff/aclk.toml logic --out build/signoff/dco_top3_logic` on
+With these rings, `signoff sim signoff/aclk.toml logic --out build/signoff/dco_top4_logic` on
 the RTL and model of main at commit 5c80c17 gave 136 checks and no miss. The alias start at
-code 0 began at 1835 MHz and locked in band 1 after 6.46 us, and the one at code 52 began at
+code 0 began at 1724 MHz and locked in band 1 after 6.46 us, and the one at code 46 began at
 1553 MHz and locked after 6.02 us. An intermediate set of rings from the same cell before its
 keeper was shortened (runs dco_top2_*) gave two misses, relock from N = 12 to 14 on the typical
 ring (5.38 us) and the shortest cycle after a reference loss at N = 8 (0.9841 of the locked

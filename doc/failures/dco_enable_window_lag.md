@@ -43,7 +43,8 @@ band's period, schematic):
 |---|---|---|---|
 | dco_top1 (boost 96 um) | not run | 41.8 | 40.7 |
 | dco_top2 (boost 144 um) | 43.3 | 41.8 | 40.7 |
-| dco_top3 (short keeper inputs, as committed) | 43.0 | 41.5 | 40.1 |
+| dco_top3 (short keeper inputs) | 43.0 | 41.5 | 40.1 |
+| dco_top4 (stronger follower load, as committed) | 42.9 | 41.5 | 40.2 |
 
 Every change restarted in every run. The narrowest pulse no longer comes from a stop. At ss_hot
 it is the low half of stage 1 while the 3-stage band runs at code 0, whose duty is about 42 %

@@ -61,7 +61,32 @@ ring bench gave the figures below (runs dco_top3_*, schematic), with the committ
 The target is met at ss_hot with 4 % to spare. A wider boost gains little, because vring at
 code 0 is already within 40 mV of vdd, and the rest is the fixed delay of stage 1.
 
-The droop gain at 800 MHz still meets its rows with the committed cell (droop bench, schematic):
-11.84 % at tt (run dco_top3_droop_tt) and 9.42 % at ss_hot (run dco_top3_droop_ss_hot), where
-the lock code 144 is in the 3-stage band and the boost adds 1.1 %. ff_cold locks at 800 MHz in
-the 5-stage band, where the boost is off, and was not run.
+The model bench at ss_hot with that cell (run dco_top3_model_ss_hot) then gave a gain error of
+371 % at code 159 of the 3-stage band. Its tuning run steps vg in 8 ns flats, and the follower's
+0.42 / 4 um load lifted the boost's gate so slowly after a step up in vg that the ring was still
+fast at the end of the flat: 796 MHz at code 160 after code 128, against 758 MHz reached from
+above. The same lag would keep the ring fast for several reference cycles after the loop raised
+the code.
+
+Attempt 5 made the follower's load 0.42 / 0.5 um and the follower 8 um wide. A hand run of
+8 ns flats (deck build/hand/top/st_f1.sp) then gave the same frequency within 0.1 % from either
+side, at the cost of some of the top. The ring bench gave these figures with the committed cell
+(runs dco_top4_*, schematic):
+
+| Figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| f_max_mhz, 3 stages at code 0 | 1430.8 | 1357.3 | 1724.2 |
+| 3 stages at code 128 (MHz) | 1007.5 | 833.1 | 1271.7 |
+| 3 stages at code 255 (MHz) | 616.3 | 524.0 | 776.8 |
+
+The target is met at ss_hot with 2 % to spare. The model bench at ss_hot (run
+dco_top4_model_ss_hot) gave a gain error of 12.5 %, at code 90 of the 5-stage band, against
+13.98 % before the rework. At tt (run dco_top4_model_tt) it gave 24.3 % at code 110 of the
+7-stage band, where the boost is off, against 7.62 % in the model note. That tuning point comes
+from the first flat of its run, measured from 7 ns, soon after the start pulse (1.1 to 3.6 ns).
+Its cause was not found.
+
+The droop gain at 800 MHz still meets its rows: 10.52 % at ss_hot with the committed cell
+(run dco_top4_droop_ss_hot, lock code 142 in the 3-stage band) and 11.84 % at tt with the cell
+of attempt 4 (run dco_top3_droop_tt, lock code 183, where the boost is off). ff_cold locks at
+800 MHz in the 5-stage band, where the boost is off, and was not run.
