@@ -47,8 +47,9 @@ resistor, enabled with slices C and D.
   fast for several reference cycles (see the note on the top speed). With the present load a
   hand run of 8 ns flats of vg at ss_hot gave the same frequency within 0.1 % whether a code
   was reached from below or from above (deck build/hand/top/st_f1.sp).
-- Outside the 3-stage band q2 disables the follower and a 2 um pfet pulls bgate to vdd, which
-  turns the boost off within about 0.5 ns.
+- Outside the 3-stage band q2 disables the follower and a 2 um pfet pulls bgate to vdd. With a
+  0.84 um pfet bgate rose half way in about 0.5 ns at ss_hot (hand run ch_w1c3_37). The 2 um
+  pfet of the committed cell was not timed by hand.
 - The boost is strongest at ss_hot, where the thresholds are lowest. The tuning curve of the
   3-stage band is steep between code 0 and code 64, but it stays monotonic and holds no lock
   point.
