@@ -31,6 +31,21 @@ Cupb2 upb2 vss 1f
 Concd oncd vss 3f
 Cvring vring vss 10f     $ header drain strap and the ring's supply rail
 
+* BOOST
+* In the 3-stage band a wide undegenerated header from vdd lifts the top of the band. Its gate
+* follows vg up by one pfet threshold, so it conducts mainly in the fast third of the band. At
+* ss_hot it still adds 2 % at code 128 and 1 % at code 144, the lowest lock code. It is off with
+* slices C and D outside the band. The follower's load must lift the boost's 144 um gate as
+* fast as vg rises: with 0.42 / 4 um it lagged by more than 8 ns and a rising code left the ring
+* fast for several reference cycles.
+XMBY vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=144 l=0.15 ad=20.88 as=23.2 pd=5.22 ps=21.8 $ high-Vt, which keeps it weak at the lock codes, and wide enough for 1.36 GHz at ss_hot at code 0, eighteen 8 um fingers
+XMFS bgate vg fs vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, wide so that it shifts vg up by about one standard-Vt threshold at the load's current
+XMFN fs q2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ enables the follower in the 3-stage band only
+XMFL bgate oncd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower load, strong enough that bgate follows a rising vg within about 1 ns
+XMFU bgate q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the boost off when q2 clears, 2 um because the boost gate is about 0.25 pF
+Cbgate bgate vss 5f     $ gate run along the boost fingers
+Cfs fs vss 1f
+
 * RING
 Xs1 n1 s1 vring vss dco_stage
 Xs2 s1 s2 vring vss dco_stage
@@ -50,11 +65,12 @@ Cs7 s7 vss 3f
 
 * KEEPER
 * The keeper is switched on only while every band gate is off, so it never fights the
-* gates when the ring runs at low vring.
-XMKN1 n1 s1 kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, holds n1 only
-XMKN2 kn stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper enable, matches XMKN1
-XMKP1 n1 s1 kp vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ weak, holds n1 only
-XMKP2 kp run vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper enable, matches XMKP1
+* gates when the ring runs at low vring. Its inputs on s1 are short, because s1 also drives the
+* latch window, and the long enable devices keep it weak.
+XMKN1 n1 s1 kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, a light load on s1, while XMKN2 keeps the stack weak
+XMKN2 kn stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper enable, long so the keeper holds n1 only
+XMKP1 n1 s1 kp vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMKN1
+XMKP2 kp run vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMKN2
 XMS1 sa en0 vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ three in series, twice the nfets for a mid-swing NOR threshold
 XMS2 sb en1 sa vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMS1
 XMS3 stop en2 sb vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMS1
@@ -83,13 +99,16 @@ Xf0 sel0 start clk_int q0 vdd vss dco_selflop
 * A new flop state is taken in only while stage 1 is high (or while the ring is stopped), and
 * a gate that is switched off stays on until the next falling edge of stage 1. The gate then
 * opens at the start of the low half of stage 1, whatever the phase of clk_int against the ring.
-XMC1 cb n1 ca vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, twice the nfets
-XMC2 ca stop vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMC1
-XMC3 cb n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, keeps the load on n1 small
-XMC4 cb stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum
-Xck cb ck vring vss dco_small
+* The window is taken from s1 through a NAND, because a NOR on n1 lagged n1 by 0.4 ns at
+* ss_hot, and near 1 GHz the latch then changed state in the low half.
+XMC1 ck s1 vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND of s1 and run, opens the latch within two gate delays of n1 rising
+XMC2 ck run vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds the latch open while stopped
+XMC3 ck s1 cn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, equal to the pfets
+XMC4 cn run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMC3
+Xck ck cb vring vss dco_small
 Cck ck vss 2f
 Ccb cb vss 2f
+Ccn cn vss 1f
 Xe2 q2 ck cb n1 en2 enb2 vring vss dco_enable
 Xe1 q1 ck cb n1 en1 enb1 vring vss dco_enable
 Xe0 q0 ck cb n1 en0 enb0 vring vss dco_enable

@@ -30,12 +30,38 @@ top to vring.
   slice starved the enable logic at ff_cold, and holding all four left a runt at stage 1 (see
   the failure note on slice switching).
 
+### Boost
+
+The slices' source resistors cost the top of each band, and the 3-stage band needs about
+1.33 GHz at ss_hot on the schematic to keep 800 MHz after extraction. A boost pfet is therefore
+placed from vdd to vring beside the slices. It is a pfet_01v8_hvt of 144 um with no source
+resistor, enabled with slices C and D.
+
+- Its gate (bgate) is driven by a standard-Vt pfet follower on vg, so bgate sits about one
+  threshold above vg. The boost then conducts mainly while vg is low. At ss_hot the top of the
+  band rises by about 45 %, and the boost adds 0.8 % at code 128 and 0.5 % at code 144, next
+  to the lowest lock code of the 3-stage band (141). These are hand runs, build/hand/top/f2_*
+  against t4nob_*, of the cell with and without the boost. At tt the lock codes are 180 and above.
+- The follower's load (0.42 / 0.5 um) must lift bgate as fast as vg rises. With a 0.42 / 4 um
+  load bgate lagged a rising vg by more than 8 ns, so after a step up in code the ring stayed
+  fast for several reference cycles (see the note on the top speed). With the present load a
+  hand run of 8 ns flats of vg at ss_hot gave the same frequency within 0.1 % whether a code
+  was reached from below or from above (deck build/hand/top/st_f1.sp).
+- Outside the 3-stage band q2 disables the follower and a 2 um pfet pulls bgate to vdd. With a
+  0.84 um pfet bgate rose half way in about 0.5 ns at ss_hot (hand run ch_w1c3_37). The 2 um
+  pfet of the committed cell was not timed by hand.
+- The boost is strongest at ss_hot, where the thresholds are lowest. The tuning curve of the
+  3-stage band is steep between code 0 and code 64, but it stays monotonic and holds no lock
+  point.
+
 ### Ring, band gates and select flops
 
 The select flops are master-slave flops on vdd, clocked by clk_int on its rising edge, with an
 asynchronous set from start AND sel. Their outputs reach the band gates through a latch in the
 vring domain that takes a new state only while stage 1 is high (or while the ring is stopped),
-followed by a hold that keeps a switched-off gate on until the next falling edge of n1. The ring
+followed by a hold that keeps a switched-off gate on until the next falling edge of n1. The
+latch window is a NAND of s1 and run, so it follows n1 within two gate delays even at the top of
+the 3-stage band (see the failure note on the enable window). The ring
 therefore stops with n1 low and clk_int and clk_out low. A keeper, enabled only while every gate
 is off, holds n1 low while stopped, and a diode load enabled at the same time keeps vring near
 its running level, so the first cycles after a start are not short.
@@ -49,7 +75,8 @@ areas, and every internal net has an estimated wire load of 1 to 10 fF.
 
 ## Stop and start
 
-1. sel goes to 000. The flop whose bit was set clears on the next rising edge of clk_int.
+1. sel goes to 000. The flop whose bit was set clears on the next rising edge of clk_int. If it
+   was q2, slices C and D and the boost turn off at once.
 2. The enable latch takes the cleared state while n1 is high, and the gate turns off after the
    next falling edge of n1. The keeper and the stop load turn on.
 3. The new sel bit is set and start (at least 2 ns) sets that band's flop asynchronously. The
@@ -62,36 +89,48 @@ takes the DAC's vg at the nine sweep codes from operating points of the bias and
 the dco and outbuf alone with vg from a source through the DAC's output resistance (19 kOhm and
 4.7 kOhm with 34 fF). Frequencies in MHz.
 
-Runs build/signoff/dco_ring3_tt, dco_ring3_ss_hot and dco_ring3_ff_cold took 9.3, 9.2 and
-11.0 minutes of CPU. With the band-change runs then timed from the slowest corner's periods
-instead of lower guesses, dco_ring4_ss_hot and dco_ring4_ff_cold gave the same figures in 8.1
-and 10.4 minutes, so ff_cold is still 0.4 minutes over our 10-minute budget. tt was not run
-again after that change.
+Runs build/signoff/dco_top4_tt, dco_top4_ss_hot and dco_top4_ff_cold (cell at commit 79d3904 of
+branch track/dco) finished in 3.3, 3.0 and 3.9 minutes of elapsed time each, with one ngspice
+thread, so each took less CPU than our 10-minute budget.
 
 | Band | tt code 0 / 255 | ss_hot code 0 / 255 | ff_cold code 0 / 255 |
 |---|---|---|---|
-| 7 stages | 508.3 / 217.1 | 405.6 / 191.9 | 645.7 / 264.0 |
-| 5 stages | 761.6 / 361.0 | 596.7 / 311.8 | 980.2 / 447.7 |
-| 3 stages | 1206.2 / 632.0 | 931.8 / 528.3 | 1575.1 / 808.3 |
+| 7 stages | 509.7 / 217.4 | 407.2 / 192.4 | 646.5 / 263.6 |
+| 5 stages | 761.3 / 360.3 | 597.1 / 311.6 | 978.4 / 445.6 |
+| 3 stages | 1430.8 / 616.3 | 1357.3 / 524.0 | 1724.2 / 776.8 |
+
+The 3-stage band at the other sweep codes, with the boost (MHz):
+
+| Code | 0 | 64 | 96 | 128 | 160 |
+|---|---|---|---|---|---|
+| tt | 1430.8 | 1155.8 | 1097.5 | 1007.5 | 887.0 |
+| ss_hot | 1357.3 | 988.4 | 896.0 | 833.1 | 755.6 |
+| ff_cold | 1724.2 | 1485.7 | 1403.3 | 1271.7 | 1118.5 |
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| f_min_mhz | 217 | 192 | 264 | at most 400 |
-| f_max_mhz | 1206 | 932 | 1575 | at least 800 |
-| overlap_75_pct | 40.8 | 30.1 | 44.2 | at least 10 |
-| overlap_53_pct | 20.5 | 13.0 | 21.3 | at least 10 |
-| span_7 | 2.34 | 2.11 | 2.45 |  |
-| span_5 | 2.11 | 1.91 | 2.19 |  |
-| span_3 | 1.91 | 1.76 | 1.95 |  |
+| f_min_mhz | 217.4 | 192.4 | 263.6 | at most 400 |
+| f_max_mhz | 1430.8 | 1357.3 | 1724.2 | at least 800 |
+| overlap_75_pct | 41.5 | 30.7 | 45.1 | at least 10 |
+| overlap_53_pct | 23.5 | 13.9 | 26.0 | at least 10 |
+| span_7 | 2.34 | 2.12 | 2.45 |  |
+| span_5 | 2.11 | 1.92 | 2.20 |  |
+| span_3 | 2.32 | 2.59 | 2.22 |  |
 | change_restarts | 12 | 12 | 12 | 12 |
-| change_min_pulse_pct | 43.5 | 19 | 41.7 | at least 40 |
-| step_max_pct | 0.457 | 0.413 | 0.484 | at most 0.5 |
+| change_min_pulse_pct | 42.9 | 41.5 | 40.2 | at least 40 |
+| step_max_pct | 0.456 | 0.412 | 0.483 | at most 0.5 |
 
-At tt the bands sit at 2.4 : 1.5 : 1 at code 0 and each spans about 2 : 1, so the spans no longer
-carry the range alone. The narrowest pulse at ss_hot (19.0 %) is a runt high pulse at stage 1 in
-the stop out of the 3-stage band at code 0 (change to 7 stages), as the band gate turns off with
-the ring at speed. The same stop into 5 stages gave 43.3 % in the same run, so the margin there is
-a matter of the ring's phase when sel clears.
+The boost lifts the top of the 3-stage band by 19 % at tt, 46 % at ss_hot and 9 % at ff_cold
+against the previous cell (runs dco_ring3_*: 1206.2, 931.8 and 1575.1 MHz). The rest of the
+3-stage band moved by up to 4 % (776.8 against 808.3 MHz at code 255 at ff_cold), and the
+other bands by less than 1 %. No pulse at stage 1 or clk_int comes
+from a stop any more.
+
+- At ss_hot the narrowest pulse (41.5 %) is the low half of stage 1 while the 3-stage band runs
+  at code 0.
+- At tt (42.9 %) and ff_cold (40.2 %) it is the high half of clk_int in the 3-stage band at
+  code 255, which is the outbuf's duty. At ff_cold that leaves 0.2 % of margin against the
+  band_change_pulse row.
 
 ## Lock points
 
@@ -104,19 +143,22 @@ Same runs as above.
 
 | Target (MHz) | tt band, code, step (%) | ss_hot band, code, step (%) | ff_cold band, code, step (%) |
 |---|---|---|---|
-| 400 | 7, 110, 0.377 | 5, 190, 0.409 | 7, 161, 0.484 |
-| 450 | 5, 195, 0.438 | 5, 161, 0.409 | 7, 135, 0.436 |
-| 500 | 5, 171, 0.457 | 5, 131, 0.352 | 5, 221, 0.455 |
-| 550 | 5, 150, 0.417 | 5, 89, 0.140 | 5, 200, 0.455 |
-| 600 | 5, 129, 0.417 | 3, 219, 0.413 | 5, 181, 0.461 |
-| 650 | 5, 105, 0.336 | 3, 200, 0.413 | 5, 163, 0.461 |
-| 700 | 5, 75, 0.209 | 3, 181, 0.398 | 5, 146, 0.416 |
-| 750 | 3, 203, 0.420 | 3, 164, 0.398 | 5, 129, 0.416 |
-| 800 | 3, 188, 0.442 | 3, 143, 0.284 | 5, 111, 0.352 |
+| 400 | 7, 110, 0.378 | 5, 190, 0.408 | 7, 161, 0.483 |
+| 450 | 5, 194, 0.437 | 5, 161, 0.408 | 7, 134, 0.437 |
+| 500 | 5, 171, 0.456 | 5, 131, 0.353 | 5, 219, 0.456 |
+| 550 | 5, 149, 0.417 | 5, 89, 0.141 | 5, 199, 0.456 |
+| 600 | 5, 128, 0.417 | 3, 217, 0.412 | 5, 180, 0.461 |
+| 650 | 5, 104, 0.338 | 3, 197, 0.412 | 5, 162, 0.461 |
+| 700 | 3, 214, 0.426 | 3, 179, 0.402 | 5, 144, 0.416 |
+| 750 | 3, 198, 0.426 | 3, 162, 0.402 | 5, 128, 0.354 |
+| 800 | 3, 183, 0.449 | 3, 141, 0.305 | 5, 110, 0.354 |
 
-The largest step is 0.484 % at ff_cold (400 MHz in the 7-stage band), against the 0.5 % of
-the fine_step row and the 0.3 % we aimed for. The steps are largest in the slow half of a
-band, where the floor and the switching device carry similar currents.
+The largest step is 0.483 % at ff_cold (400 MHz in the 7-stage band), against the 0.5 % of
+the fine_step row and the 0.3 % we aimed for. At ss_hot the boost still adds 0.5 % at code 144,
+next to the 800 MHz lock (code 141), and 0.8 % at code 128, so the step at 800 MHz grew from
+0.284 % to 0.305 %. The boost's share at the lock codes was not measured at tt or ff_cold. The
+steps are largest in the slow half of a band, where the floor and the switching device carry
+similar currents.
 
 ## Droop
 
@@ -166,17 +208,43 @@ from the wide gear's dither before the droop. At ss_hot the cycles after the rel
 0.35 % long for about 80 ns, the first count after the freeze read 15, and the wide gear moved
 the code by three. The 0.91 % there is the ring at the new code.
 
+### Closed-loop droop bench with the boost
+
+The droop bench (`signoff sim signoff/aclk.toml droop --corner C`, schematic, closed loop at
+800 MHz) was run at ss_hot with the committed cell, and at tt and ss_hot with the cell before the
+follower's load was strengthened. It was not run at ff_cold, where the bench gives no figure for
+reasons outside the dco (see the pending list), and not at tt with the committed cell, for lack
+of time.
+
+| Run | Cell | Lock band, code | drop_pct | short_pct | Transient CPU (min) |
+|---|---|---|---|---|---|
+| dco_top4_droop_ss_hot | committed | 3, 142 | 10.52 | 0.87 | 9.95 |
+| dco_top3_droop_ss_hot | weak follower load | 3, 144 | 9.42 | 1.14 | 12.92 |
+| dco_top3_droop_tt | weak follower load | 3, 183 | 11.84 | 0.82 | 14.99 |
+
+The 1.14 % of run dco_top3_droop_ss_hot is not a faster release. In that run the loop held code
+147 for four reference cycles during acquisition, inside the 160 ns before the step over which
+the bench takes the locked period. That period (1251.8 ps) is 0.5 % longer than the period at
+code 144 (1245.6 ps between 560 and 600 ns), against which the shortest cycle after the release
+is 0.65 % short. At tt the boost is off at code 183, so the follower's load does not change that
+run's ring, but the tt droop has not been repeated with the committed cell. The drop at tt
+(11.84 %) is 0.16 % under the droop_drop_high row.
+
 ## Open items
 
-- f_max is 932 MHz at ss_hot (ring bench), which meets the specification's 800 MHz but not
-  our own 1.0 GHz, nor the 1.33 GHz that would keep 1.0 GHz after extraction slows the ring to
-  0.75 of its schematic. The source resistors that flatten the tuning curve cost the top of each
-  band. Less fixed delay at stage 1, or an undegenerated path in the 3-stage band that turns on
-  only near code 0, are the ways to get it back. Neither was tried.
+- f_max of the 3-stage band is 1357.3 MHz at ss_hot on the schematic (run dco_top4_ss_hot),
+  which keeps 814 MHz if extraction slows the ring to 0.6 of its schematic and 1.02 GHz at 0.75.
+  Below 0.59 the top falls under 800 MHz. The layout has not been drawn.
+- Between codes 0 and 64 the 3-stage band now falls by 27 % at ss_hot and by 19 and 14 % at tt
+  and ff_cold, with the steepest part next to code 0. No lock point lies there, but the model's
+  tables and the logic bench's rings take this band only at their sweep codes.
+- The narrowest pulse at ff_cold is 40.2 %, the high half of clk_int in the 3-stage band at
+  code 255, which is 0.2 % above the band_change_pulse row. It is the outbuf's duty at low vring.
 - The droop gain settles at 14.0 % at tt in the hand run above, above our 12 % ceiling (the
   second cycle, which the rows judge, is inside it). The hand runs were not repeated with XCG
-  and XCC, and the droop was not run by hand at ss_hot.
-- The 5-to-3 overlap is 13.0 % at ss_hot, above the specification's 10 % but below our 20 %.
+  and XCC or with the boost, and the droop was not run by hand at ss_hot.
+- The 5-to-3 overlap is 13.9 % at ss_hot (run dco_top4_ss_hot), above the specification's 10 %
+  but below our 20 %.
 - The stage devices stay at the minimum length of 0.15 um, because the 3-stage band has no
   speed to spare for the longer devices that flicker noise favours. Jitter has not been
   estimated.
@@ -187,5 +255,3 @@ the code by three. The 0.91 % there is the ring at the new code.
   48.5 % near 900 MHz and 43.2 % at code 255 of the 3-stage band).
 - The crossings (slow and cold, fast and hot at low supply, passives against transistors) were
   not run for the dco and outbuf.
-- The ring bench takes 10.4 minutes of CPU at ff_cold, over our 10 minutes. Its runs are sized
-  for the slowest corner, so the fast corner simulates more cycles than it needs.
