@@ -45,3 +45,22 @@ Frequencies in MHz, from the runs above.
   3 old periods at clk_int"), the failure that the slice switching was changed to mend at
   ff_cold (see the note on slice switching). The enable logic on vring is short of headroom when
   both the ring's current and the temperature are low.
+
+## Passives against transistors, after the top-speed rework
+
+The ring bench (`bench/ring.sh`) was run by hand with kit headers that pair one device corner
+with the other corner of the resistors and capacitors, on the cells as merged at the top-speed
+rework (the boost header and the DAC's XCG and XCC), schematic. The headers and netlist are in
+build/hand-cross, and the runs in build/hand-cross/run_ff_passive_high and run_ss_passive_low.
+
+- ff devices with high R and C, 1.8 V, 27 C: f_min 246.0 MHz, f_max 2078.9 MHz, overlaps 33.8 %
+  (7 to 5) and 18.8 % (5 to 3), largest step at the lock points 0.424 %, 12 of 12 band changes
+  restarted. The narrowest pulse was 20.1 %, a runt high pulse at stage 1 in the stop out of the
+  5-stage band at code 0 into 7 stages, against our 40 %. Every other change gave 42 % or more.
+  The 3-stage band's top is above the counter's alias, where the DAC search's code floor keeps
+  the loop.
+- ss devices with low R and C: ngspice stopped in its BSIM4 parameter check (Pclm of a pfet not
+  positive) at 1.8 V and 27 C, and again at 1.71 V and 125 C, before the first operating point.
+  The header differs from the sign-off's ss_hot header only in the two passive parameter files
+  and the two rescap files, and the ss_hot header passes the same check, so the kit's low
+  passive corner changes a device parameter of the ss devices. This crossing has no figure.
