@@ -27,11 +27,14 @@ done
 # operating point that ngspice falls back on can return a false state (vg at -870 kV, vring at
 # -0.85 V) in which the ring never starts. A .nodeset of the bias, the DAC output and vring near
 # their running values, with 1 TOhm from every node to ground to keep the matrix regular, lets
-# gmin stepping converge at every code tried.
+# gmin stepping converge at every code tried. At the fast process KLU still failed that way at
+# some codes with the cells of the top-speed rework, and the default solver converged by gmin
+# stepping at every code tried, so the fast process keeps the default solver.
 # Steps of at most 40 ps save about a quarter more against 20 ps, and move the ring frequency by
 # 0.15 % at 800 MHz. The ring points use the same settings, so the preset and K that they give
 # are those of the ring in the loop.
 solver=".options klu rshunt=1e12"
+[ "${SIGNOFF_PROCESS:-}" != ff ] || solver=".options rshunt=1e12"
 operating_guess=".nodeset v(xaclk.ibias)=0.62 v(xaclk.xdac.out)=1.0 v(xaclk.vg)=1.0 v(xaclk.xdco.vring)=1.0"
 max_step=40p
 

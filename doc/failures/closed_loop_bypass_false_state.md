@@ -54,3 +54,13 @@ gave their first figures at ff_cold (runs build/signoff/ffc_loop3 and ffc_droop3
 lock in 22 cycles, ferr16 0.065 %, preset 1.04 % slow, narrow gear held 24 cycles, droop drop
 10.25 %, shortest cycle 0.20 %. Their transients took 17.6 and 14.5 minutes of CPU, with every
 core of the machine busy, so the loop transient at ff_cold is over its 15-minute budget.
+
+With the cells of the top-speed rework (the boost header and the DAC's XCG and XCC) KLU failed
+again at ff_cold: the loop bench's ring point of band 1 at code 88 fell back on the transient
+operating point and ran over 8 minutes of CPU (run build/signoff/lead_loop_ff_cold, stopped).
+A hand sweep of twelve ring points at ff_cold (bands 0 to 2, codes 0 to 255, deck of that run,
+build/hand-ff2) converged at every code with the default solver, the guess and the 1 TOhm
+shunt, by gmin stepping alone and in 16 to 29 s of CPU each. KLU with a 1 GOhm shunt still
+failed at code 255 of bands 1 and 2. The fast process therefore keeps the default solver, with
+the guess and the shunt. The two solvers' frequencies differ by up to 0.3 % at the same code,
+so a bench's ring points and transient always use the same one.
