@@ -27,14 +27,15 @@ done
 # operating point that ngspice falls back on can return a false state (vg at -870 kV, vring at
 # -0.85 V) in which the ring never starts. A .nodeset of the bias, the DAC output and vring near
 # their running values, with 1 TOhm from every node to ground to keep the matrix regular, lets
-# gmin stepping converge at every code tried. At the fast process KLU still failed that way at
-# some codes with the cells of the top-speed rework, and the default solver converged by gmin
-# stepping at every code tried, so the fast process keeps the default solver.
+# gmin stepping converge at every code tried. At the fast process, with the cells of the
+# top-speed rework and the sign-off's simulator settings, the 1 TOhm shunt was not enough for
+# either solver at some codes, and KLU with 1 GOhm (under 2 nA a node) converged at 19 of the 20
+# codes tried, so the fast process takes that shunt.
 # Steps of at most 40 ps save about a quarter more against 20 ps, and move the ring frequency by
 # 0.15 % at 800 MHz. The ring points use the same settings, so the preset and K that they give
 # are those of the ring in the loop.
 solver=".options klu rshunt=1e12"
-[ "${SIGNOFF_PROCESS:-}" != ff ] || solver=".options rshunt=1e12"
+[ "${SIGNOFF_PROCESS:-}" != ff ] || solver=".options klu rshunt=1e9"
 operating_guess=".nodeset v(xaclk.ibias)=0.62 v(xaclk.xdac.out)=1.0 v(xaclk.vg)=1.0 v(xaclk.xdco.vring)=1.0"
 max_step=40p
 

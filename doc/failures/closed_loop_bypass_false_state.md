@@ -64,3 +64,10 @@ shunt, by gmin stepping alone and in 16 to 29 s of CPU each. KLU with a 1 GOhm s
 failed at code 255 of bands 1 and 2. The fast process therefore keeps the default solver, with
 the guess and the shunt. The two solvers' frequencies differ by up to 0.3 % at the same code,
 so a bench's ring points and transient always use the same one.
+
+The hand sweeps above ran without the sign-off's simulator settings (`ngbehavior=hsa`), and
+with them the default solver failed at code 88 of band 1 as KLU had. With those settings
+(build/hand-ff2, `sw2.sh`) KLU with a 1 GOhm shunt converged by gmin stepping at 19 of 20 ring
+points at ff_cold, all but code 102 of band 1, which fell back on the transient operating
+point. The fast process now takes that setting. The bench's searches have not been shown to
+avoid a code like 102, so the operating point at ff_cold is still open.
