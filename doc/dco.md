@@ -89,8 +89,8 @@ takes the DAC's vg at the nine sweep codes from operating points of the bias and
 the dco and outbuf alone with vg from a source through the DAC's output resistance (19 kOhm and
 4.7 kOhm with 34 fF). Frequencies in MHz.
 
-Runs build/signoff/dco_top4_tt, dco_top4_ss_hot and dco_top4_ff_cold (cell at commit 79d3904 of
-branch track/dco) finished in 3.3, 3.0 and 3.9 minutes of elapsed time each, with one ngspice
+Runs build/signoff/dco_top4_tt, dco_top4_ss_hot and dco_top4_ff_cold (cell at commit
+79d3904) finished in 3.3, 3.0 and 3.9 minutes of elapsed time each, with one ngspice
 thread, so each took less CPU than our 10-minute budget.
 
 | Band | tt code 0 / 255 | ss_hot code 0 / 255 | ff_cold code 0 / 255 |

@@ -41,12 +41,12 @@ runs at one supply only. The DAC is ratiometric, so one transfer serves all thre
 INL is within 0.5 LSB of the straight line at every corner (DAC bench). No ring time constant has
 been measured, so the rings take 0 and follow the supply at once.
 
-The rings are the DCO's with the boost in the 3-stage band, from the DCO track's ring bench runs
+The rings are the DCO's with the boost in the 3-stage band, from the ring bench runs
 on the schematic (build/signoff/dco_top4_tt, dco_top4_ss_hot and dco_top4_ff_cold, quoted in the
-DCO note). The dco of those runs is that of commit 79d3904 on branch track/dco, with the outbuf,
+DCO note). The dco of those runs is that of commit 79d3904, with the outbuf,
 dac and bias of main at commit 5c80c17. Each run also gives vg at codes 0 and 255. The filter
 time constant is the DAC bench's at the corner (lead_dac_*, quoted in the DAC and bias note). The
-droop gain is the 14.0 % averaged over a 90 mV droop in the DCO track's hand run at tt
+droop gain is the 14.0 % averaged over a 90 mV droop in the hand run at tt
 (build/hand/rel_tt_187.sp). No droop was run by hand at ss_hot or ff_cold, so those rings take
 the same figure.
 

@@ -114,7 +114,7 @@ name with its figure, and stays in the sweep.
 
 Model figures, each fitted to the block runs of its own run on the schematic:
 `signoff sim signoff/aclk.toml model --corner CORNER --out build/signoff/model_final_CORNER`, on
-branch track/model at d72fc61 (the freeze's restore depth, the tuning lead-in and the one-count
+commit d72fc61 (the freeze's restore depth, the tuning lead-in and the one-count
 wide-gear steps). The model's frequency at the chord codes agrees with the transistor runs within
 0.1 % at tt (401.9 against 401.9 MHz at code 109 of band 0, 803.3 against 803.7 MHz at code 187
 of band 2).
@@ -151,7 +151,7 @@ The misses are open:
 In the model_final runs, whose modulation was held under the droop trigger, the freeze still
 fired at N = 8 at some frequencies, and the narrow-gear figure read 0.721, 0.438 and 0.435 MHz.
 The wide-gear steps fired no freeze. In
-the runs before the model track (lead_model_*, logic as merged at 79364ff and 8d182c6) the
+the runs before d72fc61 (lead_model_*, logic as merged at 79364ff and 8d182c6) the
 relock read 1.36, 2.34 and 1.12 us, the wide gear 2.48 MHz, not printed and 2.29 MHz, and the gain
 14.0 % at ss_hot.
 

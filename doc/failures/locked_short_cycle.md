@@ -3,7 +3,7 @@
 ## What failed
 
 The model row locked_short_cycle (our own, at most 0.5 %) is the shortest of 1,000 locked cycles
-against their mean, worst of N = 8 to 16. The lead's runs gave 0.731 % at tt, 0.517 % at ss_hot
+against their mean, worst of N = 8 to 16. Runs lead_model_* gave 0.731 % at tt, 0.517 % at ss_hot
 and 0.740 % at ff_cold (lead_model_*), and the final runs of this branch give 0.735, 0.519 and
 0.775 % (model_final_*). The target is 0.5 % at every corner.
 

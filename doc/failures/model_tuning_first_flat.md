@@ -3,7 +3,7 @@
 ## What failed
 
 The model row model_gain_chord (our own, at most 10 %) read 13.98 % at ss_hot (model against
-transistors, run model_base_ss_hot, the same figure as the lead's run lead_model_ss_hot). The
+transistors, run model_base_ss_hot, the same figure as run lead_model_ss_hot). The
 worst chord was code 90 of band 1, the lock code of N = 11, where one LSB moves the frequency by
 only 0.16 %. The model gave 0.757 MHz a code and the transistor chord 0.880 MHz a code. The
 target is the row's 10 %.

@@ -3,7 +3,7 @@
 ## What failed
 
 The bandwidth_narrow row (0.3 to 0.7 MHz) read 0.721 MHz at tt (model, run model_final_tt),
-from N = 16. It read 0.389 MHz in the lead's run lead_model_tt, with 0.489 MHz at N = 16. The
+from N = 16. It read 0.389 MHz in run lead_model_tt, with 0.489 MHz at N = 16. The
 target is 0.3 to 0.7 MHz at every ratio. ss_hot and ff_cold give 0.438 and 0.435 MHz
 (model_final_ss_hot, model_final_ff_cold).
 

@@ -3,7 +3,7 @@
 ## What failed
 
 The relock row (at most 1.5 us) read 2.34 us at ss_hot (model, run model_base_ss_hot, as in the
-lead's run lead_model_ss_hot). One case of 28 failed: N = 11 to 10 in band 1 with K written 10 %
+run lead_model_ss_hot). One case of 28 failed: N = 11 to 10 in band 1 with K written 10 %
 low. The 16-cycle error came within 0.5 % at 0.32 us and left it again until 2.34 us. With the
 tuning tables corrected (model_tuning_first_flat.md) the same case gave 2.20 us (model_fix1_ss_hot).
 

@@ -36,7 +36,7 @@ The figures are from the behavioural ring. A DCO with 0.3 % a code will give les
 The model row droop_release_short (our own, at most 1 %) runs the same kind of sag on the
 model: the deepest supply step that leaves the droop flag low over 40 cycles, found by halving, is
 applied at 0.9 of its depth, held 200 cycles and released in 1 ns, at N = 8, 12 and 16. The
-target is 1 % at every corner. The lead's runs gave 1.30, 2.19 and 1.86 % at tt, ss_hot and
+target is 1 % at every corner. Runs lead_model_* gave 1.30, 2.19 and 1.86 % at tt, ss_hot and
 ff_cold (lead_model_*). The worst case is N = 8 at every corner: at tt a sag of 10.1 mV was
 tracked (the freeze fires from about 12.7 mV) and gave 1.31 % (model_final_tt).
 

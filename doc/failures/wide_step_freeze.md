@@ -3,7 +3,7 @@
 ## What failed
 
 The model row bandwidth_wide (at most 5 MHz) printed no figure at ss_hot (run model_base_ss_hot,
-as in the lead's run lead_model_ss_hot). At N = 8 the model's step test, a 2-count phase step of
+as in run lead_model_ss_hot). At N = 8 the model's step test, a 2-count phase step of
 the reference in ACQUIRE, fired the droop freeze, and the bench drops a response that the freeze
 has touched. N = 12 and 16 gave 2.24 and 2.64 MHz. The target is a figure at every corner, at
 most 5 MHz.
