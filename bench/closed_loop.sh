@@ -19,18 +19,11 @@ for tool in "$bin/freq" "$bin/loop_figures" "$bin/droop_figures"; do
 done
 
 # SIMULATOR SETTINGS
-# KLU cuts the CPU time of these decks against the default solver. Device bypass is left off,
-# because with it the operating point at ff_cold lands on the bias's false state (ibias at
-# 1.71 V, vg at 1.88 V) and the ring runs at its code-0 speed whatever the code.
-# Without help the operating point at ff_cold fails at some codes with either solver (gmin and
-# source stepping fail on a singular matrix in the bias's resistor string), and the transient
-# operating point that ngspice falls back on can return a false state (vg at -870 kV, vring at
-# -0.85 V) in which the ring never starts. A .nodeset of the bias, the DAC output and vring near
-# their running values, with 1 TOhm from every node to ground to keep the matrix regular, lets
-# gmin stepping converge at every code tried. At the fast process, with the cells of the
-# top-speed rework and the sign-off's simulator settings, the 1 TOhm shunt was not enough for
-# either solver at some codes, and KLU with 1 GOhm (under 2 nA a node) converged at 19 of the 20
-# codes tried, so the fast process takes that shunt.
+# KLU cuts the CPU time against the default solver. Device bypass stays off, because with it the
+# operating point at ff_cold lands on the bias's false state. Without a guess and a node shunt
+# the operating point at ff_cold can fail, and the transient operating point that ngspice then
+# falls back on returns a state in which the ring never starts. The fast process needs the
+# stronger shunt (1 GOhm, under 2 nA a node). See the note on the bias's false state.
 # Steps of at most 40 ps save about a quarter more against 20 ps, and move the ring frequency by
 # 0.15 % at 800 MHz. The ring points use the same settings, so the preset and K that they give
 # are those of the ring in the loop.
