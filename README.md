@@ -59,38 +59,38 @@ the runs are named in the block notes. Limits are the specification's except whe
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | Lowest frequency, 7 stages at code 255 (MHz) | at most 400 | 217 | 192 | 264 | ring, schematic |
-| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 1206 | 932 | 1575 | ring, schematic |
-| Overlap of the 7- and 5-stage bands (%) | at least 10 | 40.8 | 30.1 | 44.2 | ring, schematic |
-| Overlap of the 5- and 3-stage bands (%) | at least 10 | 20.5 | 13.0 | 21.3 | ring, schematic |
-| Largest fine step at the lock points, 400 to 800 MHz (%) | own, at most 0.5 | 0.457 | 0.413 | 0.484 | ring, schematic |
+| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 1431 | 1357 | 1724 | ring, schematic |
+| Overlap of the 7- and 5-stage bands (%) | at least 10 | 41.5 | 30.7 | 45.1 | ring, schematic |
+| Overlap of the 5- and 3-stage bands (%) | at least 10 | 23.5 | 13.9 | 26.0 | ring, schematic |
+| Largest fine step at the lock points, 400 to 800 MHz (%) | own, at most 0.5 | 0.456 | 0.412 | 0.483 | ring, schematic |
 | Band changes that restart, of 12 | own, 12 | 12 | 12 | 12 | ring, schematic |
-| Narrowest pulse in a band change (%) | own, at least 40 | 43.5 | 19.0 (missed) | 41.7 | ring, schematic |
+| Narrowest pulse in a band change (%) | own, at least 40 | 42.9 | 41.5 | 40.2 | ring, schematic |
 | DAC DNL, most negative (LSB) | at least -0.5 | -0.016 | -0.020 | -0.015 | dac, schematic |
 | Counter rate (MHz) | at least 1000 | 2000 (top of sweep) | 1400 | 2000 (top of sweep) | counter, schematic |
 | Bias start after a supply ramp (ns) | at most 500 | 255 | 290 | 204 | bias, schematic |
-| Lock from a preset 1 % slow, N = 16 (cycles) | at most 40 | 22 | 24 | no figure | loop, schematic |
-| Mean frequency error, cycles 25 to 40 (%) | at most 0.5 | 0.137 | 0.070 | no figure | loop, schematic |
-| Preset offset (% slow) | own, 1.0 to 1.5 | 1.13 | 1.26 | no figure | loop, schematic |
-| Power at 800 MHz, 50 fF load (mW) | at most 2 at tt | 0.90 | 0.84 (printed) | | loop, schematic |
-| Drop in the second cycle after a 90 mV step (%) | at least 2.5, own at most 12 | 11.55 | 10.23 | no figure | droop, schematic |
-| Shortest cycle against the locked period (%) | at most 1 | 1.23 (missed) | 0.60 | no figure | droop, schematic |
+| Lock from a preset 1 % slow, N = 16 (cycles) | at most 40 | 22 | 23 | 22 | loop, schematic |
+| Mean frequency error, cycles 25 to 40 (%) | at most 0.5 | 0.213 | 0.190 | 0.084 | loop, schematic |
+| Preset offset (% slow) | own, 1.0 to 1.5 | 1.03 | 1.07 | 1.06 | loop, schematic |
+| Power at 800 MHz, 50 fF load (mW) | at most 2 at tt | 0.93 | 0.87 (printed) | 1.03 (printed) | loop, schematic |
+| Model against transistors, phase (%) | at most 20 | 12.6 | 48.5 (missed) | 53.0 (missed) | loop, model against schematic |
+| Drop in the second cycle after a 90 mV step (%) | at least 2.5, own at most 12 | 10.42 | 10.17 | 8.45 | droop, schematic |
+| Shortest cycle against the locked period (%) | at most 1 | 0 | 0.96 | 0.15 | droop, schematic |
 | Cold lock, band search included (us) | at most 10 | 6.67 | 5.93 | 6.41 | model |
-| Relock after a ratio change of one (us) | at most 1.5 | 1.36 | 2.34 (missed) | 1.12 | model |
-| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.389 | 0.445 | 0.377 | model |
-| Wide-gear bandwidth (MHz) | at most 5 | 2.48 | not measured | 2.29 | model |
-| Mean frequency error over 1,000 cycles (%) | at most 0.05 | 0.0145 | 0.0169 | 0.0145 | model |
-| Shortest locked cycle over 1,000 cycles (%) | own, at most 0.5 | 0.731 | 0.517 | 0.740 | model |
-| Shortest cycle after released droops and sags (%) | own, at most 1 | 1.30 | 2.19 | 1.86 | model |
-| Model gain against a two-code chord (%) | own, at most 10 | 7.6 | 14.0 | 4.6 | model against schematic |
+| Relock after a ratio change of one (us) | at most 1.5 | 2.92 (missed) | 2.34 (missed) | 1.06 | model |
+| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.519 | 0.517 | 0.483 | model |
+| Wide-gear bandwidth (MHz) | at most 5 | 2.52 | 2.49 | 2.97 | model |
+| Mean frequency error over 1,000 cycles (%) | at most 0.05 | 0.0163 | 0.0141 | 0.0122 | model |
+| Shortest locked cycle over 1,000 cycles (%) | own, at most 0.5 | 0.564 | 0.761 | 0.710 | model |
+| Shortest cycle after released droops and sags (%) | own, at most 1 | 2.11 | 1.50 | 1.35 | model |
+| Model gain against a two-code chord (%) | own, at most 10 | 3.8 | 3.0 | 1.8 | model against schematic |
 | Logic bench failures | 0 | 0 of 136 checks | | | RTL on the model |
 | Unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 
-The loop and droop figures come from the sign-off run that `.ci/run` made in a clean clone of
-commit dcd2fa7 with an empty HOME, the others from the block notes' runs of the same cells, which
-that sign-off run repeated with the same figures. At ff_cold the closed-loop benches gave no
-figure: their ring point of band 2 at code 255 did not oscillate with the solver used at the fast
-process (doc/failures/closed_loop_bypass_false_state.md). Beside the droop's drop the same run
-measured a chain of kit inverters on the drooping supply slowing by 10.1 % at tt and ss_hot.
+All figures come from the sign-off run that `.ci/run` made in a clean clone of commit 09062ff
+with an empty HOME. That run took 35.6 minutes of wall time and 199 minutes of CPU on 8 cores,
+over the 30 minutes and 180 CPU-minutes that CI may take; the closed-loop transients took 16.1
+to 22.4 CPU-minutes (loop) and 13.5 to 18.7 (droop) against 15 each. Beside the droop's drop the
+same run measured a chain of kit inverters on the drooping supply.
 The open items are in `signoff/pending`.
 
 ## Running it
