@@ -51,7 +51,7 @@ module pi (
   logic [8:0]  remainder;
   logic [24:0] quotient;
   logic        products_due;
-  logic [20:0] kp_wide, ki_wide, kp_narrow, ki_narrow;
+  logic [20:0] reciprocal_used;          // quotient taken with the last products
 
   logic [8:0]  step_remainder;
   logic [24:0] step_quotient;
@@ -74,28 +74,24 @@ module pi (
     return {remainder_out, quotient_out};
   endfunction
 
+  assign divisor = (gain_used < GAIN_MIN) ? GAIN_MIN : gain_used;
   assign {step_remainder, step_quotient} = divide_step(remainder, quotient, position, divisor);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      divide_busy  <= 1'b0;
-      divide_valid <= 1'b0;
-      gain_used    <= '0;
-      divisor      <= GAIN_MIN;
-      position     <= '0;
-      remainder    <= '0;
-      quotient     <= '0;
-      products_due <= 1'b0;
-      kp_wide      <= '0;
-      ki_wide      <= '0;
-      kp_narrow    <= '0;
-      ki_narrow    <= '0;
-      gains_ready  <= 1'b0;
+      divide_busy     <= 1'b0;
+      divide_valid    <= 1'b0;
+      gain_used       <= '0;
+      position        <= '0;
+      remainder       <= '0;
+      quotient        <= '0;
+      products_due    <= 1'b0;
+      reciprocal_used <= '0;
+      gains_ready     <= 1'b0;
     end else if (!divide_busy && (!divide_valid || gain != gain_used)) begin
       divide_busy  <= 1'b1;
       divide_valid <= 1'b1;
       gain_used    <= gain;
-      divisor      <= (gain < GAIN_MIN) ? GAIN_MIN : gain;
       position     <= 5'd0;
       remainder    <= '0;
       quotient     <= '0;
@@ -110,14 +106,25 @@ module pi (
         products_due <= 1'b1;
       end
     end else if (products_due) begin
-      kp_wide      <= 21'((39'(KP_WIDE)   * 39'(quotient[20:0])) >> 18);
-      ki_wide      <= 21'((39'(KI_WIDE)   * 39'(quotient[20:0])) >> 18);
-      kp_narrow    <= 21'((39'(KP_NARROW) * 39'(quotient[20:0])) >> 18);
-      ki_narrow    <= 21'((39'(KI_NARROW) * 39'(quotient[20:0])) >> 18);
-      products_due <= 1'b0;
-      gains_ready  <= 1'b1;
+      reciprocal_used <= quotient[20:0];
+      products_due    <= 1'b0;
+      gains_ready     <= 1'b1;
     end
   end
+
+  // GAIN PRODUCTS
+  // Formed from a held copy of the quotient, because the quotient changes while a new
+  // GAIN is divided and the filter keeps the old gains until the products step.
+  function automatic logic [20:0] scaled(input logic [17:0] constant, input logic [20:0] value);
+    return 21'((39'(constant) * 39'(value)) >> 18);
+  endfunction
+
+  logic [20:0] kp_wide, ki_wide, kp_narrow, ki_narrow;
+
+  assign kp_wide   = scaled(KP_WIDE, reciprocal_used);
+  assign ki_wide   = scaled(KI_WIDE, reciprocal_used);
+  assign kp_narrow = scaled(KP_NARROW, reciprocal_used);
+  assign ki_narrow = scaled(KI_NARROW, reciprocal_used);
 
   // ERROR
   logic signed [9:0] e_sum;
@@ -129,6 +136,8 @@ module pi (
   // When the proportional gain changes (gear or GAIN), the integrator takes the
   // step in Kp e on that update instead of its Ki e term, so the code stays put.
   logic [20:0]        kp_active, ki_active, kp_last;
+  logic               narrow_last;         // gear of the last filter step
+  logic [20:0]        reciprocal_last;     // quotient of the last filter step
   logic signed [21:0] integral_gain;
   logic signed [29:0] product_p, product_i;
   logic signed [31:0] integrator_sum, code_sum;
@@ -137,6 +146,7 @@ module pi (
 
   assign kp_active     = narrow ? kp_narrow : kp_wide;
   assign ki_active     = narrow ? ki_narrow : ki_wide;
+  assign kp_last       = narrow_last ? scaled(KP_NARROW, reciprocal_last) : scaled(KP_WIDE, reciprocal_last);
   assign integral_gain = (kp_active != kp_last) ? $signed({1'b0, kp_last}) - $signed({1'b0, kp_active})
                                                 : $signed({1'b0, ki_active});
   assign product_p     = $signed({1'b0, kp_active}) * e_next;
@@ -196,22 +206,25 @@ module pi (
   // FILTER STATE
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      e           <= '0;
-      integrator  <= 24'hff_0000;
-      code        <= 8'd255;
-      kp_last     <= '0;
-      saved       <= '0;
+      e               <= '0;
+      integrator      <= 24'hff_0000;
+      code            <= 8'd255;
+      narrow_last     <= 1'b0;
+      reciprocal_last <= '0;
+      saved           <= '0;
     end else if (load) begin
-      e           <= '0;
-      integrator  <= {preset, 16'h0000};
-      code        <= preset;
-      kp_last     <= kp_active;
+      e               <= '0;
+      integrator      <= {preset, 16'h0000};
+      code            <= preset;
+      narrow_last     <= narrow;
+      reciprocal_last <= reciprocal_used;
     end else if (set_code) begin
-      integrator  <= {set_value, 16'h0000};
-      code        <= set_value;
+      integrator <= {set_value, 16'h0000};
+      code       <= set_value;
     end else if (clear) begin
-      e       <= '0;
-      kp_last <= kp_active;
+      e               <= '0;
+      narrow_last     <= narrow;
+      reciprocal_last <= reciprocal_used;
     end else if (update) begin
       if (freeze_start || surge_restore) begin
         e          <= '0;
@@ -220,15 +233,17 @@ module pi (
       end else if (freeze_hold) begin
         e <= '0;
       end else if (phase_drop) begin
-        e          <= '0;
-        integrator <= code_integrator;
-        code       <= code_next;
-        kp_last    <= kp_active;
+        e               <= '0;
+        integrator      <= code_integrator;
+        code            <= code_next;
+        narrow_last     <= narrow;
+        reciprocal_last <= reciprocal_used;
       end else begin
-        e          <= e_next;
-        integrator <= integrator_next;
-        code       <= code_next;
-        kp_last    <= kp_active;
+        e               <= e_next;
+        integrator      <= integrator_next;
+        code            <= code_next;
+        narrow_last     <= narrow;
+        reciprocal_last <= reciprocal_used;
       end
       if (freeze_start && !refire) saved <= restored;
     end
