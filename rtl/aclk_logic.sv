@@ -48,7 +48,9 @@ module aclk_logic
   logic [20:0]       reciprocal;
   logic              lol_event, go_narrow;
   logic              freeze_start, refire, freeze_hold, freeze, disarmed, surge_restore, saved_kept;
-  logic [5:0]        depth;
+  logic              snapshot, narrow_last;
+  logic [2:0]        snapshot_slot;
+  logic [2:0]        restore_slot;
   logic              lor, cal_fail, range_event;
   logic              gain_write;
   logic [7:0]        gain_value;
@@ -188,9 +190,12 @@ module aclk_logic
     .refire        (refire),
     .freeze_hold   (freeze_hold),
     .surge_restore (surge_restore),
-    .depth         (depth),
+    .snapshot      (snapshot),
+    .snapshot_slot (snapshot_slot),
+    .restore_slot  (restore_slot),
     .e_next        (e_next),
     .code          (code),
+    .narrow_last   (narrow_last),
     .integrator_high (integrator_high),
     .reciprocal    (reciprocal),
     .gains_ready   (gains_ready)
@@ -202,6 +207,7 @@ module aclk_logic
     .update        (update),
     .restart       (restart),
     .narrow        (narrow),
+    .narrow_last   (narrow_last),
     .ratio         (ratio),
     .coarse        (gain[7]),
     .count         (count),
@@ -217,7 +223,9 @@ module aclk_logic
     .freeze        (freeze),
     .disarmed      (disarmed),
     .saved_kept    (saved_kept),
-    .depth         (depth)
+    .snapshot      (snapshot),
+    .snapshot_slot (snapshot_slot),
+    .restore_slot  (restore_slot)
   );
 
 endmodule

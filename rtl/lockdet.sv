@@ -5,6 +5,7 @@ module lockdet (
   input  logic              update,
   input  logic              restart,
   input  logic              narrow,
+  input  logic              narrow_last,  // gear of pi's last filter step
   input  logic [4:0]        ratio,
   input  logic              coarse,       // GAIN of 128 or more
   input  logic [4:0]        count,
@@ -20,7 +21,9 @@ module lockdet (
   output logic              freeze,
   output logic              disarmed,     // set by a freeze timeout until lock requalifies
   output logic              saved_kept,   // pre-droop state kept since a freeze timeout
-  output logic [5:0]        depth         // updates back to the state a freeze restores
+  output logic              snapshot,     // keep the integrator in snapshot_slot
+  output logic [2:0]        snapshot_slot,
+  output logic [2:0]        restore_slot  // kept integrator that a freeze restores
 );
 
   // DROOP WINDOW
@@ -49,19 +52,48 @@ module lockdet (
   assign window = coarse ? (window_fine + 6'd1) >> 1 : window_fine;
 
   // ERROR HISTORY
-  // A ring buffer of e after each update. The 16-cycle count comes from it as well, because
-  // the counts of updates k - 15 to k sum to 16 N - (e_k - e_k-16). Entries are clamped to
-  // -16 to 15, which changes no decision: an |e| above 8 drops lock, and the freeze, the
-  // surge restore and the gear rule act only near e = 0.
-  logic signed [4:0] e_history [32];
-  logic signed [4:0] e_stored;
+  // A ring of the last 16 values of e after each update. The 16-cycle count comes from it as
+  // well, because the counts of updates k - 15 to k sum to 16 N - (e_k - e_k-16). Entries hold
+  // e + 7 with e clamped to -7 to 8. The gear rule reads them only near e = 0, and in lock an e
+  // above 8 drops lock or freezes, so the rise and the fall see a clamped entry only for an e
+  // of -8 or below, the ring fast, or for entries from before the lock qualifier passed. The
+  // range keeps 8 because the surge restore looks for a fall from the e that a timeout leaves.
+  localparam logic [3:0] E_ZERO = 4'd7;
+
+  function automatic logic signed [8:0] entry_value(input logic [3:0] entry);
+    return $signed({5'b0, entry}) - 9'sd7;
+  endfunction
+
+  logic [3:0]        e_history [16];
+  logic [3:0]        e_stored;
   logic [4:0]        position_write;
   logic [5:0]        filled;
-  logic signed [4:0] e_oldest;
+  logic signed [8:0] e_oldest;
   logic [4:0]        count_last;
 
-  assign e_oldest = e_history[position_write - 5'd16];
-  assign e_stored = (e_next > 8'sd15) ? 5'sd15 : (e_next < -8'sd16) ? -5'sd16 : e_next[4:0];
+  assign e_oldest = entry_value(e_history[position_write[3:0]]);
+  assign e_stored = (e_next > 8'sd8) ? 4'd15 : (e_next < -8'sd7) ? 4'd0 : 4'(e_next + 8'sd7);
+
+  // BLOCK MINIMA
+  // Windows longer than 16 updates (N of 15 and below) reach further back through the lowest
+  // e of each block of 4 updates aligned to position_write. A block is taken when at least
+  // half of its updates older than 16 lie in the window, so the window is kept within 2
+  // updates of W, and only when all of its updates came after the last restart of filled.
+  logic [3:0]        block_low [5];      // newest first
+  logic [3:0]        leaving_low;        // block about to leave the ring
+  logic [2:0]        block_age;          // updates from the newest block's end, 1 to 4
+  logic [6:0]        block_oldest [5];   // age of each block's oldest entry
+
+  always_comb begin
+    leaving_low = e_history[position_write[3:0]];
+    for (int i = 1; i < 4; i++)
+      if (e_history[position_write[3:0] + 4'(i)] < leaving_low) leaving_low = e_history[position_write[3:0] + 4'(i)];
+  end
+
+  assign block_age = (position_write[1:0] == 2'd0) ? 3'd4 : {1'b0, position_write[1:0]};
+
+  always_comb
+    for (int k = 0; k < 5; k++) block_oldest[k] = 7'(block_age) + 7'd16 + 7'(4 * k);
 
   // QUALIFIERS
   logic signed [5:0] count_error;
@@ -78,7 +110,7 @@ module lockdet (
                         && (count_error >= -6'sd1) && (count_error <= 6'sd1);
   assign two_cycle_count = {1'b0, count} + {1'b0, count_last};
   assign short_count     = two_cycle_count < {ratio, 1'b0};
-  assign e_drift         = 9'(e_next) - 9'(e_oldest);
+  assign e_drift         = 9'(e_next) - e_oldest;
 
   // Droop when e rose by 3 or more within the window. Surge when it fell by as much within 8
   // cycles at every ratio, 0.375 counts a cycle: after a timeout the narrow gear pays back e at
@@ -89,17 +121,23 @@ module lockdet (
   always_comb begin
     rise = 1'b0;
     fall = 1'b0;
-    for (int j = 0; j < 32; j++) begin
+    for (int j = 0; j < 16; j++) begin
       if (6'(j) < window && 6'(j) < filled)
-        if ((9'(e_next) - 9'(e_history[position_write - 5'(j + 1)])) >= RISE) rise = 1'b1;
+        if ((9'(e_next) - entry_value(e_history[position_write[3:0] - 4'(j + 1)])) >= RISE) rise = 1'b1;
       if (j < FALL_WINDOW && 6'(j) < filled)
-        if ((9'(e_history[position_write - 5'(j + 1)]) - 9'(e_next)) >= RISE) fall = 1'b1;
+        if ((entry_value(e_history[position_write[3:0] - 4'(j + 1)]) - 9'(e_next)) >= RISE) fall = 1'b1;
+    end
+    for (int k = 0; k < 5; k++) begin
+      if (window > 6'd16 && block_oldest[k] <= 7'(filled)
+          && ((k == 0) ? 7'd17 : block_oldest[k] - 7'd3) + block_oldest[k] <= {window, 1'b0} + 7'd1)
+        if ((9'(e_next) - entry_value(block_low[k])) >= RISE) rise = 1'b1;
     end
   end
 
   logic [3:0] qualified;
   logic [5:0] since_lock;
   logic [7:0] freeze_count;
+  logic [5:0] depth;                     // updates back to the state a freeze restores
   logic       lock_due;
   logic       episode;                   // a droop under way, frozen or between freezes
   logic [6:0] gap;                       // updates since the last freeze ended
@@ -113,6 +151,45 @@ module lockdet (
   // since_lock reads j - 1 on the j-th update after the one that set the flag, so the state
   // that update left is j entries back.
   assign depth = (since_lock < window) ? since_lock + 6'd1 : window;
+
+  // RESTORE POINTS
+  // pi keeps the integrator in five slots: the state left by the update that set the lock flag,
+  // by the first update in the narrow gear and by every S-th update after either, S being W / 4
+  // rounded up. A freeze restores the newest slot at least depth updates back, so the state it
+  // restores is 0 to S - 1 updates older than the one depth names.
+  logic [3:0] spacing;
+  logic [2:0] snapshot_age;              // updates since the last slot was written
+  logic [2:0] snapshot_newest;
+  logic       lock_set;
+  logic       gear_set;                  // first filter step in the narrow gear
+  logic [2:0] slots_back;
+
+  assign spacing       = 4'((window + 6'd3) >> 2);
+  assign lock_set      = update && !restart && !freeze_start && !freeze && !surge_restore
+                      && !lol_event && !lock && lock_due;
+  assign gear_set      = update && !restart && !freeze_start && !freeze && !surge_restore
+                      && !lol_event && lock && narrow && !narrow_last;
+  assign snapshot      = lock_set || gear_set || (update && !restart && 4'(snapshot_age) + 4'd1 >= spacing);
+  assign snapshot_slot = (snapshot_newest == 3'd4) ? 3'd0 : snapshot_newest + 3'd1;
+
+  always_comb begin
+    slots_back = 3'd4;
+    for (int m = 3; m >= 0; m--)
+      if (6'(snapshot_age) + 6'd1 + 6'(spacing) * 6'(m) >= depth) slots_back = 3'(m);
+  end
+
+  assign restore_slot = (snapshot_newest >= slots_back) ? snapshot_newest - slots_back
+                                                        : snapshot_newest + 3'd5 - slots_back;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      snapshot_age    <= '0;
+      snapshot_newest <= '0;
+    end else if (update && !restart) begin
+      snapshot_age <= snapshot ? 3'd0 : snapshot_age + 3'd1;
+      if (snapshot) snapshot_newest <= snapshot_slot;
+    end
+  end
 
   assign narrow_ready  = (since_lock >= 6'd23) && settled;
   assign armed         = lock && !disarmed && !freeze && (freeze_max != 8'd0);
@@ -140,7 +217,8 @@ module lockdet (
       position_write <= '0;
       filled         <= '0;
       count_last     <= '0;
-      for (int j = 0; j < 32; j++) e_history[j] <= '0;
+      for (int j = 0; j < 16; j++) e_history[j] <= E_ZERO;
+      for (int k = 0; k < 5; k++) block_low[k] <= E_ZERO;
     end else if (restart) begin
       filled <= '0;
     end else if (update) begin
@@ -148,11 +226,15 @@ module lockdet (
       position_write <= position_write + 5'd1;
       // A freeze or a restore clears e, so the history starts again from 0.
       if (freeze_start || freeze || surge_restore) begin
-        e_history[position_write] <= '0;
-        filled                    <= 6'd1;
+        e_history[position_write[3:0]] <= E_ZERO;
+        filled                         <= 6'd1;
       end else begin
-        e_history[position_write] <= e_stored;
-        if (filled != 6'd32) filled <= filled + 6'd1;
+        e_history[position_write[3:0]] <= e_stored;
+        if (filled != 6'd40) filled <= filled + 6'd1;
+      end
+      if (position_write[1:0] == 2'd0) begin
+        block_low[0] <= leaving_low;
+        for (int k = 1; k < 5; k++) block_low[k] <= block_low[k - 1];
       end
       if (disarm) filled <= '0;
     end
@@ -218,7 +300,7 @@ module lockdet (
         if (settled) disarmed <= 1'b0;
         if (lol_event) begin
           lock <= 1'b0;
-        end else if (!lock && lock_due) begin
+        end else if ((!lock && lock_due) || gear_set) begin
           lock       <= 1'b1;
           since_lock <= '0;
         end else if (lock && since_lock != 6'd63) begin

@@ -18,9 +18,12 @@ module pi (
   input  logic              refire,        // restore the state saved by the droop's first freeze
   input  logic              freeze_hold,
   input  logic              surge_restore,
-  input  logic [5:0]        depth,         // updates back to the state a freeze restores, 32 at most
+  input  logic              snapshot,      // keep the integrator in snapshot_slot
+  input  logic [2:0]        snapshot_slot,
+  input  logic [2:0]        restore_slot,  // kept integrator that a freeze restores
   output logic signed [7:0] e_next,
   output logic [7:0]        code,
+  output logic              narrow_last,   // gear of the last filter step
   output logic [15:0]       integrator_high, // code in 8.8
   output logic [20:0]       reciprocal,    // 2^24 / GAIN
   output logic              gains_ready
@@ -47,7 +50,7 @@ module pi (
   logic        divide_valid;
   logic [7:0]  gain_used;
   logic [7:0]  divisor;
-  logic [4:0]  position;
+  logic [2:0]  step;                     // five quotient bits a step
   logic [8:0]  remainder;
   logic [24:0] quotient;
   logic        products_due;
@@ -57,13 +60,13 @@ module pi (
   logic [24:0] step_quotient;
 
   function automatic logic [33:0] divide_step(input logic [8:0] remainder_in, input logic [24:0] quotient_in,
-                                              input logic [4:0] first, input logic [7:0] divisor_in);
+                                              input logic first, input logic [7:0] divisor_in);
     logic [8:0]  remainder_out;
     logic [24:0] quotient_out;
     remainder_out = remainder_in;
     quotient_out  = quotient_in;
     for (int b = 0; b < 5; b++) begin
-      remainder_out = {remainder_out[7:0], (5'(first + 5'(b)) == 5'd0)};
+      remainder_out = {remainder_out[7:0], first && b == 0};
       if (remainder_out >= {1'b0, divisor_in}) begin
         remainder_out = remainder_out - {1'b0, divisor_in};
         quotient_out  = {quotient_out[23:0], 1'b1};
@@ -75,14 +78,14 @@ module pi (
   endfunction
 
   assign divisor = (gain_used < GAIN_MIN) ? GAIN_MIN : gain_used;
-  assign {step_remainder, step_quotient} = divide_step(remainder, quotient, position, divisor);
+  assign {step_remainder, step_quotient} = divide_step(remainder, quotient, step == 3'd0, divisor);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       divide_busy     <= 1'b0;
       divide_valid    <= 1'b0;
       gain_used       <= '0;
-      position        <= '0;
+      step            <= '0;
       remainder       <= '0;
       quotient        <= '0;
       products_due    <= 1'b0;
@@ -92,7 +95,7 @@ module pi (
       divide_busy  <= 1'b1;
       divide_valid <= 1'b1;
       gain_used    <= gain;
-      position     <= 5'd0;
+      step         <= 3'd0;
       remainder    <= '0;
       quotient     <= '0;
       products_due <= 1'b0;
@@ -100,8 +103,8 @@ module pi (
     end else if (divide_busy) begin
       remainder <= step_remainder;
       quotient  <= step_quotient;
-      position  <= position + 5'd5;
-      if (position == 5'd20) begin
+      step      <= step + 3'd1;
+      if (step == 3'd4) begin
         divide_busy  <= 1'b0;
         products_due <= 1'b1;
       end
@@ -136,7 +139,6 @@ module pi (
   // When the proportional gain changes (gear or GAIN), the integrator takes the
   // step in Kp e on that update instead of its Ki e term, so the code stays put.
   logic [20:0]        kp_active, ki_active, kp_last;
-  logic               narrow_last;         // gear of the last filter step
   logic [20:0]        reciprocal_last;     // quotient of the last filter step
   logic signed [21:0] integral_gain;
   logic signed [29:0] product_p, product_i;
@@ -173,33 +175,30 @@ module pi (
   assign code_integrator = integrator_limit(code_sum, floor);
 
   // DROOP WINDOW HISTORY
-  // A ring buffer, so one entry is written an update and the rest keep their clocks off.
-  // Entries hold the integrator in 8.4, finer than the code needs for a restore.
-  logic [11:0] history [32];
-  logic [4:0]  position_write;
+  // Five slots of the integrator in 8.4, finer than the code needs for a restore. lockdet
+  // picks the slot written on an update and the one restored. A slot is written once in every
+  // W / 4 updates or so, and the others keep their clocks off.
+  logic [11:0] history [5];
+  logic [11:0] history_value;
   logic [11:0] restored;
   logic [11:0] saved;
   logic [11:0] restore_value;
   logic [8:0]  restore_rounded;
 
-  assign restored        = history[5'({1'b0, position_write} - depth)];
+  assign restored        = history[restore_slot];
   assign restore_value   = (surge_restore || refire) ? saved : restored;
   assign restore_rounded = {1'b0, restore_value[11:4]} + {8'b0, restore_value[3]};
+  assign history_value   = load                            ? {preset, 4'h0}
+                         : phase_drop                      ? code_integrator[23:12]
+                         : (freeze_start || surge_restore) ? restore_value
+                         : freeze_hold                     ? integrator[23:12]
+                         :                                   integrator_next[23:12];
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      position_write <= '0;
-      for (int j = 0; j < 32; j++) history[j] <= 12'hff0;
-    end else if (load) begin
-      for (int j = 0; j < 32; j++) history[j] <= {preset, 4'h0};
-    end else if (phase_drop) begin
-      position_write <= position_write + 5'd1;
-      for (int j = 0; j < 32; j++) history[j] <= code_integrator[23:12];
-    end else if (update) begin
-      position_write <= position_write + 5'd1;
-      if (freeze_start || surge_restore) history[position_write] <= restore_value;
-      else if (freeze_hold)              history[position_write] <= integrator[23:12];
-      else                               history[position_write] <= integrator_next[23:12];
+      for (int j = 0; j < 5; j++) history[j] <= 12'hff0;
+    end else if (snapshot) begin
+      history[snapshot_slot] <= history_value;
     end
   end
 

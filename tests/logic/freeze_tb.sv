@@ -45,17 +45,25 @@ module freeze_tb;
     wait_edges(40);
   endtask
 
-  // A first freeze restores the integrator of a window back, a later freeze of the same droop
-  // the state that the first one restored.
+  // A first freeze restores the integrator of W to W + S - 1 updates back, S being W / 4 rounded
+  // up, and a later freeze of the same droop the state that the first one restored.
   function automatic logic restores_right(input integer from, input integer to);
-    logic [11:0] saved, episode_saved;
+    logic [11:0] saved, episode_saved, candidate;
     logic [8:0]  rounded;
+    integer      window, spacing;
     restores_right = 1'b1;
     episode_saved = 12'h000;
+    window  = integer'(dut.u_lockdet.window);
+    spacing = (window + 3) / 4;
     for (integer k = from; k <= to; k++) begin
       if (freeze_start_at[k]) begin
-        // The history keeps the integrator in 8.4.
-        saved = refire_at[k] ? episode_saved : integrator_at[k - integer'(dut.u_lockdet.window)][23:12];
+        // The slots keep the integrator in 8.4.
+        saved = refire_at[k] ? episode_saved : integrator_at[k - window][23:12];
+        if (!refire_at[k])
+          for (integer back = window + spacing - 1; back >= window; back--) begin
+            candidate = integrator_at[k - back][23:12];
+            if (integrator_at[k] == {candidate, 12'h000}) saved = candidate;
+          end
         if (!refire_at[k]) episode_saved = saved;
         rounded = {1'b0, saved[11:4]} + {8'b0, saved[3]};
         if (integrator_at[k] != {saved, 12'h000} || code_at[k] != (rounded[8] ? 8'd255 : rounded[7:0])
