@@ -145,11 +145,12 @@ module lockdet (
   logic       disarm;                    // a timeout, frozen or between freezes
   logic       settled;
 
-  // A freeze restores the state of W updates back, but never one from before the lock flag.
-  // Soon after the lock flag that state belongs to the acquisition, and a freeze fired by the
-  // tail of a relock on a flat band restored it every few cycles until FREEZE_MAX ran out.
-  // since_lock reads j - 1 on the j-th update after the one that set the flag, so the state
-  // that update left is j entries back.
+  // A freeze restores the state of W updates back, but never one from before the lock flag
+  // or from before the first update in the narrow gear. Soon after the lock flag that state
+  // belongs to the acquisition, and a freeze fired by the tail of a relock on a flat band
+  // restored it every few cycles until FREEZE_MAX ran out. Before the gear change the
+  // integrator goes with the wide gear's proportional term. since_lock restarts at both and
+  // reads j - 1 on the j-th update after, so the state that update left is j entries back.
   assign depth = (since_lock < window) ? since_lock + 6'd1 : window;
 
   // RESTORE POINTS

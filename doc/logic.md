@@ -9,7 +9,7 @@ code and runs the start-up sequence and the modes. It is synthesisable SystemVer
 |---|---|
 | sync2 | Two-flop retimer of g[4:0], Gray to binary, count per reference cycle modulo 32 |
 | refmon | Loss-of-reference monitor on g[0] |
-| pi | Reciprocal of K, two-gear PI filter with the code floor, integrator history for the droop freeze and the surge restore |
+| pi | Reciprocal of K, two-gear PI filter with the code floor, integrator slots for the droop freeze and the surge restore |
 | lockdet | Lock qualifier, loss of lock, gear rule, droop freeze and surge detection |
 | feed | Points of the DAC search and the code feed-forward of a ratio change |
 | regs | Register port, sticky flags |
@@ -248,8 +248,10 @@ makes e positive and lowers the code, which speeds the ring. The integrator has 
 bits because the narrow integral gain is only 0.003 to 0.05 LSB per count.
 
 The gains are set as K Kp and K Ki, divided by the K in GAIN. A restoring divider forms
-2^24 / GAIN at five quotient bits a cycle (five cycles), and one more cycle multiplies it by the
-four constants. The divider starts whenever GAIN changes, and DISCARD waits for it, so it
+2^24 / GAIN at five quotient bits a cycle (five cycles), and one more cycle hands the quotient to
+the filter, which multiplies it by the four constants. The products are not kept in flops. The
+filter holds its own copy of the quotient, because the divider's register changes while a new
+GAIN is divided. The divider starts whenever GAIN changes, and DISCARD waits for it, so it
 delays nothing when GAIN is written before CTRL.
 
 | Gear | K Kp | K Ki | Bandwidth | Phase margin |
@@ -293,16 +295,22 @@ at N = 16 scaled by 16 / N:
 A rise of 3 counts in W cycles is 3 / (16 x 16), about 1.2 %, at every ratio. When GAIN is 128
 or more (K of 1/8 count an LSB, 0.8 % a code at N = 16) the window is halved, rounded up, to the
 8 cycles at N = 16 of the first design. With so coarse a code the loop's own dither swings e by
-3 within 16 cycles and froze the loop over and over in the steep-band alias case.
+3 within 16 cycles and froze the loop over and over in the steep-band alias case. Windows above
+16 updates are taken in blocks of 4 updates and are W - 1 to W + 2 long (see Histories).
 
-When it fires, the integrator is restored to its value W updates back, the code to that value
-rounded, the proportional term is dropped and e is cleared. Within W updates of the lock flag
-the restore goes back only to the state left by the update that set the flag. An earlier state
-belongs to the acquisition: after a relock on a flat part of band 1 at tt the tail of the
-acquisition fired the freeze, and the restore put back a code 13 steps slow every 20 cycles until
-FREEZE_MAX ran out (model, run model_fix1_tt, 6.38 us against 1.44 us with the fix in
-model_final_tt). While frozen e stays at 0 and the
-filter holds. The freeze ends on the first two-cycle count of 2 N or more.
+When it fires, the integrator is restored to a state kept W to W + S - 1 updates back, with
+S = W / 4 rounded up (4 at N = 16, 8 at N = 8), the code to that value rounded, the proportional
+term is dropped and e is cleared. The restore never goes back past the update that set the lock
+flag or past the first update in the narrow gear. A state from before the lock flag belongs to
+the acquisition: after a relock on a flat part of band 1 at tt the tail of the acquisition fired
+the freeze, and the restore put back a code 13 steps slow every 20 cycles until FREEZE_MAX ran
+out (model, run model_fix1_tt, 6.38 us against 1.44 us with the fix in model_final_tt). A state
+from before the gear change pairs the integrator with the wide gear's proportional term, which
+the bumpless change has since moved into the integrator. In the model's case 3 a droop 30 cycles
+after the lock flag of a ratio change to 16 left a cycle 1.27 % short at tt (model, the
+clean-clone sign-off run of 09062ff). By our count its restore reached back past the gear
+change, and the case passes with the limit (model, run logic_model_tt). While frozen e stays at
+0 and the filter holds. The freeze ends on the first two-cycle count of 2 N or more.
 
 A small deficit (1 to 3 %) lets a two-cycle count reach 2 N now and then, which ends the freeze
 while the droop goes on. e then rises again within a few cycles. A freeze that comes within 2 W
@@ -332,11 +340,46 @@ restored the pre-droop state while the supply was still 5 % low. The cost is tha
 under 0.375 counts a cycle (2.3 % at N = 16, 4.7 % at N = 8) is restored only by the two-cycle
 count, or not at all, and the loop pays it back itself.
 
-The error history and the integrator history are ring buffers of 32 entries, so an update
-writes one entry of each and the other entries keep their clocks disabled. The 16-cycle count of
-the gear rule is taken from the error history (16 N - (e_k - e_k-16)), so no count history is
-kept. The integrator history holds 8.4 values, so a restore lands within 1/16 LSB of the old
-integrator.
+### Histories
+
+The freeze needs e over the last W updates and the integrator about W updates back. We keep
+both small and write each entry only on the updates that need it, so the flow can gate their
+clocks:
+
+- lockdet keeps the last 16 values of e in a ring, one 4-bit entry written an update. They give
+  the 16-cycle count of the gear rule as 16 N - (e_k - e_k-16), so no count history is kept,
+  and they give the fall over 8 updates and the rise up to 16 updates back. Entries hold e + 7 with e clamped to
+  -7 to 8. The gear rule reads only entries near 0, and in lock an e above 8 drops lock or
+  freezes, so a clamped entry can change the rise or the fall only for an e of -8 or below (the
+  ring fast by 8 counts) or for entries from before the lock qualifier passed. We keep 8 in the
+  range because the surge restore looks for a fall from the e that a timeout leaves. With -8 to
+  7 instead, the surge restore of the 3 % droop held 100 cycles came 2 cycles later.
+- Windows above 16 updates (N of 15 and below) reach further back through the lowest e of each
+  block of 4 updates, five blocks of 4 bits, shifted once every 4 updates. A block is taken
+  when at least half of its updates older than 16 lie within W, so the window is W - 1 to W + 2
+  updates long. A block is taken only when all of its updates came after the last reset of the
+  history (a freeze, a surge restore, a disarm or a restart). At N = 16, and with the halved
+  windows, the rise reads single entries as before.
+- pi keeps the integrator in five slots of 8.4, so a restore lands within 1/16 LSB of the kept
+  integrator. A slot is written by the update that sets the lock flag, by the first update in
+  the narrow gear and every S updates after either, and lockdet picks the slot to restore, the
+  newest at least W updates back.
+
+A generic Yosys synthesis (Yosys 0.69, `read_slang` of the nine sources with `--top aclk_logic`,
+then `synth -top aclk_logic` and `stat`, counting the `$_DFF*` cells) gives these counts:
+
+| Logic | Cells | Flops | Of which history entries |
+|---|---|---|---|
+| main at 00c487a, 32-entry histories | 17813 | 1042 | 544 |
+| Gain products formed from the quotient (commit c0f3a15) | 19966 | 992 | 544 |
+| Histories as above | 15728 | 590 | 144 |
+
+The 144 entry flops are the error ring (64), the block minima (20) and the integrator slots
+(60), and two 3-bit counters pick the slots. Taking the gain products out of flops changed
+nothing at the ports. The model's cases at tt, ss_hot and ff_cold on the tables of the
+clean-clone sign-off run of 09062ff, the logic bench and the four Icarus testbenches printed the
+same lines before and after that commit. The histories change the behaviour, as measured under
+Verification.
 
 ### Release after long droops and sags
 
@@ -367,9 +410,9 @@ the 8-cycle window. The release is short by the sag plus the code's dither of up
 a tracked sag must stay under about 1 % less one code. A trigger of 2 counts in 16 cycles would
 reach that, but it froze the loop during acquisition (worst loop-run ferr16 0.743 %) and in the
 steep-band alias case. A 24-cycle window at N = 16 tracked steps up to 0.9 % and froze at 1.0 %,
-but broke the same alias case, and a 24-cycle window has no room in the 32-entry histories at
-N = 8. At N = 8 the 32-cycle window is longer than the narrow gear's time constant of about 26
-cycles, so the loop absorbs more of a sag before e has risen by 3. A 1.5 % sag was tracked there
+but broke the same alias case, and at N = 8 it scales to 48 updates, past the 36 that the
+histories reach. At N = 8 the 32-cycle window is longer than the narrow gear's time constant of
+about 26 cycles, so the loop absorbs more of a sag before e has risen by 3. A 1.5 % sag was tracked there
 and gave 1.36 % (listed miss sag_1p5pct_n8), against 0.97 % for 1.1 % at N = 12. A sag that ramps in over 64 cycles raises e so slowly that no rate trigger sees it, and
 the loop tracks it to any depth, which is what the loop is for when the cause is a drift.
 
@@ -419,7 +462,7 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | sequence | Locked 1000 cycles at N = 8, 12 and 16 with g moved by 1, 2 and 3 ring edges | Loss flag never set |
 | sequence | Reference stopped at N = 16, 12 and 8, g moved by 0 to 27 ring edges | Ring-side flag 3.55 to 3.75, 4.90 to 4.97 and 7.28 to 7.40 periods after the last edge, lor read on the return, relocked |
 | sequence | 5% droop 2 cycles after the lock flag | Freeze in the wide gear 6 cycles later |
-| sequence | Band 2 steepening below code 218, the coarse trial at 191 aliased to 8 counts | Taken as too fast, floor 207, locked at code 217, error 0.250% over 64 cycles |
+| sequence | Band 2 steepening below code 218, the coarse trial at 191 aliased to 8 counts | Taken as too fast, floor 207, locked at code 216, error -0.025% over 64 cycles |
 | sequence | The same with the trial at 191 aliased to 15 counts | Listed miss: the search ends on an aliased code, the loop's rules restart it, and it ends there again |
 | sequence | Warm start at code 0 of band 2 on the fast ring (44 counts read as 12) | One search restart, range flag set, locked in band 2 at code 238, error 0.232%, loss flag never set |
 | reset | Icarus, all outputs and 16 register reads | unknown_outputs = 0 |
@@ -434,6 +477,36 @@ checks and `failures = 0`, with the 72 ratio changes of the typical ring relocki
 checks and `failures = 0` again (run build/signoff/model_final_logic), with the same relock
 ranges, and the freeze cases
 printed the same 49 figures as before the change (run build/signoff/model_final_freeze).
+With the small histories of commit c9f167f it printed 136 checks and `failures = 0` (run
+build/signoff/logic_logic), the same lines as before them, and the freeze bench met its three
+rows with the same figures (run build/signoff/logic_freeze): 0.0703 % and 239 cycles for the
+lasting 5 % step and 0.9839 % for the release. Of its 49 figures only
+step_2pct_n8_recovery_cycles moved, from 20 to 17.
+
+We compared the model's cases before and after the small histories, and every figure of this
+comparison is from the model. At tt the model bench (run build/signoff/logic_model_tt) printed the figures of the clean-clone sign-off run of
+09062ff for every row, with two changes in the informational lines: the case 3 droop 30 cycles
+after the lock flag of a ratio change to 16 no longer misses (1.273 % short before), and
+step_short_pct fell from 2.150 to 1.798 %. At ss_hot and ff_cold we ran `aclk_model cases` by
+hand on that run's tables with both builds:
+
+- ss_hot: the rows' figures are unchanged. r1_short_pct is 1.843 % against 1.831 %, with 10
+  misses as before, and two case 3 droops 30 and 40 cycles after the lock flag of a warm start
+  at N = 8 now miss (1.590 and 1.603 %), so early_droop_short_pct is 1.603 % against 1.596 %.
+  The ratio-16 case 3 miss at 30 cycles (1.322 %) is gone.
+- ff_cold: the rows' figures are unchanged, the ratio-16 case 3 miss (1.032 %) is gone and
+  step_short_pct fell from 2.237 to 1.798 %.
+
+The new case 3 misses at N = 8 restore a slot up to 7 updates older than W, where the loop was
+still settling after the warm start. A first build with the rise over blocks of 8 updates (window
+W - 3 to W + 4, and at most 32 updates because filled stopped there) gave 3.07 % short for a
+2.5 % droop of 100 cycles at N = 8 at ss_hot, so the blocks are 4 updates long and filled counts
+to 40.
+
+A hand testbench, not kept, drove the lockdet of main and the new one with the same 200,000
+cycles of random counts and e jumps. With 5-bit entries their outputs differed on 0, 4 and 0
+update cycles at N = 16, 12 and 8, and with the 4-bit entries on 5, 9 and 5, where the stimulus
+drives e well outside the lock range.
 
 `bench/freeze_cases.sh` prints each case's figure and two worst figures: release_fast_pct over
 the droops held at the reset FREEZE_MAX (0.9839 %, from N = 8) and sag_fast_pct over the step
@@ -460,12 +533,11 @@ of the tests is held.
 In Icarus, rst_n starts unknown and falls at 1 ns in the testbenches, because refmon's flops
 clocked by g[0] see no clock during reset and an asynchronous reset acts only on an edge there.
 
-A generic Yosys synthesis (`synth -top aclk_logic` after `read_slang`, Yosys 0.69) gave 17207
-cells with 1036 flops, of which 956 have an enable. The first round's logic gave 13531 cells and
-752 flops. The difference is the 32-entry histories and the 32 comparisons of the droop trigger.
-By our count from the RTL, not from a simulation of the netlist, about 200 flops are clocked on a
-reference cycle in lock, because the histories still write one entry of 5 bits and one of 12 bits
-an update and the search, feed-forward and divider registers hold.
+The flop counts of a generic Yosys synthesis are under Histories. The first round's logic gave
+13531 cells and 752 flops. In lock an update writes one 4-bit entry of the error ring, the block
+minima on one update in 4 and one integrator slot on one update in S, and the search,
+feed-forward and divider registers hold. That is our reading of the RTL, not a simulation of the
+netlist.
 
 `make loop-behavioural` closes the same loop in ngspice through d_cosim (`bench/loop_behavioural.sp`).
 The ring is a B-source phase integrator with a sine output into an adc_bridge, the DAC is a
