@@ -481,7 +481,10 @@ With the small histories of commit c9f167f it printed 136 checks and `failures =
 build/signoff/logic_logic), the same lines as before them, and the freeze bench met its three
 rows with the same figures (run build/signoff/logic_freeze): 0.0703 % and 239 cycles for the
 lasting 5 % step and 0.9839 % for the release. Of its 49 figures only
-step_2pct_n8_recovery_cycles moved, from 20 to 17.
+step_2pct_n8_recovery_cycles moved, from 20 to 17. The freeze testbench's restore check follows
+the slots and accepts any of the states W to W + S - 1 updates back. With the check of exactly W
+back, droop_12pct_200_n8 failed, restoring integrator 7ff where 7fe was expected (1/16 LSB, the
+same code).
 
 We compared the model's cases before and after the small histories, and every figure of this
 comparison is from the model. At tt the model bench (run build/signoff/logic_model_tt) printed the figures of the clean-clone sign-off run of
