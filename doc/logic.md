@@ -506,6 +506,12 @@ W - 3 to W + 4, and at most 32 updates because filled stopped there) gave 3.07 %
 2.5 % droop of 100 cycles at N = 8 at ss_hot, so the blocks are 4 updates long and filled counts
 to 40.
 
+The transistor droop bench at tt (schematic, run build/signoff/logic_droop_tt) wrote the same
+logic trace as the clean-clone sign-off run of 09062ff, edge for edge, and the same figures
+(drop_pct 10.42 %, short_pct 0 %). Its freeze fires soon after the lock flag, where the restore
+takes the slot of the update that set the flag, the same state as before. The loop bench has no
+freeze in its run, so we did not repeat it.
+
 A hand testbench, not kept, drove the lockdet of main and the new one with the same 200,000
 cycles of random counts and e jumps. With 5-bit entries their outputs differed on 0, 4 and 0
 update cycles at N = 16, 12 and 8, and with the 4-bit entries on 5, 9 and 5, where the stimulus
