@@ -20,25 +20,65 @@ done
 
 # SIMULATOR SETTINGS
 # KLU cuts the CPU time against the default solver. Device bypass stays off, because with it the
-# operating point at ff_cold lands on the bias's false state. Without a guess and a node shunt
-# the operating point at ff_cold can fail, and the transient operating point that ngspice then
-# falls back on returns a state in which the ring never starts. The fast process needs the
-# stronger shunt (1 GOhm, under 2 nA a node). See the note on the bias's false state.
+# operating point at ff_cold lands on the bias's false state. The fast process needs the stronger
+# node shunt (1 GOhm, under 2 nA a node).
+# At ff_cold ngspice's operating point fails at a few codes of every band, and which codes fail
+# depends on the starting guess alone. Every deck therefore starts with the first guess below and
+# is run again with the next one as soon as ngspice falls back on its transient operating point,
+# because that fallback can return a state in which the ring never starts. The guesses only
+# steer the search, so every one of them gives the same operating point where it converges.
 # Steps of at most 40 ps save about a quarter more against 20 ps, and move the ring frequency by
 # 0.15 % at 800 MHz. The ring points use the same settings, so the preset and K that they give
 # are those of the ring in the loop.
 solver=".options klu rshunt=1e12"
 [ "${SIGNOFF_PROCESS:-}" != ff ] || solver=".options klu rshunt=1e9"
-operating_guess=".nodeset v(xaclk.ibias)=0.62 v(xaclk.xdac.out)=1.0 v(xaclk.vg)=1.0 v(xaclk.xdco.vring)=1.0"
+operating_guesses=(
+    ".nodeset v(xaclk.ibias)=0.62 v(xaclk.xdac.out)=1.0 v(xaclk.vg)=1.0 v(xaclk.xdco.vring)=1.0"
+    ".nodeset v(xaclk.ibias)=0.62 v(xaclk.xdco.vring)=1.0"
+    ".nodeset v(xaclk.ibias)=0.62 v(xaclk.xdac.out)=1.0 v(xaclk.vg)=1.0"
+)
+operating_guess=${operating_guesses[0]}
 max_step=40p
 
-# Runs DIR/NAME.sp and keeps its CPU seconds in NAME.cpu.
+# Runs DIR/NAME.sp and keeps its CPU seconds, of every attempt, in NAME.cpu.
 simulate() {
-    local name=$1
+    local name=$1 attempt count=${#operating_guesses[@]} job pid fallback
     local TIMEFORMAT='%3U %3S'
-    { time (cd "$dir" && ngspice -b "$name.sp" > "$name.log" 2>&1); } 2> "$dir/$name.time" \
-        || fail "ngspice failed on $name; see $dir/$name.log"
-    awk '{ printf "%.3f\n", $1 + $2 }' "$dir/$name.time" > "$dir/$name.cpu"
+    : > "$dir/$name.time"
+    for ((attempt = 0; attempt < count; attempt++)); do
+        if [ "$attempt" -gt 0 ]; then
+            grep -qxF -- "${operating_guesses[attempt - 1]}" "$dir/$name.sp" \
+                || fail "$name fell back on the transient operating point and holds no guess to change"
+            awk -v old="${operating_guesses[attempt - 1]}" -v new="${operating_guesses[attempt]}" \
+                '$0 == old { $0 = new } { print }' "$dir/$name.sp" > "$dir/$name.sp.next"
+            mv "$dir/$name.sp.next" "$dir/$name.sp"
+        fi
+        rm -f "$dir/$name.pid"
+        { time (cd "$dir" && { ngspice -b "$name.sp" > "$name.log" 2>&1 & echo $! > "$name.pid"; wait $!; }); } \
+            2>> "$dir/$name.time" &
+        job=$!
+        fallback=0
+
+        # stop the run at the fallback note
+        while kill -0 "$job" 2> /dev/null; do
+            if [ -s "$dir/$name.pid" ] && grep -q "Transient op started" "$dir/$name.log" 2> /dev/null; then
+                fallback=1
+                pid=$(cat "$dir/$name.pid")
+                kill "$pid" 2> /dev/null || true
+                break
+            fi
+            sleep 1
+        done
+        if ! wait "$job"; then
+            [ "$fallback" = 1 ] || fail "ngspice failed on $name; see $dir/$name.log"
+        fi
+        grep -q "Transient op started" "$dir/$name.log" && fallback=1
+        [ "$fallback" = 1 ] || break
+        cp "$dir/$name.log" "$dir/$name.guess$((attempt + 1)).log"
+        echo "closed_loop: $name fell back on the transient operating point with guess $((attempt + 1))" >&2
+    done
+    [ "$fallback" = 0 ] || fail "$name found no operating point with any guess; see $dir/$name.log"
+    awk '{ total += $1 + $2 } END { printf "%.3f\n", total }' "$dir/$name.time" > "$dir/$name.cpu"
     ! grep -qiE "^(error|fatal)|timestep too small|simulation\(s\) aborted" "$dir/$name.log" \
         || fail "ngspice reported an error; see $dir/$name.log"
 }
