@@ -26,7 +26,7 @@ done
 # depends on the starting guess alone. Every deck therefore starts with the first guess below and
 # is run again with the next one as soon as ngspice falls back on its transient operating point,
 # because that fallback can return a state in which the ring never starts. The guesses only
-# steer the search, so every one of them gives the same operating point where it converges.
+# steer the search. Where two of them converge they give the same operating point.
 # Steps of at most 40 ps save about a quarter more against 20 ps, and move the ring frequency by
 # 0.15 % at 800 MHz. The ring points use the same settings, so the preset and K that they give
 # are those of the ring in the loop.

@@ -70,4 +70,88 @@ with them the default solver failed at code 88 of band 1 as KLU had. With those 
 (build/hand-ff2, `sw2.sh`) KLU with a 1 GOhm shunt converged by gmin stepping at 19 of 20 ring
 points at ff_cold, all but code 102 of band 1, which fell back on the transient operating
 point. The fast process now takes that setting. The bench's searches have not been shown to
-avoid a code like 102, so the operating point at ff_cold is still open.
+avoid a code like 102, so the operating point at ff_cold was then still open.
+
+## Operating point at every code
+
+Target: every ring point converges at tt, ss_hot and ff_cold without ngspice's transient operating
+point, in bands 0 to 2 and over a sweep of codes from 0 to 255 that holds code 102 and the codes
+of the sign-off run of 00c487a. The closed-loop deck must do the same, with no more CPU time than
+today and with the ring frequency at a code within 0.05 % of today's where both converge.
+
+The sweep has every eighth code from 0 to 248, code 255, code 102 and the run's own codes: 111
+ring points at tt, 113 at ss_hot and 111 at ff_cold. Each point is the bench's ring-point deck
+with the corner's header and cells from that run, stopped after 50 ps, because the operating
+point is all that is judged. The runs used the sign-off's start-up file (`ngbehavior=hsa`) and
+were stopped at the fallback note (hand runs in build/hand of the worktree, `sweep.sh`).
+
+Today's settings (KLU, a 1 TOhm node shunt, 1 GOhm at ff, and the guess of ibias, the DAC
+output, vg and vring):
+
+| Corner | Points | Converged | Fell back at codes |
+|---|---|---|---|
+| tt | 111 | 111 | none |
+| ss_hot | 113 | 113 | none |
+| ff_cold | 111 | 101 | 102, 144 and 224 in every band, 109 in band 1 |
+
+The sign-off run of 00c487a already met one of them: the droop bench's ring point of band 1 at
+code 109 fell back at ff_cold and ran 47 s of CPU against 17 to 32 s for its neighbours.
+
+### Attempts
+
+We tried the ten points that fell back at ff_cold with one change at a time:
+
+| Change | Fell back |
+|---|---|
+| Guess of the bias's inner nodes added, from a converged point | 3 (code 144) |
+| Guess of all 358 nodes, from code 104 of band 1 | 3 (code 224) |
+| Guess of ibias, vring and the DAC output at 1.1 V times code / 255 | 3 (code 144) |
+| `itl1=500` | 7 |
+| `gminsteps=50` or `srcsteps=50` | 10 |
+| `gmin=1e-10` | 3 (code 144) |
+| Node shunt of 100 MOhm | 4 |
+| Node shunt of 10 MOhm | 0, but ibias moves from 0.618 V to 0.585 V |
+| Guess of all nodes from the 10 MOhm solution, 1 GOhm shunt | 6 |
+| The DAC's XRF as a linear 4.7 kOhm resistor (netlist copy) | 4 |
+| No `.ic` | 0 |
+| `.nodeset` in place of the `.ic` | 0 |
+| Ring held by 100 Ohm switches released at 0.5 ns, no `.ic` | 4 |
+| Guess of ibias and vring only | 0 |
+
+Without the `.ic` every point converges by dynamic gmin stepping, but the operating point is then
+the ring's midpoint, with every band gate enabled and n1 at 0.76 V. A `.nodeset` of the held
+nodes, and even of all 107 nodes of the dco in the held state, gives that same midpoint, because
+gmin stepping loses the latches' state. The hold is what makes the operating point hard, and it
+stays, because every run must start from a stopped ring.
+
+Which codes fail depends on the guess alone, and none of the changes above that leaves the
+circuit as it is converges everywhere. The guess of ibias and vring only, run over the whole
+sweep at ff_cold, converged at the ten codes of today's guess and fell back at 13 others (codes
+16, 136, 152 and 255 in every band, 111 in band 1). A third guess, of ibias, the DAC output and
+vg, converged at 17 of the 23 points where one of the other two fell back.
+
+### Fix
+
+Every deck starts with today's guess. When ngspice prints its fallback note, the bench stops that
+run, keeps its log as NAME.guess1.log, and runs the deck again with the guess of ibias and vring,
+then with the third guess. A deck that falls back with all three fails the bench. The CPU time of
+every attempt is counted in the deck's CPU figure.
+
+Over the sweep the first two guesses cover every point: all 111 at ff_cold, and tt and ss_hot at
+the first guess. Where the first two guesses both converge (88 points at ff_cold) they give the
+same vg and ibias to six digits, and so does the third guess at the 17 points where it converged
+alongside one of them. The ring point of band 1 at code 104 runs 813.776 MHz with either
+guess, as in the loop bench of the sign-off run of 00c487a (schematic, 24 ns hand runs `fqG0` and
+`fqF0`). Code 102 of band 1 fell back with the first guess and converged with the second at
+817.798 MHz, in 30.7 s of CPU for both attempts (hand run `simtest`, through the bench's own
+`simulate`).
+
+A ring point that falls back now costs one stopped attempt of 10 to 20 s of CPU. Before, the
+transient operating point ran to its end, in 47 s of CPU at code 109 in the run of 00c487a and in
+over 8 minutes in the runs named above.
+
+The node shunt stays at 1 TOhm at tt and ss_hot and at 1 GOhm at ff. A single value for every
+corner was not measured. The model bench's block runs (bench/block_runs.sh) hold their rings with
+the same `.ic` but carry no guess and no shunt. None of their 206 logs in the sign-off run of
+00c487a fell back, though the chord run of band 0 at ff_cold needed source stepping, the last step
+before the fallback, so they were left as they are.
