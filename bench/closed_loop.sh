@@ -77,6 +77,7 @@ simulate() {
         cp "$dir/$name.log" "$dir/$name.guess$((attempt + 1)).log"
         echo "closed_loop: $name fell back on the transient operating point with guess $((attempt + 1))" >&2
     done
+    rm -f "$dir/$name.pid"
     [ "$fallback" = 0 ] || fail "$name found no operating point with any guess; see $dir/$name.log"
     awk '{ total += $1 + $2 } END { printf "%.3f\n", total }' "$dir/$name.time" > "$dir/$name.cpu"
     ! grep -qiE "^(error|fatal)|timestep too small|simulation\(s\) aborted" "$dir/$name.log" \
