@@ -97,4 +97,9 @@ sign-off run of commit 00c487a:
 | change_min_pulse_pct | 42.91 | 43.10 | 41.49 | 41.55 | 40.16 | 40.25 |
 
 The largest move of f_max, the overlaps and the largest fine step is 0.51 % of its value
-(overlap_53 at ff_cold). The results at the crossings are in the DCO crossings note.
+(overlap_53 at ff_cold). Two timings moved as well. The heavier gate on a delays the
+start, and the first edge of the 5-stage band at code 255 came 0.46 ns later at tt, 0.40 ns at
+ss_hot and 0.53 ns at ff_cold. The old band's gate also turns off sooner, so some stops are
+longer. The largest change is at ff_cold from 3 to 5 stages at code 255, where the select
+clears at 12.0 ns and the last edge before the stop moved from 21.6 to 14.7 ns (stop of 11.1
+against 18.3 ns). The model bench and the closed-loop benches were not run with the new cell. The results at the crossings are in the DCO crossings note.
