@@ -16,8 +16,8 @@ We made the runs as follows:
   ss_hot headers only in the passive parameter and rescap files. The runs used the sign-off's
   netlist of the cells and a copy of the sign-off's `.spiceinit` through SPICE_USERINIT_DIR.
   Headers, netlists and runs are in build/hand.
-- Slow and cold with longer runs. At ss and -40 C the ring runs up to about 45 % slower than
-  the bench's run lengths assume, so a copy of `bench/ring.sh` (build/hand/ring_long.sh) was
+- Slow and cold with longer runs. At ss and -40 C the ring runs slower than the bench's run
+  lengths assume (they are sized for ss_hot), so a copy of `bench/ring.sh` (build/hand/ring_long.sh) was
   run by hand with the same header, band runs of 40 rather than 21 slow periods, and band
   changes timed for 0.55 of the bench's frequencies. Everything else in the copy is the bench.
 
