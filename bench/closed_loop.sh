@@ -290,25 +290,37 @@ case $entry in
 esac
 edges=$((warm_edge + last_cycle + 1))
 stop_s=$(calc "$(edge_time "$edges") + $period / 2")
+
+# The sources with fixed corners are B-sources on pwl(time), whose corners are not breakpoints.
+# With XSPICE devices in a deck, ngspice drops a breakpoint only within 10 delmin (4e-21 s) of a
+# time point. After a long run of 40 ps steps, rounding can leave a point a few times that short
+# of a PWL source's corner, and the forced step to the corner never converges ("timestep too
+# small" at 144.5 ns at ss_hot with trtol 3). Each pwl ends on a flat point after the run.
+end_s=$(calc "$stop_s + $period")
 for i in $(seq 1 "$edges"); do
     edge_time "$i"
     echo
-done | awk -v p="$period" -v f="$fast_period" -v w="$warm_edge" -v v="$vdd" -v k="$step_edge" -v s="$step_s" '
-    BEGIN { printf "vrefsrc ref_src 0 pwl(0 0" }
+done | awk -v p="$period" -v f="$fast_period" -v w="$warm_edge" -v v="$vdd" -v k="$step_edge" -v s="$step_s" \
+    -v e="$end_s" '
+    BEGIN { printf "brefsrc ref_src 0 v = pwl(time, 0, 0" }
     {
         i = NR
         t = $1 - (k > 0 && i > k ? s : 0)
         half = (i < w ? f : p) / 2
-        printf "\n+ %.6e 0 %.6e %s %.6e %s %.6e 0", t - 0.5e-9, t + 0.5e-9, v, t + half - 0.5e-9, v, t + half + 0.5e-9
+        printf "\n+ , %.6e, 0, %.6e, %s, %.6e, %s, %.6e, 0", t - 0.5e-9, t + 0.5e-9, v, t + half - 0.5e-9, v, t + half + 0.5e-9
     }
-    END { print ")" }' > "$dir/reference.inc"
+    END { printf "\n+ , %.6e, 0)\n", e }' > "$dir/reference.inc"
+
+# The supply runs through vdd at 0 V, so that i(vdd) stays the IP's current.
 if [ "$droop_edge" -gt 0 ]; then
     droop_s=$(calc "$(edge_time "$droop_edge") + $period / 4")
     release_s=$(calc "$droop_s + 24 * $period")
     low=$(calc "$vdd - 0.09")
-    supply="pwl(0 $vdd $droop_s $vdd $(calc "$droop_s + 1e-9") $low $release_s $low $(calc "$release_s + 1e-9") $vdd)"
+    supply="bsupply supply 0 v = pwl(time, 0, $vdd, $droop_s, $vdd, $(calc "$droop_s + 1e-9"), $low, $release_s, $low,
++ $(calc "$release_s + 1e-9"), $vdd, $end_s, $vdd)
+vdd vdd supply 0"
 else
-    supply="$vdd"
+    supply="vdd vdd 0 $vdd"
 fi
 
 # KIT CELL CHAIN
@@ -320,17 +332,17 @@ fi
 chain=""
 chain_columns=""
 if [ "$entry" = droop ]; then
-    chain_source=$(awk -v t0="$droop_s" -v v="$vdd" 'BEGIN {
-        printf "pwl(0 0"
+    chain_source=$(awk -v t0="$droop_s" -v v="$vdd" -v e="$end_s" 'BEGIN {
+        printf "pwl(time, 0, 0"
         level = 0
         for (k = 0; k < 24; k++) {
             t = t0 - 19.75e-9 + k * 1e-9
-            printf " %.6e %s %.6e %s", t - 50e-12, level * v, t + 50e-12, (1 - level) * v
+            printf ",\n+ %.6e, %s, %.6e, %s", t - 50e-12, level * v, t + 50e-12, (1 - level) * v
             level = 1 - level
         }
-        print ")"
+        printf ",\n+ %.6e, %s)\n", e, level * v
     }')
-    chain="vchain chain_src 0 $chain_source
+    chain="bchain chain_src 0 v = $chain_source
 rchain chain_src chain_in 1k
 xchain0 chain_in 0 0 vdd_dig vdd_dig chain0 sky130_fd_sc_hd__inv_1"
     for stage in $(seq 1 12); do
@@ -342,6 +354,13 @@ cchain$stage chain$stage 0 1f"
 fi
 
 # CLOSED LOOP
+# ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, and xtrtol sets it. The loop
+# runs at 7, as in the ring points that give the preset and K. The droop's figures turn on single
+# periods and on the delay of kit cells, which the step at trtol 7 resolves too coarsely.
+case $entry in
+    loop) trtol=7 ;;
+    droop) trtol=3 ;;
+esac
 cat > "$dir/$entry.sp" <<DECK
 * closed loop on transistors, $entry entry
 .include "$header"
@@ -349,7 +368,7 @@ cat > "$dir/$entry.sp" <<DECK
 .include "$root/cells/aclk.spice"
 $solver
 $operating_guess
-vdd vdd 0 $supply
+$supply
 vdig vdd_dig 0 $vdd
 .include "$dir/reference.inc"
 rref ref_src ref_in 1k
@@ -363,6 +382,7 @@ $(bridges)
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set xtrtol=$trtol
 tran 10p $stop_s 0 $max_step
 wrdata $entry.txt v(ref_clk) v(clk_out) v(vdd) i(vdd) $chain_columns
 .endc

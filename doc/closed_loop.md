@@ -149,13 +149,12 @@ The loop entry runs the comparison at every corner from tables made in its own r
 
 ## Run length and CPU time
 
-Transistor runs are budgeted in reference cycles. The simulator's step is set by the
-truncation error and the breakpoints, about 27 ps on average at a 40 ps limit. ngspice runs
-these decks at a truncation tolerance (trtol) of 1 instead of 7, because they hold XSPICE
-devices. The step stays short whether the ring runs or not, but a running nanosecond costs
-about three times a stopped one. The 66 cycles from the ring's start at cycle 2 to cycle 68
-therefore take about 96 % of the loop transient (see the failure note on the closed-loop CPU
-time).
+Transistor runs are budgeted in reference cycles. ngspice lowers the truncation tolerance
+(trtol) from 7 to 1 in a deck with XSPICE devices, and the closed-loop decks set it back to 7
+with `xtrtol`, as in the ring points. The step then stays near the 40 ps limit whether the ring
+runs or not. The reference, the droop's supply and the kit chain's source are B-sources on
+pwl(time), because a forced step onto a PWL corner stopped the run at trtol 3 (see the failure
+note on the closed-loop CPU time).
 
 | Run | Before the warm start | After it | Reference cycles (transient_cycles) |
 |---|---|---|---|

@@ -109,14 +109,129 @@ Three attempts, in order:
 | agree_loop_tt_base | 1 | 15.41 min | 22 | 24 | 0.137 | 0.902 |
 | agree_loop_tt_x3 | 3 | 9.05 min | 22 | 24 | 0.140 | 0.904 |
 
-### Status
+### Status after the second round
 
-The loop transient stays at ngspice's trtol of 1 and is not cut. The best figure at every
-corner is still 15.41 CPU-minutes at tt (agree_loop_tt_base). With the block tables for the
+The loop transient stayed at ngspice's trtol of 1 and is not cut. The best figure at every
+corner was 15.41 CPU-minutes at tt (agree_loop_tt_base). With the block tables for the
 model beside them, the bench as committed took 16.89 at tt, 16.50 at ss_hot and 18.25 at
-ff_cold (runs agree_loop_CORNER) on the loaded machine. What is left to try:
+ff_cold (runs agree_loop_CORNER) on the loaded machine. What was left to try:
 
 - find why the step collapses at 144.5 ns at trtol 3 (ss_hot), for example with the fast
   reference ending on a falling edge or with a longer first 50 MHz cycle, and take trtol 3 if
   it then runs at every corner;
 - device bypass, once the operating point at the fast process no longer depends on it.
+
+## Both closed-loop transients, third round
+
+The clean-clone CI run of 00c487a (schematic) took 23.67, 20.01 and 26.92 CPU-minutes for the
+loop transient at tt, ss_hot and ff_cold, and 20.91, 17.01 and 23.11 for the droop transient.
+The whole CI took 227 CPU-minutes against 180, and these six transients were 132 of them.
+
+The target is 15 CPU-minutes for each transient at each corner. We aimed at 11 or less on this
+machine, so that a slower CI machine keeps some margin.
+
+### Why the step collapsed at trtol 3
+
+We reran 300 ns of the CI run's ss_hot loop deck by hand with the start-up file that signoff
+writes (folders build/exp/ss_*, not signoff runs). With `set xtrtol=3` it stopped at 144.5 ns
+as before, on "timestep too small; timestep = 5e-23: trouble with node vrefsrc#branch".
+
+- The ring is still stopped at 144.5 ns (it starts at about 178 ns), and the logic is quiet.
+  144.5 ns is the first corner of the reference's first 50 MHz falling edge.
+- At trtol 3 the steps with the ring stopped sit at the 40 ps limit. From well before the warm
+  start edge every accepted point lay on one 40 ps grid, and the corners at 134.5, 135.5 and
+  144.5 ns lay on it as well.
+- Each 40 ps step loses a little to rounding. The last point before the stop, written in
+  binary, was 1.4449999999999537e-07 s, 4.6e-21 s short of the corner after 225 steps.
+- With XSPICE devices in a deck, ngspice drops a breakpoint only when it lies within 10 delmin
+  of the last point (4e-21 s at a 40 ps limit) or within 100 units of the last place. The
+  corners at 134.5 and 135.5 ns fell inside that and were dropped. The one at 144.5 ns fell
+  just outside, so ngspice forced a step of 4.6e-21 s to reach it.
+- Newton cannot converge on a step that small, because the capacitance at ref_in behind rref
+  turns into a conductance of about 1e6 S and rounding alone moves the current in vrefsrc by
+  more than abstol. The step was cut until it fell under delmin.
+- At trtol 1 the truncation error keeps the steps below the limit and off any grid, so no point
+  comes that close to a corner.
+
+Two other candidates did not remove it:
+
+- A 2 fF load on the nodes that the adc_bridge reads (ref_clk and g4_l to g0_l) cut the
+  step-to-step ringing on ref_clk after the warm start edge from 3.8 mV to 0.09 mV. The piece
+  then ran at trtol 3, but it stopped at 144.5 ns in the same way at trtol 5 and 7.
+- `.options minbreak=2e-15` in the deck changed nothing. A small deck showed that the option
+  does not change which corners ngspice hits in this build.
+
+### Fix
+
+- The reference, the droop's supply and the kit chain's source are B-sources on pwl(time). Their
+  waveform is the same, but their corners are no longer breakpoints, so no step is forced onto
+  them. The supply reaches vdd through a 0 V source named vdd, so that i(vdd) is still the
+  IP's current. The dac_bridge's breakpoints remain. They come 110 ps after an accepted point
+  (10 ps in the adc_bridge and 100 ps in the logic), so they do not lie on a grid of 40 ps
+  steps, and none of the whole runs below stopped on one.
+- `set xtrtol=7` in the closed-loop deck. That is the value that ngspice uses in a deck without
+  XSPICE devices, so the loop now runs at the tolerance of the ring points that set its preset
+  and K.
+
+300 ns pieces of the CI run's decks with the B-source reference (folders build/exp, run one or
+two at a time on the shared machine, so their CPU seconds are rough):
+
+| Piece | trtol | CPU s | Accepted and rejected steps | Newton iterations | Ring at the preset code (180 to 250 ns) |
+|---|---|---|---|---|---|
+| ss_x1, PWL reference as in CI | 1 | 101.8 | 9854, 1988 | 43232 | 790.85 MHz |
+| ss_b3 | 3 | 96.6 | 7965, 651 | 33659 | 790.40 MHz |
+| ss_b7 | 7 | 91.5 | 7567, 94 | 30335 | 790.11 MHz |
+| tt_b7 | 7 | 75.7 | 7675, 214 | 32245 | 790.98 MHz |
+| ff_b7 (ff_cold) | 7 | 125.9 | 7756, 286 | 35193 | 791.84 MHz |
+
+The pieces hold mostly the stopped ring, so they understate the saving on a whole run.
+
+### Whole runs
+
+Each run is `signoff sim signoff/aclk.toml BENCH --corner CORNER --out build/signoff/RUN` on the
+schematic, beside the sessions of other helpers, and is compared with the clean-clone CI run
+of 00c487a (trtol 1, PWL sources). The presets, K and GAIN came out the same as in the CI run
+at every corner.
+
+Loop entry at trtol 7 (runs cpu_loop_CORNER_b7):
+
+| Figure | tt, CI | tt, b7 | ss_hot, CI | ss_hot, b7 | ff_cold, CI | ff_cold, b7 |
+|---|---|---|---|---|---|---|
+| transient_cpu_min | 23.67 | 6.85 | 20.01 | 6.54 | 26.92 | 10.28 |
+| lock_cycles | 22 | 22 | 23 | 23 | 22 | 23 |
+| narrow_held_cycles | 24 | 24 | 23 | 23 | 24 | 23 |
+| ferr16_pct | 0.213 | 0.287 | 0.190 | 0.117 | 0.084 | 0.049 |
+| power_mw | 0.933 | 0.936 | 0.866 | 0.870 | 1.029 | 1.034 |
+| freq_final_mhz | 800.54 | 799.95 | 798.82 | 800.92 | 799.29 | 800.37 |
+| agree_pct | 12.6 | 10.6 | 48.5 | 10.5 | 53.0 | 51.8 |
+| tables_cpu_min | 8.25 | 5.51 | 8.98 | 6.42 | 8.88 | 6.42 |
+
+- The codes follow the CI run's cycle for cycle, with the dither between codes a cycle or two
+  apart. At ff_cold one count of 15 at cycle 11 set lock a cycle later.
+- At tt both runs end on code 183, and the ring there runs 0.07 % slower at trtol 7 (799.95
+  against 800.54 MHz). That moves ferr16 from 0.213 to 0.287 %. One code is worth about 0.45 %
+  at tt, so the figure also turns on which code the last 16 cycles hold.
+- agree_pct at ss_hot fell from 48.5 to 10.5 %. The block tables that the model is fitted to
+  run without XSPICE devices, at trtol 7, and so does the loop deck now. We did not look further
+  into the change. At ff_cold the row is still missed, as in the CI run.
+- The rising edges of ref_clk moved by up to 14 ps against the CI run at ss_hot once the ring
+  runs (0.5 ps on average), and the period of clk_out from 1.2 to 1.5 us spread over 8.5 ps
+  against 8.7 ps in the CI run.
+
+Droop entry at trtol 7 (runs cpu_droop_CORNER_b7; the ff_cold run was stopped by hand once the
+first two showed the figures moved):
+
+| Figure | tt, CI | tt, b7 | ss_hot, CI | ss_hot, b7 |
+|---|---|---|---|---|
+| transient_cpu_min | 20.91 | 7.08 | 17.01 | 6.87 |
+| t_lock_ps | 1249.15 | 1250.17 | 1248.69 | 1248.60 |
+| t2_ps | 1394.51 | 1402.17 | 1390.08 | 1368.44 |
+| drop_pct | 10.42 | 10.84 | 10.17 | 8.76 |
+| short_pct | 0 | 0 | 0.964 | 0.257 |
+| chain_delay_ps | 359.9 | 390.5 | 470.5 | 483.2 |
+| chain_droop_delay_ps | 395.1 | 404.7 | 521.3 | 525.7 |
+| cell_stretch_pct | 9.80 | 3.63 | 10.80 | 8.79 |
+
+The droop's figures rest on single periods and on the 36 to 48 ps delay of one kit inverter,
+and steps held near 40 ps do not resolve them: the cell stretch at tt fell from 9.8 to 3.6 %
+and the drop at ss_hot from 10.2 to 8.8 %. We did not take trtol 7 for the droop entry.
