@@ -105,32 +105,6 @@ DECK
     "$bin/freq" "$dir/$name.txt" "v(clk_out)" --from 8e-9 | awk -F' = ' '$1 == "freq_mhz" { print $2 * 1e6 }'
 }
 
-# BLOCK TABLES
-# The loop entry fits the model to block runs of its own, made in the background while the ring
-# points and the transient run. They run one ngspice process at a time, so the bench never holds
-# more than two cores.
-tables_pid=""
-stop_tables() {
-    local pid=${1:-$tables_pid} child
-    [ -n "$pid" ] || return 0
-    for child in $(ps -o pid= --ppid "$pid" 2> /dev/null); do stop_tables "$child"; done
-    kill "$pid" 2> /dev/null || true
-}
-if [ "$entry" = loop ]; then
-    for tool in "$bin/aclk_model" "$bin/model_tables" "$bin/agree_figures"; do
-        [ -x "$tool" ] || fail "$tool is missing; run make all first"
-    done
-    (
-        block_root=$root block_bin=$bin block_parallel=1
-        # shellcheck source=bench/block_runs.sh
-        source "$root/bench/block_runs.sh"
-        block_tables "$dir/tables" "$vdd"
-        awk -v t="$(getconf CLK_TCK)" '{ printf "%.3f\n", ($16 + $17) / t }' "/proc/$BASHPID/stat" > "$dir/tables.cpu"
-    ) > "$dir/tables.log" 2>&1 &
-    tables_pid=$!
-    trap stop_tables EXIT
-fi
-
 # BAND
 # The fastest band whose slowest code runs at 0.9 of the target or below, as the band search does.
 band=""
@@ -197,6 +171,205 @@ gain_clamped=$(awk -v k="$k" 'BEGIN { print (k * 1024 + 0.5 >= 256) ? 1 : 0 }')
 [ "$gain_clamped" = 0 ] || echo "GAIN written as 255 (0.249 counts per LSB), the most it holds, for a measured K of $k"
 slow_pct=$(calc "100 * (1 - $code_hz / $target_hz)")
 echo "preset: band $band code $code at $code_hz Hz ($slow_pct % slow), K $k, GAIN $gain"
+
+# BLOCK TABLES
+# The loop entry fits the model to block runs of its own, made in the background while the
+# transient runs. They run one ngspice process at a time, so the bench never holds more than two
+# cores. The supply stays at VDD in this bench, so the tables hold it alone, and the model's ring
+# in the loop's band comes from the aclk top at every code that the loop can reach. The dco alone
+# ran 0.03 to 0.3 % faster than the loop's ring, and the ring points, which lack the deck's
+# bridges, 0.1 to 0.2 % slower, because those bridges shorten the time steps around the counter's
+# edges. Either offset moved a count of e across the gear change (see the note on the model
+# agreement at the gear change).
+tables_pid=""
+stop_tables() {
+    local pid=${1:-$tables_pid} child
+    [ -n "$pid" ] || return 0
+    for child in $(ps -o pid= --ppid "$pid" 2> /dev/null); do stop_tables "$child"; done
+    kill "$pid" 2> /dev/null || true
+}
+
+# aclk_tuning OUT BAND CODE...: the aclk top with the deck's settings, bridges and reference, the
+# codes stepped in one transient. Writes "code freq_hz" rows to OUT/aclk_tuning.txt and the delay
+# from a ring edge to the Gray bus at the logic's inputs to OUT/count_delay.txt.
+aclk_tuning() {
+    local out=$1 band=$2; shift 2
+    local codes=("$@") folder=$out/runs/aclk_tuning
+    mkdir -p "$folder"
+    local settle_ns measure_ns=12 lead_ns=12
+    settle_ns=$(awk '{ printf "%.1f", 5 * $1 * 1e9 }' "$out/filter_tau.txt")
+    local flat_ns
+    flat_ns=$(calc "$settle_ns + $measure_ns")
+    local sel2=0 sel1=0 sel0=0
+    case $band in 0) sel0=$vdd ;; 1) sel1=$vdd ;; 2) sel2=$vdd ;; esac
+
+    # Code lines
+    local bit i level previous sources="" windows="" begin end
+    for bit in 7 6 5 4 3 2 1 0; do
+        previous=""
+        local pwl=""
+        end=$lead_ns
+        for i in "${!codes[@]}"; do
+            level=0
+            (( (codes[i] >> bit) & 1 )) && level=$vdd
+            begin=$end
+            end=$(calc "$begin + $flat_ns")
+            if [ -z "$previous" ]; then pwl="0 $level"
+            else pwl="$pwl ${begin}n $previous $(calc "$begin + 0.1")n $level"; fi
+            previous=$level
+            [ "$bit" = 0 ] && windows="$windows${codes[i]} $(calc "($end - $measure_ns) * 1e-9") $(calc "$end * 1e-9")
+"
+        done
+        sources="${sources}vc$bit code${bit}_l 0 pwl($pwl)
+"
+    done
+    printf "%s" "$windows" > "$folder/windows.txt"
+    cat > "$folder/aclk_tuning.sp" <<DECK
+* aclk top at codes ${codes[*]} of band $band
+.include "$header"
+.include "$netlist"
+.include "$root/cells/aclk.spice"
+$solver
+$operating_guess
+vdd vdd 0 $vdd
+vdig vdd_dig 0 $vdd
+vrefsrc ref_src 0 pulse(0 $vdd 10n 1n 1n $(calc "0.5 / $fref - 1e-9") $(calc "1 / $fref"))
+rref ref_src ref_in 1k
+xaclk vdd vdd_dig 0 ref_in clk_out ref_clk g4_l g3_l g2_l g1_l g0_l
++ code7_l code6_l code5_l code4_l code3_l code2_l code1_l code0_l sel2_l sel1_l sel0_l start_l cnt_rst_l aclk
+cload clk_out 0 50f
+aadc [ref_clk g4_l g3_l g2_l g1_l g0_l] [d_ref d_g4 d_g3 d_g2 d_g1 d_g0] bridge_in
+.model bridge_in adc_bridge in_low=$(calc "$vdd / 2") in_high=$(calc "$vdd / 2") rise_delay=10p fall_delay=10p
+${sources}vs2 sel2_l 0 $sel2
+vs1 sel1_l 0 $sel1
+vs0 sel0_l 0 $sel0
+vstart start_l 0 pwl(0 0 1n 0 1.1n $vdd 3.5n $vdd 3.6n 0)
+vrst cnt_rst_l 0 0
+.ic $ring_held
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+tran 10p $(calc "$end + 2")n 0 $max_step
+wrdata aclk_tuning.txt v(clk_out) v(g4_l) v(g3_l) v(g2_l) v(g1_l) v(g0_l)
+.endc
+.end
+DECK
+    (cd "$folder" && ngspice -b aclk_tuning.sp > aclk_tuning.log 2>&1) || { echo "ngspice failed on $folder/aclk_tuning.sp" >&2; return 1; }
+    ! grep -qiE "^(error|fatal)|timestep too small|simulation\(s\) aborted" "$folder/aclk_tuning.log" \
+        || { echo "ngspice reported an error; see $folder/aclk_tuning.log" >&2; return 1; }
+
+    # Frequency on each flat, and the counter's delay over all of them
+    local code from to hz
+    : > "$out/aclk_tuning.txt"
+    while read -r code from to; do
+        hz=$("$bin/freq" "$folder/aclk_tuning.txt" "v(clk_out)" --from "$from" --to "$to" | awk -F' = ' '$1 == "freq_mhz" { printf "%.1f", $2 * 1e6 }')
+        [ -n "$hz" ] || { echo "no frequency at code $code in $folder" >&2; return 1; }
+        echo "$code $hz" >> "$out/aclk_tuning.txt"
+    done < "$folder/windows.txt"
+    "$bin/count_delay" "$folder/aclk_tuning.txt" "v(clk_out)" "v(g4_l)" "v(g3_l)" "v(g2_l)" "v(g1_l)" "v(g0_l)" \
+        --from "$(calc "$lead_ns * 1e-9")" --to "$(calc "$end * 1e-9")" > "$folder/count_delay.txt" || return 1
+    awk -F' = ' '$1 == "count_delay_ps" { printf "%.4g\n", $2 * 1e-12; found = 1 } END { exit !found }' \
+        "$folder/count_delay.txt" > "$out/count_delay.txt"
+}
+
+# agreement_tables OUT BAND CODE GAIN: the model's tables for this run. The DAC at VDD at every
+# 4th code and at every code the loop can reach, the DAC filter, the dco alone at every 32nd code
+# of the loop's band and at codes 0 and 255 of the others (the model needs a curve for every
+# band), the rail, and the aclk top at the loop's codes, which replace the dco's rows there.
+# The loop's codes run from one above the preset to below it by the wide gear's proportional
+# step at 4 counts of e (the 3-count step and one count of the preset's slip) and one more.
+agreement_tables() {
+    local out=$1 band=$2 code=$3 gain=$4
+    mkdir -p "$out/runs"
+    local span low high
+    span=$(awk -v g="$gain" 'BEGIN { s = 4 * 0.140 * 1024 / g; print int(s) + (s > int(s)) + 1 }')
+    high=$(( code < 255 ? code + 1 : 255 )); low=$(( code - span > 0 ? code - span : 0 ))
+    local loop_codes
+    loop_codes=$(seq "$high" -1 "$low")
+
+    # DAC
+    block_dac "$out" "$vdd" 4 || return 1
+    local extra
+    extra=$(for c in $loop_codes; do [ $((c % 4)) = 0 ] || [ "$c" = 255 ] || echo "$c"; done | sort -n)
+    if [ -n "$extra" ]; then block_dac_codes "$out" "$vdd" $extra || return 1; fi
+    block_dac_table "$out" "$vdd" || return 1
+    block_filter "$out" "$vdd" || return 1
+
+    # Coarse rings
+    echo "band vdd vg freq_hz" > "$out/tuning.txt"
+    local other values c
+    for other in 0 1 2; do
+        values=""
+        if [ "$other" = "$band" ]; then
+            for c in 0 32 64 96 128 160 192 224 255; do values="$values $(block_vg "$out" "$vdd" $c)$(block_scale $c)"; done
+        else
+            values="$(block_vg "$out" "$vdd" 0) $(block_vg "$out" "$vdd" 255)*3"
+        fi
+        block_tag=coarse block_tuning "$out" "$other" "$vdd" $values || return 1
+    done
+    block_rail "$out" "$band" "$vdd" "$(block_vg "$out" "$vdd" "$code")" || return 1
+
+    # Loop codes on the aclk top
+    aclk_tuning "$out" "$band" $loop_codes || return 1
+    awk 'NR == FNR { vg[$2] = $3; next } { if (!($1 in vg)) exit 1; print $1, vg[$1], $2 }' \
+        <(awk -v v="$vdd" 'NR > 1 && $1 + 0 == v + 0' "$out/dac.txt") "$out/aclk_tuning.txt" > "$out/aclk_measured.txt" \
+        || { echo "a loop code has no DAC point" >&2; return 1; }
+
+    # A single flat scatters by about 0.015 % about its neighbours, while the DAC's steps of vg
+    # are even within 1 %, so the rows are a least-squares quadratic in vg through the flats.
+    awk '{ n++; code[n] = $1; x[n] = $2; y[n] = $3; mean += $2 }
+        END {
+            if (n < 4) exit 1
+            mean /= n
+            for (i = 1; i <= n; i++) { u = x[i] - mean; scale = (u * u > scale) ? u * u : scale }
+            scale = sqrt(scale)
+            for (i = 1; i <= n; i++) {
+                u = (x[i] - mean) / scale; p[0] = 1; p[1] = u; p[2] = u * u
+                for (j = 0; j < 3; j++) { b[j] += p[j] * y[i]; for (k = 0; k < 3; k++) a[j, k] += p[j] * p[k] }
+            }
+            for (j = 0; j < 3; j++) {
+                for (r = j + 1; r < 3; r++) {
+                    m = a[r, j] / a[j, j]
+                    for (k = j; k < 3; k++) a[r, k] -= m * a[j, k]
+                    b[r] -= m * b[j]
+                }
+            }
+            for (j = 2; j >= 0; j--) {
+                c[j] = b[j]
+                for (k = j + 1; k < 3; k++) c[j] -= a[j, k] * c[k]
+                c[j] /= a[j, j]
+            }
+            for (i = 1; i <= n; i++) {
+                u = (x[i] - mean) / scale
+                printf "%d %s %.1f\n", code[i], x[i], c[0] + c[1] * u + c[2] * u * u
+            }
+        }' "$out/aclk_measured.txt" > "$out/aclk_rows.txt" || { echo "too few loop codes for the fit" >&2; return 1; }
+    local vg_low vg_high
+    vg_low=$(sort -k2,2g "$out/aclk_rows.txt" | awk 'NR == 1 { print $2 }')
+    vg_high=$(sort -k2,2g "$out/aclk_rows.txt" | awk 'END { print $2 }')
+    awk -v b="$band" -v lo="$vg_low" -v hi="$vg_high" 'NR == 1 || $1 != b || $3 + 0 < lo - 1e-9 || $3 + 0 > hi + 1e-9' \
+        "$out/tuning.txt" > "$out/tuning.dco"
+    awk -v b="$band" -v v="$vdd" '{ print b, v, $2, $3 }' "$out/aclk_rows.txt" | cat "$out/tuning.dco" - > "$out/tuning.txt"
+
+    echo "vdd filter_tau_s rail_tau_s" > "$out/params.txt"
+    echo "$vdd $(cat "$out/filter_tau.txt") $(cat "$out/rail_tau.txt")" >> "$out/params.txt"
+}
+
+if [ "$entry" = loop ]; then
+    for tool in "$bin/aclk_model" "$bin/model_tables" "$bin/agree_figures" "$bin/count_delay"; do
+        [ -x "$tool" ] || fail "$tool is missing; run make all first"
+    done
+    (
+        block_root=$root block_bin=$bin
+        # shellcheck source=bench/block_runs.sh
+        source "$root/bench/block_runs.sh"
+        agreement_tables "$dir/tables" "$band" "$code" "$gain"
+        awk -v t="$(getconf CLK_TCK)" '{ printf "%.3f\n", ($16 + $17) / t }' "/proc/$BASHPID/stat" > "$dir/tables.cpu"
+    ) > "$dir/tables.log" 2>&1 &
+    tables_pid=$!
+    trap stop_tables EXIT
+fi
 
 # LOGIC
 # Every deck here starts the bias and DAC at their DC operating point, so BIAS need not last the
@@ -373,9 +546,14 @@ check_host "$dir/logic_trace.txt"
 
 # MODEL AGREEMENT
 # The model, fitted to this run's block tables, replays the deck's reference edges through the
-# same host and logic. Its ring starts at the phase of the deck's at the third ring edge, because
-# agree_figures aligns the two runs by whole cycles only. The start phase is found by replaying
-# three times, each time moving it by the third edge's error in cycles.
+# same host and logic. agree_figures aligns the two runs by whole cycles only, so the model's ring
+# must start at the deck's phase. It is matched at the deck's last ring edge before the
+# reference edge of the phase step, by replaying three times and each time moving the start
+# phase by that edge's error in cycles. For about 100 ns after the warm start the deck's ring runs
+# up to 0.1 % slow, which the model does not follow, and matching at the third ring edge left the
+# model up to 0.07 cycles ahead when the step came. The replay is also given the counter's delay
+# from the block runs, 0.2 to 0.4 ns or a quarter of a count, because the model's counter
+# changes on the ring edge itself.
 agreement() {
     wait "$tables_pid" || { cat "$dir/tables.log" >&2; fail "the block runs for the model failed"; }
     tables_pid=""
@@ -387,21 +565,27 @@ agreement() {
         || fail "no reference edges in $dir/$entry.txt"
     "$bin/model_tables" edges "$dir/$entry.txt" "v(clk_out)" > "$work/deck_ring.txt" \
         || fail "no ring edges in $dir/$entry.txt"
-    local third start_phase=0.5 attempt model_third model_second
-    third=$(sed -n 3p "$work/deck_ring.txt")
-    [ -n "$third" ] || fail "the deck's ring has fewer than three edges"
+    local start_phase=0.5 attempt count_delay step_time aligned deck_edge model_edge model_before
+    count_delay=$(cat "$dir/tables/count_delay.txt")
+    [ -n "$count_delay" ] || fail "the block runs gave no counter delay"
+    step_time=$(sed -n "${step_edge}p" "$work/reference.txt")
+    [ -n "$step_time" ] || fail "the deck has no reference edge $step_edge"
+    aligned=$(awk -v t="$step_time" '$1 < t { n = NR } END { print n + 0 }' "$work/deck_ring.txt")
+    [ "$aligned" -ge 3 ] || fail "the deck's ring has fewer than three edges before the phase step"
+    deck_edge=$(sed -n "${aligned}p" "$work/deck_ring.txt")
     for attempt in 1 2 3; do
         (cd "$work" && "$work/aclk_agree" --tables "$dir/tables" --reference reference.txt \
-            --ring-out ring.txt --reference-out ref_out.txt --reset-release "$reset_s" --start-phase "$start_phase") \
+            --ring-out ring.txt --reference-out ref_out.txt --reset-release "$reset_s" --start-phase "$start_phase" \
+            --count-delay "$count_delay") \
             > "$work/replay$attempt.log" 2>&1 || { cat "$work/replay$attempt.log" >&2; fail "the model's replay failed"; }
-        model_second=$(sed -n 2p "$work/ring.txt")
-        model_third=$(sed -n 3p "$work/ring.txt")
-        [ -n "$model_third" ] || fail "the model's ring has fewer than three edges"
-        start_phase=$(calc "$start_phase + ($model_third - $third) / ($model_third - $model_second)")
+        model_before=$(sed -n "$((aligned - 1))p" "$work/ring.txt")
+        model_edge=$(sed -n "${aligned}p" "$work/ring.txt")
+        [ -n "$model_edge" ] || fail "the model's ring has fewer than $aligned edges"
+        start_phase=$(calc "$start_phase + ($model_edge - $deck_edge) / ($model_edge - $model_before)")
     done
-    is_true "($model_third - $third)^2 < (0.01 * ($model_third - $model_second))^2" \
-        || fail "the model's third ring edge is $(calc "($model_third - $third) * 1e12") ps from the deck's after three replays"
-    echo "model start phase: $start_phase cycles"
+    is_true "($model_edge - $deck_edge)^2 < (0.01 * ($model_edge - $model_before))^2" \
+        || fail "the model's ring edge $aligned is $(calc "($model_edge - $deck_edge) * 1e12") ps from the deck's after three replays"
+    echo "model start phase: $start_phase cycles, counter delay $(calc "$count_delay * 1e12") ps"
     "$bin/agree_figures" "$dir/$entry.txt" "$work/ring.txt" "$work/ref_out.txt" --ratio "$ratio"
     echo "tables_cpu_min = $(cpu_minutes "$dir/tables.cpu")"
 }

@@ -7,13 +7,13 @@ Each run measures again what it needs at its corner and shares nothing with othe
 
 ## How a run is built
 
-1. Block tables. The loop entry starts `block_tables` (see the model note) in the background
-   at its corner, one ngspice process at a time, while the ring points and the transient run.
-2. Ring points. Short transients of the `aclk` top with the code and band held by sources find
+1. Ring points. Short transients of the `aclk` top with the code and band held by sources find
    the band (the fastest band whose code 255 runs at 0.9 of 800 MHz or below), the preset code by
    false position on the measured tuning curve, and K from two points 16 codes apart.
-3. Preset. The loop entry takes the first code at least 1 % slow, the smallest code whose
+2. Preset. The loop entry takes the first code at least 1 % slow, the smallest code whose
    frequency is 0.99 of the target or below. The droop entry takes the code nearest the target.
+3. Block tables. The loop entry then starts the model's tables for its band and preset in the
+   background, one ngspice process at a time, while the transient runs (see Model agreement).
 4. Logic. `bench/build_cosim.sh` builds the logic with the preset band, code, GAIN and
    FREEZE_MAX (255), and with a BIAS state of 20 cycles (see below).
 5. Timing run. The logic alone, on an ideal clock, gives the reference edge at which the warm
@@ -132,18 +132,37 @@ hold its ring and reference rising edges, one time in seconds a line.
 
 At least 16 paired edges and a peak of at least 0.5 cycles are needed, or the tool fails.
 
-The loop entry runs the comparison at every corner from tables made in its own run:
+The loop entry runs the comparison at every corner from tables made in its own run. The supply
+stays at VDD in this bench, so the tables hold that supply alone, and the ring of the loop's band
+is measured on the `aclk` top at every code the loop can reach:
 
-- `block_tables` writes `tables/` in the run folder while the ring points and the transient run.
-  Its CPU time is printed as tables_cpu_min and is not part of transient_cpu_min.
+- `agreement_tables` writes `tables/` in the run folder while the transient runs. Its CPU time is
+  printed as tables_cpu_min and is not part of transient_cpu_min.
+- The DAC is measured at VDD at every 4th code and at every code of the loop, and the DAC filter
+  and the rail as in the model's own tables. The dco alone is tuned at every 32nd code of the
+  loop's band and at codes 0 and 255 of the other two, which the model needs but the replay
+  never uses.
+- The loop's codes run from one above the preset down by the wide gear's proportional step at
+  4 counts of e (the 3-count step and one count of the preset's slip), plus one code. They are
+  stepped down in one transient of the `aclk` top with the deck's solver, step limit, reference
+  and input bridges. Each code settles for five DAC filter time constants and its frequency is
+  measured over the next 12 ns. These rows replace the dco's rows of that band between the
+  first and last code's vg.
+- The same transient gives the delay from a clk_out rising edge to the change of the Gray bus at
+  the logic's inputs (`count_delay`, see the measurement note). The replay moves every
+  reference edge earlier by that delay and adds it to the logic's output delay, because the
+  model's counter changes on the ring edge itself.
 - `model/agree/build_agree.sh` builds the replay with the deck's RATIO, BAND, CODE, GAIN,
   FREEZE_MAX and BIAS_CYCLES, so the model runs the same host and logic as the deck.
 - `model_tables edges` lists the deck's rising edges of ref_clk, which the model replays with
   the reset released at the deck's time, and of clk_out.
 - The model's ring starts at a fixed phase after its start pulse, while the deck's ring takes
   its own time to start and reach clk_out. The bench replays three times and moves the start
-  phase each time by the error of the model's third ring edge against the deck's, in cycles.
-  After the third replay the two edges must lie within 1 % of a period, or the bench fails.
+  phase each time by the error, in cycles, of the model's last ring edge before the reference
+  edge of the phase step against the deck's. After the third replay the two edges must lie
+  within 1 % of a period, or the bench fails. The deck's ring runs up to 0.1 % slow for about
+  100 ns after the warm start, which the model does not follow, so a match at an earlier edge
+  leaves the model ahead when the step comes.
 - `agree_figures` then compares from the first reference edge after the deck's ring starts.
   The replay runs in `agree/`, so its logic trace does not overwrite the deck's.
 

@@ -115,6 +115,20 @@ need at least 66 rising edges.
 Files are ordered by the frequency measured from their clock edges, not by their names. When the
 lowest frequency fails, f_max_mhz is not printed.
 
+## count_delay
+
+`count_delay FILE CLOCK BIT... --from T --to T` measures how long after each rising edge of the
+ring clock the Gray bus changes. Every bit is read at the middle of its own swing. Each ring
+edge in the window must be followed by exactly one bit change before the next ring edge, or the
+tool fails, so a glitch or a skipped count is never averaged in. A delay longer than a ring
+period would be paired with the wrong edge and is outside what the tool measures.
+
+| Figure | Definition |
+|---|---|
+| count_delay_ps | Mean delay from a ring rising edge to the bus change that follows it |
+| count_delay_min_ps, count_delay_max_ps | Shortest and longest of those delays |
+| ring_edges | Ring rising edges in the window |
+
 ## loop_figures
 
 `loop_figures DIR --ratio N [--cycles-from 25 --cycles-to 40 --power-from 35 --power-to 50]` reads
