@@ -190,8 +190,8 @@ stop_tables() {
 }
 
 # aclk_tuning OUT BAND CODE...: the aclk top with the deck's settings, bridges and reference, the
-# codes stepped in one transient. Writes "code freq_hz" rows to OUT/aclk_tuning.txt and the delay
-# from a ring edge to the Gray bus at the logic's inputs to OUT/count_delay.txt.
+# codes stepped in one transient. Writes "code freq_hz" rows to OUT/aclk_tuning.txt and the delays
+# from a ring edge to each Gray bit at the logic's inputs, g4 first, to OUT/count_delay.txt.
 aclk_tuning() {
     local out=$1 band=$2; shift 2
     local codes=("$@") folder=$out/runs/aclk_tuning
@@ -269,8 +269,9 @@ DECK
     done < "$folder/windows.txt"
     "$bin/count_delay" "$folder/aclk_tuning.txt" "v(clk_out)" "v(g4_l)" "v(g3_l)" "v(g2_l)" "v(g1_l)" "v(g0_l)" \
         --from "$(calc "$lead_ns * 1e-9")" --to "$(calc "$end * 1e-9")" > "$folder/count_delay.txt" || return 1
-    awk -F' = ' '$1 == "count_delay_ps" { printf "%.4g\n", $2 * 1e-12; found = 1 } END { exit !found }' \
-        "$folder/count_delay.txt" > "$out/count_delay.txt"
+    awk -F' = ' '$1 ~ /^bit[1-5]_delay_ps$/ { list = list (n++ ? "," : "") sprintf("%.4g", $2 * 1e-12) }
+        END { if (n != 5) exit 1; print list }' "$folder/count_delay.txt" > "$out/count_delay.txt" \
+        || { echo "no delay for every Gray bit in $folder/count_delay.txt" >&2; return 1; }
 }
 
 # agreement_tables OUT BAND CODE GAIN: the model's tables for this run. The DAC at VDD at every
@@ -551,9 +552,9 @@ check_host "$dir/logic_trace.txt"
 # reference edge of the phase step, by replaying three times and each time moving the start
 # phase by that edge's error in cycles. For about 100 ns after the warm start the deck's ring runs
 # up to 0.1 % slow, which the model does not follow, and matching at the third ring edge left the
-# model up to 0.07 cycles ahead when the step came. The replay is also given the counter's delay
-# from the block runs, 0.2 to 0.4 ns or a quarter of a count, because the model's counter
-# changes on the ring edge itself.
+# model up to 0.07 cycles ahead when the step came. The replay is also given the delay of each
+# Gray bit from the block runs, 0.2 to 0.5 ns or up to 0.4 of a count, because the model's
+# counter changes on the ring edge itself.
 agreement() {
     wait "$tables_pid" || { cat "$dir/tables.log" >&2; fail "the block runs for the model failed"; }
     tables_pid=""
@@ -565,9 +566,9 @@ agreement() {
         || fail "no reference edges in $dir/$entry.txt"
     "$bin/model_tables" edges "$dir/$entry.txt" "v(clk_out)" > "$work/deck_ring.txt" \
         || fail "no ring edges in $dir/$entry.txt"
-    local start_phase=0.5 attempt count_delay step_time aligned deck_edge model_edge model_before
-    count_delay=$(cat "$dir/tables/count_delay.txt")
-    [ -n "$count_delay" ] || fail "the block runs gave no counter delay"
+    local start_phase=0.5 attempt count_delays step_time aligned deck_edge model_edge model_before
+    count_delays=$(cat "$dir/tables/count_delay.txt")
+    [ -n "$count_delays" ] || fail "the block runs gave no counter delays"
     step_time=$(sed -n "${step_edge}p" "$work/reference.txt")
     [ -n "$step_time" ] || fail "the deck has no reference edge $step_edge"
     aligned=$(awk -v t="$step_time" '$1 < t { n = NR } END { print n + 0 }' "$work/deck_ring.txt")
@@ -576,7 +577,7 @@ agreement() {
     for attempt in 1 2 3; do
         (cd "$work" && "$work/aclk_agree" --tables "$dir/tables" --reference reference.txt \
             --ring-out ring.txt --reference-out ref_out.txt --reset-release "$reset_s" --start-phase "$start_phase" \
-            --count-delay "$count_delay") \
+            --count-delays "$count_delays") \
             > "$work/replay$attempt.log" 2>&1 || { cat "$work/replay$attempt.log" >&2; fail "the model's replay failed"; }
         model_before=$(sed -n "$((aligned - 1))p" "$work/ring.txt")
         model_edge=$(sed -n "${aligned}p" "$work/ring.txt")
@@ -585,7 +586,7 @@ agreement() {
     done
     is_true "($model_edge - $deck_edge)^2 < (0.01 * ($model_edge - $model_before))^2" \
         || fail "the model's ring edge $aligned is $(calc "($model_edge - $deck_edge) * 1e12") ps from the deck's after three replays"
-    echo "model start phase: $start_phase cycles, counter delay $(calc "$count_delay * 1e12") ps"
+    echo "model start phase: $start_phase cycles, Gray bit delays $count_delays s (g4 first)"
     "$bin/agree_figures" "$dir/$entry.txt" "$work/ring.txt" "$work/ref_out.txt" --ratio "$ratio"
     echo "tables_cpu_min = $(cpu_minutes "$dir/tables.cpu")"
 }

@@ -1,5 +1,7 @@
 #include "support.hpp"
 
+#include <array>
+
 using namespace measure;
 using namespace support;
 
@@ -8,6 +10,7 @@ namespace {
 struct Bus {
     double mhz = 800;
     double delay = 300e-12;  // ring edge to the bus change
+    std::array<double, 5> extra{};  // added for each bit, g4 first
     std::size_t edges = 40;
     int skip_at = -1;        // edge after which the count jumps by 2
     int glitch_at = -1;      // edge after which bit 0 pulses for 50 ps
@@ -31,7 +34,7 @@ void write_bus(const std::string& path, const Bus& bus) {
         Pwl wave;
         wave.add(0, level(counts.front()));
         for (std::size_t k = 0; k < bus.edges; ++k) {
-            const double t = first + static_cast<double>(k) * period + bus.delay;
+            const double t = first + static_cast<double>(k) * period + bus.delay + bus.extra[static_cast<std::size_t>(4 - bit)];
             const double before = level(counts[k]), after = level(counts[k + 1]);
             if (before != after) {
                 wave.add(t - edge / 2, before);
@@ -77,6 +80,18 @@ int main(int argc, char** argv) {
         checker.figure(result, "count_delay_max_ps", delay * 1e12, 0.5, what);
         checker.figure(result, "ring_edges", 28, 0, what + ", rising edges from 5 to 40 ns");
     }
+
+    // A DELAY FOR EACH BIT
+    Bus skewed;
+    skewed.extra = {40e-12, 30e-12, 20e-12, 10e-12, 0};
+    write_bus(work + "/skewed.txt", skewed);
+    const Result per_bit = run(tool + " " + work + "/skewed.txt" + bus_columns + " --from 5n --to 40n");
+    checker.succeeds(per_bit, "a delay for each bit");
+    for (int k = 0; k < 5; ++k)
+        checker.figure(per_bit, "bit" + std::to_string(k + 1) + "_delay_ps", 340 - 10 * k, 0.5,
+                       "a delay for each bit, in the order given");
+    checker.figure(per_bit, "count_delay_min_ps", 300, 0.5, "a delay for each bit");
+    checker.figure(per_bit, "count_delay_max_ps", 340, 0.5, "a delay for each bit");
 
     // BUS FAULTS
     Bus skipping;

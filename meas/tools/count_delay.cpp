@@ -42,29 +42,39 @@ void count_delay(const std::vector<std::string>& args, std::ostream& out) {
     // is seen as well.
     const double period = (rising.back() - rising.front()) / static_cast<double>(rising.size() - 1);
     const Window bus_window{rising.front(), std::min(rising.back() + period, waveform.end())};
-    std::vector<double> changes;
-    for (std::size_t i = 2; i < positional.size(); ++i) {
-        const Trace bit = trace(waveform, positional[i]);
+    const std::size_t bits = positional.size() - 2;
+    std::vector<std::pair<double, std::size_t>> changes;  // time, bit
+    for (std::size_t i = 0; i < bits; ++i) {
+        const Trace bit = trace(waveform, positional[i + 2]);
         const Swing range = swing(bit, whole(bit));
-        if (range.size() < minimum_swing) throw Error(positional[i] + " never switches");
-        for (const auto& crossing : crossings(bit, range.middle(), bus_window)) changes.push_back(crossing.time);
+        if (range.size() < minimum_swing) throw Error(positional[i + 2] + " never switches");
+        for (const auto& crossing : crossings(bit, range.middle(), bus_window)) changes.push_back({crossing.time, i});
     }
     std::sort(changes.begin(), changes.end());
 
     std::vector<double> delays;
+    std::vector<std::vector<double>> by_bit(bits);
     for (std::size_t k = 0; k < rising.size(); ++k) {
         const double next = (k + 1 < rising.size()) ? rising[k + 1] : rising[k] + period;
-        const auto begin = std::lower_bound(changes.begin(), changes.end(), rising[k]);
-        const auto end = std::lower_bound(changes.begin(), changes.end(), next);
+        const auto at = [&](double t) {
+            return std::lower_bound(changes.begin(), changes.end(), std::make_pair(t, std::size_t{0}));
+        };
+        const auto begin = at(rising[k]);
+        const auto end = at(next);
         if (end - begin != 1)
             throw Error("the ring edge at " + format_number(rising[k] * 1e9) + " ns is followed by " +
                         std::to_string(end - begin) + " bus changes before the next, not 1");
-        delays.push_back(*begin - rising[k]);
+        delays.push_back(begin->first - rising[k]);
+        by_bit[begin->second].push_back(begin->first - rising[k]);
     }
     const Spread delay = spread(delays);
     print_figure(out, "count_delay_ps", delay.mean * 1e12);
     print_figure(out, "count_delay_min_ps", delay.min * 1e12);
     print_figure(out, "count_delay_max_ps", delay.max * 1e12);
+    for (std::size_t i = 0; i < bits; ++i) {
+        if (by_bit[i].empty()) throw Error(positional[i + 2] + " does not change in the window");
+        print_figure(out, "bit" + std::to_string(i + 1) + "_delay_ps", spread(by_bit[i]).mean * 1e12);
+    }
     print_figure(out, "ring_edges", static_cast<double>(rising.size()));
 }
 

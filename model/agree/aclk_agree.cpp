@@ -1,13 +1,16 @@
+#include <array>
 #include <fstream>
+#include <functional>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
 #include "aclk_model.hpp"
 
 namespace aclk {
-std::unique_ptr<LogicPort> make_cosim_logic();
+std::unique_ptr<LogicPort> make_cosim_logic(std::function<double()> now, const std::array<double, 5>& delays);
 }
 
 using namespace aclk;
@@ -59,7 +62,7 @@ int main(int argc, char** argv) {
             auto found = values.find(key);
             if (found == values.end())
                 throw Error("usage: aclk_agree --tables DIR --reference FILE --ring-out FILE --reference-out FILE "
-                            "[--reset-release S] [--start-phase CYCLES] [--count-delay S]; --" + key + " is missing");
+                            "[--reset-release S] [--start-phase CYCLES] [--count-delays S4,S3,S2,S1,S0]; --" + key + " is missing");
             return found->second;
         };
         Tables tables = Tables::load(need("tables"));
@@ -67,27 +70,31 @@ int main(int argc, char** argv) {
         if (values.count("reset-release")) options.reset_release = std::stod(values["reset-release"]);
         if (values.count("start-phase")) options.start_phase = std::stod(values["start-phase"]);
 
-        // COUNTER DELAY
-        // The model's counter changes on the ring edge itself. In the deck the Gray count reaches
-        // the logic later, after the counter's flops and the kit buffers, so the logic there
-        // counts the ring edges up to that delay before each reference edge. The replay moves
-        // every reference edge earlier by the delay and lengthens the logic's output delay by as
-        // much, so the code still reaches the blocks when it does in the deck.
-        double count_delay = 0;
-        if (values.count("count-delay")) count_delay = std::stod(values["count-delay"]);
-        if (!(count_delay >= 0 && count_delay < 2e-9))
-            throw Error("--count-delay " + values["count-delay"] + " is not a delay of 0 to 2 ns");
-        options.logic_delay += count_delay;
-        std::vector<double> reference = read_times(need("reference"));
-        for (double& t : reference) t -= count_delay;
+        // COUNTER DELAYS
+        // The model's counter changes on the ring edge itself. In the deck each Gray bit reaches
+        // the logic later, after the counter's flops and the kit buffers, by a delay of its own.
+        std::array<double, 5> delays{};
+        if (values.count("count-delays")) {
+            std::istringstream list(values["count-delays"]);
+            std::string item;
+            std::size_t n = 0;
+            while (std::getline(list, item, ',')) {
+                if (n == delays.size()) throw Error("--count-delays takes five delays, g4 first");
+                delays[n] = std::stod(item);
+                if (!(delays[n] >= 0 && delays[n] < 2e-9))
+                    throw Error("--count-delays: " + item + " is not a delay of 0 to 2 ns");
+                ++n;
+            }
+            if (n != delays.size()) throw Error("--count-delays takes five delays, g4 first");
+        }
 
-        Model model(tables, options, make_cosim_logic());
-        model.reference().set_edges(reference);
+        const Model* clock = nullptr;
+        Model model(tables, options, make_cosim_logic([&clock] { return clock ? clock->time() : 0.0; }, delays));
+        clock = &model;
+        model.reference().set_edges(read_times(need("reference")));
         model.run(model.reference().edges());
-        std::vector<double> reference_out = model.reference_edges();
-        for (double& t : reference_out) t += count_delay;
         write_times(need("ring-out"), model.ring_edges());
-        write_times(need("reference-out"), reference_out);
+        write_times(need("reference-out"), model.reference_edges());
         std::cout << "aclk_agree: " << model.ring_edges().size() << " ring edges over "
                   << model.reference_edges().size() << " reference edges, code " << model.code()
                   << (model.lock() ? ", locked" : ", not locked") << "\n";
