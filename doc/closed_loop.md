@@ -146,12 +146,15 @@ is measured on the `aclk` top at every code the loop can reach:
   4 counts of e (the 3-count step and one count of the preset's slip), plus one code. They are
   stepped down in one transient of the `aclk` top with the deck's solver, step limit, reference
   and input bridges. Each code settles for five DAC filter time constants and its frequency is
-  measured over the next 12 ns. These rows replace the dco's rows of that band between the
-  first and last code's vg.
-- The same transient gives the delay from a clk_out rising edge to the change of the Gray bus at
-  the logic's inputs (`count_delay`, see the measurement note). The replay moves every
-  reference edge earlier by that delay and adds it to the logic's output delay, because the
-  model's counter changes on the ring edge itself.
+  measured over the next 12 ns. One flat scatters by about 0.015 % about its neighbours, so the
+  rows are a least-squares quadratic in vg through the flats. They replace the dco's rows of
+  that band between the first and last code's vg.
+- The same transient gives the delay from a clk_out rising edge to the change of each Gray bit
+  at the logic's inputs (`count_delay`, see the measurement note). The replay's logic port
+  delivers each bit's change that long after the model's ring edge, because the model's counter
+  changes on the ring edge itself. The delays were 0.18 to 0.27 ns at ff_cold, 0.25 to 0.36 ns at
+  tt and 0.35 to 0.50 ns at ss_hot, with g1 the fastest bit (hand runs agree_tables_CORNER of
+  these functions at the presets of the CI run of 00c487a, schematic).
 - `model/agree/build_agree.sh` builds the replay with the deck's RATIO, BAND, CODE, GAIN,
   FREEZE_MAX and BIAS_CYCLES, so the model runs the same host and logic as the deck.
 - `model_tables edges` lists the deck's rising edges of ref_clk, which the model replays with
@@ -160,9 +163,10 @@ is measured on the `aclk` top at every code the loop can reach:
   its own time to start and reach clk_out. The bench replays three times and moves the start
   phase each time by the error, in cycles, of the model's last ring edge before the reference
   edge of the phase step against the deck's. After the third replay the two edges must lie
-  within 1 % of a period, or the bench fails. The deck's ring runs up to 0.1 % slow for about
-  100 ns after the warm start, which the model does not follow, so a match at an earlier edge
-  leaves the model ahead when the step comes.
+  within 1 % of a period, or the bench fails. In the first 40 ns after it starts the deck's ring
+  runs 0.06 to 0.14 % slower than the `aclk` top at the same code, and at ss_hot still 0.05 %
+  slower 100 ns later. The model does not follow this, so a match at an earlier edge leaves it
+  ahead when the step comes.
 - `agree_figures` then compares from the first reference edge after the deck's ring starts.
   The replay runs in `agree/`, so its logic trace does not overwrite the deck's.
 

@@ -158,14 +158,24 @@ relock read 1.36, 2.34 and 1.12 us, the wide gear 2.48 MHz, not printed and 2.29
 ## Agreement with the transistors
 
 The loop bench compares its transistor run with the model by continuous phase. It fits the
-model in its own run and replays the same case (see the closed-loop note, Model agreement):
+model to block runs of its own run and replays the same case (see the closed-loop note, Model
+agreement). Its tables differ from `block_tables` in three ways, because the loop bench holds
+the supply at VDD and one band:
+
+- They hold VDD alone, with no chords and no fine tuning at other ratios.
+- The loop's band between one code above the preset and the lowest code the wide gear reaches is
+  measured on the `aclk` top with the deck's solver, step limit and bridges, one flat a code,
+  and written as a least-squares quadratic in vg through the flats. The dco alone ran 0.02 to
+  0.3 % faster than the loop's ring there (see the note on the model agreement at the gear
+  change).
+- The same run gives the delay from a ring edge to each Gray bit at the logic's inputs, which
+  the replay applies.
 
 ```
-source bench/block_runs.sh
-block_tables OUT VDD                      # the tables, at the corner of $SIGNOFF_HEADER
 model/agree/build_agree.sh OUT/agree RATIO BAND CODE GAIN FREEZE_MAX [BIAS_CYCLES]
 OUT/agree/aclk_agree --tables OUT --reference REF.txt \
-    --ring-out RING.txt --reference-out REFOUT.txt [--reset-release 25e-9] [--start-phase 0.5]
+    --ring-out RING.txt --reference-out REFOUT.txt [--reset-release 25e-9] [--start-phase 0.5] \
+    [--count-delays S4,S3,S2,S1,S0]
 ```
 
 `build_agree.sh` Verilates `bench/cosim/aclk_cosim.sv` with the same parameters as the deck's
@@ -175,6 +185,10 @@ deck's reference rising edges, one time in seconds a line, as `model_tables edge
 rising edges and reference rising edges, one time a line, and leaves the host's
 `logic_trace.txt` in its working folder. Because the host takes its presets from its
 parameters, the model's own register writes are refused in this mode.
+
+The model's own counter changes on the ring edge. With `--count-delays` the replay's logic port
+delivers each Gray bit's change that many seconds after it (g4 first), as the counter's flops
+and the kit buffers deliver it in the deck. Without the option every delay is zero.
 
 ## Tests
 
