@@ -1,13 +1,16 @@
+#include <array>
 #include <fstream>
+#include <functional>
 #include <iostream>
 #include <map>
+#include <sstream>
 #include <string>
 #include <vector>
 
 #include "aclk_model.hpp"
 
 namespace aclk {
-std::unique_ptr<LogicPort> make_cosim_logic();
+std::unique_ptr<LogicPort> make_cosim_logic(std::function<double()> now, const std::array<double, 5>& delays);
 }
 
 using namespace aclk;
@@ -59,14 +62,35 @@ int main(int argc, char** argv) {
             auto found = values.find(key);
             if (found == values.end())
                 throw Error("usage: aclk_agree --tables DIR --reference FILE --ring-out FILE --reference-out FILE "
-                            "[--reset-release S] [--start-phase CYCLES]; --" + key + " is missing");
+                            "[--reset-release S] [--start-phase CYCLES] [--count-delays S4,S3,S2,S1,S0]; --" + key + " is missing");
             return found->second;
         };
         Tables tables = Tables::load(need("tables"));
         Options options;
         if (values.count("reset-release")) options.reset_release = std::stod(values["reset-release"]);
         if (values.count("start-phase")) options.start_phase = std::stod(values["start-phase"]);
-        Model model(tables, options, make_cosim_logic());
+
+        // COUNTER DELAYS
+        // The model's counter changes on the ring edge itself. In the deck each Gray bit reaches
+        // the logic later, after the counter's flops and the kit buffers, by a delay of its own.
+        std::array<double, 5> delays{};
+        if (values.count("count-delays")) {
+            std::istringstream list(values["count-delays"]);
+            std::string item;
+            std::size_t n = 0;
+            while (std::getline(list, item, ',')) {
+                if (n == delays.size()) throw Error("--count-delays takes five delays, g4 first");
+                delays[n] = std::stod(item);
+                if (!(delays[n] >= 0 && delays[n] < 2e-9))
+                    throw Error("--count-delays: " + item + " is not a delay of 0 to 2 ns");
+                ++n;
+            }
+            if (n != delays.size()) throw Error("--count-delays takes five delays, g4 first");
+        }
+
+        const Model* clock = nullptr;
+        Model model(tables, options, make_cosim_logic([&clock] { return clock ? clock->time() : 0.0; }, delays));
+        clock = &model;
         model.reference().set_edges(read_times(need("reference")));
         model.run(model.reference().edges());
         write_times(need("ring-out"), model.ring_edges());
