@@ -7,7 +7,8 @@ and reported only faults they could show. The fixes below are part of the archit
 to. A second reading of the plan added cases S1 to S4, and a review of the first closed loop on
 transistors (the landed design, read cell by cell with the logs of its sign-off run) added D1 to
 D7. Each row names the test or run that covers it, or the later work that will. Figures are from
-the schematic unless a row says model or behavioural ring.
+the schematic unless a row says model or behavioural ring. Those marked "CI run" come from the
+sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empty HOME.
 
 .. list-table::
    :header-rows: 1
@@ -26,20 +27,24 @@ the schematic unless a row says model or behavioural ring.
      - Freeze when e rises by 3 or more within 8 cycles (scaled by 16 / N), restore the
        integrator and code saved before that window, drop the proportional term, clear e.
      - Logic freeze test (droops of 2.5 to 8 % fire the freeze and restore the code, 2,000
-       cycles of dither do not); droop bench on transistors. A 100-cycle droop outlasts the
-       default FREEZE_MAX of 64 and is then taken as a new supply level (S1), so it stays a
-       listed miss of the logic test and passes with FREEZE_MAX at 128. On transistors the
-       freeze fires on the first short count and holds the code through a 24-cycle droop at
-       every corner, but cycles after the release are up to 2.6 % short from a dip of vg
-       (droop bench, pending). The model sweep comes with the model (pending).
+       cycles of dither do not). Droop bench on transistors, where the freeze fires on the first
+       short count and holds the code through a 24-cycle droop at every corner. Model R1 sweep
+       (drops of 2.5 to 8 % held 5 to 100 cycles at N = 8, 12 and 16): 55, 54 and 57 of 60
+       cases keep every cycle within 1 % at tt, ss_hot and ff_cold, worst 1.32, 1.70 and
+       1.01 % (CI run). The misses are listed by the model bench and held by the open row
+       droop_release_short.
    * - R2
      - After a ratio change from 9 to 8, two counts from windows that closed before the write
        read 9 against N = 8, the wide gear slows the ring 3 % and relock takes 2.5 us.
      - serious
      - Drop counts from windows that closed before the change, restart the lock qualifier,
        feed the code forward from the DAC search's points, hold the wide gear 24 cycles.
-     - A ratio write takes the loop through the count discard in the logic. The feed-forward and
-       the model's relock sweep are not built yet (pending).
+     - A ratio write takes the loop through the count discard and feeds the code forward from
+       the DAC search's points. Logic bench: every ordered pair of ratios from 8 to 16 on the
+       typical ring and the fast ring's changes that need a new band (0 failures of 136 checks,
+       CI run). Model relock sweep, held by the relock row: 1.16, 2.22 and 1.20 us at tt,
+       ss_hot and ff_cold against 1.5 (CI run), open at ss_hot with its attempts in the note
+       on the relock with K from a flat part of a band.
    * - R3
      - In the loop run (N = 16, 1 % slow, 3 counts behind) a 40 degree wide gear overshoots, lock
        comes mid-transient and the gear change hands the excess to the narrow integrator, so the
@@ -56,7 +61,9 @@ the schematic unless a row says model or behavioural ring.
      - serious
      - A 3-bit Gray count of reference edges sampled on g[4] through two flops, with an
        asynchronous reset.
-     - refmon is not built yet (pending).
+     - refmon counts reference edges on g[0] instead. Logic bench cases refloss_n8, n12 and n16:
+       lor stays clear over 10,000 locked cycles and sets after gaps of 8 and 50 reference
+       periods (CI run).
    * - R5
      - After a 1 us reference gap the first count covers 800 edges and reads 0 modulo 32, so e
        jumps by 16 and relock drives the ring 9.5 to 12 % fast. Leaving hold or stopped does the
@@ -64,8 +71,11 @@ the schematic unless a row says model or behavioural ring.
      - serious
      - On the reference's return and on leaving hold or stopped, discard two retimed counts,
        clear e and enter ACQUIRE.
-     - Warm-start logic test (two counts discarded). Reference gaps come with refmon and the
-       model (pending).
+     - Warm-start logic test (two counts discarded). Logic bench cases refloss_nN and modes_n12
+       (relock within 1.5 us after a 50-period gap, after hold and after stopped). Model gap
+       cases (gaps of 1 to 60 periods): 1, 9 and 12 of 27 cases leave a cycle more than 1 %
+       short at tt, ss_hot and ff_cold, worst 1.32, 1.70 and 1.46 % (CI run), listed by the
+       model bench and held by the open row droop_release_short.
    * - R6
      - A beta-multiplier current goes as 1 / (mu R^2), so I R_g puts vg(255) above vdd at ss_hot
        and near 0.8 V at ff_cold.
@@ -81,9 +91,11 @@ the schematic unless a row says model or behavioural ring.
      - Every band change passes through stopped, the keeper holds stage 1, the start pulse sets
        the new band's flop asynchronously, two counts are discarded.
      - Ring bench band changes at codes 0 and 255 at every corner, as the rows
-       band_change_restart (all 12 restart at every corner) and band_change_pulse (28.9 % at
-       tt and 35.1 % at ff_cold against 40 %, pending); warm-start logic test (stop before the
-       one-hot and the start pulse).
+       band_change_restart (all 12 restart at every corner) and band_change_pulse (our own,
+       at least 40 %: 43.1, 41.6 and 40.3 % at tt, ss_hot and ff_cold, CI run); warm-start
+       logic test (stop before the one-hot and the start pulse). At ss and -40 C the 3-to-5
+       change first did not stop, and the enables were reworked (note on the band gate that
+       stayed on at ss and -40 C).
    * - R8
      - The loop run's e peaks near 4 counts, so one count of quantisation is 25 % of the peak
        against the 20 % row.
@@ -91,16 +103,21 @@ the schematic unless a row says model or behavioural ring.
      - Compare continuous phase, with ring edges interpolated at each reference edge, and start
        the model at the deck's fractional phase.
      - The continuous phase is in the measurement library with its tests. The loop bench
-       replays its run on the model, started at the deck's phase, and prints agree_pct: 49.9 %
-       at tt, 12.4 % at ss_hot and 28.4 % at ff_cold (runs agree_loop_CORNER, pending). At tt
-       one count of e at the gear change moves the model 1.46 codes from the deck.
+       replays its run on the model, with tables from the aclk top at the loop's codes, the
+       counter's delay for each Gray bit and the start phase matched, and prints agree_pct:
+       35.5, 11.7 and 18.1 % at tt, ss_hot and ff_cold against 20 (CI run), open. One count of
+       e that differs at the gear change moves the model 1.46 codes from the deck, and which
+       run it falls in changes from run to run (note on the model agreement at the gear
+       change).
    * - R9
      - Two 16-cycle counts 8 codes apart measure K to 0.65 of its value at N = 8, so the narrow
        bandwidth reaches 0.77 MHz.
      - major
      - Two 64-cycle counts 32 codes apart.
-     - The GAIN search is part of the cold start (pending). The benches' warm start loads K from
-       their own ring measurement.
+     - The GAIN search (two 64-cycle counts 32 codes apart) is part of the cold start. Model
+       rows cold_lock (6.67, 5.93 and 6.41 us at tt, ss_hot and ff_cold, CI run) and
+       bandwidth_narrow (0.491, 0.522 and 0.486 MHz against 0.3 to 0.7). The closed-loop
+       benches' warm start loads K from their own ring points.
    * - S1
      - Locked at N = 16 in the narrow gear, the supply steps down 90 mV and stays. The freeze
        times out after FREEZE_MAX cycles with e cleared, is still armed, and fires again four
@@ -110,8 +127,10 @@ the schematic unless a row says model or behavioural ring.
        count is back at N and lock has requalified.
      - Logic freeze test with a lasting 5 % step, kept as the rows lasting_step_error and
        lasting_step_recovery of the project's configuration. Without the disarm the same case
-       ends 5.1 % slow with the lock flag set. A lasting 90 mV step in the model's cases comes
-       with the model (pending).
+       ends 5.1 % slow with the lock flag set. Model case of a lasting 90 mV step at every
+       corner: the clock ends within 0.11, 0.07 and 0.09 % of the target at tt, ss_hot and
+       ff_cold, with the shortest cycle 2.45, 2.53 and 2.20 % short, on which no row is set
+       (CI run).
    * - S2
      - After calibration at one supply, a slow drift across 1.71 to 1.89 V can run the code into
        either end of its range and leave the clock fast or slow with no flag. The supply's whole
@@ -146,9 +165,10 @@ the schematic unless a row says model or behavioural ring.
        not hunt.
      - Logic bench on the model: every ordered pair of ratios from 8 to 16 on the typical
        ring, within a band 0.22 to 0.98 us and across bands 5.08 to 6.00 us to within 0.5 %,
-       0 failures of 136 checks (run logic3_3). Logic sequence tests of 12 to 16 and of a
-       flattening band. Model case 4 at every corner (1.14 us at tt, 0.38 us at ff_cold, and
-       at ss_hot 11 to 12 never settled on the logic before the phase drop).
+       0 failures of 136 checks, CI run. Logic sequence tests of 12 to 16 and of a
+       flattening band. Model case 4 at every corner (0.34 us at tt and 0.40 us at ff_cold,
+       CI run). At ss_hot 11 to 12 never settles within 0.5 %, printed as 99 us, and stays a
+       listed miss of the model bench.
    * - D1
      - One LSB moved the first-cut DCO by 1.2 to 1.7 % near 800 MHz (1.52 % between codes 201
        and 202 at tt), so the locked code's dither alone made cycles 1.35 to 1.7 % short, and K
@@ -158,9 +178,9 @@ the schematic unless a row says model or behavioural ring.
        1 : 2 : 4 with the band, so each band spans about 2 : 1 and the bands sit 2.4 : 1.5 : 1
        at code 0. The tuning is near linear over the slow half of each band.
      - Ring bench row fine_step (our own, at most 0.5 %): largest step at the lock points of 400
-       to 800 MHz 0.457, 0.413 and 0.484 % at tt, ss_hot and ff_cold. Model row
-       locked_short_cycle (our own, at most 0.5 % over 1,000 locked cycles): 0.73, 0.52 and
-       0.74 %, open. The loop dithers over more than one code, so the narrow gear's limit
+       to 800 MHz 0.456, 0.412 and 0.483 % at tt, ss_hot and ff_cold (CI run). Model row
+       locked_short_cycle (our own, at most 0.5 % over 1,000 locked cycles): 0.537, 0.719 and
+       0.665 % (CI run), open. The loop dithers over more than one code, so the narrow gear's limit
        cycle, not the step, is what is left.
    * - D2
      - 90 mV slowed the first-cut DCO 20 to 28 %. A droop that outlasts FREEZE_MAX was retrimmed
@@ -173,18 +193,19 @@ the schematic unless a row says model or behavioural ring.
        The freeze window is 16 cycles at N = 16 (about 1.1 %), so a tracked sag is small. The
        restore latency of at least three cycles is why the timeout is made long rather than
        the restore fast.
-     - Droop bench rows droop_drop and droop_drop_high (our own, at most 12 %), with the kit
-       cell chain's stretch printed beside drop_pct (9.7 % at tt against a drop of 12.9 %).
-       Model row droop_release_short (our own, at most 1 %, droops held 24 to 200 cycles and
-       sags under the threshold): 1.30, 2.19 and 1.86 %, open. Freeze bench row
+     - Droop bench rows droop_drop and droop_drop_high (our own, at most 12 %): 11.13, 9.10 and
+       8.71 % at tt, ss_hot and ff_cold, with the kit cell chain's stretch printed beside it
+       (7.30, 9.57 and 7.70 %, CI run). Model row droop_release_short (our own, at most 1 %,
+       droops held 24 to 200 cycles and sags under the threshold): 1.72, 1.82 and 1.45 %
+       (CI run), open. Freeze bench row
        droop_release_fast (behavioural ring, 0.98 %, met).
    * - D3
      - The loop bench's "1 % slow" preset was the code nearest 0.99 of the target, 1.68 % slow
        at tt and 0.75 % at ss_hot.
      - serious
      - The bench takes the first code at least 1 % slow and prints its offset.
-     - Loop bench row loop_preset_offset (our own, 1.0 to 1.5 % slow): 1.21 % at tt and 1.31 %
-       at ss_hot.
+     - Loop bench row loop_preset_offset (our own, 1.0 to 1.5 % slow): 1.07, 1.15 and 1.14 % at
+       tt, ss_hot and ff_cold (CI run).
    * - D4
      - The ring bench ran nine codes a band at one supply, so a chord over 32 codes missed the
        local gain by 10 to 25 %, and the DCO's supply sensitivity was never measured.
@@ -193,9 +214,9 @@ the schematic unless a row says model or behavioural ring.
        around every lock point at the nominal supply and 90 mV above and below it, the filter
        and the rail's response to a supply step, and two-code chords on transistors at each
        lock code.
-     - Model row model_gain_chord (our own, at most 10 %): 3.5 % at tt, 2.0 % at ss_hot and 2.3 %
-       at ff_cold (runs model_final_*), after the first flat of each tuning run got a lead-in. It
-       read 14.0 % at ss_hot before, at code 90 of band 1, where one LSB is 0.16 %.
+     - Model row model_gain_chord (our own, at most 10 %): 4.10, 3.75 and 2.84 % at tt, ss_hot and
+       ff_cold (CI run), after the first flat of each tuning run got a lead-in. It read 14.0 % at
+       ss_hot before, at code 90 of band 1, where one LSB is 0.16 %.
    * - D5
      - The counter wraps at 31 edges a reference cycle (1.55 GHz) and the first-cut DCO reached
        1.7 GHz at tt and 2.2 GHz at ff_cold. A code past the alias read slow, and the loop sped
