@@ -72,6 +72,8 @@ X1 d g s units8
 X2 d g s units8
 .ends units16
 
+.save i(vmeter_slow) i(v.xload_slow.vprobe) i(v.xload_fast.vprobe) i(v.xload_slow.vdiode) v(vslow)
+
 .control
 set num_threads=1
 tran 1n 2.5u

@@ -68,6 +68,7 @@ xdac code7 code6 code5 code4 code3 code2 code1 code0 ibias vg vdd 0 dac
 * Newton from the previous code's solution can land on a false root when many bits switch
 * at once, so every op goes straight to gmin stepping.
 .option noopiter
+.save v(vg)
 .control
 set num_threads=1
 DECK
@@ -223,6 +224,7 @@ xoutbuf tap clk_int clk_out vdd 0 outbuf
 ccnt clk_int 0 10f
 cload clk_out 0 50f
 .ic v(xdco.q0)=0 v(xdco.q1)=0 v(xdco.q2)=0 v(xdco.en0)=0 v(xdco.en1)=0 v(xdco.en2)=0 v(xdco.n1)=0
+.save v(clk_int)
 .control
 set num_threads=1
 set wr_singlescale
@@ -318,6 +320,7 @@ cload clk_out 0 50f
 * The bias and DAC's operating point goes straight to gmin stepping, as in their own sweep,
 * because Newton can land on a false root of the bias.
 .option noopiter
+.save v(clk_int) v(vg)
 .control
 set num_threads=1
 set wr_singlescale
@@ -369,6 +372,7 @@ xdco vg 0 0 0 0 clk_int tap vdd 0 dco
 xoutbuf tap clk_int clk_out vdd 0 outbuf
 cload clk_out 0 50f
 .option noopiter
+.save v(vg)
 .control
 set num_threads=1
 set wr_singlescale
@@ -417,6 +421,7 @@ xoutbuf tap clk_int clk_out vdd 0 outbuf
 ccnt clk_int 0 10f
 cload clk_out 0 50f
 .ic v(xdco.q0)=0 v(xdco.q1)=0 v(xdco.q2)=0 v(xdco.en0)=0 v(xdco.en1)=0 v(xdco.en2)=0 v(xdco.n1)=0
+.save v(clk_int)
 .control
 set num_threads=1
 set wr_singlescale

@@ -27,6 +27,8 @@ done
 # is run again with the next one as soon as ngspice falls back on its transient operating point,
 # because that fallback can return a state in which the ring never starts. The guesses only
 # steer the search. Where two of them converge they give the same operating point.
+# Every deck saves only the vectors that it writes. Without a .save ngspice keeps every node and
+# branch of the aclk top at every time point, which held a closed-loop run at over 1 GB.
 # Steps of at most 40 ps save about a quarter more against 20 ps, and move the ring frequency by
 # 0.15 % at 800 MHz. The ring points use the same settings, so the preset and K that they give
 # are those of the ring in the loop.
@@ -133,6 +135,7 @@ vs0 sel0_l 0 $sel0
 vstart start_l 0 pwl(0 0 1n 0 1.1n {vdd} 3.5n {vdd} 3.6n 0)
 vrst cnt_rst_l 0 0
 .ic $ring_held
+.save v(clk_out)
 .control
 set num_threads=1
 set wr_singlescale
@@ -287,6 +290,7 @@ vs0 sel0_l 0 $sel0
 vstart start_l 0 pwl(0 0 1n 0 1.1n $vdd 3.5n $vdd 3.6n 0)
 vrst cnt_rst_l 0 0
 .ic $ring_held
+.save v(clk_out) v(g4_l) v(g3_l) v(g2_l) v(g1_l) v(g0_l)
 .control
 set num_threads=1
 set wr_singlescale
@@ -468,6 +472,7 @@ vg2 g2_l 0 0
 vg1 g1_l 0 0
 vg0 g0_l 0 0
 $(bridges)
+.save v(ref_clk)
 .control
 set num_threads=1
 tran 100p 1u
@@ -593,6 +598,7 @@ cload clk_out 0 50f
 $chain
 $(bridges)
 .ic $ring_held
+.save v(ref_clk) v(clk_out) v(vdd) i(vdd) $chain_columns
 .control
 set num_threads=1
 set wr_singlescale

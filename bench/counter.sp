@@ -37,6 +37,8 @@ Cw2 g2 0 5f
 Cw1 g1 0 5f
 Cw0 g0 0 5f
 
+.save v(clk) v(g4) v(g3) v(g2) v(g1) v(g0) v(vcnt) i(vcnt)
+
 .control
 set num_threads=1
 set wr_singlescale

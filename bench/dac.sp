@@ -52,6 +52,8 @@ Cheader vg 0 80f
 * straight to gmin stepping.
 .option noopiter
 
+.save v(vdd) v(vg) i(vmeter)
+
 .control
 set num_threads=1
 

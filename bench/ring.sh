@@ -37,6 +37,7 @@ $(for bit in 7 6 5 4 3 2 1 0; do
     echo "xbc$bit c${bit}in 0 0 vdd vdd code$bit sky130_fd_sc_hd__buf_1"
 done)
 .option noopiter
+.save v(vg)
 .control
 set num_threads=1
 $(for code in $codes; do
@@ -171,6 +172,7 @@ ccnt clk_int 0 10f
 cload clk_out 0 50f
 
 .ic v(xdco.q0)=0 v(xdco.q1)=0 v(xdco.q2)=0 v(xdco.en0)=0 v(xdco.en1)=0 v(xdco.en2)=0 v(xdco.n1)=0
+.save v(clk_out) v(clk_int) v(xdco.n1)
 
 .control
 set num_threads=1
