@@ -189,6 +189,22 @@ lock flag, which the design review's models put at cycle 16 to 27, and the run m
 lock 16 cycles in that gear. The droop run starts its droop at cycle 24, holds it 24 cycles and
 ends 8 cycles after the release.
 
+Every deck saves only the vectors that it writes (`.save`), which cut the peak memory of a
+300 ns piece of the droop deck from 871 to 680 MB with a byte-identical output. The CPU time
+moved by no more than the spread of side-by-side runs (see the failure note on the closed-loop
+CPU time, fourth round).
+
+| Run (schematic, tt unless named) | Ring points | Transient |
+|---|---|---|
+| CI run of 90f1f25, loop at tt, ss_hot and ff_cold | 3.41, 3.76, 8.55 min | 21.78, 19.67, 22.25 min |
+| CI run of 90f1f25, droop at tt, ss_hot and ff_cold | 3.25, 3.30, 8.65 min | 23.07, 20.70, 24.93 min |
+| cpu2_droop_tt_save, with `.save`, beside hand runs | 2.28 min | 18.15 min |
+
+The CI run ran eight benches side by side on a machine about twice as slow as the one behind
+the figures below, so its minutes are comparable only with runs made there on the same day. At
+ff_cold the ring points take 9 runs against 7, because band 1 is searched as well, and about
+3 minutes go to operating points that fail with the first guess and are run again.
+
 We measured the CPU time of these runs on a machine that four sessions shared, where the bench
 as first landed ran 2.8 times slower than in the CI run of its landing (run loop_tt_base, see
 the failure note on the closed-loop CPU time). The estimates for a CI machine divide by that

@@ -235,3 +235,96 @@ first two showed the figures moved):
 The droop's figures rest on single periods and on the 36 to 48 ps delay of one kit inverter,
 and steps held near 40 ps do not resolve them: the cell stretch at tt fell from 9.8 to 3.6 %
 and the drop at ss_hot from 10.2 to 8.8 %. We did not take trtol 7 for the droop entry.
+
+## Every bench, fourth round
+
+The clean-clone CI run of 90f1f25 (schematic) took 50 minutes of wall time and 346 CPU-minutes
+on a machine that runs about twice as slow as the one behind the figures above, against the 30
+minutes and 180 CPU-minutes that CI may take. The CPU-minutes below were printed by the benches
+of that run, which ran eight benches side by side.
+
+| Part | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop transient | 21.78 | 19.67 | 22.25 |
+| droop transient | 23.07 | 20.70 | 24.93 |
+| loop's block tables | 14.35 | 18.02 | 18.60 |
+| ring points, loop | 3.41 | 3.76 | 8.55 |
+| ring points, droop | 3.25 | 3.30 | 8.65 |
+| model bench, block runs and cases | 18.05 | 20.86 | 17.10 |
+
+The ring, counter, DAC and bias benches print no CPU time. Figures of this round are compared
+only with runs made on the same machine on the same day, side by side where the table says so.
+
+### Saved vectors
+
+No deck held a `.save`, so ngspice kept every node and branch of the circuit at every time
+point. Every deck now saves exactly the vectors that it writes or reads (closed loop, ring
+points, timing run, agreement tuning, block tables, ring, counter, DAC and bias). Each kind was
+run on a piece of the CI run's own deck at tt, once as it was and once with the `.save`, the
+two side by side with signoff's start-up file (folders /tmp/cpu2/pieces, hand runs, not kept
+in the project). Every written file came out byte-identical, and so did the printed figures of
+the DAC, bias and counter decks.
+
+| Piece (schematic, tt) | CPU s, as it was | CPU s, with `.save` | Peak memory, MB |
+|---|---|---|---|
+| ring point, band 2 code 185, 24 ns | 22.4 | 20.7 | 677 to 661 |
+| droop deck, first 300 ns | 196.1 | 187.4 | 871 to 680 |
+| agreement tuning on the aclk top, first 110 ns | 151.3 | 150.9 | 779 to 661 |
+| block chord, band 2, first 60 ns | 48.1 | 47.4 | 460 to 405 |
+| block dco tuning, band 2 fine, 68 ns | 15.2 | 15.3 | 226 to 200 |
+| block filter step, 25 ns | 8.1 | 7.6 | 413 to 405 |
+| block rail step, 45 ns | 10.9 | 11.9 | 220 to 200 |
+| ring bench, three band runs and one change | 36.3 | 33.2 | 247 to 211 |
+| counter bench, 800 and 2000 MHz | 54.4 | 52.9 | 220 to 220 |
+| DAC bench | 58.1 | 56.0 | 295 to 260 |
+| bias bench | 35.7 | 33.5 | 677 to 630 |
+
+Whole runs with `signoff sim` at tt:
+
+| Run (schematic, tt) | Commit | CPU |
+|---|---|---|
+| cpu2_ring_tt_base, beside cpu2_ring_tt_save | 90f1f25 | 448.3 s |
+| cpu2_ring_tt_save | with `.save` | 471.7 s |
+
+The ring runs printed the same figures and wrote the same 39 files. The droop run with `.save`
+(cpu2_droop_tt_save, run beside the pieces above) wrote a waveform, logic trace and ring points
+byte-identical to the CI run's at tt, in 18.15 CPU-minutes for the transient and 2.28 for the
+ring points. That run stopped after its transient, because the bench script was edited while
+the run was still reading it, so it printed no figures.
+
+The `.save` cuts the memory of a closed-loop run by a fifth or more. Its effect on CPU time is
+within the spread of side-by-side runs (the whole ring bench ran 5 % slower with it), apart from
+the long closed-loop pieces: 4 % on the droop piece here, and 190 against 221 CPU-s on a 300 ns
+piece of the loop deck at tt with the same output (folder /tmp/savetest, schematic). It does not
+bring CI near its budget.
+
+### Other cuts looked at
+
+None of these was made, because each would move a figure or a tolerance.
+
+- Ring points at ff_cold cost 8.6 CPU-minutes against 3.3 to 3.8. Band 2 runs too fast there at
+  code 255, so band 1 is searched and the run takes 9 points against 7, and those points take
+  about 37 s against 29 s at tt. The rest, about 3 minutes a run, is four operating points that
+  failed with the first or second guess (codes 112, 113 and twice 120, 40 to 50 s each, through
+  gmin and source stepping). In the CI run two decks at ff_cold (the droop's ring point at code
+  101 and its closed loop) found their operating point by source stepping after both gmin
+  steppings had failed, so a retry cannot start any earlier than it does now.
+- In the loop's block tables, the aclk tuning run takes about 18 of the 21 minutes of wall time at
+  tt (file times of the CI run). It holds adc_bridge devices, so it runs at trtol 1, while the
+  loop deck that it stands for runs at 7 since the third round. A trtol of 7 there would cut the
+  tables most, but it moves the tables and agree_pct. The dco runs of the two bands that the
+  replay does not use took 23 and 26 s at tt and 36 and 33 s at ff_cold. The model needs a curve
+  for every band, and the model is out of this round.
+- The counter's f_max_mhz is the highest frequency below the first one that fails, so at ss_hot
+  (1400 MHz) the runs at 1800 and 2000 MHz decide nothing. The deck cannot judge a count inside
+  ngspice, and each run costs the same, so the cut would be about two tenths of the counter bench
+  at that corner.
+- The loop run ends at cycle 68, where lock had held 22 to 24 cycles in the narrow gear in the CI
+  run, against the 16 that the row needs. A run that ends once 16 are held would save up to 8 of
+  91 cycles, but it moves narrow_held_cycles, and a fixed shorter end fails the row if lock comes
+  as late as the design review's models allow (cycle 27).
+
+### Status after the fourth round
+
+The closed-loop transients and the block tables stay over their budget. The largest cut left
+is the aclk tuning run's trtol, which belongs with the tolerances and agreement work.
