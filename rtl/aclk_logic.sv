@@ -46,7 +46,7 @@ module aclk_logic
   logic signed [7:0] e_next;
   logic [15:0]       integrator_high;
   logic [20:0]       reciprocal;
-  logic              lol_event, go_narrow;
+  logic              lol_event, go_narrow, settled;
   logic              freeze_start, refire, freeze_hold, freeze, disarmed, surge_restore, saved_kept;
   logic              snapshot, narrow_last;
   logic [2:0]        snapshot_slot;
@@ -179,6 +179,8 @@ module aclk_logic
     .count         (count),
     .update        (update),
     .narrow        (narrow),
+    .lock          (lock),
+    .settled       (settled),
     .load          (load),
     .preset        (preset),
     .set_code      (set_code),
@@ -216,6 +218,7 @@ module aclk_logic
     .lock          (lock),
     .lol_event     (lol_event),
     .go_narrow     (go_narrow),
+    .settled       (settled),
     .freeze_start  (freeze_start),
     .refire        (refire),
     .freeze_hold   (freeze_hold),

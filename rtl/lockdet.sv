@@ -14,6 +14,7 @@ module lockdet (
   output logic              lock,
   output logic              lol_event,
   output logic              go_narrow,
+  output logic              settled,      // 16-cycle count at 16 N +/- 1 and |e'| <= 1
   output logic              freeze_start,
   output logic              refire,       // a freeze within the droop of the last one
   output logic              freeze_hold,
@@ -143,7 +144,6 @@ module lockdet (
   logic [6:0] gap;                       // updates since the last freeze ended
   logic       timeout;
   logic       disarm;                    // a timeout, frozen or between freezes
-  logic       settled;
 
   // A freeze restores the state of W updates back, but never one from before the lock flag
   // or from before the first update in the narrow gear. Soon after the lock flag that state

@@ -7,6 +7,8 @@ module pi (
   input  logic [4:0]        count,
   input  logic              update,
   input  logic              narrow,
+  input  logic              lock,
+  input  logic              settled,       // 16-cycle count at 16 N +/- 1 and |e'| <= 1
   input  logic              load,
   input  logic [7:0]        preset,
   input  logic              set_code,      // search trial code, loop state left alone
@@ -136,19 +138,24 @@ module pi (
   assign e_next = (e_sum > 10'sd127) ? 8'sd127 : (e_sum < -10'sd127) ? -8'sd127 : e_sum[7:0];
 
   // FILTER
-  // When the proportional gain changes (gear or GAIN), the integrator takes the
-  // step in Kp e on that update instead of its Ki e term, so the code stays put.
+  // Once the lock flag is set and the count has settled (the gear rule's 16-cycle test), the
+  // wide gear takes the narrow Kp and keeps its own Ki. The wide Kp turned a one-count wobble
+  // of e into 0.14 / N of the frequency, 1.75 % at N = 8. The change waits for e' = 0, so it
+  // moves nothing. When Kp changes (gear, this step or GAIN), the integrator takes the step in
+  // Kp e on that update instead of its Ki e term, so the code stays put.
   logic [20:0]        kp_active, ki_active, kp_last;
   logic [20:0]        reciprocal_last;     // quotient of the last filter step
+  logic               quiet, quiet_last;   // narrow Kp in the wide gear, this update and the last
   logic signed [21:0] integral_gain;
   logic signed [29:0] product_p, product_i;
   logic signed [31:0] integrator_sum, code_sum;
   logic [23:0]        integrator_next, code_integrator;
   logic [7:0]         code_next;
 
-  assign kp_active     = narrow ? kp_narrow : kp_wide;
+  assign quiet         = !narrow && lock && (quiet_last || (settled && e_next == 8'sd0));
+  assign kp_active     = (narrow || quiet) ? kp_narrow : kp_wide;
   assign ki_active     = narrow ? ki_narrow : ki_wide;
-  assign kp_last       = narrow_last ? scaled(KP_NARROW, reciprocal_last) : scaled(KP_WIDE, reciprocal_last);
+  assign kp_last       = (narrow_last || quiet_last) ? scaled(KP_NARROW, reciprocal_last) : scaled(KP_WIDE, reciprocal_last);
   assign integral_gain = (kp_active != kp_last) ? $signed({1'b0, kp_last}) - $signed({1'b0, kp_active})
                                                 : $signed({1'b0, ki_active});
   assign product_p     = $signed({1'b0, kp_active}) * e_next;
@@ -209,6 +216,7 @@ module pi (
       integrator      <= 24'hff_0000;
       code            <= 8'd255;
       narrow_last     <= 1'b0;
+      quiet_last      <= 1'b0;
       reciprocal_last <= '0;
       saved           <= '0;
     end else if (load) begin
@@ -216,6 +224,7 @@ module pi (
       integrator      <= {preset, 16'h0000};
       code            <= preset;
       narrow_last     <= narrow;
+      quiet_last      <= quiet;
       reciprocal_last <= reciprocal_used;
     end else if (set_code) begin
       integrator <= {set_value, 16'h0000};
@@ -223,6 +232,7 @@ module pi (
     end else if (clear) begin
       e               <= '0;
       narrow_last     <= narrow;
+      quiet_last      <= quiet;
       reciprocal_last <= reciprocal_used;
     end else if (update) begin
       if (freeze_start || surge_restore) begin
@@ -236,12 +246,14 @@ module pi (
         integrator      <= code_integrator;
         code            <= code_next;
         narrow_last     <= narrow;
+        quiet_last      <= quiet;
         reciprocal_last <= reciprocal_used;
       end else begin
         e               <= e_next;
         integrator      <= integrator_next;
         code            <= code_next;
         narrow_last     <= narrow;
+        quiet_last      <= quiet;
         reciprocal_last <= reciprocal_used;
       end
       if (freeze_start && !refire) saved <= restored;

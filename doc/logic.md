@@ -270,15 +270,45 @@ integrator then overshoots into cycles 25 to 40 of the loop run. In hand runs of
 testbench on patched copies of `rtl/pi.sv` (not kept), the worst |ferr16| over its 13 cases was
 0.540% with K Ki = 0.00307, 0.475% with 0.00210 and 0.401% with 0.00105, the value kept.
 
-A change of Kp, from the gear or from GAIN, is bumpless. On that update the integrator takes
-(Kp_old - Kp_new) e' in place of its Ki e' term, so the code does not move.
+A change of Kp, from the gear, from the step in lock below or from GAIN, is bumpless. On that
+update the integrator takes (Kp_old - Kp_new) e' in place of its Ki e' term, so the code does not
+move.
+
+### Wide gear in lock
+
+The freeze is armed from the lock flag, so a droop can come in the wide gear, and the gear rule
+keeps the wide gear for at least 24 updates after the flag. There a one-count wobble of e, which
+a ring whose phase sits at a count boundary gives now and then, moved the code by the wide Kp:
+
+| Gear | K Kp | One count at N = 16 | One count at N = 8 |
+|---|---|---|---|
+| Wide | 0.140 | 0.88 % | 1.75 % |
+| Narrow | 0.0388 | 0.24 % | 0.49 % |
+
+Each adds up to half a code of rounding. The droop bench at ff_cold gave a cycle 1.82 % short
+after the release from such a wobble (schematic, the clean-clone sign-off run of 90f1f25), so the
+wide gear takes the narrow Kp in lock:
+
+- With the lock flag set, once lockdet's settled test passes (the last 16 counts sum to
+  16 N +/- 1 and |e'| <= 1, the test of the gear rule), the first update with e' = 0 switches
+  the wide gear to the narrow Kp. Its Ki stays the wide one until the gear change.
+- Because e' is 0 on that update, the bumpless rule moves the integrator by nothing.
+- Loss of lock returns the wide Kp, bumpless as well. A freeze keeps the Kp in use.
+
+The settled test guards R3 of the design review. When the flag comes before the transient is
+paid back (K at 0.58 of GAIN in the loop-run test), a narrow Kp from the flag on left the rest to
+the integrator, and the case gave ferr16 -0.539 % and no narrow gear. A droop that comes before
+the test has passed still sees the wide Kp after its release, because the freeze restarts the
+history. The attempts and the model's figures are in the failure note on the wide gear's kick
+in lock.
 
 ## Lock, gear and loss of lock
 
 - Lock is set after 8 updates in a row with |e'| <= 2 and |count - N| <= 1. An update is every
   cycle of ACQUIRE and LOCKED with a plausible count while lor is low.
 - The narrow gear is taken no sooner than 24 updates after the lock flag, with the last 16
-  counts summing to 16 N +/- 1 and |e'| <= 1.
+  counts summing to 16 N +/- 1 and |e'| <= 1. Before that the wide gear runs with the narrow Kp
+  from the first update with e' = 0 once the same test has passed (see Wide gear in lock).
 - Loss of lock is |e'| > 8 outside a freeze. It clears the lock flag, sets lol and returns to
   ACQUIRE in the wide gear with e kept.
 
@@ -446,7 +476,7 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | freeze | Locked with random error a cycle: 10000 cycles at 0.3% (N = 16), 5000 at 0.4% (N = 12) and 1.0% (N = 8) | No freeze, lock held |
 | freeze | Lasting 2, 3 and 5% steps, FREEZE_MAX 64 | Timeout after 64 cycles, back at N and locked 111, 214 and 239 cycles after it, at most 0.070% off over the last 64 cycles |
 | freeze | Lasting 5% step, FREEZE_MAX at reset | Held 255 cycles, back at N and locked 238 cycles after the timeout, -0.006% over the last 64 cycles |
-| freeze | Lasting 5% step at N = 12 and 8 | Back at N and locked 215 and 112 cycles after the timeout. At N = 8 a 2% step ends 0.12% off over 64 cycles, a listed miss of the test's resolution |
+| freeze | Lasting 5% step at N = 12 and 8 | Back at N and locked 214 and 112 cycles after the timeout. At N = 12 it ends 0.12% off over 64 cycles, and at N = 8 a 2% step does the same. Both are listed misses of the test's resolution |
 | freeze | 3% for 100, 5% for 200 and 12% for 100 cycles, FREEZE_MAX 64 | Pre-droop integrator restored exactly, once, 10, 5 and 4 cycles after the release. At N = 12 the same for 3 and 5%. At N = 8, 5 and 12% are restored, and 3% (0.24 counts a cycle) is not, a listed miss |
 | sequence | Cold start at N = 16, 12, 8 (typical ring) | Bands 2, 1, 0, GAIN exact, cal_fail and range clear, lock 5.68, 6.60 and 6.64 us after reset release |
 | sequence | Cold start at N = 16, 8 (fast ring, 44 counts at code 0) | Bands 2, 0, GAIN exact, lock 5.24 and 5.98 us after reset release |
@@ -454,13 +484,13 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | sequence | Write on the first edge after rst_n rises | Lost, ID reads the version on the first poll, the next write taken |
 | sequence | RATIO 12 to 13, 13 to 12 in band 1 | Through FEED, within 0.5% after 0.34 us, lock flag after 0.22 us |
 | sequence | RATIO 12 to 16 (outside band 1) | Band search to band 2 through stopped, one start pulse, within 0.5% after 4.98 us, lock flag after 5.04 us |
-| sequence | RATIO 14 to 16 with band 2 flattening to a third of its slope below code 190 | Within 0.5% after 0.82 us, lock flag after 1.00 us. The RTL without the phase drop gave the lock flag after 4.80 us |
+| sequence | RATIO 14 to 16 with band 2 flattening to a third of its slope below code 190 | Within 0.5% after 0.86 us, lock flag after 1.04 us. The RTL without the phase drop gave the lock flag after 4.80 us |
 | sequence | RATIO 7, 17, 0 and 31 | Refused, bad_ratio set, lock kept |
 | sequence | Reference gone 40 cycles at N = 16 | lor set, code held, 1 cycle LOST, 2 DISCARD, no cycle more than 1% fast |
 | sequence | Reference gone 3 cycles at N = 16, 2 at N = 12 | No lor. At N = 12 the gap count is implausible and goes through DISCARD |
 | sequence | Locked 3000 cycles at N = 8, 12 and 16 with 0.3% random error a cycle | lor never set, no freeze, lock held |
 | sequence | Locked 1000 cycles at N = 8, 12 and 16 with g moved by 1, 2 and 3 ring edges | Loss flag never set |
-| sequence | Reference stopped at N = 16, 12 and 8, g moved by 0 to 27 ring edges | Ring-side flag 3.55 to 3.75, 4.90 to 4.97 and 7.28 to 7.40 periods after the last edge, lor read on the return, relocked |
+| sequence | Reference stopped at N = 16, 12 and 8, g moved by 0 to 27 ring edges | Ring-side flag 3.55 to 3.75, 4.90 to 5.00 and 7.12 to 7.50 periods after the last edge, lor read on the return, relocked |
 | sequence | 5% droop 2 cycles after the lock flag | Freeze in the wide gear 6 cycles later |
 | sequence | Band 2 steepening below code 218, the coarse trial at 191 aliased to 8 counts | Taken as too fast, floor 207, locked at code 216, error -0.025% over 64 cycles |
 | sequence | The same with the trial at 191 aliased to 15 counts | Listed miss: the search ends on an aliased code, the loop's rules restart it, and it ends there again |
@@ -533,7 +563,8 @@ ferr16 is the ring's phase advance from the edge of cycle 25 to that of cycle 41
 The aim of 0.3% with K off by 0.58 to 1.73 is not met in the three loop-run cases at 0.58 with
 GAIN 31, 102 and 143, at 0.320%, 0.357% and 0.392%. There the loop runs at 0.93 MHz and has not
 finished paying back the 3-count step by cycle 25. A wider gear would reach it but leaves the
-architecture's 2 MHz.
+architecture's 2 MHz. With the narrow Kp in lock, gain61_high (K at 1.73 of GAIN) also misses
+the aim at -0.306% (0.097% before), still inside the 0.5% limit.
 
 The 100-cycle droop with FREEZE_MAX 64 misses because a droop longer than FREEZE_MAX is taken as
 a new supply level, as explained under the droop freeze. With the reset value of 255 every droop
