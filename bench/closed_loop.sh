@@ -236,6 +236,9 @@ stop_tables() {
 # aclk_tuning OUT BAND CODE...: the aclk top with the deck's settings, bridges and reference, the
 # codes stepped in one transient. Writes "code freq_hz" rows to OUT/aclk_tuning.txt and the delays
 # from a ring edge to each Gray bit at the logic's inputs, g4 first, to OUT/count_delay.txt.
+# The bridges load nothing, but they make ngspice lower trtol to 1. The run sets it back to the
+# loop deck's 7, so that the tables hold the ring as the loop deck integrates it; at 1 it took
+# about 18 of the 21 minutes of the tables at tt in the clean-clone CI run of 90f1f25.
 aclk_tuning() {
     local out=$1 band=$2; shift 2
     local codes=("$@") folder=$out/runs/aclk_tuning
@@ -295,6 +298,7 @@ vrst cnt_rst_l 0 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set xtrtol=7
 tran 10p $(calc "$end + 2")n 0 $max_step
 wrdata aclk_tuning.txt v(clk_out) v(g4_l) v(g3_l) v(g2_l) v(g1_l) v(g0_l)
 .endc
