@@ -328,3 +328,27 @@ None of these was made, because each would move a figure or a tolerance.
 
 The closed-loop transients and the block tables stay over their budget. The largest cut left
 is the aclk tuning run's trtol, which belongs with the tolerances and agreement work.
+
+## Clean-clone CI run of 66ad380
+
+This run (schematic, empty HOME) had the `.save` of the fourth round and the aclk tuning run of
+the block tables at the loop deck's trtol of 7. It took 26 minutes 36 seconds of wall time and
+140 CPU-minutes (138.4 user, 1.9 system) on 8 cores, against 30 minutes and 180 CPU-minutes.
+Two other sessions ran ngspice beside it, with a load average of up to 11.7, so its minutes are
+if anything high. The machine was not the one behind the fourth round's table.
+
+| Part (CPU-min) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop transient | 9.10 | 8.12 | 9.53 |
+| droop transient | 10.30 | 8.98 | 11.01 |
+| loop's block tables | 3.65 | 4.71 | 4.74 |
+| ring points, loop | 1.49 | 1.85 | 4.12 |
+| ring points, droop | 1.08 | 1.19 | 4.55 |
+| model bench, in all | 7.35 | 8.02 | 7.22 |
+
+Every closed-loop transient is within its 15 CPU-minutes here. The loop's block tables fell from
+14 to 19 minutes to under 5, more than the machine alone explains, because the aclk tuning run
+now integrates at trtol 7. The figures of the loop and droop entries are in the note on the
+closed loop. The same commit on the machine of the fourth round would take about twice these
+minutes by that round's comparison, which is over the budget, so the droop transient, the
+largest part left, is still being cut.
