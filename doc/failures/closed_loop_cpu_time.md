@@ -349,6 +349,7 @@ if anything high. The machine was not the one behind the fourth round's table.
 Every closed-loop transient is within its 15 CPU-minutes here. The loop's block tables fell from
 14 to 19 minutes to under 5, more than the machine alone explains, because the aclk tuning run
 now integrates at trtol 7. The figures of the loop and droop entries are in the note on the
-closed loop. The same commit on the machine of the fourth round would take about twice these
-minutes by that round's comparison, which is over the budget, so the droop transient, the
-largest part left, is still being cut.
+closed loop. The loop transient at tt took 21.78 CPU-minutes in the run of 90f1f25 and 9.10
+here, on a deck that has since gained only its `.save` and the wide gear's change in the logic.
+A machine as slow as that one would put this run over its budget again, so the droop transient,
+the largest part left, is still being cut.
