@@ -51,47 +51,70 @@ review's cases with the tests that cover them in `doc/design_review.rst`.
 
 ## Results
 
-Figures from the schematic (junction areas and estimated wire loads, no extraction yet) and
-from the loop model fitted at each corner to block runs on that schematic. Each names its bench;
-the runs are named in the block notes. Limits are the specification's except where the row says
-"own". Random jitter has not been estimated.
+Every figure below comes from the clean-clone CI run of 66ad380, the sign-off run that `.ci/run`
+made in a clean clone of that commit with an empty HOME. Transistor figures are from the
+schematic (junction areas and estimated wire loads, no extraction yet). Model figures are from
+the loop model, fitted at each corner to the block runs that the same run made on that
+schematic. The Source column names the bench. Limits are the specification's except where the
+row says "own". Random jitter has not been estimated.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, 7 stages at code 255 (MHz) | at most 400 | 217 | 192 | 264 | ring, schematic |
-| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 1431 | 1357 | 1724 | ring, schematic |
+| Lowest frequency, 7 stages at code 255 (MHz) | at most 400 | 217 | 192 | 263 | ring, schematic |
+| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 1430 | 1356 | 1723 | ring, schematic |
 | Overlap of the 7- and 5-stage bands (%) | at least 10 | 41.5 | 30.7 | 45.1 | ring, schematic |
-| Overlap of the 5- and 3-stage bands (%) | at least 10 | 23.5 | 13.9 | 26.0 | ring, schematic |
+| Overlap of the 5- and 3-stage bands (%) | at least 10 | 23.5 | 14.0 | 25.8 | ring, schematic |
 | Largest fine step at the lock points, 400 to 800 MHz (%) | own, at most 0.5 | 0.456 | 0.412 | 0.483 | ring, schematic |
 | Band changes that restart, of 12 | own, 12 | 12 | 12 | 12 | ring, schematic |
-| Narrowest pulse in a band change (%) | own, at least 40 | 42.9 | 41.5 | 40.2 | ring, schematic |
-| DAC DNL, most negative (LSB) | at least -0.5 | -0.016 | -0.020 | -0.015 | dac, schematic |
-| Counter rate (MHz) | at least 1000 | 2000 (top of sweep) | 1400 | 2000 (top of sweep) | counter, schematic |
-| Bias start after a supply ramp (ns) | at most 500 | 255 | 290 | 204 | bias, schematic |
-| Lock from a preset 1 % slow, N = 16 (cycles) | at most 40 | 22 | 23 | 22 | loop, schematic |
-| Mean frequency error, cycles 25 to 40 (%) | at most 0.5 | 0.213 | 0.190 | 0.084 | loop, schematic |
-| Preset offset (% slow) | own, 1.0 to 1.5 | 1.03 | 1.07 | 1.06 | loop, schematic |
+| Narrowest pulse in a band change (%) | own, at least 40 | 43.1 | 41.6 | 40.3 | ring, schematic |
+| DAC DNL, most negative (LSB) | at least -0.5 | -0.015 to -0.020 | -0.020 | -0.015 to -0.020 | dac, schematic |
+| DAC DNL over 10 mismatch samples, most negative (LSB) | at least -0.5 | -0.237 (sample 9) | | | dac, schematic |
+| Counter rate (MHz) | at least 1000 | 1400 to 2000 | 1400 | 1400 to 2000 | counter, schematic |
+| Bias start after a supply ramp (ns) | at most 500 | 204 to 290 | 290 | 204 to 290 | bias, schematic |
+| Lock from a preset 1 % slow, N = 16 (cycles) | at most 40 | 22 | 24 | 23 | loop, schematic |
+| Mean frequency error, cycles 25 to 40 (%) | at most 0.5 | 0.227 | 0.075 | 0.028 | loop, schematic |
+| Preset offset (% slow) | own, 1.0 to 1.5 | 1.07 | 1.15 | 1.14 | loop, schematic |
+| Cycles held in the narrow gear at the end | own, at least 16 | 24 | 22 | 23 | loop, schematic |
 | Power at 800 MHz, 50 fF load (mW) | at most 2 at tt | 0.93 | 0.87 (printed) | 1.03 (printed) | loop, schematic |
-| Model against transistors, phase (%) | at most 20 | 12.6 | 48.5 (missed) | 53.0 (missed) | loop, model against schematic |
-| Drop in the second cycle after a 90 mV step (%) | at least 2.5, own at most 12 | 10.42 | 10.17 | 8.45 | droop, schematic |
-| Shortest cycle against the locked period (%) | at most 1 | 0 | 0.96 | 0.15 | droop, schematic |
-| Cold lock, band search included (us) | at most 10 | 6.67 | 5.93 | 6.41 | model |
-| Relock after a ratio change of one (us) | at most 1.5 | 2.92 (missed) | 2.34 (missed) | 1.06 | model |
-| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.519 | 0.517 | 0.483 | model |
-| Wide-gear bandwidth (MHz) | at most 5 | 2.52 | 2.49 | 2.97 | model |
-| Mean frequency error over 1,000 cycles (%) | at most 0.05 | 0.0163 | 0.0141 | 0.0122 | model |
-| Shortest locked cycle over 1,000 cycles (%) | own, at most 0.5 | 0.564 | 0.761 | 0.710 | model |
-| Shortest cycle after released droops and sags (%) | own, at most 1 | 2.11 | 1.50 | 1.35 | model |
-| Model gain against a two-code chord (%) | own, at most 10 | 3.8 | 3.0 | 1.8 | model against schematic |
+| Model against transistors, phase (%) | at most 20 | 4.99 | 1.98 | 4.07 | loop, model against schematic |
+| Drop in the second cycle after a 90 mV step (%) | at least 2.5, own at most 12 | 11.13 | 9.10 | 8.71 | droop, schematic |
+| Shortest cycle against the locked period (%) | at most 1 | 0.34 | 0.14 | 0.70 | droop, schematic |
+| Kit inverter chain slowed by the same step (%) | none | 7.30 | 9.57 | 7.70 | droop, schematic |
+| Cold lock, band search included (us) | at most 10 | 6.665 | 5.925 | 6.405 | model |
+| Relock after a ratio change of one (us) | at most 1.5 | 1.00 | 2.26 (missed) | 1.08 | model |
+| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.492 | 0.524 | 0.486 | model |
+| Wide-gear bandwidth (MHz) | at most 5 | 2.56 | 2.49 | 3.00 | model |
+| Mean frequency error over 1,000 cycles (%) | at most 0.05 | 0.0175 | 0.0143 | 0.0190 | model |
+| Shortest locked cycle over 1,000 cycles, locked_short_cycle (%) | own, at most 0.5 | 0.538 (missed) | 0.717 (missed) | 0.658 (missed) | model |
+| Shortest cycle after released droops and sags, droop_release_short (%) | own, at most 1 | 1.64 (missed) | 1.75 (missed) | 1.10 (missed) | model |
+| Shortest cycle after frequency drops, frequency_drop_short (%) | own, at most 1 | 1.24 (missed) | 1.63 (missed) | 0.989 | model |
+| Shortest cycle after reference gaps, reference_gap_short (%) | own, at most 1 | 1.61 (missed) | 1.63 (missed) | 1.45 (missed) | model |
+| Shortest cycle after droops early in lock, early_droop_short (%) | own, at most 1 | 1.64 (missed) | 1.55 (missed) | 1.09 (missed) | model |
+| Model gain against a two-code chord (%) | own, at most 10 | 4.10 | 3.75 | 2.84 | model against schematic |
 | Logic bench failures | 0 | 0 of 136 checks | | | RTL on the model |
 | Unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
+| Error after a lasting 5 % step (%) | own, at most 0.1 | 0.0703 | | | freeze, RTL on a behavioural ring |
+| Recovery after a lasting 5 % step (cycles) | own, at most 400 | 239 | | | freeze, RTL on a behavioural ring |
+| Fastest cycle after a released droop (%) | own, at most 1 | 0.98 | | | freeze, RTL on a behavioural ring |
 
-All figures come from the sign-off run that `.ci/run` made in a clean clone of commit 09062ff
-with an empty HOME. That run took 35.6 minutes of wall time and 199 minutes of CPU on 8 cores,
-over the 30 minutes and 180 CPU-minutes that CI may take; the closed-loop transients took 16.1
-to 22.4 CPU-minutes (loop) and 13.5 to 18.7 (droop) against 15 each. Beside the droop's drop the
-same run measured a chain of kit inverters on the drooping supply.
-The open items are in `signoff/pending`.
+The dac, counter and bias benches print no figures of their own. For them the run's report
+gives the worst corner and the range over the three corners, and the tt and ff_cold cells above
+give that range. The figures of the frequency drops, reference gaps and early droops are the
+model bench's r1_short_pct, gap_short_pct and early_droop_short_pct, and the model bench lists
+every case that misses.
+
+The whole `.ci/run` took 26 min 36 s of wall time and 140 CPU-minutes (138.4 user and 1.9
+system) on 8 cores, within the 30 minutes and 180 CPU-minutes that CI may take. The sign-off run
+alone took 1498 s of wall time and 8268 s of CPU. Two other sessions ran ngspice on the same
+machine during the run, with a load average of up to about 11.7, so these times are if anything
+high. The earlier clean-clone CI run of 90f1f25 took 50 minutes and 346 CPU-minutes on a machine
+about twice as slow, over both limits, so the margin depends on the machine. In the run of
+66ad380 the closed-loop transients took 8.1 to 9.5 CPU-minutes a corner (loop) and 9.0 to 11.0
+(droop), against 15 each.
+
+That run ended in SIGNOFF FAIL rather than OPEN for one reason beyond the open rows: nothing failed
+any more under the pending row of model_agreement, and signoff requires such a row to be removed.
+It has been removed since. The open items are in `signoff/pending`.
 
 ## Running it
 
