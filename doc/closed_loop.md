@@ -59,61 +59,55 @@ logic that this clock times slows under the same step, so drop_pct can be read a
 
 ## Results
 
-Runs of this bench on the reworked DCO, schematic, 40 ps steps, made with `signoff sim` on the
-bench's command in `build/signoff/RUN`.
+The current figures are from the clean-clone CI run of 66ad380 (schematic, with the model of
+agree_pct fitted to block runs of the same run). The CPU minutes were taken while two other
+sessions ran ngspice on the same 8-core machine.
 
-| Figure | droop_tt_g, tt |
-|---|---|
-| Preset | code 187, 800.76 MHz (0.09 % fast), K 0.0717 counts per LSB |
-| Lock flag | set at cycle 13, droop at cycle 24 with the freeze armed in the wide gear |
-| drop_pct | 12.92 % (at least 2.5, and at most 12 by our own row) |
-| short_pct | 1.92 %, 15.8 ns after the release (at most 1) |
-| cell_stretch_pct | 9.67 % (359.4 ps to 394.2 ps through ten inverters) |
-
-| Figure | loop_tt_g, tt | loop_ss_hot_g, ss_hot |
-|---|---|---|
-| preset_offset_pct | 1.21 (code 190, 790.33 MHz) | 1.31 (code 148, 789.54 MHz) |
-| K (counts per LSB) | 0.0705 | 0.0481 |
-| lock_cycles | 22 | 24 |
-| ferr16_pct | 0.402 | 0.189 |
-| narrow_held_cycles | 24 | 22 |
-| power_mw | 0.902 | 0.842 |
-| Transient, ring points (CPU-min) | 37.1, 3.2 | 30.5, 3.1 |
-
-Runs of the bench with the model comparison, on the same DCO, schematic against the model
-fitted in the same run. The tt and ss_hot runs used the decks' settings before the
-operating-point guess and node shunt of 24ee8c8, and the ff_cold run used them with it.
-
-| Figure | agree_loop_tt, tt | agree_loop_ss_hot, ss_hot | agree_loop_ff_cold, ff_cold |
+| Loop entry | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| preset_offset_pct | 1.13 (band 2, code 190, 790.995 MHz) | 1.26 (band 2, code 148, 789.89 MHz) | 1.04 (band 1, code 114, 791.68 MHz) |
-| K (counts per LSB), GAIN | 0.0695, 71 | 0.0479, 49 | 0.0561, 57 |
-| lock_cycles | 22 | 24 | 22 |
-| ferr16_pct | 0.137 | 0.070 | 0.065 |
-| narrow_held_cycles | 24 | 22 | 24 |
-| power_mw | 0.902 | 0.842 | 1.021 |
-| agree_pct (at most 20) | 49.9 | 12.4 | 28.4 |
-| Gap, where, and peak (cycles) | 1.02 at 1431.6 ns, peak 2.04 | 0.44 at 511.7 ns, peak 3.55 | 1.01 at 991.6 ns, peak 3.57 |
-| Transient, ring points, block tables (CPU-min) | 16.89, 2.01, 4.90 | 16.50, 1.90, 5.65 | 18.25, 1.97, 4.52 |
+| Preset (preset_code, preset_offset_pct) | band 2, code 185, 791.46 MHz, 1.07 % slow | band 2, code 146, 790.80 MHz, 1.15 % slow | band 1, code 112, 790.91 MHz, 1.14 % slow |
+| K (counts per LSB), GAIN | 0.0710, 73 | 0.0490, 50 | 0.0556, 57 |
+| lock_cycles | 22 | 24 | 23 |
+| ferr16_pct | 0.227 | 0.075 | 0.028 |
+| narrow_held_cycles | 24 | 22 | 23 |
+| power_mw | 0.933 | 0.869 | 1.035 |
+| agree_pct (at most 20) | 4.99 | 1.98 | 4.07 |
+| Gap, where, and peak (cycles) | 0.10 at 1491.6 ns, peak 2.02 | 0.07 at 491.7 ns, peak 3.60 | 0.14 at 931.6 ns, peak 3.51 |
+| Gray bit delays, g4 to g0 (ns) | 0.353, 0.358, 0.360, 0.257, 0.310 | 0.485, 0.496, 0.497, 0.351, 0.420 | 0.258, 0.271, 0.275, 0.189, 0.237 |
+| Transient, ring points, block tables (CPU-min) | 9.10, 1.49, 3.65 | 8.12, 1.85, 4.71 | 9.53, 4.12, 4.74 |
 
-Every transient ran beside its own block tables while other sessions loaded the machine. The
-same tt deck took 15.41 CPU-minutes in run agree_loop_tt_base, and the sign-off run of dcd2fa7
-took 15.11 at tt and 11.94 at ss_hot, so the CPU figures above are high by the load. All three
-are over the 15 CPU-minutes a corner.
+| Droop entry | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Preset (preset_code, preset_offset_pct) | band 2, code 183, 799.14 MHz, 0.11 % slow | band 2, code 142, 800.56 MHz, 0.07 % fast | band 1, code 109, 799.50 MHz, 0.06 % slow |
+| K (counts per LSB), GAIN | 0.0720, 74 | 0.0464, 48 | 0.0542, 56 |
+| T_lock, T2 (ps) | 1251.17, 1407.82 | 1249.21, 1374.25 | 1249.01, 1368.11 |
+| drop_pct (at least 2.5, and at most 12 by our own row) | 11.13 | 9.10 | 8.71 |
+| short_pct (at most 1), where | 0.34 at 1270.8 ns | 0.14 at 1253.3 ns | 0.70 at 1276.3 ns |
+| cell_stretch_pct, chain delay before and in the droop | 7.30, 378.6 to 406.2 ps | 9.57, 481.6 to 527.6 ps | 7.70, 309.5 to 333.3 ps |
+| Transient, ring points (CPU-min) | 10.30, 1.08 | 8.98, 1.19 | 11.01, 4.55 |
 
-The model's ring runs 0.18 to 0.19 % fast at the preset code at both corners (792.83 against
-791.35 MHz at code 190 at tt, 791.60 against 790.17 MHz at code 148 at ss_hot, the deck's
-frequency from 180 to 250 ns). In the wide gear its phase stays within 0.45 cycles of the
-deck's. At tt one count of e differs at the gear change (cycle 46), the bumpless change then
-moves the model's integrator 1.46 codes away from the deck's, and the gap grows to the end of
-the run (see the failure note on the agreement lost at the gear change). In a run of the same
-deck at trtol 3 both runs had the same e there and the figure was 9.9 % (run
-agree_loop_tt_x3), so the figure turns on that one count.
+Every figure in these tables that a row judges is met at every corner. Every closed-loop transient took 8.1 to 11.0
+CPU-minutes, under the 15 a corner. At ff_cold the ring points took 4.12 and 4.55 CPU-minutes
+against 1.1 to 1.9 at the other corners, because band 1 is searched as well and a point whose
+operating point falls back is run again with the next guess. Each run made four such retries,
+and three points found their operating point only with the third guess (code 120, a K point of
+the loop run, and the droop run's preset code 109 and K point 117).
 
-At ff_cold the model runs 0.08 % fast at the preset code (793.54 against 792.92 MHz at code 114
-of band 1). In the wide gear both runs dither between codes 111 and 113, but from cycle 33 the
-model's dither runs a few cycles out of step with the deck's, and the runs spend cycles 33 to
-45 on different codes for 9 of the 13 cycles. The gap peaks at cycle 43.
+The agreement is met with a wide margin in this run, but it has moved between runs by more than
+the limit. It turns on one count of e at the gear change: when the deck and the model differ by
+that count, the bumpless change moves the model's integrator about 1.5 codes from the deck's and
+the gap grows to the end of the run (see the failure note on the model agreement lost at the
+gear change). Older runs gave these figures at tt, ss_hot and ff_cold:
+
+| Run (schematic against model) | agree_pct |
+|---|---|
+| agree_loop_tt, agree_loop_ss_hot, agree_loop_ff_cold, tables of the dco alone | 49.9, 12.4, 28.4 |
+| Clean-clone CI run of 00c487a, tables of the dco alone | 12.6, 48.5, 53.0 |
+| Clean-clone CI run of 90f1f25, tables from the `aclk` top and Gray bit delays | 35.5, 11.7, 18.1 |
+
+Since 90f1f25 the wide gear takes the narrow Kp in lock (a7cabc0) and the tuning run of the
+tables uses the loop deck's trtol of 7 (d04cc83). We have not shown which of the two brought the
+figure down, nor that the next run will keep it.
 
 ## Model agreement
 
@@ -152,9 +146,9 @@ is measured on the `aclk` top at every code the loop can reach:
 - The same transient gives the delay from a clk_out rising edge to the change of each Gray bit
   at the logic's inputs (`count_delay`, see the measurement note). The replay's logic port
   delivers each bit's change that long after the model's ring edge, because the model's counter
-  changes on the ring edge itself. The delays were 0.18 to 0.27 ns at ff_cold, 0.25 to 0.36 ns at
-  tt and 0.35 to 0.50 ns at ss_hot, with g1 the fastest bit (hand runs agree_tables_CORNER of
-  these functions at the presets of the CI run of 00c487a, schematic).
+  changes on the ring edge itself. The delays were 0.19 to 0.28 ns at ff_cold, 0.26 to 0.36 ns at
+  tt and 0.35 to 0.50 ns at ss_hot, with g1 the fastest bit (clean-clone CI run of 66ad380,
+  schematic).
 - `model/agree/build_agree.sh` builds the replay with the deck's RATIO, BAND, CODE, GAIN,
   FREEZE_MAX and BIAS_CYCLES, so the model runs the same host and logic as the deck.
 - `model_tables edges` lists the deck's rising edges of ref_clk, which the model replays with
@@ -173,9 +167,10 @@ is measured on the `aclk` top at every code the loop can reach:
 ## Run length and CPU time
 
 Transistor runs are budgeted in reference cycles. ngspice lowers the truncation tolerance
-(trtol) from 7 to 1 in a deck with XSPICE devices, and the closed-loop decks set it back to 7
-with `xtrtol`, as in the ring points. The step then stays near the 40 ps limit whether the ring
-runs or not. The reference, the droop's supply and the kit chain's source are B-sources on
+(trtol) from 7 to 1 in a deck with XSPICE devices. The loop deck sets it back to 7 with
+`xtrtol`, as in the ring points, and the step then stays near the 40 ps limit whether the ring
+runs or not. The droop deck sets it to 3, because its figures turn on single periods and on the
+delay of kit cells. The reference, the droop's supply and the kit chain's source are B-sources on
 pwl(time), because a forced step onto a PWL corner stopped the run at trtol 3 (see the failure
 note on the closed-loop CPU time).
 
@@ -194,32 +189,16 @@ Every deck saves only the vectors that it writes (`.save`), which cut the peak m
 moved by no more than the spread of side-by-side runs (see the failure note on the closed-loop
 CPU time, fourth round).
 
-| Run (schematic, tt unless named) | Ring points | Transient |
+| Run (schematic) | Ring points at tt, ss_hot, ff_cold | Transient at tt, ss_hot, ff_cold |
 |---|---|---|
-| CI run of 90f1f25, loop at tt, ss_hot and ff_cold | 3.41, 3.76, 8.55 min | 21.78, 19.67, 22.25 min |
-| CI run of 90f1f25, droop at tt, ss_hot and ff_cold | 3.25, 3.30, 8.65 min | 23.07, 20.70, 24.93 min |
-| cpu2_droop_tt_save, with `.save`, beside hand runs | 2.28 min | 18.15 min |
+| Clean-clone CI run of 66ad380, loop | 1.49, 1.85, 4.12 min | 9.10, 8.12, 9.53 min |
+| Clean-clone CI run of 66ad380, droop | 1.08, 1.19, 4.55 min | 10.30, 8.98, 11.01 min |
+| Clean-clone CI run of 90f1f25 (older), loop | 3.41, 3.76, 8.55 min | 21.78, 19.67, 22.25 min |
+| Clean-clone CI run of 90f1f25 (older), droop | 3.25, 3.30, 8.65 min | 23.07, 20.70, 24.93 min |
 
-The CI run ran eight benches side by side on a machine about twice as slow as the one behind
-the figures below, so its minutes are comparable only with runs made there on the same day. At
-ff_cold the ring points take 9 runs against 7, because band 1 is searched as well, and about
-3 minutes go to operating points that fail with the first guess and are run again.
-
-We measured the CPU time of these runs on a machine that four sessions shared, where the bench
-as first landed ran 2.8 times slower than in the CI run of its landing (run loop_tt_base, see
-the failure note on the closed-loop CPU time). The estimates for a CI machine divide by that
-factor and are no more than estimates.
-
-| Run (schematic, `signoff sim ... --out build/signoff/RUN`) | Ring points | Transient | Estimate on a CI machine |
-|---|---|---|---|
-| loop_tt_base, bench as first landed, tt | 11.2 min | 56 min, extrapolated from cycle 11 | 20 min (18 to 21 measured in CI) |
-| loop_tt_e, this bench, first-cut DCO, tt | 2.8 min | 36.5 min | 13 min |
-| loop_ss_hot_e, the same at ss_hot | 3.0 min | 28.9 min | 10 min |
-| agree_loop_tt_base, this bench, reworked DCO, tt | 1.4 min | 15.41 min | |
-
-The droop run simulates 79 reference cycles against the loop's 91. Its transient took 30.7
-CPU-minutes at tt on the reworked DCO (run droop_tt_g), about 11 on a CI machine by the same
-factor.
+The run of 90f1f25 was made on a machine about twice as slow as the one behind the run of
+66ad380, so its minutes compare only with runs made there. Both ran every bench side by side,
+and in the run of 66ad380 two other sessions ran ngspice on the same machine.
 
 ## CI time
 
@@ -229,15 +208,30 @@ in the order of the rows, so the locked rows' benches (ring, DAC, counter, bias,
 model) start first. On 8 cores the wall time is set by the longest run, a loop transient, plus
 the short runs ahead of it. On 2 cores it is the CPU total divided by two.
 
-| Part | Per corner (CPU-min on a CI machine) | Three corners | Source |
-|---|---|---|---|
-| loop | 14 | 42 | estimate above |
-| loop, block tables for the model | 4.4 | 13 | measured here at tt (run agree_loop_tt_x3) and taken as is |
-| droop | 12 | 36 | droop_tt_g above |
-| ring | 10 | 30 | budget |
-| model | 3 | 9 | 8.2 min measured here at tt (model bench's own CPU figure), divided by 2.8 |
-| dac, counter, bias, logic, reset, flow | | about 40 | a guess: the CI run of the first loop spent 54 of its 218 CPU-minutes outside the loop and droop benches, its ring bench included |
-| Total | | about 170 | against 180 |
+In the clean-clone CI run of 66ad380 the whole `.ci/run` took 26 min 36 s of wall time and 140.3
+CPU-minutes on 8 cores. The sign-off run took 1498 s of wall time and 137.8 CPU-minutes of that
+(8168 s user and 100 s system), and the build and the tests the other 2.5. This is within the
+30 minutes and 180 CPU-minutes that CI may take. Two other sessions ran ngspice on the machine
+during the run, with a load average of up to about 11.7, so the times are if anything high. The
+clean-clone CI run of 90f1f25 took 50 minutes and 346 CPU-minutes on a machine about twice as
+slow, over both, so the margin depends on the machine.
 
-`.ci/run` prints the wall and CPU time of each `signoff run`, so the next CI run will replace
-these estimates with its own figures.
+The loop, droop and model benches print their own CPU time (CPU-minutes, ngspice included):
+
+| Part | tt | ss_hot | ff_cold | Three corners |
+|---|---|---|---|---|
+| loop, transient | 9.10 | 8.12 | 9.53 | 26.75 |
+| loop, ring points | 1.49 | 1.85 | 4.12 | 7.46 |
+| loop, block tables for the model | 3.65 | 4.71 | 4.74 | 13.10 |
+| droop, transient | 10.30 | 8.98 | 11.01 | 30.29 |
+| droop, ring points | 1.08 | 1.19 | 4.55 | 6.82 |
+| model, block runs | 7.19 | 7.84 | 7.04 | 22.07 |
+| model, whole bench (block runs included) | 7.35 | 8.02 | 7.22 | 22.59 |
+| Printed in all (model as a whole bench) | | | | 107.0 |
+
+The ring, dac (three corners and ten mismatch samples), counter and bias benches print no CPU
+time, and neither do the logic, reset and freeze commands. The loop and droop figures leave out
+the logic builds, the timing runs, the figures and the replays. All of these together took the
+other 30.8 CPU-minutes of the sign-off run, which the run does not split further. The run
+records no wall time for each bench either, so which run set the 25 minutes of the sign-off run
+was not seen.
