@@ -112,48 +112,61 @@ name with its figure, and stays in the sweep.
 
 ## Results
 
-Model figures, each fitted to the block runs of its own run on the schematic:
-`signoff sim signoff/aclk.toml model --corner CORNER --out build/signoff/model_final_CORNER`, on
-commit d72fc61 (the freeze's restore depth, the tuning lead-in and the one-count
-wide-gear steps). The model's frequency at the chord codes agrees with the transistor runs within
-0.1 % at tt (401.9 against 401.9 MHz at code 109 of band 0, 803.3 against 803.7 MHz at code 187
-of band 2).
-
-The narrow-gear bandwidth comes from runs lead_bw_tt, lead_bw_ss_hot and lead_bw_ff_cold of
-the same logic, with the case's three-count modulation and the freeze kept out (note on the
-narrow-gear bandwidth shelf). Every other figure of those runs equals the table's.
+Model figures of the clean-clone CI run of 66ad380, each corner fitted to the block runs that
+its own model bench made in that run on the schematic. The model's frequency at the chord codes
+is within 0.09 % of the transistor runs at tt, 0.13 % at ss_hot and 0.10 % at ff_cold, and is
+the lower of the two at every code (402.2 against 402.3 MHz at code 109 of band 0 and 800.1
+against 800.4 MHz at code 183 of band 2, at tt).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| `cold_lock_us` | 6.67 | 5.93 | 6.41 | at most 10 |
-| `relock_us` | 1.44 | 2.20 | 1.08 | at most 1.5 |
-| `bw_narrow_mhz` | 0.522 | 0.530 | 0.481 | 0.3 to 0.7 |
-| `bw_wide_mhz` | 2.49 | 2.44 | 3.04 | at most 5 |
-| `ferr_mean_pct` | 0.0120 | 0.0147 | 0.0120 | at most 0.05 |
-| `lock_short_pct` | 0.735 | 0.519 | 0.775 | at most 0.5 |
-| `droop_release_short_pct` | 1.31 | 2.19 | 1.86 | at most 1 |
-| `gain_error_pct` | 3.52 | 2.00 | 2.33 | at most 10 |
-| `r1_short_pct`, `r1_misses` | 1.63, 5 of 60 | 1.69, 5 of 60 | 1.40, 5 of 60 | every cycle within 1 % |
-| `early_droop_short_pct` | 1.20 | 1.56 | 0.73 | 1 |
-| `gap_short_pct`, `gap_misses` | 0.77, 0 of 27 | 1.69, 9 of 27 | 1.40, 9 of 27 | every cycle within 1 % |
-| `step_error_pct`, `step_short_pct` | 0.086, 1.68 | 0.065, 2.15 | 0.146, 2.60 | none set |
-| `band_change_relock_us` | 2.96 | 99 (11 to 12 never settles) | 0.38 | none set |
+| `cold_lock_us` | 6.665 | 5.925 | 6.405 | at most 10 |
+| `relock_us` | 1.00, 24 of 24 | 2.26 (missed), 27 of 28 | 1.08, 28 of 28 | at most 1.5 |
+| `bw_narrow_mhz` | 0.492 | 0.524 | 0.486 | 0.3 to 0.7 |
+| `bw_wide_mhz` | 2.56 | 2.49 | 3.00 | at most 5 |
+| `ferr_mean_pct` | 0.0175 | 0.0143 | 0.0190 | at most 0.05 |
+| `lock_short_pct` | 0.538 (missed) | 0.717 (missed) | 0.658 (missed) | own, at most 0.5 |
+| `droop_release_short_pct` | 1.64 (missed) | 1.75 (missed) | 1.10 (missed) | own, at most 1 |
+| `r1_short_pct`, `r1_misses` | 1.24 (missed), 4 of 60 | 1.63 (missed), 8 of 60 | 0.989, 0 of 60 | own, at most 1 |
+| `early_droop_short_pct` | 1.64 (missed) | 1.55 (missed) | 1.09 (missed) | own, at most 1 |
+| `gap_short_pct`, `gap_misses` | 1.61 (missed), 1 of 27 | 1.63 (missed), 3 of 27 | 1.45 (missed), 10 of 27 | own, at most 1 |
+| `gain_error_pct` | 4.10 | 3.75 | 2.84 | own, at most 10 |
+| `step_error_pct`, `step_short_pct` | 0.064, 2.02 | 0.072, 2.09 | 0.037, 2.19 | none set |
+| `band_change_relock_us` | 0.34 | 99 (11 to 12 never settles) | 0.42 | none set |
 | `ramp_lock_losses` | 0 of 6 | 0 of 6 | 0 of 6 | 0 |
-| CPU, s (block runs) | 333 (322) | 371 (354) | 333 (322) | 600 |
+| CPU, s (block runs) | 441 (431) | 481 (471) | 433 (422) | 600 |
 
-The misses are open:
+The relock sweep's count is the cases within 1.5 us. The rows that judge `r1_short_pct`,
+`gap_short_pct` and `early_droop_short_pct` are frequency_drop_short, reference_gap_short and
+early_droop_short.
 
-- `relock_us` at ss_hot comes from one case, 11 to 10 with K written 10 % low, where band 1's K
-  is 1.6 times higher at the new code (note on the relock with K from a flat part of band 1).
-- `lock_short_pct` and `droop_release_short_pct` are set by the narrow gear's one-count kick and
-  by sags that the freeze cannot see (notes on the locked short cycle and on the sag release).
+The bench lists these misses:
 
-In the model_final runs, whose modulation was held under the droop trigger, the freeze still
-fired at N = 8 at some frequencies, and the narrow-gear figure read 0.721, 0.438 and 0.435 MHz.
-The wide-gear steps fired no freeze. In
-the runs before d72fc61 (lead_model_*, logic as merged at 79364ff and 8d182c6) the
-relock read 1.36, 2.34 and 1.12 us, the wide gear 2.48 MHz, not printed and 2.29 MHz, and the gain
-14.0 % at ss_hot.
+| Case | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Frequency drops (R1) | N = 8: 3 and 4 % for 10 cycles, 6 and 8 % for 5 cycles, 1.244 % each | N = 8: 2.5, 3 and 4 % for 10 cycles, 4, 6 and 8 % for 5 cycles, 1.211 to 1.631 %; N = 12: 2.5 and 3 % for 5 cycles, 1.058 and 1.059 % | none |
+| Droops early in lock (case 3) | N = 8 after a ratio change, 0 and 5 cycles after the lock flag, 1.641 %; N = 16 after a ratio change, 0 to 40 cycles after it, 1.268 to 1.288 % | N = 8 after a warm start, 0 to 10 cycles after it, 1.146 %; N = 16 after a ratio change, 0 to 20 cycles after it, 1.522 to 1.549 % | N = 8 after a warm start, 0 to 10 cycles after it, 1.087 %; N = 16 after a ratio change, 0, 5 and 40 cycles after it, 1.002 to 1.006 % |
+| Reference gaps (R5) | N = 8, 20 periods, 1.606 % | N = 8, 20 and 60 periods, 1.631 %; N = 12, 60 periods, 1.059 % | N = 8, 1 to 20 periods (7 gaps), 1.445 %; N = 12, 1 to 2 periods (3 gaps), 1.007 % |
+
+The misses are open, and the reasons below are those found so far:
+
+- `relock_us` at ss_hot comes from one case, 11 to 10 with K written 10 % low (2.26 us), where
+  band 1's K is higher at the new code than at the old (note on the relock with K from a flat
+  part of band 1).
+- `lock_short_pct` is set at N = 8 and 9. One count of e moves the ring by 0.0388 / N through the
+  narrow gear's Kp, 0.49 % at N = 8, and the code's rounding adds to it (note on the shortest
+  locked cycle over 0.5 %).
+- `droop_release_short_pct` is set at every corner by the sags under the freeze threshold, which
+  the loop tracks (note on the short cycles after a tracked sag, The model row). The 90 mV droops
+  held 24 to 200 cycles stay within 0.72, 0.79 and 0.53 % at tt, ss_hot and ff_cold.
+- The frequency drops miss at N = 8 (and at N = 12 at ss_hot) in narrow-gear cycles after a
+  tracked drop, for the same reason as the locked short cycle.
+- The early droops at N = 8 meet the wide gear's kick before the lock's settled test has passed,
+  and after a ratio change to 16 the restore's rounding leaves the integrator a code low (note on
+  the one-count kick of the wide gear in lock).
+- The reference-gap misses have not been traced yet.
+- The band change from 11 to 12 at ss_hot never comes within 0.5 %. No row is set on it, and it
+  stays a listed figure of the bench.
 
 ## Agreement with the transistors
 
