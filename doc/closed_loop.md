@@ -86,12 +86,12 @@ sessions ran ngspice on the same 8-core machine.
 | cell_stretch_pct, chain delay before and in the droop | 7.30, 378.6 to 406.2 ps | 9.57, 481.6 to 527.6 ps | 7.70, 309.5 to 333.3 ps |
 | Transient, ring points (CPU-min) | 10.30, 1.08 | 8.98, 1.19 | 11.01, 4.55 |
 
-Every figure in these tables that a row judges is met at every corner. Every closed-loop transient took 8.1 to 11.0
-CPU-minutes, under the 15 a corner. At ff_cold the ring points took 4.12 and 4.55 CPU-minutes
-against 1.1 to 1.9 at the other corners, because band 1 is searched as well and a point whose
-operating point falls back is run again with the next guess. Each run made four such retries,
-and three points found their operating point only with the third guess (code 120, a K point of
-the loop run, and the droop run's preset code 109 and K point 117).
+Every figure in these tables that a row judges is met at every corner. Every closed-loop
+transient took 8.1 to 11.0 CPU-minutes, under the 15 a corner. At ff_cold the ring points took
+4.12 and 4.55 CPU-minutes against 1.1 to 1.9 at the other corners, because band 1 is searched as
+well and a point whose operating point falls back is run again with the next guess. Each run
+made four such retries, and three points found their operating point only with the third guess
+(code 120, a K point of the loop run, and the droop run's preset code 109 and K point 117).
 
 The agreement is met with a wide margin in this run, but it has moved between runs by more than
 the limit. It turns on one count of e at the gear change: when the deck and the model differ by
