@@ -64,12 +64,17 @@ CPU-minutes at tt and 5.71 at ff_cold in the hand runs, against 8.25 and 8.88 in
 
 ## Status
 
-Not met at ss_hot. The target is at most 20 % at every corner, and the best figures are 2.7 %
-at tt, 54.6 % at ss_hot and 3.6 % at ff_cold (replays of the CI transients of 00c487a, attempt
-3). The model now follows the deck's frequency within about 0.01 % and its counter timing, but
-the figure still turns on whether one count of e changes before or after the gear change. With
-the deck's drift of about 0.03 counts a cycle near the lock code, the model would need its
-phase within about 0.03 cycles for tens of cycles, which is finer than the start lag and the
-0.01 % left in the tables. Whether the figure passes at a corner therefore depends on where the
-deck's phase lies against a count boundary at the gear change, and it can change with any small
-change of the deck.
+Met at every corner in the clean-clone CI run of 66ad380 (below), after the attempts here left
+it open at ss_hot. The target is at most 20 % at every corner, and the attempts' best figures
+were 2.7 % at tt, 54.6 % at ss_hot and 3.6 % at ff_cold (replays of the CI transients of
+00c487a, attempt 3). The model now follows the deck's frequency within about 0.01 % and its
+counter timing, but the figure still turns on whether one count of e changes before or after the
+gear change. With the deck's drift of about 0.03 counts a cycle near the lock code, the model
+would need its phase within about 0.03 cycles for tens of cycles, which is finer than the start
+lag and the 0.01 % left in the tables. Whether the figure passes at a corner therefore depends
+on where the deck's phase lies against a count boundary at the gear change, and it can change
+with any small change of the deck.
+
+In the clean-clone CI run of 66ad380 the loop bench gave 4.99, 1.98 and 4.07 % at tt, ss_hot and
+ff_cold (schematic against model), met at every corner, and the row left the pending list. The
+cause above still stands, so the figure can move again with a small change of the deck.

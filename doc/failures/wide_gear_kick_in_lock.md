@@ -123,3 +123,7 @@ us within a band and 5.08 to 6.00 us across bands.
 
 Open for droops that come before the settled test has passed and for the restore's rounding at
 N = 16.
+
+In the clean-clone CI run of 66ad380, with the fix, the droop bench gave short_pct 0.34, 0.14
+and 0.70 % at tt, ss_hot and ff_cold (schematic, met), and the model's case 3 gave
+early_droop_short_pct 1.64, 1.55 and 1.09 % (model, open under our own row early_droop_short).
