@@ -28,7 +28,7 @@ Each run measures again what it needs at its corner and shares nothing with othe
 
 The loop run moves every reference edge from cycle 6 on earlier by three ring periods, so the
 ring starts three counts behind from a code at least 1 % slow. The droop run steps the supply
-down 90 mV with a 1 ns edge a quarter period after the reference edge of cycle 20, holds it 24
+down 90 mV with a 1 ns edge a quarter period after the reference edge of cycle 24, holds it 24
 cycles and steps it back up.
 
 ## Figures
