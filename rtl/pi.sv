@@ -150,6 +150,7 @@ module pi (
   logic signed [29:0] product_p, product_i;
   logic signed [31:0] integrator_sum, code_sum;
   logic [23:0]        integrator_next, code_integrator;
+  logic [23:0]        integrator_held;     // unrounded code of the last step, e taken out
   logic [7:0]         code_next;
 
   assign quiet         = !narrow && lock && (quiet_last || (settled && e_next == 8'sd0));
@@ -158,7 +159,7 @@ module pi (
   assign kp_last       = (narrow_last || quiet_last) ? scaled(KP_NARROW, reciprocal_last) : scaled(KP_WIDE, reciprocal_last);
   assign integral_gain = (kp_active != kp_last) ? $signed({1'b0, kp_last}) - $signed({1'b0, kp_active})
                                                 : $signed({1'b0, ki_active});
-  assign product_p     = $signed({1'b0, kp_active}) * e_next;
+  assign product_p     = clear ? $signed({1'b0, kp_last}) * e : $signed({1'b0, kp_active}) * e_next;
   assign product_i     = integral_gain * e_next;
 
   function automatic logic [23:0] integrator_limit(input logic signed [31:0] value, input logic [7:0] lowest);
@@ -180,6 +181,9 @@ module pi (
   assign code_sum        = $signed({8'b0, integrator_next}) - 32'(product_p);
   assign code_next       = code_limit(code_sum, floor);
   assign code_integrator = integrator_limit(code_sum, floor);
+  // A clear of e moves Kp e into the integrator, so the loop resumes at the code it held over
+  // the pause. Dropping Kp e instead stepped the code by up to two codes, most of them slow.
+  assign integrator_held = integrator_limit($signed({8'b0, integrator}) - 32'(product_p), floor);
 
   // DROOP WINDOW HISTORY
   // Five slots of the integrator in 8.4, finer than the code needs for a restore. lockdet
@@ -231,6 +235,7 @@ module pi (
       code       <= set_value;
     end else if (clear) begin
       e               <= '0;
+      integrator      <= integrator_held;
       narrow_last     <= narrow;
       quiet_last      <= quiet;
       reciprocal_last <= reciprocal_used;
