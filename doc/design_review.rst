@@ -70,12 +70,15 @@ sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empt
        same.
      - serious
      - On the reference's return and on leaving hold or stopped, discard two retimed counts,
-       clear e and enter ACQUIRE.
+       clear e and enter ACQUIRE. The clear moves Kp e into the integrator, so the loop resumes
+       at the code it held.
      - Warm-start logic test (two counts discarded). Logic bench cases refloss_nN and modes_n12
        (relock within 1.5 us after a 50-period gap, after hold and after stopped). Model gap
-       cases (gaps of 1 to 60 periods): 1, 9 and 12 of 27 cases leave a cycle more than 1 %
-       short at tt, ss_hot and ff_cold, worst 1.32, 1.70 and 1.46 % (CI run), listed by the
-       model bench and held by the open row droop_release_short.
+       cases (gaps of 1 to 60 periods, row reference_gap_short): 0, 1 and 10 of 27 cases leave
+       a cycle more than 1 % short at tt, ss_hot and ff_cold, worst 0.51, 1.46 and 1.45 %
+       (model, tables of the clean-clone CI run of 66ad380). The misses are the wide gear's
+       answer to one count of e soon after the return, as traced in the failure note on short
+       cycles after a reference gap.
    * - R6
      - A beta-multiplier current goes as 1 / (mu R^2), so I R_g puts vg(255) above vdd at ss_hot
        and near 0.8 V at ff_cold.

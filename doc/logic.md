@@ -197,6 +197,14 @@ before the count of the window that spans the gap is used, and the sequencer wai
 with e at 0 until refmon sees the count move again. It then goes through DISCARD to ACQUIRE, or
 restarts the search when the loss came during one. lor in STATUS is sticky.
 
+Clearing e in LOST and DISCARD does not move the code. pi moves Kp e of the last update into the
+integrator, so the loop resumes at the code it held over the gap, a hold or a stop. Dropping
+Kp e instead resumed the narrow gear's lock at N = 8 one or two codes slow, and the first count
+of N - 1 then met the wide Kp, 1.6 % short at tt and ss_hot (model, tables of the clean-clone CI
+run of 66ad380). The wide gear still answers a single count soon after the return with 0.14 / N
+of the frequency, which leaves the misses listed in the failure note on short cycles after a
+reference gap.
+
 A gap too short to set lor gives one count of N (k + 1) modulo 32 for k missing cycles. The
 plausibility rule below catches those that land outside N / 2 to 3 N / 2. Each of the others
 moves e once, by N minus that count, and the loop corrects it like a phase step.
