@@ -38,7 +38,7 @@ tables of the clean-clone CI run of 66ad380.
 | Corner, case | Before the gap | After the return | Short cycle |
 |---|---|---|---|
 | tt, N = 8, gap 20 | LOCKED, e = 1, I = 111.27, code 110 (lock code 110.43) | lor, 1 cycle LOST, 2 DISCARD, code 111 from the first update | count 7 on the 9th update, lock flag set one update before, GAIN 30, code 111 to 106 for 3 cycles, 1.606 % |
-| ss_hot, N = 8, gaps 20 and 60 | LOCKED, e = 1, I = 190.51, code 189 (lock code 189.70) | lor, LOST, 2 DISCARD, code 191 | count 7 on the 7th update, lock flag low, GAIN 34, code 191 to 186, 1.631 % |
+| ss_hot, N = 8, gaps 20 and 60 | LOCKED, e = 1, I = 190.51, code 189 (lock code 189.70) | lor, LOST, 2 DISCARD, code 191 | count 7 on the 7th (gap 20) or 6th (gap 60) update, lock flag low, GAIN 34, code 191 to 186, 1.631 % |
 | ss_hot, N = 12, gap 60 | LOCKED, e = 1, I = 217.38, code 217 | lor, LOST, 2 DISCARD, code 217 | count 11 on the 13th update, lock flag set, settled test not yet passed, code 217 to 214, 1.059 % |
 | ff_cold, N = 8, gaps 1 to 20 | LOCKED, e = 0, I = 161.85, code 162 (lock code 161.33) | gap 1: count 16 implausible, 2 DISCARD; gap 20: lor, LOST, 2 DISCARD; code 162 | count 7 on the 1st (gap 1) or 9th (gap 20) update, GAIN 38, code 162 to 158, 1.445 % |
 | ff_cold, N = 12, gaps 1 to 2 | LOCKED, e = 0, I = 179.84, code 180 (lock code 179.76) | count 24 implausible, 2 DISCARD, code 180 | count 11 on the 3rd update, lock flag low, GAIN 57, code 180 to 177, 1.007 % |
@@ -48,12 +48,12 @@ involved, because the lock flag is low or only just set.
 
 ## Attempts
 
-Each attempt is an RTL change in `rtl/pi.sv` (attempt 6 also in `rtl/lockdet.sv` and
+Each attempt is an RTL change in `rtl/pi.sv` (attempts 6 and 7 also in `rtl/lockdet.sv` and
 `rtl/aclk_logic.sv`), run with `aclk_model cases` at tt, ss_hot and ff_cold on the tables of the
 clean-clone CI run of 66ad380. Every figure is from the model. The target is gap_short_pct of
 1 % at each corner, from 1.606, 1.631 and 1.445 %.
 
-Because attempts 2 to 6 soften the proportional path after a pause, we also ran a scratch case
+Because attempts 2 to 7 soften the proportional path after a pause, we also ran a scratch case
 (not kept) for what that could cost. At N = 8, 12 and 16 the locked ring was slowed or sped up
 by 1, 2 and 4 % at the start of a 50-period gap or a 50-cycle hold. We then measured the relock
 (the last 16-cycle mean outside 0.5 % of the target) and the shortest cycle against the target
@@ -68,21 +68,31 @@ period after a slowdown, which is the overshoot of the pull-in. That makes 36 ca
 | 4 | As 3, with the return to the wide Kp not bumpless | 0.512, 0.789, 0.533 | all unchanged | 4, 0, 4; 2.50, 1.40, 5.02 us; 1.79, 2.05, 2.35 % |
 | 5 | As 1, and after a pause from lock the proportional term is Kp_narrow on the first count of e' and Kp_wide on the rest, until the settled test or the narrow gear | 0.512, 0.789, 0.533 | relock_us 1.94 at ss_hot and 1.04 at ff_cold, band_change_relock_us 0.36 at tt and 0.50 at ff_cold | 6, 6, 10; 7.02, 5.82, 7.22 us; 1.47, 1.64, 1.52 % |
 | 6 | As 5, with the freeze not armed until that term has ended | 0.512, 0.789, 0.533 | as 5 | 4, 5, 8; 2.20, 2.86, 3.82 us; 1.77, 1.64, 1.52 % |
+| 7 | As 6, the term taken only after a pause from a narrow-Kp update, never after a load | 0.512, 0.789, 0.533 | all unchanged | 4, 5, 8; 2.20, 2.86, 3.82 us; 1.77, 1.64, 1.52 % |
 
-Attempts 2 to 6 meet the row at all three corners, and attempts 2 to 4 leave every other figure
-and informational line of `aclk_model cases` as it was. They fail on the scratch case. The
+Attempts 2 to 7 meet the row at all three corners, and attempts 2 to 4 and 7 leave every other
+figure and informational line of `aclk_model cases` as it was. They fail on the scratch case. The
 first count of e after a pause cannot be told from the start of a real frequency change, so a
 softer answer to it delays the pull-in. The lock flag then comes during the pull-in (its
 qualifier passes with abs(e') <= 2), the freeze takes the rest of the pull-in for a droop and
 restores the integrator saved at the lock flag every few cycles. In attempt 3 at tt (N = 12,
-2 % slower during a gap) it fired every 11 updates from the lock flag on. Attempt 2 also kept the narrow
-Kp from the lock flag on without the settled test, which is what R3 of the design review rules
-out. Attempt 4 jumps the code by 2 Kp_wide - Kp_narrow when it leaves the narrow Kp, which at
+2 % slower during a gap) it fired every 11 updates from the lock flag on. Attempt 2 also kept
+the narrow Kp from the lock flag on without the settled test, which is what R3 of the design
+review rules out. Attempt 4 jumps the code by 2 Kp_wide - Kp_narrow when it leaves the narrow Kp, which at
 ff_cold and N = 8 made a cycle 2.35 % short against the target after a 1 % slowdown (0.55 %
 before). In attempts 5 and 6 the relock figures moved as well. By our reading of the RTL
 the pause flag was also set after every ratio change, from the copy of the gear that the load
-leaves. That is a fault of those builds rather than of the idea, and we did not repeat them
-without it.
+leaves. That was a fault of those builds rather than of the idea. Attempt 7 removes it, and the
+relock figures are back at their values before the change.
+
+Attempt 7 is the nearest to a fix, and it still makes the pull-in worse than the logic of
+66ad380 on the scratch case. It leaves cycles more than 1 % short against the target where
+there were none before: 1.23 % at tt for N = 16 slowed by 2 % (0.33 % before), 1.46 % at
+ff_cold for N = 8 slowed by 1 % (0.55 %), and 1.12 and 1.33 % at ff_cold for N = 12 slowed by 2
+and 4 % (0.67 and 0.88 %). It also takes 2.0 to 2.9 us to relock in eight N = 8 cases and one
+N = 12 case where the logic of 66ad380 took 0.4 to 1.7 us, though it brings the two slowest
+relocks of that logic (4.66 us at tt and 5.48 us at ss_hot) under 2 us. It trades the gap
+cases for gaps with a frequency change, so we did not keep it.
 
 Attempt 1 made one case worse. At ss_hot, N = 12, gap 60, the integrator now sits 0.83 codes
 lower, so the same wide-Kp kick reaches code 213 instead of 214 and the cycle is 1.460 % short
@@ -92,13 +102,13 @@ For attempt 1 the logic bench (`bench/logic_bench.sh`, model) printed 136 checks
 `failures = 0`, and its log was the same line for line as with the logic of 66ad380. `make test`
 passed with the same listed misses. The only line that moved is refloss_short_n12 of the
 sequence testbench (behavioural ring), whose fastest cycle after the return went from 0.71 to
-0.00 %. For attempt 2 both gave the same results as for attempt 1. Attempts 3 to 6 were not run
+0.00 %. For attempt 2 both gave the same results as for attempt 1. Attempts 3 to 7 were not run
 through the logic bench or `make test`.
 
 ## Status
 
 Open. We kept attempt 1. The row is met at tt (0.512 %) and missed at ss_hot (1.460 %, 1 of 27)
-and at ff_cold (1.445 %, 10 of 27) (model, tables of the clean-clone CI run of 66ad380). The six
+and at ff_cold (1.445 %, 10 of 27) (model, tables of the clean-clone CI run of 66ad380). The seven
 recorded attempts show that the wide gear after a pause cannot keep every cycle within 1 % at
 N = 8 and 12 while it keeps its answer to a frequency change during the pause. One count of e is
 worth 1.75 % there. The same finer phase measure that the note on the locked short cycle names
