@@ -111,7 +111,7 @@ void locked_error(const Tables& tables) {
             all = false;
             continue;
         }
-        if (!run.lock) note("ratio " + std::to_string(ratio) + ": locked in the wide gear, no narrow gear within 600 cycles");
+        if (!run.narrow) note("ratio " + std::to_string(ratio) + ": locked in the wide gear, no narrow gear within 600 cycles");
         run.model->run(24);
         double from = now(*run.model);
         run.model->run(1000);
