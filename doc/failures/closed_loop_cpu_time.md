@@ -328,3 +328,189 @@ None of these was made, because each would move a figure or a tolerance.
 
 The closed-loop transients and the block tables stay over their budget. The largest cut left
 is the aclk tuning run's trtol, which belongs with the tolerances and agreement work.
+
+## Droop transient, fifth round
+
+In the clean-clone CI run of 90f1f25 the droop transient took 23.07, 20.70 and 24.93
+CPU-minutes at tt, ss_hot and ff_cold, with the whole deck at trtol 3 and eight benches side by
+side. The target is 15 a corner, and we aimed at 12 or less at the CI's load. trtol 7 over the
+whole run moves the droop's figures (third round), so we tried trtol 7 only in the parts of the
+run that no figure is taken from, within one transient.
+
+### Changing trtol inside one transient
+
+ngspice applies `xtrtol` where it copies the task's tolerances into the circuit, at the start
+of every analysis and again at every `resume`. A stop, a new `xtrtol` and a resume therefore
+change trtol part way through one transient:
+
+```
+set xtrtol=7
+stop when time ge 4.1998e-07
+tran 10p 1.285e-06 0 40p
+delete all
+set xtrtol=3
+resume
+```
+
+We checked this on a small deck (an RC with a diode and an adc_bridge, 200 ns at a 2 ns step
+limit, hand runs in build/exp/tiny). With a stop at 100 ns, every point before it was the same
+as in a run at 7 throughout, and the second 100 ns held 114 points against 111 in a run at 3
+and 81 in a run at 7. The log prints "Override trtol to N" at each resume. Three points for
+anyone who uses it:
+
+- `stop when time >= T` is refused with "Syntax error parsing breakpoint specification", and
+  the run then goes on at the first trtol with no error. `ge` is accepted. A bench that changes
+  trtol this way must find each "condition met" line in the log.
+- The stop time becomes a breakpoint, so the run stops exactly on it. We put every stop half a
+  step (20 ps) off the 40 ps grid, for the reason given in the third round.
+- By our reading of DCtran in the ngspice source, a resume sets the breakpoint tolerance from
+  the step limit (2e-15 s) in place of 10 delmin. We did not measure what that changes.
+
+### Runs
+
+droop_figures takes the locked period over the 8 cycles before the step, the kit chain's
+launches from 20 ns before the step to 4 ns after it, and short_pct from every period after
+the step. The schedule that we tried (runs droop_CORNER_s3b) was:
+
+| From | trtol | Part of the run |
+|---|---|---|
+| 0 | 7 | ring stopped, warm start, locking up to cycle 14 |
+| 10 cycles before the step (419.98 ns) | 3 | locked period, step, second period, kit chain |
+| 2 cycles after the step (659.98 ns) | 7 | held droop |
+| 2 cycles before the release (1059.98 ns) | 3 | release and the 8 cycles after it |
+
+A run with the first change alone, as first planned, is the same deck as s3b up to 660 ns, so
+its figures at the step would be those of s3b. Its only saving would be the first part's points,
+2 to 4 % of the run (1153 of 38195 at tt). We did not run it.
+
+The baseline runs droop_CORNER_x3a (the bench of 66ad380) give the drop and stretch that row D2
+of the Design review quotes from the CI run of 90f1f25 (11.13, 9.10 and 8.71 %, and 7.30, 9.57
+and 7.70 %), and the fourth round found the waveform of such a run byte-identical to
+the CI run's. Plain runs of one deck at trtol 3 therefore show no spread at all. To see how far the figures of a trtol-3 run move when only its time points change, runs
+droop_CORNER_c33 take the same stops with trtol 3 in every part, and runs droop_CORNER_c33q the
+same with the stops 10 ps off the grid in place of 20 ps. The bench changes behind s3b, c33 and
+c33q are not kept in the project.
+
+Each run is `signoff sim signoff/aclk.toml droop --corner CORNER --out build/signoff/RUN` on the
+schematic, made on the same day on this machine, at most two at a time. The s3b runs at ss_hot
+and ff_cold ran beside the x3a run of their corner, in a separate worktree, and the one at tt
+overlapped its x3a run for about half of its time. The c33 and c33q runs ran beside one another
+or beside an s3b run. The CI run and another session loaded the machine during the first tt
+runs (load average about 12 on 8 cores) and hardly at all during the others. In every run the
+preset, K and GAIN came out as in x3a, vdd_step_mv was 90 and release_short_pct equalled
+short_pct.
+
+| tt | x3a | c33 | c33q | s3b |
+|---|---|---|---|---|
+| transient_cpu_min | 8.30 | 8.56 | 8.10 | 7.80 |
+| Accepted time points | 38195 | 38185 | 38167 | 35618 |
+| t_lock_ps | 1251.2 | 1251.1 | 1251.1 | 1251.1 |
+| t2_ps | 1407.8 | 1408.4 | 1408.9 | 1404.6 |
+| drop_pct | 11.13 | 11.16 | 11.20 | 10.93 |
+| short_pct | 0.340 | 0.343 | 0.362 | 0.369 |
+| short_at_ns | 1270.8 | 1265.8 | 1283.4 | 1253.2 |
+| chain_delay_ps | 378.55 | 379.82 | 380.24 | 381.73 |
+| chain_droop_delay_ps | 406.19 | 407.42 | 405.80 | 409.02 |
+| cell_stretch_pct | 7.30 | 7.27 | 6.72 | 7.15 |
+| ring_points_cpu_min | 1.21 | 1.14 | 1.45 | 1.09 |
+
+| ss_hot | x3a | c33 | c33q | s3b |
+|---|---|---|---|---|
+| transient_cpu_min | 6.81 | 6.79 | 8.73 | 5.80 |
+| Accepted time points | 35695 | 35704 | 35691 | 33905 |
+| t_lock_ps | 1249.2 | 1249.2 | 1249.2 | 1249.3 |
+| t2_ps | 1374.2 | 1373.7 | 1374.8 | 1374.3 |
+| drop_pct | 9.10 | 9.06 | 9.14 | 9.09 |
+| short_pct | 0.139 | 0.171 | 0.176 | 0.155 |
+| short_at_ns | 1253.3 | 1283.3 | 1282.0 | 1249.5 |
+| chain_delay_ps | 481.56 | 479.50 | 479.47 | 480.09 |
+| chain_droop_delay_ps | 527.64 | 527.63 | 527.01 | 527.16 |
+| cell_stretch_pct | 9.57 | 10.04 | 9.92 | 9.81 |
+| ring_points_cpu_min | 1.27 | 1.25 | 1.23 | 1.16 |
+
+| ff_cold | x3a | c33 | c33q | s3b |
+|---|---|---|---|---|
+| transient_cpu_min | 10.55 | 9.83 | 9.81 | 8.84 |
+| Accepted time points | 41126 | 41127 | 41147 | 37201 |
+| t_lock_ps | 1249.0 | 1249.1 | 1249.1 | 1249.1 |
+| t2_ps | 1368.1 | 1363.5 | 1363.5 | 1364.4 |
+| drop_pct | 8.71 | 8.39 | 8.39 | 8.45 |
+| short_pct | 0.705 | 0.664 | 0.729 | 0.675 |
+| short_at_ns | 1276.3 | 1271.3 | 1276.3 | 1236.6 |
+| chain_delay_ps | 309.48 | 309.43 | 310.14 | 312.38 |
+| chain_droop_delay_ps | 333.32 | 335.86 | 328.21 | 333.12 |
+| cell_stretch_pct | 7.70 | 8.54 | 5.83 | 6.64 |
+| ring_points_cpu_min | 3.53 | 3.26 | 3.78 | 3.36 |
+
+- The three trtol-3 runs of a corner spread over 0.07 percentage points in drop_pct at tt, 0.08
+  at ss_hot and 0.32 at ff_cold, and over 0.6, 0.5 and 2.7 points in cell_stretch_pct. The
+  chain's figure moves most because it resolves an inverter delay of 31 to 48 ps with steps of
+  up to 40 ps.
+- At ff_cold c33 and c33q agree at the step (drop_pct 8.39 %, t2_ps 1363.5) and differ from
+  x3a, so part of that spread may come from the resume itself rather than from the extra
+  points.
+- At ss_hot every figure of s3b lies within the spread of the trtol-3 runs, apart from t_lock_ps
+  in its last printed digit (1249.3 against 1249.2 ps). At ff_cold all but chain_delay_ps do
+  (312.38 ps against 309.43 to 310.14).
+- At tt five figures of s3b lie outside it: drop_pct 10.93 % against 11.13 to 11.20, t2_ps
+  1404.6 against 1407.8 to 1408.9, short_pct, chain_delay_ps and chain_droop_delay_ps. The
+  logic trace of s3b is the same as that of x3a up to cycle 49 (every count and code), so the
+  ring's state at the step differs, not the loop's.
+- The same work took 407 and 524 CPU-s (c33 and c33q at ss_hot) with the machine hardly loaded,
+  so a single run's CPU time is good to no better than about 25 %. The time points do not
+  depend on the load: s3b had 6.7, 5.0 and 9.5 % fewer than x3a. Its transient took 6, 15 and
+  16 % less CPU than x3a.
+
+### Why trtol saves so little here
+
+Points of x3a and s3b by part of the run, with the share of steps at the 40 ps limit:
+
+| Part | tt, x3a | tt, s3b | ss_hot, x3a | ss_hot, s3b | ff_cold, x3a | ff_cold, s3b |
+|---|---|---|---|---|---|---|
+| 0 to 135 ns, ring stopped | 25.2 a ns, 96 % | 25.1, 99 % | 25.1, 99 % | 25.1, 99 % | 25.4, 94 % | 25.1, 99 % |
+| 135 to 420 ns, locking | 30.3, 56 % | 26.2, 83 % | 28.1, 65 % | 25.3, 91 % | 32.6, 43 % | 26.6, 79 % |
+| 420 to 660 ns, step | 31.0, 51 % | 30.9, 51 % | 28.5, 60 % | 28.5, 60 % | 33.6, 36 % | 33.7, 37 % |
+| 660 to 1060 ns, held droop | 29.5, 61 % | 26.0, 84 % | 27.6, 64 % | 25.2, 94 % | 32.0, 46 % | 26.5, 81 % |
+| 1060 to 1285 ns, release | 30.8, 52 % | 30.8, 52 % | 28.4, 60 % | 28.4, 60 % | 33.5, 38 % | 33.4, 38 % |
+
+A point cost 13 ms at tt and 10 to 15 ms at the other corners, with no clear difference between
+trtol 3 and 7, so the CPU time follows the points. At trtol 3 a third to two thirds of the steps
+with the ring running already sit at the 40 ps limit, and the limit allows no fewer than 25
+points a ns. Even
+with every step at the limit, a run would have 16 % fewer points than x3a at tt and 22 % fewer
+at ff_cold. No trtol schedule brings 23 CPU-minutes at the CI's load down to 12.
+
+### Kit cell chain
+
+The chain is 13 kit inverters (26 transistors) against 812 transistors in the aclk top, counted
+from the netlists, so it adds about 3 % to the cost of every point. Its launches barely add
+points: the part that holds them had 31.0 points a ns at tt against 30.3 before it. Its source
+already switches only around the step, and we found nothing more to cut there.
+
+### Attempts
+
+| Attempt | Target | Today's figure | Change | Result |
+|---|---|---|---|---|
+| trtol by stop and resume, small deck | a trtol change that takes effect within one run | | `stop when time ge`, `set xtrtol`, `resume` | works. `>=` is refused and leaves the run at the first trtol |
+| trtol 7 away from the step and release (s3b) | 12 CPU-min a corner at the CI's load, figures within the trtol-3 spread | 8.30, 6.81, 10.55 CPU-min here (x3a) | schedule above | 7.80, 5.80, 8.84 CPU-min. Figures within the spread at ss_hot, five outside it at tt |
+| trtol 7 up to 10 cycles before the step only | the same | the same | first change alone | not run. The same figures at the step as s3b, 2 to 4 % fewer points |
+
+### Status after the fifth round
+
+Not taken. The droop entry stays at trtol 3 over the whole run, and bench/closed_loop.sh is
+unchanged. The trtol schedule saved 5 to 10 % of the points and moved drop_pct and t2_ps at tt
+outside the spread of three trtol-3 runs.
+
+The cost is set by the 40 ps step limit and the 838 transistors evaluated at each point. What
+is left would move a figure or a tolerance:
+
+- a step limit over 40 ps, which moves the ring's frequency, and the ring points that give the
+  preset and K would have to follow it;
+- device bypass, which moved the ring by 0.22 % and put the bias on its false state at ff_cold
+  (second round);
+- a shorter run, although the 24 cycles before the droop and the 8 after the release are part
+  of what the bench tests;
+- the kit chain in a deck of its own, which saves about 3 % and moves cell_stretch_pct.
+
+The droop transient took 8.30, 6.81 and 10.55 CPU-minutes here (x3a) against 23.07, 20.70 and
+24.93 in the CI run of 90f1f25, so the machine and its load count for more than any cut above.
