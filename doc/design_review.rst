@@ -8,7 +8,8 @@ to. A second reading of the plan added cases S1 to S4, and a review of the first
 transistors (the landed design, read cell by cell with the logs of its sign-off run) added D1 to
 D7. Each row names the test or run that covers it, or the later work that will. Figures are from
 the schematic unless a row says model or behavioural ring. Those marked "CI run" come from the
-sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empty HOME.
+clean-clone CI run of 66ad380, the sign-off run that `.ci/run` made in a clean clone of that
+commit with an empty HOME.
 
 .. list-table::
    :header-rows: 1
@@ -29,10 +30,10 @@ sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empt
      - Logic freeze test (droops of 2.5 to 8 % fire the freeze and restore the code, 2,000
        cycles of dither do not). Droop bench on transistors, where the freeze fires on the first
        short count and holds the code through a 24-cycle droop at every corner. Model R1 sweep
-       (drops of 2.5 to 8 % held 5 to 100 cycles at N = 8, 12 and 16): 55, 54 and 57 of 60
-       cases keep every cycle within 1 % at tt, ss_hot and ff_cold, worst 1.32, 1.70 and
-       1.01 % (CI run). The misses are listed by the model bench and held by the open row
-       droop_release_short.
+       (drops of 2.5 to 8 % held 5 to 100 cycles at N = 8, 12 and 16): 56, 52 and 60 of 60
+       cases keep every cycle within 1 % at tt, ss_hot and ff_cold, worst 1.24, 1.63 and
+       0.989 % (CI run). The sweep is held by our own row frequency_drop_short (at most 1 %),
+       open at tt and ss_hot, and the model bench lists the misses.
    * - R2
      - After a ratio change from 9 to 8, two counts from windows that closed before the write
        read 9 against N = 8, the wide gear slows the ring 3 % and relock takes 2.5 us.
@@ -42,7 +43,7 @@ sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empt
      - A ratio write takes the loop through the count discard and feeds the code forward from
        the DAC search's points. Logic bench: every ordered pair of ratios from 8 to 16 on the
        typical ring and the fast ring's changes that need a new band (0 failures of 136 checks,
-       CI run). Model relock sweep, held by the relock row: 1.16, 2.22 and 1.20 us at tt,
+       CI run). Model relock sweep, held by the relock row: 1.00, 2.26 and 1.08 us at tt,
        ss_hot and ff_cold against 1.5 (CI run), open at ss_hot with its attempts in the note
        on the relock with K from a flat part of a band.
    * - R3
@@ -54,7 +55,7 @@ sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empt
        the lock flag and only with the 16-cycle count at 16 N +/- 1 and abs(e) of 1 or less, K
        loaded by the warm start.
      - Logic loop-run test with K off by 0.58 to 1.73 times; loop bench on transistors at
-       every corner (lock in 22 to 27 cycles, 0.033 to 0.070 % over cycles 25 to 40).
+       every corner (lock in 22 to 24 cycles, 0.028 to 0.227 % over cycles 25 to 40, CI run).
    * - R4
      - g[4] rises every 32 ring edges, exactly 2 reference periods at N = 16, so a reference
        toggle sampled on g[4] never changes and lor is set in a healthy lock.
@@ -76,7 +77,7 @@ sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empt
        (relock within 1.5 us after a 50-period gap, after hold and after stopped). Model gap
        cases (gaps of 1 to 60 periods, row reference_gap_short): 0, 1 and 10 of 27 cases leave
        a cycle more than 1 % short at tt, ss_hot and ff_cold, worst 0.51, 1.46 and 1.45 %
-       (model, tables of the clean-clone CI run of 66ad380). The misses are the wide gear's
+       (model, tables of the CI run, logic with this clear). The misses are the wide gear's
        answer to one count of e soon after the return, as traced in the failure note on short
        cycles after a reference gap.
    * - R6
@@ -108,18 +109,18 @@ sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empt
      - The continuous phase is in the measurement library with its tests. The loop bench
        replays its run on the model, with tables from the aclk top at the loop's codes, the
        counter's delay for each Gray bit and the start phase matched, and prints agree_pct:
-       35.5, 11.7 and 18.1 % at tt, ss_hot and ff_cold against 20 (CI run), open. One count of
-       e that differs at the gear change moves the model 1.46 codes from the deck, and which
-       run it falls in changes from run to run (note on the model agreement at the gear
-       change).
+       4.99, 1.98 and 4.07 % at tt, ss_hot and ff_cold against 20 (CI run), met. The clean-clone
+       CI run of 90f1f25 gave 35.5, 11.7 and 18.1 %. One count of e that differs at the gear
+       change moves the model 1.46 codes from the deck, and which run it falls in changes from
+       run to run (note on the model agreement at the gear change).
    * - R9
      - Two 16-cycle counts 8 codes apart measure K to 0.65 of its value at N = 8, so the narrow
        bandwidth reaches 0.77 MHz.
      - major
      - Two 64-cycle counts 32 codes apart.
      - The GAIN search (two 64-cycle counts 32 codes apart) is part of the cold start. Model
-       rows cold_lock (6.67, 5.93 and 6.41 us at tt, ss_hot and ff_cold, CI run) and
-       bandwidth_narrow (0.491, 0.522 and 0.486 MHz against 0.3 to 0.7). The closed-loop
+       rows cold_lock (6.665, 5.925 and 6.405 us at tt, ss_hot and ff_cold, CI run) and
+       bandwidth_narrow (0.492, 0.524 and 0.486 MHz against 0.3 to 0.7, CI run). The closed-loop
        benches' warm start loads K from their own ring points.
    * - S1
      - Locked at N = 16 in the narrow gear, the supply steps down 90 mV and stays. The freeze
@@ -129,11 +130,11 @@ sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empt
      - After a timeout the freeze is disarmed, and the loop keeps its corrections until the
        count is back at N and lock has requalified.
      - Logic freeze test with a lasting 5 % step, kept as the rows lasting_step_error and
-       lasting_step_recovery of the project's configuration. Without the disarm the same case
-       ends 5.1 % slow with the lock flag set. Model case of a lasting 90 mV step at every
-       corner: the clock ends within 0.11, 0.07 and 0.09 % of the target at tt, ss_hot and
-       ff_cold, with the shortest cycle 2.45, 2.53 and 2.20 % short, on which no row is set
-       (CI run).
+       lasting_step_recovery of the project's configuration (0.0703 % and 239 cycles, CI run).
+       Without the disarm the same case ends 5.1 % slow with the lock flag set. Model case of a
+       lasting 90 mV step at every corner: the clock ends within 0.064, 0.072 and 0.037 % of the
+       target at tt, ss_hot and ff_cold, with the shortest cycle 2.02, 2.09 and 2.19 % short, on
+       which no row is set (CI run).
    * - S2
      - After calibration at one supply, a slow drift across 1.71 to 1.89 V can run the code into
        either end of its range and leave the clock fast or slow with no flag. The supply's whole
@@ -144,8 +145,8 @@ sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empt
        each band usable.
      - Model case 2 at every corner: calibration at 1.71, 1.80 and 1.89 V and a slow ramp
        across the range, no loss of lock in 6 of 6 ramps at tt, ss_hot and ff_cold (model
-       bench). Logic sequence test of a warm start pinned at the floor (range flag set, one
-       restart, lock).
+       bench, CI run). Logic sequence test of a warm start pinned at the floor (range flag set,
+       one restart, lock).
    * - S3
      - The freeze was armed only in the narrow gear, so a droop in the 24 or more cycles between
        the lock flag and the gear change, after a cold start or a ratio change, was tracked by the
@@ -154,9 +155,10 @@ sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empt
      - The freeze is armed as soon as the lock flag sets, in either gear.
      - Logic sequence test (5 % droop 2 cycles after the lock flag freezes 6 cycles later);
        droop bench, whose droop now comes 24 cycles after the warm start in the wide gear; model
-       case 3 (droops 0 to 40 cycles after the lock flag, after a cold start and after a ratio
-       change): worst 1.15 % at tt, 1.54 % at ss_hot and 0.73 % at ff_cold against 1 %, so the
-       case is met at ff_cold only and stays open with the release rows of D2.
+       case 3 (droops 0 to 40 cycles after the lock flag, after a warm start and after a ratio
+       change): worst 1.64 % at tt, 1.55 % at ss_hot and 1.09 % at ff_cold (CI run). The case is
+       held by our own row early_droop_short (at most 1 %), open at every corner, and the model
+       bench lists the misses.
    * - S4
      - A ratio change whose target lies outside the present band's usable codes cannot be
        reached by the code alone.
@@ -167,9 +169,9 @@ sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empt
        the count has held N for eight updates, so a feed that lands on a flat band top does
        not hunt.
      - Logic bench on the model: every ordered pair of ratios from 8 to 16 on the typical
-       ring, within a band 0.22 to 0.98 us and across bands 5.08 to 6.00 us to within 0.5 %,
+       ring, within a band 0.22 to 1.00 us and across bands 5.08 to 6.00 us to within 0.5 %,
        0 failures of 136 checks, CI run. Logic sequence tests of 12 to 16 and of a
-       flattening band. Model case 4 at every corner (0.34 us at tt and 0.40 us at ff_cold,
+       flattening band. Model case 4 at every corner (0.34 us at tt and 0.42 us at ff_cold,
        CI run). At ss_hot 11 to 12 never settles within 0.5 %, printed as 99 us, and stays a
        listed miss of the model bench.
    * - D1
@@ -182,8 +184,8 @@ sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empt
        at code 0. The tuning is near linear over the slow half of each band.
      - Ring bench row fine_step (our own, at most 0.5 %): largest step at the lock points of 400
        to 800 MHz 0.456, 0.412 and 0.483 % at tt, ss_hot and ff_cold (CI run). Model row
-       locked_short_cycle (our own, at most 0.5 % over 1,000 locked cycles): 0.537, 0.719 and
-       0.665 % (CI run), open. The loop dithers over more than one code, so the narrow gear's limit
+       locked_short_cycle (our own, at most 0.5 % over 1,000 locked cycles): 0.538, 0.717 and
+       0.658 % (CI run), open. The loop dithers over more than one code, so the narrow gear's limit
        cycle, not the step, is what is left.
    * - D2
      - 90 mV slowed the first-cut DCO 20 to 28 %. A droop that outlasts FREEZE_MAX was retrimmed
@@ -199,9 +201,9 @@ sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empt
      - Droop bench rows droop_drop and droop_drop_high (our own, at most 12 %): 11.13, 9.10 and
        8.71 % at tt, ss_hot and ff_cold, with the kit cell chain's stretch printed beside it
        (7.30, 9.57 and 7.70 %, CI run). Model row droop_release_short (our own, at most 1 %,
-       droops held 24 to 200 cycles and sags under the threshold): 1.72, 1.82 and 1.45 %
-       (CI run), open. Freeze bench row
-       droop_release_fast (behavioural ring, 0.98 %, met).
+       droops held 24 to 200 cycles and sags under the threshold): 1.64, 1.75 and 1.10 %
+       (CI run), open, all three set by the sags. Freeze bench row
+       droop_release_fast (behavioural ring, 0.98 %, met, CI run).
    * - D3
      - The loop bench's "1 % slow" preset was the code nearest 0.99 of the target, 1.68 % slow
        at tt and 0.75 % at ss_hot.
@@ -225,10 +227,11 @@ sign-off run that `.ci/run` made in a clean clone of commit 90f1f25 with an empt
        1.7 GHz at tt and 2.2 GHz at ff_cold. A code past the alias read slow, and the loop sped
        the ring up further and latched at code 0 with no flag.
      - major
-     - The reworked DCO reaches 1.58 GHz at ff_cold (codes 0 to 23 of the 3-stage band). The
-       DAC search takes a count below that of a slower code as aliased and sets the band's
-       floor; a count outside N / 2 to 3 N / 2 is dropped and a second one restarts the search;
-       a code pinned at the floor with e above 8 restarts the search.
+     - The reworked DCO reaches 1.72 GHz at ff_cold (ring bench, CI run), still above the
+       alias at the fast end of the 3-stage band. The DAC search takes a count below that of a
+       slower code as aliased and sets the band's floor; a count outside N / 2 to 3 N / 2 is
+       dropped and a second one restarts the search; a code pinned at the floor with e above 8
+       restarts the search.
      - Logic bench on the fast ring retyped from the ff_cold ring run: alias starts from code 0
        and from the slowest code above the alias, both end locked at N. Logic sequence tests
        (caught alias with floor 207; warm start at 44 counts read as 12). The case of an aliased
