@@ -164,7 +164,9 @@ The misses are open, and the reasons below are those found so far:
 - The early droops at N = 8 meet the wide gear's kick before the lock's settled test has passed,
   and after a ratio change to 16 the restore's rounding leaves the integrator a code low (note on
   the one-count kick of the wide gear in lock).
-- The reference-gap misses have not been traced yet.
+- The reference-gap misses are the wide gear's answer to one count of e within 13 updates of the
+  reference's return, before the settled test hands over to the narrow Kp, worth 1.75 % at N = 8
+  (note on short cycles after a reference gap).
 - The band change from 11 to 12 at ss_hot never comes within 0.5 %. No row is set on it, and it
   stays a listed figure of the bench.
 
