@@ -15,20 +15,27 @@ We made the runs as follows:
   devices with low R and C (1.71 V, 125 C). The headers differ from the sign-off's ff_cold and
   ss_hot headers only in the passive parameter and rescap files. The runs used the sign-off's
   netlist of the cells and a copy of the sign-off's `.spiceinit` through SPICE_USERINIT_DIR.
-  Headers, netlists and runs are in build/hand.
 - Slow and cold with longer runs. At ss and -40 C the ring runs slower than the bench's run
-  lengths assume (they are sized for ss_hot), so a copy of `bench/ring.sh` (build/hand/ring_long.sh) was
-  run by hand with the same header, band runs of 40 rather than 21 slow periods, and band
-  changes timed for 0.55 of the bench's frequencies. Everything else in the copy is the bench.
+  lengths assume (they are sized for ss_hot), and the 7-stage band at code 255 takes about 51 ns
+  from a start pulse to its first clk_int edge. A copy of `bench/ring.sh`
+  (build/hand/ring_long.sh) was therefore run by hand with the sign-off's header and netlist of
+  the slow and cold run. It has band runs of 40 rather than 21 slow periods, and band changes
+  timed for 0.55 of the bench's frequencies with 80 ns added before the stop and after the
+  restart. Everything else in the copy is the bench.
+
+The cells have not changed since commit 05db3da. The hand folders of the first crossing runs
+(cross2_*, cross_x*) are lost. The slow and cold bench run and the fast and hot run were
+repeated on today's cells (runs cross3_ss_cold and cross3_ff_hot in build/signoff) and gave
+the same figures as before, so the figures of the earlier runs below stand. The long runs at ss
+and -40 C were made again (run cross3_ss_cold_long in build/hand) with the longer band changes.
 
 ## Results
 
-Figures from the cell of commit 05db3da (see the note on the band gate at ss and -40 C),
-schematic. Frequencies are in MHz.
+Figures from the cell of commit 05db3da, schematic. Frequencies are in MHz.
 
 | Figure | ss, -40 C, long runs | ff, 125 C, 1.71 V | ff, high R and C | ss, low R and C | Limit |
 |---|---|---|---|---|---|
-| Run | cross2_ss_cold_long | cross_x2_ff_hot | cross2_ff_passive_high | cross2_ss_passive_low | |
+| Run | cross3_ss_cold_long | cross3_ff_hot | cross2_ff_passive_high | cross2_ss_passive_low | |
 | f_lo_7 / f_hi_7 | 140.2 / 360.1 | 301.0 / 572.6 | 246.1 / 544.9 | 220.5 / 450.1 | |
 | f_lo_5 / f_hi_5 | 241.8 / 552.8 | 478.9 / 832.4 | 406.9 / 827.6 | 351.2 / 645.1 | |
 | f_lo_3 / f_hi_3 | 427.6 / 881.1 | 802.0 / 1945.7 | 696.6 / 2080.7 | 582.0 / 1358.0 | |
@@ -36,16 +43,23 @@ schematic. Frequencies are in MHz.
 | f_max_mhz | 881.1 | 1945.7 | 2080.7 | 1358.0 | at least 800 |
 | overlap_75_pct | 48.9 | 19.6 | 33.9 | 28.2 | at least 10 |
 | overlap_53_pct | 29.3 | 3.80 | 18.8 | 10.8 | at least 10 |
-| change_restarts | 9 of 12, 3 not judged in full | 12 of 12 | 12 of 12 | 12 of 12 | 12 |
-| change_min_pulse_pct | 39.06 over the 9 judged | 39.81 | 42.33 | 41.54 | at least 40 |
+| change_restarts | 12 | 12 | 12 | 12 | 12 |
+| change_min_pulse_pct | 35.46 | 39.81 | 42.33 | 41.54 | at least 40 |
 | step_max_pct | 0.603 | 0.358 | 0.423 | 0.404 | at most 0.5 |
 
-The bench itself at ss and -40 C (run cross_x2_ss_cold) gave the same band tops and overlaps
-within 0.06 %, but 15 of its 27 sweep points gave 6 to 9 rising edges in the second half of
-their runs against the 10 the ring figures need, so f_min, the fine step and the narrowest pulse
-were not given there, and 6 of its 12 changes restarted.
+The bench itself at ss and -40 C (run cross3_ss_cold, as cross_x2_ss_cold before it) gave the
+same band tops and overlaps within 0.06 %, but 15 of its 27 sweep points gave 6 to 9 rising
+edges in the second half of their runs against the 10 the ring figures need, so f_min, the fine
+step and the narrowest pulse were not given there, and 6 of its 12 changes restarted.
 
-With the cell as it was before the fix (commit 00c487a), the same crossings gave:
+In the long runs every one of the 12 changes stopped and restarted in the new band at the new
+band's period. The 7-stage band at code 255 gave its first clk_int edge 51.2 ns after the start
+pulse from reset, and 51.1 ns (from 5 stages) and 62.4 ns (from 3 stages) after the start pulse
+of a change. That is 7 to 9 periods of that band (7.13 ns). The earlier long runs
+(cross2_ss_cold_long) stopped after that first edge in two changes and ended one edge short
+after the restart in a third, so they judged 9 of 12.
+
+With the cell as it was before the enable fix (commit 00c487a), the same crossings gave:
 
 | Figure | ss, -40 C (bench) | ff, 125 C, 1.71 V | ff, high R and C | ss, low R and C |
 |---|---|---|---|---|
@@ -58,32 +72,198 @@ With the cell as it was before the fix (commit 00c487a), the same crossings gave
 
 ## Misses
 
-- Slow and cold, stop out of the 3-stage band at code 255. With the earlier cell the change
-  from 3 to 5 stages never stopped, because the gate enable's latch and hold could not switch
-  with vring near 1.1 V. The fix is in the cell. With it every change that was judged stopped,
-  and all but one restarted within its run (see the next item).
-- Slow and cold, changes not judged in full. The changes from 7 stages at code 255 (to 3 and to
-  5) gave only one clk_int edge before the stop, because the 7-stage band at code 255 takes
-  about 52 ns from its start pulse to its first edge at ss and -40 C (run cross_x2_ss_cold,
-  and 44 ns before the fix in run cross_x_ss_cold). The change from 3 to 7 stages at code 255 restarted at the right period but
-  gave 9 rising edges after the stop against the 10 needed. These are limits of the run lengths,
-  but the slow start into the 7-stage band at code 255 is a property of the cell. Its effect on
-  the band search at that crossing has not been checked.
-- Slow and cold, narrowest pulse. 39.06 % is the high half of clk_int in the 3-stage band at
-  code 255 while the ring runs, which is the outbuf's duty at low vring (39.03 % before the fix).
+- Slow and cold, narrowest pulse. 35.46 % is a high pulse of clk_int in the last cycle before
+  the stop out of the 5-stage band at code 255 (changes 5 to 3 and 5 to 7, both at 119.8 ns in
+  run cross3_ss_cold_long). The next narrowest, 39.06 %, is the first high pulse of clk_int after
+  a start into the 3-stage band at code 255. The stop is traced below.
 - Slow and cold, fine step. The largest step is 0.603 % at the 500 and 550 MHz lock points in
-  the 3-stage band and 0.602 % at 400 MHz in the 5-stage band, against our 0.5 %. The cause was
-  not analysed.
-- Fast and hot at low supply, 5-to-3 overlap. 3.80 %, below the specification's 10 %. The
-  3-stage band's slow end (802 MHz) sits just below the 5-stage band's top (832 MHz), because at
-  125 C the tops of the bands fall while the slow ends, set by the poly floors, do not. 800 MHz
-  is still reached, in the 5-stage band.
+  the 3-stage band and 0.602 % at 400 MHz in the 5-stage band, against our 0.5 %. The cause is
+  below.
+- Fast and hot at low supply, 5-to-3 overlap. 3.80 %, below the specification's 10 %. It is
+  analysed below with three changes of the cell, one of which meets it.
 - Fast and hot at low supply, narrowest pulse. 39.81 % is the low half of stage 1 in the 3-stage
   band at code 0, at 1.95 GHz, while the ring runs. It is not a band-change event.
 - Passives against transistors, ff devices with high R and C. Before the fix, the stop out of
   the 5-stage band at code 0 into 7 stages left a partial rise of n1 to 0.64 V, measured as a
   23.4 % high pulse at stage 1. With the fix n1 rises only to 0.15 V there (hand run of that
-  change, deck build/hand/ffph_57_0_S.sp), and the narrowest pulse is 42.3 %.
+  change, deck ffph_57_0_S.sp, now lost), and the narrowest pulse is 42.3 %.
+
+## Stop out of the 5-stage band at ss and -40 C
+
+A hand run of the change from 5 to 3 stages at code 255, with the enable nodes saved (deck
+build/hand/stop53/stop53.sp, the long run's timing, schematic), shows the order of events. The
+band runs at 241.8 MHz with vring near 1.14 V. Times are taken at the middle of each swing.
+
+| Time (ns) | Event |
+|---|---|
+| 112.2 | n1 rises |
+| 113.3 | clk_int rises, and the latch window (ck) opens |
+| 113.7 | the 5-stage flop (q1) clears |
+| 114.1 | n1 falls |
+| 115.1 to 115.2 | the window closes, and the latch output (a) falls with it |
+| 115.5 to 119.5 | enb1 rises only to 0.77 V while en1 stays high, so the gate is half on and n1 creeps up from 0.1 to 1.04 V |
+| 119.6 | enb1 is back at 0 and the gate is fully on |
+| 119.8 | clk_int rises |
+| 120.3 | n1 falls, and the gate turns off at 121.3 ns |
+
+At this crossing the window lags n1 by about 1 ns (it is high from 113.3 to 115.1 ns against
+112.2 to 114.1 ns for n1), and q1 clears 1.5 ns after n1 rises. The latch therefore takes the
+cleared state at the very end of the window, 1.1 ns into the low half of n1, where the hold is
+meant to keep the gate fully on. The hold pulls enb1 up through XHP1 and XHP3, and the gate of
+XHP3 is n1, so as n1 creeps up through the half-open gate that pull-up turns itself off. Once n1
+is high, XHN2 and XHN3 pull enb1 back to 0 and the cycle completes. clk_int then has a low half
+of 4.54 ns followed by a high half of 1.47 ns (35.5 % of the band's 4.14 ns).
+
+At ss_hot the same change gives 41.55 % (run cross3_base_ss_hot). The earlier long runs
+(cross2_ss_cold_long), whose sel went to 000 about 11 ns after the band's first edge, gave at least
+39.06 % in these two changes. Whether the path depends on how long the band has run before the
+stop was not checked. The cell was not changed for this.
+
+## Fine step at ss and -40 C
+
+At -40 C the threshold of the slices' pfets (pfet_01v8, 2 / 0.15 um) is higher than at 125 C, so
+they turn off at a lower vg. Above about code 192 the floors alone then carry the header
+current, and each band's span is covered within codes 64 to 192 rather than over the whole
+code range. The local step peaks in the middle of that range, which is where the 500 and 550 MHz
+lock points (codes 157 and 141, 3-stage band) and the 400 MHz lock point (code 103, 5-stage
+band) fall.
+
+Steps a code between sweep codes (ring runs cross3_ss_cold_long and cross3_base_ss_hot,
+schematic):
+
+| Codes | 3 stages, ss -40 C | 3 stages, ss_hot | 5 stages, ss -40 C | 5 stages, ss_hot |
+|---|---|---|---|---|
+| 64 to 96 | 0.383 % | 0.307 % | 0.479 % | 0.141 % |
+| 96 to 128 | 0.577 % | 0.227 % | 0.602 % | 0.237 % |
+| 128 to 160 | 0.603 % | 0.305 % | 0.625 % | 0.353 % |
+| 160 to 192 | 0.366 % | 0.402 % | 0.397 % | 0.408 % |
+| 192 to 224 | 0.065 % | 0.412 % | 0.076 % | 0.414 % |
+| 224 to 255 | under 0.01 % | 0.31 to 0.37 % | under 0.01 % | 0.32 to 0.38 % |
+
+The ring figures' local gain in the 3-stage band between codes 128 and 160 is 0.065 counts per
+reference cycle a code at ss and -40 C against 0.048 at ss_hot, although the ring runs about
+30 % slower there. Single-point hand runs of the 3-stage band with ammeters in the header (decks
+build/hand/probe/ssc_b3_c* and ssh_b3_c*, vg at the DAC's levels, schematic) show the
+slices' pfets dropping out:
+
+| Code | ss, -40 C | Pfets' share of the header current | ss_hot | Pfets' share |
+|---|---|---|---|---|
+| 128 | 596.1 MHz | 45 % | 832.8 MHz | 69 % |
+| 160 | 491.9 MHz | 21 % | 755.5 MHz | 62 % |
+| 192 | 437.6 MHz | 4 % | 664.5 MHz | 48 % |
+| 224 | 428.6 MHz | 0 % | 582.7 MHz | 31 % |
+
+So the cause is the temperature drift of the slice pfets' threshold against a vg range that
+does not move with it. The fine step holds at the three sign-off corners, and no change was
+tried for this crossing.
+
+## 5-to-3 overlap at ff, 125 C and 1.71 V
+
+The 3-stage band's slow end (802.0 MHz at code 255) sits just under the 5-stage band's top
+(832.4 MHz at code 0). Single-point hand runs with ammeters in the header (decks
+build/hand/probe/ffh_b3_c255 and ffh_b5_c0, schematic) show what sets each end:
+
+| | 3 stages, code 255 | 5 stages, code 0 |
+|---|---|---|
+| Frequency | 806.9 MHz | 833.1 MHz |
+| vring | 1.12 V | 1.27 V |
+| Floors (res_high_po, 32 kOhm) | 78.2 uA, four slices | 28.3 uA, slices A and B |
+| Slice pfets | 30.2 uA, four slices | 106.0 uA, slices A and B |
+| Boost | 0.9 uA | off |
+
+- The 5-stage band's top is set by slices A and B with their pfets fully on, so by the
+  5.9 kOhm source resistors and the two floors. The boost is off in this band.
+- The 3-stage band's slow end is set mainly by the four floors, whose current is
+  (vdd - vring) / R and is high with low R. At code 255 (vg = 1.10 V) the four standard-Vt pfets
+  are not off at 125 C and still carry 28 % of the current, 7.2 uA each. In the same runs at
+  code 255 they carry 15 % at ss_hot and 3 % at ff_cold (decks build/hand/probe/ssh_b3_c255 and
+  ffc_b3_c255_i), where the overlap is 13.96 % and 25.8 %.
+- The boost's gate sits at 1.44 V and the boost passes under 1 uA, so it plays no part at this
+  end.
+
+To reach 10 % the slow end must fall to 756.8 MHz, 5.6 % lower, or the top must rise by the
+same share. Raising the top would need more current from slices A and B at code 0, which
+changes the 5-stage band's steps (0.461 % at ff_cold against the 0.5 % row). We tried three
+changes at the slow end instead, each on a copy of the cell (build/hand/cells), with only
+slices C and D changed through a second slice subcircuit. Each was run at this crossing and with
+the ring bench at tt, ss_hot and ff_cold (`signoff sim signoff/aclk.toml ring --corner C`,
+runs cross3_aN_ff_hot, cross3_aN_tt, cross3_aN_ss_hot and cross3_aN_ff_cold in
+build/signoff, schematic). Today's cell gave the runs cross3_ff_hot, cross3_base_tt,
+cross3_base_ss_hot and cross3_base_ff_cold.
+
+| Attempt | Change in slices C and D | overlap_53 at the crossing | Result |
+|---|---|---|---|
+| 1 | pfet_01v8_hvt 2 / 0.15 um | 9.68 % | every ring row holds, overlap short |
+| 2 | pfet_01v8_hvt 2 / 0.15 um, floors 40 kOhm (l = 58.1 um) | 14.26 % | band_change_pulse 39.72 % at ff_cold |
+| 3 | pfet_01v8_hvt 2 / 0.3 um | 11.31 % | every ring row holds, overlap met |
+
+Ring figures of each run (frequencies in MHz):
+
+| Run | f_lo_3 | f_hi_3 | overlap_53 | change_min_pulse | step_max | f_min, f_max, overlap_75 |
+|---|---|---|---|---|---|---|
+| cross3_ff_hot | 802.0 | 1945.7 | 3.80 | 39.81 | 0.358 | 301.0, 1945.7, 19.56 |
+| cross3_a1_ff_hot | 759.0 | 1945.6 | 9.68 | 39.80 | 0.358 | 301.0, 1945.6, 19.53 |
+| cross3_a2_ff_hot | 728.6 | 1945.6 | 14.26 | 39.80 | 0.358 | 301.0, 1945.6, 19.56 |
+| cross3_a3_ff_hot | 747.9 | 1945.5 | 11.31 | 39.81 | 0.358 | 301.0, 1945.5, 19.54 |
+| cross3_base_tt | 616.3 | 1429.6 | 23.48 | 43.10 | 0.456 | 217.4, 1429.6, 41.48 |
+| cross3_a1_tt | 608.0 | 1425.7 | 25.16 | 42.91 | 0.456 | 217.3, 1425.7, 41.48 |
+| cross3_a2_tt | 575.1 | 1421.5 | 32.32 | 42.55 | 0.482 | 217.3, 1421.5, 41.49 |
+| cross3_a3_tt | 607.9 | 1408.6 | 25.20 | 42.94 | 0.456 | 217.3, 1408.6, 41.50 |
+| cross3_base_ss_hot | 523.7 | 1355.6 | 13.96 | 41.55 | 0.412 | 192.3, 1355.6, 30.68 |
+| cross3_a1_ss_hot | 506.9 | 1355.5 | 17.74 | 41.55 | 0.416 | 192.3, 1355.5, 30.69 |
+| cross3_a2_ss_hot | 482.5 | 1355.3 | 23.70 | 41.55 | 0.445 | 192.3, 1355.3, 30.69 |
+| cross3_a3_ss_hot | 504.7 | 1354.8 | 18.26 | 41.54 | 0.408 | 192.3, 1354.8, 30.70 |
+| cross3_base_ff_cold | 777.2 | 1722.6 | 25.83 | 40.25 | 0.483 | 263.5, 1722.6, 45.09 |
+| cross3_a1_ff_cold | 770.5 | 1712.3 | 26.92 | 40.15 | 0.483 | 263.5, 1712.3, 45.14 |
+| cross3_a2_ff_cold | 728.0 | 1704.9 | 34.33 | 39.72 | 0.483 | 263.5, 1704.9, 45.19 |
+| cross3_a3_ff_cold | 770.2 | 1687.1 | 26.99 | 40.15 | 0.483 | 263.5, 1687.1, 45.16 |
+
+Every run restarted all 12 band changes. The crossing's narrowest pulse (39.8 %, stage 1 at
+code 0 of the 3-stage band) did not move in any attempt.
+
+- Attempt 1 targets the cause. The high-Vt pfets of C and D pass 1.5 uA each at code 255 at the
+  crossing against 7.2 uA, and the slow end falls by 5.4 %. At ff_cold they were already nearly
+  off at code 255, so that band end moved by only 0.9 %. The overlap stayed 0.32 % short.
+- Attempt 2 also lengthened the floors of C and D. The slow end fell by 9 % at the crossing and
+  by 6 % at ff_cold, and there the first high pulse of clk_int after a start into the 3-stage
+  band at code 255 fell from 40.25 to 39.72 %. That pulse narrows with the band's current at
+  code 255 (single-point runs of the first cycle at ff_cold, 40.42 % with today's cell and
+  39.86 % with attempt 2, decks build/hand/probe/ffc_base and ffc_a2).
+  At ss_hot f_lo_3 fell under 0.9 of 550 MHz, so that lock point moved into the 3-stage band.
+- Attempt 3 keeps the floors and lengthens the high-Vt pfets of C and D to 0.3 um, which cuts
+  their current at code 255 to 0.04 uA each at the crossing (single-point run
+  build/hand/probe/ffh_b3_c255_a3, 751.6 MHz against 806.9 MHz). It meets every ring row at the
+  three corners and 11.31 % at the crossing. Its side effects are in the next list.
+
+Before attempt 3 we screened candidates with single-point runs of the 3-stage band at code 255
+(decks build/hand/probe/ffh_* at the crossing and ffc_* at ff_cold, schematic). These run about
+0.6 % faster than the bench's figure (806.9 against 802.0 MHz with today's cell), and the first
+high pulse of clk_int comes out about 0.15 % wider than the bench's.
+
+| Candidate in slices C and D | Code 255 at the crossing | First high pulse at ff_cold |
+|---|---|---|
+| today's cell | 806.9 MHz | 40.42 % |
+| high-Vt 2 / 0.15 um, floors 34 kOhm | 754.3 MHz | 40.20 % |
+| high-Vt 2 / 0.15 um, floors 36 kOhm | 746.2 MHz | 40.08 % |
+| high-Vt 1 / 0.15 um | 763.2 MHz | 40.33 % |
+| high-Vt 2 / 0.3 um (attempt 3) | 751.6 MHz | 40.33 % |
+
+Side effects of attempt 3 (same runs):
+
+- The middle of the 3-stage band falls, because C and D now conduct less at mid codes. At
+  code 128 it runs 881.3 MHz against 1007.0 at tt and 740.1 against 832.6 at ss_hot.
+- The 3-stage lock codes move down. 800 MHz locks at code 152 against 183 at tt and at code 106
+  against 141 at ss_hot, closer to the codes where the boost conducts. The boost's share at
+  those codes, the droop at 800 MHz and the model's agreement were not run with this cell. ff_cold locks every target in the 5- and
+  7-stage bands, as before.
+- The top of the 3-stage band falls by 1.5 % at tt (1408.6 MHz) and 2.1 % at ff_cold
+  (1687.1 MHz), and stays at 1354.8 MHz at ss_hot, against the 1.33 GHz we keep for extraction.
+- The narrowest band-change pulse at ff_cold falls from 40.25 to 40.15 %, which leaves 0.15 %
+  of margin against the band_change_pulse row.
+
+The cell in cells/ was not changed. Attempt 3 is a change to the header, so it needs the whole
+sign-off (the model and logic benches take the rings' lock codes from named runs) and the other
+crossings before it can be taken.
 
 ## BSIM4 parameter check
 
