@@ -13,8 +13,9 @@ We made the runs as follows:
 - Passives against transistors. `--at` does not set the passives' corner, so `bench/ring.sh`
   was run by hand with kit headers that pair ff devices with high R and C (1.8 V, 27 C) and ss
   devices with low R and C (1.71 V, 125 C). The headers differ from the sign-off's ff_cold and
-  ss_hot headers only in the passive parameter and rescap files. The runs used the sign-off's
-  netlist of the cells and a copy of the sign-off's `.spiceinit` through SPICE_USERINIT_DIR.
+  ss_hot headers only in the passive parameter and rescap files, and they were made again from
+  those headers (build/hand/passive). The runs used the sign-off's netlist of the cells and a
+  copy of the sign-off's `.spiceinit` through SPICE_USERINIT_DIR.
 - Slow and cold with longer runs. At ss and -40 C the ring runs slower than the bench's run
   lengths assume (they are sized for ss_hot), and the 7-stage band at code 255 takes about 51 ns
   from a start pulse to its first clk_int edge. A copy of `bench/ring.sh`
@@ -24,10 +25,11 @@ We made the runs as follows:
   restart. Everything else in the copy is the bench.
 
 The cells have not changed since commit 05db3da. The hand folders of the first crossing runs
-(cross2_*, cross_x*) are lost. The slow and cold bench run and the fast and hot run were
-repeated on today's cells (runs cross3_ss_cold and cross3_ff_hot in build/signoff) and gave
-the same figures as before, so the figures of the earlier runs below stand. The long runs at ss
-and -40 C were made again (run cross3_ss_cold_long in build/hand) with the longer band changes.
+(cross2_*, cross_x*) are lost, so every crossing was run again on today's cells. The slow and
+cold bench run and the fast and hot run (cross3_ss_cold and cross3_ff_hot in build/signoff) and
+the two passives runs (cross3_base_ff_passive_high and cross3_base_ss_passive_low in
+build/hand) gave the figures of the earlier runs within 0.1 MHz and 0.01 %. The long runs at ss
+and -40 C (cross3_ss_cold_long in build/hand) have the longer band changes described above.
 
 ## Results
 
@@ -35,7 +37,7 @@ Figures from the cell of commit 05db3da, schematic. Frequencies are in MHz.
 
 | Figure | ss, -40 C, long runs | ff, 125 C, 1.71 V | ff, high R and C | ss, low R and C | Limit |
 |---|---|---|---|---|---|
-| Run | cross3_ss_cold_long | cross3_ff_hot | cross2_ff_passive_high | cross2_ss_passive_low | |
+| Run | cross3_ss_cold_long | cross3_ff_hot | cross3_base_ff_passive_high | cross3_base_ss_passive_low | |
 | f_lo_7 / f_hi_7 | 140.2 / 360.1 | 301.0 / 572.6 | 246.1 / 544.9 | 220.5 / 450.1 | |
 | f_lo_5 / f_hi_5 | 241.8 / 552.8 | 478.9 / 832.4 | 406.9 / 827.6 | 351.2 / 645.1 | |
 | f_lo_3 / f_hi_3 | 427.6 / 881.1 | 802.0 / 1945.7 | 696.6 / 2080.7 | 582.0 / 1358.0 | |
@@ -254,16 +256,32 @@ Side effects of attempt 3 (same runs):
   code 128 it runs 881.3 MHz against 1007.0 at tt and 740.1 against 832.6 at ss_hot.
 - The 3-stage lock codes move down. 800 MHz locks at code 152 against 183 at tt and at code 106
   against 141 at ss_hot, closer to the codes where the boost conducts. The boost's share at
-  those codes, the droop at 800 MHz and the model's agreement were not run with this cell. ff_cold locks every target in the 5- and
-  7-stage bands, as before.
+  those codes, the droop at 800 MHz and the model's agreement were not run with this cell.
+  ff_cold locks every target in the 5- and 7-stage bands, as before.
 - The top of the 3-stage band falls by 1.5 % at tt (1408.6 MHz) and 2.1 % at ff_cold
   (1687.1 MHz), and stays at 1354.8 MHz at ss_hot, against the 1.33 GHz we keep for extraction.
 - The narrowest band-change pulse at ff_cold falls from 40.25 to 40.15 %, which leaves 0.15 %
   of margin against the band_change_pulse row.
 
+Attempt 3 was also run at the other crossings (the long runs at ss and -40 C, and the two
+passives headers through `bench/ring.sh`, all in build/hand, schematic). Today's cell and
+attempt 3 gave:
+
+| Crossing | f_lo_3 | f_max | overlap_53 | change_min_pulse | step_max |
+|---|---|---|---|---|---|
+| ss, -40 C, long runs (cross3_ss_cold_long, cross3_a3_ss_cold_long) | 427.6, 427.6 | 881.1, 841.6 | 29.27, 29.29 | 35.46, 35.44 | 0.603, 0.602 |
+| ff, high R and C (cross3_base_ff_passive_high, cross3_a3_ff_passive_high) | 696.6, 659.1 | 2080.7, 2079.3 | 18.81, 25.58 | 42.33, 42.34 | 0.423, 0.423 |
+| ss, low R and C (cross3_base_ss_passive_low, cross3_a3_ss_passive_low) | 582.0, 571.8 | 1358.0, 1356.9 | 10.84, 12.81 | 41.54, 41.53 | 0.404, 0.404 |
+
+Every one of these runs restarted all 12 changes. At ss and -40 C attempt 3 lowers the top of
+the 3-stage band by 4.5 %, and 800 MHz then locks at code 21 against 67. The two misses there
+(the 35.4 % stop pulse and the 0.602 % step at 400 MHz in the 5-stage band) do not move, because
+the pulse comes from the enables and slices C and D are off in the 5-stage band. In the 3-stage
+band the steps at 500 and 550 MHz fall to 0.393 and 0.517 %.
+
 The cell in cells/ was not changed. Attempt 3 is a change to the header, so it needs the whole
-sign-off (the model and logic benches take the rings' lock codes from named runs) and the other
-crossings before it can be taken.
+sign-off (the model and logic benches take the rings' lock codes from named runs) before it can
+be taken.
 
 ## BSIM4 parameter check
 
