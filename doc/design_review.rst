@@ -77,7 +77,7 @@ commit with an empty HOME.
        (relock within 1.5 us after a 50-period gap, after hold and after stopped). Model gap
        cases (gaps of 1 to 60 periods, row reference_gap_short): 0, 1 and 10 of 27 cases leave
        a cycle more than 1 % short at tt, ss_hot and ff_cold, worst 0.51, 1.46 and 1.45 %
-       (model, tables of the CI run, logic with this clear). The misses are the wide gear's
+       (model, clean-clone CI run of 28a460e, with this clear). The misses are the wide gear's
        answer to one count of e soon after the return, as traced in the failure note on short
        cycles after a reference gap.
    * - R6

@@ -88,7 +88,7 @@ row says "own". Random jitter has not been estimated.
 | Shortest locked cycle over 1,000 cycles, locked_short_cycle (%) | own, at most 0.5 | 0.538 (missed) | 0.717 (missed) | 0.658 (missed) | model |
 | Shortest cycle after released droops and sags, droop_release_short (%) | own, at most 1 | 1.64 (missed) | 1.75 (missed) | 1.10 (missed) | model |
 | Shortest cycle after frequency drops, frequency_drop_short (%) | own, at most 1 | 1.24 (missed) | 1.63 (missed) | 0.989 | model |
-| Shortest cycle after reference gaps, reference_gap_short (%) | own, at most 1 | 1.61 (missed) | 1.63 (missed) | 1.45 (missed) | model |
+| Shortest cycle after reference gaps, reference_gap_short (%) | own, at most 1 | 0.51 | 1.46 (missed) | 1.45 (missed) | model, CI run of 28a460e |
 | Shortest cycle after droops early in lock, early_droop_short (%) | own, at most 1 | 1.64 (missed) | 1.55 (missed) | 1.09 (missed) | model |
 | Model gain against a two-code chord (%) | own, at most 10 | 4.10 | 3.75 | 2.84 | model against schematic |
 | Logic bench failures | 0 | 0 of 136 checks | | | RTL on the model |
@@ -99,7 +99,9 @@ row says "own". Random jitter has not been estimated.
 
 The dac, counter and bias benches print no figures of their own. For them the run's report
 gives the worst corner and the range over the three corners, and the tt and ff_cold cells above
-give that range. The figures of the frequency drops, reference gaps and early droops are the
+give that range. The reference-gap row comes from the clean-clone CI run of 28a460e, whose
+logic resumes at the held code after a gap, and every other figure of that run matched the run
+above. The figures of the frequency drops, reference gaps and early droops are the
 model bench's r1_short_pct, gap_short_pct and early_droop_short_pct, and the model bench lists
 every case that misses.
 

@@ -129,14 +129,16 @@ against 800.4 MHz at code 183 of band 2, at tt).
 | `droop_release_short_pct` | 1.64 (missed) | 1.75 (missed) | 1.10 (missed) | own, at most 1 |
 | `r1_short_pct`, `r1_misses` | 1.24 (missed), 4 of 60 | 1.63 (missed), 8 of 60 | 0.989, 0 of 60 | own, at most 1 |
 | `early_droop_short_pct` | 1.64 (missed) | 1.55 (missed) | 1.09 (missed) | own, at most 1 |
-| `gap_short_pct`, `gap_misses` | 1.61 (missed), 1 of 27 | 1.63 (missed), 3 of 27 | 1.45 (missed), 10 of 27 | own, at most 1 |
+| `gap_short_pct`, `gap_misses` | 0.512, 0 of 27 | 1.46 (missed), 1 of 27 | 1.45 (missed), 10 of 27 | own, at most 1 |
 | `gain_error_pct` | 4.10 | 3.75 | 2.84 | own, at most 10 |
 | `step_error_pct`, `step_short_pct` | 0.064, 2.02 | 0.072, 2.09 | 0.037, 2.19 | none set |
 | `band_change_relock_us` | 0.34 | 99 (11 to 12 never settles) | 0.42 | none set |
 | `ramp_lock_losses` | 0 of 6 | 0 of 6 | 0 of 6 | 0 |
 | CPU, s (block runs) | 441 (431) | 481 (471) | 433 (422) | 600 |
 
-The relock sweep's count is the cases within 1.5 us. The rows that judge `r1_short_pct`,
+The gap figures come from the clean-clone CI run of 28a460e, whose logic
+resumes at the held code after a gap; every other figure of that run matched. The relock
+sweep's count is the cases within 1.5 us. The rows that judge `r1_short_pct`,
 `gap_short_pct` and `early_droop_short_pct` are frequency_drop_short, reference_gap_short and
 early_droop_short.
 
@@ -146,7 +148,7 @@ The bench lists these misses:
 |---|---|---|---|
 | Frequency drops (R1) | N = 8: 3 and 4 % for 10 cycles, 6 and 8 % for 5 cycles, 1.244 % each | N = 8: 2.5, 3 and 4 % for 10 cycles, 4, 6 and 8 % for 5 cycles, 1.211 to 1.631 %; N = 12: 2.5 and 3 % for 5 cycles, 1.058 and 1.059 % | none |
 | Droops early in lock (case 3) | N = 8 after a ratio change, 0 and 5 cycles after the lock flag, 1.641 %; N = 16 after a ratio change, 0 to 40 cycles after it, 1.268 to 1.288 % | N = 8 after a warm start, 0 to 10 cycles after it, 1.146 %; N = 16 after a ratio change, 0 to 20 cycles after it, 1.522 to 1.549 % | N = 8 after a warm start, 0 to 10 cycles after it, 1.087 %; N = 16 after a ratio change, 0, 5 and 40 cycles after it, 1.002 to 1.006 % |
-| Reference gaps (R5) | N = 8, 20 periods, 1.606 % | N = 8, 20 and 60 periods, 1.631 %; N = 12, 60 periods, 1.059 % | N = 8, 1 to 20 periods (7 gaps), 1.445 %; N = 12, 1 to 2 periods (3 gaps), 1.007 % |
+| Reference gaps (R5) | none | N = 12, 60 periods, 1.460 % | N = 8, 1 to 20 periods (7 gaps), 1.445 %; N = 12, 1 to 2 periods (3 gaps), 1.007 % |
 
 The misses are open, and the reasons below are those found so far:
 
