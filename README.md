@@ -105,18 +105,20 @@ above. The figures of the frequency drops, reference gaps and early droops are t
 model bench's r1_short_pct, gap_short_pct and early_droop_short_pct, and the model bench lists
 every case that misses.
 
-The whole `.ci/run` took 26 min 36 s of wall time and 140 CPU-minutes (138.4 user and 1.9
-system) on 8 cores, within the 30 minutes and 180 CPU-minutes that CI may take. The sign-off run
-alone took 1498 s of wall time and 8268 s of CPU. Two other sessions ran ngspice on the same
-machine during the run, with a load average of up to about 11.7, so these times are if anything
-high. The earlier clean-clone CI run of 90f1f25 took 50 minutes and 346 CPU-minutes on a machine
-about twice as slow, over both limits, so the margin depends on the machine. In the run of
-66ad380 the closed-loop transients took 8.1 to 9.5 CPU-minutes a corner (loop) and 9.0 to 11.0
-(droop), against 15 each.
+Three clean-clone runs of `.ci/run` on 8 cores, each with an empty HOME, gave these times against
+the 30 minutes and 180 CPU-minutes that CI may take:
 
-That run ended in SIGNOFF FAIL rather than OPEN for one reason beyond the open rows: nothing failed
-any more under the pending row of model_agreement, and signoff requires such a row to be removed.
-It has been removed since. The open items are in `signoff/pending`.
+| Run | Wall | CPU-minutes | Closed-loop transients (CPU-min a corner) | Machine |
+|---|---|---|---|---|
+| 66ad380 | 26 min 36 s | 140 | loop 8.1 to 9.5, droop 9.0 to 11.0 | two other ngspice sessions beside it |
+| 28a460e | 30 min 14 s | 161 | loop 10.2 to 12.5, droop 10.5 to 14.2 | one other ngspice session beside it for most of the run |
+| 6e27024 | 26 min 21 s | 155 | loop 9.4 to 11.5, droop 9.8 to 13.6 | quiet |
+
+The run of 6e27024 exited 0 with SIGNOFF OPEN, with every failing item on the pending list. The
+run of 66ad380 ended in SIGNOFF FAIL, because nothing failed any more under the pending row of
+model_agreement, and signoff requires such a row to be removed. The earlier clean-clone run of
+90f1f25 took 50 minutes and 346 CPU-minutes on a machine about twice as slow, over both limits,
+so the margin depends on the machine. The open items are in `signoff/pending`.
 
 ## Running it
 

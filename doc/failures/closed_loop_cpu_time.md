@@ -539,3 +539,23 @@ is left would move a figure or a tolerance:
 
 The droop transient took 8.30, 6.81 and 10.55 CPU-minutes here (x3a) against 23.07, 20.70 and
 24.93 in the CI run of 90f1f25, so the machine and its load count for more than any cut above.
+
+## Clean-clone CI runs of 28a460e and 6e27024
+
+Both runs are of the same circuits and benches as 66ad380, with the reference-gap change in the
+logic. The run of 28a460e had one other session running ngspice beside it for most of its time.
+The run of 6e27024 had the machine to itself.
+
+| Part (CPU-min), tt / ss_hot / ff_cold | 28a460e | 6e27024 |
+|---|---|---|
+| loop transient | 11.59 / 10.21 / 12.53 | 10.81 / 9.38 / 11.52 |
+| droop transient | 11.57 / 10.51 / 14.22 | 10.36 / 9.78 / 13.58 |
+| loop's block tables | 4.35 / 5.94 / 5.65 | 3.98 / 5.45 / 5.17 |
+| ring points, loop | 1.37 / 1.66 / 4.27 | 1.36 / 1.57 / 4.16 |
+| ring points, droop | 1.55 / 1.46 / 4.61 | 1.51 / 1.41 / 4.22 |
+| model bench, in all | 8.12 / 9.15 / 7.86 | 8.27 / 8.11 / 7.12 |
+| whole `.ci/run`, wall and CPU | 30 min 14 s, 161 | 26 min 21 s, 155 |
+
+The quiet run took more CPU than the run of 66ad380 beside two other sessions (155 against 140
+CPU-minutes), so run-to-run spread on this machine is about a tenth. The droop transient at
+ff_cold, 13.58 CPU-minutes, has the least margin against its 15.
