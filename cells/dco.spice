@@ -1,7 +1,10 @@
 .subckt dco vg sel2 sel1 sel0 start clk_int tap vdd vss
 
 * HEADER
-* Four slices, each a degenerated pfet_01v8 on vg in parallel with a poly floor resistor.
+* Four slices, each a degenerated pfet on vg in parallel with a poly floor resistor. A and B
+* use the standard-Vt pfet_01v8. C and D use a long high-Vt pfet, because at ff and 125 C the
+* standard-Vt pfets still conducted at code 255 and held the 3-stage band's slow end too close
+* to the 5-stage top.
 * Slice A always runs, B joins in the 5- and 3-stage bands, C and D in the 3-stage band. The
 * header current then steps 1 : 2 : 4 with the band, which puts the bands further apart than the
 * ring lengths alone would. C and D follow the 3-stage flop. B follows the 5- and 3-stage flops
@@ -11,8 +14,8 @@
 * stage 1 (13 % of a period at tt).
 Xha vring vg vdd vdd vss dco_slice
 Xhb vring vg vdd hb vss dco_slice
-Xhc vring vg vdd hc vss dco_slice
-Xhd vring vg vdd hd vss dco_slice
+Xhc vring vg vdd hc vss dco_slice_cd
+Xhd vring vg vdd hd vss dco_slice_cd
 Xls2 en2 enb2 up2 upb2 vdd vss dco_shift
 Xls1 en1 enb1 up1 upb1 vdd vss dco_shift
 Xn12 q1 q2 up1 up2 onb vdd vss dco_nor4
@@ -125,6 +128,13 @@ XMV vring vg hs nwell sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XRF top vring vss sky130_fd_pr__res_high_po w=0.5 l=46.5 $ 32 kOhm floor, keeps the ring running at code 255 and flattens the slow end
 Chs hs vss 1f
 .ends dco_slice
+
+.subckt dco_slice_cd vring vg nwell top vss
+XRS top hs vss sky130_fd_pr__res_high_po w=1 l=17 $ as in dco_slice
+XMV vring vg hs nwell sky130_fd_pr__pfet_01v8_hvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ high-Vt at 0.3 um, off at vg(255) even at 125 C, so the floor alone sets the slow end
+XRF top vring vss sky130_fd_pr__res_high_po w=0.5 l=46.5 $ as in dco_slice
+Chs hs vss 1f
+.ends dco_slice_cd
 
 .subckt dco_shift in inb out outb vdd vss
 XMNA outb in vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the pfets, flips them with its gate only at vring
