@@ -1,6 +1,6 @@
-# Reworked DCO with the DAC at ff_cold, schematic with junction areas and estimated wire loads.
+# DCO with slices C and D on high-Vt pfets, DAC at ff_cold, schematic with junction areas and estimated wire loads.
 corner ff_cold
-run ring bench build/signoff/dco_top4_ff_cold of the DCO track, as quoted in the DCO note (signoff sim signoff/aclk.toml ring --corner ff_cold, dco as on branch track/dco at commit 79d3904)
+run ring bench build/signoff/dco3_ring_ff_cold of the DCO crossings track (signoff sim signoff/aclk.toml ring --corner ff_cold, dco as on branch track/dco3 at commit 61c0d6e)
 run dac bench lead_dac_ff_cold as quoted in the DAC and bias note, for the filter time constant
 run droop not run at ff_cold, the drop of the hand run build/hand/rel_tt_187.sp at tt is used
 
@@ -13,6 +13,6 @@ droop_90mv_pct 14.0
 
 # Frequencies in MHz from f_hi and the chords k_b*_c* that ring_figures prints in that run.
 codes       0      64      96     128     160     192     224     240     255
-band7   646.5   577.3   522.3   462.7   402.4   344.9   295.0   275.9   263.6
-band5   978.4   909.4   839.2   749.6   656.3   566.5   489.8   461.8   445.6
-band3  1724.2  1485.7  1403.3  1271.7  1118.5   970.0   844.8   801.6   776.8
+band7   646.4   577.2   522.2   462.5   402.3   344.8   294.9   275.8   263.5
+band5   978.0   909.2   838.8   749.3   656.0   566.3   489.6   461.6   445.3
+band3  1687.1  1383.8  1263.8  1119.7   982.9   879.1   808.1   784.0   770.1

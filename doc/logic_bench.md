@@ -41,32 +41,41 @@ runs at one supply only. The DAC is ratiometric, so one transfer serves all thre
 INL is within 0.5 LSB of the straight line at every corner (DAC bench). No ring time constant has
 been measured, so the rings take 0 and follow the supply at once.
 
-The rings are the DCO's with the boost in the 3-stage band, from the ring bench runs
-on the schematic (build/signoff/dco_top4_tt, dco_top4_ss_hot and dco_top4_ff_cold, quoted in the
-DCO note). The dco of those runs is that of commit 79d3904, with the outbuf,
-dac and bias of main at commit 5c80c17. Each run also gives vg at codes 0 and 255. The filter
-time constant is the DAC bench's at the corner (lead_dac_*, quoted in the DAC and bias note). The
-droop gain is the 14.0 % averaged over a 90 mV droop in the hand run at tt
-(build/hand/rel_tt_187.sp). No droop was run by hand at ss_hot or ff_cold, so those rings take
-the same figure.
+The rings are those of the DCO with slices C and D of the header on high-Vt pfets (2 / 0.3 um),
+from the ring bench runs on the schematic build/signoff/dco3_ring_tt, dco3_ring_ss_hot and
+dco3_ring_ff_cold (cells of commit 61c0d6e on branch track/dco3, quoted in the note on the DCO
+crossings, section "Attempt 3 in the closed loop"). Each run also gives vg at codes 0 and 255. The
+filter time constant is the DAC bench's at the corner (lead_dac_*, quoted in the DAC and bias
+note). The droop gain is the 14.0 % averaged over a 90 mV droop in the hand run at tt
+(build/hand/rel_tt_187.sp, an earlier cell). No droop was run by hand at ss_hot or ff_cold, so
+those rings take the same figure.
 
-| Ring | Corner | Band 3 at code 0 (MHz) | Band 7 at code 255 (MHz) |
-|---|---|---|---|
-| typical | tt | 1430.8 | 217.4 |
-| slow | ss_hot | 1357.3 | 192.4 |
-| fast | ff_cold | 1724.2 | 263.6 |
+| Ring | Corner | Band 3 at code 0 (MHz) | Band 3 at code 255 (MHz) | Band 7 at code 255 (MHz) |
+|---|---|---|---|---|
+| typical | tt | 1408.6 | 607.9 | 217.3 |
+| slow | ss_hot | 1354.8 | 504.7 | 192.3 |
+| fast | ff_cold | 1687.1 | 770.1 | 263.5 |
 
 The fast ring reaches above the counter's alias (31 counts a reference cycle, 1.55 GHz) from
-code 0 to code 46 of the 3-stage band, which the alias cases need.
+code 0 to code 28 of the 3-stage band, which the alias cases need. The alias start at code 0
+began at 1687 MHz and locked in band 1 after 6.58 us, and the one at code 28 began at 1554 MHz
+and locked after 6.14 us (run dco3_logic).
 
-With these rings, `signoff sim signoff/aclk.toml logic --out build/signoff/dco_top4_logic` on
-the RTL and model of main at commit 5c80c17 gave 136 checks and no miss. The alias start at
-code 0 began at 1724 MHz and locked in band 1 after 6.46 us, and the one at code 46 began at
-1553 MHz and locked after 6.02 us. An intermediate set of rings from the same cell before its
-keeper was shortened (runs dco_top2_*) gave two misses, relock from N = 12 to 14 on the typical
-ring (5.38 us) and the shortest cycle after a reference loss at N = 8 (0.9841 of the locked
-mean). Those rings had bands 5 and 7 about 1.5 % slower, which moved the band or the lock code of
-both targets.
+With these rings, `signoff sim signoff/aclk.toml logic --out build/signoff/dco3_logic` gave 136
+checks and one miss, refloss_n8.typical.shortest_50 (shortest cycle 0.9838 of the locked mean
+against 0.99). The same miss, with the same figure, comes from rings typed in the same way from
+the clean-clone CI run of 6e27024 (the cell without the change, run build/signoff/ctl_logic on
+a detached checkout of 6e27024). The rings used before, from runs dco_top4_* of the dco of commit
+79d3904, passed every check (clean-clone CI run of 6e27024). The miss thus comes with today's
+cell, whose bands 5 and 7 run 0.1 to 0.3 MHz slower than in the dco_top4 runs, and not with the
+header change, which leaves those bands within 0.05 %. The case locks at code 111 of the 7-stage
+band against 112 with the earlier rings. The control rings were not committed.
+
+Before that, the rings were typed in from runs dco_top4_* (dco of commit 79d3904, the outbuf, dac
+and bias of commit 5c80c17) and gave 136 checks and no miss. An intermediate set of rings from
+the same cell before its keeper was shortened (runs dco_top2_*) gave two misses, relock from
+N = 12 to 14 on the typical ring (5.38 us) and the shortest cycle after a reference loss at N = 8
+(0.9841 of the locked mean).
 
 Earlier runs of the bench used the first-cut DCO's sweeps (build/signoff/lbench_ring_tt,
 lbench_ring_ss_hot and lbench_ring_ff_cold, each stopped in its band changes after the sweep).
