@@ -279,7 +279,7 @@ the 3-stage band by 4.5 %, and 800 MHz then locks at code 21 against 67. The two
 the pulse comes from the enables and slices C and D are off in the 5-stage band. In the 3-stage
 band the steps at 500 and 550 MHz fall to 0.393 and 0.517 %.
 
-The cell in cells/ was not changed. Attempt 3 is a change to the header, so it needs the whole
+The cell in cells/ was not changed for these runs. Attempt 3 is a change to the header, so it needs the whole
 sign-off (the model and logic benches take the rings' lock codes from named runs) before it can
 be taken.
 
@@ -307,3 +307,91 @@ A length of 19 um at 0.42 um would pass the check at all three device corners. T
 was not changed here. Every bench and all the crossing runs above run with the check skipped,
 so they use the kit's negative Pclm for these two devices. The effect of that on the bias was
 not measured. This is a find in the kit's model files.
+
+## Attempt 3 in the closed loop
+
+Attempt 3 was taken into cells/dco.spice as a second slice subcircuit (dco_slice_cd) for Xhc and
+Xhd, commit 61c0d6e on branch track/dco3. The ring, loop, droop and model benches were then run
+at tt, ss_hot and ff_cold with `signoff sim signoff/aclk.toml BENCH --corner C`, runs
+dco3_BENCH_C in build/signoff of three checkouts of that commit (schematic, model rows from the
+model fitted to the bench's own block runs). The figures before are those of the clean-clone
+CI run of 6e27024, which has today's cell. An earlier clean-clone CI run with the same inputs
+printed the same figures in all four benches, CPU times aside, so these benches show no
+run-to-run noise and every difference below comes from the change.
+
+| Row | Limit | tt before | tt after | ss_hot before | ss_hot after | ff_cold before | ff_cold after |
+|---|---|---|---|---|---|---|---|
+| range_low | at most 400 MHz | 217.4 | 217.3 | 192.3 | 192.3 | 263.5 | 263.5 |
+| range_high | at least 800 MHz | 1429.6 | 1408.6 | 1355.6 | 1354.8 | 1722.6 | 1687.1 |
+| overlap_7_5 | at least 10 % | 41.48 | 41.50 | 30.68 | 30.70 | 45.09 | 45.16 |
+| overlap_5_3 | at least 10 % | 23.48 | 25.20 | 13.96 | 18.26 | 25.83 | 26.99 |
+| band_change_restart | at least 12 | 12 | 12 | 12 | 12 | 12 | 12 |
+| band_change_pulse | at least 40 % | 43.10 | 42.94 | 41.55 | 41.54 | 40.25 | 40.15 |
+| fine_step | at most 0.5 % | 0.456 | 0.456 | 0.412 | 0.408 | 0.483 | 0.483 |
+| loop_preset_offset | 1.0 to 1.5 % | 1.067 | 1.312 | 1.150 | 1.276 | 1.136 | 1.030 |
+| lock_cycles | at most 40 | 22 | 24 | 24 | 24 | 23 | 23 |
+| lock_ferr | at most 0.5 % | 0.227 | 0.0407 | 0.0745 | 0.0772 | 0.0281 | 0.0250 |
+| loop_narrow_held | at least 16 | 24 | 22 | 22 | 22 | 23 | 23 |
+| model_agreement | at most 20 % | 4.986 | 6.820 | 1.976 | 3.505 | 4.067 | 4.246 |
+| power | at most 2 mW | 0.933 | 0.940 | tt only | | | |
+| droop_drop, droop_drop_high | 2.5 to 12 % | 11.13 | 10.07 | 9.099 | 9.381 | 8.706 | 8.732 |
+| droop_short | at most 1 % | 0.340 | 0.433 | 0.139 | 0.176 | 0.705 | 0.620 |
+| cold_lock | at most 10 us | 6.665 | 6.665 | 5.925 | 6.025 | 6.405 | 6.405 |
+| relock | at most 1.5 us | 1.000 | 1.240 | 2.260 | 2.220 | 1.080 | 1.080 |
+| bandwidth_narrow | 0.3 to 0.7 MHz | 0.492 | 0.493 | 0.524 | 0.524 | 0.486 | 0.484 |
+| bandwidth_wide | at most 5 MHz | 2.563 | 2.550 | 2.492 | 2.925 | 2.997 | 2.995 |
+| ferr_mean | at most 0.05 % | 0.0175 | 0.0168 | 0.0143 | 0.0133 | 0.0190 | 0.0193 |
+| model_gain_chord | at most 10 % | 4.100 | 3.932 | 3.751 | 3.684 | 2.843 | 1.503 |
+| locked_short_cycle | at most 0.5 % | 0.538 | 0.542 | 0.717 | 0.715 | 0.658 | 0.658 |
+| droop_release_short | at most 1 % | 1.639 | 1.640 | 1.748 | 1.717 | 1.099 | 1.472 |
+| frequency_drop_short | at most 1 % | 1.244 | 1.247 | 1.631 | 1.632 | 0.989 | 0.990 |
+| reference_gap_short | at most 1 % | 0.512 | 0.515 | 1.460 | 0.790 | 1.445 | 1.446 |
+| early_droop_short | at most 1 % | 1.641 | 1.645 | 1.549 | 1.147 | 1.087 | 1.089 |
+
+The jitter row printed no figure in any run, before or after, because the estimate is not built
+yet.
+
+Every row that passes today still passes at all three corners, and no row misses at a corner
+where it was met before. What moved:
+
+- The 3-stage band, as in the ring-bench runs of attempt 3 above. The ring figures of
+  dco3_ring_tt, dco3_ring_ss_hot and dco3_ring_ff_cold equal those of cross3_a3_tt,
+  cross3_a3_ss_hot and cross3_a3_ff_cold to the digits quoted there. Bands 5 and 7 move by less
+  than 0.05 %.
+- The 3-stage lock codes. The loop run presets code 155 against 185 at tt and 109 against 146
+  at ss_hot, and the droop run locks at 152 against 183 and at 105 against 142. ff_cold locks
+  800 MHz in the 5-stage band, as before.
+- The loop at tt. The preset offset rises from 1.07 to 1.31 % and K falls from 0.071 to 0.061
+  counts per LSB. Lock takes 24 cycles against 22, the narrow gear holds 22 cycles against 24,
+  and the model agreement falls from 4.99 to 6.82 %. At ss_hot K rises from 0.049 to 0.055 and
+  the agreement falls from 1.98 to 3.50 %.
+- The droop at tt. The drop falls from 11.13 to 10.07 % and the shortest cycle grows from 0.34
+  to 0.43 %. The kit inverters' stretch printed beside it rises from 7.30 to 8.21 %.
+- The model. Relock at tt takes 1.24 us against 1.00 (limit 1.5 us), the wide gear's bandwidth
+  at ss_hot rises from 2.49 to 2.92 MHz and the gain chord's error at ff_cold falls from 2.84 to
+  1.50 %.
+- Misses that stay misses. reference_gap_short at ss_hot falls from 1.46 % (1 of 27 cases) to
+  0.790 % (none), so that corner now meets it. early_droop_short at ss_hot falls from 1.55 to
+  1.15 %. droop_release_short at ff_cold rises from 1.10 to 1.47 %. At ff_cold every lock
+  point is in bands 5 and 7, so the change reaches that case only through the model's tables
+  and fit at that corner. The path was not traced.
+
+The crossing at ff, 125 C and 1.71 V was run again with the committed cell (run dco3_ring_ff_hot,
+`--corner ff_cold --at temp=125 --at vdd=1.71`). It gave overlap_53 of 11.31 % and the same
+figures as cross3_a3_ff_hot, with the narrowest pulse still 39.81 %. The bench at ss and -40 C
+(run dco3_ring_ss_cold) again restarted 6 of 12 changes and gave no f_min, fine step or
+narrowest pulse, as cross3_ss_cold did. The long runs there were not repeated.
+
+The logic bench's rings were typed in again from the three ring runs. The logic bench gave 136
+checks and one miss, refloss_n8.typical.shortest_50 (0.9838 of the locked mean against 0.99).
+Rings typed in from the CI run of 6e27024 give the same miss with the same figure, so it comes
+with today's cell rather than with the change (note on the logic bench, section Rings).
+`make test` passed.
+
+Verdict. Attempt 3 meets the 5-to-3 overlap at the crossing and holds every ring, loop, droop
+and model row that passes today at tt, ss_hot and ff_cold on the schematic. It is ready to
+land with three caveats. The band_change_pulse margin at ff_cold falls to 0.15 %. The logic
+bench's new rings bring the refloss_n8 miss, which the old rings hid and which needs a pending
+row or a fix. The pending rows that quote the relock figure at tt, reference_gap_short and the
+crossings must be updated. The other crossings (the long runs at ss and -40 C and the two
+passives headers) were not run again with the committed cell, and no extracted layout was run.

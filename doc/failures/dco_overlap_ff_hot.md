@@ -1,0 +1,29 @@
+# 5-to-3 overlap at ff, 125 C and 1.71 V
+
+## What failed
+
+At the crossing ff, 125 C and 1.71 V the 5-to-3 band overlap was 3.80 % against the
+specification's 10 % (ring bench run cross3_ff_hot, schematic). The three corners of the
+sign-off meet the row.
+
+## Cause
+
+At code 255 the four standard-Vt pfets of the header slices still conduct at 125 C and carry
+28 % of the 3-stage band's current, so the band's slow end sits just under the 5-stage top. The
+trace is in the note on the DCO crossings.
+
+## Attempts
+
+| Attempt | Target | Before | Change | Result |
+|---|---|---|---|---|
+| 1 | overlap_53 10 % at the crossing | 3.80 % | slices C and D on pfet_01v8_hvt 2 / 0.15 um | 9.68 %, short |
+| 2 | the same | 3.80 % | as 1, floors 40 kOhm | 14.26 %, band_change_pulse 39.72 % at ff_cold |
+| 3 | the same | 3.80 % | slices C and D on pfet_01v8_hvt 2 / 0.3 um | 11.31 %, every ring row held (hand copies of the cell) |
+| 3 in the cell | every row at tt, ss_hot and ff_cold | CI run of 6e27024 | attempt 3 in cells/dco.spice, commit 61c0d6e | 11.31 % at the crossing, every row that passes today still passes in the ring, loop, droop and model benches (runs dco3_*) |
+
+## Fix
+
+Attempt 3, taken into the cell on branch track/dco3. The narrowest band-change pulse at
+ff_cold keeps 0.15 % of margin. The logic bench's rings from the new ring runs show one miss
+(refloss_n8.typical.shortest_50), which rings typed in from today's cell without the change
+show as well.
