@@ -10,9 +10,11 @@ slows within a cycle. Code 0 (vg = 0) is the fastest setting of a band and code 
 
 ### Header
 
-The header is four equal slices in parallel. Each slice is a pfet_01v8 (2 / 0.15 um) on vg with
-a 5.9 kOhm res_high_po in its source, and beside it a 32 kOhm res_high_po floor from the slice's
-top to vring.
+The header is four slices in parallel. Each slice is a pfet on vg with a 5.9 kOhm res_high_po in
+its source, and beside it a 32 kOhm res_high_po floor from the slice's top to vring. Slices A and
+B use a pfet_01v8 of 2 / 0.15 um. Slices C and D use a pfet_01v8_hvt of 2 / 0.3 um, which is off
+at code 255 even at ff and 125 C, where the standard-Vt device left the 5-to-3 overlap at 3.80 %
+(note on the DCO crossings).
 
 - The source resistor makes the slice's current close to linear in vg, so one LSB moves the
   frequency by about the same share over the slow half of a band.
@@ -152,6 +154,12 @@ Same runs as above.
 | 700 | 3, 214, 0.426 | 3, 179, 0.402 | 5, 144, 0.416 |
 | 750 | 3, 198, 0.426 | 3, 162, 0.402 | 5, 128, 0.354 |
 | 800 | 3, 183, 0.449 | 3, 141, 0.305 | 5, 110, 0.354 |
+
+The table is from the cell with standard-Vt pfets in every slice. With slices C and D on high-Vt
+pfets (ring runs dco3_ring_tt, dco3_ring_ss_hot and dco3_ring_ff_cold, schematic) the 3-stage
+lock codes fall. 700, 750 and 800 MHz lock at codes 190, 170 and 152 at tt, and 600 to 800 MHz
+lock at codes 186, 163, 143, 124 and 106 at ss_hot, with steps of 0.35 to 0.40 %. The 5- and
+7-stage lock points do not move. The boost's share at the new ss_hot codes was not measured.
 
 The largest step is 0.483 % at ff_cold (400 MHz in the 7-stage band), against the 0.5 % of
 the fine_step row and the 0.3 % we aimed for. At ss_hot the boost still adds 0.5 % at code 144,
