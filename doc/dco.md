@@ -43,7 +43,7 @@ resistor, enabled with slices C and D.
   threshold above vg. The boost then conducts mainly while vg is low. At ss_hot the top of the
   band rises by about 45 %, and the boost adds 0.8 % at code 128 and 0.5 % at code 144, next
   to the lowest lock code of the 3-stage band (141). These are hand runs, build/hand/top/f2_*
-  against t4nob_*, of the cell with and without the boost. At tt the lock codes are 180 and above.
+  against t4nob_*, of the cell with and without the boost. With standard-Vt pfets in every slice the tt lock codes were 180 and above.
 - The follower's load (0.42 / 0.5 um) must lift bgate as fast as vg rises. With a 0.42 / 4 um
   load bgate lagged a rising vg by more than 8 ns, so after a step up in code the ring stayed
   fast for several reference cycles (see the note on the top speed). With the present load a
