@@ -559,3 +559,21 @@ The run of 6e27024 had the machine to itself.
 The quiet run took more CPU than the run of 66ad380 beside two other sessions (155 against 140
 CPU-minutes), so run-to-run spread on this machine is about a tenth. The droop transient at
 ff_cold, 13.58 CPU-minutes, has the least margin against its 15.
+
+## Clean-clone CI run of 9053cab
+
+This run has the header change of 61c0d6e, which puts the 800 MHz lock points at lower codes of
+the 3-stage band (152 against 183 at tt). Only light document work ran beside it. The whole
+`.ci/run` took 20 minutes 41 seconds of wall time and 130 CPU-minutes (128.7 user, 1.6 system).
+
+| Part (CPU-min) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| loop transient | 9.10 | 7.95 | 9.41 |
+| droop transient | 9.70 | 8.18 | 10.72 |
+| loop's block tables | 4.06 | 4.04 | 4.49 |
+| ring points, loop | 1.49 | 1.36 | 2.17 |
+| ring points, droop | 1.51 | 1.12 | 2.27 |
+| model bench, in all | 6.98 | 7.35 | 6.53 |
+
+The ring points at ff_cold took about half the time of the earlier runs. We did not look into
+why, beyond the change of cell.
