@@ -59,39 +59,46 @@ logic that this clock times slows under the same step, so drop_pct can be read a
 
 ## Results
 
-The current figures are from the clean-clone CI run of 66ad380 (schematic, with the model of
-agree_pct fitted to block runs of the same run). The CPU minutes were taken while two other
-sessions ran ngspice on the same 8-core machine.
+The current figures are from the clean-clone CI run of 9053cab (schematic, with the model of
+agree_pct fitted to block runs of the same run), whose dco has slices C and D of the header on
+high-Vt pfets. No other heavy work ran on the 8-core machine during the run.
 
 | Loop entry | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Preset (preset_code, preset_offset_pct) | band 2, code 185, 791.46 MHz, 1.07 % slow | band 2, code 146, 790.80 MHz, 1.15 % slow | band 1, code 112, 790.91 MHz, 1.14 % slow |
-| K (counts per LSB), GAIN | 0.0710, 73 | 0.0490, 50 | 0.0556, 57 |
-| lock_cycles | 22 | 24 | 23 |
-| ferr16_pct | 0.227 | 0.075 | 0.028 |
-| narrow_held_cycles | 24 | 22 | 23 |
-| power_mw | 0.933 | 0.869 | 1.035 |
-| agree_pct (at most 20) | 4.99 | 1.98 | 4.07 |
-| Gap, where, and peak (cycles) | 0.10 at 1491.6 ns, peak 2.02 | 0.07 at 491.7 ns, peak 3.60 | 0.14 at 931.6 ns, peak 3.51 |
-| Gray bit delays, g4 to g0 (ns) | 0.353, 0.358, 0.360, 0.257, 0.310 | 0.485, 0.496, 0.497, 0.351, 0.420 | 0.258, 0.271, 0.275, 0.189, 0.237 |
-| Transient, ring points, block tables (CPU-min) | 9.10, 1.49, 3.65 | 8.12, 1.85, 4.71 | 9.53, 4.12, 4.74 |
+| Preset (preset_code, preset_offset_pct) | band 2, code 155, 789.50 MHz, 1.31 % slow | band 2, code 109, 789.80 MHz, 1.28 % slow | band 1, code 112, 791.76 MHz, 1.03 % slow |
+| K (counts per LSB), GAIN | 0.0613, 63 | 0.0553, 57 | 0.0554, 57 |
+| lock_cycles | 24 | 24 | 23 |
+| ferr16_pct | 0.041 | 0.077 | 0.025 |
+| narrow_held_cycles | 22 | 22 | 23 |
+| power_mw | 0.940 | 0.874 | 1.035 |
+| agree_pct (at most 20) | 6.82 | 3.50 | 4.25 |
+| Gap, where, and peak (cycles) | 0.21 at 1311.6 ns, peak 3.14 | 0.13 at 571.7 ns, peak 3.58 | 0.15 at 1491.6 ns, peak 3.42 |
+| Gray bit delays, g4 to g0 (ns) | 0.350, 0.355, 0.358, 0.253, 0.310 | 0.485, 0.493, 0.496, 0.350, 0.421 | 0.255, 0.266, 0.275, 0.189, 0.238 |
+| Transient, ring points, block tables (CPU-min) | 9.10, 1.49, 4.06 | 7.95, 1.36, 4.04 | 9.41, 2.17, 4.49 |
 
 | Droop entry | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Preset (preset_code, preset_offset_pct) | band 2, code 183, 799.14 MHz, 0.11 % slow | band 2, code 142, 800.56 MHz, 0.07 % fast | band 1, code 109, 799.50 MHz, 0.06 % slow |
-| K (counts per LSB), GAIN | 0.0720, 74 | 0.0464, 48 | 0.0542, 56 |
-| T_lock, T2 (ps) | 1251.17, 1407.82 | 1249.21, 1374.25 | 1249.01, 1368.11 |
-| drop_pct (at least 2.5, and at most 12 by our own row) | 11.13 | 9.10 | 8.71 |
-| short_pct (at most 1), where | 0.34 at 1270.8 ns | 0.14 at 1253.3 ns | 0.70 at 1276.3 ns |
-| cell_stretch_pct, chain delay before and in the droop | 7.30, 378.6 to 406.2 ps | 9.57, 481.6 to 527.6 ps | 7.70, 309.5 to 333.3 ps |
-| Transient, ring points (CPU-min) | 10.30, 1.08 | 8.98, 1.19 | 11.01, 4.55 |
+| Preset (preset_code, preset_offset_pct) | band 2, code 152, 799.24 MHz, 0.09 % slow | band 2, code 105, 801.50 MHz, 0.19 % fast | band 1, code 109, 799.55 MHz, 0.06 % slow |
+| K (counts per LSB), GAIN | 0.0631, 65 | 0.0565, 58 | 0.0550, 56 |
+| T_lock, T2 (ps) | 1250.95, 1391.10 | 1248.23, 1377.45 | 1249.09, 1368.59 |
+| drop_pct (at least 2.5, and at most 12 by our own row) | 10.07 | 9.38 | 8.73 |
+| short_pct (at most 1), where | 0.43 at 1267.4 ns | 0.18 at 1274.3 ns | 0.62 at 1271.3 ns |
+| cell_stretch_pct, chain delay before and in the droop | 8.21, 380.2 to 411.5 ps | 10.03, 480.8 to 529.0 ps | 8.09, 305.9 to 330.6 ps |
+| Transient, ring points (CPU-min) | 9.70, 1.51 | 8.18, 1.12 | 10.72, 2.27 |
 
 Every figure in these tables that a row judges is met at every corner. Every closed-loop
-transient took 8.1 to 11.0 CPU-minutes, under the 15 a corner. At ff_cold the ring points took
-4.12 and 4.55 CPU-minutes against 1.1 to 1.9 at the other corners, because band 1 is searched as
-well and a point whose operating point falls back is run again with the next guess. Each run
-made four such retries, and three points found their operating point only with the third guess
-(code 120, a K point of the loop run, and the droop run's preset code 109 and K point 117).
+transient took 7.95 to 10.72 CPU-minutes, under the 15 a corner. At ff_cold the ring points took
+2.17 and 2.27 CPU-minutes against 1.1 to 1.5 at the other corners, because band 1 is searched as
+well and a point whose operating point falls back is run again with the next guess. The run's
+printed figures do not say how many retries were made. In the clean-clone CI run of 66ad380,
+with the cell before the header change, the same points took 4.12 and 4.55 CPU-minutes with
+four retries in each run.
+
+Against that run of the earlier cell the 3-stage presets moved to lower codes (155 against 185
+at tt, 109 against 146 at ss_hot in the loop entry), K fell at tt from 0.071 to 0.061 and rose
+at ss_hot from 0.049 to 0.055 counts per LSB, and the ff_cold runs, which stay in band 1, moved
+little. The comparison row by row is in the note on the DCO crossings, section "Attempt 3 in
+the closed loop".
 
 The agreement is met with a wide margin in this run, but it has moved between runs by more than
 the limit. It turns on one count of e at the gear change: when the deck and the model differ by
@@ -146,8 +153,8 @@ is measured on the `aclk` top at every code the loop can reach:
 - The same transient gives the delay from a clk_out rising edge to the change of each Gray bit
   at the logic's inputs (`count_delay`, see the measurement note). The replay's logic port
   delivers each bit's change that long after the model's ring edge, because the model's counter
-  changes on the ring edge itself. The delays were 0.19 to 0.28 ns at ff_cold, 0.26 to 0.36 ns at
-  tt and 0.35 to 0.50 ns at ss_hot, with g1 the fastest bit (clean-clone CI run of 66ad380,
+  changes on the ring edge itself. The delays were 0.19 to 0.28 ns at ff_cold, 0.25 to 0.36 ns at
+  tt and 0.35 to 0.50 ns at ss_hot, with g1 the fastest bit (clean-clone CI run of 9053cab,
   schematic).
 - `model/agree/build_agree.sh` builds the replay with the deck's RATIO, BAND, CODE, GAIN,
   FREEZE_MAX and BIAS_CYCLES, so the model runs the same host and logic as the deck.
@@ -191,14 +198,17 @@ CPU time, fourth round).
 
 | Run (schematic) | Ring points at tt, ss_hot, ff_cold | Transient at tt, ss_hot, ff_cold |
 |---|---|---|
-| Clean-clone CI run of 66ad380, loop | 1.49, 1.85, 4.12 min | 9.10, 8.12, 9.53 min |
-| Clean-clone CI run of 66ad380, droop | 1.08, 1.19, 4.55 min | 10.30, 8.98, 11.01 min |
+| Clean-clone CI run of 9053cab, loop | 1.49, 1.36, 2.17 min | 9.10, 7.95, 9.41 min |
+| Clean-clone CI run of 9053cab, droop | 1.51, 1.12, 2.27 min | 9.70, 8.18, 10.72 min |
+| Clean-clone CI run of 66ad380 (earlier cell), loop | 1.49, 1.85, 4.12 min | 9.10, 8.12, 9.53 min |
+| Clean-clone CI run of 66ad380 (earlier cell), droop | 1.08, 1.19, 4.55 min | 10.30, 8.98, 11.01 min |
 | Clean-clone CI run of 90f1f25 (older), loop | 3.41, 3.76, 8.55 min | 21.78, 19.67, 22.25 min |
 | Clean-clone CI run of 90f1f25 (older), droop | 3.25, 3.30, 8.65 min | 23.07, 20.70, 24.93 min |
 
-The run of 90f1f25 was made on a machine about twice as slow as the one behind the run of
-66ad380, so its minutes compare only with runs made there. Both ran every bench side by side,
-and in the run of 66ad380 two other sessions ran ngspice on the same machine.
+The run of 90f1f25 was made on a machine about twice as slow as the one behind the runs of
+66ad380 and 9053cab, so its minutes compare only with runs made there. Every run ran every bench
+side by side. In the run of 66ad380 two other sessions ran ngspice on the same machine, while
+the run of 9053cab had the machine to itself.
 
 ## CI time
 
@@ -208,30 +218,41 @@ in the order of the rows, so the locked rows' benches (ring, DAC, counter, bias,
 model) start first. On 8 cores the wall time is set by the longest run, a loop transient, plus
 the short runs ahead of it. On 2 cores it is the CPU total divided by two.
 
-In the clean-clone CI run of 66ad380 the whole `.ci/run` took 26 min 36 s of wall time and 140.3
-CPU-minutes on 8 cores. The sign-off run took 1498 s of wall time and 137.8 CPU-minutes of that
-(8168 s user and 100 s system), and the build and the tests the other 2.5. This is within the
-30 minutes and 180 CPU-minutes that CI may take. Two other sessions ran ngspice on the machine
-during the run, with a load average of up to about 11.7, so the times are if anything high. The
-clean-clone CI run of 90f1f25 took 50 minutes and 346 CPU-minutes on a machine about twice as
-slow, over both, so the margin depends on the machine.
+In the clean-clone CI run of 9053cab the whole `.ci/run` took 20 min 41 s of wall time and 130.3
+CPU-minutes on 8 cores. The sign-off run took 1145 s of wall time and 128.0 CPU-minutes of that
+(7593 s user and 85 s system), and the build and the tests the other 2.3. This is within the
+30 minutes and 180 CPU-minutes that CI may take. No other heavy work ran on the machine during
+the run.
 
-The loop, droop and model benches print their own CPU time (CPU-minutes, ngspice included):
+| Clean-clone CI run | Wall | CPU-minutes | Closed-loop transients (CPU-min a corner) | Machine |
+|---|---|---|---|---|
+| 9053cab | 20 min 41 s | 130.3 | loop 7.95 to 9.41, droop 8.18 to 10.72 | quiet |
+| 6e27024 (earlier cell) | 26 min 21 s | 155.2 | loop 9.38 to 11.52, droop 9.78 to 13.58 | quiet |
+| 66ad380 (earlier cell) | 26 min 36 s | 140.3 | loop 8.12 to 9.53, droop 8.98 to 11.01 | two other ngspice sessions, load average up to about 11.7 |
+
+The two quiet runs differ by about 25 CPU-minutes, and the loaded run of 66ad380 lies between
+them. The dco changed between 6e27024 and 9053cab, and what made the difference was not traced.
+The clean-clone CI run
+of 90f1f25 took 50 minutes and 346 CPU-minutes on a machine about twice as slow, over both
+limits, so the margin depends on the machine.
+
+The loop, droop and model benches print their own CPU time (CPU-minutes, ngspice included, run
+of 9053cab):
 
 | Part | tt | ss_hot | ff_cold | Three corners |
 |---|---|---|---|---|
-| loop, transient | 9.10 | 8.12 | 9.53 | 26.75 |
-| loop, ring points | 1.49 | 1.85 | 4.12 | 7.46 |
-| loop, block tables for the model | 3.65 | 4.71 | 4.74 | 13.10 |
-| droop, transient | 10.30 | 8.98 | 11.01 | 30.29 |
-| droop, ring points | 1.08 | 1.19 | 4.55 | 6.82 |
-| model, block runs | 7.19 | 7.84 | 7.04 | 22.07 |
-| model, whole bench (block runs included) | 7.35 | 8.02 | 7.22 | 22.59 |
-| Printed in all (model as a whole bench) | | | | 107.0 |
+| loop, transient | 9.10 | 7.95 | 9.41 | 26.46 |
+| loop, ring points | 1.49 | 1.36 | 2.17 | 5.02 |
+| loop, block tables for the model | 4.06 | 4.04 | 4.49 | 12.59 |
+| droop, transient | 9.70 | 8.18 | 10.72 | 28.60 |
+| droop, ring points | 1.51 | 1.12 | 2.27 | 4.90 |
+| model, block runs | 6.33 | 7.17 | 6.67 | 20.17 |
+| model, whole bench (block runs included) | 6.53 | 7.35 | 6.98 | 20.86 |
+| Printed in all (model as a whole bench) | | | | 98.4 |
 
 The ring, dac (three corners and ten mismatch samples), counter and bias benches print no CPU
 time, and neither do the logic, reset and freeze commands. The loop and droop figures leave out
 the logic builds, the timing runs, the figures and the replays. All of these together took the
-other 30.8 CPU-minutes of the sign-off run, which the run does not split further. The run
-records no wall time for each bench either, so which run set the 25 minutes of the sign-off run
+other 29.6 CPU-minutes of the sign-off run, which the run does not split further. The run
+records no wall time for each bench either, so which run set the 19 minutes of the sign-off run
 was not seen.
