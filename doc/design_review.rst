@@ -8,8 +8,8 @@ to. A second reading of the plan added cases S1 to S4, and a review of the first
 transistors (the landed design, read cell by cell with the logs of its sign-off run) added D1 to
 D7. Each row names the test or run that covers it, or the later work that will. Figures are from
 the schematic unless a row says model or behavioural ring. Those marked "CI run" come from the
-clean-clone CI run of 66ad380, the sign-off run that `.ci/run` made in a clean clone of that
-commit with an empty HOME.
+clean-clone CI run of 9053cab, the sign-off run that `.ci/run` made in a clean clone of that
+commit with an empty HOME. Its dco has slices C and D of the header on high-Vt pfets.
 
 .. list-table::
    :header-rows: 1
@@ -31,8 +31,8 @@ commit with an empty HOME.
        cycles of dither do not). Droop bench on transistors, where the freeze fires on the first
        short count and holds the code through a 24-cycle droop at every corner. Model R1 sweep
        (drops of 2.5 to 8 % held 5 to 100 cycles at N = 8, 12 and 16): 56, 52 and 60 of 60
-       cases keep every cycle within 1 % at tt, ss_hot and ff_cold, worst 1.24, 1.63 and
-       0.989 % (CI run). The sweep is held by our own row frequency_drop_short (at most 1 %),
+       cases keep every cycle within 1 % at tt, ss_hot and ff_cold, worst 1.25, 1.63 and
+       0.990 % (CI run). The sweep is held by our own row frequency_drop_short (at most 1 %),
        open at tt and ss_hot, and the model bench lists the misses.
    * - R2
      - After a ratio change from 9 to 8, two counts from windows that closed before the write
@@ -42,8 +42,8 @@ commit with an empty HOME.
        feed the code forward from the DAC search's points, hold the wide gear 24 cycles.
      - A ratio write takes the loop through the count discard and feeds the code forward from
        the DAC search's points. Logic bench: every ordered pair of ratios from 8 to 16 on the
-       typical ring and the fast ring's changes that need a new band (0 failures of 136 checks,
-       CI run). Model relock sweep, held by the relock row: 1.00, 2.26 and 1.08 us at tt,
+       typical ring and the fast ring's changes that need a new band, every one passed (CI run).
+       Model relock sweep, held by the relock row: 1.24, 2.22 and 1.08 us at tt,
        ss_hot and ff_cold against 1.5 (CI run), open at ss_hot with its attempts in the note
        on the relock with K from a flat part of a band.
    * - R3
@@ -55,7 +55,7 @@ commit with an empty HOME.
        the lock flag and only with the 16-cycle count at 16 N +/- 1 and abs(e) of 1 or less, K
        loaded by the warm start.
      - Logic loop-run test with K off by 0.58 to 1.73 times; loop bench on transistors at
-       every corner (lock in 22 to 24 cycles, 0.028 to 0.227 % over cycles 25 to 40, CI run).
+       every corner (lock in 23 to 24 cycles, 0.025 to 0.077 % over cycles 25 to 40, CI run).
    * - R4
      - g[4] rises every 32 ring edges, exactly 2 reference periods at N = 16, so a reference
        toggle sampled on g[4] never changes and lor is set in a healthy lock.
@@ -75,11 +75,13 @@ commit with an empty HOME.
        at the code it held.
      - Warm-start logic test (two counts discarded). Logic bench cases refloss_nN and modes_n12
        (relock within 1.5 us after a 50-period gap, after hold and after stopped). Model gap
-       cases (gaps of 1 to 60 periods, row reference_gap_short): 0, 1 and 10 of 27 cases leave
-       a cycle more than 1 % short at tt, ss_hot and ff_cold, worst 0.51, 1.46 and 1.45 %
-       (model, clean-clone CI run of 28a460e, with this clear). The misses are the wide gear's
-       answer to one count of e soon after the return, as traced in the failure note on short
-       cycles after a reference gap.
+       cases (gaps of 1 to 60 periods, row reference_gap_short): 0, 0 and 10 of 27 cases leave
+       a cycle more than 1 % short at tt, ss_hot and ff_cold, worst 0.51, 0.79 and 1.45 %
+       (model, CI run). The misses are the wide gear's answer to one count of e soon after the
+       return, as traced in the failure note on short cycles after a reference gap. The logic
+       bench's refloss_n8.typical.shortest_50 misses in the CI run, with a shortest cycle of
+       0.9838 of the locked mean against 0.99 from the gap to 32 cycles after the relock, and
+       is the bench's one failure of 136 checks.
    * - R6
      - A beta-multiplier current goes as 1 / (mu R^2), so I R_g puts vg(255) above vdd at ss_hot
        and near 0.8 V at ff_cold.
@@ -96,7 +98,7 @@ commit with an empty HOME.
        the new band's flop asynchronously, two counts are discarded.
      - Ring bench band changes at codes 0 and 255 at every corner, as the rows
        band_change_restart (all 12 restart at every corner) and band_change_pulse (our own,
-       at least 40 %: 43.1, 41.6 and 40.3 % at tt, ss_hot and ff_cold, CI run); warm-start
+       at least 40 %: 42.9, 41.5 and 40.2 % at tt, ss_hot and ff_cold, CI run); warm-start
        logic test (stop before the one-hot and the start pulse). At ss and -40 C the 3-to-5
        change first did not stop, and the enables were reworked (note on the band gate that
        stayed on at ss and -40 C).
@@ -109,7 +111,7 @@ commit with an empty HOME.
      - The continuous phase is in the measurement library with its tests. The loop bench
        replays its run on the model, with tables from the aclk top at the loop's codes, the
        counter's delay for each Gray bit and the start phase matched, and prints agree_pct:
-       4.99, 1.98 and 4.07 % at tt, ss_hot and ff_cold against 20 (CI run), met. The clean-clone
+       6.82, 3.50 and 4.25 % at tt, ss_hot and ff_cold against 20 (CI run), met. The clean-clone
        CI run of 90f1f25 gave 35.5, 11.7 and 18.1 %. One count of e that differs at the gear
        change moves the model 1.46 codes from the deck, and which run it falls in changes from
        run to run (note on the model agreement at the gear change).
@@ -119,8 +121,8 @@ commit with an empty HOME.
      - major
      - Two 64-cycle counts 32 codes apart.
      - The GAIN search (two 64-cycle counts 32 codes apart) is part of the cold start. Model
-       rows cold_lock (6.665, 5.925 and 6.405 us at tt, ss_hot and ff_cold, CI run) and
-       bandwidth_narrow (0.492, 0.524 and 0.486 MHz against 0.3 to 0.7, CI run). The closed-loop
+       rows cold_lock (6.665, 6.025 and 6.405 us at tt, ss_hot and ff_cold, CI run) and
+       bandwidth_narrow (0.493, 0.524 and 0.484 MHz against 0.3 to 0.7, CI run). The closed-loop
        benches' warm start loads K from their own ring points.
    * - S1
      - Locked at N = 16 in the narrow gear, the supply steps down 90 mV and stays. The freeze
@@ -132,8 +134,8 @@ commit with an empty HOME.
      - Logic freeze test with a lasting 5 % step, kept as the rows lasting_step_error and
        lasting_step_recovery of the project's configuration (0.0703 % and 239 cycles, CI run).
        Without the disarm the same case ends 5.1 % slow with the lock flag set. Model case of a
-       lasting 90 mV step at every corner: the clock ends within 0.064, 0.072 and 0.037 % of the
-       target at tt, ss_hot and ff_cold, with the shortest cycle 2.02, 2.09 and 2.19 % short, on
+       lasting 90 mV step at every corner: the clock ends within 0.113, 0.047 and 0.036 % of the
+       target at tt, ss_hot and ff_cold, with the shortest cycle 2.03, 2.09 and 2.19 % short, on
        which no row is set (CI run).
    * - S2
      - After calibration at one supply, a slow drift across 1.71 to 1.89 V can run the code into
@@ -156,7 +158,7 @@ commit with an empty HOME.
      - Logic sequence test (5 % droop 2 cycles after the lock flag freezes 6 cycles later);
        droop bench, whose droop now comes 24 cycles after the warm start in the wide gear; model
        case 3 (droops 0 to 40 cycles after the lock flag, after a warm start and after a ratio
-       change): worst 1.64 % at tt, 1.55 % at ss_hot and 1.09 % at ff_cold (CI run). The case is
+       change): worst 1.65 % at tt, 1.15 % at ss_hot and 1.09 % at ff_cold (CI run). The case is
        held by our own row early_droop_short (at most 1 %), open at every corner, and the model
        bench lists the misses.
    * - S4
@@ -169,8 +171,8 @@ commit with an empty HOME.
        the count has held N for eight updates, so a feed that lands on a flat band top does
        not hunt.
      - Logic bench on the model: every ordered pair of ratios from 8 to 16 on the typical
-       ring, within a band 0.22 to 1.00 us and across bands 5.08 to 6.00 us to within 0.5 %,
-       0 failures of 136 checks, CI run. Logic sequence tests of 12 to 16 and of a
+       ring, within a band 0.22 to 1.04 us and across bands 5.08 to 6.00 us to within 0.5 %,
+       every one passed, CI run. Logic sequence tests of 12 to 16 and of a
        flattening band. Model case 4 at every corner (0.34 us at tt and 0.42 us at ff_cold,
        CI run). At ss_hot 11 to 12 never settles within 0.5 %, printed as 99 us, and stays a
        listed miss of the model bench.
@@ -183,8 +185,8 @@ commit with an empty HOME.
        1 : 2 : 4 with the band, so each band spans about 2 : 1 and the bands sit 2.4 : 1.5 : 1
        at code 0. The tuning is near linear over the slow half of each band.
      - Ring bench row fine_step (our own, at most 0.5 %): largest step at the lock points of 400
-       to 800 MHz 0.456, 0.412 and 0.483 % at tt, ss_hot and ff_cold (CI run). Model row
-       locked_short_cycle (our own, at most 0.5 % over 1,000 locked cycles): 0.538, 0.717 and
+       to 800 MHz 0.456, 0.408 and 0.483 % at tt, ss_hot and ff_cold (CI run). Model row
+       locked_short_cycle (our own, at most 0.5 % over 1,000 locked cycles): 0.542, 0.715 and
        0.658 % (CI run), open. The loop dithers over more than one code, so the narrow gear's limit
        cycle, not the step, is what is left.
    * - D2
@@ -198,10 +200,10 @@ commit with an empty HOME.
        The freeze window is 16 cycles at N = 16 (about 1.1 %), so a tracked sag is small. The
        restore latency of at least three cycles is why the timeout is made long rather than
        the restore fast.
-     - Droop bench rows droop_drop and droop_drop_high (our own, at most 12 %): 11.13, 9.10 and
-       8.71 % at tt, ss_hot and ff_cold, with the kit cell chain's stretch printed beside it
-       (7.30, 9.57 and 7.70 %, CI run). Model row droop_release_short (our own, at most 1 %,
-       droops held 24 to 200 cycles and sags under the threshold): 1.64, 1.75 and 1.10 %
+     - Droop bench rows droop_drop and droop_drop_high (our own, at most 12 %): 10.07, 9.38 and
+       8.73 % at tt, ss_hot and ff_cold, with the kit cell chain's stretch printed beside it
+       (8.21, 10.03 and 8.09 %, CI run). Model row droop_release_short (our own, at most 1 %,
+       droops held 24 to 200 cycles and sags under the threshold): 1.64, 1.72 and 1.47 %
        (CI run), open, all three set by the sags. Freeze bench row
        droop_release_fast (behavioural ring, 0.98 %, met, CI run).
    * - D3
@@ -209,7 +211,7 @@ commit with an empty HOME.
        at tt and 0.75 % at ss_hot.
      - serious
      - The bench takes the first code at least 1 % slow and prints its offset.
-     - Loop bench row loop_preset_offset (our own, 1.0 to 1.5 % slow): 1.07, 1.15 and 1.14 % at
+     - Loop bench row loop_preset_offset (our own, 1.0 to 1.5 % slow): 1.31, 1.28 and 1.03 % at
        tt, ss_hot and ff_cold (CI run).
    * - D4
      - The ring bench ran nine codes a band at one supply, so a chord over 32 codes missed the
@@ -219,7 +221,7 @@ commit with an empty HOME.
        around every lock point at the nominal supply and 90 mV above and below it, the filter
        and the rail's response to a supply step, and two-code chords on transistors at each
        lock code.
-     - Model row model_gain_chord (our own, at most 10 %): 4.10, 3.75 and 2.84 % at tt, ss_hot and
+     - Model row model_gain_chord (our own, at most 10 %): 3.93, 3.68 and 1.50 % at tt, ss_hot and
        ff_cold (CI run), after the first flat of each tuning run got a lead-in. It read 14.0 % at
        ss_hot before, at code 90 of band 1, where one LSB is 0.16 %.
    * - D5
@@ -227,7 +229,7 @@ commit with an empty HOME.
        1.7 GHz at tt and 2.2 GHz at ff_cold. A code past the alias read slow, and the loop sped
        the ring up further and latched at code 0 with no flag.
      - major
-     - The reworked DCO reaches 1.72 GHz at ff_cold (ring bench, CI run), still above the
+     - The reworked DCO reaches 1.69 GHz at ff_cold (ring bench, CI run), still above the
        alias at the fast end of the 3-stage band. The DAC search takes a count below that of a
        slower code as aliased and sets the band's floor; a count outside N / 2 to 3 N / 2 is
        dropped and a second one restarts the search; a code pinned at the floor with e above 8
