@@ -44,7 +44,9 @@ been measured, so the rings take 0 and follow the supply at once.
 The rings are those of the DCO with slices C and D of the header on high-Vt pfets (2 / 0.3 um),
 from the ring bench runs on the schematic build/signoff/dco3_ring_tt, dco3_ring_ss_hot and
 dco3_ring_ff_cold (cells of commit 61c0d6e on branch track/dco3, quoted in the note on the DCO
-crossings, section "Attempt 3 in the closed loop"). Each run also gives vg at codes 0 and 255. The
+crossings, section "Attempt 3 in the closed loop"). The cell is on main since commit 61c0d6e, and
+the ring bench of the clean-clone CI run of 9053cab gives every frequency and vg of the three
+rings to the digits typed in. Each run also gives vg at codes 0 and 255. The
 filter time constant is the DAC bench's at the corner (lead_dac_*, quoted in the DAC and bias
 note). The droop gain is the 14.0 % averaged over a 90 mV droop in the hand run at tt
 (build/hand/rel_tt_187.sp, an earlier cell). No droop was run by hand at ss_hot or ff_cold, so
@@ -101,7 +103,7 @@ are counted from the model's ring, not from the logic's counter.
 | cal_fail_n16 | typical scaled by 0.4 (no band reaches 800 MHz) | cal_fail set, code 0 held in band 2 over the last 100 of 1000 cycles, lock low |
 | cal_fail_n8 | typical scaled by 2 (every band above 400 MHz) | cal_fail set, code 255 held in band 0, lock low |
 | ratio_A_B | typical, all 72 ordered pairs of 8 to 16 in one walk from a cold start at 8 | Relock at B within 1.5 us of the write (the relock row) when the band in use runs at B N x 50 MHz somewhere between codes 255 and 0, within 10 us (the cold-lock row) when it does not and a new band is needed. The relock must then last 400 cycles more, with 416 B +/- 4 ring edges over them, so that a loop pinned at an end code a little off N is not taken for a lock |
-| ratio_16_8, ratio_9_8 and back (fast) | fast, from cold starts at 16 and 9 | As above. The band taken at N = 16 runs at 447.7 MHz at code 255, so N = 8 needs a new band |
+| ratio_16_8, ratio_9_8 and back (fast) | fast, from cold starts at 16 and 9 | As above. The band taken at N = 16 runs at 445.3 MHz at code 255, so N = 8 needs a new band |
 | bad_ratio_V | typical, V = 0, 7, 17, 31 | bad_ratio set, RATIO reads the old ratio, lock held |
 | refloss_nN | typical, N = 8, 12, 16 | lor clear over 10,000 locked cycles. lor set after a gap of 8 reference periods and after one of 50. Relock within 1.5 us of the return from the 50-period gap. No ring period from the gap to 32 cycles after the relock shorter than 0.99 of the locked mean |
 | modes_n12 | typical | Hold: code unchanged and lock low over 40 cycles. Stopped: no ring edge over 40 cycles, sel_req 000, code held, lock low. Relock within 1.5 us after each exit |
@@ -125,19 +127,28 @@ shortest gap that sets lor by trying gaps of 1 to 24 periods.
 
 ## Results
 
-Run `signoff sim signoff/aclk.toml logic --out build/signoff/lbench_logic_4` on the RTL and the
-model of main at commit f339f2f with the three rings above (model, typed-in rings): 136 checks,
-6 misses, `failures = 6`. The bench took 10 s of CPU.
+The clean-clone CI run of 9053cab ran the bench on the RTL and the model of that commit with the
+three rings above (model, rings typed in from runs dco3_ring_*). It printed 136 checks and
+`failures = 1`, so the logic_bench row is open. The one miss, as the run prints it:
 
-Every cold start locks, 5.49 to 6.67 us after reset release, and holds its count. Both
-unreachable targets set cal_fail and hold the nearest end code. The ratio changes that keep
-their band and pass relock in 0.22 to 0.24 us, and the 13 that need a new band relock in 6.0 us
-or less. The bad ratio writes, the reference loss and return, hold and stopped,
-both alias starts, the early write and both droops pass. lor is set after gaps of 8 periods, and
-the shortest gap that sets it is 6, 4 and 3 periods at N = 8, 12 and 16.
+    refloss_n8.typical.shortest_50     miss  shortest cycle 0.9838 of the locked mean from the gap to 32 cycles after relock, 0.9985 in the 64 locked cycles before
 
-The misses are six ratio changes on the typical ring, each to a target that the band in use
-reaches only near code 0.
+It is the same miss, with the same figure, as run dco3_logic and the control rings of the
+earlier cell (section Rings). The case relocks at code 111, the code it held before the gap, in
+0.28 us, and lor is set as required.
+
+Every cold start locks, 5.71 to 6.67 us after reset release, and holds its count. Both
+unreachable targets set cal_fail and hold the nearest end code. On the typical ring the 61
+ratio changes that keep their band relock in 0.22 to 1.04 us, and the 11 that need a new band in
+5.08 to 6.00 us. The fast ring's two band changes relock in 5.56 and 5.74 us. The bad ratio
+writes, hold and stopped, both alias starts, the early write and both droops pass, and so do
+the reference loss and return apart from the miss above. lor is set after gaps of 8 periods,
+and the shortest gap that sets it is 6, 4 and 3 periods at N = 8, 12 and 16.
+
+An earlier run, `signoff sim signoff/aclk.toml logic --out build/signoff/lbench_logic_4` on the
+RTL and model of main at commit f339f2f with the rings of that time, gave 136 checks and
+`failures = 6`, in 10 s of CPU. Those misses were six ratio changes on the typical ring, each to
+a target that the band in use reached only near code 0.
 
 - 8 to 10 relocks in 2.96 us in band 0, whose code 0 runs at 508.3 MHz against the 500 MHz target.
 - 8, 9, 10, 11 and 12 to 15 relock in 3.9 to 5.1 us in band 1, whose code 0 runs at 761.6 MHz
