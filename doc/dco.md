@@ -43,7 +43,9 @@ resistor, enabled with slices C and D.
   threshold above vg. The boost then conducts mainly while vg is low. At ss_hot the top of the
   band rises by about 45 %, and the boost adds 0.8 % at code 128 and 0.5 % at code 144, next
   to the lowest lock code of the 3-stage band (141). These are hand runs, build/hand/top/f2_*
-  against t4nob_*, of the cell with and without the boost. With standard-Vt pfets in every slice the tt lock codes were 180 and above.
+  against t4nob_*, of the cell with and without the boost, both with standard-Vt pfets in every
+  slice. With slices C and D on high-Vt pfets the 3-stage lock codes fall to 106 to 186 at
+  ss_hot and 152 to 190 at tt (clean-clone CI run of 9053cab).
 - The follower's load (0.42 / 0.5 um) must lift bgate as fast as vg rises. With a 0.42 / 4 um
   load bgate lagged a rising vg by more than 8 ns, so after a step up in code the ring stayed
   fast for several reference cycles (see the note on the top speed). With the present load a
@@ -91,47 +93,54 @@ takes the DAC's vg at the nine sweep codes from operating points of the bias and
 the dco and outbuf alone with vg from a source through the DAC's output resistance (19 kOhm and
 4.7 kOhm with 34 fF). Frequencies in MHz.
 
-Runs build/signoff/dco_top4_tt, dco_top4_ss_hot and dco_top4_ff_cold (cell at commit
-79d3904) finished in 3.3, 3.0 and 3.9 minutes of elapsed time each, with one ngspice
-thread, so each took less CPU than our 10-minute budget.
+The figures are from the ring bench of the clean-clone CI run of 9053cab, whose cell has
+slices C and D on high-Vt pfets (commit 61c0d6e). The ring runs dco3_ring_tt, dco3_ring_ss_hot
+and dco3_ring_ff_cold of the same cell gave the same figures to the digits below. The CI run
+records no time for each bench. The runs dco_top4_* of the earlier cell took 3.0 to 3.9 minutes
+of elapsed time each with one ngspice thread, within our 10-minute budget.
 
 | Band | tt code 0 / 255 | ss_hot code 0 / 255 | ff_cold code 0 / 255 |
 |---|---|---|---|
-| 7 stages | 509.7 / 217.4 | 407.2 / 192.4 | 646.5 / 263.6 |
-| 5 stages | 761.3 / 360.3 | 597.1 / 311.6 | 978.4 / 445.6 |
-| 3 stages | 1430.8 / 616.3 | 1357.3 / 524.0 | 1724.2 / 776.8 |
+| 7 stages | 509.6 / 217.3 | 407.1 / 192.3 | 646.4 / 263.5 |
+| 5 stages | 761.1 / 360.2 | 596.9 / 311.5 | 978.0 / 445.3 |
+| 3 stages | 1408.6 / 607.9 | 1354.8 / 504.7 | 1687.1 / 770.1 |
 
-The 3-stage band at the other sweep codes, with the boost (MHz):
+The 3-stage band at the other sweep codes, with the boost (MHz, from f_hi and the chords that
+the run prints):
 
 | Code | 0 | 64 | 96 | 128 | 160 |
 |---|---|---|---|---|---|
-| tt | 1430.8 | 1155.8 | 1097.5 | 1007.5 | 887.0 |
-| ss_hot | 1357.3 | 988.4 | 896.0 | 833.1 | 755.6 |
-| ff_cold | 1724.2 | 1485.7 | 1403.3 | 1271.7 | 1118.5 |
+| tt | 1408.6 | 1079.0 | 988.9 | 881.3 | 775.6 |
+| ss_hot | 1354.8 | 950.0 | 829.1 | 740.1 | 657.0 |
+| ff_cold | 1687.1 | 1383.8 | 1263.8 | 1119.7 | 982.9 |
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| f_min_mhz | 217.4 | 192.4 | 263.6 | at most 400 |
-| f_max_mhz | 1430.8 | 1357.3 | 1724.2 | at least 800 |
-| overlap_75_pct | 41.5 | 30.7 | 45.1 | at least 10 |
-| overlap_53_pct | 23.5 | 13.9 | 26.0 | at least 10 |
+| f_min_mhz | 217.3 | 192.3 | 263.5 | at most 400 |
+| f_max_mhz | 1408.6 | 1354.8 | 1687.1 | at least 800 |
+| overlap_75_pct | 41.5 | 30.7 | 45.2 | at least 10 |
+| overlap_53_pct | 25.2 | 18.3 | 27.0 | at least 10 |
 | span_7 | 2.34 | 2.12 | 2.45 |  |
 | span_5 | 2.11 | 1.92 | 2.20 |  |
-| span_3 | 2.32 | 2.59 | 2.22 |  |
+| span_3 | 2.32 | 2.68 | 2.19 |  |
 | change_restarts | 12 | 12 | 12 | 12 |
 | change_min_pulse_pct | 42.9 | 41.5 | 40.2 | at least 40 |
-| step_max_pct | 0.456 | 0.412 | 0.483 | at most 0.5 |
+| step_max_pct | 0.456 | 0.408 | 0.483 | at most 0.5 |
 
-The boost lifts the top of the 3-stage band by 19 % at tt, 46 % at ss_hot and 9 % at ff_cold
-against the previous cell (runs dco_ring3_*: 1206.2, 931.8 and 1575.1 MHz). The rest of the
-3-stage band moved by up to 4 % (776.8 against 808.3 MHz at code 255 at ff_cold), and the
-other bands by less than 1 %. No pulse at stage 1 or clk_int comes
-from a stop any more.
+Against the cell with standard-Vt pfets in every slice (clean-clone CI run of 6e27024), the
+high-Vt slices lower the top of the 3-stage band by 1.5 % at tt and 2.1 % at ff_cold (1429.6 and
+1722.6 MHz before) and its code 255 by 1.4, 3.6 and 0.9 % at tt, ss_hot and ff_cold (616.3,
+523.7 and 777.2 MHz before). Bands 5 and 7 move by less than 0.05 %.
+
+The boost was measured on the earlier cell. In runs dco_top4_* it lifted the top of the 3-stage
+band by 19 % at tt, 46 % at ss_hot and 9 % at ff_cold against the cell before it (runs
+dco_ring3_*: 1206.2, 931.8 and 1575.1 MHz). No pulse at stage 1 or clk_int comes from a stop
+any more.
 
 - At ss_hot the narrowest pulse (41.5 %) is the low half of stage 1 while the 3-stage band runs
   at code 0.
-- At tt (42.9 %) and ff_cold (40.2 %) it is the high half of clk_int in the 3-stage band at
-  code 255, which is the outbuf's duty. At ff_cold that leaves 0.2 % of margin against the
+- At tt (42.9 %) and ff_cold (40.15 %) it is the high half of clk_int in the 3-stage band at
+  code 255, which is the outbuf's duty. At ff_cold that leaves 0.15 % of margin against the
   band_change_pulse row.
 
 ## Lock points
@@ -141,32 +150,32 @@ code 255 runs at 0.9 of the target or below), the lock code, and the mean step a
 the two sweep codes around it. The step is a mean over 16 to 64 codes, so the DAC's DNL is not in
 it.
 
-Same runs as above.
+Ring bench of the clean-clone CI run of 9053cab, as above.
 
 | Target (MHz) | tt band, code, step (%) | ss_hot band, code, step (%) | ff_cold band, code, step (%) |
 |---|---|---|---|
-| 400 | 7, 110, 0.378 | 5, 190, 0.408 | 7, 161, 0.483 |
-| 450 | 5, 194, 0.437 | 5, 161, 0.408 | 7, 134, 0.437 |
+| 400 | 7, 110, 0.378 | 5, 189, 0.408 | 7, 161, 0.483 |
+| 450 | 5, 194, 0.438 | 5, 161, 0.408 | 7, 134, 0.437 |
 | 500 | 5, 171, 0.456 | 5, 131, 0.353 | 5, 219, 0.456 |
-| 550 | 5, 149, 0.417 | 5, 89, 0.141 | 5, 199, 0.456 |
-| 600 | 5, 128, 0.417 | 3, 217, 0.412 | 5, 180, 0.461 |
-| 650 | 5, 104, 0.338 | 3, 197, 0.412 | 5, 162, 0.461 |
-| 700 | 3, 214, 0.426 | 3, 179, 0.402 | 5, 144, 0.416 |
-| 750 | 3, 198, 0.426 | 3, 162, 0.402 | 5, 128, 0.354 |
-| 800 | 3, 183, 0.449 | 3, 141, 0.305 | 5, 110, 0.354 |
+| 550 | 5, 149, 0.417 | 5, 89, 0.142 | 5, 198, 0.456 |
+| 600 | 5, 128, 0.338 | 3, 186, 0.350 | 5, 179, 0.461 |
+| 650 | 5, 104, 0.338 | 3, 163, 0.350 | 5, 162, 0.461 |
+| 700 | 3, 190, 0.347 | 3, 143, 0.373 | 5, 144, 0.416 |
+| 750 | 3, 170, 0.347 | 3, 124, 0.355 | 5, 128, 0.353 |
+| 800 | 3, 152, 0.400 | 3, 106, 0.355 | 5, 109, 0.353 |
 
-The table is from the cell with standard-Vt pfets in every slice. With slices C and D on high-Vt
-pfets (ring runs dco3_ring_tt, dco3_ring_ss_hot and dco3_ring_ff_cold, schematic) the 3-stage
-lock codes fall. 700, 750 and 800 MHz lock at codes 190, 170 and 152 at tt, and 600 to 800 MHz
-lock at codes 186, 163, 143, 124 and 106 at ss_hot, with steps of 0.35 to 0.40 %. The 5- and
-7-stage lock points do not move. The boost's share at the new ss_hot codes was not measured.
+Against the cell with standard-Vt pfets in every slice (clean-clone CI run of 6e27024) the
+3-stage lock codes fall. 700, 750 and 800 MHz locked at codes 214, 198 and 183 at tt, and 600 to
+800 MHz at codes 217, 197, 179, 162 and 141 at ss_hot. The 5- and 7-stage lock codes move by
+less than 0.02 codes.
 
 The largest step is 0.483 % at ff_cold (400 MHz in the 7-stage band), against the 0.5 % of
-the fine_step row and the 0.3 % we aimed for. At ss_hot the boost still adds 0.5 % at code 144,
-next to the 800 MHz lock (code 141), and 0.8 % at code 128, so the step at 800 MHz grew from
-0.284 % to 0.305 %. The boost's share at the lock codes was not measured at tt or ff_cold. The
-steps are largest in the slow half of a band, where the floor and the switching device carry
-similar currents.
+the fine_step row and the 0.3 % we aimed for. In the earlier cell the boost added 0.5 % at code
+144, next to the 800 MHz lock at ss_hot (code 141 then), and 0.8 % at code 128, so the step at
+800 MHz grew from 0.284 % to 0.305 %. The 800 MHz lock at ss_hot is now at code 106 with a step
+of 0.355 %, and the boost's share at the lock codes of today's cell was not measured at any
+corner. The steps are largest in the slow half of a band, where the floor and the switching
+device carry similar currents.
 
 ## Droop
 
@@ -222,7 +231,11 @@ The droop bench (`signoff sim signoff/aclk.toml droop --corner C`, schematic, cl
 800 MHz) was run at ss_hot with the committed cell, and at tt and ss_hot with the cell before the
 follower's load was strengthened. It was not run at ff_cold, where the bench gives no figure for
 reasons outside the dco (see the pending list), and not at tt with the committed cell, for lack
-of time.
+of time. The runs below are of the cell before slices C and D moved to high-Vt pfets. The
+clean-clone CI run of 9053cab ran the droop bench with today's cell at every corner: drop_pct
+10.07, 9.38 and 8.73 % and short_pct 0.43, 0.18 and 0.62 % at tt, ss_hot and ff_cold, locked
+at code 152 and 105 of the 3-stage band at tt and ss_hot and at code 109 of the 5-stage band at
+ff_cold (closed-loop note, Results).
 
 | Run | Cell | Lock band, code | drop_pct | short_pct | Transient CPU (min) |
 |---|---|---|---|---|---|
@@ -240,19 +253,19 @@ run's ring, but the tt droop has not been repeated with the committed cell. The 
 
 ## Open items
 
-- f_max of the 3-stage band is 1357.3 MHz at ss_hot on the schematic (run dco_top4_ss_hot),
-  which keeps 814 MHz if extraction slows the ring to 0.6 of its schematic and 1.02 GHz at 0.75.
-  Below 0.59 the top falls under 800 MHz. The layout has not been drawn.
-- Between codes 0 and 64 the 3-stage band now falls by 27 % at ss_hot and by 19 and 14 % at tt
-  and ff_cold, with the steepest part next to code 0. No lock point lies there, but the model's
+- f_max of the 3-stage band is 1354.8 MHz at ss_hot on the schematic (clean-clone CI run of
+  9053cab), which keeps 813 MHz if extraction slows the ring to 0.6 of its schematic and
+  1.02 GHz at 0.75. Below 0.59 the top falls under 800 MHz. The layout has not been drawn.
+- Between codes 0 and 64 the 3-stage band falls by 30 % at ss_hot and by 23 and 18 % at tt
+  and ff_cold (same run), with the steepest part next to code 0. No lock point lies there, but the model's
   tables and the logic bench's rings take this band only at their sweep codes.
-- The narrowest pulse at ff_cold is 40.2 %, the high half of clk_int in the 3-stage band at
-  code 255, which is 0.2 % above the band_change_pulse row. It is the outbuf's duty at low vring.
+- The narrowest pulse at ff_cold is 40.15 %, the high half of clk_int in the 3-stage band at
+  code 255, which is 0.15 % above the band_change_pulse row (clean-clone CI run of 9053cab). It is the outbuf's duty at low vring.
 - The droop gain settles at 14.0 % at tt in the hand run above, above our 12 % ceiling (the
   second cycle, which the rows judge, is inside it). The hand runs were not repeated with XCG
   and XCC or with the boost, and the droop was not run by hand at ss_hot.
-- The 5-to-3 overlap is 13.9 % at ss_hot (run dco_top4_ss_hot), above the specification's 10 %
-  but below our 20 %.
+- The 5-to-3 overlap is 18.3 % at ss_hot (clean-clone CI run of 9053cab), above the
+  specification's 10 % but below our 20 %.
 - The stage devices stay at the minimum length of 0.15 um, because the 3-stage band has no
   speed to spare for the longer devices that flicker noise favours. Jitter has not been
   estimated.
