@@ -388,6 +388,10 @@ Rings typed in from the CI run of 6e27024 give the same miss with the same figur
 with today's cell rather than with the change (note on the logic bench, section Rings).
 `make test` passed.
 
+The cell was merged to main, and the clean-clone CI run of 9053cab confirmed these runs: its
+ring, loop, droop and model benches printed the figures of the "after" columns above at every
+corner, and its logic bench the same 136 checks and one miss.
+
 Verdict. Attempt 3 meets the 5-to-3 overlap at the crossing and holds every ring, loop, droop
 and model row that passes today at tt, ss_hot and ff_cold on the schematic. It is ready to
 land with three caveats. The band_change_pulse margin at ff_cold falls to 0.15 %. The logic
