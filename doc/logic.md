@@ -304,7 +304,8 @@ wide gear takes the narrow Kp in lock:
 - Loss of lock returns the wide Kp, bumpless as well. A freeze keeps the Kp in use.
 
 With this rule the droop bench gave short_pct 0.34, 0.14 and 0.70 % at tt, ss_hot and ff_cold
-(schematic, clean-clone CI run of 66ad380).
+(schematic, clean-clone CI run of 66ad380). With slices C and D of the dco's header on high-Vt
+pfets it gave 0.43, 0.18 and 0.62 % (schematic, clean-clone CI run of 9053cab).
 
 The settled test guards R3 of the design review. When the flag comes before the transient is
 paid back (K at 0.58 of GAIN in the loop-run test), a narrow Kp from the flag on left the rest to

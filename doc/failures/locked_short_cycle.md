@@ -45,7 +45,8 @@ over the row.
 
 Open. The clean-clone CI run of 66ad380 (model) gives 0.538, 0.717 and 0.658 % at tt, ss_hot and
 ff_cold, with the wide gear's narrow Kp in lock, against 0.735, 0.519 and 0.775 % in the final
-runs of this note's attempts. Analysis and the
+runs of this note's attempts. The clean-clone CI run of 9053cab (model), whose dco has slices C
+and D of the header on high-Vt pfets, gives 0.542, 0.715 and 0.658 %. Analysis and the
 five recorded attempts show that the narrow gear as specified (0.5 MHz, 60 degrees, one-count
 resolution of e) cannot hold every locked cycle within 0.5 % at N = 8, where one count of e alone
 is 0.49 %. Meeting the row needs a finer phase measure than one ring edge, for example counting

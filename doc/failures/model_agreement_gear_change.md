@@ -77,4 +77,6 @@ with any small change of the deck.
 
 In the clean-clone CI run of 66ad380 the loop bench gave 4.99, 1.98 and 4.07 % at tt, ss_hot and
 ff_cold (schematic against model), met at every corner, and the row left the pending list. The
-cause above still stands, so the figure can move again with a small change of the deck.
+clean-clone CI run of 9053cab, whose dco has slices C and D of the header on high-Vt pfets, gave
+6.82, 3.50 and 4.25 %, met at every corner. The cause above still stands, so the figure can move
+again with a small change of the deck.

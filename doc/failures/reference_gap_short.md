@@ -108,7 +108,10 @@ through the logic bench or `make test`.
 ## Status
 
 Open. We kept attempt 1. The row is met at tt (0.512 %) and missed at ss_hot (1.460 %, 1 of 27)
-and at ff_cold (1.445 %, 10 of 27) (model, tables of the clean-clone CI run of 66ad380). The seven
+and at ff_cold (1.445 %, 10 of 27) (model, tables of the clean-clone CI run of 66ad380). In the
+clean-clone CI run of 9053cab, whose dco has slices C and D of the header on high-Vt pfets, it is
+met at tt (0.515 %) and at ss_hot (0.790 %, no miss) and missed at ff_cold (1.446 %, 10 of 27,
+model). The seven
 recorded attempts show that the wide gear after a pause cannot keep every cycle within 1 % at
 N = 8 and 12 while it keeps its answer to a frequency change during the pause. One count of e is
 worth 1.75 % there. The same finer phase measure that the note on the locked short cycle names

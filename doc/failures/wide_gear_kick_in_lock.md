@@ -127,3 +127,6 @@ N = 16.
 In the clean-clone CI run of 66ad380, with the fix, the droop bench gave short_pct 0.34, 0.14
 and 0.70 % at tt, ss_hot and ff_cold (schematic, met), and the model's case 3 gave
 early_droop_short_pct 1.64, 1.55 and 1.09 % (model, open under our own row early_droop_short).
+With slices C and D of the dco's header on high-Vt pfets, the clean-clone CI run of 9053cab gave
+short_pct 0.43, 0.18 and 0.62 % (schematic, met) and early_droop_short_pct 1.65, 1.15 and 1.09 %
+(model, open). Its case 3 misses after a ratio change to 16 come at ff_cold only.
