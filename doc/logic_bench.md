@@ -68,8 +68,8 @@ checks and one miss, refloss_n8.typical.shortest_50 (shortest cycle 0.9838 of th
 against 0.99). The same miss, with the same figure, comes from rings typed in the same way from
 the clean-clone CI run of 6e27024 (the cell without the change, run build/signoff/ctl_logic on
 a detached checkout of 6e27024). The rings used before, from runs dco_top4_* of the dco of commit
-79d3904, passed every check (clean-clone CI run of 6e27024). The miss thus comes with today's
-cell, whose bands 5 and 7 run 0.1 to 0.3 MHz slower than in the dco_top4 runs, and not with the
+79d3904, passed every check (clean-clone CI run of 6e27024). The miss thus comes with the cell of
+6e27024, whose bands 5 and 7 run 0.1 to 0.3 MHz slower than in the dco_top4 runs, and not with the
 header change, which leaves those bands within 0.05 %. The case locks at code 111 of the 7-stage
 band against 112 with the earlier rings. The control rings were not committed.
 

@@ -28,6 +28,6 @@ Attempt 3 is in the cell on main since commit 61c0d6e. The clean-clone CI run of
 printed the same row figures as runs dco3_* in the ring, loop, droop and model benches at tt,
 ss_hot and ff_cold, with overlap_53 at 25.20, 18.26 and 26.99 %. The CI run does not cover the
 crossing itself, whose 11.31 % comes from run dco3_ring_ff_hot. The narrowest band-change pulse
-at ff_cold keeps 0.15 % of margin (40.15 % in the CI run). The logic bench's rings from the new ring runs show one miss
-(refloss_n8.typical.shortest_50), which rings typed in from today's cell without the change
-show as well.
+at ff_cold keeps 0.15 % of margin (40.15 % in the CI run). The logic bench's rings from the
+new ring runs show one miss (refloss_n8.typical.shortest_50), in run dco3_logic and in the CI
+run, and rings typed in from the cell of 6e27024, without the change, show it as well.
