@@ -122,11 +122,10 @@ the 30 minutes and 180 CPU-minutes that CI may take:
 | 9053cab | 20 min 41 s | 130 | loop 8.0 to 9.4, droop 8.2 to 10.7 | quiet |
 
 The runs of 9053cab and 6e27024 exited 0 with SIGNOFF OPEN, with every failing item on the
-pending list. The
-run of 66ad380 ended in SIGNOFF FAIL, because nothing failed any more under the pending row of
-model_agreement, and signoff requires such a row to be removed. The earlier clean-clone run of
-90f1f25 took 50 minutes and 346 CPU-minutes on a machine about twice as slow, over both limits,
-so the margin depends on the machine. The open items are in `signoff/pending`.
+pending list. The run of 66ad380 ended in SIGNOFF FAIL, because nothing failed any more under
+the pending row of model_agreement, and signoff requires such a row to be removed. The earlier
+clean-clone run of 90f1f25 took 50 minutes and 346 CPU-minutes on a machine about twice as slow,
+over both limits, so the margin depends on the machine. The open items are in `signoff/pending`.
 
 ## Running it
 
