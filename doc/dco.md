@@ -228,10 +228,10 @@ the code by three. The 0.91 % there is the ring at the new code.
 ### Closed-loop droop bench with the boost
 
 The droop bench (`signoff sim signoff/aclk.toml droop --corner C`, schematic, closed loop at
-800 MHz) was run at ss_hot with the committed cell, and at tt and ss_hot with the cell before the
-follower's load was strengthened. It was not run at ff_cold, where the bench gives no figure for
-reasons outside the dco (see the pending list), and not at tt with the committed cell, for lack
-of time. The runs below are of the cell before slices C and D moved to high-Vt pfets. The
+800 MHz) was run at ss_hot with the cell of commit 79d3904 ("committed" below), and at tt and
+ss_hot with the cell before the follower's load was strengthened. It was not run at ff_cold,
+where the bench then gave no figure for reasons outside the dco, and not at tt with that cell,
+for lack of time. Every run below is of a cell before slices C and D moved to high-Vt pfets. The
 clean-clone CI run of 9053cab ran the droop bench with today's cell at every corner: drop_pct
 10.07, 9.38 and 8.73 % and short_pct 0.43, 0.18 and 0.62 % at tt, ss_hot and ff_cold, locked
 at code 152 and 105 of the 3-stage band at tt and ss_hot and at code 109 of the 5-stage band at
