@@ -182,8 +182,8 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
        overflowed GAIN at ff_cold.
      - serious
      - The header is four degenerated slices (source resistor and a poly floor each), switched
-       1 : 2 : 4 with the band, so each band spans about 2 : 1 and the bands sit 2.4 : 1.5 : 1
-       at code 0. The tuning is near linear over the slow half of each band.
+       1 : 2 : 4 with the band, so each band spans about 2 : 1 and the bands sit about
+       2.8 : 1.5 : 1 at code 0 at tt (ring bench, CI run). The tuning is near linear over the slow half of each band.
      - Ring bench row fine_step (our own, at most 0.5 %): largest step at the lock points of 400
        to 800 MHz 0.456, 0.408 and 0.483 % at tt, ss_hot and ff_cold (CI run). Model row
        locked_short_cycle (our own, at most 0.5 % over 1,000 locked cycles): 0.542, 0.715 and
@@ -194,7 +194,7 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
        and its release made cycles short by up to the droop gain, and a sag under the freeze
        threshold was tracked and its release made cycles 1 to 2.3 % short.
      - serious
-     - The degenerated header gives about 11 to 14 % for 90 mV. FREEZE_MAX resets to 255, so
+     - The degenerated header gives 8.7 to 10.1 % for a 90 mV step at 800 MHz (droop bench, CI run). FREEZE_MAX resets to 255, so
        droops up to 255 cycles are never retrimmed; after a timeout the pre-droop state is kept
        and restored on a surplus (e falling by 3 in 8 cycles, or a two-cycle count of 2 N + 2).
        The freeze window is 16 cycles at N = 16 (about 1.1 %), so a tracked sag is small. The

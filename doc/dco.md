@@ -25,8 +25,8 @@ at code 255 even at ff and 125 C, where the standard-Vt device left the 5-to-3 o
   those band gates is still enabled, through a level shifter from each gate enable to vdd. The
   header current thus steps 1 : 2 : 4 with the band. With vring from a source the 3-stage band
   runs only 1.6 times as fast as the 7-stage band, because the band gates, keeper and enables
-  add a fixed delay at stage 1, and the switched slices move the bands apart to 2.4 : 1 at
-  code 0.
+  add a fixed delay at stage 1, and the switched slices move the bands apart to about 2.8 : 1
+  at code 0 at tt (ring bench, clean-clone CI run of 9053cab).
 - On a stop out of the 3-stage band the header falls from four slices to two before the gate
   opens, which slows the last cycles enough for the gate to turn off cleanly. Falling to one
   slice starved the enable logic at ff_cold, and holding all four left a runt at stage 1 (see

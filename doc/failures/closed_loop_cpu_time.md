@@ -553,7 +553,7 @@ The run of 6e27024 had the machine to itself.
 | loop's block tables | 4.35 / 5.94 / 5.65 | 3.98 / 5.45 / 5.17 |
 | ring points, loop | 1.37 / 1.66 / 4.27 | 1.36 / 1.57 / 4.16 |
 | ring points, droop | 1.55 / 1.46 / 4.61 | 1.51 / 1.41 / 4.22 |
-| model bench, in all | 8.12 / 9.15 / 7.86 | 8.27 / 8.11 / 7.12 |
+| model bench, in all | 7.86 / 9.15 / 8.12 | 7.12 / 8.11 / 8.27 |
 | whole `.ci/run`, wall and CPU | 30 min 14 s, 161 | 26 min 21 s, 155 |
 
 The quiet run took more CPU than the run of 66ad380 beside two other sessions (155 against 140
@@ -573,7 +573,7 @@ the 3-stage band (152 against 183 at tt). Only light document work ran beside it
 | loop's block tables | 4.06 | 4.04 | 4.49 |
 | ring points, loop | 1.49 | 1.36 | 2.17 |
 | ring points, droop | 1.51 | 1.12 | 2.27 |
-| model bench, in all | 6.98 | 7.35 | 6.53 |
+| model bench, in all | 6.53 | 7.35 | 6.98 |
 
 The ring points at ff_cold took about half the time of the earlier runs. We did not look into
 why, beyond the change of cell.
