@@ -1,6 +1,6 @@
 # DCO with slices C and D on high-Vt pfets, DAC at ff_cold, schematic with junction areas and estimated wire loads.
 corner ff_cold
-run ring bench build/signoff/dco3_ring_ff_cold of the DCO crossings track (signoff sim signoff/aclk.toml ring --corner ff_cold, dco as on branch track/dco3 at commit 61c0d6e)
+run ring bench dco3_ring_ff_cold (signoff sim signoff/aclk.toml ring --corner ff_cold, dco of commit 61c0d6e); the ring bench of the clean-clone CI run of 9053cab gave the same figures
 run dac bench lead_dac_ff_cold as quoted in the DAC and bias note, for the filter time constant
 run droop not run at ff_cold, the drop of the hand run build/hand/rel_tt_187.sp at tt is used
 

@@ -1,6 +1,6 @@
 # DCO with slices C and D on high-Vt pfets, DAC at ss_hot, schematic with junction areas and estimated wire loads.
 corner ss_hot
-run ring bench build/signoff/dco3_ring_ss_hot of the DCO crossings track (signoff sim signoff/aclk.toml ring --corner ss_hot, dco as on branch track/dco3 at commit 61c0d6e)
+run ring bench dco3_ring_ss_hot (signoff sim signoff/aclk.toml ring --corner ss_hot, dco of commit 61c0d6e); the ring bench of the clean-clone CI run of 9053cab gave the same figures
 run dac bench lead_dac_ss_hot as quoted in the DAC and bias note, for the filter time constant
 run droop not run at ss_hot, the drop of the hand run build/hand/rel_tt_187.sp at tt is used
 

@@ -1,6 +1,6 @@
 # DCO with slices C and D on high-Vt pfets, DAC at tt, schematic with junction areas and estimated wire loads.
 corner tt
-run ring bench build/signoff/dco3_ring_tt of the DCO crossings track (signoff sim signoff/aclk.toml ring --corner tt, dco as on branch track/dco3 at commit 61c0d6e)
+run ring bench dco3_ring_tt (signoff sim signoff/aclk.toml ring --corner tt, dco of commit 61c0d6e); the ring bench of the clean-clone CI run of 9053cab gave the same figures
 run dac bench lead_dac_tt as quoted in the DAC and bias note, for the filter time constant
 run droop hand run build/hand/rel_tt_187.sp at tt, drop averaged over a 90 mV droop, as quoted in the DCO note
 

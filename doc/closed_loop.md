@@ -177,9 +177,10 @@ Transistor runs are budgeted in reference cycles. ngspice lowers the truncation 
 (trtol) from 7 to 1 in a deck with XSPICE devices. The loop deck sets it back to 7 with
 `xtrtol`, as in the ring points, and the step then stays near the 40 ps limit whether the ring
 runs or not. The droop deck sets it to 3, because its figures turn on single periods and on the
-delay of kit cells, and there 36 to 65 % of the steps sit at the 40 ps limit once the ring runs. The reference, the droop's supply and the kit chain's source are B-sources on
-pwl(time), because a forced step onto a PWL corner stopped the run at trtol 3 (see the failure
-note on the closed-loop CPU time).
+delay of kit cells, and there 36 to 65 % of the steps sit at the 40 ps limit once the ring
+runs. The reference, the droop's supply and the kit chain's source are B-sources on pwl(time),
+because a forced step onto a PWL corner stopped the run at trtol 3 (see the failure note on the
+closed-loop CPU time).
 
 | Run | Before the warm start | After it | Reference cycles (transient_cycles) |
 |---|---|---|---|
@@ -196,19 +197,8 @@ Every deck saves only the vectors that it writes (`.save`), which cut the peak m
 moved by no more than the spread of side-by-side runs (see the failure note on the closed-loop
 CPU time, fourth round).
 
-| Run (schematic) | Ring points at tt, ss_hot, ff_cold | Transient at tt, ss_hot, ff_cold |
-|---|---|---|
-| Clean-clone CI run of 9053cab, loop | 1.49, 1.36, 2.17 min | 9.10, 7.95, 9.41 min |
-| Clean-clone CI run of 9053cab, droop | 1.51, 1.12, 2.27 min | 9.70, 8.18, 10.72 min |
-| Clean-clone CI run of 66ad380 (earlier cell), loop | 1.49, 1.85, 4.12 min | 9.10, 8.12, 9.53 min |
-| Clean-clone CI run of 66ad380 (earlier cell), droop | 1.08, 1.19, 4.55 min | 10.30, 8.98, 11.01 min |
-| Clean-clone CI run of 90f1f25 (older), loop | 3.41, 3.76, 8.55 min | 21.78, 19.67, 22.25 min |
-| Clean-clone CI run of 90f1f25 (older), droop | 3.25, 3.30, 8.65 min | 23.07, 20.70, 24.93 min |
-
-The run of 90f1f25 was made on a machine about twice as slow as the one behind the runs of
-66ad380 and 9053cab, so its minutes compare only with runs made there. Every run ran every bench
-side by side. In the run of 66ad380 two other sessions ran ngspice on the same machine, while
-the run of 9053cab had the machine to itself.
+The CPU time of each part is under CI time below, and older runs are in the failure note on the
+closed-loop CPU time.
 
 ## CI time
 
@@ -232,8 +222,7 @@ the run.
 
 The two quiet runs differ by about 25 CPU-minutes, and the loaded run of 66ad380 lies between
 them. The dco changed between 6e27024 and 9053cab, and what made the difference was not traced.
-The clean-clone CI run
-of 90f1f25 took 50 minutes and 346 CPU-minutes on a machine about twice as slow, over both
+The clean-clone CI run of 90f1f25 took 50 minutes and 346 CPU-minutes on a machine about twice as slow, over both
 limits, so the margin depends on the machine.
 
 The loop, droop and model benches print their own CPU time (CPU-minutes, ngspice included, run

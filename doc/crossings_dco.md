@@ -311,7 +311,7 @@ not measured. This is a find in the kit's model files.
 ## Attempt 3 in the closed loop
 
 Attempt 3 was taken into cells/dco.spice as a second slice subcircuit (dco_slice_cd) for Xhc and
-Xhd, commit 61c0d6e on branch track/dco3. The ring, loop, droop and model benches were then run
+Xhd, commit 61c0d6e. The ring, loop, droop and model benches were then run
 at tt, ss_hot and ff_cold with `signoff sim signoff/aclk.toml BENCH --corner C`, runs
 dco3_BENCH_C in build/signoff of three checkouts of that commit (schematic, model rows from the
 model fitted to the bench's own block runs). The figures before are those of the clean-clone

@@ -43,7 +43,7 @@ been measured, so the rings take 0 and follow the supply at once.
 
 The rings are those of the DCO with slices C and D of the header on high-Vt pfets (2 / 0.3 um),
 from the ring bench runs on the schematic build/signoff/dco3_ring_tt, dco3_ring_ss_hot and
-dco3_ring_ff_cold (cells of commit 61c0d6e on branch track/dco3, quoted in the note on the DCO
+dco3_ring_ff_cold (cells of commit 61c0d6e, quoted in the note on the DCO
 crossings, section "Attempt 3 in the closed loop"). The cell is on main since commit 61c0d6e, and
 the ring bench of the clean-clone CI run of 9053cab gives every frequency and vg of the three
 rings to the digits typed in. Each run also gives vg at codes 0 and 255. The
