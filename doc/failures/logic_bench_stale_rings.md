@@ -13,9 +13,8 @@ old rings hid it (RTL on the model, logic bench).
 ## Cause
 
 - The rings are typed-in test inputs, and nothing ties them to the cell that the sign-off runs.
-- The 3-stage band's curve differed between the two cells by up to 8 % at mid codes. That moves
-  the typical ring's lock code at N = 8, so one count of e after the gap's return is worth
-  more.
+- Which difference between the old rings and today's moves this case was not traced. At N = 8
+  the typical ring locks in the 7-stage band, which the header change of 61c0d6e does not move.
 - The miss itself is the reference-gap case that the model row reference_gap_short holds (note
   on short cycles after a reference gap).
 
