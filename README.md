@@ -4,9 +4,10 @@ cascade-droop is an adaptive 400 to 800 MHz core clock for SKY130 at 1.8 V. A ri
 inverters runs from the core rail through a PMOS header, and a slow frequency-locked loop trims
 the header gate against a 50 MHz reference at ratios of 8 to 16. The header gate is referenced to
 vss through the DAC's resistor, so a supply droop lowers the header's drive at once and the clock
-period stretches with the logic it times. The header is degenerated, so 90 mV step lengthens the
-second period by about 9 to 10 % at 800 MHz and one code moves it by at most 0.5 %. The loop sees the droop as a count
-deficit and freezes, taking back what it moved during the detection window, so the code at the
+period stretches with the logic it times. The header is degenerated, so a 90 mV step lengthens
+the second period at 800 MHz by 8.7 to 10.1 %, and one code moves the frequency by at most 0.5 %
+(droop and ring benches, schematic, clean-clone CI run of 9053cab). The loop sees the droop as a
+count deficit and freezes, taking back what it moved during the detection window, so the code at the
 release is the code from before the droop.
 
 The logic calibrates the clock from reset: it picks the band, walks the DAC, measures the gain and
