@@ -4,12 +4,13 @@ set -euo pipefail
 root=$(pwd)
 dir=${SIGNOFF_DIR:?}
 vdd=${SIGNOFF_VDD:?}
+corner=${SIGNOFF_CORNER:?}
 : "${SIGNOFF_HEADER:?}" "${SIGNOFF_NETLIST:?}"
 bin=$root/build/bin
 
 fail() { echo "model_bench: $*" >&2; exit 1; }
 
-for tool in "$bin/aclk_model" "$bin/model_tables"; do
+for tool in "$bin/aclk_model" "$bin/model_tables" "$bin/logic_bench"; do
     [ -x "$tool" ] || fail "$tool is missing; run make all first"
 done
 
@@ -31,7 +32,25 @@ sed 's/^/  /' "$dir/tables/lockpoints.txt"
 "$bin/aclk_model" chords "$dir/tables"
 "$bin/aclk_model" cases "$dir/tables"
 
+# LOGIC BENCH
+# The RTL runs its cases on the tables measured above. Its case lines go to its log and to
+# stderr, and its count of failed checks is a figure of this bench.
+cpu_before_logic=$(awk '{ print $16 + $17 }' /proc/$$/stat)
+logic_status=0
+if "$bin/logic_bench" tables "$dir/tables" "$corner" > "$dir/logic_bench.log" 2>&1 \
+    && logic_figure=$(grep -E '^failures = [0-9]+$' "$dir/logic_bench.log"); then
+    grep -vE '^(checks|failures) = ' "$dir/logic_bench.log" >&2 || true
+    grep -E '^checks = [0-9]+$' "$dir/logic_bench.log" | sed 's/^/logic_/'
+    echo "logic_$logic_figure"
+else
+    cat "$dir/logic_bench.log" >&2
+    echo "model_bench: the logic bench did not run to its end or printed no count" >&2
+    logic_status=1
+fi
+cpu_logic=$(( $(awk '{ print $16 + $17 }' /proc/$$/stat) - cpu_before_logic ))
+
 # CPU TIME
 # Children's times in clock ticks, ngspice included.
 ticks=$(getconf CLK_TCK)
-awk -v t="$ticks" '{ printf "cpu: %.1f s for the block runs, %.1f s in all\n", '"$cpu_blocks"' / t, ($16 + $17) / t }' /proc/$$/stat
+awk -v t="$ticks" '{ printf "cpu: %.1f s for the block runs, %.1f s for the logic bench, %.1f s in all\n", '"$cpu_blocks"' / t, '"$cpu_logic"' / t, ($16 + $17) / t }' /proc/$$/stat
+exit "$logic_status"

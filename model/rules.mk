@@ -57,4 +57,6 @@ model-test: model $(MODEL_TESTS)
 		echo "== $$name"; \
 		$$test $(BUILD)/bin tests/cases $$work || { echo "== $$name FAILED"; status=1; }; \
 	done; \
+	echo "== logic bench on the typed-in rings"; \
+	bench/logic_bench.sh $(BUILD)/logic_bench || { echo "== logic bench FAILED"; status=1; }; \
 	exit $$status

@@ -261,12 +261,13 @@ std::string lock_first(Model& model, const Ring& ring, int n) {
     return "";
 }
 
-void ratio_changes(Report& report, const Ring& ring, const std::vector<std::pair<int, int>>& pairs, bool bad_writes) {
+void ratio_changes(Report& report, const Ring& ring, const std::vector<std::pair<int, int>>& pairs, bool bad_writes,
+                   const std::string& prefix = "") {
     Model model(ring.tables);
     std::string how = lock_first(model, ring, pairs.front().first);
     if (how.empty()) {
         for (const auto& [a, b] : pairs)
-            report.check("ratio_" + std::to_string(a) + "_" + std::to_string(b) + "." + ring.name, false,
+            report.check(prefix + "ratio_" + std::to_string(a) + "_" + std::to_string(b) + "." + ring.name, false,
                          "not run: no lock at N = " + std::to_string(pairs.front().first));
         return;
     }
@@ -274,7 +275,7 @@ void ratio_changes(Report& report, const Ring& ring, const std::vector<std::pair
 
     bool locked = true;
     for (const auto& [a, b] : pairs) {
-        std::string name = "ratio_" + std::to_string(a) + "_" + std::to_string(b) + "." + ring.name;
+        std::string name = prefix + "ratio_" + std::to_string(a) + "_" + std::to_string(b) + "." + ring.name;
         if (!locked) {
             warm_start(model, ring, a);
             if (settle(model, a, search_cycles, model.cycles().size()) < 0) {
@@ -581,48 +582,69 @@ void droop(Report& report, const Ring& ring, int n, double drop, const std::stri
                  "code " + std::to_string(frozen) + " in the freeze against " + std::to_string(code) + " before the droop");
 }
 
+// EVERY CASE ON ONE RING
+
+void ring_cases(Report& report, const Ring& ring) {
+    cold_starts(report, ring);
+
+    // No band of the slow copy reaches 800 MHz, and every band of the fast copy runs above 400 MHz.
+    auto too_slow = std::make_unique<Ring>(bench::scaled(ring, 560e6 / ring.tables.code_frequency(2, 0, ring.vdd), ring.name + "_too_slow"));
+    auto too_fast = std::make_unique<Ring>(bench::scaled(ring, 440e6 / ring.tables.code_frequency(0, 255, ring.vdd), ring.name + "_too_fast"));
+    unreachable(report, *too_slow, 16, 0, 2);
+    unreachable(report, *too_fast, 8, 255, 0);
+
+    ratio_changes(report, ring, every_pair(8, 16), true);
+
+    // The band taken at N = 16 cannot run at 400 MHz, so a change to N = 8 needs a new band.
+    if (reaches(ring, chosen_band(ring, 16), 8))
+        report.check("ratio_across." + ring.name, false, "not run: the band taken at N = 16 also reaches N = 8");
+    for (int n : {16, 9}) ratio_changes(report, ring, {{n, 8}, {8, n}}, false, "across_");
+
+    for (int n : {8, 12, 16}) reference_loss(report, ring, n);
+    modes(report, ring, 12);
+
+    // The alias cases need band 2 above the counter's alias at code 0. A ring that stays under
+    // it runs them on a copy scaled to 9 % above the alias there.
+    const Ring* alias_ring = &ring;
+    std::unique_ptr<Ring> alias_copy;
+    if (ring.tables.code_frequency(2, 0, ring.vdd) < 1.05 * alias_hz) {
+        alias_copy = std::make_unique<Ring>(
+            bench::scaled(ring, 1.09 * alias_hz / ring.tables.code_frequency(2, 0, ring.vdd), ring.name + "_alias"));
+        alias_ring = alias_copy.get();
+    }
+    alias_start(report, *alias_ring, 16, false, "code0");
+    alias_start(report, *alias_ring, 12, true, "edge");
+
+    early_write(report, ring, 8);
+    droop(report, ring, 16, 0.03, "3pct");
+    droop(report, ring, 16, ring.droop_90mv, "90mv");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
-    if (argc != 2) {
-        std::fprintf(stderr, "usage: logic_bench RING_FOLDER\n");
-        return 2;
-    }
+    std::string usage = "usage: logic_bench rings FOLDER | logic_bench tables FOLDER CORNER";
     try {
-        std::string folder = argv[1];
-        auto typical = std::make_unique<Ring>(bench::read_ring(folder + "/typical.ring", "typical"));
-        auto slow = std::make_unique<Ring>(bench::read_ring(folder + "/slow.ring", "slow"));
-        auto fast = std::make_unique<Ring>(bench::read_ring(folder + "/fast.ring", "fast"));
-        for (const Ring* ring : {typical.get(), slow.get(), fast.get()}) {
-            std::printf("# %s ring, %s:", ring->name.c_str(), ring->corner.c_str());
+        std::vector<std::string> args(argv + 1, argv + argc);
+        std::vector<std::unique_ptr<Ring>> rings;
+        if (args.size() == 2 && args[0] == "rings") {
+            for (const char* name : {"typical", "slow", "fast"})
+                rings.push_back(std::make_unique<Ring>(bench::read_ring(args[1] + "/" + name + ".ring", name)));
+        } else if (args.size() == 3 && args[0] == "tables") {
+            rings.push_back(std::make_unique<Ring>(bench::measured_ring(args[1], args[2])));
+        } else {
+            std::fprintf(stderr, "%s\n", usage.c_str());
+            return 2;
+        }
+        for (const auto& ring : rings) {
+            std::printf("# %s ring, %s, droop %.2f %% for 90 mV:", ring->name.c_str(), ring->corner.c_str(),
+                        100 * ring->droop_90mv);
             for (const auto& run : ring->runs) std::printf(" %s;", run.c_str());
             std::printf("\n");
         }
 
         Report report;
-        for (const Ring* ring : {typical.get(), slow.get(), fast.get()}) cold_starts(report, *ring);
-
-        // No band of the slow copy reaches 800 MHz, and every band of the fast copy runs above 400 MHz.
-        auto too_slow = std::make_unique<Ring>(bench::scaled(*typical, 0.4, "typical_x0.4"));
-        auto too_fast = std::make_unique<Ring>(bench::scaled(*typical, 2.0, "typical_x2"));
-        unreachable(report, *too_slow, 16, 0, 2);
-        unreachable(report, *too_fast, 8, 255, 0);
-
-        ratio_changes(report, *typical, every_pair(8, 16), true);
-
-        // On the fast ring the band taken at N = 16 cannot run at 400 MHz, so a change to N = 8
-        // needs a new band.
-        if (reaches(*fast, chosen_band(*fast, 16), 8))
-            report.check("ratio_across.fast", false, "not run: the band taken at N = 16 also reaches N = 8");
-        for (int n : {16, 9}) ratio_changes(report, *fast, {{n, 8}, {8, n}}, false);
-
-        for (int n : {8, 12, 16}) reference_loss(report, *typical, n);
-        modes(report, *typical, 12);
-        alias_start(report, *fast, 16, false, "code0");
-        alias_start(report, *fast, 12, true, "edge");
-        early_write(report, *typical, 8);
-        droop(report, *typical, 16, 0.03, "3pct");
-        droop(report, *typical, 16, typical->droop_90mv, "90mv");
+        for (const auto& ring : rings) ring_cases(report, *ring);
 
         std::printf("checks = %d\n", report.checks());
         std::printf("failures = %d\n", report.failures());

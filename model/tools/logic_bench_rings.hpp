@@ -13,7 +13,8 @@
 namespace bench {
 
 // RING DESCRIPTION
-// Band 0 is the 7-stage band, 1 the 5-stage and 2 the 3-stage, as in the BAND register.
+// Band 0 is the 7-stage band, 1 the 5-stage and 2 the 3-stage, as in the BAND register. A ring
+// is typed in from named runs, or taken from the tables that the model bench measured.
 struct Ring {
     std::string name;
     std::string corner;
@@ -159,14 +160,47 @@ inline Ring read_ring(const std::string& path, const std::string& name) {
     return ring;
 }
 
-// A copy with every frequency scaled, for targets that no band reaches.
+// A copy with every frequency scaled, for targets that no band reaches and for the alias.
 inline Ring scaled(const Ring& ring, double factor, const std::string& name) {
     Ring copy = ring;
     copy.name = name;
-    for (auto& band : copy.frequency)
-        for (auto& f : band) f *= factor;
-    build_tables(copy);
+    for (auto& curve : copy.tables.tuning)
+        for (auto& f : curve.frequency) f *= factor;
+    copy.tables.check();
     return copy;
+}
+
+// The slow-down for 90 mV at the code that runs at f, in the fastest band that the search
+// would pick for it.
+inline double droop_at(const aclk::Tables& tables, double f) {
+    int band = 0;
+    for (int b = 2; b >= 0; --b)
+        if (tables.code_frequency(b, 255, tables.vdd) <= 0.9 * f) {
+            band = b;
+            break;
+        }
+    int best = 0;
+    for (int code = 1; code < 256; ++code)
+        if (std::fabs(tables.code_frequency(band, code, tables.vdd) - f)
+            < std::fabs(tables.code_frequency(band, best, tables.vdd) - f))
+            best = code;
+    return 1 - tables.code_frequency(band, best, tables.vdd - 0.09) / tables.code_frequency(band, best, tables.vdd);
+}
+
+// The tables of one corner, measured by the model bench in the same run.
+inline Ring measured_ring(const std::string& folder, const std::string& corner) {
+    Ring ring;
+    ring.name = corner;
+    ring.corner = corner;
+    ring.runs.push_back("tables measured by the model bench in " + folder);
+    ring.tables = aclk::Tables::load(folder);
+    ring.vdd = ring.tables.vdd;
+    ring.filter_tau = ring.tables.filter_tau;
+    ring.rail_tau = ring.tables.rail_tau;
+    ring.droop_90mv = droop_at(ring.tables, 800e6);
+    if (!(ring.droop_90mv > 0 && ring.droop_90mv < 0.5))
+        throw aclk::Error(folder + ": the tables give a slow-down of " + std::to_string(ring.droop_90mv) + " for 90 mV");
+    return ring;
 }
 
 }  // namespace bench
