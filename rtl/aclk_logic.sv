@@ -163,7 +163,7 @@ module aclk_logic
     .point_sum       (point_sum),
     .points_clear    (points_clear),
     .ratio           (ratio),
-    .ratio_write     (ratio_write),
+    .fed             (state == S_FEED),
     .integrator_high (integrator_high),
     .reciprocal      (reciprocal),
     .floor           (floor),

@@ -7,7 +7,7 @@ module feed (
   input  logic [7:0]  point_sum,         // count over BAND_CYCLES reference cycles
   input  logic        points_clear,
   input  logic [4:0]  ratio,
-  input  logic        ratio_write,
+  input  logic        fed,               // FEED, the feed-forward is taken on this edge
   input  logic [15:0] integrator_high,   // present code in 8.8
   input  logic [20:0] reciprocal,        // 2^24 / GAIN
   input  logic [7:0]  floor,
@@ -18,7 +18,7 @@ module feed (
   // RECORDED POINTS
   logic [7:0] sums [8];
   logic [3:0] recorded;
-  logic [4:0] ratio_before;
+  logic [4:0] ratio_before;              // ratio that the integrator was set up for
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -31,7 +31,7 @@ module feed (
         sums[point_index] <= point_sum;
         recorded          <= {1'b0, point_index} + 4'd1;
       end
-      if (ratio_write) ratio_before <= ratio;
+      if (fed || points_clear) ratio_before <= ratio;
     end
   end
 

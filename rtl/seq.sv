@@ -75,6 +75,7 @@ module seq
   logic               gain_second;
   logic               lost_in_search;
   logic               suspect;              // one implausible count since the last good one
+  logic               ratio_pending;        // RATIO written where no feed could follow at once
 
   logic               measuring, accumulate, trial_done;
   logic [6:0]         trial_length;
@@ -222,6 +223,7 @@ module seq
           if (lor)                    state_next = S_LOST;
           else if (mode == MODE_STOP) state_next = S_STOPPED;
           else if (mode == MODE_HOLD) state_next = S_HOLD;
+          else if (ratio_pending || ratio_write) state_next = S_FEED;
           else if (discard_count && gains_ready) state_next = S_ACQUIRE;
         end
 
@@ -437,6 +439,16 @@ module seq
       if (lor && (state == S_BAND || state == S_DAC || state == S_GAIN)) lost_in_search <= 1'b1;
       else if (state == S_LOST && !lor) lost_in_search <= 1'b0;
     end
+  end
+
+  // PENDING RATIO
+  // A write in a state that cannot feed at once (hold, stopped, a warm start's ring steps, LOST,
+  // DISCARD, FEED) is kept, and the exit from DISCARD goes through FEED while it is. Without it
+  // the loop resumed from the old ratio's code in the wide gear, 8 % off after 12 to 11.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                                ratio_pending <= 1'b0;
+    else if (search_start || warm_taken || state_next == S_FEED) ratio_pending <= 1'b0;
+    else if (ratio_write)                                      ratio_pending <= 1'b1;
   end
 
   // PLAUSIBILITY

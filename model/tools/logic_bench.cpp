@@ -476,6 +476,38 @@ void modes(Report& report, const Ring& ring, int n) {
     exit_to_run(".stopped_exit");
 }
 
+// RATIO WRITTEN IN HOLD OR STOPPED
+
+void ratio_in_mode(Report& report, const Ring& ring, int n, int next, bool stopped) {
+    std::string name = std::string(stopped ? "stopped" : "hold") + "_ratio_" + std::to_string(n) + "_" + std::to_string(next)
+                       + "." + ring.name;
+    Model model(ring.tables);
+    warm_start(model, ring, n);
+    if (settle(model, n, search_cycles, 0, true) < 0) {
+        report.check(name, false, "not run: no lock in the narrow gear, " + where(model));
+        return;
+    }
+    int band = model.band();
+    bool across = !reaches(ring, band, next);
+    long bound = across ? search_cycles : relock_cycles;
+    model.write(aclk::reg::ctrl, stopped ? 0x02 : 0x01);
+    model.run(8);
+    model.write(aclk::reg::ratio, next);
+    model.run(8);
+    std::size_t mark = model.cycles().size();
+    model.write(aclk::reg::ctrl, 0x00);
+    long start = settle(model, next, bound, mark + 1, false, ratio_hold);
+    bool met = start >= 0;
+    std::string figure = "band " + std::to_string(band) + (across ? " cannot reach N, " : " reaches N, ");
+    if (start < 0) start = settle(model, next, bound + search_cycles, mark + 1, false, ratio_hold);
+    if (start >= 0)
+        figure += "relock " + us(model.cycles()[start].time - model.cycles()[mark].time) + " from the run write against "
+                  + us(bound * 20e-9);
+    else
+        figure += "no relock within " + us((bound + search_cycles) * 20e-9) + ", " + where(model);
+    report.check(name, met, figure);
+}
+
 // ALIAS START
 
 // Slowest code of band 2 that still runs above the alias, or -1.
@@ -602,6 +634,8 @@ void ring_cases(Report& report, const Ring& ring) {
 
     for (int n : {8, 12, 16}) reference_loss(report, ring, n);
     modes(report, ring, 12);
+    for (bool stopped : {false, true})
+        for (int next : {11, 10}) ratio_in_mode(report, ring, 12, next, stopped);
 
     // The alias cases need band 2 above the counter's alias at code 0. A ring that stays under
     // it runs them on a copy scaled to 9 % above the alias there.
