@@ -51,7 +51,7 @@ module aclk_logic
   logic              snapshot, narrow_last;
   logic [2:0]        snapshot_slot;
   logic [2:0]        restore_slot;
-  logic              lor, cal_fail, range_event;
+  logic              lor, stale, cal_fail, range_event;
   logic              gain_write;
   logic [7:0]        gain_value;
   logic              point_write, points_clear;
@@ -75,7 +75,9 @@ module aclk_logic
     .reset_n (reset_n),
     .rst_n   (rst_n),
     .g0      (g[0]),
-    .lor     (lor)
+    .ratio   (ratio),
+    .lor     (lor),
+    .stale   (stale)
   );
 
   regs u_regs (
@@ -124,6 +126,7 @@ module aclk_logic
     .go_narrow    (go_narrow),
     .lock         (lock),
     .lor          (lor),
+    .stale        (stale),
     .count        (count),
     .code         (code),
     .e_next       (e_next),

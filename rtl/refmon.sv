@@ -4,7 +4,9 @@ module refmon (
   input  logic reset_n,        // reference-domain reset, released by the synchronizer
   input  logic rst_n,          // chip reset, asynchronous
   input  logic g0,
-  output logic lor             // retimed to ref_clk
+  input  logic [4:0] ratio,
+  output logic lor,            // retimed to ref_clk
+  output logic stale           // the reference window now closing spans over 1.5 N ring edges, retimed
 );
 
   // REFERENCE COUNT
@@ -32,38 +34,65 @@ module refmon (
   localparam logic [3:0] UNCHANGED = 4'd12;
 
   logic [2:0] sample1, sample2, previous;
-  logic [3:0] unchanged;
+  logic [3:0] unchanged, unchanged_next;
   logic       lost;
+
+  // SHORT GAPS
+  // A gap of a few reference edges is too short for the loss flag, and its count can alias into
+  // the plausible range (48 ring edges read 16 at N = 12). The stale flag is set once the
+  // samples have stayed equal over ceil(1.5 N / 4) comparisons, which no window of 1.5 N ring
+  // edges or less gives, and well before the return of every gap whose count would read
+  // plausible. ratio is taken through two flops. It changes only in FEED or with the loop held,
+  // and the sequencer reads stale in ACQUIRE and LOCKED only.
+  logic [4:0] ratio_meta, ratio_ring;
+  logic [3:0] stale_limit;
+  logic       stale_ring;
+
+  assign stale_limit    = 4'((7'd3 * {2'b0, ratio_ring} + 7'd7) >> 3);
+  assign unchanged_next = (unchanged == UNCHANGED) ? unchanged : unchanged + 4'd1;
 
   always_ff @(posedge g0 or negedge rst_n) begin
     if (!rst_n) begin
-      sample1   <= '0;
-      sample2   <= '0;
-      previous  <= '0;
-      unchanged <= '0;
-      lost      <= 1'b0;
+      sample1    <= '0;
+      sample2    <= '0;
+      previous   <= '0;
+      unchanged  <= '0;
+      lost       <= 1'b0;
+      stale_ring <= 1'b0;
+      ratio_meta <= 5'd16;
+      ratio_ring <= 5'd16;
     end else begin
-      sample1  <= reference_gray;
-      sample2  <= sample1;
-      previous <= sample2;
+      sample1    <= reference_gray;
+      sample2    <= sample1;
+      previous   <= sample2;
+      ratio_meta <= ratio;
+      ratio_ring <= ratio_meta;
       if (sample2 != previous) begin
-        unchanged <= '0;
-        lost      <= 1'b0;
-      end else if (unchanged != UNCHANGED) begin
-        unchanged <= unchanged + 4'd1;
-        lost      <= (unchanged == UNCHANGED - 4'd1);
+        unchanged  <= '0;
+        lost       <= 1'b0;
+        stale_ring <= 1'b0;
+      end else begin
+        unchanged  <= unchanged_next;
+        lost       <= (unchanged_next == UNCHANGED);
+        stale_ring <= (unchanged_next >= stale_limit);
       end
     end
   end
 
   // RETIMER
-  logic [1:0] lost_sync;
+  logic [1:0] lost_sync, stale_sync;
 
   always_ff @(posedge ref_clk or negedge reset_n) begin
-    if (!reset_n) lost_sync <= '0;
-    else          lost_sync <= {lost_sync[0], lost};
+    if (!reset_n) begin
+      lost_sync  <= '0;
+      stale_sync <= '0;
+    end else begin
+      lost_sync  <= {lost_sync[0], lost};
+      stale_sync <= {stale_sync[0], stale_ring};
+    end
   end
 
-  assign lor = lost_sync[1];
+  assign lor   = lost_sync[1];
+  assign stale = stale_sync[1];
 
 endmodule

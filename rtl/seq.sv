@@ -16,6 +16,7 @@ module seq
   input  logic       go_narrow,
   input  logic       lock,
   input  logic       lor,             // loss of reference, retimed
+  input  logic       stale,           // the count now due spans a short reference gap
   input  logic [4:0] count,
   input  logic [7:0] code,
   input  logic signed [7:0] e_next,
@@ -76,6 +77,8 @@ module seq
   logic               lost_in_search;
   logic               suspect;              // one implausible count since the last good one
   logic               ratio_pending;        // RATIO written where no feed could follow at once
+  logic               count_skip;           // a count of a short gap in lock, dropped with the loop held
+  logic [1:0]         skip_run;             // counts dropped in a row
 
   logic               measuring, accumulate, trial_done;
   logic [6:0]         trial_length;
@@ -232,7 +235,8 @@ module seq
           else if (mode == MODE_HOLD) state_next = S_HOLD;
           else if (lor)               state_next = S_LOST;
           else if (ratio_write)       state_next = S_FEED;
-          else if (implausible)       begin
+          else if (count_skip)        state_next = state;
+          else if (implausible || stale) begin
             if (suspect) search_start = 1'b1;
             else         state_next = S_DISCARD;
           end
@@ -451,21 +455,36 @@ module seq
     else if (ratio_write)                                      ratio_pending <= 1'b1;
   end
 
+  // SHORT GAPS
+  // In lock a stale or implausible count, the mark of a gap too short for lor, is dropped with
+  // the filter and the lock state held. Sending it through DISCARD restarted the wide gear,
+  // whose answer to one count of phase left cycles up to 1.7 % off at N = 8. Only two counts
+  // in a row are dropped, because a ring held above 1.5 N would keep stale set and the lock
+  // flag with it, and the third goes through DISCARD. Before the lock flag every such count does.
+  assign count_skip = ((state == S_ACQUIRE) || (state == S_LOCKED)) && (stale || implausible) && lock
+                   && (skip_run != 2'd2) && (mode == MODE_RUN) && !lor && !ratio_write;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)          skip_run <= '0;
+    else if (count_skip) skip_run <= skip_run + 2'd1;
+    else                 skip_run <= '0;
+  end
+
   // PLAUSIBILITY
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n)                                         suspect <= 1'b0;
     else if (search_start || warm_taken)                suspect <= 1'b0;
     else if (state == S_ACQUIRE || state == S_LOCKED) begin
-      if (implausible && !lor)                          suspect <= 1'b1;
+      if ((implausible || stale) && !lor)               suspect <= 1'b1;
       else if (update)                                  suspect <= 1'b0;
     end
   end
 
   // LOOP CONTROLS
-  assign update      = ((state == S_ACQUIRE) || (state == S_LOCKED)) && !lor && !implausible;
+  assign update      = ((state == S_ACQUIRE) || (state == S_LOCKED)) && !lor && !implausible && !stale;
   assign narrow      = (state == S_LOCKED);
   assign clear       = (state == S_DISCARD) || (state == S_LOST);
-  assign restart     = !update;
+  assign restart     = !update && !count_skip;
   assign range_event = update && ((code == 8'd255) || (code == floor));
 
   // STALE PHASE AFTER A FEED

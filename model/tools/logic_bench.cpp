@@ -414,6 +414,57 @@ void reference_loss(Report& report, const Ring& ring, int n) {
     report_lor_8(scan);
 }
 
+// SHORT REFERENCE GAPS
+// Gaps too short for lor. A count that spans one may alias into the plausible range, and the
+// loop must neither use it nor take it for a droop.
+
+void short_gaps(Report& report, const Ring& ring, int n) {
+    for (int gap = 1; gap <= 4; ++gap) {
+        std::string name = "short_gap_n" + std::to_string(n) + "_" + std::to_string(gap) + "." + ring.name;
+        Model model(ring.tables);
+        warm_start(model, ring, n);
+        if (settle(model, n, search_cycles, 0, true) < 0) {
+            for (const char* check : {".relock", ".no_droop", ".code", ".periods"})
+                report.check(name + check, false, "not run: no lock in the narrow gear, " + where(model));
+            continue;
+        }
+        model.run(40);
+        model.write(aclk::reg::ctrl, 0x08);
+        model.run(2);
+        double locked_from = model.cycles()[model.cycles().size() - 32].time;
+        double locked = mean_period(model, locked_from, model.time());
+        int code = static_cast<int>(model.code());
+        double gap_start = model.time();
+        model.reference().remove(model.reference_edge(), gap);
+        model.run(gap + 1);
+        std::size_t back = model.cycles().size() - 1;
+        long start = settle(model, n, relock_cycles, back);
+        model.run(32);
+        unsigned status = model.read(aclk::reg::status);
+
+        int moved = 0;
+        for (std::size_t i = back; i < model.cycles().size(); ++i)
+            moved = std::max(moved, std::abs(static_cast<int>(model.cycles()[i].code) - code));
+        double shortest = shortest_period(model, gap_start, model.time());
+        double longest = 0;
+        const auto& edges = model.ring_edges();
+        for (auto edge = std::lower_bound(edges.begin(), edges.end(), gap_start) + 1; edge < edges.end(); ++edge)
+            longest = std::max(longest, *edge - *(edge - 1));
+
+        report.check(name + ".relock", start >= 0,
+                     start >= 0 ? "relock " + us(model.cycles()[start].time - model.cycles()[back].time) + " after the return against "
+                                      + us(relock_cycles * 20e-9)
+                                : "no relock within " + us(relock_cycles * 20e-9) + ", " + where(model));
+        report.check(name + ".no_droop", !(status & aclk::status::droop),
+                     std::string(status & aclk::status::droop ? "droop set" : "droop clear") + ", STATUS " + hex(status));
+        report.check(name + ".code", moved <= 2,
+                     "code " + std::to_string(code) + " before the gap, moved by up to " + std::to_string(moved)
+                         + " from the return to 32 cycles after relock");
+        report.check(name + ".periods", shortest >= 0.99 * locked && longest <= 1.01 * locked,
+                     "cycles " + fixed(shortest / locked, 4) + " to " + fixed(longest / locked, 4) + " of the locked mean");
+    }
+}
+
 // HOLD AND STOPPED
 
 void modes(Report& report, const Ring& ring, int n) {
@@ -633,6 +684,7 @@ void ring_cases(Report& report, const Ring& ring) {
     for (int n : {16, 9}) ratio_changes(report, ring, {{n, 8}, {8, n}}, false, "across_");
 
     for (int n : {8, 12, 16}) reference_loss(report, ring, n);
+    for (int n : {8, 12, 13, 16}) short_gaps(report, ring, n);
     modes(report, ring, 12);
     for (bool stopped : {false, true})
         for (int next : {11, 10}) ratio_in_mode(report, ring, 12, next, stopped);
