@@ -74,6 +74,16 @@ module seq
   logic               alias_seen;
   logic [7:0]         best_code;
   logic               gain_second;
+  logic [1:0]         gain_tries;           // gain measurements rejected so far
+  logic [7:0]         chord_span;           // 8-cycle count gained over the coarse step that reached N
+  logic               chord_valid;
+  logic [7:0]         block_sum, block_previous;
+  logic               block_first;
+  logic               unsteady;             // two 8-cycle blocks of one gain count differ by more than 2
+  logic [11:0]        gain_sum;             // both gain counts added
+  logic               gain_centred;         // the gain codes lie 16 either side of the DAC result
+  logic [10:0]        chord_gain;
+  logic               gain_ok, gain_retry;
   logic               lost_in_search;
   logic               suspect;              // one implausible count since the last good one
   logic               ratio_pending;        // RATIO written where no feed could follow at once
@@ -215,7 +225,10 @@ module seq
         S_GAIN: begin
           if (lor) state_next = S_LOST;
           else if (ratio_write) search_start = 1'b1;
-          else if (trial_done && gain_second) state_next = S_DISCARD;
+          else if (trial_done && gain_second) begin
+            if (gain_ok)         state_next = S_DISCARD;
+            else if (!gain_retry) state_next = S_FAIL;
+          end
         end
 
         S_RING_STOP: state_next = S_RING_START;
@@ -304,9 +317,15 @@ module seq
     end else if (state == S_DAC && state_next == S_GAIN) begin
       set_code  = 1'b1;
       set_value = first_gain_code;
+    end else if (gain_retry) begin
+      set_code  = 1'b1;
+      set_value = gain_slow_code(best_code, floor);
     end else if (state == S_GAIN && state_next == S_GAIN && trial_done) begin
       set_code  = 1'b1;
       set_value = second_gain_code;
+    end else if (state == S_GAIN && state_next == S_FAIL) begin
+      set_code  = 1'b1;
+      set_value = best_code;
     end else if (state == S_DAC && state_next == S_FAIL) begin
       set_code  = 1'b1;
       set_value = 8'd0;
@@ -324,6 +343,33 @@ module seq
   assign gain_total  = total_next;
   assign gain_half   = gain_total[11] ? 11'd0 : 11'((gain_total + 12'sd1) >>> 1);
   assign gain_write  = (state == S_GAIN) && (state_next == S_DISCARD);
+
+  // GAIN CHECK
+  // A droop during one of the two counts skews K (a 10 % droop over the second count at N = 16
+  // read 10 against 63), so three tests follow each measurement.
+  // - The result must lie within a factor of 2 of the chord of the coarse step that reached N,
+  //   4 times its span in GAIN units. The chord's 8-cycle counts are good to 2 counts of span,
+  //   so below a span of 8 only the lower bound applies.
+  // - No two 8-cycle blocks of a count may differ by more than 2, which a droop that starts or
+  //   ends inside the count does.
+  // - With the codes centred on the DAC result, which counts N, the two counts must add up to
+  //   128 N within 4.5 N. The search's 8-cycle resolution and the curvature leave at most about
+  //   2.2 %, and 10 % over one count moves the sum by 5 %. A droop over exactly the first count
+  //   passes the other two tests at 1.75 to 1.83 times K.
+  // A failure measures again, and the third sets cal_fail.
+  logic signed [12:0] sum_error;
+  logic [7:0]         sum_limit;
+
+  assign chord_gain = {1'b0, chord_span, 2'b00};
+  assign sum_error  = $signed({1'b0, gain_sum + {7'b0, count}}) - $signed({1'b0, ratio, 7'b0});
+  assign sum_limit  = 8'((9'd9 * {4'b0, ratio}) >> 1);
+  assign gain_ok    = !unsteady
+                   && (!chord_valid || (({gain_half, 1'b0} >= {1'b0, chord_gain})
+                                        && ((chord_span < 8'd8) || (gain_half <= {chord_gain[9:0], 1'b0}))))
+                   && (!gain_centred || ((sum_error <= $signed({5'b0, sum_limit}))
+                                         && (sum_error >= -$signed({5'b0, sum_limit}))));
+  assign gain_retry = (state == S_GAIN) && trial_done && gain_second && !gain_ok && (gain_tries != 2'd2)
+                   && !lor && !ratio_write;
   assign gain_value  = (gain_half > 11'd255) ? 8'd255 : (gain_half == 11'd0) ? 8'd1 : gain_half[7:0];
 
   assign point_write  = ((state == S_BAND) && (state_next == S_DAC))
@@ -380,13 +426,17 @@ module seq
       alias_seen       <= 1'b0;
       best_code        <= 8'd255;
       gain_second      <= 1'b0;
+      gain_tries       <= '0;
+      chord_span       <= '0;
+      chord_valid      <= 1'b0;
+      gain_centred     <= 1'b0;
       floor            <= 8'd0;
       cal_fail         <= 1'b0;
       lost_in_search   <= 1'b0;
     end else begin
       if (trial_load) begin
         timer <= 7'(SETTLE) + ((state_next == S_GAIN) ? 7'(GAIN_CYCLES) : 7'(BAND_CYCLES));
-        total <= ((state == S_GAIN) && trial_done) ? -total_next : 12'sd0;
+        total <= ((state == S_GAIN) && trial_done && !gain_retry) ? -total_next : 12'sd0;
       end else if (measuring && !lor && timer != 7'd0) begin
         timer <= timer - 7'd1;
         if (accumulate) total <= total_next;
@@ -401,6 +451,7 @@ module seq
         floor            <= 8'd0;
         cal_fail         <= 1'b0;
         gain_second      <= 1'b0;
+        chord_valid      <= 1'b0;
       end else if (warm_taken) begin
         points   <= '0;
         floor    <= 8'd0;
@@ -426,15 +477,29 @@ module seq
               else if (trial_code < lowest_plausible) lowest_plausible <= trial_code;
               if (point_write) points <= points + 4'd1;
               if (state_next == S_FAIL) cal_fail <= 1'b1;
+              if (trial_step == 6'd32 && reached) begin
+                chord_span  <= sum8 - slow_sum;
+                chord_valid <= !aliased && (trial_code[4:0] == 5'b11111);
+              end
               if (state_next == S_GAIN) begin
                 best_code   <= dac_result;
                 floor       <= dac_floor;
                 gain_second <= 1'b0;
+                gain_tries  <= '0;
+                gain_centred <= (dac_result <= 8'd239) && (dac_result >= dac_floor + 8'd16);
               end
             end
           end
 
-          S_GAIN: if (trial_done) gain_second <= 1'b1;
+          S_GAIN: begin
+            if (gain_retry) begin
+              gain_second <= 1'b0;
+              gain_tries  <= gain_tries + 2'd1;
+            end else if (trial_done) begin
+              gain_second <= 1'b1;
+            end
+            if (state_next == S_FAIL) cal_fail <= 1'b1;
+          end
 
           default: ;
         endcase
@@ -442,6 +507,41 @@ module seq
 
       if (lor && (state == S_BAND || state == S_DAC || state == S_GAIN)) lost_in_search <= 1'b1;
       else if (state == S_LOST && !lor) lost_in_search <= 1'b0;
+    end
+  end
+
+  // GAIN BLOCKS
+  logic [7:0] block_next;
+  logic       block_end;
+
+  assign block_next = block_sum + {3'b000, count};
+  assign block_end  = (timer[2:0] == 3'd1);
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      block_sum      <= '0;
+      block_previous <= '0;
+      block_first    <= 1'b1;
+      unsteady       <= 1'b0;
+      gain_sum       <= '0;
+    end else if (trial_load) begin
+      block_sum   <= '0;
+      block_first <= 1'b1;
+      if ((state == S_DAC) || gain_retry) begin
+        unsteady <= 1'b0;
+        gain_sum <= '0;
+      end
+    end else if ((state == S_GAIN) && accumulate) begin
+      gain_sum <= gain_sum + {7'b0, count};
+      if (block_end) begin
+        block_sum      <= '0;
+        block_previous <= block_next;
+        block_first    <= 1'b0;
+        if (!block_first && ((block_next > block_previous + 8'd2) || (block_previous > block_next + 8'd2)))
+          unsteady <= 1'b1;
+      end else begin
+        block_sum <= block_next;
+      end
     end
   end
 

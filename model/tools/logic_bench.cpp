@@ -203,6 +203,77 @@ void cold_starts(Report& report, const Ring& ring) {
     }
 }
 
+// DROOP DURING THE GAIN MEASUREMENT
+// The ring runs 10 % slow over the 64 windows of one of GAIN's two counts. GAIN must come out
+// within the K error that the loop was designed for (0.58 to 1.73), or cal_fail must be set.
+
+struct ColdRun {
+    bool locked = false;
+    int gain = 0;
+    unsigned status = 0;
+    std::string figure;
+};
+
+ColdRun cold_gain_run(const Ring& ring, int n, int half) {
+    ColdRun result;
+    Model model(ring.tables);
+    cold_start(model, n);
+    while ((model.state() & 15u) != aclk::state::gain && model.cycles().size() < static_cast<std::size_t>(cold_cycles))
+        model.run(1);
+    if ((model.state() & 15u) != aclk::state::gain) {
+        result.figure = "GAIN never reached, " + where(model);
+        return result;
+    }
+    if (half > 0) {
+        // STATE reads back one edge late, so the search entered GAIN on the edge before. The
+        // first count takes the windows from 1 to 65 edges after that edge, the second those
+        // from 68 to 132.
+        long entry = model.cycles().back().edge - 1;
+        long from = entry + (half == 1 ? 1 : 68), to = from + 64;
+        double begin = std::max(model.time(), model.reference().nominal(from)), end = model.reference().nominal(to);
+        model.slowdown().add(begin, 1.0);
+        model.slowdown().add(begin + 1e-9, 0.9);
+        model.slowdown().add(end, 0.9);
+        model.slowdown().add(end + 1e-9, 1.0);
+    }
+    while (!model.lock() && model.cycles().size() < static_cast<std::size_t>(cold_cycles)) model.run(1);
+    result.locked = model.lock();
+    if (result.locked) {
+        model.run(32 + count_cycles);
+        std::size_t end = model.cycles().size(), from = end - count_cycles;
+        bool held = std::all_of(model.cycles().begin() + static_cast<long>(from), model.cycles().end(),
+                                [](const aclk::Cycle& c) { return c.lock; });
+        double t0 = model.cycles()[from].time;
+        double mean = mean_period(model, t0, model.time()), shortest = shortest_period(model, t0, model.time());
+        result.locked = held && counts_at(model, from, end, n, 4) && shortest >= 0.99 * mean;
+        result.figure = std::to_string(edges_in(model, from, end)) + " ring edges in 64 locked cycles against "
+                        + std::to_string(64 * n) + ", shortest cycle " + fixed(shortest / mean, 4) + " of the mean"
+                        + (held ? "" : ", lock lost");
+    } else {
+        result.figure = "no lock flag by " + us(cold_cycles * 20e-9) + ", " + where(model);
+    }
+    result.gain = static_cast<int>(model.read(aclk::reg::gain));
+    result.status = model.read(aclk::reg::status);
+    return result;
+}
+
+void gain_droops(Report& report, const Ring& ring, int n) {
+    ColdRun quiet = cold_gain_run(ring, n, 0);
+    for (int half : {1, 2}) {
+        std::string name = std::string("gain_droop_") + (half == 1 ? "first" : "second") + "_n" + std::to_string(n) + "."
+                           + ring.name;
+        ColdRun run = cold_gain_run(ring, n, half);
+        bool failed = (run.status & aclk::status::cal_fail) != 0;
+        double ratio = quiet.gain > 0 ? static_cast<double>(run.gain) / quiet.gain : 0;
+        report.check(name + ".gain", failed || (ratio >= 0.58 && ratio <= 1.73),
+                     "GAIN " + std::to_string(run.gain) + " against " + std::to_string(quiet.gain) + " without the droop ("
+                         + fixed(ratio, 2) + "), cal_fail " + (failed ? "set" : "clear"));
+        report.check(name + ".locked", failed ? !(run.status & aclk::status::lock) : run.locked,
+                     failed ? std::string("cal_fail set, lock ") + (run.status & aclk::status::lock ? "set" : "low")
+                            : run.figure);
+    }
+}
+
 // UNREACHABLE TARGET
 
 void unreachable(Report& report, const Ring& ring, int n, int end_code, int end_band) {
@@ -669,6 +740,7 @@ void droop(Report& report, const Ring& ring, int n, double drop, const std::stri
 
 void ring_cases(Report& report, const Ring& ring) {
     cold_starts(report, ring);
+    for (int n : {8, 16}) gain_droops(report, ring, n);
 
     // No band of the slow copy reaches 800 MHz, and every band of the fast copy runs above 400 MHz.
     auto too_slow = std::make_unique<Ring>(bench::scaled(ring, 560e6 / ring.tables.code_frequency(2, 0, ring.vdd), ring.name + "_too_slow"));
