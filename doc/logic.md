@@ -90,7 +90,7 @@ set on the same edge as a clear stays set.
 | 1 | BIAS | BIAS_CYCLES cycles (32) for the bias to start, ring stopped |
 | 2 | BAND | Band search at code 255 |
 | 3 | DAC | Code search in the chosen band |
-| 4 | GAIN | K from two 64-cycle counts 32 codes apart |
+| 4 | GAIN | K from two 64-cycle counts 32 codes apart, checked and measured again when it fails |
 | 11 | DISCARD | e held at 0 for two retimed counts, and until the gains are ready |
 | 5 | ACQUIRE | Wide gear |
 | 6 | LOCKED | Narrow gear |
@@ -116,11 +116,34 @@ for each gain count. The first window counted is the first that opened after the
   after a count at or above 8 N and down after one below, to a step of 1. The coarse points
   (codes 255 - 32 i, up to eight) are kept for the feed-forward.
 - GAIN counts 64 cycles at the DAC result + 16 and 64 at the result - 16 (moved inside 255 and
-  the floor where needed). GAIN = (difference + 1) / 2 is written to the register, which is
-  where the filter takes it from. The filter then starts from the DAC result.
-- cal_fail is set when band 0 at code 255 already counts 8 N or more (code 255 held) or when
-  the coarse walk reaches code 0 without reaching 8 N (code 0 held). The sequencer then waits
-  in FAIL until a warm start, a RATIO write or the stopped mode.
+  the floor where needed). GAIN = (difference + 1) / 2 is checked (below), written to the
+  register, which is where the filter takes it from, and the filter then starts from the DAC
+  result. A result that fails the check is measured again, both counts, up to three times.
+- cal_fail is set when band 0 at code 255 already counts 8 N or more (code 255 held), when
+  the coarse walk reaches code 0 without reaching 8 N (code 0 held) or when the third gain
+  measurement fails its check (the DAC result held). The sequencer then waits in FAIL until a
+  warm start, a RATIO write or the stopped mode.
+
+A droop during one of the two gain counts skews K. The ring 10 % slow over the second count at
+N = 16 read GAIN 10 against 64, and the loop then ran at several times its design gain with
+cycles up to 1.1 % short in lock. Over the first count GAIN read 1.65 to 1.83 times its value
+(logic bench, model, tables of run logic_model_before_tt and the typed-in rings, RTL before the
+check). A result passes only if all three tests hold:
+
+| Test | Rule | Catches |
+|---|---|---|
+| Chord | GAIN within a factor of 2 of 4 s, s being the rise of the 8-cycle count over the coarse step that reached 8 N. Below s = 8 only the lower bound applies. Skipped when that step aliased or ended at code 0 | A droop over the second count |
+| Blocks | No two successive 8-cycle blocks of one 64-cycle count differ by more than 2 counts | A droop that starts or ends inside a count |
+| Sum | The two counts add up to 128 N within 4.5 N. Applied only when the gain codes sit 16 either side of the DAC result | A droop over exactly the first count |
+
+The chord's counts are good to one count each, so s is good to 2, a quarter of its value at
+N = 8. The factor of 2 leaves room for that and for the curvature between the chord's segment
+and the gain codes, which moved K by 0.81 to 1.07 times at tt. The DAC result counts N to within
+one count in 8 N, and the curvature over +/- 16 codes adds about 0.6 %, so an undisturbed sum
+stays within about 2.2 % of 128 N, while 10 % over one count moves it by 5 %. On the tables of
+run logic_model_before_tt and the three typed-in rings, undisturbed cold starts at every N from
+8 to 16 passed the check at the first measurement and locked at the same times as before it
+(model).
 
 On the behavioural ring of the tests a cold start takes 5.2 to 6.6 us from reset release to the
 lock flag, with the count at most 18 a cycle (900 MHz) during the searches.
@@ -151,6 +174,16 @@ from the present integrator. When 8 N lies below the count at code 255, or the c
 under the floor or above 255, the ratio is outside the band's usable codes. FEED then starts a
 new band search, which takes the ring through stopped, and DAC and GAIN follow before ACQUIRE.
 A RATIO write during a search restarts it, and one in FAIL starts a new search.
+
+A write in any other state (HOLD, STOPPED, the warm start's RING_STOP and RING_START, LOST,
+DISCARD, FEED) sets a pending flag, and the exit from DISCARD goes to FEED while it is set, so
+leaving hold or stopped after a write feeds forward like a write in lock. A search, a warm start
+and FEED clear the flag. The feed's old ratio, for the extrapolation from the integrator, is the
+ratio of the last feed, search or warm start, not the one before the last write. Before the
+flag, a write of 11 in hold at N = 12 was lost, and the loop resumed at the old code in the wide
+gear, 8 % off. It relocked 3.08 to 4.96 us after leaving hold or stopped for 11 or 10 against
+1.5 us, and relocks in 0.26 to 0.28 us now (logic bench, model, tables of run
+logic_model_before_tt).
 
 Past the last point the extrapolation uses the K measured near the old ratio's code. Where the
 band flattens toward code 0 it lands short, and the loop collects phase in e while it walks the
@@ -205,9 +238,32 @@ run of 66ad380). The wide gear still answers a single count soon after the retur
 of the frequency, which leaves the misses listed in the failure note on short cycles after a
 reference gap.
 
-A gap too short to set lor gives one count of N (k + 1) modulo 32 for k missing cycles. The
-plausibility rule below catches those that land outside N / 2 to 3 N / 2. Each of the others
-moves e once, by N minus that count, and the loop corrects it like a phase step.
+### Short gaps
+
+A gap too short to set lor gives one count of N (k + 1) modulo 32 for k missing cycles. Some of
+them read plausible: 48 ring edges read 16 at N = 12 after three missing edges, which moved e by
+4 and the code from 128 to 132 (1.6 % slow) and fired the freeze (logic bench, model, RTL before
+the change). refmon therefore has a second ring-side flag, stale. It is set once the samples
+have stayed equal over ceil(1.5 N / 4) comparisons and cleared by the next change, and it is
+retimed like lor.
+
+- A window of up to 1.5 N ring edges never sets it, which leaves room for a ring running 1.5 N
+  in the loop, the plausibility limit.
+- It is set within 4 (ceil(1.5 N / 4) + 2) ring edges of the last reference edge, 20 at N = 8
+  and 32 at N = 16, before the return of every gap whose count reads plausible (40, 48 and 39
+  ring edges at N = 8, 12 and 13). It then stands at the return edge, so the sequencer sees it
+  before the gap's count is used. A gap of one edge can end before the flag, and its count of
+  2 N reads implausible at every ratio.
+- N reaches the ring side through two flops. It changes only on a RATIO write, which leaves
+  ACQUIRE and LOCKED for at least three cycles, and the sequencer reads stale in those states
+  only.
+
+In lock, a stale or an implausible count is dropped with the filter and the lock state held, so
+the loop neither uses the count nor restarts the wide gear. Through DISCARD, as before, the wide
+gear answered one count of phase with cycles up to 1.7 % off at N = 8 on the fast ring. At most
+two counts in a row are dropped, because a ring held above 1.5 N keeps stale set and would keep
+the lock flag with it, and the third goes through DISCARD. Before the lock flag every such count
+goes through DISCARD, as an implausible count did.
 
 ## Code floor and plausibility
 
@@ -219,9 +275,10 @@ pull the code further down. Three rules guard against it.
   as too fast. When this happens the floor of the band is the lowest code with a plausible
   count, and the filter, the freeze and the surge restore never go below it. With no alias seen
   the floor is 0.
-- A count below N / 2 or above 3 N / 2 is implausible. It is not used. The first one sends the
-  loop through DISCARD with e cleared, and a second before a plausible count starts a new
-  search.
+- A count below N / 2 or above 3 N / 2 is implausible, and so is one that refmon marks stale.
+  It is not used. In lock the first two in a row are dropped with the loop held (section Short
+  gaps). Otherwise the first one sends the loop through DISCARD with e cleared, and a second
+  before a plausible count starts a new search.
 - A code held at the floor with e above 8, or at 255 with e below -8, starts a new search. This
   catches a warm start preset past the alias, whose counts may read plausible (44 counts a cycle
   read as 12 at N = 16), and a band that cannot reach the target.
@@ -499,21 +556,21 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | sequence | RATIO 14 to 16 with band 2 flattening to a third of its slope below code 190 | Within 0.5% after 0.86 us, lock flag after 1.04 us. The RTL without the phase drop gave the lock flag after 4.80 us |
 | sequence | RATIO 7, 17, 0 and 31 | Refused, bad_ratio set, lock kept |
 | sequence | Reference gone 40 cycles at N = 16 | lor set, code held, 1 cycle LOST, 2 DISCARD, no cycle more than 1% fast |
-| sequence | Reference gone 3 cycles at N = 16, 2 at N = 12 | No lor. At N = 12 the gap count is implausible and goes through DISCARD |
+| sequence | Reference gone 3 cycles at N = 16, 2 at N = 12 | No lor, no DISCARD. The gap's count is dropped and the narrow gear held throughout |
 | sequence | Locked 3000 cycles at N = 8, 12 and 16 with 0.3% random error a cycle | lor never set, no freeze, lock held |
 | sequence | Locked 1000 cycles at N = 8, 12 and 16 with g moved by 1, 2 and 3 ring edges | Loss flag never set |
 | sequence | Reference stopped at N = 16, 12 and 8, g moved by 0 to 27 ring edges | Ring-side flag 3.55 to 3.75, 4.90 to 5.00 and 7.12 to 7.50 periods after the last edge, lor read on the return, relocked |
 | sequence | 5% droop 2 cycles after the lock flag | Freeze in the wide gear 6 cycles later |
 | sequence | Band 2 steepening below code 218, the coarse trial at 191 aliased to 8 counts | Taken as too fast, floor 207, locked at code 216, error -0.025% over 64 cycles |
 | sequence | The same with the trial at 191 aliased to 15 counts | Listed miss: the search ends on an aliased code, the loop's rules restart it, and it ends there again |
-| sequence | Warm start at code 0 of band 2 on the fast ring (44 counts read as 12) | One search restart, range flag set, locked in band 2 at code 238, error 0.232%, loss flag never set |
+| sequence | Warm start at code 0 of band 2 on the fast ring (44 counts read as 12) | Listed miss: one search restart, locked in band 2 at code 238, error 0.232%, loss flag never set, but the range flag that the case asks for stays clear, because the stale flag restarts the search before the loop runs at code 0 |
 | reset | Icarus, all outputs and 16 register reads | unknown_outputs = 0 |
 
 A ratio case passes when the 16-cycle error stays within 0.5 % and the lock flag holds, both
 from at most 1.5 us after the write when the band is kept and 10 us when it changes.
 
-The logic bench (`signoff sim signoff/aclk.toml logic`) runs the same RTL around the loop model
-with rings typed in from schematic runs. In run build/signoff/logic3_3 (model) it printed 136
+The logic bench now runs inside the model bench on the tables of each corner (note on the logic
+bench). Before that it was a bench of its own on rings typed in from schematic runs. In run build/signoff/logic3_3 (model) it printed 136
 checks and `failures = 0`, with the 72 ratio changes of the typical ring relocking in 0.22 to
 0.98 us within a band and 5.08 to 6.00 us across bands. With the freeze's restore depth of the droop freeze section it printed 136
 checks and `failures = 0` again (run build/signoff/model_final_logic), with the same relock

@@ -4,21 +4,39 @@ The logic bench runs the RTL inside the loop model and checks the sequencer, the
 flags case by case. The model (`model/aclk_model.hpp`) Verilates `aclk_logic`, drives it from a
 reference with gaps, a supply with steps and a ring built from measured tables, and gives each
 case its register port and the ring's edges. The bench is `build/bin/logic_bench`, built from
-`model/tools/logic_bench.cpp`, and `bench/logic_bench.sh` runs it as the `logic` bench of
-`signoff/aclk.toml`:
+`model/tools/logic_bench.cpp`.
 
-    signoff sim signoff/aclk.toml logic --out build/signoff/logic
+The model bench runs it at every corner, right after its own cases, on the tables that its
+block runs measured in the same run:
 
-It prints one line per check (name, `pass` or `miss`, the figure checked), then `checks = N`
-and `failures = N`, the figure of the logic_bench row (at most 0, judged at tt only because
-the RTL has no process corner). A miss is counted and stays in the list. A ring description
-that is missing or garbled, or an exception from the model, stops the bench with status 1 and
-no count.
+    build/bin/logic_bench tables TABLES CORNER
 
-## Rings
+The case lines go to `$SIGNOFF_DIR/logic_bench.log` and to stderr, and the model bench prints
+`logic_checks = N` and `logic_failures = N`. The second is the figure of the logic_bench row
+(at most 0 at every corner). A miss is counted and stays in the list. Garbled tables, or an
+exception from the model, stop the bench with status 1 and no count, and the model bench then
+prints no `logic_failures` and exits non-zero after its other figures.
 
-Each ring is typed in under `tests/cases/logic_rings/` from named runs, one file a corner. The
-bench turns it into the model's tables.
+The rings typed in from earlier runs stay as a quick test of `make test`:
+
+    bench/logic_bench.sh [WORK]        # logic_bench rings tests/cases/logic_rings
+
+It prints every line and then the misses, and fails only when the bench stops before its
+count. No row reads it.
+
+## Measured tables
+
+In the model bench the ring is the corner's tables as the model uses them (note on the model,
+section Tables). They hold the tuning of every band at vdd and at vdd +/- 90 mV, finely near the
+lock points, the DAC's transfer at the three supplies, the DAC filter's time constant and the
+ring's lag behind a supply step. The bench takes the ring's slow-down for 90 mV, which sizes its
+3 % droop, from the tables at the code that runs at 800 MHz. The check names end in the corner's
+name (cold_n8.tt.lock).
+
+## Typed-in rings
+
+Each ring of the quick test is typed in under `tests/cases/logic_rings/` from named runs, one
+file a corner. The bench turns it into the model's tables.
 
 | Key | Contents |
 |---|---|
@@ -97,20 +115,27 @@ are counted from the model's ring, not from the logic's counter.
 
 ## Cases
 
+Every case runs on each ring: the corner's tables in the model bench, and each of the three
+typed-in rings in the quick test. Scaled copies of the ring serve the cases that need a ring
+it does not have.
+
 | Case | Ring | Checks |
 |---|---|---|
-| cold_nN | all three, N = 8, 12, 16 | Lock flag within 15 us of reset release, with the time printed. The 64 cycles after the first 32 locked cycles hold 64 N +/- 4 ring edges with lock held |
-| cal_fail_n16 | typical scaled by 0.4 (no band reaches 800 MHz) | cal_fail set, code 0 held in band 2 over the last 100 of 1000 cycles, lock low |
-| cal_fail_n8 | typical scaled by 2 (every band above 400 MHz) | cal_fail set, code 255 held in band 0, lock low |
-| ratio_A_B | typical, all 72 ordered pairs of 8 to 16 in one walk from a cold start at 8 | Relock at B within 1.5 us of the write (the relock row) when the band in use runs at B N x 50 MHz somewhere between codes 255 and 0, within 10 us (the cold-lock row) when it does not and a new band is needed. The relock must then last 400 cycles more, with 416 B +/- 4 ring edges over them, so that a loop pinned at an end code a little off N is not taken for a lock |
-| ratio_16_8, ratio_9_8 and back (fast) | fast, from cold starts at 16 and 9 | As above. The band taken at N = 16 runs at 445.3 MHz at code 255, so N = 8 needs a new band |
-| bad_ratio_V | typical, V = 0, 7, 17, 31 | bad_ratio set, RATIO reads the old ratio, lock held |
-| refloss_nN | typical, N = 8, 12, 16 | lor clear over 10,000 locked cycles. lor set after a gap of 8 reference periods and after one of 50. Relock within 1.5 us of the return from the 50-period gap. No ring period from the gap to 32 cycles after the relock shorter than 0.99 of the locked mean |
-| modes_n12 | typical | Hold: code unchanged and lock low over 40 cycles. Stopped: no ring edge over 40 cycles, sel_req 000, code held, lock low. Relock within 1.5 us after each exit |
-| alias_code0_n16 | fast | Warm start in band 2 at code 0. No 100 cycles in a row at code 0 with the ring off N, and a relock at N within 30 us |
-| alias_edge_n12 | fast | The same from the slowest code that runs above the alias |
-| early_write_n8 | typical | ID reads a version within 3 reads of the first edge after reset, a RATIO written right after it reads back, and a warm start then locks at N = 8 |
-| freeze_3pct_n16, freeze_90mv_n16 | typical | A droop of 3 % of frequency, and one of 90 mV, held 24 cycles in the narrow gear: the freeze is seen, lock is held to 60 cycles after the release and the code in the freeze is within 1 LSB of the code before the droop |
+| cold_nN | N = 8, 12, 16 | Lock flag within 15 us of reset release, with the time printed. The 64 cycles after the first 32 locked cycles hold 64 N +/- 4 ring edges with lock held |
+| gain_droop_first_nN, gain_droop_second_nN | N = 8, 16 | A cold start with the ring 10 % slow over exactly the 64 windows of GAIN's first or second count. GAIN within 0.58 to 1.73 times that of the same cold start without the droop (the K error the loop was designed for), or cal_fail set. Without cal_fail, the 64 cycles after the first 32 locked cycles hold 64 N +/- 4 ring edges, with lock held and no cycle under 0.99 of their mean. With cal_fail, lock low |
+| cal_fail_n16 | scaled so that band 2 at code 0 runs at 560 MHz (no band reaches 800 MHz) | cal_fail set, code 0 held in band 2 over the last 100 of 1000 cycles, lock low |
+| cal_fail_n8 | scaled so that band 0 at code 255 runs at 440 MHz (every band above 400 MHz) | cal_fail set, code 255 held in band 0, lock low |
+| ratio_A_B | all 72 ordered pairs of 8 to 16 in one walk from a cold start at 8 | Relock at B within 1.5 us of the write (the relock row) when the band in use runs at B N x 50 MHz somewhere between codes 255 and 0, within 10 us (the cold-lock row) when it does not and a new band is needed. The relock must then last 400 cycles more, with 416 B +/- 4 ring edges over them, so that a loop pinned at an end code a little off N is not taken for a lock |
+| across_ratio_16_8, across_ratio_9_8 and back | from cold starts at 16 and 9 | As above. A check ratio_across fails when the band taken at N = 16 also reaches N = 8 |
+| bad_ratio_V | V = 0, 7, 17, 31 | bad_ratio set, RATIO reads the old ratio, lock held |
+| refloss_nN | N = 8, 12, 16 | lor clear over 10,000 locked cycles. lor set after a gap of 8 reference periods and after one of 50. Relock within 1.5 us of the return from the 50-period gap. No ring period from the gap to 32 cycles after the relock shorter than 0.99 of the locked mean |
+| short_gap_nN_K | N = 8, 12, 13, 16, K = 1 to 4 missing reference edges | Relock within 1.5 us of the return. droop clear. Code within 2 of its value before the gap from the return to 32 cycles after the relock. Every ring period from the gap on within 1 % of the mean of the 32 locked cycles before it |
+| modes_n12 | | Hold: code unchanged and lock low over 40 cycles. Stopped: no ring edge over 40 cycles, sel_req 000, code held, lock low. Relock within 1.5 us after each exit |
+| hold_ratio_12_B, stopped_ratio_12_B | B = 11, 10 | Locked at 12, hold or stopped, RATIO written to B, then run. Relock at B as in ratio_A_B, timed from the write that sets the mode back to run |
+| alias_code0_n16 | band 2 above the alias at code 0, or else a copy scaled so that it runs at 1.09 times the alias there | Warm start in band 2 at code 0. No 100 cycles in a row at code 0 with the ring off N, and a relock at N within 30 us |
+| alias_edge_n12 | as alias_code0_n16 | The same from the slowest code that runs above the alias |
+| early_write_n8 | | ID reads a version within 3 reads of the first edge after reset, a RATIO written right after it reads back, and a warm start then locks at N = 8 |
+| freeze_3pct_n16, freeze_90mv_n16 | | A supply droop that slows the ring by 3 %, and one of 90 mV, held 24 cycles in the narrow gear: the freeze is seen, lock is held to 60 cycles after the release and the code in the freeze is within 1 LSB of the code before the droop |
 
 lor is read from the sticky STATUS bit after the reference returns, because the
 reference-domain registers have no clock during a gap. For the record, the bench also finds the
@@ -122,12 +147,65 @@ shortest gap that sets lor by trying gaps of 1 to 24 periods.
   that no ring edge comes while stopped and that the select flops are clear.
 - The ring's period follows the code through the tables and the DAC's RC only. The bench has
   no jitter and no mismatch.
-- The +/- 90 mV curves are derived as described above, not measured, and the droop gain of the
-  slow and fast rings is the one measured at tt.
+- On the typed-in rings the +/- 90 mV curves are derived as described above, not measured, and
+  the droop gain of the slow and fast rings is the one measured at tt. The measured tables have
+  neither limit.
 
 ## Results
 
-The clean-clone CI run of 9053cab ran the bench on the RTL and the model of that commit with the
+The model bench ran the logic bench on the RTL of commit 6f6350a, which holds the fixes of the
+design review's E4 to E6, at each corner on the tables that it had measured in the same run on
+the schematic (runs build/signoff/logic_model_after_tt, _ss_hot and _ff_cold, model). Each run
+printed 200 checks.
+
+| Corner | logic_failures | Misses | CPU of the logic bench (s) | CPU of the model bench (s) |
+|---|---|---|---|---|
+| tt | 1 | ratio_11_14: relock 4.78 us against 1.5 us | 4.9 | 382.8 |
+| ss_hot | 3 | refloss_n12.shortest_50: 0.9871 of the locked mean; short_gap_n12_4: code moved by 4, shortest cycle 0.9867 | 4.9 | 375.3 |
+| ff_cold | 0 | none | 4.8 | 347.5 |
+
+The logic bench thus adds about 5 s of CPU to each corner's model bench, 15 s in all.
+
+- Every cold start locks, in 5.81 to 6.67 us at tt, 5.71 to 6.03 us at ss_hot and 5.97 to 6.41
+  us at ff_cold, and holds its count.
+- The ratio changes that keep their band relock in 0.22 to 1.02 us at tt apart from 11 to 14,
+  in 0.22 us at ss_hot and 0.22 to 0.24 us at ff_cold. Those that need a new band relock in 5.08
+  to 6.00 us, 5.08 to 8.52 us and 5.52 to 8.42 us.
+- 11 to 14 at tt ends in band 1 at 700 MHz, near the band's fast end, where the tuning flattens.
+  It is the case of the note on relock with K from a flat part of band 1. The rings typed in
+  from earlier runs never showed it.
+- The ratio written in hold or stopped relocks in 0.26 to 0.28 us where the band reaches the new
+  ratio, and from 12 to 10 at ss_hot, which needs a new band, in 7.92 and 7.96 us.
+- The droops over a gain count leave GAIN at 0.98 to 1.03 times its undisturbed value.
+- Every short gap of one to four edges relocks within 0.26 us. The two misses at ss_hot, the
+  50-period gap at N = 12 and the gap of 4 edges (60 ring edges, which sets lor) at N = 12, go
+  through LOST and DISCARD and meet the wide gear, as in the note on short cycles after a
+  reference gap.
+- lor is set after gaps of 8 periods at every corner, and the shortest gap that sets it is 6, 4
+  and 3 periods at N = 8, 12 and 16.
+
+The same bench on the RTL of commit baf533e, before the fixes, and on the same tables (model)
+gave 13, 22 and 10 misses at tt, ss_hot and ff_cold:
+
+- the ratio writes in hold and stopped (2 to 4 a corner), as in the note on the ratio written in
+  hold or stopped,
+- the droops over a gain count (3 or 4 a corner), as in the note on the gain measured during a
+  droop,
+- the short gaps of three edges at N = 12 and two at N = 13, which fired the freeze at every
+  corner, and at ss_hot the gaps of one to three edges at N = 8 and one and two at N = 12, whose
+  implausible counts went through DISCARD and met the wide gear (note on short reference gaps),
+- the misses that remain, ratio_11_14 at tt and refloss_n12 and short_gap_n12_4 at ss_hot.
+
+The quick test on the typed-in rings, in `make test` on the same commit, printed 600 checks and
+5 misses: refloss_n8.typical.shortest_50 (0.9838) as before, and four checks of three short gaps
+long enough to set lor (N = 16 with three and four edges on the typical ring, N = 13 with four
+on the fast ring), which meet the wide gear after DISCARD.
+
+## Earlier results on the typed-in rings
+
+Before the bench moved into the model bench, it ran as a bench of its own on the three typed-in
+rings, with the cold starts on every ring and the other cases on the typical ring (ratio changes
+across bands also on the fast ring and the alias starts on the fast ring only). The clean-clone CI run of 9053cab ran the bench on the RTL and the model of that commit with the
 three rings above (model, rings typed in from runs dco3_ring_*). It printed 136 checks and
 `failures = 1`, so the logic_bench row is open. The one miss, as the run prints it:
 

@@ -84,8 +84,9 @@ operating point a code.
 ## Model bench
 
 `bench/model_bench.sh` is the `model` command bench. It makes the tables in
-`$SIGNOFF_DIR/tables`, compares the model's gain with the transistor chords, runs the cases
-and prints the CPU time of the whole run. Every case starts with a warm start at the lock
+`$SIGNOFF_DIR/tables`, compares the model's gain with the transistor chords, runs the cases,
+runs the logic bench on the same tables (note on the logic bench) and prints the CPU time of
+the block runs, of the logic bench and of the whole run. Every case starts with a warm start at the lock
 point (K from a 32-code chord of the tables, as the GAIN search measures it) and runs until the
 narrow gear, except where said.
 
@@ -105,6 +106,7 @@ narrow gear, except where said.
 | `step_error_pct`, `step_short_pct` | Lasting 90 mV step (S1): error over the last 64 of 800 cycles, shortest cycle |
 | `ramp_lock_losses` | Calibrated at 1.71, 1.80 or 1.89 V, then the supply ramps over 1.71 to 1.89 V at 0.1 mV a cycle (case 2): runs that lose lock |
 | `gain_error_pct` | Model gain at each lock code against the two-code transistor chord (D4) |
+| `logic_checks`, `logic_failures` | Checks of the logic bench on the corner's tables, and those that missed (the logic_bench row) |
 
 A short figure is the largest shortening of any ring cycle against the locked mean period, in
 percent, over the disturbance and the 400 cycles after it. A case that misses is listed by
@@ -177,6 +179,23 @@ The misses are open, and the reasons below are those found so far:
   run of 28a460e).
 - The band change from 11 to 12 at ss_hot never comes within 0.5 %. No row is set on it, and it
   stays a listed figure of the bench.
+
+### Logic of the review's E4 to E6
+
+With the logic of commit 6f6350a, the model bench at each corner (runs
+build/signoff/logic_model_after_tt, _ss_hot and _ff_cold, model on the schematic tables of the
+same runs) printed the figures below. We ran `aclk_model cases` of the logic before the change
+(commit baf533e) on the same tables for comparison.
+
+- At tt and ss_hot every figure is the same as before the change.
+- At ff_cold gap_short_pct stays at 1.446 %, but 2 of the 27 gaps miss (N = 8, gaps of 10.5 and
+  20 periods, which set lor) against 10, because a short gap in lock no longer goes through
+  DISCARD (logic note, section Short gaps). droop_release_short_pct fell from 1.487 to 1.472 %,
+  early_droop_short_pct from 1.128 to 1.089 % and step_error_pct from 0.093 to 0.036 %. Which
+  change moved these three was not traced.
+- logic_failures is 1, 3 and 0 at tt, ss_hot and ff_cold, out of 200 checks (note on the logic
+  bench, section Results). The logic bench took 4.8 to 4.9 s of CPU, and the model bench 382.8,
+  375.3 and 347.5 s in all.
 
 ## Agreement with the transistors
 

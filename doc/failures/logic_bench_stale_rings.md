@@ -20,8 +20,15 @@ old rings hid it (RTL on the model, logic bench).
 
 ## Fix
 
-The rings were typed in again from ring runs of the cell of 61c0d6e, and the ring bench of the
-clean-clone CI run of 9053cab gives the same frequencies to the digits the rings hold. The miss
-stays in the bench, and logic_bench stands in the pending list until the reference-gap case is
-mended. When the dco changes again, the rings are to be typed in again from the same CI run
-that signs the new cell off.
+The rings were first typed in again from ring runs of the cell of 61c0d6e, and the ring bench of
+the clean-clone CI run of 9053cab gives the same frequencies to the digits the rings hold. That
+left the cause in place, and the design review's E7 found the rings behind again: a droop gain
+of 14 % against 8.7 to 10.1 % measured, no rail lag, nine points a band and the typical ring
+alone for the ratio walk.
+
+The logic bench now runs inside the model bench at every corner, on the tables that the model
+bench measured in the same run, and its count of misses is the model bench's figure
+logic_failures. Every case runs on those tables. The typed-in rings stay as a quick test of
+`make test` that no row reads. On the tables of run logic_model_before_tt the bench at once found
+a miss that the typed-in rings did not show: the ratio change from 11 to 14 relocks in 4.78 us
+against 1.5 us, in band 1 near its fast end (note on the logic bench, section Results).
