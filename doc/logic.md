@@ -472,13 +472,18 @@ then `synth -top aclk_logic` and `stat`, counting the `$_DFF*` cells) gives thes
 | main at 00c487a, 32-entry histories | 17813 | 1042 | 544 |
 | Gain products formed from the quotient (commit c0f3a15) | 19966 | 992 | 544 |
 | Histories as above | 15728 | 590 | 144 |
+| Histories as above, counted again with the Yosys on this machine (commit baf533e) | 16972 | 591 | 144 |
+| Pending ratio, stale flag, dropped counts and gain check (commit 6f6350a), same Yosys | 17558 | 649 | 144 |
 
 The 144 entry flops are the error ring (64), the block minima (20) and the integrator slots
-(60), and two 3-bit counters pick the slots. Taking the gain products out of flops changed
-nothing at the ports. The model's cases at tt, ss_hot and ff_cold on the tables of the
-clean-clone sign-off run of 09062ff, the logic bench and the four Icarus testbenches printed the
-same lines before and after that commit. The histories change the behaviour, as measured under
-Verification.
+(60), and two 3-bit counters pick the slots. Of the 58 flops that the review's E4 to E6 added,
+the gain check holds 42 (the chord, the block sums, the sum of the two counts and the tries),
+refmon's stale flag 13 with its copy of N, and the pending ratio and the dropped-count run 3.
+
+Taking the gain products out of flops changed nothing at the ports. The model's cases at tt,
+ss_hot and ff_cold on the tables of the clean-clone sign-off run of 09062ff, the logic bench and
+the four Icarus testbenches printed the same lines before and after that commit. The histories
+change the behaviour, as measured under Verification.
 
 ### Release after long droops and sags
 

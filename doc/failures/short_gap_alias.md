@@ -27,3 +27,8 @@ misses on the tables of logic_model_before_tt before the change and none after i
 typed-in rings four checks of three cases still miss. Their gaps are long enough to set lor, so
 they still go through LOST and DISCARD and meet the wide gear (note on short cycles after a
 reference gap).
+
+In the model bench at ff_cold the cases of the row reference_gap_short that miss went from 10 to
+2 of 27, the two left being gaps of 10.5 and 20 periods at N = 8, which set lor. gap_short_pct
+stays at 1.446 % (run logic_model_after_ff_cold against the logic of baf533e on its tables,
+model).
