@@ -80,6 +80,8 @@ module seq
   logic [7:0]         block_sum, block_previous;
   logic               block_first;
   logic               unsteady;             // two 8-cycle blocks of one gain count differ by more than 2
+  logic [7:0]         block_next;
+  logic               block_end, block_jump;
   logic [11:0]        gain_sum;             // both gain counts added
   logic               gain_centred;         // the gain codes lie 16 either side of the DAC result
   logic [10:0]        chord_gain;
@@ -239,7 +241,7 @@ module seq
           if (lor)                    state_next = S_LOST;
           else if (mode == MODE_STOP) state_next = S_STOPPED;
           else if (mode == MODE_HOLD) state_next = S_HOLD;
-          else if (ratio_pending || ratio_write) state_next = S_FEED;
+          else if ((ratio_pending || ratio_write) && gains_ready) state_next = S_FEED;
           else if (discard_count && gains_ready) state_next = S_ACQUIRE;
         end
 
@@ -363,7 +365,7 @@ module seq
   assign chord_gain = {1'b0, chord_span, 2'b00};
   assign sum_error  = $signed({1'b0, gain_sum + {7'b0, count}}) - $signed({1'b0, ratio, 7'b0});
   assign sum_limit  = 8'((9'd9 * {4'b0, ratio}) >> 1);
-  assign gain_ok    = !unsteady
+  assign gain_ok    = !unsteady && !block_jump
                    && (!chord_valid || (({gain_half, 1'b0} >= {1'b0, chord_gain})
                                         && ((chord_span < 8'd8) || (gain_half <= {chord_gain[9:0], 1'b0}))))
                    && (!gain_centred || ((sum_error <= $signed({5'b0, sum_limit}))
@@ -511,12 +513,14 @@ module seq
   end
 
   // GAIN BLOCKS
-  logic [7:0] block_next;
-  logic       block_end;
 
   assign block_next = block_sum + {3'b000, count};
   assign block_end  = (timer[2:0] == 3'd1);
+  assign block_jump = (state == S_GAIN) && accumulate && block_end && !block_first
+                   && ((block_next > block_previous + 8'd2) || (block_previous > block_next + 8'd2));
 
+  // The last block of a count ends on the edge that loads the next trial or checks the result,
+  // so its comparison is taken from block_jump directly.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       block_sum      <= '0;
@@ -524,23 +528,25 @@ module seq
       block_first    <= 1'b1;
       unsteady       <= 1'b0;
       gain_sum       <= '0;
-    end else if (trial_load) begin
-      block_sum   <= '0;
-      block_first <= 1'b1;
-      if ((state == S_DAC) || gain_retry) begin
-        unsteady <= 1'b0;
-        gain_sum <= '0;
+    end else begin
+      if ((state == S_GAIN) && accumulate) begin
+        gain_sum <= gain_sum + {7'b0, count};
+        if (block_end) begin
+          block_sum      <= '0;
+          block_previous <= block_next;
+          block_first    <= 1'b0;
+        end else begin
+          block_sum <= block_next;
+        end
+        if (block_jump) unsteady <= 1'b1;
       end
-    end else if ((state == S_GAIN) && accumulate) begin
-      gain_sum <= gain_sum + {7'b0, count};
-      if (block_end) begin
-        block_sum      <= '0;
-        block_previous <= block_next;
-        block_first    <= 1'b0;
-        if (!block_first && ((block_next > block_previous + 8'd2) || (block_previous > block_next + 8'd2)))
-          unsteady <= 1'b1;
-      end else begin
-        block_sum <= block_next;
+      if (trial_load) begin
+        block_sum   <= '0;
+        block_first <= 1'b1;
+        if ((state == S_DAC) || gain_retry) begin
+          unsteady <= 1'b0;
+          gain_sum <= '0;
+        end
       end
     end
   end
