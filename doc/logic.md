@@ -176,8 +176,9 @@ new band search, which takes the ring through stopped, and DAC and GAIN follow b
 A RATIO write during a search restarts it, and one in FAIL starts a new search.
 
 A write in any other state (HOLD, STOPPED, the warm start's RING_STOP and RING_START, LOST,
-DISCARD, FEED) sets a pending flag, and the exit from DISCARD goes to FEED while it is set, so
-leaving hold or stopped after a write feeds forward like a write in lock. A search, a warm start
+DISCARD, FEED) sets a pending flag, and the exit from DISCARD goes to FEED while it is set, once
+the gains are ready, because the feed's extrapolation reads the divider's quotient. Leaving hold
+or stopped after a write thus feeds forward like a write in lock. A search, a warm start
 and FEED clear the flag. The feed's old ratio, for the extrapolation from the integrator, is the
 ratio of the last feed, search or warm start, not the one before the last write. Before the
 flag, a write of 11 in hold at N = 12 was lost, and the loop resumed at the old code in the wide

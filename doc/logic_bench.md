@@ -156,7 +156,9 @@ shortest gap that sets lor by trying gaps of 1 to 24 periods.
 The model bench ran the logic bench on the RTL of commit 6f6350a, which holds the fixes of the
 design review's E4 to E6, at each corner on the tables that it had measured in the same run on
 the schematic (runs build/signoff/logic_model_after_tt, _ss_hot and _ff_cold, model). Each run
-printed 200 checks.
+printed 200 checks. The RTL of commit 1c6c394, whose gain check also compares the last block of
+each count and whose pending ratio waits for the gains, printed the same lines when we ran the
+bench by hand on the tables of those three runs.
 
 | Corner | logic_failures | Misses | CPU of the logic bench (s) | CPU of the model bench (s) |
 |---|---|---|---|---|
