@@ -575,6 +575,12 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 A ratio case passes when the 16-cycle error stays within 0.5 % and the lock flag holds, both
 from at most 1.5 us after the write when the band is kept and 10 us when it changes.
 
+The transistor loop bench at tt with the logic of commit 6f6350a (run
+build/signoff/logic_loop_tt, schematic) printed lock_cycles = 24, ferr16_pct = 0.0407,
+narrow_held_cycles = 22, agree_pct = 6.82 and power_mw = 0.940, the figures of the clean-clone
+CI run of 9053cab. Its warm start skips GAIN and its run has no gap or ratio write. The droop
+bench was not run with this logic.
+
 The logic bench now runs inside the model bench on the tables of each corner (note on the logic
 bench). Before that it was a bench of its own on rings typed in from schematic runs. In run build/signoff/logic3_3 (model) it printed 136
 checks and `failures = 0`, with the 72 ratio changes of the typical ring relocking in 0.22 to
