@@ -190,9 +190,7 @@ same runs) printed the figures below. We ran `aclk_model cases` of the logic bef
 - At tt and ss_hot every figure is the same as before the change.
 - At ff_cold gap_short_pct stays at 1.446 %, but 2 of the 27 gaps miss (N = 8, gaps of 10.5 and
   20 periods, which set lor) against 10, because a short gap in lock no longer goes through
-  DISCARD (logic note, section Short gaps). droop_release_short_pct fell from 1.487 to 1.472 %,
-  early_droop_short_pct from 1.128 to 1.089 % and step_error_pct from 0.093 to 0.036 %. Which
-  change moved these three was not traced.
+  DISCARD (logic note, section Short gaps). Every other figure is the same as before.
 - logic_failures is 1, 3 and 0 at tt, ss_hot and ff_cold, out of 200 checks (note on the logic
   bench, section Results). The logic bench took 4.8 to 4.9 s of CPU, and the model bench 382.8,
   375.3 and 347.5 s in all.
