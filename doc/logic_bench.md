@@ -168,6 +168,9 @@ bench by hand on the tables of those three runs.
 
 The logic bench thus adds about 5 s of CPU to each corner's model bench, 15 s in all.
 
+The tables gave a settled slow-down for 90 mV of 12.59, 12.46 and 11.73 % at the code that runs
+at 800 MHz at tt, ss_hot and ff_cold, against the 14.0 % typed into the rings.
+
 - Every cold start locks, in 5.81 to 6.67 us at tt, 5.71 to 6.03 us at ss_hot and 5.97 to 6.41
   us at ff_cold, and holds its count.
 - The ratio changes that keep their band relock in 0.22 to 1.02 us at tt apart from 11 to 14,
