@@ -348,7 +348,7 @@ module seq
 
   // GAIN CHECK
   // A droop during one of the two counts skews K (a 10 % droop over the second count at N = 16
-  // read 10 against 63), so three tests follow each measurement.
+  // read 10 against 64), so three tests follow each measurement.
   // - The result must lie within a factor of 2 of the chord of the coarse step that reached N,
   //   4 times its span in GAIN units. The chord's 8-cycle counts are good to 2 counts of span,
   //   so below a span of 8 only the lower bound applies.
@@ -357,7 +357,7 @@ module seq
   // - With the codes centred on the DAC result, which counts N, the two counts must add up to
   //   128 N within 4.5 N. The search's 8-cycle resolution and the curvature leave at most about
   //   2.2 %, and 10 % over one count moves the sum by 5 %. A droop over exactly the first count
-  //   passes the other two tests at 1.75 to 1.83 times K.
+  //   passes the other two tests at 1.65 to 1.83 times K.
   // A failure measures again, and the third sets cal_fail.
   logic signed [12:0] sum_error;
   logic [7:0]         sum_limit;
@@ -513,7 +513,6 @@ module seq
   end
 
   // GAIN BLOCKS
-
   assign block_next = block_sum + {3'b000, count};
   assign block_end  = (timer[2:0] == 3'd1);
   assign block_jump = (state == S_GAIN) && accumulate && block_end && !block_first
@@ -581,7 +580,7 @@ module seq
     if (!rst_n)                                         suspect <= 1'b0;
     else if (search_start || warm_taken)                suspect <= 1'b0;
     else if (state == S_ACQUIRE || state == S_LOCKED) begin
-      if ((implausible || stale) && !lor)               suspect <= 1'b1;
+      if ((implausible || stale) && !lor && !count_skip) suspect <= 1'b1;
       else if (update)                                  suspect <= 1'b0;
     end
   end
