@@ -159,8 +159,8 @@ the schematic (runs build/signoff/logic_model_after_tt, _ss_hot and _ff_cold, mo
 printed 200 checks. The RTL of commit 1c6c394, whose gain check also compares the last block of
 each count and whose pending ratio waits for the gains, printed the same lines when we ran the
 bench by hand on the tables of those three runs, and so did that of commit 6155e03, whose
-dropped counts no longer arm the search restart. A last model bench at tt on the tree of commit
-a80e688, which holds that RTL (run build/signoff/logic_model_final_tt), printed the same model
+dropped counts no longer arm the search restart. A model bench at tt on the tree of commit a80e688,
+which holds the RTL of 1c6c394 (run build/signoff/logic_model_final_tt), printed the same model
 figures, 200 checks and `logic_failures = 1` (ratio_11_14), with 4.8 s of CPU in the logic bench
 and 350.7 s in all.
 
