@@ -166,8 +166,8 @@ and 350.7 s in all.
 
 | Corner | logic_failures | Misses | CPU of the logic bench (s) | CPU of the model bench (s) |
 |---|---|---|---|---|
-| tt | 1 | ratio_11_14: relock 4.78 us against 1.5 us | 4.9 | 382.8 |
-| ss_hot | 3 | refloss_n12.shortest_50: 0.9871 of the locked mean; short_gap_n12_4: code moved by 4, shortest cycle 0.9867 | 4.9 | 375.3 |
+| tt | 1 | ratio_11_14 (relock 4.78 us against 1.5 us) | 4.9 | 382.8 |
+| ss_hot | 3 | refloss_n12.shortest_50 (0.9871 of the locked mean), short_gap_n12_4.code and .periods (code moved by 4, shortest cycle 0.9867) | 4.9 | 375.3 |
 | ff_cold | 0 | none | 4.8 | 347.5 |
 
 The logic bench thus adds about 5 s of CPU to each corner's model bench, 15 s in all.
