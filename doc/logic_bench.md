@@ -159,9 +159,9 @@ the schematic (runs build/signoff/logic_model_after_tt, _ss_hot and _ff_cold, mo
 printed 200 checks. The RTL of commit 1c6c394, whose gain check also compares the last block of
 each count and whose pending ratio waits for the gains, printed the same lines when we ran the
 bench by hand on the tables of those three runs, and so did that of commit 6155e03, whose
-dropped counts no longer arm the search restart. Model benches at tt on the trees of commits a80e688 (RTL of 1c6c394, run
-build/signoff/logic_model_final_tt) and 5ee8158 (RTL of 6155e03, run
-build/signoff/logic_model_last_tt) printed the same model figures, 200 checks and
+dropped counts no longer arm the search restart. Model benches at tt on the trees of commits
+a80e688 (RTL of 1c6c394, run build/signoff/logic_model_final_tt) and 5ee8158 (RTL of 6155e03,
+run build/signoff/logic_model_last_tt) printed the same model figures, 200 checks and
 `logic_failures = 1` (ratio_11_14). The logic bench took 4.8 and 5.0 s of CPU, and the model
 bench 350.7 and 316.7 s in all.
 
