@@ -38,7 +38,7 @@ module aclk_logic
   logic [1:0]        band_preset, band;
   logic [7:0]        code_preset, gain, freeze_max;
   state_t            state;
-  logic              update, load, clear, restart, narrow, phase_drop;
+  logic              update, load, clear, restart, narrow, phase_drop, lock_wait;
   logic [7:0]        load_code, preset;
   logic              set_code;
   logic [7:0]        set_value, floor;
@@ -46,7 +46,7 @@ module aclk_logic
   logic signed [7:0] e_next;
   logic [15:0]       integrator_high;
   logic [20:0]       reciprocal;
-  logic              lol_event, go_narrow, settled;
+  logic              lol_event, go_narrow, steady, settled;
   logic              freeze_start, refire, freeze_hold, freeze, disarmed, surge_restore, saved_kept;
   logic              snapshot, narrow_last;
   logic [2:0]        snapshot_slot;
@@ -124,6 +124,7 @@ module aclk_logic
     .gains_ready  (gains_ready),
     .lol_event    (lol_event),
     .go_narrow    (go_narrow),
+    .steady       (steady),
     .lock         (lock),
     .lor          (lor),
     .stale        (stale),
@@ -145,6 +146,7 @@ module aclk_logic
     .set_value    (set_value),
     .clear        (clear),
     .phase_drop   (phase_drop),
+    .lock_wait    (lock_wait),
     .restart      (restart),
     .narrow       (narrow),
     .floor        (floor),
@@ -218,9 +220,11 @@ module aclk_logic
     .count         (count),
     .e_next        (e_next),
     .freeze_max    (freeze_max),
+    .lock_wait     (lock_wait),
     .lock          (lock),
     .lol_event     (lol_event),
     .go_narrow     (go_narrow),
+    .steady        (steady),
     .settled       (settled),
     .freeze_start  (freeze_start),
     .refire        (refire),

@@ -11,10 +11,12 @@ module lockdet (
   input  logic [4:0]        count,
   input  logic signed [7:0] e_next,
   input  logic [7:0]        freeze_max,
+  input  logic              lock_wait,    // lock flag held off
   output logic              lock,
   output logic              lol_event,
   output logic              go_narrow,
-  output logic              settled,      // 16-cycle count at 16 N +/- 1 and |e'| <= 1
+  output logic              steady,       // 16-cycle count at 16 N +/- 1
+  output logic              settled,      // steady and |e'| <= 1
   output logic              freeze_start,
   output logic              refire,       // a freeze within the droop of the last one
   output logic              freeze_hold,
@@ -203,15 +205,15 @@ module lockdet (
   // The freeze is armed again only once a full 16-cycle count after the timeout is back at
   // 16 N +/- 1. The lock qualifier alone passes a 1 to 3 % deficit, whose counts stay within
   // one of N, and the next freeze would undo the correction.
-  assign settled       = (filled >= 6'd16) && (e_drift >= -9'sd1) && (e_drift <= 9'sd1)
-                      && (e_next >= -8'sd1) && (e_next <= 8'sd1);
+  assign steady        = (filled >= 6'd16) && (e_drift >= -9'sd1) && (e_drift <= 9'sd1);
+  assign settled       = steady && (e_next >= -8'sd1) && (e_next <= 8'sd1);
   assign freeze_hold   = update && freeze;
   assign surge_restore = update && saved_kept && !freeze && !freeze_start
                       && (fall || two_cycle_count >= {ratio, 1'b0} + 6'd2);
   assign lol_event     = update && lock && !freeze && !freeze_start && !surge_restore
                       && ((e_next > 8'sd8) || (e_next < -8'sd8));
   assign go_narrow     = update && lock && !narrow && !lol_event && !surge_restore && narrow_ready;
-  assign lock_due      = qualifies && (qualified == 4'd7);
+  assign lock_due      = qualifies && (qualified == 4'd7) && !lock_wait;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -297,7 +299,7 @@ module lockdet (
         disarmed   <= 1'b0;
         saved_kept <= 1'b0;
       end else begin
-        qualified <= !qualifies ? 4'd0 : (qualified == 4'd8) ? 4'd8 : qualified + 4'd1;
+        qualified <= !qualifies ? 4'd0 : (qualified == 4'd8 || (lock_wait && qualified == 4'd7)) ? qualified : qualified + 4'd1;
         if (settled) disarmed <= 1'b0;
         if (lol_event) begin
           lock <= 1'b0;

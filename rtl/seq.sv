@@ -14,6 +14,7 @@ module seq
   input  logic       gains_ready,
   input  logic       lol_event,
   input  logic       go_narrow,
+  input  logic       steady,          // 16-cycle count at 16 N +/- 1
   input  logic       lock,
   input  logic       lor,             // loss of reference, retimed
   input  logic       stale,           // the count now due spans a short reference gap
@@ -35,6 +36,7 @@ module seq
   output logic [7:0] set_value,
   output logic       clear,
   output logic       phase_drop,      // e into the code, the count having settled at N
+  output logic       lock_wait,       // a fed-forward code still walking, lock flag held off
   output logic       restart,
   output logic       narrow,
   output logic [7:0] floor,
@@ -594,29 +596,39 @@ module seq
 
   // STALE PHASE AFTER A FEED
   // A feed that misses on a flat band leaves e full of phase against the old ratio, which the
-  // wide gear would pay back for microseconds. Once the count has held at N for eight updates,
-  // e is moved into the integrator, once a feed and never in lock, where the freeze watches e.
+  // wide gear would pay back for microseconds. The walk after a feed ends once the count has held
+  // at N for eight updates or the 16-cycle count is at 16 N +/- 1, and e is then moved into the
+  // integrator. The lock flag waits for that. A ring 1 to 2 % off N keeps its counts within one
+  // of N and passed the lock qualifier during the walk, and the freeze armed by the flag took
+  // the rest of the walk for a droop and restored the fed code every 20 cycles until FREEZE_MAX
+  // ran out. A walk that meets neither test ends after 64 updates with e kept.
   localparam logic [3:0] SETTLED_UPDATES = 4'd8;
 
   logic       feed_walk;            // fed-forward code not yet settled at N
   logic [3:0] at_ratio;             // updates in a row with a count of N
-  logic       at_ratio_done;
+  logic [5:0] walk_updates;
+  logic       walk_settled, walk_done;
 
-  assign at_ratio_done = update && (count == ratio) && (at_ratio == SETTLED_UPDATES - 4'd1);
-  assign phase_drop    = feed_walk && !lock && at_ratio_done && ((e_next > 8'sd2) || (e_next < -8'sd2));
+  assign walk_settled = update && (steady || ((count == ratio) && (at_ratio == SETTLED_UPDATES - 4'd1)));
+  assign walk_done    = walk_settled || (update && walk_updates == 6'd63);
+  assign phase_drop   = feed_walk && !lock && walk_settled && (e_next != 8'sd0);
+  assign lock_wait    = feed_walk;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      feed_walk <= 1'b0;
-      at_ratio  <= '0;
+      feed_walk    <= 1'b0;
+      at_ratio     <= '0;
+      walk_updates <= '0;
     end else if (state == S_FEED && state_next == S_DISCARD) begin
-      feed_walk <= 1'b1;
-      at_ratio  <= '0;
+      feed_walk    <= 1'b1;
+      at_ratio     <= '0;
+      walk_updates <= '0;
     end else if (lock || search_start || warm_taken || !(state == S_DISCARD || state == S_ACQUIRE)) begin
       feed_walk <= 1'b0;
     end else if (update) begin
-      at_ratio <= (count != ratio) ? 4'd0 : at_ratio + 4'd1;
-      if (at_ratio_done) feed_walk <= 1'b0;
+      at_ratio     <= (count != ratio) ? 4'd0 : at_ratio + 4'd1;
+      walk_updates <= walk_updates + 6'd1;
+      if (walk_done) feed_walk <= 1'b0;
     end
   end
 
