@@ -38,7 +38,7 @@ module aclk_logic
   logic [1:0]        band_preset, band;
   logic [7:0]        code_preset, gain, freeze_max;
   state_t            state;
-  logic              update, load, clear, restart, narrow, phase_drop, lock_wait;
+  logic              update, load, clear, restart, narrow, phase_drop, lock_wait, pause_quiet;
   logic [7:0]        load_code, preset;
   logic              set_code;
   logic [7:0]        set_value, floor;
@@ -147,6 +147,7 @@ module aclk_logic
     .clear        (clear),
     .phase_drop   (phase_drop),
     .lock_wait    (lock_wait),
+    .pause_quiet         (pause_quiet),
     .restart      (restart),
     .narrow       (narrow),
     .floor        (floor),
@@ -193,6 +194,7 @@ module aclk_logic
     .floor         (floor),
     .clear         (clear),
     .phase_drop    (phase_drop),
+    .pause_quiet          (pause_quiet),
     .freeze_start  (freeze_start),
     .refire        (refire),
     .freeze_hold   (freeze_hold),
@@ -221,6 +223,7 @@ module aclk_logic
     .e_next        (e_next),
     .freeze_max    (freeze_max),
     .lock_wait     (lock_wait),
+    .phase_drop    (phase_drop),
     .lock          (lock),
     .lol_event     (lol_event),
     .go_narrow     (go_narrow),

@@ -12,6 +12,7 @@ module lockdet (
   input  logic signed [7:0] e_next,
   input  logic [7:0]        freeze_max,
   input  logic              lock_wait,    // lock flag held off
+  input  logic              phase_drop,   // e cleared into the integrator on this update
   output logic              lock,
   output logic              lol_event,
   output logic              go_narrow,
@@ -227,8 +228,8 @@ module lockdet (
     end else if (update) begin
       count_last     <= count;
       position_write <= position_write + 5'd1;
-      // A freeze or a restore clears e, so the history starts again from 0.
-      if (freeze_start || freeze || surge_restore) begin
+      // A freeze, a restore or a phase drop clears e, so the history starts again from 0.
+      if (freeze_start || freeze || surge_restore || phase_drop) begin
         e_history[position_write[3:0]] <= E_ZERO;
         filled                         <= 6'd1;
       end else begin

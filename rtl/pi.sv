@@ -16,6 +16,7 @@ module pi (
   input  logic [7:0]        floor,         // lowest code the filter may reach
   input  logic              clear,
   input  logic              phase_drop,    // move e into the integrator and clear it
+  input  logic              pause_quiet,   // first count of e' at the narrow Kp after a reference loss
   input  logic              freeze_start,
   input  logic              refire,        // restore the state saved by the droop's first freeze
   input  logic              freeze_hold,
@@ -154,13 +155,32 @@ module pi (
   logic [7:0]         code_next;
 
   assign quiet         = !narrow && lock && (quiet_last || (settled && e_next == 8'sd0));
+
+  // After a reference loss in lock the first count of e' either way gets the narrow Kp and the
+  // rest the wide one. The ring's phase against the returning reference carries no meaning, and
+  // the wide Kp turned one count of it into 1.3 % of frequency at N = 12.
+  logic [20:0]        kp_step;
+  logic signed [29:0] pause_relief, held_relief;
+  logic               relief, relief_last;  // first count at the narrow Kp, this update and the last
+  logic signed [7:0]  e_beyond;
+
+  assign kp_step      = kp_wide - kp_narrow;
+  assign relief       = pause_quiet && !narrow && !quiet;
+  assign pause_relief = (!relief || e_next == 8'sd0) ? 30'sd0
+                      : (e_next > 8'sd0) ? $signed({9'b0, kp_step}) : -$signed({9'b0, kp_step});
+  // The first count already had the narrow Kp, so a change of Kp after it moves the integrator
+  // only by the step in Kp times the rest of e'.
+  assign e_beyond     = (e_next > 8'sd0) ? e_next - 8'sd1 : (e_next < 8'sd0) ? e_next + 8'sd1 : 8'sd0;
   assign kp_active     = (narrow || quiet) ? kp_narrow : kp_wide;
   assign ki_active     = narrow ? ki_narrow : ki_wide;
   assign kp_last       = (narrow_last || quiet_last) ? scaled(KP_NARROW, reciprocal_last) : scaled(KP_WIDE, reciprocal_last);
   assign integral_gain = (kp_active != kp_last) ? $signed({1'b0, kp_last}) - $signed({1'b0, kp_active})
                                                 : $signed({1'b0, ki_active});
-  assign product_p     = clear ? $signed({1'b0, kp_last}) * e : $signed({1'b0, kp_active}) * e_next;
-  assign product_i     = integral_gain * e_next;
+  assign held_relief   = (!relief_last || e == 8'sd0) ? 30'sd0
+                      : (e > 8'sd0) ? $signed({9'b0, kp_step}) : -$signed({9'b0, kp_step});
+  assign product_p     = clear ? $signed({1'b0, kp_last}) * e - held_relief
+                               : $signed({1'b0, kp_active}) * e_next - pause_relief;
+  assign product_i     = (relief_last && kp_active != kp_last) ? integral_gain * e_beyond : integral_gain * e_next;
 
   function automatic logic [23:0] integrator_limit(input logic signed [31:0] value, input logic [7:0] lowest);
     if (value < $signed({8'b0, lowest, 16'h0000})) return {lowest, 16'h0000};
@@ -221,6 +241,7 @@ module pi (
       code            <= 8'd255;
       narrow_last     <= 1'b0;
       quiet_last      <= 1'b0;
+      relief_last     <= 1'b0;
       reciprocal_last <= '0;
       saved           <= '0;
     end else if (load) begin
@@ -229,6 +250,7 @@ module pi (
       code            <= preset;
       narrow_last     <= narrow;
       quiet_last      <= quiet;
+      relief_last     <= 1'b0;
       reciprocal_last <= reciprocal_used;
     end else if (set_code) begin
       integrator <= {set_value, 16'h0000};
@@ -238,6 +260,7 @@ module pi (
       integrator      <= integrator_held;
       narrow_last     <= narrow;
       quiet_last      <= quiet;
+      relief_last     <= pause_quiet;
       reciprocal_last <= reciprocal_used;
     end else if (update) begin
       if (freeze_start || surge_restore) begin
@@ -252,6 +275,7 @@ module pi (
         code            <= code_next;
         narrow_last     <= narrow;
         quiet_last      <= quiet;
+        relief_last     <= relief;
         reciprocal_last <= reciprocal_used;
       end else begin
         e               <= e_next;
@@ -259,6 +283,7 @@ module pi (
         code            <= code_next;
         narrow_last     <= narrow;
         quiet_last      <= quiet;
+        relief_last     <= relief;
         reciprocal_last <= reciprocal_used;
       end
       if (freeze_start && !refire) saved <= restored;

@@ -37,6 +37,7 @@ module seq
   output logic       clear,
   output logic       phase_drop,      // e into the code, the count having settled at N
   output logic       lock_wait,       // a fed-forward code still walking, lock flag held off
+  output logic       pause_quiet,     // first count of e' at the narrow Kp after a reference loss in lock
   output logic       restart,
   output logic       narrow,
   output logic [7:0] floor,
@@ -594,42 +595,59 @@ module seq
   assign restart     = !update && !count_skip;
   assign range_event = update && ((code == 8'd255) || (code == floor));
 
-  // STALE PHASE AFTER A FEED
-  // A feed that misses on a flat band leaves e full of phase against the old ratio, which the
-  // wide gear would pay back for microseconds. The walk after a feed ends once the count has held
-  // at N for eight updates or the 16-cycle count is at 16 N +/- 1, and e is then moved into the
+  // WALK AFTER A FEED OR A REFERENCE LOSS
+  // A feed that misses on a flat band leaves e full of phase against the old ratio, and after a
+  // reference loss the ring's phase against the returning reference carries no meaning. The
+  // wide gear would pay either back for microseconds. The walk ends once the count has held at
+  // N for eight updates or the 16-cycle count is at 16 N +/- 1, and e is then moved into the
   // integrator. The lock flag waits for that. A ring 1 to 2 % off N keeps its counts within one
   // of N and passed the lock qualifier during the walk, and the freeze armed by the flag took
   // the rest of the walk for a droop and restored the fed code every 20 cycles until FREEZE_MAX
   // ran out. A walk that meets neither test ends after 64 updates with e kept.
   localparam logic [3:0] SETTLED_UPDATES = 4'd8;
 
-  logic       feed_walk;            // fed-forward code not yet settled at N
+  logic       walk;                 // code not yet settled at N after a feed or a loss in lock
   logic [3:0] at_ratio;             // updates in a row with a count of N
   logic [5:0] walk_updates;
   logic       walk_settled, walk_done;
+  logic       locked_at_loss;
 
   assign walk_settled = update && (steady || ((count == ratio) && (at_ratio == SETTLED_UPDATES - 4'd1)));
   assign walk_done    = walk_settled || (update && walk_updates == 6'd63);
-  assign phase_drop   = feed_walk && !lock && walk_settled && (e_next != 8'sd0);
-  assign lock_wait    = feed_walk;
+  assign phase_drop   = walk && !lock && walk_settled && (e_next != 8'sd0);
+  assign lock_wait    = walk;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      feed_walk    <= 1'b0;
-      at_ratio     <= '0;
-      walk_updates <= '0;
-    end else if (state == S_FEED && state_next == S_DISCARD) begin
-      feed_walk    <= 1'b1;
-      at_ratio     <= '0;
-      walk_updates <= '0;
-    end else if (lock || search_start || warm_taken || !(state == S_DISCARD || state == S_ACQUIRE)) begin
-      feed_walk <= 1'b0;
-    end else if (update) begin
-      at_ratio     <= (count != ratio) ? 4'd0 : at_ratio + 4'd1;
-      walk_updates <= walk_updates + 6'd1;
-      if (walk_done) feed_walk <= 1'b0;
+      walk           <= 1'b0;
+      at_ratio       <= '0;
+      walk_updates   <= '0;
+      locked_at_loss <= 1'b0;
+    end else begin
+      if ((state == S_ACQUIRE || state == S_LOCKED) && state_next == S_LOST) locked_at_loss <= lock;
+      if ((state == S_FEED || state == S_LOST) && state_next == S_DISCARD) begin
+        walk         <= (state == S_FEED) || locked_at_loss;
+        at_ratio     <= '0;
+        walk_updates <= '0;
+      end else if (lock || search_start || warm_taken || !(state == S_DISCARD || state == S_ACQUIRE)) begin
+        walk <= 1'b0;
+      end else if (update) begin
+        at_ratio     <= (count != ratio) ? 4'd0 : at_ratio + 4'd1;
+        walk_updates <= walk_updates + 6'd1;
+        if (walk_done) walk <= 1'b0;
+      end
     end
+  end
+
+  // RETURN FROM A REFERENCE LOSS IN LOCK
+  // A count of N - 1 soon after the return met the wide Kp, up to 1.3 % short at N = 12. After a
+  // loss that came in lock, pi answers the first count of e' either way with the narrow Kp until
+  // the narrow Kp takes over in lock.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)                                                   pause_quiet <= 1'b0;
+    else if (state == S_LOST && state_next == S_DISCARD)          pause_quiet <= locked_at_loss;
+    else if (search_start || warm_taken || lol_event || !(state == S_DISCARD || state == S_ACQUIRE))
+                                                                  pause_quiet <= 1'b0;
   end
 
 endmodule
