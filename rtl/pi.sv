@@ -156,6 +156,7 @@ module pi (
 
   assign quiet         = !narrow && lock && (quiet_last || (settled && e_next == 8'sd0));
 
+  // PAUSE RELIEF
   // After a reference loss in lock the first count of e' either way gets the narrow Kp and the
   // rest the wide one. The ring's phase against the returning reference carries no meaning, and
   // the wide Kp turned one count of it into 1.3 % of frequency at N = 12.

@@ -36,7 +36,7 @@ module seq
   output logic [7:0] set_value,
   output logic       clear,
   output logic       phase_drop,      // e into the code, the count having settled at N
-  output logic       lock_wait,       // a fed-forward code still walking, lock flag held off
+  output logic       lock_wait,       // lock flag held off until the walk ends
   output logic       pause_quiet,     // first count of e' at the narrow Kp after a reference loss in lock
   output logic       restart,
   output logic       narrow,
@@ -596,14 +596,13 @@ module seq
   assign range_event = update && ((code == 8'd255) || (code == floor));
 
   // WALK AFTER A FEED OR A REFERENCE LOSS
-  // A feed that misses on a flat band leaves e full of phase against the old ratio, and after a
-  // reference loss the ring's phase against the returning reference carries no meaning. The
-  // wide gear would pay either back for microseconds. The walk ends once the count has held at
-  // N for eight updates or the 16-cycle count is at 16 N +/- 1, and e is then moved into the
-  // integrator. The lock flag waits for that. A ring 1 to 2 % off N keeps its counts within one
-  // of N and passed the lock qualifier during the walk, and the freeze armed by the flag took
-  // the rest of the walk for a droop and restored the fed code every 20 cycles until FREEZE_MAX
-  // ran out. A walk that meets neither test ends after 64 updates with e kept.
+  // After a feed, and after a reference loss in lock, e holds phase that means nothing to the
+  // loop any more: phase against the old ratio, or against a reference that was missing. The
+  // walk ends once the count has held at N for eight updates or the 16-cycle count is at
+  // 16 N +/- 1, and e then goes into the integrator. The lock flag waits for the end of the
+  // walk, because a ring 1 to 2 % off N passes the lock qualifier and the freeze armed by the
+  // flag would take the rest of the pull-in for a droop. A walk that meets neither test ends
+  // after 64 updates with e kept.
   localparam logic [3:0] SETTLED_UPDATES = 4'd8;
 
   logic       walk;                 // code not yet settled at N after a feed or a loss in lock
@@ -640,14 +639,15 @@ module seq
   end
 
   // RETURN FROM A REFERENCE LOSS IN LOCK
-  // A count of N - 1 soon after the return met the wide Kp, up to 1.3 % short at N = 12. After a
-  // loss that came in lock, pi answers the first count of e' either way with the narrow Kp until
-  // the narrow Kp takes over in lock.
+  // After a loss that came in lock, pi answers the first count of e' either way with the narrow
+  // Kp until the narrow Kp takes over in lock.
   always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                                                   pause_quiet <= 1'b0;
-    else if (state == S_LOST && state_next == S_DISCARD)          pause_quiet <= locked_at_loss;
+    if (!rst_n)
+      pause_quiet <= 1'b0;
+    else if (state == S_LOST && state_next == S_DISCARD)
+      pause_quiet <= locked_at_loss;
     else if (search_start || warm_taken || lol_event || !(state == S_DISCARD || state == S_ACQUIRE))
-                                                                  pause_quiet <= 1'b0;
+      pause_quiet <= 1'b0;
   end
 
 endmodule
