@@ -190,18 +190,31 @@ Past the last point the extrapolation uses the K measured near the old ratio's c
 band flattens toward code 0 it lands short, and the loop collects phase in e while it walks the
 code the rest of the way. Paying that phase back needs the integrator to take over the
 proportional path's share of the code, which at a third of the design K took up to 5.14 us on
-the typical ring of the logic bench (model, run build/signoff/logic3_1). After a feed we
-therefore drop the stale phase once, before the lock flag:
+the typical ring of the logic bench (model, run build/signoff/logic3_1). After a feed the
+sequencer therefore runs a walk, which drops the stale phase once and holds the lock flag off
+until then:
 
-- The sequencer counts updates in a row whose count is exactly N.
-- On the eighth, with |e| above 2, it asserts phase_drop for that update.
-- pi loads the integrator with the unrounded code of the update (I - Kp e), clears e and fills
-  the droop history with the new integrator. The code does not move.
+- The walk ends on the update where the count has been exactly N for eight updates in a row, or
+  where the 16-cycle count is at 16 N +/- 1 (lockdet's `steady`). The second test ends it when the
+  wide gear's one-count limit cycle never gives eight counts of N in a row.
+- On that update, with e' not 0, the sequencer asserts phase_drop. pi loads the integrator with
+  the unrounded code of the update (I - Kp e'), clears e and fills the droop history with the new
+  integrator, so the code does not move. lockdet starts its error history again, as after a
+  freeze.
+- Until the walk ends the lock flag is held off (`lock_wait`). A walk that meets neither test
+  ends after 64 updates with e kept. A search, a warm start and leaving ACQUIRE end it as well.
 
-The lock flag ends the watch, as do a search, a warm start and leaving ACQUIRE. The frequency is
-the loop's aim, and the phase against the old ratio carries no meaning for the new one. Note
-that a drop moves the integrator by Kp e, which is 3.3 codes for each count of e when GAIN
-holds a K of 0.043 counts an LSB.
+The frequency is the loop's aim, and the phase against the old ratio carries no meaning for the
+new one. Note that a drop moves the integrator by Kp e, which is 3.3 codes for each count of e
+when GAIN holds a K of 0.043 counts an LSB.
+
+The lock flag waits because a ring 1 to 2 % off N keeps every count within one of N and passes
+the lock qualifier. In ratio 11 to 14 on the tables of run logic_model_last_tt the fed code ran
+1.4 % slow, the flag came 8 updates after the feed, and the freeze that it armed took the rest
+of the pull-in for a droop. It restored the fed code every 20 cycles until FREEZE_MAX ran out,
+and the relock took 4.78 us (logic bench, model, RTL of commit 8fc2ef9). With the walk it takes
+0.56 us, and the lock flag after a feed comes about 16 updates after it instead of 8 (failure
+note on the lock flag during the walk after a ratio feed).
 
 ## Loss of reference
 
@@ -235,9 +248,26 @@ Clearing e in LOST and DISCARD does not move the code. pi moves Kp e of the last
 integrator, so the loop resumes at the code it held over the gap, a hold or a stop. Dropping
 Kp e instead resumed the narrow gear's lock at N = 8 one or two codes slow, and the first count
 of N - 1 then met the wide Kp, 1.6 % short at tt and ss_hot (model, tables of the clean-clone CI
-run of 66ad380). The wide gear still answers a single count soon after the return with 0.14 / N
-of the frequency, which leaves the misses listed in the failure note on short cycles after a
-reference gap.
+run of 66ad380).
+
+After a loss that came with the lock flag set, the ring's phase against the returning
+reference carries no meaning, and a count of N - 1 soon after the return is as likely as not.
+The wide Kp answered it with 0.14 / N of the frequency, 1.3 % short at N = 12 on the tables of
+run logic_model_after_ss_hot and 1.45 % at N = 8 on those of the clean-clone CI run of 9053cab
+(model). The return therefore differs from a start in ACQUIRE in three ways:
+
+- pi answers the first count of e' either way with the narrow Kp and the rest with the wide Kp
+  (the pause relief, `pause_quiet`). It lasts until the narrow Kp takes over in lock, a loss of
+  lock, a search or a warm start. A change of Kp after it moves the integrator only by the step
+  in Kp times e' beyond its first count, so the gear change stays bumpless.
+- The sequencer runs the walk of a ratio feed (section Ratio change), so the lock flag waits
+  until the count is back at N and the phase left then goes into the integrator.
+- lockdet starts its error history again at that drop.
+
+A frequency change during the gap still gets the wide gear once e' reaches 2. Without the wait
+the freeze took such a pull-in for a droop, which is why softer answers to the first counts
+failed before (failure note on short cycles after a reference gap, attempts 2 to 12). A loss
+that comes before the lock flag resumes in ACQUIRE as before.
 
 ### Short gaps
 
@@ -374,7 +404,8 @@ in lock.
 
 ## Lock, gear and loss of lock
 
-- Lock is set after 8 updates in a row with |e'| <= 2 and |count - N| <= 1. An update is every
+- Lock is set after 8 updates in a row with |e'| <= 2 and |count - N| <= 1, and not before the
+  walk after a ratio feed or a loss in lock has ended (section Ratio change). An update is every
   cycle of ACQUIRE and LOCKED with a plausible count while lor is low.
 - The narrow gear is taken no sooner than 24 updates after the lock flag, with the last 16
   counts summing to 16 N +/- 1 and |e'| <= 1. Before that the wide gear runs with the narrow Kp
@@ -557,7 +588,7 @@ aliases like the real one. Every figure below comes from that behavioural ring i
 | sequence | Cold start at N = 16, 8 (fast ring, 44 counts at code 0) | Bands 2, 0, GAIN exact, lock 5.24 and 5.98 us after reset release |
 | sequence | Target above every band, below every band | cal_fail, FAIL with code 0 in band 2, code 255 in band 0 |
 | sequence | Write on the first edge after rst_n rises | Lost, ID reads the version on the first poll, the next write taken |
-| sequence | RATIO 12 to 13, 13 to 12 in band 1 | Through FEED, within 0.5% after 0.34 us, lock flag after 0.22 us |
+| sequence | RATIO 12 to 13, 13 to 12 in band 1 | Through FEED, within 0.5% after 0.34 us, lock flag after 0.40 and 0.24 us (0.22 us before the walk of the Ratio change section) |
 | sequence | RATIO 12 to 16 (outside band 1) | Band search to band 2 through stopped, one start pulse, within 0.5% after 4.98 us, lock flag after 5.04 us |
 | sequence | RATIO 14 to 16 with band 2 flattening to a third of its slope below code 190 | Within 0.5% after 0.86 us, lock flag after 1.04 us. The RTL without the phase drop gave the lock flag after 4.80 us |
 | sequence | RATIO 7, 17, 0 and 31 | Refused, bad_ratio set, lock kept |

@@ -153,46 +153,56 @@ shortest gap that sets lor by trying gaps of 1 to 24 periods.
 
 ## Results
 
-The model bench ran the logic bench on the RTL of commit 6f6350a, which holds the fixes of the
-design review's E4 to E6, at each corner on the tables that it had measured in the same run on
-the schematic (runs build/signoff/logic_model_after_tt, _ss_hot and _ff_cold, model). Each run
-printed 200 checks. The RTL of commit 1c6c394, whose gain check also compares the last block of
-each count and whose pending ratio waits for the gains, printed the same lines when we ran the
-bench by hand on the tables of those three runs, and so did that of commit 6155e03, whose
-dropped counts no longer arm the search restart. Model benches at tt on the trees of commits
-a80e688 (RTL of 1c6c394, run build/signoff/logic_model_final_tt) and 5ee8158 (RTL of 6155e03,
-run build/signoff/logic_model_last_tt) printed the same model figures, 200 checks and
-`logic_failures = 1` (ratio_11_14). The logic bench took 4.8 and 5.0 s of CPU, and the model
-bench 350.7 and 316.7 s in all.
+The model bench ran the logic bench on the RTL of commit 58bbea0 at each corner, on the tables
+that it had measured in the same run on the schematic (runs build/signoff/logic_model_walk_tt,
+_ss_hot and _ff_cold, model). This RTL holds the walk after a ratio feed or a reference loss in
+lock, which holds the lock flag off until the count is back at N, and the pause relief, which
+answers the first count of e' after such a loss with the narrow Kp (logic note, sections Ratio
+change and Loss of reference). Each run printed 200 checks and `logic_failures = 0`.
 
-| Corner | logic_failures | Misses | CPU of the logic bench (s) | CPU of the model bench (s) |
-|---|---|---|---|---|
-| tt | 1 | ratio_11_14 (relock 4.78 us against 1.5 us) | 4.9 | 382.8 |
-| ss_hot | 3 | refloss_n12.shortest_50 (0.9871 of the locked mean), short_gap_n12_4.code and .periods (code moved by 4, shortest cycle 0.9867) | 4.9 | 375.3 |
-| ff_cold | 0 | none | 4.8 | 347.5 |
-
-The logic bench thus adds about 5 s of CPU to each corner's model bench, 15 s in all.
-
-The tables gave a settled slow-down for 90 mV of 12.59, 12.46 and 11.73 % at the code that runs
-at 800 MHz at tt, ss_hot and ff_cold, against the 14.0 % typed into the rings.
+| Corner | logic_failures | CPU of the logic bench (s) | CPU of the model bench (s) |
+|---|---|---|---|
+| tt | 0 | 4.5 | 321.9 |
+| ss_hot | 0 | 4.8 | 342.0 |
+| ff_cold | 0 | 4.6 | 334.9 |
 
 - Every cold start locks, in 5.81 to 6.67 us at tt, 5.71 to 6.03 us at ss_hot and 5.97 to 6.41
   us at ff_cold, and holds its count.
-- The ratio changes that keep their band relock in 0.22 to 1.02 us at tt apart from 11 to 14,
-  in 0.22 us at ss_hot and 0.22 to 0.24 us at ff_cold. Those that need a new band relock in 5.08
-  to 6.00 us, 5.08 to 8.52 us and 5.52 to 8.42 us.
-- 11 to 14 at tt ends in band 1 at 700 MHz, near the band's fast end, where the tuning flattens.
-  It is the case of the note on relock with K from a flat part of band 1. The rings typed in
-  from earlier runs never showed it.
-- The ratio written in hold or stopped relocks in 0.26 to 0.28 us where the band reaches the new
-  ratio, and from 12 to 10 at ss_hot, which needs a new band, in 7.92 and 7.96 us.
+- The ratio changes that keep their band relock in 0.24 to 1.02 us at tt, 0.24 to 0.50 us at
+  ss_hot and 0.24 to 0.46 us at ff_cold, and those that need a new band in 5.08 to 6.00 us, 5.08
+  to 8.44 us and 5.52 to 8.42 us. 11 to 14 at tt relocks in 0.56 us.
+- The ratio written in hold or stopped relocks in 0.28 to 0.50 us where the band reaches the new
+  ratio, and from 12 to 10 at ss_hot, which needs a new band, in 7.58 and 7.62 us.
 - The droops over a gain count leave GAIN at 0.98 to 1.03 times its undisturbed value.
-- Every short gap of one to four edges relocks within 0.26 us. The two misses at ss_hot, the
-  50-period gap at N = 12 and the gap of 4 edges (60 ring edges, which sets lor) at N = 12, go
-  through LOST and DISCARD and meet the wide gear, as in the note on short cycles after a
-  reference gap.
+- Every short gap of one to four edges relocks within 0.38 us, and every 50-period gap within
+  0.44 us with no cycle under 0.9919 of the locked mean (N = 8 at ss_hot).
 - lor is set after gaps of 8 periods at every corner, and the shortest gap that sets it is 6, 4
   and 3 periods at N = 8, 12 and 16.
+
+The quick test on the typed-in rings, in `make test` on the same RTL, printed 600 checks and no
+miss.
+
+### Before the walk and the pause relief
+
+The model bench on the RTL of commits 6f6350a, 1c6c394 and 6155e03, which hold the fixes of the
+design review's E4 to E6, printed 200 checks at each corner and these misses (runs
+build/signoff/logic_model_after_tt, _ss_hot and _ff_cold, and logic_model_last_tt at tt, model):
+
+| Corner | logic_failures | Misses |
+|---|---|---|
+| tt | 1 | ratio_11_14 (relock 4.78 us against 1.5 us) |
+| ss_hot | 3 | refloss_n12.shortest_50 (0.9871 of the locked mean), short_gap_n12_4.code and .periods (code moved by 4, shortest cycle 0.9867) |
+| ff_cold | 0 | none |
+
+- 11 to 14 at tt ended in band 1 near its fast end. The fed code ran 1.4 % slow, the lock flag
+  came during the pull-in and the freeze restored the fed code every 20 cycles until FREEZE_MAX
+  ran out (failure note on the lock flag during the walk after a ratio feed).
+- The two misses at ss_hot, the 50-period gap at N = 12 and the gap of 4 edges (60 ring edges,
+  which sets lor) at N = 12, went through LOST and DISCARD, and the wide gear answered a count
+  of N - 1 soon after the return (failure note on short cycles after a reference gap).
+
+The tables gave a settled slow-down for 90 mV of 12.59, 12.46 and 11.73 % at the code that runs
+at 800 MHz at tt, ss_hot and ff_cold, against the 14.0 % typed into the rings.
 
 The same bench on the RTL of commit baf533e, before the fixes, and on the same tables (model)
 gave 13, 22 and 10 misses at tt, ss_hot and ff_cold:
@@ -204,12 +214,13 @@ gave 13, 22 and 10 misses at tt, ss_hot and ff_cold:
 - the short gaps of three edges at N = 12 and two at N = 13, which fired the freeze at every
   corner, and at ss_hot the gaps of one to three edges at N = 8 and one and two at N = 12, whose
   implausible counts went through DISCARD and met the wide gear (note on short reference gaps),
-- the misses that remain, ratio_11_14 at tt and refloss_n12 and short_gap_n12_4 at ss_hot.
+- ratio_11_14 at tt and refloss_n12 and short_gap_n12_4 at ss_hot, which the fixes of E4 to E6
+  left and the walk and the pause relief removed.
 
-The quick test on the typed-in rings, in `make test` on the same commit, printed 600 checks and
-5 misses: refloss_n8.typical.shortest_50 (0.9838) as before, and four checks of three short gaps
-long enough to set lor (N = 16 with three and four edges on the typical ring, N = 13 with four
-on the fast ring), which meet the wide gear after DISCARD.
+With the fixes of E4 to E6 the quick test on the typed-in rings, in `make test`, printed 600
+checks and 5 misses: refloss_n8.typical.shortest_50 (0.9838) as before, and four checks of three
+short gaps long enough to set lor (N = 16 with three and four edges on the typical ring, N = 13
+with four on the fast ring), which met the wide gear after DISCARD.
 
 ## Earlier results on the typed-in rings
 

@@ -195,6 +195,35 @@ same runs) printed the figures below. We ran `aclk_model cases` of the logic bef
   bench, section Results). The logic bench took 4.8 to 4.9 s of CPU, and the model bench 382.8,
   375.3 and 347.5 s in all.
 
+### Logic with the walk and the pause relief
+
+With the logic of commit 58bbea0 (logic note, sections Ratio change and Loss of reference), the
+model bench at each corner (runs build/signoff/logic_model_walk_tt, _ss_hot and _ff_cold, model
+on the schematic tables of the same runs) printed the figures below. Its block runs wrote the
+same table values as the runs logic_model_last_tt, logic_model_after_ss_hot and
+logic_model_after_ff_cold (at ff_cold with the tuning rows in another order), and every figure
+not listed is the same as there.
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| `relock_us` | 1.28, 24 of 24 | 0.96, 28 of 28 | 0.78, 28 of 28 | at most 1.5 |
+| `gap_short_pct`, `gap_misses` | 0.515, 0 of 27 | 0.790, 0 of 27 | 0.534, 0 of 27 | own, at most 1 |
+| `early_droop_short_pct` | 1.65 (missed) | 1.15 (missed) | 1.09 (missed) | own, at most 1 |
+| `logic_checks`, `logic_failures` | 200, 0 | 200, 0 | 200, 0 | at most 0 failures |
+| CPU, s (block runs) | 322 (307) | 342 (327) | 335 (320) | 600 |
+
+- `relock_us` was 1.24, 2.22 and 1.08 us before. The worst cases are now 9 to 10 with K written
+  10 % high at tt, 9 to 8 with K 10 % low at ss_hot and 8 to 9 with K 10 % high at ff_cold.
+  11 to 10 at ss_hot, the one miss before, is within 0.5 % from 0.50 us on (failure notes on the
+  lock flag during the walk after a ratio feed and on the relock with K from a flat part of
+  band 1).
+- `gap_short_pct` at ff_cold was 1.446 % with 2 misses before (failure note on short cycles after
+  a reference gap, attempt 12).
+- `early_droop_short_pct` at ss_hot moved from 1.147 to 1.151 %. Droops 0 to 20 cycles after the
+  lock flag of a ratio change to N = 8 now miss there (1.13 to 1.15 %), and at ff_cold droops 0,
+  5 and 30 cycles after the lock flag of a change to N = 8 miss (1.00 to 1.03 %) in place of the
+  five at N = 16. The row's figure at tt and ff_cold is the same.
+
 ## Agreement with the transistors
 
 The loop bench compares its transistor run with the model by continuous phase. It fits the

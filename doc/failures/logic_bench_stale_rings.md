@@ -32,3 +32,8 @@ logic_failures. Every case runs on those tables. The typed-in rings stay as a qu
 `make test` that no row reads. On the tables of run logic_model_before_tt the bench at once found
 a miss that the typed-in rings did not show: the ratio change from 11 to 14 relocks in 4.78 us
 against 1.5 us, in band 1 near its fast end (note on the logic bench, section Results).
+
+refloss_n8.typical.shortest_50 passes since the return from a loss in lock answers the first
+count of e' with the narrow Kp (0.9996 of the locked mean, `make test` on commit 58bbea0), and
+ratio_11_14 passes on the measured tables since the walk after a feed holds the lock flag off
+(note on the lock flag during the walk after a ratio feed).

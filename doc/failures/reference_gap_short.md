@@ -105,14 +105,78 @@ sequence testbench (behavioural ring), whose fastest cycle after the return went
 0.00 %. For attempt 2 both gave the same results as for attempt 1. Attempts 3 to 7 were not run
 through the logic bench or `make test`.
 
+## Attempts with the lock flag held off
+
+Attempts 2 to 7 failed because the lock flag came during the pull-in and the freeze then fought
+it. The walk that fixed the relock after a ratio feed (note on the lock flag during the walk
+after a ratio feed) holds the lock flag off until the count is back at N, so we tried the same
+after a reference loss that came in lock. Every figure is from the model, run by hand through
+`aclk_model cases` and `build/bin/logic_bench tables` on the tables of runs
+logic_model_last_tt, logic_model_after_ss_hot and logic_model_after_ff_cold. The logic before
+these attempts is that of commit f616be7 (the walk after a feed), whose figures are those of
+8fc2ef9 apart from relock_us.
+
+We rebuilt the scratch case of a frequency change during a pause (not kept). At N = 8, 12 and 16
+the locked ring is slowed or sped up by 1, 2 and 4 % at the start of a 50-period gap or a
+50-cycle hold, 36 cases a corner. Here the relock is taken from the start of the pause to the last
+16-cycle mean outside 0.5 % of the target, so it holds the 1 us of the pause and, for a gap, the
+loss detection, and no relock of a gap comes under about 1.44 us. The overshoot is the shortest
+cycle against the target period after a slowdown. The hold cases gave the same lines in every
+attempt, so the table gives the gap cases' mean relock and the number over 1.6 us, and the worst
+figures of all 36.
+
+| Attempt | Change | gap_short_pct (tt, ss_hot, ff_cold) | Logic bench misses | Scratch case: mean relock of the gaps, gaps over 1.6 us (tt, ss_hot, ff_cold) | Worst relock, worst overshoot, cases with the droop flag |
+|---|---|---|---|---|---|
+| Before | logic of 8fc2ef9 | 0.515, 0.790, 1.446 (2 misses) | 0, 3, 0 | 1.62, 1.58, 1.82 us; 5, 4, 6 | 2.44, 2.64, 3.96 us; 1.32, 1.24, 1.53 %; none |
+| 8 | After a loss in lock, the narrow Kp while abs(e') <= 1, changes of Kp bumpless. The lock flag waits for the 16-cycle count at 16 N +/- 1 with abs(e') <= 2, or 64 updates | 0.515, 0.790, 0.534 | 0, 0, 0 | 2.06, 2.08, 2.53 us; 7, 7, 10 | 3.74, 3.74, 5.52 us; 1.48, 1.64, 1.96 %; 1 at ff_cold |
+| 9 | As 8 with the change into and out of the narrow Kp not bumpless | as 8 | 0, 0, 0 | 1.71, 1.67, 1.80 us; 8, 6, 7 | 2.50, 2.64, 4.08 us; 1.80, 2.05, 2.35 %; none |
+| 10 | As 8, but the first count of e' either way at the narrow Kp and the rest at the wide one, until the narrow Kp takes over in lock | as 8 | 0, 0, 0 | 1.72, 1.73, 1.99 us; 3, 3, 5 | 3.14, 3.16, 4.88 us; 1.48, 1.64, 1.53 %; none |
+| 10 without the wait | As 10 with the lock flag as before | not run | not run | 7.40, 2.02, 2.06 us; 6, 4, 6 | no settling within 500 cycles at tt, 6.66 and 4.88 us; 1.48, 1.64, 1.53 %; 3, 1, 0 |
+| 11 | As 10, and at the end of the wait any e left goes into the integrator, as after a feed | as 8 | 0, 0, 0 | 1.53, 1.53, 1.58 us; 2, 1, 4 | 1.80, 2.64, 2.92 us; 1.45, 1.24, 1.53 %; 6, 4, 5 |
+| 12 (kept) | As 11, and the lock detector's error history starts again at that drop | as 8 | 0, 0, 0 | 1.53, 1.53, 1.55 us; 2, 1, 3 | 1.80, 2.64, 2.92 us; 1.45, 1.24, 1.53 %; none |
+
+- In attempt 8 the bumpless change to the wide Kp at abs(e') = 2 moved the integrator by
+  (Kp_wide - Kp_narrow) e' the wrong way, and the wide gear's integral path took microseconds to
+  pay it back. At N = 8 and 1 % fast the integrator sat 6.8 codes on the fast side.
+- Attempt 9 jumps the code instead, which is the wide gear's answer to two counts at once. That
+  gave the overshoot that attempt 4 had shown (2.35 % at ff_cold, N = 8, 1 % slow).
+- The first build of attempt 10 kept the wide Kp in the bumpless rule, so the gear change with
+  e' = 1 stepped the code by Kp_wide - Kp_narrow, 3.5 codes at N = 8. The figures above are of the
+  build that moves the integrator only by the step in Kp times e' beyond its first count.
+- Without the wait the freeze fired in four cases, and at tt N = 8 sped up by 2 % never settled.
+  The wait is what attempts 2 to 7 lacked.
+- In attempt 10 a pull-in that ends with e at 3 or 4 and the ring at N leaves e to the wide
+  gear's integral path, as after a feed before the phase drop. At ff_cold, N = 12 slowed by 4 %,
+  that took 3.96 us (1.50 us before). Attempt 11 drops that phase as after a feed.
+- The drop left the lock detector's history at the old e, so the first update after the lock
+  flag saw a rise of 3 from a negative e and the freeze fired (droop flag in 15 cases of attempt
+  11, all with the ring sped up). Attempt 12 starts the history again at the drop, as a freeze
+  does.
+
+Attempt 12 meets the row at every corner on these tables and leaves every other figure of
+`aclk_model cases` as it was, except relock_us at tt, 1.02 us with attempt 3 of the walk after a
+feed and 1.28 us with the history restart (9 to 10 with K written 10 % high). In the scratch case
+its gaps relock sooner on average than the logic of 8fc2ef9 at every corner, and its worst gap
+relock is 1.80, 1.86 and 1.80 us against 2.44, 2.36 and 3.96 us. One gap case overshoots more
+than before, tt at N = 8 slowed by 2 % (1.446 % against 0.370 %), and five that overshot by 1.14
+to 1.53 % now stay within 0.79 %. The worst overshoot of all 36 cases is 1.45 % at tt against
+1.32 % before, and the same as before at ss_hot and ff_cold.
+
+## Fix
+
+After a reference loss that came with the lock flag set:
+
+- pi answers the first count of e' either way with the narrow Kp and the rest with the wide Kp
+  (`pause_quiet`, the pause relief in `rtl/pi.sv`), until the narrow Kp takes over in lock, a
+  loss of lock, a search or a warm start;
+- the sequencer runs the same walk as after a feed, so the lock flag waits until the count is
+  back at N and any e left then goes into the integrator;
+- lockdet's error history starts again at that drop.
+
+A loss that comes before the lock flag resumes as before.
+
 ## Status
 
-Open. We kept attempt 1. The row is met at tt (0.512 %) and missed at ss_hot (1.460 %, 1 of 27)
-and at ff_cold (1.445 %, 10 of 27) (model, tables of the clean-clone CI run of 66ad380). In the
-clean-clone CI run of 9053cab, whose dco has slices C and D of the header on high-Vt pfets, it is
-met at tt (0.515 %) and at ss_hot (0.790 %, no miss) and missed at ff_cold (1.446 %, 10 of 27,
-model). The seven
-recorded attempts show that the wide gear after a pause cannot keep every cycle within 1 % at
-N = 8 and 12 while it keeps its answer to a frequency change during the pause. One count of e is
-worth 1.75 % there. The same finer phase measure that the note on the locked short cycle names
-would shrink that count. So would a freeze that can tell a pull-in from a droop.
+Met at every corner on the tables above (model, hand runs): 0.515 %, 0.790 % and 0.534 % at tt,
+ss_hot and ff_cold, no miss of 27. The model bench runs of this RTL are in the note on the model,
+section Results.

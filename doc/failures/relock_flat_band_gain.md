@@ -46,6 +46,7 @@ The target is 1.5 us. Today's figure is 2.20 us (model_final_ss_hot).
 | 1 | Narrow gear: the code held to the two codes around the integrator while abs(e) is 1 or less | 1.26 us at ss_hot, but lock_short_pct 0.825 % and bw_narrow_mhz 0.313 with the freeze fired at N = 8 (tables of model_base_ss_hot); not kept, see the note on the locked short cycle |
 | 2 | GAIN trimmed after each ratio change made in lock: 1024 abs(dN) / abs(dcode) from the integrator at the write to a code average (about 8 updates) at the gear change, serial divider in `rtl/feed.sv`, taken within a factor of 2 of GAIN | 1.30, 1.36 and 1.12 us at ss_hot, tt and ff_cold (GAIN went from 17 to 27 in the failing case), but the logic bench failed ratio_10_14 on the typical ring at 5.20 us; not kept |
 | 3 | Attempt 2 taken only when it raises GAIN; attempt 2 as it was on top of the depth fix | ratio_11_14 failed the logic bench at 5.20 us; ratio_10_14 failed it at 4.90 us; not kept |
+| 4 (kept) | After a feed the lock flag waits until the count is back at N, and any e left then goes into the integrator (note on the lock flag during the walk after a ratio feed) | 11 to 10 at ss_hot in 0.50 us; relock_us 0.96 us at ss_hot, 1.02 us at tt and 0.78 us at ff_cold (tables of logic_model_last_tt, logic_model_after_ss_hot and logic_model_after_ff_cold); 1.28 us at tt with the history restart of the reference-gap fix |
 
 In attempt 2 the trim first used the integrator at the lock flag and gave GAIN 18. In the wide
 gear the integrator sits up to 14 codes from the code, because the proportional path carries the
@@ -55,6 +56,9 @@ the outcome is not monotonic in GAIN (last 16-cycle mean outside 0.5 % at cycles
 
 ## Status
 
-Open at ss_hot with 2.20 us (model_final_ss_hot). The row stays pending. A K that follows the
-band's slope needs the relock's own slope measured more cleanly than attempt 2 did, or a narrow
-gear whose one-count kick stays under 0.5 % at N = 10 with K 1.8 times low.
+Met with attempt 4. 11 to 10 at ss_hot is within 0.5 % from 0.50 us on, and the worst case of
+the sweep at ss_hot is 9 to 8 with K 10 % low (0.96 us). We did not trace 11 to 10
+with attempt 4. The trace of 12 to 11 at tt in the note on the lock flag during the walk shows
+the mechanism that we expect here: the phase left at the end of the walk goes into the
+integrator, so the narrow gear starts from the code that the loop held at N. The model bench
+runs of this RTL are in the note on the model, section Results.

@@ -32,3 +32,9 @@ In the model bench at ff_cold the cases of the row reference_gap_short that miss
 2 of 27, the two left being gaps of 10.5 and 20 periods at N = 8, which set lor. gap_short_pct
 stays at 1.446 % (run logic_model_after_ff_cold against the logic of baf533e on its tables,
 model).
+
+The gaps long enough to set lor pass since the return from a loss in lock got the pause relief
+and the walk (note on short cycles after a reference gap, attempt 12). `make test` on commit
+58bbea0 printed 600 checks and no miss on the typed-in rings, and the model's reference-gap
+cases at ff_cold no miss of 27 (gap_short_pct 0.534 %, model, hand run on the tables of run
+logic_model_after_ff_cold).
