@@ -163,7 +163,7 @@ module pi (
   logic [20:0]        kp_step;
   logic signed [29:0] pause_relief, held_relief;
   logic               relief, relief_last;  // first count at the narrow Kp, this update and the last
-  logic signed [7:0]  e_beyond;
+  logic signed [7:0]  e_beyond, e_integral;
 
   assign kp_step      = kp_wide - kp_narrow;
   assign relief       = pause_quiet && !narrow && !quiet;
@@ -181,7 +181,8 @@ module pi (
                       : (e > 8'sd0) ? $signed({9'b0, kp_step}) : -$signed({9'b0, kp_step});
   assign product_p     = clear ? $signed({1'b0, kp_last}) * e - held_relief
                                : $signed({1'b0, kp_active}) * e_next - pause_relief;
-  assign product_i     = (relief_last && kp_active != kp_last) ? integral_gain * e_beyond : integral_gain * e_next;
+  assign e_integral    = (relief_last && kp_active != kp_last) ? e_beyond : e_next;
+  assign product_i     = integral_gain * e_integral;
 
   function automatic logic [23:0] integrator_limit(input logic signed [31:0] value, input logic [7:0] lowest);
     if (value < $signed({8'b0, lowest, 16'h0000})) return {lowest, 16'h0000};
