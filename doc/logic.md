@@ -506,11 +506,16 @@ then `synth -top aclk_logic` and `stat`, counting the `$_DFF*` cells) gives thes
 | Histories as above | 15728 | 590 | 144 |
 | Histories as above, counted again with the Yosys on this machine (commit baf533e) | 16972 | 591 | 144 |
 | Pending ratio, stale flag, dropped counts and gain check (commit 6f6350a), same Yosys | 17558 | 649 | 144 |
+| Gain check on the last block, pending ratio after the gains (commit 8fc2ef9), same Yosys | 17520 | 649 | 144 |
+| Walk after a feed or a loss, pause relief (commit 2f33158), same Yosys | 18201 | 658 | 144 |
 
 The 144 entry flops are the error ring (64), the block minima (20) and the integrator slots
 (60), and two 3-bit counters pick the slots. Of the 58 flops that the review's E4 to E6 added,
 the gain check holds 42 (the chord, the block sums, the sum of the two counts and the tries),
 refmon's stale flag 13 with its copy of N, and the pending ratio and the dropped-count run 3.
+The walk adds 7 flops (its update count and the loss flag) and the pause relief 2. The relief's
+adders and the operand multiplexer of the integral term take most of the 681 cells. A first
+build that formed the integral product twice, once for each operand, gave 19450 cells.
 
 Taking the gain products out of flops changed nothing at the ports. The model's cases at tt,
 ss_hot and ff_cold on the tables of the clean-clone sign-off run of 09062ff, the logic bench and
