@@ -617,6 +617,11 @@ narrow_held_cycles = 22, agree_pct = 6.82 and power_mw = 0.940, the figures of t
 CI run of 9053cab. Its warm start skips GAIN and its run has no gap or ratio write. The droop
 bench was not run with this logic.
 
+With the logic of commit 58bbea0, which holds the walk and the pause relief, the loop bench at
+tt (run build/signoff/logic_loop_walk_tt, schematic) printed the same five figures, and its logic
+trace is the same as that of run logic_loop_tt edge for edge. Neither the walk nor the relief
+acts in a run with no feed and no reference loss. The droop bench was not run with this logic.
+
 The logic bench now runs inside the model bench on the tables of each corner (note on the logic
 bench). Before that it was a bench of its own on rings typed in from schematic runs. In run build/signoff/logic3_3 (model) it printed 136
 checks and `failures = 0`, with the 72 ratio changes of the typical ring relocking in 0.22 to

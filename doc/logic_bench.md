@@ -158,7 +158,10 @@ that it had measured in the same run on the schematic (runs build/signoff/logic_
 _ss_hot and _ff_cold, model). This RTL holds the walk after a ratio feed or a reference loss in
 lock, which holds the lock flag off until the count is back at N, and the pause relief, which
 answers the first count of e' after such a loss with the narrow Kp (logic note, sections Ratio
-change and Loss of reference). Each run printed 200 checks and `logic_failures = 0`.
+change and Loss of reference). Each run printed 200 checks and `logic_failures = 0`. The RTL of
+commit 2f33158, whose pi forms the integral product once, printed the same lines and the same
+model figures (runs build/signoff/logic_model_relief_tt, _ss_hot and _ff_cold, model), with
+4.7, 5.3 and 4.7 s of CPU for the logic bench and 332.2, 353.2 and 339.5 s for the model bench.
 
 | Corner | logic_failures | CPU of the logic bench (s) | CPU of the model bench (s) |
 |---|---|---|---|

@@ -202,7 +202,8 @@ model bench at each corner (runs build/signoff/logic_model_walk_tt, _ss_hot and 
 on the schematic tables of the same runs) printed the figures below. Its block runs wrote the
 same table values as the runs logic_model_last_tt, logic_model_after_ss_hot and
 logic_model_after_ff_cold (at ff_cold with the tuning rows in another order), and every figure
-not listed is the same as there.
+not listed is the same as there. The RTL of commit 2f33158, which forms pi's integral product
+once, printed the same figures (runs build/signoff/logic_model_relief_tt, _ss_hot and _ff_cold).
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|

@@ -127,7 +127,7 @@ figures of all 36.
 
 | Attempt | Change | gap_short_pct (tt, ss_hot, ff_cold) | Logic bench misses | Scratch case: mean relock of the gaps, gaps over 1.6 us (tt, ss_hot, ff_cold) | Worst relock, worst overshoot, cases with the droop flag |
 |---|---|---|---|---|---|
-| Before | logic of 8fc2ef9 | 0.515, 0.790, 1.446 (2 misses) | 0, 3, 0 | 1.62, 1.58, 1.82 us; 5, 4, 6 | 2.44, 2.64, 3.96 us; 1.32, 1.24, 1.53 %; none |
+| Before | logic of f616be7, whose scratch-case lines are those of 8fc2ef9 | 0.515, 0.790, 1.446 (2 misses) | 0, 3, 0 | 1.62, 1.58, 1.82 us; 5, 4, 6 | 2.44, 2.64, 3.96 us; 1.32, 1.24, 1.53 %; none |
 | 8 | After a loss in lock, the narrow Kp while abs(e') <= 1, changes of Kp bumpless. The lock flag waits for the 16-cycle count at 16 N +/- 1 with abs(e') <= 2, or 64 updates | 0.515, 0.790, 0.534 | 0, 0, 0 | 2.06, 2.08, 2.53 us; 7, 7, 10 | 3.74, 3.74, 5.52 us; 1.48, 1.64, 1.96 %; 1 at ff_cold |
 | 9 | As 8 with the change into and out of the narrow Kp not bumpless | as 8 | 0, 0, 0 | 1.71, 1.67, 1.80 us; 8, 6, 7 | 2.50, 2.64, 4.08 us; 1.80, 2.05, 2.35 %; none |
 | 10 | As 8, but the first count of e' either way at the narrow Kp and the rest at the wide one, until the narrow Kp takes over in lock | as 8 | 0, 0, 0 | 1.72, 1.73, 1.99 us; 3, 3, 5 | 3.14, 3.16, 4.88 us; 1.48, 1.64, 1.53 %; none |
@@ -156,8 +156,8 @@ figures of all 36.
 Attempt 12 meets the row at every corner on these tables and leaves every other figure of
 `aclk_model cases` as it was, except relock_us at tt, 1.02 us with attempt 3 of the walk after a
 feed and 1.28 us with the history restart (9 to 10 with K written 10 % high). In the scratch case
-its gaps relock sooner on average than the logic of 8fc2ef9 at every corner, and its worst gap
-relock is 1.80, 1.86 and 1.80 us against 2.44, 2.36 and 3.96 us. One gap case overshoots more
+its gaps relock sooner on average than the logic of f616be7 at every corner, and its worst gap
+relock is 1.80, 1.86 and 1.80 us against 2.44, 2.36 and 3.96 us with the logic of f616be7. One gap case overshoots more
 than before, tt at N = 8 slowed by 2 % (1.446 % against 0.370 %), and five that overshot by 1.14
 to 1.53 % now stay within 0.79 %. The worst overshoot of all 36 cases is 1.45 % at tt against
 1.32 % before, and the same as before at ss_hot and ff_cold.
