@@ -223,7 +223,12 @@ once, printed the same figures (runs build/signoff/logic_model_relief_tt, _ss_ho
 - `early_droop_short_pct` at ss_hot moved from 1.147 to 1.151 %. Droops 0 to 20 cycles after the
   lock flag of a ratio change to N = 8 now miss there (1.13 to 1.15 %), and at ff_cold droops 0,
   5 and 30 cycles after the lock flag of a change to N = 8 miss (1.00 to 1.03 %) in place of the
-  five at N = 16. The row's figure at tt and ff_cold is the same.
+  five at N = 16. The row's figure at tt and ff_cold is the same. In a scratch trace of the case
+  5 cycles after the lock flag at ss_hot (not kept), the walk after the change from 9 to 8 ended
+  with a phase drop two updates before the lock flag, so lockdet's history had started again and
+  the settled test had not passed when the droop came. The wide Kp answered its first counts
+  (code 189 to 185 and 181) before the freeze, as in the note on the one-count kick of the wide
+  gear in lock.
 
 ## Agreement with the transistors
 
