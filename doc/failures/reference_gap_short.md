@@ -169,7 +169,7 @@ After a reference loss that came with the lock flag set:
 - pi answers the first count of e' either way with the narrow Kp and the rest with the wide Kp
   (`pause_quiet`, the pause relief in `rtl/pi.sv`), until the narrow Kp takes over in lock, a
   loss of lock, a search or a warm start.
-- the sequencer runs the same walk as after a feed, so the lock flag waits until the count is
+- The sequencer runs the same walk as after a feed, so the lock flag waits until the count is
   back at N and any e left then goes into the integrator.
 - lockdet's error history starts again at that drop.
 
