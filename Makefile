@@ -12,3 +12,13 @@ include model/rules.mk
 
 clean:
 	rm -rf $(BUILD)
+
+# LAYOUT
+# The GDS of the dco and of its bare ring, drawn by layout/dco.py with klayout.db.
+PYTHON ?= python3
+.PHONY: layout
+layout: $(BUILD)/gds/dco_bare.gds
+
+$(BUILD)/gds/dco_bare.gds: layout/dco.py
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/dco.py $(dir $@)

@@ -1,0 +1,395 @@
+import argparse
+import os
+
+import klayout.db as db
+
+# LAYERS
+LAYERS = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "nsdm": (93, 44),
+    "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44), "rpm": (86, 20),
+    "polyres": (66, 13), "met1_pin": (68, 16), "met1_label": (68, 5),
+}
+
+# Every figure below is in um and on the kit's 5 nm grid.
+GATE_PAD_Y = 0.40        # poly contact centre above the top of the diffusion
+PAD_BELOW = 0.25         # source and drain pads below the bottom of the diffusion
+TRACK0 = 1.10            # first channel track above the top of the diffusion
+TRACK_PITCH = 0.40
+SD_EXT = 0.29            # diffusion beyond the gate, as the schematic's ad and as
+MAX_FINGER = 4.0
+
+
+def um(value):
+    return int(round(value * 200)) * 5
+
+
+class Mos:
+    def __init__(self, kind, d, g, s, w, l, vt="", body=None):
+        self.kind, self.d, self.g, self.s = kind, d, g, s
+        self.w, self.l, self.vt, self.body = w, l, vt, body
+        self.mirror = False
+        self.gate_pin = True
+        self.drain_pin = True
+        self.bridge = False
+
+    @property
+    def half_diff(self):
+        return self.l / 2 + SD_EXT
+
+    @property
+    def pin_offset(self):
+        return max(0.40, self.l / 2 + 0.20)
+
+    @property
+    def half_metal(self):
+        return self.pin_offset + 0.13
+
+
+class Tap:
+    def __init__(self, kind, net):
+        self.kind, self.net = kind, net
+        self.half_diff = 0.205
+        self.half_metal = 0.13
+        self.w = 0.41
+
+
+class Gap:
+    def __init__(self, width):
+        self.width = width
+
+
+def nfet(d, g, s, w, l=0.15, vt=""):
+    return Mos("n", d, g, s, w, l, vt, "vss")
+
+
+def pfet(d, g, s, w, l=0.15, vt="", body="vring"):
+    return Mos("p", d, g, s, w, l, vt, body)
+
+
+# INVERTER
+# The pfet is mirrored beside the nfet, so their drains face each other and join on met1
+# below the diffusions, and their gates join on li1 above. Only the nfet's pins reach the
+# channel.
+def inverter(a, y, n_w, p_w, supply="vring", l=0.15):
+    return pair(nfet(y, a, "vss", n_w, l), pfet(y, a, supply, p_w, l, body=supply))
+
+
+def pair(lower, upper):
+    lower.bridge = True
+    upper.mirror = True
+    upper.drain_pin = False
+    if lower.g == upper.g:
+        upper.gate_pin = False
+    return [lower, upper]
+
+
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.layer = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
+        self.pins = []           # (net, x, y)
+        self.items = []          # (item, x) in placement order
+        self.ports = []
+        self.spaced = set()
+
+    def box(self, layer, x1, y1, x2, y2):
+        self.cell.shapes(self.layer[layer]).insert(
+            db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+    def square(self, layer, x, y, size_x, size_y=None):
+        size_y = size_x if size_y is None else size_y
+        self.box(layer, x - size_x / 2, y - size_y / 2, x + size_x / 2, y + size_y / 2)
+
+    # PIN STACK
+    # mcon, via and a met2 pad on one spot; the met1 and met2 pads are 0.26 by 0.32 so that the
+    # stubs can sit on a 0.40 pitch.
+    def pin_stack(self, net, x, y):
+        self.square("mcon", x, y, 0.17)
+        self.square("met1", x, y, 0.26, 0.32)
+        self.square("via", x, y, 0.15)
+        self.square("met2", x, y, 0.26, 0.32)
+        self.pins.append((net, x, y))
+
+    def mos(self, device, x, top):
+        w, l = device.w, device.l
+        bottom = top - w
+        half = device.half_diff
+        self.box("diff", x - half, bottom, x + half, top)
+        implant = "nsdm" if device.kind == "n" else "psdm"
+        self.implants.append((implant, x - half, x + half, bottom))
+
+        # gate with its contact above the diffusion
+        pad_y = top + GATE_PAD_Y
+        self.box("poly", x - l / 2, bottom - 0.13, x + l / 2, pad_y)
+        self.square("poly", x, pad_y, max(0.33, l), 0.27)
+        self.square("licon", x, pad_y, 0.17)
+        self.square("npc", x, pad_y, 0.37)
+        self.square("li", x, pad_y, 0.33, 0.17)
+        if device.gate_pin:
+            self.pin_stack(device.g, x, pad_y)
+
+        # source and drain columns, brought below the diffusion
+        count = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+        span = 0.17 + 0.34 * (count - 1)
+        first = bottom + (w - span) / 2 + 0.085
+        pad_y = bottom - PAD_BELOW
+        flip = -1 if device.mirror else 1
+        for side, net in ((-flip, device.s), (flip, device.d)):
+            column = x + side * (l / 2 + 0.14)
+            for index in range(count):
+                self.square("licon", column, first + 0.34 * index, 0.17)
+            self.box("li", column - 0.085, pad_y - 0.085, column + 0.085,
+                     first + 0.34 * (count - 1) + 0.165)
+            pin_x = x + side * device.pin_offset
+            self.box("li", min(column, pin_x) - 0.085, pad_y - 0.085,
+                     max(column, pin_x) + 0.085, pad_y + 0.085)
+            if net == device.d and not device.drain_pin:
+                self.square("mcon", pin_x, pad_y, 0.17)
+                self.square("met1", pin_x, pad_y, 0.26, 0.32)
+            else:
+                self.pin_stack(net, pin_x, pad_y)
+
+    def bridge(self, lower, x, upper, upper_x):
+        if not upper.gate_pin:
+            self.box("li", x, GATE_PAD_Y - 0.085, upper_x, GATE_PAD_Y + 0.085)
+        drain_x = x + lower.pin_offset
+        lower_y = -lower.w - PAD_BELOW
+        upper_y = -upper.w - PAD_BELOW
+        self.box("met1", drain_x - 0.13, min(lower_y, upper_y) - 0.16, drain_x + 0.13,
+                 max(lower_y, upper_y) + 0.16)
+        self.box("met1", drain_x - 0.13, upper_y - 0.16, upper_x - upper.pin_offset + 0.13,
+                 upper_y + 0.16)
+
+    def tap(self, item, x, top):
+        y = top - 0.205
+        self.box("tap", x - 0.205, y - 0.205, x + 0.205, y + 0.205)
+        implant = "psdm" if item.kind == "p" else "nsdm"
+        self.implants.append((implant, x - 0.205, x + 0.205, y - 0.205))
+        self.square("licon", x, y, 0.17)
+        self.square("li", x, y, 0.17, 0.33)
+        self.pin_stack(item.net, x, y)
+
+    # PLACEMENT
+    # Items sit in one line with the tops of their diffusions at y = 0. The pitch keeps pads
+    # 0.14 apart, n diffusion 0.34 outside the n-well, and n-wells of different nets 1.27 apart.
+    def place(self, items):
+        x = 0.0
+        previous = None
+        last_well = None
+        for item in items:
+            if isinstance(item, Gap):
+                x += item.width
+                continue
+            if previous is not None:
+                pitch = previous.half_metal + item.half_metal + 0.14
+                if well_net(previous) != well_net(item):
+                    if well_net(previous) and well_net(item):
+                        pitch = max(pitch, previous.half_diff + item.half_diff + 0.36 + 1.27)
+                    else:
+                        pitch = max(pitch, previous.half_diff + item.half_diff + 0.18 + 0.34 + 0.05)
+                else:
+                    pitch = max(pitch, previous.half_diff + item.half_diff + 0.27)
+                x += pitch
+            net = well_net(item)
+            if net and last_well and (last_well[0] != net or well_net(previous) is None):
+                x = max(x, last_well[1] + last_well[2] + item.half_diff + 0.43 + 1.27)
+            if net:
+                last_well = (net, x, item.half_diff)
+            x = snap(x)
+            self.items.append((item, x))
+            previous = item
+
+    def draw(self, items, tracks, ports):
+        self.implants = []
+        self.place(items)
+        for index, (item, x) in enumerate(self.items):
+            if isinstance(item, Mos):
+                self.mos(item, x, 0.0)
+                if item.bridge:
+                    self.bridge(item, x, *self.items[index + 1])
+            else:
+                self.tap(item, x, 0.0)
+        self.draw_implants()
+        self.draw_wells()
+        self.draw_thresholds()
+        self.draw_channel(tracks, ports)
+
+    # IMPLANTS
+    # Neighbours of one implant share a box; boxes of the two kinds meet half way.
+    def draw_implants(self):
+        runs = []
+        for implant, x1, x2, bottom in self.implants:
+            if runs and runs[-1][0] == implant:
+                runs[-1][2] = x2
+                runs[-1][3] = min(runs[-1][3], bottom)
+            else:
+                runs.append([implant, x1, x2, bottom])
+        for index, (implant, x1, x2, bottom) in enumerate(runs):
+            left = x1 - 0.125 if index == 0 else snap((runs[index - 1][2] + x1) / 2)
+            right = x2 + 0.125 if index + 1 == len(runs) else snap((x2 + runs[index + 1][1]) / 2)
+            self.box(implant, left, bottom - 0.125, right, 0.125)
+
+    # WELLS
+    # Each p device and n tap has its own n-well box, and a band above the diffusions joins
+    # the boxes of one net. The band sits 0.34 above the n devices' diffusion.
+    def draw_wells(self):
+        runs = []
+        for index, (item, x) in enumerate(self.items):
+            net = well_net(item)
+            if net is None:
+                continue
+            if runs and runs[-1][0] == net:
+                runs[-1][2] = x + item.half_diff
+            else:
+                runs.append([net, x - item.half_diff, x + item.half_diff])
+            margin = 0.18 if isinstance(item, Mos) else 0.215
+            self.box("nwell", x - item.half_diff - margin, -item.w - margin,
+                     x + item.half_diff + margin, 0.34 + 0.84)
+            if index + 1 < len(self.items):
+                other, other_x = self.items[index + 1]
+                if well_net(other) == net:
+                    self.box("nwell", x, max(-item.w, -other.w) - 0.18, other_x, 0.34)
+        for net, x1, x2 in runs:
+            self.box("nwell", x1 - 0.18, 0.34, x2 + 0.18, 0.34 + 0.84)
+
+    def draw_thresholds(self):
+        runs = []
+        for item, x in self.items:
+            vt = getattr(item, "vt", "")
+            layer = {"lvt": "lvtn", "hvt": "hvtp"}.get(vt)
+            if layer is None:
+                runs.append(None)
+                continue
+            if runs and runs[-1] is not None and runs[-1][0] == layer:
+                runs[-1][2] = x + item.half_diff
+                runs[-1][3] = min(runs[-1][3], -item.w)
+            else:
+                runs.append([layer, x - item.half_diff, x + item.half_diff, -item.w])
+        for run in runs:
+            if run is not None:
+                layer, x1, x2, bottom = run
+                self.box(layer, x1 - 0.18, bottom - 0.18, x2 + 0.18, 0.18)
+
+    # CHANNEL
+    # Every net has a met1 track above the devices and every pin a met2 stub up to it. Nets
+    # take the lowest free track in the order given, so the ring's nets, listed first, have
+    # the shortest stubs.
+    def draw_channel(self, order, ports):
+        by_net = {}
+        for net, x, y in self.pins:
+            by_net.setdefault(net, []).append((x, y))
+        missing = set(by_net) - set(order)
+        if missing:
+            raise SystemExit("nets with no place in the track order: " + " ".join(sorted(missing)))
+        taken = []               # per track, list of (x1, x2, spaced)
+        self.track_of = {}
+        for net in order:
+            if net not in by_net:
+                raise SystemExit("net %s in the track order has no pin" % net)
+            xs = [x for x, _ in by_net[net]]
+            x1, x2 = min(xs) - 0.16, max(xs) + 0.16
+            if x2 - x1 < 0.5:
+                x2 = x1 + 0.5
+            spaced = net in self.spaced
+            track = 0
+            while not self.track_free(taken, track, x1, x2, spaced):
+                track += 1
+            while len(taken) <= track:
+                taken.append([])
+            taken[track].append((x1, x2, spaced))
+            y = TRACK0 + TRACK_PITCH * track
+            self.track_of[net] = (track, x1, x2, y)
+            self.box("met1", x1, y - 0.13, x2, y + 0.13)
+            for x, pin_y in by_net[net]:
+                self.box("met2", x - 0.07, pin_y, x + 0.07, y)
+                self.square("via", x, y, 0.15)
+                self.square("met2", x, y, 0.26, 0.32)
+        for net in ports:
+            track, x1, x2, y = self.track_of[net]
+            self.box("met1_pin", x1, y - 0.13, x2, y + 0.13)
+            self.cell.shapes(self.layer["met1_label"]).insert(
+                db.Text(net, db.Trans(db.Point(um((x1 + x2) / 2), um(y)))))
+        self.tracks = len(taken)
+
+    # A spaced net keeps the tracks on either side free along its length, which halves the
+    # coupling between ring nodes that switch in opposite directions.
+    @staticmethod
+    def track_free(taken, track, x1, x2, spaced):
+        def clash(index, only_spaced):
+            if index < 0 or index >= len(taken):
+                return False
+            return any(x1 < b + 0.3 and a < x2 + 0.3 and (not only_spaced or s)
+                       for a, b, s in taken[index])
+        if clash(track, False):
+            return False
+        return not (clash(track - 1, not spaced) or clash(track + 1, not spaced))
+
+    def write(self, path):
+        os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
+        self.layout.write(path)
+
+
+def snap(value):
+    return round(value * 200) / 200
+
+
+def well_net(item):
+    if isinstance(item, Mos):
+        return item.body if item.kind == "p" else None
+    return item.net if item.kind == "n" else None
+
+
+# RING PARTS
+def stage(a, y):
+    return inverter(a, y, 1.0, 2.0)
+
+
+def band_gate(a, b, en, enb):
+    return pair(nfet(a, en, b, 1.0, vt="lvt"), pfet(a, enb, b, 3.0, 0.35, vt="lvt"))
+
+
+# RING
+# The three band gates sit left of stage 1, with the 3-stage gate nearest, and stage 1's
+# loads beside it, so that the 3-stage loop is the shortest.
+def ring(keeper, window):
+    items = [Tap("p", "vss"), Tap("n", "vring")]
+    items += band_gate("s7", "n1", "en0", "enb0")
+    items += band_gate("s5", "n1", "en1", "enb1")
+    items += band_gate("s3", "n1", "en2", "enb2")
+    items += keeper
+    items += stage("n1", "s1")
+    items += inverter("s1", "tap", 1.4, 2.8)
+    items += window
+    for index in range(2, 8):
+        items += stage("s%d" % (index - 1), "s%d" % index)
+        if index in (3, 7):
+            items += [Tap("n", "vring"), Tap("p", "vss")]
+    return items
+
+
+def bare():
+    keeper = pair(nfet("n1", "s1", "kn", 0.42), pfet("n1", "s1", "kp", 0.42))
+    window = pair(nfet("ck", "s1", "cn", 0.84), pfet("ck", "s1", "vring", 0.84))
+    drawing = Drawing("dco_bare")
+    drawing.spaced = {"n1", "s1", "s2", "s3", "s4", "s5", "s6", "s7"}
+    order = ["n1", "s1", "s2", "s3", "s4", "s5", "s6", "s7", "tap",
+             "en0", "enb0", "en1", "enb1", "en2", "enb2", "kn", "kp", "ck", "cn",
+             "vss", "vring"]
+    drawing.draw(ring(keeper, window), order, order)
+    return drawing
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("outdir")
+    arguments = parser.parse_args()
+    drawing = bare()
+    drawing.write(os.path.join(arguments.outdir, "dco_bare.gds"))
+
+
+if __name__ == "__main__":
+    main()
