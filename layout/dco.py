@@ -55,9 +55,28 @@ class Tap:
         self.w = 0.41
 
 
-class Gap:
-    def __init__(self, width):
-        self.width = width
+class Multi(Mos):
+    """A wide device drawn as fingers on one diffusion, sources on even columns."""
+
+    def __init__(self, kind, d, g, s, w, l, fingers, vt="", body=None):
+        super().__init__(kind, d, g, s, w, l, vt, body)
+        self.fingers = fingers
+        self.column_pitch = l + 0.28
+
+    @property
+    def half_diff(self):
+        return self.fingers * self.column_pitch / 2 + 0.125
+
+    @property
+    def half_metal(self):
+        return self.half_diff + 0.81
+
+
+class Res:
+    def __init__(self, a, b, w, l):
+        self.kind, self.a, self.b, self.w, self.l = "r", a, b, w, l
+        self.half_diff = max(w / 2 + 0.3, 0.74)
+        self.half_metal = 0.53
 
 
 def nfet(d, g, s, w, l=0.15, vt=""):
@@ -77,6 +96,7 @@ def inverter(a, y, n_w, p_w, supply="vring", l=0.15):
 
 
 def pair(lower, upper):
+    assert lower.d == upper.d
     lower.bridge = True
     upper.mirror = True
     upper.drain_pin = False
@@ -164,6 +184,88 @@ class Drawing:
         self.box("met1", drain_x - 0.13, upper_y - 0.16, upper_x - upper.pin_offset + 0.13,
                  upper_y + 0.16)
 
+    def multi(self, device, x, top):
+        w, l, pitch = device.w, device.l, device.column_pitch
+        bottom = top - w
+        columns = [x - device.fingers * pitch / 2 + index * pitch
+                   for index in range(device.fingers + 1)]
+        self.box("diff", columns[0] - 0.125, bottom, columns[-1] + 0.125, top)
+        implant = "nsdm" if device.kind == "n" else "psdm"
+        self.implants.append((implant, columns[0] - 0.125, columns[-1] + 0.125, bottom))
+
+        # gates joined by a poly bar above the diffusion, contact at the right end
+        for column in columns[:-1]:
+            gate = column + pitch / 2
+            self.box("poly", gate - l / 2, bottom - 0.13, gate + l / 2, top + 0.47)
+        gate_x = columns[-1] + 0.40
+        gate_y = top + 0.335
+        self.box("poly", columns[0] + pitch / 2 - l / 2, top + 0.2, gate_x + 0.165, top + 0.47)
+        self.square("licon", gate_x, gate_y, 0.17)
+        self.square("npc", gate_x, gate_y, 0.37)
+        self.square("li", gate_x, gate_y, 0.33, 0.17)
+        self.pin_stack(device.g, gate_x, gate_y)
+
+        # sources and drains on two met1 bars below the diffusion
+        count = max(1, int((w - 0.12 - 0.17) / 0.34 + 1e-6) + 1)
+        span = 0.17 + 0.34 * (count - 1)
+        first = bottom + (w - span) / 2 + 0.085
+        bar_y = {0: bottom - 0.25, 1: bottom - 0.75}
+        for index, column in enumerate(columns):
+            pad_y = bar_y[index % 2]
+            for contact in range(count):
+                self.square("licon", column, first + 0.34 * contact, 0.17)
+            self.box("li", column - 0.085, pad_y - 0.085, column + 0.085,
+                     first + 0.34 * (count - 1) + 0.165)
+            self.square("mcon", column, pad_y, 0.17)
+        source_x = columns[0] - 0.40
+        drain_x = columns[-1] + 0.80
+        self.box("met1", source_x - 0.13, bar_y[0] - 0.16, columns[-1] + 0.115, bar_y[0] + 0.16)
+        self.box("met1", columns[1] - 0.115, bar_y[1] - 0.16, drain_x + 0.13, bar_y[1] + 0.16)
+        for net, pin_x, pin_y in ((device.s, source_x, bar_y[0]), (device.d, drain_x, bar_y[1])):
+            self.square("via", pin_x, pin_y, 0.15)
+            self.square("met2", pin_x, pin_y, 0.26, 0.32)
+            self.pins.append((net, pin_x, pin_y))
+
+    # RESISTOR
+    # res_high_po: the poly resistor mark covers exactly the schematic's length, so that
+    # Magic's length (the body plus its two 0.08 um contact overlaps) equals it. Each head
+    # holds one 0.19 by 2.0 um contact slot.
+    def resistor(self, item, x, top):
+        w, l = item.w, item.l
+        body_top = top - 2.08
+        body_bottom = body_top - l
+        end = body_bottom - 2.08
+        self.box("poly", x - w / 2, end, x + w / 2, top)
+        self.box("polyres", x - w / 2, body_bottom, x + w / 2, body_top)
+        self.box("npc", x - w / 2 - 0.095, end - 0.095, x + w / 2 + 0.095, top + 0.095)
+        self.implants.append(("psdm", x - w / 2, x + w / 2, end))
+        self.resistors.append((x, w, top, end))
+        heads = ((item.a, body_top + 1.0, x), (item.b, body_bottom - 1.0, x + 0.40))
+        for net, y, pin_x in heads:
+            self.square("licon", x, y, 0.19, 2.0)
+            self.square("li", x, y, 0.35, 2.16)
+            if pin_x == x:
+                self.pin_stack(net, x, y)
+                continue
+            self.square("mcon", x, y, 0.17)
+            self.box("met1", x - 0.13, y - 0.16, pin_x + 0.13, y + 0.16)
+            self.square("via", pin_x, y, 0.15)
+            self.square("met2", pin_x, y, 0.26, 0.32)
+            self.pins.append((net, pin_x, y))
+
+    def draw_resistor_marks(self):
+        runs = []
+        for x, w, top, end in self.resistors:
+            half = max(w / 2 + 0.2, 0.635)
+            if runs and x - half < runs[-1][1] + 0.84:
+                runs[-1][1] = x + half
+                runs[-1][2] = max(runs[-1][2], top + 0.2)
+                runs[-1][3] = min(runs[-1][3], end - 0.2)
+            else:
+                runs.append([x - half, x + half, top + 0.2, end - 0.2])
+        for x1, x2, y1, y2 in runs:
+            self.box("rpm", x1, y1, x2, y2)
+
     def tap(self, item, x, top):
         y = top - 0.205
         self.box("tap", x - 0.205, y - 0.205, x + 0.205, y + 0.205)
@@ -181,9 +283,6 @@ class Drawing:
         previous = None
         last_well = None
         for item in items:
-            if isinstance(item, Gap):
-                x += item.width
-                continue
             if previous is not None:
                 pitch = previous.half_metal + item.half_metal + 0.14
                 if well_net(previous) != well_net(item):
@@ -205,14 +304,20 @@ class Drawing:
 
     def draw(self, items, tracks, ports):
         self.implants = []
+        self.resistors = []
         self.place(items)
         for index, (item, x) in enumerate(self.items):
-            if isinstance(item, Mos):
+            if isinstance(item, Multi):
+                self.multi(item, x, 0.0)
+            elif isinstance(item, Mos):
                 self.mos(item, x, 0.0)
                 if item.bridge:
                     self.bridge(item, x, *self.items[index + 1])
+            elif isinstance(item, Res):
+                self.resistor(item, x, -0.2)
             else:
                 self.tap(item, x, 0.0)
+        self.draw_resistor_marks()
         self.draw_implants()
         self.draw_wells()
         self.draw_thresholds()
@@ -252,7 +357,9 @@ class Drawing:
             if index + 1 < len(self.items):
                 other, other_x = self.items[index + 1]
                 if well_net(other) == net:
-                    self.box("nwell", x, max(-item.w, -other.w) - 0.18, other_x, 0.34)
+                    other_margin = 0.18 if isinstance(other, Mos) else 0.215
+                    self.box("nwell", x, max(-item.w - margin, -other.w - other_margin),
+                             other_x, 0.34)
         for net, x1, x2 in runs:
             self.box("nwell", x1 - 0.18, 0.34, x2 + 0.18, 0.34 + 0.84)
 
@@ -340,7 +447,9 @@ def snap(value):
 def well_net(item):
     if isinstance(item, Mos):
         return item.body if item.kind == "p" else None
-    return item.net if item.kind == "n" else None
+    if isinstance(item, Tap):
+        return item.net if item.kind == "n" else None
+    return None
 
 
 # RING PARTS
@@ -375,20 +484,201 @@ def bare():
     keeper = pair(nfet("n1", "s1", "kn", 0.42), pfet("n1", "s1", "kp", 0.42))
     window = pair(nfet("ck", "s1", "cn", 0.84), pfet("ck", "s1", "vring", 0.84))
     drawing = Drawing("dco_bare")
-    drawing.spaced = {"n1", "s1", "s2", "s3", "s4", "s5", "s6", "s7"}
-    order = ["n1", "s1", "s2", "s3", "s4", "s5", "s6", "s7", "tap",
-             "en0", "enb0", "en1", "enb1", "en2", "enb2", "kn", "kp", "ck", "cn",
-             "vss", "vring"]
+    drawing.spaced = SPACED
+    order = RING_NETS + ["en0", "enb0", "en1", "enb1", "en2", "enb2", "kn", "kp", "ck", "cn",
+                         "vss", "vring"]
     drawing.draw(ring(keeper, window), order, order)
     return drawing
+
+
+RING_NETS = ["n1", "s1", "s2", "s3", "s4", "s5", "s6", "s7", "tap"]
+SPACED = set(RING_NETS) - {"tap"}
+
+
+def taps(well):
+    return [Tap("n", well), Tap("p", "vss")]
+
+
+# SELECT FLOP
+def select_flop(name, d, q):
+    def net(local):
+        return name + "_" + local
+
+    setb, na, setn = net("setb"), net("na"), net("set")
+    ckb, ck = net("ckb"), net("ck")
+    m1, mb, m2, m3 = net("m1"), net("mb"), net("m2"), net("m3")
+    sl1, nc, sl3 = net("sl1"), net("nc"), net("sl3")
+
+    def p(dn, g, s, w):
+        return pfet(dn, g, s, w, body="vdd")
+
+    items = []
+    items += pair(nfet(setb, "start", na, 0.42), p(setb, "start", "vdd", 0.42))
+    items += [nfet(na, d, "vss", 0.42), p(setb, d, "vdd", 0.42)]
+    items += inverter(setb, setn, 0.42, 0.84, "vdd")
+    items += inverter("clk_int", ckb, 0.42, 0.84, "vdd")
+    items += inverter(ckb, ck, 0.42, 0.84, "vdd")
+    items += taps("vdd")
+    items += pair(nfet(d, ckb, m1, 0.42), p(d, ck, m1, 0.42))
+    items += [p(mb, m1, "vdd", 0.84)]
+    items += pair(nfet(m2, m1, "vss", 0.42), p(m2, setn, mb, 0.84))
+    items += [nfet(m2, setn, "vss", 0.42)]
+    items += inverter(m2, m3, 0.42, 0.42, "vdd")
+    items += pair(nfet(m3, ck, m1, 0.42), p(m3, ckb, m1, 0.42))
+    items += taps("vdd")
+    items += pair(nfet(m2, ck, sl1, 0.42), p(m2, ckb, sl1, 0.42))
+    items += pair(nfet(q, sl1, nc, 0.84), p(q, sl1, "vdd", 0.84))
+    items += [p(q, setb, "vdd", 0.84), nfet(nc, setb, "vss", 0.84)]
+    items += inverter(q, sl3, 0.42, 0.42, "vdd")
+    items += pair(nfet(sl3, ckb, sl1, 0.42), p(sl3, ck, sl1, 0.42))
+    items += taps("vdd")
+    return items
+
+
+# GATE ENABLE
+def gate_enable(name, q, en, enb):
+    def net(local):
+        return name + "_" + local
+
+    qb, latch, a, lf, h, hn = net("qb"), net("l"), net("a"), net("lf"), net("h"), net("hn")
+    items = []
+    items += inverter(q, qb, 0.42, 0.84)
+    items += pair(nfet(qb, "ck", latch, 0.42), pfet(qb, "cb", latch, 0.42))
+    items += pair(nfet(a, latch, "vss", 0.84, vt="lvt"), pfet(a, latch, "vring", 0.84))
+    items += inverter(a, lf, 0.42, 0.42)
+    items += pair(nfet(lf, "cb", latch, 0.42), pfet(lf, "ck", latch, 0.42))
+    items += taps("vring")
+    items += [pfet(h, a, "vring", 6.0), pfet(enb, "n1", h, 2.0)]
+    items += pair(nfet(enb, en, hn, 0.84), pfet(enb, en, h, 2.0))
+    items += [nfet(enb, a, "vss", 0.42), nfet(hn, "n1", "vss", 0.84)]
+    items += inverter(enb, en, 1.0, 1.0)
+    items += taps("vring")
+    return items
+
+
+# HEADER
+# The eight resistors sit together under one resistor implant, the slice pfets beside them.
+def header():
+    tops = {"a": "vdd", "b": "hb", "c": "hc", "d": "hd"}
+    items = []
+    for slice_name, top in tops.items():
+        items += [Res(top, "hs_" + slice_name, 1.0, 17.0), Res(top, "vring", 0.5, 46.5)]
+    items += taps("vdd")
+    for slice_name in "ab":
+        items += [pfet("vring", "vg", "hs_" + slice_name, 2.0, body="vdd")]
+    for slice_name in "cd":
+        items += [pfet("vring", "vg", "hs_" + slice_name, 2.0, 0.3, vt="hvt", body="vdd")]
+    items += [pfet("hb", "onb", "vdd", 4.0, body="vdd"), pfet("hc", "oncd", "vdd", 4.0, body="vdd"),
+              pfet("hd", "oncd", "vdd", 4.0, body="vdd")]
+    items += taps("vdd")
+    return items
+
+
+# BOOST
+# Eighteen 8 um fingers, as sized in the schematic, with the follower beside them.
+def boost():
+    items = [Multi("p", "vring", "bgate", "vdd", 8.0, 0.15, 18, vt="hvt", body="vdd")]
+    items += taps("vdd")
+    items += [Multi("p", "bgate", "vg", "fs", 4.0, 0.15, 2, body="vdd"),
+              pfet("bgate", "oncd", "vdd", 0.42, 0.5, body="vdd"),
+              pfet("bgate", "q2", "vdd", 2.0, body="vdd"),
+              nfet("fs", "q2", "vss", 0.84)]
+    items += taps("vdd")
+    return items
+
+
+# BAND SELECT ON VDD
+def band_select():
+    items = []
+    for band in "21":
+        items += pair(nfet("upb" + band, "en" + band, "vss", 0.84),
+                      pfet("upb" + band, "up" + band, "vdd", 0.42, body="vdd"))
+        items += pair(nfet("up" + band, "enb" + band, "vss", 0.84),
+                      pfet("up" + band, "upb" + band, "vdd", 0.42, body="vdd"))
+    items += taps("vdd")
+    items += [nfet("onb", gate, "vss", 0.42) for gate in ("q1", "q2", "up1", "up2")]
+    items += [pfet("nor_m1", "q1", "vdd", 0.84, body="vdd"),
+              pfet("nor_m2", "q2", "nor_m1", 0.84, body="vdd"),
+              pfet("nor_m3", "up1", "nor_m2", 0.84, body="vdd"),
+              pfet("onb", "up2", "nor_m3", 0.84, body="vdd")]
+    items += inverter("q2", "oncd", 0.42, 0.84, "vdd")
+    items += taps("vdd")
+    return items
+
+
+# STOP, KEEPER ENABLE AND LATCH WINDOW
+def control():
+    items = []
+    items += [nfet("stop", gate, "vss", 0.42) for gate in ("en0", "en1", "en2")]
+    items += [pfet("stop_a", "en0", "vring", 0.84), pfet("stop_b", "en1", "stop_a", 0.84),
+              pfet("stop", "en2", "stop_b", 0.84)]
+    items += inverter("stop", "run", 0.42, 0.84)
+    items += taps("vring")
+    items += [nfet("kn", "stop", "vss", 0.42, 0.5), pfet("kp", "run", "vring", 0.42, 0.5)]
+    items += [nfet("cn", "run", "vss", 0.84), pfet("ck", "run", "vring", 0.84)]
+    items += inverter("ck", "cb", 0.42, 0.84)
+    items += taps("vring")
+    items += [nfet("vring", "stop", "vss", 2.0, 0.5)]
+    return items
+
+
+def dco():
+    items = [Tap("p", "vss")]
+    for band, sel in (("2", "sel2"), ("1", "sel1"), ("0", "sel0")):
+        items += select_flop("f" + band, sel, "q" + band)
+    items += band_select()
+    items += header()
+    items += boost()
+    items += control()
+    items += taps("vring")
+    for band in "210":
+        items += gate_enable("e" + band, "q" + band, "en" + band, "enb" + band)
+    keeper = pair(nfet("n1", "s1", "kn", 0.42), pfet("n1", "s1", "kp", 0.42))
+    window = pair(nfet("ck", "s1", "cn", 0.84), pfet("ck", "s1", "vring", 0.84))
+    items += ring(keeper, window)
+
+    drawing = Drawing("dco")
+    drawing.spaced = SPACED
+    drawing.draw(items, RING_NETS + drawing_order(items), PORTS)
+    return drawing
+
+
+PORTS = ["vg", "sel2", "sel1", "sel0", "start", "clk_int", "tap", "vdd", "vss"]
+
+
+# TRACK ORDER
+# After the ring's nets, shorter nets take the lower tracks, and the supplies go on top.
+def drawing_order(items):
+    drawing = Drawing("order")
+    drawing.implants, drawing.resistors = [], []
+    drawing.place(items)
+    spans = {}
+    for item, x in drawing.items:
+        for net in item_nets(item):
+            low, high = spans.get(net, (x, x))
+            spans[net] = (min(low, x), max(high, x))
+    supplies = ["vss", "vdd", "vring"]
+    nets = [net for net in spans if net not in RING_NETS and net not in supplies]
+    nets.sort(key=lambda net: (spans[net][1] - spans[net][0], net))
+    return nets + supplies
+
+
+def item_nets(item):
+    if isinstance(item, Mos):
+        return [item.d, item.g, item.s]
+    if isinstance(item, Res):
+        return [item.a, item.b]
+    return [item.net]
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("outdir")
     arguments = parser.parse_args()
-    drawing = bare()
-    drawing.write(os.path.join(arguments.outdir, "dco_bare.gds"))
+    bare().write(os.path.join(arguments.outdir, "dco_bare.gds"))
+    drawing = dco()
+    drawing.write(os.path.join(arguments.outdir, "dco.gds"))
+    print("dco: %d devices placed, %d tracks" % (len(drawing.items), drawing.tracks))
 
 
 if __name__ == "__main__":
