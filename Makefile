@@ -3,7 +3,7 @@ CXXFLAGS ?= -O2 -std=c++17 -Wall -Wextra -Werror
 BUILD := build
 
 .PHONY: all test clean
-all: meas rtl model
+all: meas rtl model layout
 test: meas-test rtl-test model-test
 
 include meas/rules.mk
@@ -17,8 +17,8 @@ clean:
 # The GDS of the dco and of its bare ring, drawn by layout/dco.py with klayout.db.
 PYTHON ?= python3
 .PHONY: layout
-layout: $(BUILD)/gds/dco_bare.gds
+layout: $(BUILD)/gds/dco.gds
 
-$(BUILD)/gds/dco_bare.gds: layout/dco.py
+$(BUILD)/gds/dco.gds: layout/dco.py
 	@mkdir -p $(dir $@)
 	$(PYTHON) layout/dco.py $(dir $@)

@@ -23,16 +23,6 @@ Xi2 q2 oncd vdd vss dco_small
 XMSB hb onb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch drops under 30 mV at a slice's full current
 XMSC hc oncd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMSB
 XMSD hd oncd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMSB
-Chb hb vss 3f
-Chc hc vss 3f
-Chd hd vss 3f
-Conb onb vss 2f
-Cup1 up1 vss 1f
-Cup2 up2 vss 1f
-Cupb1 upb1 vss 1f
-Cupb2 upb2 vss 1f
-Concd oncd vss 3f
-Cvring vring vss 10f     $ header drain strap and the ring's supply rail
 
 * BOOST
 * In the 3-stage band a wide undegenerated header from vdd lifts the top of the band. Its gate
@@ -46,8 +36,6 @@ XMFS bgate vg fs vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58
 XMFN fs q2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ enables the follower in the 3-stage band only
 XMFL bgate oncd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower load, strong enough that bgate follows a rising vg within about 1 ns
 XMFU bgate q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the boost off when q2 clears, 2 um because the boost gate is about 0.25 pF
-Cbgate bgate vss 5f     $ gate run along the boost fingers
-Cfs fs vss 1f
 
 * RING
 Xs1 n1 s1 vring vss dco_stage
@@ -57,14 +45,6 @@ Xs4 s3 s4 vring vss dco_stage
 Xs5 s4 s5 vring vss dco_stage
 Xs6 s5 s6 vring vss dco_stage
 Xs7 s6 s7 vring vss dco_stage
-Cn1 n1 vss 3f     $ return wire from the far taps
-Cs1 s1 vss 2f
-Cs2 s2 vss 2f
-Cs3 s3 vss 3f
-Cs4 s4 vss 2f
-Cs5 s5 vss 3f
-Cs6 s6 vss 2f
-Cs7 s7 vss 3f
 
 * KEEPER
 * The keeper is switched on only while every band gate is off, so it never fights the
@@ -81,8 +61,6 @@ XMS4 stop en0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1
 XMS5 stop en1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMS4
 XMS6 stop en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMS4
 Xrun stop run vring vss dco_small
-Cstop stop vss 1f
-Crun run vss 1f
 
 * BAND GATES
 Xg3 s3 n1 en2 enb2 vring vss dco_tgate
@@ -91,7 +69,6 @@ Xg7 s7 n1 en0 enb0 vring vss dco_tgate
 
 * TAP
 Xtap s1 tap vring vss dco_tapdrv
-Ctap tap vss 3f     $ run to the outbuf
 
 * SELECT FLOPS
 Xf2 sel2 start clk_int q2 vdd vss dco_selflop
@@ -109,9 +86,6 @@ XMC2 ck run vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 XMC3 ck s1 cn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, equal to the pfets
 XMC4 cn run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMC3
 Xck ck cb vring vss dco_small
-Cck ck vss 2f
-Ccb cb vss 2f
-Ccn cn vss 1f
 Xe2 q2 ck cb n1 en2 enb2 vring vss dco_enable
 Xe1 q1 ck cb n1 en1 enb1 vring vss dco_enable
 Xe0 q0 ck cb n1 en0 enb0 vring vss dco_enable
@@ -126,14 +100,12 @@ XML vring stop vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58
 XRS top hs vss sky130_fd_pr__res_high_po w=1 l=17 $ 5.9 kOhm, holds the step near 800 MHz under 0.5 % a code
 XMV vring vg hs nwell sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ short and standard-Vt, so it is off near vg(255) and the floor sets the slow end
 XRF top vring vss sky130_fd_pr__res_high_po w=0.5 l=46.5 $ 32 kOhm floor, keeps the ring running at code 255 and flattens the slow end
-Chs hs vss 1f
 .ends dco_slice
 
 .subckt dco_slice_cd vring vg nwell top vss
 XRS top hs vss sky130_fd_pr__res_high_po w=1 l=17 $ as in dco_slice
 XMV vring vg hs nwell sky130_fd_pr__pfet_01v8_hvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ high-Vt at 0.3 um, off at vg(255) even at 125 C, so the floor alone sets the slow end
 XRF top vring vss sky130_fd_pr__res_high_po w=0.5 l=46.5 $ as in dco_slice
-Chs hs vss 1f
 .ends dco_slice_cd
 
 .subckt dco_shift in inb out outb vdd vss
@@ -204,14 +176,6 @@ XMC4 nc setb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 Xsfb q sl3 vdd vss dco_fbinv
 XT4N sl3 ckb sl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback gate, minimum
 XT4P sl3 ck sl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XT4N
-* WIRES
-Cset set vss 1f
-Cck ck vss 1f
-Cckb ckb vss 1f
-Cm1 m1 vss 1f
-Cm2 m2 vss 1f
-Cs1 sl1 vss 1f
-Cq q vss 2f
 .ends dco_selflop
 
 .subckt dco_fbinv in out vr vss
@@ -237,8 +201,4 @@ XHN2 enb en hn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26
 XHN3 hn ring vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XHN2
 XEN en enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the band gate nfet and 2 fF
 XEP en enb vr vr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XEN, en only needs to reach vring
-Cl l vss 1f
-Ca a vss 1f
-Cen en vss 2f
-Cenb enb vss 2f
 .ends dco_enable
