@@ -115,6 +115,7 @@ class Drawing:
         self.items = []          # (item, x) in placement order
         self.ports = []
         self.spaced = set()
+        self.probes = []
 
     def box(self, layer, x1, y1, x2, y2):
         self.cell.shapes(self.layer[layer]).insert(
@@ -418,6 +419,8 @@ class Drawing:
         for net in ports:
             track, x1, x2, y = self.track_of[net]
             self.box("met1_pin", x1, y - 0.13, x2, y + 0.13)
+        for net in list(ports) + self.probes:
+            track, x1, x2, y = self.track_of[net]
             self.cell.shapes(self.layer["met1_label"]).insert(
                 db.Text(net, db.Trans(db.Point(um((x1 + x2) / 2), um(y)))))
         self.tracks = len(taken)
@@ -639,11 +642,16 @@ def dco():
 
     drawing = Drawing("dco")
     drawing.spaced = SPACED
+    drawing.probes = PROBES
     drawing.draw(items, RING_NETS + drawing_order(items), PORTS)
     return drawing
 
 
 PORTS = ["vg", "sel2", "sel1", "sel0", "start", "clk_int", "tap", "vdd", "vss"]
+
+# Inner nets that the benches set or probe carry a text label too, so that they keep their
+# names in an extraction that fails LVS.
+PROBES = ["q0", "q1", "q2", "en0", "en1", "en2", "n1", "vring"]
 
 
 # TRACK ORDER
