@@ -9,6 +9,7 @@ LAYERS = {
     "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44), "rpm": (86, 20),
+    "via2": (69, 44), "met3": (70, 20),
     "polyres": (66, 13), "met1_pin": (68, 16), "met1_label": (68, 5),
 }
 
@@ -70,6 +71,15 @@ class Multi(Mos):
     @property
     def half_metal(self):
         return self.half_diff + 0.81
+
+
+class Gap:
+    """An empty column of the row; the jumpers between the two rows' tracks stand in it."""
+
+    def __init__(self, nets, anchor=False):
+        self.kind, self.nets, self.anchor = "gap", list(nets), anchor
+        self.w = 0.0
+        self.half_diff = self.half_metal = 0.45 * max(1, len(nets))
 
 
 class Res:
@@ -324,6 +334,137 @@ class Drawing:
         self.draw_thresholds()
         self.draw_channel(tracks, ports)
 
+    def draw_devices(self, items):
+        self.implants = []
+        self.resistors = []
+        self.place(items)
+        for index, (item, x) in enumerate(self.items):
+            if isinstance(item, Multi):
+                self.multi(item, x, 0.0)
+            elif isinstance(item, Mos):
+                self.mos(item, x, 0.0)
+                if item.bridge:
+                    self.bridge(item, x, *self.items[index + 1])
+            elif isinstance(item, Res):
+                self.resistor(item, x, -0.2)
+            elif isinstance(item, Tap):
+                self.tap(item, x, 0.0)
+        self.draw_resistor_marks()
+        self.draw_implants()
+        self.draw_wells()
+        self.draw_thresholds()
+
+    def gaps(self):
+        for item, x in self.items:
+            if isinstance(item, Gap):
+                yield item, x
+
+    # TWO ROWS
+    # A second row, mirrored, faces the first across the channel. The first row's nets take
+    # the lower tracks and the second row's the upper ones, so their stubs never meet. A net
+    # of both rows has a met3 jumper between its two tracks in an empty column (a Gap) of the
+    # first row, which the second row leaves empty as well.
+    def draw_two_rows(self, bottom, top, lower_order, upper_order, ports):
+        self.draw_devices(bottom)
+        upper = Drawing("upper")
+        upper.draw_devices(top)
+        anchors = [x for item, x in self.gaps() if item.anchor]
+        upper_anchors = [x for item, x in upper.gaps() if item.anchor]
+        offset = anchors[0] - upper_anchors[0]
+
+        jumpers = {}
+        for item, x in self.gaps():
+            for index, net in enumerate(item.nets):
+                jumpers[net] = x - item.half_metal + 0.45 + 0.9 * index
+        lower_pins, upper_pins = {}, {}
+        for net, x, y in self.pins:
+            lower_pins.setdefault(net, []).append((x, y))
+        for net, x, y in upper.pins:
+            upper_pins.setdefault(net, []).append((x + offset, y))
+        for net, x in jumpers.items():
+            if net not in lower_pins or net not in upper_pins:
+                raise SystemExit("jumper for %s, which is not in both rows" % net)
+            for other, pins in upper_pins.items():
+                if any(abs(pin_x - x) < 0.75 for pin_x, _ in pins):
+                    raise SystemExit("jumper of %s meets a pin of %s" % (net, other))
+        for net in set(lower_pins) & set(upper_pins):
+            if net not in jumpers:
+                raise SystemExit("net %s is in both rows and has no jumper" % net)
+
+        lower = self.assign(lower_order, lower_pins, jumpers)
+        upper_tracks = self.assign(upper_order, upper_pins, jumpers)
+        lower_count = 1 + max(track for track, _, _ in lower.values())
+        upper_count = 1 + max(track for track, _, _ in upper_tracks.values())
+        mirror = 2 * TRACK0 + TRACK_PITCH * (lower_count + upper_count - 2) + 1.2
+        self.mirror_y = mirror
+
+        transform = db.Trans(db.Trans.M0, um(offset), um(mirror))
+        for key in LAYERS:
+            region = db.Region(upper.cell.begin_shapes_rec(upper.layer[key]))
+            if not region.is_empty():
+                self.cell.shapes(self.layer[key]).insert(region.transformed(transform))
+
+        self.track_of = {}
+        for net, (track, x1, x2) in lower.items():
+            y = TRACK0 + TRACK_PITCH * track
+            self.track_of[net] = (track, x1, x2, y)
+            self.draw_track(x1, x2, y, lower_pins[net], +1)
+        for net, (track, x1, x2) in upper_tracks.items():
+            y = mirror - TRACK0 - TRACK_PITCH * track
+            pins = [(x, mirror - pin_y) for x, pin_y in upper_pins[net]]
+            self.draw_track(x1, x2, y, pins, -1)
+            if net in jumpers:
+                self.jumper(jumpers[net], self.track_of[net][3], y)
+        for net in ports:
+            track, x1, x2, y = self.track_of[net]
+            self.box("met1_pin", x1, y - 0.13, x2, y + 0.13)
+        for net in list(ports) + self.probes:
+            track, x1, x2, y = self.track_of[net]
+            self.cell.shapes(self.layer["met1_label"]).insert(
+                db.Text(net, db.Trans(db.Point(um((x1 + x2) / 2), um(y)))))
+        self.tracks = (lower_count, upper_count)
+
+    def assign(self, order, pins, jumpers):
+        missing = set(pins) - set(order)
+        if missing:
+            raise SystemExit("nets with no place in the track order: " + " ".join(sorted(missing)))
+        taken = []
+        tracks = {}
+        for net in order:
+            if net not in pins:
+                continue
+            xs = [x for x, _ in pins[net]] + ([jumpers[net]] if net in jumpers else [])
+            x1, x2 = min(xs) - 0.16, max(xs) + 0.16
+            if x2 - x1 < 0.5:
+                x2 = x1 + 0.5
+            spaced = net in self.spaced
+            track = 0
+            while not self.track_free(taken, track, x1, x2, spaced):
+                track += 1
+            while len(taken) <= track:
+                taken.append([])
+            taken[track].append((x1, x2, spaced))
+            tracks[net] = (track, x1, x2)
+        return tracks
+
+    def draw_track(self, x1, x2, y, pins, direction):
+        self.box("met1", x1, y - 0.13, x2, y + 0.13)
+        for x, pin_y in pins:
+            self.box("met2", x - 0.07, pin_y, x + 0.07, y)
+            self.square("via", x, y, 0.15)
+            self.square("met2", x, y, 0.26, 0.32)
+
+    # JUMPER
+    # via down to the track at one end of a met2 pad, via2 at the other, so that no via2
+    # sits on a via.
+    def jumper(self, x, lower_y, upper_y):
+        for y, step in ((lower_y, 0.35), (upper_y, -0.35)):
+            self.square("via", x, y, 0.15)
+            self.square("via2", x, y + step, 0.2)
+            self.box("met2", x - 0.185, min(y, y + step) - 0.185, x + 0.185, max(y, y + step) + 0.185)
+            self.square("met3", x, y + step, 0.37)
+        self.box("met3", x - 0.15, lower_y + 0.35, x + 0.15, upper_y - 0.35)
+
     # IMPLANTS
     # Neighbours of one implant share a box; boxes of the two kinds meet half way.
     def draw_implants(self):
@@ -539,23 +680,30 @@ def select_flop(name, d, q):
 
 
 # GATE ENABLE
-def gate_enable(name, q, en, enb):
-    def net(local):
-        return name + "_" + local
-
-    qb, latch, a, lf, h, hn = net("qb"), net("l"), net("a"), net("lf"), net("h"), net("hn")
-    items = []
-    items += inverter(q, qb, 0.42, 0.84)
-    items += pair(nfet(qb, "ck", latch, 0.42), pfet(qb, "cb", latch, 0.42))
+# Each enable is drawn in three parts: the latch beside the window's inverter, the two
+# devices on n1 beside the band gates, and the hold with its output inverter after them.
+def enable_latch(name):
+    qb, latch, a, lf = name + "_qb", name + "_l", name + "_a", name + "_lf"
+    items = pair(nfet(qb, "ck", latch, 0.42), pfet(qb, "cb", latch, 0.42))
     items += pair(nfet(a, latch, "vss", 0.84, vt="lvt"), pfet(a, latch, "vring", 0.84))
-    items += inverter(a, lf, 0.42, 0.42)
     items += pair(nfet(lf, "cb", latch, 0.42), pfet(lf, "ck", latch, 0.42))
-    items += taps("vring")
-    items += [pfet(h, a, "vring", 6.0), pfet(enb, "n1", h, 2.0)]
+    return items
+
+
+def enable_drivers(name, q):
+    return inverter(q, name + "_qb", 0.42, 0.84) + inverter(name + "_a", name + "_lf", 0.42, 0.42)
+
+
+def enable_ring_inputs(name, enb):
+    return [nfet(name + "_hn", "n1", "vss", 0.84), pfet(enb, "n1", name + "_h", 2.0)]
+
+
+def enable_hold(name, en, enb):
+    a, h, hn = name + "_a", name + "_h", name + "_hn"
+    items = [pfet(h, a, "vring", 6.0)]
     items += pair(nfet(enb, en, hn, 0.84), pfet(enb, en, h, 2.0))
-    items += [nfet(enb, a, "vss", 0.42), nfet(hn, "n1", "vss", 0.84)]
+    items += [nfet(enb, a, "vss", 0.42)]
     items += inverter(enb, en, 1.0, 1.0)
-    items += taps("vring")
     return items
 
 
@@ -609,19 +757,55 @@ def band_select():
     return items
 
 
-# STOP, KEEPER ENABLE AND LATCH WINDOW
+# STOP AND KEEPER ENABLE
 def control():
     items = []
     items += [nfet("stop", gate, "vss", 0.42) for gate in ("en0", "en1", "en2")]
     items += [pfet("stop_a", "en0", "vring", 0.84), pfet("stop_b", "en1", "stop_a", 0.84),
               pfet("stop", "en2", "stop_b", 0.84)]
     items += inverter("stop", "run", 0.42, 0.84)
-    items += taps("vring")
     items += [nfet("kn", "stop", "vss", 0.42, 0.5), pfet("kp", "run", "vring", 0.42, 0.5)]
-    items += [nfet("cn", "run", "vss", 0.84), pfet("ck", "run", "vring", 0.84)]
-    items += inverter("ck", "cb", 0.42, 0.84)
-    items += taps("vring")
     items += [nfet("vring", "stop", "vss", 2.0, 0.5)]
+    return items
+
+
+# RING AND ITS CONTROL
+# Stage 1 sits between the stages that follow it, on its left, and the band gates, on its
+# right, so that both n1 and s1 stay short. The latch window's clock (ck, cb) switches every
+# cycle and each latch node must flip inside one window, so the latches, each with its
+# inverter, sit together at the left end of the stages, and the inverters that feed them
+# further left.
+def ring_block():
+    items = taps("vring")
+    for band in "210":
+        items += enable_drivers("e" + band, "q" + band)
+    items += taps("vring")
+    for band in "210":
+        items += enable_latch("e" + band)
+        if band == "1":
+            items += taps("vring")
+    items += inverter("ck", "cb", 0.42, 0.84)
+    items += [pfet("ck", "run", "vring", 0.84)]
+    for index in range(7, 1, -1):
+        items += stage("s%d" % (index - 1), "s%d" % index)
+        if index == 5:
+            items += taps("vring")
+    items += [nfet("cn", "run", "vss", 0.84)]
+    items += pair(nfet("ck", "s1", "cn", 0.84), pfet("ck", "s1", "vring", 0.84))
+    items += stage("n1", "s1")
+    items += inverter("s1", "tap", 1.4, 2.8)
+    items += pair(nfet("n1", "s1", "kn", 0.42), pfet("n1", "s1", "kp", 0.42))
+    items += band_gate("s3", "n1", "en2", "enb2")
+    items += band_gate("s5", "n1", "en1", "enb1")
+    items += taps("vring")
+    items += band_gate("s7", "n1", "en0", "enb0")
+    for band in "210":
+        items += enable_ring_inputs("e" + band, "enb" + band)
+    for band in "210":
+        items += enable_hold("e" + band, "en" + band, "enb" + band)
+        items += taps("vring")
+    items += control()
+    items += taps("vring")
     return items
 
 
@@ -629,16 +813,10 @@ def dco():
     items = [Tap("p", "vss")]
     for band, sel in (("2", "sel2"), ("1", "sel1"), ("0", "sel0")):
         items += select_flop("f" + band, sel, "q" + band)
+    items += ring_block()
     items += band_select()
     items += header()
     items += boost()
-    items += control()
-    items += taps("vring")
-    for band in "210":
-        items += gate_enable("e" + band, "q" + band, "en" + band, "enb" + band)
-    keeper = pair(nfet("n1", "s1", "kn", 0.42), pfet("n1", "s1", "kp", 0.42))
-    window = pair(nfet("ck", "s1", "cn", 0.84), pfet("ck", "s1", "vring", 0.84))
-    items += ring(keeper, window)
 
     drawing = Drawing("dco")
     drawing.spaced = SPACED
