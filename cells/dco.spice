@@ -1,17 +1,10 @@
 .subckt dco vg sel2 sel1 sel0 start clk_int tap vdd vss
 
 * HEADER
-* Four slices, each a degenerated pfet on vg in parallel with a poly floor resistor. A and B
-* use the standard-Vt pfet_01v8. C and D use a long high-Vt pfet, because at ff and 125 C the
-* standard-Vt pfets still conducted at code 255 and held the 3-stage band's slow end too close
-* to the 5-stage top.
-* Slice A always runs, B joins in the 5- and 3-stage bands, C and D in the 3-stage band. The
-* header current then steps 1 : 2 : 4 with the band, which puts the bands further apart than the
-* ring lengths alone would. C and D follow the 3-stage flop. B follows the 5- and 3-stage flops
-* and also stays on while either of their gates is still enabled. With B on the flops alone, the
-* 3-stage ring at code 255 lost three quarters of its current before its gate opened and never
-* stopped at ff_cold. With C and D held as well, it stopped at full speed and left a runt at
-* stage 1 (13 % of a period at tt).
+* Slice A always runs, B joins in the 5- and 3-stage bands and C and D in the 3-stage band, so
+* the header current steps 1 : 2 : 4 with the band. B also stays on while the 5- or 3-stage
+* gate is still enabled, so a stop out of the 3-stage band slows the ring without starving
+* the gate enables.
 Xha vring vg vdd vdd vss dco_slice
 Xhb vring vg vdd hb vss dco_slice
 Xhc vring vg vdd hc vss dco_slice_cd
@@ -35,17 +28,31 @@ Concd oncd vss 3f
 Cvring vring vss 10f     $ header drain strap and the ring's supply rail
 
 * BOOST
-* In the 3-stage band a wide undegenerated header from vdd lifts the top of the band. Its gate
-* follows vg up by one pfet threshold, so it conducts mainly in the fast third of the band. At
-* ss_hot it still adds 2 % at code 128 and 1 % at code 144, the lowest lock code. It is off with
-* slices C and D outside the band. The follower's load must lift the boost's 144 um gate as
-* fast as vg rises: with 0.42 / 4 um it lagged by more than 8 ns and a rising code left the ring
-* fast for several reference cycles.
-XMBY vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=144 l=0.15 ad=20.88 as=23.2 pd=5.22 ps=21.8 $ high-Vt, which keeps it weak at the lock codes, and wide enough for 1.36 GHz at ss_hot at code 0, eighteen 8 um fingers
+* An undegenerated pfet lifts the top of the 3-stage band. Its gate follows vg about one
+* threshold higher, so it conducts near code 0 and hardly at the band's lock codes. It is drawn
+* as eighteen fingers with shared drains, which the junction areas of each finger follow.
+XMBY1 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ high-Vt, so it stays weak at the lock codes
+XMBY2 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY3 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY4 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY5 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY6 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY7 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY8 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY9 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY10 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY11 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY12 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY13 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY14 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY15 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY16 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY17 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY18 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=2.32 pd=8.29 ps=16.58
 XMFS bgate vg fs vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, wide so that it shifts vg up by about one standard-Vt threshold at the load's current
 XMFN fs q2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ enables the follower in the 3-stage band only
 XMFL bgate oncd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower load, strong enough that bgate follows a rising vg within about 1 ns
-XMFU bgate q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the boost off when q2 clears, 2 um because the boost gate is about 0.25 pF
+XMFU bgate q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the boost off when q2 clears, wide for the boost's 0.25 pF gate
 Cbgate bgate vss 5f     $ gate run along the boost fingers
 Cfs fs vss 1f
 
@@ -100,10 +107,8 @@ Xf0 sel0 start clk_int q0 vdd vss dco_selflop
 
 * GATE ENABLES
 * A new flop state is taken in only while stage 1 is high (or while the ring is stopped), and
-* a gate that is switched off stays on until the next falling edge of stage 1. The gate then
-* opens at the start of the low half of stage 1, whatever the phase of clk_int against the ring.
-* The window is taken from s1 through a NAND, because a NOR on n1 lagged n1 by 0.4 ns at
-* ss_hot, and near 1 GHz the latch then changed state in the low half.
+* a gate that is switched off stays on until the next falling edge of stage 1. The window is
+* taken from s1, which follows n1 more closely than any gate on n1 itself.
 XMC1 ck s1 vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND of s1 and run, opens the latch within two gate delays of n1 rising
 XMC2 ck run vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds the latch open while stopped
 XMC3 ck s1 cn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, equal to the pfets
