@@ -821,9 +821,14 @@ def dco():
     drawing = Drawing("dco")
     drawing.spaced = SPACED
     drawing.probes = PROBES
-    drawing.draw(items, RING_NETS + drawing_order(items), PORTS)
+    first = ["n1", "s1", "ck", "cb"] + RING_NETS[2:] + WINDOW_NETS[2:]
+    drawing.draw(items, first + drawing_order(items, first), PORTS)
     return drawing
 
+
+# The latch window's nets switch every cycle and each latch must flip within one window, so
+# ck and cb take the tracks next after n1 and s1, before the returns of stages 3 to 7.
+WINDOW_NETS = ["ck", "cb", "cn"] + ["e%s_%s" % (band, net) for band in "210" for net in ("l", "qb", "lf")]
 
 PORTS = ["vg", "sel2", "sel1", "sel0", "start", "clk_int", "tap", "vdd", "vss"]
 
@@ -834,7 +839,7 @@ PROBES = ["q0", "q1", "q2", "en0", "en1", "en2", "n1", "vring"]
 
 # TRACK ORDER
 # After the ring's nets, shorter nets take the lower tracks, and the supplies go on top.
-def drawing_order(items):
+def drawing_order(items, first):
     drawing = Drawing("order")
     drawing.implants, drawing.resistors = [], []
     drawing.place(items)
@@ -844,7 +849,7 @@ def drawing_order(items):
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
     supplies = ["vss", "vdd", "vring"]
-    nets = [net for net in spans if net not in RING_NETS and net not in supplies]
+    nets = [net for net in spans if net not in first and net not in supplies]
     nets.sort(key=lambda net: (spans[net][1] - spans[net][0], net))
     return nets + supplies
 
