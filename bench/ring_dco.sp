@@ -3,6 +3,12 @@ Drawn dco alone: band ranges at codes 0 and 255
 * SUPPLY
 vdd vdd 0 {vdd}
 
+* FIXTURE CELLS
+* The bias, DAC and outbuf are the dco's surroundings here, simulated from their schematics.
+.include "$ROOT/cells/bias.spice"
+.include "$ROOT/cells/dac.spice"
+.include "$ROOT/cells/outbuf.spice"
+
 * HEADER GATE
 * vg comes from the DAC, fed by the bias cell, with its code pins held by kit buffers.
 xbias ibias vdd 0 bias
