@@ -9,7 +9,6 @@ LAYERS = {
     "licon": (66, 44), "npc": (95, 20), "li": (67, 20), "mcon": (67, 44),
     "met1": (68, 20), "via": (68, 44), "met2": (69, 20), "nsdm": (93, 44),
     "psdm": (94, 20), "lvtn": (125, 44), "hvtp": (78, 44), "rpm": (86, 20),
-    "via2": (69, 44), "met3": (70, 20),
     "polyres": (66, 13), "met1_pin": (68, 16), "met1_label": (68, 5),
 }
 
@@ -19,7 +18,6 @@ PAD_BELOW = 0.25         # source and drain pads below the bottom of the diffusi
 TRACK0 = 1.10            # first channel track above the top of the diffusion
 TRACK_PITCH = 0.40
 SD_EXT = 0.29            # diffusion beyond the gate, as the schematic's ad and as
-MAX_FINGER = 4.0
 
 
 def um(value):
@@ -73,15 +71,6 @@ class Multi(Mos):
         return self.half_diff + 0.81
 
 
-class Gap:
-    """An empty column of the row; the jumpers between the two rows' tracks stand in it."""
-
-    def __init__(self, nets, anchor=False):
-        self.kind, self.nets, self.anchor = "gap", list(nets), anchor
-        self.w = 0.0
-        self.half_diff = self.half_metal = 0.45 * max(1, len(nets))
-
-
 class Res:
     def __init__(self, a, b, w, l):
         self.kind, self.a, self.b, self.w, self.l = "r", a, b, w, l
@@ -123,7 +112,6 @@ class Drawing:
         self.layer = {key: self.layout.layer(*value) for key, value in LAYERS.items()}
         self.pins = []           # (net, x, y)
         self.items = []          # (item, x) in placement order
-        self.ports = []
         self.spaced = set()
         self.probes = []
 
@@ -333,137 +321,6 @@ class Drawing:
         self.draw_wells()
         self.draw_thresholds()
         self.draw_channel(tracks, ports)
-
-    def draw_devices(self, items):
-        self.implants = []
-        self.resistors = []
-        self.place(items)
-        for index, (item, x) in enumerate(self.items):
-            if isinstance(item, Multi):
-                self.multi(item, x, 0.0)
-            elif isinstance(item, Mos):
-                self.mos(item, x, 0.0)
-                if item.bridge:
-                    self.bridge(item, x, *self.items[index + 1])
-            elif isinstance(item, Res):
-                self.resistor(item, x, -0.2)
-            elif isinstance(item, Tap):
-                self.tap(item, x, 0.0)
-        self.draw_resistor_marks()
-        self.draw_implants()
-        self.draw_wells()
-        self.draw_thresholds()
-
-    def gaps(self):
-        for item, x in self.items:
-            if isinstance(item, Gap):
-                yield item, x
-
-    # TWO ROWS
-    # A second row, mirrored, faces the first across the channel. The first row's nets take
-    # the lower tracks and the second row's the upper ones, so their stubs never meet. A net
-    # of both rows has a met3 jumper between its two tracks in an empty column (a Gap) of the
-    # first row, which the second row leaves empty as well.
-    def draw_two_rows(self, bottom, top, lower_order, upper_order, ports):
-        self.draw_devices(bottom)
-        upper = Drawing("upper")
-        upper.draw_devices(top)
-        anchors = [x for item, x in self.gaps() if item.anchor]
-        upper_anchors = [x for item, x in upper.gaps() if item.anchor]
-        offset = anchors[0] - upper_anchors[0]
-
-        jumpers = {}
-        for item, x in self.gaps():
-            for index, net in enumerate(item.nets):
-                jumpers[net] = x - item.half_metal + 0.45 + 0.9 * index
-        lower_pins, upper_pins = {}, {}
-        for net, x, y in self.pins:
-            lower_pins.setdefault(net, []).append((x, y))
-        for net, x, y in upper.pins:
-            upper_pins.setdefault(net, []).append((x + offset, y))
-        for net, x in jumpers.items():
-            if net not in lower_pins or net not in upper_pins:
-                raise SystemExit("jumper for %s, which is not in both rows" % net)
-            for other, pins in upper_pins.items():
-                if any(abs(pin_x - x) < 0.75 for pin_x, _ in pins):
-                    raise SystemExit("jumper of %s meets a pin of %s" % (net, other))
-        for net in set(lower_pins) & set(upper_pins):
-            if net not in jumpers:
-                raise SystemExit("net %s is in both rows and has no jumper" % net)
-
-        lower = self.assign(lower_order, lower_pins, jumpers)
-        upper_tracks = self.assign(upper_order, upper_pins, jumpers)
-        lower_count = 1 + max(track for track, _, _ in lower.values())
-        upper_count = 1 + max(track for track, _, _ in upper_tracks.values())
-        mirror = 2 * TRACK0 + TRACK_PITCH * (lower_count + upper_count - 2) + 1.2
-        self.mirror_y = mirror
-
-        transform = db.Trans(db.Trans.M0, um(offset), um(mirror))
-        for key in LAYERS:
-            region = db.Region(upper.cell.begin_shapes_rec(upper.layer[key]))
-            if not region.is_empty():
-                self.cell.shapes(self.layer[key]).insert(region.transformed(transform))
-
-        self.track_of = {}
-        for net, (track, x1, x2) in lower.items():
-            y = TRACK0 + TRACK_PITCH * track
-            self.track_of[net] = (track, x1, x2, y)
-            self.draw_track(x1, x2, y, lower_pins[net], +1)
-        for net, (track, x1, x2) in upper_tracks.items():
-            y = mirror - TRACK0 - TRACK_PITCH * track
-            pins = [(x, mirror - pin_y) for x, pin_y in upper_pins[net]]
-            self.draw_track(x1, x2, y, pins, -1)
-            if net in jumpers:
-                self.jumper(jumpers[net], self.track_of[net][3], y)
-        for net in ports:
-            track, x1, x2, y = self.track_of[net]
-            self.box("met1_pin", x1, y - 0.13, x2, y + 0.13)
-        for net in list(ports) + self.probes:
-            track, x1, x2, y = self.track_of[net]
-            self.cell.shapes(self.layer["met1_label"]).insert(
-                db.Text(net, db.Trans(db.Point(um((x1 + x2) / 2), um(y)))))
-        self.tracks = (lower_count, upper_count)
-
-    def assign(self, order, pins, jumpers):
-        missing = set(pins) - set(order)
-        if missing:
-            raise SystemExit("nets with no place in the track order: " + " ".join(sorted(missing)))
-        taken = []
-        tracks = {}
-        for net in order:
-            if net not in pins:
-                continue
-            xs = [x for x, _ in pins[net]] + ([jumpers[net]] if net in jumpers else [])
-            x1, x2 = min(xs) - 0.16, max(xs) + 0.16
-            if x2 - x1 < 0.5:
-                x2 = x1 + 0.5
-            spaced = net in self.spaced
-            track = 0
-            while not self.track_free(taken, track, x1, x2, spaced):
-                track += 1
-            while len(taken) <= track:
-                taken.append([])
-            taken[track].append((x1, x2, spaced))
-            tracks[net] = (track, x1, x2)
-        return tracks
-
-    def draw_track(self, x1, x2, y, pins, direction):
-        self.box("met1", x1, y - 0.13, x2, y + 0.13)
-        for x, pin_y in pins:
-            self.box("met2", x - 0.07, pin_y, x + 0.07, y)
-            self.square("via", x, y, 0.15)
-            self.square("met2", x, y, 0.26, 0.32)
-
-    # JUMPER
-    # via down to the track at one end of a met2 pad, via2 at the other, so that no via2
-    # sits on a via.
-    def jumper(self, x, lower_y, upper_y):
-        for y, step in ((lower_y, 0.35), (upper_y, -0.35)):
-            self.square("via", x, y, 0.15)
-            self.square("via2", x, y + step, 0.2)
-            self.box("met2", x - 0.185, min(y, y + step) - 0.185, x + 0.185, max(y, y + step) + 0.185)
-            self.square("met3", x, y + step, 0.37)
-        self.box("met3", x - 0.15, lower_y + 0.35, x + 0.15, upper_y - 0.35)
 
     # IMPLANTS
     # Neighbours of one implant share a box; boxes of the two kinds meet half way.
