@@ -15,7 +15,7 @@ clean:
 
 # LAYOUT
 # The GDS of the dco and of its bare ring, drawn by layout/dco.py with klayout.db.
-PYTHON ?= python3
+PYTHON ?= $(or $(PYTHON_EXE),python3)
 .PHONY: layout
 layout: $(BUILD)/gds/dco.gds
 

@@ -41,6 +41,13 @@ xoutbuf tap clk_int clk_out vdd 0 outbuf
 ccnt clk_int 0 10f
 cload clk_out 0 50f
 
+* RUN LENGTH
+* run_scale stretches every run for a crossing outside the three corners, where the ring starts
+* and runs slower (ss at -40 C takes about 40 ns to its fourth clk_int edge).
+.param run_scale = 1
+vscale scale 0 {run_scale}
+rscale scale 0 1meg
+
 * Every run starts stopped, with the flops and gate enables cleared and stage 1 held low. The
 * bias and DAC's operating point goes straight to gmin stepping, as in the DAC bench.
 .ic v(xdco.q0)=0 v(xdco.q1)=0 v(xdco.q2)=0 v(xdco.en0)=0 v(xdco.en1)=0 v(xdco.en2)=0 v(xdco.n1)=0
@@ -52,6 +59,7 @@ set num_threads=1
 option method=trap
 let vdd_level = @vdd[dc]
 let half = vdd_level/2
+let scale = @vscale[dc]
 
 * BAND RUNS
 * Eight periods of clk_int from the fourth rising edge after the start. A run lasts fourteen
@@ -79,7 +87,7 @@ foreach band 7 5 3
     let slow = slow + (($band = 7)*2.4e8 + ($band = 5)*3.6e8 + ($band = 3)*7.0e8)*($code = 0)
     let fast = (($band = 7)*4.0e8 + ($band = 5)*6.0e8 + ($band = 3)*1.0e9)*($code = 255)
     let fast = fast + (($band = 7)*9.0e8 + ($band = 5)*1.2e9 + ($band = 3)*1.8e9)*($code = 0)
-    let t_end = 4e-9 + 14/slow
+    let t_end = scale*(4e-9 + 14/slow)
     let t_max = 1/(50*fast)
     tran 10p $&t_end 0 $&t_max
     meas tran t_first when v(clk_int)=$&half rise=4

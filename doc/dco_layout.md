@@ -1,32 +1,52 @@
 # DCO layout
 
-The dco is drawn by `layout/dco.py` with klayout.db on the kit's GDS layers. `make layout`
-writes the GDS into build/gds. The script also draws the bare ring (cell dco_bare), which we
-extract on its own to measure what extraction costs the ring.
+The dco is drawn by `layout/dco.py` with klayout.db on the kit's GDS layers, from the device
+sizes of cells/dco.spice. `make layout` (part of `make all`) writes build/gds/dco.gds, and the
+bare ring build/gds/dco_bare.gds, which we extract on its own to measure what extraction costs
+the ring. Neither GDS is committed.
 
 ## Drawing
 
-Every device sits in one line with the tops of the diffusions aligned. Each device has its gate
+Every device sits in one row with the tops of the diffusions aligned. Each device has its gate
 contact above its diffusion and its source and drain pads below it, and every pad has a met2
 stub up to a met1 track of its net in the channel above the devices. The channel gives each net
-the lowest free track in the order that the script lists, so the ring's nets, listed first, sit
-nearest the devices. The ring's tracks keep the tracks on either side free along their length,
-because neighbouring ring nodes switch in opposite directions.
+the lowest free track in the order that the script lists. The ring's nets come first, then ck
+and cb of the latch window, then the other nets by length with the supplies on top. The ring's
+tracks keep the tracks on either side free along their length, because neighbouring ring nodes
+switch in opposite directions.
 
 - An inverter is an nfet with a mirrored pfet beside it. Their gates join on li1 above the
   diffusions and their drains on met1 below, so only the nfet's gate and drain reach the
-  channel. The keeper's and the latch window's input pairs and the band gates are drawn the
-  same way.
-- The three band gates sit left of stage 1 with the 3-stage gate nearest, and the keeper, the
-  tap driver and the latch window's inputs sit beside stage 1. The 3-stage loop is then the
-  shortest, and the returns from stages 5 and 7 are the long wires.
-- n-wells of one net are joined by a band above the diffusions, 0.34 um clear of the n
-  diffusion. Substrate and well taps sit at the ends and every few stages, which keeps every
-  diffusion within Magic's 15 um latch-up distance.
+  channel. Other pairs with a common drain (transmission gates, the keeper's and the window's
+  input pairs, the band gates) are drawn the same way.
+- The row holds, from left to right, the three select flops (vdd), the ring block (vring), and
+  the level shifters, the NOR and inverter of the header switches, the header and the boost
+  (vdd). n-wells of one net are joined by a band above the diffusions, 0.34 um clear of the n
+  diffusion. Substrate and well taps sit every few devices, which keeps every diffusion within
+  Magic's 15 um latch-up distance.
+- In the ring block stage 1 sits between the stages that follow it (on its left, stage 7
+  farthest) and the band gates (on its right, the 3-stage gate nearest), so that n1 and s1 stay
+  short. The keeper, the tap driver and the window's input pair sit beside stage 1, and the
+  enables' two devices on n1 beside the band gates. The enable latches and the window's inverter
+  sit at the left end of the stages, because ck and cb switch every cycle.
+- The eight header resistors (res_high_po) stand upright together under one resistor implant.
+  The poly resistor mark covers exactly the schematic's length, and Magic extracts w and l as
+  in the schematic (1 / 17 um and 0.5 / 46.5 um). Each head has one 0.19 by 2.0 um contact.
+- The boost is eighteen 8 um fingers on one diffusion with sources on the even columns; the
+  follower is two 4 um fingers.
+- q0 to q2, en0 to en2, n1 and vring carry text labels in the top cell besides the ports, so
+  that a bench can set or probe them in an extraction that fails LVS (a layout fault).
+
+![Layout of the dco](plots/dco_layout.png)
+
+The picture is made by `python3 doc/plots/dco_layout.py build/gds/dco.gds
+doc/plots/dco_layout.png`. The long strip is the row with its channel, and the block that hangs
+below it is the header's resistors.
 
 ## Cost of extraction (bare ring)
 
-The bare ring is cell dco_bare: the seven stages, the three band gates, the tap driver, the
+The bare ring was drawn before the rest, with the band gates left of stage 1 and the stages in
+order on its right. The whole dco orders its ring block differently (see above). The bare ring is cell dco_bare: the seven stages, the three band gates, the tap driver, the
 keeper's input pair and the latch window's input pair, all at the sizes of cells/dco.spice.
 Its test schematic is tests/cases/dco_bare.spice and its configuration
 tests/cases/dco_bare.toml. The cell passes the kit's KLayout deck and Magic's full rules, and
@@ -74,3 +94,90 @@ commit 8632b4c, runs bare_x_C and bare_s_C in build).
 - Extracted wiring per net (Magic, tt): 2.0 fF on s2, s4 and s6, 6.0 fF on s1, 6.5 fF on s3,
   8.0 fF on s5, 7.5 fF on s7 and 6.8 fF on n1. The estimates in cells/dco.spice are 2 to 3 fF.
   Stage 1's loads and the returns of the band gates make up the difference.
+
+## Whole dco
+
+The drawn dco passes the kit's KLayout deck and Magic's full rules with no marker, and LVS
+matches its 240 devices and 9 ports against cells/dco.spice (`signoff run signoff/ring.toml`,
+drawing of commit 80df327). Its bounding box is 21,387 um2, most of it empty beside the
+resistors, and Magic's capacitance-only extraction holds 954.4 fF of wiring.
+
+Wiring of the nets that set the ring's speed and the window's timing (Magic, tt, same drawing):
+
+| Net | Wiring | Estimate in the schematic before the layout |
+|---|---|---|
+| n1 | 11.5 fF | 3 fF |
+| s1 | 6.6 fF | 2 fF |
+| s2, s4, s6 | 2.6 to 2.9 fF | 2 fF |
+| s3, s5, s7 | 7.0, 8.9 and 8.3 fF | 3 fF |
+| tap | 1.5 fF | 3 fF |
+| ck | 13.4 fF | 2 fF |
+| cb | 10.1 fF | 2 fF |
+| latch nodes (l) | 5.2 to 5.6 fF | 1 fF |
+
+n1 is longer than in the bare ring because the enables' two devices on n1 sit beside the band
+gates.
+
+### Ring bench on the extracted dco
+
+`signoff/ring.toml` holds the dco alone, with its layout, against the locked rows of its limits
+file. Its bench (bench/ring_dco.sp) feeds vg from the DAC with the bias cell, loads the tap with
+the outbuf, whose clk_int clocks the select flops, and starts every run from stopped through
+sel and start. It runs each band at codes 0 and 255 and measures eight periods of clk_int. The
+bias, DAC and outbuf come from their schematics as fixtures of the deck. Figures in MHz and %,
+from the extracted dco (run build/signoff/ring of `signoff run signoff/ring.toml` at commit
+018595a, whose drawing is that of 80df327; the run ended SIGNOFF PASS):
+
+| Figure | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| 7 stages, code 0 / 255 | 357.0 / 147.9 | 291.4 / 134.1 | 448.0 / 177.8 | |
+| 5 stages, code 0 / 255 | 552.5 / 252.8 | 443.2 / 224.6 | 701.3 / 310.3 | |
+| 3 stages, code 0 / 255 | 1078.6 / 448.4 | 1054.5 / 375.5 | 1270.8 / 572.7 | |
+| f_min_mhz | 147.9 | 134.1 | 177.8 | at most 400 |
+| f_max_mhz | 1078.6 | 1054.5 | 1270.8 | at least 800 |
+| overlap_75_pct | 41.2 | 29.7 | 44.4 | at least 10 |
+| overlap_53_pct | 23.2 | 18.0 | 22.5 | at least 10 |
+
+Against the schematic with its wire loads (the ring bench of the clean-clone CI run of 9053cab,
+with vg from a source rather than the DAC) the top of the 3-stage band falls from 1408.6 to
+1078.6 MHz at tt and from 1354.8 to 1054.5 MHz at ss_hot, 0.77 and 0.78 of the schematic. 
+
+At the design review's slow and cold crossing (ss with high R and C, -40 C, 1.71 V), with the
+runs stretched three times (`signoff sim signoff/ring.toml ring --corner ss_hot --at temp=-40
+--at run_scale=3`, run build/ring_x_ss_cold, drawing of 80df327), the extracted dco gave:
+
+| Band | Code 0 | Code 255 |
+|---|---|---|
+| 7 stages | 247.9 | 94.5 |
+| 5 stages | 396.1 | 170.6 |
+| 3 stages | 630.1 | 320.2 |
+
+The top of the 3-stage band is 630.1 MHz there, against 881 MHz on the schematic (design review,
+E1), so the extracted dco keeps 0.72 of it and misses 800 MHz at the crossing by 21 %. The
+overlaps there are 45.3 % and 23.7 %.
+
+### In the IP's benches
+
+signoff/aclk.toml gives the dco its layout, so every bench that simulates the dco takes the
+extracted one, and cells/dco.spice no longer carries wire loads on the dco's nets. The other
+blocks keep theirs. The ring bench of aclk.toml at tt on the extracted dco
+(`signoff sim signoff/aclk.toml ring --corner tt`, drawing of 80df327) met range_low
+(147.9 MHz), range_high (1078.0 MHz), both overlaps (41.3 % and 23.3 %) and fine_step
+(0.430 %), and missed band_change_restart with 4 of 12 changes. band_change_pulse printed no
+value because not every change was judged. The failure note on band changes on the extracted
+dco has the cause and the attempts. ss_hot and ff_cold were not run with the aclk ring bench on
+the extracted dco.
+
+## Layout fault
+
+signoff/ring.toml plants tests/cases/dco_band_gate_tap.patch in a copy of layout/dco.py: the
+3-stage band gate is drawn on the output of stage 7 instead of stage 3, a slip of one net name.
+The 3-stage select then closes a 7-stage ring on the full header and the boost. In the sign-off
+run of 018595a range_high caught it at tt and ss_hot (666.7 MHz at ss_hot) and still passed at
+ff_cold (874.1 MHz).
+
+The same slip onto stage 5 was tried first and is not caught by these rows: the 5-stage ring on
+the full header still reached 875.8, 814.9 and 1027.3 MHz at tt, ss_hot and ff_cold (fault run
+band_gate_tap of `signoff run signoff/ring.toml` at commit 9ab5326). A slip that moves the
+5-stage gate onto stage 3 was not caught either, because the overlaps only have lower limits
+and grow (24.3 % and 49.5 % at tt, fault run band_gate_return at commit 2e9b014).
