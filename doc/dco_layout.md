@@ -46,8 +46,9 @@ below it is the header's resistors.
 ## Cost of extraction (bare ring)
 
 The bare ring was drawn before the rest, with the band gates left of stage 1 and the stages in
-order on its right. The whole dco orders its ring block differently (see above). The bare ring is cell dco_bare: the seven stages, the three band gates, the tap driver, the
-keeper's input pair and the latch window's input pair, all at the sizes of cells/dco.spice.
+order on its right. The whole dco orders its ring block differently (see above). The bare ring
+is cell dco_bare: the seven stages, the three band gates, the tap driver, the keeper's input
+pair and the latch window's input pair, all at the sizes of cells/dco.spice.
 Its test schematic is tests/cases/dco_bare.spice and its configuration
 tests/cases/dco_bare.toml. The cell passes the kit's KLayout deck and Magic's full rules, and
 LVS matches its 26 devices and 21 ports (`signoff run tests/cases/dco_bare.toml --only drc,lvs`).
@@ -88,9 +89,9 @@ commit 8632b4c, runs bare_x_C and bare_s_C in build).
 - Against the schematic with its estimated wire loads the extracted ring keeps 0.79 to 0.84 of
   the frequency, and against the bare schematic 0.60 to 0.68. The factor is lowest at ss and
   -40 C and in the 7-stage band, whose returns are the longest.
-- These are at a fixed vring. In the dco the header sets vring, and a slower ring draws less
-  current, so vring rises a little and the loss at a given code should be somewhat smaller.
-  That is not measured here. The whole dco's ring bench gives it.
+- These are at a fixed vring. In the whole dco, where the header sets vring, the top of the
+  3-stage band kept 0.77 (tt) and 0.78 (ss_hot) of the schematic with wire loads (see below),
+  less than the bare ring, because n1 carries more wiring there.
 - Extracted wiring per net (Magic, tt): 2.0 fF on s2, s4 and s6, 6.0 fF on s1, 6.5 fF on s3,
   8.0 fF on s5, 7.5 fF on s7 and 6.8 fF on n1. The estimates in cells/dco.spice are 2 to 3 fF.
   Stage 1's loads and the returns of the band gates make up the difference.
@@ -140,7 +141,7 @@ from the extracted dco (run build/signoff/ring of `signoff run signoff/ring.toml
 
 Against the schematic with its wire loads (the ring bench of the clean-clone CI run of 9053cab,
 with vg from a source rather than the DAC) the top of the 3-stage band falls from 1408.6 to
-1078.6 MHz at tt and from 1354.8 to 1054.5 MHz at ss_hot, 0.77 and 0.78 of the schematic. 
+1078.6 MHz at tt and from 1354.8 to 1054.5 MHz at ss_hot, 0.77 and 0.78 of the schematic.
 
 At the design review's slow and cold crossing (ss with high R and C, -40 C, 1.71 V), with the
 runs stretched three times (`signoff sim signoff/ring.toml ring --corner ss_hot --at temp=-40
