@@ -24,6 +24,14 @@ temp = -40
 res = "high"
 cap = "high"
 
+[[corner]]
+name = "ff_cold"
+process = "ff"
+vdd = 1.89
+temp = -40
+res = "low"
+cap = "low"
+
 [[cell]]
 name = "dco_bare"
 layout = "build/gds/dco_bare.gds"
@@ -35,11 +43,3 @@ options = "method=trap"
 [[bench]]
 name = "bare"
 deck = "tests/cases/dco_bare_ring.sp"
-
-[[spec]]
-name = "bare_f3"
-figure = "bare.f3_v12_w0_mhz"
-min = 0
-unit = "MHz"
-cell = "dco_bare"
-about = "3-stage band of the bare ring at a fixed ring supply"

@@ -59,7 +59,8 @@ while running, and loads the tap with the outbuf's input pair. Its second set of
 the estimated wire loads that cells/dco.spice puts on n1, s1 to s7 and the tap (2 to 3 fF
 each). The runs are `signoff sim tests/cases/dco_bare.toml bare --corner C` (extracted, with
 capacitance only) and the same with `--schematic`. The corner ss_cold is ss devices with high
-R and C at 1.71 V and -40 C.
+R and C at 1.71 V and -40 C. The configuration also holds ff_cold, because signoff asks for two
+process extremes, and ff_cold was not run for this study.
 
 Frequencies in MHz. "Bare" is the schematic without wire loads, "wired" the schematic with the
 estimated loads, and the two ratios are the extracted frequency against each (drawing of
