@@ -438,7 +438,9 @@ class Drawing:
 
     def write(self, path):
         os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-        self.layout.write(path)
+        options = db.SaveLayoutOptions()
+        options.gds2_write_timestamps = False
+        self.layout.write(path, options)
 
 
 def snap(value):
