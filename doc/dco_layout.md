@@ -167,8 +167,14 @@ blocks keep theirs. The ring bench of aclk.toml at tt on the extracted dco
 (147.9 MHz), range_high (1078.0 MHz), both overlaps (41.3 % and 23.3 %) and fine_step
 (0.430 %), and missed band_change_restart with 4 of 12 changes. band_change_pulse printed no
 value because not every change was judged. The failure note on band changes on the extracted
-dco has the cause and the attempts. ss_hot and ff_cold were not run with the aclk ring bench on
-the extracted dco.
+dco has the cause and the attempts.
+
+On the same drawing at tt the loop bench (`signoff sim signoff/aclk.toml loop --corner tt`,
+run aclk_loop_tt) locked in 22 reference cycles at 799.57 MHz with 0.227 % error, held the
+narrow gear for 24 cycles, started from code 71 at 1.052 % slow and drew 1.321 mW, and the
+model agreed within 14.5 %. Every row of that bench was met. The droop bench at tt (run
+aclk_droop_tt) gave a drop of 9.92 % and a shortest cycle of 0.693 %, both met. The model
+bench and the other corners of the loop and droop benches were not run on the extracted dco.
 
 ## Layout fault
 
