@@ -464,7 +464,7 @@ def band_gate(a, b, en, enb):
     return pair(nfet(a, en, b, 1.0, vt="lvt"), pfet(a, enb, b, 3.0, 0.35, vt="lvt"))
 
 
-# RING
+# BARE RING
 # The three band gates sit left of stage 1, with the 3-stage gate nearest, and stage 1's
 # loads beside it, so that the 3-stage loop is the shortest.
 def ring(keeper, window):
