@@ -169,6 +169,18 @@ blocks keep theirs. The ring bench of aclk.toml at tt on the extracted dco
 value because not every change was judged. The failure note on band changes on the extracted
 dco has the cause and the attempts.
 
+The same bench at the other corners, same drawing (runs aclk_ring_ss_hot and aclk_ring_ff_cold):
+
+- ff_cold met range_low (177.8 MHz), range_high (1272.1 MHz), both overlaps (44.5 % and
+  22.5 %) and fine_step (0.471 %), and restarted 6 of 12 changes. No change out of the 3-stage
+  band stopped the ring, nor the change from 5 to 7 stages at code 255, and the change from 5 to
+  3 stages at code 255 stopped and never restarted.
+- At ss_hot every 7-stage point and three 5-stage points gave 7 to 9 rising edges in the second
+  half of their run where the bench wants 10, so f_min, f_max, overlap_75 and fine_step were not
+  measured and the changes through those bands were not judged. The bench sizes its runs from
+  the schematic's frequencies (0.38 GHz at code 0 in the 7-stage band at ss_hot, against
+  291 MHz extracted). overlap_53 was met (18.1 %) and 1 of 12 changes restarted.
+
 On the same drawing at tt the loop bench (`signoff sim signoff/aclk.toml loop --corner tt`,
 run aclk_loop_tt) locked in 22 reference cycles at 799.57 MHz with 0.227 % error, held the
 narrow gear for 24 cycles, started from code 71 at 1.052 % slow and drew 1.321 mW, and the
