@@ -45,6 +45,13 @@ ring at code 255 runs 7 to 8 % slower, so those runs end early. No change out of
 band restarted. In attempt 4 three of them never stopped the ring (about 1.1 GHz at code 0),
 and the change to 7 stages at code 255 stopped for 9.0 ns with 6 edges after.
 
+A hand run on the extracted netlist of attempt 4 with the window's NAND devices on s1 and run
+(XMC1, XMC3, XMC4) and its inverter at twice their widths (deck x2.sp in the run folder of
+aclk_ring_tt, not in the tree) did not stop the ring either: at code 0 the changes from 3 to 5
+and from 3 to 7 stages went straight from a 0.99 ns period to the new band's with no gap longer
+than 3.6 ns. So the window's drive alone does not cover the load, and the latch's transmission
+gates and inverter are in the path too.
+
 ## Status
 
 Not fixed. In one row of devices ck must reach from stage 1 past the other stages to the
