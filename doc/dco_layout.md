@@ -128,7 +128,9 @@ the outbuf, whose clk_int clocks the select flops, and starts every run from sto
 sel and start. It runs each band at codes 0 and 255 and measures eight periods of clk_int. The
 bias, DAC and outbuf come from their schematics as fixtures of the deck. Figures in MHz and %,
 from the extracted dco (run build/signoff/ring of `signoff run signoff/ring.toml` at commit
-018595a, whose drawing is that of 80df327; the run ended SIGNOFF PASS):
+018595a, whose drawing is that of 80df327; the run ended SIGNOFF PASS). The same run at 8c1b9b0
+gave the same figures and SIGNOFF PASS in 6 min 39 s of wall time and 9.6 CPU-minutes with
+`-j 2`, the layout fault included.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
