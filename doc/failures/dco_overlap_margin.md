@@ -29,7 +29,7 @@ Weaker floors lower the slow end, but the pfets' turn-on then carries a larger s
 current in the slow half of the band, where the lock points lie, and the fine step grows past
 0.5 %. The longer floor of slice B does the same to the 5-stage band. A boost in the 5-stage
 band (two of the eighteen fingers, single points k2_*) lifted its top by 52 % at ff, 125 C and
-1.71 V and by 21 % at ss_hot, too steep a part of the band to hold lock points near it.
+1.71 V (1361 against 893 MHz), too steep a part of the band to hold lock points near it.
 
 ## Status
 

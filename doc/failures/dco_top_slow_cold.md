@@ -44,8 +44,8 @@ only the loads on stage 1. Single-point runs at ss and -40 C, code 0:
 | l4cd4_sscold_b3c0 | as l4, with slices C and D on 4 um pfets | 1075.2 MHz |
 
 Gating stages 4 to 7 off in the 3-stage band comes closest, but it raises the whole 3-stage
-band, its slow end with it (f_lo_3 at ff, 125 C and 1.71 V from 751.6 to 909.8 MHz in single
-points), which takes the 5-to-3 overlap below zero, and it shortens the enable latch's window
+band, its slow end with it (single points at ff, 125 C and 1.71 V with vg at 1.1 V: 777.9 MHz
+for l2b, 909.8 MHz with the gating and the second latch of the stop note), which takes the 5-to-3 overlap below zero, and it shortens the enable latch's window
 until the stop out of the 3-stage band fails at ss and -40 C (note on the late stop window).
 The band overlap note has the attempts to restore the overlap.
 
