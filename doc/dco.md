@@ -37,7 +37,8 @@ at code 255 even at ff and 125 C, where the standard-Vt device left the 5-to-3 o
 The slices' source resistors cost the top of each band, and the 3-stage band needs about
 1.33 GHz at ss_hot on the schematic to keep 800 MHz after extraction. A boost pfet is therefore
 placed from vdd to vring beside the slices. It is a pfet_01v8_hvt of 144 um with no source
-resistor, enabled with slices C and D.
+resistor, enabled with slices C and D, and it is eighteen 8 um fingers with shared drains
+(XMBY1 to XMBY18), each with its own junction areas.
 
 - Its gate (bgate) is driven by a standard-Vt pfet follower on vg, so bgate sits about one
   threshold above vg. The boost then conducts mainly while vg is low. At ss_hot the top of the
@@ -126,6 +127,10 @@ the run prints):
 | change_restarts | 12 | 12 | 12 | 12 |
 | change_min_pulse_pct | 42.9 | 41.5 | 40.2 | at least 40 |
 | step_max_pct | 0.456 | 0.408 | 0.483 | at most 0.5 |
+
+With the boost split into fingers (commit 27ca8b2) the ring bench at tt (run cmt_ring_tt,
+schematic) gave f_max of 1425.8 MHz against 1408.6 MHz above, and f_lo_3 of 608.1 MHz. Every
+other figure moved by under 0.05 %, and every ring row was met.
 
 Against the cell with standard-Vt pfets in every slice (clean-clone CI run of 6e27024), the
 high-Vt slices lower the top of the 3-stage band by 1.5 % at tt and 2.1 % at ff_cold (1429.6 and
@@ -254,8 +259,13 @@ run's ring, but the tt droop has not been repeated with the committed cell. The 
 ## Open items
 
 - f_max of the 3-stage band is 1354.8 MHz at ss_hot on the schematic (clean-clone CI run of
-  9053cab), which keeps 813 MHz if extraction slows the ring to 0.6 of its schematic and
-  1.02 GHz at 0.75. Below 0.59 the top falls under 800 MHz. The layout has not been drawn.
+  9053cab) and 841.6 MHz at ss, -40 C and 1.71 V (hand run base_sscold_long). The extracted
+  bare ring keeps 0.79 to 0.84 of the schematic with its wire loads, so ss_hot keeps about
+  1.1 GHz and the slow and cold crossing falls to about 680 MHz, under 800 MHz. The boost is
+  off in the cold, and no change that was tried reached 1100 MHz there without breaking other
+  rows (failure note on the top in the cold).
+- The stop out of the 5-stage band at code 255 leaves a 35.44 % pulse at ss, -40 C and
+  1.71 V (failure note on the late stop window). It was not fixed.
 - Between codes 0 and 64 the 3-stage band falls by 30 % at ss_hot and by 23 and 18 % at tt
   and ff_cold (same run), with the steepest part next to code 0. No lock point lies there, but the model's
   tables and the logic bench's rings take this band only at their sweep codes.
@@ -264,8 +274,9 @@ run's ring, but the tt droop has not been repeated with the committed cell. The 
 - The droop gain settles at 14.0 % at tt in the hand run above, above our 12 % ceiling (the
   second cycle, which the rows judge, is inside it). The hand runs were not repeated with XCG
   and XCC or with the boost, and the droop was not run by hand at ss_hot.
-- The 5-to-3 overlap is 18.3 % at ss_hot (clean-clone CI run of 9053cab), above the
-  specification's 10 % but below our 20 %.
+- The 5-to-3 overlap is 18.3 % at ss_hot (clean-clone CI run of 9053cab), 11.31 % at ff,
+  125 C and 1.71 V and 12.81 % at ss with low R and C, above the specification's 10 % but below
+  the 20 % we keep for the drawn ring (failure note on the overlap margin).
 - The stage devices stay at the minimum length of 0.15 um, because the 3-stage band has no
   speed to spare for the longer devices that flicker noise favours. Jitter has not been
   estimated.
