@@ -92,6 +92,14 @@ With the cell as it was before the enable fix (commit 00c487a), the same crossin
 
 ## Stop out of the 5-stage band at ss and -40 C
 
+The long runs at ss and -40 C were made again with the cell of commit 61c0d6e through a new copy
+of the bench (build/hand/ring_long.sh, band runs of 40 slow periods, band changes timed for 0.55
+of the bench's frequencies with 80 ns added before the stop and after the restart, run
+base_sscold_long, schematic). It gave f_max of 841.6 MHz, overlap_53 of 29.29 %, a largest step
+of 0.602 % and 12 restarts, with the same 35.44 % pulse at 119.8 ns, as cross3_a3_ss_cold_long.
+The attempts to move the select state out of the latch window are in the failure note on the
+late stop window.
+
 A hand run of the change from 5 to 3 stages at code 255, with the enable nodes saved (deck
 build/hand/stop53/stop53.sp, the long run's timing, schematic), shows the order of events. The
 band runs at 241.8 MHz with vring near 1.14 V. Times are taken at the middle of each swing.
