@@ -130,7 +130,9 @@ the run prints):
 
 With the boost split into fingers (commit 27ca8b2) the ring bench at tt (run cmt_ring_tt,
 schematic) gave f_max of 1425.8 MHz against 1408.6 MHz above, and f_lo_3 of 608.1 MHz. Every
-other figure moved by under 0.05 %, and every ring row was met.
+other figure moved by under 0.05 %, and every ring row was met. At ss_hot (run cmt_ring_ss_hot)
+it gave f_max of 1356.3 MHz, overlap_53 of 18.24 %, a narrowest pulse of 41.54 % and a largest
+step of 0.408 %, with every ring row met. ff_cold was not run with this cell.
 
 Against the cell with standard-Vt pfets in every slice (clean-clone CI run of 6e27024), the
 high-Vt slices lower the top of the 3-stage band by 1.5 % at tt and 2.1 % at ff_cold (1429.6 and
