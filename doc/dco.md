@@ -232,6 +232,27 @@ from the wide gear's dither before the droop. At ss_hot the cycles after the rel
 0.35 % long for about 80 ns, the first count after the freeze read 15, and the wide gear moved
 the code by three. The 0.91 % there is the ring at the new code.
 
+### Closed-loop benches with the split boost
+
+With the boost split into fingers (commit 27ca8b2) the droop and loop benches were run once at
+tt (`signoff sim signoff/aclk.toml droop --corner tt` and `loop`, runs cmt_droop_tt and
+cmt_loop_tt, schematic, model rows from the model fitted to the bench's own block runs).
+
+| Figure | Run | Value | Clean-clone CI run of 9053cab |
+|---|---|---|---|
+| drop_pct (droop_drop, droop_drop_high) | cmt_droop_tt | 10.22 % | 10.07 % |
+| short_pct (droop_short) | cmt_droop_tt | 0.378 % | 0.433 % |
+| Kit inverter chain's stretch in the droop | cmt_droop_tt | 9.50 % | 8.21 % |
+| Lock code, transient CPU | cmt_droop_tt | 152, 6.9 min | 152 |
+| lock_cycles, lock_ferr | cmt_loop_tt | 24, 0.0400 % | 24, 0.0407 % |
+| loop_preset_offset | cmt_loop_tt | 1.306 % | 1.312 % |
+| loop_narrow_held | cmt_loop_tt | 22 | 22 |
+| model_agreement | cmt_loop_tt | 8.00 % | 6.82 % |
+| power | cmt_loop_tt | 0.940 mW | 0.940 mW |
+
+Every row of the two benches was met at tt. The settled stretch (mean from 40 ns after the
+step to the release) is not printed by this droop bench and was not measured here.
+
 ### Closed-loop droop bench with the boost
 
 The droop bench (`signoff sim signoff/aclk.toml droop --corner C`, schematic, closed loop at

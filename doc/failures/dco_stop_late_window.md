@@ -31,13 +31,17 @@ schematic).
 | 3 (e3c) | a second latch in each enable, ahead of the window latch, clocked by a NAND of ck and run | All 12 changes restarted at tt with a narrowest pulse of 43.01 %, but every band ran 4 to 8 % slower (f_min 200.4 against 217.3 MHz), because the new clock toggles every cycle on vring. At ss and -40 C one change did not restart (run e3c_sscold_long). |
 | 4 (e3f) | the second latch clocked by ck and cb, open while stopped through two devices on stop and run, with the stage-1 lightening of the note on the top speed in the cold | All 12 changes restarted at tt (narrowest pulse 41.01 %, run e3f_tt). At ss and -40 C the four changes out of the 3-stage band never stopped (run e3f_sscold_long). |
 
+| 5 (e3j) | the second latch of attempt 4 on the committed cell alone, its output from a 0.7 / 1.4 um inverter | At ss and -40 C (run e3j_sscold_long) the stop out of the 5-stage band at code 255 into 7 stages left 42.49 % against 35.44 %, and the change into 3 stages restarted. Its narrowest pulse, 38.29 %, is now the first high pulse of clk_int in the 3-stage band at code 255. The stop out of the 3-stage band at code 255 failed in both changes (no stop into 5 stages, no restart into 7), so 10 of 12 changes restarted. |
+
 In attempt 4 at ss and -40 C the 3-stage band ran at 1028 MHz at code 0. The window (ck high
 with cb low) was then open for only about 0.2 ns, and the window latch's node l reached about
 0.6 V in each window before the feedback pulled it back, so the latch never took the cleared
 state. A stronger driver for the latch input, a low-Vt latch nfet of 1.68 um and a 1.26 um pass
 pfet each left l near 0.6 V (hand decks build/hand/pts/dbg35g, dbg35h and dbg35i). The window
 is short against the cb inverter's delay, so the cell needs a window latch that switches on ck
-alone before this approach can work in the fast 3-stage band.
+alone before this approach can work in the fast 3-stage band. Attempt 5 shows the same latch
+failing at the other end, at code 255 of the 3-stage band, where vring is lowest. The tt, ss_hot
+and ff_cold benches were not run with attempt 5.
 
 ## Status
 
