@@ -389,14 +389,20 @@ DECK
 }
 
 # RAIL RESPONSE
-# block_rail OUT BAND SUPPLY VG: the dco at a fixed vg through a 90 mV supply step down with a
-# 1 ns edge. Writes the lag of the ring frequency behind the step to OUT/rail_tau.txt.
+# block_rail OUT BAND SUPPLY VG FREQ_HZ: the dco at a fixed vg through a 90 mV supply step down
+# with a 1 ns edge. Writes the lag of the ring frequency behind the step to OUT/rail_tau.txt.
+# The run is sized in cycles of the expected frequency: the step comes 10 cycles after the first
+# 8 ns and the run ends 22 cycles after the edge, so a ring at 400 MHz gets as many edges as one
+# at 800 MHz.
 block_rail() {
-    local out=$1 band=$2 supply=$3 vg=$4
+    local out=$1 band=$2 supply=$3 vg=$4 hz=$5
     local folder=$out/runs/rail
     mkdir -p "$folder"
-    local low
+    local low step_ns end_ns
     low=$(block_calc "$supply - 0.09")
+    step_ns=$(awk -v f="$hz" 'BEGIN { if (!(f > 1e7)) exit 1; printf "%.3f", 8 + 10e9 / f }') \
+        || { block_fail "no expected frequency for the rail run ($hz Hz)"; return 1; }
+    end_ns=$(awk -v s="$step_ns" -v f="$hz" 'BEGIN { printf "%.3f", s + 1 + 22e9 / f }')
     local select
     select=$(block_select "$band" "$supply") || return 1
     set -- $select
@@ -404,7 +410,7 @@ block_rail() {
         echo "* dco response to a supply step, band $band at $supply V"
         block_header
         cat <<DECK
-vdd vdd 0 pwl(0 $supply 20n $supply 21n $low)
+vdd vdd 0 pwl(0 $supply ${step_ns}n $supply $(block_calc "$step_ns + 1")n $low)
 vgsrc vgs 0 $vg
 rgsrc vgs vg 20k
 cgate vg 0 5f
@@ -426,14 +432,14 @@ cload clk_out 0 50f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 10p 45n 0 15p
+tran 10p ${end_ns}n 0 15p
 wrdata rail.txt v(clk_int)
 .endc
 .end
 DECK
     } > "$folder/rail.sp"
     block_ngspice "$folder" rail.sp || return 1
-    "$block_bin/model_tables" rail "$folder/rail.txt" "v(clk_int)" 20.5e-9 > "$out/rail_tau.txt" \
+    "$block_bin/model_tables" rail "$folder/rail.txt" "v(clk_int)" "$(block_calc "($step_ns + 0.5) * 1e-9")" > "$out/rail_tau.txt" \
         || block_fail "no rail response from $folder" || return 1
 }
 
@@ -532,6 +538,13 @@ block_tables() {
         block_dac_table "$out" "$vdd" $others || return 1
     fi
 
+    # The rail run's length follows the coarse frequency at the N = 16 lock code, read before any
+    # fine run adds rows.
+    local rail_band rail_code rail_hz
+    read -r rail_band rail_code < <(awk 'NR > 1 && $1 == 16 { printf "%d %d\n", $2, $3 + 0.5 }' "$out/lockpoints.txt")
+    rail_hz=$("$block_bin/aclk_model" frequency "$out" "$rail_band" "$rail_code") \
+        || { block_fail "no frequency for the rail run"; return 1; }
+
     # FINE TUNING, OTHER SUPPLIES, CHORDS
     # Fine flats one code either side of each lock code, the codes of its chord; at the other
     # supplies every 32nd code from 14 below the band's lowest lock code to 14 above its highest.
@@ -564,9 +577,7 @@ block_tables() {
     done
 
     # RAIL
-    local rail_band rail_code
-    read -r rail_band rail_code < <(awk 'NR > 1 && $1 == 16 { printf "%d %d\n", $2, $3 + 0.5 }' "$out/lockpoints.txt")
-    block_spawn rail block_rail "$out" "$rail_band" "$vdd" "$(block_vg "$out" "$vdd" "$rail_code")"
+    block_spawn rail block_rail "$out" "$rail_band" "$vdd" "$(block_vg "$out" "$vdd" "$rail_code")" "$rail_hz"
     block_join || { block_fail "a tuning, chord or rail run failed"; return 1; }
 
     echo "vdd filter_tau_s rail_tau_s" > "$out/params.txt"

@@ -92,7 +92,9 @@ cpu_minutes() { cat "$@" | awk '{ total += $1 } END { printf "%.2f", total / 60 
 # every run from the same state.
 ring_held="v(xaclk.xdco.q0)=0 v(xaclk.xdco.q1)=0 v(xaclk.xdco.q2)=0 v(xaclk.xdco.en0)=0 v(xaclk.xdco.en1)=0 v(xaclk.xdco.en2)=0 v(xaclk.xdco.n1)=0"
 
-ratio=16
+# CI runs at N = 16. A run by hand may set CLOSED_LOOP_RATIO to another ratio of 8 to 16.
+ratio=${CLOSED_LOOP_RATIO:-16}
+case $ratio in 8 | 9 | 1[0-6]) ;; *) fail "ratio $ratio is not 8 to 16" ;; esac
 fref=50e6
 target_hz=$(awk -v n=$ratio -v f=$fref 'BEGIN { printf "%.6e", n * f }')
 
@@ -323,14 +325,15 @@ DECK
         || { echo "no delay for every Gray bit in $folder/count_delay.txt" >&2; return 1; }
 }
 
-# agreement_tables OUT BAND CODE GAIN: the model's tables for this run. The DAC at VDD at every
-# 4th code and at every code the loop can reach, the DAC filter, the dco alone at every 32nd code
-# of the loop's band and at codes 0 and 255 of the others (the model needs a curve for every
-# band), the rail, and the aclk top at the loop's codes, which replace the dco's rows there.
+# agreement_tables OUT BAND CODE GAIN FREQ_HZ: the model's tables for this run. The DAC at VDD at
+# every 4th code and at every code the loop can reach, the DAC filter, the dco alone at every 32nd
+# code of the loop's band and at codes 0 and 255 of the others (the model needs a curve for every
+# band), the rail at the preset's frequency, and the aclk top at the loop's codes, which replace
+# the dco's rows there.
 # The loop's codes run from one above the preset to below it by the wide gear's proportional
 # step at 4 counts of e (the 3-count step and one count of the preset's slip) and one more.
 agreement_tables() {
-    local out=$1 band=$2 code=$3 gain=$4
+    local out=$1 band=$2 code=$3 gain=$4 hz=$5
     mkdir -p "$out/runs"
     local span low high
     span=$(awk -v g="$gain" 'BEGIN { s = 4 * 0.140 * 1024 / g; print int(s) + (s > int(s)) + 1 }')
@@ -358,7 +361,7 @@ agreement_tables() {
         fi
         block_tag=coarse block_tuning "$out" "$other" "$vdd" $values || return 1
     done
-    block_rail "$out" "$band" "$vdd" "$(block_vg "$out" "$vdd" "$code")" || return 1
+    block_rail "$out" "$band" "$vdd" "$(block_vg "$out" "$vdd" "$code")" "$hz" || return 1
 
     # Loop codes on the aclk top
     aclk_tuning "$out" "$band" $loop_codes || return 1
@@ -414,7 +417,7 @@ if [ "$entry" = loop ]; then
         block_root=$root block_bin=$bin
         # shellcheck source=bench/block_runs.sh
         source "$root/bench/block_runs.sh"
-        agreement_tables "$dir/tables" "$band" "$code" "$gain"
+        agreement_tables "$dir/tables" "$band" "$code" "$gain" "$code_hz"
         awk -v t="$(getconf CLK_TCK)" '{ printf "%.3f\n", ($16 + $17) / t }' "/proc/$BASHPID/stat" > "$dir/tables.cpu"
     ) > "$dir/tables.log" 2>&1 &
     tables_pid=$!
@@ -550,17 +553,16 @@ fi
 # KIT CELL CHAIN
 # Ten kit inverters on the drooping supply show how much the logic that this clock times slows
 # under the same step. A kit inverter on the steady supply shapes the source into real edges, and
-# the last inverter is loaded by one more. The source launches an edge every 1 ns only from 20 ns
-# before the step to 4 ns after it, because a chain that switches through the whole run doubles
-# its CPU time.
+# the last inverter is loaded by one more. The source launches an edge every 2 ns from 40 ns
+# before the step to the release. A single launch scatters by several percent with the time
+# step, so droop_figures takes the mean over every launch before the step and in the droop.
 chain=""
 chain_columns=""
 if [ "$entry" = droop ]; then
-    chain_source=$(awk -v t0="$droop_s" -v v="$vdd" -v e="$end_s" 'BEGIN {
+    chain_source=$(awk -v t0="$droop_s" -v t1="$release_s" -v v="$vdd" -v e="$end_s" 'BEGIN {
         printf "pwl(time, 0, 0"
         level = 0
-        for (k = 0; k < 24; k++) {
-            t = t0 - 19.75e-9 + k * 1e-9
+        for (t = t0 - 39.75e-9; t < t1 - 1e-9; t += 2e-9) {
             printf ",\n+ %.6e, %s, %.6e, %s", t - 50e-12, level * v, t + 50e-12, (1 - level) * v
             level = 1 - level
         }

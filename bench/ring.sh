@@ -20,69 +20,26 @@ check_log() {
 # The codes of the sweep are denser in the slow half of each band, where the lock points lie.
 codes="0 64 96 128 160 192 224 240 255"
 
-# DAC TRANSFER
-# Operating points of the bias and DAC at the sweep codes, code pins driven by kit buffers.
-# Newton from the previous code's solution can land on a false root when many sources switch
-# at once, so every op goes straight to gmin stepping, as in the DAC bench.
-cat > "$dir/dac_points.sp" <<DECK
-* dac transfer at the ring sweep codes
-.include "$header"
-.include "$netlist"
-vdd vdd 0 {vdd}
-xbias ibias vdd 0 bias
-xdac code7 code6 code5 code4 code3 code2 code1 code0 ibias vg vdd 0 dac
-cheader vg 0 20f
-$(for bit in 7 6 5 4 3 2 1 0; do
-    echo "vc$bit c${bit}in 0 0"
-    echo "xbc$bit c${bit}in 0 0 vdd vdd code$bit sky130_fd_sc_hd__buf_1"
-done)
-.option noopiter
-.save v(vg)
-.control
-set num_threads=1
-$(for code in $codes; do
-    value=$code
+# Code pins of the DAC for one run, as alter lines on the sources ahead of the kit buffers.
+code_levels() {
+    local value=$1 bit weight level
     for bit in 7 6 5 4 3 2 1 0; do
         weight=$((1 << bit))
         if [ "$value" -ge "$weight" ]; then level=$vdd; value=$((value - weight)); else level=0; fi
         echo "alter vc$bit dc = $level"
     done
-    echo "op"
-    echo "print v(vg)"
-    echo "echo \"dac_code $code\""
-    echo "destroy all"
-done)
-.endc
-.end
-DECK
-(cd "$dir" && ngspice -b dac_points.sp > dac_points.log 2>&1) || fail "ngspice failed on the DAC points"
-check_log "$dir/dac_points.log"
-
-declare -A vg
-last=""
-while read -r first second third; do
-    if [ "$first" = "v(vg)" ] && [ "$second" = "=" ]; then last=$third; fi
-    if [ "$first" = "dac_code" ]; then
-        [ -n "$last" ] || fail "no v(vg) before code $second in dac_points.log"
-        vg[$second]=$last
-        echo "dac code $second: vg = $last V"
-        last=""
-    fi
-done < "$dir/dac_points.log"
-for code in $codes; do
-    [ -n "${vg[$code]:-}" ] || fail "no vg for code $code in dac_points.log"
-done
+}
 
 # RING
-# The dco and outbuf alone, with vg from a source at the DAC's level through the DAC's output
-# resistance (R_g and R_f) and filter capacitor. Every run starts with the flops cleared and the
-# keeper holding stage 1 low.
+# The bias and DAC drive vg as in the aclk top, so the header gate sees the DAC's own filter and
+# capacitance to vdd and the ring's kick back through the header. Every run starts from the
+# operating point at its code, with the flops cleared and the keeper holding stage 1 low.
 ring_band() {
     local stages=$1 code=$2
     local sel2=0 sel1=0 sel0=0
     case $stages in 3) sel2=$vdd ;; 5) sel1=$vdd ;; 7) sel0=$vdd ;; esac
+    code_levels "$code"
     cat <<CONTROL
-alter vvg dc = ${vg[$code]}
 alter @vs2[pwl] = [ 0 $sel2 1 $sel2 ]
 alter @vs1[pwl] = [ 0 $sel1 1 $sel1 ]
 alter @vs0[pwl] = [ 0 $sel0 1 $sel0 ]
@@ -119,8 +76,8 @@ ring_change() {
     local from2=0 from1=0 from0=0 to2=0 to1=0 to0=0
     case $from in 3) from2=$vdd ;; 5) from1=$vdd ;; 7) from0=$vdd ;; esac
     case $to in 3) to2=$vdd ;; 5) to1=$vdd ;; 7) to0=$vdd ;; esac
+    code_levels "$code"
     cat <<CONTROL
-alter vvg dc = ${vg[$code]}
 let t_off = 3.5e-9 + 4/$f_old
 let t_on = t_off + 6e-9 + 5/$f_old
 let t_go = t_on + 1e-9
@@ -148,11 +105,13 @@ cat > "$dir/ring_runs.sp" <<DECK
 vdd vdd 0 {vdd}
 
 * HEADER GATE
-vvg vgsrc 0 0
-rdac vgsrc vgmid 19k
-rfilter vgmid vg 4.7k
-cfilter vg 0 34f
+xbias ibias vdd 0 bias
+xdac code7 code6 code5 code4 code3 code2 code1 code0 ibias vg vdd 0 dac
 cwire vg 0 4f
+$(for bit in 7 6 5 4 3 2 1 0; do
+    echo "vc$bit c${bit}in 0 0"
+    echo "xbc$bit c${bit}in 0 0 vdd vdd code$bit sky130_fd_sc_hd__buf_1"
+done)
 
 * BAND SELECT AND START
 * The control section rewrites these waveforms for every run, with 100 ps edges.
@@ -172,6 +131,9 @@ ccnt clk_int 0 10f
 cload clk_out 0 50f
 
 .ic v(xdco.q0)=0 v(xdco.q1)=0 v(xdco.q2)=0 v(xdco.en0)=0 v(xdco.en1)=0 v(xdco.en2)=0 v(xdco.n1)=0
+* The operating point goes straight to gmin stepping, because Newton can land on a false root
+* of the bias.
+.option noopiter
 .save v(clk_out) v(clk_int) v(xdco.n1)
 
 .control

@@ -9,7 +9,7 @@ namespace fs = std::filesystem;
 namespace {
 
 constexpr double step_time = 300e-9;
-constexpr double release_time = 340e-9;
+constexpr double release_time = 360e-9;
 constexpr double first_locked = 140.3e-9;
 constexpr double first_after_step = first_locked + 128 * 1.25e-9;
 
@@ -35,7 +35,7 @@ Pwl on_supply(const Pwl& unit, const Pwl& supply) {
 
 // Periods of 1 ns up to 140 ns, then 1.25 ns up to the step, then the given periods from the
 // first edge after the step (300.3 ns), then 1.25 ns again. The supply falls 90 mV in 1 ns from
-// the step and rises back from the release.
+// the step and rises back from the release at 360 ns.
 void write_droop(const std::string& directory, const std::vector<double>& after_step,
                  double start = 0, const Chain& chain = Chain{}, bool swap_chain = false) {
     fs::create_directories(directory);
@@ -68,7 +68,8 @@ void write_droop(const std::string& directory, const std::vector<double>& after_
     supply.add(end, 1.8);
 
     // Launches every 1 ns from 0.25 ns after the start, rising and falling in turn. Those from
-    // 300.5 ns on see the low supply, which is within a tenth of the step from 300.9 ns.
+    // 300.5 ns to the release see the low supply, which is within a tenth of the step from
+    // 300.9 ns, so 57 launches (301.25 to 357.25 ns) fall in the droop's window.
     std::vector<double> launch_rise, launch_fall, arrive_rise, arrive_fall;
     bool rises = true;
     for (double launch = start + 0.25e-9; launch < end - 2e-9; launch += 1e-9, rises = !rises) {
@@ -87,10 +88,12 @@ void write_droop(const std::string& directory, const std::vector<double>& after_
                    20e-12);
 }
 
-// Periods after the step: the droop stretches them, and at the release two come out short.
+// Periods after the step: the droop stretches them, 1.31 ns up to 334.3 ns and 1.40 ns from
+// there to 360.9 ns, and after the release two come out short.
 std::vector<double> droop_periods(double first_short, double second_short) {
     std::vector<double> periods{1.26e-9, 1.30e-9};
-    while (periods.size() < 30) periods.push_back(1.31e-9);
+    while (periods.size() < 26) periods.push_back(1.31e-9);
+    while (periods.size() < 45) periods.push_back(1.40e-9);
     periods.push_back(first_short);
     periods.push_back(second_short);
     return periods;
@@ -126,7 +129,7 @@ int main(int argc, char** argv) {
     const auto late = droop_periods(1.24e-9, 1.235e-9);
     std::string folder = work + "/shorter_last";
     write_droop(folder, late);
-    Result result = run(tool + " " + folder + " --step 300n --release 340n");
+    Result result = run(tool + " " + folder + " --step 300n --release 360n");
     checker.succeeds(result, "shorter period last");
     checker.figure(result, "t_lock_ps", 1250, 1e-3, "shorter period last");
     checker.figure(result, "t2_ps", 1300, 1e-3, "shorter period last");
@@ -142,6 +145,11 @@ int main(int argc, char** argv) {
     checker.figure(result, "chain_droop_delay_ps", 335.5, 1e-3, "shorter period last, chain");
     checker.figure(result, "cell_stretch_pct", 100 * (335.5 / 305 - 1), 1e-4,
                    "shorter period last, chain");
+    checker.figure(result, "chain_droop_launches", 57, 0, "shorter period last, chain");
+    checker.figure(result, "t_settled_ps", 1400, 1e-3, "shorter period last, settled");
+    checker.figure(result, "settled_stretch_pct", 12, 1e-4, "shorter period last, settled");
+    checker.figure(result, "settled_to_cell_ratio", 12 / (100 * (335.5 / 305 - 1)), 1e-4,
+                   "shorter period last, settled against the chain");
 
     // SHORTER PERIOD FIRST
     const auto early = droop_periods(1.235e-9, 1.24e-9);
@@ -157,7 +165,7 @@ int main(int argc, char** argv) {
     // NO SHORT PERIOD
     folder = work + "/no_short";
     write_droop(folder, droop_periods(1.25e-9, 1.26e-9));
-    result = run(tool + " " + folder + " --step 300n --release 340n");
+    result = run(tool + " " + folder + " --step 300n --release 360n");
     checker.figure(result, "short_pct", 0, 1e-9, "no period shorter than locked");
     checker.figure(result, "release_short_pct", 0, 1e-9, "no period shorter than locked");
 
@@ -175,9 +183,10 @@ int main(int argc, char** argv) {
     faster.fall_after = 279e-12;
     folder = work + "/chain_faster";
     write_droop(folder, late, 0, faster);
-    result = run(tool + " " + folder + " --step 300n --release 340n");
+    result = run(tool + " " + folder + " --step 300n --release 360n");
     checker.figure(result, "cell_stretch_pct", 100 * (274.5 / 305 - 1), 1e-4,
                    "a faster chain gives a negative stretch");
+    checker.absent(result, "settled_to_cell_ratio", "no ratio against a chain that speeds up");
 
     // INPUTS THAT CANNOT BE MEASURED
     folder = work + "/chain_swapped";
@@ -192,6 +201,10 @@ int main(int argc, char** argv) {
     checker.fails(run(tool + " " + work + "/shorter_last --step 1000n"), "step after the file");
     checker.fails(run(tool + " " + work + "/shorter_last --step 300n --release 200n"),
                   "release before the step");
+    checker.fails(run(tool + " " + work + "/shorter_last --step 300n --release 335n"),
+                  "droop shorter than the 40 ns before its settled window");
+    checker.fails(run(tool + " " + work + "/shorter_last --step 300n --release 600n"),
+                  "release after the file");
     folder = work + "/late_start";
     write_droop(folder, late, 150e-9);
     checker.fails(run(tool + " " + folder + " --step 300n"),

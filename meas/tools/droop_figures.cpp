@@ -6,9 +6,9 @@ using namespace measure;
 
 namespace {
 
-constexpr double lock_window = 160e-9;  // s before the step
-constexpr double chain_margin = 2e-9;    // s, last launch before the step
-constexpr double chain_window = 2e-9;    // s of launches once the supply is down
+constexpr double lock_window = 160e-9;   // s before the step
+constexpr double chain_margin = 2e-9;     // s, last launch before a supply edge
+constexpr double settle_delay = 40e-9;    // s from the step to the settled window
 
 // Crossings of half the supply at each instant, so that the smaller swing in the droop does not
 // shift the measured delay.
@@ -19,10 +19,15 @@ std::vector<Crossing> half_supply_crossings(const Trace& signal, const Trace& su
     return crossings(relative, 0.0, window);
 }
 
+struct ChainDelay {
+    double delay;
+    int launches;
+};
+
 // Mean delay through the chain of the launches in the window, the mean of rising and falling
 // edges taken apart so that an odd count of either does not bias it.
-double chain_delay(const std::vector<Crossing>& first, const std::vector<Crossing>& last, Window window,
-                   const std::string& what) {
+ChainDelay chain_delay(const std::vector<Crossing>& first, const std::vector<Crossing>& last, Window window,
+                       const std::string& what) {
     double sum[2] = {0, 0};
     int count[2] = {0, 0};
     for (const Crossing& launch : first) {
@@ -43,7 +48,7 @@ double chain_delay(const std::vector<Crossing>& first, const std::vector<Crossin
     }
     if (count[0] == 0 || count[1] == 0)
         throw Error("the chain has no rising or no falling launch " + what);
-    return 0.5 * (sum[0] / count[0] + sum[1] / count[1]);
+    return {0.5 * (sum[0] / count[0] + sum[1] / count[1]), count[0] + count[1]};
 }
 
 void droop_figures(const std::vector<std::string>& args, std::ostream& out) {
@@ -80,6 +85,7 @@ void droop_figures(const std::vector<std::string>& args, std::ostream& out) {
     if (waveform.start() > step - lock_window)
         throw Error("droop.txt starts after 160 ns before the step");
     if (waveform.end() <= step) throw Error("droop.txt ends before the step");
+    if (have_release && waveform.end() <= release) throw Error("droop.txt ends before the release");
 
     // LOCKED PERIOD
     const Window locked{step - lock_window, step};
@@ -105,13 +111,30 @@ void droop_figures(const std::vector<std::string>& args, std::ostream& out) {
                  std::max(0.0, 100 * (1 - periods_after[shortest] / lock_period)));
     print_figure(out, "short_at_ns", after[shortest] * 1e9);
 
+    // SETTLED STRETCH
+    // The ring keeps slowing while vring settles, so the mean period from 40 ns after the step to
+    // the release is judged as well as the second period.
+    const double droop_end = have_release ? release : waveform.end();
+    if (!(droop_end > step + settle_delay))
+        throw Error("the droop ends within 40 ns of the step, so it has no settled window");
+    const auto settled_edges = edges(clock, level, Edge::rising, {step + settle_delay, droop_end});
+    if (settled_edges.size() < 3)
+        throw Error(std::to_string(settled_edges.size()) +
+                    " rising edges of v(clk_out) from 40 ns after the step to the release, 3 are needed");
+    const double settled_period = mean_period(settled_edges);
+    const double settled_stretch = 100 * (settled_period / lock_period - 1);
+    print_figure(out, "t_settled_ps", settled_period * 1e12);
+    print_figure(out, "settled_stretch_pct", settled_stretch);
+
     // SUPPLY STEP
     const double locked_supply = time_average(supply, locked);
-    const double lowest_supply = swing(supply, {step, have_release ? release : waveform.end()}).low;
+    const double lowest_supply = swing(supply, {step, droop_end}).low;
     print_figure(out, "vdd_step_mv", 1e3 * (locked_supply - lowest_supply));
 
     // KIT CELL CHAIN
-    // The droop's launches start once the supply is within a tenth of the step of its low.
+    // The droop's launches run from the supply's arrival within a tenth of the step of its low
+    // to 2 ns before the release. One launch resolves the delay of ten cells to a few time steps,
+    // so the figure is a mean over every launch in the droop.
     const Trace chain_first = trace(waveform, "v(chain1)");
     const Trace chain_last = trace(waveform, "v(chain11)");
     const Window whole_file{waveform.start(), waveform.end()};
@@ -125,13 +148,21 @@ void droop_figures(const std::vector<std::string>& args, std::ostream& out) {
             settled = supply.time[i];
             break;
         }
-    const double delay_locked =
+    if (settled < 0) throw Error("the supply never comes within a tenth of the step of its low");
+    const ChainDelay locked_chain =
         chain_delay(launches, arrivals, {step - lock_window, step - chain_margin}, "before the step");
-    const double delay_droop =
-        chain_delay(launches, arrivals, {settled, settled + chain_window}, "in the droop");
-    print_figure(out, "chain_delay_ps", delay_locked * 1e12);
-    print_figure(out, "chain_droop_delay_ps", delay_droop * 1e12);
-    print_figure(out, "cell_stretch_pct", 100 * (delay_droop / delay_locked - 1));
+    const ChainDelay droop_chain =
+        chain_delay(launches, arrivals, {settled, droop_end - chain_margin}, "in the droop");
+    const double cell_stretch = 100 * (droop_chain.delay / locked_chain.delay - 1);
+    print_figure(out, "chain_delay_ps", locked_chain.delay * 1e12);
+    print_figure(out, "chain_droop_delay_ps", droop_chain.delay * 1e12);
+    print_figure(out, "chain_launches", locked_chain.launches);
+    print_figure(out, "chain_droop_launches", droop_chain.launches);
+    print_figure(out, "cell_stretch_pct", cell_stretch);
+    if (cell_stretch > 0)
+        print_figure(out, "settled_to_cell_ratio", settled_stretch / cell_stretch);
+    else
+        out << "settled_to_cell_ratio left out: the chain does not slow in the droop\n";
 
     // RELEASE
     if (have_release) {

@@ -69,27 +69,41 @@ int main(int argc, char** argv) {
     checker.fails(run(tool + " tau " + clock + " 'v(clk_int)' 30e-9 60e-9"), "a step window past the run");
 
     // RAIL LAG
-    // The frequency falls from 800 to 720 MHz at 20.5 ns with a 0.8 ns first-order lag.
-    std::vector<double> ring_rising, ring_falling;
-    double phase = 0, t = 0, step = 1e-12;
-    double next = 1;
-    while (t < 45e-9) {
-        double f = t < 20.5e-9 ? 800e6 : 720e6 + 80e6 * std::exp(-(t - 20.5e-9) / 0.8e-9);
-        phase += f * step;
-        t += step;
-        if (phase >= next - 0.5 && ring_falling.size() < ring_rising.size()) ring_falling.push_back(t);
-        if (phase >= next) {
-            ring_rising.push_back(t);
-            next += 1;
+    // The frequency falls by a tenth at the step with a first-order lag: 800 to 720 MHz at
+    // 20.5 ns with 0.8 ns in a 45 ns run, and 400 to 360 MHz at 33 ns with 1.6 ns in an 85 ns
+    // run, as the block run sizes it in ring cycles.
+    const auto ring_step = [](double f_before, double step_time, double lag, double end) {
+        std::vector<double> ring_rising, ring_falling;
+        double phase = 0, t = 0, time_step = 1e-12;
+        double next = 1;
+        while (t < end) {
+            double f = t < step_time ? f_before : 0.9 * f_before + 0.1 * f_before * std::exp(-(t - step_time) / lag);
+            phase += f * time_step;
+            t += time_step;
+            if (phase >= next - 0.5 && ring_falling.size() < ring_rising.size()) ring_falling.push_back(t);
+            if (phase >= next) {
+                ring_rising.push_back(t);
+                next += 1;
+            }
         }
-    }
-    if (ring_falling.size() < ring_rising.size()) ring_rising.pop_back();
+        if (ring_falling.size() < ring_rising.size()) ring_rising.pop_back();
+        return clock_wave(ring_rising, ring_falling, 30e-12, 0, 1.8, 0, end);
+    };
     const std::string rail = work + "/rail.txt";
-    write_waveform(rail, {"v(clk_int)"}, {clock_wave(ring_rising, ring_falling, 30e-12, 0, 1.8, 0, 45e-9)}, 10e-12);
+    write_waveform(rail, {"v(clk_int)"}, {ring_step(800e6, 20.5e-9, 0.8e-9, 45e-9)}, 10e-12);
     result = run(tool + " rail " + rail + " 'v(clk_int)' 20.5e-9");
     checker.succeeds(result, "rail step");
     checker.near(value(result), 0.8e-9, 0.05e-9, "rail lag");
     checker.fails(run(tool + " rail " + clock + " 'v(clk_int)' 20.5e-9"), "a ring that speeds up after the step");
+
+    const std::string slow_rail = work + "/slow_rail.txt";
+    write_waveform(slow_rail, {"v(clk_int)"}, {ring_step(400e6, 33e-9, 1.6e-9, 85e-9)}, 10e-12);
+    result = run(tool + " rail " + slow_rail + " 'v(clk_int)' 33e-9");
+    checker.succeeds(result, "rail step of a 400 MHz ring");
+    checker.near(value(result), 1.6e-9, 0.1e-9, "rail lag of a 400 MHz ring");
+    checker.fails(run(tool + " rail " + slow_rail + " 'v(clk_int)' 8e-9"), "a step with too few ring cycles before it");
+    write_waveform(slow_rail, {"v(clk_int)"}, {ring_step(400e6, 33e-9, 1.6e-9, 45e-9)}, 10e-12);
+    checker.fails(run(tool + " rail " + slow_rail + " 'v(clk_int)' 33e-9"), "a run that ends too few ring cycles after the step");
 
     // EDGE TIMES
     result = run(tool + " edges " + clock + " 'v(clk_int)'");

@@ -63,20 +63,32 @@ void tau(const std::vector<std::string>& args, std::ostream& out) {
 }
 
 // Phase that the ring gains over an instant change of frequency, divided by that change: the
-// time constant of a first-order lag, without resolving single cycles.
+// time constant of a first-order lag, without resolving single cycles. The windows are counted in
+// ring cycles, so a slow ring is judged as a fast one: the last 7 periods before the step and the
+// last 8 of the run, at least 8 cycles after the step.
+constexpr double rail_start = 5e-9;     // s, the ring's start is left out
+constexpr std::size_t rail_before = 8;  // edges before the step
+constexpr std::size_t rail_after = 9;   // edges at the end of the run
+constexpr std::size_t rail_settle = 8;  // edges from the step to the end window
+
 void rail(const std::vector<std::string>& args, std::ostream& out) {
     if (args.size() != 4) throw Error("usage: model_tables rail WAVE COLUMN STEP");
     const Trace clock = trace(read_waveform(args[1]), args[2]);
     const double step = parse_number(args[3]);
     const double end = clock.time.back();
-    const auto rising = rising_edges(clock, {5e-9, end});
-    if (rising.size() < 20) throw Error("too few ring edges for the rail response");
-    std::vector<double> before_edges, after_edges;
-    for (double t : rising) {
-        if (t < step && t > step - 8e-9) before_edges.push_back(t);
-        if (t > end - 10e-9) after_edges.push_back(t);
-    }
-    if (before_edges.size() < 3 || after_edges.size() < 3) throw Error("too few edges around the supply step");
+    if (!(step > rail_start && step < end)) throw Error("the supply step lies outside the run");
+    const auto rising = rising_edges(clock, {rail_start, end});
+    const auto first_after = std::upper_bound(rising.begin(), rising.end(), step);
+    const std::size_t before_count = static_cast<std::size_t>(first_after - rising.begin());
+    const std::size_t after_count = rising.size() - before_count;
+    if (before_count < rail_before)
+        throw Error(std::to_string(before_count) + " ring edges before the supply step, " +
+                    std::to_string(rail_before) + " are needed");
+    if (after_count < rail_settle + rail_after)
+        throw Error(std::to_string(after_count) + " ring edges after the supply step, " +
+                    std::to_string(rail_settle + rail_after) + " are needed");
+    const std::vector<double> before_edges(first_after - rail_before, first_after);
+    const std::vector<double> after_edges(rising.end() - rail_after, rising.end());
     const double f_before = frequency(before_edges), f_after = frequency(after_edges);
     if (!(f_before > f_after * 1.001)) throw Error("the ring does not slow after the supply step");
     // The phase at the step runs on from the last edge before it at the old frequency, because

@@ -151,9 +151,10 @@ or past the reference edges in `loop.txt` makes the tool fail.
 
 ## droop_figures
 
-`droop_figures DIR --step T0 [--release T1]` reads `droop.txt` (columns `v(clk_out)` and `v(vdd)`
-by name). T0 is the time the supply step begins. Period k after the step runs from the k-th to
-the (k+1)-th rising edge at or after T0.
+`droop_figures DIR --step T0 [--release T1]` reads `droop.txt` (columns `v(clk_out)`, `v(vdd)`,
+`v(chain1)` and `v(chain11)` by name). T0 is the time the supply step begins. Period k after the
+step runs from the k-th to the (k+1)-th rising edge at or after T0. The droop lasts to T1, or to
+the end of the file when no release is given, and a file that ends before T1 fails.
 
 | Figure | Definition |
 |---|---|
@@ -162,8 +163,19 @@ the (k+1)-th rising edge at or after T0.
 | drop_pct | 100 (1 - T_lock / T_2) |
 | short_pct | Largest of 0 and 100 (1 - T_k / T_lock) over every period after T0 |
 | short_at_ns | Start of the shortest period after T0 |
+| t_settled_ps | Mean clk_out period over the rising edges from T0 + 40 ns to T1 (at least 3) |
+| settled_stretch_pct | 100 (T_settled / T_lock - 1) |
 | vdd_step_mv | Mean v(vdd) over the 160 ns before T0 less its lowest value from T0 to T1 (or to the end) |
+| chain_delay_ps | Mean delay of the kit chain over the launches from T0 - 160 ns to T0 - 2 ns |
+| chain_droop_delay_ps | The same over the launches from the supply's arrival within a tenth of the step of its low to T1 - 2 ns |
+| chain_launches, chain_droop_launches | Launches behind each of the two delays |
+| cell_stretch_pct | 100 (chain_droop_delay / chain_delay - 1) |
+| settled_to_cell_ratio | settled_stretch_pct / cell_stretch_pct, left out with a note when the chain does not slow |
 | release_short_pct | As short_pct, over the periods that start at or after T1 (only with --release) |
+
+A droop of 40 ns or less has no settled window and fails. The chain delay is taken from chain1
+to chain11 at half the supply of each instant, for rising and falling launches apart, and the
+two means are averaged. A launch whose arrival is missing or over 1 ns late fails the tool.
 
 ## Tests
 
