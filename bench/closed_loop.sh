@@ -553,7 +553,7 @@ fi
 # KIT CELL CHAIN
 # Ten kit inverters on the drooping supply show how much the logic that this clock times slows
 # under the same step. A kit inverter on the steady supply shapes the source into real edges, and
-# the last inverter is loaded by one more. The source launches an edge every 2 ns from 40 ns
+# the last inverter is loaded by one more. The source launches an edge every 2 ns from 160 ns
 # before the step to the release. A single launch scatters by several percent with the time
 # step, so droop_figures takes the mean over every launch before the step and in the droop.
 chain=""
@@ -562,7 +562,7 @@ if [ "$entry" = droop ]; then
     chain_source=$(awk -v t0="$droop_s" -v t1="$release_s" -v v="$vdd" -v e="$end_s" 'BEGIN {
         printf "pwl(time, 0, 0"
         level = 0
-        for (t = t0 - 39.75e-9; t < t1 - 1e-9; t += 2e-9) {
+        for (t = t0 - 159.75e-9; t < t1 - 1e-9; t += 2e-9) {
             printf ",\n+ %.6e, %s, %.6e, %s", t - 50e-12, level * v, t + 50e-12, (1 - level) * v
             level = 1 - level
         }

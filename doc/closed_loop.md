@@ -45,17 +45,26 @@ cycles and steps it back up.
 | loop | tables_cpu_min | CPU time of the block runs for the model, ngspice included |
 | droop | drop_pct | 1 - T_lock / T2, with T2 the second period after the step |
 | droop | short_pct | Largest shortening of a period after the step against T_lock |
+| droop | settled_stretch_pct | Mean period from 40 ns after the step to the release against T_lock, minus one |
 | droop | cell_stretch_pct | Delay of ten kit inverters on the drooping supply in the droop against before it, minus one |
+| droop | settled_to_cell_ratio | settled_stretch_pct / cell_stretch_pct |
+| droop | chain_launches, chain_droop_launches | Launches of the kit chain behind its delay before and in the droop |
 | both | transient_cpu_min, ring_points_cpu_min | CPU time of the closed-loop transient and of the ring points |
 | both | transient_cycles | Reference cycles simulated in the closed-loop transient |
 
 The kit cell chain is a `sky130_fd_sc_hd__inv_1` on the steady supply, driven through 1 kOhm by
-a source that launches an edge every 1 ns from 20 ns before the step to 4 ns after it, then
-twelve `inv_1` on the drooping supply. The delay from the first to the eleventh of these is
-read at half the supply of that instant, for rising and falling launches apart, and averaged
-over the launches before the step and over those of the 2 ns after the supply has come within a
-tenth of the step of its low. The chain shows how much the
-logic that this clock times slows under the same step, so drop_pct can be read against it.
+a source that launches an edge every 2 ns from 40 ns before the step to the release, then twelve
+`inv_1` on the drooping supply. The delay from the first to the eleventh of these is read at half
+the supply of that instant, for rising and falling launches apart. It is averaged over the
+launches of the 160 ns before the step (18 of them) and over those from the supply's arrival
+within a tenth of the step of its low to 2 ns before the release (239). A single launch
+scatters by several percent, because the step resolves an inverter delay of 31 to 48 ps to a
+few points. The chain shows how much the logic that this clock times slows under the same step,
+so drop_pct and settled_stretch_pct can be read against it.
+
+The drop in the second period is not the whole stretch. The ring goes on slowing for about
+40 ns after the step, so the droop entry also prints the mean period from 40 ns after the step
+to the release, and our own row droop_settled_high holds that stretch to 12 %.
 
 ## Results
 
