@@ -26,6 +26,10 @@ Each run measures again what it needs at its corner and shares nothing with othe
    compares the two with `agree_figures` (see Model agreement). A failed block run fails the
    bench.
 
+CI runs both entries at N = 16. A run by hand can set another ratio of 8 to 16 in the
+environment (`CLOSED_LOOP_RATIO=8 signoff sim signoff/aclk.toml loop --corner tt`), and the band,
+preset, K, logic build and model replay follow it.
+
 The loop run moves every reference edge from cycle 6 on earlier by three ring periods, so the
 ring starts three counts behind from a code at least 1 % slow. The droop run steps the supply
 down 90 mV with a 1 ns edge a quarter period after the reference edge of cycle 24, holds it 24
@@ -56,8 +60,8 @@ The kit cell chain is a `sky130_fd_sc_hd__inv_1` on the steady supply, driven th
 a source that launches an edge every 2 ns from 40 ns before the step to the release, then twelve
 `inv_1` on the drooping supply. The delay from the first to the eleventh of these is read at half
 the supply of that instant, for rising and falling launches apart. It is averaged over the
-launches of the 160 ns before the step (18 of them) and over those from the supply's arrival
-within a tenth of the step of its low to 2 ns before the release (239). A single launch
+launches of the 160 ns before the step (79 of them) and over those from the supply's arrival
+within a tenth of the step of its low to 2 ns before the release (238). A single launch
 scatters by several percent, because the step resolves an inverter delay of 31 to 48 ps to a
 few points. The chain shows how much the logic that this clock times slows under the same step,
 so drop_pct and settled_stretch_pct can be read against it.
@@ -149,7 +153,8 @@ is measured on the `aclk` top at every code the loop can reach:
 - `agreement_tables` writes `tables/` in the run folder while the transient runs. Its CPU time is
   printed as tables_cpu_min and is not part of transient_cpu_min.
 - The DAC is measured at VDD at every 4th code and at every code of the loop, and the DAC filter
-  and the rail as in the model's own tables. The dco alone is tuned at every 32nd code of the
+  and the rail as in the model's own tables. The rail run is at the preset code and is sized in
+  cycles of the preset's frequency (see the failure note on the rail run for a slow ring). The dco alone is tuned at every 32nd code of the
   loop's band and at codes 0 and 255 of the other two, which the model needs but the replay
   never uses.
 - The loop's codes run from one above the preset down by the wide gear's proportional step at
