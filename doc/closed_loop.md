@@ -129,6 +129,34 @@ Since 90f1f25 the wide gear takes the narrow Kp in lock (a7cabc0) and the tuning
 tables uses the loop deck's trtol of 7 (d04cc83). We have not shown which of the two brought the
 figure down, nor that the next run will keep it.
 
+## Settled stretch, kit chain and a loop run at N = 8
+
+The droop entry gained the settled stretch and the kit chain over every launch in the droop, and
+the rail run of the tables is sized in ring cycles (failure notes on the settled droop stretch,
+on the kit chain from two launches and on the rail run for a slow ring). These runs are
+`signoff sim signoff/aclk.toml BENCH --corner CORNER` on the schematic, at commit 4fcde1f,
+with the figures of the clean-clone CI run of 9053cab as the runs before.
+
+| Droop entry | tt before | tt | ss_hot before | ss_hot |
+|---|---|---|---|---|
+| drop_pct | 10.07 | 10.20 | 9.38 | 9.27 |
+| short_pct | 0.43 | 0.38 | 0.18 | 0.17 |
+| settled_stretch_pct (at most 12 by our own row) | 14.77 (read again from the waveform) | 14.77 | | 14.14 |
+| cell_stretch_pct, launches before and in the droop | 8.21, 18 and 2 | 7.36, 79 and 238 | 10.03, 18 and 2 | 9.79, 79 and 238 |
+| settled_to_cell_ratio | | 2.01 | | 1.44 |
+| Transient, ring points (CPU-min) | 8.70, 1.85 | 8.05, 1.86 | 8.18, 1.12 | 6.51, 1.05 |
+
+The tt figures before are from a run of beba246 on this machine, which gave the CI run's figures
+to every printed digit. The settled stretch misses our own 12 % at both corners. The droop at
+ff_cold was not run again in this round.
+
+The loop entry at N = 8 and tt (run n8_loop_tt, `CLOSED_LOOP_RATIO=8`, not part of CI) took band
+0, code 113 at 395.67 MHz (1.08 % slow), K 0.0299 counts per LSB and GAIN 31. Its rail run at the
+preset lasted 89.9 ns and gave a lag of 0.425 ns. The run locked at cycle 21, held the narrow gear
+25 cycles at the end and gave ferr16_pct 0.231 %, power_mw 0.535 and agree_pct 2.61 (gap 0.084
+of a peak of 3.21 cycles). The transient took 5.21 CPU-minutes, the ring points 1.22 and the
+block tables 3.63. Every loop row that the bench prints was met at N = 8.
+
 ## Model agreement
 
 `agree_figures LOOP_WAVEFORM MODEL_RING MODEL_REFERENCE --ratio N [--from T]` compares the

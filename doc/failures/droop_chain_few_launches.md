@@ -31,6 +31,8 @@ Droop bench, schematic (`signoff sim signoff/aclk.toml droop --corner CORNER`):
 | tt | beba246 (before) | 18, 2 | 8.21 |
 | tt | new_droop_tt (d3b5d46, launches from 40 ns before the step) | 19, 238 | 7.39 |
 | tt | new2_droop_tt (4fcde1f) | 79, 238 | 7.36 |
+| ss_hot | clean-clone CI run of 9053cab (before) | 18, 2 | 10.03 |
+| ss_hot | new2_droop_ss_hot (4fcde1f) | 79, 238 | 9.79 |
 
 The chain's launches change the time steps of the whole deck, so single periods of the ring
 move as well. drop_pct read 10.07 % before and 10.21 and 10.20 % after, and short_pct 0.43 %
