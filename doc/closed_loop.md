@@ -159,7 +159,7 @@ block tables 3.63. Every loop row that the bench prints was met at N = 8.
 
 The loop entry at N = 16 and tt (run new_loop_tt) gave the CI run's figures to every printed
 digit: lock at cycle 24, ferr16_pct 0.0407 %, 22 cycles in the narrow gear, power_mw 0.940 and
-agree_pct 6.82. Its rail run at the preset lasted 49.4 ns and gave a lag of 0.353 ns. The
+agree_pct 6.82. Its rail run at the preset lasted 49.5 ns and gave a lag of 0.353 ns. The
 transient took 6.64 CPU-minutes, the ring points 1.28 and the block tables 3.01.
 
 ## Model agreement
