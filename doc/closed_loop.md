@@ -137,18 +137,25 @@ on the kit chain from two launches and on the rail run for a slow ring). These r
 `signoff sim signoff/aclk.toml BENCH --corner CORNER` on the schematic, at commit 4fcde1f,
 with the figures of the clean-clone CI run of 9053cab as the runs before.
 
-| Droop entry | tt before | tt | ss_hot before | ss_hot |
-|---|---|---|---|---|
-| drop_pct | 10.07 | 10.20 | 9.38 | 9.27 |
-| short_pct | 0.43 | 0.38 | 0.18 | 0.17 |
-| settled_stretch_pct (at most 12 by our own row) | 14.77 (read again from the waveform) | 14.77 | | 14.14 |
-| cell_stretch_pct, launches before and in the droop | 8.21, 18 and 2 | 7.36, 79 and 238 | 10.03, 18 and 2 | 9.79, 79 and 238 |
-| settled_to_cell_ratio | | 2.01 | | 1.44 |
-| Transient, ring points (CPU-min) | 8.70, 1.85 | 8.05, 1.86 | 8.18, 1.12 | 6.51, 1.05 |
+| Droop entry | tt before | tt | ss_hot before | ss_hot | ff_cold before | ff_cold |
+|---|---|---|---|---|---|---|
+| drop_pct | 10.07 | 10.20 | 9.38 | 9.27 | 8.73 | 9.36 |
+| short_pct | 0.43 | 0.38 | 0.18 | 0.17 | 0.62 | 0.98 |
+| settled_stretch_pct (at most 12 by our own row) | 14.77 | 14.77 | | 14.14 | | 12.69 |
+| cell_stretch_pct | 8.21 | 7.36 | 10.03 | 9.79 | 8.09 | 8.90 |
+| Launches before and in the droop | 18, 2 | 79, 238 | 18, 2 | 79, 238 | 18, 2 | 79, 238 |
+| settled_to_cell_ratio | | 2.01 | | 1.44 | | 1.43 |
+| Transient, ring points (CPU-min) | 8.70, 1.85 | 8.05, 1.86 | 8.18, 1.12 | 6.51, 1.05 | 10.72, 2.27 | 8.21, 1.86 |
 
 The tt figures before are from a run of beba246 on this machine, which gave the CI run's figures
-to every printed digit. The settled stretch misses our own 12 % at both corners. The droop at
-ff_cold was not run again in this round.
+to every printed digit, and its settled stretch was read again from that run's waveform. The
+settled stretch misses our own 12 % at every corner.
+
+The kit chain sits on the ideal drooping supply and cannot load the ring, so the moves of
+drop_pct and short_pct come from the time steps that its launches add to the deck. At ff_cold
+short_pct rose from 0.62 to 0.98 %, at the release (release_short_pct 0.98 %), within 0.02 % of
+the row's 1 %. That margin is numerical as much as it is the circuit's, and it was not traced
+further in this round.
 
 The loop entry at N = 8 and tt (run n8_loop_tt, `CLOSED_LOOP_RATIO=8`, not part of CI) took band
 0, code 113 at 395.67 MHz (1.08 % slow), K 0.0299 counts per LSB and GAIN 31. Its rail run at the

@@ -33,7 +33,11 @@ Droop bench, schematic (`signoff sim signoff/aclk.toml droop --corner CORNER`):
 | tt | new2_droop_tt (4fcde1f) | 79, 238 | 7.36 |
 | ss_hot | clean-clone CI run of 9053cab (before) | 18, 2 | 10.03 |
 | ss_hot | new2_droop_ss_hot (4fcde1f) | 79, 238 | 9.79 |
+| ff_cold | clean-clone CI run of 9053cab (before) | 18, 2 | 8.09 |
+| ff_cold | new2_droop_ff_cold (4fcde1f) | 79, 238 | 8.90 |
 
 The chain's launches change the time steps of the whole deck, so single periods of the ring
 move as well. drop_pct read 10.07 % before and 10.21 and 10.20 % after, and short_pct 0.43 %
-before and 0.33 and 0.38 % after, at tt. The settled stretch moved by less than 0.01 %.
+before and 0.33 and 0.38 % after, at tt. The settled stretch moved by less than 0.01 %. At
+ff_cold short_pct rose from 0.62 to 0.98 % against the row's 1 %, at the release, which we have
+not traced further.

@@ -15,8 +15,9 @@ and their ratio, and our own row droop_settled_high holds it to 12 %.
 |---|---|---|---|---|---|
 | tt | new2_droop_tt (4fcde1f) | 10.20 | 14.77 | 7.36 | 2.01 |
 | ss_hot | new2_droop_ss_hot (4fcde1f) | 9.27 | 14.14 | 9.79 | 1.44 |
+| ff_cold | new2_droop_ff_cold (4fcde1f) | 9.36 | 12.69 | 8.90 | 1.43 |
 
-All figures are from the droop bench on the schematic. The row misses at both corners run. It is a figure of
+All figures are from the droop bench on the schematic. The row misses at every corner. It is a figure of
 the dco and DAC, which this round of the benches did not change.
 
 ## Cause
