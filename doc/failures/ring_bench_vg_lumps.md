@@ -75,3 +75,8 @@ depending on where the run ended (27 to 70 ns after the step), against 0.31 to 0
 source, because the settled frequency still wanders by about 0.1 %. The
 coupling of the supply into vg is not in the model. That is a gap in the model's equations, not
 in the bench, and it is left open here.
+
+The model bench at tt on 4fcde1f (run new_model_tt, tuning and chords unchanged, rail run sized
+in ring cycles, schematic) gave model_gain_chord 3.93 % and a rail lag of 0.356 ns, and every
+model row printed the figure of the clean-clone CI run of 9053cab. Its block runs took 312.6
+CPU-seconds.
