@@ -26,6 +26,10 @@ Each run measures again what it needs at its corner and shares nothing with othe
    compares the two with `agree_figures` (see Model agreement). A failed block run fails the
    bench.
 
+CI runs both entries at N = 16. A run by hand can set another ratio of 8 to 16 in the
+environment (`CLOSED_LOOP_RATIO=8 signoff sim signoff/aclk.toml loop --corner tt`), and the band,
+preset, K, logic build and model replay follow it.
+
 The loop run moves every reference edge from cycle 6 on earlier by three ring periods, so the
 ring starts three counts behind from a code at least 1 % slow. The droop run steps the supply
 down 90 mV with a 1 ns edge a quarter period after the reference edge of cycle 24, holds it 24
@@ -45,17 +49,26 @@ cycles and steps it back up.
 | loop | tables_cpu_min | CPU time of the block runs for the model, ngspice included |
 | droop | drop_pct | 1 - T_lock / T2, with T2 the second period after the step |
 | droop | short_pct | Largest shortening of a period after the step against T_lock |
+| droop | settled_stretch_pct | Mean period from 40 ns after the step to the release against T_lock, minus one |
 | droop | cell_stretch_pct | Delay of ten kit inverters on the drooping supply in the droop against before it, minus one |
+| droop | settled_to_cell_ratio | settled_stretch_pct / cell_stretch_pct |
+| droop | chain_launches, chain_droop_launches | Launches of the kit chain behind its delay before and in the droop |
 | both | transient_cpu_min, ring_points_cpu_min | CPU time of the closed-loop transient and of the ring points |
 | both | transient_cycles | Reference cycles simulated in the closed-loop transient |
 
 The kit cell chain is a `sky130_fd_sc_hd__inv_1` on the steady supply, driven through 1 kOhm by
-a source that launches an edge every 1 ns from 20 ns before the step to 4 ns after it, then
-twelve `inv_1` on the drooping supply. The delay from the first to the eleventh of these is
-read at half the supply of that instant, for rising and falling launches apart, and averaged
-over the launches before the step and over those of the 2 ns after the supply has come within a
-tenth of the step of its low. The chain shows how much the
-logic that this clock times slows under the same step, so drop_pct can be read against it.
+a source that launches an edge every 2 ns from 40 ns before the step to the release, then twelve
+`inv_1` on the drooping supply. The delay from the first to the eleventh of these is read at half
+the supply of that instant, for rising and falling launches apart. It is averaged over the
+launches of the 160 ns before the step (79 of them) and over those from the supply's arrival
+within a tenth of the step of its low to 2 ns before the release (238). A single launch
+scatters by several percent, because the step resolves an inverter delay of 31 to 48 ps to a
+few points. The chain shows how much the logic that this clock times slows under the same step,
+so drop_pct and settled_stretch_pct can be read against it.
+
+The drop in the second period is not the whole stretch. The ring goes on slowing for about
+40 ns after the step, so the droop entry also prints the mean period from 40 ns after the step
+to the release, and our own row droop_settled_high holds that stretch to 12 %.
 
 ## Results
 
@@ -116,6 +129,46 @@ Since 90f1f25 the wide gear takes the narrow Kp in lock (a7cabc0) and the tuning
 tables uses the loop deck's trtol of 7 (d04cc83). We have not shown which of the two brought the
 figure down, nor that the next run will keep it.
 
+## Settled stretch, kit chain and a loop run at N = 8
+
+The droop entry gained the settled stretch and the kit chain over every launch in the droop, and
+the rail run of the tables is sized in ring cycles (failure notes on the settled droop stretch,
+on the kit chain from two launches and on the rail run for a slow ring). These runs are
+`signoff sim signoff/aclk.toml BENCH --corner CORNER` on the schematic, at commit 4fcde1f,
+with the figures of the clean-clone CI run of 9053cab as the runs before.
+
+| Droop entry | tt before | tt | ss_hot before | ss_hot | ff_cold before | ff_cold |
+|---|---|---|---|---|---|---|
+| drop_pct | 10.07 | 10.20 | 9.38 | 9.27 | 8.73 | 9.36 |
+| short_pct | 0.43 | 0.38 | 0.18 | 0.17 | 0.62 | 0.98 |
+| settled_stretch_pct (at most 12 by our own row) | 14.77 | 14.77 | | 14.14 | | 12.69 |
+| cell_stretch_pct | 8.21 | 7.36 | 10.03 | 9.79 | 8.09 | 8.90 |
+| Launches before and in the droop | 18, 2 | 79, 238 | 18, 2 | 79, 238 | 18, 2 | 79, 238 |
+| settled_to_cell_ratio | | 2.01 | | 1.44 | | 1.43 |
+| Transient, ring points (CPU-min) | 8.70, 1.85 | 8.05, 1.86 | 8.18, 1.12 | 6.51, 1.05 | 10.72, 2.27 | 8.21, 1.86 |
+
+The tt figures before are from a run of beba246 on this machine, which gave the CI run's figures
+to every printed digit, and its settled stretch was read again from that run's waveform. The
+settled stretch misses our own 12 % at every corner.
+
+The kit chain sits on the ideal drooping supply and cannot load the ring, so the moves of
+drop_pct and short_pct come from the time steps that its launches add to the deck. At ff_cold
+short_pct rose from 0.62 to 0.98 %, at the release (release_short_pct 0.98 %), within 0.02 % of
+the row's 1 %. That margin is numerical as much as it is the circuit's, and it was not traced
+further in this round.
+
+The loop entry at N = 8 and tt (run n8_loop_tt, `CLOSED_LOOP_RATIO=8`, not part of CI) took band
+0, code 113 at 395.67 MHz (1.08 % slow), K 0.0299 counts per LSB and GAIN 31. Its rail run at the
+preset lasted 89.9 ns and gave a lag of 0.425 ns. The run locked at cycle 21, held the narrow gear
+25 cycles at the end and gave ferr16_pct 0.231 %, power_mw 0.535 and agree_pct 2.61 (gap 0.084
+of a peak of 3.21 cycles). The transient took 5.21 CPU-minutes, the ring points 1.22 and the
+block tables 3.63. Every loop row that the bench prints was met at N = 8.
+
+The loop entry at N = 16 and tt (run new_loop_tt) gave the CI run's figures to every printed
+digit: lock at cycle 24, ferr16_pct 0.0407 %, 22 cycles in the narrow gear, power_mw 0.940 and
+agree_pct 6.82. Its rail run at the preset lasted 49.5 ns and gave a lag of 0.353 ns. The
+transient took 6.64 CPU-minutes, the ring points 1.28 and the block tables 3.01.
+
 ## Model agreement
 
 `agree_figures LOOP_WAVEFORM MODEL_RING MODEL_REFERENCE --ratio N [--from T]` compares the
@@ -140,7 +193,8 @@ is measured on the `aclk` top at every code the loop can reach:
 - `agreement_tables` writes `tables/` in the run folder while the transient runs. Its CPU time is
   printed as tables_cpu_min and is not part of transient_cpu_min.
 - The DAC is measured at VDD at every 4th code and at every code of the loop, and the DAC filter
-  and the rail as in the model's own tables. The dco alone is tuned at every 32nd code of the
+  and the rail as in the model's own tables. The rail run is at the preset code and is sized in
+  cycles of the preset's frequency (see the failure note on the rail run for a slow ring). The dco alone is tuned at every 32nd code of the
   loop's band and at codes 0 and 255 of the other two, which the model needs but the replay
   never uses.
 - The loop's codes run from one above the preset down by the wide gear's proportional step at
