@@ -17,6 +17,10 @@ check_log() {
         || fail "ngspice reported an error; see $1"
 }
 
+# The run lengths below come from the slowest schematic frequencies of each band and code. The
+# drawn dco runs at 0.75 to 0.8 of them at ss_hot, so every run is stretched by 1/0.7.
+drawn=0.7
+
 # The codes of the sweep are denser in the slow half of each band, where the lock points lie.
 codes="0 64 96 128 160 192 224 240 255"
 
@@ -45,8 +49,8 @@ alter @vs1[pwl] = [ 0 $sel1 1 $sel1 ]
 alter @vs0[pwl] = [ 0 $sel0 1 $sel0 ]
 alter @vst[pwl] = [ 0 0 0.5e-9 0 0.6e-9 $vdd 3.1e-9 $vdd 3.2e-9 0 ]
 let x = $code/255
-let slow = ($stages = 3)*0.85e9 + ($stages = 5)*0.55e9 + ($stages = 7)*0.38e9
-let slowest = ($stages = 3)*4.0e8 + ($stages = 5)*2.2e8 + ($stages = 7)*1.6e8
+let slow = $drawn*(($stages = 3)*0.85e9 + ($stages = 5)*0.55e9 + ($stages = 7)*0.38e9)
+let slowest = $drawn*(($stages = 3)*4.0e8 + ($stages = 5)*2.2e8 + ($stages = 7)*1.6e8)
 let fast = ($stages = 3)*1.8e9 + ($stages = 5)*1.2e9 + ($stages = 7)*0.9e9
 let f_slow = slowest + (slow - slowest)*(1 - x*x)
 let f_fast = 3.5e8 + (fast - 3.5e8)*(1 - x*x)
@@ -73,6 +77,8 @@ ring_change() {
         f_new=$(case $to in 3) echo 4.7e8 ;; 5) echo 2.8e8 ;; 7) echo 1.8e8 ;; esac)
         fast=0.9e9
     fi
+    f_old=$(awk -v f="$f_old" -v d="$drawn" 'BEGIN { printf "%.4g", f * d }')
+    f_new=$(awk -v f="$f_new" -v d="$drawn" 'BEGIN { printf "%.4g", f * d }')
     local from2=0 from1=0 from0=0 to2=0 to1=0 to0=0
     case $from in 3) from2=$vdd ;; 5) from1=$vdd ;; 7) from0=$vdd ;; esac
     case $to in 3) to2=$vdd ;; 5) to1=$vdd ;; 7) to0=$vdd ;; esac
