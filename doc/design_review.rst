@@ -6,7 +6,8 @@ the plan. They worked concrete cases through it by hand and with small cycle-lev
 and reported only faults they could show. The fixes below are part of the architecture we build
 to. A second reading of the plan added cases S1 to S4, and a review of the first closed loop on
 transistors (the landed design, read cell by cell with the logs of its sign-off run) added D1 to
-D7. Each row names the test or run that covers it, or the later work that will. Figures are from
+D7. A review of the logic, model and corners of that loop added E1 to E12, with the dco drawn and
+extracted. Each row names the test or run that covers it, or the later work that will. Figures are from
 the schematic unless a row says model or behavioural ring. Those marked "CI run" come from the
 clean-clone CI run of 9053cab, the sign-off run that `.ci/run` made in a clean clone of that
 commit with an empty HOME. Its dco has slices C and D of the header on high-Vt pfets.
@@ -258,3 +259,104 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
      - Every closed-loop bench fails on a host mismatch or a missing "host: ok". Logic sequence
        test and logic bench case of a write on the first edge after reset (lost, as specified,
        and the write after the ID poll taken).
+   * - E1
+     - f_max of the 3-stage band was 881 MHz on the schematic at ss, -40 C and 1.71 V and 1355 MHz
+       at ss_hot. An extracted ring runs at 0.45 to 0.8 of its schematic, and about half of the
+       3-stage period is the fixed load on stage 1 and n1.
+     - serious
+     - The bare ring was drawn and extracted first. It keeps 0.79 to 0.84 of the schematic with
+       its estimated wire loads and 0.60 to 0.68 of the bare schematic (note on the dco layout).
+       The whole extracted dco keeps 1054 MHz at ss_hot, above 880 MHz, but 630 MHz at ss,
+       -40 C and 1.71 V. There the boost stays off, because its gate sits one follower threshold
+       above vg. Moving loads off stage 1 and gating unused stages reached 1075 MHz on the
+       schematic, but collapsed the 5-to-3 overlap. Not met at the crossing (failure notes on the
+       top of the 3-stage band, schematic and extracted).
+     - range_high of the ring configuration on the extracted dco at three corners; the crossing run
+       on the extracted dco (note on the dco layout).
+   * - E2
+     - The 5-to-3 overlap was 11.31 % at ff, 125 C and 1.71 V and 18.26 % at ss_hot on the
+       schematic, too little for what extraction takes.
+     - serious
+     - Not fixed. Floors that give 25.7 to 47.9 % broke the fine step and two band changes
+       (failure note on the margin of the 5-to-3 overlap). The extracted dco keeps 18.0 % at
+       ss_hot and 23.2 % at tt and ff_cold, above the specification's 10 %.
+     - overlap_5_3 of the ring configuration on the extracted dco at three corners.
+   * - E3
+     - At ss, -40 C the enable latch took the stop out of the 5-stage band 1.1 ns into the low half
+       of stage 1, and a 35.46 % pulse followed.
+     - serious
+     - Not fixed. Five latch and flop arrangements were run by hand, and each broke a start, a
+       stop or the band speed (failure note on the stop at ss and -40 C). On the extracted dco the
+       window's clock nets carry 10 to 13 fF, and some changes out of the 3-stage band no longer
+       stop (failure note on band changes on the extracted dco).
+     - band_change_restart and band_change_pulse of the ring bench on the extracted dco at three
+       corners; the crossing runs.
+   * - E4
+     - A ratio written in hold, in stopped or while counts were discarded was dropped, and the loop
+       restarted from the old code in the wide gear. Relock took 3.1 to 4.9 us.
+     - serious
+     - A write in any state sets a pending flag, and the exit from DISCARD goes through the feed
+       while it is set.
+     - Logic-bench cases of a ratio write in hold and in stopped at N = 12 to 11 and 12 to 10,
+       relock in 0.26 to 0.28 us before the lock walk and within 1.5 us after it (model).
+   * - E5
+     - A droop during GAIN's second count gave a gain of 10 against 63, and the loop locked at 3.9
+       times its gain with no flag.
+     - serious
+     - The measured gain must agree with the DAC search's chord within a factor of 2, its 8-cycle
+       blocks must agree, and the two counts must add up to 128 N within 4.5 N. A failed check
+       measures again, and the third failure sets cal_fail.
+     - Logic-bench cases of a droop in the first and in the second count of GAIN at N = 8 and 16,
+       each reading 0.97 to 1.03 times the undisturbed gain (model).
+   * - E6
+     - Three missing reference edges at N = 12 read as a plausible count, and lor stayed clear.
+       The code moved 1.3 % slow and a false droop was flagged.
+     - major
+     - refmon raises a stale flag after ceil(1.5 N / 4) unchanged samples, and in lock a stale or
+       implausible count is dropped with the loop held. After a loss of reference in lock, the
+       first count of error gets the narrow gain.
+     - Logic-bench gaps of 1 to 4 reference edges at N = 8, 12, 13 and 16 (model), and the model's
+       reference_gap_short.
+   * - E7
+     - The logic bench ran on rings typed in from earlier runs, which once hid a miss.
+     - major
+     - The logic bench runs inside the model bench at each corner on the tables measured in the
+       same run, and prints logic_failures. The typed-in rings stay as a quick test under
+       `make test`.
+     - logic_bench at tt, ss_hot and ff_cold (model.logic_failures).
+   * - E8
+     - The logic maps to about 14,000 cells with 591 flops and no gated clock.
+     - major
+     - Carried to the work on the flow, with the logic's power from the routed design.
+     - Not built yet (flow on the pending list).
+   * - E9
+     - The header's flicker, the locked dither and the supply sensitivity outweigh a random
+       estimate, and none was given apart.
+     - major, stretch
+     - Carried to the jitter estimate.
+     - Not built yet (jitter on the pending list).
+   * - E10
+     - The ring bench drove vg through lumped parts, without the DAC's capacitance to vdd or the
+       boost follower's gate.
+     - minor
+     - The ring bench drives vg from the bias and dac cells. The model's tuning flats stay on a
+       source, because both drives agree within 0.003 % once settled. The rail run stays on a
+       source, because the model adds the DAC's transfer at the drooped supply itself.
+     - model_gain_chord on the dac-driven ring; the ring bench's rows (failure note on the ring
+       bench with vg through lumped parts).
+   * - E11
+     - The stretch grew to 12.9 to 14.9 % as vring settled, while the kit inverter chain slowed
+       8.1 to 10.0 %.
+     - major
+     - The droop bench prints the settled stretch beside the chain's slow-down and their ratio, and
+       our own row droop_settled_high holds it at most 12 %. It is not met, and a fix needs the
+       dco or the DAC (failure note on the settled droop stretch).
+     - droop_settled_high at three corners.
+   * - E12
+     - The model's rail run wanted 20 ring edges in 45 ns and failed under about 500 MHz, and the
+       kit chain's slow-down rested on two launches.
+     - minor
+     - The rail run is sized in ring cycles, and the chain launches every 2 ns from 160 ns before
+       the step to the release.
+     - The loop bench at N = 8 at tt outside CI: lock at cycle 21, ferr16 0.231 % (note on the
+       closed loop). cell_stretch_pct of the droop bench at three corners.
