@@ -298,7 +298,7 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
      - A write in any state sets a pending flag, and the exit from DISCARD goes through the feed
        while it is set.
      - Logic-bench cases of a ratio write in hold and in stopped at N = 12 to 11 and 12 to 10,
-       relock in 0.26 to 0.28 us before the lock walk and within 1.5 us after it (model).
+       each relocking within 1.5 us (model, on the schematic's tables).
    * - E5
      - A droop during GAIN's second count gave a gain of 10 against 63, and the loop locked at 3.9
        times its gain with no flag.
@@ -323,7 +323,8 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
      - The logic bench runs inside the model bench at each corner on the tables measured in the
        same run, and prints logic_failures. The typed-in rings stay as a quick test under
        `make test`.
-     - logic_bench at tt, ss_hot and ff_cold (model.logic_failures).
+     - logic_bench at tt, ss_hot and ff_cold (model.logic_failures): 0 at every corner on the
+       schematic's tables, and 0, 2 and 0 on the extracted dco's (clean-clone CI run of 3c455a0).
    * - E8
      - The logic maps to about 14,000 cells with 591 flops and no gated clock.
      - major

@@ -279,6 +279,36 @@ is 0.65 % short. At tt the boost is off at code 183, so the follower's load does
 run's ring, but the tt droop has not been repeated with the committed cell. The drop at tt
 (11.84 %) is 0.16 % under the droop_drop_high row.
 
+## Drawn and extracted
+
+The dco is drawn by `layout/dco.py` (note on the dco layout). A bare ring of the seven stages,
+the band gates and stage 1's loads, drawn and extracted first, keeps 0.79 to 0.84 of the
+schematic's frequency with its estimated wire loads and 0.60 to 0.68 of the bare schematic, at a
+fixed ring supply at tt, ss_hot and ss at -40 C and 1.71 V (bare-ring runs of the layout note,
+drawing of 8632b4c). The lowest factors are at ss and -40 C and in the 7-stage band.
+
+The whole dco against its schematic, by corner. Schematic figures are from the clean-clone CI
+run of 9053cab (estimated wire loads, ring bench with vg through lumped parts), extracted figures
+from the clean-clone CI run of 3c455a0 (capacitance-only extraction, ring bench with vg from the
+dac cell).
+
+| Figure | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted |
+|---|---|---|---|---|---|---|
+| 7-stage band at code 255 (MHz) | 217 | 148 | 192 | 134 | 264 | 178 |
+| 3-stage band at code 0 (MHz) | 1409 | 1078 | 1355 | 1057 | 1687 | 1272 |
+| Overlap of the 7- and 5-stage bands (%) | 41.5 | 41.3 | 30.7 | 29.8 | 45.2 | 44.5 |
+| Overlap of the 5- and 3-stage bands (%) | 25.2 | 23.3 | 18.3 | 18.1 | 27.0 | 22.5 |
+| Largest fine step at the lock points (%) | 0.456 | 0.430 | 0.408 | 0.575 | 0.483 | 0.471 |
+| Drop in the second cycle after 90 mV (%) | 10.07 | 9.62 | 9.38 | 12.21 | 8.73 | 8.90 |
+| Band changes that restart, of 12 | 12 | 9 | 12 | 8 | 12 | 6 |
+| Narrowest band-change pulse (%) | 42.9 | not measured | 41.5 | not measured | 40.2 | not measured |
+
+The extracted top is 0.77 to 0.78 of the schematic's at the three corners, and 630 MHz at ss,
+-40 C and 1.71 V (0.72 of 881 MHz), where the boost stays off. The band changes that fail are
+traced to the latch window's clock nets, which carry 10 to 13 fF drawn against 2 fF estimated
+(failure note on band changes on the extracted dco). The pulse is not printed while a change
+fails to restart.
+
 ## Open items
 
 - f_max of the 3-stage band is 1354.8 MHz at ss_hot on the schematic (clean-clone CI run of
