@@ -165,19 +165,23 @@ block_dac_table() {
 # block_tuning OUT BAND SUPPLY VG...: the dco with its outbuf and the counter input as load, vg from a
 # stepped source through 20 kOhm, one flat a value in one transient. VG*3 holds that value three
 # flats long, for the slow end of a band. Appends "band vdd vg freq_hz" rows to OUT/tuning.txt.
-# Flats by band (7, 5 and 3 stages): each measures at least one cycle at 170 MHz or above.
+# Windows by band (7, 5 and 3 stages): each measures at least one cycle at 170 MHz or above.
+# Every flat settles for twice its window before the window opens. The extracted ring's own
+# supply node lags a step of vg by about half a period, so a flat that settled for 2 to 3 ns
+# read up to 0.4 % fast after a step of 0.11 V, more than a two-code chord.
 # The first value is held one flat longer before its window, because the ring is still settling
 # from its start there. Without it the first flat of band 1 at ss_hot read 0.04 % slow, a quarter
 # of the step of its code.
-block_flat_ns=(12 10 8)
 block_measure_ns=(9 7 6)
+block_settle_ns=(18 14 12)
 block_tuning() {
     local out=$1 band=$2 supply=$3; shift 3
     local values=("$@")
     local name=tuning_b${band}_${supply}_${block_tag:-run}
     local folder=$out/runs/$name
     mkdir -p "$folder"
-    local flat_ns=${block_flat_ns[$band]} measure_ns=${block_measure_ns[$band]}
+    local measure_ns=${block_measure_ns[$band]}
+    local flat_ns=$((block_settle_ns[band] + measure_ns))
     local first=${values[0]} start_ns
     start_ns=$(block_calc "4 + $flat_ns * $( [ "${first%\**}" = "$first" ] && echo 1 || echo "${first#*\*}")")
     local pwl="" windows="" previous="" at_ns=$start_ns
@@ -243,18 +247,19 @@ DECK
     cat "$folder/rows.txt" >> "$out/tuning.txt"
 }
 
-# Chord measurement window in ns: two cycles and a tenth at 0.9 of the coarse frequency, so it
-# holds two rising edges whatever its phase.
+# Chord measurement window in ns: four cycles and a tenth at 0.9 of the coarse frequency, so it
+# holds four rising edges whatever its phase. Over one period the edges' numerical noise of
+# about 0.2 ps is 2 to 4 % of a two-code chord at 800 MHz.
 block_chord_window() {
     local f
     f=$("$block_bin/aclk_model" frequency "$1" "$2" "$3") || return 1
-    awk -v f="$f" 'BEGIN { printf "%.2f", 2.1e9 / (0.9 * f) }'
+    awk -v f="$f" 'BEGIN { printf "%.2f", 4.1e9 / (0.9 * f) }'
 }
 
 # CODE CHORDS ON TRANSISTORS
 # block_chord OUT BAND SUPPLY SETTLE_NS CODE...: bias, DAC, dco and outbuf in one transient from
 # the operating point at the first code, each code then held for SETTLE_NS plus a measurement
-# window of two cycles. The step is held to 15 ps, because a 20 ps step failed with
+# window of four cycles. The step is held to 15 ps, because a 20 ps step failed with
 # "timestep too small" at a code step at ss_hot. Appends "band code freq_hz" rows to OUT/chords.txt. The codes should rise in
 # small steps of similar size: the filter's residue after a step then shifts both codes of a
 # chord alike.
