@@ -165,7 +165,7 @@ block_dac_table() {
 # block_tuning OUT BAND SUPPLY VG...: the dco with its outbuf and the counter input as load, vg from a
 # stepped source through 20 kOhm, one flat a value in one transient. VG*3 holds that value three
 # flats long, for the slow end of a band. Appends "band vdd vg freq_hz" rows to OUT/tuning.txt.
-# Windows by band (7, 5 and 3 stages): each measures at least one cycle at 170 MHz or above.
+# Windows by band (7, 5 and 3 stages): each holds two rising edges at 222, 286 and 333 MHz or above.
 # Every flat settles for twice its window before the window opens. The extracted ring's own
 # supply node lags a step of vg by about half a period, so a flat that settled for 2 to 3 ns
 # read up to 0.4 % fast after a step of 0.11 V, more than a two-code chord.
@@ -475,8 +475,15 @@ block_join() {
 }
 
 # Flat length for a code before any tuning is known: the slow end of a band gets longer flats.
+# block_scale CODE [BAND]: the extracted 7-stage band at ss_hot runs near 200 MHz at code 160,
+# where its 9 ns window held a single edge, so band 0 lengthens from code 96 on.
 block_scale() {
-    if [ "$1" -ge 224 ]; then echo "*3"; elif [ "$1" -ge 192 ]; then echo "*2"; fi
+    local code=$1 band=${2:-}
+    if [ "$band" = 0 ]; then
+        if [ "$code" -ge 192 ]; then echo "*3"; elif [ "$code" -ge 96 ]; then echo "*2"; fi
+        return
+    fi
+    if [ "$code" -ge 224 ]; then echo "*3"; elif [ "$code" -ge 192 ]; then echo "*2"; fi
 }
 
 # Flat length from the coarse tuning: long enough for two rising edges at 0.8 of the frequency
@@ -520,7 +527,7 @@ block_tables() {
     for band in 0 1 2; do
         values=""
         codes="0 32 64 96 128 160 192 224 255"
-        for code in $codes; do values="$values $(block_vg "$out" "$vdd" $code)$(block_scale $code)"; done
+        for code in $codes; do values="$values $(block_vg "$out" "$vdd" $code)$(block_scale $code $band)"; done
         block_tag=coarse block_spawn "coarse_$band" block_tuning "$out" $band "$vdd" $values
     done
     block_join || { block_fail "a coarse tuning run failed"; return 1; }

@@ -57,15 +57,18 @@ processes at a time, each on one thread.
 | `block_dac`, `block_dac_codes`, `block_dac_table` | bias and DAC, operating points | vg at every 4th code and every code within 3 of a lock code at VDD, every 16th code at the other supplies |
 | `block_filter` | bias, DAC and dco header, 32-code step | DAC filter time constant (63 % point) |
 | `block_tuning` | dco with outbuf, 10 fF counter input and 50 fF output load, vg through 20 kOhm | Frequency on each flat of a stepped vg, in one transient |
-| `block_chord` | bias, DAC, dco and outbuf, codes stepped in one transient | Frequency at code - 1 and code + 1 of each lock code, over two cycles |
+| `block_chord` | bias, DAC, dco and outbuf, codes stepped in one transient | Frequency at code - 1 and code + 1 of each lock code, over four cycles |
 | `block_rail` | dco at the N = 16 lock code, 90 mV supply step with a 1 ns edge | Rail time constant, from the phase the ring gains over an instant change |
 
 The other supplies are VDD +/- 90 mV and 1.71, 1.80 and 1.89 V. Every band is tuned coarsely
 at VDD at every 32nd code. The lock points follow from the coarse tables. Each band that holds
 one is then tuned finely at VDD one code either side of each lock code (the codes of its chord)
 and at the other supplies at every 32nd code from 14 below its lowest lock code to 14 above its
-highest. A flat holds at least two rising edges at 0.8 of the coarse frequency at VDD and at
-0.4 of it at the other supplies, so slow settings get longer flats. The first value of every
+highest. A window holds at least two rising edges at 0.8 of the coarse frequency at VDD and at
+0.4 of it at the other supplies, so slow settings get longer flats. Every flat settles for twice
+its window before the window opens, four periods or more, because the extracted ring's period
+settles after a step of vg with a time constant of about half a period (note on the model gain
+on the extracted dco). The first value of every
 tuning run is held one flat longer before its window, because the ring is still settling from
 its start pulse there. Without that lead-in the first flat of band 1 at ss_hot read 0.04 % slow,
 which put the model's gain 14 % off the chord at code 90 (see the note on the first flat).
