@@ -166,9 +166,10 @@ block_dac_table() {
 # stepped source through 20 kOhm, one flat a value in one transient. VG*3 holds that value three
 # flats long, for the slow end of a band. Appends "band vdd vg freq_hz" rows to OUT/tuning.txt.
 # Windows by band (7, 5 and 3 stages): each holds two rising edges at 222, 286 and 333 MHz or above.
-# Every flat settles for twice its window before the window opens. The extracted ring's own
-# supply node lags a step of vg by about half a period, so a flat that settled for 2 to 3 ns
-# read up to 0.4 % fast after a step of 0.11 V, more than a two-code chord.
+# Every flat settles for twice its window, times block_settle_share, before the window opens.
+# After a step the extracted ring's period takes about four periods to settle, first with vg
+# behind its 20 kOhm and then with a slower tail on the ring's supply, so a flat that settled for
+# 2 to 3 ns read up to 0.4 % fast after a step of 0.11 V, more than a two-code chord.
 # The first value is held one flat longer before its window, because the ring is still settling
 # from its start there. Without it the first flat of band 1 at ss_hot read 0.04 % slow, a quarter
 # of the step of its code.
@@ -180,8 +181,8 @@ block_tuning() {
     local name=tuning_b${band}_${supply}_${block_tag:-run}
     local folder=$out/runs/$name
     mkdir -p "$folder"
-    local measure_ns=${block_measure_ns[$band]}
-    local flat_ns=$((block_settle_ns[band] + measure_ns))
+    local measure_ns=${block_measure_ns[$band]} flat_ns
+    flat_ns=$(block_calc "${block_settle_ns[$band]} * ${block_settle_share:-1} + $measure_ns")
     local first=${values[0]} start_ns
     start_ns=$(block_calc "4 + $flat_ns * $( [ "${first%\**}" = "$first" ] && echo 1 || echo "${first#*\*}")")
     local pwl="" windows="" previous="" at_ns=$start_ns
@@ -559,8 +560,14 @@ block_tables() {
 
     # FINE TUNING, OTHER SUPPLIES, CHORDS
     # Fine flats one code either side of each lock code, the codes of its chord; at the other
-    # supplies every 32nd code from 14 below the band's lowest lock code to 14 above its highest.
-    # Chord flats settle for three filter time constants.
+    # supplies every 32nd code from 14 below the band's lowest lock code to 14 above its highest,
+    # and every 64th code out to codes 0 and 255. The band search reads code 255 at every supply,
+    # and the supply ramp calibrates at 1.71 to 1.89 V, where the lock codes lie far from those at
+    # VDD. Without the outer codes band 1 at ss_hot was tuned at 1.89 V over codes 82 to 112 alone,
+    # its code 255 was extrapolated to 366 MHz, and the band search put N = 8 in band 0, which
+    # cannot reach it. The flats at the other supplies settle for half as long, because their
+    # windows are already sized for 0.4 of the frequency. Chord flats settle for three filter time
+    # constants.
     local supply fine far chord centre settle_ns low high
     settle_ns=$(awk '{ printf "%.1f", 3 * $1 * 1e9 }' "$out/filter_tau.txt")
     for band in 0 1 2; do
@@ -576,14 +583,17 @@ block_tables() {
         high=$(echo $fine | tr ' ' '\n' | tail -1)
         far=$(awk -v a=$((low - 14)) -v b=$((high + 14)) 'BEGIN {
             if (a < 0) a = 0; if (b > 255) b = 255
-            for (c = a; c < b; c += 32) print c; print b }')
+            for (c = 0; c < a - 16; c += 64) print c
+            for (c = a; c < b - 16; c += 32) print c; print b
+            for (c = b + 64; c < 255 - 16; c += 64) print c
+            if (b < 255) print 255 }')
         values=""
         for code in $fine; do values="$values $(block_vg "$out" "$vdd" $code)$(block_flat_scale "$out" $band "$vdd" $code)"; done
         block_tag=fine block_spawn "fine_$band" block_tuning "$out" $band "$vdd" $values
         for supply in $others; do
             values=""
             for code in $far; do values="$values $(block_vg "$out" "$supply" $code)$(block_flat_scale "$out" $band "$supply" $code)"; done
-            block_tag=far block_spawn "far_${band}_$supply" block_tuning "$out" $band "$supply" $values
+            block_settle_share=0.5 block_tag=far block_spawn "far_${band}_$supply" block_tuning "$out" $band "$supply" $values
         done
         block_spawn "chord_$band" block_chord "$out" $band "$vdd" "$settle_ns" $chord
     done

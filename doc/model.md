@@ -62,16 +62,20 @@ processes at a time, each on one thread.
 
 The other supplies are VDD +/- 90 mV and 1.71, 1.80 and 1.89 V. Every band is tuned coarsely
 at VDD at every 32nd code. The lock points follow from the coarse tables. Each band that holds
-one is then tuned finely at VDD one code either side of each lock code (the codes of its chord)
-and at the other supplies at every 32nd code from 14 below its lowest lock code to 14 above its
-highest. A window holds at least two rising edges at 0.8 of the coarse frequency at VDD and at
-0.4 of it at the other supplies, so slow settings get longer flats. Every flat settles for twice
-its window before the window opens, four periods or more, because the extracted ring's period
-settles after a step of vg with a time constant of about half a period (note on the model gain
-on the extracted dco). The first value of every
-tuning run is held one flat longer before its window, because the ring is still settling from
-its start pulse there. Without that lead-in the first flat of band 1 at ss_hot read 0.04 % slow,
-which put the model's gain 14 % off the chord at code 90 (see the note on the first flat).
+one is then tuned finely at VDD one code either side of each lock code (the codes of its chord).
+At the other supplies it is tuned at every 32nd code from 14 below its lowest lock code to 14
+above its highest, and at every 64th code out to codes 0 and 255, because the band search reads
+code 255 and the supply ramp needs the lock codes at 1.71 to 1.89 V.
+
+A window holds at least two rising edges at 0.8 of the coarse frequency at VDD and at 0.4 of it
+at the other supplies, so slow settings get longer flats. Every flat at VDD settles for twice its
+window before the window opens, four periods or more, because the extracted ring's period takes
+about four periods to settle after a step of vg (note on the model gain on the extracted dco).
+The other supplies settle for half as long, since their windows are already sized for 0.4 of the
+frequency. The first value of every tuning run is held one flat longer before its window,
+because the ring is still settling from its start pulse there. Without that lead-in the first
+flat of band 1 at ss_hot read 0.04 % slow, which put the model's gain 14 % off the chord at code
+90 (see the note on the first flat).
 
 The DAC curve at VDD is linear between the codes measured, and the curve at another supply is
 the one at VDD plus its measured difference, interpolated between every 16th code. An

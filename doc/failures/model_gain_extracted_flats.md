@@ -26,15 +26,23 @@ did not. We took the ring's period cycle by cycle from the waveforms of run /tmp
 - The coarse flats, 0.14 V apart, were off too: the flat at vg = 0.418 V of band 2 read 740.8
   MHz, where the fine flats either side put the settled curve near 738.8 MHz.
 
-Long flats at tt and at ss_hot (scratch runs of `block_tuning` with 24 ns flats, not kept) show
-why. After a step of vg the extracted ring's period settles with a time constant of about half a
-period: about 1 ns at 500 MHz in the 3-stage band at tt and 2.2 ns at 190 MHz in the 7-stage
-band, and slower at ss_hot. After a step of 0.11 V the period was still 0.1 to 0.2 % short 6 ns
-later. The flats, sized for the schematic ring, left 2 to 3 ns of settling before their windows
-(8 ns flats with 6 ns windows in the 3-stage band). The node is the ring's supply under the
-header, which the drawn ring loads with its wiring, so this is a property of the dco that the
-bench has to wait out, not a gain that the model cannot follow.
+Long flats at tt and at ss_hot (scratch runs of `block_tuning` with 24 ns flats on the corner's
+header, not kept) show how the period settles. After a step of vg it covers most of the way in
+two or three periods and reaches 0.01 % in about four to five: at tt the 3-stage band at 500 MHz
+was 3.4 ps short of settled 8 ns after a step of 0.57 V and 0.4 ps short after 12 ns, and the
+7-stage band at 190 MHz was 17 ps short 12 ns after a step of 0.14 V. At ss_hot the same steps
+took about a fifth longer. A scratch run with vg and vring saved (tt, 3-stage band) shows two parts: vg
+itself, driven by the bench through 20 kOhm into the header's gates, settles with a time
+constant of about 0.7 ns, and vring then creeps by about 0.5 mV over another 3 to 4 ns. The
+flats left 2 to 3 ns between the step and their windows (8 ns flats with 6 ns windows in the
+3-stage band). We did not rerun the schematic dco to see why the same flats were long enough
+there.
 
-The chords themselves are measured after three DAC filter time constants and were within 0.5 ps
-a period of the long flats, but each window held only one or two periods. Their edges carry
-about 0.2 ps of numerical noise, 2 to 4 % of a two-code chord at 800 MHz.
+The chords on transistors agreed with the long flats: at codes 201 and 203 of band 2 (tt) the
+chord run read 500.36 and 497.48 MHz and the long flats 500.00 and 497.18 MHz, 2 % apart in gain,
+and at codes 68 and 70 within 0.02 %. So the ring has the gain that the chords show, and the
+fault was in the tuning runs, not in the dco.
+
+The chord windows held only one or two periods. The edges carry about 0.2 ps of numerical
+noise, 2 to 4 % of a two-code chord at 800 MHz, and a frequency over a 6 ns window of a long
+flat at 800 MHz spread by 0.045 MHz (one standard deviation), 1.5 % of the chord.
