@@ -602,6 +602,26 @@ block_tables() {
     block_spawn rail block_rail "$out" "$rail_band" "$vdd" "$(block_vg "$out" "$vdd" "$rail_code")" "$rail_hz"
     block_join || { block_fail "a tuning, chord or rail run failed"; return 1; }
 
+    # LOCK POINTS OF THE FULL TABLES
+    # With the fine flats in, a lock code can lie a code or two from the coarse tables' estimate
+    # (2.15 codes at N = 16 at ss_hot), where the loop would run on a segment from a fine flat to a
+    # coarse flat 20 codes away. The two codes either side of each final lock code get a flat.
+    "$block_bin/aclk_model" lockpoints "$out" > "$out/lockpoints_full.txt" \
+        || { block_fail "no lock points from the full tables"; return 1; }
+    local vg
+    for band in 0 1 2; do
+        values=""
+        for code in $(awk -v b=$band 'NR > 1 && $2 == b && $3 >= 0 { c = int($3); print c; if (c < 255) print c + 1 }' \
+            "$out/lockpoints_full.txt" | sort -n -u); do
+            vg=$(block_vg "$out" "$vdd" "$code")
+            awk -v b=$band -v s="$vdd" -v g="$vg" 'NR > 1 && $1 == b && $2 + 0 == s + 0 && $3 + 0 == g + 0 { found = 1 }
+                END { exit !found }' "$out/tuning.txt" && continue
+            values="$values $vg$(block_flat_scale "$out" $band "$vdd" "$code")"
+        done
+        [ -z "$values" ] || block_tag=refine block_spawn "refine_$band" block_tuning "$out" $band "$vdd" $values
+    done
+    block_join || { block_fail "a tuning run at the final lock codes failed"; return 1; }
+
     echo "vdd filter_tau_s rail_tau_s" > "$out/params.txt"
     echo "$vdd $(cat "$out/filter_tau.txt") $(cat "$out/rail_tau.txt")" >> "$out/params.txt"
 }

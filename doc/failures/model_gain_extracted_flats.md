@@ -46,3 +46,81 @@ fault was in the tuning runs, not in the dco.
 The chord windows held only one or two periods. The edges carry about 0.2 ps of numerical
 noise, 2 to 4 % of a two-code chord at 800 MHz, and a frequency over a 6 ns window of a long
 flat at 800 MHz spread by 0.045 MHz (one standard deviation), 1.5 % of the chord.
+
+## Fix
+
+The changes are all in `bench/block_runs.sh`:
+
+- Every tuning flat at VDD settles for twice its window before the window opens (18, 14 and
+  12 ns in the 7-, 5- and 3-stage bands, times the flat's scale), four periods or more at the
+  slowest frequency that its window is sized for. The flats at the other supplies settle for
+  half as long, because their windows are sized for 0.4 of the frequency.
+- The chord windows hold four cycles and a tenth at 0.9 of the coarse frequency, against two
+  cycles and a tenth before.
+- The coarse flats of band 0 are scaled from code 96 on. At ss_hot that band runs at 199 MHz at
+  code 160, and its 9 ns window held a single edge there, which stopped the block runs (run
+  /tmp/runs/model_ss_hot_1). With the old flats the same window held two edges by its phase alone.
+- At the other supplies each band is also tuned at every 64th code out to codes 0 and 255. With
+  the settled tables N = 9 at ss_hot moved into band 2, band 1 was then tuned at 1.89 V over codes
+  82 to 112 alone, its code 255 was extrapolated to 366 MHz, and the supply ramp's calibration at
+  1.89 V put N = 8 in band 0, which cannot reach it (run /tmp/runs/model_ss_hot_2). With the outer
+  codes the band search takes band 1 there, at code 169.7.
+
+We checked the fine flats alone first: the fine runs of bands 1 and 2 at tt, rerun with the new
+flats into a copy of the tables of /tmp/runs/model_tt and set against its old chords, gave
+7.3 % at worst, at N = 16, where the old chord window held two edges.
+
+## Results
+
+Model figures, fitted on the extracted dco with the other blocks on the schematic, from the
+model bench on the tree of 9b5d7d4 (runs /tmp/runs/model_tt_2, model_ss_hot_3 and
+model_ff_cold_2), against the clean-clone CI run of 3c455a0. The run /tmp/runs/model_tt on the
+tree of 33ab1c3 gave the same figures at tt as that CI run.
+
+| Figure | tt | ss_hot | ff_cold | 3c455a0, tt / ss_hot / ff_cold |
+|---|---|---|---|---|
+| `gain_error_pct` | 0.860 | 0.999 | 0.594 | 59.9 / 117 / 14.7 |
+| `relock_us` | 0.88 | 99 | 0.90 | 1.12 / 99 / 0.94 |
+| `logic_failures` | 0 | 2 | 0 | 0 / 2 / 0 |
+| `lock_short_pct` | 0.812 | 0.764 | 0.698 | 0.663 / 0.918 / 0.780 |
+| `droop_release_short_pct` | 1.707 | 1.174 | 1.181 | 1.22 / 1.36 / 1.90 |
+| `r1_short_pct` | 1.666 | 0.999 | 1.119 | 1.10 / 1.32 / 1.87 |
+| `early_droop_short_pct` | 1.245 | 1.166 | 1.686 | 1.08 / 1.23 / 1.75 |
+| `gap_short_pct` | 0.826 | 0.367 | 0.627 | 0.68 / 0.41 / 0.90 |
+| `ramp_lock_losses` | 0 | 1 | 0 | 0 at tt (run model_tt) |
+| `step_short_pct` | 2.24 | 7.48 | 1.99 | 2.25 at tt (run model_tt) |
+| CPU of the bench, s | 520 | 565 | 536 | 292 at tt (run model_tt) |
+
+The worst chord is now 1.0 % apart. At ss_hot and ff_cold every short-cycle row is lower than
+before. At tt they are higher, and the four rows that name their case are set at N = 8. The
+N = 8 lock code moved from 144.4 to 143.9 in the settled tables, and the model's gain at its
+chord from 2.237 MHz a code (code 145) to 1.705 MHz a code (code 144, where the chord gives
+1.702). The shortest locked cycle of each ratio moved both ways as the lock codes' fractions
+changed, for example from 0.663 to 0.325 % at N = 10 and from 0.533 to 0.734 % at N = 11. We did
+not trace the cases at N = 8 further. The figures before came from tables that were off by up to
+0.4 % at the fine flats, so we do not take them as a baseline that the settled tables must match.
+
+## Rows still missed at ss_hot
+
+These follow from the dco at ss_hot as the settled tables and the transistor chords show it, and
+a dco change belongs to the dco's own work.
+
+- relock stays at 99 (never within 0.5 %) in six cases, 14 to 15, 15 to 16 and 16 to 15 with K
+  10 % low and high. We traced 14 to 15 with K 10 % low on the tables of model_ss_hot_3 (scratch
+  program on the model library, not kept). The loop locks within 0.34 us and then dithers
+  between codes 59 and 60, which the tables put 0.56 % fast and 0.09 % slow. From 7.94 us after
+  the write the code sat at 59 for 15 cycles and the 16-cycle mean reached 0.518 %. The
+  transistor chords give 4.49 MHz a code at code 61 (0.60 % of f) and 5.34 MHz a code at code 53
+  (0.68 %), so one code at the top of the 3-stage band is more than the 0.5 % window there.
+- logic_bench keeps its 2 failures. ratio_across is not run because band 2 reaches 376.0 MHz at
+  code 255 (coarse flat of model_ss_hot_3), below N = 8. ratio_8_15 relocks in 5.92 us in band 2,
+  the same figure as in the CI run of 3c455a0; we did not trace it.
+- ramp_lock_losses, a listed figure without a row, is 1. Calibrated at 1.71 V at N = 16 (code
+  50, K register 118), the loop followed the ramp up to code 112 at 1.89 V, held code 112 for
+  2.4 us after the ramp turned, and dropped the lock flag at 1.857 V and code 108, where the
+  tables give 0.086 counts a code against the 0.116 of K. Before the outer codes were added the
+  same case failed, and N = 8 at 1.89 V was the second loss.
+- step_short_pct, also without a row, rose from 1.79 % (run model_ss_hot_2, before the outer
+  codes) to 7.48 %, set at N = 8, where it was 1.68 %. Band 1 at 1.62 V is now
+  measured at code 0 and reaches 403.2 MHz there, where the old tables extrapolated 438.5 MHz from
+  codes 82 and 112. We did not trace the case.
