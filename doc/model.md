@@ -44,7 +44,8 @@ model with an error.
 | `dac.txt` | `vdd code vg` | vg at every code 0 to 255, for each supply |
 | `tuning.txt` | `band vdd vg freq_hz` | Ring frequency on each flat of vg, by band and supply |
 | `chords.txt` | `band code freq_hz` | Transistor frequencies either side of each lock code |
-| `lockpoints.txt` | `ratio band code` | The band search's band and the fractional lock code, N = 8 to 16 |
+| `lockpoints.txt` | `ratio band code` | The band search's band and the fractional lock code, N = 8 to 16, from the coarse tables |
+| `lockpoints_full.txt` | `ratio band code` | The same from the tables before the last flats, which are placed either side of it |
 
 ## Block runs
 
@@ -65,7 +66,9 @@ at VDD at every 32nd code. The lock points follow from the coarse tables. Each b
 one is then tuned finely at VDD one code either side of each lock code (the codes of its chord).
 At the other supplies it is tuned at every 32nd code from 14 below its lowest lock code to 14
 above its highest, and at every 64th code out to codes 0 and 255, because the band search reads
-code 255 and the supply ramp needs the lock codes at 1.71 to 1.89 V.
+code 255 and the supply ramp needs the lock codes at 1.71 to 1.89 V. The lock points are then
+taken again from the full tables, and every final lock code gets flats at the two codes either
+side of it where none was measured, because it can lie two codes from the coarse estimate.
 
 A window holds at least two rising edges at 0.8 of the coarse frequency at VDD and at 0.4 of it
 at the other supplies, so slow settings get longer flats. Every flat at VDD settles for twice its
