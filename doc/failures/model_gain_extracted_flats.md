@@ -120,8 +120,8 @@ is listed.
 
 ## Other figures at ss_hot
 
-The relock miss and the unrun ratio_across check follow from the dco at ss_hot as the settled
-tables and the transistor chords show it, and a dco change belongs to the dco's own work.
+The relock and logic_bench misses follow from the dco at ss_hot as the settled tables and the
+transistor chords show it, and a dco change belongs to the dco's own work.
 
 - relock stays at 99 (never within 0.5 %) in six cases, 14 to 15, 15 to 16 and 16 to 15 with K
   10 % low and high. We traced 14 to 15 with K 10 % low on the tables of model_ss_hot_3 (scratch
@@ -130,9 +130,15 @@ tables and the transistor chords show it, and a dco change belongs to the dco's 
   the write the code sat at 59 for 15 cycles and the 16-cycle mean reached 0.518 %. The
   transistor chords give 4.49 MHz a code at code 61 (0.60 % of f) and 5.34 MHz a code at code 53
   (0.68 %), so one code at the top of the 3-stage band is more than the 0.5 % window there.
-- logic_bench keeps its 2 failures. ratio_across is not run because band 2 reaches 376.0 MHz at
-  code 255 (coarse flat of model_ss_hot_3), below N = 8. ratio_8_15 relocks in 5.92 us in band
-  2, the same figure as in the CI run of 3c455a0; we did not trace it.
+- logic_bench keeps its 2 failures, and both follow from band 2 reaching below 400 MHz at ss_hot
+  (376.0 MHz at code 255, coarse flat of model_ss_hot_4). ratio_across is not run for that
+  reason. In ratio_8_15 the walk before it had left N = 8 in band 2 at code 225, where the
+  tables give K = 0.0196 counts a code. We traced the case with a scratch copy of the logic
+  bench (not kept). With that K the feed-forward of the logic note (section Ratio change) is
+  about 357 codes, under the floor, so FEED started a new band search. The trace went through
+  STATE 2, 3 and 4 (the searches and GAIN) and locked after 296 cycles (5.92 us) in band 2 at
+  code 60. The bench expects
+  1.5 us because band 2 reaches N = 15.
 - ramp_lock_losses, a listed figure without a row, was 1 with the block runs of 9b5d7d4 and is 0
   now. Calibrated at 1.71 V at N = 16 (code 50, K register 118), the loop followed the ramp up
   to code 112 at 1.89 V, held code 112 for 2.4 us after the ramp turned, and dropped the lock
