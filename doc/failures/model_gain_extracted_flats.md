@@ -136,7 +136,7 @@ transistor chords show it, and a dco change belongs to the dco's own work.
   tables give K = 0.0196 counts a code. We traced the case with a scratch copy of the logic
   bench (not kept). With that K the feed-forward of the logic note (section Ratio change) is
   about 357 codes, under the floor, so FEED started a new band search. The trace went through
-  STATE 2, 3 and 4 (the searches and GAIN) and locked after 296 cycles (5.92 us) in band 2 at
+  FEED, BAND, DAC, GAIN, DISCARD and ACQUIRE and locked after 296 cycles (5.92 us) in band 2 at
   code 60. The bench expects
   1.5 us because band 2 reaches N = 15.
 - ramp_lock_losses, a listed figure without a row, was 1 with the block runs of 9b5d7d4 and is 0
