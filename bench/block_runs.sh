@@ -165,19 +165,24 @@ block_dac_table() {
 # block_tuning OUT BAND SUPPLY VG...: the dco with its outbuf and the counter input as load, vg from a
 # stepped source through 20 kOhm, one flat a value in one transient. VG*3 holds that value three
 # flats long, for the slow end of a band. Appends "band vdd vg freq_hz" rows to OUT/tuning.txt.
-# Flats by band (7, 5 and 3 stages): each measures at least one cycle at 170 MHz or above.
+# Windows by band (7, 5 and 3 stages): each holds two rising edges at 222, 286 and 333 MHz or above.
+# Every flat settles for twice its window, times block_settle_share, before the window opens.
+# After a step the extracted ring's period takes about four periods to settle, first with vg
+# behind its 20 kOhm and then with a slower tail on the ring's supply, so a flat that settled for
+# 2 to 3 ns read up to 0.4 % fast after a step of 0.11 V, more than a two-code chord.
 # The first value is held one flat longer before its window, because the ring is still settling
 # from its start there. Without it the first flat of band 1 at ss_hot read 0.04 % slow, a quarter
 # of the step of its code.
-block_flat_ns=(12 10 8)
 block_measure_ns=(9 7 6)
+block_settle_ns=(18 14 12)
 block_tuning() {
     local out=$1 band=$2 supply=$3; shift 3
     local values=("$@")
     local name=tuning_b${band}_${supply}_${block_tag:-run}
     local folder=$out/runs/$name
     mkdir -p "$folder"
-    local flat_ns=${block_flat_ns[$band]} measure_ns=${block_measure_ns[$band]}
+    local measure_ns=${block_measure_ns[$band]} flat_ns
+    flat_ns=$(block_calc "${block_settle_ns[$band]} * ${block_settle_share:-1} + $measure_ns")
     local first=${values[0]} start_ns
     start_ns=$(block_calc "4 + $flat_ns * $( [ "${first%\**}" = "$first" ] && echo 1 || echo "${first#*\*}")")
     local pwl="" windows="" previous="" at_ns=$start_ns
@@ -243,18 +248,19 @@ DECK
     cat "$folder/rows.txt" >> "$out/tuning.txt"
 }
 
-# Chord measurement window in ns: two cycles and a tenth at 0.9 of the coarse frequency, so it
-# holds two rising edges whatever its phase.
+# Chord measurement window in ns: four cycles and a tenth at 0.9 of the coarse frequency, so it
+# holds four rising edges whatever its phase. Over one period the edges' numerical noise of
+# about 0.2 ps is 2 to 4 % of a two-code chord at 800 MHz.
 block_chord_window() {
     local f
     f=$("$block_bin/aclk_model" frequency "$1" "$2" "$3") || return 1
-    awk -v f="$f" 'BEGIN { printf "%.2f", 2.1e9 / (0.9 * f) }'
+    awk -v f="$f" 'BEGIN { printf "%.2f", 4.1e9 / (0.9 * f) }'
 }
 
 # CODE CHORDS ON TRANSISTORS
 # block_chord OUT BAND SUPPLY SETTLE_NS CODE...: bias, DAC, dco and outbuf in one transient from
 # the operating point at the first code, each code then held for SETTLE_NS plus a measurement
-# window of two cycles. The step is held to 15 ps, because a 20 ps step failed with
+# window of four cycles. The step is held to 15 ps, because a 20 ps step failed with
 # "timestep too small" at a code step at ss_hot. Appends "band code freq_hz" rows to OUT/chords.txt. The codes should rise in
 # small steps of similar size: the filter's residue after a step then shifts both codes of a
 # chord alike.
@@ -470,8 +476,15 @@ block_join() {
 }
 
 # Flat length for a code before any tuning is known: the slow end of a band gets longer flats.
+# block_scale CODE [BAND]: the extracted 7-stage band at ss_hot runs near 200 MHz at code 160,
+# where its 9 ns window held a single edge, so band 0 lengthens from code 96 on.
 block_scale() {
-    if [ "$1" -ge 224 ]; then echo "*3"; elif [ "$1" -ge 192 ]; then echo "*2"; fi
+    local code=$1 band=${2:-}
+    if [ "$band" = 0 ]; then
+        if [ "$code" -ge 192 ]; then echo "*3"; elif [ "$code" -ge 96 ]; then echo "*2"; fi
+        return
+    fi
+    if [ "$code" -ge 224 ]; then echo "*3"; elif [ "$code" -ge 192 ]; then echo "*2"; fi
 }
 
 # Flat length from the coarse tuning: long enough for two rising edges at 0.8 of the frequency
@@ -515,7 +528,7 @@ block_tables() {
     for band in 0 1 2; do
         values=""
         codes="0 32 64 96 128 160 192 224 255"
-        for code in $codes; do values="$values $(block_vg "$out" "$vdd" $code)$(block_scale $code)"; done
+        for code in $codes; do values="$values $(block_vg "$out" "$vdd" $code)$(block_scale $code $band)"; done
         block_tag=coarse block_spawn "coarse_$band" block_tuning "$out" $band "$vdd" $values
     done
     block_join || { block_fail "a coarse tuning run failed"; return 1; }
@@ -547,8 +560,14 @@ block_tables() {
 
     # FINE TUNING, OTHER SUPPLIES, CHORDS
     # Fine flats one code either side of each lock code, the codes of its chord; at the other
-    # supplies every 32nd code from 14 below the band's lowest lock code to 14 above its highest.
-    # Chord flats settle for three filter time constants.
+    # supplies every 32nd code from 14 below the band's lowest lock code to 14 above its highest,
+    # and every 64th code out to codes 0 and 255. The band search reads code 255 at every supply,
+    # and the supply ramp calibrates at 1.71 to 1.89 V, where the lock codes lie far from those at
+    # VDD. Without the outer codes band 1 at ss_hot was tuned at 1.89 V over codes 82 to 112 alone,
+    # its code 255 was extrapolated to 366 MHz, and the band search put N = 8 in band 0, which
+    # cannot reach it. The flats at the other supplies settle for half as long, because their
+    # windows are already sized for 0.4 of the frequency. Chord flats settle for three filter time
+    # constants.
     local supply fine far chord centre settle_ns low high
     settle_ns=$(awk '{ printf "%.1f", 3 * $1 * 1e9 }' "$out/filter_tau.txt")
     for band in 0 1 2; do
@@ -564,14 +583,17 @@ block_tables() {
         high=$(echo $fine | tr ' ' '\n' | tail -1)
         far=$(awk -v a=$((low - 14)) -v b=$((high + 14)) 'BEGIN {
             if (a < 0) a = 0; if (b > 255) b = 255
-            for (c = a; c < b; c += 32) print c; print b }')
+            for (c = 0; c < a - 16; c += 64) print c
+            for (c = a; c < b - 16; c += 32) print c; print b
+            for (c = b + 64; c < 255 - 16; c += 64) print c
+            if (b < 255) print 255 }')
         values=""
         for code in $fine; do values="$values $(block_vg "$out" "$vdd" $code)$(block_flat_scale "$out" $band "$vdd" $code)"; done
         block_tag=fine block_spawn "fine_$band" block_tuning "$out" $band "$vdd" $values
         for supply in $others; do
             values=""
             for code in $far; do values="$values $(block_vg "$out" "$supply" $code)$(block_flat_scale "$out" $band "$supply" $code)"; done
-            block_tag=far block_spawn "far_${band}_$supply" block_tuning "$out" $band "$supply" $values
+            block_settle_share=0.5 block_tag=far block_spawn "far_${band}_$supply" block_tuning "$out" $band "$supply" $values
         done
         block_spawn "chord_$band" block_chord "$out" $band "$vdd" "$settle_ns" $chord
     done
@@ -579,6 +601,26 @@ block_tables() {
     # RAIL
     block_spawn rail block_rail "$out" "$rail_band" "$vdd" "$(block_vg "$out" "$vdd" "$rail_code")" "$rail_hz"
     block_join || { block_fail "a tuning, chord or rail run failed"; return 1; }
+
+    # LOCK POINTS OF THE FULL TABLES
+    # With the fine flats in, a lock code can lie a code or two from the coarse tables' estimate
+    # (2.15 codes at N = 16 at ss_hot), where the loop would run on a segment from a fine flat to a
+    # coarse flat 20 codes away. The two codes either side of each final lock code get a flat.
+    "$block_bin/aclk_model" lockpoints "$out" > "$out/lockpoints_full.txt" \
+        || { block_fail "no lock points from the full tables"; return 1; }
+    local vg
+    for band in 0 1 2; do
+        values=""
+        for code in $(awk -v b=$band 'NR > 1 && $2 == b && $3 >= 0 { c = int($3); print c; if (c < 255) print c + 1 }' \
+            "$out/lockpoints_full.txt" | sort -n -u); do
+            vg=$(block_vg "$out" "$vdd" "$code")
+            awk -v b=$band -v s="$vdd" -v g="$vg" 'NR > 1 && $1 == b && $2 + 0 == s + 0 && $3 + 0 == g + 0 { found = 1 }
+                END { exit !found }' "$out/tuning.txt" && continue
+            values="$values $vg$(block_flat_scale "$out" $band "$vdd" "$code")"
+        done
+        [ -z "$values" ] || block_tag=refine block_spawn "refine_$band" block_tuning "$out" $band "$vdd" $values
+    done
+    block_join || { block_fail "a tuning run at the final lock codes failed"; return 1; }
 
     echo "vdd filter_tau_s rail_tau_s" > "$out/params.txt"
     echo "$vdd $(cat "$out/filter_tau.txt") $(cat "$out/rail_tau.txt")" >> "$out/params.txt"

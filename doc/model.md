@@ -44,7 +44,8 @@ model with an error.
 | `dac.txt` | `vdd code vg` | vg at every code 0 to 255, for each supply |
 | `tuning.txt` | `band vdd vg freq_hz` | Ring frequency on each flat of vg, by band and supply |
 | `chords.txt` | `band code freq_hz` | Transistor frequencies either side of each lock code |
-| `lockpoints.txt` | `ratio band code` | The band search's band and the fractional lock code, N = 8 to 16 |
+| `lockpoints.txt` | `ratio band code` | The band search's band and the fractional lock code, N = 8 to 16, from the coarse tables |
+| `lockpoints_full.txt` | `ratio band code` | The same from the tables before the last flats, which are placed either side of it |
 
 ## Block runs
 
@@ -57,18 +58,27 @@ processes at a time, each on one thread.
 | `block_dac`, `block_dac_codes`, `block_dac_table` | bias and DAC, operating points | vg at every 4th code and every code within 3 of a lock code at VDD, every 16th code at the other supplies |
 | `block_filter` | bias, DAC and dco header, 32-code step | DAC filter time constant (63 % point) |
 | `block_tuning` | dco with outbuf, 10 fF counter input and 50 fF output load, vg through 20 kOhm | Frequency on each flat of a stepped vg, in one transient |
-| `block_chord` | bias, DAC, dco and outbuf, codes stepped in one transient | Frequency at code - 1 and code + 1 of each lock code, over two cycles |
+| `block_chord` | bias, DAC, dco and outbuf, codes stepped in one transient | Frequency at code - 1 and code + 1 of each lock code, over four cycles |
 | `block_rail` | dco at the N = 16 lock code, 90 mV supply step with a 1 ns edge | Rail time constant, from the phase the ring gains over an instant change |
 
 The other supplies are VDD +/- 90 mV and 1.71, 1.80 and 1.89 V. Every band is tuned coarsely
 at VDD at every 32nd code. The lock points follow from the coarse tables. Each band that holds
-one is then tuned finely at VDD one code either side of each lock code (the codes of its chord)
-and at the other supplies at every 32nd code from 14 below its lowest lock code to 14 above its
-highest. A flat holds at least two rising edges at 0.8 of the coarse frequency at VDD and at
-0.4 of it at the other supplies, so slow settings get longer flats. The first value of every
-tuning run is held one flat longer before its window, because the ring is still settling from
-its start pulse there. Without that lead-in the first flat of band 1 at ss_hot read 0.04 % slow,
-which put the model's gain 14 % off the chord at code 90 (see the note on the first flat).
+one is then tuned finely at VDD one code either side of each lock code (the codes of its chord).
+At the other supplies it is tuned at every 32nd code from 14 below its lowest lock code to 14
+above its highest, and at every 64th code out to codes 0 and 255, because the band search reads
+code 255 and the supply ramp needs the lock codes at 1.71 to 1.89 V. The lock points are then
+taken again from the full tables, and every final lock code gets flats at the two codes either
+side of it where none was measured, because it can lie two codes from the coarse estimate.
+
+A window holds at least two rising edges at 0.8 of the coarse frequency at VDD and at 0.4 of it
+at the other supplies, so slow settings get longer flats. Every flat at VDD settles for twice its
+window before the window opens, four periods or more, because the extracted ring's period takes
+about four periods to settle after a step of vg (note on the model gain on the extracted dco).
+The other supplies settle for half as long, since their windows are already sized for 0.4 of the
+frequency. The first value of every tuning run is held one flat longer before its window,
+because the ring is still settling from its start pulse there. Without that lead-in the first
+flat of band 1 at ss_hot read 0.04 % slow, which put the model's gain 14 % off the chord at code
+90 (see the note on the first flat).
 
 The DAC curve at VDD is linear between the codes measured, and the curve at another supply is
 the one at VDD plus its measured difference, interpolated between every 16th code. An
