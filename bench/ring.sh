@@ -63,8 +63,10 @@ CONTROL
 }
 
 # Four cycles in the old band, sel = 000, a wait of at least five old periods for the stop,
-# the new band's sel bit, a start pulse 1 ns later and 12 cycles in the new band. The periods
-# are those of the slowest corner (ss_hot), less about 10 %.
+# the new band's sel bit, a start pulse 1 ns later and 15 cycles in the new band. The periods
+# are those of the slowest corner (ss_hot), less about 10 %. The figures want 10 rising edges
+# after the restart, and the drawn 7-stage band at code 255 runs within 7 % of the stretched
+# period at ss_hot, so the runs keep three cycles to spare for a slow restart.
 ring_change() {
     local from=$1 to=$2 code=$3
     local f_old f_new fast
@@ -87,7 +89,7 @@ ring_change() {
 let t_off = 3.5e-9 + 4/$f_old
 let t_on = t_off + 6e-9 + 5/$f_old
 let t_go = t_on + 1e-9
-let t_end = t_go + 3e-9 + 12/$f_new
+let t_end = t_go + 3e-9 + 15/$f_new
 let t_max = 1/(50*$fast)
 let off_end = t_off + 1e-10
 let on_end = t_on + 1e-10

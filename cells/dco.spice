@@ -9,10 +9,10 @@ Xha vring vg vdd vdd vss dco_slice
 Xhb vring vg vdd hb vss dco_slice
 Xhc vring vg vdd hc vss dco_slice_cd
 Xhd vring vg vdd hd vss dco_slice_cd
-Xls2 en2 enb2 up2 upb2 vdd vss dco_shift
-Xls1 en1 enb1 up1 upb1 vdd vss dco_shift
-Xn12 q1 q2 up1 up2 onb vdd vss dco_nor4
-Xi2 q2 oncd vdd vss dco_small
+Xls2 en2_copy enb2_copy up2 upb2 vdd vss dco_shift
+Xls1 en1_copy enb1_copy up1 upb1 vdd vss dco_shift
+Xn12 q1_drive q2_drive up1 up2 onb vdd vss dco_nor4
+Xi2 q2_drive oncd vdd vss dco_small
 XMSB hb onb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch drops under 30 mV at a slice's full current
 XMSC hc oncd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMSB
 XMSD hd oncd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMSB
@@ -40,9 +40,9 @@ XMBY16 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.1
 XMBY17 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
 XMBY18 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=2.32 pd=8.29 ps=16.58
 XMFS bgate vg fs vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, wide so that it shifts vg up by about one standard-Vt threshold at the load's current
-XMFN fs q2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ enables the follower in the 3-stage band only
+XMFN fs q2_drive vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ enables the follower in the 3-stage band only
 XMFL bgate oncd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower load, strong enough that bgate follows a rising vg within about 1 ns
-XMFU bgate q2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the boost off when q2 clears, wide for the boost's 0.25 pF gate
+XMFU bgate q2_drive vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ turns the boost off when q2 clears, wide for the boost's 0.25 pF gate
 
 * RING
 Xs1 n1 s1 vring vss dco_stage
@@ -61,12 +61,12 @@ XMKN1 n1 s1 kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XMKN2 kn stop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ keeper enable, long so the keeper holds n1 only
 XMKP1 n1 s1 kp vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMKN1
 XMKP2 kp run vring vring sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMKN2
-XMS1 sa en0 vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ three in series, twice the nfets for a mid-swing NOR threshold
-XMS2 sb en1 sa vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMS1
-XMS3 stop en2 sb vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMS1
-XMS4 stop en0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, stop only drives gates
-XMS5 stop en1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMS4
-XMS6 stop en2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMS4
+XMS1 sa en0_copy vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ three in series, twice the nfets for a mid-swing NOR threshold
+XMS2 sb en1_copy sa vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMS1
+XMS3 stop en2_copy sb vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMS1
+XMS4 stop en0_copy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, stop only drives gates
+XMS5 stop en1_copy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMS4
+XMS6 stop en2_copy vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMS4
 Xrun stop run vring vss dco_small
 
 * BAND GATES
@@ -78,22 +78,34 @@ Xg7 s7 n1 en0 enb0 vring vss dco_tgate
 Xtap s1 tap vring vss dco_tapdrv
 
 * SELECT FLOPS
-Xf2 sel2 start clk_int q2 vdd vss dco_selflop
-Xf1 sel1 start clk_int q1 vdd vss dco_selflop
-Xf0 sel0 start clk_int q0 vdd vss dco_selflop
+Xf2 sel2 start clk_int q2 q2_drive vdd vss dco_selflop
+Xf1 sel1 start clk_int q1 q1_drive vdd vss dco_selflop
+Xf0 sel0 start clk_int q0 q0_drive vdd vss dco_selflop
 
 * GATE ENABLES
 * A new flop state is taken in only while stage 1 is high (or while the ring is stopped), and
 * a gate that is switched off stays on until the next falling edge of stage 1. The window is
-* taken from s1, which follows n1 more closely than any gate on n1 itself.
-XMC1 ck s1 vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ NAND of s1 and run, opens the latch within two gate delays of n1 rising
+* taken from s1, which follows n1 more closely than any gate on n1 itself. The latches are
+* written through nfets on ck alone, because the drawn ck carries about 13 fF and a
+* complement of ck arrives too late in the 3-stage band.
+XMC1 ck s1 vring vring sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NAND of s1 and run, lifts the drawn ck within a stage delay of n1 rising
 XMC2 ck run vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds the latch open while stopped
-XMC3 ck s1 cn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, equal to the pfets
-XMC4 cn run vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMC3
-Xck ck cb vring vss dco_small
-Xe2 q2 ck cb n1 en2 enb2 vring vss dco_enable
-Xe1 q1 ck cb n1 en1 enb1 vring vss dco_enable
-Xe0 q0 ck cb n1 en0 enb0 vring vss dco_enable
+XMC3 ck s1 cn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, equal to XMC1
+XMC4 cn run vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as XMC3
+Xe2 q2_drive ck n1 en2 enb2 vring vss dco_enable
+Xe1 q1_drive ck n1 en1 enb1 vring vss dco_enable
+Xe0 q0_drive ck n1 en0 enb0 vring vss dco_enable
+
+* ENABLE COPIES
+* The stop NOR and the level shifters sit far from the band gates, so they take copies of the
+* enables, and en and enb carry only the gates and the holds. The copies follow en, so an
+* initial condition on en sets them too.
+Xc2b en2 enb2_copy vring vss dco_small
+Xc2 enb2_copy en2_copy vring vss dco_small
+Xc1b en1 enb1_copy vring vss dco_small
+Xc1 enb1_copy en1_copy vring vss dco_small
+Xc0b en0 enb0_copy vring vss dco_small
+Xc0 enb0_copy en0_copy vring vss dco_small
 
 * STOP LOAD
 * While the ring is stopped this diode draws about the ring's running current, so vring does
@@ -151,7 +163,7 @@ XMN a en b vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XMP a enb b vr sky130_fd_pr__pfet_01v8_lvt w=3 l=0.35 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ low-Vt and three times the nfet, passes vring near 1 V
 .ends dco_tgate
 
-.subckt dco_selflop d start clk q vdd vss
+.subckt dco_selflop d start clk q drive vdd vss
 * SET DECODE
 XMA1 setb start vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, static set decode
 XMA2 setb d vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMA1
@@ -174,13 +186,20 @@ XT2P m3 ckb m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * SLAVE
 XT3N m2 ck sl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum transmission gate
 XT3P m2 ckb sl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XT3N
-XMC1 q sl1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the enable inverter and about 2 fF of wire
+XMC1 q sl1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ drives the feedback and the output buffer only
 XMC2 q setb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ pulls q high on set
 XMC3 q sl1 nc vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XMC1
 XMC4 nc setb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ series with XMC3, released by set
 Xsfb q sl3 vdd vss dco_fbinv
 XT4N sl3 ckb sl1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback gate, minimum
 XT4P sl3 ck sl1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XT4N
+* OUTPUT
+* drive runs the length of the dco and carries about 90 fF drawn, too slow to settle within a
+* half period of clk_int in the 3-stage band, so the slave's feedback is taken ahead of the
+* buffer from q, which also keeps q the node that a testbench sets.
+Xqa q qn vdd vss dco_small
+XQN drive qn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.2 ns into 100 fF
+XQP drive qn vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the nfet
 .ends dco_selflop
 
 .subckt dco_fbinv in out vr vss
@@ -188,15 +207,20 @@ XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XMP out in vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMN, equal widths keep it weak
 .ends dco_fbinv
 
-.subckt dco_enable q ck ckb ring en enb vr vss
+.subckt dco_enable q ck ring en enb vr vss
+* LATCH
+* Each side of the latch is only pulled low, so an nfet window on ck writes it even while ck
+* is short of vring. The ck device sits next to the latch node, so a flop state that changes
+* outside the window moves only the node below it.
 Xdn q qb vr vss dco_small
-XTN qb ck l vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum latch gate
-XTP qb ckb l vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XTN
-XLN a l vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low-Vt and wide, so a falls while l is still short of vring at ss and -40 C
+XWS l ck xs vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ window, low-Vt because ck peaks near 1 V in the 3-stage band
+XWQ xs q vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the latch's pfets, in series with XWS
+XWR m ck xr vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XWS
+XWB xr qb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XWQ
+Xlm l m vr vss dco_fbinv
+Xml m l vr vss dco_fbinv
+XLN a l vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low-Vt and wide, a drives the hold across the ring block
 XLP a l vr vr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as in dco_small
-Xlf a lf vr vss dco_fbinv
-XFN lf ckb l vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ feedback gate, minimum
-XFP lf ck l vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XFN
 * HOLD
 XHP1 h a vr vr sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times XHP2, lifts enb within a stage delay with vring near 1.1 V
 XHP2 enb en h vr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in parallel with XHP3, both in series with XHP1

@@ -503,7 +503,7 @@ def taps(well):
 
 
 # SELECT FLOP
-def select_flop(name, d, q):
+def select_flop(name, d, q, drive):
     def net(local):
         return name + "_" + local
 
@@ -511,6 +511,7 @@ def select_flop(name, d, q):
     ckb, ck = net("ckb"), net("ck")
     m1, mb, m2, m3 = net("m1"), net("mb"), net("m2"), net("m3")
     sl1, nc, sl3 = net("sl1"), net("nc"), net("sl3")
+    qn = net("qn")
 
     def p(dn, g, s, w):
         return pfet(dn, g, s, w, body="vdd")
@@ -535,22 +536,26 @@ def select_flop(name, d, q):
     items += inverter(q, sl3, 0.42, 0.42, "vdd")
     items += pair(nfet(sl3, ckb, sl1, 0.42), p(sl3, ck, sl1, 0.42))
     items += taps("vdd")
+    items += inverter(q, qn, 0.42, 0.84, "vdd")
+    items += inverter(qn, drive, 1.0, 2.0, "vdd")
+    items += taps("vdd")
     return items
 
 
 # GATE ENABLE
-# Each enable is drawn in three parts: the latch beside the window's inverter, the two
-# devices on n1 beside the band gates, and the hold with its output inverter after them.
-def enable_latch(name):
-    qb, latch, a, lf = name + "_qb", name + "_l", name + "_a", name + "_lf"
-    items = pair(nfet(qb, "ck", latch, 0.42), pfet(qb, "cb", latch, 0.42))
+# Each enable is drawn in three parts: the latch with its own qb inverter, the two devices on
+# n1 beside the band gates, and the hold with its output inverter after them. The latch's two
+# write stacks sit at its right end, nearest the window's NAND, each as a pair on one node.
+def enable_latch(name, q):
+    qb, latch, mirror, a = (name + "_" + net for net in ("qb", "l", "m", "a"))
+    set_node, reset_node = name + "_xs", name + "_xr"
+    items = inverter(q, qb, 0.42, 0.84)
     items += pair(nfet(a, latch, "vss", 0.84, vt="lvt"), pfet(a, latch, "vring", 0.84))
-    items += pair(nfet(lf, "cb", latch, 0.42), pfet(lf, "ck", latch, 0.42))
+    items += inverter(mirror, latch, 0.42, 0.42)
+    items += inverter(latch, mirror, 0.42, 0.42)
+    items += pair(nfet(reset_node, qb, "vss", 0.84), nfet(reset_node, "ck", mirror, 0.84, vt="lvt"))
+    items += pair(nfet(set_node, q, "vss", 0.84), nfet(set_node, "ck", latch, 0.84, vt="lvt"))
     return items
-
-
-def enable_drivers(name, q):
-    return inverter(q, name + "_qb", 0.42, 0.84) + inverter(name + "_a", name + "_lf", 0.42, 0.42)
 
 
 def enable_ring_inputs(name, enb):
@@ -563,6 +568,8 @@ def enable_hold(name, en, enb):
     items += pair(nfet(enb, en, hn, 0.84), pfet(enb, en, h, 2.0))
     items += [nfet(enb, a, "vss", 0.42)]
     items += inverter(enb, en, 1.0, 1.0)
+    items += inverter(en, enb + "_copy", 0.42, 0.84)
+    items += inverter(enb + "_copy", en + "_copy", 0.42, 0.84)
     return items
 
 
@@ -591,8 +598,8 @@ def boost():
     items += taps("vdd")
     items += [Multi("p", "bgate", "vg", "fs", 4.0, 0.15, 2, body="vdd"),
               pfet("bgate", "oncd", "vdd", 0.42, 0.5, body="vdd"),
-              pfet("bgate", "q2", "vdd", 2.0, body="vdd"),
-              nfet("fs", "q2", "vss", 0.84)]
+              pfet("bgate", "q2_drive", "vdd", 2.0, body="vdd"),
+              nfet("fs", "q2_drive", "vss", 0.84)]
     items += taps("vdd")
     return items
 
@@ -601,17 +608,17 @@ def boost():
 def band_select():
     items = []
     for band in "21":
-        items += pair(nfet("upb" + band, "en" + band, "vss", 0.84),
+        items += pair(nfet("upb" + band, "en%s_copy" % band, "vss", 0.84),
                       pfet("upb" + band, "up" + band, "vdd", 0.42, body="vdd"))
-        items += pair(nfet("up" + band, "enb" + band, "vss", 0.84),
+        items += pair(nfet("up" + band, "enb%s_copy" % band, "vss", 0.84),
                       pfet("up" + band, "upb" + band, "vdd", 0.42, body="vdd"))
     items += taps("vdd")
-    items += [nfet("onb", gate, "vss", 0.42) for gate in ("q1", "q2", "up1", "up2")]
-    items += [pfet("nor_m1", "q1", "vdd", 0.84, body="vdd"),
-              pfet("nor_m2", "q2", "nor_m1", 0.84, body="vdd"),
+    items += [nfet("onb", gate, "vss", 0.42) for gate in ("q1_drive", "q2_drive", "up1", "up2")]
+    items += [pfet("nor_m1", "q1_drive", "vdd", 0.84, body="vdd"),
+              pfet("nor_m2", "q2_drive", "nor_m1", 0.84, body="vdd"),
               pfet("nor_m3", "up1", "nor_m2", 0.84, body="vdd"),
               pfet("onb", "up2", "nor_m3", 0.84, body="vdd")]
-    items += inverter("q2", "oncd", 0.42, 0.84, "vdd")
+    items += inverter("q2_drive", "oncd", 0.42, 0.84, "vdd")
     items += taps("vdd")
     return items
 
@@ -619,9 +626,9 @@ def band_select():
 # STOP AND KEEPER ENABLE
 def control():
     items = []
-    items += [nfet("stop", gate, "vss", 0.42) for gate in ("en0", "en1", "en2")]
-    items += [pfet("stop_a", "en0", "vring", 0.84), pfet("stop_b", "en1", "stop_a", 0.84),
-              pfet("stop", "en2", "stop_b", 0.84)]
+    items += [nfet("stop", gate, "vss", 0.42) for gate in ("en0_copy", "en1_copy", "en2_copy")]
+    items += [pfet("stop_a", "en0_copy", "vring", 0.84), pfet("stop_b", "en1_copy", "stop_a", 0.84),
+              pfet("stop", "en2_copy", "stop_b", 0.84)]
     items += inverter("stop", "run", 0.42, 0.84)
     items += [nfet("kn", "stop", "vss", 0.42, 0.5), pfet("kp", "run", "vring", 0.42, 0.5)]
     items += [nfet("vring", "stop", "vss", 2.0, 0.5)]
@@ -630,27 +637,20 @@ def control():
 
 # RING AND ITS CONTROL
 # Stage 1 sits between the stages that follow it, on its left, and the band gates, on its
-# right, so that both n1 and s1 stay short. The latch window's clock (ck, cb) switches every
-# cycle and each latch node must flip inside one window, so the latches, each with its
-# inverter, sit together at the left end of the stages, and the inverters that feed them
-# further left.
+# right, so that both n1 and s1 stay short. The latches sit together at the left end of the
+# stages, so ck runs from the window's NAND past the stages to their three feet.
 def ring_block():
     items = taps("vring")
     for band in "210":
-        items += enable_drivers("e" + band, "q" + band)
-    items += taps("vring")
-    for band in "210":
-        items += enable_latch("e" + band)
-        if band == "1":
-            items += taps("vring")
-    items += inverter("ck", "cb", 0.42, 0.84)
+        items += enable_latch("e" + band, "q%s_drive" % band)
+        items += taps("vring")
     items += [pfet("ck", "run", "vring", 0.84)]
     for index in range(7, 1, -1):
         items += stage("s%d" % (index - 1), "s%d" % index)
         if index == 5:
             items += taps("vring")
-    items += [nfet("cn", "run", "vss", 0.84)]
-    items += pair(nfet("ck", "s1", "cn", 0.84), pfet("ck", "s1", "vring", 0.84))
+    items += [nfet("cn", "run", "vss", 1.68)]
+    items += pair(nfet("ck", "s1", "cn", 1.68), pfet("ck", "s1", "vring", 1.68))
     items += stage("n1", "s1")
     items += inverter("s1", "tap", 1.4, 2.8)
     items += pair(nfet("n1", "s1", "kn", 0.42), pfet("n1", "s1", "kp", 0.42))
@@ -660,6 +660,7 @@ def ring_block():
     items += band_gate("s7", "n1", "en0", "enb0")
     for band in "210":
         items += enable_ring_inputs("e" + band, "enb" + band)
+    items += taps("vring")
     for band in "210":
         items += enable_hold("e" + band, "en" + band, "enb" + band)
         items += taps("vring")
@@ -671,7 +672,7 @@ def ring_block():
 def dco():
     items = [Tap("p", "vss")]
     for band, sel in (("2", "sel2"), ("1", "sel1"), ("0", "sel0")):
-        items += select_flop("f" + band, sel, "q" + band)
+        items += select_flop("f" + band, sel, "q" + band, "q%s_drive" % band)
     items += ring_block()
     items += band_select()
     items += header()
@@ -680,14 +681,14 @@ def dco():
     drawing = Drawing("dco")
     drawing.spaced = SPACED
     drawing.probes = PROBES
-    first = ["n1", "s1", "ck", "cb"] + RING_NETS[2:] + WINDOW_NETS[2:]
+    first = ["n1", "s1", "ck"] + RING_NETS[2:] + WINDOW_NETS[1:]
     drawing.draw(items, first + drawing_order(items, first), PORTS)
     return drawing
 
 
-# The latch window's nets switch every cycle and each latch must flip within one window, so
-# ck and cb take the tracks next after n1 and s1, before the returns of stages 3 to 7.
-WINDOW_NETS = ["ck", "cb", "cn"] + ["e%s_%s" % (band, net) for band in "210" for net in ("l", "qb", "lf")]
+# The latch window's net switches every cycle and each latch must flip within one window, so
+# ck takes the track next after n1 and s1, before the returns of stages 3 to 7.
+WINDOW_NETS = ["ck", "cn"] + ["e%s_%s" % (band, net) for band in "210" for net in ("l", "m", "qb")]
 
 PORTS = ["vg", "sel2", "sel1", "sel0", "start", "clk_int", "tap", "vdd", "vss"]
 

@@ -62,14 +62,22 @@ resistor, enabled with slices C and D, and it is eighteen 8 um fingers with shar
 ### Ring, band gates and select flops
 
 The select flops are master-slave flops on vdd, clocked by clk_int on its rising edge, with an
-asynchronous set from start AND sel. Their outputs reach the band gates through a latch in the
-vring domain that takes a new state only while stage 1 is high (or while the ring is stopped),
-followed by a hold that keeps a switched-off gate on until the next falling edge of n1. The
-latch window is a NAND of s1 and run, so it follows n1 within two gate delays even at the top of
-the 3-stage band (see the failure note on the enable window). The ring
-therefore stops with n1 low and clk_int and clk_out low. A keeper, enabled only while every gate
-is off, holds n1 low while stopped, and a diode load enabled at the same time keeps vring near
-its running level, so the first cycles after a start are not short.
+asynchronous set from start AND sel. The flop keeps its state on q and drives the rest of the
+dco through a buffer (q0_drive to q2_drive), because those nets run the length of the drawn dco
+and carry up to 90 fF. The buffered state reaches the band gates through a latch in the vring
+domain that takes a new state only while stage 1 is high (or while the ring is stopped),
+followed by a hold that keeps a switched-off gate on until the next falling edge of n1. The ring
+therefore stops with n1 low and clk_int and clk_out low.
+
+The latch window ck is a NAND of s1 and run. Each latch is a pair of cross-coupled minimum
+inverters that is only ever pulled low, by two nfet stacks of a low-Vt device on ck over a
+device on the flop state or its inverse, so ck alone opens it and a ck that peaks near 1 V in
+the 3-stage band still writes it. The stop NOR and the level shifters of the header switches
+take buffered copies of en, so en and enb carry only the band gates and the holds.
+
+A keeper, enabled only while every gate is off, holds n1 low while stopped, and a diode load
+enabled at the same time keeps vring near its running level, so the first cycles after a start
+are not short.
 
 The tap is an inverter of stage 1, so it is in phase with n1. The outbuf restores the tap
 (0 to vring) to full swing with a low-Vt NMOS against a high-Vt PMOS, then drives clk_int
