@@ -86,7 +86,7 @@ Xf0 sel0 start clk_int q0 q0_drive vdd vss dco_selflop
 * A new flop state is taken in only while stage 1 is high (or while the ring is stopped), and
 * a gate that is switched off stays on until the next falling edge of stage 1. The window is
 * taken from s1, which follows n1 more closely than any gate on n1 itself. The latches are
-* written through nfets on ck alone, because the drawn ck carries about 13 fF and a
+* written through nfets on ck alone, because the drawn ck carries about 15 fF and a
 * complement of ck arrives too late in the 3-stage band.
 XMC1 ck s1 vring vring sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ NAND of s1 and run, lifts the drawn ck within a stage delay of n1 rising
 XMC2 ck run vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds the latch open while stopped

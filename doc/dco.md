@@ -83,8 +83,9 @@ The tap is an inverter of stage 1, so it is in phase with n1. The outbuf restore
 (0 to vring) to full swing with a low-Vt NMOS against a high-Vt PMOS, then drives clk_int
 through one inverter and clk_out (50 fF) through three.
 
-Every device in the cells carries the reason for its size beside it. Every device has junction
-areas, and every internal net has an estimated wire load of 1 to 10 fF.
+Every device in the cells carries the reason for its size beside it, and every device has
+junction areas. The dco's nets carry no estimated wire loads, because every bench of the IP
+simulates its extraction. The outbuf's internal nets keep estimates of 1 to 10 fF.
 
 ## Stop and start
 

@@ -27,8 +27,13 @@ switch in opposite directions.
 - In the ring block stage 1 sits between the stages that follow it (on its left, stage 7
   farthest) and the band gates (on its right, the 3-stage gate nearest), so that n1 and s1 stay
   short. The keeper, the tap driver and the window's input pair sit beside stage 1, and the
-  enables' two devices on n1 beside the band gates. The enable latches and the window's inverter
-  sit at the left end of the stages, because ck and cb switch every cycle.
+  enables' two devices on n1 beside the band gates. The enable latches sit at the left end of
+  the stages, each with its two write stacks at its right end, nearest the window's NAND. A
+  stack is drawn as a pair on its middle node, so that node has no track. The holds follow the
+  devices on n1, and each hold ends with the two inverters that copy its en for the stop NOR
+  and the level shifters.
+- Each select flop ends with its output buffer (0.42 / 0.84 um, then 1 / 2 um), whose output
+  q0_drive to q2_drive runs to the latches, the band select and the boost.
 - The eight header resistors (res_high_po) stand upright together under one resistor implant.
   The poly resistor mark covers exactly the schematic's length, and Magic extracts w and l as
   in the schematic (1 / 17 um and 0.5 / 46.5 um). Each head has one 0.19 by 2.0 um contact.
@@ -100,22 +105,27 @@ commit 8632b4c, runs bare_x_C and bare_s_C in build).
 ## Whole dco
 
 The drawn dco passes the kit's KLayout deck and Magic's full rules with no marker, and LVS
-matches its 240 devices and 9 ports against cells/dco.spice (`signoff run signoff/ring.toml`,
-drawing of commit 80df327). Its bounding box is 21,387 um2, most of it empty beside the
-resistors, and Magic's capacitance-only extraction holds 954.4 fF of wiring.
+matches its 260 devices and 9 ports against cells/dco.spice (`signoff run signoff/ring.toml
+--only drc,lvs`, drawing of commit b8e7bb8). Its bounding box is 24,030 um2, most of it empty
+beside the resistors, and Magic's capacitance-only extraction holds 1038.6 fF of wiring (run
+window_a9_tt).
 
-Wiring of the nets that set the ring's speed and the window's timing (Magic, tt, same drawing):
+Wiring of the nets that set the ring's speed and the enables' timing (Magic, tt, same drawing,
+read from the netlist of run window_a9_tt):
 
 | Net | Wiring | Estimate in the schematic before the layout |
 |---|---|---|
 | n1 | 11.5 fF | 3 fF |
 | s1 | 6.6 fF | 2 fF |
 | s2, s4, s6 | 2.6 to 2.9 fF | 2 fF |
-| s3, s5, s7 | 7.0, 8.9 and 8.3 fF | 3 fF |
+| s3, s5, s7 | 7.0, 9.0 and 8.4 fF | 3 fF |
 | tap | 1.5 fF | 3 fF |
-| ck | 13.4 fF | 2 fF |
-| cb | 10.1 fF | 2 fF |
-| latch nodes (l) | 5.2 to 5.6 fF | 1 fF |
+| ck | 15.1 fF | 2 fF |
+| latch nodes (l, m) | 4.0 to 6.1 fF | 1 fF |
+| latch outputs (a) | 26.5 to 29.4 fF | 2 fF |
+| en2, enb2 | 11.1 and 10.4 fF | 2 fF |
+| en1, enb1, en0, enb0 | 16.2 to 18.5 fF | 2 fF |
+| q2_drive, q1_drive, q0_drive | 94.4, 61.9 and 10.2 fF | 2 fF |
 
 n1 is longer than in the bare ring because the enables' two devices on n1 sit beside the band
 gates.
@@ -127,28 +137,34 @@ file. Its bench (bench/ring_dco.sp) feeds vg from the DAC with the bias cell, lo
 the outbuf, whose clk_int clocks the select flops, and starts every run from stopped through
 sel and start. It runs each band at codes 0 and 255 and measures eight periods of clk_int. The
 bias, DAC and outbuf come from their schematics as fixtures of the deck. Figures in MHz and %,
-from the extracted dco (run build/signoff/ring of `signoff run signoff/ring.toml` at commit
-018595a, whose drawing is that of 80df327; the run ended SIGNOFF PASS). The same run at 8c1b9b0
-gave the same figures and SIGNOFF PASS in 6 min 39 s of wall time and 9.6 CPU-minutes with
-`-j 2`, the layout fault included.
+from the extracted dco (run build/signoff/ring of `signoff run signoff/ring.toml -j 1` on the
+cell and drawing of commit b8e7bb8). The run ended SIGNOFF PASS, the layout fault included, in
+about 11 minutes of wall time, 373 s of it for the rows and 304 s for the fault.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| 7 stages, code 0 / 255 | 357.0 / 147.9 | 291.4 / 134.1 | 448.0 / 177.8 | |
-| 5 stages, code 0 / 255 | 552.5 / 252.8 | 443.2 / 224.6 | 701.3 / 310.3 | |
-| 3 stages, code 0 / 255 | 1078.6 / 448.4 | 1054.5 / 375.5 | 1270.8 / 572.7 | |
-| f_min_mhz | 147.9 | 134.1 | 177.8 | at most 400 |
-| f_max_mhz | 1078.6 | 1054.5 | 1270.8 | at least 800 |
-| overlap_75_pct | 41.2 | 29.7 | 44.4 | at least 10 |
-| overlap_53_pct | 23.2 | 18.0 | 22.5 | at least 10 |
+| 7 stages, code 0 / 255 | 365.8 / 154.1 | 297.8 / 139.2 | 458.7 / 184.8 | |
+| 5 stages, code 0 / 255 | 558.3 / 260.0 | 446.6 / 230.4 | 707.4 / 316.3 | |
+| 3 stages, code 0 / 255 | 1057.5 / 442.9 | 1026.0 / 374.2 | 1242.2 / 557.5 | |
+| f_min_mhz | 154.1 | 139.2 | 184.8 | at most 400 |
+| f_max_mhz | 1057.5 | 1026.0 | 1242.2 | at least 800 |
+| overlap_75_pct | 40.7 | 29.3 | 45.0 | at least 10 |
+| overlap_53_pct | 26.0 | 19.4 | 26.9 | at least 10 |
+
+On the drawing of 80df327 the same bench gave 1078.6, 1054.5 and 1270.8 MHz for the top of the
+3-stage band (run build/signoff/ring at commit 018595a). The window NAND's s1 devices, doubled
+for the drawn ck, cost 2 to 3 % of it. The slow ends rose by about 4 %, first seen in the hand
+run of attempt 5 of the failure note on band changes, which removed cb and its inverter.
 
 Against the schematic with its wire loads (the ring bench of the clean-clone CI run of 9053cab,
-with vg from a source rather than the DAC) the top of the 3-stage band falls from 1408.6 to
-1078.6 MHz at tt and from 1354.8 to 1054.5 MHz at ss_hot, 0.77 and 0.78 of the schematic.
+with vg from a source rather than the DAC) the top of the 3-stage band of the drawing of
+80df327 fell from 1408.6 to 1078.6 MHz at tt and from 1354.8 to 1054.5 MHz at ss_hot, 0.77 and
+0.78 of the schematic.
 
 At the design review's slow and cold crossing (ss with high R and C, -40 C, 1.71 V), with the
 runs stretched three times (`signoff sim signoff/ring.toml ring --corner ss_hot --at temp=-40
---at run_scale=3`, run build/ring_x_ss_cold, drawing of 80df327), the extracted dco gave:
+--at run_scale=3`, run build/ring_x_ss_cold, drawing of 80df327, not run again on the drawing
+of b8e7bb8), the extracted dco gave:
 
 | Band | Code 0 | Code 255 |
 |---|---|---|
@@ -164,26 +180,30 @@ overlaps there are 45.3 % and 23.7 %.
 
 signoff/aclk.toml gives the dco its layout, so every bench that simulates the dco takes the
 extracted one, and cells/dco.spice no longer carries wire loads on the dco's nets. The other
-blocks keep theirs. The ring bench of aclk.toml at tt on the extracted dco
-(`signoff sim signoff/aclk.toml ring --corner tt`, drawing of 80df327) met range_low
-(147.9 MHz), range_high (1078.0 MHz), both overlaps (41.3 % and 23.3 %) and fine_step
-(0.430 %), and missed band_change_restart with 4 of 12 changes. band_change_pulse printed no
-value because not every change was judged. The failure note on band changes on the extracted
-dco has the cause and the attempts.
+blocks keep theirs. The ring bench of aclk.toml on the cell and drawing of commit b8e7bb8
+(`signoff sim signoff/aclk.toml ring --corner C`, runs window_a9_ring_tt, window_a9_ring_ss_hot
+and window_a9_ring_ff_cold) gave:
 
-The same bench at the other corners, same drawing (runs aclk_ring_ss_hot and aclk_ring_ff_cold):
+| Row | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| range_low | 154.1 MHz | 139.3 MHz | 184.9 MHz | at most 400 MHz |
+| range_high | 1057.5 MHz | 1028.5 MHz | 1243.5 MHz | at least 800 MHz |
+| overlap_7_5 | 40.8 % | 29.3 % | 45.2 % | at least 10 % |
+| overlap_5_3 | 26.1 % | 19.5 % | 27.1 % | at least 10 % |
+| band_change_restart | 12 | 12 | 12 | at least 12 |
+| band_change_pulse | 43.96 % | 43.58 % | 40.91 % | at least 40 % |
+| fine_step | 0.443 % | 0.557 % | 0.472 % | at most 0.5 % |
 
-- ff_cold met range_low (177.8 MHz), range_high (1272.1 MHz), both overlaps (44.5 % and
-  22.5 %) and fine_step (0.471 %), and restarted 6 of 12 changes. No change out of the 3-stage
-  band stopped the ring, nor the change from 5 to 7 stages at code 255, and the change from 5 to
-  3 stages at code 255 stopped and never restarted.
-- At ss_hot every 7-stage point and three 5-stage points gave 7 to 9 rising edges in the second
-  half of their run where the bench wants 10, so f_min, f_max, overlap_75 and fine_step were not
-  measured and the changes through those bands were not judged. The bench sizes its runs from
-  the schematic's frequencies (0.38 GHz at code 0 in the 7-stage band at ss_hot, against
-  291 MHz extracted). overlap_53 was met (18.1 %) and 1 of 12 changes restarted.
+fine_step stays missed at ss_hot, in the 3-stage band at the 750 and 800 MHz lock codes. On the
+drawing of 80df327 the same rows gave 0.430, 0.575 and 0.471 % (clean-clone CI run of 3c455a0).
+The narrowest pulse at ff_cold is the high half of clk_int in the 7-stage band at code 255,
+the outbuf's duty at low vring. The failure note on band changes on the extracted dco has the
+attempts that led to this cell.
 
-On the same drawing at tt the loop bench (`signoff sim signoff/aclk.toml loop --corner tt`,
+The loop, droop and model benches below were run on the drawing of 80df327 and have not been
+run on that of b8e7bb8.
+
+On the drawing of 80df327 at tt the loop bench (`signoff sim signoff/aclk.toml loop --corner tt`,
 run aclk_loop_tt) locked in 22 reference cycles at 799.57 MHz with 0.227 % error, held the
 narrow gear for 24 cycles, started from code 71 at 1.052 % slow and drew 1.321 mW, and the
 model agreed within 14.5 %. Every row of that bench was met. The droop bench at tt (run
@@ -195,8 +215,8 @@ bench and the other corners of the loop and droop benches were not run on the ex
 signoff/ring.toml plants tests/cases/dco_band_gate_tap.patch in a copy of layout/dco.py: the
 3-stage band gate is drawn on the output of stage 7 instead of stage 3, a slip of one net name.
 The 3-stage select then closes a 7-stage ring on the full header and the boost. In the sign-off
-run of 018595a range_high caught it at tt and ss_hot (666.7 MHz at ss_hot) and still passed at
-ff_cold (874.1 MHz).
+run on the drawing of b8e7bb8 range_high caught it at tt (739.3 MHz) and ss_hot (653.9 MHz) and
+still passed at ff_cold (869.8 MHz). The patch was moved to the lines of that drawing.
 
 The same slip onto stage 5 was tried first and is not caught by these rows: the 5-stage ring on
 the full header still reached 875.8, 814.9 and 1027.3 MHz at tt, ss_hot and ff_cold (fault run

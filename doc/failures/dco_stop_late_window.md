@@ -47,3 +47,8 @@ and ff_cold benches were not run with attempt 5.
 
 Not fixed. The cell keeps the enable latch and hold of commit 05db3da, and the 35.44 % pulse at
 the slow and cold crossing stays a miss.
+
+Since commit b8e7bb8 the enable latch is written through nfets on ck alone and cb is gone, the
+change this note asked for (failure note on band changes on the extracted dco, attempts 5 to
+9). The hold is unchanged. The slow and cold crossing has not been run with that latch, so the
+35.44 % above is still the last figure there.
