@@ -103,7 +103,21 @@ from each run's deck.
 
 ## Status
 
-Not fixed. In one row of devices ck must reach from stage 1 past the other stages to the
-latches, so it stays near 13 fF however the row is ordered. The window's NAND, its inverter or
-the latches' transmission gates need sizing for that load in cells/dco.spice, which is the
-dco's own design, and the ring bench's band-change runs need lengths for the extracted ring.
+Fixed in commit b8e7bb8 by the circuit of attempt 9, in the one row of devices of 80df327. The
+aclk ring bench on the extracted dco (runs window_a9_ring_tt, window_a9_ring_ss_hot and
+window_a9_ring_ff_cold, with 15 cycles after each restart) gave:
+
+| Row | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| band_change_restart | 12 of 12 | 12 of 12 | 12 of 12 |
+| band_change_pulse | 43.96 % | 43.58 % | 40.91 % |
+| range_low | 154.1 MHz | 139.3 MHz | 184.9 MHz |
+| range_high | 1057.5 MHz | 1028.5 MHz | 1243.5 MHz |
+| overlap_7_5, overlap_5_3 | 40.8 %, 26.1 % | 29.3 %, 19.5 % | 45.2 %, 27.1 % |
+| fine_step | 0.443 % | 0.557 % | 0.472 % |
+
+The range and overlap rows stay met, and fine_step stays missed at ss_hot as before (0.575 %).
+The top of the 3-stage band is 2 to 3 % lower than on the drawing of 80df327, and fine_step at
+tt rose from 0.430 to 0.443 %. The narrowest pulse at ff_cold is the high half of clk_int in
+the 7-stage band at code 255, 0.91 % above the row. No 2-D floorplan was drawn, so n1 and s3
+keep their wiring of 11.5 and 7.0 fF. The slow and cold crossing was not run on this cell.
