@@ -313,10 +313,12 @@ dac cell).
 | Narrowest band-change pulse (%) | 42.9 | not measured | 41.5 | not measured | 40.2 | not measured |
 
 The extracted top is 0.77 to 0.78 of the schematic's at the three corners, and 630 MHz at ss,
--40 C and 1.71 V (0.72 of 881 MHz), where the boost stays off. The band changes that fail are
-traced to the latch window's clock nets, which carry 10 to 13 fF drawn against 2 fF estimated
-(failure note on band changes on the extracted dco). The pulse is not printed while a change
-fails to restart.
+-40 C and 1.71 V (0.72 of 881 MHz), where the boost stays off. The band changes that failed
+there were traced to the drawn loads of the latch window, the select flops' outputs and the
+enables (failure note on band changes on the extracted dco). With the latch, flop buffers and
+enable copies of commit b8e7bb8 all 12 changes restart at the three corners, with narrowest
+pulses of 43.96, 43.58 and 40.91 % at tt, ss_hot and ff_cold (aclk ring bench, runs
+window_a9_ring_tt, window_a9_ring_ss_hot and window_a9_ring_ff_cold, extracted dco).
 
 ## Open items
 
