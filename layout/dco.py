@@ -544,8 +544,9 @@ def select_flop(name, d, q, drive):
 
 # GATE ENABLE
 # Each enable is drawn in three parts: the latch with its own qb inverter, the two devices on
-# n1 beside the band gates, and the hold with its output inverter after them. The latch's two
-# write stacks sit at its right end, nearest the window's NAND, each as a pair on one node.
+# n1 beside the band gates, and after them the hold with its output inverter and the two
+# inverters that copy en. The latch's two write stacks sit at its right end, nearest the
+# window's NAND, each as a pair on one node.
 def enable_latch(name, q):
     qb, latch, mirror, a = (name + "_" + net for net in ("qb", "l", "m", "a"))
     set_node, reset_node = name + "_xs", name + "_xr"
