@@ -200,8 +200,11 @@ The narrowest pulse at ff_cold is the high half of clk_int in the 7-stage band a
 the outbuf's duty at low vring. The failure note on band changes on the extracted dco has the
 attempts that led to this cell.
 
-The loop, droop and model benches below were run on the drawing of 80df327 and have not been
-run on that of b8e7bb8.
+On the drawing of b8e7bb8 the loop bench at tt (`signoff sim signoff/aclk.toml loop --corner
+tt`, run window_loop_tt) locked in 22 reference cycles with 0.229 % error, held the narrow gear
+for 24 cycles, started 1.026 % slow and drew 1.332 mW, and the model agreed within 12.5 %.
+Every row of that bench was met. The other corners of the loop bench, and the droop and model
+benches, were not run on this drawing.
 
 On the drawing of 80df327 at tt the loop bench (`signoff sim signoff/aclk.toml loop --corner tt`,
 run aclk_loop_tt) locked in 22 reference cycles at 799.57 MHz with 0.227 % error, held the
