@@ -36,3 +36,10 @@ loses, and the early drop is softened by the coupling.
 Not fixed here. Meeting the row means a header whose drive follows the supply less, for example
 more degeneration, or a vg that follows vdd by part of a step in the settled state. Both are
 changes to the dco or the DAC.
+
+## On the extracted dco
+
+- Target: settled_stretch_pct (our own row droop_settled_high) at most 12 % at every corner.
+- Today: 21.63 % at ss_hot (run droop_ss_hot_0, extracted dco with the other blocks on the
+  schematic), against a kit chain stretch of 10.07 % in the same run. The clean-clone CI run of
+  3c455a0 gave 12.96 % at tt and 14.55 % at ff_cold.
