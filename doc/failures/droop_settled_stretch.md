@@ -43,3 +43,69 @@ changes to the dco or the DAC.
 - Today: 21.63 % at ss_hot (run droop_ss_hot_0, extracted dco with the other blocks on the
   schematic), against a kit chain stretch of 10.07 % in the same run. The clean-clone CI run of
   3c455a0 gave 12.96 % at tt and 14.55 % at ff_cold.
+
+### Where the stretch comes from at ss_hot
+
+Hand decks of the `aclk` top with the code held at 50 of the 3-stage band, the lock code of run
+droop_ss_hot_0, and the bench's 90 mV step with 1 ns edges (extracted dco, ss_hot, step at
+60 ns, release at 160 ns, about 75 s of CPU each) give the same figures as the bench: drop
+11.19 % and settled stretch 21.46 % (deck h_ss50, kept outside the tree with the other hand
+decks). The drop here is against the period just before the step, at a ring phase other than
+the bench's.
+
+| Node at 1.71 V and in the droop, settled (V) | 1.71 V | 1.62 V |
+|---|---|---|
+| vg | 0.213 | 0.208 |
+| vring | 1.451 | 1.338 |
+| bgate, the boost's gate | 0.971 | 0.943 |
+| Source of slice A (5.9 kOhm from vdd) | 1.534 | 1.439 |
+
+- vg falls only 6 mV in the settled droop, so the DAC adds little to the settled stretch at
+  this corner.
+- At code 50 the slices sit deep in triode (83 mV from source to drain in slice A, which
+  carries 25 uA), and vring has 259 mV of headroom under vdd.
+- The 3-stage band's boost, the eighteen 8 um high-Vt pfets from vdd to vring, is on. Its gate
+  follows vg up by one threshold, so its source-gate voltage is vdd - 0.97 V. A dc point of one
+  boost device at the two settled states gives 4.68 and 2.12 uA, so the eighteen carry about 84
+  uA at 1.71 V and 38 uA in the droop. The boost is meant to stay weak at the lock codes, but
+  the extracted ring runs at about 0.78 of the schematic's speed, and at ss_hot 800 MHz needs
+  it: with its gates held at vdd the band tops out at 677 MHz (code 0).
+
+With the boost's source-gate voltage held at its 1.71 V value through the droop by an ideal
+source (deck h_ss50_h2), the settled stretch falls from 21.46 to 8.70 % and the drop from 11.19
+to 7.22 %. The boost, a gate referenced to vss in weak inversion, therefore sets most of the
+miss at ss_hot. The fix belongs in the dco, which this track does not change.
+
+### Attempts on the extracted dco
+
+All are hand decks at ss_hot as above, each at the code that gives about 800 MHz. They have no
+XSPICE devices, so they run at ngspice's trtol of 7 with steps of at most 40 ps, and serve to
+compare the attempts with each other.
+
+| Attempt | Lock code | Drop | Settled stretch |
+|---|---|---|---|
+| today's cells (h_ss50) | 50 | 11.19 % | 21.46 % |
+| 1. DAC filter capacitor returned to vdd, 115 fF from vdd to vg (h_ss50_a1) | 50 | 9.68 % | 21.46 % |
+| 2. as 1, and 200 kOhm from vdd to the DAC output so vg follows vdd by R_g / (R_g + 200 kOhm) (h_ss11_t200) | 11 | 9.52 % | 20.87 % |
+| 3. copy of the dco with 1 kOhm in the common source of the boost (h_ss20_b1k) | 20 | 8.82 % | 14.93 % |
+| diagnosis, boost source-gate voltage held by an ideal source (h_ss50_h2) | 50 | 7.22 % | 8.70 % |
+| copy of the dco with the slice resistors at 4 kOhm instead of 5.9 (ring point only) | about 55 | | |
+
+1. The filter capacitor to vdd moves the fast fall of vg at the step, which decays with the
+   filter's time constant of a few ns, so it helps the drop and leaves the settled stretch
+   alone. It is kept for the drop (failure note on the droop drop on the extracted dco).
+2. A resistor from vdd to the DAC output makes vg follow the supply in the settled state. About
+   60 mV more fall of vg would be needed at code 50 (0.17 % of frequency a millivolt there), but
+   the resistor also lifts vg at code 0 to vdd R_g / (R_g + R_t), 0.148 V here. The 200 kOhm
+   gave 8 mV and moved the lock code from 50 to 11. A current I_ref that follows the supply
+   would need a 30 % change of I_ref for the 5 % step at code 50. Neither fits the DAC's range,
+   so the DAC and bias cannot meet the row at ss_hot.
+3. One kOhm in the boost's common source brings the settled stretch to 14.93 %, with the lock
+   code at 20 and the band's top at ss_hot down from 1049 to 849 MHz. Between codes 20 and 30
+   that copy also steps 0.31 % a code. Larger resistors, or the boost's gate referenced to vdd,
+   were not tried. The slice resistors at 4 kOhm moved code 50 only from 798 to 822 MHz, since
+   the slices are in triode, so the slices cannot take over from the boost.
+
+The row stays open with 21.63 % at ss_hot (run droop_ss_hot_0). The dco's boost needs a
+degenerated or vdd-referenced gate drive, or a ring fast enough at ss_hot that 800 MHz lies
+below the boost. This is reported to the dco's owner.
