@@ -583,9 +583,12 @@ fi
 # ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, and xtrtol sets it. The loop
 # runs at 7, as in the ring points that give the preset and K. The droop's figures turn on single
 # periods and on the delay of kit cells, which the step at trtol 7 resolves too coarsely.
+# The droop deck also takes steps of at most 20 ps. At 40 ps, about 31 steps a cycle, consecutive
+# periods of the ring at a fixed code alternated by about 1 % either way at ff_cold, which alone
+# reads as a short cycle. At 20 ps they stay within 0.2 %.
 case $entry in
-    loop) trtol=7 ;;
-    droop) trtol=3 ;;
+    loop) trtol=7; loop_step=$max_step ;;
+    droop) trtol=3; loop_step=20p ;;
 esac
 cat > "$dir/$entry.sp" <<DECK
 * closed loop on transistors, $entry entry
@@ -610,7 +613,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set xtrtol=$trtol
-tran 10p $stop_s 0 $max_step
+tran 10p $stop_s 0 $loop_step
 wrdata $entry.txt v(ref_clk) v(clk_out) v(vdd) i(vdd) $chain_columns
 .endc
 .end
