@@ -231,8 +231,9 @@ Transistor runs are budgeted in reference cycles. ngspice lowers the truncation 
 (trtol) from 7 to 1 in a deck with XSPICE devices. The loop deck sets it back to 7 with
 `xtrtol`, as in the ring points, and the step then stays near the 40 ps limit whether the ring
 runs or not. The droop deck sets it to 3, because its figures turn on single periods and on the
-delay of kit cells, and there 36 to 65 % of the steps sit at the 40 ps limit once the ring
-runs. The reference, the droop's supply and the kit chain's source are B-sources on pwl(time),
+delay of kit cells. It also limits the step to 20 ps, because at 40 ps, where 36 to 65 % of its
+steps sat, consecutive periods of the extracted ring alternated by about 1 % at a fixed code at
+ff_cold and set short_pct there (failure note on the droop short cycle at ff_cold). The reference, the droop's supply and the kit chain's source are B-sources on pwl(time),
 because a forced step onto a PWL corner stopped the run at trtol 3 (see the failure note on the
 closed-loop CPU time).
 
