@@ -109,3 +109,19 @@ compare the attempts with each other.
 The row stays open with 21.63 % at ss_hot (run droop_ss_hot_0). The dco's boost needs a
 degenerated or vdd-referenced gate drive, or a ring fast enough at ss_hot that 800 MHz lies
 below the boost. This is reported to the dco's owner.
+
+### At ff_cold
+
+At ff_cold the lock code is 137 of the 3-stage band (run droop_ff_cold_0), vg sits at 0.61 V and
+the boost's gate at 1.42 V, so the boost is off and the stretch is the slices' own. In a hand
+deck at code 137 (h_ff137, as the decks above) vring falls 53 mV and vg 10 mV in the settled
+droop, and the stretch is 14.90 %. There one millivolt of vg moves the frequency about 0.1 %, so
+about 28 mV more fall of vg would bring the stretch to 12 %.
+
+4. A current that follows the supply, added to I_ref: 70.6 kOhm from the DAC's mirror diode to
+   vss, about half of I_ref at ff_cold, with R_g cut from 9 to 6 um to keep the full scale (hand
+   deck h_ff142_ix, code 142 for 800 MHz). vg now falls 31 mV in the droop and the settled
+   stretch is 12.84 %, still over 12 %. The shortest cycle after the release becomes 1.97 %
+   short, 9.7 ns after it, because XCG no longer matches the mirror's shift. The extra current
+   also moves the full scale with the corner's supply and the diode's threshold, which the ring,
+   loop and model benches would all see. It is not kept.
