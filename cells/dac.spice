@@ -105,16 +105,18 @@ Xsteerb3 lsb3 bit3b bit3 out vdd vss dac_steer
 * OUTPUT RESISTOR AND FILTER
 * R_g is one segment of the strip used eleven times for R_ref in the bias
 XRG out vss vss sky130_fd_pr__res_xhigh_po w=1 l=9 $ about 19 kOhm, full scale near 1.1 V with I_ref
-XRF out vg vss sky130_fd_pr__res_xhigh_po w=1 l=2.25 $ about 4.7 kOhm, with C_f filters the code steps on vg
-XCF vg vss sky130_fd_pr__cap_mim_m3_1 w=4 l=4 $ about 34 fF
+XRF out vg vss sky130_fd_pr__res_xhigh_po w=1 l=2.25 $ about 4.7 kOhm, with XCC filters the code steps on vg
 
 * SUPPLY STEP
 * I_ref falls about 1.6 % in a 90 mV droop, mostly in XMP4 of the bias, and the mirror gate
 * then takes tens of ns to reach its new source-gate voltage, which left vg 7 mV low after the
 * release. XCG holds that fraction of the step off the gate, so the mirror settles at the step.
 * It also takes away most of the fast fall of vg at a droop, which XCC gives back from vdd.
+* XCC is the whole filter capacitor. To vdd it filters the code steps as one to vss would, and
+* at a droop it carries more of the step onto vg for the first few ns, which holds the second
+* cycle's drop down.
 XCG ibias vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ about 150 fF, sized in hand runs at tt
-XCC vdd vg sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2 $ about 81 fF
+XCC vdd vg sky130_fd_pr__cap_mim_m3_1 w=7.4 l=7.4 $ about 115 fF, with the header gate sets the filter time constant
 
 * WIRE LOADS
 * estimated routing: the mirror gate and output bus run the length of the source array

@@ -2,7 +2,8 @@
 
 The header gate vg is set by an 8-bit current-steering DAC. Its PMOS unit sources mirror a
 reference current I_ref from the bias, and the selected current runs into a poly resistor
-R_g to vss. An R-MIM filter between R_g and the header gate smooths the code steps. I_ref is
+R_g to vss. An R-MIM filter between R_g and the header gate smooths the code steps, with its
+capacitor returned to vdd. I_ref is
 a gate-source voltage of the bias divided by a resistor of the same poly as R_g, so the full
 scale goes as V_ref R_g / R_ref and does not follow the sheet resistance or the mobility.
 
@@ -54,9 +55,8 @@ with the same figures (build/signoff/lead_dac, schematic).
 | Switches | pfet_01v8 | 0.42 by 0.15 um |
 | R_g | res_xhigh_po | 1 by 9 um, about 19 kOhm |
 | R_f | res_xhigh_po | 1 by 2.25 um, about 4.7 kOhm |
-| C_f | cap_mim_m3_1 | 4 by 4 um, about 34 fF |
 | XCG, ibias to vss | cap_mim_m3_1 | 8.5 by 8.5 um, about 150 fF |
-| XCC, vdd to vg | cap_mim_m3_1 | 6.2 by 6.2 um, about 81 fF |
+| XCC, vdd to vg (the filter capacitor) | cap_mim_m3_1 | 7.4 by 7.4 um, about 115 fF |
 
 The unit size comes from matching. With the kit's pfet threshold mismatch coefficient
 (5.86 mV um) a unit of 3.6 um2 has a sigma of 3.1 mV, and at the unit's gm/Id of about
@@ -70,8 +70,8 @@ In a hand operating point at ss_hot and code 255, a unit source has a saturation
 drop 80 mV at that point.
 
 The current sources drive the filter through R_g, so the time constant at vg is
-(R_g + R_f)(C_f + C_CC + C_load), where XCC counts in full because vdd is a small-signal
-ground. The 80 fF header gate and XCC are most of that capacitance.
+(R_g + R_f)(C_CC + C_load), where XCC counts in full because vdd is a small-signal ground. The
+80 fF header gate and XCC are most of that capacitance.
 
 ## Results
 
@@ -166,8 +166,15 @@ reaches a new source-gate voltage only over tens of ns. Before the change below,
 shortest cycle. XCG (150 fF from ibias to vss, sized in hand runs at tt) holds the
 static fraction of the step off the gate, so the gate settles at the step. A capacitor to vss
 also takes away most of the fast fall of vg at a droop (40 mV within 1.5 ns at tt), which
-holds the ring's second-cycle drop down, so XCC (81 fF from vdd to vg) gives
-it back. The runs and the attempts are in the note on the dip of vg after the release.
+holds the ring's second-cycle drop down, so XCC from vdd to vg gives it back. The runs and the
+attempts are in the note on the dip of vg after the release.
+
+The filter capacitor was first 34 fF from vg to vss beside 81 fF in XCC. On the extracted dco
+the second-cycle drop at ss_hot reached 12.21 %, over our own 12 %, so the 34 fF moved into XCC,
+which now is the only filter capacitor (115 fF). The time constant for code steps stays the
+same, because the total capacitance at vg is unchanged, while more of a supply step reaches vg
+for the first few ns. At code 50 and ss_hot vg now falls by up to 69 mV in the first 10 ns of a
+90 mV step, against 52 mV before (hand decks on the extracted dco). The runs are in the note on the droop drop on the extracted dco.
 
 With both capacitors the DAC bench at tt (run droop_dac_tt_capE, schematic) gives tau_ns 5.75
 and settle_ns 44.7. DNL, INL, full scale and power at tt did not change. The DAC bench was not
