@@ -53,3 +53,19 @@ vg held at 0.815 V (803 MHz), a 90 mV step slows the ring by 15.3 %. With the fl
 returned to a fixed 1.8 V it is 9.7 %, so the floor's own dependence on vdd adds about a third.
 With the real DAC, whose vg falls by about 13 mV in the droop, the figure is 11.6 % within two
 cycles and 14.0 % settled (see the DCO note).
+
+## On the extracted dco at ss_hot
+
+The extracted ring runs at about 0.78 of the schematic's speed, and at ss_hot 800 MHz lies at
+code 50 of the 3-stage band, where the boost is on in weak inversion (failure note on the
+settled droop stretch). The boost's gate follows vg, so the boost steepens the fine step and the
+droop gain together, as the first cut's header did. Ring points of the hand decks at ss_hot
+(extracted dco, 12 to 32 ns of each run):
+
+| Copy of the dco | Codes | Frequencies (MHz) | Mean step a code |
+|---|---|---|---|
+| as drawn (ring points of run droop_ss_hot_0) | 45, 55 | 827.7, 771.2 | 0.71 % |
+| 1 kOhm in the boost's common source | 20, 30 | 801.4, 776.4 | 0.31 % |
+
+The same copy settles 14.93 % in the droop against 21.46 % as drawn, with the band's top at
+ss_hot at 849 against 1049 MHz. The dco is not changed in this track.
