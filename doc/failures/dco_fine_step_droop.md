@@ -64,8 +64,8 @@ droop gain together, as the first cut's header did. Ring points of the hand deck
 
 | Copy of the dco | Codes | Frequencies (MHz) | Mean step a code |
 |---|---|---|---|
-| as drawn (ring points of run droop_ss_hot_0) | 45, 55 | 827.7, 771.2 | 0.71 % |
-| 1 kOhm in the boost's common source | 20, 30 | 801.4, 776.4 | 0.31 % |
+| as drawn (ring points of run droop_ss_hot_0) | 45, 55 | 827.7, 771.2 | 0.7 % |
+| 1 kOhm in the boost's common source | 20, 30 | 801.4, 776.4 | 0.3 % |
 
 The same copy settles 14.93 % in the droop against 21.46 % as drawn, with the band's top at
 ss_hot at 849 against 1049 MHz. The dco is not changed in this track.

@@ -102,7 +102,7 @@ compare the attempts with each other.
    so the DAC and bias cannot meet the row at ss_hot.
 3. One kOhm in the boost's common source brings the settled stretch to 14.93 %, with the lock
    code at 20 and the band's top at ss_hot down from 1049 to 849 MHz. Between codes 20 and 30
-   that copy also steps 0.31 % a code. Larger resistors, or the boost's gate referenced to vdd,
+   that copy also steps about 0.3 % a code. Larger resistors, or the boost's gate referenced to vdd,
    were not tried. The slice resistors at 4 kOhm moved code 50 only from 798 to 822 MHz, since
    the slices are in triode, so the slices cannot take over from the boost.
 
