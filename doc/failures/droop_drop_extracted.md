@@ -51,5 +51,11 @@ the other blocks on the schematic):
 | droop_ss_hot_1 | 11.01 | 1249.5, 1404.0 | 1.28 ns after it | 0.006 | 21.74 | 14.85 |
 
 In droop_ss_hot_1 the step fell just after a ring edge, so the second period starts about 2.7 ns
-into the droop, as late as the bench's timing allows, and the 11.01 % is near the highest that
-the ring's phase at the step can give. The code stayed at 50 from cycle 14 to the end.
+into the droop, as late as any phase of the ring can put it, and the 11.01 % is near the highest
+that the ring's phase at the step can give. The code stayed at 50 from cycle 14 to the end.
+
+At the other corners the same changes give drop_pct 7.48 % at tt (run droop_tt_1, against 9.62 %
+in the clean-clone CI run of 3c455a0) and 10.11 % at ff_cold (run droop_ff_cold_1, against 8.90 %
+in run droop_ff_cold_0, where the step fell just before a ring edge and the second period began
+about 1.1 ns earlier in the droop). The row is met at every corner, and droop_drop (at least 2.5 %)
+too.

@@ -106,9 +106,8 @@ compare the attempts with each other.
    were not tried. The slice resistors at 4 kOhm moved code 50 only from 798 to 822 MHz, since
    the slices are in triode, so the slices cannot take over from the boost.
 
-The row stays open with 21.63 % at ss_hot (run droop_ss_hot_0). The dco's boost needs a
-degenerated or vdd-referenced gate drive, or a ring fast enough at ss_hot that 800 MHz lies
-below the boost. This is reported to the dco's owner.
+At ss_hot the dco's boost needs a degenerated or vdd-referenced gate drive, or a ring fast
+enough that 800 MHz lies below the boost. This is reported to the dco's owner.
 
 ### At ff_cold
 
@@ -125,3 +124,34 @@ about 28 mV more fall of vg would bring the stretch to 12 %.
    short, 9.7 ns after it, because XCG no longer matches the mirror's shift. The extra current
    also moves the full scale with the corner's supply and the diode's threshold, which the ring,
    loop and model benches would all see. It is not kept.
+
+### At tt
+
+At tt the lock code is 67 of the 3-stage band (run droop_tt_1), with vg at 0.29 V and the
+boost's gate at 1.13 V. A dc point of one boost device gives 0.21 uA at 1.8 V and 0.06 uA in the
+droop, about 4 uA for the eighteen, so the boost is nearly off. In a hand deck at code 67
+(h_tt67) the settled stretch is 12.67 %, and 11.78 % with the boost's source-gate voltage held
+by an ideal source (h_tt67_h2), so at tt the slices and floors set most of it. vg falls 7 mV in
+the settled droop.
+
+### Droop bench after the changes of this round
+
+The DAC's filter capacitor is returned to vdd and the droop deck takes steps of at most 20 ps
+(failure notes on the droop drop on the extracted dco and on the droop short cycle at
+ff_cold). At ss_hot and ff_cold the settled stretch moved by 0.11 and 0.14 points against runs
+droop_ss_hot_0 and droop_ff_cold_0. At tt it fell from 12.96 % in the clean-clone CI run of
+3c455a0 to 12.22 %. In droop_tt_1 the wide gear held codes 70 and 71 for six of the eight cycles
+of the locked window and code 67 through the droop, so the locked mean is about 0.35 % longer
+than the period at code 67, and the stretch reads lower by about that much. Droop bench,
+extracted dco with the other blocks on the schematic:
+
+| Corner | Run | settled_stretch_pct | cell_stretch_pct | settled_to_cell_ratio |
+|---|---|---|---|---|
+| tt | droop_tt_1 | 12.22 | 9.43 | 1.30 |
+| ss_hot | droop_ss_hot_1 | 21.74 | 10.41 | 2.09 |
+| ff_cold | droop_ff_cold_1 | 14.69 | 6.44 | 2.28 |
+
+The row stays open at every corner. At ss_hot the boost sets most of it and the fix belongs in
+the dco. At tt and ff_cold the slices' own supply sensitivity sets it, and the DAC would need
+vg to follow about a third of a supply step in the settled state, which attempt 4 shows costs a
+short cycle after the release and a full scale that moves with the supply.

@@ -50,8 +50,19 @@ code again moves between 137 and 139 before the droop and stays at 137 after it.
 after the release now scatter by 0.18 %, and the cycles at code 137 sit 0.33 % under the locked
 mean, so what is left of short_pct is the wide gear's dither before the droop.
 
-drop_pct rose because the step fell just after a ring edge in droop_ff_cold_0 and just before
-one in droop_ff_cold_1 (the first edge after the step came 0.12 and 1.26 ns after it), so the
-second period after the step starts later into the droop. The kit chain's stretch fell from 9.17
+drop_pct rose because the step fell just before a ring edge in droop_ff_cold_0 and just after
+one in droop_ff_cold_1 (the first edge after the step came 0.12 and 1.26 ns after it), so in
+droop_ff_cold_1 the second period after the step starts about 1.1 ns further into the droop. The kit chain's stretch fell from 9.17
 to 6.44 %. Its cells switch in 30 to 50 ps, so at 40 ps steps its delays were coarse, and the
 settled_to_cell_ratio moves with it.
+
+The other corners with both changes (extracted dco with the other blocks on the schematic):
+
+| Corner | Run | short_pct | Where | Code before the droop, after the release |
+|---|---|---|---|---|
+| tt | droop_tt_1 | 0.669 | 183.2 ns after the release | 70 and 71, then 67; 67 |
+| ss_hot | droop_ss_hot_1 | 0.006 | 182.1 ns after the release | 50; 50 |
+
+At tt, as at ff_cold, the figure is the wide gear's dither in the locked window: the cycles
+from 40 ns after the release run 0.61 % under the locked mean with a spread of 0.06 %. The row
+is met at every corner.
