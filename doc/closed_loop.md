@@ -169,6 +169,29 @@ digit: lock at cycle 24, ferr16_pct 0.0407 %, 22 cycles in the narrow gear, powe
 agree_pct 6.82. Its rail run at the preset lasted 49.5 ns and gave a lag of 0.353 ns. The
 transient took 6.64 CPU-minutes, the ring points 1.28 and the block tables 3.01.
 
+## Droop entry on the extracted dco
+
+These runs are `signoff sim signoff/aclk.toml droop --corner CORNER` on s2/droop, with the
+extracted dco and the other blocks on the schematic. The runs marked before are of the cells of
+33ab1c3. The others have the DAC's filter capacitor returned to vdd (note on the DAC and bias)
+and the droop deck's 20 ps step limit.
+
+| Droop entry | tt | ss_hot before | ss_hot | ff_cold before | ff_cold |
+|---|---|---|---|---|---|
+| Run | droop_tt_1 | droop_ss_hot_0 | droop_ss_hot_1 | droop_ff_cold_0 | droop_ff_cold_1 |
+| Preset (band 2), K (counts per LSB) | code 67, 0.0413 | code 50, 0.1152 | code 50, 0.1151 | code 137, 0.0692 | code 137, 0.0692 |
+| drop_pct (at least 2.5, and at most 12 by our own row) | 7.48 | 12.21 | 11.01 | 8.90 | 10.11 |
+| short_pct (at most 1) | 0.669 | 0.262 | 0.006 | 1.356 | 0.502 |
+| settled_stretch_pct (at most 12 by our own row) | 12.22 | 21.63 | 21.74 | 14.55 | 14.69 |
+| cell_stretch_pct | 9.43 | 10.07 | 10.41 | 9.17 | 6.44 |
+| Transient, ring points (CPU-min) | 13.57, 1.68 | 9.06, 1.81 | 14.85, 1.78 | 13.47, 3.30 | 16.48, 3.30 |
+
+The 20 ps limit added 5.8 and 3.0 CPU-minutes to the transient at ss_hot and ff_cold. Where the
+drop and the short
+cycle come from, and the hand decks behind the changes, are in the failure notes on the droop
+drop on the extracted dco and on the droop short cycle at ff_cold. The settled stretch is still
+over our own 12 % at every corner (failure note on the settled droop stretch).
+
 ## Model agreement
 
 `agree_figures LOOP_WAVEFORM MODEL_RING MODEL_REFERENCE --ratio N [--from T]` compares the
