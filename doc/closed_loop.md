@@ -187,9 +187,8 @@ and the droop deck's 20 ps step limit.
 | Transient, ring points (CPU-min) | 13.57, 1.68 | 9.06, 1.81 | 14.85, 1.78 | 13.47, 3.30 | 16.48, 3.30 |
 
 The 20 ps limit added 5.8 and 3.0 CPU-minutes to the transient at ss_hot and ff_cold. Where the
-drop and the short
-cycle come from, and the hand decks behind the changes, are in the failure notes on the droop
-drop on the extracted dco and on the droop short cycle at ff_cold. The settled stretch is still
+drop and the short cycle come from, and the hand decks behind the changes, are in the failure
+notes on the droop drop on the extracted dco and on the droop short cycle at ff_cold. The settled stretch is still
 over our own 12 % at every corner (failure note on the settled droop stretch).
 
 ## Model agreement
