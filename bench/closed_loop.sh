@@ -585,7 +585,7 @@ fi
 # periods and on the delay of kit cells, which the step at trtol 7 resolves too coarsely.
 # The droop deck also takes steps of at most 20 ps. At 40 ps, about 31 steps a cycle, consecutive
 # periods of the ring at a fixed code alternated by about 1 % either way at ff_cold, which alone
-# reads as a short cycle. At 20 ps they stay within 0.2 %, and the ring runs about 0.15 % faster
+# reads as a short cycle. At 20 ps they stay within 0.2 %, and the ring runs about 0.1 % faster
 # than in the ring points, which the loop takes up before the droop.
 case $entry in
     loop) trtol=7; loop_step=$max_step ;;
