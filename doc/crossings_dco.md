@@ -407,3 +407,127 @@ bench's new rings bring the refloss_n8 miss, which the old rings hid and which n
 row or a fix. The pending rows that quote the relock figure at tt, reference_gap_short and the
 crossings must be updated. The other crossings (the long runs at ss and -40 C and the two
 passives headers) were not run again with the committed cell, and no extracted layout was run.
+
+## Extracted dco
+
+Every aclk bench now simulates the extracted dco (the layout key of the dco in the aclk
+sign-off configuration), with the bias, dac, outbuf and kit buffers on the schematic, and the
+ring bench drives vg from the bias and dac cells. The crossings were run again on the dco as
+drawn by layout/dco.py at commit 33ab1c3, with cells/dco.spice of the same commit. The enable latch's window
+was being redrawn on branch s2/window at the same time, so these runs are of the drawing at
+33ab1c3 unless a column names another commit. All runs were made outside CI, and their folders
+are under /tmp/runs, not in the tree.
+
+We made the runs as follows:
+
+- Slow and cold: `signoff sim signoff/aclk.toml ring --corner ss_hot --at temp=-40` (run
+  crossings_ring_ss_cold). ss_hot already sets 1.71 V and high R and C.
+- Fast and hot at low supply:
+  `signoff sim signoff/aclk.toml ring --corner ff_cold --at temp=125 --at vdd=1.71` (run
+  crossings_ring_ff_hot).
+- Passives against transistors. `bench/ring.sh` was run by hand with SIGNOFF_DIR, SIGNOFF_VDD,
+  SIGNOFF_HEADER and SIGNOFF_NETLIST set, on the sign-off's netlist of the two runs above (the
+  same file in both, the dco as Magic extracted it) and a copy of the sign-off's `.spiceinit`
+  through SPICE_USERINIT_DIR. The two headers were made from the sign-off's headers of those
+  runs by changing the passive parameter and rescap files, `.temp` and vdd only: ff devices with
+  high R and C at 1.8 V and 27 C (run crossings_ff_passive_high), and ss devices with low R and
+  C at 1.71 V and 125 C (run crossings_ss_passive_low). The extracted wiring capacitance is made
+  of plain capacitors, which no corner moves, so the passives' corner reaches the dco through
+  its resistors only.
+- Slow and cold with longer runs. A copy of `bench/ring.sh` (ring_long.sh in the run folder)
+  has band runs of 250 ns plus 40 slow periods, against 4 ns plus 21 in the bench, and band
+  changes timed for 0.55 of the bench's frequencies, which already carry the bench's stretch
+  for the drawn ring, with 250 ns added before the stop and after the restart. Everything else
+  is the bench. It ran with the sign-off's header and netlist of the slow and cold run. The deck
+  it wrote was run as two ngspice processes, the 27 band runs in crossings_ss_cold_long and the
+  12 changes in crossings_ss_cold_long_changes, and `build/bin/ring_figures` read both sets of
+  files together (run crossings_ss_cold_long_merged). Two changes that were also run in a
+  second cut of the deck gave identical files.
+
+The 80 ns added on the schematic is not enough for the extracted ring. A hand run of the
+7-stage band at code 255 at ss and -40 C (the bench's deck cut to that run and lengthened to
+600 ns, enable nodes saved, crossings_probe/probe.sp) shows a start of 182 ns:
+
+| Time (ns) | Event |
+|---|---|
+| 0 | the ring is stopped at its operating point, vring at 0.89 V |
+| 2 | q0 sets after the start pulse |
+| 80 to 117 | enb0 falls from 0.89 V to 0 |
+| 118 to about 180 | en0 rises slowly to 1.07 V |
+| 182.1 | first clk_int edge |
+
+The band then runs at 10.58 ns (94.5 MHz) with vring between 1.08 and 1.14 V. The enable
+gates run from vring, which is only 0.89 V while the ring is stopped at this code. On the
+schematic the first edge came 51 ns after the start pulse.
+
+### Results
+
+Extracted dco with the other blocks on the schematic. Frequencies are in MHz.
+
+| Figure | ss, -40 C (bench) | ss, -40 C, long runs | ff, 125 C, 1.71 V | ff, high R and C | ss, low R and C | Limit |
+|---|---|---|---|---|---|---|
+| Run | crossings_ring_ss_cold | crossings_ss_cold_long_merged | crossings_ring_ff_hot | crossings_ff_passive_high | crossings_ss_passive_low | |
+| f_lo_7 / f_hi_7 | not given / 247.9 | 94.5 / 248.0 | 212.0 / 412.4 | 167.5 / 381.0 | 154.5 / 324.0 | |
+| f_lo_5 / f_hi_5 | 169.3 / 396.2 | 170.6 / 396.3 | 348.4 / 621.5 | 285.1 / 599.6 | 254.7 / 481.6 | |
+| f_lo_3 / f_hi_3 | 320.2 / 630.9 | 320.3 / 631.2 | 559.3 / 1517.8 | 484.6 / 1598.8 | 427.8 / 1058.1 | |
+| f_min_mhz | not given | 94.5 | 212.0 | 167.5 | 154.5 | at most 400 |
+| f_max_mhz | 630.9 | 631.2 | 1517.8 | 1598.8 | 1058.1 | at least 800 |
+| overlap_75_pct | 46.44 | 45.32 | 18.36 | 33.62 | 27.21 | at least 10 |
+| overlap_53_pct | 23.76 | 23.73 | 11.11 | 23.72 | 12.59 | at least 10 |
+| change_restarts | 0 | 2 | 10 | 10 | 8 | 12 |
+| change_min_pulse_pct | not given | not given | not given | not given | not given | at least 40 |
+| step_max_pct | not given | not given | 0.607 | 0.424 | 0.524 | at most 0.5 |
+
+No crossing gives change_min_pulse_pct, because ring_figures gives it only when every change
+was judged. The narrowest pulse of the changes that were judged is 38.60 % (ss, -40 C, long
+runs), 17.04 % (ff, 125 C, 1.71 V), 32.65 % (ff, high R and C) and 43.85 % (ss, low R and C),
+read from the same logs.
+
+### Misses
+
+- Top of the range at ss and -40 C. f_max is 631.2 MHz against 800 MHz. The cause is in the
+  failure note on the top of the 3-stage band at ss and -40 C, which gives 841.6 MHz on the
+  schematic.
+- Band changes at every crossing. No change out of the 3-stage band stops the ring at code 0 at
+  any crossing: after sel falls the ring runs on, at the old period or a longer one, into the
+  new band. At code
+  255 the same happens at ss and -40 C and with low R and C, and at ff, 125 C and 1.71 V and
+  with high R and C the ring runs on for 14 to 38 ns before a pause of 7 to 14 ns, which the
+  figures take as the stop. This is the open stop of the failure note on band changes on the
+  extracted dco.
+- Band changes at ss and -40 C out of the 5-stage and 7-stage bands. The bench's wait after
+  sel falls is 6 ns plus five old periods, 30 to 78 ns for these bands in the long runs, and
+  the stop often came later than that:
+
+  | Change | Old period | Last clk_int edge after sel fell | Start pulse after sel fell | Result |
+  |---|---|---|---|---|
+  | 7 to 5 and 7 to 3, code 0 | 4.03 ns | 16.2 ns | 41.2 ns | restarted |
+  | 5 to 7 and 5 to 3, code 0 | 2.52 ns | 37.9 and 39.2 ns | 30.6 ns | stayed stopped |
+  | 7 to 5, code 255 | 10.58 ns | 99.5 ns | 79.2 ns | stayed stopped |
+  | 7 to 3, code 255 | 10.58 ns | no stop | 79.2 ns | ran into the 3-stage band |
+  | 5 to 7 and 5 to 3, code 255 | 5.86 ns | 82.9 and 69.6 ns | 53.4 ns | stayed stopped |
+
+  Where the stop came after the start pulse, the ring stayed stopped to the end of the run.
+  Whether these changes restart with a longer wait was not run.
+- Narrowest pulse, among the judged changes. At ss and -40 C, 38.60 % is the last high pulse of
+  clk_int before the stop out of the 7-stage band at code 0 (both changes, at 297.1 ns). At
+  ff, 125 C and 1.71 V, 17.04 % is a partial rise of n1 to about 0.50 V, the middle of its
+  swing, about 2 ns after its last fall out of the 5-stage band at code 255, in the change to
+  7 stages. With high R and C,
+  32.65 % is the first high pulse of clk_int in the 7-stage band after the pause of the change
+  from 3 stages at code 255.
+- Fine step. 0.607 % at ff, 125 C and 1.71 V (3-stage band at the 700, 750 and 800 MHz lock
+  points) and 0.524 % with low R and C (800 MHz, 3-stage band) against our 0.5 %. On the
+  schematic with the cell of 61c0d6e the first was 0.358 % (run dco3_ring_ff_hot). This was not
+  traced.
+
+Not measured:
+
+- At ss and -40 C with the bench's own run lengths, 16 of the 27 sweep points (every 7-stage
+  point from code 64, the 5-stage points from code 128 to 240 and the 3-stage points from code
+  128 to 192) gave 0 to 9 rising edges in the second half of their runs against the 10 needed,
+  so f_lo_7, f_min and the fine step were not given, and no change restarted. The long runs
+  give f_min.
+- The fine step at ss and -40 C in both forms. The 650 to 800 MHz lock points lie above
+  f_max, so step_max_pct is not given. Of the five lock points that the bands reach (400 to
+  600 MHz, all in the 3-stage band) the largest step is 0.521 % at 400 and 450 MHz (long runs).
