@@ -413,10 +413,10 @@ passives headers) were not run again with the committed cell, and no extracted l
 Every aclk bench now simulates the extracted dco (the layout key of the dco in the aclk
 sign-off configuration), with the bias, dac, outbuf and kit buffers on the schematic, and the
 ring bench drives vg from the bias and dac cells. The crossings were run again on the dco as
-drawn by layout/dco.py at commit 33ab1c3, with cells/dco.spice of the same commit. The enable latch's window
-was being redrawn on branch s2/window at the same time, so these runs are of the drawing at
-33ab1c3 unless a column names another commit. All runs were made outside CI, and their folders
-are under /tmp/runs, not in the tree.
+drawn by layout/dco.py at commit 33ab1c3, with cells/dco.spice of the same commit. The enable
+latch's window was being redrawn on branch s2/window at the same time, so these runs are of the
+drawing at 33ab1c3 unless a column names another commit. All runs were made outside CI, and
+their folders are under /tmp/runs, not in the tree.
 
 We made the runs as follows:
 
@@ -444,9 +444,10 @@ We made the runs as follows:
   files together (run crossings_ss_cold_long_merged). Two changes that were also run in a
   second cut of the deck gave identical files.
 
-The 80 ns added on the schematic is not enough for the extracted ring. A hand run of the
-7-stage band at code 255 at ss and -40 C (the bench's deck cut to that run and lengthened to
-600 ns, enable nodes saved, crossings_probe/probe.sp) shows a start of 182 ns:
+We added 250 ns rather than the 80 ns of the schematic's long runs because the extracted ring
+starts far more slowly. A hand run of the 7-stage band at code 255 at ss and -40 C (the
+bench's deck cut to that run and lengthened to 600 ns, enable nodes saved,
+crossings_probe/probe.sp) shows a start of 182 ns:
 
 | Time (ns) | Event |
 |---|---|
@@ -490,11 +491,10 @@ read from the same logs.
   schematic.
 - Band changes at every crossing. No change out of the 3-stage band stops the ring at code 0 at
   any crossing: after sel falls the ring runs on, at the old period or a longer one, into the
-  new band. At code
-  255 the same happens at ss and -40 C and with low R and C, and at ff, 125 C and 1.71 V and
-  with high R and C the ring runs on for 14 to 38 ns before a pause of 7 to 14 ns, which the
-  figures take as the stop. This is the open stop of the failure note on band changes on the
-  extracted dco.
+  new band. At code 255 the same happens at ss and -40 C and with low R and C. At ff, 125 C
+  and 1.71 V and with high R and C the ring runs on for 14 to 38 ns there before a pause of 7
+  to 14 ns, which the figures take as the stop. This is the open stop of the failure note on
+  band changes on the extracted dco.
 - Band changes at ss and -40 C out of the 5-stage and 7-stage bands. The bench's wait after
   sel falls is 6 ns plus five old periods, 30 to 78 ns for these bands in the long runs, and
   the stop often came later than that:
@@ -513,9 +513,8 @@ read from the same logs.
   clk_int before the stop out of the 7-stage band at code 0 (both changes, at 297.1 ns). At
   ff, 125 C and 1.71 V, 17.04 % is a partial rise of n1 to about 0.50 V, the middle of its
   swing, about 2 ns after its last fall out of the 5-stage band at code 255, in the change to
-  7 stages. With high R and C,
-  32.65 % is the first high pulse of clk_int in the 7-stage band after the pause of the change
-  from 3 stages at code 255.
+  7 stages. With high R and C, 32.65 % is the first high pulse of clk_int in the 7-stage band
+  after the pause of the change from 3 stages at code 255.
 - Fine step. 0.607 % at ff, 125 C and 1.71 V (3-stage band at the 700, 750 and 800 MHz lock
   points) and 0.524 % with low R and C (800 MHz, 3-stage band) against our 0.5 %. On the
   schematic with the cell of 61c0d6e the first was 0.358 % (run dco3_ring_ff_hot). This was not
