@@ -20,6 +20,7 @@ check_log() {
 # The run lengths below come from the slowest schematic frequencies of each band and code. The
 # drawn dco runs at 0.75 to 0.8 of them at ss_hot, so every run is stretched by 1/0.7.
 drawn=0.7
+half=$(awk -v v="$vdd" 'BEGIN { printf "%.4g", v / 2 }')
 
 # The codes of the sweep are denser in the slow half of each band, where the lock points lie.
 codes="0 64 96 128 160 192 224 240 255"
@@ -38,8 +39,10 @@ code_levels() {
 # The bias and DAC drive vg as in the aclk top, so the header gate sees the DAC's own filter and
 # capacitance to vdd and the ring's kick back through the header. Every run starts from the
 # operating point at its code, with the flops cleared and the keeper holding stage 1 low.
+# Each run measures one period in its second half for the runs after it. A ring that does not
+# run fails that measure, and ngspice's error then voids the whole deck.
 ring_band() {
-    local stages=$1 code=$2
+    local stages=$1 code=$2 previous=$3
     local sel2=0 sel1=0 sel0=0
     case $stages in 3) sel2=$vdd ;; 5) sel1=$vdd ;; 7) sel0=$vdd ;; esac
     code_levels "$code"
@@ -51,36 +54,59 @@ alter @vst[pwl] = [ 0 0 0.5e-9 0 0.6e-9 $vdd 3.1e-9 $vdd 3.2e-9 0 ]
 let x = $code/255
 let slow = $drawn*(($stages = 3)*0.85e9 + ($stages = 5)*0.55e9 + ($stages = 7)*0.38e9)
 let slowest = $drawn*(($stages = 3)*4.0e8 + ($stages = 5)*2.2e8 + ($stages = 7)*1.6e8)
-let fast = ($stages = 3)*1.8e9 + ($stages = 5)*1.2e9 + ($stages = 7)*0.9e9
 let f_slow = slowest + (slow - slowest)*(1 - x*x)
-let f_fast = 3.5e8 + (fast - 3.5e8)*(1 - x*x)
 let t_end = 4e-9 + 21/f_slow
+CONTROL
+    if [ -z "$previous" ]; then
+        cat <<CONTROL
+let fast = ($stages = 3)*1.8e9 + ($stages = 5)*1.2e9 + ($stages = 7)*0.9e9
+let f_fast = 3.5e8 + (fast - 3.5e8)*(1 - x*x)
 let t_max = 1/(50*f_fast)
+CONTROL
+    else
+        cat <<CONTROL
+let t_max = 1/(50*\$f_$previous)
+let t_here = 4e-9 + 21/(0.65*\$f_$previous)
+if t_here < t_end
+  let t_end = t_here
+end
+CONTROL
+    fi
+    cat <<CONTROL
 tran 10p \$&t_end 0 \$&t_max
 wrdata ring_b${stages}_c${code}.txt v(clk_out)
+let t_half = t_end/2
+let t_a = 0
+let t_b = 0
+meas tran t_a when v(clk_out)=$half rise=1 td=\$&t_half
+meas tran t_b when v(clk_out)=$half rise=2 td=\$&t_half
+let f_run = 1/(50*t_max)
+if t_b > t_a
+  let f_run = 1/(t_b - t_a)
+end
+set f_b${stages}_c${code} = "\$&f_run"
 destroy all
 CONTROL
 }
 
 # Four cycles in the old band, sel = 000, a wait of at least five old periods for the stop,
-# the new band's sel bit, a start pulse 1 ns later and 15 cycles in the new band. The periods
-# are those of the slowest corner (ss_hot), less about 10 %. The figures want 10 rising edges
-# after the restart, and the drawn 7-stage band at code 255 runs within 7 % of the stretched
-# period at ss_hot, so the runs keep three cycles to spare for a slow restart.
+# the new band's sel bit, a start pulse 1 ns later and 16 cycles in the new band. The old band's
+# periods are those of the slowest corner (ss_hot), less about 10 %, so the wait holds at every
+# corner. The new band runs at the frequency its band run gave at this code in this corner.
+# The figures want 10 rising edges after the restart, which comes about three new periods after
+# the start pulse, so the runs keep three cycles to spare. The step is 1/50 of the faster band's
+# period, and at most 30 ps, because the narrowest pulse is read from crossings interpolated
+# between steps. With 77 ps steps the 7-stage band at code 255 read 0.13 points narrower at tt.
 ring_change() {
     local from=$1 to=$2 code=$3
-    local f_old f_new fast
+    local f_old faster
     if [ "$code" = 0 ]; then
         f_old=$(case $from in 3) echo 0.85e9 ;; 5) echo 0.55e9 ;; 7) echo 0.38e9 ;; esac)
-        f_new=$(case $to in 3) echo 0.85e9 ;; 5) echo 0.55e9 ;; 7) echo 0.38e9 ;; esac)
-        fast=1.8e9
     else
         f_old=$(case $from in 3) echo 4.7e8 ;; 5) echo 2.8e8 ;; 7) echo 1.8e8 ;; esac)
-        f_new=$(case $to in 3) echo 4.7e8 ;; 5) echo 2.8e8 ;; 7) echo 1.8e8 ;; esac)
-        fast=0.9e9
     fi
     f_old=$(awk -v f="$f_old" -v d="$drawn" 'BEGIN { printf "%.4g", f * d }')
-    f_new=$(awk -v f="$f_new" -v d="$drawn" 'BEGIN { printf "%.4g", f * d }')
+    faster=$((from < to ? from : to))
     local from2=0 from1=0 from0=0 to2=0 to1=0 to0=0
     case $from in 3) from2=$vdd ;; 5) from1=$vdd ;; 7) from0=$vdd ;; esac
     case $to in 3) to2=$vdd ;; 5) to1=$vdd ;; 7) to0=$vdd ;; esac
@@ -89,8 +115,11 @@ ring_change() {
 let t_off = 3.5e-9 + 4/$f_old
 let t_on = t_off + 6e-9 + 5/$f_old
 let t_go = t_on + 1e-9
-let t_end = t_go + 3e-9 + 15/$f_new
-let t_max = 1/(50*$fast)
+let t_end = t_go + 3e-9 + 16/\$f_b${to}_c${code}
+let t_max = 1/(50*\$f_b${faster}_c${code})
+if t_max > 30e-12
+  let t_max = 30e-12
+end
 let off_end = t_off + 1e-10
 let on_end = t_on + 1e-10
 alter @vs2[pwl] = [ 0 $from2 \$&t_off $from2 \$&off_end 0 \$&t_on 0 \$&on_end $to2 ]
@@ -153,8 +182,18 @@ option klu
 
 * BAND RANGES
 * A run lasts 21 periods of the slowest frequency that any corner gives at its band and code,
-* plus 4 ns for the start. The step is held to 1/50 of the fastest period.
-$(for stages in 7 5 3; do for code in $codes; do ring_band "$stages" "$code"; done; done)
+* plus 4 ns for the start. The step is 1/50 of the period that the code before it ran at in this
+* corner (at code 0, of the fastest corner's estimate), and every run keeps its own period for
+* the runs that follow. Because no step of the sweep slows the ring by more than 30 % (the
+* 3-stage band from code 0 to 64 at ss_hot), 21 periods at 0.65 of the code before are enough
+* too, and the shorter of the two lengths is taken.
+$(for stages in 7 5 3; do
+    previous=
+    for code in $codes; do
+        ring_band "$stages" "$code" "$previous"
+        previous=b${stages}_c${code}
+    done
+done)
 
 * BAND CHANGES
 $(for code in 0 255; do for from in 7 5 3; do for to in 7 5 3; do
