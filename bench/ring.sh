@@ -65,7 +65,7 @@ let t_max = 1/(50*f_fast)
 CONTROL
     else
         cat <<CONTROL
-let t_max = 1/(50*\$f_$previous)
+let t_max = 1/(45*\$f_$previous)
 let t_here = 4e-9 + 21/(0.65*\$f_$previous)
 if t_here < t_end
   let t_end = t_here
@@ -80,7 +80,7 @@ let t_a = 0
 let t_b = 0
 meas tran t_a when v(clk_out)=$half rise=1 td=\$&t_half
 meas tran t_b when v(clk_out)=$half rise=2 td=\$&t_half
-let f_run = 1/(50*t_max)
+let f_run = 1/(45*t_max)
 if t_b > t_a
   let f_run = 1/(t_b - t_a)
 end
@@ -93,10 +93,11 @@ CONTROL
 # the new band's sel bit, a start pulse 1 ns later and 16 cycles in the new band. The old band's
 # periods are those of the slowest corner (ss_hot), less about 10 %, so the wait holds at every
 # corner. The new band runs at the frequency its band run gave at this code in this corner.
-# The figures want 10 rising edges after the restart, which comes about three new periods after
-# the start pulse, so the runs keep three cycles to spare. The step is 1/50 of the faster band's
-# period, and at most 30 ps, because the narrowest pulse is read from crossings interpolated
-# between steps. With 77 ps steps the 7-stage band at code 255 read 0.13 points narrower at tt.
+# The figures want 10 rising edges after the restart, and 16 periods gave 12 to 16 on the
+# extracted dco at tt, ss_hot and ff_cold. The step is 1/45 of the faster band's period, and at
+# most 40 ps, because the narrowest pulse is read from crossings interpolated between steps.
+# With 77 ps steps the 7-stage band at code 255 read 0.13 points narrower at tt, with 45 ps
+# 0.03 points.
 ring_change() {
     local from=$1 to=$2 code=$3
     local f_old faster
@@ -116,9 +117,9 @@ let t_off = 3.5e-9 + 4/$f_old
 let t_on = t_off + 6e-9 + 5/$f_old
 let t_go = t_on + 1e-9
 let t_end = t_go + 3e-9 + 16/\$f_b${to}_c${code}
-let t_max = 1/(50*\$f_b${faster}_c${code})
-if t_max > 30e-12
-  let t_max = 30e-12
+let t_max = 1/(45*\$f_b${faster}_c${code})
+if t_max > 40e-12
+  let t_max = 40e-12
 end
 let off_end = t_off + 1e-10
 let on_end = t_on + 1e-10
@@ -182,8 +183,8 @@ option klu
 
 * BAND RANGES
 * A run lasts 21 periods of the slowest frequency that any corner gives at its band and code,
-* plus 4 ns for the start. The step is 1/50 of the period that the code before it ran at in this
-* corner (at code 0, of the fastest corner's estimate), and every run keeps its own period for
+* plus 4 ns for the start. The step is 1/45 of the period that the code before it ran at in this
+* corner (at code 0, 1/50 of the fastest corner's estimate), and every run keeps its own period for
 * the runs that follow. Because no step of the sweep slows the ring by more than 30 % (the
 * 3-stage band from code 0 to 64 at ss_hot), 21 periods at 0.65 of the code before are enough
 * too, and the shorter of the two lengths is taken.
