@@ -166,13 +166,15 @@ block_dac_table() {
 # stepped source through 20 kOhm, one flat a value in one transient. VG*3 holds that value three
 # flats long, for the slow end of a band. Appends "band vdd vg freq_hz" rows to OUT/tuning.txt.
 # Windows by band (7, 5 and 3 stages): each holds two rising edges at 222, 286 and 333 MHz or above.
-# Every flat settles for twice its window, times block_settle_share, before the window opens.
+# A flat settles for twice its window, times block_settle_share, before the window opens, or for
+# S ns where its entry ends in @S (VG*3@20), except the first.
 # After a step the extracted ring's period takes about four periods to settle, first with vg
 # behind its 20 kOhm and then with a slower tail on the ring's supply, so a flat that settled for
 # 2 to 3 ns read up to 0.4 % fast after a step of 0.11 V, more than a two-code chord.
 # The first value is held one flat longer before its window, because the ring is still settling
 # from its start there. Without it the first flat of band 1 at ss_hot read 0.04 % slow, a quarter
-# of the step of its code.
+# of the step of its code. Its settling is never shortened, because from the start the period came
+# within 0.01 % only after 17 to 47 ns (clean-clone CI run of ece26ff).
 block_measure_ns=(9 7 6)
 block_settle_ns=(18 14 12)
 block_tuning() {
@@ -181,18 +183,22 @@ block_tuning() {
     local name=tuning_b${band}_${supply}_${block_tag:-run}
     local folder=$out/runs/$name
     mkdir -p "$folder"
-    local measure_ns=${block_measure_ns[$band]} flat_ns
-    flat_ns=$(block_calc "${block_settle_ns[$band]} * ${block_settle_share:-1} + $measure_ns")
-    local first=${values[0]} start_ns
-    start_ns=$(block_calc "4 + $flat_ns * $( [ "${first%\**}" = "$first" ] && echo 1 || echo "${first#*\*}")")
-    local pwl="" windows="" previous="" at_ns=$start_ns
-    local entry value scale begin end
+    local measure_ns=${block_measure_ns[$band]}
+    local entry value scale settle_ns flat_ns pwl="" windows="" previous="" at_ns=4 begin end
     for entry in "${values[@]}"; do
+        value=${entry%@*}
+        settle_ns=
+        [ "$value" = "$entry" ] || settle_ns=${entry#*@}
+        entry=$value
         value=${entry%\**}
         scale=1
         [ "$value" = "$entry" ] || scale=${entry#*\*}
+        [ -n "$settle_ns" ] && [ -n "$previous" ] \
+            || settle_ns=$(block_calc "${block_settle_ns[$band]} * ${block_settle_share:-1} * $scale")
+        flat_ns=$(block_calc "$settle_ns + $measure_ns * $scale")
+        [ -n "$previous" ] || at_ns=$(block_calc "$at_ns + $flat_ns")
         begin=$(block_calc "$at_ns * 1e-9")
-        at_ns=$(block_calc "$at_ns + $flat_ns * $scale")
+        at_ns=$(block_calc "$at_ns + $flat_ns")
         end=$(block_calc "$at_ns * 1e-9")
         if [ -z "$previous" ]; then
             pwl="0 $value"
@@ -451,7 +457,7 @@ DECK
 
 # ALL TABLES
 # block_tables OUT VDD: the DAC transfer and filter, a coarse tuning of each band, the lock points,
-# fine tuning around them at VDD, tuning at the other supplies (VDD +/- 90 mV and 1.71, 1.80 and
+# fine tuning around them at VDD, tuning at the other supplies (VDD - 90 mV and 1.71, 1.80 and
 # 1.89 V), the transistor chords and the rail response. Runs block_parallel ngspice processes at
 # a time and fails if any run fails.
 block_parallel=${block_parallel:-2}
@@ -487,17 +493,43 @@ block_scale() {
     if [ "$code" -ge 224 ]; then echo "*3"; elif [ "$code" -ge 192 ]; then echo "*2"; fi
 }
 
-# Flat length from the coarse tuning: long enough for two rising edges at 0.8 of the frequency
-# that the tables give at VDD, or at 0.4 of it at another supply (ff_cold's 1.71 V lies 180 mV
-# below its own).
-block_flat_scale() {
-    local out=$1 band=$2 supply=$3 code=$4
-    local f margin=0.4
-    f=$("$block_bin/aclk_model" frequency "$out" "$band" "$code") || return 1
-    awk -v a="$supply" -v b="$(awk 'NR == 2 { print $1 }' "$out/params.txt")" 'BEGIN { exit !(a + 0 == b + 0) }' && margin=0.8
-    awk -v f="$f" -v m="${block_measure_ns[$band]}" -v k="$margin" 'BEGIN {
-        s = int(2.2e9 / (k * f * m)) + 1; if (s > 1) printf "*%d", s }'
+# Coarse flat with its settling: a flat that block_scale lengthens settles for one window more per
+# extra window, not two. The scaled flats of band 0 and the slow end of bands 1 and 2
+# then still settle for five periods or more (139 MHz at code 255 of band 0, ss_hot), where the
+# period has settled to within 0.01 % at every corner (clean-clone CI run of ece26ff).
+block_coarse() {
+    local out=$1 band=$2 supply=$3 code=$4 scale
+    scale=$(block_scale "$code" "$band")
+    echo "$(block_vg "$out" "$supply" "$code")$scale$( [ -z "$scale" ] || block_calc "${block_settle_ns[$band]} * (${scale#\*} + 1) / 2" | sed 's/^/@/')"
 }
+
+# Lowest share of the VDD frequency expected at a supply: 1 at VDD and above, 2.5 % less for every
+# 10 mV below. In the clean-clone CI run of ece26ff the rings ran at 0.80 of their VDD frequency or
+# more 90 mV below VDD, and at 0.72 or more 180 mV below (band 1 at ff_cold and 1.71 V).
+block_share() {
+    local out=$1 supply=$2
+    awk -v s="$supply" -v v="$(awk 'NR == 2 { print $1 }' "$out/params.txt")" 'BEGIN {
+        k = 1; if (s + 0 < v + 0) k -= 2.5 * (v - s); printf "%.3f", k }'
+}
+
+# Flat length and settling from the coarse tuning, as *SCALE@SETTLE_NS. The window holds two rising
+# edges at 0.8 of the lowest frequency expected from the tables at VDD. The flat settles for six
+# periods at that frequency, or three after a step of less than 1.5 % from PREVIOUS_CODE, and
+# never less than 8 ns. Per period the error after a step shrinks about fivefold, so six periods
+# bring a step of 20 % to within 0.01 %, and three periods a step of 1 %. Above about 850 MHz in
+# band 2 the settling is set by the ring's supply rather than by its period, which the floor covers
+# (ss_hot, 1063 MHz at 1.89 V: 0.08 % left 6 ns after a step of 13 %, 0.02 % after 8 ns).
+block_flat() {
+    local out=$1 band=$2 supply=$3 code=$4 previous=${5:-} f f_previous=0
+    f=$("$block_bin/aclk_model" frequency "$out" "$band" "$code") || return 1
+    [ -z "$previous" ] || f_previous=$("$block_bin/aclk_model" frequency "$out" "$band" "$previous") || return 1
+    awk -v f="$f" -v p="$f_previous" -v m="${block_measure_ns[$band]}" -v k="$(block_share "$out" "$supply")" 'BEGIN {
+        s = int(2.2e9 / (0.8 * k * f * m)) + 1; if (s > 1) printf "*%d", s
+        n = (p > 0 && (f > p ? f / p : p / f) < 1.015) ? 3 : 6
+        t = n * 1e9 / (k * f); if (t < 8) t = 8
+        printf "@%.2f", t }'
+}
+
 # vg of a code at a supply, from OUT/dac.txt
 block_vg() {
     awk -v vdd="$2" -v code="$3" 'NR > 1 && $1 + 0 == vdd + 0 && $2 == code { print $3; found = 1 } END { exit !found }' "$1/dac.txt"
@@ -509,8 +541,10 @@ block_tables() {
     block_jobs=$out/runs/jobs
     rm -rf "$block_jobs" && mkdir -p "$block_jobs"
     local others
+    # No case takes the supply above VDD except the ramp, which stays within 1.71 to 1.89 V, so
+    # VDD + 90 mV is measured only where it is one of those (ff_cold's 1.98 V is not).
     others=$(awk -v v="$vdd" 'BEGIN {
-        n = split(sprintf("%.2f %.2f 1.71 1.80 1.89", v - 0.09, v + 0.09), list, " ")
+        n = split(sprintf("%.2f 1.71 1.80 1.89", v - 0.09), list, " ")
         for (i = 1; i <= n; i++) if (list[i] + 0 != v + 0 && !(list[i] in seen)) { seen[list[i]] = 1; printf "%s ", list[i] }
     }')
     echo "band vdd vg freq_hz" > "$out/tuning.txt"
@@ -523,12 +557,17 @@ block_tables() {
     block_dac_table "$out" "$vdd" $others || return 1
 
     # COARSE TUNING
-    # Every 32nd code in each band, because the lock points may lie in any of them.
+    # Every 32nd code in bands 1 and 2, because the lock points may lie anywhere in them. Band 0
+    # gets codes 0 and 255 first. The band search reads its code 255, and no case reads it between
+    # them unless a lock point lies in it: the model's cases and the logic bench printed the same
+    # on the tables of the clean-clone CI run of ece26ff at every corner with band 0 cut to those
+    # two codes.
     local band code codes values
     for band in 0 1 2; do
         values=""
         codes="0 32 64 96 128 160 192 224 255"
-        for code in $codes; do values="$values $(block_vg "$out" "$vdd" $code)$(block_scale $code $band)"; done
+        [ "$band" != 0 ] || codes="0 255"
+        for code in $codes; do values="$values $(block_coarse "$out" $band "$vdd" $code)"; done
         block_tag=coarse block_spawn "coarse_$band" block_tuning "$out" $band "$vdd" $values
     done
     block_join || { block_fail "a coarse tuning run failed"; return 1; }
@@ -538,6 +577,12 @@ block_tables() {
     echo "vdd filter_tau_s rail_tau_s" > "$out/params.txt"
     echo "$vdd $(cat "$out/filter_tau.txt") 0" >> "$out/params.txt"
     "$block_bin/aclk_model" lockpoints "$out" > "$out/lockpoints.txt" || { block_fail "no lock points"; return 1; }
+    if awk 'NR > 1 && $2 == 0 { found = 1 } END { exit !found }' "$out/lockpoints.txt"; then
+        values=""
+        for code in 32 64 96 128 160 192 224; do values="$values $(block_coarse "$out" 0 "$vdd" $code)"; done
+        block_tag=inner block_tuning "$out" 0 "$vdd" $values || { block_fail "the inner coarse run of band 0 failed"; return 1; }
+        "$block_bin/aclk_model" lockpoints "$out" > "$out/lockpoints.txt" || { block_fail "no lock points"; return 1; }
+    fi
     awk 'NR > 1 && $3 < 0 { bad = 1 } END { exit bad }' "$out/lockpoints.txt" \
         || { block_fail "a ratio has no lock code; see $out/lockpoints.txt"; return 1; }
 
@@ -565,10 +610,8 @@ block_tables() {
     # and the supply ramp calibrates at 1.71 to 1.89 V, where the lock codes lie far from those at
     # VDD. Without the outer codes band 1 at ss_hot was tuned at 1.89 V over codes 82 to 112 alone,
     # its code 255 was extrapolated to 366 MHz, and the band search put N = 8 in band 0, which
-    # cannot reach it. The flats at the other supplies settle for half as long, because their
-    # windows are already sized for 0.4 of the frequency. Chord flats settle for three filter time
-    # constants.
-    local supply fine far chord centre settle_ns low high
+    # cannot reach it. Chord flats settle for three filter time constants.
+    local supply fine far chord centre settle_ns low high previous
     settle_ns=$(awk '{ printf "%.1f", 3 * $1 * 1e9 }' "$out/filter_tau.txt")
     for band in 0 1 2; do
         fine="" chord=""
@@ -587,12 +630,18 @@ block_tables() {
             for (c = a; c < b - 16; c += 32) print c; print b
             for (c = b + 64; c < 255 - 16; c += 64) print c
             if (b < 255) print 255 }')
-        values=""
-        for code in $fine; do values="$values $(block_vg "$out" "$vdd" $code)$(block_flat_scale "$out" $band "$vdd" $code)"; done
+        values="" previous=""
+        for code in $fine; do
+            values="$values $(block_vg "$out" "$vdd" $code)$(block_flat "$out" $band "$vdd" $code $previous)"
+            previous=$code
+        done
         block_tag=fine block_spawn "fine_$band" block_tuning "$out" $band "$vdd" $values
         for supply in $others; do
-            values=""
-            for code in $far; do values="$values $(block_vg "$out" "$supply" $code)$(block_flat_scale "$out" $band "$supply" $code)"; done
+            values="" previous=""
+            for code in $far; do
+                values="$values $(block_vg "$out" "$supply" $code)$(block_flat "$out" $band "$supply" $code $previous)"
+                previous=$code
+            done
             block_settle_share=0.5 block_tag=far block_spawn "far_${band}_$supply" block_tuning "$out" $band "$supply" $values
         done
         block_spawn "chord_$band" block_chord "$out" $band "$vdd" "$settle_ns" $chord
@@ -610,13 +659,14 @@ block_tables() {
         || { block_fail "no lock points from the full tables"; return 1; }
     local vg
     for band in 0 1 2; do
-        values=""
+        values="" previous=""
         for code in $(awk -v b=$band 'NR > 1 && $2 == b && $3 >= 0 { c = int($3); print c; if (c < 255) print c + 1 }' \
             "$out/lockpoints_full.txt" | sort -n -u); do
             vg=$(block_vg "$out" "$vdd" "$code")
             awk -v b=$band -v s="$vdd" -v g="$vg" 'NR > 1 && $1 == b && $2 + 0 == s + 0 && $3 + 0 == g + 0 { found = 1 }
                 END { exit !found }' "$out/tuning.txt" && continue
-            values="$values $vg$(block_flat_scale "$out" $band "$vdd" "$code")"
+            values="$values $vg$(block_flat "$out" $band "$vdd" "$code" $previous)"
+            previous=$code
         done
         [ -z "$values" ] || block_tag=refine block_spawn "refine_$band" block_tuning "$out" $band "$vdd" $values
     done

@@ -61,24 +61,36 @@ processes at a time, each on one thread.
 | `block_chord` | bias, DAC, dco and outbuf, codes stepped in one transient | Frequency at code - 1 and code + 1 of each lock code, over four cycles |
 | `block_rail` | dco at the N = 16 lock code, 90 mV supply step with a 1 ns edge | Rail time constant, from the phase the ring gains over an instant change |
 
-The other supplies are VDD +/- 90 mV and 1.71, 1.80 and 1.89 V. Every band is tuned coarsely
-at VDD at every 32nd code. The lock points follow from the coarse tables. Each band that holds
-one is then tuned finely at VDD one code either side of each lock code (the codes of its chord).
-At the other supplies it is tuned at every 32nd code from 14 below its lowest lock code to 14
-above its highest, and at every 64th code out to codes 0 and 255, because the band search reads
-code 255 and the supply ramp needs the lock codes at 1.71 to 1.89 V. The lock points are then
-taken again from the full tables, and every final lock code gets flats at the two codes either
-side of it where none was measured, because it can lie two codes from the coarse estimate.
+The other supplies are VDD - 90 mV and 1.71, 1.80 and 1.89 V. No case takes the supply above
+VDD except the supply ramp, which stays within 1.71 to 1.89 V, so ff_cold is not tuned at
+1.98 V. Bands 1 and 2 are tuned coarsely at VDD at every 32nd code, and band 0 at codes 0 and
+255. The band search reads code 255 of every band, and no case reads band 0 between those two
+codes unless a lock point lies in it, in which case its other coarse codes are measured before
+the fine tuning. The lock points follow from the coarse tables. Each band that holds one is then
+tuned finely at VDD one code either side of each lock code (the codes of its chord). At the other
+supplies it is tuned at every 32nd code from 14 below its lowest lock code to 14 above its
+highest, and at every 64th code out to codes 0 and 255, because the band search reads code 255
+and the supply ramp needs the lock codes at 1.71 to 1.89 V. The lock points are then taken again
+from the full tables, and every final lock code gets flats at the two codes either side of it
+where none was measured, because it can lie two codes from the coarse estimate.
 
-A window holds at least two rising edges at 0.8 of the coarse frequency at VDD and at 0.4 of it
-at the other supplies, so slow settings get longer flats. Every flat at VDD settles for twice its
-window before the window opens, four periods or more, because the extracted ring's period takes
-about four periods to settle after a step of vg (note on the model gain on the extracted dco).
-The other supplies settle for half as long, since their windows are already sized for 0.4 of the
-frequency. The first value of every tuning run is held one flat longer before its window,
-because the ring is still settling from its start pulse there. Without that lead-in the first
-flat of band 1 at ss_hot read 0.04 % slow, which put the model's gain 14 % off the chord at code
-90 (see the note on the first flat).
+After a step of vg the error of the ring's period shrinks about fivefold a period, except above
+about 850 MHz in band 2, where the ring's supply sets a slower tail of about 1.5 ns. The flats
+settle by that count:
+
+- A coarse flat settles for twice its band's window (18, 14 and 12 ns), and a lengthened one for
+  one window more per extra window, five periods or more at the slowest coarse setting.
+- A flat placed from the coarse tables settles for six periods at the lowest frequency expected
+  at its supply, or three after a step of less than 1.5 %, and never less than 8 ns. Below VDD
+  the expected frequency falls by 2.5 % for every 10 mV, against 20 % over 90 mV and 28 % over
+  180 mV at worst in the clean-clone CI run of ece26ff.
+- Its window holds at least two rising edges at 0.8 of that frequency, so slow settings get
+  longer flats.
+
+The first value of every tuning run keeps its full settling and is held one flat longer before
+its window, because the ring is still settling from its start pulse there. Without that lead-in
+the first flat of band 1 at ss_hot read 0.04 % slow, which put the model's gain 14 % off the
+chord at code 90 (see the note on the first flat).
 
 The DAC curve at VDD is linear between the codes measured, and the curve at another supply is
 the one at VDD plus its measured difference, interpolated between every 16th code. An
