@@ -175,6 +175,8 @@ block_dac_table() {
 # from its start there. Without it the first flat of band 1 at ss_hot read 0.04 % slow, a quarter
 # of the step of its code. Its settling is never shortened, because from the start the period came
 # within 0.01 % only after 17 to 47 ns (clean-clone CI run of ece26ff).
+# The step is held to 15 ps. With 25 ps the fine flats of band 2 read 0.01 to 0.08 % slow at tt
+# and 0.22 to 0.35 % fast at ss_hot, up to a code.
 block_measure_ns=(9 7 6)
 block_settle_ns=(18 14 12)
 block_tuning() {
@@ -610,7 +612,9 @@ block_tables() {
     # and the supply ramp calibrates at 1.71 to 1.89 V, where the lock codes lie far from those at
     # VDD. Without the outer codes band 1 at ss_hot was tuned at 1.89 V over codes 82 to 112 alone,
     # its code 255 was extrapolated to 366 MHz, and the band search put N = 8 in band 0, which
-    # cannot reach it. Chord flats settle for three filter time constants.
+    # cannot reach it. Chord flats settle for three filter time constants. Two and two and a half
+    # moved the chords' gains in band 2 at tt by up to 3.7 and 2.3 %, and their frequencies by up
+    # to 0.036 and 0.018 %.
     local supply fine far chord centre settle_ns low high previous
     settle_ns=$(awk '{ printf "%.1f", 3 * $1 * 1e9 }' "$out/filter_tau.txt")
     for band in 0 1 2; do

@@ -134,6 +134,27 @@ A short figure is the largest shortening of any ring cycle against the locked me
 percent, over the disturbance and the 400 cycles after it. A case that misses is listed by
 name with its figure, and stays in the sweep.
 
+Some figures move with the tables by far more than the tables' own noise. A tuning flat reads
+within about 0.01 % of the settled ring, because its window holds only a few periods. We ran the
+model's cases and the logic bench again on the tables of the clean-clone CI run of ece26ff
+(extracted dco, the other blocks on the schematic), with every tuning flat scaled by a random
+factor of one standard deviation 50 ppm, six seeds (scratch replays, not kept):
+
+| Figure | Corner | CI run | Six seeds |
+|---|---|---|---|
+| `droop_release_short_pct` | ff_cold | 1.253 | 1.051 to 1.986 |
+| `early_droop_short_pct` | ff_cold | 1.106 | 1.097 to 1.598 |
+| `r1_short_pct` | ff_cold | 0.962 | 0.957 to 1.460 |
+| `lock_short_pct` | ss_hot | 0.553 | 0.542 to 0.715 |
+| `logic_failures` | ss_hot | 4 | 2 to 6 |
+| `step_short_pct` | tt | 1.919 | 1.920 to 2.320 |
+| `step_error_pct` | tt | 0.077 | 0.066 to 0.154 |
+| `ferr_mean_pct` | tt | 0.0135 | 0.0130 to 0.0160 |
+
+The short-cycle cases end on whichever cycle of the locked dither the disturbance meets, so a
+shift of the lock code's fraction by a few ppm of frequency picks another cycle. A change of one
+of these figures within its spread says nothing about the design.
+
 ## Results
 
 Model figures of the clean-clone CI run of 9053cab, each corner fitted to the block runs that
