@@ -341,6 +341,13 @@ agreement_tables() {
     local loop_codes
     loop_codes=$(seq "$high" -1 "$low")
 
+    # Flats on five to eight of the loop's codes, evenly spaced, both ends among them. At tt a fit
+    # through every fourth code stayed within 0.02 % of the fit through every code, which is
+    # about the fit's own scatter, and the Gray bit delays within 6 ps.
+    local stride flat_codes
+    stride=$(( (high - low) / 4 > 1 ? (high - low) / 4 : 1 ))
+    flat_codes=$( { seq "$high" -"$stride" "$low"; echo "$low"; } | awk '!seen[$1]++')
+
     # DAC
     block_dac "$out" "$vdd" 4 || return 1
     local extra
@@ -350,6 +357,9 @@ agreement_tables() {
     block_filter "$out" "$vdd" || return 1
 
     # Coarse rings
+    # The replay holds the loop's codes, whose rows come from the aclk top, so no figure reads
+    # these rows. They settle for a quarter of the model bench's time, and their windows, which
+    # hold two edges, are unchanged.
     echo "band vdd vg freq_hz" > "$out/tuning.txt"
     local other values c
     for other in 0 1 2; do
@@ -359,19 +369,24 @@ agreement_tables() {
         else
             values="$(block_vg "$out" "$vdd" 0) $(block_vg "$out" "$vdd" 255)*3"
         fi
-        block_tag=coarse block_tuning "$out" "$other" "$vdd" $values || return 1
+        block_settle_share=0.25 block_tag=coarse block_tuning "$out" "$other" "$vdd" $values || return 1
     done
     block_rail "$out" "$band" "$vdd" "$(block_vg "$out" "$vdd" "$code")" "$hz" || return 1
 
     # Loop codes on the aclk top
-    aclk_tuning "$out" "$band" $loop_codes || return 1
-    awk 'NR == FNR { vg[$2] = $3; next } { if (!($1 in vg)) exit 1; print $1, vg[$1], $2 }' \
-        <(awk -v v="$vdd" 'NR > 1 && $1 + 0 == v + 0' "$out/dac.txt") "$out/aclk_tuning.txt" > "$out/aclk_measured.txt" \
+    aclk_tuning "$out" "$band" $flat_codes || return 1
+    awk -v v="$vdd" 'NR > 1 && $1 + 0 == v + 0 { print $2, $3 }' "$out/dac.txt" > "$out/dac_vdd.txt"
+    awk 'NR == FNR { vg[$1] = $2; next } { if (!($1 in vg)) exit 1; print $1, vg[$1], $2 }' \
+        "$out/dac_vdd.txt" "$out/aclk_tuning.txt" > "$out/aclk_measured.txt" \
         || { echo "a loop code has no DAC point" >&2; return 1; }
+    for c in $loop_codes; do echo "$c"; done | awk 'NR == FNR { vg[$1] = $2; next } { if (!($1 in vg)) exit 1; print $1, vg[$1] }' \
+        "$out/dac_vdd.txt" - > "$out/aclk_codes.txt" || { echo "a loop code has no DAC point" >&2; return 1; }
 
-    # A single flat scatters by about 0.015 % about its neighbours, while the DAC's steps of vg
-    # are even within 1 %, so the rows are a least-squares quadratic in vg through the flats.
-    awk '{ n++; code[n] = $1; x[n] = $2; y[n] = $3; mean += $2 }
+    # A single flat scatters by about 0.04 % about its neighbours, while the DAC's steps of vg
+    # are even within 1 %, so the rows are a least-squares quadratic in vg through the flats,
+    # taken at every loop code.
+    awk 'NR == FNR { rows++; row_code[rows] = $1; row_x[rows] = $2; next }
+        { n++; code[n] = $1; x[n] = $2; y[n] = $3; mean += $2 }
         END {
             if (n < 4) exit 1
             mean /= n
@@ -393,11 +408,11 @@ agreement_tables() {
                 for (k = j + 1; k < 3; k++) c[j] -= a[j, k] * c[k]
                 c[j] /= a[j, j]
             }
-            for (i = 1; i <= n; i++) {
-                u = (x[i] - mean) / scale
-                printf "%d %s %.1f\n", code[i], x[i], c[0] + c[1] * u + c[2] * u * u
+            for (i = 1; i <= rows; i++) {
+                u = (row_x[i] - mean) / scale
+                printf "%d %s %.1f\n", row_code[i], row_x[i], c[0] + c[1] * u + c[2] * u * u
             }
-        }' "$out/aclk_measured.txt" > "$out/aclk_rows.txt" || { echo "too few loop codes for the fit" >&2; return 1; }
+        }' "$out/aclk_codes.txt" "$out/aclk_measured.txt" > "$out/aclk_rows.txt" || { echo "too few loop codes for the fit" >&2; return 1; }
     local vg_low vg_high
     vg_low=$(sort -k2,2g "$out/aclk_rows.txt" | awk 'NR == 1 { print $2 }')
     vg_high=$(sort -k2,2g "$out/aclk_rows.txt" | awk 'END { print $2 }')

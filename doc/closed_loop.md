@@ -210,7 +210,7 @@ At least 16 paired edges and a peak of at least 0.5 cycles are needed, or the to
 
 The loop entry runs the comparison at every corner from tables made in its own run. The supply
 stays at VDD in this bench, so the tables hold that supply alone, and the ring of the loop's band
-is measured on the `aclk` top at every code the loop can reach:
+is measured on the `aclk` top across every code the loop can reach:
 
 - `agreement_tables` writes `tables/` in the run folder while the transient runs. Its CPU time is
   printed as tables_cpu_min and is not part of transient_cpu_min.
@@ -218,14 +218,22 @@ is measured on the `aclk` top at every code the loop can reach:
   and the rail as in the model's own tables. The rail run is at the preset code and is sized in
   cycles of the preset's frequency (see the failure note on the rail run for a slow ring). The dco alone is tuned at every 32nd code of the
   loop's band and at codes 0 and 255 of the other two, which the model needs but the replay
-  never uses.
+  never uses. These coarse flats settle for a quarter of the time that the model bench gives
+  them, because no figure of this bench reads them.
 - The loop's codes run from one above the preset down by the wide gear's proportional step at
-  4 counts of e (the 3-count step and one count of the preset's slip), plus one code. They are
-  stepped down in one transient of the `aclk` top with the deck's solver, step limit, reference
-  and input bridges. Each code settles for five DAC filter time constants and its frequency is
-  measured over the next 12 ns. One flat scatters by about 0.015 % about its neighbours, so the
-  rows are a least-squares quadratic in vg through the flats. They replace the dco's rows of
-  that band between the first and last code's vg.
+  4 counts of e (the 3-count step and one count of the preset's slip), plus one code. Five to
+  eight of them, evenly spaced and with both ends, are stepped down in one transient of the
+  `aclk` top with the deck's solver, step limit, reference and input bridges. Each settles for five DAC
+  filter time constants and its frequency is measured over the next 12 ns. One flat scatters by
+  about 0.04 % about its neighbours, so the rows are a least-squares quadratic in vg through
+  the flats, taken at every loop code. They replace the dco's rows of that band between the
+  first and last code's vg. At tt the fit through every fourth code lay within 0.02 % of the fit
+  through all 17 codes (run loopcpu_base_tt and a hand run of its deck on those codes, extracted
+  dco with the other blocks on the schematic). agree_pct is sensitive to this scatter. At
+  ff_cold, fits through 7 and through 5 of the 12 loop codes differed by up to 0.035 % and gave
+  8.11 and 3.45 % on the same deck (runs loopcpu_final_loop_ff_cold and
+  loopcpu_final2_loop_ff_cold), against 9.94 % with every code in the clean-clone CI run of
+  ece26ff.
 - The same transient gives the delay from a clk_out rising edge to the change of each Gray bit
   at the logic's inputs (`count_delay`, see the measurement note). The replay's logic port
   delivers each bit's change that long after the model's ring edge, because the model's counter
