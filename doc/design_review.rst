@@ -266,8 +266,9 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
      - serious
      - The bare ring was drawn and extracted first. It keeps 0.79 to 0.84 of the schematic with
        its estimated wire loads and 0.60 to 0.68 of the bare schematic (note on the dco layout).
-       The whole extracted dco keeps 1054 MHz at ss_hot, above 880 MHz, but 630 MHz at ss,
-       -40 C and 1.71 V. There the boost stays off, because its gate sits one follower threshold
+       The whole extracted dco keeps 1026 MHz at ss_hot (ring configuration, clean-clone CI run
+       of 5f3a91f), above 880 MHz, but 630 MHz at ss, -40 C and 1.71 V on the drawing of
+       80df327. There the boost stays off, because its gate sits one follower threshold
        above vg. Moving loads off stage 1 and gating unused stages reached 1075 MHz on the
        schematic, but collapsed the 5-to-3 overlap. Not met at the crossing (failure notes on the
        top of the 3-stage band, schematic and extracted).
@@ -278,17 +279,20 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
        schematic, too little for what extraction takes.
      - serious
      - Not fixed. Floors that give 25.7 to 47.9 % broke the fine step and two band changes
-       (failure note on the margin of the 5-to-3 overlap). The extracted dco keeps 18.0 % at
-       ss_hot and 23.2 % at tt and ff_cold, above the specification's 10 %.
+       (failure note on the margin of the 5-to-3 overlap). The extracted dco keeps 19.4 % at
+       ss_hot and 26.0 and 26.9 % at tt and ff_cold (ring configuration, clean-clone CI run of
+       5f3a91f), above the specification's 10 %.
      - overlap_5_3 of the ring configuration on the extracted dco at three corners.
    * - E3
      - At ss, -40 C the enable latch took the stop out of the 5-stage band 1.1 ns into the low half
        of stage 1, and a 35.46 % pulse followed.
      - serious
-     - Not fixed. Five latch and flop arrangements were run by hand, and each broke a start, a
-       stop or the band speed (failure note on the stop at ss and -40 C). On the extracted dco the
-       window's clock nets carry 10 to 13 fF, and some changes out of the 3-stage band no longer
-       stop (failure note on band changes on the extracted dco).
+     - The enable latch is written on ck alone, the select flops' outputs are buffered, and the
+       stop NOR and level shifters take copies of the enables (failure note on band changes on
+       the extracted dco, attempt 9). On the extracted dco all 12 changes restart at tt, ss_hot
+       and ff_cold with narrowest pulses of 43.9, 43.6 and 40.9 % (clean-clone CI run of
+       5f3a91f). Not run on this drawing at ss, -40 C, where the drawing of 33ab1c3 restarted 2
+       of 12 changes (note on the dco crossings).
      - band_change_restart and band_change_pulse of the ring bench on the extracted dco at three
        corners; the crossing runs.
    * - E4
@@ -324,7 +328,7 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
        same run, and prints logic_failures. The typed-in rings stay as a quick test under
        `make test`.
      - logic_bench at tt, ss_hot and ff_cold (model.logic_failures): 0 at every corner on the
-       schematic's tables, and 0, 2 and 0 on the extracted dco's (clean-clone CI run of 3c455a0).
+       schematic's tables, and 0, 5 and 0 on the extracted dco's (clean-clone CI run of 5f3a91f).
    * - E8
      - The logic maps to about 14,000 cells with 591 flops and no gated clock.
      - major
@@ -350,8 +354,10 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
        8.1 to 10.0 %.
      - major
      - The droop bench prints the settled stretch beside the chain's slow-down and their ratio, and
-       our own row droop_settled_high holds it at most 12 %. It is not met, and a fix needs the
-       dco or the DAC (failure note on the settled droop stretch).
+       our own row droop_settled_high holds it at most 12 %. It is not met: 12.94, 21.34 and
+       15.27 % on the extracted dco against a chain slow-down of 9.67, 10.40 and 6.42 % at tt,
+       ss_hot and ff_cold (clean-clone CI run of 5f3a91f). A fix needs the dco (failure note on
+       the settled droop stretch).
      - droop_settled_high at three corners.
    * - E12
      - The model's rail run wanted 20 ring edges in 45 ns and failed under about 500 MHz, and the

@@ -6,8 +6,8 @@ the header gate against a 50 MHz reference at ratios of 8 to 16. The header gate
 vss through the DAC's resistor, so a supply droop lowers the header's drive at once and the clock
 period stretches with the logic it times. The header is degenerated, so a 90 mV step lengthens
 the second period at 800 MHz by 8.7 to 10.1 %, and one code moves the frequency by at most 0.5 %
-(droop and ring benches, schematic, clean-clone CI run of 9053cab). The drawn dco gives 8.9 to
-12.2 % and up to 0.575 % (extracted, clean-clone CI run of 3c455a0). The loop sees the droop as a
+(droop and ring benches, schematic, clean-clone CI run of 9053cab). The drawn dco gives 7.9 to
+9.0 % and up to 0.558 % (extracted, clean-clone CI run of 5f3a91f). The loop sees the droop as a
 count deficit and freezes, taking back what it moved during the detection window, so the code at the
 release is the code from before the droop.
 
@@ -53,7 +53,7 @@ review's cases with the tests that cover them in `doc/design_review.rst`.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 3c455a0, the sign-off run that `.ci/run`
+Every figure below comes from the clean-clone CI run of 5f3a91f, the sign-off run that `.ci/run`
 made in a clean clone of that commit with an empty HOME. The dco is drawn by `layout/dco.py`, and
 every bench of both configurations simulates its capacitance-only extraction. The other analog
 blocks are schematics with junction areas and estimated wire loads. Model figures are from the
@@ -62,70 +62,68 @@ Source column names the bench. Limits are the specification's except where the r
 Random jitter has not been estimated.
 
 The drawn dco is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic
-in LVS (240 devices), measures 339 by 63 um and carries 954 fF of extracted wiring. The ring
-configuration on it ends in SIGNOFF PASS, with its layout fault caught. In the IP's benches the
-extracted dco loses rows that the schematic met: band changes, the fine step at ss_hot, the droop
-rows and the model's gain against its chords. They are on the pending list with their figures,
-and the notes on the dco layout and on band changes on the extracted dco give the causes found
-so far.
+in LVS (260 devices), and has a bounding box of 24,030 um2. The ring configuration on it ends in
+SIGNOFF PASS, with its layout fault caught. In the IP's benches the extracted dco keeps every row
+that the schematic met except the fine step at ss_hot and the logic bench at ss_hot. Those two,
+our own settled droop stretch and the model's short-cycle rows are on the pending list with
+their figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, 7 stages at code 255 (MHz) | at most 400 | 148 | 134 | 178 | ring, extracted dco |
-| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 1078 | 1057 | 1272 | ring, extracted dco |
-| Overlap of the 7- and 5-stage bands (%) | at least 10 | 41.3 | 29.8 | 44.5 | ring, extracted dco |
-| Overlap of the 5- and 3-stage bands (%) | at least 10 | 23.3 | 18.1 | 22.5 | ring, extracted dco |
-| Largest fine step at the lock points, 400 to 800 MHz (%) | own, at most 0.5 | 0.430 | 0.575 (missed) | 0.471 | ring, extracted dco |
-| Band changes that restart, of 12 | own, 12 | 9 (missed) | 8 (missed) | 6 (missed) | ring, extracted dco |
-| Narrowest pulse in a band change (%) | own, at least 40 | not measured | not measured | not measured | ring, extracted dco |
+| Lowest frequency, 7 stages at code 255 (MHz) | at most 400 | 154 | 139 | 185 | ring, extracted dco |
+| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 1058 | 1029 | 1243 | ring, extracted dco |
+| Overlap of the 7- and 5-stage bands (%) | at least 10 | 40.8 | 29.4 | 45.2 | ring, extracted dco |
+| Overlap of the 5- and 3-stage bands (%) | at least 10 | 26.2 | 19.5 | 27.0 | ring, extracted dco |
+| Largest fine step at the lock points, 400 to 800 MHz (%) | own, at most 0.5 | 0.444 | 0.558 (missed) | 0.472 | ring, extracted dco |
+| Band changes that restart, of 12 | own, 12 | 12 | 12 | 12 | ring, extracted dco |
+| Narrowest pulse in a band change (%) | own, at least 40 | 43.9 | 43.6 | 40.9 | ring, extracted dco |
 | DAC DNL, most negative (LSB) | at least -0.5 | -0.015 to -0.020 | -0.020 | -0.015 to -0.020 | dac, schematic |
 | DAC DNL over 10 mismatch samples, most negative (LSB) | at least -0.5 | -0.237 (sample 9) | | | dac, schematic |
 | Counter rate (MHz) | at least 1000 | 1400 to 2000 | 1400 | 1400 to 2000 | counter, schematic |
 | Bias start after a supply ramp (ns) | at most 500 | 204 to 290 | 290 | 204 to 290 | bias, schematic |
-| Lock from a preset 1 % slow, N = 16 (cycles) | at most 40 | 22 | 25 | 21 | loop, extracted dco |
-| Mean frequency error, cycles 25 to 40 (%) | at most 0.5 | 0.227 | 0.017 | 0.117 | loop, extracted dco |
-| Preset offset (% slow) | own, 1.0 to 1.5 | 1.05 | 1.62 (missed) | 1.03 | loop, extracted dco |
-| Cycles held in the narrow gear at the end | own, at least 16 | 24 | 17 | 25 | loop, extracted dco |
-| Power at 800 MHz, 50 fF load (mW) | at most 2 at tt | 1.32 | 1.21 (printed) | 1.44 (printed) | loop, extracted dco |
-| Model against transistors, phase (%) | at most 20 | 14.5 | 5.6 | 19.8 | loop, model against extracted dco |
-| Drop in the second cycle after a 90 mV step (%) | at least 2.5, own at most 12 | 9.62 | 12.21 (missed) | 8.90 | droop, extracted dco |
-| Shortest cycle against the locked period (%) | at most 1 | 0.74 | 0.26 | 1.36 (missed) | droop, extracted dco |
-| Settled stretch, 40 ns after the step to the release (%) | own, at most 12 | 12.96 (missed) | 21.63 (missed) | 14.55 (missed) | droop, extracted dco |
-| Kit inverter chain slowed by the same step (%) | none | 7.83 | 10.07 | 9.17 | droop, schematic of kit cells |
-| Cold lock, band search included (us) | at most 10 | 6.37 | 6.59 | 6.63 | model |
-| Relock after a ratio change of one (us) | at most 1.5 | 1.12 | never (missed) | 0.94 | model |
-| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.542 | 0.663 | 0.456 | model |
-| Wide-gear bandwidth (MHz) | at most 5 | 2.58 | 3.27 | 2.66 | model |
-| Mean frequency error over 1,000 cycles (%) | at most 0.05 | 0.0156 | 0.0168 | 0.0234 | model |
-| Shortest locked cycle over 1,000 cycles (%) | own, at most 0.5 | 0.663 (missed) | 0.918 (missed) | 0.780 (missed) | model |
-| Shortest cycle after released droops and sags (%) | own, at most 1 | 1.22 (missed) | 1.36 (missed) | 1.90 (missed) | model |
-| Shortest cycle after frequency drops (%) | own, at most 1 | 1.10 (missed) | 1.32 (missed) | 1.87 (missed) | model |
-| Shortest cycle after reference gaps (%) | own, at most 1 | 0.68 | 0.41 | 0.90 | model |
-| Shortest cycle after droops early in lock (%) | own, at most 1 | 1.08 (missed) | 1.23 (missed) | 1.75 (missed) | model |
-| Model gain against a two-code chord (%) | own, at most 10 | 59.9 (missed) | 117 (missed) | 14.7 (missed) | model against extracted dco |
-| Logic bench failures, of 200 checks | 0 | 0 | 2 (missed) | 0 | RTL on the model |
+| Lock from a preset 1 % slow, N = 16 (cycles) | at most 40 | 22 | 23 | 22 | loop, extracted dco |
+| Mean frequency error, cycles 25 to 40 (%) | at most 0.5 | 0.233 | 0.181 | 0.074 | loop, extracted dco |
+| Preset offset (% slow) | own, 1.0 to 1.5 | 1.01 | 1.26 | 1.16 | loop, extracted dco |
+| Cycles held in the narrow gear at the end | own, at least 16 | 24 | 23 | 24 | loop, extracted dco |
+| Power at 800 MHz, 50 fF load (mW) | at most 2 at tt | 1.33 | 1.21 (printed) | 1.46 (printed) | loop, extracted dco |
+| Model against transistors, phase (%) | at most 20 | 5.9 | 7.6 | 8.1 | loop, model against extracted dco |
+| Drop in the second cycle after a 90 mV step (%) | at least 2.5, own at most 12 | 9.05 | 8.14 | 7.92 | droop, extracted dco |
+| Shortest cycle against the locked period (%) | at most 1 | 0.05 | 0.65 | 0 | droop, extracted dco |
+| Settled stretch, 40 ns after the step to the release (%) | own, at most 12 | 12.94 (missed) | 21.34 (missed) | 15.27 (missed) | droop, extracted dco |
+| Kit inverter chain slowed by the same step (%) | none | 9.67 | 10.40 | 6.42 | droop, schematic of kit cells |
+| Cold lock, band search included (us) | at most 10 | 6.37 | 6.59 | 6.41 | model |
+| Relock after a ratio change of one (us) | at most 1.5 | 0.70 | 0.44 | 1.04 | model |
+| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.471 | 0.543 | 0.528 | model |
+| Wide-gear bandwidth (MHz) | at most 5 | 2.50 | 2.16 | 2.71 | model |
+| Mean frequency error over 1,000 cycles (%) | at most 0.05 | 0.0161 | 0.0120 | 0.0172 | model |
+| Shortest locked cycle over 1,000 cycles (%) | own, at most 0.5 | 0.672 (missed) | 0.552 (missed) | 0.705 (missed) | model |
+| Shortest cycle after released droops and sags (%) | own, at most 1 | 1.67 (missed) | 1.46 (missed) | 1.58 (missed) | model |
+| Shortest cycle after frequency drops (%) | own, at most 1 | 1.63 (missed) | 1.48 (missed) | 0.965 | model |
+| Shortest cycle after reference gaps (%) | own, at most 1 | 0.78 | 0.66 | 0.48 | model |
+| Shortest cycle after droops early in lock (%) | own, at most 1 | 0.69 | 1.15 (missed) | 1.60 (missed) | model |
+| Model gain against a two-code chord (%) | own, at most 10 | 1.48 | 6.95 | 2.21 | model against extracted dco |
+| Logic bench failures, of about 200 checks | 0 | 0 | 5 (missed) | 0 | RTL on the model |
 | Unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | Error after a lasting 5 % step (%) | own, at most 0.1 | 0.0703 | | | freeze, RTL on a behavioural ring |
 | Recovery after a lasting 5 % step (cycles) | own, at most 400 | 239 | | | freeze, RTL on a behavioural ring |
 | Fastest cycle after a released droop (%) | own, at most 1 | 0.98 | | | freeze, RTL on a behavioural ring |
 
-The ring configuration's own bench (the dco alone, vg from the dac cell) gives 134.1 to 177.8 MHz
-at the slow end, 1054.5 to 1270.8 MHz at the top and overlaps of 29.7 to 44.4 % and 18.0 to
-23.2 % over the three corners. At ss, -40 C and 1.71 V the extracted dco's top is 630 MHz, below
-800 MHz (note on the dco layout, a run outside CI).
+The ring configuration's own bench (the dco alone, vg from the dac cell) gives 139.2 to 184.8 MHz
+at the slow end, 1026.0 to 1242.2 MHz at the top and overlaps of 29.3 to 45.0 % and 19.4 to
+26.9 % over the three corners. At ss, -40 C and 1.71 V the extracted dco's top was 630 MHz,
+below 800 MHz, on an earlier drawing (note on the dco layout, a run outside CI).
 
 The dac, counter and bias benches print no figures of their own, so the run's report gives the
 worst corner and the range over the three corners. The logic bench runs inside the model bench
-on the tables that the model bench measured in the same run. Its two misses at ss_hot are slow
-relocks after ratio changes across band 2 on the extracted dco's tables. On the schematic's
-tables it passed at every corner.
+on the tables that the model bench measured in the same run. Its misses at ss_hot are two slow
+relocks across band 2 and three code checks after short reference gaps, which move with the
+tables' noise (note on the loop model).
 
-The clean-clone run of 3c455a0 on 8 cores took 36 min 5 s of wall time and 201 CPU-minutes
-(aclk 1793 s and 188 CPU-minutes, ring 253 s and 11 CPU-minutes). That is over the 30 minutes
-and 180 CPU-minutes that CI may take, and stands on the pending list. The schematic's run of
-9053cab took 20 min 41 s and 130 CPU-minutes. It exited with SIGNOFF FAIL for aclk, because the
-pending list committed with it was written before the run; the list was then rewritten from
-that run's report, which names exactly the 17 failing items that it now holds.
+The clean-clone run of 5f3a91f on 8 cores took 28 min 25 s of wall time and 196 CPU-minutes
+(aclk 1598 s and 178 CPU-minutes, ring 442 s and 15 CPU-minutes). The wall time is within the
+30 minutes that CI may take, and the CPU is over its 180 CPU-minutes and stands on the pending
+list (failure note on the CI time on the extracted dco). The schematic's run of 9053cab took
+20 min 41 s and 130 CPU-minutes.
 
 ## Running it
 

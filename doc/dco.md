@@ -298,56 +298,42 @@ drawing of 8632b4c). The lowest factors are at ss and -40 C and in the 7-stage b
 
 The whole dco against its schematic, by corner. Schematic figures are from the clean-clone CI
 run of 9053cab (estimated wire loads, ring bench with vg through lumped parts), extracted figures
-from the clean-clone CI run of 3c455a0 (capacitance-only extraction, ring bench with vg from the
-dac cell).
+from the clean-clone CI run of 5f3a91f (capacitance-only extraction of the drawing of b8e7bb8,
+ring bench with vg from the dac cell). The fine step is the largest at the lock points of 400 to
+800 MHz, and the droop gain the drop in the second cycle after a 90 mV step at 800 MHz.
 
 | Figure | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted |
 |---|---|---|---|---|---|---|
-| 7-stage band at code 255 (MHz) | 217 | 148 | 192 | 134 | 264 | 178 |
-| 3-stage band at code 0 (MHz) | 1409 | 1078 | 1355 | 1057 | 1687 | 1272 |
-| Overlap of the 7- and 5-stage bands (%) | 41.5 | 41.3 | 30.7 | 29.8 | 45.2 | 44.5 |
-| Overlap of the 5- and 3-stage bands (%) | 25.2 | 23.3 | 18.3 | 18.1 | 27.0 | 22.5 |
-| Largest fine step at the lock points (%) | 0.456 | 0.430 | 0.408 | 0.575 | 0.483 | 0.471 |
-| Drop in the second cycle after 90 mV (%) | 10.07 | 9.62 | 9.38 | 12.21 | 8.73 | 8.90 |
-| Band changes that restart, of 12 | 12 | 9 | 12 | 8 | 12 | 6 |
-| Narrowest band-change pulse (%) | 42.9 | not measured | 41.5 | not measured | 40.2 | not measured |
+| 7-stage band at code 255 (MHz) | 217 | 154 | 192 | 139 | 264 | 185 |
+| 3-stage band at code 0 (MHz) | 1409 | 1058 | 1355 | 1029 | 1687 | 1243 |
+| Overlap of the 7- and 5-stage bands (%) | 41.5 | 40.8 | 30.7 | 29.4 | 45.2 | 45.2 |
+| Overlap of the 5- and 3-stage bands (%) | 25.2 | 26.2 | 18.3 | 19.5 | 27.0 | 27.0 |
+| Largest fine step at the lock points (%) | 0.456 | 0.444 | 0.408 | 0.558 | 0.483 | 0.472 |
+| Drop in the second cycle after 90 mV (%) | 10.07 | 9.05 | 9.38 | 8.14 | 8.73 | 7.92 |
+| Settled stretch after 90 mV (%) | not run | 12.94 | not run | 21.34 | not run | 15.27 |
+| Band changes that restart, of 12 | 12 | 12 | 12 | 12 | 12 | 12 |
+| Narrowest band-change pulse (%) | 42.9 | 43.9 | 41.5 | 43.6 | 40.2 | 40.9 |
 
-The extracted top is 0.77 to 0.78 of the schematic's at the three corners, and 630 MHz at ss,
--40 C and 1.71 V (0.72 of 881 MHz), where the boost stays off. The band changes that failed
-there were traced to the drawn loads of the latch window, the select flops' outputs and the
-enables (failure note on band changes on the extracted dco). With the latch, flop buffers and
-enable copies of commit b8e7bb8 all 12 changes restart at the three corners, with narrowest
-pulses of 43.96, 43.58 and 40.91 % at tt, ss_hot and ff_cold (aclk ring bench, runs
-window_a9_ring_tt, window_a9_ring_ss_hot and window_a9_ring_ff_cold, extracted dco).
+The extracted top is 0.75 to 0.76 of the schematic's at the three corners. At ss_hot 800 MHz
+lies at code 45 of the 3-stage band, where the boost conducts in weak inversion, so the fine step
+there is 0.558 % against our 0.5 % and the settled droop stretch is 21.34 % (failure notes on the
+fine step in the droop and on the settled droop stretch). At ss, -40 C and 1.71 V the drawing of
+80df327 reached 630 MHz (0.72 of 881 MHz), where the boost stays off. The band changes restart
+at every corner with the latch, flop buffers and enable copies of commit b8e7bb8 (failure note on
+band changes on the extracted dco).
 
 ## Open items
 
-- f_max of the 3-stage band is 1354.8 MHz at ss_hot on the schematic (clean-clone CI run of
-  9053cab) and 841.6 MHz at ss, -40 C and 1.71 V (hand run base_sscold_long). The extracted
-  bare ring keeps 0.79 to 0.84 of the schematic with its wire loads, so ss_hot keeps about
-  1.1 GHz and the slow and cold crossing falls to about 680 MHz, under 800 MHz. The boost is
-  off in the cold, and no change that was tried reached 1100 MHz there without breaking other
-  rows (failure note on the top in the cold).
-- The stop out of the 5-stage band at code 255 leaves a 35.44 % pulse at ss, -40 C and
-  1.71 V (failure note on the late stop window). It was not fixed.
-- Between codes 0 and 64 the 3-stage band falls by 30 % at ss_hot and by 23 and 18 % at tt
-  and ff_cold (same run), with the steepest part next to code 0. No lock point lies there, but the model's
-  tables and the logic bench's rings take this band only at their sweep codes.
-- The narrowest pulse at ff_cold is 40.15 %, the high half of clk_int in the 3-stage band at
-  code 255, which is 0.15 % above the band_change_pulse row (clean-clone CI run of 9053cab). It is the outbuf's duty at low vring.
-- The droop gain settles at 14.0 % at tt in the hand run above, above our 12 % ceiling (the
-  second cycle, which the rows judge, is inside it). The hand runs were not repeated with XCG
-  and XCC or with the boost, and the droop was not run by hand at ss_hot.
-- The 5-to-3 overlap is 18.3 % at ss_hot (clean-clone CI run of 9053cab), 11.31 % at ff,
-  125 C and 1.71 V and 12.81 % at ss with low R and C, above the specification's 10 % but below
-  the 20 % we keep for the drawn ring (failure note on the overlap margin).
+- The fine step at ss_hot and the settled droop stretch at every corner miss on the extracted
+  dco (figures above). A hand copy with 1 kOhm in the boost's common source gave 0.3 % a code and
+  a settled stretch of 14.93 % at ss_hot, with the band's top at 849 MHz there. A faster ring
+  with a degenerated boost is the fix that the notes point to, and it was not drawn.
+- At ss, -40 C and 1.71 V the extracted top of the 3-stage band is 630 MHz, under 800 MHz, and
+  the crossing runs on the drawing of 33ab1c3 show band changes that do not restart there (note
+  on the dco crossings, section Extracted dco). The crossings were not run on the drawing of
+  b8e7bb8.
 - The stage devices stay at the minimum length of 0.15 um, because the 3-stage band has no
   speed to spare for the longer devices that flicker noise favours. Jitter has not been
   estimated.
-- Power was not measured by a bench. In the hand sweep at tt (3-stage band, vg = 0.8 V,
-  816 MHz) the dco and outbuf together drew 308 uA from vdd, 0.55 mW, against the 0.8 mW of
-  their two budgets. The split between them was not measured.
-- The outbuf duty cycle was measured on the first cut only (hand runs at tt: 55.8 % at code 0,
-  48.5 % near 900 MHz and 43.2 % at code 255 of the 3-stage band).
-- The crossings (slow and cold, fast and hot at low supply, passives against transistors) were
-  not run for the dco and outbuf.
+- The outbuf's duty cycle sets the narrowest pulse at ff_cold (40.9 %, the high half of clk_int
+  in the 7-stage band at code 255 at low vring), 0.9 points above our 40 %.

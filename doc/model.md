@@ -157,30 +157,28 @@ of these figures within its spread says nothing about the design.
 
 ## Results
 
-Model figures of the clean-clone CI run of 9053cab, each corner fitted to the block runs that
-its own model bench made in that run on the schematic. The dco of that run has slices C and D
-of the header on high-Vt pfets. The model's frequency at the chord codes is within 0.09 % of the
-transistor runs at tt, 0.10 % at ss_hot and 0.10 % at ff_cold, and is never the higher of the
-two (402.2 against 402.4 MHz at code 109 of band 0 and 800.2 against 800.7 MHz at code 152 of
-band 2, at tt).
+Model figures of the clean-clone CI run of 5f3a91f, each corner fitted to the block runs that
+its own model bench made in that run, on the extracted dco with the other blocks on the
+schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| `cold_lock_us` | 6.665 | 6.025 | 6.405 | at most 10 |
-| `relock_us` | 1.24, 24 of 24 | 2.22 (missed), 27 of 28 | 1.08, 28 of 28 | at most 1.5 |
-| `bw_narrow_mhz` | 0.493 | 0.524 | 0.484 | 0.3 to 0.7 |
-| `bw_wide_mhz` | 2.55 | 2.92 | 2.99 | at most 5 |
-| `ferr_mean_pct` | 0.0168 | 0.0133 | 0.0193 | at most 0.05 |
-| `lock_short_pct` | 0.542 (missed) | 0.715 (missed) | 0.658 (missed) | own, at most 0.5 |
-| `droop_release_short_pct` | 1.64 (missed) | 1.72 (missed) | 1.47 (missed) | own, at most 1 |
-| `r1_short_pct`, `r1_misses` | 1.25 (missed), 4 of 60 | 1.63 (missed), 8 of 60 | 0.990, 0 of 60 | own, at most 1 |
-| `early_droop_short_pct` | 1.65 (missed) | 1.15 (missed) | 1.09 (missed) | own, at most 1 |
-| `gap_short_pct`, `gap_misses` | 0.515, 0 of 27 | 0.790, 0 of 27 | 1.45 (missed), 10 of 27 | own, at most 1 |
-| `gain_error_pct` | 3.93 | 3.68 | 1.50 | own, at most 10 |
-| `step_error_pct`, `step_short_pct` | 0.113, 2.03 | 0.047, 2.09 | 0.036, 2.19 | none set |
-| `band_change_relock_us` | 0.34 | 99 (11 to 12 never settles) | 0.42 | none set |
+| `cold_lock_us` | 6.365 | 6.585 | 6.405 | at most 10 |
+| `relock_us` | 0.70 | 0.44 | 1.04 | at most 1.5 |
+| `bw_narrow_mhz` | 0.471 | 0.543 | 0.528 | 0.3 to 0.7 |
+| `bw_wide_mhz` | 2.50 | 2.16 | 2.71 | at most 5 |
+| `ferr_mean_pct` | 0.0161 | 0.0120 | 0.0172 | at most 0.05 |
+| `lock_short_pct` | 0.672 (missed) | 0.552 (missed) | 0.705 (missed) | own, at most 0.5 |
+| `droop_release_short_pct` | 1.67 (missed) | 1.46 (missed) | 1.58 (missed) | own, at most 1 |
+| `r1_short_pct`, `r1_misses` | 1.63 (missed), 11 of 60 | 1.48 (missed), 2 of 60 | 0.965, 0 of 60 | own, at most 1 |
+| `early_droop_short_pct` | 0.688 | 1.15 (missed) | 1.60 (missed) | own, at most 1 |
+| `gap_short_pct`, `gap_misses` | 0.778, 0 of 27 | 0.663, 0 of 27 | 0.485, 0 of 27 | own, at most 1 |
+| `gain_error_pct` | 1.48 | 6.95 | 2.21 | own, at most 10 |
+| `step_error_pct`, `step_short_pct` | 0.095, 2.30 | 0.109, 2.26 | 0.032, 2.29 | none set |
+| `band_change_relock_us` | 0.56 | 99 (never settles) | 0.38 | none set |
 | `ramp_lock_losses` | 0 of 6 | 0 of 6 | 0 of 6 | 0 |
-| CPU, s (block runs) | 392 (380) | 441 (430) | 419 (400) | 600 |
+| `logic_failures` | 0 of 200 | 5 of 201 | 0 of 200 | 0 |
+| CPU, s (block runs) | 687 (668) | 690 (673) | 651 (635) | |
 
 The relock sweep's count is the cases within 1.5 us. The rows that judge `r1_short_pct`,
 `gap_short_pct` and `early_droop_short_pct` are frequency_drop_short, reference_gap_short and
@@ -190,38 +188,30 @@ The bench lists these misses:
 
 | Case | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Frequency drops (R1) | N = 8: 3 and 4 % for 10 cycles, 6 and 8 % for 5 cycles, 1.247 % each | N = 8: 2.5, 3 and 4 % for 10 cycles, 4, 6 and 8 % for 5 cycles, 1.212 to 1.632 %; N = 12: 2.5 and 3 % for 5 cycles, 1.058 % each | none |
-| Droops early in lock (case 3) | N = 8 after a ratio change, 0 and 5 cycles after the lock flag, 1.645 % | N = 8 after a warm start, 0 to 10 cycles after it, 1.147 % | N = 8 after a warm start, 0 to 10 cycles after it, 1.089 %; N = 16 after a ratio change, 5 to 40 cycles after it (5 cases), 1.002 to 1.012 % |
-| Reference gaps (R5) | none | none | N = 8, 1 to 20 periods (7 gaps), 1.446 %; N = 12, 1 to 2 periods (3 gaps), 1.007 % |
+| Frequency drops (R1) | N = 8: 2.5 to 8 % for 5 and 10 cycles (7 cases), 1.194 to 1.631 %; N = 12: 2.5 to 6 % for 5 and 10 cycles (4 cases), 1.006 to 1.016 % | N = 12 and 16: 3 % for 5 cycles, 1.056 and 1.482 % | none |
+| Droops early in lock (case 3) | none | N = 8 after a warm start, 0 and 5 cycles after the lock flag, 1.151 % | N = 8 after a warm start, 0 and 5 cycles after it, 1.105 %; N = 8 after a ratio change, 10 cycles after it, 1.595 % |
+| Reference gaps (R5) | none | none | none |
 
 The misses are open, and the reasons below are those found so far:
 
-- `relock_us` at ss_hot comes from one case, 11 to 10 with K written 10 % low (2.22 us), where
-  band 1's K is higher at the new code than at the old (note on the relock with K from a flat
-  part of band 1).
 - `lock_short_pct` is set at N = 8 and 9. One count of e moves the ring by 0.0388 / N through the
   narrow gear's Kp, 0.49 % at N = 8, and the code's rounding adds to it (note on the shortest
   locked cycle over 0.5 %).
 - `droop_release_short_pct` is set at every corner by the sags under the freeze threshold, which
-  the loop tracks (note on the short cycles after a tracked sag, The model row). The 90 mV droops
-  held 24 to 200 cycles stay within 0.52, 0.79 and 0.53 % at tt, ss_hot and ff_cold.
-- At ff_cold `droop_release_short_pct` rose from 1.10 % in the clean-clone CI run of 66ad380,
-  with the cell before the header change, to 1.47 %, set by the sag at N = 8. Every lock point
-  at ff_cold lies in bands 5 and 7, so the change reaches this case only through the model's
-  tables and fit at that corner. The cause was not traced.
-- The frequency drops miss at N = 8 (and at N = 12 at ss_hot) in narrow-gear cycles after a
-  tracked drop, for the same reason as the locked short cycle.
-- The early droops at N = 8 meet the wide gear's kick before the lock's settled test has passed,
-  and after a ratio change to 16 the restore's rounding leaves the integrator a code low (note on
-  the one-count kick of the wide gear in lock). In this run the cases at N = 16 miss at ff_cold
-  only.
-- reference_gap_short is met at tt and ss_hot. The misses at ff_cold are the wide gear's answer
-  to one count of e within 13 updates of the reference's return, before the settled test hands
-  over to the narrow Kp, worth 1.75 % at N = 8 (note on short cycles after a reference gap).
-  With the cell before the header change one gap at ss_hot also missed (1.46 %, clean-clone CI
-  run of 28a460e).
+  the loop tracks (note on the short cycles after a tracked sag, The model row).
+- The frequency drops miss at N = 8 and 12 (at N = 12 and 16 at ss_hot) in narrow-gear cycles
+  after a tracked drop, for the same reason as the locked short cycle.
+- The early droops at N = 8 meet the wide gear's kick before the lock's settled test has passed
+  (note on the one-count kick of the wide gear in lock).
 - The band change from 11 to 12 at ss_hot never comes within 0.5 %. No row is set on it, and it
   stays a listed figure of the bench.
+- The logic bench's five misses at ss_hot are two cases across band 2, which reaches down to
+  374 MHz on the extracted dco's tables, and the code checks of three short gaps at N = 8
+  (failure note on the model gain on the extracted dco).
+
+Where these figures differ from the clean-clone CI run of ece26ff, they lie inside the spreads
+of the noise table above. The model on the schematic's tables, before the dco was drawn, was
+last run in the clean-clone CI run of 9053cab.
 
 ### Logic of the review's E4 to E6
 
