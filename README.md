@@ -120,9 +120,11 @@ relocks across band 2 and three code checks after short reference gaps, which mo
 tables' noise (note on the loop model).
 
 The clean-clone run of 5f3a91f on 8 cores took 28 min 25 s of wall time and 196 CPU-minutes
-(aclk 1598 s and 178 CPU-minutes, ring 442 s and 15 CPU-minutes). The wall time is within the
-30 minutes that CI may take, and the CPU is over its 180 CPU-minutes and stands on the pending
-list (failure note on the CI time on the extracted dco). The schematic's run of 9053cab took
+(aclk 1598 s and 178 CPU-minutes, ring 442 s and 15 CPU-minutes). The clean-clone run of
+b6b9f1e, which changed only documents, gave the same figures in 27 min 48 s and 183
+CPU-minutes. The wall time is within the 30 minutes that CI may take, and the CPU is over its
+180 CPU-minutes and stands on the pending list (failure note on the CI time on the extracted
+dco). The schematic's run of 9053cab took
 20 min 41 s and 130 CPU-minutes.
 
 ## Running it

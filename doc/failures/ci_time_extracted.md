@@ -37,8 +37,9 @@ faults.
 - The long benches are listed first in the aclk configuration, so that they start first.
 
 The clean-clone CI run of 5f3a91f took 28 min 25 s and 196 CPU-minutes: the aclk configuration
-1598 s and 178 CPU-minutes, the ring configuration 442 s and 15 CPU-minutes. The wall time is met
-and the CPU is not.
+1598 s and 178 CPU-minutes, the ring configuration 442 s and 15 CPU-minutes. The run of b6b9f1e,
+with the same benches, gave the same figures in 27 min 48 s and 183 CPU-minutes, so the load of
+the machine moves the CPU by several percent. The wall time is met and the CPU is not.
 
 ## Cuts run and refused
 
