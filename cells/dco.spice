@@ -18,27 +18,31 @@ XMSC hc oncd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 XMSD hd oncd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as XMSB
 
 * BOOST
-* An undegenerated pfet lifts the top of the 3-stage band. Its gate follows vg about one
-* threshold higher, so it conducts near code 0 and hardly at the band's lock codes. It is drawn
-* as eighteen fingers with shared drains, which the junction areas of each finger follow.
-XMBY1 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ high-Vt, so it stays weak at the lock codes
-XMBY2 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY3 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY4 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY5 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY6 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY7 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY8 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY9 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY10 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY11 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY12 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY13 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY14 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY15 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY16 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY17 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
-XMBY18 vring bgate vdd vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=2.32 pd=8.29 ps=16.58
+* A pfet lifts the top of the 3-stage band. Its gate follows vg about one threshold higher, so
+* it conducts hard near code 0 and weakly at the band's lock codes. It is drawn as eighteen
+* fingers with shared drains, which the junction areas of each finger follow.
+* The extracted ring is slow enough at ss_hot that the boost still carries most of the current
+* at the 800 MHz lock code, in weak inversion. XRB in its common source holds the step a code
+* there under 0.5 % and lowers the band's top only to about 900 MHz at that corner.
+XMBY1 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ high-Vt, so it stays weak at the lock codes
+XMBY2 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY3 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY4 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY5 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY6 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY7 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY8 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY9 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY10 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY11 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY12 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY13 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY14 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY15 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY16 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY17 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
+XMBY18 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=2.32 pd=8.29 ps=16.58
+XRB vdd bsrc vss sky130_fd_pr__res_high_po w=4 l=4 $ about 510 Ohm at ss_hot, wide for the boost's 0.5 mA at code 0
 XMFS bgate vg fs vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, wide so that it shifts vg up by about one standard-Vt threshold at the load's current
 XMFN fs q2_drive vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ enables the follower in the 3-stage band only
 XMFL bgate oncd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower load, strong enough that bgate follows a rising vg within about 1 ns

@@ -593,9 +593,11 @@ def header():
 
 
 # BOOST
-# Eighteen 8 um fingers, as sized in the schematic, with the follower beside them.
+# The source resistor, then eighteen 8 um fingers, as sized in the schematic, with the
+# follower beside them.
 def boost():
-    items = [Multi("p", "vring", "bgate", "vdd", 8.0, 0.15, 18, vt="hvt", body="vdd")]
+    items = [Res("vdd", "bsrc", 4.0, 4.0)]
+    items += [Multi("p", "vring", "bgate", "bsrc", 8.0, 0.15, 18, vt="hvt", body="vdd")]
     items += taps("vdd")
     items += [Multi("p", "bgate", "vg", "fs", 4.0, 0.15, 2, body="vdd"),
               pfet("bgate", "oncd", "vdd", 0.42, 0.5, body="vdd"),

@@ -69,3 +69,40 @@ droop gain together, as the first cut's header did. Ring points of the hand deck
 
 The same copy settles 14.93 % in the droop against 21.46 % as drawn, with the band's top at
 ss_hot at 849 against 1049 MHz. The dco is not changed in this track.
+
+## A resistor in the boost's common source
+
+Target, on the extracted dco at tt, ss_hot and ff_cold: fine_step at most 0.5 %, with
+range_high at least 800 MHz and the 3-stage band's top at ss_hot near 850 MHz or above for
+margin. overlap_5_3 must stay at least 10 %, band_change_restart at 12 of 12 and
+band_change_pulse at least 40 %.
+
+Today, in the clean-clone CI run of 5f3a91f (ring bench of the aclk configuration, extracted dco
+with the other blocks on the schematic), fine_step is 0.444 % at tt, 0.558 % at ss_hot and
+0.472 % at ff_cold. The miss lies at the 750 and 800 MHz lock points of the 3-stage band at
+ss_hot. range_high is 1026 to 1242 MHz over the corners in the ring configuration, overlap_5_3
+is 19.4 % at ss_hot, and the settled droop stretch is 21.34 % there.
+
+### Hand sweeps at ss_hot
+
+The decks take the header and netlists of run boost_base_ss_hot (aclk ring bench at ss_hot on
+today's cells) and run the 3-stage band alone at fixed codes, with the bias and DAC on the
+schematic and the dco extracted. A resistor goes between vdd and the eighteen boost sources. The
+frequency is the mean over 10 periods from 14 ns. The step a code at a lock point is the mean
+ratio between the two sweep codes around it, and the last column is the ring bench's own figure
+for those lock points, the mean ratio from code 0 to code 64.
+
+| Source resistor | f at code 0 (MHz) | 800 MHz lock code | Step there | 750 MHz lock code | Step there | Mean step, codes 0 to 64 |
+|---|---|---|---|---|---|---|
+| none (today) | 1027 | 47.7 | 0.72 % | 57.3 | 0.63 % | 0.556 % |
+| 250 Ohm, ideal | 951 | 39.3 | 0.54 % | 51.7 | 0.50 % | 0.464 % |
+| 500 Ohm, ideal | 899 | 31.2 | 0.42 % | 46.4 | 0.42 % | 0.396 % |
+| 1 kOhm, ideal | 836 | 15.7 | 0.28 % | 36.5 | 0.32 % | 0.309 % |
+| res_high_po, 4 by 4 um | 898 | 31.0 | 0.43 % | 46.3 | 0.42 % | 0.394 % |
+
+Note that the bench's figure averages over codes 0 to 64, where the boost is near strong
+inversion at the low codes, so today's local step at the 800 MHz lock point (0.72 %) is well
+above the 0.556 % that the bench reports. With 500 Ohm both the local step and the bench's
+figure fall under 0.5 %, and the top stays near 900 MHz. 250 Ohm still misses locally at
+800 MHz, and 1 kOhm brings the top under 850 MHz. The res_high_po of 4 by 4 um gives about
+510 Ohm at ss_hot and was taken into the dco.
