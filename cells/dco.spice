@@ -21,9 +21,8 @@ XMSD hd oncd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 * A pfet lifts the top of the 3-stage band. Its gate follows vg about one threshold higher, so
 * it conducts hard near code 0 and weakly at the band's lock codes. It is drawn as eighteen
 * fingers with shared drains, which the junction areas of each finger follow.
-* The extracted ring is slow enough at ss_hot that the boost still carries most of the current
-* at the 800 MHz lock code, in weak inversion. XRB in its common source holds the step a code
-* there under 0.5 % and lowers the band's top only to about 900 MHz at that corner.
+* The extracted ring is slow enough at ss_hot that the boost still carries a large share of the
+* ring's current at the 800 MHz lock code, in weak inversion, so its common source is degenerated.
 XMBY1 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=2.32 pd=8.29 ps=16.58 $ high-Vt, so it stays weak at the lock codes
 XMBY2 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
 XMBY3 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
@@ -42,7 +41,7 @@ XMBY15 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.
 XMBY16 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
 XMBY17 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=1.16 pd=8.29 ps=8.29
 XMBY18 vring bgate bsrc vdd sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 ad=1.16 as=2.32 pd=8.29 ps=16.58
-XRB vdd bsrc vss sky130_fd_pr__res_high_po w=4 l=4 $ about 510 Ohm at ss_hot, wide for the boost's 0.5 mA at code 0
+XRB vdd bsrc vss sky130_fd_pr__res_high_po w=4 l=4 $ about 510 Ohm at ss_hot, holds the step near 800 MHz to 0.4 % a code there and keeps the top near 900 MHz
 XMFS bgate vg fs vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ follower, wide so that it shifts vg up by about one standard-Vt threshold at the load's current
 XMFN fs q2_drive vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ enables the follower in the 3-stage band only
 XMFL bgate oncd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ follower load, strong enough that bgate follows a rising vg within about 1 ns

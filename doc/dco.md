@@ -36,9 +36,10 @@ at code 255 even at ff and 125 C, where the standard-Vt device left the 5-to-3 o
 
 The slices' source resistors cost the top of each band, and the 3-stage band needs about
 1.33 GHz at ss_hot on the schematic to keep 800 MHz after extraction. A boost pfet is therefore
-placed from vdd to vring beside the slices. It is a pfet_01v8_hvt of 144 um with no source
-resistor, enabled with slices C and D, and it is eighteen 8 um fingers with shared drains
-(XMBY1 to XMBY18), each with its own junction areas.
+placed from vdd to vring beside the slices. It is a pfet_01v8_hvt of 144 um, enabled with
+slices C and D, and it is eighteen 8 um fingers with shared drains (XMBY1 to XMBY18), each with
+its own junction areas. Their sources share one res_high_po of 4 by 4 um (XRB), about 430 Ohm
+at tt and 510 Ohm at ss_hot.
 
 - Its gate (bgate) is driven by a standard-Vt pfet follower on vg, so bgate sits about one
   threshold above vg. The boost then conducts mainly while vg is low. At ss_hot the top of the
@@ -56,8 +57,12 @@ resistor, enabled with slices C and D, and it is eighteen 8 um fingers with shar
   0.84 um pfet bgate rose half way in about 0.5 ns at ss_hot (hand run ch_w1c3_37). The 2 um
   pfet of the committed cell was not timed by hand.
 - The boost is strongest at ss_hot, where the thresholds are lowest. The tuning curve of the
-  3-stage band is steep between code 0 and code 64, but it stays monotonic and holds no lock
-  point.
+  3-stage band is steep between code 0 and code 64, but it stays monotonic.
+- On the extracted dco at ss_hot the 750 and 800 MHz lock points fall inside those 64 codes,
+  where the boost conducts in weak inversion and carries a large share of the ring's current.
+  Without XRB the step there was 0.72 % a code and the settled droop stretch 21.34 %. XRB
+  degenerates the boost, so the step falls to about 0.43 % and the band's top at ss_hot from
+  1029 to 899 MHz (failure note on the fine step in the droop).
 
 ### Ring, band gates and select flops
 

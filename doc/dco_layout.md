@@ -38,7 +38,8 @@ switch in opposite directions.
   The poly resistor mark covers exactly the schematic's length, and Magic extracts w and l as
   in the schematic (1 / 17 um and 0.5 / 46.5 um). Each head has one 0.19 by 2.0 um contact.
 - The boost is eighteen 8 um fingers on one diffusion with sources on the even columns; the
-  follower is two 4 um fingers.
+  follower is two 4 um fingers. The boost's source resistor (4 by 4 um) stands just left of the
+  fingers, under its own resistor implant.
 - q0 to q2, en0 to en2, n1 and vring carry text labels in the top cell besides the ports, so
   that a bench can set or probe them in an extraction that fails LVS (a layout fault).
 

@@ -106,3 +106,26 @@ above the 0.556 % that the bench reports. With 500 Ohm both the local step and t
 figure fall under 0.5 %, and the top stays near 900 MHz. 250 Ohm still misses locally at
 800 MHz, and 1 kOhm brings the top under 850 MHz. The res_high_po of 4 by 4 um gives about
 510 Ohm at ss_hot and was taken into the dco.
+
+### In the dco
+
+XRB (res_high_po, 4 by 4 um) now sits between vdd and the boost's sources in cells/dco.spice and
+in the drawing. `signoff run signoff/ring.toml` ends in SIGNOFF PASS on it: DRC and LVS clean
+with 261 devices, the layout fault caught, and the range rows met with the 3-stage band's top at
+974 MHz at tt, 898 MHz at ss_hot and 1194 MHz at ff_cold.
+
+The aclk ring bench, extracted dco with the other blocks on the schematic, against run
+boost_base_ss_hot and the clean-clone CI run of 5f3a91f:
+
+| Figure | tt, before | tt (boost_ring_tt) | ss_hot, before | ss_hot (boost_ring_ss_hot) | ff_cold, before | ff_cold (boost_ring_ff_cold) |
+|---|---|---|---|---|---|---|
+| fine_step (%) | 0.444 | 0.425 | 0.558 | 0.396 | 0.472 | 0.470 |
+| 3-stage band at code 0 (MHz) | 1058 | 974 | 1029 | 899 | 1243 | 1195 |
+| overlap_5_3 (%) | 26.2 | 26.1 | 19.5 | 19.5 | 27.0 | 27.0 |
+| Band changes that restart, of 12 | 12 | 12 | 12 | 12 | 12 | 12 |
+| Narrowest band-change pulse (%) | 43.9 | 43.9 | 43.6 | 44.1 | 40.9 | 40.9 |
+
+The "before" figures at ss_hot are from run boost_base_ss_hot, which matches the CI run, and
+those at tt and ff_cold from the CI run. At ss_hot the largest step now lies at the 700 to
+800 MHz lock points (0.396 %), at tt at 400 MHz (0.425 %) and at ff_cold at 450 MHz
+(0.470 %), where the boost is off, so the last two are the slices' own.
