@@ -129,3 +129,37 @@ The "before" figures at ss_hot are from run boost_base_ss_hot, which matches the
 those at tt and ff_cold from the CI run. At ss_hot the largest step now lies at the 700 to
 800 MHz lock points (0.396 %), at tt at 400 MHz (0.425 %) and at ff_cold at 450 MHz
 (0.470 %), where the boost is off, so the last two are the slices' own.
+
+The other benches at ss_hot on the same drawing (extracted dco with the other blocks on the
+schematic, or the model fitted on it), against the clean-clone CI run of 5f3a91f:
+
+| Figure at ss_hot | Before | With XRB | Run |
+|---|---|---|---|
+| Settled droop stretch (%) | 21.34 | 16.93 | boost_droop_ss_hot |
+| Drop in the second cycle after 90 mV (%) | 8.14 | 9.33 | boost_droop_ss_hot |
+| Shortest cycle in the droop (%) | 0.65 | 0.36 | boost_droop_ss_hot |
+| Lock from a preset 1 % slow (cycles) | 23 | 22 | boost_loop_ss_hot |
+| Mean frequency error, cycles 25 to 40 (%) | 0.181 | 0.149 | boost_loop_ss_hot |
+| Preset offset (% slow) | 1.26 | 1.20 | boost_loop_ss_hot |
+| Model against transistors, phase (%) | 7.6 | 4.1 | boost_loop_ss_hot |
+| Shortest locked cycle (%, model) | 0.552 | 0.544 | boost_model_ss_hot |
+| Shortest cycle after released droops and sags (%, model) | 1.46 | 1.35 | boost_model_ss_hot |
+| Shortest cycle after frequency drops (%, model) | 1.48 | 1.09 | boost_model_ss_hot |
+| Shortest cycle after droops early in lock (%, model) | 1.15 | 1.15 | boost_model_ss_hot |
+| Relock after a ratio change of one (us, model) | 0.44 | 0.78 | boost_model_ss_hot |
+| Model gain against a two-code chord (%) | 6.95 | 2.25 | boost_model_ss_hot |
+| Logic bench failures | 5 | 2 | boost_model_ss_hot |
+
+The 800 MHz lock point of the droop bench moved from code 50 to code 30 (preset_code). The
+settled stretch fell by 4.4 points but stays over our 12 %. The remaining logic bench misses at
+ss_hot are ratio_8_15 (a full band search, relock in 5.92 us against 1.5 us) and ratio_across,
+not run because the 3-stage band still reaches down to 374 MHz. The code checks of
+short_gap_n8_2 to short_gap_n8_4 now pass.
+
+### What is left
+
+- The settled stretch at ss_hot needs a stiffer boost still. One kOhm gave 14.93 % in the hand
+  copy of the settled-stretch note but costs the top at ss_hot (836 MHz in the sweep above). A
+  boost with more fingers behind a larger resistor, or a gate referenced to vdd, was not tried.
+- At ss, -40 C and 1.71 V the top of the 3-stage band was already under 800 MHz (note on the
+  dco crossings). XRB was not run at that crossing.
