@@ -156,6 +156,20 @@ ss_hot are ratio_8_15 (a full band search, relock in 5.92 us against 1.5 us) and
 not run because the 3-stage band still reaches down to 374 MHz. The code checks of
 short_gap_n8_2 to short_gap_n8_4 now pass.
 
+The droop bench at the other two corners (extracted dco with the other blocks on the
+schematic), against the clean-clone CI run of 5f3a91f:
+
+| Figure | tt, before | tt (boost_droop_tt) | ff_cold, before | ff_cold (boost_droop_ff_cold) |
+|---|---|---|---|---|
+| Settled droop stretch (%) | 12.94 | 12.20 | 15.27 | 14.69 |
+| Drop in the second cycle after 90 mV (%) | 9.05 | 8.07 | 7.92 | 8.90 |
+| Shortest cycle in the droop (%) | 0.05 | 0.62 | 0 | 0.50 |
+| Lock code of the 3-stage band | | 60 | | 131 |
+
+At tt and ff_cold the boost is nearly off at the lock code, so these moves are mostly those of
+a different lock code and ring phase at the step. The settled stretch misses at every corner.
+The loop and model benches were not run at tt and ff_cold.
+
 ### What is left
 
 - The settled stretch at ss_hot needs a stiffer boost still. One kOhm gave 14.93 % in the hand
