@@ -168,7 +168,21 @@ schematic), against the clean-clone CI run of 5f3a91f:
 
 At tt and ff_cold the boost is nearly off at the lock code, so these moves are mostly those of
 a different lock code and ring phase at the step. The settled stretch misses at every corner.
-The loop and model benches were not run at tt and ff_cold.
+The model bench at tt and ff_cold (model fitted on the extracted dco, runs boost_model_tt and
+boost_model_ff_cold), against the clean-clone CI run of 5f3a91f:
+
+| Figure | tt, before | tt | ff_cold, before | ff_cold |
+|---|---|---|---|---|
+| Shortest locked cycle (%) | 0.672 | 0.674 | 0.705 | 0.706 |
+| Shortest cycle after released droops and sags (%) | 1.67 | 1.66 | 1.58 | 1.05 |
+| Shortest cycle after frequency drops (%) | 1.63 | 1.63 | 0.965 | 1.459 |
+| Shortest cycle after droops early in lock (%) | 0.69 | 0.68 | 1.60 | 1.60 |
+| Relock after a ratio change of one (us) | 0.70 | 0.72 | 1.04 | 0.74 |
+| Logic bench failures | 0 | 0 | 0 | 0 |
+
+Note that frequency_drop_short at ff_cold now misses (1.459 % against 1 %), where it met
+before. The ring at ff_cold moved little (fine step 0.472 to 0.470 %, top 1243 to 1195 MHz),
+and the cause was not analysed.
 
 ### What is left
 
