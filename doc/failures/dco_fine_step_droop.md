@@ -184,6 +184,11 @@ Note that frequency_drop_short at ff_cold now misses (1.459 % against 1 %), wher
 before. The ring at ff_cold moved little (fine step 0.472 to 0.470 %, top 1243 to 1195 MHz),
 and the cause was not analysed.
 
+The loop bench met every row at tt and ff_cold (runs boost_loop_tt and boost_loop_ff_cold):
+lock in 22 and 21 cycles, mean frequency error 0.214 and 0.027 %, preset offset 1.04 and
+1.13 %, 24 and 25 cycles held in the narrow gear, power 1.33 and 1.46 mW, and model agreement
+10.6 and 8.8 % (5.9 and 8.1 % before).
+
 ### What is left
 
 - The settled stretch at ss_hot needs a stiffer boost still. One kOhm gave 14.93 % in the hand
