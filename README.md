@@ -53,7 +53,7 @@ review's cases with the tests that cover them in `doc/design_review.rst`.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 5f3a91f, the sign-off run that `.ci/run`
+Every figure below comes from the clean-clone CI run of 5f3a91f, before the boost's source resistor of 131afed (its run figures are in the failure note on the fine step in the droop, and its clean-clone CI run of 131afed ended SIGNOFF OPEN with fine_step met), the sign-off run that `.ci/run`
 made in a clean clone of that commit with an empty HOME. The dco is drawn by `layout/dco.py`, and
 every bench of both configurations simulates its capacitance-only extraction. The other analog
 blocks are schematics with junction areas and estimated wire loads. Model figures are from the
