@@ -375,12 +375,14 @@ agreement_tables() {
 
     # Loop codes on the aclk top
     aclk_tuning "$out" "$band" $flat_codes || return 1
-    awk -v v="$vdd" 'NR > 1 && $1 + 0 == v + 0 { print $2, $3 }' "$out/dac.txt" > "$out/dac_vdd.txt"
-    awk 'NR == FNR { vg[$1] = $2; next } { if (!($1 in vg)) exit 1; print $1, vg[$1], $2 }' \
-        "$out/dac_vdd.txt" "$out/aclk_tuning.txt" > "$out/aclk_measured.txt" \
-        || { echo "a loop code has no DAC point" >&2; return 1; }
-    for c in $loop_codes; do echo "$c"; done | awk 'NR == FNR { vg[$1] = $2; next } { if (!($1 in vg)) exit 1; print $1, vg[$1] }' \
-        "$out/dac_vdd.txt" - > "$out/aclk_codes.txt" || { echo "a loop code has no DAC point" >&2; return 1; }
+    # with_vg FILE: each line's code with its vg at VDD put after it
+    with_vg() {
+        awk -v v="$vdd" 'NR == FNR { if (FNR > 1 && $1 + 0 == v + 0) vg[$2] = $3; next }
+            { if (!($1 in vg)) exit 1; $1 = $1 " " vg[$1]; print }' "$out/dac.txt" "$1" \
+            || { echo "a loop code has no DAC point" >&2; return 1; }
+    }
+    with_vg "$out/aclk_tuning.txt" > "$out/aclk_measured.txt" || return 1
+    printf '%s\n' $loop_codes | with_vg - > "$out/aclk_codes.txt" || return 1
 
     # A single flat scatters by about 0.04 % about its neighbours, while the DAC's steps of vg
     # are even within 1 %, so the rows are a least-squares quadratic in vg through the flats,

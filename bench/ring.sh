@@ -80,10 +80,7 @@ let t_a = 0
 let t_b = 0
 meas tran t_a when v(clk_out)=$half rise=1 td=\$&t_half
 meas tran t_b when v(clk_out)=$half rise=2 td=\$&t_half
-let f_run = 1/(45*t_max)
-if t_b > t_a
-  let f_run = 1/(t_b - t_a)
-end
+let f_run = 1/(t_b - t_a)
 set f_b${stages}_c${code} = "\$&f_run"
 destroy all
 CONTROL
