@@ -137,7 +137,10 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
        Without the disarm the same case ends 5.1 % slow with the lock flag set. Model case of a
        lasting 90 mV step at every corner: the clock ends within 0.113, 0.047 and 0.036 % of the
        target at tt, ss_hot and ff_cold, with the shortest cycle 2.03, 2.09 and 2.19 % short, on
-       which no row is set (CI run).
+       which no row is set (CI run). On the extracted dco with the boost's source resistor the
+       case at N = 16 at ss_hot ends 3.66 % slow with lock lost, because the 3-stage band no
+       longer reaches 800 MHz at 1.62 V, below the specification's supply range (clean-clone CI
+       run of a784a05).
    * - S2
      - After calibration at one supply, a slow drift across 1.71 to 1.89 V can run the code into
        either end of its range and leave the clock fast or slow with no flag. The supply's whole
@@ -266,9 +269,9 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
      - serious
      - The bare ring was drawn and extracted first. It keeps 0.79 to 0.84 of the schematic with
        its estimated wire loads and 0.60 to 0.68 of the bare schematic (note on the dco layout).
-       The whole extracted dco keeps 1026 MHz at ss_hot (ring configuration, clean-clone CI run
-       of 5f3a91f), above 880 MHz, but 630 MHz at ss, -40 C and 1.71 V on the drawing of
-       80df327. There the boost stays off, because its gate sits one follower threshold
+       The whole extracted dco keeps 898 MHz at ss_hot with the boost's source resistor (ring
+       configuration, clean-clone CI run of a784a05), above 880 MHz, but reached only 630 MHz at
+       ss, -40 C and 1.71 V on the drawing of 80df327, before the resistor. There the boost stays off, because its gate sits one follower threshold
        above vg. Moving loads off stage 1 and gating unused stages reached 1075 MHz on the
        schematic, but collapsed the 5-to-3 overlap. Not met at the crossing (failure notes on the
        top of the 3-stage band, schematic and extracted).
@@ -281,7 +284,7 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
      - Not fixed. Floors that give 25.7 to 47.9 % broke the fine step and two band changes
        (failure note on the margin of the 5-to-3 overlap). The extracted dco keeps 19.4 % at
        ss_hot and 26.0 and 26.9 % at tt and ff_cold (ring configuration, clean-clone CI run of
-       5f3a91f), above the specification's 10 %.
+       a784a05), above the specification's 10 %.
      - overlap_5_3 of the ring configuration on the extracted dco at three corners.
    * - E3
      - At ss, -40 C the enable latch took the stop out of the 5-stage band 1.1 ns into the low half
@@ -290,8 +293,8 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
      - The enable latch is written on ck alone, the select flops' outputs are buffered, and the
        stop NOR and level shifters take copies of the enables (failure note on band changes on
        the extracted dco, attempt 9). On the extracted dco all 12 changes restart at tt, ss_hot
-       and ff_cold with narrowest pulses of 43.9, 43.6 and 40.9 % (clean-clone CI run of
-       5f3a91f). Not run on this drawing at ss, -40 C, where the drawing of 33ab1c3 restarted 2
+       and ff_cold with narrowest pulses of 43.9, 44.1 and 40.9 % (clean-clone CI run of
+       a784a05). Not run on this drawing at ss, -40 C, where the drawing of 33ab1c3 restarted 2
        of 12 changes (note on the dco crossings).
      - band_change_restart and band_change_pulse of the ring bench on the extracted dco at three
        corners; the crossing runs.
@@ -328,7 +331,7 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
        same run, and prints logic_failures. The typed-in rings stay as a quick test under
        `make test`.
      - logic_bench at tt, ss_hot and ff_cold (model.logic_failures): 0 at every corner on the
-       schematic's tables, and 0, 5 and 0 on the extracted dco's (clean-clone CI run of 5f3a91f).
+       schematic's tables, and 0, 2 and 0 on the extracted dco's (clean-clone CI run of a784a05).
    * - E8
      - The logic maps to about 14,000 cells with 591 flops and no gated clock.
      - major
@@ -354,10 +357,11 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
        8.1 to 10.0 %.
      - major
      - The droop bench prints the settled stretch beside the chain's slow-down and their ratio, and
-       our own row droop_settled_high holds it at most 12 %. It is not met: 12.94, 21.34 and
-       15.27 % on the extracted dco against a chain slow-down of 9.67, 10.40 and 6.42 % at tt,
-       ss_hot and ff_cold (clean-clone CI run of 5f3a91f). A fix needs the dco (failure note on
-       the settled droop stretch).
+       our own row droop_settled_high holds it at most 12 %. It is not met: 12.20, 16.93 and
+       14.69 % on the extracted dco against a chain slow-down of 9.71, 10.39 and 6.33 % at tt,
+       ss_hot and ff_cold (clean-clone CI run of a784a05). A source resistor on the boost took
+       ss_hot down from 21.34 %, and a further fix needs the dco (failure notes on the settled
+       droop stretch and on the fine step in the droop).
      - droop_settled_high at three corners.
    * - E12
      - The model's rail run wanted 20 ring edges in 45 ns and failed under about 500 MHz, and the

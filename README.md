@@ -6,8 +6,8 @@ the header gate against a 50 MHz reference at ratios of 8 to 16. The header gate
 vss through the DAC's resistor, so a supply droop lowers the header's drive at once and the clock
 period stretches with the logic it times. The header is degenerated, so a 90 mV step lengthens
 the second period at 800 MHz by 8.7 to 10.1 %, and one code moves the frequency by at most 0.5 %
-(droop and ring benches, schematic, clean-clone CI run of 9053cab). The drawn dco gives 7.9 to
-9.0 % and up to 0.558 % (extracted, clean-clone CI run of 5f3a91f). The loop sees the droop as a
+(droop and ring benches, schematic, clean-clone CI run of 9053cab). The drawn dco gives 8.1 to
+9.3 % and up to 0.470 % (extracted, clean-clone CI run of a784a05). The loop sees the droop as a
 count deficit and freezes, taking back what it moved during the detection window, so the code at the
 release is the code from before the droop.
 
@@ -53,7 +53,7 @@ review's cases with the tests that cover them in `doc/design_review.rst`.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 5f3a91f, before the boost's source resistor of 131afed (its run figures are in the failure note on the fine step in the droop, and its clean-clone CI run of 131afed ended SIGNOFF OPEN with fine_step met), the sign-off run that `.ci/run`
+Every figure below comes from the clean-clone CI run of a784a05, the sign-off run that `.ci/run`
 made in a clean clone of that commit with an empty HOME. The dco is drawn by `layout/dco.py`, and
 every bench of both configurations simulates its capacitance-only extraction. The other analog
 blocks are schematics with junction areas and estimated wire loads. Model figures are from the
@@ -62,70 +62,72 @@ Source column names the bench. Limits are the specification's except where the r
 Random jitter has not been estimated.
 
 The drawn dco is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic
-in LVS (260 devices), and has a bounding box of 24,030 um2. The ring configuration on it ends in
+in LVS (261 devices), and has a bounding box of 24,316 um2. The ring configuration on it ends in
 SIGNOFF PASS, with its layout fault caught. In the IP's benches the extracted dco keeps every row
-that the schematic met except the fine step at ss_hot and the logic bench at ss_hot. Those two,
-our own settled droop stretch and the model's short-cycle rows are on the pending list with
-their figures.
+that the schematic met except the logic bench at ss_hot and the model's frequency drops at
+ff_cold, which lie within the spread that the tables' noise gives (note on the loop model). Those
+rows, our own settled droop stretch and the model's other short-cycle rows are on the pending
+list with their figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | Lowest frequency, 7 stages at code 255 (MHz) | at most 400 | 154 | 139 | 185 | ring, extracted dco |
-| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 1058 | 1029 | 1243 | ring, extracted dco |
-| Overlap of the 7- and 5-stage bands (%) | at least 10 | 40.8 | 29.4 | 45.2 | ring, extracted dco |
-| Overlap of the 5- and 3-stage bands (%) | at least 10 | 26.2 | 19.5 | 27.0 | ring, extracted dco |
-| Largest fine step at the lock points, 400 to 800 MHz (%) | own, at most 0.5 | 0.444 | 0.558 (missed) | 0.472 | ring, extracted dco |
+| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 974 | 899 | 1195 | ring, extracted dco |
+| Overlap of the 7- and 5-stage bands (%) | at least 10 | 40.9 | 29.4 | 45.1 | ring, extracted dco |
+| Overlap of the 5- and 3-stage bands (%) | at least 10 | 26.1 | 19.5 | 27.0 | ring, extracted dco |
+| Largest fine step at the lock points, 400 to 800 MHz (%) | own, at most 0.5 | 0.425 | 0.396 | 0.470 | ring, extracted dco |
 | Band changes that restart, of 12 | own, 12 | 12 | 12 | 12 | ring, extracted dco |
-| Narrowest pulse in a band change (%) | own, at least 40 | 43.9 | 43.6 | 40.9 | ring, extracted dco |
+| Narrowest pulse in a band change (%) | own, at least 40 | 43.9 | 44.1 | 40.9 | ring, extracted dco |
 | DAC DNL, most negative (LSB) | at least -0.5 | -0.015 to -0.020 | -0.020 | -0.015 to -0.020 | dac, schematic |
 | DAC DNL over 10 mismatch samples, most negative (LSB) | at least -0.5 | -0.237 (sample 9) | | | dac, schematic |
 | Counter rate (MHz) | at least 1000 | 1400 to 2000 | 1400 | 1400 to 2000 | counter, schematic |
 | Bias start after a supply ramp (ns) | at most 500 | 204 to 290 | 290 | 204 to 290 | bias, schematic |
-| Lock from a preset 1 % slow, N = 16 (cycles) | at most 40 | 22 | 23 | 22 | loop, extracted dco |
-| Mean frequency error, cycles 25 to 40 (%) | at most 0.5 | 0.233 | 0.181 | 0.074 | loop, extracted dco |
-| Preset offset (% slow) | own, 1.0 to 1.5 | 1.01 | 1.26 | 1.16 | loop, extracted dco |
-| Cycles held in the narrow gear at the end | own, at least 16 | 24 | 23 | 24 | loop, extracted dco |
+| Lock from a preset 1 % slow, N = 16 (cycles) | at most 40 | 22 | 22 | 21 | loop, extracted dco |
+| Mean frequency error, cycles 25 to 40 (%) | at most 0.5 | 0.214 | 0.149 | 0.027 | loop, extracted dco |
+| Preset offset (% slow) | own, 1.0 to 1.5 | 1.04 | 1.20 | 1.13 | loop, extracted dco |
+| Cycles held in the narrow gear at the end | own, at least 16 | 24 | 24 | 25 | loop, extracted dco |
 | Power at 800 MHz, 50 fF load (mW) | at most 2 at tt | 1.33 | 1.21 (printed) | 1.46 (printed) | loop, extracted dco |
-| Model against transistors, phase (%) | at most 20 | 5.9 | 7.6 | 8.1 | loop, model against extracted dco |
-| Drop in the second cycle after a 90 mV step (%) | at least 2.5, own at most 12 | 9.05 | 8.14 | 7.92 | droop, extracted dco |
-| Shortest cycle against the locked period (%) | at most 1 | 0.05 | 0.65 | 0 | droop, extracted dco |
-| Settled stretch, 40 ns after the step to the release (%) | own, at most 12 | 12.94 (missed) | 21.34 (missed) | 15.27 (missed) | droop, extracted dco |
-| Kit inverter chain slowed by the same step (%) | none | 9.67 | 10.40 | 6.42 | droop, schematic of kit cells |
-| Cold lock, band search included (us) | at most 10 | 6.37 | 6.59 | 6.41 | model |
-| Relock after a ratio change of one (us) | at most 1.5 | 0.70 | 0.44 | 1.04 | model |
-| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.471 | 0.543 | 0.528 | model |
-| Wide-gear bandwidth (MHz) | at most 5 | 2.50 | 2.16 | 2.71 | model |
-| Mean frequency error over 1,000 cycles (%) | at most 0.05 | 0.0161 | 0.0120 | 0.0172 | model |
-| Shortest locked cycle over 1,000 cycles (%) | own, at most 0.5 | 0.672 (missed) | 0.552 (missed) | 0.705 (missed) | model |
-| Shortest cycle after released droops and sags (%) | own, at most 1 | 1.67 (missed) | 1.46 (missed) | 1.58 (missed) | model |
-| Shortest cycle after frequency drops (%) | own, at most 1 | 1.63 (missed) | 1.48 (missed) | 0.965 | model |
-| Shortest cycle after reference gaps (%) | own, at most 1 | 0.78 | 0.66 | 0.48 | model |
-| Shortest cycle after droops early in lock (%) | own, at most 1 | 0.69 | 1.15 (missed) | 1.60 (missed) | model |
-| Model gain against a two-code chord (%) | own, at most 10 | 1.48 | 6.95 | 2.21 | model against extracted dco |
-| Logic bench failures, of about 200 checks | 0 | 0 | 5 (missed) | 0 | RTL on the model |
+| Model against transistors, phase (%) | at most 20 | 10.6 | 4.1 | 8.8 | loop, model against extracted dco |
+| Drop in the second cycle after a 90 mV step (%) | at least 2.5, own at most 12 | 8.07 | 9.33 | 8.90 | droop, extracted dco |
+| Shortest cycle against the locked period (%) | at most 1 | 0.62 | 0.36 | 0.50 | droop, extracted dco |
+| Settled stretch, 40 ns after the step to the release (%) | own, at most 12 | 12.20 (missed) | 16.93 (missed) | 14.69 (missed) | droop, extracted dco |
+| Kit inverter chain slowed by the same step (%) | none | 9.71 | 10.39 | 6.33 | droop, schematic of kit cells |
+| Cold lock, band search included (us) | at most 10 | 6.59 | 6.59 | 6.41 | model |
+| Relock after a ratio change of one (us) | at most 1.5 | 0.72 | 0.78 | 0.74 | model |
+| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.473 | 0.544 | 0.524 | model |
+| Wide-gear bandwidth (MHz) | at most 5 | 2.46 | 2.36 | 2.71 | model |
+| Mean frequency error over 1,000 cycles (%) | at most 0.05 | 0.0154 | 0.0133 | 0.0152 | model |
+| Shortest locked cycle over 1,000 cycles (%) | own, at most 0.5 | 0.674 (missed) | 0.544 (missed) | 0.706 (missed) | model |
+| Shortest cycle after released droops and sags (%) | own, at most 1 | 1.66 (missed) | 1.35 (missed) | 1.05 (missed) | model |
+| Shortest cycle after frequency drops (%) | own, at most 1 | 1.63 (missed) | 1.09 (missed) | 1.46 (missed) | model |
+| Shortest cycle after reference gaps (%) | own, at most 1 | 0.78 | 0.53 | 0.49 | model |
+| Shortest cycle after droops early in lock (%) | own, at most 1 | 0.68 | 1.15 (missed) | 1.60 (missed) | model |
+| Model gain against a two-code chord (%) | own, at most 10 | 2.30 | 2.25 | 2.22 | model against extracted dco |
+| Logic bench failures, of about 200 checks | 0 | 0 | 2 (missed) | 0 | RTL on the model |
 | Unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | Error after a lasting 5 % step (%) | own, at most 0.1 | 0.0703 | | | freeze, RTL on a behavioural ring |
 | Recovery after a lasting 5 % step (cycles) | own, at most 400 | 239 | | | freeze, RTL on a behavioural ring |
 | Fastest cycle after a released droop (%) | own, at most 1 | 0.98 | | | freeze, RTL on a behavioural ring |
 
 The ring configuration's own bench (the dco alone, vg from the dac cell) gives 139.2 to 184.8 MHz
-at the slow end, 1026.0 to 1242.2 MHz at the top and overlaps of 29.3 to 45.0 % and 19.4 to
+at the slow end, 897.5 to 1193.7 MHz at the top and overlaps of 29.3 to 45.0 % and 19.4 to
 26.9 % over the three corners. At ss, -40 C and 1.71 V the extracted dco's top was 630 MHz,
-below 800 MHz, on an earlier drawing (note on the dco layout, a run outside CI).
+below 800 MHz, on an earlier drawing without the boost's source resistor (note on the dco
+crossings, a run outside CI).
 
 The dac, counter and bias benches print no figures of their own, so the run's report gives the
 worst corner and the range over the three corners. The logic bench runs inside the model bench
-on the tables that the model bench measured in the same run. Its misses at ss_hot are two slow
-relocks across band 2 and three code checks after short reference gaps, which move with the
-tables' noise (note on the loop model).
+on the tables that the model bench measured in the same run. Its two misses at ss_hot are ratio
+changes across band 2, which reaches down to 374 MHz on the extracted dco's tables.
 
-The clean-clone run of 5f3a91f on 8 cores took 28 min 25 s of wall time and 196 CPU-minutes
-(aclk 1598 s and 178 CPU-minutes, ring 442 s and 15 CPU-minutes). The clean-clone run of
-b6b9f1e, which changed only documents, gave the same figures in 27 min 48 s and 183
-CPU-minutes. The wall time is within the 30 minutes that CI may take, and the CPU is over its
-180 CPU-minutes and stands on the pending list (failure note on the CI time on the extracted
-dco). The schematic's run of 9053cab took
-20 min 41 s and 130 CPU-minutes.
+The model's lasting 90 mV step at N = 16 loses lock at ss_hot (3.67 % slow after 800 cycles):
+at ss_hot's 1.71 V less 90 mV, below the specification's supply range, the 3-stage band no
+longer reaches 800 MHz with the boost's source resistor. No row is set on it.
+
+The clean-clone run of a784a05 on 8 cores took 23 min 53 s of wall time and 163 CPU-minutes
+(aclk 1337 s and 149 CPU-minutes, ring 364 s and 12 CPU-minutes), within the 30 minutes and
+180 CPU-minutes that CI may take. Runs of the same benches on a busier machine took up to 196
+CPU-minutes (failure note on the CI time on the extracted dco).
 
 ## Running it
 

@@ -303,35 +303,28 @@ drawing of 8632b4c). The lowest factors are at ss and -40 C and in the 7-stage b
 
 The whole dco against its schematic, by corner. Schematic figures are from the clean-clone CI
 run of 9053cab (estimated wire loads, ring bench with vg through lumped parts), extracted figures
-from the clean-clone CI run of 5f3a91f (capacitance-only extraction of the drawing of b8e7bb8,
+from the clean-clone CI run of a784a05 (capacitance-only extraction of the drawing with XRB,
 ring bench with vg from the dac cell). The fine step is the largest at the lock points of 400 to
 800 MHz, and the droop gain the drop in the second cycle after a 90 mV step at 800 MHz.
 
 | Figure | tt schematic | tt extracted | ss_hot schematic | ss_hot extracted | ff_cold schematic | ff_cold extracted |
 |---|---|---|---|---|---|---|
 | 7-stage band at code 255 (MHz) | 217 | 154 | 192 | 139 | 264 | 185 |
-| 3-stage band at code 0 (MHz) | 1409 | 1058 | 1355 | 1029 | 1687 | 1243 |
-| Overlap of the 7- and 5-stage bands (%) | 41.5 | 40.8 | 30.7 | 29.4 | 45.2 | 45.2 |
-| Overlap of the 5- and 3-stage bands (%) | 25.2 | 26.2 | 18.3 | 19.5 | 27.0 | 27.0 |
-| Largest fine step at the lock points (%) | 0.456 | 0.444 | 0.408 | 0.558 | 0.483 | 0.472 |
-| Drop in the second cycle after 90 mV (%) | 10.07 | 9.05 | 9.38 | 8.14 | 8.73 | 7.92 |
-| Settled stretch after 90 mV (%) | not run | 12.94 | not run | 21.34 | not run | 15.27 |
+| 3-stage band at code 0 (MHz) | 1409 | 974 | 1355 | 899 | 1687 | 1195 |
+| Overlap of the 7- and 5-stage bands (%) | 41.5 | 40.9 | 30.7 | 29.4 | 45.2 | 45.1 |
+| Overlap of the 5- and 3-stage bands (%) | 25.2 | 26.1 | 18.3 | 19.5 | 27.0 | 27.0 |
+| Largest fine step at the lock points (%) | 0.456 | 0.425 | 0.408 | 0.396 | 0.483 | 0.470 |
+| Drop in the second cycle after 90 mV (%) | 10.07 | 8.07 | 9.38 | 9.33 | 8.73 | 8.90 |
+| Settled stretch after 90 mV (%) | not run | 12.20 | not run | 16.93 | not run | 14.69 |
 | Band changes that restart, of 12 | 12 | 12 | 12 | 12 | 12 | 12 |
-| Narrowest band-change pulse (%) | 42.9 | 43.9 | 41.5 | 43.6 | 40.2 | 40.9 |
+| Narrowest band-change pulse (%) | 42.9 | 43.9 | 41.5 | 44.1 | 40.2 | 40.9 |
 
-The extracted top is 0.75 to 0.76 of the schematic's at the three corners. At ss_hot 800 MHz
-lies at code 45 of the 3-stage band, where the boost conducts in weak inversion, so the fine step
-there is 0.558 % against our 0.5 % and the settled droop stretch is 21.34 % (failure notes on the
-fine step in the droop and on the settled droop stretch). At ss, -40 C and 1.71 V the drawing of
-80df327 reached 630 MHz (0.72 of 881 MHz), where the boost stays off. The band changes restart
-at every corner with the latch, flop buffers and enable copies of commit b8e7bb8 (failure note on
-band changes on the extracted dco).
-
-The table is of the cell before XRB. With XRB the ring bench gives a fine step of 0.425 % at
-tt, 0.396 % at ss_hot and 0.470 % at ff_cold, with the 3-stage band's top at 974, 899 and
-1195 MHz and the other ring figures within 0.6 points, and the droop bench a settled stretch of
-12.20, 16.93 and 14.69 % (runs boost_ring_* and boost_droop_*, extracted dco, figures in the
-failure note on the fine step in the droop).
+The schematic has no XRB, so its top is not comparable with the drawing's. Without XRB the
+extracted top was 0.75 to 0.76 of the schematic's (clean-clone CI run of 5f3a91f), and XRB takes
+it down a further 8, 13 and 4 % at tt, ss_hot and ff_cold. At ss, -40 C and 1.71 V the drawing of
+80df327 reached 630 MHz (0.72 of 881 MHz), where the boost stays off, and the drawing with XRB
+was not run there. The band changes restart at every corner with the latch, flop buffers and
+enable copies of commit b8e7bb8 (failure note on band changes on the extracted dco).
 
 ## Open items
 
@@ -342,6 +335,10 @@ failure note on the fine step in the droop).
   the crossing runs on the drawing of 33ab1c3 show band changes that do not restart there (note
   on the dco crossings, section Extracted dco). The crossings were not run on the drawing of
   b8e7bb8.
+- At ss_hot the 3-stage band with XRB no longer reaches 800 MHz 90 mV below the corner's
+  1.71 V, so the model's lasting 90 mV step at N = 16 loses lock there (3.67 % slow after 800
+  cycles, clean-clone CI run of a784a05). That supply lies below the specification's range, and
+  no row is set on it.
 - The stage devices stay at the minimum length of 0.15 um, because the 3-stage band has no
   speed to spare for the longer devices that flicker noise favours. Jitter has not been
   estimated.

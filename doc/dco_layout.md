@@ -205,7 +205,8 @@ On the drawing of b8e7bb8 the loop bench at tt (`signoff sim signoff/aclk.toml l
 tt`, run window_loop_tt) locked in 22 reference cycles with 0.229 % error, held the narrow gear
 for 24 cycles, started 1.026 % slow and drew 1.332 mW, and the model agreed within 12.5 %.
 Every row of that bench was met. Every bench at every corner ran on this drawing in the
-clean-clone CI run of 5f3a91f, whose figures are in the README and the dco note.
+clean-clone CI run of 5f3a91f, and on the drawing with the boost's source resistor in the
+clean-clone CI run of a784a05, whose figures are in the README and the dco note.
 
 On the drawing of 80df327 at tt the loop bench (`signoff sim signoff/aclk.toml loop --corner tt`,
 run aclk_loop_tt) locked in 22 reference cycles at 799.57 MHz with 0.227 % error, held the

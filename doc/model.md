@@ -157,28 +157,28 @@ of these figures within its spread says nothing about the design.
 
 ## Results
 
-Model figures of the clean-clone CI run of 5f3a91f, each corner fitted to the block runs that
-its own model bench made in that run, on the extracted dco with the other blocks on the
-schematic.
+Model figures of the clean-clone CI run of a784a05, each corner fitted to the block runs that
+its own model bench made in that run, on the extracted dco (with the boost's source resistor)
+and the other blocks on the schematic.
 
 | Figure | tt | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|
-| `cold_lock_us` | 6.365 | 6.585 | 6.405 | at most 10 |
-| `relock_us` | 0.70 | 0.44 | 1.04 | at most 1.5 |
-| `bw_narrow_mhz` | 0.471 | 0.543 | 0.528 | 0.3 to 0.7 |
-| `bw_wide_mhz` | 2.50 | 2.16 | 2.71 | at most 5 |
-| `ferr_mean_pct` | 0.0161 | 0.0120 | 0.0172 | at most 0.05 |
-| `lock_short_pct` | 0.672 (missed) | 0.552 (missed) | 0.705 (missed) | own, at most 0.5 |
-| `droop_release_short_pct` | 1.67 (missed) | 1.46 (missed) | 1.58 (missed) | own, at most 1 |
-| `r1_short_pct`, `r1_misses` | 1.63 (missed), 11 of 60 | 1.48 (missed), 2 of 60 | 0.965, 0 of 60 | own, at most 1 |
-| `early_droop_short_pct` | 0.688 | 1.15 (missed) | 1.60 (missed) | own, at most 1 |
-| `gap_short_pct`, `gap_misses` | 0.778, 0 of 27 | 0.663, 0 of 27 | 0.485, 0 of 27 | own, at most 1 |
-| `gain_error_pct` | 1.48 | 6.95 | 2.21 | own, at most 10 |
-| `step_error_pct`, `step_short_pct` | 0.095, 2.30 | 0.109, 2.26 | 0.032, 2.29 | none set |
+| `cold_lock_us` | 6.585 | 6.585 | 6.405 | at most 10 |
+| `relock_us` | 0.72 | 0.78 | 0.74 | at most 1.5 |
+| `bw_narrow_mhz` | 0.473 | 0.544 | 0.524 | 0.3 to 0.7 |
+| `bw_wide_mhz` | 2.46 | 2.36 | 2.71 | at most 5 |
+| `ferr_mean_pct` | 0.0154 | 0.0133 | 0.0152 | at most 0.05 |
+| `lock_short_pct` | 0.674 (missed) | 0.544 (missed) | 0.706 (missed) | own, at most 0.5 |
+| `droop_release_short_pct` | 1.66 (missed) | 1.35 (missed) | 1.05 (missed) | own, at most 1 |
+| `r1_short_pct`, `r1_misses` | 1.63 (missed), 11 of 60 | 1.09 (missed), 1 of 60 | 1.46 (missed), 3 of 60 | own, at most 1 |
+| `early_droop_short_pct` | 0.683 | 1.15 (missed) | 1.60 (missed) | own, at most 1 |
+| `gap_short_pct`, `gap_misses` | 0.777, 0 of 27 | 0.531, 0 of 27 | 0.486, 0 of 27 | own, at most 1 |
+| `gain_error_pct` | 2.30 | 2.25 | 2.22 | own, at most 10 |
+| `step_error_pct`, `step_short_pct` | 0.074, 2.31 | 3.66, 1.52 | 0.035, 2.29 | none set |
 | `band_change_relock_us` | 0.56 | 99 (never settles) | 0.38 | none set |
 | `ramp_lock_losses` | 0 of 6 | 0 of 6 | 0 of 6 | 0 |
-| `logic_failures` | 0 of 200 | 5 of 201 | 0 of 200 | 0 |
-| CPU, s (block runs) | 687 (668) | 690 (673) | 651 (635) | |
+| `logic_failures` | 0 of 200 | 2 of 201 | 0 of 200 | 0 |
+| CPU, s (block runs) | 587 (572) | 663 (647) | 586 (571) | |
 
 The relock sweep's count is the cases within 1.5 us. The rows that judge `r1_short_pct`,
 `gap_short_pct` and `early_droop_short_pct` are frequency_drop_short, reference_gap_short and
@@ -188,8 +188,8 @@ The bench lists these misses:
 
 | Case | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Frequency drops (R1) | N = 8: 2.5 to 8 % for 5 and 10 cycles (7 cases), 1.194 to 1.631 %; N = 12: 2.5 to 6 % for 5 and 10 cycles (4 cases), 1.006 to 1.016 % | N = 12 and 16: 3 % for 5 cycles, 1.056 and 1.482 % | none |
-| Droops early in lock (case 3) | none | N = 8 after a warm start, 0 and 5 cycles after the lock flag, 1.151 % | N = 8 after a warm start, 0 and 5 cycles after it, 1.105 %; N = 8 after a ratio change, 10 cycles after it, 1.595 % |
+| Frequency drops (R1) | N = 8: 2.5 to 8 % for 5 and 10 cycles (7 cases), 1.199 to 1.631 %; N = 12: 2.5 to 6 % for 5 and 10 cycles (4 cases), 1.015 % | N = 12: 2.5 % for 10 cycles, 1.092 % | N = 8: 4 % for 10 cycles, 6 and 8 % for 5 cycles, 1.456 to 1.459 % |
+| Droops early in lock (case 3) | none | N = 8 after a warm start, 0 and 5 cycles after the lock flag, 1.153 % | N = 8 after a warm start, 0 and 5 cycles after it, 1.106 %; N = 8 after a ratio change, 5 and 10 cycles after it, 1.595 % |
 | Reference gaps (R5) | none | none | none |
 
 The misses are open, and the reasons below are those found so far:
@@ -199,19 +199,21 @@ The misses are open, and the reasons below are those found so far:
   locked cycle over 0.5 %).
 - `droop_release_short_pct` is set at every corner by the sags under the freeze threshold, which
   the loop tracks (note on the short cycles after a tracked sag, The model row).
-- The frequency drops miss at N = 8 and 12 (at N = 12 and 16 at ss_hot) in narrow-gear cycles
-  after a tracked drop, for the same reason as the locked short cycle.
+- The frequency drops miss at N = 8 and 12 in narrow-gear cycles after a tracked drop, for the
+  same reason as the locked short cycle. At ff_cold they met at 0.965 % before the boost's source
+  resistor, and the noise table above spreads that case over 0.96 to 1.46 %.
 - The early droops at N = 8 meet the wide gear's kick before the lock's settled test has passed
   (note on the one-count kick of the wide gear in lock).
+- The lasting 90 mV step at N = 16 at ss_hot loses lock and ends 3.66 % slow, because the
+  3-stage band with the boost's source resistor no longer reaches 800 MHz at 1.62 V there, below
+  the specification's supply range (dco note, Open items). No row is set on it.
 - The band change from 11 to 12 at ss_hot never comes within 0.5 %. No row is set on it, and it
   stays a listed figure of the bench.
-- The logic bench's five misses at ss_hot are two cases across band 2, which reaches down to
-  374 MHz on the extracted dco's tables, and the code checks of three short gaps at N = 8
-  (failure note on the model gain on the extracted dco).
+- The logic bench's two misses at ss_hot are cases across band 2, which reaches down to 374 MHz
+  on the extracted dco's tables (failure note on the model gain on the extracted dco).
 
-Where these figures differ from the clean-clone CI run of ece26ff, they lie inside the spreads
-of the noise table above. The model on the schematic's tables, before the dco was drawn, was
-last run in the clean-clone CI run of 9053cab.
+The model on the schematic's tables, before the dco was drawn, was last run in the clean-clone CI
+run of 9053cab.
 
 ### Logic of the review's E4 to E6
 
