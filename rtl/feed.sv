@@ -76,7 +76,9 @@ module feed (
 
   // EXTRAPOLATION WITH K
   // Past the last point, or with no points after a warm start, the code moves by
-  // (target - base) / (8 K) = (target - base) 2^15 / GAIN in 8.8.
+  // (target - base) / (8 K) = (target - base) 2^15 / GAIN in 8.8. Where K was measured on a
+  // flat part of the band this can run past an end code that still reaches the ratio, so the
+  // code is held to the end instead, and seq's pinned test starts a search if it does not.
   logic signed [9:0]  distance;
   logic signed [16:0] base;
   logic signed [31:0] product;
@@ -108,8 +110,10 @@ module feed (
     end else if (bracketed) begin
       feed_code = (span == 8'd0) ? below_code - 8'd32 : below_code - {3'b000, fraction};
       if (feed_code < floor) feed_outside = 1'b1;
-    end else if (rounded > 18'sd255 || rounded < $signed({10'b0, floor})) begin
-      feed_outside = 1'b1;
+    end else if (rounded > 18'sd255) begin
+      feed_code = 8'd255;
+    end else if (rounded < $signed({10'b0, floor})) begin
+      feed_code = floor;
     end else begin
       feed_code = rounded[7:0];
     end

@@ -170,9 +170,13 @@ wide gear.
 The feed-forward code is interpolated between the two search points whose 8-cycle counts
 bracket 8 N, 32 (8 N - s_i) / (s_i+1 - s_i) codes below point i. Past the last point, or after a
 warm start, which has no points, the code moves by (8 N - base) / (8 K) from the last point or
-from the present integrator. When 8 N lies below the count at code 255, or the code would fall
-under the floor or above 255, the ratio is outside the band's usable codes. FEED then starts a
-new band search, which takes the ring through stopped, and DAC and GAIN follow before ACQUIRE.
+from the present integrator. When 8 N lies below the count at code 255, or an interpolation
+between two points falls under the floor, the ratio is outside the band's usable codes. FEED then
+starts a new band search, which takes the ring through stopped, and DAC and GAIN follow before
+ACQUIRE. An extrapolation that runs past the floor or 255 loads that end code instead, because
+K from a flat part of the band can overshoot a band that still reaches the ratio. If the end code
+does not reach it, the pinned test starts the search once |e| passes 8 (failure note on the
+ratio feed past the floor).
 A RATIO write during a search restarts it, and one in FAIL starts a new search.
 
 A write in any other state (HOLD, STOPPED, the warm start's RING_STOP and RING_START, LOST,
