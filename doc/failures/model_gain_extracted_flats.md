@@ -138,6 +138,8 @@ transistor chords show it, and a dco change belongs to the dco's own work.
   about 357 codes, under the floor, so FEED started a new band search. The trace went through
   FEED, BAND, DAC, GAIN, DISCARD and ACQUIRE and locked after 296 cycles (5.92 us) in band 2 at
   code 60. The bench expects 1.5 us because band 2 reaches N = 15.
+  The feed now loads the floor in this case and the change relocks in 0.64 us (failure note on
+  the ratio feed past the floor).
 - ramp_lock_losses, a listed figure without a row, was 1 with the block runs of 9b5d7d4 and is 0
   now. Calibrated at 1.71 V at N = 16 (code 50, K register 118), the loop followed the ramp up
   to code 112 at 1.89 V, held code 112 for 2.4 us after the ramp turned, and dropped the lock
