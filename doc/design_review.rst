@@ -332,6 +332,8 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
        `make test`.
      - logic_bench at tt, ss_hot and ff_cold (model.logic_failures): 0 at every corner on the
        schematic's tables, and 0, 2 and 0 on the extracted dco's (clean-clone CI run of a784a05).
+       With the ratio feed held to the band's end codes, 0, 1 and 0 (clean-clone CI run of
+       7c7766e); the miss left is ratio_across, which the ring at ss_hot cannot exercise.
    * - E8
      - The logic maps to about 14,000 cells with 591 flops and no gated clock.
      - major

@@ -64,8 +64,8 @@ Random jitter has not been estimated.
 The drawn dco is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic
 in LVS (261 devices), and has a bounding box of 24,316 um2. The ring configuration on it ends in
 SIGNOFF PASS, with its layout fault caught. In the IP's benches the extracted dco keeps every row
-that the schematic met except the logic bench at ss_hot and the model's frequency drops at
-ff_cold, which lie within the spread that the tables' noise gives (note on the loop model). Those
+that the schematic met except the logic bench at ss_hot (one case that the ring at ss_hot
+cannot exercise) and the model's frequency drops at ff_cold, which lie within the spread that the tables' noise gives (note on the loop model). Those
 rows, our own settled droop stretch and the model's other short-cycle rows are on the pending
 list with their figures.
 
@@ -117,8 +117,12 @@ crossings, a run outside CI).
 
 The dac, counter and bias benches print no figures of their own, so the run's report gives the
 worst corner and the range over the three corners. The logic bench runs inside the model bench
-on the tables that the model bench measured in the same run. Its two misses at ss_hot are ratio
-changes across band 2, which reaches down to 374 MHz on the extracted dco's tables.
+on the tables that the model bench measured in the same run. In the run of a784a05 it missed two
+ratio changes at ss_hot, where band 2 reaches down to 376 MHz on the extracted dco's tables. The
+ratio feed no longer takes an extrapolation past the floor for a band that cannot reach the ratio,
+and the clean-clone CI run of 7c7766e, which changes only the logic and the pending list, gave the
+same figures as a784a05 except the logic bench, with one miss at ss_hot: ratio_across, which is
+not run because band 2 also holds N = 8 there (failure note on the ratio feed past the floor).
 
 The model's lasting 90 mV step at N = 16 loses lock at ss_hot (3.67 % slow after 800 cycles):
 at ss_hot's 1.71 V less 90 mV, below the specification's supply range, the 3-stage band no
@@ -127,7 +131,9 @@ longer reaches 800 MHz with the boost's source resistor. No row is set on it.
 The clean-clone run of a784a05 on 8 cores took 23 min 53 s of wall time and 163 CPU-minutes
 (aclk 1337 s and 149 CPU-minutes, ring 364 s and 12 CPU-minutes), within the 30 minutes and
 180 CPU-minutes that CI may take. Runs of the same benches on a busier machine took up to 196
-CPU-minutes (failure note on the CI time on the extracted dco).
+CPU-minutes (failure note on the CI time on the extracted dco). The run of 7c7766e shared the
+machine with other runs and took 34 min 30 s and about 180 CPU-minutes (aclk 1982 s and 166
+CPU-minutes, ring 476 s and 14 CPU-minutes).
 
 ## Running it
 

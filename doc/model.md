@@ -177,7 +177,7 @@ and the other blocks on the schematic.
 | `step_error_pct`, `step_short_pct` | 0.074, 2.31 | 3.66, 1.52 | 0.035, 2.29 | none set |
 | `band_change_relock_us` | 0.56 | 99 (never settles) | 0.38 | none set |
 | `ramp_lock_losses` | 0 of 6 | 0 of 6 | 0 of 6 | 0 |
-| `logic_failures` | 0 of 200 | 2 of 201 | 0 of 200 | 0 |
+| `logic_failures` | 0 of 200 | 2 of 201 (1 in the run of 7c7766e) | 0 of 200 | 0 |
 | CPU, s (block runs) | 587 (572) | 663 (647) | 586 (571) | |
 
 The relock sweep's count is the cases within 1.5 us. The rows that judge `r1_short_pct`,
