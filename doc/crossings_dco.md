@@ -416,7 +416,8 @@ ring bench drives vg from the bias and dac cells. The crossings were run again o
 drawn by layout/dco.py at commit 33ab1c3, with cells/dco.spice of the same commit. The enable
 latch's window was being redrawn on branch s2/window at the same time, so these runs are of the
 drawing at 33ab1c3 unless a column names another commit. All runs were made outside CI, and
-their folders are under /tmp/runs, not in the tree.
+their folders are under /tmp/runs, not in the tree. The same crossings on the drawing of
+f0777bd, with the redrawn latch and the boost's source resistor, are in the last subsection.
 
 We made the runs as follows:
 
@@ -461,7 +462,7 @@ The band then runs at 10.58 ns (94.5 MHz) with vring between 1.08 and 1.14 V. Th
 gates run from vring, which is only 0.89 V while the ring is stopped at this code. On the
 schematic the first edge came 51 ns after the start pulse.
 
-### Results
+### Results on the drawing of 33ab1c3
 
 Extracted dco with the other blocks on the schematic. Frequencies are in MHz.
 
@@ -484,7 +485,7 @@ was judged. The narrowest pulse of the changes that were judged is 38.60 % (ss, 
 runs), 17.04 % (ff, 125 C, 1.71 V), 32.65 % (ff, high R and C) and 43.85 % (ss, low R and C),
 read from the same logs.
 
-### Misses
+### Misses on the drawing of 33ab1c3
 
 - Top of the range at ss and -40 C. f_max is 631.2 MHz against 800 MHz. The cause is in the
   failure note on the top of the 3-stage band at ss and -40 C, which gives 841.6 MHz on the
@@ -530,3 +531,150 @@ Not measured:
 - The fine step at ss and -40 C in both forms. The 650 to 800 MHz lock points lie above
   f_max, so step_max_pct is not given. Of the five lock points that the bands reach (400 to
   600 MHz, all in the 3-stage band) the largest step is 0.521 % at 400 and 450 MHz (long runs).
+
+### Drawing of f0777bd
+
+Since the drawing of 33ab1c3 the enable latch is written on ck alone, the select flops drive the
+dco through buffers, and the stop NOR and the level shifters take copies of the enables (commit
+b8e7bb8). The boost also has its source resistor XRB, a res_high_po of 4 by 4 um to node bsrc
+(commit 131afed). The ring bench changed too. Each step is 1/45 of the period that the run
+before it measured, a band run ends after 21 periods at 0.65 of the code before where that is
+shorter, and a band change keeps 16 periods of the new band after the restart. The crossings were
+run again on the cells and drawing of commit f0777bd, with the method above:
+
+- Slow and cold, `--corner ss_hot --at temp=-40` (run x5_ring_ss_cold).
+- Fast and hot at low supply, `--corner ff_cold --at temp=125 --at vdd=1.71` (run
+  x5_ring_ff_hot).
+- Passives against transistors, `bench/ring.sh` by hand with headers made from the headers of
+  those two runs (runs x5_ff_passive_high and x5_ss_passive_low). The two runs had the same
+  netlist.
+- Slow and cold with longer runs, a copy of today's bench (ring_long.sh in run
+  x5_ss_cold_long). Both of the bench's band-run lengths become 250 ns plus 40 periods rather
+  than 4 ns plus 21. The changes are timed for 0.55 of the bench's frequencies of the old band,
+  with 250 ns added before the stop and after the restart, and the length after the restart
+  still comes from the new band's measured period. The copy also prints each band run's period.
+  Its deck was run as five ngspice processes, one for each band and one for the changes at each
+  code, and the two change decks were given the band runs' periods from those logs. ring_figures
+  then read the whole folder.
+
+Extracted dco with the other blocks on the schematic. Frequencies are in MHz.
+
+| Figure | ss, -40 C, long runs | ff, 125 C, 1.71 V | ff, high R and C | ss, low R and C | Limit |
+|---|---|---|---|---|---|
+| Run | x5_ss_cold_long | x5_ring_ff_hot | x5_ff_passive_high | x5_ss_passive_low | |
+| f_lo_7 / f_hi_7 | 98.0 / 254.4 | 218.8 / 420.2 | 174.5 / 391.3 | 159.8 / 330.1 | |
+| f_lo_5 / f_hi_5 | 170.5 / 397.5 | 356.7 / 625.2 | 293.7 / 607.3 | 260.4 / 484.0 | |
+| f_lo_3 / f_hi_3 | 306.3 / 611.6 | 559.9 / 1323.6 | 481.1 / 1262.7 | 425.3 / 932.8 | |
+| f_min_mhz | 98.0 | 218.8 | 174.5 | 159.8 | at most 400 |
+| f_max_mhz | 611.6 | 1323.6 | 1262.7 | 932.8 | at least 800 |
+| overlap_75_pct | 49.24 | 17.80 | 33.21 | 26.78 | at least 10 |
+| overlap_53_pct | 29.74 | 11.66 | 26.23 | 13.81 | at least 10 |
+| change_restarts | 10 | 12 | 12 | 12 | 12 |
+| change_min_pulse_pct | not given | 42.08 | 40.33 | 43.97 | at least 40 |
+| step_max_pct | not given | 0.528 | 0.408 | 0.380 | at most 0.5 |
+
+The bench itself at ss and -40 C (run x5_ring_ss_cold) gave no figure. The 7-stage band at code
+128 gave its first clk_out edge at 89.5 ns of a 96.4 ns run, so the measure of its period
+failed, and ngspice's error voided the rest of the deck, as the bench intends. The sign-off
+printed every ring row as not measured there.
+
+Against the drawing of 33ab1c3:
+
+- Band changes. 12 of 12 restart at fast and hot and with either passives header, against 10,
+  10 and 8, and 10 of 12 in the long runs at slow and cold, against 2.
+- Narrowest pulse. It is now given at three crossings. At ff, 125 C and 1.71 V the partial rise
+  of n1 (17.04 %) is gone, and 42.08 % is the low half of stage 1 in the last cycles of the
+  3-stage band at code 0, just after sel falls (10.3 ns, change to 7 stages). With high R and
+  C, 40.33 % is the last high pulse of clk_int before the stop out of the 7-stage band at code
+  255 (changes to 3 and 5 stages, at 47.3 ns).
+- Fine step. It falls from 0.524 to 0.380 % with low R and C, and from 0.607 to 0.528 % at ff,
+  125 C and 1.71 V.
+- The top of the 3-stage band falls at every crossing, by 3.1 % at slow and cold, 12.8 % at fast
+  and hot, 21.0 % with high R and C and 11.8 % with low R and C. The slow ends of the 7- and
+  5-stage bands rise by up to 4.2 %, and every overlap of the 5- and 3-stage bands grows.
+
+Single runs of the 3-stage band at code 0, cut from the decks of the runs above to 150 ns, with
+the extracted netlist as it is and with XRB replaced by 1 mOhm (run x5_probe_top), separate XRB
+from the rest:
+
+| Crossing | With XRB | XRB shorted | Boost gate | Drop across XRB |
+|---|---|---|---|---|
+| ss, -40 C | 611.5 MHz | 611.5 MHz | 1.04 V | none |
+| ff, 125 C, 1.71 V | 1323.6 MHz | 1475.2 MHz | 0.66 V | 0.10 V |
+| ff, high R and C | 1263.1 MHz | 1559.8 MHz | 0.82 V | 0.09 V |
+
+Without XRB the two fast tops are 2.8 and 2.4 % under those of the drawing of 33ab1c3, close to
+the 2 to 3 % that the window NAND's doubled s1 devices cost at the corners (failure note on band
+changes on the extracted dco).
+
+### Misses on the drawing of f0777bd
+
+- Top of the range at ss and -40 C. f_max is 611.6 MHz against 800 MHz, as before (631.2 MHz).
+  XRB plays no part in it. The boost's gate sits at 1.04 V, only 0.67 V under vdd, so the
+  high-Vt boost stays off. No current flows in XRB, and the top is the same with XRB shorted.
+  As on the schematic, the boost stays off in the cold (failure note on the top of the 3-stage
+  band at ss and -40 C). The 3.1 % lost since the drawing of 33ab1c3 matches the window's cost
+  at the corners, but it was not separated at this crossing.
+- Band changes at ss and -40 C from 3 to 5 and from 3 to 7 stages at code 255. Both stop and
+  then run in the new band at its period (34 and 22 clk_int edges after the restart), but the
+  stop has a 13.1 ns cycle, 4 periods of the band, which ring_figures takes as the stop, so the
+  real stop after it reads as a second stop. It is traced below.
+- Fine step at ff, 125 C and 1.71 V. 0.528 % at the 700, 750 and 800 MHz lock points (3-stage
+  band, codes 163 to 189, between sweep codes 160 and 192) against our 0.5 %. The step a code is
+  0.483, 0.564, 0.528 and 0.388 % over codes 96 to 128, 128 to 160, 160 to 192 and 192 to 224.
+  The same band at codes 160 and 192 with XRB shorted (run x5_probe_step, extracted dco) runs at
+  835.4 and 691.5 MHz against 814.4 and 688.2 MHz, a step of 0.592 %. XRB therefore lowers the
+  step here. It takes 2.6 % off at code 160 and 0.5 % at code 192, so the boost still conducts
+  at code 160 and is nearly off at code 192, and its turn-off lies across these lock points. A
+  run without the boost was not made.
+
+Not given, or given only in part:
+
+- The narrowest pulse at ss and -40 C, because two changes were not judged in full. Among the
+  ten judged changes it is 40.11 %, the last high pulse of clk_int before the stop out of the
+  7-stage band at code 0 (changes to 3 and 5 stages, at 291.4 ns), where the drawing of 33ab1c3
+  gave 38.60 %.
+- The fine step at ss and -40 C, because the 650 to 800 MHz lock points lie above f_max. Of the
+  lock points that the bands reach (400 to 600 MHz, all in the 3-stage band) the largest step is
+  0.527 % at 400 MHz (code 117), against 0.521 % before. 450 and 500 MHz give 0.499 %.
+- In the long runs every band is flat above code 224 at ss and -40 C, because the slices' pfets
+  are off there. The 3-stage band runs at 306.3 MHz at codes 240 and 255, 0.006 % faster at 255,
+  so ring_figures counts one monotonicity error. No row is set on it.
+
+Starting a band from the stop is slow at this crossing. Among the changes at code 255 the first
+clk_int edge came 150 to 220 ns after the start pulse in the 5- and 7-stage bands (5 to 7 stages
+221 ns, 3 to 7 stages 192 ns, 7 to 5 stages 158 ns, 3 to 5 stages 151 ns), against 26 and 29 ns
+into the 3-stage band. After the first start pulse, at 0.6 ns from reset, the 7- and 5-stage
+bands at code 255 gave their first edges at 189.0 and 152.7 ns. The bench allows 3 ns plus 16
+periods after the start pulse, so only the long runs judge the changes here.
+
+#### Stop out of the 3-stage band at code 255, ss and -40 C
+
+A hand run of the change from 3 to 5 stages at code 255, cut from the long runs' deck with the
+enable nodes saved (run x5_probe_stop35, extracted dco), gave the same clk_int edges as the long
+run. The band runs at 3.26 ns with vring near 1.2 V. Times are taken at the middle of each swing.
+
+| Time (ns) | Event |
+|---|---|
+| 275.6 | sel falls |
+| 276.9 | clk_int rises, and q2 clears by 278 ns and q2_drive by 279 ns |
+| 277 and 281 | ck opens to 0.87 and 0.97 V, but the latch output (a) stays high |
+| 279 to 285 | the header is down to two slices, vring falls from 1.22 to 1.12 V and the period stretches to 5.1 ns |
+| 285.5 to 287 | ck opens again and a falls |
+| 287 to 296 | enb2 rises only to 0.77 to 0.80 V while en2 stays at 1.1 to 1.2 V until 292 ns, so the gate is half on and n1 creeps up from 0 to 0.85 V |
+| 298 | en2 is at 0 and the gate is off |
+| 298.5 | clk_int rises, 13.1 ns after its last rise |
+| 300 to 303 | stop rises, and vring falls to 0.8 to 0.97 V under the stop load |
+| 300 to 355 | n1 stays between 0.47 and 0.58 V with s1 low, and clk_int stays high |
+| 310.2 | the start pulse, and q1 sets by 315 ns |
+| 340 to 365 | enb1 falls and en1 rises to 0.93 V, with vring at 0.95 V |
+| 358 to 360 | n1 falls to 0, and clk_int falls at 367.8 ns |
+| 368 to 455 | the 5-stage gate is on, but stop stays at 0.98 V and n1 stays low while vring sinks to 0.81 V |
+| 455 to 461 | stop falls, n1 rises, and clk_int rises at 460.8 ns |
+
+The latch took the cleared state only in the window at 285.5 ns, the second after q2_drive had
+cleared, and the hold then left the gate half on for about 10 ns, as on the schematic's stop
+out of the 5-stage band at this crossing. After the gate turned off, n1 stayed near the middle
+of its swing for about 60 ns. The enable copies were not saved, so why stop lags en1 by about
+90 ns is not shown, but the copies and the stop NOR run from vring, which the stop load holds at
+0.81 to 0.97 V here. The circuit was not changed for this.
