@@ -271,7 +271,8 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
        its estimated wire loads and 0.60 to 0.68 of the bare schematic (note on the dco layout).
        The whole extracted dco keeps 898 MHz at ss_hot with the boost's source resistor (ring
        configuration, clean-clone CI run of a784a05), above 880 MHz, but reached only 630 MHz at
-       ss, -40 C and 1.71 V on the drawing of 80df327, before the resistor. There the boost stays off, because its gate sits one follower threshold
+       ss, -40 C and 1.71 V on the drawing of 80df327, before the resistor, and 612 MHz on the
+       drawing of f0777bd with it. There the boost stays off, because its gate sits one follower threshold
        above vg. Moving loads off stage 1 and gating unused stages reached 1075 MHz on the
        schematic, but collapsed the 5-to-3 overlap. Not met at the crossing (failure notes on the
        top of the 3-stage band, schematic and extracted).
@@ -294,8 +295,9 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
        stop NOR and level shifters take copies of the enables (failure note on band changes on
        the extracted dco, attempt 9). On the extracted dco all 12 changes restart at tt, ss_hot
        and ff_cold with narrowest pulses of 43.9, 44.1 and 40.9 % (clean-clone CI run of
-       a784a05). Not run on this drawing at ss, -40 C, where the drawing of 33ab1c3 restarted 2
-       of 12 changes (note on the dco crossings).
+       a784a05). At ss, -40 C the drawing of f0777bd restarts 10 of 12 changes in long runs,
+       against 2 on the drawing of 33ab1c3, and every change restarts at the other three
+       crossings (note on the dco crossings).
      - band_change_restart and band_change_pulse of the ring bench on the extracted dco at three
        corners; the crossing runs.
    * - E4

@@ -111,9 +111,9 @@ list with their figures.
 
 The ring configuration's own bench (the dco alone, vg from the dac cell) gives 139.2 to 184.8 MHz
 at the slow end, 897.5 to 1193.7 MHz at the top and overlaps of 29.3 to 45.0 % and 19.4 to
-26.9 % over the three corners. At ss, -40 C and 1.71 V the extracted dco's top was 630 MHz,
-below 800 MHz, on an earlier drawing without the boost's source resistor (note on the dco
-crossings, a run outside CI).
+26.9 % over the three corners. At ss, -40 C and 1.71 V the extracted dco's top is 612 MHz,
+below 800 MHz, because the boost stays off in the cold, and 10 of 12 band changes restart there
+(runs outside CI on the drawing of f0777bd, note on the dco crossings).
 
 The dac, counter and bias benches print no figures of their own, so the run's report gives the
 worst corner and the range over the three corners. The logic bench runs inside the model bench

@@ -323,7 +323,7 @@ The schematic has no XRB, so its top is not comparable with the drawing's. Witho
 extracted top was 0.75 to 0.76 of the schematic's (clean-clone CI run of 5f3a91f), and XRB takes
 it down a further 8, 13 and 4 % at tt, ss_hot and ff_cold. At ss, -40 C and 1.71 V the drawing of
 80df327 reached 630 MHz (0.72 of 881 MHz), where the boost stays off, and the drawing with XRB
-was not run there. The band changes restart at every corner with the latch, flop buffers and
+(f0777bd) 612 MHz, with XRB carrying no current there (crossing runs outside CI). The band changes restart at every corner with the latch, flop buffers and
 enable copies of commit b8e7bb8 (failure note on band changes on the extracted dco).
 
 ## Open items
@@ -331,10 +331,10 @@ enable copies of commit b8e7bb8 (failure note on band changes on the extracted d
 - The settled droop stretch misses at every corner on the extracted dco (figures above). At
   ss_hot the undegenerated boost set most of it, and XRB brought it from 21.34 to 16.93 %. A
   larger resistor with a wider boost, or a gate referenced to vdd, was not tried.
-- At ss, -40 C and 1.71 V the extracted top of the 3-stage band is 630 MHz, under 800 MHz, and
-  the crossing runs on the drawing of 33ab1c3 show band changes that do not restart there (note
-  on the dco crossings, section Extracted dco). The crossings were not run on the drawing of
-  b8e7bb8.
+- At ss, -40 C and 1.71 V the extracted top of the 3-stage band is 612 MHz, under 800 MHz, and
+  2 of 12 band changes (out of the 3-stage band at code 255) do not restart cleanly there; the
+  fine step is 0.528 % at ff, 125 C and 1.71 V (note on the dco crossings, section Extracted
+  dco, runs on the drawing of f0777bd).
 - At ss_hot the 3-stage band with XRB no longer reaches 800 MHz 90 mV below the corner's
   1.71 V, so the model's lasting 90 mV step at N = 16 loses lock there (3.67 % slow after 800
   cycles, clean-clone CI run of a784a05). That supply lies below the specification's range, and
