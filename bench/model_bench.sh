@@ -30,7 +30,7 @@ sed 's/^/  /' "$dir/tables/lockpoints.txt"
 
 # MODEL
 "$bin/aclk_model" chords "$dir/tables"
-"$bin/aclk_model" cases "$dir/tables"
+"$bin/aclk_model" cases "$dir/tables" | tee "$dir/model_cases.log"
 
 # LOGIC BENCH
 # The RTL runs its cases on the tables measured above. Its case lines go to its log and to
@@ -49,8 +49,31 @@ else
 fi
 cpu_logic=$(( $(awk '{ print $16 + $17 }' /proc/$$/stat) - cpu_before_logic ))
 
+# JITTER
+# The jitter row is judged at ss_hot alone, so the other corners print no jitter figure. The
+# random part is an estimate from the extracted ring's impulse sensitivity and device noise. The
+# locked dither is the model's shortest cycle at N = 16 against its mean period of 1250 ps.
+jitter_status=0
+if [ "$corner" = ss_hot ]; then
+    if "$root/bench/jitter.sh" "$dir/tables" "$dir/jitter" > "$dir/jitter.log" 2>&1; then
+        cat "$dir/jitter.log"
+    else
+        cat "$dir/jitter.log" >&2
+        echo "model_bench: the jitter estimate failed" >&2
+        jitter_status=1
+    fi
+    dither=$(sed -nE 's/^  ratio 16 band [0-9]+ code [0-9.]+: mean error -?[0-9.]+ %, shortest cycle ([0-9.]+) % under the mean$/\1/p' "$dir/model_cases.log")
+    if [ -n "$dither" ]; then
+        awk -v pct="$dither" 'BEGIN { printf "jitter_dither_ps = %.4g\n", pct / 100 * 1250 }'
+    else
+        echo "model_bench: no locked shortest cycle at N = 16 for the dither" >&2
+        jitter_status=1
+    fi
+fi
+
 # CPU TIME
 # Children's times in clock ticks, ngspice included.
 ticks=$(getconf CLK_TCK)
 awk -v t="$ticks" '{ printf "cpu: %.1f s for the block runs, %.1f s for the logic bench, %.1f s in all\n", '"$cpu_blocks"' / t, '"$cpu_logic"' / t, ($16 + $17) / t }' /proc/$$/stat
+[ "$jitter_status" = 0 ] || exit 1
 exit "$logic_status"
