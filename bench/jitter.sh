@@ -346,6 +346,7 @@ for ((k = 0; k < snapshots; k++)); do [ -s "$out/snapshot_$k.raw" ] || fail "no 
 before=$("$bin/freq" "$out/half.txt" "v(clk_int)" --from "$step_window" --to "$stop" | awk '$1 == "period_ps" { print $3 }')
 after=$("$bin/freq" "$out/reference.txt" "v(clk_int)" --from "$step_window" --to "$stop" | awk '$1 == "period_ps" { print $3 }')
 [ -n "$before" ] && [ -n "$after" ] || fail "no period after the supply step"
+echo "random jitter: an estimate from the extracted ring's impulse sensitivity and device noise"
 cat "$out/figures.txt"
 awk -v a="$after" -v b="$before" -v mv="$step_mv" 'BEGIN { printf "supply_ps_per_mv = %.4g\n", (a - b) / mv }'
 awk '{ printf "cpu: %.1f s for the jitter runs\n", ($16 + $17) / '"$(getconf CLK_TCK)"' }' /proc/$$/stat

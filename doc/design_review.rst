@@ -341,8 +341,13 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
      - The header's flicker, the locked dither and the supply sensitivity outweigh a random
        estimate, and none was given apart.
      - major, stretch
-     - Carried to the jitter estimate.
-     - Not built yet (jitter on the pending list).
+     - The jitter estimate gives the three apart at ss_hot. The random period jitter from the
+       extracted ring's impulse sensitivity and device noise is 0.655 ps rms, the header, boost
+       and follower's flicker under 1 % of the phase noise at 1 MHz. The locked dither is
+       5.30 ps peak at N = 16 (model), and the period moves by 2.20 ps a millivolt of supply
+       (note on the jitter estimate, model bench run by hand on 8505d76).
+     - jitter of the model bench at ss_hot (model.jitter_ps), with jitter_dither_ps and
+       supply_ps_per_mv printed beside it, and jitter_tool under `make test`.
    * - E10
      - The ring bench drove vg through lumped parts, without the DAC's capacitance to vdd or the
        boost follower's gate.

@@ -28,6 +28,8 @@ labels = {
 with open(os.path.join(arguments.run, "phase_noise.txt")) as table:
     names = table.readline().split()[1:]
     rows = [[float(field) for field in line.split()] for line in table if line.strip()]
+# Offsets past an eighth of f0 are left out, where the noise no longer reads as slow phase.
+rows = [row for row in rows if row[0] <= 1.0001e8]
 frequencies = [row[0] for row in rows]
 total = [10 * math.log10(sum(10 ** (value / 10) for value in row[1:])) for row in rows]
 

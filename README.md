@@ -46,6 +46,7 @@ vdd ------------------------------------------> DCO: header --vring--> ring 3/5/
 | logic | rtl/ | doc/logic.md |
 | loop model | model/ | doc/model.md, doc/logic_bench.md |
 | measurements | meas/ | doc/measurements.md |
+| jitter estimate | bench/jitter.sh | doc/jitter.md |
 | closed-loop benches | bench/closed_loop.sh | doc/closed_loop.md |
 
 Design faults found on the way, with their cause and fix, are in `doc/failures/`, and the design
@@ -59,7 +60,11 @@ every bench of both configurations simulates its capacitance-only extraction. Th
 blocks are schematics with junction areas and estimated wire loads. Model figures are from the
 loop model, fitted at each corner to block runs that the same run made on those netlists. The
 Source column names the bench. Limits are the specification's except where the row says "own".
-Random jitter has not been estimated.
+Random jitter is an estimate from the extracted ring's impulse sensitivity and device noise, made
+at ss_hot only and not in that CI run: 0.655 ps rms of period jitter against the specification's
+5 ps, with the locked dither (5.30 ps peak, model) and the period's supply sensitivity (2.20 ps
+a millivolt, extracted ring) given apart (note on the jitter estimate, model bench run by hand
+on 8505d76).
 
 The drawn dco is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic
 in LVS (261 devices), and has a bounding box of 24,316 um2. The ring configuration on it ends in

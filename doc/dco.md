@@ -340,7 +340,8 @@ enable copies of commit b8e7bb8 (failure note on band changes on the extracted d
   cycles, clean-clone CI run of a784a05). That supply lies below the specification's range, and
   no row is set on it.
 - The stage devices stay at the minimum length of 0.15 um, because the 3-stage band has no
-  speed to spare for the longer devices that flicker noise favours. Jitter has not been
-  estimated.
+  speed to spare for the longer devices that flicker noise favours. At ss_hot the stages'
+  flicker is 31 % of the ring's phase noise at 1 MHz, and the flicker of the header, boost and
+  follower under 1 % (note on the jitter estimate).
 - The outbuf's duty cycle sets the narrowest pulse at ff_cold (40.9 %, the high half of clk_int
   in the 7-stage band at code 255 at low vring), 0.9 points above our 40 %.

@@ -177,6 +177,34 @@ A droop of 40 ns or less has no settled window and fails. The chain delay is tak
 to chain11 at half the supply of each instant, for rising and falling launches apart, and the
 two means are averaged. A launch whose arrival is missing or over 1 ns late fails the tool.
 
+## jitter_figures
+
+`jitter_figures` has three commands for the jitter estimate (note on the jitter estimate).
+
+- `isf REFERENCE KICKED COLUMN KICKS CHARGE` reads the kick times (one a line, the last one the
+  end of the last kick's settling) and prints one row a kick, its phase after the reference run's
+  last rising edge of COLUMN and its shift per charge in s/C. The shift is the change in the mean
+  offset of the kicked run's rising edges from the reference's over the two edges before the kick
+  and the two before the next one. An edge with no partner within a quarter period, a window
+  with fewer than two edges or a run that ends early fails the tool.
+- `snapshots REFERENCE COLUMN COUNT BEFORE` prints every column of the reference run at COUNT
+  even instants of the last full cycle of COLUMN before BEFORE.
+- `combine SETUP [PLOT]` reads the sensitivities, each device's thermal and flicker noise from
+  ngspice's ASCII noise files at the bias points and the DAC's noise on vg, and prints the
+  figures below, with a line for each node and source group. PLOT gets the phase noise of every
+  group from 10 kHz to 1 GHz.
+
+| Figure | Definition |
+|---|---|
+| jitter_ps | Random period jitter, rms, from all the sources below |
+| jitter_white_ps, jitter_flicker_ps, jitter_vg_ps | Its thermal, device flicker and DAC parts |
+| phase_noise_1mhz_dbc | Phase noise of the free-running ring at 1 MHz |
+| isf_half_charge_gap_pct | Rms gap between the full- and half-charge sensitivities of one node against the full one's rms |
+
+A noise file that is not a spectral plot, or whose count of values does not match its variables
+and points, a device that no file names, a node without a sensitivity and a DAC spectrum that
+does not reach from the lower limit to f0 fail the tool.
+
 ## Tests
 
 `make meas-test` builds and runs every test under `meas/tests/`, and fails if any check fails.
@@ -191,6 +219,8 @@ mid-row. The tests cover these cases:
   freq).
 - Signs, with a negative gain, a negative drop and a supply current of the wrong sign.
 - The boundaries of 10 edges in ring_figures and 66 edges in counter_figures.
+- jitter_figures on kicks of known shift, at full and half charge, and on white, flicker and DAC
+  noise whose period jitter and phase noise have closed forms.
 - A missing, a garbled and a truncated input for every tool, each of which must fail with no
   figure printed. The empty file and the other malformed headers and rows are tested on the
   reader alone.
@@ -200,5 +230,5 @@ mid-row. The tests cover these cases:
 - agree_pct, the gap between the continuous phase of the transistor run and of the model, is not
   in loop_figures yet, because the model does not exist yet. The phase function it will use is in
   the library and tested.
-- Random jitter is not measured by these tools. It is an estimate from the ring's impulse
-  sensitivity and device noise, and is not part of the waveform measurements.
+- Random jitter is not measured from any waveform. jitter_figures estimates it from the ring's
+  impulse sensitivity and device noise.

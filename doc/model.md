@@ -30,7 +30,8 @@ not measured and is taken as zero.
 
 The reference is a list of rising edges, 20 ns apart from 10 ns by default. Edges can be
 shifted from a given edge on, phase-modulated by a sine, removed in a gap, or replaced by an
-explicit list. Random jitter is not modelled, and the model prints no jitter figure.
+explicit list. Random jitter is not modelled. The model bench prints the jitter estimate of
+the extracted ring at ss_hot beside the model's figures (note on the jitter estimate).
 
 ## Tables
 
