@@ -18,6 +18,7 @@ for file in dac.txt tuning.txt lockpoints_full.txt; do
     [ -s "$tables/$file" ] || fail "$tables/$file is missing"
 done
 mkdir -p "$out"
+rm -f "$out"/*.ok "$out"/snapshot_*.raw
 
 block_root=$root
 block_bin=$bin
