@@ -45,9 +45,9 @@ echo "operating point: band $band code $code, vg $vg V, $(calc "$hz / 1e6") MHz 
 
 # KICKS
 # Each run kicks one node every fourth cycle, 20 times, a twentieth of a cycle later each time.
-# A kick is a triangle of current 20 ps wide. The shifts settle within two cycles after a kick on a
-# ring node and within three after one on vring, so every shift is read on the two edges just
-# before the next kick. Ring nodes take 0.5 fC (about 4 ps of shift at most) and vring 5 fC,
+# A kick is a triangle of current 20 ps wide. A kick on n1 settled within two cycles in a trial
+# run and the rail's time constant is about 1 ns, so every shift is read on the two edges just
+# before the next kick, two to four cycles after it. Ring nodes take 0.5 fC (about 4 ps of shift at most) and vring 5 fC,
 # because vring carries the whole ring's capacitance. At 1 fC the sensitivity on the edges of n1
 # moved by up to 1.1 ps/fC against the half-charge run, which is no longer linear.
 kicks=20

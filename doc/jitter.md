@@ -33,9 +33,10 @@ reference's to within the solver's scatter until the first kick. The ring settle
 one node takes 20 kicks, one every fourth cycle and a twentieth of a cycle later each time. A kick
 is a triangle of current 20 ps wide holding 0.5 fC on a ring node (n1, s1, s2, s3) or 5 fC on
 vring. The shift of a kick is the change in the mean offset of clk_int's rising edges from the
-reference's, read on the two edges just before it and the two just before the next kick. A shift
-settles within two cycles on a ring node and three on vring. The phase of a kick is counted from
-the last rising edge of clk_int in the reference run.
+reference's, read on the two edges just before it and the two just before the next kick, which
+come two to four cycles after it. In a trial run a kick on n1 settled within two cycles, and the
+rail's time constant is about 1 ns. The phase of a kick is counted from the last rising edge of
+clk_int in the reference run.
 
 The sensitivity of a node, h(phase), is the shift per charge in s/C, positive for a delay. In the
 terms of Hajimiri and Lee (A General Theory of Phase Noise in Electrical Oscillators) the impulse
