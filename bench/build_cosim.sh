@@ -7,6 +7,7 @@ root=$(cd "$(dirname "$0")/.." && pwd)
 
 sources=(
     "$root/rtl/aclk_pkg.sv"
+    "$root/rtl/clock_gate.sv"
     "$root/rtl/sync2.sv"
     "$root/rtl/refmon.sv"
     "$root/rtl/feed.sv"

@@ -6,7 +6,7 @@ work=${SIGNOFF_DIR:-$root/build/reset}
 mkdir -p "$work"
 rm -f "$work/reset_tb.vvp" "$work/reset.log"
 
-iverilog -g2012 -o "$work/reset_tb.vvp" "$root/rtl/aclk_pkg.sv" "$root/bench/reset_tb.sv" \
+iverilog -g2012 -o "$work/reset_tb.vvp" "$root/rtl/aclk_pkg.sv" "$root/bench/reset_tb.sv" "$root/rtl/clock_gate.sv" \
     "$root/rtl/sync2.sv" "$root/rtl/refmon.sv" "$root/rtl/feed.sv" "$root/rtl/pi.sv" "$root/rtl/lockdet.sv" \
     "$root/rtl/regs.sv" "$root/rtl/seq.sv" "$root/rtl/aclk_logic.sv" > "$work/build.log" 2>&1 || {
     cat "$work/build.log" >&2

@@ -216,31 +216,62 @@ module lockdet (
   assign go_narrow     = update && lock && !narrow && !lol_event && !surge_restore && narrow_ready;
   assign lock_due      = qualifies && (qualified == 4'd7) && !lock_wait;
 
+  // A freeze, a restore or a phase drop clears e, so the history starts again from 0.
+  logic       history_write, history_clear;
+  logic [3:0] e_written;
+  logic       blocks_clk;
+
+  assign history_write = update && !restart;
+  assign history_clear = freeze_start || freeze || surge_restore || phase_drop;
+  assign e_written     = history_clear ? E_ZERO : e_stored;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       position_write <= '0;
       filled         <= '0;
       count_last     <= '0;
-      for (int j = 0; j < 16; j++) e_history[j] <= E_ZERO;
-      for (int k = 0; k < 5; k++) block_low[k] <= E_ZERO;
     end else if (restart) begin
       filled <= '0;
     end else if (update) begin
       count_last     <= count;
       position_write <= position_write + 5'd1;
-      // A freeze, a restore or a phase drop clears e, so the history starts again from 0.
-      if (freeze_start || freeze || surge_restore || phase_drop) begin
-        e_history[position_write[3:0]] <= E_ZERO;
-        filled                         <= 6'd1;
-      end else begin
-        e_history[position_write[3:0]] <= e_stored;
-        if (filled != 6'd40) filled <= filled + 6'd1;
-      end
-      if (position_write[1:0] == 2'd0) begin
-        block_low[0] <= leaving_low;
-        for (int k = 1; k < 5; k++) block_low[k] <= block_low[k - 1];
-      end
+      if (history_clear)        filled <= 6'd1;
+      else if (filled != 6'd40) filled <= filled + 6'd1;
       if (disarm) filled <= '0;
+    end
+  end
+
+  // Every entry and the block minima have their own clock gate, open only on the update
+  // that writes them.
+  for (genvar j = 0; j < 16; j++) begin : g_entry
+    logic       entry_clk;
+    logic [3:0] entry;
+
+    clock_gate u_entry_gate (
+      .clk       (clk),
+      .enable    (history_write && position_write[3:0] == 4'(j)),
+      .gated_clk (entry_clk)
+    );
+
+    always_ff @(posedge entry_clk or negedge rst_n)
+      if (!rst_n) entry <= E_ZERO;
+      else        entry <= e_written;
+
+    assign e_history[j] = entry;
+  end
+
+  clock_gate u_blocks_gate (
+    .clk       (clk),
+    .enable    (history_write && position_write[1:0] == 2'd0),
+    .gated_clk (blocks_clk)
+  );
+
+  always_ff @(posedge blocks_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int k = 0; k < 5; k++) block_low[k] <= E_ZERO;
+    end else begin
+      block_low[0] <= leaving_low;
+      for (int k = 1; k < 5; k++) block_low[k] <= block_low[k - 1];
     end
   end
 
@@ -252,38 +283,29 @@ module lockdet (
   // 3 % is frozen and restored over and over and never corrected.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      lock         <= 1'b0;
-      qualified    <= '0;
-      since_lock   <= '0;
-      freeze       <= 1'b0;
-      freeze_count <= '0;
-      disarmed     <= 1'b0;
-      saved_kept   <= 1'b0;
-      episode      <= 1'b0;
-      gap          <= '0;
+      lock       <= 1'b0;
+      qualified  <= '0;
+      freeze     <= 1'b0;
+      disarmed   <= 1'b0;
+      saved_kept <= 1'b0;
+      episode    <= 1'b0;
     end else if (restart) begin
-      lock         <= 1'b0;
-      qualified    <= '0;
-      since_lock   <= '0;
-      freeze       <= 1'b0;
-      freeze_count <= '0;
-      disarmed     <= 1'b0;
-      saved_kept   <= 1'b0;
-      episode      <= 1'b0;
-      gap          <= '0;
+      lock       <= 1'b0;
+      qualified  <= '0;
+      freeze     <= 1'b0;
+      disarmed   <= 1'b0;
+      saved_kept <= 1'b0;
+      episode    <= 1'b0;
     end else if (update) begin
       if (freeze_start) begin
-        freeze       <= 1'b1;
-        freeze_count <= episode ? freeze_count + 8'd1 : 8'd0;
-        qualified    <= '0;
-        episode      <= 1'b1;
+        freeze    <= 1'b1;
+        qualified <= '0;
+        episode   <= 1'b1;
       end else if (freeze) begin
         qualified <= '0;
         if (!short_count) begin
-          freeze       <= 1'b0;
-          saved_kept   <= 1'b0;
-          gap          <= '0;
-          freeze_count <= freeze_count + 8'd1;
+          freeze     <= 1'b0;
+          saved_kept <= 1'b0;
         end else if (timeout) begin
           // A droop this long is taken as a new supply level. The loop keeps its
           // corrections and the freeze stays off until lock requalifies. The pre-droop
@@ -292,8 +314,6 @@ module lockdet (
           disarmed   <= 1'b1;
           saved_kept <= 1'b1;
           episode    <= 1'b0;
-        end else begin
-          freeze_count <= freeze_count + 8'd1;
         end
       end else if (surge_restore) begin
         qualified  <= '0;
@@ -302,14 +322,8 @@ module lockdet (
       end else begin
         qualified <= !qualifies ? 4'd0 : (qualified == 4'd8 || (lock_wait && qualified == 4'd7)) ? qualified : qualified + 4'd1;
         if (settled) disarmed <= 1'b0;
-        if (lol_event) begin
-          lock <= 1'b0;
-        end else if ((!lock && lock_due) || gear_set) begin
-          lock       <= 1'b1;
-          since_lock <= '0;
-        end else if (lock && since_lock != 6'd63) begin
-          since_lock <= since_lock + 6'd1;
-        end
+        if (lol_event)                          lock <= 1'b0;
+        else if ((!lock && lock_due) || gear_set) lock <= 1'b1;
         if (episode) begin
           if (gap + 7'd1 >= {window, 1'b0}) begin
             episode <= 1'b0;
@@ -317,12 +331,61 @@ module lockdet (
             disarmed   <= 1'b1;
             saved_kept <= 1'b1;
             episode    <= 1'b0;
-          end else begin
-            gap          <= gap + 7'd1;
-            freeze_count <= freeze_count + 8'd1;
           end
         end
       end
+    end
+  end
+
+  // EPISODE COUNTERS
+  // freeze_count and gap move only in a droop episode, and since_lock stops at 63, so both
+  // groups are clocked only while they can move.
+  logic counters_clk, since_lock_clk;
+
+  clock_gate u_counters_gate (
+    .clk       (clk),
+    .enable    (restart || (update && (freeze_start || freeze || episode))),
+    .gated_clk (counters_clk)
+  );
+
+  clock_gate u_since_lock_gate (
+    .clk       (clk),
+    .enable    (restart || (update && (!lock || gear_set || since_lock != 6'd63))),
+    .gated_clk (since_lock_clk)
+  );
+
+  always_ff @(posedge counters_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      freeze_count <= '0;
+      gap          <= '0;
+    end else if (restart) begin
+      freeze_count <= '0;
+      gap          <= '0;
+    end else if (update) begin
+      if (freeze_start) begin
+        freeze_count <= episode ? freeze_count + 8'd1 : 8'd0;
+      end else if (freeze) begin
+        if (!short_count) begin
+          gap          <= '0;
+          freeze_count <= freeze_count + 8'd1;
+        end else if (!timeout) begin
+          freeze_count <= freeze_count + 8'd1;
+        end
+      end else if (!surge_restore && episode && gap + 7'd1 < {window, 1'b0} && !timeout) begin
+        gap          <= gap + 7'd1;
+        freeze_count <= freeze_count + 8'd1;
+      end
+    end
+  end
+
+  always_ff @(posedge since_lock_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      since_lock <= '0;
+    end else if (restart) begin
+      since_lock <= '0;
+    end else if (update && !freeze_start && !freeze && !surge_restore && !lol_event) begin
+      if ((!lock && lock_due) || gear_set)  since_lock <= '0;
+      else if (lock && since_lock != 6'd63) since_lock <= since_lock + 6'd1;
     end
   end
 

@@ -83,7 +83,17 @@ module pi (
   assign divisor = (gain_used < GAIN_MIN) ? GAIN_MIN : gain_used;
   assign {step_remainder, step_quotient} = divide_step(remainder, quotient, step == 3'd0, divisor);
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  logic divide_start, divide_clk;
+
+  assign divide_start = !divide_busy && (!divide_valid || gain != gain_used);
+
+  clock_gate u_divide_gate (
+    .clk       (clk),
+    .enable    (divide_start || divide_busy || products_due),
+    .gated_clk (divide_clk)
+  );
+
+  always_ff @(posedge divide_clk or negedge rst_n) begin
     if (!rst_n) begin
       divide_busy     <= 1'b0;
       divide_valid    <= 1'b0;
@@ -94,7 +104,7 @@ module pi (
       products_due    <= 1'b0;
       reciprocal_used <= '0;
       gains_ready     <= 1'b0;
-    end else if (!divide_busy && (!divide_valid || gain != gain_used)) begin
+    end else if (divide_start) begin
       divide_busy  <= 1'b1;
       divide_valid <= 1'b1;
       gain_used    <= gain;
@@ -144,14 +154,13 @@ module pi (
   // of e into 0.14 / N of the frequency, 1.75 % at N = 8. The change waits for e' = 0, so it
   // moves nothing. When Kp changes (gear, this step or GAIN), the integrator takes the step in
   // Kp e on that update instead of its Ki e term, so the code stays put.
-  logic [20:0]        kp_active, ki_active, kp_last;
-  logic [20:0]        reciprocal_last;     // quotient of the last filter step
+  logic [20:0]        kp_active, ki_active;
+  logic [20:0]        kp_last;             // Kp of the last filter step
   logic               quiet, quiet_last;   // narrow Kp in the wide gear, this update and the last
   logic signed [21:0] integral_gain;
   logic signed [29:0] product_p, product_i;
   logic signed [31:0] integrator_sum, code_sum;
   logic [23:0]        integrator_next, code_integrator;
-  logic [23:0]        integrator_held;     // unrounded code of the last step, e taken out
   logic [7:0]         code_next;
 
   assign quiet         = !narrow && lock && (quiet_last || (settled && e_next == 8'sd0));
@@ -174,7 +183,6 @@ module pi (
   assign e_beyond     = (e_next > 8'sd0) ? e_next - 8'sd1 : (e_next < 8'sd0) ? e_next + 8'sd1 : 8'sd0;
   assign kp_active     = (narrow || quiet) ? kp_narrow : kp_wide;
   assign ki_active     = narrow ? ki_narrow : ki_wide;
-  assign kp_last       = (narrow_last || quiet_last) ? scaled(KP_NARROW, reciprocal_last) : scaled(KP_WIDE, reciprocal_last);
   assign integral_gain = (kp_active != kp_last) ? $signed({1'b0, kp_last}) - $signed({1'b0, kp_active})
                                                 : $signed({1'b0, ki_active});
   assign held_relief   = (!relief_last || e == 8'sd0) ? 30'sd0
@@ -200,17 +208,14 @@ module pi (
 
   assign integrator_sum  = $signed({8'b0, integrator}) - 32'(product_i);
   assign integrator_next = integrator_limit(integrator_sum, floor);
-  assign code_sum        = $signed({8'b0, integrator_next}) - 32'(product_p);
+  assign code_sum        = $signed({8'b0, clear ? integrator : integrator_next}) - 32'(product_p);
   assign code_next       = code_limit(code_sum, floor);
   assign code_integrator = integrator_limit(code_sum, floor);
-  // A clear of e moves Kp e into the integrator, so the loop resumes at the code it held over
-  // the pause. Dropping Kp e instead stepped the code by up to two codes, most of them slow.
-  assign integrator_held = integrator_limit($signed({8'b0, integrator}) - 32'(product_p), floor);
 
   // DROOP WINDOW HISTORY
   // Five slots of the integrator in 8.4, finer than the code needs for a restore. lockdet
-  // picks the slot written on an update and the one restored. A slot is written once in every
-  // W / 4 updates or so, and the others keep their clocks off.
+  // picks the slot written on an update and the one restored. Each slot has its own clock
+  // gate, open only on the update that writes it, about once in W / 4 updates.
   logic [11:0] history [5];
   logic [11:0] history_value;
   logic [11:0] restored;
@@ -227,16 +232,61 @@ module pi (
                          : freeze_hold                     ? integrator[23:12]
                          :                                   integrator_next[23:12];
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int j = 0; j < 5; j++) history[j] <= 12'hff0;
-    end else if (snapshot) begin
-      history[snapshot_slot] <= history_value;
-    end
+  for (genvar j = 0; j < 5; j++) begin : g_slot
+    logic        slot_clk;
+    logic [11:0] slot;
+
+    clock_gate u_slot_gate (
+      .clk       (clk),
+      .enable    (snapshot && snapshot_slot == 3'(j)),
+      .gated_clk (slot_clk)
+    );
+
+    always_ff @(posedge slot_clk or negedge rst_n)
+      if (!rst_n) slot <= 12'hff0;
+      else        slot <= history_value;
+
+    assign history[j] = slot;
   end
 
   // FILTER STATE
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Each group takes the clock only on the steps that write it. Kp is kept only when it
+  // changes, and the state saved for a refire only on a droop's first freeze.
+  logic filter_clk, kp_clk, saved_clk;
+  logic filter_step;                       // update that takes a new gear and Kp
+  logic kp_write, save;
+
+  assign filter_step = update && !freeze_start && !surge_restore && !freeze_hold;
+  assign kp_write    = load || (!set_code && (clear || filter_step));
+  assign save        = !load && !set_code && !clear && update && freeze_start && !refire;
+
+  clock_gate u_filter_gate (
+    .clk       (clk),
+    .enable    (load || set_code || clear || update),
+    .gated_clk (filter_clk)
+  );
+
+  clock_gate u_kp_gate (
+    .clk       (clk),
+    .enable    (kp_write && kp_active != kp_last),
+    .gated_clk (kp_clk)
+  );
+
+  clock_gate u_saved_gate (
+    .clk       (clk),
+    .enable    (save),
+    .gated_clk (saved_clk)
+  );
+
+  always_ff @(posedge kp_clk or negedge rst_n)
+    if (!rst_n) kp_last <= '0;
+    else        kp_last <= kp_active;
+
+  always_ff @(posedge saved_clk or negedge rst_n)
+    if (!rst_n) saved <= '0;
+    else        saved <= restored;
+
+  always_ff @(posedge filter_clk or negedge rst_n) begin
     if (!rst_n) begin
       e               <= '0;
       integrator      <= 24'hff_0000;
@@ -244,8 +294,6 @@ module pi (
       narrow_last     <= 1'b0;
       quiet_last      <= 1'b0;
       relief_last     <= 1'b0;
-      reciprocal_last <= '0;
-      saved           <= '0;
     end else if (load) begin
       e               <= '0;
       integrator      <= {preset, 16'h0000};
@@ -253,17 +301,17 @@ module pi (
       narrow_last     <= narrow;
       quiet_last      <= quiet;
       relief_last     <= 1'b0;
-      reciprocal_last <= reciprocal_used;
     end else if (set_code) begin
       integrator <= {set_value, 16'h0000};
       code       <= set_value;
     end else if (clear) begin
+      // A clear of e moves Kp e into the integrator, so the loop resumes at the code it held
+      // over the pause. Dropping Kp e instead stepped the code by up to two codes, most of them slow.
       e               <= '0;
-      integrator      <= integrator_held;
+      integrator      <= code_integrator;
       narrow_last     <= narrow;
       quiet_last      <= quiet;
       relief_last     <= pause_quiet;
-      reciprocal_last <= reciprocal_used;
     end else if (update) begin
       if (freeze_start || surge_restore) begin
         e          <= '0;
@@ -278,7 +326,6 @@ module pi (
         narrow_last     <= narrow;
         quiet_last      <= quiet;
         relief_last     <= relief;
-        reciprocal_last <= reciprocal_used;
       end else begin
         e               <= e_next;
         integrator      <= integrator_next;
@@ -286,9 +333,7 @@ module pi (
         narrow_last     <= narrow;
         quiet_last      <= quiet;
         relief_last     <= relief;
-        reciprocal_last <= reciprocal_used;
       end
-      if (freeze_start && !refire) saved <= restored;
     end
   end
 

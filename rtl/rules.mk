@@ -1,5 +1,5 @@
 # LOGIC SOURCES
-RTL_SOURCES := rtl/aclk_pkg.sv rtl/sync2.sv rtl/refmon.sv rtl/feed.sv rtl/pi.sv rtl/lockdet.sv rtl/regs.sv rtl/seq.sv rtl/aclk_logic.sv
+RTL_SOURCES := rtl/aclk_pkg.sv rtl/clock_gate.sv rtl/sync2.sv rtl/refmon.sv rtl/feed.sv rtl/pi.sv rtl/lockdet.sv rtl/regs.sv rtl/seq.sv rtl/aclk_logic.sv
 RTL_BUILD := $(BUILD)/rtl
 RTL_TESTS := warm_start freeze loop_run sequence
 RTL_TEST_BINARIES := $(patsubst %,$(RTL_BUILD)/%.vvp,$(RTL_TESTS))
