@@ -47,7 +47,15 @@ module regs
   assign clear_flags = reg_we && (reg_addr == ADDR_CTRL) && reg_wdata[3];
 
   // WRITES
-  always_ff @(posedge clk or negedge rst_n) begin
+  logic write_clk;
+
+  clock_gate u_write_gate (
+    .clk       (clk),
+    .enable    (reg_we || gain_write || warm_taken),
+    .gated_clk (write_clk)
+  );
+
+  always_ff @(posedge write_clk or negedge rst_n) begin
     if (!rst_n) begin
       ratio        <= 5'd16;
       mode         <= MODE_RUN;

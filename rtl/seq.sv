@@ -396,30 +396,65 @@ module seq
     endcase
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // The ring controls depend on the state, step and band alone, so their flops take the clock
+  // only when one of those moves.
+  logic state_clk, bias_clk;
+  logic bias_running;
+
+  assign bias_running = (state == S_BIAS) || (bias_count != '0);
+
+  clock_gate u_state_gate (
+    .clk       (clk),
+    .enable    ((state_next != state) || (step_next != step) || (band_next != band)),
+    .gated_clk (state_clk)
+  );
+
+  clock_gate u_bias_gate (
+    .clk       (clk),
+    .enable    (bias_running),
+    .gated_clk (bias_clk)
+  );
+
+  always_ff @(posedge state_clk or negedge rst_n) begin
     if (!rst_n) begin
-      state         <= S_RESET;
-      band          <= 2'd0;
-      step          <= STEP_STOP;
-      bias_count    <= '0;
-      discard_count <= 1'b0;
-      sel_req       <= 3'b000;
-      start         <= 1'b0;
-      cnt_rst       <= 1'b1;
+      state   <= S_RESET;
+      band    <= 2'd0;
+      step    <= STEP_STOP;
+      sel_req <= 3'b000;
+      start   <= 1'b0;
+      cnt_rst <= 1'b1;
     end else begin
-      state         <= state_next;
-      band          <= band_next;
-      step          <= step_next;
-      bias_count    <= (state == S_BIAS) ? bias_count + 1'b1 : '0;
-      discard_count <= (state == S_DISCARD) && (state_next == S_DISCARD);
-      sel_req       <= ring_on ? (3'b001 << band_next) : 3'b000;
-      start         <= ((state_next == S_RING_START) || (state_next == S_BAND && step_next == STEP_START));
-      cnt_rst       <= (state_next == S_RESET);
+      state   <= state_next;
+      band    <= band_next;
+      step    <= step_next;
+      sel_req <= ring_on ? (3'b001 << band_next) : 3'b000;
+      start   <= ((state_next == S_RING_START) || (state_next == S_BAND && step_next == STEP_START));
+      cnt_rst <= (state_next == S_RESET);
     end
   end
 
+  always_ff @(posedge bias_clk or negedge rst_n)
+    if (!rst_n) bias_count <= '0;
+    else        bias_count <= (state == S_BIAS) ? bias_count + 1'b1 : '0;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) discard_count <= 1'b0;
+    else        discard_count <= (state == S_DISCARD) && (state_next == S_DISCARD);
+
   // SEARCH
-  always_ff @(posedge clk or negedge rst_n) begin
+  // The search registers move only in the searches, in LOST and on a search start or warm start.
+  logic search_clk, search_active;
+
+  assign search_active = search_start || warm_taken || (state == S_BAND) || (state == S_DAC)
+                      || (state == S_GAIN) || (state == S_LOST);
+
+  clock_gate u_search_gate (
+    .clk       (clk),
+    .enable    (search_active),
+    .gated_clk (search_clk)
+  );
+
+  always_ff @(posedge search_clk or negedge rst_n) begin
     if (!rst_n) begin
       timer            <= '0;
       total            <= '0;
@@ -523,7 +558,17 @@ module seq
 
   // The last block of a count ends on the edge that loads the next trial or checks the result,
   // so its comparison is taken from block_jump directly.
-  always_ff @(posedge clk or negedge rst_n) begin
+  logic blocks_clk, blocks_active;
+
+  assign blocks_active = (state == S_GAIN) || trial_load;
+
+  clock_gate u_blocks_gate (
+    .clk       (clk),
+    .enable    (blocks_active),
+    .gated_clk (blocks_clk)
+  );
+
+  always_ff @(posedge blocks_clk or negedge rst_n) begin
     if (!rst_n) begin
       block_sum      <= '0;
       block_previous <= '0;
@@ -610,13 +655,25 @@ module seq
   logic [5:0] walk_updates;
   logic       walk_settled, walk_done;
   logic       locked_at_loss;
+  logic       walk_clk, walk_active;
 
   assign walk_settled = update && (steady || ((count == ratio) && (at_ratio == SETTLED_UPDATES - 4'd1)));
   assign walk_done    = walk_settled || (update && walk_updates == 6'd63);
   assign phase_drop   = walk && !lock && walk_settled && (e_next != 8'sd0);
   assign lock_wait    = walk;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Idle in lock, where no walk runs and no loss is under way.
+  assign walk_active = ((state == S_ACQUIRE || state == S_LOCKED) && state_next == S_LOST)
+                    || ((state == S_FEED || state == S_LOST) && state_next == S_DISCARD)
+                    || walk || (update && !lock);
+
+  clock_gate u_walk_gate (
+    .clk       (clk),
+    .enable    (walk_active),
+    .gated_clk (walk_clk)
+  );
+
+  always_ff @(posedge walk_clk or negedge rst_n) begin
     if (!rst_n) begin
       walk           <= 1'b0;
       at_ratio       <= '0;
