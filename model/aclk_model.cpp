@@ -280,10 +280,13 @@ public:
     }
 
     LogicOutputs rising(unsigned gray, bool write, unsigned address, unsigned data) override {
-        top_.g = gray & 31u;
+        // The register port settles while the clock is low, because the clock gates latch
+        // their enables then, as they must in silicon. g moves with the edge as before.
         top_.reg_we = write;
         top_.reg_addr = address & 15u;
         top_.reg_wdata = data & 255u;
+        top_.eval();
+        top_.g = gray & 31u;
         top_.ref_clk = 1;
         top_.eval();
         return outputs();

@@ -26,6 +26,7 @@ module feed (
 
   clock_gate u_record_gate (
     .clk       (clk),
+    .rst_n     (rst_n),
     .enable    (points_clear || point_write || fed),
     .gated_clk (record_clk)
   );
@@ -47,6 +48,7 @@ module feed (
 
     clock_gate u_point_gate (
       .clk       (clk),
+      .rst_n     (rst_n),
       .enable    (point_write && !points_clear && point_index == 3'(i)),
       .gated_clk (point_clk)
     );

@@ -249,6 +249,7 @@ module lockdet (
 
     clock_gate u_entry_gate (
       .clk       (clk),
+      .rst_n     (rst_n),
       .enable    (history_write && position_write[3:0] == 4'(j)),
       .gated_clk (entry_clk)
     );
@@ -262,6 +263,7 @@ module lockdet (
 
   clock_gate u_blocks_gate (
     .clk       (clk),
+    .rst_n     (rst_n),
     .enable    (history_write && position_write[1:0] == 2'd0),
     .gated_clk (blocks_clk)
   );
@@ -344,12 +346,14 @@ module lockdet (
 
   clock_gate u_counters_gate (
     .clk       (clk),
+    .rst_n     (rst_n),
     .enable    (restart || (update && (freeze_start || freeze || episode))),
     .gated_clk (counters_clk)
   );
 
   clock_gate u_since_lock_gate (
     .clk       (clk),
+    .rst_n     (rst_n),
     .enable    (restart || (update && (!lock || gear_set || since_lock != 6'd63))),
     .gated_clk (since_lock_clk)
   );

@@ -89,6 +89,7 @@ module pi (
 
   clock_gate u_divide_gate (
     .clk       (clk),
+    .rst_n     (rst_n),
     .enable    (divide_start || divide_busy || products_due),
     .gated_clk (divide_clk)
   );
@@ -238,6 +239,7 @@ module pi (
 
     clock_gate u_slot_gate (
       .clk       (clk),
+      .rst_n     (rst_n),
       .enable    (snapshot && snapshot_slot == 3'(j)),
       .gated_clk (slot_clk)
     );
@@ -262,18 +264,21 @@ module pi (
 
   clock_gate u_filter_gate (
     .clk       (clk),
+    .rst_n     (rst_n),
     .enable    (load || set_code || clear || update),
     .gated_clk (filter_clk)
   );
 
   clock_gate u_kp_gate (
     .clk       (clk),
+    .rst_n     (rst_n),
     .enable    (kp_write && kp_active != kp_last),
     .gated_clk (kp_clk)
   );
 
   clock_gate u_saved_gate (
     .clk       (clk),
+    .rst_n     (rst_n),
     .enable    (save),
     .gated_clk (saved_clk)
   );

@@ -51,6 +51,7 @@ module regs
 
   clock_gate u_write_gate (
     .clk       (clk),
+    .rst_n     (rst_n),
     .enable    (reg_we || gain_write || warm_taken),
     .gated_clk (write_clk)
   );

@@ -405,12 +405,14 @@ module seq
 
   clock_gate u_state_gate (
     .clk       (clk),
+    .rst_n     (rst_n),
     .enable    ((state_next != state) || (step_next != step) || (band_next != band)),
     .gated_clk (state_clk)
   );
 
   clock_gate u_bias_gate (
     .clk       (clk),
+    .rst_n     (rst_n),
     .enable    (bias_running),
     .gated_clk (bias_clk)
   );
@@ -450,6 +452,7 @@ module seq
 
   clock_gate u_search_gate (
     .clk       (clk),
+    .rst_n     (rst_n),
     .enable    (search_active),
     .gated_clk (search_clk)
   );
@@ -564,6 +567,7 @@ module seq
 
   clock_gate u_blocks_gate (
     .clk       (clk),
+    .rst_n     (rst_n),
     .enable    (blocks_active),
     .gated_clk (blocks_clk)
   );
@@ -669,6 +673,7 @@ module seq
 
   clock_gate u_walk_gate (
     .clk       (clk),
+    .rst_n     (rst_n),
     .enable    (walk_active),
     .gated_clk (walk_clk)
   );
