@@ -341,20 +341,26 @@ module lockdet (
 
   // EPISODE COUNTERS
   // freeze_count and gap move only in a droop episode, and since_lock stops at 63, so both
-  // groups are clocked only while they can move.
+  // groups are clocked only while they can move. A restart clocks them only to clear them.
   logic counters_clk, since_lock_clk;
+  logic counters_active, since_lock_active;
+
+  assign counters_active   = (restart && (freeze_count != '0 || gap != '0))
+                          || (update && (freeze_start || freeze || episode));
+  assign since_lock_active = (restart && since_lock != '0)
+                          || (update && (!lock || gear_set || since_lock != 6'd63));
 
   clock_gate u_counters_gate (
     .clk       (clk),
     .rst_n     (rst_n),
-    .enable    (restart || (update && (freeze_start || freeze || episode))),
+    .enable    (counters_active),
     .gated_clk (counters_clk)
   );
 
   clock_gate u_since_lock_gate (
     .clk       (clk),
     .rst_n     (rst_n),
-    .enable    (restart || (update && (!lock || gear_set || since_lock != 6'd63))),
+    .enable    (since_lock_active),
     .gated_clk (since_lock_clk)
   );
 

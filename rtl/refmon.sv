@@ -42,13 +42,14 @@ module refmon (
   // the plausible range (48 ring edges read 16 at N = 12). The stale flag is set once the
   // samples have stayed equal over ceil(1.5 N / 4) comparisons, which no window of 1.5 N ring
   // edges or less gives, and well before the return of every gap whose count would read
-  // plausible. ratio is taken through two flops. It changes only in FEED or with the loop held,
-  // and the sequencer reads stale in ACQUIRE and LOCKED only.
-  logic [4:0] ratio_meta, ratio_ring;
+  // plausible. ratio is used here without retiming flops, which ran at the ring's g[0] rate. It
+  // changes only in FEED or with the loop held, at least three reference edges before the
+  // sequencer reads stale again in ACQUIRE or LOCKED, and stale_ring goes through two ref_clk
+  // flops in any case.
   logic [3:0] stale_limit;
   logic       stale_ring;
 
-  assign stale_limit    = 4'((7'd3 * {2'b0, ratio_ring} + 7'd7) >> 3);
+  assign stale_limit    = 4'((7'd3 * {2'b0, ratio} + 7'd7) >> 3);
   assign unchanged_next = (unchanged == UNCHANGED) ? unchanged : unchanged + 4'd1;
 
   always_ff @(posedge g0 or negedge rst_n) begin
@@ -59,14 +60,10 @@ module refmon (
       unchanged  <= '0;
       lost       <= 1'b0;
       stale_ring <= 1'b0;
-      ratio_meta <= 5'd16;
-      ratio_ring <= 5'd16;
     end else begin
       sample1    <= reference_gray;
       sample2    <= sample1;
       previous   <= sample2;
-      ratio_meta <= ratio;
-      ratio_ring <= ratio_meta;
       if (sample2 != previous) begin
         unchanged  <= '0;
         lost       <= 1'b0;
