@@ -20,8 +20,8 @@ module feed (
   logic [3:0] recorded;
   logic [4:0] ratio_before;              // ratio that the integrator was set up for
 
-  // The points are written a few times a search and held after it, so every point and the
-  // bookkeeping have their own clock gate.
+  // The points and the bookkeeping move only in a search and on a feed, so they share one
+  // clock gate.
   logic record_clk;
 
   clock_gate u_record_gate (
@@ -35,29 +35,15 @@ module feed (
     if (!rst_n) begin
       recorded     <= '0;
       ratio_before <= 5'd16;
+      for (int i = 0; i < 8; i++) sums[i] <= '0;
     end else begin
-      if (points_clear)     recorded <= '0;
-      else if (point_write) recorded <= {1'b0, point_index} + 4'd1;
+      if (points_clear) recorded <= '0;
+      else if (point_write) begin
+        sums[point_index] <= point_sum;
+        recorded          <= {1'b0, point_index} + 4'd1;
+      end
       if (fed || points_clear) ratio_before <= ratio;
     end
-  end
-
-  for (genvar i = 0; i < 8; i++) begin : g_point
-    logic       point_clk;
-    logic [7:0] sum;
-
-    clock_gate u_point_gate (
-      .clk       (clk),
-      .rst_n     (rst_n),
-      .enable    (point_write && !points_clear && point_index == 3'(i)),
-      .gated_clk (point_clk)
-    );
-
-    always_ff @(posedge point_clk or negedge rst_n)
-      if (!rst_n) sum <= '0;
-      else        sum <= point_sum;
-
-    assign sums[i] = sum;
   end
 
   // BRACKET

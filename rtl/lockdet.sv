@@ -228,13 +228,31 @@ module lockdet (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       position_write <= '0;
-      filled         <= '0;
       count_last     <= '0;
+    end else if (!restart && update) begin
+      count_last     <= count;
+      position_write <= position_write + 5'd1;
+    end
+  end
+
+  // filled stays at 40 in lock, so it takes the clock only when it moves.
+  logic filled_clk, filled_active;
+
+  assign filled_active = (restart && filled != '0) || (update && (history_clear || disarm || filled != 6'd40));
+
+  clock_gate u_filled_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (filled_active),
+    .gated_clk (filled_clk)
+  );
+
+  always_ff @(posedge filled_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      filled <= '0;
     end else if (restart) begin
       filled <= '0;
     end else if (update) begin
-      count_last     <= count;
-      position_write <= position_write + 5'd1;
       if (history_clear)        filled <= 6'd1;
       else if (filled != 6'd40) filled <= filled + 6'd1;
       if (disarm) filled <= '0;

@@ -252,21 +252,88 @@ module pi (
   end
 
   // FILTER STATE
-  // Each group takes the clock only on the steps that write it. Kp is kept only when it
+  // The new state is formed first, and each group takes the clock only when its value changes.
+  // In lock most updates see e' = 0 and leave the filter where it was. Kp is kept only when it
   // changes, and the state saved for a refire only on a droop's first freeze.
-  logic filter_clk, kp_clk, saved_clk;
+  logic signed [7:0] e_new;
+  logic [23:0]       integrator_new;
+  logic [7:0]        code_new;
+  logic              narrow_new, quiet_new, relief_new;
+
+  always_comb begin
+    e_new          = e;
+    integrator_new = integrator;
+    code_new       = code;
+    narrow_new     = narrow_last;
+    quiet_new      = quiet_last;
+    relief_new     = relief_last;
+    if (load) begin
+      e_new          = '0;
+      integrator_new = {preset, 16'h0000};
+      code_new       = preset;
+      narrow_new     = narrow;
+      quiet_new      = quiet;
+      relief_new     = 1'b0;
+    end else if (set_code) begin
+      integrator_new = {set_value, 16'h0000};
+      code_new       = set_value;
+    end else if (clear) begin
+      // A clear of e moves Kp e into the integrator, so the loop resumes at the code it held
+      // over the pause. Dropping Kp e instead stepped the code by up to two codes, most of them slow.
+      e_new          = '0;
+      integrator_new = code_integrator;
+      narrow_new     = narrow;
+      quiet_new      = quiet;
+      relief_new     = pause_quiet;
+    end else if (update) begin
+      if (freeze_start || surge_restore) begin
+        e_new          = '0;
+        integrator_new = {restore_value, 12'h000};
+        code_new       = restore_rounded[8] ? 8'd255 : restore_rounded[7:0];
+      end else if (freeze_hold) begin
+        e_new = '0;
+      end else if (phase_drop) begin
+        e_new          = '0;
+        integrator_new = code_integrator;
+        code_new       = code_next;
+        narrow_new     = narrow;
+        quiet_new      = quiet;
+        relief_new     = relief;
+      end else begin
+        e_new          = e_next;
+        integrator_new = integrator_next;
+        code_new       = code_next;
+        narrow_new     = narrow;
+        quiet_new      = quiet;
+        relief_new     = relief;
+      end
+    end
+  end
+
+  logic filter_clk, code_clk, kp_clk, saved_clk;
+  logic filter_change, code_change;
   logic filter_step;                       // update that takes a new gear and Kp
   logic kp_write, save;
 
-  assign filter_step = update && !freeze_start && !surge_restore && !freeze_hold;
-  assign kp_write    = load || (!set_code && (clear || filter_step));
-  assign save        = !load && !set_code && !clear && update && freeze_start && !refire;
+  assign filter_change = (e_new != e) || (integrator_new != integrator);
+  assign code_change   = (code_new != code) || (narrow_new != narrow_last) || (quiet_new != quiet_last)
+                      || (relief_new != relief_last);
+  assign filter_step   = update && !freeze_start && !surge_restore && !freeze_hold;
+  assign kp_write      = load || (!set_code && (clear || filter_step));
+  assign save          = !load && !set_code && !clear && update && freeze_start && !refire;
 
   clock_gate u_filter_gate (
     .clk       (clk),
     .rst_n     (rst_n),
-    .enable    (load || set_code || clear || update),
+    .enable    (filter_change),
     .gated_clk (filter_clk)
+  );
+
+  clock_gate u_code_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (code_change),
+    .gated_clk (code_clk)
   );
 
   clock_gate u_kp_gate (
@@ -283,6 +350,30 @@ module pi (
     .gated_clk (saved_clk)
   );
 
+  always_ff @(posedge filter_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      e          <= '0;
+      integrator <= 24'hff_0000;
+    end else begin
+      e          <= e_new;
+      integrator <= integrator_new;
+    end
+  end
+
+  always_ff @(posedge code_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code        <= 8'd255;
+      narrow_last <= 1'b0;
+      quiet_last  <= 1'b0;
+      relief_last <= 1'b0;
+    end else begin
+      code        <= code_new;
+      narrow_last <= narrow_new;
+      quiet_last  <= quiet_new;
+      relief_last <= relief_new;
+    end
+  end
+
   always_ff @(posedge kp_clk or negedge rst_n)
     if (!rst_n) kp_last <= '0;
     else        kp_last <= kp_active;
@@ -290,57 +381,6 @@ module pi (
   always_ff @(posedge saved_clk or negedge rst_n)
     if (!rst_n) saved <= '0;
     else        saved <= restored;
-
-  always_ff @(posedge filter_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      e               <= '0;
-      integrator      <= 24'hff_0000;
-      code            <= 8'd255;
-      narrow_last     <= 1'b0;
-      quiet_last      <= 1'b0;
-      relief_last     <= 1'b0;
-    end else if (load) begin
-      e               <= '0;
-      integrator      <= {preset, 16'h0000};
-      code            <= preset;
-      narrow_last     <= narrow;
-      quiet_last      <= quiet;
-      relief_last     <= 1'b0;
-    end else if (set_code) begin
-      integrator <= {set_value, 16'h0000};
-      code       <= set_value;
-    end else if (clear) begin
-      // A clear of e moves Kp e into the integrator, so the loop resumes at the code it held
-      // over the pause. Dropping Kp e instead stepped the code by up to two codes, most of them slow.
-      e               <= '0;
-      integrator      <= code_integrator;
-      narrow_last     <= narrow;
-      quiet_last      <= quiet;
-      relief_last     <= pause_quiet;
-    end else if (update) begin
-      if (freeze_start || surge_restore) begin
-        e          <= '0;
-        integrator <= {restore_value, 12'h000};
-        code       <= restore_rounded[8] ? 8'd255 : restore_rounded[7:0];
-      end else if (freeze_hold) begin
-        e <= '0;
-      end else if (phase_drop) begin
-        e               <= '0;
-        integrator      <= code_integrator;
-        code            <= code_next;
-        narrow_last     <= narrow;
-        quiet_last      <= quiet;
-        relief_last     <= relief;
-      end else begin
-        e               <= e_next;
-        integrator      <= integrator_next;
-        code            <= code_next;
-        narrow_last     <= narrow;
-        quiet_last      <= quiet;
-        relief_last     <= relief;
-      end
-    end
-  end
 
   assign reciprocal      = quotient[20:0];
   assign integrator_high = integrator[23:8];

@@ -104,23 +104,34 @@ module regs
   end
 
   // READS
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      reg_rdata <= '0;
-    end else begin
-      case (reg_addr)
-        ADDR_ID:         reg_rdata <= VERSION;
-        ADDR_CTRL:       reg_rdata <= {5'b0, warm_request, mode};
-        ADDR_RATIO:      reg_rdata <= {3'b0, ratio};
-        ADDR_BAND:       reg_rdata <= {6'b0, band};
-        ADDR_CODE:       reg_rdata <= code;
-        ADDR_GAIN:       reg_rdata <= gain;
-        ADDR_STATUS:     reg_rdata <= {1'b0, range_flag, bad_ratio, droop_flag, cal_fail, lor_flag, lol_flag, lock};
-        ADDR_STATE:      reg_rdata <= {saved_kept, disarmed, freeze, narrow, state};
-        ADDR_FREEZE_MAX: reg_rdata <= freeze_max;
-        default:         reg_rdata <= 8'h00;
-      endcase
-    end
+  // The read data register takes the clock only when the value read changes.
+  logic [7:0] read_value;
+  logic       read_clk;
+
+  always_comb begin
+    case (reg_addr)
+      ADDR_ID:         read_value = VERSION;
+      ADDR_CTRL:       read_value = {5'b0, warm_request, mode};
+      ADDR_RATIO:      read_value = {3'b0, ratio};
+      ADDR_BAND:       read_value = {6'b0, band};
+      ADDR_CODE:       read_value = code;
+      ADDR_GAIN:       read_value = gain;
+      ADDR_STATUS:     read_value = {1'b0, range_flag, bad_ratio, droop_flag, cal_fail, lor_flag, lol_flag, lock};
+      ADDR_STATE:      read_value = {saved_kept, disarmed, freeze, narrow, state};
+      ADDR_FREEZE_MAX: read_value = freeze_max;
+      default:         read_value = 8'h00;
+    endcase
   end
+
+  clock_gate u_read_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (read_value != reg_rdata),
+    .gated_clk (read_clk)
+  );
+
+  always_ff @(posedge read_clk or negedge rst_n)
+    if (!rst_n) reg_rdata <= '0;
+    else        reg_rdata <= read_value;
 
 endmodule
