@@ -15,6 +15,7 @@ code and runs the start-up sequence and the modes. It is synthesisable SystemVer
 | regs | Register port, sticky flags |
 | seq | Sequencer with the band, DAC and gain searches, warm start, modes, relock and the ring controls (sel_req, start, cnt_rst) |
 | aclk_logic | Top level with a reset synchronizer (asynchronous assert, release after two ref_clk edges) |
+| clock_gate | Latch-based clock gate, the kit's sky130_fd_sc_hd__dlclkp_1 in synthesis |
 
 aclk_logic has one parameter, BIAS_CYCLES, the length of the BIAS state in reference cycles.
 The product value is 32. Transistor benches that start the bias at its DC operating point may
@@ -289,9 +290,11 @@ retimed like lor.
   ring edges at N = 8, 12 and 13). It then stands at the return edge, so the sequencer sees it
   before the gap's count is used. A gap of one edge can end before the flag, and its count of
   2 N reads implausible at every ratio.
-- N reaches the ring side through two flops. It changes only on a RATIO write, which leaves
-  ACQUIRE and LOCKED for at least three cycles, and the sequencer reads stale in those states
-  only.
+- N reaches the ring side without retiming flops. It changes only on a RATIO write, which
+  leaves ACQUIRE and LOCKED for at least three cycles, and the sequencer reads stale in those
+  states only, after stale_ring has passed through its two ref_clk flops. Two g[0]-clocked
+  flops used to retime N, but they ran at N / 4 edges a reference cycle for a value that moves
+  only on a write, so they were removed (section on size and power).
 
 In lock, a stale or an implausible count is dropped with the filter and the lock state held, so
 the loop neither uses the count nor restarts the wide gear. Through DISCARD, as before, the wide
@@ -478,8 +481,8 @@ count, or not at all, and the loop pays it back itself.
 ### Histories
 
 The freeze needs e over the last W updates and the integrator about W updates back. We keep
-both small and write each entry only on the updates that need it, so the flow can gate their
-clocks:
+both small and write each entry only on the updates that need it, each behind its own clock
+gate (section on size and power):
 
 - lockdet keeps the last 16 values of e in a ring, one 4-bit entry written an update. They give
   the 16-cycle count of the gear rule as 16 N - (e_k - e_k-16), so no count history is kept,
@@ -560,6 +563,143 @@ histories reach. At N = 8 the 32-cycle window is longer than the narrow gear's t
 about 26 cycles, so the loop absorbs more of a sag before e has risen by 3. A 1.5 % sag was tracked there
 and gave 1.36 % (listed miss sag_1p5pct_n8), against 0.97 % for 1.1 % at N = 12. A sag that ramps in over 64 cycles raises e so slowly that no rate trigger sees it, and
 the loop tracks it to any depth, which is what the loop is for when the cause is a drift.
+
+## Size and power
+
+The logic must stay within 0.5 mW at tt, as measured by the flow on the routed design, so that
+the IP with its analog blocks keeps to 1.5 mW. At 50 MHz the clock pins of the
+registers take most of it, so we clock a register only when it can change. Every group of
+registers that sits idle in lock has its own clock gate, `clock_gate`, which is the kit's
+sky130_fd_sc_hd__dlclkp_1 in synthesis (`SYNTHESIS` defined, as Yosys does) and a latch on the
+low phase with an AND in simulation. Each enable covers every edge on which the group's
+registers could change, so the gated logic steps exactly as the ungated logic did.
+
+| Module | Gate | Registers | Enable |
+|---|---|---|---|
+| pi | divide | divider, held quotient, gains_ready | a division starts or runs, or its products are due |
+| pi | filter | e, integrator | e or the integrator changes on this edge |
+| pi | code | code and the gear flags of the last step | one of them changes |
+| pi | kp | Kp of the last step | a filter step with a Kp other than the kept one |
+| pi | saved | integrator kept by a droop's first freeze | that freeze |
+| pi | slot 0 to 4 | one integrator slot each | the update that writes the slot |
+| lockdet | entry 0 to 15 | one 4-bit error entry each | the update that writes the entry |
+| lockdet | blocks | block minima | every fourth update |
+| lockdet | filled | history fill count | a restart with the count above 0, or an update that moves it (it stays at 40 in lock) |
+| lockdet | counters | freeze_count, gap | a restart with either above 0, or an update in a droop episode |
+| lockdet | since_lock | updates since the lock flag | a restart with the count above 0, or an update before it stops at 63 |
+| seq | search | search registers, floor, cal_fail | a search or warm start begins, or BAND, DAC, GAIN or LOST |
+| seq | blocks | gain blocks and sum | GAIN, or a trial load |
+| seq | state | state, band, step, sel_req, start, cnt_rst | the state, step or band moves |
+| seq | bias | BIAS counter | BIAS, or the counter above 0 |
+| seq | walk | walk after a feed or a loss | a loss from ACQUIRE or LOCKED, the exit to DISCARD from FEED or LOST, a walk, or an update before the lock flag |
+| feed | record | points, their count, the ratio before a feed | a point written, the points cleared, or FEED |
+| regs | write | RATIO, CTRL, BAND, CODE, GAIN, FREEZE_MAX | a register write, a GAIN from the search, or a warm start taken |
+| regs | read | read data | the value read changes |
+
+Every gate is open while the reference-domain reset is asserted. In silicon the reset holds the
+registers anyway, but Verilator starts every register at 0 with no reset edge, and the gated
+registers would otherwise keep 0 until their gate first opened (failure note on the gated
+registers' reset in Verilator).
+
+We also took out arithmetic and flops that did no work:
+
+- pi keeps the Kp of the last filter step in a register. It used to keep the quotient of that
+  step and form the Kp again from it, which took two more constant products of 18 by 21 bits.
+- The clear of e in DISCARD and LOST takes its integrator from the subtraction that forms the
+  code, with the integrator in place of the filter step's sum, instead of a subtraction and a
+  clamp of its own. The filter step and the clear never fall on the same edge.
+- refmon no longer retimes N through two flops clocked by g[0], which ran at N / 4 edges a
+  reference cycle (section on short gaps).
+
+The four gain products (wide and narrow Kp and Ki) stay combinational. They only change with
+GAIN, so in lock they cost area and no switching. One multiplier used in turn would need a cycle
+for each product after the division, and gains_ready would come later, which lengthens DISCARD
+after every gain search and moves every cold start's lock time. The two filter products are
+needed on the same update. The histories are already the freeze's own need (16 entries of e,
+five block minima, five integrator slots), so we left them.
+
+### Figures
+
+We mapped the logic with Yosys 0.69 (`read_slang` of the rtl sources with the kit's tt liberty
+read as cells, `synth -top aclk_logic`, `dfflibmap` and `abc` with
+sky130_fd_sc_hd__tt_025C_1v80, `flatten`, `stat` with that liberty). The review's count of 13836
+cells and 591 flops came from an earlier commit.
+
+| Logic | Cells | Flops | Clock gates | Area (um2) | Run |
+|---|---|---|---|---|---|
+| main at 7c7766e | 15037 | 658 | 0 | 109477 | logic5_synth_before |
+| Gated, shared (commit 4320743) | 13094 | 647 | 38 | 95898 | logic5_synth_final |
+
+Kept as a hierarchy, the cells of each module are:
+
+| Module | 7c7766e | 4320743 |
+|---|---|---|
+| pi | 8945 | 7037 |
+| lockdet | 2261 | 2051 |
+| feed | 1721 | 1712 |
+| seq | 1500 | 1525 |
+| regs | 174 | 189 |
+| refmon | 80 | 73 |
+| sync2 | 38 | 40 |
+
+The two constant products of the kept quotient and the clear's own subtraction were most of
+the 1900 cells that pi lost. The
+comparisons behind the filter, code and read enables and the write multiplexers of feed's
+shared gate added back about 380 cells.
+
+A hand testbench (Icarus, RTL, not kept) counted the edges of every gated clock over 4000 locked
+cycles after a warm start on the behavioural ring with 0.3 % of noise, with the flops behind
+each gate taken from the mapped netlist. Of the 647 flops, 59 are clocked by ref_clk on every
+edge, 15 by g[0] (N / 4 edges a reference cycle) and 573 through the gates.
+
+| N | Gated flops clocked a cycle | Gate openings a cycle | Filter gate open |
+|---|---|---|---|
+| 16 | 19.9 | 1.78 | 23 % of edges |
+| 12 | 17.9 | 1.66 | 20 % |
+| 8 | 17.1 | 1.61 | 19 % |
+
+With noise at N = 16 the error entries take 4 of the 19.9, the block minima 5, the integrator
+slots 3, e and the integrator 7.4 and the code 0.5. Without noise the gated flops took 18.8
+clocks a cycle.
+
+From these counts and the tt liberty we estimate the power of the clock pins alone. A flop's
+clock pin takes 0.046 pJ a cycle (0.040 pJ of internal energy and 1.8 fF at 1.8 V) and a gate's
+0.039 pJ, with about 0.02 pJ more on a cycle on which it opens. This is an estimate, and it
+leaves out the clock tree's buffers and wires, the switching of the logic and the leakage
+(36 nW for the whole netlist in the liberty).
+
+| Clock pins at tt | main at 7c7766e | 4320743 |
+|---|---|---|
+| ref_clk flops on every edge | 1.47 mW (633) | 0.14 mW (59) |
+| Gated flops | | 0.05 mW at N = 16 |
+| Clock gates | | 0.08 mW |
+| g[0] flops at N = 16 | 0.23 mW (25) | 0.14 mW (15) |
+| Total at N = 16 | 1.70 mW | 0.40 mW |
+| Total at N = 8 | 1.58 mW | 0.32 mW |
+
+The clock pins alone take 0.40 mW of the 0.5 mW at N = 16, so the routed figure will show
+whether the tree and the logic fit in the rest. The largest shares left are the 59 flops that
+must see every reference edge (retimer, loss monitor retimers, lock state, history pointers)
+and refmon's 15 flops on g[0], which run four times as often as ref_clk at N = 16.
+
+### Identity
+
+Clock gating and the changes above must not move a result, and none did. Before and after
+(logic of 7c7766e against 4320743):
+
+- `make -j2 test` printed the same result lines, with 600 checks and 0 failures on the
+  typed-in rings.
+- `logic_bench tables` on the tables of runs boost_model_tt, boost_model_ss_hot and
+  boost_model_ff_cold printed identical logs, with 0 failures at tt and ff_cold and the one
+  failure at ss_hot (ratio_across) listed in the pending items.
+- `aclk_model chords` and `aclk_model cases` on the same tables printed identical output.
+- `bench/freeze_cases.sh` printed the same 49 figures and `bench/reset_test.sh`
+  unknown_outputs = 0.
+- The four Icarus testbenches wrote identical logs, and `make loop-behavioural` (d_cosim)
+  wrote an identical logic trace, lock_cycles = 22 and ferr16_pct = 0.1169.
+
+All of these are model or behavioural runs of the RTL. No transistor bench was run with this
+logic, and no netlist was simulated.
 
 ## Verification
 
@@ -698,12 +838,12 @@ of the tests is held.
 
 In Icarus, rst_n starts unknown and falls at 1 ns in the testbenches, because refmon's flops
 clocked by g[0] see no clock during reset and an asynchronous reset acts only on an edge there.
+Verilator starts every register at 0 and gives no reset edge at all, so every clock gate is
+held open while the reset is asserted, and the gated registers take their reset values on the
+clock like the others.
 
-The flop counts of a generic Yosys synthesis are under Histories. The first round's logic gave
-13531 cells and 752 flops. In lock an update writes one 4-bit entry of the error ring, the block
-minima on one update in 4 and one integrator slot on one update in S, and the search,
-feed-forward and divider registers hold. That is our reading of the RTL, not a simulation of the
-netlist.
+The flop counts of a generic Yosys synthesis are under Histories, and the mapped counts and the
+clock gating under Size and power. The first round's logic gave 13531 cells and 752 flops.
 
 `make loop-behavioural` closes the same loop in ngspice through d_cosim (`bench/loop_behavioural.sp`).
 The ring is a B-source phase integrator with a sine output into an adc_bridge, the DAC is a
