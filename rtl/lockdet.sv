@@ -301,7 +301,78 @@ module lockdet (
   // last one is taken as the same droop: it restores the state saved by the first freeze, and
   // FREEZE_MAX counts every cycle from that first freeze. Without this a lasting step of 1 to
   // 3 % is frozen and restored over and over and never corrected.
-  always_ff @(posedge clk or negedge rst_n) begin
+  // The new lock state is formed first, and its flops take the clock only when it changes, which
+  // in a steady lock is seldom.
+  logic       lock_new, freeze_new, disarmed_new, saved_kept_new, episode_new;
+  logic [3:0] qualified_new;
+  logic       lock_state_change, lock_state_clk;
+
+  always_comb begin
+    lock_new       = lock;
+    qualified_new  = qualified;
+    freeze_new     = freeze;
+    disarmed_new   = disarmed;
+    saved_kept_new = saved_kept;
+    episode_new    = episode;
+    if (restart) begin
+      lock_new       = 1'b0;
+      qualified_new  = '0;
+      freeze_new     = 1'b0;
+      disarmed_new   = 1'b0;
+      saved_kept_new = 1'b0;
+      episode_new    = 1'b0;
+    end else if (update) begin
+      if (freeze_start) begin
+        freeze_new    = 1'b1;
+        qualified_new = '0;
+        episode_new   = 1'b1;
+      end else if (freeze) begin
+        qualified_new = '0;
+        if (!short_count) begin
+          freeze_new     = 1'b0;
+          saved_kept_new = 1'b0;
+        end else if (timeout) begin
+          // A droop this long is taken as a new supply level. The loop keeps its
+          // corrections and the freeze stays off until lock requalifies. The pre-droop
+          // state is kept and comes back when the supply does.
+          freeze_new     = 1'b0;
+          disarmed_new   = 1'b1;
+          saved_kept_new = 1'b1;
+          episode_new    = 1'b0;
+        end
+      end else if (surge_restore) begin
+        qualified_new  = '0;
+        disarmed_new   = 1'b0;
+        saved_kept_new = 1'b0;
+      end else begin
+        qualified_new = !qualifies ? 4'd0 : (qualified == 4'd8 || (lock_wait && qualified == 4'd7)) ? qualified : qualified + 4'd1;
+        if (settled) disarmed_new = 1'b0;
+        if (lol_event)                          lock_new = 1'b0;
+        else if ((!lock && lock_due) || gear_set) lock_new = 1'b1;
+        if (episode) begin
+          if (gap + 7'd1 >= {window, 1'b0}) begin
+            episode_new = 1'b0;
+          end else if (timeout) begin
+            disarmed_new   = 1'b1;
+            saved_kept_new = 1'b1;
+            episode_new    = 1'b0;
+          end
+        end
+      end
+    end
+  end
+
+  assign lock_state_change = {lock_new, qualified_new, freeze_new, disarmed_new, saved_kept_new, episode_new}
+                          != {lock, qualified, freeze, disarmed, saved_kept, episode};
+
+  clock_gate u_lock_state_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (lock_state_change),
+    .gated_clk (lock_state_clk)
+  );
+
+  always_ff @(posedge lock_state_clk or negedge rst_n) begin
     if (!rst_n) begin
       lock       <= 1'b0;
       qualified  <= '0;
@@ -309,51 +380,13 @@ module lockdet (
       disarmed   <= 1'b0;
       saved_kept <= 1'b0;
       episode    <= 1'b0;
-    end else if (restart) begin
-      lock       <= 1'b0;
-      qualified  <= '0;
-      freeze     <= 1'b0;
-      disarmed   <= 1'b0;
-      saved_kept <= 1'b0;
-      episode    <= 1'b0;
-    end else if (update) begin
-      if (freeze_start) begin
-        freeze    <= 1'b1;
-        qualified <= '0;
-        episode   <= 1'b1;
-      end else if (freeze) begin
-        qualified <= '0;
-        if (!short_count) begin
-          freeze     <= 1'b0;
-          saved_kept <= 1'b0;
-        end else if (timeout) begin
-          // A droop this long is taken as a new supply level. The loop keeps its
-          // corrections and the freeze stays off until lock requalifies. The pre-droop
-          // state is kept and comes back when the supply does.
-          freeze     <= 1'b0;
-          disarmed   <= 1'b1;
-          saved_kept <= 1'b1;
-          episode    <= 1'b0;
-        end
-      end else if (surge_restore) begin
-        qualified  <= '0;
-        disarmed   <= 1'b0;
-        saved_kept <= 1'b0;
-      end else begin
-        qualified <= !qualifies ? 4'd0 : (qualified == 4'd8 || (lock_wait && qualified == 4'd7)) ? qualified : qualified + 4'd1;
-        if (settled) disarmed <= 1'b0;
-        if (lol_event)                          lock <= 1'b0;
-        else if ((!lock && lock_due) || gear_set) lock <= 1'b1;
-        if (episode) begin
-          if (gap + 7'd1 >= {window, 1'b0}) begin
-            episode <= 1'b0;
-          end else if (timeout) begin
-            disarmed   <= 1'b1;
-            saved_kept <= 1'b1;
-            episode    <= 1'b0;
-          end
-        end
-      end
+    end else begin
+      lock       <= lock_new;
+      qualified  <= qualified_new;
+      freeze     <= freeze_new;
+      disarmed   <= disarmed_new;
+      saved_kept <= saved_kept_new;
+      episode    <= episode_new;
     end
   end
 

@@ -86,8 +86,26 @@ module regs
   end
 
   // STICKY FLAGS
-  // An event on the same edge as a clear wins, so no event is lost.
-  always_ff @(posedge clk or negedge rst_n) begin
+  // An event on the same edge as a clear wins, so no event is lost. The flags' clock gate opens
+  // only when one of them changes.
+  logic [4:0] flags, flags_new;
+  logic       flags_clk;
+
+  assign flags     = {lor_flag, range_flag, lol_flag, droop_flag, bad_ratio};
+  assign flags_new = {lor         || (lor_flag   && !clear_flags),
+                      range_event || (range_flag && !clear_flags),
+                      lol_event   || (lol_flag   && !clear_flags),
+                      droop_event || (droop_flag && !clear_flags),
+                      (reg_we && (reg_addr == ADDR_RATIO) && !ratio_valid) || (bad_ratio && !clear_flags)};
+
+  clock_gate u_flags_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (flags_new != flags),
+    .gated_clk (flags_clk)
+  );
+
+  always_ff @(posedge flags_clk or negedge rst_n) begin
     if (!rst_n) begin
       lol_flag   <= 1'b0;
       droop_flag <= 1'b0;
@@ -95,11 +113,7 @@ module regs
       lor_flag   <= 1'b0;
       range_flag <= 1'b0;
     end else begin
-      lor_flag   <= lor         || (lor_flag   && !clear_flags);
-      range_flag <= range_event || (range_flag && !clear_flags);
-      lol_flag   <= lol_event   || (lol_flag   && !clear_flags);
-      droop_flag <= droop_event || (droop_flag && !clear_flags);
-      bad_ratio  <= (reg_we && (reg_addr == ADDR_RATIO) && !ratio_valid) || (bad_ratio && !clear_flags);
+      {lor_flag, range_flag, lol_flag, droop_flag, bad_ratio} <= flags_new;
     end
   end
 

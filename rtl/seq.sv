@@ -439,9 +439,9 @@ module seq
     if (!rst_n) bias_count <= '0;
     else        bias_count <= (state == S_BIAS) ? bias_count + 1'b1 : '0;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) discard_count <= 1'b0;
-    else        discard_count <= (state == S_DISCARD) && (state_next == S_DISCARD);
+  logic discard_count_new;
+
+  assign discard_count_new = (state == S_DISCARD) && (state_next == S_DISCARD);
 
   // SEARCH
   // The search registers move only in the searches, in LOST and on a search start or warm start.
@@ -606,10 +606,12 @@ module seq
   // A write in a state that cannot feed at once (hold, stopped, a warm start's ring steps, LOST,
   // DISCARD, FEED) is kept, and the exit from DISCARD goes through FEED while it is. Without it
   // the loop resumed from the old ratio's code in the wide gear, 8 % off after 12 to 11.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                                                ratio_pending <= 1'b0;
-    else if (search_start || warm_taken || state_next == S_FEED) ratio_pending <= 1'b0;
-    else if (ratio_write)                                      ratio_pending <= 1'b1;
+  logic ratio_pending_new;
+
+  always_comb begin
+    ratio_pending_new = ratio_pending;
+    if (search_start || warm_taken || state_next == S_FEED) ratio_pending_new = 1'b0;
+    else if (ratio_write)                                   ratio_pending_new = 1'b1;
   end
 
   // SHORT GAPS
@@ -621,19 +623,19 @@ module seq
   assign count_skip = ((state == S_ACQUIRE) || (state == S_LOCKED)) && (stale || implausible) && lock
                    && (skip_run != 2'd2) && (mode == MODE_RUN) && !lor && !ratio_write;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)          skip_run <= '0;
-    else if (count_skip) skip_run <= skip_run + 2'd1;
-    else                 skip_run <= '0;
-  end
+  logic [1:0] skip_run_new;
+
+  assign skip_run_new = count_skip ? skip_run + 2'd1 : 2'd0;
 
   // PLAUSIBILITY
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                                         suspect <= 1'b0;
-    else if (search_start || warm_taken)                suspect <= 1'b0;
+  logic suspect_new;
+
+  always_comb begin
+    suspect_new = suspect;
+    if (search_start || warm_taken)                     suspect_new = 1'b0;
     else if (state == S_ACQUIRE || state == S_LOCKED) begin
-      if ((implausible || stale) && !lor && !count_skip) suspect <= 1'b1;
-      else if (update)                                  suspect <= 1'b0;
+      if ((implausible || stale) && !lor && !count_skip) suspect_new = 1'b1;
+      else if (update)                                  suspect_new = 1'b0;
     end
   end
 
@@ -703,13 +705,44 @@ module seq
   // RETURN FROM A REFERENCE LOSS IN LOCK
   // After a loss that came in lock, pi answers the first count of e' either way with the narrow
   // Kp until the narrow Kp takes over in lock.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      pause_quiet <= 1'b0;
-    else if (state == S_LOST && state_next == S_DISCARD)
-      pause_quiet <= locked_at_loss;
+  logic pause_quiet_new;
+
+  always_comb begin
+    pause_quiet_new = pause_quiet;
+    if (state == S_LOST && state_next == S_DISCARD)
+      pause_quiet_new = locked_at_loss;
     else if (search_start || warm_taken || lol_event || !(state == S_DISCARD || state == S_ACQUIRE))
-      pause_quiet <= 1'b0;
+      pause_quiet_new = 1'b0;
+  end
+
+  // FLAGS
+  // The one- and two-bit flags above share a clock gate that opens only when one of them changes.
+  logic flags_change, flags_clk;
+
+  assign flags_change = {discard_count_new, ratio_pending_new, skip_run_new, suspect_new, pause_quiet_new}
+                     != {discard_count, ratio_pending, skip_run, suspect, pause_quiet};
+
+  clock_gate u_flags_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (flags_change),
+    .gated_clk (flags_clk)
+  );
+
+  always_ff @(posedge flags_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      discard_count <= 1'b0;
+      ratio_pending <= 1'b0;
+      skip_run      <= '0;
+      suspect       <= 1'b0;
+      pause_quiet   <= 1'b0;
+    end else begin
+      discard_count <= discard_count_new;
+      ratio_pending <= ratio_pending_new;
+      skip_run      <= skip_run_new;
+      suspect       <= suspect_new;
+      pause_quiet   <= pause_quiet_new;
+    end
   end
 
 endmodule
