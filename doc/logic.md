@@ -587,13 +587,16 @@ registers could change, so the gated logic steps exactly as the ungated logic di
 | lockdet | filled | history fill count | a restart with the count above 0, or an update that moves it (it stays at 40 in lock) |
 | lockdet | counters | freeze_count, gap | a restart with either above 0, or an update in a droop episode |
 | lockdet | since_lock | updates since the lock flag | a restart with the count above 0, or an update before it stops at 63 |
+| lockdet | lock state | lock, qualified, freeze, disarmed, saved_kept, episode | one of them changes |
 | seq | search | search registers, floor, cal_fail | a search or warm start begins, or BAND, DAC, GAIN or LOST |
 | seq | blocks | gain blocks and sum | GAIN, or a trial load |
 | seq | state | state, band, step, sel_req, start, cnt_rst | the state, step or band moves |
 | seq | bias | BIAS counter | BIAS, or the counter above 0 |
 | seq | walk | walk after a feed or a loss | a loss from ACQUIRE or LOCKED, the exit to DISCARD from FEED or LOST, a walk, or an update before the lock flag |
+| seq | flags | discard_count, ratio_pending, skip_run, suspect, pause_quiet | one of them changes |
 | feed | record | points, their count, the ratio before a feed | a point written, the points cleared, or FEED |
 | regs | write | RATIO, CTRL, BAND, CODE, GAIN, FREEZE_MAX | a register write, a GAIN from the search, or a warm start taken |
+| regs | flags | sticky flags | one of them changes |
 | regs | read | read data | the value read changes |
 
 Every gate is open while the reference-domain reset is asserted. In silicon the reset holds the
@@ -628,29 +631,29 @@ cells and 591 flops came from an earlier commit.
 | Logic | Cells | Flops | Clock gates | Area (um2) | Run |
 |---|---|---|---|---|---|
 | main at 7c7766e | 15037 | 658 | 0 | 109477 | logic5_synth_before |
-| Gated, shared (commit 4320743) | 13094 | 647 | 38 | 95898 | logic5_synth_final |
+| Gated, shared (commit c8817f3) | 12848 | 647 | 41 | 95498 | logic5_synth_final |
 
 Kept as a hierarchy, the cells of each module are:
 
-| Module | 7c7766e | 4320743 |
+| Module | 7c7766e | c8817f3 |
 |---|---|---|
 | pi | 8945 | 7037 |
-| lockdet | 2261 | 2051 |
+| lockdet | 2261 | 2078 |
 | feed | 1721 | 1712 |
-| seq | 1500 | 1525 |
-| regs | 174 | 189 |
-| refmon | 80 | 73 |
-| sync2 | 38 | 40 |
+| seq | 1500 | 1546 |
+| regs | 174 | 204 |
+| refmon | 80 | 68 |
+| sync2 | 38 | 41 |
 
 The two constant products of the kept quotient and the clear's own subtraction were most of
-the 1900 cells that pi lost. The
-comparisons behind the filter, code and read enables and the write multiplexers of feed's
-shared gate added back about 380 cells.
+the 1900 cells that pi lost. The comparisons behind the enables that open on a change, and the
+write multiplexers of feed's shared gate, added a few hundred cells back.
 
 A hand testbench (Icarus, RTL, not kept) counted the edges of every gated clock over 4000 locked
 cycles after a warm start on the behavioural ring with 0.3 % of noise, with the flops behind
-each gate taken from the mapped netlist. Of the 647 flops, 59 are clocked by ref_clk on every
-edge, 15 by g[0] (N / 4 edges a reference cycle) and 573 through the gates.
+each gate taken from the mapped netlist. Of the 647 flops, 39 are clocked by ref_clk on every
+edge, 15 by g[0] (N / 4 edges a reference cycle) and 593 through the gates. The gates of the
+lock state and of the flags did not open in these runs.
 
 | N | Gated flops clocked a cycle | Gate openings a cycle | Filter gate open |
 |---|---|---|---|
@@ -666,26 +669,28 @@ From these counts and the tt liberty we estimate the power of the clock pins alo
 clock pin takes 0.046 pJ a cycle (0.040 pJ of internal energy and 1.8 fF at 1.8 V) and a gate's
 0.039 pJ, with about 0.02 pJ more on a cycle on which it opens. This is an estimate, and it
 leaves out the clock tree's buffers and wires, the switching of the logic and the leakage
-(36 nW for the whole netlist in the liberty).
+(36 nW for the netlist of run logic5_synth_final, OpenSTA with the tt liberty).
 
-| Clock pins at tt | main at 7c7766e | 4320743 |
+| Clock pins at tt | main at 7c7766e | c8817f3 |
 |---|---|---|
-| ref_clk flops on every edge | 1.47 mW (633) | 0.14 mW (59) |
+| ref_clk flops on every edge | 1.47 mW (633) | 0.09 mW (39) |
 | Gated flops | | 0.05 mW at N = 16 |
-| Clock gates | | 0.08 mW |
+| Clock gates | | 0.08 mW (41) |
 | g[0] flops at N = 16 | 0.23 mW (25) | 0.14 mW (15) |
-| Total at N = 16 | 1.70 mW | 0.40 mW |
-| Total at N = 8 | 1.58 mW | 0.32 mW |
+| Total at N = 16 | 1.70 mW | 0.36 mW |
+| Total at N = 8 | 1.58 mW | 0.28 mW |
 
-The clock pins alone take 0.40 mW of the 0.5 mW at N = 16, so the routed figure will show
-whether the tree and the logic fit in the rest. The largest shares left are the 59 flops that
-must see every reference edge (retimer, loss monitor retimers, lock state, history pointers)
-and refmon's 15 flops on g[0], which run four times as often as ref_clk at N = 16.
+The clock pins alone take 0.36 mW of the 0.5 mW at N = 16, so the routed figure will show
+whether the tree and the logic fit in the rest. The largest share left is refmon's 15 flops on
+g[0], which run four times as often as ref_clk at N = 16. Then come the 39 flops that must see
+every reference edge (sync2's retimer, refmon's reference count and retimers, the reset
+synchronizer and lockdet's write pointer, last count and slot counters), and the gates' own
+clock pins.
 
 ### Identity
 
 Clock gating and the changes above must not move a result, and none did. Before and after
-(logic of 7c7766e against 4320743):
+(logic of 7c7766e against c8817f3):
 
 - `make -j2 test` printed the same result lines, with 600 checks and 0 failures on the
   typed-in rings.
