@@ -687,6 +687,12 @@ every reference edge (sync2's retimer, refmon's reference count and retimers, th
 synchronizer and lockdet's write pointer, last count and slot counters), and the gates' own
 clock pins.
 
+The enables of the filter and code gates end a comparison after the filter's own sum, so they
+lengthen its longest path. OpenSTA with the ss_100C_1v60 liberty put it at 67.1 ns before and
+71.0 ns after, ending at the filter gate (netlists of runs logic5_synth_before and
+logic5_synth_final, a 20 ns clock). Those netlists have no buffering or sizing, so only the
+difference means anything, and the flow's repaired figure decides.
+
 ### Identity
 
 Clock gating and the changes above must not move a result, and none did. Before and after
