@@ -38,6 +38,7 @@ module lockdet (
 
   logic [5:0] window_fine;
   logic [5:0] window;
+  logic       shared_clk;
 
   always_comb begin
     case (ratio)
@@ -235,19 +236,12 @@ module lockdet (
     end
   end
 
-  // filled stays at 40 in lock, so it takes the clock only when it moves.
-  logic filled_clk, filled_active;
+  // filled stays at 40 in lock, so it needs the clock only when it moves.
+  logic filled_active;
 
   assign filled_active = (restart && filled != '0) || (update && (history_clear || disarm || filled != 6'd40));
 
-  clock_gate u_filled_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (filled_active),
-    .gated_clk (filled_clk)
-  );
-
-  always_ff @(posedge filled_clk or negedge rst_n) begin
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       filled <= '0;
     end else if (restart) begin
@@ -301,11 +295,11 @@ module lockdet (
   // last one is taken as the same droop: it restores the state saved by the first freeze, and
   // FREEZE_MAX counts every cycle from that first freeze. Without this a lasting step of 1 to
   // 3 % is frozen and restored over and over and never corrected.
-  // The new lock state is formed first, and its flops take the clock only when it changes, which
+  // The new lock state is formed first, and its flops need the clock only when it changes, which
   // in a steady lock is seldom.
   logic       lock_new, freeze_new, disarmed_new, saved_kept_new, episode_new;
   logic [3:0] qualified_new;
-  logic       lock_state_change, lock_state_clk;
+  logic       lock_state_change;
 
   always_comb begin
     lock_new       = lock;
@@ -365,14 +359,7 @@ module lockdet (
   assign lock_state_change = {lock_new, qualified_new, freeze_new, disarmed_new, saved_kept_new, episode_new}
                           != {lock, qualified, freeze, disarmed, saved_kept, episode};
 
-  clock_gate u_lock_state_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (lock_state_change),
-    .gated_clk (lock_state_clk)
-  );
-
-  always_ff @(posedge lock_state_clk or negedge rst_n) begin
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       lock       <= 1'b0;
       qualified  <= '0;
@@ -392,8 +379,7 @@ module lockdet (
 
   // EPISODE COUNTERS
   // freeze_count and gap move only in a droop episode, and since_lock stops at 63, so both
-  // groups are clocked only while they can move. A restart clocks them only to clear them.
-  logic counters_clk, since_lock_clk;
+  // groups need the clock only while they can move, and a restart only to clear them.
   logic counters_active, since_lock_active;
 
   assign counters_active   = (restart && (freeze_count != '0 || gap != '0))
@@ -401,21 +387,7 @@ module lockdet (
   assign since_lock_active = (restart && since_lock != '0)
                           || (update && (!lock || gear_set || since_lock != 6'd63));
 
-  clock_gate u_counters_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (counters_active),
-    .gated_clk (counters_clk)
-  );
-
-  clock_gate u_since_lock_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (since_lock_active),
-    .gated_clk (since_lock_clk)
-  );
-
-  always_ff @(posedge counters_clk or negedge rst_n) begin
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       freeze_count <= '0;
       gap          <= '0;
@@ -439,7 +411,7 @@ module lockdet (
     end
   end
 
-  always_ff @(posedge since_lock_clk or negedge rst_n) begin
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       since_lock <= '0;
     end else if (restart) begin
@@ -449,5 +421,18 @@ module lockdet (
       else if (lock && since_lock != 6'd63) since_lock <= since_lock + 6'd1;
     end
   end
+
+  // SHARED CLOCK GATE
+  // The registers that sit idle in lock share one gate, open whenever any group of them can
+  // change. Each group holds its value on an edge that is not its own.
+  clock_gate u_shared_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (filled_active
+                || lock_state_change
+                || counters_active
+                || since_lock_active),
+    .gated_clk (shared_clk)
+  );
 
 endmodule

@@ -58,6 +58,7 @@ module pi (
   logic [24:0] quotient;
   logic        products_due;
   logic [20:0] reciprocal_used;          // quotient taken with the last products
+  logic        shared_clk;
 
   logic [8:0]  step_remainder;
   logic [24:0] step_quotient;
@@ -83,18 +84,12 @@ module pi (
   assign divisor = (gain_used < GAIN_MIN) ? GAIN_MIN : gain_used;
   assign {step_remainder, step_quotient} = divide_step(remainder, quotient, step == 3'd0, divisor);
 
-  logic divide_start, divide_clk;
+  logic divide_start, divide_active;
 
-  assign divide_start = !divide_busy && (!divide_valid || gain != gain_used);
+  assign divide_start  = !divide_busy && (!divide_valid || gain != gain_used);
+  assign divide_active = divide_start || divide_busy || products_due;
 
-  clock_gate u_divide_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (divide_start || divide_busy || products_due),
-    .gated_clk (divide_clk)
-  );
-
-  always_ff @(posedge divide_clk or negedge rst_n) begin
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       divide_busy     <= 1'b0;
       divide_valid    <= 1'b0;
@@ -310,16 +305,17 @@ module pi (
     end
   end
 
-  logic filter_clk, code_clk, kp_clk, saved_clk;
+  logic filter_clk, code_clk;
   logic filter_change, code_change;
   logic filter_step;                       // update that takes a new gear and Kp
-  logic kp_write, save;
+  logic kp_write, kp_change, save;
 
   assign filter_change = (e_new != e) || (integrator_new != integrator);
   assign code_change   = (code_new != code) || (narrow_new != narrow_last) || (quiet_new != quiet_last)
                       || (relief_new != relief_last);
   assign filter_step   = update && !freeze_start && !surge_restore && !freeze_hold;
   assign kp_write      = load || (!set_code && (clear || filter_step));
+  assign kp_change     = kp_write && kp_active != kp_last;
   assign save          = !load && !set_code && !clear && update && freeze_start && !refire;
 
   clock_gate u_filter_gate (
@@ -334,20 +330,6 @@ module pi (
     .rst_n     (rst_n),
     .enable    (code_change),
     .gated_clk (code_clk)
-  );
-
-  clock_gate u_kp_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (kp_write && kp_active != kp_last),
-    .gated_clk (kp_clk)
-  );
-
-  clock_gate u_saved_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (save),
-    .gated_clk (saved_clk)
   );
 
   always_ff @(posedge filter_clk or negedge rst_n) begin
@@ -374,15 +356,27 @@ module pi (
     end
   end
 
-  always_ff @(posedge kp_clk or negedge rst_n)
-    if (!rst_n) kp_last <= '0;
-    else        kp_last <= kp_active;
+  always_ff @(posedge shared_clk or negedge rst_n)
+    if (!rst_n)         kp_last <= '0;
+    else if (kp_change) kp_last <= kp_active;
 
-  always_ff @(posedge saved_clk or negedge rst_n)
-    if (!rst_n) saved <= '0;
-    else        saved <= restored;
+  always_ff @(posedge shared_clk or negedge rst_n)
+    if (!rst_n)    saved <= '0;
+    else if (save) saved <= restored;
 
   assign reciprocal      = quotient[20:0];
   assign integrator_high = integrator[23:8];
+
+  // SHARED CLOCK GATE
+  // The registers that sit idle in lock share one gate, open whenever any group of them can
+  // change. Each group holds its value on an edge that is not its own.
+  clock_gate u_shared_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (divide_active
+                || kp_change
+                || save),
+    .gated_clk (shared_clk)
+  );
 
 endmodule

@@ -41,22 +41,18 @@ module regs
   logic bad_ratio;
   logic clear_flags;
   logic ratio_valid;
+  logic shared_clk;
 
   assign ratio_valid = (reg_wdata >= 8'd8) && (reg_wdata <= 8'd16);
   assign ratio_write = reg_we && (reg_addr == ADDR_RATIO) && ratio_valid && (reg_wdata[4:0] != ratio);
   assign clear_flags = reg_we && (reg_addr == ADDR_CTRL) && reg_wdata[3];
 
   // WRITES
-  logic write_clk;
+  logic write_active;
 
-  clock_gate u_write_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (reg_we || gain_write || warm_taken),
-    .gated_clk (write_clk)
-  );
+  assign write_active = reg_we || gain_write || warm_taken;
 
-  always_ff @(posedge write_clk or negedge rst_n) begin
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       ratio        <= 5'd16;
       mode         <= MODE_RUN;
@@ -86,10 +82,10 @@ module regs
   end
 
   // STICKY FLAGS
-  // An event on the same edge as a clear wins, so no event is lost. The flags' clock gate opens
-  // only when one of them changes.
+  // An event on the same edge as a clear wins, so no event is lost. The flags need the clock only
+  // when one of them changes.
   logic [4:0] flags, flags_new;
-  logic       flags_clk;
+  logic       flags_change;
 
   assign flags     = {lor_flag, range_flag, lol_flag, droop_flag, bad_ratio};
   assign flags_new = {lor         || (lor_flag   && !clear_flags),
@@ -97,15 +93,9 @@ module regs
                       lol_event   || (lol_flag   && !clear_flags),
                       droop_event || (droop_flag && !clear_flags),
                       (reg_we && (reg_addr == ADDR_RATIO) && !ratio_valid) || (bad_ratio && !clear_flags)};
+  assign flags_change = flags_new != flags;
 
-  clock_gate u_flags_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (flags_new != flags),
-    .gated_clk (flags_clk)
-  );
-
-  always_ff @(posedge flags_clk or negedge rst_n) begin
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       lol_flag   <= 1'b0;
       droop_flag <= 1'b0;
@@ -118,9 +108,9 @@ module regs
   end
 
   // READS
-  // The read data register takes the clock only when the value read changes.
+  // The read data need the clock only when the value read changes.
   logic [7:0] read_value;
-  logic       read_clk;
+  logic       read_change;
 
   always_comb begin
     case (reg_addr)
@@ -137,15 +127,22 @@ module regs
     endcase
   end
 
-  clock_gate u_read_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (read_value != reg_rdata),
-    .gated_clk (read_clk)
-  );
+  assign read_change = read_value != reg_rdata;
 
-  always_ff @(posedge read_clk or negedge rst_n)
+  always_ff @(posedge shared_clk or negedge rst_n)
     if (!rst_n) reg_rdata <= '0;
     else        reg_rdata <= read_value;
+
+  // SHARED CLOCK GATE
+  // The registers that sit idle in lock share one gate, open whenever any group of them can
+  // change. Each group holds its value on an edge that is not its own.
+  clock_gate u_shared_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (write_active
+                || flags_change
+                || read_change),
+    .gated_clk (shared_clk)
+  );
 
 endmodule

@@ -53,6 +53,8 @@ module seq
 
   localparam int BIAS_WIDTH = $clog2(BIAS_CYCLES + 1);
 
+  logic shared_clk;
+
   // BAND STEPS
   localparam logic [1:0] STEP_STOP    = 2'd0;
   localparam logic [1:0] STEP_START   = 2'd1;
@@ -396,28 +398,15 @@ module seq
     endcase
   end
 
-  // The ring controls depend on the state, step and band alone, so their flops take the clock
-  // only when one of those moves.
-  logic state_clk, bias_clk;
-  logic bias_running;
+  // The ring controls depend on the state, step and band alone, so they need the clock only
+  // when one of those moves.
+  logic state_moves, bias_running;
+
+  assign state_moves  = (state_next != state) || (step_next != step) || (band_next != band);
 
   assign bias_running = (state == S_BIAS) || (bias_count != '0);
 
-  clock_gate u_state_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    ((state_next != state) || (step_next != step) || (band_next != band)),
-    .gated_clk (state_clk)
-  );
-
-  clock_gate u_bias_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (bias_running),
-    .gated_clk (bias_clk)
-  );
-
-  always_ff @(posedge state_clk or negedge rst_n) begin
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       state   <= S_RESET;
       band    <= 2'd0;
@@ -435,7 +424,7 @@ module seq
     end
   end
 
-  always_ff @(posedge bias_clk or negedge rst_n)
+  always_ff @(posedge shared_clk or negedge rst_n)
     if (!rst_n) bias_count <= '0;
     else        bias_count <= (state == S_BIAS) ? bias_count + 1'b1 : '0;
 
@@ -445,19 +434,12 @@ module seq
 
   // SEARCH
   // The search registers move only in the searches, in LOST and on a search start or warm start.
-  logic search_clk, search_active;
+  logic search_active;
 
   assign search_active = search_start || warm_taken || (state == S_BAND) || (state == S_DAC)
                       || (state == S_GAIN) || (state == S_LOST);
 
-  clock_gate u_search_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (search_active),
-    .gated_clk (search_clk)
-  );
-
-  always_ff @(posedge search_clk or negedge rst_n) begin
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       timer            <= '0;
       total            <= '0;
@@ -561,18 +543,11 @@ module seq
 
   // The last block of a count ends on the edge that loads the next trial or checks the result,
   // so its comparison is taken from block_jump directly.
-  logic blocks_clk, blocks_active;
+  logic blocks_active;
 
   assign blocks_active = (state == S_GAIN) || trial_load;
 
-  clock_gate u_blocks_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (blocks_active),
-    .gated_clk (blocks_clk)
-  );
-
-  always_ff @(posedge blocks_clk or negedge rst_n) begin
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       block_sum      <= '0;
       block_previous <= '0;
@@ -661,7 +636,7 @@ module seq
   logic [5:0] walk_updates;
   logic       walk_settled, walk_done;
   logic       locked_at_loss;
-  logic       walk_clk, walk_active;
+  logic       walk_active;
 
   assign walk_settled = update && (steady || ((count == ratio) && (at_ratio == SETTLED_UPDATES - 4'd1)));
   assign walk_done    = walk_settled || (update && walk_updates == 6'd63);
@@ -673,14 +648,7 @@ module seq
                     || ((state == S_FEED || state == S_LOST) && state_next == S_DISCARD)
                     || walk || (update && !lock);
 
-  clock_gate u_walk_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (walk_active),
-    .gated_clk (walk_clk)
-  );
-
-  always_ff @(posedge walk_clk or negedge rst_n) begin
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       walk           <= 1'b0;
       at_ratio       <= '0;
@@ -716,20 +684,14 @@ module seq
   end
 
   // FLAGS
-  // The one- and two-bit flags above share a clock gate that opens only when one of them changes.
-  logic flags_change, flags_clk;
+  // The one- and two-bit flags above are loaded with their new values and need the clock only
+  // when one of them changes.
+  logic flags_change;
 
   assign flags_change = {discard_count_new, ratio_pending_new, skip_run_new, suspect_new, pause_quiet_new}
                      != {discard_count, ratio_pending, skip_run, suspect, pause_quiet};
 
-  clock_gate u_flags_gate (
-    .clk       (clk),
-    .rst_n     (rst_n),
-    .enable    (flags_change),
-    .gated_clk (flags_clk)
-  );
-
-  always_ff @(posedge flags_clk or negedge rst_n) begin
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       discard_count <= 1'b0;
       ratio_pending <= 1'b0;
@@ -744,5 +706,20 @@ module seq
       pause_quiet   <= pause_quiet_new;
     end
   end
+
+  // SHARED CLOCK GATE
+  // The registers that sit idle in lock share one gate, open whenever any group of them can
+  // change. Each group holds its value on an edge that is not its own.
+  clock_gate u_shared_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (state_moves
+                || bias_running
+                || search_active
+                || blocks_active
+                || walk_active
+                || flags_change),
+    .gated_clk (shared_clk)
+  );
 
 endmodule
