@@ -568,36 +568,38 @@ the loop tracks it to any depth, which is what the loop is for when the cause is
 
 The logic must stay within 0.5 mW at tt, as measured by the flow on the routed design, so that
 the IP with its analog blocks keeps to 1.5 mW. At 50 MHz the clock pins of the
-registers take most of it, so we clock a register only when it can change. Every group of
-registers that sits idle in lock has its own clock gate, `clock_gate`, which is the kit's
-sky130_fd_sc_hd__dlclkp_1 in synthesis (`SYNTHESIS` defined, as Yosys does) and a latch on the
-low phase with an AND in simulation. Each enable covers every edge on which the group's
-registers could change, so the gated logic steps exactly as the ungated logic did.
+registers take most of it, so we clock a register only when it can change. The clock gate,
+`clock_gate`, is the kit's sky130_fd_sc_hd__dlclkp_1 in synthesis (`SYNTHESIS` defined, as
+Yosys does) and a latch on the low phase with an AND in simulation. The registers that move in
+lock have gates of their own. Those that sit idle in lock share one gate a module, which opens
+when any of their groups can change, and each group holds its value on an edge that is not its
+own. Each enable covers every edge on which its registers could change, so the gated logic
+steps exactly as the ungated logic did.
 
 | Module | Gate | Registers | Enable |
 |---|---|---|---|
-| pi | divide | divider, held quotient, gains_ready | a division starts or runs, or its products are due |
 | pi | filter | e, integrator | e or the integrator changes on this edge |
 | pi | code | code and the gear flags of the last step | one of them changes |
-| pi | kp | Kp of the last step | a filter step with a Kp other than the kept one |
-| pi | saved | integrator kept by a droop's first freeze | that freeze |
 | pi | slot 0 to 4 | one integrator slot each | the update that writes the slot |
+| pi | shared | divider, held quotient, gains_ready | a division starts or runs, or its products are due |
+| | | Kp of the last step | a filter step with a Kp other than the kept one |
+| | | integrator kept by a droop's first freeze | that freeze |
 | lockdet | entry 0 to 15 | one 4-bit error entry each | the update that writes the entry |
 | lockdet | blocks | block minima | every fourth update |
-| lockdet | filled | history fill count | a restart with the count above 0, or an update that moves it (it stays at 40 in lock) |
-| lockdet | counters | freeze_count, gap | a restart with either above 0, or an update in a droop episode |
-| lockdet | since_lock | updates since the lock flag | a restart with the count above 0, or an update before it stops at 63 |
-| lockdet | lock state | lock, qualified, freeze, disarmed, saved_kept, episode | one of them changes |
-| seq | search | search registers, floor, cal_fail | a search or warm start begins, or BAND, DAC, GAIN or LOST |
-| seq | blocks | gain blocks and sum | GAIN, or a trial load |
-| seq | state | state, band, step, sel_req, start, cnt_rst | the state, step or band moves |
-| seq | bias | BIAS counter | BIAS, or the counter above 0 |
-| seq | walk | walk after a feed or a loss | a loss from ACQUIRE or LOCKED, the exit to DISCARD from FEED or LOST, a walk, or an update before the lock flag |
-| seq | flags | discard_count, ratio_pending, skip_run, suspect, pause_quiet | one of them changes |
+| lockdet | shared | history fill count | a restart with the count above 0, or an update that moves it (it stays at 40 in lock) |
+| | | freeze_count, gap | a restart with either above 0, or an update in a droop episode |
+| | | updates since the lock flag | a restart with the count above 0, or an update before it stops at 63 |
+| | | lock, qualified, freeze, disarmed, saved_kept, episode | one of them changes |
+| seq | shared | search registers, floor, cal_fail | a search or warm start begins, or BAND, DAC, GAIN or LOST |
+| | | gain blocks and sum | GAIN, or a trial load |
+| | | state, band, step, sel_req, start, cnt_rst | the state, step or band moves |
+| | | BIAS counter | BIAS, or the counter above 0 |
+| | | walk after a feed or a loss | a loss from ACQUIRE or LOCKED, the exit to DISCARD from FEED or LOST, a walk, or an update before the lock flag |
+| | | discard_count, ratio_pending, skip_run, suspect, pause_quiet | one of them changes |
 | feed | record | points, their count, the ratio before a feed | a point written, the points cleared, or FEED |
-| regs | write | RATIO, CTRL, BAND, CODE, GAIN, FREEZE_MAX | a register write, a GAIN from the search, or a warm start taken |
-| regs | flags | sticky flags | one of them changes |
-| regs | read | read data | the value read changes |
+| regs | shared | RATIO, CTRL, BAND, CODE, GAIN, FREEZE_MAX | a register write, a GAIN from the search, or a warm start taken |
+| | | sticky flags | one of them changes |
+| | | read data | the value read changes |
 
 Every gate is open while the reference-domain reset is asserted. In silicon the reset holds the
 registers anyway, but Verilator starts every register at 0 with no reset edge, and the gated
@@ -631,29 +633,29 @@ cells and 591 flops came from an earlier commit.
 | Logic | Cells | Flops | Clock gates | Area (um2) | Run |
 |---|---|---|---|---|---|
 | main at 7c7766e | 15037 | 658 | 0 | 109477 | logic5_synth_before |
-| Gated, shared (commit c8817f3) | 12848 | 647 | 41 | 95498 | logic5_synth_final |
+| Gated, shared (commit 399c6c3) | 13009 | 647 | 29 | 96261 | logic5_synth_final |
 
 Kept as a hierarchy, the cells of each module are:
 
-| Module | 7c7766e | c8817f3 |
+| Module | 7c7766e | 399c6c3 |
 |---|---|---|
-| pi | 8945 | 7037 |
-| lockdet | 2261 | 2078 |
+| pi | 8945 | 7109 |
+| lockdet | 2261 | 2061 |
 | feed | 1721 | 1712 |
-| seq | 1500 | 1546 |
-| regs | 174 | 204 |
-| refmon | 80 | 68 |
+| seq | 1500 | 1509 |
+| regs | 174 | 201 |
+| refmon | 80 | 70 |
 | sync2 | 38 | 41 |
 
 The two constant products of the kept quotient and the clear's own subtraction were most of
-the 1900 cells that pi lost. The comparisons behind the enables that open on a change, and the
+the 1800 cells that pi lost. The comparisons behind the enables that open on a change, and the
 write multiplexers of feed's shared gate, added a few hundred cells back.
 
 A hand testbench (Icarus, RTL, not kept) counted the edges of every gated clock over 4000 locked
 cycles after a warm start on the behavioural ring with 0.3 % of noise, with the flops behind
 each gate taken from the mapped netlist. Of the 647 flops, 39 are clocked by ref_clk on every
-edge, 15 by g[0] (N / 4 edges a reference cycle) and 593 through the gates. The gates of the
-lock state and of the flags did not open in these runs.
+edge, 15 by g[0] (N / 4 edges a reference cycle) and 593 through the gates. The shared gates
+and feed's did not open in these runs.
 
 | N | Gated flops clocked a cycle | Gate openings a cycle | Filter gate open |
 |---|---|---|---|
@@ -671,16 +673,16 @@ clock pin takes 0.046 pJ a cycle (0.040 pJ of internal energy and 1.8 fF at 1.8 
 leaves out the clock tree's buffers and wires, the switching of the logic and the leakage
 (36 nW for the netlist of run logic5_synth_final, OpenSTA with the tt liberty).
 
-| Clock pins at tt | main at 7c7766e | c8817f3 |
+| Clock pins at tt | main at 7c7766e | 399c6c3 |
 |---|---|---|
 | ref_clk flops on every edge | 1.47 mW (633) | 0.09 mW (39) |
 | Gated flops | | 0.05 mW at N = 16 |
-| Clock gates | | 0.08 mW (41) |
+| Clock gates | | 0.06 mW (29) |
 | g[0] flops at N = 16 | 0.23 mW (25) | 0.14 mW (15) |
-| Total at N = 16 | 1.70 mW | 0.36 mW |
-| Total at N = 8 | 1.58 mW | 0.28 mW |
+| Total at N = 16 | 1.70 mW | 0.33 mW |
+| Total at N = 8 | 1.58 mW | 0.26 mW |
 
-The clock pins alone take 0.36 mW of the 0.5 mW at N = 16, so the routed figure will show
+The clock pins alone take 0.33 mW of the 0.5 mW at N = 16, so the routed figure will show
 whether the tree and the logic fit in the rest. The largest share left is refmon's 15 flops on
 g[0], which run four times as often as ref_clk at N = 16. Then come the 39 flops that must see
 every reference edge (sync2's retimer, refmon's reference count and retimers, the reset
@@ -689,14 +691,14 @@ clock pins.
 
 The enables of the filter and code gates end a comparison after the filter's own sum, so they
 lengthen its longest path. OpenSTA with the ss_100C_1v60 liberty put it at 67.1 ns before and
-71.0 ns after, ending at the filter gate (netlists of runs logic5_synth_before and
+73.8 ns after, ending at the filter gate (netlists of runs logic5_synth_before and
 logic5_synth_final, a 20 ns clock). Those netlists have no buffering or sizing, so only the
 difference means anything, and the flow's repaired figure decides.
 
 ### Identity
 
 Clock gating and the changes above must not move a result, and none did. Before and after
-(logic of 7c7766e against c8817f3):
+(logic of 7c7766e against 399c6c3):
 
 - `make -j2 test` printed the same result lines, with 600 checks and 0 failures on the
   typed-in rings.
