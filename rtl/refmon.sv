@@ -42,10 +42,10 @@ module refmon (
   // the plausible range (48 ring edges read 16 at N = 12). The stale flag is set once the
   // samples have stayed equal over ceil(1.5 N / 4) comparisons, which no window of 1.5 N ring
   // edges or less gives, and well before the return of every gap whose count would read
-  // plausible. ratio is used here without retiming flops, which ran at the ring's g[0] rate. It
-  // changes only in FEED or with the loop held, at least three reference edges before the
-  // sequencer reads stale again in ACQUIRE or LOCKED, and stale_ring goes through two ref_clk
-  // flops in any case.
+  // plausible. ratio is used here without retiming. It changes only in FEED or with the loop
+  // held, at least three reference edges before the sequencer reads stale again in ACQUIRE or
+  // LOCKED, and stale_ring goes through two ref_clk flops in any case. Retiming flops would run
+  // at the g[0] rate for a value that seldom moves.
   logic [3:0] stale_limit;
   logic       stale_ring;
 
