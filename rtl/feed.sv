@@ -20,7 +20,18 @@ module feed (
   logic [3:0] recorded;
   logic [4:0] ratio_before;              // ratio that the integrator was set up for
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // The points and the bookkeeping move only in a search and on a feed, so they share one
+  // clock gate.
+  logic record_clk;
+
+  clock_gate u_record_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (points_clear || point_write || fed),
+    .gated_clk (record_clk)
+  );
+
+  always_ff @(posedge record_clk or negedge rst_n) begin
     if (!rst_n) begin
       recorded     <= '0;
       ratio_before <= 5'd16;

@@ -38,6 +38,7 @@ module lockdet (
 
   logic [5:0] window_fine;
   logic [5:0] window;
+  logic       shared_clk;
 
   always_comb begin
     case (ratio)
@@ -216,31 +217,75 @@ module lockdet (
   assign go_narrow     = update && lock && !narrow && !lol_event && !surge_restore && narrow_ready;
   assign lock_due      = qualifies && (qualified == 4'd7) && !lock_wait;
 
+  // A freeze, a restore or a phase drop clears e, so the history starts again from 0.
+  logic       history_write, history_clear;
+  logic [3:0] e_written;
+  logic       blocks_clk;
+
+  assign history_write = update && !restart;
+  assign history_clear = freeze_start || freeze || surge_restore || phase_drop;
+  assign e_written     = history_clear ? E_ZERO : e_stored;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       position_write <= '0;
-      filled         <= '0;
       count_last     <= '0;
-      for (int j = 0; j < 16; j++) e_history[j] <= E_ZERO;
-      for (int k = 0; k < 5; k++) block_low[k] <= E_ZERO;
+    end else if (!restart && update) begin
+      count_last     <= count;
+      position_write <= position_write + 5'd1;
+    end
+  end
+
+  // filled stays at 40 in lock, so it needs the clock only when it moves.
+  logic filled_active;
+
+  assign filled_active = (restart && filled != '0) || (update && (history_clear || disarm || filled != 6'd40));
+
+  always_ff @(posedge shared_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      filled <= '0;
     end else if (restart) begin
       filled <= '0;
     end else if (update) begin
-      count_last     <= count;
-      position_write <= position_write + 5'd1;
-      // A freeze, a restore or a phase drop clears e, so the history starts again from 0.
-      if (freeze_start || freeze || surge_restore || phase_drop) begin
-        e_history[position_write[3:0]] <= E_ZERO;
-        filled                         <= 6'd1;
-      end else begin
-        e_history[position_write[3:0]] <= e_stored;
-        if (filled != 6'd40) filled <= filled + 6'd1;
-      end
-      if (position_write[1:0] == 2'd0) begin
-        block_low[0] <= leaving_low;
-        for (int k = 1; k < 5; k++) block_low[k] <= block_low[k - 1];
-      end
+      if (history_clear)        filled <= 6'd1;
+      else if (filled != 6'd40) filled <= filled + 6'd1;
       if (disarm) filled <= '0;
+    end
+  end
+
+  // Every entry and the block minima have their own clock gate, open only on the update
+  // that writes them.
+  for (genvar j = 0; j < 16; j++) begin : g_entry
+    logic       entry_clk;
+    logic [3:0] entry;
+
+    clock_gate u_entry_gate (
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .enable    (history_write && position_write[3:0] == 4'(j)),
+      .gated_clk (entry_clk)
+    );
+
+    always_ff @(posedge entry_clk or negedge rst_n)
+      if (!rst_n) entry <= E_ZERO;
+      else        entry <= e_written;
+
+    assign e_history[j] = entry;
+  end
+
+  clock_gate u_blocks_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (history_write && position_write[1:0] == 2'd0),
+    .gated_clk (blocks_clk)
+  );
+
+  always_ff @(posedge blocks_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int k = 0; k < 5; k++) block_low[k] <= E_ZERO;
+    end else begin
+      block_low[0] <= leaving_low;
+      for (int k = 1; k < 5; k++) block_low[k] <= block_low[k - 1];
     end
   end
 
@@ -250,80 +295,144 @@ module lockdet (
   // last one is taken as the same droop: it restores the state saved by the first freeze, and
   // FREEZE_MAX counts every cycle from that first freeze. Without this a lasting step of 1 to
   // 3 % is frozen and restored over and over and never corrected.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      lock         <= 1'b0;
-      qualified    <= '0;
-      since_lock   <= '0;
-      freeze       <= 1'b0;
-      freeze_count <= '0;
-      disarmed     <= 1'b0;
-      saved_kept   <= 1'b0;
-      episode      <= 1'b0;
-      gap          <= '0;
-    end else if (restart) begin
-      lock         <= 1'b0;
-      qualified    <= '0;
-      since_lock   <= '0;
-      freeze       <= 1'b0;
-      freeze_count <= '0;
-      disarmed     <= 1'b0;
-      saved_kept   <= 1'b0;
-      episode      <= 1'b0;
-      gap          <= '0;
+  // The new lock state is formed first, and its flops need the clock only when it changes, which
+  // in a steady lock is seldom.
+  logic       lock_new, freeze_new, disarmed_new, saved_kept_new, episode_new;
+  logic [3:0] qualified_new;
+  logic       lock_state_change;
+
+  always_comb begin
+    lock_new       = lock;
+    qualified_new  = qualified;
+    freeze_new     = freeze;
+    disarmed_new   = disarmed;
+    saved_kept_new = saved_kept;
+    episode_new    = episode;
+    if (restart) begin
+      lock_new       = 1'b0;
+      qualified_new  = '0;
+      freeze_new     = 1'b0;
+      disarmed_new   = 1'b0;
+      saved_kept_new = 1'b0;
+      episode_new    = 1'b0;
     end else if (update) begin
       if (freeze_start) begin
-        freeze       <= 1'b1;
-        freeze_count <= episode ? freeze_count + 8'd1 : 8'd0;
-        qualified    <= '0;
-        episode      <= 1'b1;
+        freeze_new    = 1'b1;
+        qualified_new = '0;
+        episode_new   = 1'b1;
       end else if (freeze) begin
-        qualified <= '0;
+        qualified_new = '0;
         if (!short_count) begin
-          freeze       <= 1'b0;
-          saved_kept   <= 1'b0;
-          gap          <= '0;
-          freeze_count <= freeze_count + 8'd1;
+          freeze_new     = 1'b0;
+          saved_kept_new = 1'b0;
         end else if (timeout) begin
           // A droop this long is taken as a new supply level. The loop keeps its
           // corrections and the freeze stays off until lock requalifies. The pre-droop
           // state is kept and comes back when the supply does.
-          freeze     <= 1'b0;
-          disarmed   <= 1'b1;
-          saved_kept <= 1'b1;
-          episode    <= 1'b0;
-        end else begin
-          freeze_count <= freeze_count + 8'd1;
+          freeze_new     = 1'b0;
+          disarmed_new   = 1'b1;
+          saved_kept_new = 1'b1;
+          episode_new    = 1'b0;
         end
       end else if (surge_restore) begin
-        qualified  <= '0;
-        disarmed   <= 1'b0;
-        saved_kept <= 1'b0;
+        qualified_new  = '0;
+        disarmed_new   = 1'b0;
+        saved_kept_new = 1'b0;
       end else begin
-        qualified <= !qualifies ? 4'd0 : (qualified == 4'd8 || (lock_wait && qualified == 4'd7)) ? qualified : qualified + 4'd1;
-        if (settled) disarmed <= 1'b0;
-        if (lol_event) begin
-          lock <= 1'b0;
-        end else if ((!lock && lock_due) || gear_set) begin
-          lock       <= 1'b1;
-          since_lock <= '0;
-        end else if (lock && since_lock != 6'd63) begin
-          since_lock <= since_lock + 6'd1;
-        end
+        qualified_new = !qualifies ? 4'd0 : (qualified == 4'd8 || (lock_wait && qualified == 4'd7)) ? qualified : qualified + 4'd1;
+        if (settled) disarmed_new = 1'b0;
+        if (lol_event)                          lock_new = 1'b0;
+        else if ((!lock && lock_due) || gear_set) lock_new = 1'b1;
         if (episode) begin
           if (gap + 7'd1 >= {window, 1'b0}) begin
-            episode <= 1'b0;
+            episode_new = 1'b0;
           end else if (timeout) begin
-            disarmed   <= 1'b1;
-            saved_kept <= 1'b1;
-            episode    <= 1'b0;
-          end else begin
-            gap          <= gap + 7'd1;
-            freeze_count <= freeze_count + 8'd1;
+            disarmed_new   = 1'b1;
+            saved_kept_new = 1'b1;
+            episode_new    = 1'b0;
           end
         end
       end
     end
   end
+
+  assign lock_state_change = {lock_new, qualified_new, freeze_new, disarmed_new, saved_kept_new, episode_new}
+                          != {lock, qualified, freeze, disarmed, saved_kept, episode};
+
+  always_ff @(posedge shared_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      lock       <= 1'b0;
+      qualified  <= '0;
+      freeze     <= 1'b0;
+      disarmed   <= 1'b0;
+      saved_kept <= 1'b0;
+      episode    <= 1'b0;
+    end else begin
+      lock       <= lock_new;
+      qualified  <= qualified_new;
+      freeze     <= freeze_new;
+      disarmed   <= disarmed_new;
+      saved_kept <= saved_kept_new;
+      episode    <= episode_new;
+    end
+  end
+
+  // EPISODE COUNTERS
+  // freeze_count and gap move only in a droop episode, and since_lock stops at 63, so both
+  // groups need the clock only while they can move, and a restart only to clear them.
+  logic counters_active, since_lock_active;
+
+  assign counters_active   = (restart && (freeze_count != '0 || gap != '0))
+                          || (update && (freeze_start || freeze || episode));
+  assign since_lock_active = (restart && since_lock != '0)
+                          || (update && (!lock || gear_set || since_lock != 6'd63));
+
+  always_ff @(posedge shared_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      freeze_count <= '0;
+      gap          <= '0;
+    end else if (restart) begin
+      freeze_count <= '0;
+      gap          <= '0;
+    end else if (update) begin
+      if (freeze_start) begin
+        freeze_count <= episode ? freeze_count + 8'd1 : 8'd0;
+      end else if (freeze) begin
+        if (!short_count) begin
+          gap          <= '0;
+          freeze_count <= freeze_count + 8'd1;
+        end else if (!timeout) begin
+          freeze_count <= freeze_count + 8'd1;
+        end
+      end else if (!surge_restore && episode && gap + 7'd1 < {window, 1'b0} && !timeout) begin
+        gap          <= gap + 7'd1;
+        freeze_count <= freeze_count + 8'd1;
+      end
+    end
+  end
+
+  always_ff @(posedge shared_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      since_lock <= '0;
+    end else if (restart) begin
+      since_lock <= '0;
+    end else if (update && !freeze_start && !freeze && !surge_restore && !lol_event) begin
+      if ((!lock && lock_due) || gear_set)  since_lock <= '0;
+      else if (lock && since_lock != 6'd63) since_lock <= since_lock + 6'd1;
+    end
+  end
+
+  // SHARED CLOCK GATE
+  // The registers that sit idle in lock share one gate, open whenever any group of them can
+  // change. Each group holds its value on an edge that is not its own.
+  clock_gate u_shared_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (filled_active
+                || lock_state_change
+                || counters_active
+                || since_lock_active),
+    .gated_clk (shared_clk)
+  );
 
 endmodule

@@ -58,6 +58,7 @@ module pi (
   logic [24:0] quotient;
   logic        products_due;
   logic [20:0] reciprocal_used;          // quotient taken with the last products
+  logic        shared_clk;
 
   logic [8:0]  step_remainder;
   logic [24:0] step_quotient;
@@ -83,7 +84,12 @@ module pi (
   assign divisor = (gain_used < GAIN_MIN) ? GAIN_MIN : gain_used;
   assign {step_remainder, step_quotient} = divide_step(remainder, quotient, step == 3'd0, divisor);
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  logic divide_start, divide_active;
+
+  assign divide_start  = !divide_busy && (!divide_valid || gain != gain_used);
+  assign divide_active = divide_start || divide_busy || products_due;
+
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       divide_busy     <= 1'b0;
       divide_valid    <= 1'b0;
@@ -94,7 +100,7 @@ module pi (
       products_due    <= 1'b0;
       reciprocal_used <= '0;
       gains_ready     <= 1'b0;
-    end else if (!divide_busy && (!divide_valid || gain != gain_used)) begin
+    end else if (divide_start) begin
       divide_busy  <= 1'b1;
       divide_valid <= 1'b1;
       gain_used    <= gain;
@@ -144,14 +150,13 @@ module pi (
   // of e into 0.14 / N of the frequency, 1.75 % at N = 8. The change waits for e' = 0, so it
   // moves nothing. When Kp changes (gear, this step or GAIN), the integrator takes the step in
   // Kp e on that update instead of its Ki e term, so the code stays put.
-  logic [20:0]        kp_active, ki_active, kp_last;
-  logic [20:0]        reciprocal_last;     // quotient of the last filter step
+  logic [20:0]        kp_active, ki_active;
+  logic [20:0]        kp_last;             // Kp of the last filter step
   logic               quiet, quiet_last;   // narrow Kp in the wide gear, this update and the last
   logic signed [21:0] integral_gain;
   logic signed [29:0] product_p, product_i;
   logic signed [31:0] integrator_sum, code_sum;
   logic [23:0]        integrator_next, code_integrator;
-  logic [23:0]        integrator_held;     // unrounded code of the last step, e taken out
   logic [7:0]         code_next;
 
   assign quiet         = !narrow && lock && (quiet_last || (settled && e_next == 8'sd0));
@@ -174,7 +179,6 @@ module pi (
   assign e_beyond     = (e_next > 8'sd0) ? e_next - 8'sd1 : (e_next < 8'sd0) ? e_next + 8'sd1 : 8'sd0;
   assign kp_active     = (narrow || quiet) ? kp_narrow : kp_wide;
   assign ki_active     = narrow ? ki_narrow : ki_wide;
-  assign kp_last       = (narrow_last || quiet_last) ? scaled(KP_NARROW, reciprocal_last) : scaled(KP_WIDE, reciprocal_last);
   assign integral_gain = (kp_active != kp_last) ? $signed({1'b0, kp_last}) - $signed({1'b0, kp_active})
                                                 : $signed({1'b0, ki_active});
   assign held_relief   = (!relief_last || e == 8'sd0) ? 30'sd0
@@ -200,17 +204,14 @@ module pi (
 
   assign integrator_sum  = $signed({8'b0, integrator}) - 32'(product_i);
   assign integrator_next = integrator_limit(integrator_sum, floor);
-  assign code_sum        = $signed({8'b0, integrator_next}) - 32'(product_p);
+  assign code_sum        = $signed({8'b0, clear ? integrator : integrator_next}) - 32'(product_p);
   assign code_next       = code_limit(code_sum, floor);
   assign code_integrator = integrator_limit(code_sum, floor);
-  // A clear of e moves Kp e into the integrator, so the loop resumes at the code it held over
-  // the pause. Dropping Kp e instead stepped the code by up to two codes, most of them slow.
-  assign integrator_held = integrator_limit($signed({8'b0, integrator}) - 32'(product_p), floor);
 
   // DROOP WINDOW HISTORY
   // Five slots of the integrator in 8.4, finer than the code needs for a restore. lockdet
-  // picks the slot written on an update and the one restored. A slot is written once in every
-  // W / 4 updates or so, and the others keep their clocks off.
+  // picks the slot written on an update and the one restored. Each slot has its own clock
+  // gate, open only on the update that writes it, about once in W / 4 updates.
   logic [11:0] history [5];
   logic [11:0] history_value;
   logic [11:0] restored;
@@ -227,72 +228,155 @@ module pi (
                          : freeze_hold                     ? integrator[23:12]
                          :                                   integrator_next[23:12];
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int j = 0; j < 5; j++) history[j] <= 12'hff0;
-    end else if (snapshot) begin
-      history[snapshot_slot] <= history_value;
-    end
+  for (genvar j = 0; j < 5; j++) begin : g_slot
+    logic        slot_clk;
+    logic [11:0] slot;
+
+    clock_gate u_slot_gate (
+      .clk       (clk),
+      .rst_n     (rst_n),
+      .enable    (snapshot && snapshot_slot == 3'(j)),
+      .gated_clk (slot_clk)
+    );
+
+    always_ff @(posedge slot_clk or negedge rst_n)
+      if (!rst_n) slot <= 12'hff0;
+      else        slot <= history_value;
+
+    assign history[j] = slot;
   end
 
   // FILTER STATE
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      e               <= '0;
-      integrator      <= 24'hff_0000;
-      code            <= 8'd255;
-      narrow_last     <= 1'b0;
-      quiet_last      <= 1'b0;
-      relief_last     <= 1'b0;
-      reciprocal_last <= '0;
-      saved           <= '0;
-    end else if (load) begin
-      e               <= '0;
-      integrator      <= {preset, 16'h0000};
-      code            <= preset;
-      narrow_last     <= narrow;
-      quiet_last      <= quiet;
-      relief_last     <= 1'b0;
-      reciprocal_last <= reciprocal_used;
+  // The new state is formed first, and each group takes the clock only when its value changes.
+  // In lock most updates see e' = 0 and leave the filter where it was. Kp is kept only when it
+  // changes, and the state saved for a refire only on a droop's first freeze.
+  logic signed [7:0] e_new;
+  logic [23:0]       integrator_new;
+  logic [7:0]        code_new;
+  logic              narrow_new, quiet_new, relief_new;
+
+  always_comb begin
+    e_new          = e;
+    integrator_new = integrator;
+    code_new       = code;
+    narrow_new     = narrow_last;
+    quiet_new      = quiet_last;
+    relief_new     = relief_last;
+    if (load) begin
+      e_new          = '0;
+      integrator_new = {preset, 16'h0000};
+      code_new       = preset;
+      narrow_new     = narrow;
+      quiet_new      = quiet;
+      relief_new     = 1'b0;
     end else if (set_code) begin
-      integrator <= {set_value, 16'h0000};
-      code       <= set_value;
+      integrator_new = {set_value, 16'h0000};
+      code_new       = set_value;
     end else if (clear) begin
-      e               <= '0;
-      integrator      <= integrator_held;
-      narrow_last     <= narrow;
-      quiet_last      <= quiet;
-      relief_last     <= pause_quiet;
-      reciprocal_last <= reciprocal_used;
+      // A clear of e moves Kp e into the integrator, so the loop resumes at the code it held
+      // over the pause. Dropping Kp e instead stepped the code by up to two codes, most of them slow.
+      e_new          = '0;
+      integrator_new = code_integrator;
+      narrow_new     = narrow;
+      quiet_new      = quiet;
+      relief_new     = pause_quiet;
     end else if (update) begin
       if (freeze_start || surge_restore) begin
-        e          <= '0;
-        integrator <= {restore_value, 12'h000};
-        code       <= restore_rounded[8] ? 8'd255 : restore_rounded[7:0];
+        e_new          = '0;
+        integrator_new = {restore_value, 12'h000};
+        code_new       = restore_rounded[8] ? 8'd255 : restore_rounded[7:0];
       end else if (freeze_hold) begin
-        e <= '0;
+        e_new = '0;
       end else if (phase_drop) begin
-        e               <= '0;
-        integrator      <= code_integrator;
-        code            <= code_next;
-        narrow_last     <= narrow;
-        quiet_last      <= quiet;
-        relief_last     <= relief;
-        reciprocal_last <= reciprocal_used;
+        e_new          = '0;
+        integrator_new = code_integrator;
+        code_new       = code_next;
+        narrow_new     = narrow;
+        quiet_new      = quiet;
+        relief_new     = relief;
       end else begin
-        e               <= e_next;
-        integrator      <= integrator_next;
-        code            <= code_next;
-        narrow_last     <= narrow;
-        quiet_last      <= quiet;
-        relief_last     <= relief;
-        reciprocal_last <= reciprocal_used;
+        e_new          = e_next;
+        integrator_new = integrator_next;
+        code_new       = code_next;
+        narrow_new     = narrow;
+        quiet_new      = quiet;
+        relief_new     = relief;
       end
-      if (freeze_start && !refire) saved <= restored;
     end
   end
 
+  logic filter_clk, code_clk;
+  logic filter_change, code_change;
+  logic filter_step;                       // update that takes a new gear and Kp
+  logic kp_write, kp_change, save;
+
+  assign filter_change = (e_new != e) || (integrator_new != integrator);
+  assign code_change   = (code_new != code) || (narrow_new != narrow_last) || (quiet_new != quiet_last)
+                      || (relief_new != relief_last);
+  assign filter_step   = update && !freeze_start && !surge_restore && !freeze_hold;
+  assign kp_write      = load || (!set_code && (clear || filter_step));
+  assign kp_change     = kp_write && kp_active != kp_last;
+  assign save          = !load && !set_code && !clear && update && freeze_start && !refire;
+
+  clock_gate u_filter_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (filter_change),
+    .gated_clk (filter_clk)
+  );
+
+  clock_gate u_code_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (code_change),
+    .gated_clk (code_clk)
+  );
+
+  always_ff @(posedge filter_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      e          <= '0;
+      integrator <= 24'hff_0000;
+    end else begin
+      e          <= e_new;
+      integrator <= integrator_new;
+    end
+  end
+
+  always_ff @(posedge code_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      code        <= 8'd255;
+      narrow_last <= 1'b0;
+      quiet_last  <= 1'b0;
+      relief_last <= 1'b0;
+    end else begin
+      code        <= code_new;
+      narrow_last <= narrow_new;
+      quiet_last  <= quiet_new;
+      relief_last <= relief_new;
+    end
+  end
+
+  always_ff @(posedge shared_clk or negedge rst_n)
+    if (!rst_n)         kp_last <= '0;
+    else if (kp_change) kp_last <= kp_active;
+
+  always_ff @(posedge shared_clk or negedge rst_n)
+    if (!rst_n)    saved <= '0;
+    else if (save) saved <= restored;
+
   assign reciprocal      = quotient[20:0];
   assign integrator_high = integrator[23:8];
+
+  // SHARED CLOCK GATE
+  // The registers that sit idle in lock share one gate, open whenever any group of them can
+  // change. Each group holds its value on an edge that is not its own.
+  clock_gate u_shared_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (divide_active
+                || kp_change
+                || save),
+    .gated_clk (shared_clk)
+  );
 
 endmodule

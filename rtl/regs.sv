@@ -41,13 +41,18 @@ module regs
   logic bad_ratio;
   logic clear_flags;
   logic ratio_valid;
+  logic shared_clk;
 
   assign ratio_valid = (reg_wdata >= 8'd8) && (reg_wdata <= 8'd16);
   assign ratio_write = reg_we && (reg_addr == ADDR_RATIO) && ratio_valid && (reg_wdata[4:0] != ratio);
   assign clear_flags = reg_we && (reg_addr == ADDR_CTRL) && reg_wdata[3];
 
   // WRITES
-  always_ff @(posedge clk or negedge rst_n) begin
+  logic write_active;
+
+  assign write_active = reg_we || gain_write || warm_taken;
+
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       ratio        <= 5'd16;
       mode         <= MODE_RUN;
@@ -77,8 +82,20 @@ module regs
   end
 
   // STICKY FLAGS
-  // An event on the same edge as a clear wins, so no event is lost.
-  always_ff @(posedge clk or negedge rst_n) begin
+  // An event on the same edge as a clear wins, so no event is lost. The flags need the clock only
+  // when one of them changes.
+  logic [4:0] flags, flags_new;
+  logic       flags_change;
+
+  assign flags     = {lor_flag, range_flag, lol_flag, droop_flag, bad_ratio};
+  assign flags_new = {lor         || (lor_flag   && !clear_flags),
+                      range_event || (range_flag && !clear_flags),
+                      lol_event   || (lol_flag   && !clear_flags),
+                      droop_event || (droop_flag && !clear_flags),
+                      (reg_we && (reg_addr == ADDR_RATIO) && !ratio_valid) || (bad_ratio && !clear_flags)};
+  assign flags_change = flags_new != flags;
+
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       lol_flag   <= 1'b0;
       droop_flag <= 1'b0;
@@ -86,32 +103,46 @@ module regs
       lor_flag   <= 1'b0;
       range_flag <= 1'b0;
     end else begin
-      lor_flag   <= lor         || (lor_flag   && !clear_flags);
-      range_flag <= range_event || (range_flag && !clear_flags);
-      lol_flag   <= lol_event   || (lol_flag   && !clear_flags);
-      droop_flag <= droop_event || (droop_flag && !clear_flags);
-      bad_ratio  <= (reg_we && (reg_addr == ADDR_RATIO) && !ratio_valid) || (bad_ratio && !clear_flags);
+      {lor_flag, range_flag, lol_flag, droop_flag, bad_ratio} <= flags_new;
     end
   end
 
   // READS
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      reg_rdata <= '0;
-    end else begin
-      case (reg_addr)
-        ADDR_ID:         reg_rdata <= VERSION;
-        ADDR_CTRL:       reg_rdata <= {5'b0, warm_request, mode};
-        ADDR_RATIO:      reg_rdata <= {3'b0, ratio};
-        ADDR_BAND:       reg_rdata <= {6'b0, band};
-        ADDR_CODE:       reg_rdata <= code;
-        ADDR_GAIN:       reg_rdata <= gain;
-        ADDR_STATUS:     reg_rdata <= {1'b0, range_flag, bad_ratio, droop_flag, cal_fail, lor_flag, lol_flag, lock};
-        ADDR_STATE:      reg_rdata <= {saved_kept, disarmed, freeze, narrow, state};
-        ADDR_FREEZE_MAX: reg_rdata <= freeze_max;
-        default:         reg_rdata <= 8'h00;
-      endcase
-    end
+  // The read data need the clock only when the value read changes.
+  logic [7:0] read_value;
+  logic       read_change;
+
+  always_comb begin
+    case (reg_addr)
+      ADDR_ID:         read_value = VERSION;
+      ADDR_CTRL:       read_value = {5'b0, warm_request, mode};
+      ADDR_RATIO:      read_value = {3'b0, ratio};
+      ADDR_BAND:       read_value = {6'b0, band};
+      ADDR_CODE:       read_value = code;
+      ADDR_GAIN:       read_value = gain;
+      ADDR_STATUS:     read_value = {1'b0, range_flag, bad_ratio, droop_flag, cal_fail, lor_flag, lol_flag, lock};
+      ADDR_STATE:      read_value = {saved_kept, disarmed, freeze, narrow, state};
+      ADDR_FREEZE_MAX: read_value = freeze_max;
+      default:         read_value = 8'h00;
+    endcase
   end
+
+  assign read_change = read_value != reg_rdata;
+
+  always_ff @(posedge shared_clk or negedge rst_n)
+    if (!rst_n) reg_rdata <= '0;
+    else        reg_rdata <= read_value;
+
+  // SHARED CLOCK GATE
+  // The registers that sit idle in lock share one gate, open whenever any group of them can
+  // change. Each group holds its value on an edge that is not its own.
+  clock_gate u_shared_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (write_active
+                || flags_change
+                || read_change),
+    .gated_clk (shared_clk)
+  );
 
 endmodule

@@ -53,6 +53,8 @@ module seq
 
   localparam int BIAS_WIDTH = $clog2(BIAS_CYCLES + 1);
 
+  logic shared_clk;
+
   // BAND STEPS
   localparam logic [1:0] STEP_STOP    = 2'd0;
   localparam logic [1:0] STEP_START   = 2'd1;
@@ -396,30 +398,48 @@ module seq
     endcase
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // The ring controls depend on the state, step and band alone, so they need the clock only
+  // when one of those moves.
+  logic state_moves, bias_running;
+
+  assign state_moves  = (state_next != state) || (step_next != step) || (band_next != band);
+
+  assign bias_running = (state == S_BIAS) || (bias_count != '0);
+
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
-      state         <= S_RESET;
-      band          <= 2'd0;
-      step          <= STEP_STOP;
-      bias_count    <= '0;
-      discard_count <= 1'b0;
-      sel_req       <= 3'b000;
-      start         <= 1'b0;
-      cnt_rst       <= 1'b1;
+      state   <= S_RESET;
+      band    <= 2'd0;
+      step    <= STEP_STOP;
+      sel_req <= 3'b000;
+      start   <= 1'b0;
+      cnt_rst <= 1'b1;
     end else begin
-      state         <= state_next;
-      band          <= band_next;
-      step          <= step_next;
-      bias_count    <= (state == S_BIAS) ? bias_count + 1'b1 : '0;
-      discard_count <= (state == S_DISCARD) && (state_next == S_DISCARD);
-      sel_req       <= ring_on ? (3'b001 << band_next) : 3'b000;
-      start         <= ((state_next == S_RING_START) || (state_next == S_BAND && step_next == STEP_START));
-      cnt_rst       <= (state_next == S_RESET);
+      state   <= state_next;
+      band    <= band_next;
+      step    <= step_next;
+      sel_req <= ring_on ? (3'b001 << band_next) : 3'b000;
+      start   <= ((state_next == S_RING_START) || (state_next == S_BAND && step_next == STEP_START));
+      cnt_rst <= (state_next == S_RESET);
     end
   end
 
+  always_ff @(posedge shared_clk or negedge rst_n)
+    if (!rst_n) bias_count <= '0;
+    else        bias_count <= (state == S_BIAS) ? bias_count + 1'b1 : '0;
+
+  logic discard_count_new;
+
+  assign discard_count_new = (state == S_DISCARD) && (state_next == S_DISCARD);
+
   // SEARCH
-  always_ff @(posedge clk or negedge rst_n) begin
+  // The search registers move only in the searches, in LOST and on a search start or warm start.
+  logic search_active;
+
+  assign search_active = search_start || warm_taken || (state == S_BAND) || (state == S_DAC)
+                      || (state == S_GAIN) || (state == S_LOST);
+
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       timer            <= '0;
       total            <= '0;
@@ -523,7 +543,11 @@ module seq
 
   // The last block of a count ends on the edge that loads the next trial or checks the result,
   // so its comparison is taken from block_jump directly.
-  always_ff @(posedge clk or negedge rst_n) begin
+  logic blocks_active;
+
+  assign blocks_active = (state == S_GAIN) || trial_load;
+
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       block_sum      <= '0;
       block_previous <= '0;
@@ -557,10 +581,12 @@ module seq
   // A write in a state that cannot feed at once (hold, stopped, a warm start's ring steps, LOST,
   // DISCARD, FEED) is kept, and the exit from DISCARD goes through FEED while it is. Without it
   // the loop resumed from the old ratio's code in the wide gear, 8 % off after 12 to 11.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                                                ratio_pending <= 1'b0;
-    else if (search_start || warm_taken || state_next == S_FEED) ratio_pending <= 1'b0;
-    else if (ratio_write)                                      ratio_pending <= 1'b1;
+  logic ratio_pending_new;
+
+  always_comb begin
+    ratio_pending_new = ratio_pending;
+    if (search_start || warm_taken || state_next == S_FEED) ratio_pending_new = 1'b0;
+    else if (ratio_write)                                   ratio_pending_new = 1'b1;
   end
 
   // SHORT GAPS
@@ -572,19 +598,19 @@ module seq
   assign count_skip = ((state == S_ACQUIRE) || (state == S_LOCKED)) && (stale || implausible) && lock
                    && (skip_run != 2'd2) && (mode == MODE_RUN) && !lor && !ratio_write;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)          skip_run <= '0;
-    else if (count_skip) skip_run <= skip_run + 2'd1;
-    else                 skip_run <= '0;
-  end
+  logic [1:0] skip_run_new;
+
+  assign skip_run_new = count_skip ? skip_run + 2'd1 : 2'd0;
 
   // PLAUSIBILITY
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)                                         suspect <= 1'b0;
-    else if (search_start || warm_taken)                suspect <= 1'b0;
+  logic suspect_new;
+
+  always_comb begin
+    suspect_new = suspect;
+    if (search_start || warm_taken)                     suspect_new = 1'b0;
     else if (state == S_ACQUIRE || state == S_LOCKED) begin
-      if ((implausible || stale) && !lor && !count_skip) suspect <= 1'b1;
-      else if (update)                                  suspect <= 1'b0;
+      if ((implausible || stale) && !lor && !count_skip) suspect_new = 1'b1;
+      else if (update)                                  suspect_new = 1'b0;
     end
   end
 
@@ -610,13 +636,19 @@ module seq
   logic [5:0] walk_updates;
   logic       walk_settled, walk_done;
   logic       locked_at_loss;
+  logic       walk_active;
 
   assign walk_settled = update && (steady || ((count == ratio) && (at_ratio == SETTLED_UPDATES - 4'd1)));
   assign walk_done    = walk_settled || (update && walk_updates == 6'd63);
   assign phase_drop   = walk && !lock && walk_settled && (e_next != 8'sd0);
   assign lock_wait    = walk;
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Idle in lock, where no walk runs and no loss is under way.
+  assign walk_active = ((state == S_ACQUIRE || state == S_LOCKED) && state_next == S_LOST)
+                    || ((state == S_FEED || state == S_LOST) && state_next == S_DISCARD)
+                    || walk || (update && !lock);
+
+  always_ff @(posedge shared_clk or negedge rst_n) begin
     if (!rst_n) begin
       walk           <= 1'b0;
       at_ratio       <= '0;
@@ -641,13 +673,53 @@ module seq
   // RETURN FROM A REFERENCE LOSS IN LOCK
   // After a loss that came in lock, pi answers the first count of e' either way with the narrow
   // Kp until the narrow Kp takes over in lock.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      pause_quiet <= 1'b0;
-    else if (state == S_LOST && state_next == S_DISCARD)
-      pause_quiet <= locked_at_loss;
+  logic pause_quiet_new;
+
+  always_comb begin
+    pause_quiet_new = pause_quiet;
+    if (state == S_LOST && state_next == S_DISCARD)
+      pause_quiet_new = locked_at_loss;
     else if (search_start || warm_taken || lol_event || !(state == S_DISCARD || state == S_ACQUIRE))
-      pause_quiet <= 1'b0;
+      pause_quiet_new = 1'b0;
   end
+
+  // FLAGS
+  // The one- and two-bit flags above are loaded with their new values and need the clock only
+  // when one of them changes.
+  logic flags_change;
+
+  assign flags_change = {discard_count_new, ratio_pending_new, skip_run_new, suspect_new, pause_quiet_new}
+                     != {discard_count, ratio_pending, skip_run, suspect, pause_quiet};
+
+  always_ff @(posedge shared_clk or negedge rst_n) begin
+    if (!rst_n) begin
+      discard_count <= 1'b0;
+      ratio_pending <= 1'b0;
+      skip_run      <= '0;
+      suspect       <= 1'b0;
+      pause_quiet   <= 1'b0;
+    end else begin
+      discard_count <= discard_count_new;
+      ratio_pending <= ratio_pending_new;
+      skip_run      <= skip_run_new;
+      suspect       <= suspect_new;
+      pause_quiet   <= pause_quiet_new;
+    end
+  end
+
+  // SHARED CLOCK GATE
+  // The registers that sit idle in lock share one gate, open whenever any group of them can
+  // change. Each group holds its value on an edge that is not its own.
+  clock_gate u_shared_gate (
+    .clk       (clk),
+    .rst_n     (rst_n),
+    .enable    (state_moves
+                || bias_running
+                || search_active
+                || blocks_active
+                || walk_active
+                || flags_change),
+    .gated_clk (shared_clk)
+  );
 
 endmodule
