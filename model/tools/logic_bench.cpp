@@ -32,15 +32,26 @@ public:
     void check(const std::string& name, bool pass, const std::string& figure) {
         std::printf("%-34s %s  %s\n", name.c_str(), pass ? "pass" : "miss", figure.c_str());
         std::fflush(stdout);
-        ++checks_;
+        results_.emplace_back(name, pass);
         if (!pass) ++failures_;
     }
     int failures() const { return failures_; }
-    int checks() const { return checks_; }
+    int checks() const { return static_cast<int>(results_.size()); }
+
+    // Checks whose names start with prefix, and how many of them missed.
+    std::pair<int, int> under(const std::string& prefix) const {
+        int count = 0, missed = 0;
+        for (const auto& [name, pass] : results_)
+            if (name.compare(0, prefix.size(), prefix) == 0) {
+                ++count;
+                if (!pass) ++missed;
+            }
+        return {count, missed};
+    }
 
 private:
+    std::vector<std::pair<std::string, bool>> results_;
     int failures_ = 0;
-    int checks_ = 0;
 };
 
 std::string fixed(double value, int digits) {
@@ -781,9 +792,24 @@ void ring_cases(Report& report, const Ring& ring) {
 }  // namespace
 
 int main(int argc, char** argv) {
-    std::string usage = "usage: logic_bench rings FOLDER | logic_bench tables FOLDER CORNER";
+    std::string usage = "usage: logic_bench rings FOLDER | logic_bench tables FOLDER CORNER, each with [--require PREFIX]...";
     try {
-        std::vector<std::string> args(argv + 1, argv + argc);
+        std::vector<std::string> args, required;
+        for (int i = 1; i < argc; ++i) {
+            std::string arg = argv[i];
+            if (arg == "--require") {
+                if (i + 1 >= argc || std::string(argv[i + 1]).empty() || argv[i + 1][0] == '-') {
+                    std::fprintf(stderr, "logic_bench: --require needs the start of a check name\n%s\n", usage.c_str());
+                    return 2;
+                }
+                required.push_back(argv[++i]);
+            } else if (arg.compare(0, 1, "-") == 0) {
+                std::fprintf(stderr, "logic_bench: unknown option %s\n%s\n", arg.c_str(), usage.c_str());
+                return 2;
+            } else {
+                args.push_back(arg);
+            }
+        }
         std::vector<std::unique_ptr<Ring>> rings;
         if (args.size() == 2 && args[0] == "rings") {
             for (const char* name : {"typical", "slow", "fast"})
@@ -806,6 +832,23 @@ int main(int argc, char** argv) {
 
         std::printf("checks = %d\n", report.checks());
         std::printf("failures = %d\n", report.failures());
+
+        // REQUIRED CHECKS
+        // A prefix that names no check fails, so that a renamed case cannot pass unseen.
+        int missed = 0;
+        bool unknown = false;
+        for (const auto& prefix : required) {
+            auto [count, misses] = report.under(prefix);
+            std::printf("required %s: %d of %d checks missed\n", prefix.c_str(), misses, count);
+            if (count == 0) {
+                std::fprintf(stderr, "logic_bench: no check starts with %s\n", prefix.c_str());
+                unknown = true;
+            }
+            missed += misses;
+        }
+        std::fflush(stdout);
+        if (missed > 0) std::fprintf(stderr, "logic_bench: required checks missed: %d\n", missed);
+        if (missed > 0 || unknown) return 1;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());
         return 1;

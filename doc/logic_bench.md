@@ -24,6 +24,16 @@ The rings typed in from earlier runs stay as a quick test of `make test`:
 It prints every line and then the misses, and fails only when the bench stops before its
 count. No row reads it.
 
+A run can also name checks that must pass, by the start of their names:
+
+    build/bin/logic_bench rings tests/cases/logic_rings --require freeze_ --require cold_
+
+Every case still runs and every line is printed. After the count the bench prints, for each
+prefix, how many checks start with it and how many of those missed. It exits 1 when one of them
+missed or when no check starts with a prefix, and 2 for a `--require` with no prefix. Without
+the option a miss never changes the exit status. The logic fault of the configuration runs the
+bench this way (note on the planted faults).
+
 ## Measured tables
 
 In the model bench the ring is the corner's tables as the model uses them (note on the model,
