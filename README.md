@@ -49,7 +49,9 @@ vdd ------------------------------------------> DCO: header --vring--> ring 3/5/
 | closed-loop benches | bench/closed_loop.sh | doc/closed_loop.md |
 
 Design faults found on the way, with their cause and fix, are in `doc/failures/`, and the design
-review's cases with the tests that cover them in `doc/design_review.rst`.
+review's cases with the tests that cover them in `doc/design_review.rst`. The faults that the
+sign-off plants in a copy of the design, and the runs that showed each caught, are in
+`doc/faults.md`.
 
 ## Results
 
