@@ -846,8 +846,8 @@ int main(int argc, char** argv) {
             }
             missed += misses;
         }
+        if (missed > 0) std::printf("required checks missed: %d\n", missed);
         std::fflush(stdout);
-        if (missed > 0) std::fprintf(stderr, "logic_bench: required checks missed: %d\n", missed);
         if (missed > 0 || unknown) return 1;
     } catch (const std::exception& error) {
         std::fprintf(stderr, "logic_bench: %s\n", error.what());
