@@ -5,8 +5,8 @@ lines say that it is a deliberate test bug. The sign-off applies it to a copy of
 the fault must turn an item that passes on the clean design into one that fails. Three of them
 are listed in the aclk configuration. dac_bit3_weight reruns the model bench at three corners,
 about 30 CPU-minutes, and CI with it would take about 210 CPU-minutes against its 180, so it is
-marked to run with `signoff run --release` only. On every landing it is covered by the hand runs
-below and not by CI. The layout fault of the ring configuration is described in
+marked to run with `signoff run --release` only. CI does not run it on a landing. The hand runs
+below, on a copy of 543aff1, showed it caught at every corner. The layout fault of the ring configuration is described in
 the note on the dco layout (section Layout fault).
 
 | Fault | Patch of | Slip | Caught by |
