@@ -752,6 +752,64 @@ void chords(const Tables& tables, const std::string& path) {
     figure("gain_error_pct", worst);
 }
 
+// COLD START TRACE
+// One cold start at a ratio, a line a reference cycle, run on for a while past the lock flag.
+
+const char* state_name(unsigned code) {
+    static const char* const names[16] = {"RESET", "BIAS", "BAND", "DAC", "GAIN", "ACQUIRE", "LOCKED", "HOLD",
+                                          "STOPPED", "RING_STOP", "RING_START", "DISCARD", "FAIL", "FEED", "LOST", "15"};
+    return names[code & 15u];
+}
+
+int selected_band(unsigned sel) {
+    for (int band = 0; band < 3; ++band)
+        if (sel == (1u << band)) return band;
+    return -1;
+}
+
+// Mean frequency of the ring edges inside (from, to], 0 with fewer than two.
+double window_frequency(const std::vector<double>& edges, double from, double to) {
+    auto begin = std::upper_bound(edges.begin(), edges.end(), from);
+    auto end = std::upper_bound(edges.begin(), edges.end(), to);
+    if (end - begin < 2) return 0;
+    return static_cast<double>(end - begin - 1) / (*(end - 1) - *begin);
+}
+
+void cold_trace(const Tables& tables, int ratio, const std::string& path) {
+    if (ratio < 8 || ratio > 16) throw Error("the ratio must be 8 to 16");
+    const long after_lock = 200;
+    Model model(tables);
+    model.run(4);
+    model.write(reg::ratio, static_cast<unsigned>(ratio));
+    bool locked_flag = run_until_lock(model, 750);
+    double lock_time = model.reference_edges().back();
+    model.run(after_lock);
+
+    std::ofstream out(path);
+    if (!out) throw Error("cannot write " + path);
+    out << "time_us state band code vg lock edges freq_mhz\n";
+    const auto& cycles = model.cycles();
+    for (std::size_t k = 1; k < cycles.size(); ++k) {
+        const Cycle& cycle = cycles[k];
+        double f = window_frequency(model.ring_edges(), cycles[k - 1].time, cycle.time);
+        out << fixed((cycle.time - Options{}.reset_release) * 1e6, 4) << " " << state_name(cycle.state) << " "
+            << selected_band(cycle.sel) << " " << cycle.code << " " << fixed(cycle.vg, 4) << " " << cycle.lock << " "
+            << cycle.ring_edges << " " << fixed(f / 1e6, 3) << "\n";
+    }
+    out.close();
+    if (!out) throw Error("cannot write " + path);
+
+    if (!locked_flag)
+        throw Error("no lock flag within 15 us at ratio " + std::to_string(ratio) + ", the sequencer ends in state "
+                    + state_name(model.state()) + " (trace in " + path + ")");
+    double last = model.time();
+    double mean = period_spread(model.ring_edges(), last - 64 * period_s, last).mean;
+    figure("cold_lock_us", (lock_time - Options{}.reset_release) * 1e6);
+    figure("band", model.band());
+    figure("code", model.code());
+    figure("ferr_last64_pct", 100 * (1 / (mean * ratio * reference_hz) - 1));
+}
+
 // COMMANDS
 
 void lock_point_table(const Tables& tables) {
@@ -764,7 +822,7 @@ void lock_point_table(const Tables& tables) {
 
 int main(int argc, char** argv) {
     try {
-        if (argc < 3) throw Error("usage: aclk_model cases|chords|lockpoints|frequency TABLES ...");
+        if (argc < 3) throw Error("usage: aclk_model cases|chords|lockpoints|frequency|coldstart TABLES ...");
         std::string command = argv[1];
         Tables tables = Tables::load(argv[2]);
         if (command == "lockpoints") {
@@ -775,6 +833,12 @@ int main(int argc, char** argv) {
         } else if (command == "frequency") {
             if (argc != 5) throw Error("usage: aclk_model frequency TABLES BAND CODE");
             std::cout << fixed(tables.code_frequency(std::stoi(argv[3]), std::stoi(argv[4]), tables.vdd), 0) << "\n";
+        } else if (command == "coldstart") {
+            if (argc != 5) throw Error("usage: aclk_model coldstart TABLES RATIO TRACE");
+            std::size_t used = 0;
+            int ratio = std::stoi(argv[3], &used);
+            if (used != std::string(argv[3]).size()) throw Error(std::string("ratio '") + argv[3] + "' is not a number");
+            cold_trace(tables, ratio, argv[4]);
         } else if (command == "cases") {
             std::vector<std::string> wanted(argv + 3, argv + argc);
             auto on = [&](const std::string& name) {
