@@ -127,4 +127,4 @@ if len(locked):
 for axes in (upper, lower):
     axes.grid(True, linewidth=0.3)
 figure.tight_layout()
-figure.savefig(arguments.png)
+figure.savefig(arguments.png, metadata={"Software": "doc/plots/lock_transient.py", "Description": arguments.title})

@@ -137,27 +137,48 @@ CPU-minutes, ring 476 s and 14 CPU-minutes).
 
 ## Running it
 
-The main job is the sign-off of the whole configuration, after a build:
+Two commands on a fresh machine, from the project's root:
 
-    make all && signoff run signoff/aclk.toml
+    make coldstart
+    make ci
 
-The drawn dco alone, with its DRC, LVS, extraction, range rows and layout fault:
+`make coldstart` is the main job. It builds everything, runs the model bench at tt through
+`signoff sim` (the block runs that fit the model on the transistors of refbuf, bias, dac, the
+extracted dco, outbuf and graycnt, then the model's cases and the logic bench on those tables),
+and then a cold start of the model at N = 16 on the same tables. The trace, the lock time and
+the lock plot go to `build/coldstart/` (coldstart_tt.txt, coldstart_tt.log and
+coldstart_tt.png). The block runs take most of it, 11 to 13 CPU-minutes on one core in the CI
+runs.
 
-    make layout && signoff run signoff/ring.toml
-
-The tests (C++ measurements and loop model, logic testbenches, the Icarus reset test):
-
-    make test
-
-`.ci/run` does both, on every configuration in `signoff/`, and prints the open items.
-
-`signoff` is a required tool. It is not part of this project and is expected on PATH (read
-`signoff help`). Only a last line of SIGNOFF PASS means signed off. SIGNOFF OPEN means that
+`make ci` passes the tests and signs off. It builds everything, runs `make test` (the C++
+measurements and loop model, the logic testbenches, the Icarus reset test and the logic bench on
+the typed-in rings) and then `signoff run` on every configuration in `signoff/`, side by side
+(`signoff/run_all.sh`), and prints the open items. `.ci/run` installs its packages and calls it.
+Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, which is where this project stands now.
 
-Other tools used: ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog, g++ and GNU
-make, Python with the klayout module (`$PYTHON_EXE` or python3) for the layout, Magic, Netgen and
-KLayout, which the sign-off runs, and the sky130A PDK under `$PDK_ROOT`.
+| Needed | make coldstart | make ci |
+|---|---|---|
+| g++, GNU make | yes | yes (`.ci/run` installs them with rsync and procps) |
+| ngspice 45 with d_cosim and `vlnggen`, Verilator, Icarus Verilog | yes | yes |
+| Python with the klayout module (`$PYTHON_EXE` or python3), for the layout | yes | yes |
+| Magic, for the dco's extraction | yes | yes |
+| Netgen and KLayout, for LVS and DRC of the dco | no | yes |
+| python3 with matplotlib and numpy (`PLOT_PYTHON`), for the plot | yes | no |
+| The sky130A PDK under `$PDK_ROOT` (/opt/pdk when unset) | yes | yes |
+| `signoff` on PATH | yes | yes |
+
+`signoff` is a required tool. It is not part of this project and is expected on PATH (read
+`signoff help`). `make tools` checks the tools, the klayout module and the PDK, and both
+targets run it first. `JOBS` sets the parallel jobs of `make ci` (all cores by default).
+
+Single configurations and benches, while working:
+
+    make layout && signoff run signoff/ring.toml                  # the drawn dco alone
+    signoff sim signoff/aclk.toml ring --corner tt --out RUN      # one bench at one corner
+    make test
+
+The datasheet, with the integration notes and the plots, is `doc/datasheet.md`.
 
 Design aids that are not sign-off figures:
 

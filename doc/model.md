@@ -311,3 +311,13 @@ and the kit buffers deliver it in the deck. Without the option every delay is ze
   curve, a missing band, empty parameters and a negative frequency each fail to load;
 - `table_tools`: the flat, filter, rail and edge-time measurements on known waveforms, and their
   failures.
+- `coldstart_tool`: `aclk_model coldstart TABLES RATIO TRACE` on the linear ring at N = 16 and 12
+  locks in band 2 at code 128 and in band 1 at code 108, 800 and 600 MHz, with the searches in
+  their order, the ring stopped in BIAS and each line's frequency matching its count of edges.
+  Ratios 7 and 17, a garbled ratio, missing tables, a missing or unwritable trace fail, and so
+  does a ring 0.6 times as fast, whose trace ends in FAIL at code 0.
+
+`aclk_model coldstart` runs one cold start and writes a line a reference cycle (time from reset
+release, state, band, code, vg, lock flag, ring edges and the ring's mean frequency over the
+cycle) until 200 cycles after the lock flag. `make coldstart` and the datasheet's lock plot use
+it.
