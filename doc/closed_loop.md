@@ -288,7 +288,7 @@ closed-loop CPU time.
 ## CI time
 
 signoff runs every bench and corner side by side, one core each, with as many cores as the
-machine has (`-j` defaults to all of them, and `.ci/run` passes it explicitly). The runs start
+machine has (`-j` defaults to all of them, and `make ci` passes it explicitly). The runs start
 in the order of the rows, so the locked rows' benches (ring, DAC, counter, bias, droop, loop,
 model) start first. On 8 cores the wall time is set by the longest run, a loop transient, plus
 the short runs ahead of it. On 2 cores it is the CPU total divided by two.
