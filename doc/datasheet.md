@@ -1,28 +1,27 @@
 # cascade-droop datasheet
 
-cascade-droop is an adaptive core clock of 400 to 800 MHz for SKY130 at 1.8 V, frequency-locked
-to a 50 MHz reference at ratios N of 8 to 16. Its ring oscillator runs from the core rail through
-a PMOS header whose gate is referenced to vss, so a droop of the rail stretches the clock period
-within two cycles, by about as much as the droop slows kit logic on the same rail. A slow frequency-locked
-loop in the reference domain trims the header gate through an 8-bit DAC and freezes while a droop
-lasts, so it does not pull the stretch back.
+cascade-droop is an adaptive core clock of 400 to 800 MHz for SKY130 at 1.8 V, frequency-locked to
+a 50 MHz reference at ratios N of 8 to 16. Its ring oscillator runs from the core rail through a
+PMOS header whose gate is referenced to vss, so a droop of the rail stretches the clock period
+within two cycles, by about as much as the droop slows kit logic on the same rail. A slow
+frequency-locked loop in the reference domain trims the header gate through an 8-bit DAC and
+freezes while a droop lasts, so it does not pull the stretch back.
 
 The IP is delivered as two parts:
 
 - `aclk`, the analog macro (cells/aclk.spice): reference buffer, bias, DAC, dco, output buffer and
   Gray counter, with the kit buffers at its interface to the logic. Of its blocks only the dco is
   drawn (layout/dco.py). The others are schematics.
-- `aclk_logic`, synthesisable SystemVerilog (rtl/) on ref_clk: sequencer, PI filter, lock and
-  droop detection, and the register port. It is placed and routed with the tile's logic.
+- `aclk_logic`, synthesisable SystemVerilog (rtl/) on ref_clk: sequencer, PI filter, lock and droop
+  detection, and the register port. It is placed and routed with the tile's logic.
 
 A C++ model of the loop (model/) runs the Verilated logic around tables measured on the
 transistors, and is what we use for cold starts, relocks and long runs.
 
 Every figure in this datasheet comes from the clean-clone CI run of 7c7766e unless its text names
 another run. In that run every bench simulates the capacitance-only extraction of the drawn dco,
-and the other blocks as schematics with junction areas and estimated wire loads. Model figures
-come from the model fitted at each corner to block runs that the same CI run made on those
-netlists.
+and the other blocks as schematics with junction areas and estimated wire loads. Model figures come
+from the model fitted at each corner to block runs that the same CI run made on those netlists.
 
 ## Architecture
 
@@ -44,9 +43,9 @@ vdd ------------------------> dco: header -> ring of 3, 5 or 7 ----+        | st
 | outbuf | Restores vring swing to vdd, drives clk_out and clk_int |
 | graycnt | 5-bit Gray counter of clk_int edges, sampled by the logic's two-flop retimer |
 
-The band (3, 5 or 7 stages) changes only through stopped: the logic clears sel_req, the ring
-stops on its next edge, and one start pulse with the new band's bit restarts it. The counter
-aliases above 31 edges a reference cycle (1.55 GHz), which the search and the loop guard against.
+The band (3, 5 or 7 stages) changes only through stopped. The logic clears sel_req, the ring stops
+on its next edge, and one start pulse with the new band's bit restarts it. The counter aliases
+above 31 edges a reference cycle (1.55 GHz), which the search and the loop guard against.
 
 ## Ports
 
@@ -81,9 +80,9 @@ aliases above 31 edges a reference cycle (1.55 GHz), which the search and the lo
 | cnt_rst | out | Counter reset, high in RESET |
 | lock | out | Lock flag, the same as STATUS[0] |
 
-sel_req, start and cnt_rst come straight from flops, so no decoding glitch reaches the select
-flops of a running ring. The parameter BIAS_CYCLES (32) is the length of the bias wait and must
-be left at its value in a product build.
+sel_req, start and cnt_rst come straight from flops, so no decoding glitch reaches the select flops
+of a running ring. The parameter BIAS_CYCLES (32) is the length of the bias wait and must be left
+at its value in a product build.
 
 ## Registers
 
@@ -148,29 +147,27 @@ After reset the sequencer calibrates the ring on its own. Software only writes R
 | LOCKED | Narrow gear, at least 24 updates after the lock flag | |
 
 The times are those of the model on the tables of the CI run at tt (figure below). The lock flag
-came 6.59 us after reset release at N = 16 and 6.19 us at N = 8. The worst ratio of 8, 12 and 16
-is the row Cold lock below, 6.41 to 6.59 us over the three corners against 10 us.
+came 6.59 us after reset release at N = 16 and 6.19 us at N = 8. The worst ratio of 8, 12 and 16 is
+the row Cold lock below, 6.41 to 6.59 us over the three corners against 10 us.
 
-The calibration fails, sets cal_fail and holds the nearest end code when band 0 at code 255
-already counts 8 N or more, when the code walk reaches code 0 short of 8 N, or when the third gain
+The calibration fails, sets cal_fail and holds the nearest end code when band 0 at code 255 already
+counts 8 N or more, when the code walk reaches code 0 short of 8 N, or when the third gain
 measurement fails its check. The sequencer then waits in FAIL until a warm start, a RATIO write or
 the stopped mode.
 
 ### Warm start
 
-A warm start skips the searches. Software writes RATIO, BAND, CODE and GAIN and then CTRL with
-bit 2 (and the mode in bits 1:0). The sequencer loads the presets, stops the ring on the next
-cycle, raises start with the band's bit on the cycle after, drops two counts and enters ACQUIRE.
-Counted from the edge before the sequencer takes it, the first count used is at edge 6. A warm
-start written during BIAS waits for the end of BIAS. It is taken in every other state, also in
-FAIL.
+A warm start skips the searches. Software writes RATIO, BAND, CODE and GAIN and then CTRL with bit
+2 (and the mode in bits 1:0). The sequencer loads the presets, stops the ring on the next cycle,
+raises start with the band's bit on the cycle after, drops two counts and enters ACQUIRE. Counted
+from the edge before the sequencer takes it, the first count used is at edge 6. A warm start
+written during BIAS waits for the end of BIAS. It is taken in every other state, also in FAIL.
 
 The usual use is to restore a calibration that software read back in lock (BAND, CODE and GAIN)
-after a stop, a hold or a reset of the logic, which saves the cold start's searches. The
-transistor loop run is such a start, 1.04 to 1.20 % slow and three counts of phase behind, and
-sets the lock flag 21 to 22 cycles after it (loop run below). In the logic's loop-run tests a
-GAIN between 0.58 and 1.73 times the true K still locked within 0.5 % by cycle 34 (RTL on a
-behavioural ring).
+after a stop, a hold or a reset of the logic, which saves the cold start's searches. The transistor
+loop run is such a start, 1.04 to 1.20 % slow and three counts of phase behind, and sets the lock
+flag 21 to 22 cycles after it (loop run below). In the logic's loop-run tests a GAIN between 0.58
+and 1.73 times the true K still locked within 0.5 % by cycle 34 (RTL on a behavioural ring).
 
 ### Modes
 
@@ -190,34 +187,34 @@ the wide gear. Within a band the loop is within 0.5 % of the new target 0.72 to 
 write (model, row Relock below) and sets the lock flag about 16 updates after the feed. A ratio
 that the band in use cannot reach starts a new band search through stopped, and one that it can
 reach stays in that band. The model's case of the nearest ratio change across the band search's
-choice came within 0.5 % after 0.56 us at tt and 0.38 us at ff_cold. At ss_hot the change from 8
-to 9 (band 1 to band 2) never came within 0.5 % in the case's 500 cycles. No row is set on it,
-and it is a listed miss of the model. A write in hold, stopped or any other state is kept and
-fed forward when the loop resumes.
+choice came within 0.5 % after 0.56 us at tt and 0.38 us at ff_cold. At ss_hot the change from 8 to
+9 (band 1 to band 2) never came within 0.5 % in the case's 500 cycles. No row is set on it, and it
+is a listed miss of the model. A write in hold, stopped or any other state is kept and fed forward
+when the loop resumes.
 
 ### Droop
 
 A droop of vdd lowers the header's source-gate voltage at once, and the ring slows within two
-cycles. The loop sees it as a count deficit: when the error rises by 3 counts within W cycles
-(16 at N = 16, about 1.2 % at every ratio) it freezes, restores the code it had before the
-droop's onset and holds it. It releases on the first two-cycle count of 2 N or more. A droop
-longer than FREEZE_MAX cycles is taken as a new supply level, and the loop then corrects the
-frequency back to N. The pre-droop state is kept, and it is restored when the rail comes back.
+cycles. The loop sees it as a count deficit. When the error rises by 3 counts within W cycles (16
+at N = 16, about 1.2 % at every ratio) it freezes, restores the code it had before the droop's
+onset and holds it. It releases on the first two-cycle count of 2 N or more. A droop longer than
+FREEZE_MAX cycles is taken as a new supply level, and the loop then corrects the frequency back to
+N. The pre-droop state is kept, and it is restored when the rail comes back.
 
 ### Loss of reference
 
-With the reference gone the logic has no clock, so the code stays where it was and the ring runs
-on open loop. The ring-side monitor flags the loss 3.75 reference periods after the last edge at
-N = 16 and 7.5 at N = 8. On the reference's return lor is set, the sequencer waits in LOST until
-the count moves again and resumes through DISCARD. Gaps too short to set lor have their counts
-dropped in lock.
+With the reference gone the logic has no clock, so the code stays where it was and the ring runs on
+open loop. The ring-side monitor flags the loss 3.75 reference periods after the last edge at N =
+16 and 7.5 at N = 8. On the reference's return lor is set, the sequencer waits in LOST until the
+count moves again and resumes through DISCARD. Gaps too short to set lor have their counts dropped
+in lock.
 
 ## Specification
 
-Rows of the specification first and our own rows after them ("own" in the Limit column). The
-Source column names the bench and whether the figure comes from the extracted dco (with the other
-blocks on their schematics), the schematic or the model. Every figure is from the clean-clone CI
-run of 7c7766e.
+Rows of the specification first and our own rows after them ("own" in the Limit column). The Source
+column names the bench and whether the figure comes from the extracted dco (with the other blocks
+on their schematics), the schematic or the model. Every figure is from the clean-clone CI run of
+7c7766e.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -263,27 +260,26 @@ run of 7c7766e.
 | Recovery after a lasting 5 % step (reference cycles) | own, at most 400 | 239 | | | RTL on a behavioural ring |
 | Fastest cycle after a released droop (%) | own, at most 1 | 0.984 | | | RTL on a behavioural ring |
 
-The specification gives power at tt only. The figures at ss_hot and ff_cold are printed by the
-same bench and judged by no row. The DAC, counter and bias rows are judged at their worst corner,
-and the counter's 2000 MHz is the top of its sweep, not a measured limit. Rows marked "not yet
-measured" have no figure in this run: the flow for the logic is not written, and the jitter
+The specification gives power at tt only. The figures at ss_hot and ff_cold are printed by the same
+bench and judged by no row. The DAC, counter and bias rows are judged at their worst corner, and
+the counter's 2000 MHz is the top of its sweep, not a measured limit. Rows marked "not yet
+measured" have no figure in this run, because the flow for the logic is not written and the jitter
 estimate is not built.
 
-The ring configuration runs the dco alone on its extraction, with vg from the DAC's schematic.
-In the same CI run it gave 139.2 to 184.8 MHz at the slow end, 897.5 to 1193.7 MHz at the top,
-and overlaps of 29.3 to 45.0 % and 19.4 to 26.9 % over the three corners. The drawn dco is clean
-in DRC, matches its schematic in LVS (269 devices and 9 ports) and carries 1046 fF of extracted
+The ring configuration runs the dco alone on its extraction, with vg from the DAC's schematic. In
+the same CI run it gave 139.2 to 184.8 MHz at the slow end, 897.5 to 1193.7 MHz at the top, and
+overlaps of 29.3 to 45.0 % and 19.4 to 26.9 % over the three corners. The drawn dco is clean in
+DRC, matches its schematic in LVS (269 devices and 9 ports) and carries 1046 fF of extracted
 wiring.
 
 ### Rows not met
 
 Each of these rows is on the project's pending list with its figure.
 
-- Settled stretch (own, 12 %). The ring goes on slowing for about 40 ns after a droop step,
-  because the header slices' current follows the supply one for one and their floor resistors
-  add to it. A fix needs a stiffer boost or a header gate referenced to vdd. The clock then
-  stretches more than the logic it times, which costs frequency during a droop, not timing
-  margin.
+- Settled stretch (own, 12 %). The ring goes on slowing for about 40 ns after a droop step, because
+  the header slices' current follows the supply one for one and their floor resistors add to it. A
+  fix needs a stiffer boost or a header gate referenced to vdd. The clock then stretches more than
+  the logic it times, which costs frequency during a droop, not timing margin.
 - Shortest locked cycle (own, 0.5 %). One count of error at N = 8 alone moves the ring by 0.49 %
   through the narrow gear.
 - Shortest cycle after released droops and sags, and after frequency drops (own, 1 %). A sag or
@@ -298,33 +294,34 @@ Each of these rows is on the project's pending list with its figure.
 
 ![Tuning curves](plots/tuning_curves.png)
 
-Tuning curves at clk_out, one point a band run of the ring bench. Solid: the extracted dco at
-tt, ss_hot and ff_cold, from the clean-clone CI run of 7c7766e. Dashed: the schematic dco at tt,
-run ds_ring_sch (`signoff sim signoff/aclk.toml ring --corner tt --schematic`) on the same
-netlists. The other blocks are schematics in both. The dotted lines are 400 and 800 MHz.
+Tuning curves at clk_out, one point a band run of the ring bench. The solid lines are the extracted
+dco at tt, ss_hot and ff_cold, from the clean-clone CI run of 7c7766e, and the dashed ones the
+schematic dco at tt, from run ds_ring_sch (`signoff sim signoff/aclk.toml ring --corner tt
+--schematic`) on the same netlists. The other blocks are schematics in both. The dotted lines are
+400 and 800 MHz.
 
-Without the wiring of the extraction the schematic dco runs 275.3 to 1569 MHz at tt, with
-overlaps of 41.6 and 24.5 % and a largest fine step of 0.470 % (run ds_ring_sch). Every band
-change restarted there, but the change from 5 to 3 stages at code 255 left a pulse of 27.7 % at
-stage 1, under our own 40 %. The rows are judged on the extracted dco, where the same change gave
-44.1 %, and the schematic run is shown for comparison only.
+Without the wiring of the extraction the schematic dco runs 275.3 to 1569 MHz at tt, with overlaps
+of 41.6 and 24.5 % and a largest fine step of 0.470 % (run ds_ring_sch). Every band change
+restarted there, but the change from 5 to 3 stages at code 255 left a pulse of 27.7 % at stage 1,
+under our own 40 %. The rows are judged on the extracted dco, where the same change gave 44.1 %,
+and the schematic run is shown for comparison only.
 
 ![Cold start on the model](plots/coldstart_model_tt.png)
 
 Cold start at N = 16 on the model fitted at tt, on the tables that the model bench of the
 clean-clone CI run of 7c7766e measured (model). The upper panel is the ring's mean frequency over
-each reference cycle and the lower one the DAC code. The band search takes the 3-stage band at
-its first try, the code walk and binary search end at code 62, and the two gain counts sit at
-codes 78 and 46. The lock flag comes 6.59 us after reset release. `make coldstart` makes the
-same plot from a fresh model bench run.
+each reference cycle and the lower one the DAC code. The band search takes the 3-stage band at its
+first try, the code walk and binary search end at code 62, and the two gain counts sit at codes 78
+and 46. The lock flag comes 6.59 us after reset release. `make coldstart` makes the same plot from
+a fresh model bench run.
 
 ![Loop run on transistors](plots/loop_transistors_tt.png)
 
 The loop run of the loop bench at tt, from the clean-clone CI run of 7c7766e (extracted dco, the
-other blocks on their schematics, the logic through d_cosim). The logic's bias wait is shortened
-to 20 cycles and the reference runs faster during it, and the host takes a warm start at band 2,
-code 65 (1.04 % slow), with the ring three counts behind. The lock flag is set at cycle 22 and
-the narrow gear at cycle 46.
+other blocks on their schematics, the logic through d_cosim). The logic's bias wait is shortened to
+20 cycles and the reference runs faster during it, and the host takes a warm start at band 2, code
+65 (1.04 % slow), with the ring three counts behind. The lock flag is set at cycle 22 and the
+narrow gear at cycle 46.
 
 ![Layout of the dco](plots/dco_layout.png)
 
@@ -359,9 +356,9 @@ their own supplies, under other conditions than the loop run:
 | Gray counter (uW) | 194 | 182 | 210 | 800 MHz input | counter bench, schematic |
 | Reference buffer (uW) | 4.7 | 4.2 | 5.6 | 50 MHz input | hand runs of bench/refbuf.sp, schematic |
 
-The dco and the output buffer are not measured alone. The difference at tt, about 0.98 mW, is
-our estimate of the two together. The DAC's current is steered between its output and vss, so
-its power changes little with the code.
+The dco and the output buffer are not measured alone. The difference at tt, about 0.98 mW, is our
+estimate of the two together. The DAC's current is steered between its output and vss, so its power
+changes little with the code.
 
 The power of aclk_logic is not yet measured. It comes from the routed logic of the OpenROAD flow.
 
@@ -369,40 +366,40 @@ The power of aclk_logic is not yet measured. It comes from the routed logic of t
 
 ### Supplies and decoupling
 
-- vdd must be the rail of the logic that clk_out times, taken from the tile's own power grid
-  near the macro. The droop response depends on the ring seeing the same droop as that logic, so
-  no regulator or RC filter may sit between them.
+- vdd must be the rail of the logic that clk_out times, taken from the tile's own power grid near
+  the macro. The droop response depends on the ring seeing the same droop as that logic, so no
+  regulator or RC filter may sit between them.
 - vdd_dig feeds only the kit buffers at the logic interface, and it can be the same rail. It is a
   separate pin so that vdd's current is the macro's own.
 - The specification's range is 1.71 to 1.89 V from -40 to 125 C. Every bench drives vdd from an
-  ideal source, and none has simulated the grid or its decoupling. The droop bench
-  steps vdd by 90 mV in 1 ns. The macro adds no decoupling of its own, and the decoupling of the
-  tile sets the droops that the clock sees.
-- The dco and the output buffer take about 0.98 mW of the 1.33 mW at 800 MHz (section Power),
-  most of it through the header straight from vdd.
+  ideal source, and none has simulated the grid or its decoupling. The droop bench steps vdd by 90
+  mV in 1 ns. The macro adds no decoupling of its own, and the decoupling of the tile sets the
+  droops that the clock sees.
+- The dco and the output buffer take about 0.98 mW of the 1.33 mW at 800 MHz (section Power), most
+  of it through the header straight from vdd.
 
 ### Reference
 
 - ref_in takes a full-swing 50 MHz clock on the vdd domain. The benches drive it through 1 kOhm
-  with 1 ns edges. refbuf is a Schmitt trigger with thresholds of about 1.04 V rising and
-  0.83 V falling at tt (hysteresis 166 to 229 mV over the corners, hand runs, schematic).
+  with 1 ns edges. refbuf is a Schmitt trigger with thresholds of about 1.04 V rising and 0.83 V
+  falling at tt (hysteresis 166 to 229 mV over the corners, hand runs, schematic).
 - Only rising edges are used. The reference's phase noise passes to clk_out within the narrow
   gear's bandwidth of about 0.5 MHz, and its frequency error passes one for one.
-- The reference must run from before reset release. A lost reference is flagged (lor) and the
-  code held, so the clock runs open loop at its last code until the reference returns.
+- The reference must run from before reset release. A lost reference is flagged (lor) and the code
+  held, so the clock runs open loop at its last code until the reference returns.
 
 ### Placement
 
-- The benches assume the wire loads of cells/aclk.spice: the logic's retimer within about 60 um
-  of the Gray counter and of the reference buffer, and the code bus about 80 um long. Inside the
+- The benches assume the wire loads of cells/aclk.spice, with the logic's retimer within about 60
+  um of the Gray counter and of the reference buffer, and the code bus about 80 um long. Inside the
   macro the header gate is 40 um from the DAC's filter. A layout of the whole macro is not made,
   and longer routes than these are not simulated.
 - The dco is 387.7 by 62.7 um. It should sit in or at the edge of the tile it clocks, on that
   tile's grid, so that both see the same droop.
-- clk_out was benched into 50 fF, about the input of a clock tree's root buffer. A larger load
-  was not simulated and should be driven by that buffer.
-- The Gray outputs g[4:0] change on the ring's clock and are retimed by two flops on ref_clk in
-  the logic. Those flops must be kept as a synchronizer in the flow and placed together.
+- clk_out was benched into 50 fF, about the input of a clock tree's root buffer. A larger load was
+  not simulated and should be driven by that buffer.
+- The Gray outputs g[4:0] change on the ring's clock and are retimed by two flops on ref_clk in the
+  logic. Those flops must be kept as a synchronizer in the flow and placed together.
 
 ### Host software
 
@@ -410,16 +407,16 @@ A cold start after reset:
 
 1. Wait three ref_clk cycles after rst_n rises, or poll ID until it reads 0x02.
 2. Write RATIO if N is not 16.
-3. Poll STATUS until lock is set, with a time-out of 15 us. The model gives 6.4 to 6.6 us at
-   every corner.
-4. If cal_fail is set, the calibration failed: the ratio is out of reach of every band at this
+3. Poll STATUS until lock is set, with a time-out of 15 us. The model gives 6.4 to 6.6 us at every
+   corner.
+4. If cal_fail is set, the calibration failed. The ratio is out of reach of every band at this
    corner and supply, or the gain measurement failed its check three times.
 5. Read back BAND, CODE and GAIN in lock if a later warm start is wanted.
 
-A warm start writes RATIO, BAND, CODE and GAIN, then CTRL = 0x04 (with the wanted mode in
-bits 1:0), and waits for lock as above. CODE should be within about 1.5 % of the target, and
-GAIN within the factors of 0.58 to 1.73 that the tests cover. A code past the band's alias is
-caught by the loop's rules and restarts the search.
+A warm start writes RATIO, BAND, CODE and GAIN, then CTRL = 0x04 (with the wanted mode in bits
+1:0), and waits for lock as above. CODE should be within about 1.5 % of the target, and GAIN within
+the factors of 0.58 to 1.73 that the tests cover. A code past the band's alias is caught by the
+loop's rules and restarts the search.
 
 The STATUS flags mean:
 
@@ -433,8 +430,8 @@ The STATUS flags mean:
 | bad_ratio | A RATIO write was refused. The old ratio is kept |
 | range | The loop ran with the code at its floor or at 255, so the band may not hold the target across the supply range |
 
-Sticky flags are cleared by writing CTRL with bit 3 and the current mode. A flag set on the
-same edge as the clear stays set.
+Sticky flags are cleared by writing CTRL with bit 3 and the current mode. A flag set on the same
+edge as the clear stays set.
 
 ### What the droop response gives the logic
 
@@ -451,27 +448,27 @@ second cycle next to the slow-down of that chain:
 | Shortest cycle after the release, against the locked mean (%) | 0.615 | 0.356 | 0.497 |
 
 (droop bench, extracted dco with the other blocks on their schematics, clean-clone CI run of
-7c7766e; the chain is the kit cells' schematic.) The bench prints the drop as 1 - T_lock / T2,
-and the stretch of the period in the second row is 1 / (1 - drop) - 1, worked out here. In the
-second cycle the period has stretched by 90 % of the chain's slow-down at tt, 99 % at ss_hot and
-154 % at ff_cold, and 40 ns later by more than the chain at every corner. The logic's timing must
-cover the rest in the second cycle, about 0.9 % of the period at tt and 0.1 % at ss_hot, and the
-first cycle after the step, which the bench does not report. While the droop lasts the loop is frozen and the clock
-stays slow, for up to FREEZE_MAX cycles (5.1 us at its reset value). On the release the
+7c7766e; the chain is the kit cells' schematic.) The bench prints the drop as 1 - T_lock / T2, and
+the stretch of the period in the second row is 1 / (1 - drop) - 1, worked out here. In the second
+cycle the period has stretched by 90 % of the chain's slow-down at tt, 99 % at ss_hot and 154 % at
+ff_cold, and 40 ns later by more than the chain at every corner. The logic's timing must cover the
+rest in the second cycle, about 0.9 % of the period at tt and 0.1 % at ss_hot, and the first cycle
+after the step, which the bench does not report. While the droop lasts the loop is frozen and the
+clock stays slow, for up to FREEZE_MAX cycles (5.1 us at its reset value). On the release the
 pre-droop code is restored and no cycle was more than 0.62 % short of the locked mean on the
 transistors. The model's released droops and sags reach 1.66 % (rows not met above).
 
 A droop longer than FREEZE_MAX is taken as a new supply level, and the loop pulls the frequency
 back to N on the lower rail, so the logic must meet timing at the target frequency at the low end
-of the supply range. The model's lasting 90 mV step at ss_hot, below that range, loses lock
-3.67 % slow, because the 3-stage band no longer reaches 800 MHz there.
+of the supply range. The model's lasting 90 mV step at ss_hot, below that range, loses lock 3.67 %
+slow, because the 3-stage band no longer reaches 800 MHz there.
 
 ## Not yet measured
 
 These figures are left open in this datasheet and will be filled from the CI run that measures
 them:
 
-- The power of aclk_logic, and its routing violations and slack at the slow and fast corners
-  with a 5 % derate (the OpenROAD flow).
-- The period jitter at 800 MHz and the phase-noise plot. Random jitter will be an estimate from
-  the ring's impulse sensitivity and device noise, and will be labelled as such.
+- The power of aclk_logic, and its routing violations and slack at the slow and fast corners with a
+  5 % derate (the OpenROAD flow).
+- The period jitter at 800 MHz and the phase-noise plot. Random jitter will be an estimate from the
+  ring's impulse sensitivity and device noise, and will be labelled as such.
