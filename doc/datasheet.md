@@ -260,11 +260,12 @@ on their schematics), the schematic or the model. Every figure is from the clean
 | Recovery after a lasting 5 % step (reference cycles) | own, at most 400 | 239 | | | RTL on a behavioural ring |
 | Fastest cycle after a released droop (%) | own, at most 1 | 0.984 | | | RTL on a behavioural ring |
 
-The specification gives power at tt only. The figures at ss_hot and ff_cold are printed by the same
-bench and judged by no row. The DAC, counter and bias rows are judged at their worst corner, and
-the counter's 2000 MHz is the top of its sweep, not a measured limit. Rows marked "not yet
-measured" have no figure in this run, because the flow for the logic is not written and the jitter
-estimate is not built.
+The lock rows at tt are also the rows for the typical corner alone, which the specification sets
+apart. The specification gives power at tt only. The figures at ss_hot and ff_cold are printed by
+the same bench and judged by no row. The DAC, counter and bias rows are judged at their worst
+corner, and the counter's 2000 MHz is the top of its sweep, not a measured limit. Rows marked "not
+yet measured" have no figure in this run, because the flow for the logic is not written and the
+jitter estimate is not built.
 
 The ring configuration runs the dco alone on its extraction, with vg from the DAC's schematic. In
 the same CI run it gave 139.2 to 184.8 MHz at the slow end, 897.5 to 1193.7 MHz at the top, and
