@@ -148,8 +148,9 @@ extracted dco, outbuf and graycnt, then the model's cases and the logic bench on
 and then a cold start of the model at N = 16 on the same tables. The trace, the lock time and
 the lock plot go to `build/coldstart/` (coldstart_tt.txt, coldstart_tt.log and
 coldstart_tt.png). The block runs take most of it, two ngspice processes at a time. On this
-machine it took 6 min 46 s of wall time and 10 CPU-minutes after the build, and gave the lock
-flag 6.585 us after reset release, the cold start of the datasheet's plot.
+machine it took 6 min 46 s of wall time and 10 CPU-minutes after the build. Its lock flag came
+6.585 us after reset release, and its trace matched, line for line, the one that the datasheet
+plots from the tables of the clean-clone CI run of 7c7766e (model).
 
 `make ci` passes the tests and signs off. It builds everything, runs `make test` (the C++
 measurements and loop model, the logic testbenches, the Icarus reset test and the logic bench on

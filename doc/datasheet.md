@@ -135,7 +135,8 @@ reset, because the logic has no other clock.
 ### Cold start
 
 After reset the sequencer calibrates the ring on its own. Software only writes RATIO, if N is not
-16, and waits for the lock flag.
+16, and waits for the lock flag. RATIO should be written during BIAS, because a write after the
+band search has begun restarts the search.
 
 | Step | What happens | Time at N = 16, tt |
 |---|---|---|
