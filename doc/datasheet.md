@@ -409,8 +409,8 @@ A cold start after reset:
 
 1. Wait three ref_clk cycles after rst_n rises, or poll ID until it reads 0x02.
 2. Write RATIO if N is not 16.
-3. Poll STATUS until lock is set, with a time-out of 15 us. The model gives 6.4 to 6.6 us at every
-   corner.
+3. Poll STATUS until lock is set, with a time-out of 15 us. The model's cold starts locked within
+   6.6 us at every corner.
 4. If cal_fail is set, the calibration failed. The ratio is out of reach of every band at this
    corner and supply, or the gain measurement failed its check three times.
 5. Read back BAND, CODE and GAIN in lock if a later warm start is wanted.
@@ -437,7 +437,7 @@ edge as the clear stays set.
 
 ### What the droop response gives the logic
 
-The droop bench steps vdd down 90 mV in 1 ns at 800 MHz and runs ten kit inverters
+The droop bench steps vdd down 90 mV in 1 ns at 800 MHz and times ten kit inverter delays
 (sky130_fd_sc_hd__inv_1) on the same rail beside the clock. It prints the drop of the clock's
 second cycle next to the slow-down of that chain:
 
@@ -449,16 +449,17 @@ second cycle next to the slow-down of that chain:
 | Stretch of the mean period, 40 ns after the step to the release (%) | 12.20 | 16.93 | 14.69 |
 | Shortest cycle after the release, against the locked mean (%) | 0.615 | 0.356 | 0.497 |
 
-(droop bench, extracted dco with the other blocks on their schematics, clean-clone CI run of
-7c7766e; the chain is the kit cells' schematic.) The bench prints the drop as 1 - T_lock / T2, and
-the stretch of the period in the second row is 1 / (1 - drop) - 1, worked out here. In the second
-cycle the period has stretched by 90 % of the chain's slow-down at tt, 99 % at ss_hot and 154 % at
-ff_cold, and 40 ns later by more than the chain at every corner. The logic's timing must cover the
-rest in the second cycle, about 0.9 % of the period at tt and 0.1 % at ss_hot, and the first cycle
-after the step, which the bench does not report. While the droop lasts the loop is frozen and the
-clock stays slow, for up to FREEZE_MAX cycles (5.1 us at its reset value). On the release the
-pre-droop code is restored and no cycle was more than 0.62 % short of the locked mean on the
-transistors. The model's released droops and sags reach 1.66 % (rows not met above).
+The figures are from the droop bench in the clean-clone CI run of 7c7766e, on the extracted dco
+with the other blocks on their schematics, and the chain is the kit cells' own netlist. The bench
+prints the drop as 1 - T_lock / T2, and the stretch of the period in the second row is 1 / (1 -
+drop) - 1, worked out here. In the second cycle the period has stretched by 90 % of the chain's
+slow-down at tt, 99 % at ss_hot and 154 % at ff_cold, and 40 ns later by more than the chain at
+every corner. The logic's timing must cover the rest in the second cycle, about 0.9 % of the period
+at tt and 0.1 % at ss_hot, and the first cycle after the step, which the bench does not report.
+While the droop lasts the loop is frozen and the clock stays slow, for up to FREEZE_MAX cycles (5.1
+us at its reset value). On the release the pre-droop code is restored and no cycle was more than
+0.62 % short of the locked mean on the transistors. The model's released droops and sags reach 1.66
+% (rows not met above).
 
 A droop longer than FREEZE_MAX is taken as a new supply level, and the loop pulls the frequency
 back to N on the lower rail, so the logic must meet timing at the target frequency at the low end
