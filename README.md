@@ -69,7 +69,7 @@ a millivolt, extracted ring) given apart (note on the jitter estimate, model ben
 on 8505d76).
 
 The drawn dco is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic
-in LVS (261 devices), and has a bounding box of 24,316 um2. The ring configuration on it ends in
+in LVS (269 devices and 9 ports, clean-clone CI run of 7c7766e), and has a bounding box of 24,316 um2. The ring configuration on it ends in
 SIGNOFF PASS, with its layout fault caught. In the IP's benches the extracted dco keeps every row
 that the schematic met except the logic bench at ss_hot (one case that the ring at ss_hot
 cannot exercise) and the model's frequency drops at ff_cold, which lie within the spread that the tables' noise gives (note on the loop model). Those
