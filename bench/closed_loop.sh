@@ -596,34 +596,17 @@ cchain$stage chain$stage 0 1f"
     chain_columns="v(chain1) v(chain11)"
 fi
 
-# FINE STEPS
-# Every droop figure is taken from 8 cycles before the step on, where the deck must take steps of
-# at most 20 ps. At 40 ps, about 31 steps a cycle, consecutive periods of the ring at a fixed code
-# alternated by about 1 % either way at ff_cold, which alone reads as a short cycle. At 20 ps they
-# stay within 0.2 %, and the ring runs about 0.1 % faster than in the ring points, which the loop
-# takes up before the droop.
-# The step limit of a transient cannot change part way, and PWL corners every 20 ps would not do,
-# because ngspice cuts the step after each breakpoint to a tenth. The deck therefore keeps the
-# 40 ps limit, and from 10 cycles before the step six 1 fF capacitors on 5.2 GHz sines, 30 degrees
-# apart, hold the step to 18 to 20 ps through their truncation error. Their charge stays within
-# chgtol, so the bound depends on the frequency alone.
-fine=""
-if [ "$entry" = droop ]; then
-    fine_s=$(calc "$droop_s - 10 * $period")
-    for phase in 0 1 2 3 4 5; do
-        fine+="vfine$phase fine$phase 0 sin(0 10 5.2e9 $fine_s 0 $((phase * 30)))
-cfine$phase fine$phase 0 1f
-"
-    done
-fi
-
 # CLOSED LOOP
 # ngspice lowers trtol from 7 to 1 in a deck with XSPICE devices, and xtrtol sets it. The loop
 # runs at 7, as in the ring points that give the preset and K. The droop's figures turn on single
 # periods and on the delay of kit cells, which the step at trtol 7 resolves too coarsely.
+# The droop deck also takes steps of at most 20 ps. At 40 ps, about 31 steps a cycle, consecutive
+# periods of the ring at a fixed code alternated by about 1 % either way at ff_cold, which alone
+# reads as a short cycle. At 20 ps they stay within 0.2 %, and the ring runs about 0.1 % faster
+# than in the ring points, which the loop takes up before the droop.
 case $entry in
-    loop) trtol=7 ;;
-    droop) trtol=3 ;;
+    loop) trtol=7; loop_step=$max_step ;;
+    droop) trtol=3; loop_step=20p ;;
 esac
 cat > "$dir/$entry.sp" <<DECK
 * closed loop on transistors, $entry entry
@@ -640,7 +623,7 @@ xaclk vdd vdd_dig 0 ref_in clk_out ref_clk g4_l g3_l g2_l g1_l g0_l
 + code7_l code6_l code5_l code4_l code3_l code2_l code1_l code0_l sel2_l sel1_l sel0_l start_l cnt_rst_l aclk
 cload clk_out 0 50f
 $chain
-$fine$(bridges)
+$(bridges)
 .ic $ring_held
 .save v(ref_clk) v(clk_out) v(vdd) i(vdd) $chain_columns
 .control
@@ -648,7 +631,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set xtrtol=$trtol
-tran 10p $stop_s 0 $max_step
+tran 10p $stop_s 0 $loop_step
 wrdata $entry.txt v(ref_clk) v(clk_out) v(vdd) i(vdd) $chain_columns
 .endc
 .end
