@@ -75,16 +75,17 @@ clean-clone CI run of 7c7766e (hand runs, extracted dco), with the bound from 15
 |---|---|---|
 | none, 40 ps limit | 31.3 | |
 | none, 20 ps limit | 51.5 | |
-| PULSE source with a corner every 20 ps | 31.3 | no breakpoints at its corners, the same steps as without it |
-| PWL source with a corner every 20 ps, on a resistor | 221 | ngspice cuts the step after each breakpoint to a tenth of the gap to the next one and lets it double from there, so every corner cost about four points |
+| PULSE source with a corner every 20 ps | 31.3 | the same steps as without it |
+| PWL source with a corner every 20 ps, on a resistor | 221 | after each breakpoint ngspice cuts the step to a tenth or less and lets it double from there, so every 20 ps took five points |
 | XSPICE triangle model at 25 GHz, whose corners are temporary breakpoints | | stopped at 152.5 ns with "timestep too small" |
-| six 1 fF capacitors on 5.2 GHz sines 30 degrees apart | 54.7 | 18.3 ps on average, at most 19.9 ps |
+| six 1 fF capacitors on 5.2 GHz sines 30 degrees apart | 54.7 | 18.3 ps on average and at most 19.9 ps, after their first few nanoseconds |
 
 The sines bound the step through each capacitor's truncation error. With 10 V on 1 fF the
-charge stays within chgtol (1e-14 C), so ngspice's tolerance does not scale with the charge and
-the step is set by the sine's frequency alone. One sine let the step swing between 16 and 33 ps
-over its period in a small RC deck, and six phases held it between 18.1 and 19.8 ps. The
-capacitors hang on nodes of their own and load nothing in the design.
+charge stays within chgtol (1e-14 C), so the tolerance is fixed and the step follows from the
+sine's amplitude and frequency. In a small deck of capacitors alone, one sine on 1 pF let the
+step swing between 16 and 33 ps over its period, three phases on 1 fF held it between 19.0 and
+22.2 ps and six between 18.1 and 19.8 ps. The capacitors hang on nodes of their own and load
+nothing in the design.
 
 ### Whole run at tt
 
@@ -109,19 +110,22 @@ also run by hand at a 19 ps limit (r19).
 | Points before 420 ns, after it | 21371, 44220 | 22402, 46262 | 12051, 46915 |
 | transient_cpu_min | 13.62 | 9.53 | 9.77 |
 
-Every figure of dcpu_sine_tt lies within the distance that r19 puts between itself and the CI
-run. Six steps after 420 ns came out between 20.0 and 20.4 ps.
+Every figure of dcpu_sine_tt but two lies within the distance that r19 puts between itself and
+the CI run. chain_delay_ps moved by 0.07 ps against 0.04 ps in r19, and short_at_ns by 21 ns
+against 5 ns. short_at_ns names the cycle after the release with the shortest period, so it
+jumps whenever another cycle comes out shortest. Six steps after 420 ns came out between 20.0
+and 20.4 ps.
 
-The CPU minutes of the three runs are not comparable, because the CI run had eight benches
-beside it. The CI deck and the deck of dcpu_sine_tt, run again by hand side by side, took 643 and
+The CPU minutes of the three runs are not comparable, because the CI run shared the machine
+with the rest of CI. The CI deck and the deck of dcpu_sine_tt, run again by hand side by side, took 643 and
 612 CPU-seconds, 4.9 % less, with 283658 and 268699 Newton iterations and 2990 and 4173
 rejected steps.
 
 ### Why it saves so little
 
 - A step at the 40 ps limit costs more than one at 20 ps. Over the first 300 ns the pieces took
-  4.0 iterations a time point and rejected 9.7 % of the steps at 40 ps, against 3.5 and 2.5 % at
-  20 ps. With the ring running, a 40 ps limit gave 32 ps steps on average at trtol 3.
+  4.0 iterations a time point and rejected 9.7 % of the steps at 40 ps, against 3.5 iterations
+  and 2.5 % at 20 ps. With the ring running, a 40 ps limit gave 32 ps steps on average at trtol 3.
 - The sines hold the step to 18.4 ps on average against 19.5 ps at a 20 ps limit, so the part
   after 420 ns had 6 % more points.
 - The part that needs 20 ps is two thirds of the run. Even with 40 ps points as cheap as 20 ps
@@ -131,5 +135,5 @@ rejected steps.
 
 Not taken. The droop deck keeps one 20 ps limit, and bench/closed_loop.sh is as before (the
 trial is 792c637). We did not run ss_hot or ff_cold, because tt missed the target. A cut of 25 %
-would need a later start of the 20 ps part, which moves the locked period and the chain's
-reference delay, or a cheaper point.
+would need a cheaper point, or a later start of the 20 ps part, which would take the locked
+period and the chain's reference delay at 40 ps steps.
