@@ -113,8 +113,8 @@ also run by hand at a 19 ps limit (r19).
 Every figure of dcpu_sine_tt but two lies within the distance that r19 puts between itself and
 the CI run. chain_delay_ps moved by 0.07 ps against 0.04 ps in r19, and short_at_ns by 21 ns
 against 5 ns. short_at_ns names the cycle with the shortest period, here one after the
-release, so it jumps whenever another cycle comes out shortest. Six steps after 420 ns came out between 20.0
-and 20.4 ps.
+release, so it jumps whenever another cycle comes out shortest. Six steps after 420 ns came
+out between 20.0 and 20.4 ps.
 
 The CPU minutes of the three runs are not comparable, because the CI run shared the machine
 with the rest of CI. The CI deck and the deck of dcpu_sine_tt, run again by hand side by side,
