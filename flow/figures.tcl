@@ -9,6 +9,7 @@ read_db $::env(RESULTS)/6_final.odb
 read_sdc $::env(RESULTS)/6_final.sdc
 set_propagated_clock [all_clocks]
 read_spef $::env(RESULTS)/6_final.spef
+report_parasitic_annotation
 
 # CHECKS
 check_setup -verbose
@@ -19,6 +20,8 @@ report_checks -path_delay min -corner fast -format full_clock_expanded -digits 3
 foreach corner {slow fast} {
   set setup [sta::worst_slack -max -corner $corner]
   set hold [sta::worst_slack -min -corner $corner]
+  # With no path timed the slack reads infinite.
+  if {abs($setup) > 1e3 || abs($hold) > 1e3} { error "no setup or hold path timed at the $corner corner" }
   puts [format "figure %s_setup_ns %.4f" $corner $setup]
   puts [format "figure %s_hold_ns %.4f" $corner $hold]
 }

@@ -27,7 +27,6 @@ export RTL_SOURCES
   > "$work/flow.log" 2>&1 || { tail -40 "$work/flow.log" >&2; fail "the stock flow stopped (log in $work/flow.log)"; }
 
 results=$orfs/results/sky130hd/aclk_logic/base
-reports=$orfs/reports/sky130hd/aclk_logic/base
 for file in 1_2_yosys.v 6_final.odb 6_final.sdc 6_final.spef; do
   [ -s "$results/$file" ] || fail "the flow wrote no $file"
 done
@@ -36,7 +35,7 @@ done
 # The synthesized netlist is simulated because it has no clock tree to race in a run without
 # timing. Its flops switch 1 ns after their clock and every gate, clock gates included, switches at
 # once, so gated flops never see the new data of their own edge. The routed design takes the
-# activity by net name, and the nets that the flow added get it by propagation.
+# activity by instance and pin name, and the cells that the flow added get it by propagation.
 cells=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o "$work/activity/activity.vvp" \
   "$root/tests/logic/timescale.sv" "$cells/primitives.v" "$cells/sky130_fd_sc_hd.v" "$results/1_2_yosys.v" \
@@ -82,7 +81,7 @@ read -r wall user system < "$work/flow_time.txt"
 # REPORT
 echo "activity: gate-level run of the synthesized netlist, locked at N = 16 with GAIN 61, one 5 % droop of 24 cycles in a 1000-cycle window" >&2
 echo "$activity" >&2
-grep -E '^(Annotated|Unannotated|Vcd)|pins? ' "$work/figures.log" | grep -i annot >&2 || true
+grep -E '^(Annotated|vcd|unannotated) ' "$work/figures.log" >&2 || fail "no activity annotation in $work/figures.log"
 cpu=$(awk -v user="$user" -v kernel="$system" 'BEGIN { print user + kernel }')
 cells=$(figure cells)
 flops=$(figure flops)

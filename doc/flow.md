@@ -94,7 +94,50 @@ The issue gives 1.5 mW for the IP with its analog blocks. The loop bench at tt d
 
 ## Figures
 
-FIGURES
+All figures below are from the routed layout of the logic (OpenROAD's extraction, 6_final.spef),
+with the power read at the typical Liberty and the activity of the run above.
+
+| Figure | rtl of main at 7c7766e | rtl of s5/logic at LOGIC_COMMIT |
+|---|---|---|
+| Run | flow_main | flow_logic |
+| cells | 16,473 | LOGIC_CELLS |
+| flops | 658 | LOGIC_FLOPS |
+| clock_gates | 0 | LOGIC_GATES |
+| area_um2 | 148,564 | LOGIC_AREA |
+| violations (routing, antenna) | 0 (0, 0) | LOGIC_VIOL |
+| setup_slow_ns, hold_slow_ns | -29.161, 0.395 | LOGIC_SLOW |
+| setup_fast_ns, hold_fast_ns | 0.998, 0.182 | LOGIC_FAST |
+| slack_slow_ns (at least 0) | -29.161 | LOGIC_SLACK_SLOW |
+| slack_fast_ns (at least 0) | 0.182 | LOGIC_SLACK_FAST |
+| logic_power_mw (at most 0.5) | 4.327 | LOGIC_POWER |
+| flow_wall_min, flow_cpu_min | 40.4, 77.4 | LOGIC_TIME |
+
+On the rtl of main the power splits into 1.76 mW in the flops, 2.03 mW in the clock tree and
+0.53 mW in the gates. The 658 flops take the reference clock on every edge.
+
+Three path groups miss at the slow corner on the rtl of main:
+
+- ref_clk, -29.161 ns. The count path from sync2's second stage through the Gray decode, e, the
+  filter and its products to pi's history and code registers arrives at 51.0 ns against a
+  required 21.8 ns, about 130 cells deep. The design puts this whole update in one reference
+  cycle so that the loop keeps its three cycles of latency, so a fix is a change of the logic.
+- ring_g0, -2.353 ns. refmon's stale limit (3 N + 7) / 8 from ratio_ring to stale_ring takes
+  5.4 ns against the 2.35 ns ring clock.
+- The ratio crossing into refmon, -0.135 ns against its 2.35 ns bound.
+
+The fast corner is met, by 0.182 ns of hold on the reset's removal checks. Every net routed
+with no violation left, and check_antennas found none.
+
+The flow took 77.4 CPU-minutes on 2 cores. Detailed routing took 39.6 of them (with a second
+pass after the antenna repair), global routing with its timing repair 20.5, the clock tree
+stage with our repair 7.0, the floorplan's repair 3.4 and synthesis 2.2. About 10 minutes of
+wall time went into timing repair that could not close the 29 ns miss. CI must stay within
+180 CPU-minutes and was at about 163, so the bench does not fit. The design is to get smaller,
+not the check.
+
+Five nets of the ring_g0 clock tree, whose buffers are named after g[0], get no parasitics:
+OpenRCX writes their names with escaped brackets and OpenSTA finds no such nets when it reads
+the SPEF. refmon's ring-side clock pins are therefore timed with pin loads only.
 
 ## Traps met
 
