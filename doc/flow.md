@@ -97,23 +97,25 @@ The issue gives 1.5 mW for the IP with its analog blocks. The loop bench at tt d
 All figures below are from the routed layout of the logic (OpenROAD's extraction, 6_final.spef),
 with the power read at the typical Liberty and the activity of the run above.
 
-| Figure | rtl of main at 7c7766e | rtl of s5/logic at LOGIC_COMMIT |
+| Figure | rtl of main at 7c7766e | rtl of s5/logic at 09885d4 |
 |---|---|---|
 | Run | flow_main | flow_logic |
-| cells | 16,473 | LOGIC_CELLS |
-| flops | 658 | LOGIC_FLOPS |
-| clock_gates | 0 | LOGIC_GATES |
-| area_um2 | 148,564 | LOGIC_AREA |
-| violations (routing, antenna) | 0 (0, 0) | LOGIC_VIOL |
-| setup_slow_ns, hold_slow_ns | -29.161, 0.395 | LOGIC_SLOW |
-| setup_fast_ns, hold_fast_ns | 0.998, 0.182 | LOGIC_FAST |
-| slack_slow_ns (at least 0) | -29.161 | LOGIC_SLACK_SLOW |
-| slack_fast_ns (at least 0) | 0.182 | LOGIC_SLACK_FAST |
-| logic_power_mw (at most 0.5) | 4.327 | LOGIC_POWER |
-| flow_wall_min, flow_cpu_min | 40.4, 77.4 | LOGIC_TIME |
+| cells | 16,473 | 15,489 |
+| flops | 658 | 647 |
+| clock_gates | 0 | 29 |
+| area_um2 | 148,564 | 137,848 |
+| violations (routing, antenna) | 0 (0, 0) | 0 (0, 0) |
+| setup_slow_ns, hold_slow_ns | -29.161, 0.395 | -29.678, 0.294 |
+| setup_fast_ns, hold_fast_ns | 0.998, 0.182 | 0.185, 0.120 |
+| slack_slow_ns (at least 0) | -29.161 | -29.678 |
+| slack_fast_ns (at least 0) | 0.182 | 0.120 |
+| logic_power_mw (at most 0.5) | 4.327 | 2.052 |
+| flow_wall_min, flow_cpu_min | 40.4, 77.4 | 44.8, 84.2 |
 
 On the rtl of main the power splits into 1.76 mW in the flops, 2.03 mW in the clock tree and
-0.53 mW in the gates. The 658 flops take the reference clock on every edge.
+0.53 mW in the gates. The 658 flops take the reference clock on every edge. With the clock gates
+of s5/logic it is 0.43 mW in the flops, 1.07 mW in the clock tree (its buffers and the 29 gates)
+and 0.55 mW in the gates, 2.05 mW in all against our 0.5 mW.
 
 Three path groups miss at the slow corner on the rtl of main:
 
@@ -125,15 +127,26 @@ Three path groups miss at the slow corner on the rtl of main:
   5.4 ns against the 2.35 ns ring clock.
 - The ratio crossing into refmon, -0.135 ns against its 2.35 ns bound.
 
-The fast corner is met, by 0.182 ns of hold on the reset's removal checks. Every net routed
-with no violation left, and check_antennas found none.
+On the rtl of s5/logic the ref_clk path ends at the enable of pi's code clock gate, at -29.678 ns.
+refmon there takes the ratio without its ring-side flops, so the stale limit now lies on the
+crossing from ref_clk and misses its 2.35 ns bound by 4.617 ns, and ring_g0 misses by 1.824 ns.
+If the ratio is to be taken as static while refmon reads it, the SDC needs an exception for
+that crossing with its reason, and none is written yet.
 
-The flow took 77.4 CPU-minutes on 2 cores. Detailed routing took 39.6 of them (with a second
-pass after the antenna repair), global routing with its timing repair 20.5, the clock tree
-stage with our repair 7.0, the floorplan's repair 3.4 and synthesis 2.2. About 10 minutes of
-wall time went into timing repair that could not close the 29 ns miss. CI must stay within
-180 CPU-minutes and was at about 163, so the bench does not fit. The design is to get smaller,
-not the check.
+The fast corner is met on main's rtl, by 0.182 ns of hold on the reset's removal checks.
+Every net routed with no violation left, and check_antennas found none.
+
+On main's rtl the flow took 77.4 CPU-minutes on 2 cores, and 84.2 on the rtl of s5/logic. Of
+the 77.4, detailed routing took 39.6 (with a second pass after the antenna repair), global
+routing with its timing repair 20.5, the clock tree stage with our repair 7.0, the floorplan's
+repair 3.4 and synthesis 2.2. About 10 minutes of wall time went into timing repair that could
+not close the 29 ns miss. CI must stay within 180 CPU-minutes and was at about 163, so the
+bench does not fit. The design is to get smaller, not the check.
+
+Run flow_main is `signoff sim signoff/aclk.toml flow --corner tt` on af81f3d. Its last print
+stopped on an awk error after the figures session, which was fixed, and the steps after the
+flow were run again on its results. Run flow_logic is `flow/run.sh` of af81f3d with the rtl/
+and tests/logic of s5/logic at 09885d4.
 
 Five nets of the ring_g0 clock tree, whose buffers are named after g[0], get no parasitics:
 OpenRCX writes their names with escaped brackets and OpenSTA finds no such nets when it reads
