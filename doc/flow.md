@@ -143,10 +143,10 @@ repair 3.4 and synthesis 2.2. About 10 minutes of wall time went into timing rep
 not close the 29 ns miss. CI must stay within 180 CPU-minutes and was at about 163, so the
 bench does not fit. The design is to get smaller, not the check.
 
-Run flow_main is `signoff sim signoff/aclk.toml flow --corner tt` on af81f3d. Its last print
-stopped on an awk error after the figures session, which was fixed, and the steps after the
-flow were run again on its results. Run flow_logic is `flow/run.sh` of af81f3d with the rtl/
-and tests/logic of s5/logic at 09885d4.
+Run flow_main is `signoff sim signoff/aclk.toml flow --corner tt` with the scripts of af81f3d
+less one fix. Its last print stopped on an awk error after the figures session, and the steps
+after the flow were run again on its results with the fix. Run flow_logic is `flow/run.sh` of
+af81f3d with the rtl/ and tests/logic of s5/logic at 09885d4.
 
 Five nets of the ring_g0 clock tree, whose buffers are named after g[0], get no parasitics:
 OpenRCX writes their names with escaped brackets and OpenSTA finds no such nets when it reads
