@@ -4,7 +4,7 @@ source /opt/signoff/sdc.tcl
 create_clock -name ref_clk -period 20.0 [get_ports ref_clk]
 
 # g[0] clocks the loss-of-reference flops. It rises every fourth ring edge, so its period is
-# set by the fastest ring, 1687 MHz at ff_cold on the schematic (3 stages, code 0).
+# set by the fastest ring, 1687 MHz at ff_cold (3 stages, code 0, ring bench).
 create_clock -name ring_g0 -period 2.35 [get_ports {g[0]}]
 
 

@@ -47,13 +47,13 @@ The KLayout DRC deck of the flow is not run, so violations counts what OpenROAD 
 | Item | Value | Why |
 |---|---|---|
 | ref_clk | 20 ns | The 50 MHz reference |
-| ring_g0 on g[0] | 2.35 ns | g[0] rises every fourth ring edge, and the fastest ring is 1687 MHz (3 stages, code 0, ff_cold, schematic) |
+| ring_g0 on g[0] | 2.35 ns | g[0] rises every fourth ring edge, and the fastest ring is 1687 MHz (3 stages, code 0, ff_cold, ring bench of the dco note) |
 | Derate | 0.95 early, 1.05 late, cells and nets | The specification's 5 % |
 | Slow corner | sky130_fd_sc_hd__ss_100C_1v60 | The kit's slow Liberty, also sign-off's default slow corner for sky130hd |
 | Fast corner | sky130_fd_sc_hd__ff_n40C_1v95 | The kit's fast Liberty, likewise |
 | Register port inputs | 8 ns max, 0 min, against the mean clock arrival | The host is on ref_clk. It gets 40 % of the period |
 | Outputs | 8 ns max, 0 min, against the mean clock arrival | 40 % of the period for the DAC, the ring controls and the host |
-| Input drivers, output loads | sky130_fd_sc_hd__buf_2, 10 fF | A kit buffer at each end, as in the loop bench |
+| Input drivers, output loads | sky130_fd_sc_hd__buf_2, 10 fF | A kit buffer at each end |
 | Crossings between ref_clk and ring_g0 | set_max_delay 2.35 ns, no hold check | Keeps the Gray bits of one sample within one code |
 | g[4:0] into sync2 | set_max_delay 2.35 ns, no hold check | The same bound for the ring's Gray count |
 | rst_n | set_max_delay 5 ns, no hold check | Asynchronous assertion, the release is retimed inside |
