@@ -241,9 +241,9 @@ on their schematics), the schematic or the model. Every figure is from the clean
 | Bias within 10 % of its final current after a supply ramp (ns) | at most 500 | 255 | 290 | 204 | bias bench, schematic |
 | Failed checks of the logic bench, about 200 (failures) | 0 | 0 | 1 (missed) | 0 | RTL on the model |
 | Unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
-| Routing and DRC violations of the logic after the stock OpenROAD flow | 0 | not yet measured | | | routed logic |
-| Worst setup or hold slack at the slow corner, 5 % derate (ns) | at least 0 | not yet measured | | | routed logic |
-| Worst setup or hold slack at the fast corner, 5 % derate (ns) | at least 0 | not yet measured | | | routed logic |
+| Routing and DRC violations of the logic after the stock OpenROAD flow | 0 | 0 (not in CI) | | | routed logic, hand run flow_logic |
+| Worst setup or hold slack at the slow corner, 5 % derate (ns) | at least 0 | -29.678 (missed, not in CI) | | | routed logic at ss_100C_1v60, hand run flow_logic |
+| Worst setup or hold slack at the fast corner, 5 % derate (ns) | at least 0 | 0.120 (not in CI) | | | routed logic at ff_n40C_1v95, hand run flow_logic |
 | Preset offset of the loop run (% slow) | own, 1.0 to 1.5 | 1.04 | 1.20 | 1.13 | loop run, extracted dco |
 | Cycles held in the narrow gear at the end of the loop run | own, at least 16 | 24 | 24 | 25 | loop run, extracted dco |
 | Drop of the second cycle, upper bound (%) | own, at most 12 | 8.07 | 9.33 | 8.90 | droop bench, extracted dco |
@@ -362,7 +362,11 @@ The dco and the output buffer are not measured alone. The difference at tt, abou
 estimate of the two together. The DAC's current is steered between its output and vss, so its power
 changes little with the code.
 
-The power of aclk_logic is not yet measured. It comes from the routed logic of the OpenROAD flow.
+The routed aclk_logic takes 2.052 mW at the typical Liberty corner (hand run flow_logic of
+`flow/run.sh`, activity of a gate-level run locked at N = 16 with one 5 % droop, doc/flow.md):
+1.07 mW in the clock tree, 0.43 mW in the flops and 0.55 mW in the gates. That is over our own
+0.5 mW, and with the macro's 1.333 mW the IP takes about 3.4 mW against its 1.5 mW budget. The
+logic's slow-corner timing also misses, so its power and size are open items (below).
 
 ## Integration notes
 
@@ -471,7 +475,8 @@ slow, because the 3-stage band no longer reaches 800 MHz there.
 These figures are left open in this datasheet and will be filled from the CI run that measures
 them:
 
-- The power of aclk_logic, and its routing violations and slack at the slow and fast corners with a
-  5 % derate (the OpenROAD flow).
+- The logic's flow figures above come from hand runs. The flow takes 77 to 84 CPU-minutes on
+  today's logic, so CI does not run it until the logic is smaller, and the slow-corner slack and
+  the logic's power are missed.
 - The period jitter at 800 MHz and the phase-noise plot. Random jitter will be an estimate from the
   ring's impulse sensitivity and device noise, and will be labelled as such.

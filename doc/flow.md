@@ -2,9 +2,12 @@
 
 The reference-domain logic (top module aclk_logic, the sources of RTL_SOURCES in rtl/rules.mk,
 in that order) is taken through the stock OpenROAD flow (ORFS, `$FLOW_HOME`) on sky130hd by
-`flow/run.sh`. The script is the bench `flow` of signoff/aclk.toml. It runs the flow to its
-final stage, simulates the synthesized netlist for the switching activity, and reads the
-figures from the routed design in one OpenROAD session of its own.
+`flow/run.sh`. It runs the flow to its final stage, simulates the synthesized netlist for the
+switching activity, and reads the figures from the routed design in one OpenROAD session of its
+own. It is written as a command bench with no corners, but it is not listed in signoff/aclk.toml
+yet, because on today's logic the flow takes 77 to 84 CPU-minutes and CI must stay within 180
+(section Figures). Until the logic is smaller it is run by hand, and the rows flow_violations,
+slack_slow, slack_fast and logic_power stay on the pending list with its figures.
 
 | File | Contents |
 |---|---|
@@ -18,10 +21,11 @@ figures from the routed design in one OpenROAD session of its own.
 ## Running it
 
 ```
-signoff sim signoff/aclk.toml flow --corner tt --out /tmp/runs/NAME
+flow/run.sh
 ```
 
-The bench has no corners of its own, because the flow times its slow and fast Liberty corners
+Once the bench is listed again, `signoff sim signoff/aclk.toml flow --corner tt --out
+/tmp/runs/NAME` runs it as the sign-off does. The bench has no corners of its own, because the flow times its slow and fast Liberty corners
 in one run. Run by hand, `flow/run.sh` works in build/flow. The flow's folders (logs, objects,
 reports, results) go under `orfs/` in the run folder, never into the source tree. NUM_CORES
 is 2 unless set. `make lvs` is not called, because the flow's LVS fails as installed.
