@@ -430,12 +430,20 @@ if [ "$entry" = loop ]; then
     for tool in "$bin/aclk_model" "$bin/model_tables" "$bin/agree_figures" "$bin/count_delay"; do
         [ -x "$tool" ] || fail "$tool is missing; run make all first"
     done
+    # The job leaves its exit status in a file. Bash forgets a finished job's status once its pid
+    # is taken again, and with pid_max at 32768 the forks of a long run can wrap round first.
+    rm -f "$dir/tables.status"
     (
-        block_root=$root block_bin=$bin
-        # shellcheck source=bench/block_runs.sh
-        source "$root/bench/block_runs.sh"
-        agreement_tables "$dir/tables" "$band" "$code" "$gain" "$code_hz"
-        awk -v t="$(getconf CLK_TCK)" '{ printf "%.3f\n", ($16 + $17) / t }' "/proc/$BASHPID/stat" > "$dir/tables.cpu"
+        set +e
+        (
+            set -e
+            block_root=$root block_bin=$bin
+            # shellcheck source=bench/block_runs.sh
+            source "$root/bench/block_runs.sh"
+            agreement_tables "$dir/tables" "$band" "$code" "$gain" "$code_hz"
+            awk -v t="$(getconf CLK_TCK)" '{ printf "%.3f\n", ($16 + $17) / t }' "/proc/$BASHPID/stat" > "$dir/tables.cpu"
+        )
+        echo "$?" > "$dir/tables.status"
     ) > "$dir/tables.log" 2>&1 &
     tables_pid=$!
     trap stop_tables EXIT
@@ -650,8 +658,10 @@ check_host "$dir/logic_trace.txt"
 # Gray bit from the block runs, 0.2 to 0.5 ns or up to 0.4 of a count, because the model's
 # counter changes on the ring edge itself.
 agreement() {
-    wait "$tables_pid" || { cat "$dir/tables.log" >&2; fail "the block runs for the model failed"; }
+    wait "$tables_pid" 2> /dev/null || true
     tables_pid=""
+    [ "$(cat "$dir/tables.status" 2> /dev/null)" = 0 ] \
+        || { cat "$dir/tables.log" >&2; fail "the block runs for the model failed"; }
     local work=$dir/agree
     mkdir -p "$work"
     "$root/model/agree/build_agree.sh" "$work" "$ratio" "$band" "$code" "$gain" "$freeze_max" "$bias_cycles" \
