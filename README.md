@@ -57,16 +57,18 @@ sign-off plants in a copy of the design, and the runs that showed each caught, a
 ## Results
 
 Every figure below comes from the clean-clone CI run of a784a05, the sign-off run that `.ci/run`
-made in a clean clone of that commit with an empty HOME. The dco is drawn by `layout/dco.py`, and
+made in a clean clone of that commit with an empty HOME. The clean-clone CI runs of 7c7766e and
+ea84a4d, with the logic's ratio feed fix and clock gates, gave the same figures except the logic
+bench (below) and the jitter estimate, which ea84a4d is the first to print. The dco is drawn by `layout/dco.py`, and
 every bench of both configurations simulates its capacitance-only extraction. The other analog
 blocks are schematics with junction areas and estimated wire loads. Model figures are from the
 loop model, fitted at each corner to block runs that the same run made on those netlists. The
 Source column names the bench. Limits are the specification's except where the row says "own".
 Random jitter is an estimate from the extracted ring's impulse sensitivity and device noise, made
-at ss_hot only and not in that CI run: 0.655 ps rms of period jitter against the specification's
-5 ps, with the locked dither (5.30 ps peak, model) and the period's supply sensitivity (2.20 ps
-a millivolt, extracted ring) given apart (note on the jitter estimate, model bench run by hand
-on 8505d76).
+at ss_hot only: 0.655 ps rms of period jitter against the specification's 5 ps (stretch row,
+clean-clone CI run of ea84a4d), with the locked dither (5.30 ps peak, model) and the period's
+supply sensitivity (2.20 ps a millivolt, extracted ring) given apart (note on the jitter
+estimate). The logic's flow figures come from hand runs and are not in CI (doc/flow.md).
 
 The drawn dco is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic
 in LVS (269 devices and 9 ports, clean-clone CI run of 7c7766e), and has a bounding box of 24,316 um2. The ring configuration on it ends in
@@ -140,7 +142,10 @@ The clean-clone run of a784a05 on 8 cores took 23 min 53 s of wall time and 163 
 180 CPU-minutes that CI may take. Runs of the same benches on a busier machine took up to 196
 CPU-minutes (failure note on the CI time on the extracted dco). The run of 7c7766e shared the
 machine with other runs and took 34 min 30 s and about 180 CPU-minutes (aclk 1982 s and 166
-CPU-minutes, ring 476 s and 14 CPU-minutes).
+CPU-minutes, ring 476 s and 14 CPU-minutes). The run of ea84a4d, which adds the jitter estimate
+and three faults, shared the machine with a flow run on two cores and took 46 min 8 s and 257
+CPU-minutes (aclk 2582 s and 232 CPU-minutes, ring 807 s and 21 CPU-minutes), over both
+limits; the same benches took a quarter to a third more CPU than in the quiet run of a784a05.
 
 ## Running it
 

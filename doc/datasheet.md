@@ -233,7 +233,7 @@ on their schematics), the schematic or the model. Every figure is from the clean
 | Shortest cycle against the locked mean, droop and release (%) | at most 1 | 0.615 | 0.356 | 0.497 | droop bench, extracted dco |
 | Mean frequency error in lock over 1,000 reference cycles (%) | at most 0.05 | 0.0154 | 0.0133 | 0.0152 | model |
 | Power at 800 MHz, clk_out into 50 fF (mW) | at most 2 at tt | 1.33 | 1.21 (printed) | 1.46 (printed) | loop run, extracted dco |
-| Period jitter at 800 MHz, rms (ps), stretch row | at most 5 at ss_hot | not yet measured | | | estimate from the ring's impulse sensitivity and .noise |
+| Period jitter at 800 MHz, rms (ps), stretch row | at most 5 at ss_hot | | 0.655 | | estimate from the extracted ring's impulse sensitivity and .noise, model bench of the clean-clone CI run of ea84a4d |
 | Model against transistors, phase response to a 1 % error (%) | at most 20 | 10.6 | 4.1 | 8.8 | loop run, model against extracted dco |
 | DAC DNL, most negative (LSB) | at least -0.5 | -0.016 | -0.020 | -0.015 | DAC bench, schematic |
 | DAC DNL over 10 mismatch samples at tt, most negative (LSB) | at least -0.5 | -0.237 (sample 9) | | | DAC bench, schematic |
@@ -470,13 +470,12 @@ back to N on the lower rail, so the logic must meet timing at the target frequen
 of the supply range. The model's lasting 90 mV step at ss_hot, below that range, loses lock 3.67 %
 slow, because the 3-stage band no longer reaches 800 MHz there.
 
-## Not yet measured
-
-These figures are left open in this datasheet and will be filled from the CI run that measures
-them:
+## Open items
 
 - The logic's flow figures above come from hand runs. The flow takes 77 to 84 CPU-minutes on
   today's logic, so CI does not run it until the logic is smaller, and the slow-corner slack and
   the logic's power are missed.
-- The period jitter at 800 MHz and the phase-noise plot. Random jitter will be an estimate from the
-  ring's impulse sensitivity and device noise, and will be labelled as such.
+- Random period jitter is 0.655 ps rms at ss_hot, an estimate from the extracted ring's impulse
+  sensitivity and device noise (doc/jitter.md, with the phase noise by source in
+  doc/plots/phase_noise.png). The locked dither, 5.30 ps peak from the model, and the supply
+  sensitivity, 2.20 ps a millivolt, come on top of it.
