@@ -177,6 +177,30 @@ A droop of 40 ns or less has no settled window and fails. The chain delay is tak
 to chain11 at half the supply of each instant, for rising and falling launches apart, and the
 two means are averaged. A launch whose arrival is missing or over 1 ns late fails the tool.
 
+## powerup_figures
+
+`powerup_figures REFERENCE FROM TO [NAME FILE FROM TO]... [--worst FIGURE PREFIX]...` reads
+`v(clk_out)` by name from the power-up bench's files and measures each in its own window. The
+reference is a clean start of the same band at the same code, and every case is held to it.
+Every clk_out edge is read at the middle of the reference's swing in its window, so a case whose
+clk_out sits at one level has no edges. A file that does not cover its window fails the tool.
+
+A case runs when it has at least 4 rising edges in its window and no stretch of the window
+without a rising edge longer than two reference periods, counted from the window's start to the
+first edge, between edges and from the last edge to the window's end. A case that does not run
+reads an error of 100 %, with a line saying why, so a ring that stops or stalls in the window
+never passes on the mean of the edges it gave. The reference must run by the same test, or the
+tool fails.
+
+| Figure | Definition |
+|---|---|
+| reference_mhz | Frequency of the reference in its window |
+| reference_edges | Rising edges of the reference in its window |
+| NAME_edges | Rising edges of case NAME in its window |
+| NAME_mhz | Frequency of case NAME, printed only when it runs |
+| NAME_error_pct | 100 abs(f / f_reference - 1) when case NAME runs, else 100 |
+| FIGURE | Largest NAME_error_pct over the cases whose names begin with PREFIX (at least one) |
+
 ## jitter_figures
 
 `jitter_figures` has three commands for the jitter estimate (note on the jitter estimate).
@@ -210,15 +234,18 @@ does not reach from the lower limit to f0 fail the tool.
 `make meas-test` builds and runs every test under `meas/tests/`, and fails if any check fails.
 Most waveforms are generated as exact trapezoid waves with known edge times. Three hand-written
 files in `tests/cases/` hold a short ngspice-style waveform, a garbled copy and a copy cut off
-mid-row. The tests cover these cases:
+mid-row, and five more (`powerup_*.txt`) hold a 1 GHz clk_out, one 1 % slow, one that stops after
+6 ns, one with a single edge and one that ends early. The tests cover these cases:
 
 - Edge times, periods, duty cycle and frequency against known values, tight enough that a
   factor of 2 or a falling edge taken for a rising one fails.
 - The worst or best value picked in both orders (f_min and f_max over the bands, the narrowest
   pulse of a band change, the shortest period after a droop, the shortest and longest period in
-  freq).
-- Signs, with a negative gain, a negative drop and a supply current of the wrong sign.
-- The boundaries of 10 edges in ring_figures and 66 edges in counter_figures.
+  freq, the worst of a group of power-up cases).
+- Signs, with a negative gain, a negative drop and a supply current of the wrong sign, and a
+  power-up case as far fast as another is slow.
+- The boundaries of 10 edges in ring_figures and 66 edges in counter_figures, and of 4 edges and
+  a gap of two reference periods in powerup_figures.
 - jitter_figures on kicks of known shift, at full and half charge, and on white, flicker and DAC
   noise whose period jitter and phase noise have closed forms.
 - A missing, a garbled and a truncated input for every tool, each of which must fail with no
