@@ -95,9 +95,27 @@ XMC1 ck s1 vring vring sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=
 XMC2 ck run vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ holds the latch open while stopped
 XMC3 ck s1 cn vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ two in series, equal to XMC1
 XMC4 cn run vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 $ as XMC3
-Xe2 q2_drive ck n1 en2 enb2 vring vss dco_enable
-Xe1 q1_drive ck n1 en1 enb1 vring vss dco_enable
-Xe0 q0_drive ck n1 en0 enb0 vring vss dco_enable
+Xe2 q2_drive ck n1 en2 enb2 l2 a2 h2 vring vss dco_enable
+Xe1 q1_drive ck n1 en1 enb1 l1 a1 h1 vring vss dco_enable
+Xe0 q0_drive ck n1 en0 enb0 l0 a0 h0 vring vss dco_enable
+
+* BAND PRIORITY
+* Only the fastest band whose latch is set may turn its gate on. With two gates on, the 5- or
+* 7-stage return does not invert as seen from s3 and outvotes stage 3, which holds the ring in a
+* DC state that the window on s1 can never leave. Each gate is turned on through a stack of its
+* latch and the inverted latches of the faster bands, and a faster set latch lifts the slower
+* bands' hold node, so a slower gate that is on turns off at the next low of n1.
+Xfree2 a2 free2 vring vss dco_small
+Xfree1 a1 free1 vring vss dco_small
+XON2 enb2 a2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the latch turns the 3-stage gate on
+XON1 enb1 a1 o1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, each twice XON2 for its drive
+XON1F o1 free2 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XON1, open while the 3-stage latch is set
+XON0 enb0 a0 o0a vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ three in series, each three times XON2 for its drive
+XON0F o0a free1 o0b vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as XON0, open while the 5-stage latch is set
+XON0G o0b free2 vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 $ as XON0, open while the 3-stage latch is set
+XOFF1 h1 free2 vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ lifts the 5-stage hold while the 3-stage latch is set; only a DC state needs it
+XOFF0 h0 free2 vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XOFF1, for the 7-stage hold
+XOFF0B h0 free1 vring vring sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XOFF0, while the 5-stage latch is set
 
 * ENABLE COPIES
 * The stop NOR and the level shifters sit far from the band gates, so they take copies of the
@@ -210,7 +228,7 @@ XMN out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 XMP out in vr vr sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ as XMN, equal widths keep it weak
 .ends dco_fbinv
 
-.subckt dco_enable q ck ring en enb vr vss
+.subckt dco_enable q ck ring en enb l a h vr vss
 * LATCH
 * Each side of the latch is only pulled low, so an nfet window on ck writes it even while ck
 * is short of vring. The ck device sits next to the latch node, so a flop state that changes
@@ -225,11 +243,11 @@ Xml m l vr vss dco_fbinv
 XLN a l vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ low-Vt and wide, a drives the hold across the ring block
 XLP a l vr vr sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as in dco_small
 * HOLD
+* The band priority at the top level turns the gate on from a; the hold turns it off.
 XHP1 h a vr vr sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ three times XHP2, lifts enb within a stage delay with vring near 1.1 V
 XHP2 enb en h vr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ in parallel with XHP3, both in series with XHP1
 XHP3 enb ring h vr sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as XHP2
-XHN1 enb a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum, the latch turns the gate on
-XHN2 enb en hn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, twice XHN1
+XHN2 enb en hn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ two in series, twice the band priority's XON2
 XHN3 hn ring vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ as XHN2
 XEN en enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives the band gate nfet and 2 fF
 XEP en enb vr vr sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal to XEN, en only needs to reach vring

@@ -380,3 +380,8 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
        the step to the release.
      - The loop bench at N = 8 at tt outside CI: lock at cycle 21, ferr16 0.231 % (note on the
        closed loop). cell_stretch_pct of the droop bench at three corners.
+   * - F1
+     - A 3 us power-up at ff_cold set every band gate, and the ring held a DC state.
+     - serious
+     - Only the fastest band whose latch is set turns its gate on.
+     - powerup_ramp and powerup_states.

@@ -544,11 +544,14 @@ def select_flop(name, d, q, drive):
 
 # GATE ENABLE
 # Each enable is drawn in three parts: the latch with its own qb inverter, the two devices on
-# n1 beside the band gates, and after them the hold with its output inverter and the two
-# inverters that copy en. The latch's two write stacks sit at its right end, nearest the
-# window's NAND, each as a pair on one node.
-def enable_latch(name, q):
-    qb, latch, mirror, a = (name + "_" + net for net in ("qb", "l", "m", "a"))
+# n1 beside the band gates, and after them the hold with its output inverter and the inverter
+# that copies en. The latch's two write stacks sit at its right end, nearest the window's NAND,
+# each as a pair on one node. The latch node, its output and the hold node take the
+# schematic's names (l, a and h with the band's number).
+def enable_latch(band, q):
+    name = "e" + band
+    qb, mirror = name + "_qb", name + "_m"
+    latch, a = "l" + band, "a" + band
     set_node, reset_node = name + "_xs", name + "_xr"
     items = inverter(q, qb, 0.42, 0.84)
     items += pair(nfet(a, latch, "vss", 0.84, vt="lvt"), pfet(a, latch, "vring", 0.84))
@@ -559,18 +562,55 @@ def enable_latch(name, q):
     return items
 
 
-def enable_ring_inputs(name, enb):
-    return [nfet(name + "_hn", "n1", "vss", 0.84), pfet(enb, "n1", name + "_h", 2.0)]
+def enable_ring_inputs(band):
+    return [nfet("hn" + band, "n1", "vss", 0.84), pfet("enb" + band, "n1", "h" + band, 2.0)]
 
 
-def enable_hold(name, en, enb):
-    a, h, hn = name + "_a", name + "_h", name + "_hn"
+def enable_hold(band, priority):
+    en, enb, a, h, hn = "en" + band, "enb" + band, "a" + band, "h" + band, "hn" + band
     items = [pfet(h, a, "vring", 6.0)]
     items += pair(nfet(enb, en, hn, 0.84), pfet(enb, en, h, 2.0))
-    items += [nfet(enb, a, "vss", 0.42)]
+    items += [turn_on(band) if priority else nfet(enb, a, "vss", 0.42)]
     items += inverter(enb, en, 1.0, 1.0)
     items += inverter(en, enb + "_copy", 0.42, 0.84)
-    items += inverter(enb + "_copy", en + "_copy", 0.42, 0.84)
+    items += hold_end(band) if priority else enable_copy(band)
+    return items
+
+
+def enable_copy(band):
+    return inverter("enb%s_copy" % band, "en%s_copy" % band, 0.42, 0.84)
+
+
+# BAND PRIORITY
+# The band priority sits in places of the row between the keeper and the keeper enables. The
+# top device of each turn-on stack stands where a single turn-on device would in its hold, the
+# inverted latches of the 3- and 5-stage bands end those holds where their second copy
+# inverters would be, and the rest stand where the stop NOR would be. kn and kp float on n1
+# while a band runs, and capacitance on them slows the ring more than on any other net outside
+# it, so this part of the row keeps its length and the pitches of its devices. The displaced
+# devices are placed in the stop and keeper enable block.
+PRIORITY_NETS = ["free2", "free1", "o1", "o0a", "o0b"]
+
+
+def turn_on(band):
+    if band == "2":
+        return nfet("enb2", "a2", "vss", 0.42)
+    if band == "1":
+        return nfet("enb1", "a1", "o1", 0.84)
+    return nfet("enb0", "a0", "o0a", 1.26)
+
+
+def hold_end(band):
+    if band == "0":
+        return enable_copy("0")
+    return inverter("a" + band, "free" + band, 0.42, 0.84)
+
+
+def band_priority():
+    items = [nfet("o1", "free2", "vss", 0.84)]
+    items += pair(nfet("o0b", "free2", "vss", 1.26), nfet("o0b", "free1", "o0a", 1.26))
+    items += pair(pfet("vring", "free2", "h1", 0.84), pfet("vring", "free2", "h0", 0.84))
+    items += [pfet("h0", "free1", "vring", 0.84)]
     return items
 
 
@@ -627,14 +667,28 @@ def band_select():
 
 
 # STOP AND KEEPER ENABLE
-def control():
-    items = []
-    items += [nfet("stop", gate, "vss", 0.42) for gate in ("en0_copy", "en1_copy", "en2_copy")]
-    items += [pfet("stop_a", "en0_copy", "vring", 0.84), pfet("stop_b", "en1_copy", "stop_a", 0.84),
-              pfet("stop", "en2_copy", "stop_b", 0.84)]
+# With the band priority, the stop NOR's two devices on en0_copy take the run inverter's
+# places, which keeps en0_copy short, because the ring starts only once stop has fallen. The
+# run inverter, the rest of the NOR and the copy inverters of the 3- and 5-stage bands follow
+# the keeper enables and the discharge device.
+def stop_nor():
+    pull_down = [nfet("stop", "en%s_copy" % band, "vss", 0.42) for band in "012"]
+    pull_up = [pfet("stop_a", "en0_copy", "vring", 0.84), pfet("stop_b", "en1_copy", "stop_a", 0.84),
+               pfet("stop", "en2_copy", "stop_b", 0.84)]
+    return pull_down, pull_up
+
+
+def control(priority):
+    pull_down, pull_up = stop_nor()
+    keeper_enables = [nfet("kn", "stop", "vss", 0.42, 0.5), pfet("kp", "run", "vring", 0.42, 0.5)]
+    discharge = [nfet("vring", "stop", "vss", 2.0, 0.5)]
+    if not priority:
+        return (pull_down + pull_up + inverter("stop", "run", 0.42, 0.84) + keeper_enables
+                + discharge)
+    items = band_priority() + [pull_down[0], pull_up[0]] + keeper_enables + discharge
     items += inverter("stop", "run", 0.42, 0.84)
-    items += [nfet("kn", "stop", "vss", 0.42, 0.5), pfet("kp", "run", "vring", 0.42, 0.5)]
-    items += [nfet("vring", "stop", "vss", 2.0, 0.5)]
+    items += pull_down[1:] + pull_up[1:]
+    items += enable_copy("2") + enable_copy("1")
     return items
 
 
@@ -642,10 +696,10 @@ def control():
 # Stage 1 sits between the stages that follow it, on its left, and the band gates, on its
 # right, so that both n1 and s1 stay short. The latches sit together at the left end of the
 # stages, so ck runs from the window's NAND past the stages to their three feet.
-def ring_block():
+def ring_block(priority=True):
     items = taps("vring")
     for band in "210":
-        items += enable_latch("e" + band, "q%s_drive" % band)
+        items += enable_latch(band, "q%s_drive" % band)
         items += taps("vring")
     items += [pfet("ck", "run", "vring", 0.84)]
     for index in range(7, 1, -1):
@@ -662,46 +716,55 @@ def ring_block():
     items += taps("vring")
     items += band_gate("s7", "n1", "en0", "enb0")
     for band in "210":
-        items += enable_ring_inputs("e" + band, "enb" + band)
+        items += enable_ring_inputs(band)
     items += taps("vring")
     for band in "210":
-        items += enable_hold("e" + band, "en" + band, "enb" + band)
+        items += enable_hold(band, priority)
         items += taps("vring")
-    items += control()
+    items += control(priority)
     items += taps("vring")
     return items
 
 
-def dco():
+# Without the band priority (priority false) this is the row on which the tracks are ranked.
+def dco_items(priority=True):
     items = [Tap("p", "vss")]
     for band, sel in (("2", "sel2"), ("1", "sel1"), ("0", "sel0")):
         items += select_flop("f" + band, sel, "q" + band, "q%s_drive" % band)
-    items += ring_block()
+    items += ring_block(priority)
     items += band_select()
     items += header()
     items += boost()
+    return items
 
+
+def dco():
     drawing = Drawing("dco")
     drawing.spaced = SPACED
     drawing.probes = PROBES
     first = ["n1", "s1", "ck"] + RING_NETS[2:] + WINDOW_NETS[1:]
-    drawing.draw(items, first + drawing_order(items, first), PORTS)
+    order = drawing_order(dco_items(priority=False), first)
+    drawing.draw(dco_items(), first + order, PORTS)
     return drawing
 
 
 # The latch window's net switches every cycle and each latch must flip within one window, so
 # ck takes the track next after n1 and s1, before the returns of stages 3 to 7.
-WINDOW_NETS = ["ck", "cn"] + ["e%s_%s" % (band, net) for band in "210" for net in ("l", "m", "qb")]
+WINDOW_NETS = ["ck", "cn"] + [net % band for band in "210" for net in ("l%s", "e%s_m", "e%s_qb")]
 
 PORTS = ["vg", "sel2", "sel1", "sel0", "start", "clk_int", "tap", "vdd", "vss"]
 
 # Inner nets that the benches set or probe carry a text label too, so that they keep their
 # names in an extraction that fails LVS.
-PROBES = ["q0", "q1", "q2", "en0", "en1", "en2", "n1", "vring"]
+PROBES = ["q0", "q1", "q2", "en0", "en1", "en2", "l0", "l1", "l2", "n1", "vring"]
 
 
 # TRACK ORDER
-# After the ring's nets, shorter nets take the lower tracks, and the supplies go on top.
+# After the ring's nets, shorter nets take the lower tracks, and the supplies go on top. Nets
+# are ranked by their lengths on the row drawn without the band priority, and the band
+# priority's own nets, static while a band runs, take their tracks last. The ring's speed
+# depends on the wiring of its nets and of kn and kp, and this way the band priority moves
+# none of their tracks or neighbours.
 def drawing_order(items, first):
     drawing = Drawing("order")
     drawing.implants, drawing.resistors = [], []
@@ -712,9 +775,9 @@ def drawing_order(items, first):
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
     supplies = ["vss", "vdd", "vring"]
-    nets = [net for net in spans if net not in first and net not in supplies]
+    nets = [net for net in spans if net not in first + PRIORITY_NETS + supplies]
     nets.sort(key=lambda net: (spans[net][1] - spans[net][0], net))
-    return nets + supplies
+    return nets + PRIORITY_NETS + supplies
 
 
 def item_nets(item):

@@ -130,7 +130,10 @@ A sticky flag set on the same edge as a clear stays set.
 The registers are held until the second rising edge of ref_clk after rst_n rises, and a write
 before then is lost. Software must wait at least three ref_clk cycles (60 ns) after rst_n rises
 before its first write, or poll ID until it reads 0x02. The reference must run during and after
-reset, because the logic has no other clock.
+reset, because the logic has no other clock. Only the fastest band whose enable latch is set can
+turn its gate on, so after any supply ramp the ring stops while the logic holds it in reset and
+starts in the first band the logic requests, whatever state its select flops and latches came up
+in.
 
 ### Cold start
 

@@ -80,6 +80,12 @@ device on the flop state or its inverse, so ck alone opens it and a ck that peak
 the 3-stage band still writes it. The stop NOR and the level shifters of the header switches
 take buffered copies of en, so en and enb carry only the band gates and the holds.
 
+Only the fastest band whose latch is set can turn its gate on. Each gate is turned on through
+a stack of its own latch and the inverted latches of the faster bands, and a set latch of a
+faster band lifts the hold of the slower ones, so a slower gate that is on turns off at the next
+low of n1. Two gates on at once would hold the ring in a DC state with s1 high, which the
+window cannot leave (failure note on the ring held in a DC state after power-up).
+
 A keeper, enabled only while every gate is off, holds n1 low while stopped, and a diode load
 enabled at the same time keeps vring near its running level, so the first cycles after a start
 are not short.

@@ -11,9 +11,9 @@ Every device sits in one row with the tops of the diffusions aligned. Each devic
 contact above its diffusion and its source and drain pads below it, and every pad has a met2
 stub up to a met1 track of its net in the channel above the devices. The channel gives each net
 the lowest free track in the order that the script lists. The ring's nets come first, then ck
-and cb of the latch window, then the other nets by length with the supplies on top. The ring's
-tracks keep the tracks on either side free along their length, because neighbouring ring nodes
-switch in opposite directions.
+and cn of the latch window and the latches' nodes, then the other nets by length, then the
+nets of the band priority, with the supplies on top. The ring's tracks keep the tracks on either
+side free along their length, because neighbouring ring nodes switch in opposite directions.
 
 - An inverter is an nfet with a mirrored pfet beside it. Their gates join on li1 above the
   diffusions and their drains on met1 below, so only the nfet's gate and drain reach the
@@ -30,8 +30,24 @@ switch in opposite directions.
   enables' two devices on n1 beside the band gates. The enable latches sit at the left end of
   the stages, each with its two write stacks at its right end, nearest the window's NAND. A
   stack is drawn as a pair on its middle node, so that node has no track. The holds follow the
-  devices on n1, and each hold ends with the two inverters that copy its en for the stop NOR
-  and the level shifters.
+  devices on n1, and each hold contains the inverters that copy its en for the stop NOR and
+  the level shifters (the 7-stage hold both, the others the first of the two).
+- The band priority sits in the part of the row between the keeper and the keeper enables, in
+  places that its own devices take over. The top device of each turn-on stack, with the band's
+  latch output on its gate, stands where a single turn-on device would in its hold. The
+  inverters of the 3- and 5-stage latch outputs (free2 and free1) end those two holds where
+  their second copy inverters would be. The lower devices of the 5- and 7-stage stacks and the
+  pull-ups that lift the 5- and 7-stage hold nodes stand where the stop NOR would be. The
+  keeper's nodes kn and kp float on n1 while a band runs, and capacitance on them slows the
+  ring more than on any other net outside it, so that part of the row keeps its length and the
+  pitches of its devices.
+- The stop NOR's two devices on en0_copy take the run inverter's places, which keeps en0_copy
+  short, because the ring starts only once stop has fallen. The run inverter, the rest of the
+  NOR and the copy inverters of the 3- and 5-stage bands follow the keeper enables and the
+  discharge device.
+- The channel ranks the nets on the row as drawn without the band priority, and the band
+  priority's own nets take their tracks after all others. The ring's nets, kn and kp keep
+  their tracks and their neighbours.
 - Each select flop ends with its output buffer (0.42 / 0.84 um, then 1 / 2 um), whose output
   q0_drive to q2_drive runs to the latches, the band select and the boost.
 - The eight header resistors (res_high_po) stand upright together under one resistor implant.
@@ -40,8 +56,10 @@ switch in opposite directions.
 - The boost is eighteen 8 um fingers on one diffusion with sources on the even columns; the
   follower is two 4 um fingers. The boost's source resistor (4 by 4 um) stands just left of the
   fingers, under its own resistor implant.
-- q0 to q2, en0 to en2, n1 and vring carry text labels in the top cell besides the ports, so
-  that a bench can set or probe them in an extraction that fails LVS (a layout fault).
+- q0 to q2, en0 to en2, the latch nodes l0 to l2, n1 and vring carry text labels in the top
+  cell besides the ports, so that a bench can set or probe them in an extraction that fails LVS
+  (a layout fault). The latch nodes, the latch outputs a0 to a2 and the hold nodes h0 to h2
+  are drawn with the schematic's names.
 
 ![Layout of the dco](plots/dco_layout.png)
 
