@@ -1,7 +1,9 @@
 # DCO crossings
 
-The ring bench (the dco and outbuf, with vg from a source at the DAC's levels) was run once at
-each crossing of the specification's ranges, outside CI, on the schematic. The outbuf has no
+The ring bench (the dco and outbuf, with vg from a source at the DAC's levels) was run at the
+crossings of the specification's ranges listed below, outside CI, on the schematic. Fast devices
+at 125 C and 1.89 V were not among them. That crossing is now held in CI by two rows of the ring
+configuration (section Fast and hot at high supply). The outbuf has no
 bench of its own and is covered only as the ring bench's load (clk_int and clk_out).
 
 We made the runs as follows:
@@ -678,3 +680,20 @@ out of the 5-stage band at this crossing. After the gate turned off, n1 stayed n
 of its swing for about 60 ns. The enable copies were not saved, so why stop lags en1 by about
 90 ns is not shown, but the copies and the stop NOR run from vring, which the stop load holds at
 0.81 to 0.97 V here. The circuit was not changed for this.
+
+## Fast and hot at high supply
+
+The three corners pair fast devices with -40 C, and the runs above took fast and hot only at
+1.71 V. The ring configuration now runs its bench at ff, 125 C and 1.89 V with the passives of
+ff_cold as well (`--corner ff_cold --at temp=125`), and its rows overlap_7_5_ff_hot and
+overlap_5_3_ff_hot hold both overlaps there to 10 %.
+
+On the drawing of 6d590b7 the bench gave 6.92 % and 2.98 % there (hand run ovl_base_ffhot,
+extracted dco). The drawing with the band priority gave 6.90 % and 3.01 % in the ring
+configuration of the clean-clone CI run of its commit, whose other configuration failed on
+time-outs.
+
+Both miss, because the slices' pfets still conduct at code 255 at that supply and temperature
+and the floors carry more current, so each band's slow end rises faster than the top of the band
+below it (failure note on the band overlaps at ff, 125 C and 1.89 V). Both rows are on the
+pending list. A cold start of the model at that crossing is not built yet.
