@@ -78,7 +78,7 @@ double recent_period(const Model& model, long cycles) {
 void cold_start(const Tables& tables) {
     double worst = -1;
     bool all = true;
-    for (int ratio : {8, 12, 16}) {
+    for (int ratio = 8; ratio <= 16; ++ratio) {
         Model model(tables);
         model.run(4);
         model.write(reg::ratio, static_cast<unsigned>(ratio));

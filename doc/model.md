@@ -115,7 +115,7 @@ narrow gear, except where said.
 
 | Figure | Case |
 |---|---|
-| `cold_lock_us` | Reset release to the lock flag at N = 8, 12 and 16, worst; printed only when every cold start locks |
+| `cold_lock_us` | Reset release to the lock flag at every N from 8 to 16, worst; printed only when every cold start locks |
 | `ferr_mean_pct` | Mean frequency error over 1,000 locked cycles, worst of N = 8 to 16; not printed if a ratio never reaches the narrow gear |
 | `lock_short_pct` | Shortest of those 1,000 cycles against their mean, worst ratio (D1) |
 | `bw_narrow_mhz` | -3 dB point of the ring's phase under sinusoidal phase modulation of the reference (0.1 to 1.7 MHz, three counts of phase, FREEZE_MAX = 0 so that the freeze stays out), ratio farthest from 0.5 MHz |
