@@ -461,8 +461,8 @@ DECK
 # block_tables OUT VDD: the DAC transfer and filter, a coarse tuning of each band, the lock points,
 # fine tuning around them at VDD, tuning at the other supplies (VDD - 90 mV and 1.71, 1.80 and
 # 1.89 V), the transistor chords and the rail response. Runs block_parallel ngspice processes at
-# a time and fails if any run fails.
-block_parallel=${block_parallel:-2}
+# a time and fails if any run fails. signoff gives each bench one core, so the benches run one.
+block_parallel=${block_parallel:-1}
 
 block_spawn() {
     local name=$1; shift

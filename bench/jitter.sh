@@ -137,10 +137,8 @@ done
 runs="reference half"
 for node in $ring_nodes; do runs="$runs kick_${node#xdco.}"; done
 for run in $runs; do
-    while [ "$(jobs -rp | wc -l)" -ge 2 ]; do wait -n || true; done
-    ( block_ngspice "$out" "$run.sp" && touch "$out/$run.ok" ) &
+    block_ngspice "$out" "$run.sp" && touch "$out/$run.ok"
 done
-wait
 for run in $runs; do [ -e "$out/$run.ok" ] || fail "the run $run failed; see $out/$run.log"; done
 
 # IMPULSE SENSITIVITY

@@ -12,25 +12,19 @@ if [ "${#configs[@]}" = 0 ]; then
 fi
 
 # SIGN-OFF
-# The configurations run one after the other, so that no bench meets its time-out on a machine
-# that another configuration keeps busy. signoff gives each bench one core, but the aclk
-# configuration's loop, droop and model benches each run two or three ngspice processes at a
-# time (the block tables beside the transient), so that configuration runs half as many benches
-# at once as there are cores. The wall and CPU time of each configuration are printed, so that
-# the log shows the run against its budget of 30 minutes on 8 cores and 180 CPU-minutes.
-jobs_for() {
-    case "$(basename "$1" .toml)" in
-        aclk) echo $(( cores / 2 > 0 ? cores / 2 : 1 )) ;;
-        *) echo "$cores" ;;
-    esac
-}
-
+# The configurations run one after the other, each at one bench a core, because signoff gives
+# every bench one core. Every bench runs one ngspice process at a time, except that the loop
+# bench fits its model tables beside its transient. Two configurations at
+# once, or benches with their own parallel runs, loaded the machine past the cores and pushed the
+# ring and model benches past their time-outs. The wall and CPU time of each configuration are
+# printed, so that the log shows the run against its budget of 30 minutes on 8 cores and 180
+# CPU-minutes.
 mkdir -p build/ci
 status=0
 for config in "${configs[@]}"; do
     [ -f "$config" ] || { echo "run_all: $config does not exist" >&2; exit 1; }
     name=$(basename "$config" .toml)
-    jobs=$(jobs_for "$config")
+    jobs=$cores
     config_status=0
     (
         TIMEFORMAT="CI: $config took %R s wall, %U s user and %S s system CPU at -j $jobs"

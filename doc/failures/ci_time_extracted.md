@@ -137,3 +137,27 @@ Not taken. The droop deck keeps one 20 ps limit, and bench/closed_loop.sh is as 
 trial is 792c637). We did not run ss_hot or ff_cold, because tt missed the target. A cut of 25 %
 would need a cheaper point, or a later start of the 20 ps part, which would take the locked
 period and the chain's reference delay at 40 ps steps.
+
+## Benches past their time-outs
+
+The clean-clone CI run of 007a43c ended in SIGNOFF FAIL on time-outs alone, and CI failed on
+a8961ef too (only the tail of its log was kept). In 007a43c the aclk ring bench at ff_cold ran past
+its 30 minutes, and the model bench at tt and ss_hot past its 20. Both configurations ran at once
+at -j 8, and the loop, model and power-up benches ran two to four ngspice processes each, so the
+load stood at 10 to 12 on 8 cores.
+
+The clean-clone CI run of 301cce4 ran the configurations one after the other and aclk at -j 4.
+The load stayed at 4 to 7, and the model bench at ss_hot still ran past its 20 minutes: its block
+runs took 1107 s of wall time on two processes, and the jitter estimate was cut off. The run
+took 116 min 52 s and 468 CPU-minutes, aclk 5919 s and 425 CPU-minutes and ring 835 s and
+41 CPU-minutes. Quiet single-core costs in that run were 31 to 38 CPU-minutes for a droop
+transient, 31 to 39 for a loop bench with its tables and ring points, 26 for the model bench at
+tt and 20 to 26 minutes for the
+aclk ring bench.
+
+The time-outs had been set when these benches cost a third as much. We now run every bench on
+one ngspice process, as signoff's one core a bench assumes (the loop bench still fits its model
+tables beside its transient), run the configurations one after the other at one bench a core,
+and set the ring and model benches' time-outs to about one and a half times their measured
+single-core time. The CI budget itself, 30 minutes and 180 CPU-minutes, is not met and stays on
+the pending list (ci_time).
