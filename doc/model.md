@@ -51,8 +51,8 @@ model with an error.
 ## Block runs
 
 `bench/block_runs.sh` holds shell functions that make the tables at the corner of
-`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. `block_tables OUT VDD` runs them all, two ngspice
-processes at a time, each on one thread.
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`. `block_tables OUT VDD` runs them all, one ngspice
+process at a time on one thread, because signoff gives each bench one core.
 
 | Function | Circuit | Measures |
 |---|---|---|

@@ -50,3 +50,41 @@ down, but they cost its top in the cold, which wider pfets in C and D give back.
 meets both overlaps and the slow and cold top, but the aclk ring bench at ff_cold on it gave a
 fine step of 0.529 % against 0.470 % as drawn (runs x23/ring_v7_ff and x23_ring_base_ff), at
 the lock points of 700 and 750 MHz, so it is not yet a fix.
+
+## Trials with every fine step in view
+
+The next trials were held to the fine step at ff_cold and at ff, 125 C and 1.71 V as well as to
+the overlaps and the slow and cold top. The drawing gives 0.470 % at ff_cold, at 450 MHz in the
+5-stage band (code 169), and 0.528 % at ff, 125 C and 1.71 V, a listed miss that must not grow.
+The figures come from copies of the same netlist on the same decks, with the band changes left
+out of the aclk ring deck (runs under x23h1 and x23h2). A DC model of the header alone, with the
+bias and DAC of the extraction and vring held, was fitted to the earlier trials and used to pick
+the candidates. It came within 0.45 % of the deck on the overlaps and within about 0.01 points on
+the fine step.
+
+| Trial | 7 to 5 (%) | 5 to 3 (%) | Top, ss, -40 C (MHz) | Step at ff_cold (%) | Other steps (%) |
+|---|---|---|---|---|---|
+| A and B high-Vt 4 / 0.15 um (t2) | 25.7 | 13.0 | 625.5 | 0.522 | tt 0.546, ff 125 C 1.71 V 0.679 |
+| t2 with the RS of A and B 1.2 um wide (t4) | 31.2 | 17.1 | 642.6 | | |
+| t2 with the RS of A and B 20 um long (t5) | 21.1 | 9.43 | | 0.486 | |
+| B high-Vt 3 / 0.2 um, its floor 0.6 um wide, C and D high-Vt 3 / 0.5 um, their RS 13 um long and floors 0.4 um wide (s6) | 12.6 | 12.0 | 614.2 | 0.460 | ss_hot 0.471, ff 125 C 1.71 V 0.671 |
+| as s6 with C and D 3 / 0.6 um and RS 8 um (s5) | | | | 0.471 | |
+| B high-Vt 2 / 0.15 um, C and D high-Vt 3 / 0.6 um, RS 8 um, floors 0.38 um (s8) | | | | 0.481 | |
+
+- A high-Vt pfet in A and B moves their turn-on to lower codes, so the 5-stage band's slope at
+  its lock points in the cold rises by about a tenth, and near code 255 it falls tenfold.
+- A longer source resistor on A and B takes the step back down only by giving up the 5-to-3
+  overlap. Both limits at ff would meet near 19 um with no margin, and tt would still miss.
+- s6 meets the overlaps, the top and the step at ff_cold and ss_hot, but its 3-stage lock points
+  of 650 to 800 MHz at ff, 125 C and 1.71 V step by up to 0.671 %, against 0.528 % as drawn.
+- The DC model's search over about 40,000 combinations of B, C and D with B's floor at 0.5 um
+  found no step at ff_cold under about 0.478 % with both overlaps at 11.5 % or more and the top
+  at 614 MHz or more.
+- The kit's high-Vt pfet at L = 0.15 um gives a single device 3.5 to 6 um wide far less current a
+  micron than one 3 um wide (8.3 against 22.5 uA/um in a DC sweep), so a wider slice must be drawn
+  as fingers of 3 um or less. v8's single 4 um device sits in that dip, and its row above does not
+  stand for a drawn slice.
+
+The next search keeps the step at ff, 125 C and 1.71 V in the screen, with the drawing as its
+calibration. What is left to try is current in the 5- and 3-stage bands that does not follow the
+code in the cold, such as a floor on a device whose current falls with temperature.
