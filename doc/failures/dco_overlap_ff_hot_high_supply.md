@@ -85,6 +85,24 @@ the fine step.
   as fingers of 3 um or less. v8's single 4 um device sits in that dip, and its row above does not
   stand for a drawn slice.
 
-The next search keeps the step at ff, 125 C and 1.71 V in the screen, with the drawing as its
-calibration. What is left to try is current in the 5- and 3-stage bands that does not follow the
-code in the cold, such as a floor on a device whose current falls with temperature.
+The drawing at ff, 125 C and 1.71 V gave 0.529 % on the same deck (run x23h3/base), with its
+worst points at 700 to 800 MHz in the 3-stage band. The DC model was then fitted there too, on
+the drawing, s6 and s8 (0.669 % there), and two more candidates were run:
+
+| Trial | 7 to 5 (%) | 5 to 3 (%) | Top, ss, -40 C (MHz) | Step at ff_cold (%) | Other steps (%) |
+|---|---|---|---|---|---|
+| B high-Vt as two 2.5 / 0.25 um fingers with a floor pfet 0.42 / 2 um (gate at vss), floors of C and D 0.35 um wide each with a floor pfet 0.42 / 4 um (c1) | 12.7 | 12.1 | 613.2 | 0.469 | tt 0.454, ss_hot 0.456, ff 125 C 1.71 V 0.667 |
+| B high-Vt as two 2 / 0.15 um fingers with its floor 0.4 um wide and a floor pfet 0.42 / 1 um, C and D high-Vt 3 / 0.6 um (c2) | 6.50 | 5.68 | 614.9 | 0.481 | ff 125 C 1.71 V 0.584 |
+
+- In the DC model, overlaps of 12 % (about 11 % on the deck) leave at best 0.649 % at ff, 125 C
+  and 1.71 V, and holding 0.53 % there caps both overlaps near 5.7 %.
+- A floor pfet's current falls about 25 % more than a resistor's from ff_cold to 125 C, which
+  helps the overlaps, but also 9 % more from 1.89 to 1.71 V, which costs the step at 1.71 V.
+- At ff, 125 C and 1.71 V the boost's current falls from 34.5 to 11.1 uA between codes 160 and
+  192 (DC model), half of the 3-stage band's fall there, and that sets the step. Halving the
+  boost's current in the model took the drawing from 0.529 to 0.484 % and s6 from 0.670 to
+  0.593 %. No boost change has been run on a deck, and its cost at ss_hot is not known.
+
+So far the slices alone cannot meet the overlaps without a larger step at ff, 125 C and 1.71 V.
+The next trials take the boost with them: c1, which meets every other figure, with a boost that
+falls more gently with the code at that crossing.
