@@ -18,7 +18,7 @@ The IP is delivered as two parts:
 A C++ model of the loop (model/) runs the Verilated logic around tables measured on the
 transistors, and is what we use for cold starts, relocks and long runs.
 
-Every figure in this datasheet comes from the clean-clone CI run of 7c7766e unless its text names
+Every figure in this datasheet comes from the clean-clone CI run of f388e7e unless its text names
 another run. In that run every bench simulates the capacitance-only extraction of the drawn dco,
 and the other blocks as schematics with junction areas and estimated wire loads. Model figures come
 from the model fitted at each corner to block runs that the same CI run made on those netlists.
@@ -150,9 +150,10 @@ band search has begun restarts the search.
 | DISCARD, ACQUIRE | Two counts dropped, then the wide gear until the lock flag | 0.3 us |
 | LOCKED | Narrow gear, at least 24 updates after the lock flag | |
 
-The times are those of the model on the tables of the CI run at tt (figure below). The lock flag
-came 6.59 us after reset release at N = 16 and 6.19 us at N = 8. The worst ratio of 8, 12 and 16 is
-the row Cold lock below, 6.41 to 6.59 us over the three corners against 10 us.
+The times are those of the model on the tables of the CI run at tt. The lock flag came 6.59 us
+after reset release at N = 16 and 6.19 us at N = 8. The worst ratio of 8 to 16 is the row Cold
+lock below, 6.41 to 6.59 us over the three corners against 10 us. At ff, 125 C and 1.89 V the
+cold start fails at N = 10 and 15 (rows not met).
 
 The calibration fails, sets cal_fail and holds the nearest end code when band 0 at code 255 already
 counts 8 N or more, when the code walk reaches code 0 short of 8 N, or when the third gain
@@ -218,26 +219,26 @@ in lock.
 Rows of the specification first and our own rows after them ("own" in the Limit column). The Source
 column names the bench and whether the figure comes from the extracted dco (with the other blocks
 on their schematics), the schematic or the model. Every figure is from the clean-clone CI run of
-7c7766e.
+f388e7e.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, 7 stages at code 255 (MHz) | at most 400 | 154.0 | 139.2 | 185.0 | ring bench, extracted dco |
-| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 973.9 | 898.6 | 1194.8 | ring bench, extracted dco |
-| Overlap of the 7- and 5-stage bands (%) | at least 10 | 40.9 | 29.4 | 45.1 | ring bench, extracted dco |
-| Overlap of the 5- and 3-stage bands (%) | at least 10 | 26.1 | 19.5 | 27.0 | ring bench, extracted dco |
-| Cold lock, reset release to lock flag, worst of N = 8, 12, 16 (us) | at most 10 | 6.59 | 6.59 | 6.41 | model |
-| Relock within 0.5 % after a ratio change of one in a band (us) | at most 1.5 | 0.72 | 0.78 | 0.74 | model |
-| Lock flag from a preset 1 % slow, N = 16 (reference cycles) | at most 40 | 22 | 22 | 21 | loop run, extracted dco |
-| Mean frequency error over reference cycles 25 to 40 (%) | at most 0.5 | 0.214 | 0.149 | 0.027 | loop run, extracted dco |
-| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.473 | 0.544 | 0.524 | model |
-| Wide-gear bandwidth (MHz) | at most 5 | 2.46 | 2.36 | 2.71 | model |
-| Drop of the second cycle after a 90 mV, 1 ns step at 800 MHz (%) | at least 2.5 | 8.07 | 9.33 | 8.90 | droop bench, extracted dco |
-| Shortest cycle against the locked mean, droop and release (%) | at most 1 | 0.615 | 0.356 | 0.497 | droop bench, extracted dco |
-| Mean frequency error in lock over 1,000 reference cycles (%) | at most 0.05 | 0.0154 | 0.0133 | 0.0152 | model |
+| Lowest frequency, 7 stages at code 255 (MHz) | at most 400 | 154.1 | 139.2 | 184.9 | ring bench, extracted dco |
+| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 973.8 | 898.6 | 1194.6 | ring bench, extracted dco |
+| Overlap of the 7- and 5-stage bands (%) | at least 10 | 40.9 | 29.4 | 45.2 | ring bench, extracted dco |
+| Overlap of the 5- and 3-stage bands (%) | at least 10 | 26.2 | 19.5 | 27.0 | ring bench, extracted dco |
+| Cold lock, reset release to lock flag, worst of N = 8 to 16 (us) | at most 10 | 6.59 | 6.59 | 6.41 | model |
+| Relock within 0.5 % after a ratio change of one in a band (us) | at most 1.5 | 0.44 | 0.88 | 0.84 | model |
+| Lock flag from a preset 1 % slow, N = 16 (reference cycles) | at most 40 | 22 | 22 | 22 | loop run, extracted dco |
+| Mean frequency error over reference cycles 25 to 40 (%) | at most 0.5 | 0.210 | 0.173 | 0.065 | loop run, extracted dco |
+| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.476 | 0.543 | 0.510 | model |
+| Wide-gear bandwidth (MHz) | at most 5 | 2.46 | 2.30 | 2.75 | model |
+| Drop of the second cycle after a 90 mV, 1 ns step at 800 MHz (%) | at least 2.5 | 9.44 | 9.02 | 8.83 | droop bench, extracted dco |
+| Shortest cycle against the locked mean, droop and release (%) | at most 1 | 0.502 | 0.564 | 0.497 | droop bench, extracted dco |
+| Mean frequency error in lock over 1,000 reference cycles (%) | at most 0.05 | 0.0144 | 0.0144 | 0.0159 | model |
 | Power at 800 MHz, clk_out into 50 fF (mW) | at most 2 at tt | 1.33 | 1.21 (printed) | 1.46 (printed) | loop run, extracted dco |
-| Period jitter at 800 MHz, rms (ps), stretch row | at most 5 at ss_hot | | 0.655 | | estimate from the extracted ring's impulse sensitivity and .noise, model bench of the clean-clone CI run of ea84a4d |
-| Model against transistors, phase response to a 1 % error (%) | at most 20 | 10.6 | 4.1 | 8.8 | loop run, model against extracted dco |
+| Period jitter at 800 MHz, rms (ps), stretch row | at most 5 at ss_hot | | 0.652 | | estimate from the extracted ring's impulse sensitivity and .noise, model bench |
+| Model against transistors, phase response to a 1 % error (%) | at most 20 | 17.0 | 20.35 (missed) | 5.60 | loop run, model against extracted dco |
 | DAC DNL, most negative (LSB) | at least -0.5 | -0.016 | -0.020 | -0.015 | DAC bench, schematic |
 | DAC DNL over 10 mismatch samples at tt, most negative (LSB) | at least -0.5 | -0.237 (sample 9) | | | DAC bench, schematic |
 | Counter rate, every edge counted (MHz) | at least 1000 | 2000 | 1400 | 2000 | counter bench, schematic |
@@ -247,19 +248,21 @@ on their schematics), the schematic or the model. Every figure is from the clean
 | Routing and DRC violations of the logic after the stock OpenROAD flow | 0 | 0 (not in CI) | | | routed logic, hand run flow_logic |
 | Worst setup or hold slack at the slow corner, 5 % derate (ns) | at least 0 | -29.678 (missed, not in CI) | | | routed logic at ss_100C_1v60, hand run flow_logic |
 | Worst setup or hold slack at the fast corner, 5 % derate (ns) | at least 0 | 0.120 (not in CI) | | | routed logic at ff_n40C_1v95, hand run flow_logic |
-| Preset offset of the loop run (% slow) | own, 1.0 to 1.5 | 1.04 | 1.20 | 1.13 | loop run, extracted dco |
-| Cycles held in the narrow gear at the end of the loop run | own, at least 16 | 24 | 24 | 25 | loop run, extracted dco |
-| Drop of the second cycle, upper bound (%) | own, at most 12 | 8.07 | 9.33 | 8.90 | droop bench, extracted dco |
-| Settled stretch, 40 ns after the step to the release (%) | own, at most 12 | 12.20 (missed) | 16.93 (missed) | 14.69 (missed) | droop bench, extracted dco |
-| Shortest locked cycle over 1,000 cycles, worst of N = 8 to 16 (%) | own, at most 0.5 | 0.674 (missed) | 0.544 (missed) | 0.706 (missed) | model |
-| Shortest cycle after released droops and sags (%) | own, at most 1 | 1.66 (missed) | 1.35 (missed) | 1.05 (missed) | model |
-| Shortest cycle after frequency drops of 2.5 to 8 % (%) | own, at most 1 | 1.63 (missed) | 1.09 (missed) | 1.46 (missed) | model |
-| Shortest cycle after reference gaps of 1 to 60 periods (%) | own, at most 1 | 0.777 | 0.531 | 0.486 | model |
-| Shortest cycle after droops early in lock (%) | own, at most 1 | 0.683 | 1.15 (missed) | 1.60 (missed) | model |
-| Model gain against a two-code chord (%) | own, at most 10 | 2.30 | 2.25 | 2.22 | model against extracted dco |
+| Preset offset of the loop run (% slow) | own, 1.0 to 1.5 | 1.07 | 1.22 | 1.09 | loop run, extracted dco |
+| Cycles held in the narrow gear at the end of the loop run | own, at least 16 | 24 | 24 | 24 | loop run, extracted dco |
+| Drop of the second cycle, upper bound (%) | own, at most 12 | 9.44 | 9.02 | 8.83 | droop bench, extracted dco |
+| Settled stretch, 40 ns after the step to the release (%) | own, at most 12 | 12.49 (missed) | 16.68 (missed) | 14.70 (missed) | droop bench, extracted dco |
+| Shortest locked cycle over 1,000 cycles, worst of N = 8 to 16 (%) | own, at most 0.5 | 0.672 (missed) | 0.558 (missed) | 0.693 (missed) | model |
+| Shortest cycle after released droops and sags (%) | own, at most 1 | 1.62 (missed) | 1.36 (missed) | 1.48 (missed) | model |
+| Shortest cycle after frequency drops of 2.5 to 8 % (%) | own, at most 1 | 1.63 (missed) | 1.09 (missed) | 1.45 (missed) | model |
+| Shortest cycle after reference gaps of 1 to 60 periods (%) | own, at most 1 | 0.777 | 0.553 | 0.483 | model |
+| Shortest cycle after droops early in lock (%) | own, at most 1 | 0.681 | 1.16 (missed) | 1.57 (missed) | model |
+| Model gain against a two-code chord (%) | own, at most 10 | 2.01 | 2.83 | 3.50 | model against extracted dco |
 | Band changes that restart, of 12 | own, 12 | 12 | 12 | 12 | ring bench, extracted dco |
-| Narrowest pulse in a band change (%) | own, at least 40 | 43.9 | 44.1 | 40.9 | ring bench, extracted dco |
-| Largest fine step at the lock points of 400 to 800 MHz (%) | own, at most 0.5 | 0.425 | 0.396 | 0.470 | ring bench, extracted dco |
+| Narrowest pulse in a band change (%) | own, at least 40 | 43.9 | 44.1 | 40.8 | ring bench, extracted dco |
+| Largest fine step at the lock points of 400 to 800 MHz (%) | own, at most 0.5 | 0.425 | 0.396 | 0.471 | ring bench, extracted dco |
+| Error of a band-2 start after a 3 us supply ramp from 0 V (%) | own, at most 2 | 0.014 | 0.226 | 0.085 | powerup bench, extracted dco |
+| Error of a band-2 start from each select-flop state, worst of 8 (%) | own, at most 2 | 0.649 | | | powerup bench, extracted dco |
 | Error after a lasting 5 % step (%) | own, at most 0.1 | 0.0703 | | | RTL on a behavioural ring |
 | Recovery after a lasting 5 % step (reference cycles) | own, at most 400 | 239 | | | RTL on a behavioural ring |
 | Fastest cycle after a released droop (%) | own, at most 1 | 0.984 | | | RTL on a behavioural ring |
@@ -272,14 +275,22 @@ yet measured" have no figure in this run, because the flow for the logic is not 
 jitter estimate is not built.
 
 The ring configuration runs the dco alone on its extraction, with vg from the DAC's schematic. In
-the same CI run it gave 139.2 to 184.8 MHz at the slow end, 897.5 to 1193.7 MHz at the top, and
-overlaps of 29.3 to 45.0 % and 19.4 to 26.9 % over the three corners. The drawn dco is clean in
-DRC, matches its schematic in LVS (269 devices and 9 ports) and carries 1046 fF of extracted
+the same CI run it gave 139.2 to 184.7 MHz at the slow end, 897.4 to 1193.2 MHz at the top, and
+overlaps of 29.2 to 45.0 % and 19.4 to 27.0 % over the three corners. At ff, 125 C and 1.89 V
+with the ff_cold passives the overlaps are 6.90 and 3.01 % (rows not met). The drawn dco is clean
+in DRC, matches its schematic in LVS (279 devices and 9 ports) and carries 1094 fF of extracted
 wiring.
 
 ### Rows not met
 
 Each of these rows is on the project's pending list with its figure.
+
+- Band overlaps and cold start at ff, 125 C and 1.89 V. The slices' pfets still conduct at code
+  255 there, so each band's slow end lies close to the top of the band below it: 6.90 % and
+  3.01 % against 10 %. The band search then rejects the band that holds N = 10 or 15, and the
+  cold start ends with cal_fail set (model fitted at that crossing).
+- Model against transistors at ss_hot, 20.35 % against 20 %. The model and the deck take
+  different counts of error one cycle before the gear change and part by a code from there.
 
 - Settled stretch (own, 12 %). The ring goes on slowing for about 40 ns after a droop step, because
   the header slices' current follows the supply one for one and their floor resistors add to it. A
@@ -330,8 +341,8 @@ narrow gear at cycle 46.
 
 ![Layout of the dco](plots/dco_layout.png)
 
-The drawn dco, 387.7 by 62.7 um (24,316 um2), the GDS that layout/dco.py draws at this commit and
-that the CI run of 7c7766e checked and extracted. The long strip is the row with its routing
+The drawn dco, 400.0 by 62.7 um (25,086 um2), the GDS that layout/dco.py draws at this commit and
+that the CI run of f388e7e checked and extracted. The long strip is the row with its routing
 channel and the block below it holds the header's resistors.
 
 The phase-noise plot of the jitter estimate is not yet made.
@@ -355,7 +366,7 @@ their own supplies, under other conditions than the loop run:
 
 | Block | tt | ss_hot | ff_cold | Condition | Source |
 |---|---|---|---|---|---|
-| Whole macro on vdd (mW) | 1.333 | 1.212 | 1.457 | Locked at 800 MHz, clk_out into 50 fF, cycles 35 to 50 | loop bench, extracted dco |
+| Whole macro on vdd (mW) | 1.334 | 1.213 | 1.456 | Locked at 800 MHz, clk_out into 50 fF, cycles 35 to 50 | loop bench, extracted dco |
 | DAC (uW) | 131 | 106 | 165 | Code 255, I_ref included | DAC bench, schematic |
 | Bias (uW) | 22.3 | 17.6 | 28.8 | Settled after the supply ramp | bias bench, schematic |
 | Gray counter (uW) | 194 | 182 | 210 | 800 MHz input | counter bench, schematic |
@@ -403,7 +414,7 @@ logic's slow-corner timing also misses, so its power and size are open items (be
   um of the Gray counter and of the reference buffer, and the code bus about 80 um long. Inside the
   macro the header gate is 40 um from the DAC's filter. A layout of the whole macro is not made,
   and longer routes than these are not simulated.
-- The dco is 387.7 by 62.7 um. It should sit in or at the edge of the tile it clocks, on that
+- The dco is 400.0 by 62.7 um. It should sit in or at the edge of the tile it clocks, on that
   tile's grid, so that both see the same droop.
 - clk_out was benched into 50 fF, about the input of a clock tree's root buffer. A larger load was
   not simulated and should be driven by that buffer.
@@ -450,22 +461,22 @@ second cycle next to the slow-down of that chain:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Drop of the second clock cycle's frequency (%) | 8.07 | 9.33 | 8.90 |
-| The same as a stretch of its period (%) | 8.78 | 10.29 | 9.76 |
-| Kit inverter chain slowed by the same step (%) | 9.71 | 10.39 | 6.33 |
-| Stretch of the mean period, 40 ns after the step to the release (%) | 12.20 | 16.93 | 14.69 |
-| Shortest cycle after the release, against the locked mean (%) | 0.615 | 0.356 | 0.497 |
+| Drop of the second clock cycle's frequency (%) | 9.44 | 9.02 | 8.83 |
+| The same as a stretch of its period (%) | 10.43 | 9.91 | 9.68 |
+| Kit inverter chain slowed by the same step (%) | 9.53 | 10.40 | 6.27 |
+| Stretch of the mean period, 40 ns after the step to the release (%) | 12.49 | 16.68 | 14.70 |
+| Shortest cycle after the release, against the locked mean (%) | 0.502 | 0.564 | 0.497 |
 
-The figures are from the droop bench in the clean-clone CI run of 7c7766e, on the extracted dco
+The figures are from the droop bench in the clean-clone CI run of f388e7e, on the extracted dco
 with the other blocks on their schematics, and the chain is the kit cells' own netlist. The bench
 prints the drop as 1 - T_lock / T2, and the stretch of the period in the second row is 1 / (1 -
-drop) - 1, worked out here. In the second cycle the period has stretched by 90 % of the chain's
-slow-down at tt, 99 % at ss_hot and 154 % at ff_cold, and 40 ns later by more than the chain at
-every corner. The logic's timing must cover the rest in the second cycle, about 0.9 % of the period
-at tt and 0.1 % at ss_hot, and the first cycle after the step, which the bench does not report.
+drop) - 1, worked out here. In the second cycle the period has stretched by 109 % of the chain's
+slow-down at tt, 95 % at ss_hot and 154 % at ff_cold, and 40 ns later by more than the chain at
+every corner. The logic's timing must cover the rest in the second cycle, about 0.5 % of the period
+at ss_hot, and the first cycle after the step, which the bench does not report.
 While the droop lasts the loop is frozen and the clock stays slow, for up to FREEZE_MAX cycles (5.1
 us at its reset value). On the release the pre-droop code is restored and no cycle was more than
-0.62 % short of the locked mean on the transistors. The model's released droops and sags reach 1.66
+0.56 % short of the locked mean on the transistors. The model's released droops and sags reach 1.62
 % (rows not met above).
 
 A droop longer than FREEZE_MAX is taken as a new supply level, and the loop pulls the frequency
@@ -478,7 +489,7 @@ slow, because the 3-stage band no longer reaches 800 MHz there.
 - The logic's flow figures above come from hand runs. The flow takes 77 to 84 CPU-minutes on
   today's logic, so CI does not run it until the logic is smaller, and the slow-corner slack and
   the logic's power are missed.
-- Random period jitter is 0.655 ps rms at ss_hot, an estimate from the extracted ring's impulse
+- Random period jitter is 0.652 ps rms at ss_hot, an estimate from the extracted ring's impulse
   sensitivity and device noise (doc/jitter.md, with the phase noise by source in
-  doc/plots/phase_noise.png). The locked dither, 5.30 ps peak from the model, and the supply
+  doc/plots/phase_noise.png). The locked dither, 5.31 ps peak from the model, and the supply
   sensitivity, 2.20 ps a millivolt, come on top of it.

@@ -161,3 +161,8 @@ tables beside its transient), run the configurations one after the other at one 
 and set the ring and model benches' time-outs to about one and a half times their measured
 single-core time. The CI budget itself, 30 minutes and 180 CPU-minutes, is not met and stays on
 the pending list (ci_time).
+
+The clean-clone CI run of f388e7e, at -j 6 while a trial run took two more cores, met every
+time-out. Its model bench took 1403, 1936 and 1477 CPU-seconds at tt, ss_hot and ff_cold on one
+core, jitter estimate included at ss_hot. The run took 108 min 27 s and 498 CPU-minutes, so the
+budget is still missed by far.
