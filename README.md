@@ -155,8 +155,9 @@ Two commands on a fresh machine, from the project's root:
 extracted dco, outbuf and graycnt, then the model's cases and the logic bench on those tables),
 and then a cold start of the model at N = 16 on the same tables. The trace, the lock time and
 the lock plot go to `build/coldstart/` (coldstart_tt.txt, coldstart_tt.log and
-coldstart_tt.png). The block runs take most of it, two ngspice processes at a time. On this
-machine it took 6 min 46 s of wall time and 10 CPU-minutes after the build. Its lock flag came
+coldstart_tt.png). The block runs take most of it, one ngspice process at a time. The same model
+bench took 1403 CPU-seconds at tt in the clean-clone CI run of f388e7e. An earlier run of the
+target, before the drawn dco, took 6 min 46 s of wall time and 10 CPU-minutes. Its lock flag came
 6.585 us after reset release, and its trace matched, line for line, the one that the datasheet
 plots from the tables of the clean-clone CI run of 7c7766e (model).
 
