@@ -157,7 +157,7 @@ and then a cold start of the model at N = 16 on the same tables. The trace, the 
 the lock plot go to `build/coldstart/` (coldstart_tt.txt, coldstart_tt.log and
 coldstart_tt.png). The block runs take most of it, one ngspice process at a time. The same model
 bench took 1403 CPU-seconds at tt in the clean-clone CI run of f388e7e. An earlier run of the
-target, before the drawn dco, took 6 min 46 s of wall time and 10 CPU-minutes. Its lock flag came
+target, on two processes, took 6 min 46 s of wall time and 10 CPU-minutes. Its lock flag came
 6.585 us after reset release, and its trace matched, line for line, the one that the datasheet
 plots from the tables of the clean-clone CI run of 7c7766e (model).
 
