@@ -325,7 +325,7 @@ and the schematic run is shown for comparison only.
 ![Cold start on the model](plots/coldstart_model_tt.png)
 
 Cold start at N = 16 on the model fitted at tt, on the tables that the model bench of the
-clean-clone CI run of 7c7766e measured (model). The upper panel is the ring's mean frequency over
+clean-clone CI run of f388e7e measured (model). The upper panel is the ring's mean frequency over
 each reference cycle and the lower one the DAC code. The band search takes the 3-stage band at its
 first try, the code walk and binary search end at code 62, and the two gain counts sit at codes 78
 and 46. The lock flag comes 6.59 us after reset release. `make coldstart` makes the same plot from
@@ -333,10 +333,10 @@ a fresh model bench run.
 
 ![Loop run on transistors](plots/loop_transistors_tt.png)
 
-The loop run of the loop bench at tt, from the clean-clone CI run of 7c7766e (extracted dco, the
+The loop run of the loop bench at tt, from the clean-clone CI run of f388e7e (extracted dco, the
 other blocks on their schematics, the logic through d_cosim). The logic's bias wait is shortened to
 20 cycles and the reference runs faster during it, and the host takes a warm start at band 2, code
-65 (1.04 % slow), with the ring three counts behind. The lock flag is set at cycle 22 and the
+65 (1.07 % slow), with the ring three counts behind. The lock flag is set at cycle 22 and the
 narrow gear at cycle 46.
 
 ![Layout of the dco](plots/dco_layout.png)
