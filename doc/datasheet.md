@@ -311,16 +311,15 @@ Each of these rows is on the project's pending list with its figure.
 ![Tuning curves](plots/tuning_curves.png)
 
 Tuning curves at clk_out, one point a band run of the ring bench. The solid lines are the extracted
-dco at tt, ss_hot and ff_cold, from the clean-clone CI run of 7c7766e, and the dashed ones the
-schematic dco at tt, from run ds_ring_sch (`signoff sim signoff/aclk.toml ring --corner tt
+dco at tt, ss_hot and ff_cold, from the clean-clone CI run of f388e7e, and the dashed ones the
+schematic dco at tt, from run ds_ring_sch2 (`signoff sim signoff/aclk.toml ring --corner tt
 --schematic`) on the same netlists. The other blocks are schematics in both. The dotted lines are
 400 and 800 MHz.
 
 Without the wiring of the extraction the schematic dco runs 275.3 to 1569 MHz at tt, with overlaps
-of 41.6 and 24.5 % and a largest fine step of 0.470 % (run ds_ring_sch). Every band change
-restarted there, but the change from 5 to 3 stages at code 255 left a pulse of 27.7 % at stage 1,
-under our own 40 %. The rows are judged on the extracted dco, where the same change gave 44.1 %,
-and the schematic run is shown for comparison only.
+of 41.6 and 24.6 %, a largest fine step of 0.469 % and every band change restarted, the narrowest
+pulse 45.4 % (run ds_ring_sch2). The rows are judged on the extracted dco, and the schematic run is
+shown for comparison only.
 
 ![Cold start on the model](plots/coldstart_model_tt.png)
 
