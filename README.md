@@ -122,8 +122,7 @@ stretch and the model's short-cycle rows. All of these are on the pending list w
 
 The ring configuration's own bench (the dco alone, vg from the dac cell) gives 139.2 to 184.7 MHz
 at the slow end, 897.4 to 1193.2 MHz at the top and overlaps of 29.2 to 45.0 % and 19.4 to
-27.0 % over the three corners, and 6.90 and 3.01 % at ff, 125 C and 1.89 V with the ff_cold
-passives (both missed). At ss, -40 C and 1.71 V the extracted dco's top is 612 MHz,
+27.0 % over the three corners. At ss, -40 C and 1.71 V the extracted dco's top is 612 MHz,
 below 800 MHz, because the boost stays off in the cold, and 10 of 12 band changes restart there
 (runs outside CI on the drawing of f0777bd, note on the dco crossings).
 

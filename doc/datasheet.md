@@ -276,10 +276,9 @@ jitter estimate is not built.
 
 The ring configuration runs the dco alone on its extraction, with vg from the DAC's schematic. In
 the same CI run it gave 139.2 to 184.7 MHz at the slow end, 897.4 to 1193.2 MHz at the top, and
-overlaps of 29.2 to 45.0 % and 19.4 to 27.0 % over the three corners. At ff, 125 C and 1.89 V
-with the ff_cold passives the overlaps are 6.90 and 3.01 % (rows not met). The drawn dco is clean
-in DRC, matches its schematic in LVS (279 devices and 9 ports) and carries 1094 fF of extracted
-wiring.
+overlaps of 29.2 to 45.0 % and 19.4 to 27.0 % over the three corners, and it misses both
+overlaps at ff, 125 C and 1.89 V (rows not met). The drawn dco is clean in DRC, matches its
+schematic in LVS (279 devices and 9 ports) and carries 1094 fF of extracted wiring.
 
 ### Rows not met
 
