@@ -537,11 +537,22 @@ block_vg() {
     awk -v vdd="$2" -v code="$3" 'NR > 1 && $1 + 0 == vdd + 0 && $2 == code { print $3; found = 1 } END { exit !found }' "$1/dac.txt"
 }
 
-block_tables() {
-    local out=$1 vdd=$2
+# block_dac_start OUT VDD OTHER...: a fresh job folder and an empty tuning table in OUT, then the
+# DAC transfer at VDD and the other supplies, its table and the filter's time constant.
+block_dac_start() {
+    local out=$1 vdd=$2; shift 2
     mkdir -p "$out/runs"
     block_jobs=$out/runs/jobs
     rm -rf "$block_jobs" && mkdir -p "$block_jobs"
+    echo "band vdd vg freq_hz" > "$out/tuning.txt"
+    block_spawn dac block_dac "$out" "$vdd" 4 "$@"
+    block_spawn filter block_filter "$out" "$vdd"
+    block_join || { block_fail "a DAC run failed"; return 1; }
+    block_dac_table "$out" "$vdd" "$@"
+}
+
+block_tables() {
+    local out=$1 vdd=$2
     local others
     # No case takes the supply above VDD except the ramp, which stays within 1.71 to 1.89 V, so
     # VDD + 90 mV is measured only where it is one of those (ff_cold's 1.98 V is not).
@@ -549,14 +560,10 @@ block_tables() {
         n = split(sprintf("%.2f 1.71 1.80 1.89", v - 0.09), list, " ")
         for (i = 1; i <= n; i++) if (list[i] + 0 != v + 0 && !(list[i] in seen)) { seen[list[i]] = 1; printf "%s ", list[i] }
     }')
-    echo "band vdd vg freq_hz" > "$out/tuning.txt"
-    echo "band code freq_hz" > "$out/chords.txt"
-
     # DAC
-    block_spawn dac block_dac "$out" "$vdd" 4 $others
-    block_spawn filter block_filter "$out" "$vdd"
-    block_join || { block_fail "a DAC run failed"; return 1; }
-    block_dac_table "$out" "$vdd" $others || return 1
+    # shellcheck disable=SC2086
+    block_dac_start "$out" "$vdd" $others || return 1
+    echo "band code freq_hz" > "$out/chords.txt"
 
     # COARSE TUNING
     # Every 32nd code in bands 1 and 2, because the lock points may lie anywhere in them. Band 0

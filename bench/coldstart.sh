@@ -22,15 +22,7 @@ source "$root/bench/block_runs.sh"
 # enough. No lock point is asked for, because a ratio that no band search reaches is the fault
 # this bench is there to show.
 out=$dir/tables
-mkdir -p "$out/runs"
-block_jobs=$out/runs/jobs
-rm -rf "$block_jobs" && mkdir -p "$block_jobs"
-echo "band vdd vg freq_hz" > "$out/tuning.txt"
-
-block_spawn dac block_dac "$out" "$vdd" 4
-block_spawn filter block_filter "$out" "$vdd"
-block_join || fail "a DAC run failed"
-block_dac_table "$out" "$vdd" || fail "no DAC table"
+block_dac_start "$out" "$vdd" || fail "the DAC runs failed"
 
 for band in 0 1 2; do
     values=""
