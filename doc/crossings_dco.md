@@ -696,4 +696,6 @@ time-outs.
 Both miss, because the slices' pfets still conduct at code 255 at that supply and temperature
 and the floors carry more current, so each band's slow end rises faster than the top of the band
 below it (failure note on the band overlaps at ff, 125 C and 1.89 V). Both rows are on the
-pending list. A cold start of the model at that crossing is not built yet.
+pending list. The cold start of the model at that crossing is built (the coldstart bench and its
+row cold_lock_ff_hot), and in the clean-clone CI run of f388e7e it ended in FAIL with cal_fail
+set at N = 10 and 15.

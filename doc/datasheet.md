@@ -470,8 +470,11 @@ with the other blocks on their schematics, and the chain is the kit cells' own n
 prints the drop as 1 - T_lock / T2, and the stretch of the period in the second row is 1 / (1 -
 drop) - 1, worked out here. In the second cycle the period has stretched by 109 % of the chain's
 slow-down at tt, 95 % at ss_hot and 154 % at ff_cold, and 40 ns later by more than the chain at
-every corner. The logic's timing must cover the rest in the second cycle, about 0.5 % of the period
-at ss_hot, and the first cycle after the step, which the bench does not report.
+every corner. These are the figures of one step time a corner. The drop of the second cycle
+depends on where in the clock cycle the step begins, so at another step time the second cycle can
+cover less of the chain's slow-down, at tt too, and the logic's timing must cover the rest. In this
+run the rest was about 0.5 % of the period at ss_hot and none at tt and ff_cold. The logic must
+also cover the first cycle after the step, which the bench does not report.
 While the droop lasts the loop is frozen and the clock stays slow, for up to FREEZE_MAX cycles (5.1
 us at its reset value). On the release the pre-droop code is restored and no cycle was more than
 0.56 % short of the locked mean on the transistors. The model's released droops and sags reach 1.62
