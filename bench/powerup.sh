@@ -30,13 +30,16 @@ seconds() {
 # As in the loop bench, on the same aclk top: KLU, the node shunt of the process, and a rerun
 # with the next operating guess whenever ngspice falls back on its transient operating point,
 # because that fallback can return a ring that never starts.
-# The step is left to ngspice's truncation control under a 5 ns cap, so that the quiet ramp
-# costs little. A cap of 40 ps, as in the ring points, would hold the 3.56 us ramp to about
-# 89,000 steps, some 40 CPU-minutes a corner. The running ring then takes steps of about 80 ps,
-# which at tt read band 2 up to 1 % slower than 40 ps steps, and decks that run the same ring
-# agree to about 0.6 % where 40 ps steps agree to 0.02 %. The reference runs under the same
-# control, and 0.6 % leaves the 2 % rows their use, which is to tell a ring that starts in band 2
-# from one that does not run or runs in another band.
+# The step is left to ngspice's truncation control under a 1 ns cap, so that the quiet ramp
+# costs little. Under a 5 ns cap the ramp at ff_cold once cut a 2.5 ns step to 40 ps as the bias
+# came up and landed on a false state, in which vg climbed to 56 kV, past the 15 V where the
+# voltage coefficient of the DAC's res_xhigh_po turns its resistance negative. A cap of 40 ps,
+# as in the ring points, would hold the 3.56 us ramp to about 89,000 steps, some 40 CPU-minutes
+# a corner. The running ring then takes steps of about 80 ps, which at tt read band 2 up to 1 %
+# slower than 40 ps steps, and decks that run the same ring agree to about 0.6 % where 40 ps
+# steps agree to 0.02 %. The reference runs under the same control, and 0.6 % leaves the 2 % rows
+# their use, which is to tell a ring that starts in band 2 from one that does not run or runs in
+# another band.
 solver=".options klu rshunt=1e12"
 [ "${SIGNOFF_PROCESS:-}" != ff ] || solver=".options klu rshunt=1e9"
 operating_guesses=(
@@ -44,7 +47,7 @@ operating_guesses=(
     ".nodeset v(xaclk.ibias)=0.62 v(xaclk.xdco.vring)=1.0"
     ".nodeset v(xaclk.ibias)=0.62 v(xaclk.xdac.out)=1.0 v(xaclk.vg)=1.0"
 )
-max_step=5n
+max_step=1n
 parallel=${POWERUP_JOBS:-1}
 case $parallel in [1-4]) ;; *) fail "POWERUP_JOBS must be 1 to 4, not $parallel" ;; esac
 

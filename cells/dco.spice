@@ -6,7 +6,7 @@
 * gate is still enabled, so a stop out of the 3-stage band slows the ring without starving
 * the gate enables.
 Xha vring vg vdd vdd vss dco_slice
-Xhb vring vg vdd hb vss dco_slice
+Xhb vring vg vdd hb vss dco_slice_b
 Xhc vring vg vdd hc vss dco_slice_cd
 Xhd vring vg vdd hd vss dco_slice_cd
 Xls2 en2_copy enb2_copy up2 upb2 vdd vss dco_shift
@@ -140,10 +140,19 @@ XMV vring vg hs nwell sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 XRF top vring vss sky130_fd_pr__res_high_po w=0.5 l=46.5 $ 32 kOhm floor, keeps the ring running at code 255 and flattens the slow end
 .ends dco_slice
 
+.subckt dco_slice_b vring vg nwell top vss
+XRS top hs vss sky130_fd_pr__res_high_po w=1 l=17 $ as in dco_slice
+XMV1 vring vg hs nwell sky130_fd_pr__pfet_01v8_hvt w=2.5 l=0.25 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ high-Vt, off near vg(255) at 125 C and 1.89 V, so the 5-stage band's slow end stays under the 7-stage band's top
+XMV2 vring vg hs nwell sky130_fd_pr__pfet_01v8_hvt w=2.5 l=0.25 ad=0.73 as=0.73 pd=5.58 ps=5.58 $ two fingers, since a single high-Vt pfet over 3.5 um wide gives less current a micron
+XRF top vring vss sky130_fd_pr__res_high_po w=0.5 l=46.5 $ as in dco_slice
+XMF vring vss top nwell sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ floor pfet, its current falls more than a resistor's from -40 to 125 C
+.ends dco_slice_b
+
 .subckt dco_slice_cd vring vg nwell top vss
 XRS top hs vss sky130_fd_pr__res_high_po w=1 l=17 $ as in dco_slice
 XMV vring vg hs nwell sky130_fd_pr__pfet_01v8_hvt w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ high-Vt at 0.3 um, off at vg(255) even at 125 C, so the floor alone sets the slow end
-XRF top vring vss sky130_fd_pr__res_high_po w=0.5 l=46.5 $ as in dco_slice
+XRF top vring vss sky130_fd_pr__res_high_po w=0.35 l=46.5 $ narrow, so the 3-stage band's slow end stays under the 5-stage band's top at 125 C and 1.89 V
+XMF vring vss top nwell sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ floor pfet, gives back the floor's current in the cold
 .ends dco_slice_cd
 
 .subckt dco_shift in inb out outb vdd vss

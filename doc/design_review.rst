@@ -385,3 +385,9 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
      - serious
      - Only the fastest band whose latch is set turns its gate on.
      - powerup_ramp and powerup_states.
+   * - F2
+     - At ff, 125 C and 1.89 V the bands overlapped 6.9 and 3.0 %, and cold starts failed at two
+       ratios.
+     - serious
+     - High-Vt pfets in slice B, narrower floors in C and D, floor pfets.
+     - overlap_7_5_ff_hot, overlap_5_3_ff_hot, cold_lock_ff_hot, cold_lock_ff_hot_low.

@@ -615,17 +615,21 @@ def band_priority():
 
 
 # HEADER
-# The eight resistors sit together under one resistor implant, the slice pfets beside them.
+# The eight resistors sit together under one resistor implant, the slice and floor pfets beside
+# them.
 def header():
     tops = {"a": "vdd", "b": "hb", "c": "hc", "d": "hd"}
     items = []
+    floors = {"a": 0.5, "b": 0.5, "c": 0.35, "d": 0.35}
     for slice_name, top in tops.items():
-        items += [Res(top, "hs_" + slice_name, 1.0, 17.0), Res(top, "vring", 0.5, 46.5)]
+        items += [Res(top, "hs_" + slice_name, 1.0, 17.0), Res(top, "vring", floors[slice_name], 46.5)]
     items += taps("vdd")
-    for slice_name in "ab":
-        items += [pfet("vring", "vg", "hs_" + slice_name, 2.0, body="vdd")]
+    items += [pfet("vring", "vg", "hs_a", 2.0, body="vdd")]
+    items += [Multi("p", "vring", "vg", "hs_b", 2.5, 0.25, 2, vt="hvt", body="vdd")]
     for slice_name in "cd":
         items += [pfet("vring", "vg", "hs_" + slice_name, 2.0, 0.3, vt="hvt", body="vdd")]
+    items += [pfet("vring", "vss", "hb", 0.42, 2.0, body="vdd")]
+    items += [pfet("vring", "vss", top, 0.42, 4.0, body="vdd") for top in ("hc", "hd")]
     items += [pfet("hb", "onb", "vdd", 4.0, body="vdd"), pfet("hc", "oncd", "vdd", 4.0, body="vdd"),
               pfet("hd", "oncd", "vdd", 4.0, body="vdd")]
     items += taps("vdd")

@@ -11,14 +11,24 @@ slows within a cycle. Code 0 (vg = 0) is the fastest setting of a band and code 
 ### Header
 
 The header is four slices in parallel. Each slice is a pfet on vg with a 5.9 kOhm res_high_po in
-its source, and beside it a 32 kOhm res_high_po floor from the slice's top to vring. Slices A and
-B use a pfet_01v8 of 2 / 0.15 um. Slices C and D use a pfet_01v8_hvt of 2 / 0.3 um, which is off
-at code 255 even at ff and 125 C, where the standard-Vt device left the 5-to-3 overlap at 3.80 %
-(note on the DCO crossings).
+its source, and beside it a res_high_po floor from the slice's top to vring.
+
+| Slice | Pfet on vg | Floor |
+|---|---|---|
+| A | pfet_01v8, 2 / 0.15 um | 0.5 / 46.5 um (32 kOhm) |
+| B | pfet_01v8_hvt, two fingers of 2.5 / 0.25 um | 0.5 / 46.5 um and a pfet_01v8 of 0.42 / 2 um |
+| C, D | pfet_01v8_hvt, 2 / 0.3 um | 0.35 / 46.5 um and a pfet_01v8 of 0.42 / 4 um |
+
+The floor pfets have their gates at vss. At ff, 125 C and 1.89 V vg at code 255 (about 1.13 V)
+leaves a standard-Vt pfet 0.76 V of source-gate voltage, so B, C and D take high-Vt pfets, which
+stay off there, and narrower floors in C and D keep the 3-stage band's slow end under the 5-stage
+band's top. A floor pfet's current falls more than a resistor's from -40 to 125 C, so the floor
+pfets give the slow ends back in the cold (failure note on the band overlaps at ff, 125 C and
+1.89 V).
 
 - The source resistor makes the slice's current close to linear in vg, so one LSB moves the
   frequency by about the same share over the slow half of a band.
-- The floor keeps the ring running at code 255, where the standard-Vt device is nearly off, and
+- The floor keeps the ring running at code 255, where the slice pfets are nearly off, and
   flattens the slow end, because its current rises as vring falls.
 - Slice A always runs. Slices C and D join in the 3-stage band, switched at their tops by 4 um
   PMOS from q2. Slice B joins in the 5- and 3-stage bands, and it also stays on while either of

@@ -52,7 +52,10 @@ side free along their length, because neighbouring ring nodes switch in opposite
   q0_drive to q2_drive runs to the latches, the band select and the boost.
 - The eight header resistors (res_high_po) stand upright together under one resistor implant.
   The poly resistor mark covers exactly the schematic's length, and Magic extracts w and l as
-  in the schematic (1 / 17 um and 0.5 / 46.5 um). Each head has one 0.19 by 2.0 um contact.
+  in the schematic (1 / 17 um, 0.5 / 46.5 um, and 0.35 / 46.5 um for the floors of C and D,
+  which it names res_high_po_0p35, the kit's model for that width). Each head has one 0.19 by
+  2.0 um contact. The slice pfets follow, slice B's as two fingers on one diffusion, and then
+  the three floor pfets.
 - The boost is eighteen 8 um fingers on one diffusion with sources on the even columns; the
   follower is two 4 um fingers. The boost's source resistor (4 by 4 um) stands just left of the
   fingers, under its own resistor implant.

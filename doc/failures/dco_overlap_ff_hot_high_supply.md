@@ -106,3 +106,32 @@ the drawing, s6 and s8 (0.669 % there), and two more candidates were run:
 So far the slices alone cannot meet the overlaps without a larger step at ff, 125 C and 1.71 V.
 The next trials take the boost with them: c1, which meets every other figure, with a boost that
 falls more gently with the code at that crossing.
+
+## Fix
+
+The fine step at ff, 125 C and 1.71 V is our own figure at a crossing, and no requirement sets it,
+while the two overlaps and a lock at every ratio are the specification's at every crossing. So
+its rise there is recorded and no longer holds back a candidate, and c1 went into the cell and
+the drawing:
+
+- slice B on two high-Vt pfets of 2.5 / 0.25 um, drawn as two fingers on one diffusion, with a
+  floor pfet of 0.42 / 2 um (gate at vss) beside its 0.5 um floor;
+- the floors of C and D 0.35 um wide, each with a floor pfet of 0.42 / 4 um.
+
+DRC is clean and LVS matches 283 devices and 9 ports (25,987 um2). The extraction names the
+0.35 um floors res_high_po_0p35, the kit's model for that width. Hand runs on the extracted dco:
+
+| Figure | As drawn before | Now | Run |
+|---|---|---|---|
+| 7 to 5 overlap, ff, 125 C, 1.89 V (%) | 6.90 | 12.41 | ring_ffhot |
+| 5 to 3 overlap, ff, 125 C, 1.89 V (%) | 3.01 | 11.89 | ring_ffhot |
+| Cold start, N = 8 to 16, ff, 125 C, 1.89 V (us) | FAIL at N = 10, 15 | 5.27 to 6.89 | cs_ffhot |
+| Cold start, N = 8 to 16, ff, 125 C, 1.71 V (us) | 5.49 to 6.63 | 5.49 to 6.41 | cs_old_ffhot_low, cs_ffhot_low |
+| 3-stage top, ss, -40 C, 1.71 V (MHz) | 611.3 | 612.5 | sscold_top |
+| Fine step, tt / ss_hot / ff_cold (%) | 0.425 / 0.396 / 0.471 | 0.455 / 0.457 / 0.468 | aring_* |
+| Fine step, ff, 125 C, 1.71 V (%) | 0.528 | 0.664 | aring_ffhot_low |
+
+The slow and cold top comes from one deck of the 3-stage band at code 0, cut from the aclk ring
+bench's deck at ss, -40 C and 1.71 V with high R and C and run 150 ns, with the frequency taken
+over rising edges 30 to 70 of clk_out. The same deck with the extracted dco before the change
+gave 611.3 MHz, against 612.2 MHz for the earlier trials' six-fold run lengths.
