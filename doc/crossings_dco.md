@@ -3,7 +3,8 @@
 The ring bench (the dco and outbuf, with vg from a source at the DAC's levels) was run at the
 crossings of the specification's ranges listed below, outside CI, on the schematic. Fast devices
 at 125 C and 1.89 V were not among them. That crossing is now held in CI by two rows of the ring
-configuration (section Fast and hot at high supply). The outbuf has no
+configuration and one of the aclk configuration (section Fast and hot at high supply), and the
+runs on today's drawing are in the last section. The outbuf has no
 bench of its own and is covered only as the ring bench's load (clk_int and clk_out).
 
 We made the runs as follows:
@@ -684,18 +685,61 @@ of its swing for about 60 ns. The enable copies were not saved, so why stop lags
 ## Fast and hot at high supply
 
 The three corners pair fast devices with -40 C, and the runs above took fast and hot only at
-1.71 V. The ring configuration now runs its bench at ff, 125 C and 1.89 V with the passives of
-ff_cold as well (`--corner ff_cold --at temp=125`), and its rows overlap_7_5_ff_hot and
-overlap_5_3_ff_hot hold both overlaps there to 10 %.
+1.71 V. At 1.89 V and 125 C the slices' pfets of the drawing before commit 299da16 still
+conducted at code 255 and the floors carried more current, so each band's slow end rose faster
+than the top of the band below it. The ring configuration of the clean-clone CI run of f388e7e
+gave overlaps of 6.90 % and 3.01 % there, and the model's cold start ended in FAIL with cal_fail
+set at N = 10 and 15 (failure note on the band overlaps at ff, 125 C and 1.89 V).
 
-On the drawing of 6d590b7 the bench gave 6.92 % and 2.98 % there (hand run ovl_base_ffhot,
-extracted dco). The drawing with the band priority gave 6.90 % and 3.01 % in the ring
-configuration of the clean-clone CI run of its commit, whose other configuration failed on
-time-outs.
+Since commit 299da16 slice B runs on high-Vt pfets with a floor pfet, and the floors of C and D
+are 0.35 um wide with floor pfets. The ring configuration holds both overlaps at ff, 125 C and
+1.89 V with the passives of ff_cold (`--corner ff_cold --at temp=125`) in its rows
+overlap_7_5_ff_hot and overlap_5_3_ff_hot, and the aclk configuration holds the cold start at
+every N from 8 to 16 there and at 1.71 V in its rows cold_lock_ff_hot and cold_lock_ff_hot_low.
 
-Both miss, because the slices' pfets still conduct at code 255 at that supply and temperature
-and the floors carry more current, so each band's slow end rises faster than the top of the band
-below it (failure note on the band overlaps at ff, 125 C and 1.89 V). Both rows are on the
-pending list. The cold start of the model at that crossing is built (the coldstart bench and its
-row cold_lock_ff_hot), and in the clean-clone CI run of f388e7e it ended in FAIL with cal_fail
-set at N = 10 and 15.
+## Crossings on the drawing of 299da16
+
+The crossings were run again on the drawing of commit 299da16, extracted dco with the other
+blocks on the schematic, by hand outside CI:
+
+- Fast and hot at high supply: the ring configuration's bench, `signoff sim signoff/ring.toml
+  ring --corner ff_cold --at temp=125` (run ring_ffhot), and the coldstart bench with the same
+  settings in the aclk configuration (run cs_ffhot).
+- Fast and hot at low supply: the aclk ring bench, `--corner ff_cold --at temp=125 --at
+  vdd=1.71` (run aring_ffhot_low), and the coldstart bench with the same settings (run
+  cs_ffhot_low).
+- Passives against transistors: `bench/ring.sh` by hand with headers made as in section
+  Extracted dco, ff devices with high R and C at 1.8 V and 27 C (run x_ff_passive_high) and ss
+  devices with low R and C at 1.71 V and 125 C (run x_ss_passive_low).
+- Slow and cold: the top of the 3-stage band only, from one deck of that band at code 0 cut from
+  the aclk ring bench's deck at ss_hot with `.temp -40`, run for 150 ns, with the frequency taken
+  over rising edges 30 to 70 of clk_out (run sscold_top). The same deck with the drawing before
+  299da16 gave 611.3 MHz. The bench and its long runs were not run again at this crossing.
+
+The ring configuration's bench at 1.89 V gives the band ends alone. Frequencies are in MHz.
+
+| Figure | ff, 125 C, 1.89 V | ff, 125 C, 1.71 V | ff, high R and C | ss, low R and C | Limit |
+|---|---|---|---|---|---|
+| f_lo_7 / f_hi_7 | 280.0 / 484.5 | 218.7 / 420.1 | 174.5 / 391.2 | 159.8 / 330.2 | |
+| f_lo_5 / f_hi_5 | 431.0 / 732.8 | 347.5 / 632.5 | 299.1 / 617.7 | 265.9 / 489.3 | |
+| f_lo_3 / f_hi_3 | 655.0 / 1544.6 | 523.4 / 1323.8 | 463.7 / 1266.3 | 405.8 / 933.0 | |
+| overlap_75_pct | 12.41 | 20.89 | 30.79 | 24.15 | at least 10 |
+| overlap_53_pct | 11.89 | 20.86 | 33.22 | 20.58 | at least 10 |
+| change_restarts | not run | 12 | 12 | 12 | 12 |
+| change_min_pulse_pct | not run | 42.04 | 42.29 | 43.87 | at least 40 |
+| step_max_pct | not run | 0.664 | 0.478 | 0.424 | our own, at most 0.5 |
+
+Cold starts of the model on the DAC and every 32nd code of each band at that crossing, lock flag
+after reset release in us:
+
+| N | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|
+| ff, 125 C, 1.89 V | 6.445 | 6.885 | 5.745 | 5.965 | 6.185 | 6.405 | 6.625 | 5.265 | 5.485 |
+| ff, 125 C, 1.71 V | 5.745 | 5.965 | 6.185 | 6.405 | 5.485 | 5.705 | 5.705 | 5.705 | 5.925 |
+
+The top of the 3-stage band at ss, -40 C and 1.71 V is 612.5 MHz, against 800 MHz, so that miss
+stays (the boost stays off in the cold). The fine step at ff, 125 C and 1.71 V rose from 0.528 %
+to 0.664 %, at the 800 MHz lock point, with 0.607 % at 650 to 750 MHz. Our own limit of 0.5 %
+is missed there as before, and no requirement sets a fine step. Against the drawing of f0777bd the overlaps with passives against transistors
+moved from 33.21 and 26.23 % (high R and C) and 26.78 and 13.81 % (low R and C), and their fine
+steps from 0.408 and 0.380 %.
