@@ -80,3 +80,94 @@ ff_cold (schematic against model), met at every corner, and the row left the pen
 clean-clone CI run of 9053cab, whose dco has slices C and D of the header on high-Vt pfets, gave
 6.82, 3.50 and 4.25 %, met at every corner. The cause above still stands, so the figure can move
 again with a small change of the deck.
+
+## Attempts on the band priority's drawing
+
+The clean-clone CI run of f388e7e, whose dco has the band priority, read 17.02 % at tt, 20.35 %
+at ss_hot and 5.60 % at ff_cold, so the row was lost at ss_hot. We ran the loop bench by hand at
+each corner on the drawing of dd9e1ae (hand runs loop_ss_hot, loop_tt and loop_ff_cold of branch
+i29, extracted dco with the other blocks on the schematic, model fitted to the block runs of the
+same run). The decks gave the CI run's presets and figures again: 20.35 % at ss_hot from the
+bench itself, and 17.02 % at tt and 5.60 % at ff_cold when the bench's replay was run offline on
+the saved transients. The loop_tt bench stopped before its agreement step, because its script was
+edited while it ran, and the loop_ff_cold bench already ran the replay of attempt 2 below.
+
+We compared the model with the deck cycle by cycle on these runs and found three errors, each of
+the size that moves a count:
+
+- Every Gray bit reaches the logic 90 to 120 ps later when it falls than when it rises (0.42 to
+  0.57 ns rising and 0.51 to 0.68 ns falling at ss_hot, loop_ss_hot). The replay takes the mean of
+  the two for each bit, so a change can arrive 50 to 60 ps early or late, about 0.04 of a count.
+  At ss_hot the model counted 17 against the deck's 16 at cycle 19 of the wide gear. Its ring
+  edge 0.6 ns before the deciding reference edge, where the bit's change arrives within tens of
+  picoseconds of that edge, lay 27 ps ahead of the deck's.
+- After each code step of the wide gear the deck's ring follows the new code 1.4 to 2.8 ns later
+  than the model's, whose vg lags the code by the DAC filter alone (5.4 ns at ss_hot, 4.4 ns at
+  tt). The 7-code step at cycle 9 put the model 0.03 cycles further ahead of the deck at ss_hot.
+- The tables' frequency at the codes where the deck settles differs from the deck's by -0.014
+  to -0.011 % at ss_hot, +0.033 to +0.056 % at tt and -0.060 to -0.013 % at ff_cold, which moves
+  the phase by 0.002 to 0.009 cycles a reference cycle. A 900 ns flat of the `aclk` top at code 61
+  at tt read 800.004 MHz over its last 500 ns, against 800.29 MHz in the table's fit and
+  799.84 MHz in the deck (hand run long_tt61). In that flat the frequency over 40 ns windows
+  swung by up to 0.017 % until about 330 ns after the start. Single ring periods near the
+  reference edges and the Gray bit changes are 0.2 to 0.46 % off the mean (loop_ss_hot, deck and
+  tables run). The tables' flats are 12 ns long, so each reads one part of these patterns.
+
+The slower start that the note leaves unexplained is small by comparison. At tt the `aclk` top
+ran 0.05 % slow from 10 to 30 ns after its start and within 0.016 % of its settled frequency from
+40 ns on, and the deck ran 0.04 % slow over the same time. That lag ends before the phase step,
+where the start phase is matched.
+
+Each attempt was replayed offline on the three runs' transients (model against the extracted dco
+with the other blocks on the schematic). For the margin the tables' tuning rows were also scaled
+by random factors of one standard deviation 50 ppm, with 40 seeds at tt and ss_hot and 20 at
+ff_cold (scratch replays, not kept). The model as on main read:
+
+| Replay | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| As on main | 17.02 | 20.35 | 5.60 |
+| Seeds over 20 %, and the highest | 18 of 40, 21.7 | 14 of 40, 62.1 | 3 of 20, 31.5 |
+
+1. A rise and a fall delay for each Gray bit, from the same tables run (`count_delay` prints both,
+   `aclk_agree --count-delays` takes ten). The model then counted as the deck at cycle 19 at
+   ss_hot only once the second error was mended as well. Figures 17.02, 64.34 and 29.99 %. At
+   ff_cold 18 of 20 seeds read over 20 %.
+2. Attempt 1, and the ring's rail lagging a change of vg by the rail run's time constant (0.70 ns
+   at tt, 1.09 ns at ss_hot and 0.74 ns at ff_cold), as it lags a supply step. The model then
+   still followed a code step 0.1 to 1.8 ns ahead of the deck. Figures 17.18, 12.91 and 30.11 %
+   (the last from the loop_ff_cold bench itself). No seed at tt or ss_hot read over 20 % (highest
+   17.8 and 16.6 %), every seed at ff_cold did (29.0 to 52.8 %). At ff_cold the model still ran
+   0.03 cycles ahead after the 7-code step and counted 17 a cycle before the deck at cycle 17.
+   The lag alone, with the mean delays, read 17.18, 19.94 and 5.82 %, but 7 of 40, 19 of 40 and
+   10 of 20 seeds read over 20 %, so it is no mend.
+3. Attempt 2 on tables whose `aclk` run holds the first code 400 ns before the first flat, so
+   that the start has died away, and reads every flat over one reference period (20 ns), so that
+   each window holds the same share of the reference's edges (hand runs tab_tt_l400, tab_ss_l400
+   and tab_ff_l400 of the bench's tables run, 0.61 to 0.73 us long against 0.18 to 0.29 us). The
+   tables then differed from the deck by +0.050 to +0.079 % at tt, +0.010 to +0.011 % at ss_hot
+   and -0.015 to +0.001 % at ff_cold. Figures 20.25, 8.67 and 50.19 %. At ss_hot no seed read over
+   13.7 %, at tt 10 of 20 seeds and at ff_cold every seed read over 20 %. At ff_cold the model
+   now ran 64 ps behind the deck 15 ns after the start and counted 11 against the deck's 12 in
+   the first cycle, and the runs stayed a count apart to the end. At tt the fit read 800.47 MHz
+   at code 61 against 800.004 MHz in the 900 ns flat, so 5 filter time constants after a 4-code
+   step the ring had not settled within 0.05 %.
+4. Attempt 3, and a start profile in the model: the ring's frequency in 20 ns windows from its
+   start against its settled frequency, from the first 200 ns of the same tables run (0.03 to
+   0.12 % slow from 20 to 40 ns after the start, within 0.04 % after that but for one 0.09 % dip
+   at ff_cold). Figures 20.63, 8.47 and 50.59 %. The profile took up a quarter of the lag at
+   ff_cold (47 ps 15 ns after the start), and the first cycle still counted 11.
+
+The code of attempts 1 to 4 is kept on branch i29-attempts and is not merged, because each of
+them loses the row at a corner where it holds today.
+
+## Status after the attempts
+
+The row stays unmet at ss_hot with 20.35 % (CI run of f388e7e and hand run loop_ss_hot), and is
+met at tt and ff_cold on today's deck. Four attempts left it unmet at one corner or another. The
+model must follow the deck's phase within about 0.02 cycles for 20 to 40 reference cycles, which
+needs its ring within about 0.005 % of the deck's at the codes where the deck settles, and its
+first cycles within a few tens of picoseconds. The tables reach 0.01 to 0.08 %. At tt most of
+that is settling: the 900 ns flat at code 61 ran 0.02 % faster than the deck, while the flats
+read 5 filter time constants after a code step ran 0.05 to 0.08 % fast. A mend needs that slow
+settling after a code step measured and held in the model, flats that have settled, and the
+model's first cycles after the start within tens of picoseconds of the deck's.
