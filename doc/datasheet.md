@@ -311,13 +311,13 @@ Each of these rows is on the project's pending list with its figure.
 
 Tuning curves at clk_out, one point a band run of the ring bench. The solid lines are the extracted
 dco at tt, ss_hot and ff_cold, from the clean-clone CI run of f388e7e, and the dashed ones the
-schematic dco at tt, from run ds_ring_sch2 (`signoff sim signoff/aclk.toml ring --corner tt
+schematic dco at tt, from run ds_ring_sch3 (`signoff sim signoff/aclk.toml ring --corner tt
 --schematic`) on the same netlists. The other blocks are schematics in both. The dotted lines are
 400 and 800 MHz.
 
-Without the wiring of the extraction the schematic dco runs 275.3 to 1569 MHz at tt, with overlaps
-of 41.6 and 24.6 %, a largest fine step of 0.469 % and every band change restarted, the narrowest
-pulse 45.4 % (run ds_ring_sch2). The rows are judged on the extracted dco, and the schematic run is
+Without the wiring of the extraction the schematic dco runs 275.2 to 1573 MHz at tt, with overlaps
+of 34.4 and 29.6 %, a largest fine step of 0.471 % and every band change restarted, the narrowest
+pulse 43.4 % (run ds_ring_sch3). The rows are judged on the extracted dco, and the schematic run is
 shown for comparison only.
 
 ![Cold start on the model](plots/coldstart_model_tt.png)

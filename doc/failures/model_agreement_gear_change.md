@@ -171,3 +171,12 @@ that is settling: the 900 ns flat at code 61 ran 0.02 % faster than the deck, wh
 read 5 filter time constants after a code step ran 0.05 to 0.08 % fast. A mend needs that slow
 settling after a code step measured and held in the model, flats that have settled, and the
 model's first cycles after the start within tens of picoseconds of the deck's.
+
+## On the drawing with slice B on high-Vt pfets
+
+The header change of commit 299da16 moved the deck again. The loop bench on that drawing gave
+7.84, 7.56 and 11.01 % at tt, ss_hot and ff_cold (hand runs loop_tt, loop_ss_hot and
+loop_ff_cold, model against the extracted dco), so the row is met at every corner and leaves the
+pending list. The model was not changed, and the cause above still stands: on the drawing before,
+14 of 40 seeds of 50 ppm noise on the tables read over 20 % at ss_hot, so the figure can move past
+the limit again with a small change of the deck.
