@@ -7,8 +7,8 @@ vss through the DAC's resistor, so a supply droop lowers the header's drive at o
 period stretches with the logic it times. The header is degenerated, so a 90 mV step lengthens
 the second period at 800 MHz by 8.7 to 10.1 %, and one code moves the frequency by at most 0.5 %
 (droop and ring benches, schematic, clean-clone CI run of 9053cab). The drawn dco gives a drop of
-8.8 to 9.4 % in that period and a step of up to 0.471 % a code (extracted, clean-clone CI run of
-f388e7e). The loop sees the droop as a
+8.6 to 9.2 % in that period and a step of up to 0.468 % a code (extracted, clean-clone CI run of
+0e99135). The loop sees the droop as a
 count deficit and freezes, taking back what it moved during the detection window, so the code at the
 release is the code from before the droop.
 
@@ -57,7 +57,7 @@ sign-off plants in a copy of the design, and the runs that showed each caught, a
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of f388e7e, the sign-off run that `.ci/run`
+Every figure below comes from the clean-clone CI run of 0e99135, the sign-off run that `.ci/run`
 made in a clean clone of that commit with an empty HOME. The dco is drawn by `layout/dco.py`, and
 every bench of both configurations simulates its capacitance-only extraction. The other analog
 blocks are schematics with junction areas and estimated wire loads. Model figures are from the
@@ -65,66 +65,68 @@ loop model, fitted at each corner to block runs that the same run made on those 
 Source column names the bench. Limits are the specification's except where the row says "own".
 Random jitter is an estimate from the extracted ring's impulse sensitivity and device noise, made
 at ss_hot only: 0.652 ps rms of period jitter against the specification's 5 ps (stretch row),
-with the locked dither (5.31 ps peak, model) and the period's supply sensitivity (2.20 ps a
+with the locked dither (6.25 ps peak, model) and the period's supply sensitivity (2.22 ps a
 millivolt, extracted ring) given apart (note on the jitter estimate). The logic's flow figures come from hand runs and are not in CI (doc/flow.md).
 
 The drawn dco is clean in the kit's KLayout deck and in Magic's full rules, matches its schematic
-in LVS (279 devices and 9 ports), and has a bounding box of 25,086 um2. Only the fastest band whose
+in LVS (283 devices and 9 ports), and has a bounding box of 25,987 um2. Only the fastest band whose
 enable latch is set can turn its gate on, so the ring starts in the requested band after any supply
 ramp and from any state of its select flops (power-up rows). The ring configuration on it ends in
-SIGNOFF OPEN: its three corners and its layout fault pass, and both overlaps miss at ff, 125 C and
-1.89 V (6.90 and 3.01 %), where the cold start of the model also fails at N = 10 and 15. In the
-IP's benches the extracted dco misses the model agreement at ss_hot (20.35 % against 20 %), the
-logic bench at ss_hot (one case that the ring at ss_hot cannot exercise), our own settled droop
-stretch and the model's short-cycle rows. All of these are on the pending list with their figures.
+SIGNOFF PASS: its three corners, both overlaps at ff, 125 C and 1.89 V (12.41 and 11.89 %) and
+its layout fault pass. In the IP's benches the model's cold start locks at every ratio from 8 to
+16 at ff and 125 C at 1.89 and 1.71 V too, and the extracted dco misses the logic bench at ss_hot
+(one case that the ring at ss_hot cannot exercise), our own settled droop stretch and the model's
+short-cycle rows. All of these are on the pending list with their figures.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
 | Lowest frequency, 7 stages at code 255 (MHz) | at most 400 | 154 | 139 | 185 | ring, extracted dco |
-| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 974 | 899 | 1195 | ring, extracted dco |
-| Overlap of the 7- and 5-stage bands (%) | at least 10 | 40.9 | 29.4 | 45.2 | ring, extracted dco |
-| Overlap of the 5- and 3-stage bands (%) | at least 10 | 26.2 | 19.5 | 27.0 | ring, extracted dco |
-| Largest fine step at the lock points, 400 to 800 MHz (%) | own, at most 0.5 | 0.425 | 0.396 | 0.471 | ring, extracted dco |
+| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 977 | 899 | 1201 | ring, extracted dco |
+| Overlap of the 7- and 5-stage bands (%) | at least 10 | 33.6 | 27.6 | 35.4 | ring, extracted dco |
+| Overlap of the 5- and 3-stage bands (%) | at least 10 | 31.7 | 26.5 | 31.8 | ring, extracted dco |
+| Largest fine step at the lock points, 400 to 800 MHz (%) | own, at most 0.5 | 0.455 | 0.457 | 0.468 | ring, extracted dco |
 | Band changes that restart, of 12 | own, 12 | 12 | 12 | 12 | ring, extracted dco |
-| Narrowest pulse in a band change (%) | own, at least 40 | 43.9 | 44.1 | 40.8 | ring, extracted dco |
-| Band-2 start after a 3 us supply ramp from 0 V, error (%) | own, at most 2 | 0.014 | 0.226 | 0.085 | powerup, extracted dco |
-| Band-2 start from each select-flop state, worst error (%) | own, at most 2 | 0.649 | | | powerup, extracted dco |
+| Narrowest pulse in a band change (%) | own, at least 40 | 43.8 | 44.1 | 40.7 | ring, extracted dco |
+| Band-2 start after a 3 us supply ramp from 0 V, error (%) | own, at most 2 | 0.539 | 0.119 | 0.076 | powerup, extracted dco |
+| Band-2 start from each select-flop state, worst error (%) | own, at most 2 | 0.512 | | | powerup, extracted dco |
 | DAC DNL, most negative (LSB) | at least -0.5 | -0.016 | -0.020 | -0.015 | dac, schematic |
 | DAC DNL over 10 mismatch samples, most negative (LSB) | at least -0.5 | -0.237 (sample 9) | | | dac, schematic |
 | Counter rate (MHz) | at least 1000 | 2000 | 1400 | 2000 | counter, schematic |
 | Bias start after a supply ramp (ns) | at most 500 | 255 | 290 | 204 | bias, schematic |
-| Lock from a preset 1 % slow, N = 16 (cycles) | at most 40 | 22 | 22 | 22 | loop, extracted dco |
-| Mean frequency error, cycles 25 to 40 (%) | at most 0.5 | 0.210 | 0.173 | 0.065 | loop, extracted dco |
-| Preset offset (% slow) | own, 1.0 to 1.5 | 1.07 | 1.22 | 1.09 | loop, extracted dco |
-| Cycles held in the narrow gear at the end | own, at least 16 | 24 | 24 | 24 | loop, extracted dco |
+| Lock from a preset 1 % slow, N = 16 (cycles) | at most 40 | 22 | 23 | 23 | loop, extracted dco |
+| Mean frequency error, cycles 25 to 40 (%) | at most 0.5 | 0.038 | 0.092 | 0.027 | loop, extracted dco |
+| Preset offset (% slow) | own, 1.0 to 1.5 | 1.21 | 1.29 | 1.30 | loop, extracted dco |
+| Cycles held in the narrow gear at the end | own, at least 16 | 24 | 23 | 23 | loop, extracted dco |
 | Power at 800 MHz, 50 fF load (mW) | at most 2 at tt | 1.33 | 1.21 (printed) | 1.46 (printed) | loop, extracted dco |
-| Model against transistors, phase (%) | at most 20 | 17.0 | 20.35 (missed) | 5.60 | loop, model against extracted dco |
-| Drop in the second cycle after a 90 mV step (%) | at least 2.5, own at most 12 | 9.44 | 9.02 | 8.83 | droop, extracted dco |
-| Shortest cycle against the locked period (%) | at most 1 | 0.50 | 0.56 | 0.50 | droop, extracted dco |
-| Settled stretch, 40 ns after the step to the release (%) | own, at most 12 | 12.49 (missed) | 16.68 (missed) | 14.70 (missed) | droop, extracted dco |
-| Kit inverter chain slowed by the same step (%) | none | 9.53 | 10.40 | 6.27 | droop, schematic of kit cells |
-| Cold lock, band search included, worst of N = 8 to 16 (us) | at most 10 | 6.59 | 6.59 | 6.41 | model |
-| Relock after a ratio change of one (us) | at most 1.5 | 0.44 | 0.88 | 0.84 | model |
-| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.476 | 0.543 | 0.510 | model |
-| Wide-gear bandwidth (MHz) | at most 5 | 2.46 | 2.30 | 2.75 | model |
-| Mean frequency error over 1,000 cycles (%) | at most 0.05 | 0.0144 | 0.0144 | 0.0159 | model |
-| Shortest locked cycle over 1,000 cycles (%) | own, at most 0.5 | 0.672 (missed) | 0.558 (missed) | 0.693 (missed) | model |
-| Shortest cycle after released droops and sags (%) | own, at most 1 | 1.62 (missed) | 1.36 (missed) | 1.48 (missed) | model |
-| Shortest cycle after frequency drops (%) | own, at most 1 | 1.63 (missed) | 1.09 (missed) | 1.45 (missed) | model |
-| Shortest cycle after reference gaps (%) | own, at most 1 | 0.78 | 0.55 | 0.48 | model |
-| Shortest cycle after droops early in lock (%) | own, at most 1 | 0.68 | 1.16 (missed) | 1.57 (missed) | model |
-| Model gain against a two-code chord (%) | own, at most 10 | 2.01 | 2.83 | 3.50 | model against extracted dco |
+| Model against transistors, phase (%) | at most 20 | 7.84 | 7.56 | 11.0 | loop, model against extracted dco |
+| Drop in the second cycle after a 90 mV step (%) | at least 2.5, own at most 12 | 8.56 | 8.91 | 9.21 | droop, extracted dco |
+| Shortest cycle against the locked period (%) | at most 1 | 0.45 | 0.58 | 0.66 | droop, extracted dco |
+| Settled stretch, 40 ns after the step to the release (%) | own, at most 12 | 13.28 (missed) | 16.87 (missed) | 15.97 (missed) | droop, extracted dco |
+| Kit inverter chain slowed by the same step (%) | none | 9.69 | 10.39 | 6.72 | droop, schematic of kit cells |
+| Cold lock, band search included, worst of N = 8 to 16 (us) | at most 10 | 6.59 | 6.63 | 6.63 | model |
+| Relock after a ratio change of one (us) | at most 1.5 | 0.92 | 1.06 | 1.16 | model |
+| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.481 | 0.470 | 0.516 | model |
+| Wide-gear bandwidth (MHz) | at most 5 | 2.95 | 2.76 | 2.83 | model |
+| Mean frequency error over 1,000 cycles (%) | at most 0.05 | 0.0185 | 0.0167 | 0.0169 | model |
+| Shortest locked cycle over 1,000 cycles (%) | own, at most 0.5 | 0.752 (missed) | 0.613 (missed) | 0.725 (missed) | model |
+| Shortest cycle after released droops and sags (%) | own, at most 1 | 1.79 (missed) | 1.43 (missed) | 1.96 (missed) | model |
+| Shortest cycle after frequency drops (%) | own, at most 1 | 1.77 (missed) | 1.14 (missed) | 1.94 (missed) | model |
+| Shortest cycle after reference gaps (%) | own, at most 1 | 0.89 | 0.54 | 0.61 | model |
+| Shortest cycle after droops early in lock (%) | own, at most 1 | 0.76 | 1.19 (missed) | 1.18 (missed) | model |
+| Model gain against a two-code chord (%) | own, at most 10 | 2.38 | 2.02 | 2.15 | model against extracted dco |
 | Logic bench failures, of about 200 checks | 0 | 0 | 1 (missed) | 0 | RTL on the model |
 | Unknown outputs after reset | 0 | 0 | | | RTL in Icarus |
 | Error after a lasting 5 % step (%) | own, at most 0.1 | 0.0703 | | | freeze, RTL on a behavioural ring |
 | Recovery after a lasting 5 % step (cycles) | own, at most 400 | 239 | | | freeze, RTL on a behavioural ring |
 | Fastest cycle after a released droop (%) | own, at most 1 | 0.98 | | | freeze, RTL on a behavioural ring |
 
-The ring configuration's own bench (the dco alone, vg from the dac cell) gives 139.2 to 184.7 MHz
-at the slow end, 897.4 to 1193.2 MHz at the top and overlaps of 29.2 to 45.0 % and 19.4 to
-27.0 % over the three corners. At ss, -40 C and 1.71 V the extracted dco's top is 612 MHz,
-below 800 MHz, because the boost stays off in the cold, and 10 of 12 band changes restart there
-(runs outside CI on the drawing of f0777bd, note on the dco crossings).
+The ring configuration's own bench (the dco alone, vg from the dac cell) gives 139.1 to 184.7 MHz
+at the slow end, 896.8 to 1197.1 MHz at the top and overlaps of 27.4 to 35.1 % and 26.4 to
+31.7 % over the three corners, and 12.41 and 11.89 % at ff, 125 C and 1.89 V with low R and C.
+At ss, -40 C and 1.71 V the extracted dco's top is 612.5 MHz, below 800 MHz, because the boost
+stays off in the cold (hand run sscold_top on the drawing of 299da16), and 10 of 12 band changes
+restart there (runs outside CI on the drawing of f0777bd). The note on the dco crossings has the
+other crossings.
 
 The dac, counter and bias benches print no figures of their own, so the run's report gives the
 worst corner and the range over the three corners. The logic bench runs inside the model bench
@@ -136,10 +138,10 @@ The model's lasting 90 mV step at N = 16 loses lock at ss_hot (3.67 % slow after
 at ss_hot's 1.71 V less 90 mV, below the specification's supply range, the 3-stage band no
 longer reaches 800 MHz with the boost's source resistor. No row is set on it.
 
-The clean-clone run of f388e7e on 8 cores at -j 6, beside a trial run on two more cores, took
-108 min 27 s of wall time and 498 CPU-minutes (aclk 5508 s and 456 CPU-minutes, ring 688 s and
-35 CPU-minutes), over the 30 minutes and 180 CPU-minutes that CI may take (pending row ci_time). The
-configurations run one after the other, with one bench a core. The quiet run of a784a05, before
+The clean-clone run of 0e99135 on 8 quiet cores at -j 8 took 42 min 30 s of wall time and 275
+CPU-minutes (aclk 2071 s and 254 CPU-minutes, ring 350 s and 18 CPU-minutes), over the 30 minutes
+and 180 CPU-minutes that CI may take (pending row ci_time). The configurations run one after the
+other, with one bench a core. The quiet run of a784a05, before
 the jitter estimate, the faults and the power-up bench, took 23 min 53 s and 163 CPU-minutes.
 
 ## Running it
@@ -155,7 +157,7 @@ extracted dco, outbuf and graycnt, then the model's cases and the logic bench on
 and then a cold start of the model at N = 16 on the same tables. The trace, the lock time and
 the lock plot go to `build/coldstart/` (coldstart_tt.txt, coldstart_tt.log and
 coldstart_tt.png). The block runs take most of it, one ngspice process at a time. The same model
-bench took 1403 CPU-seconds at tt in the clean-clone CI run of f388e7e. An earlier run of the
+bench took 752 CPU-seconds at tt in the clean-clone CI run of 0e99135. An earlier run of the
 target, on two processes, took 6 min 46 s of wall time and 10 CPU-minutes. Its lock flag came
 6.585 us after reset release, and its trace matched, line for line, the one that the datasheet
 plots from the tables of the clean-clone CI run of 7c7766e (model).

@@ -18,7 +18,7 @@ The IP is delivered as two parts:
 A C++ model of the loop (model/) runs the Verilated logic around tables measured on the
 transistors, and is what we use for cold starts, relocks and long runs.
 
-Every figure in this datasheet comes from the clean-clone CI run of f388e7e unless its text names
+Every figure in this datasheet comes from the clean-clone CI run of 0e99135 unless its text names
 another run. In that run every bench simulates the capacitance-only extraction of the drawn dco,
 and the other blocks as schematics with junction areas and estimated wire loads. Model figures come
 from the model fitted at each corner to block runs that the same CI run made on those netlists.
@@ -152,8 +152,9 @@ band search has begun restarts the search.
 
 The times are those of the model on the tables of the CI run at tt. The lock flag came 6.59 us
 after reset release at N = 16 and 6.19 us at N = 8. The worst ratio of 8 to 16 is the row Cold
-lock below, 6.41 to 6.59 us over the three corners against 10 us. At ff, 125 C and 1.89 V the
-cold start fails at N = 10 and 15 (rows not met).
+lock below, 6.59 to 6.63 us over the three corners against 10 us. At ff and 125 C every ratio
+locks too, within 6.89 us at 1.89 V and 6.41 us at 1.71 V (model fitted to the DAC and every
+32nd code of each band there, coldstart bench).
 
 The calibration fails, sets cal_fail and holds the nearest end code when band 0 at code 255 already
 counts 8 N or more, when the code walk reaches code 0 short of 8 N, or when the third gain
@@ -170,8 +171,8 @@ written during BIAS waits for the end of BIAS. It is taken in every other state,
 
 The usual use is to restore a calibration that software read back in lock (BAND, CODE and GAIN)
 after a stop, a hold or a reset of the logic, which saves the cold start's searches. The transistor
-loop run is such a start, 1.04 to 1.20 % slow and three counts of phase behind, and sets the lock
-flag 21 to 22 cycles after it (loop run below). In the logic's loop-run tests a GAIN between 0.58
+loop run is such a start, 1.21 to 1.30 % slow and three counts of phase behind, and sets the lock
+flag 22 to 23 cycles after it (loop run below). In the logic's loop-run tests a GAIN between 0.58
 and 1.73 times the true K still locked within 0.5 % by cycle 34 (RTL on a behavioural ring).
 
 ### Modes
@@ -188,13 +189,12 @@ stopped ends in that mode.
 ### Ratio change
 
 A RATIO write in ACQUIRE or LOCKED feeds the code forward from the search's points and relocks in
-the wide gear. Within a band the loop is within 0.5 % of the new target 0.72 to 0.78 us after the
+the wide gear. Within a band the loop is within 0.5 % of the new target 0.92 to 1.16 us after the
 write (model, row Relock below) and sets the lock flag about 16 updates after the feed. A ratio
 that the band in use cannot reach starts a new band search through stopped, and one that it can
 reach stays in that band. The model's case of the nearest ratio change across the band search's
-choice came within 0.5 % after 0.56 us at tt and 0.38 us at ff_cold. At ss_hot the change from 8 to
-9 (band 1 to band 2) never came within 0.5 % in the case's 500 cycles. No row is set on it, and it
-is a listed miss of the model. A write in hold, stopped or any other state is kept and fed forward
+choice came within 0.5 % after 0.6 us at tt, 0.8 us at ss_hot and 0.4 us at ff_cold. No row is set
+on it. A write in hold, stopped or any other state is kept and fed forward
 when the loop resumes.
 
 ### Droop
@@ -219,26 +219,26 @@ in lock.
 Rows of the specification first and our own rows after them ("own" in the Limit column). The Source
 column names the bench and whether the figure comes from the extracted dco (with the other blocks
 on their schematics), the schematic or the model. Every figure is from the clean-clone CI run of
-f388e7e.
+0e99135.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
-| Lowest frequency, 7 stages at code 255 (MHz) | at most 400 | 154.1 | 139.2 | 184.9 | ring bench, extracted dco |
-| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 973.8 | 898.6 | 1194.6 | ring bench, extracted dco |
-| Overlap of the 7- and 5-stage bands (%) | at least 10 | 40.9 | 29.4 | 45.2 | ring bench, extracted dco |
-| Overlap of the 5- and 3-stage bands (%) | at least 10 | 26.2 | 19.5 | 27.0 | ring bench, extracted dco |
-| Cold lock, reset release to lock flag, worst of N = 8 to 16 (us) | at most 10 | 6.59 | 6.59 | 6.41 | model |
-| Relock within 0.5 % after a ratio change of one in a band (us) | at most 1.5 | 0.44 | 0.88 | 0.84 | model |
-| Lock flag from a preset 1 % slow, N = 16 (reference cycles) | at most 40 | 22 | 22 | 22 | loop run, extracted dco |
-| Mean frequency error over reference cycles 25 to 40 (%) | at most 0.5 | 0.210 | 0.173 | 0.065 | loop run, extracted dco |
-| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.476 | 0.543 | 0.510 | model |
-| Wide-gear bandwidth (MHz) | at most 5 | 2.46 | 2.30 | 2.75 | model |
-| Drop of the second cycle after a 90 mV, 1 ns step at 800 MHz (%) | at least 2.5 | 9.44 | 9.02 | 8.83 | droop bench, extracted dco |
-| Shortest cycle against the locked mean, droop and release (%) | at most 1 | 0.502 | 0.564 | 0.497 | droop bench, extracted dco |
-| Mean frequency error in lock over 1,000 reference cycles (%) | at most 0.05 | 0.0144 | 0.0144 | 0.0159 | model |
+| Lowest frequency, 7 stages at code 255 (MHz) | at most 400 | 154.1 | 139.1 | 184.9 | ring bench, extracted dco |
+| Highest frequency, 3 stages at code 0 (MHz) | at least 800 | 976.7 | 899.2 | 1201.0 | ring bench, extracted dco |
+| Overlap of the 7- and 5-stage bands (%) | at least 10 | 33.6 | 27.6 | 35.4 | ring bench, extracted dco |
+| Overlap of the 5- and 3-stage bands (%) | at least 10 | 31.7 | 26.5 | 31.8 | ring bench, extracted dco |
+| Cold lock, reset release to lock flag, worst of N = 8 to 16 (us) | at most 10 | 6.59 | 6.63 | 6.63 | model |
+| Relock within 0.5 % after a ratio change of one in a band (us) | at most 1.5 | 0.92 | 1.06 | 1.16 | model |
+| Lock flag from a preset 1 % slow, N = 16 (reference cycles) | at most 40 | 22 | 23 | 23 | loop run, extracted dco |
+| Mean frequency error over reference cycles 25 to 40 (%) | at most 0.5 | 0.038 | 0.092 | 0.027 | loop run, extracted dco |
+| Narrow-gear bandwidth (MHz) | 0.3 to 0.7 | 0.481 | 0.470 | 0.516 | model |
+| Wide-gear bandwidth (MHz) | at most 5 | 2.95 | 2.76 | 2.83 | model |
+| Drop of the second cycle after a 90 mV, 1 ns step at 800 MHz (%) | at least 2.5 | 8.56 | 8.91 | 9.21 | droop bench, extracted dco |
+| Shortest cycle against the locked mean, droop and release (%) | at most 1 | 0.445 | 0.584 | 0.660 | droop bench, extracted dco |
+| Mean frequency error in lock over 1,000 reference cycles (%) | at most 0.05 | 0.0185 | 0.0167 | 0.0169 | model |
 | Power at 800 MHz, clk_out into 50 fF (mW) | at most 2 at tt | 1.33 | 1.21 (printed) | 1.46 (printed) | loop run, extracted dco |
 | Period jitter at 800 MHz, rms (ps), stretch row | at most 5 at ss_hot | | 0.652 | | estimate from the extracted ring's impulse sensitivity and .noise, model bench |
-| Model against transistors, phase response to a 1 % error (%) | at most 20 | 17.0 | 20.35 (missed) | 5.60 | loop run, model against extracted dco |
+| Model against transistors, phase response to a 1 % error (%) | at most 20 | 7.84 | 7.56 | 11.0 | loop run, model against extracted dco |
 | DAC DNL, most negative (LSB) | at least -0.5 | -0.016 | -0.020 | -0.015 | DAC bench, schematic |
 | DAC DNL over 10 mismatch samples at tt, most negative (LSB) | at least -0.5 | -0.237 (sample 9) | | | DAC bench, schematic |
 | Counter rate, every edge counted (MHz) | at least 1000 | 2000 | 1400 | 2000 | counter bench, schematic |
@@ -248,21 +248,21 @@ f388e7e.
 | Routing and DRC violations of the logic after the stock OpenROAD flow | 0 | 0 (not in CI) | | | routed logic, hand run flow_logic |
 | Worst setup or hold slack at the slow corner, 5 % derate (ns) | at least 0 | -29.678 (missed, not in CI) | | | routed logic at ss_100C_1v60, hand run flow_logic |
 | Worst setup or hold slack at the fast corner, 5 % derate (ns) | at least 0 | 0.120 (not in CI) | | | routed logic at ff_n40C_1v95, hand run flow_logic |
-| Preset offset of the loop run (% slow) | own, 1.0 to 1.5 | 1.07 | 1.22 | 1.09 | loop run, extracted dco |
-| Cycles held in the narrow gear at the end of the loop run | own, at least 16 | 24 | 24 | 24 | loop run, extracted dco |
-| Drop of the second cycle, upper bound (%) | own, at most 12 | 9.44 | 9.02 | 8.83 | droop bench, extracted dco |
-| Settled stretch, 40 ns after the step to the release (%) | own, at most 12 | 12.49 (missed) | 16.68 (missed) | 14.70 (missed) | droop bench, extracted dco |
-| Shortest locked cycle over 1,000 cycles, worst of N = 8 to 16 (%) | own, at most 0.5 | 0.672 (missed) | 0.558 (missed) | 0.693 (missed) | model |
-| Shortest cycle after released droops and sags (%) | own, at most 1 | 1.62 (missed) | 1.36 (missed) | 1.48 (missed) | model |
-| Shortest cycle after frequency drops of 2.5 to 8 % (%) | own, at most 1 | 1.63 (missed) | 1.09 (missed) | 1.45 (missed) | model |
-| Shortest cycle after reference gaps of 1 to 60 periods (%) | own, at most 1 | 0.777 | 0.553 | 0.483 | model |
-| Shortest cycle after droops early in lock (%) | own, at most 1 | 0.681 | 1.16 (missed) | 1.57 (missed) | model |
-| Model gain against a two-code chord (%) | own, at most 10 | 2.01 | 2.83 | 3.50 | model against extracted dco |
+| Preset offset of the loop run (% slow) | own, 1.0 to 1.5 | 1.21 | 1.29 | 1.30 | loop run, extracted dco |
+| Cycles held in the narrow gear at the end of the loop run | own, at least 16 | 24 | 23 | 23 | loop run, extracted dco |
+| Drop of the second cycle, upper bound (%) | own, at most 12 | 8.56 | 8.91 | 9.21 | droop bench, extracted dco |
+| Settled stretch, 40 ns after the step to the release (%) | own, at most 12 | 13.28 (missed) | 16.87 (missed) | 15.97 (missed) | droop bench, extracted dco |
+| Shortest locked cycle over 1,000 cycles, worst of N = 8 to 16 (%) | own, at most 0.5 | 0.752 (missed) | 0.613 (missed) | 0.725 (missed) | model |
+| Shortest cycle after released droops and sags (%) | own, at most 1 | 1.79 (missed) | 1.43 (missed) | 1.96 (missed) | model |
+| Shortest cycle after frequency drops of 2.5 to 8 % (%) | own, at most 1 | 1.77 (missed) | 1.14 (missed) | 1.94 (missed) | model |
+| Shortest cycle after reference gaps of 1 to 60 periods (%) | own, at most 1 | 0.890 | 0.541 | 0.610 | model |
+| Shortest cycle after droops early in lock (%) | own, at most 1 | 0.761 | 1.19 (missed) | 1.18 (missed) | model |
+| Model gain against a two-code chord (%) | own, at most 10 | 2.38 | 2.02 | 2.15 | model against extracted dco |
 | Band changes that restart, of 12 | own, 12 | 12 | 12 | 12 | ring bench, extracted dco |
-| Narrowest pulse in a band change (%) | own, at least 40 | 43.9 | 44.1 | 40.8 | ring bench, extracted dco |
-| Largest fine step at the lock points of 400 to 800 MHz (%) | own, at most 0.5 | 0.425 | 0.396 | 0.471 | ring bench, extracted dco |
-| Error of a band-2 start after a 3 us supply ramp from 0 V (%) | own, at most 2 | 0.014 | 0.226 | 0.085 | powerup bench, extracted dco |
-| Error of a band-2 start from each select-flop state, worst of 8 (%) | own, at most 2 | 0.649 | | | powerup bench, extracted dco |
+| Narrowest pulse in a band change (%) | own, at least 40 | 43.8 | 44.1 | 40.7 | ring bench, extracted dco |
+| Largest fine step at the lock points of 400 to 800 MHz (%) | own, at most 0.5 | 0.455 | 0.457 | 0.468 | ring bench, extracted dco |
+| Error of a band-2 start after a 3 us supply ramp from 0 V (%) | own, at most 2 | 0.539 | 0.119 | 0.076 | powerup bench, extracted dco |
+| Error of a band-2 start from each select-flop state, worst of 8 (%) | own, at most 2 | 0.512 | | | powerup bench, extracted dco |
 | Error after a lasting 5 % step (%) | own, at most 0.1 | 0.0703 | | | RTL on a behavioural ring |
 | Recovery after a lasting 5 % step (reference cycles) | own, at most 400 | 239 | | | RTL on a behavioural ring |
 | Fastest cycle after a released droop (%) | own, at most 1 | 0.984 | | | RTL on a behavioural ring |
@@ -270,26 +270,18 @@ f388e7e.
 The lock rows at tt are also the rows for the typical corner alone, which the specification sets
 apart. The specification gives power at tt only. The figures at ss_hot and ff_cold are printed by
 the same bench and judged by no row. The DAC, counter and bias rows are judged at their worst
-corner, and the counter's 2000 MHz is the top of its sweep, not a measured limit. Rows marked "not
-yet measured" have no figure in this run, because the flow for the logic is not written and the
-jitter estimate is not built.
+corner, and the counter's 2000 MHz is the top of its sweep, not a measured limit. The flow rows
+come from hand runs, because CI does not run the flow.
 
 The ring configuration runs the dco alone on its extraction, with vg from the DAC's schematic. In
-the same CI run it gave 139.2 to 184.7 MHz at the slow end, 897.4 to 1193.2 MHz at the top, and
-overlaps of 29.2 to 45.0 % and 19.4 to 27.0 % over the three corners, and it misses both
-overlaps at ff, 125 C and 1.89 V (rows not met). The drawn dco is clean in DRC, matches its
-schematic in LVS (279 devices and 9 ports) and carries 1094 fF of extracted wiring.
+the same CI run it gave 139.1 to 184.7 MHz at the slow end, 896.8 to 1197.1 MHz at the top, and
+overlaps of 27.4 to 35.1 % and 26.4 to 31.7 % over the three corners, and 12.41 and 11.89 % at
+ff, 125 C and 1.89 V with low R and C. The drawn dco is clean in DRC, matches its schematic in LVS
+(283 devices and 9 ports) and carries 1123 fF of extracted wiring.
 
 ### Rows not met
 
 Each of these rows is on the project's pending list with its figure.
-
-- Band overlaps and cold start at ff, 125 C and 1.89 V. The slices' pfets still conduct at code
-  255 there, so each band's slow end lies close to the top of the band below it: 6.90 % and
-  3.01 % against 10 %. The band search then rejects the band that holds N = 10 or 15, and the
-  cold start ends with cal_fail set (model fitted at that crossing).
-- Model against transistors at ss_hot, 20.35 % against 20 %. The model and the deck take
-  different counts of error one cycle before the gear change and part by a code from there.
 
 - Settled stretch (own, 12 %). The ring goes on slowing for about 40 ns after a droop step, because
   the header slices' current follows the supply one for one and their floor resistors add to it. A
@@ -310,7 +302,7 @@ Each of these rows is on the project's pending list with its figure.
 ![Tuning curves](plots/tuning_curves.png)
 
 Tuning curves at clk_out, one point a band run of the ring bench. The solid lines are the extracted
-dco at tt, ss_hot and ff_cold, from the clean-clone CI run of f388e7e, and the dashed ones the
+dco at tt, ss_hot and ff_cold, from the clean-clone CI run of 0e99135, and the dashed ones the
 schematic dco at tt, from run ds_ring_sch3 (`signoff sim signoff/aclk.toml ring --corner tt
 --schematic`) on the same netlists. The other blocks are schematics in both. The dotted lines are
 400 and 800 MHz.
@@ -323,27 +315,27 @@ shown for comparison only.
 ![Cold start on the model](plots/coldstart_model_tt.png)
 
 Cold start at N = 16 on the model fitted at tt, on the tables that the model bench of the
-clean-clone CI run of f388e7e measured (model). The upper panel is the ring's mean frequency over
+clean-clone CI run of 0e99135 measured (model). The upper panel is the ring's mean frequency over
 each reference cycle and the lower one the DAC code. The band search takes the 3-stage band at its
-first try, the code walk and binary search end at code 62, and the two gain counts sit at codes 78
-and 46. The lock flag comes 6.59 us after reset release. `make coldstart` makes the same plot from
+first try, the code walk and binary search end at code 60, and the two gain counts sit at codes 76
+and 44. The lock flag comes 6.59 us after reset release. `make coldstart` makes the same plot from
 a fresh model bench run.
 
 ![Loop run on transistors](plots/loop_transistors_tt.png)
 
-The loop run of the loop bench at tt, from the clean-clone CI run of f388e7e (extracted dco, the
+The loop run of the loop bench at tt, from the clean-clone CI run of 0e99135 (extracted dco, the
 other blocks on their schematics, the logic through d_cosim). The logic's bias wait is shortened to
 20 cycles and the reference runs faster during it, and the host takes a warm start at band 2, code
-65 (1.07 % slow), with the ring three counts behind. The lock flag is set at cycle 22 and the
+62 (1.21 % slow), with the ring three counts behind. The lock flag is set at cycle 22 and the
 narrow gear at cycle 46.
 
 ![Layout of the dco](plots/dco_layout.png)
 
-The drawn dco, 400.0 by 62.7 um (25,086 um2), the GDS that layout/dco.py draws at this commit and
-that the CI run of f388e7e checked and extracted. The long strip is the row with its routing
+The drawn dco, 414.3 by 62.7 um (25,987 um2), the GDS that layout/dco.py draws at this commit and
+that the CI run of 0e99135 checked and extracted. The long strip is the row with its routing
 channel and the block below it holds the header's resistors.
 
-The phase-noise plot of the jitter estimate is not yet made.
+The phase noise by source, from the run that the jitter note names, is plotted in that note.
 
 The plots are made by the scripts beside them in doc/plots/, with python3 and matplotlib:
 
@@ -364,7 +356,7 @@ their own supplies, under other conditions than the loop run:
 
 | Block | tt | ss_hot | ff_cold | Condition | Source |
 |---|---|---|---|---|---|
-| Whole macro on vdd (mW) | 1.334 | 1.213 | 1.456 | Locked at 800 MHz, clk_out into 50 fF, cycles 35 to 50 | loop bench, extracted dco |
+| Whole macro on vdd (mW) | 1.334 | 1.209 | 1.464 | Locked at 800 MHz, clk_out into 50 fF, cycles 35 to 50 | loop bench, extracted dco |
 | DAC (uW) | 131 | 106 | 165 | Code 255, I_ref included | DAC bench, schematic |
 | Bias (uW) | 22.3 | 17.6 | 28.8 | Settled after the supply ramp | bias bench, schematic |
 | Gray counter (uW) | 194 | 182 | 210 | 800 MHz input | counter bench, schematic |
@@ -412,7 +404,7 @@ logic's slow-corner timing also misses, so its power and size are open items (be
   um of the Gray counter and of the reference buffer, and the code bus about 80 um long. Inside the
   macro the header gate is 40 um from the DAC's filter. A layout of the whole macro is not made,
   and longer routes than these are not simulated.
-- The dco is 400.0 by 62.7 um. It should sit in or at the edge of the tile it clocks, on that
+- The dco is 414.3 by 62.7 um. It should sit in or at the edge of the tile it clocks, on that
   tile's grid, so that both see the same droop.
 - clk_out was benched into 50 fF, about the input of a clock tree's root buffer. A larger load was
   not simulated and should be driven by that buffer.
@@ -459,25 +451,25 @@ second cycle next to the slow-down of that chain:
 
 | Figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| Drop of the second clock cycle's frequency (%) | 9.44 | 9.02 | 8.83 |
-| The same as a stretch of its period (%) | 10.43 | 9.91 | 9.68 |
-| Kit inverter chain slowed by the same step (%) | 9.53 | 10.40 | 6.27 |
-| Stretch of the mean period, 40 ns after the step to the release (%) | 12.49 | 16.68 | 14.70 |
-| Shortest cycle after the release, against the locked mean (%) | 0.502 | 0.564 | 0.497 |
+| Drop of the second clock cycle's frequency (%) | 8.56 | 8.91 | 9.21 |
+| The same as a stretch of its period (%) | 9.36 | 9.78 | 10.15 |
+| Kit inverter chain slowed by the same step (%) | 9.69 | 10.39 | 6.72 |
+| Stretch of the mean period, 40 ns after the step to the release (%) | 13.28 | 16.87 | 15.97 |
+| Shortest cycle after the release, against the locked mean (%) | 0.445 | 0.584 | 0.660 |
 
-The figures are from the droop bench in the clean-clone CI run of f388e7e, on the extracted dco
+The figures are from the droop bench in the clean-clone CI run of 0e99135, on the extracted dco
 with the other blocks on their schematics, and the chain is the kit cells' own netlist. The bench
 prints the drop as 1 - T_lock / T2, and the stretch of the period in the second row is 1 / (1 -
-drop) - 1, worked out here. In the second cycle the period has stretched by 109 % of the chain's
-slow-down at tt, 95 % at ss_hot and 154 % at ff_cold, and 40 ns later by more than the chain at
+drop) - 1, worked out here. In the second cycle the period has stretched by 97 % of the chain's
+slow-down at tt, 94 % at ss_hot and 151 % at ff_cold, and 40 ns later by more than the chain at
 every corner. These are the figures of one step time a corner. The drop of the second cycle
 depends on where in the clock cycle the step begins, so at another step time the second cycle can
-cover less of the chain's slow-down, at tt too, and the logic's timing must cover the rest. In this
-run the rest was about 0.5 % of the period at ss_hot and none at tt and ff_cold. The logic must
+cover less of the chain's slow-down, and the logic's timing must cover the rest. In this run the
+rest was about 0.3 % of the period at tt, 0.6 % at ss_hot and none at ff_cold. The logic must
 also cover the first cycle after the step, which the bench does not report.
 While the droop lasts the loop is frozen and the clock stays slow, for up to FREEZE_MAX cycles (5.1
 us at its reset value). On the release the pre-droop code is restored and no cycle was more than
-0.56 % short of the locked mean on the transistors. The model's released droops and sags reach 1.62
+0.66 % short of the locked mean on the transistors. The model's released droops and sags reach 1.96
 % (rows not met above).
 
 A droop longer than FREEZE_MAX is taken as a new supply level, and the loop pulls the frequency
@@ -492,5 +484,5 @@ slow, because the 3-stage band no longer reaches 800 MHz there.
   the logic's power are missed.
 - Random period jitter is 0.652 ps rms at ss_hot, an estimate from the extracted ring's impulse
   sensitivity and device noise (doc/jitter.md, with the phase noise by source in
-  doc/plots/phase_noise.png). The locked dither, 5.31 ps peak from the model, and the supply
-  sensitivity, 2.20 ps a millivolt, come on top of it.
+  doc/plots/phase_noise.png). The locked dither, 6.25 ps peak from the model, and the supply
+  sensitivity, 2.22 ps a millivolt, come on top of it.

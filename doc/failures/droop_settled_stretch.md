@@ -155,3 +155,20 @@ The row stays open at every corner. At ss_hot the boost sets most of it and the 
 the dco. At tt and ff_cold the slices' own supply sensitivity sets it, and the DAC would need
 vg to follow about a third of a supply step in the settled state, which attempt 4 shows costs a
 short cycle after the release and a full scale that moves with the supply.
+
+## With slice B on high-Vt pfets
+
+The header change that mends the band overlaps at ff, 125 C and 1.89 V (commit 299da16) moved
+the row further from its limit. Its high-Vt pfets in slice B and the floor pfets of B, C and D,
+whose current follows the full supply on their gates, follow a supply step more than the
+standard-Vt pfet and the floor resistors did. Droop bench in the clean-clone CI run of 0e99135,
+extracted dco with the other blocks on the schematic:
+
+| Corner | settled_stretch_pct | Before (CI run of f388e7e) | cell_stretch_pct |
+|---|---|---|---|
+| tt | 13.28 | 12.49 | 9.69 |
+| ss_hot | 16.87 | 16.68 | 10.39 |
+| ff_cold | 15.97 | 14.70 | 6.72 |
+
+The overlaps are the specification's at every crossing and this row is our own, so the header
+change stands and the row stays open.
