@@ -159,9 +159,9 @@ short cycle after the release and a full scale that moves with the supply.
 ## With slice B on high-Vt pfets
 
 The header change that mends the band overlaps at ff, 125 C and 1.89 V (commit 299da16) moved
-the row further from its limit. Its high-Vt pfets in slice B and the floor pfets of B, C and D,
-whose current follows the full supply on their gates, follow a supply step more than the
-standard-Vt pfet and the floor resistors did. Droop bench in the clean-clone CI run of 0e99135,
+the row further from its limit at every corner. The floor pfets see the whole supply as their
+source-gate voltage, and a high-Vt pfet runs nearer its threshold, so both may follow a supply
+step more than the parts they replace, but which part adds the most was not separated. Droop bench in the clean-clone CI run of 0e99135,
 extracted dco with the other blocks on the schematic:
 
 | Corner | settled_stretch_pct | Before (CI run of f388e7e) | cell_stretch_pct |
