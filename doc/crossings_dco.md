@@ -716,7 +716,8 @@ blocks on the schematic, by hand outside CI:
   over rising edges 30 to 70 of clk_out (run sscold_top). The same deck with the drawing before
   299da16 gave 611.3 MHz. The bench and its long runs were not run again at this crossing.
 
-The ring configuration's bench at 1.89 V gives the band ends alone. Frequencies are in MHz.
+The ring configuration's bench at 1.89 V gives the band ends alone, and the clean-clone CI run of
+0e99135 gave the same overlaps and cold starts there and at 1.71 V. Frequencies are in MHz.
 
 | Figure | ff, 125 C, 1.89 V | ff, 125 C, 1.71 V | ff, high R and C | ss, low R and C | Limit |
 |---|---|---|---|---|---|
