@@ -164,7 +164,7 @@ plots from the tables of the clean-clone CI run of 7c7766e (model).
 
 `make ci` passes the tests and signs off. It builds everything, runs `make test` (the C++
 measurements and loop model, the logic testbenches, the Icarus reset test and the logic bench on
-the typed-in rings) and then `signoff run` on every configuration in `signoff/`, side by side
+the typed-in rings) and then `signoff run` on every configuration in `signoff/`, one after the other
 (`signoff/run_all.sh`), and prints the open items. `.ci/run` installs its packages and calls it.
 Only a last line of SIGNOFF PASS from `signoff` means signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, which is where this project stands now.
