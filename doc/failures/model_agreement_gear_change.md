@@ -177,6 +177,12 @@ model's first cycles after the start within tens of picoseconds of the deck's.
 The header change of commit 299da16 moved the deck again. The loop bench on that drawing gave
 7.84, 7.56 and 11.01 % at tt, ss_hot and ff_cold (hand runs loop_tt, loop_ss_hot and
 loop_ff_cold, model against the extracted dco), so the row is met at every corner and leaves the
-pending list. The model was not changed, and the cause above still stands: on the drawing before,
-14 of 40 seeds of 50 ppm noise on the tables read over 20 % at ss_hot, so the figure can move past
-the limit again with a small change of the deck.
+pending list. The clean-clone CI run of 0e99135 gave the same figures. The model was not changed.
+
+The margin test above, replayed offline on the transients of those three runs with the model as on
+main (40 seeds at tt and ss_hot, 20 at ff_cold, the same noise as before), left every seed under
+20 %. The highest seeds read 9.24, 12.24 and 12.28 % at tt, ss_hot and ff_cold (scratch replays
+m_tt, m_ss_hot and m_ff_cold, not kept), against 21.7, 62.1 and 31.5 % on the drawing before. The
+seeds' figures still bunch near 2, 7 and 12 %, one value for each whole count that the runs part
+by, so the cause above still stands, and a larger change of the deck could take a corner past the
+limit again.
