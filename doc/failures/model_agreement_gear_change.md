@@ -183,6 +183,6 @@ The margin test above, replayed offline on the transients of those three runs wi
 main (40 seeds at tt and ss_hot, 20 at ff_cold, the same noise as before), left every seed under
 20 %. The highest seeds read 9.24, 12.24 and 12.28 % at tt, ss_hot and ff_cold (scratch replays
 m_tt, m_ss_hot and m_ff_cold, not kept), against 21.7, 62.1 and 31.5 % on the drawing before. The
-seeds' figures still bunch near 2, 7 and 12 %, one value for each whole count that the runs part
-by, so the cause above still stands, and a larger change of the deck could take a corner past the
-limit again.
+seeds' figures still bunch at 1.5 to 3, 6 to 9 and about 12 %, which look like the whole counts
+that the runs part by, so the cause above still stands, and a larger change of the deck could take
+a corner past the limit again.
