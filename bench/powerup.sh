@@ -31,9 +31,9 @@ seconds() {
 # with the next operating guess whenever ngspice falls back on its transient operating point,
 # because that fallback can return a ring that never starts.
 # The step is left to ngspice's truncation control under a 1 ns cap, so that the quiet ramp
-# costs little. Under a 5 ns cap the ramp at ff_cold once cut a 2.5 ns step to 40 ps as the bias
-# came up and landed on a false state, in which vg climbed to 56 kV, past the 15 V where the
-# voltage coefficient of the DAC's res_xhigh_po turns its resistance negative. A cap of 40 ps,
+# costs little. A longer cap let the ramp at ff_cold land on a false state with vg in the kV
+# range, where the voltage coefficient of the DAC's res_xhigh_po turns its resistance negative
+# (failure note on the false state in the power-up ramp). A cap of 40 ps,
 # as in the ring points, would hold the 3.56 us ramp to about 89,000 steps, some 40 CPU-minutes
 # a corner. The running ring then takes steps of about 80 ps, which at tt read band 2 up to 1 %
 # slower than 40 ps steps, and decks that run the same ring agree to about 0.6 % where 40 ps

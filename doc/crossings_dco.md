@@ -685,17 +685,12 @@ of its swing for about 60 ns. The enable copies were not saved, so why stop lags
 ## Fast and hot at high supply
 
 The three corners pair fast devices with -40 C, and the runs above took fast and hot only at
-1.71 V. At 1.89 V and 125 C the slices' pfets of the drawing before commit 299da16 still
-conducted at code 255 and the floors carried more current, so each band's slow end rose faster
-than the top of the band below it. The ring configuration of the clean-clone CI run of f388e7e
-gave overlaps of 6.90 % and 3.01 % there, and the model's cold start ended in FAIL with cal_fail
-set at N = 10 and 15 (failure note on the band overlaps at ff, 125 C and 1.89 V).
-
-Since commit 299da16 slice B runs on high-Vt pfets with a floor pfet, and the floors of C and D
-are 0.35 um wide with floor pfets. The ring configuration holds both overlaps at ff, 125 C and
-1.89 V with the passives of ff_cold (`--corner ff_cold --at temp=125`) in its rows
-overlap_7_5_ff_hot and overlap_5_3_ff_hot, and the aclk configuration holds the cold start at
-every N from 8 to 16 there and at 1.71 V in its rows cold_lock_ff_hot and cold_lock_ff_hot_low.
+1.71 V. The ring configuration's rows overlap_7_5_ff_hot and overlap_5_3_ff_hot hold both
+overlaps at ff, 125 C and 1.89 V with the passives of ff_cold (`--corner ff_cold --at temp=125`),
+and the aclk configuration's rows cold_lock_ff_hot and cold_lock_ff_hot_low hold the cold start
+at every N from 8 to 16 there and at 1.71 V. On the drawing before commit 299da16 the overlaps
+there were 6.90 and 3.01 % and the cold start failed at N = 10 and 15 (clean-clone CI run of
+f388e7e, failure note on the band overlaps at ff, 125 C and 1.89 V).
 
 ## Crossings on the drawing of 299da16
 
@@ -741,6 +736,6 @@ after reset release in us:
 The top of the 3-stage band at ss, -40 C and 1.71 V is 612.5 MHz, against 800 MHz, so that miss
 stays (the boost stays off in the cold). The fine step at ff, 125 C and 1.71 V rose from 0.528 %
 to 0.664 %, at the 800 MHz lock point, with 0.607 % at 650 to 750 MHz. Our own limit of 0.5 %
-is missed there as before, and no requirement sets a fine step. Against the drawing of f0777bd the overlaps with passives against transistors
-moved from 33.21 and 26.23 % (high R and C) and 26.78 and 13.81 % (low R and C), and their fine
-steps from 0.408 and 0.380 %.
+is missed there as before, and no requirement sets a fine step. Against the drawing of f0777bd
+the overlaps with passives against transistors moved from 33.21 and 26.23 % (high R and C) and
+26.78 and 13.81 % (low R and C), and their fine steps from 0.408 and 0.380 %.
