@@ -72,8 +72,8 @@ The drawn dco is clean in the kit's KLayout deck and in Magic's full rules, matc
 in LVS (283 devices and 9 ports), and has a bounding box of 25,987 um2. Only the fastest band whose
 enable latch is set can turn its gate on, so the ring starts in the requested band after any supply
 ramp and from any state of its select flops (power-up rows). The ring configuration on it ends in
-SIGNOFF PASS: its three corners, both overlaps at ff, 125 C and 1.89 V (12.41 and 11.89 %) and
-its layout fault pass. In the IP's benches the model's cold start locks at every ratio from 8 to
+SIGNOFF PASS: its three corners, both overlaps at ff, 125 C and 1.89 V and its layout fault
+pass. In the IP's benches the model's cold start locks at every ratio from 8 to
 16 at ff and 125 C at 1.89 and 1.71 V too, and the extracted dco misses the logic bench at ss_hot
 (one case that the ring at ss_hot cannot exercise), our own settled droop stretch and the model's
 short-cycle rows. All of these are on the pending list with their figures.
