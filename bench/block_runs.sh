@@ -583,8 +583,8 @@ block_tables() {
 
     # LOCK POINTS
     # The rail's time constant is not known yet and the lock points do not depend on it.
-    echo "vdd filter_tau_s rail_tau_s" > "$out/params.txt"
-    echo "$vdd $(cat "$out/filter_tau.txt") 0" >> "$out/params.txt"
+    echo "vdd filter_tau_s rail_tau_s ring_tau_s" > "$out/params.txt"
+    echo "$vdd $(cat "$out/filter_tau.txt") 0 0" >> "$out/params.txt"
     "$block_bin/aclk_model" lockpoints "$out" > "$out/lockpoints.txt" || { block_fail "no lock points"; return 1; }
     if awk 'NR > 1 && $2 == 0 { found = 1 } END { exit !found }' "$out/lockpoints.txt"; then
         values=""
@@ -683,6 +683,8 @@ block_tables() {
     done
     block_join || { block_fail "a tuning run at the final lock codes failed"; return 1; }
 
-    echo "vdd filter_tau_s rail_tau_s" > "$out/params.txt"
-    echo "$vdd $(cat "$out/filter_tau.txt") $(cat "$out/rail_tau.txt")" >> "$out/params.txt"
+    # These runs hold no code step with the ring running, so the ring follows vg through the
+    # filter alone here (ring_tau_s 0); the loop bench measures that lag for its replay.
+    echo "vdd filter_tau_s rail_tau_s ring_tau_s" > "$out/params.txt"
+    echo "$vdd $(cat "$out/filter_tau.txt") $(cat "$out/rail_tau.txt") 0" >> "$out/params.txt"
 }

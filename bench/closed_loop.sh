@@ -236,43 +236,69 @@ stop_tables() {
 }
 
 # aclk_tuning OUT BAND CODE...: the aclk top with the deck's settings, bridges and reference, the
-# codes stepped in one transient. Writes "code freq_hz" rows to OUT/aclk_tuning.txt and the delays
-# from a ring edge to each Gray bit at the logic's inputs, g4 first, to OUT/count_delay.txt.
+# codes stepped in one transient. Writes "code freq_hz" rows to OUT/aclk_tuning.txt, the delays
+# from a ring edge to each Gray bit at the logic's inputs, g4 first, to OUT/count_delay.txt, and
+# the ring's own lag behind vg to OUT/ring_tau.txt.
 # The bridges load nothing, but they make ngspice lower trtol to 1. The run sets it back to the
 # loop deck's 7, so that the tables hold the ring as the loop deck integrates it; at 1 it took
 # about 18 of the 21 minutes of the tables at tt in the clean-clone CI run of 90f1f25.
+# The reference is a B-source on pwl(time) with the loop deck's edges, since a pulse source's
+# corners are breakpoints that move the ring's time steps: with one, single reference periods at
+# a fixed code scattered by 0.05 % at tt, against 0.01 % with the B-source. Each code is set
+# 0.2 ns after a reference edge, as the logic sets it, and its frequency is the ring's phase over
+# two whole periods, interpolated between ring edges, which ends a quarter period before an edge
+# and holds the Gray counter's 32-count pattern at 16 counts a period. The mean period of the
+# whole ring cycles in such a window misses parts of two cycles, and single cycles near the
+# reference's edges are 0.2 to 0.5 % off the mean: at ff_cold it read 0.02 to 0.04 % off.
+# The first code, the highest, is held 10 periods, so that the ring's start has died away within
+# 0.01 %. Then the lowest code follows, the largest step that the loop takes, and its flat waits 3
+# periods, and then the codes step up by one, waiting one period each. The ring follows a step
+# with 4 to 8 ns of lag, so the rest of a one-code step (about 0.3 %) in the window is near
+# 0.002 %. The large step gives the ring's lag behind vg: the phase that the ring loses against
+# its new frequency from the step to the window, over the step in frequency, less the filter's
+# time constant.
 aclk_tuning() {
     local out=$1 band=$2; shift 2
-    local codes=("$@") folder=$out/runs/aclk_tuning
+    local given=("$@") folder=$out/runs/aclk_tuning
     mkdir -p "$folder"
-    local settle_ns measure_ns=12 lead_ns=12
-    settle_ns=$(awk '{ printf "%.1f", 5 * $1 * 1e9 }' "$out/filter_tau.txt")
-    local flat_ns
-    flat_ns=$(calc "$settle_ns + $measure_ns")
+    local codes=("${given[0]}") n=${#given[@]} k
+    for (( k = n - 1; k >= 1; k-- )); do codes+=("${given[k]}"); done
+    local lead=10 wide=3 settle=1 measure=2 first_ns=10 period_ns
+    period_ns=$(calc "1e9 / $fref")
     local sel2=0 sel1=0 sel0=0
     case $band in 0) sel0=$vdd ;; 1) sel1=$vdd ;; 2) sel2=$vdd ;; esac
 
-    # Code lines
-    local bit i level previous sources="" windows="" begin end
+    # Code lines, and the windows: flat i starts at reference edge at[i]
+    local bit i level previous sources="" windows="" at=() edge=0 begin
+    for i in "${!codes[@]}"; do
+        at[i]=$edge
+        edge=$(( edge + (i == 0 ? lead : i == 1 ? wide : settle) + measure ))
+        windows="$windows${codes[i]} $(calc "($first_ns + ($edge - $measure - 0.25) * $period_ns) * 1e-9") $(calc "($first_ns + ($edge - 0.25) * $period_ns) * 1e-9") $(calc "($i > 0) * ($first_ns + ${at[i]} * $period_ns + 0.25) * 1e-9")
+"
+    done
+    local end
+    end=$(calc "$first_ns + ($edge + 0.5) * $period_ns")
     for bit in 7 6 5 4 3 2 1 0; do
         previous=""
         local pwl=""
-        end=$lead_ns
         for i in "${!codes[@]}"; do
             level=0
             (( (codes[i] >> bit) & 1 )) && level=$vdd
-            begin=$end
-            end=$(calc "$begin + $flat_ns")
+            begin=$(calc "$first_ns + ${at[i]} * $period_ns + 0.2")
             if [ -z "$previous" ]; then pwl="0 $level"
             else pwl="$pwl ${begin}n $previous $(calc "$begin + 0.1")n $level"; fi
             previous=$level
-            [ "$bit" = 0 ] && windows="$windows${codes[i]} $(calc "($end - $measure_ns) * 1e-9") $(calc "$end * 1e-9")
-"
         done
         sources="${sources}vc$bit code${bit}_l 0 pwl($pwl)
 "
     done
     printf "%s" "$windows" > "$folder/windows.txt"
+    local reference
+    reference=$(awk -v t0="$first_ns" -v p="$period_ns" -v v="$vdd" -v e="$end" 'BEGIN {
+        printf "brefsrc ref_src 0 v = pwl(time, 0, 0"
+        for (t = t0; t < e; t += p)
+            printf "\n+ , %.6e, 0, %.6e, %s, %.6e, %s, %.6e, 0", (t - 0.5) * 1e-9, (t + 0.5) * 1e-9, v, (t + p / 2 - 0.5) * 1e-9, v, (t + p / 2 + 0.5) * 1e-9
+        printf "\n+ , %.6e, 0)\n", (e + 2) * 1e-9 }')
     cat > "$folder/aclk_tuning.sp" <<DECK
 * aclk top at codes ${codes[*]} of band $band
 .include "$header"
@@ -282,7 +308,7 @@ $solver
 $operating_guess
 vdd vdd 0 $vdd
 vdig vdd_dig 0 $vdd
-vrefsrc ref_src 0 pulse(0 $vdd 10n 1n 1n $(calc "0.5 / $fref - 1e-9") $(calc "1 / $fref"))
+$reference
 rref ref_src ref_in 1k
 xaclk vdd vdd_dig 0 ref_in clk_out ref_clk g4_l g3_l g2_l g1_l g0_l
 + code7_l code6_l code5_l code4_l code3_l code2_l code1_l code0_l sel2_l sel1_l sel0_l start_l cnt_rst_l aclk
@@ -301,7 +327,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set xtrtol=7
-tran 10p $(calc "$end + 2")n 0 $max_step
+tran 10p ${end}n 0 $max_step
 wrdata aclk_tuning.txt v(clk_out) v(g4_l) v(g3_l) v(g2_l) v(g1_l) v(g0_l)
 .endc
 .end
@@ -310,16 +336,31 @@ DECK
     ! grep -qiE "^(error|fatal)|timestep too small|simulation\(s\) aborted" "$folder/aclk_tuning.log" \
         || { echo "ngspice reported an error; see $folder/aclk_tuning.log" >&2; return 1; }
 
-    # Frequency on each flat, and the counter's delay over all of them
-    local code from to hz
-    : > "$out/aclk_tuning.txt"
-    while read -r code from to; do
-        hz=$("$bin/freq" "$folder/aclk_tuning.txt" "v(clk_out)" --from "$from" --to "$to" | awk -F' = ' '$1 == "freq_mhz" { printf "%.1f", $2 * 1e6 }')
-        [ -n "$hz" ] || { echo "no frequency at code $code in $folder" >&2; return 1; }
-        echo "$code $hz" >> "$out/aclk_tuning.txt"
-    done < "$folder/windows.txt"
+    # Frequency on each flat, the ring's lag behind the large step, and the counter's delays
+    "$bin/model_tables" edges "$folder/aclk_tuning.txt" "v(clk_out)" > "$folder/ring_edges.txt" \
+        || { echo "no ring edges in $folder/aclk_tuning.txt" >&2; return 1; }
+    awk -v filter="$(cat "$out/filter_tau.txt")" -v rows="$out/aclk_tuning.txt" '
+        function phase(t,   lo, hi, mid) {
+            if (t < e[1] || t >= e[n]) { bad = 1; return 0 }
+            lo = 1; hi = n
+            while (hi - lo > 1) { mid = int((lo + hi) / 2); if (e[mid] <= t) lo = mid; else hi = mid }
+            return lo - 1 + (t - e[lo]) / (e[lo + 1] - e[lo])
+        }
+        NR == FNR { e[++n] = $1; next }
+        {
+            f = (phase($3) - phase($2)) / ($3 - $2)
+            printf "%d %.1f\n", $1, f > rows
+            if (FNR == 2) lag = (f * ($2 - $4) - (phase($2) - phase($4))) / (f - last)
+            last = f
+        }
+        END {
+            if (bad || FNR < 2 || !(lag - filter > -1e-9 && lag - filter < 10e-9)) exit 1
+            printf "%.4g\n", (lag > filter ? lag - filter : 0)
+        }' "$folder/ring_edges.txt" "$folder/windows.txt" > "$out/ring_tau.txt" \
+        || { echo "no flat frequencies or ring lag from $folder (windows.txt, ring_edges.txt)" >&2; return 1; }
     "$bin/count_delay" "$folder/aclk_tuning.txt" "v(clk_out)" "v(g4_l)" "v(g3_l)" "v(g2_l)" "v(g1_l)" "v(g0_l)" \
-        --from "$(calc "$lead_ns * 1e-9")" --to "$(calc "$end * 1e-9")" > "$folder/count_delay.txt" || return 1
+        --from "$(calc "($first_ns + $period_ns) * 1e-9")" --to "$(calc "($first_ns + ($edge - 0.25) * $period_ns) * 1e-9")" \
+        > "$folder/count_delay.txt" || return 1
     awk -F' = ' '$1 ~ /^bit[1-5]_delay_ps$/ { list = list (n++ ? "," : "") sprintf("%.4g", $2 * 1e-12) }
         END { if (n != 5) exit 1; print list }' "$folder/count_delay.txt" > "$out/count_delay.txt" \
         || { echo "no delay for every Gray bit in $folder/count_delay.txt" >&2; return 1; }
@@ -340,13 +381,6 @@ agreement_tables() {
     high=$(( code < 255 ? code + 1 : 255 )); low=$(( code - span > 0 ? code - span : 0 ))
     local loop_codes
     loop_codes=$(seq "$high" -1 "$low")
-
-    # Flats on five to eight of the loop's codes, evenly spaced, both ends among them. At tt a fit
-    # through every fourth code stayed within 0.02 % of the fit through every code, which is
-    # about the fit's own scatter, and the Gray bit delays within 6 ps.
-    local stride flat_codes
-    stride=$(( (high - low) / 4 > 1 ? (high - low) / 4 : 1 ))
-    flat_codes=$( { seq "$high" -"$stride" "$low"; echo "$low"; } | awk '!seen[$1]++')
 
     # DAC
     block_dac "$out" "$vdd" 4 || return 1
@@ -374,7 +408,7 @@ agreement_tables() {
     block_rail "$out" "$band" "$vdd" "$(block_vg "$out" "$vdd" "$code")" "$hz" || return 1
 
     # Loop codes on the aclk top
-    aclk_tuning "$out" "$band" $flat_codes || return 1
+    aclk_tuning "$out" "$band" $loop_codes || return 1
     # with_vg FILE: each line's code with its vg at VDD put after it
     with_vg() {
         awk -v v="$vdd" 'NR == FNR { if (FNR > 1 && $1 + 0 == v + 0) vg[$2] = $3; next }
@@ -382,39 +416,11 @@ agreement_tables() {
             || { echo "a loop code has no DAC point" >&2; return 1; }
     }
     with_vg "$out/aclk_tuning.txt" > "$out/aclk_measured.txt" || return 1
-    printf '%s\n' $loop_codes | with_vg - > "$out/aclk_codes.txt" || return 1
-
-    # A single flat scatters by about 0.04 % about its neighbours, while the DAC's steps of vg
-    # are even within 1 %, so the rows are a least-squares quadratic in vg through the flats,
-    # taken at every loop code.
-    awk 'NR == FNR { rows++; row_code[rows] = $1; row_x[rows] = $2; next }
-        { n++; code[n] = $1; x[n] = $2; y[n] = $3; mean += $2 }
-        END {
-            if (n < 4) exit 1
-            mean /= n
-            for (i = 1; i <= n; i++) { u = x[i] - mean; scale = (u * u > scale) ? u * u : scale }
-            scale = sqrt(scale)
-            for (i = 1; i <= n; i++) {
-                u = (x[i] - mean) / scale; p[0] = 1; p[1] = u; p[2] = u * u
-                for (j = 0; j < 3; j++) { b[j] += p[j] * y[i]; for (k = 0; k < 3; k++) a[j, k] += p[j] * p[k] }
-            }
-            for (j = 0; j < 3; j++) {
-                for (r = j + 1; r < 3; r++) {
-                    m = a[r, j] / a[j, j]
-                    for (k = j; k < 3; k++) a[r, k] -= m * a[j, k]
-                    b[r] -= m * b[j]
-                }
-            }
-            for (j = 2; j >= 0; j--) {
-                c[j] = b[j]
-                for (k = j + 1; k < 3; k++) c[j] -= a[j, k] * c[k]
-                c[j] /= a[j, j]
-            }
-            for (i = 1; i <= rows; i++) {
-                u = (row_x[i] - mean) / scale
-                printf "%d %s %.1f\n", row_code[i], row_x[i], c[0] + c[1] * u + c[2] * u * u
-            }
-        }' "$out/aclk_codes.txt" "$out/aclk_measured.txt" > "$out/aclk_rows.txt" || { echo "too few loop codes for the fit" >&2; return 1; }
+    # Each loop code's row is its own flat. The ring's frequency is not smooth in the code to the
+    # 0.01 % that the replay needs: at tt the step from code 58 to 57 was 0.36 %, against 0.28 %
+    # for each of the two codes above (loop run and a hand run of this deck with long flats), which
+    # a curve through a few flats misses.
+    cp "$out/aclk_measured.txt" "$out/aclk_rows.txt"
     local vg_low vg_high
     vg_low=$(sort -k2,2g "$out/aclk_rows.txt" | awk 'NR == 1 { print $2 }')
     vg_high=$(sort -k2,2g "$out/aclk_rows.txt" | awk 'END { print $2 }')
@@ -422,8 +428,8 @@ agreement_tables() {
         "$out/tuning.txt" > "$out/tuning.dco"
     awk -v b="$band" -v v="$vdd" '{ print b, v, $2, $3 }' "$out/aclk_rows.txt" | cat "$out/tuning.dco" - > "$out/tuning.txt"
 
-    echo "vdd filter_tau_s rail_tau_s" > "$out/params.txt"
-    echo "$vdd $(cat "$out/filter_tau.txt") $(cat "$out/rail_tau.txt")" >> "$out/params.txt"
+    echo "vdd filter_tau_s rail_tau_s ring_tau_s" > "$out/params.txt"
+    echo "$vdd $(cat "$out/filter_tau.txt") $(cat "$out/rail_tau.txt") $(cat "$out/ring_tau.txt")" >> "$out/params.txt"
 }
 
 if [ "$entry" = loop ]; then

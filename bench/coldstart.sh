@@ -31,9 +31,10 @@ for band in 0 1 2; do
 done
 block_join || fail "a tuning run failed"
 
-# The rail's time constant enters only supply steps, and a cold start holds the supply.
-echo "vdd filter_tau_s rail_tau_s" > "$out/params.txt"
-echo "$vdd $(cat "$out/filter_tau.txt") 0" >> "$out/params.txt"
+# The rail's time constant enters only supply steps, and a cold start holds the supply. The
+# ring's own lag behind vg is not measured here, so the ring follows vg through the filter alone.
+echo "vdd filter_tau_s rail_tau_s ring_tau_s" > "$out/params.txt"
+echo "$vdd $(cat "$out/filter_tau.txt") 0 0" >> "$out/params.txt"
 
 # COLD STARTS
 "$bin/aclk_model" cases "$out" cold

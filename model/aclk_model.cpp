@@ -89,11 +89,12 @@ unsigned to_gray(long value) {
 Tables Tables::load(const std::string& folder) {
     Tables tables;
 
-    auto params = read_rows(folder + "/params.txt", {"vdd", "filter_tau_s", "rail_tau_s"});
+    auto params = read_rows(folder + "/params.txt", {"vdd", "filter_tau_s", "rail_tau_s", "ring_tau_s"});
     if (params.size() != 1) throw Error(folder + "/params.txt must hold one row");
     tables.vdd = params[0][0];
     tables.filter_tau = params[0][1];
     tables.rail_tau = params[0][2];
+    tables.ring_tau = params[0][3];
 
     std::map<std::pair<int, double>, TuningCurve> tuning;
     for (const auto& row : read_rows(folder + "/tuning.txt", {"band", "vdd", "vg", "freq_hz"})) {
@@ -143,6 +144,7 @@ void Tables::check() const {
     if (!(vdd > 0.5 && vdd < 3)) throw Error("tables: supply " + std::to_string(vdd) + " V is out of range");
     if (!(filter_tau > 0 && filter_tau < 1e-6)) throw Error("tables: filter time constant out of range");
     if (!(rail_tau >= 0 && rail_tau < 1e-6)) throw Error("tables: rail time constant out of range");
+    if (!(ring_tau >= 0 && ring_tau < 1e-6)) throw Error("tables: ring time constant out of range");
     if (tuning.empty()) throw Error("tables: no tuning curves");
     if (dac.empty()) throw Error("tables: no DAC curves");
     for (const auto& curve : tuning) {
@@ -337,7 +339,7 @@ Model::Model(const Tables& tables, const Options& options, std::unique_ptr<Logic
     next_sel_ = out_sel_ = outputs_.sel;
     next_start_ = out_start_ = outputs_.start;
     next_reset_ = out_reset_ = outputs_.counter_reset;
-    vg_ = tables_.dac_vg(out_code_, tables_.vdd);
+    vg_ = ring_vg_ = tables_.dac_vg(out_code_, tables_.vdd);
 }
 
 Model::~Model() = default;
@@ -358,7 +360,7 @@ double Model::ring_phase() const { return static_cast<double>(ring_count_) + pha
 
 double Model::frequency() const {
     int active = band();
-    return active < 0 ? 0.0 : tables_.frequency(active, vg_, rail_) * factor_;
+    return active < 0 ? 0.0 : tables_.frequency(active, ring_vg_, rail_) * factor_;
 }
 
 void Model::write(unsigned address, unsigned data) { writes_.emplace_back(address & 15u, data & 255u); }
@@ -416,6 +418,9 @@ void Model::advance(double until) {
         double vdd = supply_.at(middle);
         double target = tables_.dac_vg(out_code_, vdd);
         vg_ = target + (vg_ - target) * std::exp(-step / tables_.filter_tau);
+        // The ring's rail follows the header gate through its own capacitance, one pole more.
+        double follow = tables_.ring_tau > 0 ? std::exp(-step / tables_.ring_tau) : 0.0;
+        ring_vg_ = vg_ + (ring_vg_ - vg_) * follow;
         double factor = slowdown_.at(middle);
         double lag = tables_.rail_tau > 0 ? std::exp(-step / tables_.rail_tau) : 0.0;
         rail_ = vdd + (rail_ - vdd) * lag;
@@ -424,7 +429,7 @@ void Model::advance(double until) {
             time_ += step;
             continue;
         }
-        double f = tables_.frequency(band(), vg_, rail_) * factor_;
+        double f = tables_.frequency(band(), ring_vg_, rail_) * factor_;
         double left = (1.0 - phase_) / f;
         if (left <= step) {
             time_ += left;

@@ -48,6 +48,7 @@ struct Tables {
     double vdd = 0;                 // the corner's supply
     double filter_tau = 0;          // DAC RC filter
     double rail_tau = 0;            // ring frequency lag behind a supply step
+    double ring_tau = 0;            // ring frequency lag behind vg, beyond the filter
     std::vector<TuningCurve> tuning;
     std::vector<DacCurve> dac;
 
@@ -224,6 +225,7 @@ private:
     long ring_count_ = 0;          // rising edges since the start
     long counter_ = 0;             // Gray counter's binary value
     double vg_ = 0;
+    double ring_vg_ = 0;           // vg as the ring's frequency follows it
     double rail_ = 0;
     double factor_ = 1;
     int edges_this_cycle_ = 0;

@@ -1,6 +1,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <memory>
 #include <string>
 #include <vector>
 
@@ -31,6 +32,29 @@ void held_code(const aclk::Tables& tables, int code, double expected_edges, cons
     double slope = phase_slope(model, from, model.reference_edges().size());
     test::near(slope, expected_edges, 1e-4, name + ": ring edges a reference cycle");
 }
+
+// A logic that starts band 2 at one code and steps to another at a given reference edge.
+class CodeStep : public aclk::LogicPort {
+public:
+    CodeStep(unsigned from, unsigned to, long at) : from_(from), to_(to), at_(at) { now_.code = from; }
+    void release_reset() override {}
+    aclk::LogicOutputs rising(unsigned, bool, unsigned, unsigned) override {
+        ++edge_;
+        now_.code = edge_ < at_ ? from_ : to_;
+        now_.sel = 4u;
+        now_.start = edge_ == 5;
+        now_.counter_reset = edge_ < 5;
+        return now_;
+    }
+    void falling() override {}
+    void count(unsigned) override {}
+    aclk::LogicOutputs outputs() const override { return now_; }
+
+private:
+    unsigned from_, to_;
+    long at_, edge_ = 0;
+    aclk::LogicOutputs now_;
+};
 
 }  // namespace
 
@@ -66,6 +90,22 @@ int main(int argc, char** argv) {
             most = std::max(most, model.cycles()[i].ring_edges);
         }
         test::check(least == 16 && most == 16, "code 128: every cycle counts 16 edges (" + std::to_string(least) + " to " + std::to_string(most) + ")");
+    }
+
+    // RING LAG
+    // A logic that starts band 2 at code 128 and sets code 118 (20 MHz faster) at edge 40. With
+    // the ring 2 ns behind vg it ends 0.04 cycles behind the same run without the lag.
+    {
+        aclk::Tables lagged = tables;
+        lagged.ring_tau = 2e-9;
+        double phase[2] = {0, 0};
+        for (int i = 0; i < 2; ++i) {
+            aclk::Model model(i == 0 ? tables : lagged, {}, std::make_unique<CodeStep>(128, 118, 40));
+            model.run(80);
+            test::check(model.running() && model.code() == 118u, "ring lag: ring running at code 118");
+            phase[i] = model.ring_phase();
+        }
+        test::near(phase[0] - phase[1], 20e6 * 2e-9, 0.002, "ring lag: a 2 ns lag loses 2 ns of a 20 MHz step");
     }
 
     // SUPPLY

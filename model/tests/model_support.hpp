@@ -41,7 +41,7 @@ inline double linear_vg(int code) { return 0.4 + 0.003 * code; }
 
 inline void write_tables(const std::string& folder) {
     std::ofstream params(folder + "/params.txt");
-    params << "vdd filter_tau_s rail_tau_s\n1.8 3e-9 0.5e-9\n";
+    params << "vdd filter_tau_s rail_tau_s ring_tau_s\n1.8 3e-9 0.5e-9 0\n";
     std::ofstream dac(folder + "/dac.txt");
     dac << "vdd code vg\n";
     for (double vdd : {1.71, 1.8, 1.89})

@@ -64,7 +64,7 @@ int main(int argc, char** argv) {
                  "a truncated DAC table fails");
     test::throws([&] { aclk::Tables::load(variant(good, work, "no_band", "tuning.txt", "band vdd vg freq_hz\n2 1.8 0.5 8e8\n2 1.8 0.6 7e8\n")); },
                  "a band with no curve fails");
-    test::throws([&] { aclk::Tables::load(variant(good, work, "empty_params", "params.txt", "vdd filter_tau_s rail_tau_s\n")); },
+    test::throws([&] { aclk::Tables::load(variant(good, work, "empty_params", "params.txt", "vdd filter_tau_s rail_tau_s ring_tau_s\n")); },
                  "empty parameters fail");
     test::throws([&] { aclk::Tables::load(variant(good, work, "negative", "tuning.txt", tuning + "2 1.8 2.5 -1e6\n")); },
                  "a negative frequency fails");
