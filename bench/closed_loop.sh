@@ -251,12 +251,12 @@ stop_tables() {
 # whole ring cycles in such a window misses parts of two cycles, and single cycles near the
 # reference's edges are 0.2 to 0.5 % off the mean: at ff_cold it read 0.02 to 0.04 % off.
 # The first code, the highest, is held 10 periods, so that the ring's start has died away within
-# 0.01 %. Then the lowest code follows, the largest step that the loop takes, and its flat waits 3
-# periods, and then the codes step up by one, waiting one period each. The ring follows a step
-# with 4 to 8 ns of lag, so the rest of a one-code step (about 0.3 %) in the window is near
-# 0.002 %. The large step gives the ring's lag behind vg: the phase that the ring loses against
-# its new frequency from the step to the window, over the step in frequency, less the filter's
-# time constant.
+# 0.01 %. Then the lowest code follows, a step across every loop code and larger than any that
+# the loop takes, and its flat waits 3 periods, and then the codes step up by one, waiting one
+# period each. The ring follows a step with 4 to 8 ns of lag, so the rest of a one-code step
+# (about 0.3 %) in the window is near 0.002 %. The large step gives the ring's lag behind vg: the
+# phase that the ring loses against its new frequency from the step to the window, over the step
+# in frequency, less the filter's time constant.
 aclk_tuning() {
     local out=$1 band=$2; shift 2
     local given=("$@") folder=$out/runs/aclk_tuning

@@ -221,19 +221,21 @@ is measured on the `aclk` top across every code the loop can reach:
   never uses. These coarse flats settle for a quarter of the time that the model bench gives
   them, because no figure of this bench reads them.
 - The loop's codes run from one above the preset down by the wide gear's proportional step at
-  4 counts of e (the 3-count step and one count of the preset's slip), plus one code. Five to
-  eight of them, evenly spaced and with both ends, are stepped down in one transient of the
-  `aclk` top with the deck's solver, step limit, reference and input bridges. Each settles for five DAC
-  filter time constants and its frequency is measured over the next 12 ns. One flat scatters by
-  about 0.04 % about its neighbours, so the rows are a least-squares quadratic in vg through
-  the flats, taken at every loop code. They replace the dco's rows of that band between the
-  first and last code's vg. At tt the fit through every fourth code lay within 0.02 % of the fit
-  through all 17 codes (run loopcpu_base_tt and a hand run of its deck on those codes, extracted
-  dco with the other blocks on the schematic). agree_pct is sensitive to this scatter. At
-  ff_cold, fits through 7 and through 5 of the 12 loop codes differed by up to 0.035 % and gave
-  8.11 and 3.45 % on the same deck (runs loopcpu_final_loop_ff_cold and
-  loopcpu_final2_loop_ff_cold), against 9.94 % with every code in the clean-clone CI run of
-  ece26ff.
+  4 counts of e (the 3-count step and one count of the preset's slip), plus one code. Every one
+  of them is a flat in one transient of the `aclk` top with the deck's solver, step limit,
+  input bridges and B-source reference: the highest held 10 reference periods for the start to
+  die away, then the lowest held 3, then each code upward by one held one period. Each flat's
+  frequency is the ring's phase over the next two whole periods, interpolated between ring
+  edges, ending a quarter period before a reference edge, and each loop code's row is its own
+  flat. They replace the dco's rows of that band between the first and last code's vg. In hand
+  runs r7_tt, r7_ss_hot and r7_ff_cold of this run on the decks of loop_tt, loop_ss_hot and
+  loop_ff_cold, the rows lay within 0.014 % of the deck's frequency over whole periods at every
+  code that the deck held, where the earlier quadratic through 12 ns flats under a pulse
+  reference was 0.02 to 0.05 % off (note on the model agreement at the gear change, attempt 5).
+- The step from the highest code to the lowest gives the ring's own lag behind vg: the phase
+  that the ring loses against its new frequency from the step to the flat's window, over the
+  step in frequency, less the DAC filter's time constant. It was 1.09, 2.02 and 1.28 ns at tt,
+  ss_hot and ff_cold in those hand runs. The model puts it between vg and the ring's frequency.
 - The same transient gives the delay from a clk_out rising edge to the change of each Gray bit
   at the logic's inputs (`count_delay`, see the measurement note). The replay's logic port
   delivers each bit's change that long after the model's ring edge, because the model's counter
@@ -248,10 +250,10 @@ is measured on the `aclk` top across every code the loop can reach:
   its own time to start and reach clk_out. The bench replays three times and moves the start
   phase each time by the error, in cycles, of the model's last ring edge before the reference
   edge of the phase step against the deck's. After the third replay the two edges must lie
-  within 1 % of a period, or the bench fails. In the first 40 ns after it starts the deck's ring
-  runs 0.06 to 0.14 % slower than the `aclk` top at the same code, and at ss_hot still 0.05 %
-  slower 100 ns later. The model does not follow this, so a match at an earlier edge leaves it
-  ahead when the step comes.
+  within 1 % of a period, or the bench fails. For about 100 ns after it starts the deck's ring
+  runs up to 0.1 % slower than it settles, as the `aclk` top does after its start (0.08 % in the
+  first period and 0.03 % in the next four at tt, hand run e2). The model does not follow this,
+  so a match at an earlier edge leaves it ahead when the step comes.
 - `agree_figures` then compares from the first reference edge after the deck's ring starts.
   The replay runs in `agree/`, so its logic trace does not overwrite the deck's.
 

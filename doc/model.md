@@ -15,6 +15,9 @@ The ring's phase advances at the frequency of its band, read from measured table
 - the supply seen by the ring lags the supply input by a first-order rail time constant;
 - vg follows the DAC's measured DC transfer, vg(code, vdd), through a first-order filter with
   the measured time constant;
+- the ring's frequency follows vg through one more first-order lag, the ring's own (its rail
+  charging through the header), where the tables give one; only the loop bench's tables do, and
+  elsewhere it is 0 and the ring follows vg at once;
 - a frequency factor (default 1) lets a case slow the ring by a given share, lagged as the rail.
 
 The phase is stepped every 20 ps. A ring rising edge is placed where the phase reaches a whole
@@ -41,7 +44,7 @@ model with an error.
 
 | File | Columns | Contents |
 |---|---|---|
-| `params.txt` | `vdd filter_tau_s rail_tau_s` | The corner's supply, the DAC filter and rail time constants |
+| `params.txt` | `vdd filter_tau_s rail_tau_s ring_tau_s` | The corner's supply, the DAC filter and rail time constants, and the ring's own lag behind vg (0 where it is not measured) |
 | `dac.txt` | `vdd code vg` | vg at every code 0 to 255, for each supply |
 | `tuning.txt` | `band vdd vg freq_hz` | Ring frequency on each flat of vg, by band and supply |
 | `chords.txt` | `band code freq_hz` | Transistor frequencies either side of each lock code |
@@ -275,12 +278,14 @@ the supply at VDD and one band:
 
 - They hold VDD alone, with no chords and no fine tuning at other ratios.
 - The loop's band between one code above the preset and the lowest code the wide gear reaches is
-  measured on the `aclk` top with the deck's solver, step limit and bridges, one flat a code,
-  and written as a least-squares quadratic in vg through the flats. The dco alone ran 0.02 to
-  0.3 % faster than the loop's ring there (see the note on the model agreement at the gear
-  change).
+  measured on the `aclk` top with the deck's solver, step limit, bridges and reference source,
+  one flat at every code, each read as the ring's phase over two whole reference periods. Each
+  code's row is its own flat. The dco alone ran 0.02 to 0.3 % faster than the loop's ring
+  there, and flats read over part of a period or under a pulse reference 0.02 to 0.05 % off it
+  (see the note on the model agreement at the gear change).
 - The same run gives the delay from a ring edge to each Gray bit at the logic's inputs, which
-  the replay applies.
+  the replay applies, and the ring's own lag behind vg (`ring_tau_s`), from its largest code
+  step.
 
 ```
 model/agree/build_agree.sh OUT/agree RATIO BAND CODE GAIN FREEZE_MAX [BIAS_CYCLES]

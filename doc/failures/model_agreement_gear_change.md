@@ -186,3 +186,65 @@ m_tt, m_ss_hot and m_ff_cold, not kept), against 21.7, 62.1 and 31.5 % on the dr
 seeds' figures still bunch at 1.5 to 3, 6 to 9 and about 12 %, which look like the whole counts
 that the runs part by, so the cause above still stands, and a larger change of the deck could take
 a corner past the limit again.
+
+## Attempt 5: tables read as the deck runs, and the ring's own lag
+
+Target: the model's phase within about 0.03 cycles of the deck's through the wide gear at every
+corner, so that the row holds with margin. Today's figures before the change were 7.84, 7.56 and
+11.01 % (CI run of 0e99135), and the tables differed from the deck by -0.05 to +0.04 % at the
+codes where the deck settles (hand runs loop_tt, loop_ss_hot and loop_ff_cold, the deck's
+frequency over whole reference periods at each held code against the table row).
+
+We held the `aclk` top at the deck's codes for 300 to 1200 ns (hand runs e1, e1b, e2, s1, s1b,
+f1 and f1b, extracted dco with the other blocks on the schematic) and read the ring over each
+reference period. Three errors of the tables run showed, each of the size that moves a count:
+
+- Its reference was a pulse source, whose corners are breakpoints that move the ring's time
+  steps near every reference edge. Single reference periods at a fixed code scattered by 0.05 %
+  at tt; with the loop deck's B-source on pwl(time), whose corners are not breakpoints, by 0.01 %,
+  and the long flats then matched the deck within 0.004 % at codes 58 and 57.
+- Each flat's frequency was the mean period of the whole ring cycles inside a 12 ns window. That
+  window held a different share of the reference's edges from flat to flat, and even over two
+  whole periods the mean of whole cycles misses parts of two cycles, while single cycles near the
+  reference edges are 0.2 to 0.5 % off the mean: at ff_cold it read 0.02 to 0.04 % off the
+  phase interpolated over the same window.
+- The rows were a quadratic through five to seven flats, but the ring's frequency is not smooth
+  in the code to 0.01 %: at tt the step from code 58 to 57 was 0.36 %, the two steps above it
+  0.28 % each, in the deck and in the long flats alike.
+
+After a code step the deck's ring also lags the model's by more than the DAC filter: the phase
+lost over a step, read against the new frequency, gave 5.8 ns at tt against a filter time
+constant of 4.5 ns over one-code steps, and 2.0 ns beyond the filter over an 11-code step at
+ss_hot against 1.2 ns over one-code steps. The earlier rail lag (attempt 2 above) took the
+supply step's time constant instead of this.
+
+The fix (commit 4b3adac): the tables run uses the loop deck's reference, holds the highest loop
+code 10 periods, steps to the lowest and holds it 3, then steps up one code at a time holding
+each one period, and reads every flat as the ring's phase over two whole periods, interpolated
+between ring edges, ending a quarter period before a reference edge. Each loop code's row is its
+own flat. The lag over the large step, less the filter's time constant, is the ring's lag behind
+vg, and the model holds it as a second pole between vg and the ring's frequency (`ring_tau_s`
+in `params.txt`; the model bench and the cold-start bench do not measure it and write 0, so
+their figures are unchanged).
+
+Replayed offline on the transients of loop_tt, loop_ss_hot and loop_ff_cold with tables from
+hand runs of the new tables run (r7_tt, r7_ss_hot and r7_ff_cold, model against the extracted
+dco with the other blocks on the schematic):
+
+| Replay | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Tables against the deck at its held codes (%) | +0.003, -0.004 | -0.006, +0.011, -0.006 | -0.001, +0.014, -0.003 |
+| Ring lag beyond the filter (ns) | 1.09 | 2.02 | 1.28 |
+| agree_pct | 1.59 | 4.62 | 2.21 |
+| 40 seeds of 50 ppm noise on the rows: highest, and over 20 % | 3.44, 0 | 5.21, 0 | 9.46, 0 |
+
+On the way, a flat at every code after one-code steps, read by the mean of its whole cycles,
+with the lag from those steps at ss_hot and ff_cold (1.16 and 0.26 ns) and a trial 0.8 ns at tt
+(those steps gave 1.27 ns there) gave 1.11, 5.75 and 4.84 % (hand runs
+r6_tt, r6_ss_hot and r6_ff_cold), so at ff_cold the whole-cycle reading cost more than the lag.
+At ss_hot the model now stays within 0.027 cycles of the deck through the wide gear and in the
+narrow gear, and its one remaining count that differs (17 a cycle before the deck, at cycle 33)
+leaves a gap of 0.13 cycles. A count that lands within about 0.03 cycles of a boundary at the
+gear change can still part the runs; the margin test above is how close the tables must be for
+that to stay rare. The tables run takes about 1.1 us of the `aclk` top at tt against 0.22 us
+before.
