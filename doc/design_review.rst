@@ -110,12 +110,12 @@ commit with an empty HOME. Its dco has slices C and D of the header on high-Vt p
      - Compare continuous phase, with ring edges interpolated at each reference edge, and start
        the model at the deck's fractional phase.
      - The continuous phase is in the measurement library with its tests. The loop bench
-       replays its run on the model, with tables from the aclk top at the loop's codes, the
-       counter's delay for each Gray bit and the start phase matched, and prints agree_pct:
-       6.82, 3.50 and 4.25 % at tt, ss_hot and ff_cold against 20 (CI run), met. The clean-clone
-       CI run of 90f1f25 gave 35.5, 11.7 and 18.1 %. One count of e that differs at the gear
-       change moves the model 1.46 codes from the deck, and which run it falls in changes from
-       run to run (note on the model agreement at the gear change).
+       replays its run on the model, with a flat of the aclk top at every loop code read as the
+       deck runs, the ring's lag behind vg, the counter's delay for each Gray bit and the start
+       phase matched, and prints agree_pct: 1.59, 4.62 and 2.21 % at tt, ss_hot and ff_cold
+       against 20 (clean-clone CI run of 408b17c), met. One count of e that differs at the gear
+       change still moves the model 1.46 codes from the deck (note on the model agreement at the
+       gear change).
    * - R9
      - Two 16-cycle counts 8 codes apart measure K to 0.65 of its value at N = 8, so the narrow
        bandwidth reaches 0.77 MHz.

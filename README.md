@@ -8,7 +8,7 @@ period stretches with the logic it times. The header is degenerated, so a 90 mV 
 the second period at 800 MHz by 8.7 to 10.1 %, and one code moves the frequency by at most 0.5 %
 (droop and ring benches, schematic, clean-clone CI run of 9053cab). The drawn dco gives a drop of
 8.6 to 9.2 % in that period and a step of up to 0.468 % a code (extracted, clean-clone CI run of
-0e99135). The loop sees the droop as a
+408b17c). The loop sees the droop as a
 count deficit and freezes, taking back what it moved during the detection window, so the code at the
 release is the code from before the droop.
 
@@ -57,7 +57,7 @@ sign-off plants in a copy of the design, and the runs that showed each caught, a
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of 0e99135, the sign-off run that `.ci/run`
+Every figure below comes from the clean-clone CI run of 408b17c, the sign-off run that `.ci/run`
 made in a clean clone of that commit with an empty HOME. The dco is drawn by `layout/dco.py`, and
 every bench of both configurations simulates its capacitance-only extraction. The other analog
 blocks are schematics with junction areas and estimated wire loads. Model figures are from the
@@ -98,7 +98,7 @@ short-cycle rows. All of these are on the pending list with their figures.
 | Preset offset (% slow) | own, 1.0 to 1.5 | 1.21 | 1.29 | 1.30 | loop, extracted dco |
 | Cycles held in the narrow gear at the end | own, at least 16 | 24 | 23 | 23 | loop, extracted dco |
 | Power at 800 MHz, 50 fF load (mW) | at most 2 at tt | 1.33 | 1.21 (printed) | 1.46 (printed) | loop, extracted dco |
-| Model against transistors, phase (%) | at most 20 | 7.84 | 7.56 | 11.0 | loop, model against extracted dco |
+| Model against transistors, phase (%) | at most 20 | 1.59 | 4.62 | 2.21 | loop, model against extracted dco |
 | Drop in the second cycle after a 90 mV step (%) | at least 2.5, own at most 12 | 8.56 | 8.91 | 9.21 | droop, extracted dco |
 | Shortest cycle against the locked period (%) | at most 1 | 0.45 | 0.58 | 0.66 | droop, extracted dco |
 | Settled stretch, 40 ns after the step to the release (%) | own, at most 12 | 13.28 (missed) | 16.87 (missed) | 15.97 (missed) | droop, extracted dco |
@@ -138,8 +138,8 @@ The model's lasting 90 mV step at N = 16 loses lock at ss_hot (3.67 % slow after
 at ss_hot's 1.71 V less 90 mV, below the specification's supply range, the 3-stage band no
 longer reaches 800 MHz with the boost's source resistor. No row is set on it.
 
-The clean-clone run of 0e99135 on 8 quiet cores at -j 8 took 42 min 30 s of wall time and 275
-CPU-minutes (aclk 2071 s and 254 CPU-minutes, ring 350 s and 18 CPU-minutes), over the 30 minutes
+The clean-clone run of 408b17c on 8 quiet cores at -j 8 took 44 min 27 s of wall time and 284
+CPU-minutes (aclk 2123 s and 263 CPU-minutes, ring 430 s and 21 CPU-minutes), over the 30 minutes
 and 180 CPU-minutes that CI may take (pending row ci_time). The configurations run one after the
 other, with one bench a core. The quiet run of a784a05, before
 the jitter estimate, the faults and the power-up bench, took 23 min 53 s and 163 CPU-minutes.
@@ -157,7 +157,7 @@ extracted dco, outbuf and graycnt, then the model's cases and the logic bench on
 and then a cold start of the model at N = 16 on the same tables. The trace, the lock time and
 the lock plot go to `build/coldstart/` (coldstart_tt.txt, coldstart_tt.log and
 coldstart_tt.png). The block runs take most of it, one ngspice process at a time. The same model
-bench took 752 CPU-seconds at tt in the clean-clone CI run of 0e99135. An earlier run of the
+bench took 823 CPU-seconds at tt in the clean-clone CI run of 408b17c. An earlier run of the
 target, on two processes, took 6 min 46 s of wall time and 10 CPU-minutes. Its lock flag came
 6.585 us after reset release, and its trace matched, line for line, the one that the datasheet
 plots from the tables of the clean-clone CI run of 7c7766e (model).

@@ -113,21 +113,17 @@ at ss_hot from 0.049 to 0.055 counts per LSB, and the ff_cold runs, which stay i
 little. The comparison row by row is in the note on the DCO crossings, section "Attempt 3 in
 the closed loop".
 
-The agreement is met with a wide margin in this run, but it has moved between runs by more than
-the limit. It turns on one count of e at the gear change: when the deck and the model differ by
-that count, the bumpless change moves the model's integrator about 1.5 codes from the deck's and
-the gap grows to the end of the run (see the failure note on the model agreement lost at the
-gear change). Older runs gave these figures at tt, ss_hot and ff_cold:
-
-| Run (schematic against model) | agree_pct |
-|---|---|
-| agree_loop_tt, agree_loop_ss_hot, agree_loop_ff_cold, tables of the dco alone | 49.9, 12.4, 28.4 |
-| Clean-clone CI run of 00c487a, tables of the dco alone | 12.6, 48.5, 53.0 |
-| Clean-clone CI run of 90f1f25, tables from the `aclk` top and Gray bit delays | 35.5, 11.7, 18.1 |
-
-Since 90f1f25 the wide gear takes the narrow Kp in lock (a7cabc0) and the tuning run of the
-tables uses the loop deck's trtol of 7 (d04cc83). We have not shown which of the two brought the
-figure down, nor that the next run will keep it.
+The agreement turns on single counts of e. When the deck and the model differ by one count at
+the gear change, the bumpless change moves the model's integrator about 1.5 codes from the deck's
+and the gap grows to the end of the run. The tables run therefore reads the ring as the loop deck
+integrates it, at every loop code, and the model holds the ring's own lag behind vg. In the
+clean-clone CI run of 408b17c agree_pct was 1.59, 4.62 and 2.21 % at tt, ss_hot and ff_cold
+(model against the extracted dco with the other blocks on the schematic), with gaps of 0.057,
+0.131 and 0.071 cycles against peaks of 3.60, 2.84 and 3.23, and the block tables took 13.3,
+10.0 and 12.7 CPU-minutes beside transients of 15.7, 12.9 and 16.0. Between the counts that
+differ the model stays within about 0.03 to 0.07 cycles of the deck, and offline replays with 50
+ppm of noise on the rows (40 seeds a corner) stayed under 10 % (note on the model agreement at
+the gear change, attempt 5, whose replays match this run's figures).
 
 ## Settled stretch, kit chain and a loop run at N = 8
 
@@ -230,8 +226,7 @@ is measured on the `aclk` top across every code the loop can reach:
   flat. They replace the dco's rows of that band between the first and last code's vg. In hand
   runs r7_tt, r7_ss_hot and r7_ff_cold of this run on the decks of loop_tt, loop_ss_hot and
   loop_ff_cold, the rows lay within 0.014 % of the deck's frequency over whole periods at every
-  code that the deck held, where the earlier quadratic through 12 ns flats under a pulse
-  reference was 0.02 to 0.05 % off (note on the model agreement at the gear change, attempt 5).
+  code that the deck held (note on the model agreement at the gear change, attempt 5).
 - The step from the highest code to the lowest gives the ring's own lag behind vg: the phase
   that the ring loses against its new frequency from the step to the flat's window, over the
   step in frequency, less the DAC filter's time constant. It was 1.09, 2.02 and 1.28 ns at tt,

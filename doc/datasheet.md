@@ -18,7 +18,7 @@ The IP is delivered as two parts:
 A C++ model of the loop (model/) runs the Verilated logic around tables measured on the
 transistors, and is what we use for cold starts, relocks and long runs.
 
-Every figure in this datasheet comes from the clean-clone CI run of 0e99135 unless its text names
+Every figure in this datasheet comes from the clean-clone CI run of 408b17c unless its text names
 another run. In that run every bench simulates the capacitance-only extraction of the drawn dco,
 and the other blocks as schematics with junction areas and estimated wire loads. Model figures come
 from the model fitted at each corner to block runs that the same CI run made on those netlists.
@@ -219,7 +219,7 @@ in lock.
 Rows of the specification first and our own rows after them ("own" in the Limit column). The Source
 column names the bench and whether the figure comes from the extracted dco (with the other blocks
 on their schematics), the schematic or the model. Every figure is from the clean-clone CI run of
-0e99135.
+408b17c.
 
 | Row | Limit | tt | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|
@@ -238,7 +238,7 @@ on their schematics), the schematic or the model. Every figure is from the clean
 | Mean frequency error in lock over 1,000 reference cycles (%) | at most 0.05 | 0.0185 | 0.0167 | 0.0169 | model |
 | Power at 800 MHz, clk_out into 50 fF (mW) | at most 2 at tt | 1.33 | 1.21 (printed) | 1.46 (printed) | loop run, extracted dco |
 | Period jitter at 800 MHz, rms (ps), stretch row | at most 5 at ss_hot | | 0.652 | | estimate from the extracted ring's impulse sensitivity and .noise, model bench |
-| Model against transistors, phase response to a 1 % error (%) | at most 20 | 7.84 | 7.56 | 11.0 | loop run, model against extracted dco |
+| Model against transistors, phase response to a 1 % error (%) | at most 20 | 1.59 | 4.62 | 2.21 | loop run, model against extracted dco |
 | DAC DNL, most negative (LSB) | at least -0.5 | -0.016 | -0.020 | -0.015 | DAC bench, schematic |
 | DAC DNL over 10 mismatch samples at tt, most negative (LSB) | at least -0.5 | -0.237 (sample 9) | | | DAC bench, schematic |
 | Counter rate, every edge counted (MHz) | at least 1000 | 2000 | 1400 | 2000 | counter bench, schematic |
@@ -457,7 +457,7 @@ second cycle next to the slow-down of that chain:
 | Stretch of the mean period, 40 ns after the step to the release (%) | 13.28 | 16.87 | 15.97 |
 | Shortest cycle after the release, against the locked mean (%) | 0.445 | 0.584 | 0.660 |
 
-The figures are from the droop bench in the clean-clone CI run of 0e99135, on the extracted dco
+The figures are from the droop bench in the clean-clone CI run of 408b17c, on the extracted dco
 with the other blocks on their schematics, and the chain is the kit cells' own netlist. The bench
 prints the drop as 1 - T_lock / T2, and the stretch of the period in the second row is 1 / (1 -
 drop) - 1, worked out here. In the second cycle the period has stretched by 97 % of the chain's

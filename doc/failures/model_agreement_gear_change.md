@@ -248,3 +248,17 @@ leaves a gap of 0.13 cycles. A count that lands within about 0.03 cycles of a bo
 gear change can still part the runs; the margin test above is how close the tables must be for
 that to stay rare. The tables run takes about 1.1 us of the `aclk` top at tt against 0.22 us
 before.
+
+## Status after attempt 5
+
+The clean-clone CI run of 408b17c, with this tables run in the loop bench, gave agree_pct 1.59,
+4.62 and 2.21 % at tt, ss_hot and ff_cold (model against the extracted dco with the other blocks
+on the schematic), the same as the replays above, with ring lags of 1.09, 2.02 and 1.28 ns. The
+row is met at every corner, and in the margin test no seed came within half of the limit. The
+cause of the knife edge is in the logic and stays: one count of e that lands the other way at
+the gear change still parts the runs by 1.46 codes. What attempt 5 changed is how close the
+model runs to the deck between the counts, now within about 0.03 to 0.07 cycles of it through
+the wide gear at every corner, against 0.1 to 0.3 before, so that such a count needs the deck's
+phase within a few hundredths of a cycle of a boundary at the gear change. The block tables of
+the loop bench now take 10 to 13 CPU-minutes a corner in the CI run, beside transients of 13 to
+16.
