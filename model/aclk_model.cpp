@@ -418,7 +418,8 @@ void Model::advance(double until) {
         double vdd = supply_.at(middle);
         double target = tables_.dac_vg(out_code_, vdd);
         vg_ = target + (vg_ - target) * std::exp(-step / tables_.filter_tau);
-        // The ring's rail follows the header gate through its own capacitance, one pole more.
+        // The ring's frequency follows vg with a first-order lag of its own, measured over a code
+        // step with the ring running (0 where the tables hold none).
         double follow = tables_.ring_tau > 0 ? std::exp(-step / tables_.ring_tau) : 0.0;
         ring_vg_ = vg_ + (ring_vg_ - vg_) * follow;
         double factor = slowdown_.at(middle);

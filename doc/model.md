@@ -15,9 +15,9 @@ The ring's phase advances at the frequency of its band, read from measured table
 - the supply seen by the ring lags the supply input by a first-order rail time constant;
 - vg follows the DAC's measured DC transfer, vg(code, vdd), through a first-order filter with
   the measured time constant;
-- the ring's frequency follows vg through one more first-order lag, the ring's own (its rail
-  charging through the header), where the tables give one; only the loop bench's tables do, and
-  elsewhere it is 0 and the ring follows vg at once;
+- the ring's frequency follows vg through one more first-order lag, the ring's own, measured over
+  a code step with the ring running; only the loop bench's tables measure it, and elsewhere it is
+  0 and the ring follows vg at once;
 - a frequency factor (default 1) lets a case slow the ring by a given share, lagged as the rail.
 
 The phase is stepped every 20 ps. A ring rising edge is placed where the phase reaches a whole
