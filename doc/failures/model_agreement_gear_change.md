@@ -218,9 +218,9 @@ constant of 4.5 ns over one-code steps, and 2.0 ns beyond the filter over an 11-
 ss_hot against 1.2 ns over one-code steps. The earlier rail lag (attempt 2 above) took the
 supply step's time constant instead of this.
 
-The fix (commit 4b3adac): the tables run uses the loop deck's reference, holds the highest loop
-code 10 periods, steps to the lowest and holds it 3, then steps up one code at a time holding
-each one period, and reads every flat as the ring's phase over two whole periods, interpolated
+The fix (commit 4b3adac): the tables run uses the loop deck's reference. It waits 10 periods at
+the highest loop code, 3 after the step to the lowest, and one after each later step of one code
+up, and then reads each flat as the ring's phase over the next two whole periods, interpolated
 between ring edges, ending a quarter period before a reference edge. Each loop code's row is its
 own flat. The lag over the large step, less the filter's time constant, is the ring's lag behind
 vg, and the model holds it as a second pole between vg and the ring's frequency (`ring_tau_s`
