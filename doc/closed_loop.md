@@ -247,8 +247,9 @@ is measured on the `aclk` top across every code the loop can reach:
   edge of the phase step against the deck's. After the third replay the two edges must lie
   within 1 % of a period, or the bench fails. For about 100 ns after it starts the deck's ring
   runs up to 0.1 % slower than it settles, as the `aclk` top does after its start (0.08 % in the
-  first period and 0.03 % in the next four at tt, hand run e2). The model does not follow this,
-  so a match at an earlier edge leaves it ahead when the step comes.
+  first period and 0.03 % in the next four at tt, hand run e2, extracted dco with the other
+  blocks on the schematic). The model does not follow this, so a match at an earlier edge leaves
+  it ahead when the step comes.
 - `agree_figures` then compares from the first reference edge after the deck's ring starts.
   The replay runs in `agree/`, so its logic trace does not overwrite the deck's.
 

@@ -282,7 +282,8 @@ the supply at VDD and one band:
   one flat at every code, each read as the ring's phase over two whole reference periods. Each
   code's row is its own flat. The dco alone ran 0.02 to 0.3 % faster than the loop's ring
   there, and flats read over part of a period or under a pulse reference 0.02 to 0.05 % off it
-  (see the note on the model agreement at the gear change).
+  (extracted dco with the other blocks on the schematic, hand runs named in the note on the
+  model agreement at the gear change).
 - The same run gives the delay from a ring edge to each Gray bit at the logic's inputs, which
   the replay applies, and the ring's own lag behind vg (`ring_tau_s`), from its largest code
   step.
